@@ -1,8 +1,9 @@
 PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+CORNER ?= typical
 
-.PHONY: all cells
+.PHONY: all cells test lane signoff plots clean
 
 all: cells
 
@@ -10,3 +11,20 @@ cells: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym)
 	$(PYTHON) tools/netlist.py $<
+
+test: cells
+	$(PYTHON) -m pytest -q
+
+# whole transistor lane at one corner, through the sign-off tool's own corner set-up
+lane: cells
+	signoff sim signoff/pavdrive.toml lane --corner $(CORNER)
+	cp build/signoff/pavdrive.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
+
+signoff: cells
+	signoff run signoff/pavdrive.toml
+
+plots:
+	$(PYTHON) -m pavdrive.channel --plot
+
+clean:
+	rm -rf build

@@ -16,8 +16,8 @@ def run_xschem(schematic, out_dir, home):
     rcfile = home / "xschemrc"
     rcfile.write_text(
         "set XSCHEM_LIBRARY_PATH {}\n"
-        "append XSCHEM_LIBRARY_PATH ${XSCHEM_SHAREDIR}/xschem_library/devices\n"
-        f"append XSCHEM_LIBRARY_PATH :{ROOT / 'cells' / 'symbols'}\n"
+        f"append XSCHEM_LIBRARY_PATH {ROOT / 'cells' / 'symbols'}\n"
+        "append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices\n"
     )
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     name = schematic.stem + ".raw.spice"

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=capacitor
-format="@name @pinlist \{@value*cscale\}"
+format="@name @pinlist \{@value *cscale\}"
 template="name=C1 value=1p"
 }
 V {}

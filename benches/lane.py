@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+"""PRBS7 through the whole transmitter lane, its far end and the 16:8 stage's output flops."""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import kitcell  # noqa: E402
+from pavdrive import stimulus  # noqa: E402
+
+UI = 62.5e-12
+PHASE_PERIOD = 4 * UI
+CK2_PERIOD = 8 * UI
+EDGE = 15e-12
+SOURCE_OHMS = 100
+TIE_OHMS = 1000
+STEP = 1e-12
+
+IDLE_RELEASE = 2e-9
+COMPARE_START = 3.5e-9
+# Bit n leaves the serializer about this long after the CK2 rise that launches its byte.
+LAUNCH_TO_LINE = 531.25e-12
+# The sent list starts this many UI after COMPARE_START, so a serializer a few UI faster than
+# planned still shows a latency of zero or more.
+LATENCY_MARGIN_BITS = 4
+TAIL_BITS = 24
+
+CK2_FALL = 218.75e-12
+# CK2 does not pass through the clock path, which delays the four phases by 80 ps at typical
+# (68 ps fast, 98 ps slow), so the bench's clock source moves CK2 by the typical delay.
+CLOCK_INSERTION = 80e-12
+BLOCKS = ("clocking", "serializer", "outstage")
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+JUNCTION = "i(v.xfe.xlaser.vjunc)"
+
+CORNERS = {
+    "typical": dict(process="TT", vdd=0.70, temp=25, vanode=2.9, rscale=1.0, cscale=1.0),
+    "slow": dict(process="SS", vdd=0.665, temp=85, vanode=2.755, rscale=1.15, cscale=1.15),
+    "fast": dict(process="FF", vdd=0.735, temp=0, vanode=3.045, rscale=0.85, cscale=0.85),
+}
+
+# static codes in port order: value and width
+CODES = {"dcci": (32, 6), "dccq": (32, 6), "mod": (63, 6), "bias": (0, 6), "tap": (3, 4)}
+
+
+class BenchError(Exception):
+    pass
+
+
+def code_bits(prefix, value, width):
+    return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
+
+
+def ck2_fall_time():
+    """CK2 placement, from the header line of the serializer when it states one."""
+    path = ROOT / "lane" / "serializer.sp"
+    if not path.exists():
+        return CK2_FALL
+    first = path.read_text().splitlines()[:1]
+    match = re.search(r"CK2\b.*?\bfalls at ([0-9.]+)\s*ps", first[0] if first else "", re.I)
+    return float(match[1]) * 1e-12 if match else CK2_FALL
+
+
+def block_files(behavioural):
+    files = {}
+    for block in BLOCKS:
+        transistors = ROOT / "lane" / f"{block}.sp"
+        if block in behavioural or not transistors.exists():
+            files[block] = ROOT / "benches" / "behavioural" / f"{block}.sp"
+        else:
+            files[block] = transistors
+    return files
+
+
+def farend_file():
+    path = ROOT / "benches" / "farend.sp"
+    return path if path.exists() else ROOT / "benches" / "behavioural" / "farend_standin.sp"
+
+
+def own_header(corner, path):
+    values = CORNERS[corner]
+    models = f"/opt/pdk/asap7/models/ngspice/7nm_{values['process']}.pm"
+    path.write_text(
+        f"* {corner} corner\n"
+        f".include {models}\n"
+        f".temp {values['temp']}\n"
+        ".options seed=1\n"
+        f".param vdd={values['vdd']} vanode={values['vanode']}"
+        f" rscale={values['rscale']} cscale={values['cscale']}\n"
+    )
+    return path
+
+
+def own_netlist(path):
+    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    if not cells:
+        raise BenchError("build/cells holds no netlist: run make cells")
+    text = "".join(cell.read_text() + "\n" for cell in cells)
+    path.write_text(text + kitcell.convert(FLOP))
+    return path
+
+
+def pulse(name, node, rise, period, vdd_first=False):
+    """A 50% clock through the source impedance, its rising 50% point at rise mod period."""
+    delay = (rise - EDGE / 2) % period
+    width = period / 2 - EDGE
+    low, high = ("{vdd}", 0) if vdd_first else (0, "{vdd}")
+    return (f"V{name} {node}_source 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g}"
+            f" {width:.6g} {period:.6g})\n"
+            f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
+
+
+def schedule(bits_compared, ck2_fall):
+    """Times of the run and the PRBS7 bits that it needs."""
+    first_launch = (ck2_fall + CK2_PERIOD / 2) % CK2_PERIOD
+    first_line = first_launch + LAUNCH_TO_LINE
+    stop = COMPARE_START + (bits_compared + TAIL_BITS) * UI
+    total = int((stop - first_line) / UI) + 2 * stimulus.LANES
+    total += -total % stimulus.LANES
+    first_sent = int(round((COMPARE_START - first_line) / UI)) + LATENCY_MARGIN_BITS
+    return dict(first_launch=first_launch, stop=stop, total=total, first_sent=first_sent)
+
+
+def deck_text(files, bits, times, wire_scale, saves, ck2_fall):
+    phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
+    lines = ["pavdrive lane, PRBS7 at 16 Gb/s", ""]
+    lines += [f".include {files[key]}" for key in ("header", "netlist", "lane", *BLOCKS, "farend")]
+    lines += [f".param wire_scale={wire_scale}",
+              # The kit cells carry 10 micro-ohm resistors, on which the default solver fails.
+              ".options klu method=gear", ""]
+
+    # The kit flops have a supply of their own, so the lane's energy leaves them out.
+    lines += ["* supplies", "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Vlogic logic 0 {vdd}", ""]
+
+    lines.append("* quarter-rate phases")
+    lines += [pulse(f"phase{index}", node, index * UI, PHASE_PERIOD) for index, node in enumerate(phases)]
+    lines.append("* CK2 pair")
+    lines.append(pulse("ck2", "ck2", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD))
+    lines.append(pulse("ck2b", "ck2b", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD, vdd_first=True))
+
+    lines.append("* 16:8 stage output flops, data inverted for QN")
+    for lane, lane_levels in enumerate(stimulus.lane_bits(bits)):
+        first_change = times["first_launch"] + CK2_PERIOD / 2
+        source = stimulus.pwl(lane_levels, first_change, CK2_PERIOD, EDGE, 0, "{vdd}", invert=True)
+        lines += [f"Vdata{lane} data{lane}_source 0 {source}",
+                  f"Rdata{lane} data{lane}_source data{lane} {SOURCE_OHMS}",
+                  f"xflop{lane} 0 logic ck2 data{lane} d{lane} {FLOP}"]
+    lines.append("")
+
+    lines.append("* static codes")
+    for prefix, (value, width) in CODES.items():
+        for node, level in code_bits(prefix, value, width):
+            lines.append(f"Rtie_{node} {node} {'vdd' if level else '0'} {TIE_OHMS}")
+    lines.append("")
+
+    lines += ["* idle until warm, reference current",
+              f"Vidle idle_source 0 PWL(0 {{vdd}} {IDLE_RELEASE - EDGE / 2:.6g} {{vdd}}"
+              f" {IDLE_RELEASE + EDGE / 2:.6g} 0)",
+              f"Ridle idle_source idle {SOURCE_OHMS}",
+              "Iiref 0 iref 100u", ""]
+
+    ports = ([f"d{lane}" for lane in range(8)] + ["ck2", "ck2b"] + phases
+             + [node for prefix, code in CODES.items() for node, _ in code_bits(prefix, *code)]
+             + ["idle", "iref", "pada", "padb", "vanode", "vdd", "0"])
+    lines += ["* lane and far end", "xtx " + " ".join(ports) + " pavdrive_tx",
+              "xfe pada padb vanode farend", ""]
+
+    lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    lines += [f".tran {STEP:.6g} {times['stop']:.6g} 0 {STEP:.6g}", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ngspice(deck, folder):
+    shutil.copy(ROOT / "tools" / "spiceinit", folder / ".spiceinit")
+    raw = folder / "lane.raw"
+    log = folder / "lane.log"
+    if raw.exists():
+        raw.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT, check=False)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if re.search(r"^\s*error|fatal|aborted|timestep too small|"
+                             r"could not be simulated|no such|cannot open|unknown subckt", line, re.I)]
+    if result.returncode != 0 or problems or not raw.exists():
+        detail = problems[0].strip() if problems else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed ({detail}), see {log}")
+    return raw, cpu
+
+
+def save_list(measure_stress, deck, top):
+    devices = measure_stress.devices_from_netlist([deck], top)
+    saves = [JUNCTION, "v(pada)", "v(padb)", "v(vdd)", "v(vanode)", "i(vvdd)", "i(vvanode)"]
+    return devices, saves + [name for name in measure_stress.vector_names(devices) if name not in saves]
+
+
+def eye_plot(path, time, signal, start, stop, phase, corner, bits, notes):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    window = (time >= start) & (time <= stop)
+    folded = ((time[window] - start - (phase - 0.5) * UI) % (2 * UI)) / UI
+    current = signal[window] * 1e3
+    breaks = np.flatnonzero(np.diff(folded) < 0) + 1
+    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=90)
+    for piece_time, piece_current in zip(np.split(folded, breaks), np.split(current, breaks)):
+        axes.plot(piece_time, piece_current, color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.set_xlim(0, 2)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("junction current (mA)")
+    axes.set_title(f"Laser junction eye, {corner}, {bits} bits, schematic" + "".join(f"\n{note}" for note in notes),
+                   fontsize=10)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(CORNERS), help="own header and netlist; without it the "
+                        "run takes SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
+    parser.add_argument("--outdir", type=Path, help="run folder (default build/lane/CORNER)")
+    parser.add_argument("--behavioural", default="", help="comma list of blocks taken from benches/behavioural")
+    parser.add_argument("--bits", type=int, default=300, help="bits in the compare window")
+    parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1)
+    parser.add_argument("--png", type=Path, help="eye plot")
+    return parser.parse_args()
+
+
+def setup(args):
+    behavioural = {name.strip() for name in args.behavioural.split(",") if name.strip()}
+    if behavioural - set(BLOCKS):
+        raise BenchError(f"unknown block in --behavioural: {', '.join(sorted(behavioural - set(BLOCKS)))}")
+    if args.corner:
+        folder = (args.outdir or ROOT / "build" / "lane" / args.corner).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header = own_header(args.corner, folder / "header.spice")
+        netlist = own_netlist(folder / "netlist.spice")
+        corner = args.corner
+    else:
+        try:
+            header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        except KeyError as error:
+            raise BenchError(f"{error.args[0]} is not set; give --corner to run outside signoff") from None
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        for path in (header, netlist):
+            if not path.is_file():
+                raise BenchError(f"cannot read {path}")
+    files = {"header": header, "netlist": netlist, "lane": ROOT / "lane" / "txlane.sp",
+             **block_files(behavioural), "farend": farend_file()}
+    return corner, folder, files
+
+
+def main():
+    args = arguments()
+    corner, folder, files = setup(args)
+    from pavdrive.measure import bits as measure_bits
+    from pavdrive.measure import energy, eye, raw as measure_raw, stress
+
+    on_transistors = [block for block in BLOCKS if files[block].parent.name == "lane"]
+    print(f"corner {corner}, blocks on transistors: {', '.join(on_transistors) or 'none'}, "
+          f"far end {files['farend'].relative_to(ROOT)}")
+
+    ck2_fall = ck2_fall_time() + (CLOCK_INSERTION if "clocking" in on_transistors else 0.0)
+    times = schedule(args.bits, ck2_fall)
+    bits = stimulus.prbs7(times["total"])
+
+    deck = folder / "lane.sp"
+    flops = [f"xflop{lane}" for lane in range(8)]
+    # The device list needs the deck's own instances, so a first copy is written without saves.
+    deck.write_text(deck_text(files, bits, times, args.wire_scale, [JUNCTION], ck2_fall))
+    devices, saves = save_list(stress, deck, ["xtx"] + flops)
+    deck.write_text(deck_text(files, bits, times, args.wire_scale, saves, ck2_fall))
+
+    raw_path, cpu = run_ngspice(deck, folder)
+    raw = measure_raw.read(raw_path, names=saves)
+    time = raw.time
+    if time[-1] < times["stop"] * 0.999:
+        raise BenchError(f"the run stopped at {time[-1]:.4g} s of {times['stop']:.4g} s")
+    junction = raw.vector(JUNCTION)
+    end = time[-1]
+
+    # data at the junction
+    sent = bits[times["first_sent"]:]
+    result = measure_bits.compare(time, junction, sent, UI, COMPARE_START)
+    opening = eye.measure(time, junction, UI, COMPARE_START, end, sent, result.latency_bits,
+                          phase_hint=result.phase_ui)
+    print(f"latency {result.latency_bits} UI after the compare start at {COMPARE_START * 1e9:g} ns, "
+          f"sampling phase {result.phase_ui:.3f} UI, threshold {result.threshold * 1e3:.3f} mA")
+
+    # stress, lane and kit flops apart
+    # The kit flops stand in for the synthesised 16:8 stage, and their own clocked stacks
+    # swing internal nodes about 0.16 V past the rails, so they are reported but not judged.
+    lane_devices = [device for device in devices if device.name.startswith("xtx.")]
+    flop_devices = [device for device in devices if not device.name.startswith("xtx.")]
+    worst_flop = stress.scan(raw, flop_devices)
+    print(f"kit flops, not judged: worst {worst_flop.max_v:.3f} V ({worst_flop.pair}) on {worst_flop.device}"
+          f" at {worst_flop.time * 1e9:.4g} ns")
+    worst = stress.scan(raw, lane_devices) if lane_devices else None
+    if worst:
+        print(f"lane worst stress on {worst.device} ({worst.pair}) at {worst.time * 1e9:.4g} ns")
+    else:
+        print("no FinFET in the lane, so the stress figure is not printed")
+
+    supplies = [(raw.vector("v(vdd)"), raw.vector("i(vvdd)")), (raw.vector("v(vanode)"), raw.vector("i(vvanode)"))]
+    joules = energy.per_bit(time, supplies, COMPARE_START, end, UI)
+
+    if args.png:
+        notes = ["wire loads doubled"] if args.wire_scale == 2 else []
+        behavioural = [block for block in BLOCKS if block not in on_transistors]
+        if behavioural:
+            notes.append("behavioural " + ", ".join(behavioural))
+        eye_plot(args.png, time, junction, COMPARE_START, end, opening.centre_ui, corner, result.compared, notes)
+
+    print(f"bits_compared = {result.compared}")
+    print(f"bit_errors = {result.errors}")
+    print(f"eye_height_ma = {opening.height * 1e3:.4f}")
+    print(f"eye_width_ui = {opening.width_ui:.4f}")
+    if worst:
+        print(f"stress_max_v = {worst.max_v:.4f}")
+    print(f"energy_pj_per_bit = {joules * 1e12:.4f}")
+    print(f"cpu_s_per_bit = {cpu / (times['stop'] / UI):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must end the bench with a non-zero status
+        # Any text with an equals sign would be read as a figure.
+        message = f"lane bench failed: {type(error).__name__}: {error}".replace("=", " is ")
+        print(message, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it and got only the
+requirements and the plan. They worked concrete cases through it and reported faults they could
+show. A second reading of the plan and the specification added the cases 11 to 14. Each row below
+gives the failing case, its severity, the fix that the design carries, and the test or run that
+covers it. A row whose cover is marked "not yet built" is listed in signoff/pending until that part
+lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Swapping the comparator's inputs and taking the sign of a count difference leaves a dead
+       zone of the comparator offset, because ngspice and the model are noiseless. A 4-fin pair
+       has about 7 mV sigma, and the worst of 12 seeds (about 14 mV) is 1.0% of duty.
+     - high
+     - Two 6-step binary searches run side by side, one straight and one swapped, and the code
+       loaded is their rounded mean, which cancels the offset to half an LSB.
+     - duty bench over 12 or more seeds, and logic-bench cases at +20 mV and -20 mV offset
+       (not yet built)
+   * - 2
+     - A stuck or dead comparator walks the code to a rail and ready rises with 8% duty error.
+     - medium
+     - The time-out flag is also set when the two searches differ by more than 16 LSB or their
+       mean lies at a rail.
+     - logic-bench cases with the comparator stuck at 0 and at 1 (not yet built)
+   * - 3
+     - The reset floor sat on the stress limit. At VANODE 3.045 V a split 6.8 mA floor leaves the
+       cathode at 1.29 V, and static reset data steering 32:0 leaves it at 1.51 V.
+     - high
+     - The modulation tail never falls below 7.6 mA in reset and idle, and the predriver's idle
+       input steers every segment to the laser, so the laser carries about 5 mA and the cathode
+       sits near 1.05 V.
+     - lane bench stress_max_v, which runs from reset and idle into data at every corner; the
+       outstage bench at both rails and both temperatures (not yet built)
+   * - 4
+     - The stress window had no margin. RT 15% high at slow with post code 0 and full modulation
+       puts the cathode at 1.35 V and the cascode at 0.84 V, and free bias and modulation codes
+       can pull the pad near 0 V.
+     - high
+     - RT is 150 ohm. The stack is designed for a pad window of 0.35 V to 1.35 V with the cascode
+       gate at about 1.0 V, ratiometric to VANODE. The logic derives the bias code from the
+       modulation code and clamps the modulation by the post code.
+     - lane bench stress_max_v at every corner with the fixed codes; the outstage bench at post
+       code 0 with the modulation at its clamp and the logic's clamp case (not yet built)
+   * - 5
+     - A one-pole detector filter leaves 2 to 6 mV of ripple, read by a comparator clocked in step
+       with the phases as a fixed 0.16% to 0.45% duty error.
+     - medium
+     - Two RC sections of about 7 ns each, with ripple under 0.1 mV, and a second-order detector
+       in the model.
+     - duty bench residual and the model bench's detector figures (not yet built)
+   * - 6
+     - A whole duty search on transistors takes 10 to 25 minutes a seed, so 36 such runs do not
+       fit the CI budget.
+     - medium
+     - Each seed is measured in short transistor runs at the codes the search visits, and one last
+       short run reads the residual. The whole closed loop is a recorded make target.
+     - CI wall time printed by .ci/run; the make target's record (not yet built)
+   * - 7
+     - The jitter budget counted one pair's duty residue. I at +1% and Q at -1% cost 0.08 UI and
+       the total reaches 0.37 UI.
+     - medium
+     - Both pairs are budgeted with their signs, and each is trained to 0.5%.
+     - model bench tj_1e12_ui (not yet built)
+   * - 8
+     - CK2 was used on both edges without a DCC, so a 55/45 CK2 left 6 ps before a capture.
+     - medium
+     - The retimer uses CK2's falling edge for the byte register and its rising edge only for the
+       upper half, each with about 100 ps of margin, and samples CK2 for the half select on P90
+       only, 94 ps from its edges.
+     - serializer block bench with CK2 at 45/55 and 55/45; lane bench at every corner
+   * - 9
+     - Fixing the diode rather than the whole laser at 2.05 V made the laser drop 2.77 V at
+       5.5 mA and put the cathode near 0.1 V.
+     - medium
+     - The whole laser drops 2.05 V at 5.5 mA. The diode drops 1.335 V.
+     - far-end test: V(laser) = 2.05 V within 5 mV at 5.5 mA, and the trace's pulse against an
+       inverse FFT of its S21
+   * - 10
+     - With a 10 mm trace the near-end echo lands about 2 UI late, where a one-UI tap cannot
+       reach it, and the slow eye falls to about 2.0 mA.
+     - medium
+     - The trace is fixed at 7 mm (echo at about 1.5 UI) with RT 150 ohm. The second post tap is
+       the planned answer if three recorded attempts miss the eye height.
+     - lane bench eye_height_ma at slow
+   * - 11
+     - With data running, a register write of a 2 mA mean-current target and 4 mA modulation
+       passes the swing clamp but leaves the laser at 1.3 mA on its low level, which puts the pad
+       near 1.6 V and overstresses the cascode.
+     - high
+     - The logic must clamp the target and the modulation together so that the laser's low level,
+       Ibias + Imod/2 minus half the swing, stays at or above 3.5 mA whenever VANODE is up, and the
+       outstage bench must run at that limit as well as at the modulation clamp.
+     - logic-bench clamp case and the outstage bench at the low-current limit (not yet built)
+   * - 12
+     - A half select made by a divider on the 4 GHz phases starts in a random state, so half of
+       all power-ups swap b_k with b_(k+4). ngspice always starts the same way and cannot show it.
+     - high
+     - The half select is CK2 itself, sampled on P90 and passed on phase by phase (P180, P270,
+       P0), so it has a defined phase from the first CK2 cycle.
+     - serializer block bench (bit order checked against the PRBS, CK2 at 45/55 and 55/45)
+   * - 13
+     - A CK2 falling edge inside the byte's retiming window sends b1 to b7 and then b0, while a
+       lane bench that drives the lanes itself can be reordered until PRBS7 passes.
+     - high
+     - The upper half is re-registered on CK2's rise, so the byte register's capture has about
+       100 ps of margin either side. The lane bench checks the bits against the sent order with
+       b0 first. Driving the lane with ser_data recorded from the real logic comes with the logic.
+     - serializer block bench and lane bench; the recorded ser_data case (not yet built)
+   * - 14
+     - The logic divides its 1 GHz word clock inside and brings none out, so after some resets
+       tx_word and register writes are captured as they change.
+     - medium
+     - The logic must bring its word clock out as a port, and the flow must time tx_word and the
+       register port against it. Its bench must launch user data from that port after resets
+       released on either 2 GHz edge.
+     - logic bench and flow (not yet built)

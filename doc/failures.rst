@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that the design now carries.
+
+Far end
+-------
+
+Trace delay too long
+   Setting the ladder's inductance to Z0 times the delay gave 50.3 ps instead of 47 ps, because
+   the skin branches (R in parallel with L) add internal inductance. L and C are now trimmed at
+   8 GHz with the branches in place, which gives 46.1 ps at half peak and 47.4 ps of phase delay.
+
+Valid ac output rejected
+   The check of the .ac frequencies used a relative tolerance of 1e-9, but wrdata prints nine
+   significant digits. The tolerance is now 1e-6.
+
+Laser voltage 0.2 mV high in a DC sweep
+   The sweep stopped iterating early at the default reltol and read 2.05024 V where .op reads
+   2.05000 V. The laser's test deck sets reltol to 1e-6.
+
+Clock path
+----------
+
+Inverter-chain DCC with switched capacitors
+   The range spread about three times over corners (7.6% at fast, 22% at slow), and at mid-code
+   the two halves' duties summed to 88% to 98%, because the slow edges were sensed by stages
+   with different thresholds. At slow, 2-fin ramps did not finish inside a half period. The DCC
+   is now a split-path stage whose resistor-set ramps carry MOS varactor banks.
+
+Floating varactor plates
+   Series switches left an off varactor's plate floating, so bit 5 loaded the ramp more than
+   bits 0 to 4 together and zero correction fell at code 36. Every plate is now driven to a rail
+   by an inverter, and code 32 lies within 0.1% of 50% duty.
+
+Duty sum sensitive to the buffer ratio
+   With a 1+1 fin keeper, one fin in the buffer after the split driver moved the sum of the p
+   and n duties by 1.4%. A 3+3 keeper and a 6+8 buffer hold it within 0.26% at every corner.
+
+Clock buffer rise and fall mismatch
+   A 2+2 fin first stage gave rise and fall delays 2.8 ps apart at slow (1.1% of duty). It is
+   now 2+3 fins, which gives 0.2 ps.
+
+Weak varactor plate drivers
+   With one fin per unit the plates bumped about 22 mV and a FinFET reached 0.757 V at fast. Two
+   fins per unit bring it to 0.751 V, now set by the output driver.
+
+CK2 placed without the clock path's delay
+   CK2 does not pass through the clock path, which delays the four phases by 68 ps to 98 ps
+   over corners. A CK2 placed against the bench phases would eat most of the 94 ps margin at the
+   half-select sample. The bench's clock source now moves CK2 by the typical delay of 80 ps, so
+   the corner spread of about 15 ps is all that remains.
+
+Netlists
+--------
+
+Resistors and capacitors not scaled
+   The netlister searched xschem's stock library first, so its resistor symbol (with no rscale)
+   shadowed the project's, and the capacitor format came out as a bare brace because xschem read
+   `@value*cscale` as one attribute name. The project's symbols now come first and the format
+   reads `@value *cscale`. Every slow and fast block figure was run again afterwards.
+
+Lane bench
+----------
+
+Kit flop operating point at NaN
+   The kit's flop netlist carries 10 micro-ohm parasitic resistors, on which ngspice's default
+   solver failed. The lane deck uses KLU with Gear integration.
+
+Finished run failed by the log check
+   A "singular matrix" warning during gmin stepping, which then completed, was taken as an
+   error. The bench now checks instead that the raw file reaches the stop time.
+
+Measurements
+------------
+
+ASCII raw files read as binary
+   The header parser stored the `Values:` marker as a format name, so ASCII files went down the
+   binary path. The time check caught it, and the marker now selects ASCII.
+
+Sampling phase pulled by one wrong bit
+   Choosing the phase by the widest min/max opening let a single wrong bit turn 1 error into 49
+   at the wrong latency. The phase is now the middle of the widest run of delays with the fewest
+   errors, on one axis that joins latency and phase.
+
+Eye centred on a UI boundary
+   On a flat-topped eye the trial centres tied on height, so a trial whose UI boundary cut the
+   open eye could win. The trial with the widest eye now wins and the eye is folded again about
+   its middle.

@@ -1,0 +1,355 @@
+Serializer timing
+=================
+
+The serializer turns the eight lanes of the 16:8 stage, one byte every 500 ps, into two 16 Gb/s
+streams for the output stage. ``main`` carries the current bit and ``post`` the previous bit, both
+as complementary CMOS pairs. It is built from three leaf cells (``dff``, ``mux2`` and ``mux4``) and
+the level above them is ``lane/serializer.sp``. The bytes go through an 8:4 retimer into four
+lanes at 4 Gb/s, and two quarter-rate 4:1 muxes interleave those lanes into the main and post
+streams.
+
+All times below are in ps with P0 rising at 0, modulo 500 ps unless stated. One UI is 62.5 ps.
+
+Clock placement
+---------------
+
+CK2 must fall at 218.75 and rise at 468.75, which puts its edges halfway between quarter-rate
+edges. The times are taken at the serializer's own pins, so in the lane the bench delays CK2 by
+whatever the clocking block adds to the phases. The 16:8 flops launch a byte on the CK2 rise, and
+the retimer takes it on the CK2 fall (the rise of CK2B) a half cycle later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Rising edges
+     - Used by
+   * - P0
+     - 0, 250
+     - ``sel3``, lane 1 retime, slot 0
+   * - P90
+     - 62.5, 312.5
+     - ``sel0``, lane 2 retime, slot 1
+   * - P180
+     - 125, 375
+     - ``sel1``, lane 3 retime, slot 2
+   * - P270
+     - 187.5, 437.5
+     - ``sel2``, lane 0 retime, slot 3
+   * - CK2
+     - 468.75
+     - ``U`` register, sampled by ``sel0`` and ``sel1``
+   * - CK2B
+     - 218.75
+     - ``W`` register
+
+Data path
+---------
+
+Byte *n* holds bits b0 to b7, and b0 goes on the line first. The ``W`` register (eight ``dff``)
+captures d0 to d7 on the CK2 fall. A second register ``U`` (four ``dff``) copies ``W[4..7]`` on the
+next CK2 rise, so the upper half is held for another half cycle while ``W`` is already loading the
+next byte. Lane *k* (k = 0 to 3) then carries b_k and b_(k+4) in turn. A ``mux2`` picks ``W[k]``
+when ``sel_k`` is low and ``U[k]`` when it is high, and a retime flop clocked on the phase one slot
+ahead of slot *k* drives ``lane_k`` into both ``mux4`` cells.
+
+With the byte captured into ``W`` at 218.75, the bits are retimed as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Lane
+     - Retimed on
+     - Retime time
+     - Source
+     - Main slot
+   * - b0
+     - 0
+     - P270
+     - 437.5
+     - ``W[0]``
+     - 500 to 562.5
+   * - b1
+     - 1
+     - P0
+     - 500
+     - ``W[1]``
+     - 562.5 to 625
+   * - b2
+     - 2
+     - P90
+     - 562.5
+     - ``W[2]``
+     - 625 to 687.5
+   * - b3
+     - 3
+     - P180
+     - 625
+     - ``W[3]``
+     - 687.5 to 750
+   * - b4
+     - 0
+     - P270
+     - 687.5
+     - ``U[0]``
+     - 750 to 812.5
+   * - b5
+     - 1
+     - P0
+     - 750
+     - ``U[1]``
+     - 812.5 to 875
+   * - b6
+     - 2
+     - P90
+     - 812.5
+     - ``U[2]``
+     - 875 to 937.5
+   * - b7
+     - 3
+     - P180
+     - 875
+     - ``U[3]``
+     - 937.5 to 1000
+
+``W`` changes again at about 740 and ``U`` at about 990, so every read of either register sits
+at least 100 ps away from a change. An earlier form of the plan read all eight bits from ``W``
+alone, which left a capture window of about one UI. That form also chose between b_k and b_(k+4)
+with selects toggled on both CK2 edges, so a 55/45 CK2 left only a few ps of setup.
+
+Half-cycle select
+-----------------
+
+Each ``mux2`` must know which half of the 500 ps cycle it is in. We take that from CK2 itself, not
+from a divider on the 4 GHz phases, because a divider starts in a random state and would swap the
+halves on half of all power-ups. ngspice always starts the same way, so a simulation would never
+show that failure.
+
+CK2 is sampled only on the P90 and P180 rises, whose edges are 93.75 ps away from both CK2 edges.
+
+* ``sel0`` = CK2 sampled on P90
+* ``sel1`` = CK2 sampled on P180
+* ``sel2`` = ``sel0`` sampled on P270
+* ``sel3`` = ``sel1`` sampled on P0
+
+``sel_k`` is high while lane *k* takes the upper half. For example, ``sel0`` samples CK2 high at
+562.5 and lane 0 retimes b4 from ``U[0]`` at 687.5. It samples CK2 low at 812.5 and lane 0
+retimes b0 of the next byte from ``W[0]`` at 937.5. Every select hop has 125 ps, and ``sel_k``
+settles two UI before lane *k* is retimed. The first CK2 period after power-up sets all four
+selects, and the bench sees correct bits from the first byte.
+
+CK2 duty does not matter within 45/55 and 55/45. The fall is the edge that the 16:8 stage and
+``W`` are timed to, and a duty error moves the rise by up to 25 ps. That still leaves 68 ps
+between a CK2 rise and the nearest ``sel0`` or ``sel1`` sample.
+
+Quarter-rate mux
+----------------
+
+Slot *k* is the UI in which phase *k* is high and phase *k+1* is low, which is the same as phase *k*
+and phase *k-1* both high. The main mux sends ``lane_k`` in slot *k*. The post mux gets the lanes
+rotated by one (``lane3``, ``lane0``, ``lane1``, ``lane2`` on d0 to d3), so it sends the previous
+bit, and its output is not inverted.
+
+Inside ``mux4`` a NOR2 of phases *k+1* and *k+2* gives a pulse ``open_k`` that is high for slot *k*,
+and a NAND2 of phases *k* and *k-1* gives its complement ``open_k_b``. Each data bit is buffered by
+a 6-fin inverter and passed onto a shared node by a transmission gate held by that pair. A 16-fin
+inverter drives ``out``. The ``outb`` half is an exact copy fed with the complement of every data
+bit, so out and outb switch on the same slot pulses with the same delay. Every input lane is
+stable from one UI before its main slot to one UI after its post slot, so the extra data inverter
+in the ``outb`` half never shows up at the output.
+
+We first built the mux as four clocked stacks (data, phase *k*, phase *k-1*) on one shared node. The
+shared node then carries the drains of eight stacks, about 6 fF, and a three-high stack gives
+only 113 uA at 10 fins, so widening the stacks does not help. That version had 21 to 23 ps edges
+and 22 ps of data-dependent crossing spread at typical. The pulse and transmission-gate form
+keeps the shared node small. It gives 14 ps edges into 10 fF and under 1 ps of crossing spread,
+and it loads each phase with 4.3 fF instead of roughly 8 fF per mux.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports, in order
+     - Function
+   * - ``dff``
+     - d clk q qb vdd vss
+     - rising-edge master-slave, q and qb both driven
+   * - ``mux2``
+     - a b sel y vdd vss
+     - y = a when sel is low, b when high, static CMOS
+   * - ``mux4``
+     - d0 d1 d2 d3 p0 p90 p180 p270 out outb vdd vss
+     - out sends d_k in slot k, outb is its complement
+   * - ``serializer``
+     - d0 .. d7 ck2 ck2b p0 p90 p180 p270 main mainb post postb vdd vss
+     - retimer and the main and post muxes
+
+The ``dff`` is a static master-slave flop with clocked-inverter latches and its own two-inverter
+clock buffer. It is static because ``W`` and ``U`` hold data for a whole 500 ps cycle, and a
+dynamic flop such as TSPC would leave nodes floating for that long. The clocked-inverter input
+keeps the storage node off the driving net, and the local buffer presents one small inverter to
+each clock line. The keepers are clocked too, so they never fight the input.
+
+The ``mux4`` outputs are designed for 8 fF each. The present output stage puts 32 tap-select
+inputs on each of main, mainb, post and postb, about 10 fF with their wire loads, and the bench
+uses a transistor copy of that load.
+
+Loads that the serializer presents, from the charge per rising edge at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Load
+   * - each of P0, P90, P180, P270
+     - 4.3 fF
+   * - CK2
+     - 2.9 fF
+   * - CK2B
+     - 4.0 fF
+   * - each of d0 to d7
+     - 0.46 fF
+
+Benches
+-------
+
+``benches/blocks/ser_dff.sp`` measures clock-to-q with 100 ps of setup, then finds setup and hold
+by bisection. Setup is the latest data crossing before the clock edge that keeps clock-to-q within
+10% of that value, and hold is the earliest data crossing after the edge that leaves the captured
+value in place. A negative hold means that the data may change that long before the edge. The flop
+drives a transistor copy of one lane input of each mux4.
+
+``benches/blocks/ser_serializer.sp`` runs 17 bytes of PRBS7 (x^7 + x^6 + 1) through eight
+DFFHQNx1 kit flops clocked on CK2, the serializer and the tap-select load, once each with CK2 at
+50, 45 and 55% duty. Clocks and data come through 100 ohm with 15 ps edges. It samples main in
+the middle of each UI and compares 136 bits with those sent, b0 first, then does the same on post
+one UI later. The eye is one UI less the spread of the VDD/2 crossings after the first bit. The
+register windows are the time from the last data crossing to each capture edge (setup) and from
+the edge to the next data crossing (hold). For a mux slot the hold runs from the end of the post
+slot. Both decks are written for typical, and the other corners swap the model file, the
+``.param`` line and ``.temp``.
+
+The kit flop netlist is included from ``build/kit/DFFHQNx1_ASAP7_75t_R.sp``. It is the kit's
+DFFHQNx1 from ``asap7sc7p5t_28_R.sp`` with every M line turned into an N instance and W= dropped.
+Its extracted resistors below 1 ohm (down to 10 micro-ohm) are raised to 1 ohm. They cost
+six Newton iterations per time step, and with them raised the flop's clock-to-q moves by 0.01 ps
+while its simulation runs 2.5 times faster. The kit flop has only a QN output, so the bench feeds
+it the complement of each bit.
+
+Results
+-------
+
+Flop timing from ``ser_dff.sp``. The _1 and _0 columns are for a captured 1 and 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock-to-q rise
+     - Clock-to-q fall
+     - Setup 1
+     - Setup 0
+     - Hold 1
+     - Hold 0
+   * - typical
+     - 31.1
+     - 28.6
+     - 11.4
+     - 17.0
+     - -2.9
+     - -8.6
+   * - slow
+     - 39.8
+     - 37.4
+     - 15.2
+     - 24.1
+     - -4.6
+     - -10.9
+
+Serializer from ``ser_serializer.sp``, 136 bits on each of main and post in every run. Error
+counts are for main and post together. Windows are the worst over every capture in the run, in
+ps, and the eye is the horizontal opening of main at VDD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, CK2 duty
+     - Errors
+     - Main eye
+     - W setup / hold
+     - U setup / hold
+     - Select setup / hold
+     - Retime setup / hold
+     - Slot setup / hold
+     - Power (mW)
+   * - typical, 50%
+     - 0
+     - 61.8
+     - 201 / 298
+     - 223 / 275
+     - 94 / 94
+     - 65 / 134
+     - 31 / 91
+     - 0.38
+   * - typical, 45%
+     - 0
+     - 61.8
+     - 176 / 323
+     - 248 / 250
+     - 69 / 94
+     - 65 / 138
+     - 31 / 91
+     - 0.38
+   * - typical, 55%
+     - 0
+     - 61.8
+     - 226 / 273
+     - 198 / 300
+     - 94 / 69
+     - 65 / 109
+     - 31 / 91
+     - 0.38
+   * - slow, 50%
+     - 0
+     - 60.0
+     - 185 / 315
+     - 215 / 282
+     - 88 / 94
+     - 45 / 147
+     - 23 / 100
+     - 0.33
+   * - slow, 45%
+     - 0
+     - 60.0
+     - 160 / 340
+     - 240 / 257
+     - 69 / 94
+     - 45 / 153
+     - 23 / 100
+     - 0.33
+   * - slow, 55%
+     - 0
+     - 60.0
+     - 210 / 290
+     - 190 / 307
+     - 88 / 69
+     - 45 / 122
+     - 23 / 100
+     - 0.33
+
+The smallest window is the retime setup at slow, 45 ps against the flop's 24 ps, and it is set
+by the select flop and the ``mux2`` after a ``sel_k`` change. The mux delay from a phase edge to the
+out crossing is 33.7 ps at typical and 44.5 ps at slow. Power is the serializer's own supply,
+including the four outputs into their loads.
+
+What was not run
+----------------
+
+These runs use ideal bench clocks with exact quadrature, so the eye shows only the serializer's
+own data-dependent spread. Quadrature and duty errors of the real clocking move the slot edges
+one for one and are covered by the lane bench. No mismatch, supply noise or doubled wire loads
+were run on this block.

@@ -1,0 +1,1 @@
+"""pavdrive: measurement, far-end fitting and model code for the VCSEL driver lane."""
