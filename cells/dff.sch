@@ -29,7 +29,7 @@ C {lab_pin.sym} 140 150 0 1 {name=l9 lab=clkd}
 C {lab_pin.sym} 100 180 0 0 {name=l10 lab=clkb}
 C {lab_pin.sym} 140 210 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 140 180 0 1 {name=l12 lab=vdd}
-T {3 fins: clkd drives 16 gate fins} 240 168 0 0 0.2 0.2 {}
+T {3 fins: clkd edge matches clkb} 240 168 0 0 0.2 0.2 {}
 C {nfet.sym} 120 330 0 0 {name=N2n model=nmos_lvt nfin=3 m=1}
 C {lab_pin.sym} 140 300 0 1 {name=l13 lab=clkd}
 C {lab_pin.sym} 100 330 0 0 {name=l14 lab=clkb}
@@ -99,21 +99,21 @@ C {lab_pin.sym} 1260 360 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1260 330 0 1 {name=l56 lab=vss}
 T {1 fin: keeper, off while the input drives} 1360 318 0 0 0.2 0.2 {}
 T {slave} 1760 -230 0 0 0.3 0.3 {}
-C {pfet.sym} 1800 -120 0 0 {name=N6pd model=pmos_lvt nfin=3 m=1}
+C {pfet.sym} 1800 -120 0 0 {name=N6pd model=pmos_lvt nfin=5 m=1}
 C {lab_pin.sym} 1820 -150 0 1 {name=l57 lab=slave_in_up}
 C {lab_pin.sym} 1780 -120 0 0 {name=l58 lab=master_b}
 C {lab_pin.sym} 1820 -90 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1820 -120 0 1 {name=l60 lab=vdd}
-T {3 fins: clock-to-q path} 1920 -132 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 30 0 0 {name=N6pc model=pmos_lvt nfin=3 m=1}
+T {5 fins: opens a clkb delay after the NMOS} 1920 -132 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 30 0 0 {name=N6pc model=pmos_lvt nfin=5 m=1}
 C {lab_pin.sym} 1820 0 0 1 {name=l61 lab=slave}
 C {lab_pin.sym} 1780 30 0 0 {name=l62 lab=clkb}
 C {lab_pin.sym} 1820 60 0 1 {name=l63 lab=slave_in_up}
 C {lab_pin.sym} 1820 30 0 1 {name=l64 lab=vdd}
-T {3 fins: clock-to-q path} 1920 18 0 0 0.2 0.2 {}
+T {5 fins: opens a clkb delay after the NMOS} 1920 18 0 0 0.2 0.2 {}
 C {nfet.sym} 1800 180 0 0 {name=N6nc model=nmos_lvt nfin=3 m=1}
 C {lab_pin.sym} 1820 150 0 1 {name=l65 lab=slave}
-C {lab_pin.sym} 1780 180 0 0 {name=l66 lab=clkd}
+C {lab_pin.sym} 1780 180 0 0 {name=l66 lab=clk}
 C {lab_pin.sym} 1820 210 0 1 {name=l67 lab=slave_in_down}
 C {lab_pin.sym} 1820 180 0 1 {name=l68 lab=vss}
 T {3 fins: clock-to-q path} 1920 168 0 0 0.2 0.2 {}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 2380 -120 0 1 {name=l84 lab=vdd}
 T {1 fin: keeper, off while the input drives} 2480 -132 0 0 0.2 0.2 {}
 C {pfet.sym} 2360 30 0 0 {name=N8pc model=pmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 2380 0 0 1 {name=l85 lab=slave}
-C {lab_pin.sym} 2340 30 0 0 {name=l86 lab=clkd}
+C {lab_pin.sym} 2340 30 0 0 {name=l86 lab=clk}
 C {lab_pin.sym} 2380 60 0 1 {name=l87 lab=slave_hold_up}
 C {lab_pin.sym} 2380 30 0 1 {name=l88 lab=vdd}
 T {1 fin: keeper, off while the input drives} 2480 18 0 0 0.2 0.2 {}

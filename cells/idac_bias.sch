@@ -16,19 +16,19 @@ C {iopin.sym} -400 -80 0 0 {name=p9 lab=padb}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=vcasc}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p12 lab=vss}
-C {nfet.sym} 0 -300 0 0 {name=N1 model=nmos_lvt nfin=16 m=32}
+C {nfet.sym} 0 -300 0 0 {name=N1 model=nmos_slvt nfin=16 m=32}
 C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=pada}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=vcasc}
 C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=mid_a}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=vss}
-T {pad cascode, as in txseg} 90 -310 0 0 0.2 0.2 {}
+T {pad cascode, slvt to keep Vds under 0.77 V at 3 mA and 1.35 V} 90 -310 0 0 0.2 0.2 {}
 C {nfet.sym} 0 -180 0 0 {name=N2 model=nmos_lvt nfin=16 m=16}
 C {lab_pin.sym} 20 -210 0 1 {name=l17 lab=mid_a}
 C {lab_pin.sym} -20 -180 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l19 lab=low_a}
 C {lab_pin.sym} 20 -180 0 1 {name=l20 lab=vss}
 T {second cascode keeps low_a under 0.7 V at code 0} 90 -190 0 0 0.2 0.2 {}
-C {nfet.sym} 400 -300 0 0 {name=N3 model=nmos_lvt nfin=16 m=32}
+C {nfet.sym} 400 -300 0 0 {name=N3 model=nmos_slvt nfin=16 m=32}
 C {lab_pin.sym} 420 -330 0 1 {name=l21 lab=padb}
 C {lab_pin.sym} 380 -300 0 0 {name=l22 lab=vcasc}
 C {lab_pin.sym} 420 -270 0 1 {name=l23 lab=mid_b}
@@ -38,23 +38,23 @@ C {lab_pin.sym} 420 -210 0 1 {name=l25 lab=mid_b}
 C {lab_pin.sym} 380 -180 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 420 -150 0 1 {name=l27 lab=low_b}
 C {lab_pin.sym} 420 -180 0 1 {name=l28 lab=vss}
-C {nfet.sym} 800 100 0 0 {name=N5 model=nmos_lvt nfin=48 m=1}
+C {nfet.sym} 800 100 0 0 {name=N5 model=nmos_lvt nfin=24 m=1}
 C {lab_pin.sym} 820 70 0 1 {name=l29 lab=low_a}
 C {lab_pin.sym} 780 100 0 0 {name=l30 lab=gate0}
 C {lab_pin.sym} 820 130 0 1 {name=l31 lab=src_a0}
 C {lab_pin.sym} 820 100 0 1 {name=l32 lab=vss}
 T {LSB: 47.6 uA} 890 90 0 0 0.2 0.2 {}
-C {nfet.sym} 800 220 0 0 {name=N6 model=nmos_lvt nfin=48 m=1}
+C {nfet.sym} 800 220 0 0 {name=N6 model=nmos_lvt nfin=24 m=1}
 C {lab_pin.sym} 820 190 0 1 {name=l33 lab=src_a0}
 C {lab_pin.sym} 780 220 0 0 {name=l34 lab=gate0}
 C {lab_pin.sym} 820 250 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 820 220 0 1 {name=l36 lab=vss}
-C {nfet.sym} 1000 100 0 0 {name=N7 model=nmos_lvt nfin=48 m=1}
+C {nfet.sym} 1000 100 0 0 {name=N7 model=nmos_lvt nfin=24 m=1}
 C {lab_pin.sym} 1020 70 0 1 {name=l37 lab=low_b}
 C {lab_pin.sym} 980 100 0 0 {name=l38 lab=gate0}
 C {lab_pin.sym} 1020 130 0 1 {name=l39 lab=src_b0}
 C {lab_pin.sym} 1020 100 0 1 {name=l40 lab=vss}
-C {nfet.sym} 1000 220 0 0 {name=N8 model=nmos_lvt nfin=48 m=1}
+C {nfet.sym} 1000 220 0 0 {name=N8 model=nmos_lvt nfin=24 m=1}
 C {lab_pin.sym} 1020 190 0 1 {name=l41 lab=src_b0}
 C {lab_pin.sym} 980 220 0 0 {name=l42 lab=gate0}
 C {lab_pin.sym} 1020 250 0 1 {name=l43 lab=vss}
@@ -79,22 +79,22 @@ C {lab_pin.sym} 820 -310 0 1 {name=l57 lab=bias_n0}
 C {lab_pin.sym} 780 -280 0 0 {name=l58 lab=bias0}
 C {lab_pin.sym} 820 -250 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 820 -280 0 1 {name=l60 lab=vss}
-C {nfet.sym} 1300 100 0 0 {name=N13 model=nmos_lvt nfin=48 m=2}
+C {nfet.sym} 1300 100 0 0 {name=N13 model=nmos_lvt nfin=24 m=2}
 C {lab_pin.sym} 1320 70 0 1 {name=l61 lab=low_a}
 C {lab_pin.sym} 1280 100 0 0 {name=l62 lab=gate1}
 C {lab_pin.sym} 1320 130 0 1 {name=l63 lab=src_a1}
 C {lab_pin.sym} 1320 100 0 1 {name=l64 lab=vss}
-C {nfet.sym} 1300 220 0 0 {name=N14 model=nmos_lvt nfin=48 m=2}
+C {nfet.sym} 1300 220 0 0 {name=N14 model=nmos_lvt nfin=24 m=2}
 C {lab_pin.sym} 1320 190 0 1 {name=l65 lab=src_a1}
 C {lab_pin.sym} 1280 220 0 0 {name=l66 lab=gate1}
 C {lab_pin.sym} 1320 250 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1320 220 0 1 {name=l68 lab=vss}
-C {nfet.sym} 1500 100 0 0 {name=N15 model=nmos_lvt nfin=48 m=2}
+C {nfet.sym} 1500 100 0 0 {name=N15 model=nmos_lvt nfin=24 m=2}
 C {lab_pin.sym} 1520 70 0 1 {name=l69 lab=low_b}
 C {lab_pin.sym} 1480 100 0 0 {name=l70 lab=gate1}
 C {lab_pin.sym} 1520 130 0 1 {name=l71 lab=src_b1}
 C {lab_pin.sym} 1520 100 0 1 {name=l72 lab=vss}
-C {nfet.sym} 1500 220 0 0 {name=N16 model=nmos_lvt nfin=48 m=2}
+C {nfet.sym} 1500 220 0 0 {name=N16 model=nmos_lvt nfin=24 m=2}
 C {lab_pin.sym} 1520 190 0 1 {name=l73 lab=src_b1}
 C {lab_pin.sym} 1480 220 0 0 {name=l74 lab=gate1}
 C {lab_pin.sym} 1520 250 0 1 {name=l75 lab=vss}
@@ -119,22 +119,22 @@ C {lab_pin.sym} 1320 -310 0 1 {name=l89 lab=bias_n1}
 C {lab_pin.sym} 1280 -280 0 0 {name=l90 lab=bias1}
 C {lab_pin.sym} 1320 -250 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1320 -280 0 1 {name=l92 lab=vss}
-C {nfet.sym} 1800 100 0 0 {name=N21 model=nmos_lvt nfin=48 m=4}
+C {nfet.sym} 1800 100 0 0 {name=N21 model=nmos_lvt nfin=24 m=4}
 C {lab_pin.sym} 1820 70 0 1 {name=l93 lab=low_a}
 C {lab_pin.sym} 1780 100 0 0 {name=l94 lab=gate2}
 C {lab_pin.sym} 1820 130 0 1 {name=l95 lab=src_a2}
 C {lab_pin.sym} 1820 100 0 1 {name=l96 lab=vss}
-C {nfet.sym} 1800 220 0 0 {name=N22 model=nmos_lvt nfin=48 m=4}
+C {nfet.sym} 1800 220 0 0 {name=N22 model=nmos_lvt nfin=24 m=4}
 C {lab_pin.sym} 1820 190 0 1 {name=l97 lab=src_a2}
 C {lab_pin.sym} 1780 220 0 0 {name=l98 lab=gate2}
 C {lab_pin.sym} 1820 250 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 220 0 1 {name=l100 lab=vss}
-C {nfet.sym} 2000 100 0 0 {name=N23 model=nmos_lvt nfin=48 m=4}
+C {nfet.sym} 2000 100 0 0 {name=N23 model=nmos_lvt nfin=24 m=4}
 C {lab_pin.sym} 2020 70 0 1 {name=l101 lab=low_b}
 C {lab_pin.sym} 1980 100 0 0 {name=l102 lab=gate2}
 C {lab_pin.sym} 2020 130 0 1 {name=l103 lab=src_b2}
 C {lab_pin.sym} 2020 100 0 1 {name=l104 lab=vss}
-C {nfet.sym} 2000 220 0 0 {name=N24 model=nmos_lvt nfin=48 m=4}
+C {nfet.sym} 2000 220 0 0 {name=N24 model=nmos_lvt nfin=24 m=4}
 C {lab_pin.sym} 2020 190 0 1 {name=l105 lab=src_b2}
 C {lab_pin.sym} 1980 220 0 0 {name=l106 lab=gate2}
 C {lab_pin.sym} 2020 250 0 1 {name=l107 lab=vss}
@@ -159,22 +159,22 @@ C {lab_pin.sym} 1820 -310 0 1 {name=l121 lab=bias_n2}
 C {lab_pin.sym} 1780 -280 0 0 {name=l122 lab=bias2}
 C {lab_pin.sym} 1820 -250 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1820 -280 0 1 {name=l124 lab=vss}
-C {nfet.sym} 2300 100 0 0 {name=N29 model=nmos_lvt nfin=48 m=8}
+C {nfet.sym} 2300 100 0 0 {name=N29 model=nmos_lvt nfin=24 m=8}
 C {lab_pin.sym} 2320 70 0 1 {name=l125 lab=low_a}
 C {lab_pin.sym} 2280 100 0 0 {name=l126 lab=gate3}
 C {lab_pin.sym} 2320 130 0 1 {name=l127 lab=src_a3}
 C {lab_pin.sym} 2320 100 0 1 {name=l128 lab=vss}
-C {nfet.sym} 2300 220 0 0 {name=N30 model=nmos_lvt nfin=48 m=8}
+C {nfet.sym} 2300 220 0 0 {name=N30 model=nmos_lvt nfin=24 m=8}
 C {lab_pin.sym} 2320 190 0 1 {name=l129 lab=src_a3}
 C {lab_pin.sym} 2280 220 0 0 {name=l130 lab=gate3}
 C {lab_pin.sym} 2320 250 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 2320 220 0 1 {name=l132 lab=vss}
-C {nfet.sym} 2500 100 0 0 {name=N31 model=nmos_lvt nfin=48 m=8}
+C {nfet.sym} 2500 100 0 0 {name=N31 model=nmos_lvt nfin=24 m=8}
 C {lab_pin.sym} 2520 70 0 1 {name=l133 lab=low_b}
 C {lab_pin.sym} 2480 100 0 0 {name=l134 lab=gate3}
 C {lab_pin.sym} 2520 130 0 1 {name=l135 lab=src_b3}
 C {lab_pin.sym} 2520 100 0 1 {name=l136 lab=vss}
-C {nfet.sym} 2500 220 0 0 {name=N32 model=nmos_lvt nfin=48 m=8}
+C {nfet.sym} 2500 220 0 0 {name=N32 model=nmos_lvt nfin=24 m=8}
 C {lab_pin.sym} 2520 190 0 1 {name=l137 lab=src_b3}
 C {lab_pin.sym} 2480 220 0 0 {name=l138 lab=gate3}
 C {lab_pin.sym} 2520 250 0 1 {name=l139 lab=vss}
@@ -199,22 +199,22 @@ C {lab_pin.sym} 2320 -310 0 1 {name=l153 lab=bias_n3}
 C {lab_pin.sym} 2280 -280 0 0 {name=l154 lab=bias3}
 C {lab_pin.sym} 2320 -250 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2320 -280 0 1 {name=l156 lab=vss}
-C {nfet.sym} 2800 100 0 0 {name=N37 model=nmos_lvt nfin=48 m=16}
+C {nfet.sym} 2800 100 0 0 {name=N37 model=nmos_lvt nfin=24 m=16}
 C {lab_pin.sym} 2820 70 0 1 {name=l157 lab=low_a}
 C {lab_pin.sym} 2780 100 0 0 {name=l158 lab=gate4}
 C {lab_pin.sym} 2820 130 0 1 {name=l159 lab=src_a4}
 C {lab_pin.sym} 2820 100 0 1 {name=l160 lab=vss}
-C {nfet.sym} 2800 220 0 0 {name=N38 model=nmos_lvt nfin=48 m=16}
+C {nfet.sym} 2800 220 0 0 {name=N38 model=nmos_lvt nfin=24 m=16}
 C {lab_pin.sym} 2820 190 0 1 {name=l161 lab=src_a4}
 C {lab_pin.sym} 2780 220 0 0 {name=l162 lab=gate4}
 C {lab_pin.sym} 2820 250 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 2820 220 0 1 {name=l164 lab=vss}
-C {nfet.sym} 3000 100 0 0 {name=N39 model=nmos_lvt nfin=48 m=16}
+C {nfet.sym} 3000 100 0 0 {name=N39 model=nmos_lvt nfin=24 m=16}
 C {lab_pin.sym} 3020 70 0 1 {name=l165 lab=low_b}
 C {lab_pin.sym} 2980 100 0 0 {name=l166 lab=gate4}
 C {lab_pin.sym} 3020 130 0 1 {name=l167 lab=src_b4}
 C {lab_pin.sym} 3020 100 0 1 {name=l168 lab=vss}
-C {nfet.sym} 3000 220 0 0 {name=N40 model=nmos_lvt nfin=48 m=16}
+C {nfet.sym} 3000 220 0 0 {name=N40 model=nmos_lvt nfin=24 m=16}
 C {lab_pin.sym} 3020 190 0 1 {name=l169 lab=src_b4}
 C {lab_pin.sym} 2980 220 0 0 {name=l170 lab=gate4}
 C {lab_pin.sym} 3020 250 0 1 {name=l171 lab=vss}
@@ -239,22 +239,22 @@ C {lab_pin.sym} 2820 -310 0 1 {name=l185 lab=bias_n4}
 C {lab_pin.sym} 2780 -280 0 0 {name=l186 lab=bias4}
 C {lab_pin.sym} 2820 -250 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 2820 -280 0 1 {name=l188 lab=vss}
-C {nfet.sym} 3300 100 0 0 {name=N45 model=nmos_lvt nfin=48 m=32}
+C {nfet.sym} 3300 100 0 0 {name=N45 model=nmos_lvt nfin=24 m=32}
 C {lab_pin.sym} 3320 70 0 1 {name=l189 lab=low_a}
 C {lab_pin.sym} 3280 100 0 0 {name=l190 lab=gate5}
 C {lab_pin.sym} 3320 130 0 1 {name=l191 lab=src_a5}
 C {lab_pin.sym} 3320 100 0 1 {name=l192 lab=vss}
-C {nfet.sym} 3300 220 0 0 {name=N46 model=nmos_lvt nfin=48 m=32}
+C {nfet.sym} 3300 220 0 0 {name=N46 model=nmos_lvt nfin=24 m=32}
 C {lab_pin.sym} 3320 190 0 1 {name=l193 lab=src_a5}
 C {lab_pin.sym} 3280 220 0 0 {name=l194 lab=gate5}
 C {lab_pin.sym} 3320 250 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 3320 220 0 1 {name=l196 lab=vss}
-C {nfet.sym} 3500 100 0 0 {name=N47 model=nmos_lvt nfin=48 m=32}
+C {nfet.sym} 3500 100 0 0 {name=N47 model=nmos_lvt nfin=24 m=32}
 C {lab_pin.sym} 3520 70 0 1 {name=l197 lab=low_b}
 C {lab_pin.sym} 3480 100 0 0 {name=l198 lab=gate5}
 C {lab_pin.sym} 3520 130 0 1 {name=l199 lab=src_b5}
 C {lab_pin.sym} 3520 100 0 1 {name=l200 lab=vss}
-C {nfet.sym} 3500 220 0 0 {name=N48 model=nmos_lvt nfin=48 m=32}
+C {nfet.sym} 3500 220 0 0 {name=N48 model=nmos_lvt nfin=24 m=32}
 C {lab_pin.sym} 3520 190 0 1 {name=l201 lab=src_b5}
 C {lab_pin.sym} 3480 220 0 0 {name=l202 lab=gate5}
 C {lab_pin.sym} 3520 250 0 1 {name=l203 lab=vss}

@@ -30,49 +30,49 @@ C {lab_pin.sym} 700 -150 0 1 {name=l9 lab=pull_up}
 C {lab_pin.sym} 660 -120 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 700 -90 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 700 -120 0 1 {name=l12 lab=vdd}
-T {2 fins: 100 ps of slack, minimum size} 800 -132 0 0 0.2 0.2 {}
+T {2 fins: three UI to settle} 800 -132 0 0 0.2 0.2 {}
 C {pfet.sym} 680 30 0 0 {name=N2b model=pmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 700 0 0 1 {name=l13 lab=pull_up}
 C {lab_pin.sym} 660 30 0 0 {name=l14 lab=sel_b}
 C {lab_pin.sym} 700 60 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 700 30 0 1 {name=l16 lab=vdd}
-T {2 fins: 100 ps of slack, minimum size} 800 18 0 0 0.2 0.2 {}
+T {2 fins: three UI to settle} 800 18 0 0 0.2 0.2 {}
 C {pfet.sym} 680 180 0 0 {name=N2c model=pmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 700 150 0 1 {name=l17 lab=y_b}
 C {lab_pin.sym} 660 180 0 0 {name=l18 lab=b}
 C {lab_pin.sym} 700 210 0 1 {name=l19 lab=pull_up}
 C {lab_pin.sym} 700 180 0 1 {name=l20 lab=vdd}
-T {2 fins: 100 ps of slack, minimum size} 800 168 0 0 0.2 0.2 {}
+T {2 fins: three UI to settle} 800 168 0 0 0.2 0.2 {}
 C {pfet.sym} 680 330 0 0 {name=N2d model=pmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 700 300 0 1 {name=l21 lab=y_b}
 C {lab_pin.sym} 660 330 0 0 {name=l22 lab=sel}
 C {lab_pin.sym} 700 360 0 1 {name=l23 lab=pull_up}
 C {lab_pin.sym} 700 330 0 1 {name=l24 lab=vdd}
-T {2 fins: 100 ps of slack, minimum size} 800 318 0 0 0.2 0.2 {}
+T {2 fins: three UI to settle} 800 318 0 0 0.2 0.2 {}
 C {nfet.sym} 680 480 0 0 {name=N3a model=nmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 700 450 0 1 {name=l25 lab=y_b}
 C {lab_pin.sym} 660 480 0 0 {name=l26 lab=a}
 C {lab_pin.sym} 700 510 0 1 {name=l27 lab=pass_a}
 C {lab_pin.sym} 700 480 0 1 {name=l28 lab=vss}
-T {2 fins: 100 ps of slack, minimum size} 800 468 0 0 0.2 0.2 {}
+T {2 fins: three UI to settle} 800 468 0 0 0.2 0.2 {}
 C {nfet.sym} 680 630 0 0 {name=N3b model=nmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 700 600 0 1 {name=l29 lab=pass_a}
 C {lab_pin.sym} 660 630 0 0 {name=l30 lab=sel_b}
 C {lab_pin.sym} 700 660 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 700 630 0 1 {name=l32 lab=vss}
-T {2 fins: 100 ps of slack, minimum size} 800 618 0 0 0.2 0.2 {}
+T {2 fins: three UI to settle} 800 618 0 0 0.2 0.2 {}
 C {nfet.sym} 680 780 0 0 {name=N3c model=nmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 700 750 0 1 {name=l33 lab=y_b}
 C {lab_pin.sym} 660 780 0 0 {name=l34 lab=b}
 C {lab_pin.sym} 700 810 0 1 {name=l35 lab=pass_b}
 C {lab_pin.sym} 700 780 0 1 {name=l36 lab=vss}
-T {2 fins: 100 ps of slack, minimum size} 800 768 0 0 0.2 0.2 {}
+T {2 fins: three UI to settle} 800 768 0 0 0.2 0.2 {}
 C {nfet.sym} 680 930 0 0 {name=N3d model=nmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 700 900 0 1 {name=l37 lab=pass_b}
 C {lab_pin.sym} 660 930 0 0 {name=l38 lab=sel}
 C {lab_pin.sym} 700 960 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 700 930 0 1 {name=l40 lab=vss}
-T {2 fins: 100 ps of slack, minimum size} 800 918 0 0 0.2 0.2 {}
+T {2 fins: three UI to settle} 800 918 0 0 0.2 0.2 {}
 T {output} 1200 -230 0 0 0.3 0.3 {}
 C {pfet.sym} 1240 -120 0 0 {name=N4p model=pmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 1260 -150 0 1 {name=l41 lab=y}

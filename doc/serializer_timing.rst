@@ -26,19 +26,19 @@ the retimer takes it on the CK2 fall (the rise of CK2B) a half cycle later.
      - Used by
    * - P0
      - 0, 250
-     - ``sel3``, lane 1 retime, slot 0
+     - ``sel0``, lane 1 retime, slot 0
    * - P90
      - 62.5, 312.5
-     - ``sel0``, lane 2 retime, slot 1
+     - ``sel1``, lane 2 retime, slot 1
    * - P180
      - 125, 375
-     - ``sel1``, lane 3 retime, slot 2
+     - ``sel2``, lane 3 retime, slot 2
    * - P270
      - 187.5, 437.5
-     - ``sel2``, lane 0 retime, slot 3
+     - ``sel3``, lane 0 retime, slot 3
    * - CK2
      - 468.75
-     - ``U`` register, sampled by ``sel0`` and ``sel1``
+     - ``U`` register, sampled by ``sel1`` and ``sel2``
    * - CK2B
      - 218.75
      - ``W`` register
@@ -114,9 +114,9 @@ With the byte captured into ``W`` at 218.75, the bits are retimed as follows.
      - 937.5 to 1000
 
 ``W`` changes again at about 740 and ``U`` at about 990, so every read of either register sits
-at least 100 ps away from a change. An earlier form of the plan read all eight bits from ``W``
-alone, which left a capture window of about one UI. That form also chose between b_k and b_(k+4)
-with selects toggled on both CK2 edges, so a 55/45 CK2 left only a few ps of setup.
+at least 100 ps away from a change. Reading all eight bits from ``W`` alone would use it for
+437.5 ps of every 500 ps and leave its capture edge a window of about one UI. Selects toggled on
+both CK2 edges would make the timing depend on CK2 duty.
 
 Half-cycle select
 -----------------
@@ -126,22 +126,30 @@ from a divider on the 4 GHz phases, because a divider starts in a random state a
 halves on half of all power-ups. ngspice always starts the same way, so a simulation would never
 show that failure.
 
-CK2 is sampled only on the P90 and P180 rises, whose edges are 93.75 ps away from both CK2 edges.
+CK2 is sampled only on the P90 and P180 rises, whose edges are 93.75 ps away from both CK2
+edges.
 
-* ``sel0`` = CK2 sampled on P90
-* ``sel1`` = CK2 sampled on P180
-* ``sel2`` = ``sel0`` sampled on P270
-* ``sel3`` = ``sel1`` sampled on P0
+* ``sel1`` = CK2 sampled on P90
+* ``sel2`` = CK2 sampled on P180
+* ``sel3`` = ``sel1`` sampled on P270
+* ``sel0`` = ``sel2_b`` sampled on P0 (``sel2`` inverted two phases later, which is the same as
+  ``sel2`` six phases later)
 
-``sel_k`` is high while lane *k* takes the upper half. For example, ``sel0`` samples CK2 high at
-562.5 and lane 0 retimes b4 from ``U[0]`` at 687.5. It samples CK2 low at 812.5 and lane 0
-retimes b0 of the next byte from ``W[0]`` at 937.5. Every select hop has 125 ps, and ``sel_k``
-settles two UI before lane *k* is retimed. The first CK2 period after power-up sets all four
-selects, and the bench sees correct bits from the first byte.
+``sel_k`` is high while lane *k* takes the upper half. It changes on phase *k*, one UI after lane
+*k* is retimed, so the ``mux2`` has three UI to settle before the next retime edge. For example,
+``sel1`` samples CK2 high at 562.5 and lane 1 retimes b5 from ``U[1]`` at 750. It samples CK2 low
+at 812.5 and lane 1 retimes b1 of the next byte from ``W[1]`` at 1000. The first CK2 period after
+power-up sets all four selects, and the bench sees correct bits from the first byte.
+
+We first retimed each select on phase *k+1*, halfway between two retime edges of lane *k*, and
+built the chain with one UI per hop. At slow that chain needed 61.5 ps of clock-to-q plus setup in
+a 62.5 ps hop, before any wire loads were doubled. Halfway timing also left only 45 ps of setup at the retime flops at slow against
+150 ps of hold, because the select flop and the ``mux2`` take about 80 ps together. The present
+form gives every copy hop 125 ps and balances the retime windows.
 
 CK2 duty does not matter within 45/55 and 55/45. The fall is the edge that the 16:8 stage and
 ``W`` are timed to, and a duty error moves the rise by up to 25 ps. That still leaves 68 ps
-between a CK2 rise and the nearest ``sel0`` or ``sel1`` sample.
+between a CK2 rise and the nearest ``sel1`` or ``sel2`` sample.
 
 Quarter-rate mux
 ----------------
@@ -164,7 +172,7 @@ shared node then carries the drains of eight stacks, about 6 fF, and a three-hig
 only 113 uA at 10 fins, so widening the stacks does not help. That version had 21 to 23 ps edges
 and 22 ps of data-dependent crossing spread at typical. The pulse and transmission-gate form
 keeps the shared node small. It gives 14 ps edges into 10 fF and under 1 ps of crossing spread,
-and it loads each phase with 4.3 fF instead of roughly 8 fF per mux.
+and each phase drives 36 gate fins per mux instead of 80.
 
 Cells
 -----
@@ -191,8 +199,12 @@ Cells
 The ``dff`` is a static master-slave flop with clocked-inverter latches and its own two-inverter
 clock buffer. It is static because ``W`` and ``U`` hold data for a whole 500 ps cycle, and a
 dynamic flop such as TSPC would leave nodes floating for that long. The clocked-inverter input
-keeps the storage node off the driving net, and the local buffer presents one small inverter to
-each clock line. The keepers are clocked too, so they never fight the input.
+keeps the storage node off the driving net, and the keepers are clocked too, so they never fight
+the input. The slave's NMOS takes the clock pin directly and its PMOS takes ``clkb``, so the slave
+opens within one inverter delay of the edge. The master closes one to two inverter delays after
+the edge, but the measured hold stays negative at every corner. Driving the slave from the
+buffered clock pair cost 7 ps of clock-to-q at typical and 9 ps at slow, which came out of the
+mux slot setup.
 
 The ``mux4`` outputs are designed for 8 fF each. The present output stage puts 32 tap-select
 inputs on each of main, mainb, post and postb, about 10 fF with their wire loads, and the bench
@@ -231,7 +243,8 @@ one UI later. The eye is one UI less the spread of the VDD/2 crossings after the
 register windows are the time from the last data crossing to each capture edge (setup) and from
 the edge to the next data crossing (hold). For a mux slot the hold runs from the end of the post
 slot. Both decks are written for typical, and the other corners swap the model file, the
-``.param`` line and ``.temp``.
+``.param`` line and ``.temp``. The serializer deck sets ``rshunt`` to 10 Gohm, because the
+operating point with eight kit flops does not converge at 0 C without it.
 
 The kit flop netlist is included from ``build/kit/DFFHQNx1_ASAP7_75t_R.sp``. It is the kit's
 DFFHQNx1 from ``asap7sc7p5t_28_R.sp`` with every M line turned into an N instance and W= dropped.
@@ -243,7 +256,7 @@ it the complement of each bit.
 Results
 -------
 
-Flop timing from ``ser_dff.sp``. The _1 and _0 columns are for a captured 1 and 0.
+Flop timing from ``ser_dff.sp``, in ps. Columns marked 1 and 0 are for a captured 1 and 0.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-* pavdrive 8:4 retimer and 4:1 muxes. The bench places CK2 so that it falls at 218.75 ps (mod 500 ps) when P0 rises at 0.
+* pavdrive 8:4 retimer and 4:1 muxes. CK2 must fall 218.75 ps (mod 500 ps) after a P0 rise, as seen at these pins.
 
 .subckt serializer d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b p0 p90 p180 p270 main mainb post postb vdd vss
 
@@ -18,14 +18,14 @@ xu1 w5 ck2 u1 u1_b vdd vss dff
 xu2 w6 ck2 u2 u2_b vdd vss dff
 xu3 w7 ck2 u3 u3_b vdd vss dff
 
-* half-cycle select
+* half-cycle select, high while lane k takes the upper half
 * CK2 is sampled only on P90 and P180, whose edges are the farthest from both CK2 edges.
-* sel2 and sel3 copy them two phases later, so every select hop has 125 ps, and sel_k
-* settles two UI before lane k is retimed.
-xs0 ck2 p90 sel0 sel0_b vdd vss dff
-xs1 ck2 p180 sel1 sel1_b vdd vss dff
-xs2 sel0 p270 sel2 sel2_b vdd vss dff
-xs3 sel1 p0 sel3 sel3_b vdd vss dff
+* sel_k changes one UI after lane k is retimed, which leaves three UI for the mux2 to settle.
+* sel0 is sel2 two phases later and inverted, which equals sel2 six phases later.
+xs1 ck2 p90 sel1 sel1_b vdd vss dff
+xs2 ck2 p180 sel2 sel2_b vdd vss dff
+xs3 sel1 p270 sel3 sel3_b vdd vss dff
+xs0 sel2_b p0 sel0 sel0_b vdd vss dff
 
 * lower or upper half
 xm0 w0 u0 sel0 next0 vdd vss mux2

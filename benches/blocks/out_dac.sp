@@ -58,6 +58,12 @@ Xout main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2
 .control
 let vdd = @vdd[dc]
 let total = vector(64)
+let bias = vector(64)
+let floor = vector(2)
+let levels = vector(8)
+let bias_edges = vector(3)
+
+* modulation DAC, idle low, every code
 let code = 0
 repeat 64
   alter vm0 dc = vdd * (code - 2 * floor(code / 2))
@@ -70,12 +76,22 @@ repeat 64
   let total[code] = -(i(vpada) + i(vpadb))
   let code = code + 1
 end
-print total
+let total_ma = total * 1e3
+print total_ma
+let mod_min_step_ua = vecmin(total[1,63] - total[0,62]) * 1e6
+let mod_full_scale_ma = total[63] * 1e3
+print mod_min_step_ua mod_full_scale_ma
 
-* monotonic check
-let steps = total[1,63] - total[0,62]
-let min_step = vecmin(steps)
-print min_step
+* predriver levels and bias nodes at code 63
+let levels[0] = v(xout.gp_main)
+let levels[1] = v(xout.gn_main)
+let levels[2] = v(xout.gp_main) - v(xout.gn_main)
+let levels[3] = v(xout.vtail)
+let levels[4] = v(xout.vbias)
+let levels[5] = v(xout.vcasc)
+let levels[6] = v(xout.xmod.pref)
+let levels[7] = -i(vdd) * 1e3
+print levels
 
 * idle floor at codes 0 and 63
 alter vidle dc = vdd
@@ -86,8 +102,7 @@ alter vm3 dc = 0
 alter vm4 dc = 0
 alter vm5 dc = 0
 op
-let floor_code0 = -(i(vpada) + i(vpadb))
-let floor_code0_pada = -i(vpada)
+let floor[0] = -(i(vpada) + i(vpadb))
 alter vm0 dc = vdd
 alter vm1 dc = vdd
 alter vm2 dc = vdd
@@ -95,11 +110,11 @@ alter vm3 dc = vdd
 alter vm4 dc = vdd
 alter vm5 dc = vdd
 op
-let floor_code63 = -(i(vpada) + i(vpadb))
-let swing_main = v(xout.gp_main) - v(xout.gn_main)
-print floor_code0 floor_code0_pada floor_code63 swing_main v(xout.gp_main) v(xout.gn_main) v(xout.vtail) v(xout.vbias) i(vdd)
+let floor[1] = -(i(vpada) + i(vpadb))
+let idle_floor_ma = floor * 1e3
+print idle_floor_ma
 
-* bias DAC with the modulation off: current into each pad
+* bias DAC with the modulation off, current into pad A at every code
 alter vidle dc = 0
 alter vm0 dc = 0
 alter vm1 dc = 0
@@ -107,7 +122,6 @@ alter vm2 dc = 0
 alter vm3 dc = 0
 alter vm4 dc = 0
 alter vm5 dc = 0
-let bias = vector(64)
 let code = 0
 repeat 64
   alter vb0 dc = vdd * (code - 2 * floor(code / 2))
@@ -120,23 +134,24 @@ repeat 64
   let bias[code] = -i(vpada)
   let code = code + 1
 end
-print bias
-let bias_steps = bias[1,63] - bias[0,62]
-let bias_min_step = vecmin(bias_steps)
-let bias_b_minus_a = -i(vpadb) - bias[63]
-print bias_min_step bias_b_minus_a
+let bias_ma = bias * 1e3
+print bias_ma
+let bias_min_step_ua = vecmin(bias[1,63] - bias[0,62]) * 1e6
+let bias_a_minus_b_ua = (bias[63] + i(vpadb)) * 1e6
+print bias_min_step_ua bias_a_minus_b_ua
 
-* bias DAC headroom at full code, pads together from 0.35 to 1.35 V
-alter vpadb dc = 0.35
+* bias DAC at full code with both pads at 0.35 V and at 1.35 V
 alter vpada dc = 0.35
+alter vpadb dc = 0.35
 op
-let bias63_0v35 = -i(vpada)
-alter vpadb dc = 1.35
+let bias_edges[0] = -i(vpada)
 alter vpada dc = 1.35
+alter vpadb dc = 1.35
 op
-let bias63_1v35 = -i(vpada)
-let bias_c1_vds_1v35 = v(pada) - v(xout.xbias.mid_a)
-print bias63_0v35 bias63_1v35 bias_c1_vds_1v35
+let bias_edges[1] = -i(vpada)
+let bias_edges[2] = v(pada) - v(xout.xbias.mid_a)
+let bias_edges_ma = bias_edges * 1e3
+print bias_edges_ma
 
 * cascode gate against VANODE
 dc vanode 2.755 3.045 0.145

@@ -83,20 +83,70 @@ Xout main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2
 + tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0 outstage
 Xfar pada padb vanode farend
 
-.tran 1p 10n
+.tran 1.25p 10n
 .options maxstep=1p
 
 .control
 run
 write out_tran.raw
+
+* laser and replica currents, idle floor and data
 let ilaser = i(v.xfar.xlaser.vjunc)
 let ireplica = i(v.xfar.xreplica.vjunc)
-meas tran idle_laser_ma avg ilaser from=1.5n to=2n
-meas tran idle_replica_ma avg ireplica from=1.5n to=2n
+meas tran idle_laser avg ilaser from=1.5n to=2n
+meas tran idle_replica avg ireplica from=1.5n to=2n
 meas tran data_laser_max max ilaser from=3n to=10n
 meas tran data_laser_min min ilaser from=3n to=10n
 meas tran data_laser_avg avg ilaser from=3n to=10n
-meas tran vdd_avg avg i(vdd) from=3n to=10n
-meas tran vanode_avg avg i(vanode) from=3n to=10n
+meas tran pada_min min v(pada) from=0 to=10n
+meas tran pada_max max v(pada) from=0 to=10n
+meas tran padb_min min v(padb) from=0 to=10n
+meas tran padb_max max v(padb) from=0 to=10n
+meas tran ivdd avg i(vdd) from=3n to=10n
+meas tran ivanode avg i(vanode) from=3n to=10n
+let idle_laser_ma = idle_laser * 1e3
+let idle_replica_ma = idle_replica * 1e3
+let data_laser_avg_ma = data_laser_avg * 1e3
+let vdd_power_mw = -ivdd * v(vdd)[0] * 1e3
+let vanode_power_mw = -ivanode * v(vanode)[0] * 1e3
+print idle_laser_ma idle_replica_ma data_laser_avg_ma vdd_power_mw vanode_power_mw
+print pada_min pada_max padb_min padb_max
+
+* junction eye: every bit from 3 ns on, sampled at each of 50 phases a UI
+* over a latency of 1 to 5 UI; the time step is UI/50 after linearize
+let ij = i(v.xfar.xlaser.vjunc)
+linearize ij
+compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1
+let nph = 50
+let k0 = 48
+let best = -1
+let bestlat = 0
+let lat = 50
+repeat 200
+  let lo1 = 1
+  let hi0 = -1
+  let k = k0
+  repeat 100
+    let val = ij[k * nph + lat]
+    if bits[k - 127 * floor(k / 127)] > 0.5
+      if val < lo1
+        let lo1 = val
+      end
+    else
+      if val > hi0
+        let hi0 = val
+      end
+    end
+    let k = k + 1
+  end
+  if lo1 - hi0 > best
+    let best = lo1 - hi0
+    let bestlat = lat
+  end
+  let lat = lat + 1
+end
+let eye_height_ma = best * 1e3
+let eye_latency_ui = bestlat / nph
+print eye_height_ma eye_latency_ui
 .endc
 .end

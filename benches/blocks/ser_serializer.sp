@@ -13,6 +13,10 @@ Serializer: PRBS7 through the 8:4 retimer and both 4:1 muxes, CK2 at 50, 45 and 
 
 .param duty=0.5
 
+* Without a shunt the operating point with eight kit flops fails at 0 C. 10 Gohm per node moves
+* no figure.
+.options rshunt=1e10
+
 vdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 
@@ -99,7 +103,7 @@ xload_postb postb vdd 0 tap_inputs
 .save v(ck2) v(ck2b) v(p0) v(p90) v(p180) v(p270)
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .save v(xdut.w4) v(xdut.w5) v(xdut.w6) v(xdut.w7)
-.save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
+.save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel2_b) v(xdut.sel3)
 .save v(xdut.next0) v(xdut.next1) v(xdut.next2) v(xdut.next3)
 .save v(xdut.lane0) v(xdut.lane1) v(xdut.lane2) v(xdut.lane3)
 
@@ -114,7 +118,7 @@ set stop = 9.7n
 set outs = ( main post )
 
 * register inputs, their clocks and the clock edge that ends the hold window
-set dnets = ( d0 d1 d2 d3 d4 d5 d6 d7 xdut.w4 xdut.w5 xdut.w6 xdut.w7 ck2 ck2 xdut.sel0 xdut.sel1 xdut.next0 xdut.next1 xdut.next2 xdut.next3 xdut.lane0 xdut.lane1 xdut.lane2 xdut.lane3 )
+set dnets = ( d0 d1 d2 d3 d4 d5 d6 d7 xdut.w4 xdut.w5 xdut.w6 xdut.w7 ck2 ck2 xdut.sel1 xdut.sel2_b xdut.next0 xdut.next1 xdut.next2 xdut.next3 xdut.lane0 xdut.lane1 xdut.lane2 xdut.lane3 )
 set cnets = ( ck2b ck2b ck2b ck2b ck2b ck2b ck2b ck2b ck2 ck2 ck2 ck2 p90 p180 p270 p0 p270 p0 p90 p180 p0 p90 p180 p270 )
 set hedge = ( rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise rise fall fall fall fall )
 set group = ( 1 1 1 1 1 1 1 1 2 2 2 2 3 3 3 3 4 4 4 4 5 5 5 5 )
