@@ -15,10 +15,9 @@ build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym
 test: cells
 	$(PYTHON) -m pytest -q
 
-# whole transistor lane at one corner, through the sign-off tool's own corner set-up
+# whole transistor lane at one corner, about 30 CPU minutes
 lane: cells
-	signoff sim signoff/pavdrive.toml lane --corner $(CORNER)
-	cp build/signoff/pavdrive.sim.lane/spec/lane/$(CORNER)/eye.png doc/plots/eye_$(CORNER).png
+	$(PYTHON) benches/lane.py --corner $(CORNER) --png doc/plots/eye_$(CORNER).png
 
 signoff: cells
 	signoff run signoff/pavdrive.toml

@@ -76,7 +76,7 @@ lands.
      - medium
      - The retimer uses CK2's falling edge for the byte register and its rising edge only for the
        upper half, each with about 100 ps of margin, and samples CK2 for the half select on P90
-       only, 94 ps from its edges.
+       and P180 only, 94 ps from its edges.
      - serializer block bench with CK2 at 45/55 and 55/45; lane bench at every corner
    * - 9
      - Fixing the diode rather than the whole laser at 2.05 V made the laser drop 2.77 V at
@@ -105,8 +105,8 @@ lands.
      - A half select made by a divider on the 4 GHz phases starts in a random state, so half of
        all power-ups swap b_k with b_(k+4). ngspice always starts the same way and cannot show it.
      - high
-     - The half select is CK2 itself, sampled on P90 and passed on phase by phase (P180, P270,
-       P0), so it has a defined phase from the first CK2 cycle.
+     - The half select is CK2 itself, sampled on P90 and P180 (94 ps from its edges) and copied
+       on P270 and P0, so it has a defined phase from the first CK2 cycle.
      - serializer block bench (bit order checked against the PRBS, CK2 at 45/55 and 55/45)
    * - 13
      - A CK2 falling edge inside the byte's retiming window sends b1 to b7 and then b0, while a

@@ -51,6 +51,32 @@ CK2 placed without the clock path's delay
    half-select sample. The bench's clock source now moves CK2 by the typical delay of 80 ps, so
    the corner spread of about 15 ps is all that remains.
 
+Serializer
+----------
+
+Stacked-clock 4:1 mux slow and data-dependent
+   Four three-high clocked stacks on one shared node gave 21 to 23 ps edges into 8 fF and 22 ps
+   of crossing spread at typical. The shared node carried eight stack drains, and a three-high
+   stack gives only 113 uA at 10 fins, so widening did not help. The mux4 now makes a slot pulse
+   pair for each slot and passes each bit through a transmission gate, with under 1 ps of spread
+   and 14 ps edges.
+
+Retimer flop too slow
+   Clock-to-q was 37 ps at typical, with a 3-fin output driver into two mux4 lanes and the slave
+   latch behind two clock inverters. The driver is larger and the slave's NMOS takes the raw
+   clock, which gives 24 ps at typical and 31 ps at slow.
+
+One-UI select hops
+   Passing the half select from phase to phase in one-UI hops needed 61.5 ps of each 62.5 ps at
+   slow, and toggling the selects halfway between retime edges left 45 ps of retime setup. CK2
+   is now sampled on both P90 and P180, each 94 ps from its edges, and copied in 125 ps hops, so
+   each select has three UI to settle and the retime setup is 119 ps at slow.
+
+Operating point at 0 C
+   With eight kit flops and the retimer's dynamic nodes, gmin and source stepping both failed at
+   the fast corner. The lane deck and the serializer bench add 1 Gohm (10 Gohm in the block
+   bench) from every node to ground, which loads a node by at most 1 nA.
+
 Netlists
 --------
 

@@ -49,7 +49,10 @@ For example, with only the serializer on transistors::
 Results
 -------
 
-All runs use ``benches/lane.py`` with the far end in ``benches/farend.sp``.
+All runs use ``benches/lane.py`` with the far end in ``benches/farend.sp``. The swaps of the
+clock path alone and of the output stage alone were not run as separate steps: the output stage
+and the clock path went in together after the serializer, and the whole transistor lane closed
+at the first try.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +75,25 @@ All runs use ``benches/lane.py`` with the far end in ``benches/farend.sp``.
      - 2.30
      - 0.93
      - ``--corner typical --behavioural clocking,outstage``
+   * - all three
+     - 318
+     - 0
+     - 2.22
+     - 0.876
+     - sign-off run, typical
+   * - all three
+     - 317
+     - 0
+     - 1.96
+     - 0.808
+     - sign-off run, slow
+   * - all three
+     - 318
+     - 0
+     - 2.34
+     - 0.924
+     - sign-off run, fast
 
-The run with every block behavioural took 1.05 CPU seconds a bit, most of it in the eight kit
-flops, and ``doc/plots/eye_typical.png`` is its eye. With the serializer on transistors the run
-took 3.8 CPU seconds a bit. Its largest lane stress was 0.762 V (drain to source in a serializer
-mux2), and the kit flops reached 0.86 V.
+The behavioural run took 1.05 CPU seconds a bit, most of it in the eight kit flops, and the whole
+transistor lane takes 5.1 to 5.6. ``doc/plots/eye_typical.png`` is the eye of the whole transistor
+lane at typical.

@@ -142,10 +142,11 @@ at 812.5 and lane 1 retimes b1 of the next byte from ``W[1]`` at 1000. The first
 power-up sets all four selects, and the bench sees correct bits from the first byte.
 
 We first retimed each select on phase *k+1*, halfway between two retime edges of lane *k*, and
-built the chain with one UI per hop. At slow that chain needed 61.5 ps of clock-to-q plus setup in
-a 62.5 ps hop, before any wire loads were doubled. Halfway timing also left only 45 ps of setup at the retime flops at slow against
-150 ps of hold, because the select flop and the ``mux2`` take about 80 ps together. The present
-form gives every copy hop 125 ps and balances the retime windows.
+built the chain with one UI per hop. With the first flop that chain needed 61.5 ps of clock-to-q
+plus setup at slow in a 62.5 ps hop, before any wire loads were doubled. Halfway timing also left
+only 45 ps of setup at the retime flops at slow against 150 ps of hold, because the select flop
+and the ``mux2`` take about 80 ps together. The present form gives every copy hop 125 ps and
+balances the retime windows.
 
 CK2 duty does not matter within 45/55 and 55/45. The fall is the edge that the 16:8 stage and
 ``W`` are timed to, and a duty error moves the rise by up to 25 ps. That still leaves 68 ps
@@ -168,9 +169,9 @@ stable from one UI before its main slot to one UI after its post slot, so the ex
 in the ``outb`` half never shows up at the output.
 
 We first built the mux as four clocked stacks (data, phase *k*, phase *k-1*) on one shared node. The
-shared node then carries the drains of eight stacks, about 6 fF, and a three-high stack gives
-only 113 uA at 10 fins, so widening the stacks does not help. That version had 21 to 23 ps edges
-and 22 ps of data-dependent crossing spread at typical. The pulse and transmission-gate form
+shared node then carries the drains of eight stacks, an estimated 6 fF, and a three-high stack
+gives only 113 uA at 10 fins, so widening the stacks does not help. That version had 21 to 23 ps
+edges into 8 fF and 22 ps of data-dependent crossing spread at typical. The pulse and transmission-gate form
 keeps the shared node small. It gives 14 ps edges into 10 fF and under 1 ps of crossing spread,
 and each phase drives 36 gate fins per mux instead of 80.
 
@@ -218,11 +219,11 @@ Loads that the serializer presents, from the charge per rising edge at typical:
    * - Input
      - Load
    * - each of P0, P90, P180, P270
-     - 4.3 fF
+     - 4.4 to 4.5 fF
    * - CK2
-     - 2.9 fF
+     - 3.5 fF
    * - CK2B
-     - 4.0 fF
+     - 5.0 fF
    * - each of d0 to d7
      - 0.46 fF
 
@@ -235,6 +236,10 @@ by bisection. Setup is the latest data crossing before the clock edge that keeps
 value in place. A negative hold means that the data may change that long before the edge. The flop
 drives a transistor copy of one lane input of each mux4.
 
+``benches/blocks/ser_mux4.sp`` sends 60 bits of PRBS7 through one ``mux4`` into the tap-select
+load, with every lane changing a set time after the phase edge one slot before its own (25, 45,
+55 and 65 ps). It checks every bit on out and outb and prints the spread of the out crossings.
+
 ``benches/blocks/ser_serializer.sp`` runs 17 bytes of PRBS7 (x^7 + x^6 + 1) through eight
 DFFHQNx1 kit flops clocked on CK2, the serializer and the tap-select load, once each with CK2 at
 50, 45 and 55% duty. Clocks and data come through 100 ohm with 15 ps edges. It samples main in
@@ -242,7 +247,7 @@ the middle of each UI and compares 136 bits with those sent, b0 first, then does
 one UI later. The eye is one UI less the spread of the VDD/2 crossings after the first bit. The
 register windows are the time from the last data crossing to each capture edge (setup) and from
 the edge to the next data crossing (hold). For a mux slot the hold runs from the end of the post
-slot. Both decks are written for typical, and the other corners swap the model file, the
+slot. All three decks are written for typical, and the other corners swap the model file, the
 ``.param`` line and ``.temp``. The serializer deck sets ``rshunt`` to 10 Gohm, because the
 operating point with eight kit flops does not converge at 0 C without it.
 
@@ -269,23 +274,30 @@ Flop timing from ``ser_dff.sp``, in ps. Columns marked 1 and 0 are for a capture
      - Hold 1
      - Hold 0
    * - typical
-     - 31.1
-     - 28.6
-     - 11.4
-     - 17.0
-     - -2.9
+     - 22.2
+     - 24.0
+     - 20.8
+     - 18.4
+     - -4.3
      - -8.6
    * - slow
-     - 39.8
-     - 37.4
-     - 15.2
-     - 24.1
-     - -4.6
-     - -10.9
+     - 28.0
+     - 31.0
+     - 27.6
+     - 25.9
+     - -6.4
+     - -11.1
+   * - fast
+     - 18.4
+     - 19.7
+     - 16.3
+     - 14.0
+     - -2.9
+     - -6.8
 
-Serializer from ``ser_serializer.sp``, 136 bits on each of main and post in every run. Error
-counts are for main and post together. Windows are the worst over every capture in the run, in
-ps, and the eye is the horizontal opening of main at VDD/2.
+Serializer from ``ser_serializer.sp``, with 136 bits compared on each of main and post in every
+run. The error count is for main and post together. Each window is the worst over every capture
+of its group in the run, in ps, and the eye is the horizontal opening of main at VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -303,61 +315,134 @@ ps, and the eye is the horizontal opening of main at VDD/2.
      - 0
      - 61.8
      - 201 / 298
-     - 223 / 275
+     - 229 / 268
      - 94 / 94
-     - 65 / 134
-     - 31 / 91
+     - 137 / 99
+     - 38 / 85
      - 0.38
    * - typical, 45%
      - 0
      - 61.8
      - 176 / 323
-     - 248 / 250
+     - 254 / 243
      - 69 / 94
-     - 65 / 138
-     - 31 / 91
+     - 137 / 98
+     - 38 / 85
      - 0.38
    * - typical, 55%
      - 0
      - 61.8
      - 226 / 273
-     - 198 / 300
+     - 204 / 293
      - 94 / 69
-     - 65 / 109
-     - 31 / 91
+     - 137 / 99
+     - 38 / 85
      - 0.38
    * - slow, 50%
      - 0
      - 60.0
      - 185 / 315
-     - 215 / 282
-     - 88 / 94
-     - 45 / 147
-     - 23 / 100
+     - 223 / 273
+     - 87 / 94
+     - 119 / 110
+     - 31 / 90
      - 0.33
    * - slow, 45%
      - 0
      - 60.0
      - 160 / 340
-     - 240 / 257
+     - 248 / 248
      - 69 / 94
-     - 45 / 153
-     - 23 / 100
+     - 119 / 108
+     - 31 / 90
      - 0.33
    * - slow, 55%
      - 0
      - 60.0
      - 210 / 290
-     - 190 / 307
-     - 88 / 69
-     - 45 / 122
-     - 23 / 100
+     - 198 / 298
+     - 87 / 69
+     - 119 / 110
+     - 31 / 90
      - 0.33
+   * - fast, 50%
+     - 0
+     - 62.4
+     - 212 / 287
+     - 233 / 265
+     - 94 / 94
+     - 147 / 92
+     - 43 / 81
+     - 0.45
+   * - fast, 45%
+     - 0
+     - 62.4
+     - 187 / 312
+     - 258 / 240
+     - 69 / 94
+     - 147 / 91
+     - 43 / 81
+     - 0.45
+   * - fast, 55%
+     - 0
+     - 62.4
+     - 237 / 262
+     - 208 / 290
+     - 94 / 69
+     - 147 / 92
+     - 43 / 81
+     - 0.45
+   * - slow, 50%, wire loads doubled
+     - 0
+     - 59.9
+     - 183 / 317
+     - 219 / 276
+     - 82 / 94
+     - 104 / 119
+     - 27 / 94
+     - 0.36
 
-The smallest window is the retime setup at slow, 45 ps against the flop's 24 ps, and it is set
-by the select flop and the ``mux2`` after a ``sel_k`` change. The mux delay from a phase edge to the
-out crossing is 33.7 ps at typical and 44.5 ps at slow. Power is the serializer's own supply,
-including the four outputs into their loads.
+The smallest window is the slot setup, the time from a lane change to the start of its main slot.
+``ser_mux4.sp`` shows how much of it the ``mux4`` needs. The slot pulses open the transmission gates
+some 15 ps after the phase edge, so a lane may change up to 7.5 ps before its slot (55 ps after the
+previous phase edge) and still leave the crossing spread within 0.2 ps of its floor at every
+corner. At slow that leaves about 24 ps of the 31 ps slot setup to spare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spread, lane change at 25 ps
+     - at 45 ps
+     - at 55 ps
+     - at 65 ps
+   * - typical
+     - 0.66
+     - 0.66
+     - 0.78
+     - 2.45
+   * - slow
+     - 2.44
+     - 2.52
+     - 2.60
+     - 4.66
+   * - slow, wire loads doubled
+     - 2.61
+     - 2.73
+     - 2.80
+     - 4.87
+   * - fast
+     - 0.07
+     - 0.07
+     - 0.16
+     - 1.72
+
+The times in the header are from the phase edge one slot before the lane's own, and the spread
+(in ps) is that of the out crossings at VDD/2 over 60 bits, all of them received correctly on out
+and outb. The select windows are 94 ps less the CK2 edge shift of a duty error, against a flop
+setup of 28 ps at slow. The mux delay from a phase edge to the out crossing is 33.8 ps at typical,
+44.5 ps at slow and 27.1 ps at fast. Power is the serializer's own supply, including the four
+outputs into their loads.
 
 What was not run
 ----------------

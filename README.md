@@ -19,7 +19,49 @@ whose gate tracks the anode rail.
  bench P0/P90/P180/P270 -> clkbuf -> DCC (I: P0/P180, Q: P90/P270) -> muxes, retimer
 ```
 
-RESULTS_HERE
+Results
+-------
+
+The whole lane runs on transistors at every corner: the kit's flops standing in for the 16:8
+stage, the clock path with its DCCs, the 8:4 retimer, the two 4:1 muxes, the tap selects, the CML
+predrivers, the 32 cascoded segments with their DACs, cascode bias and back termination, and the
+project's far-end model (pads, 7 mm trace, laser and replica). PRBS7 starts in reset with the
+output stage on its idle floor, is released after 2 ns, and is compared bit by bit at the laser
+junction from 3.5 ns on. Every figure below is from the schematic (xschem netlists with junction
+areas and 0.15 fF of wire on every net), measured by the lane bench in the sign-off run of this
+revision. The codes are fixed in the bench: modulation 63 (11 mA), bias 0, post tap 3 (1.8 dB) and
+both DCC codes 32.
+
+| figure | typical | slow | fast | specification |
+|---|---|---|---|---|
+| bits compared | 318 | 317 | 318 | at least 254 |
+| bit errors | 0 | 0 | 0 | 0 at every corner |
+| junction eye height (mA) | 2.22 | 1.96 | 2.34 | at least 2.0 at slow (not met) |
+| junction eye width (UI) | 0.876 | 0.808 | 0.924 | at least 0.6 at slow |
+| largest FinFET |Vds|, |Vgs| or |Vgd| (V) | 0.748 | 0.704 | 0.789 | at most 0.77 (not met at fast) |
+| energy, both supplies (pJ/bit) | 2.23 | 1.98 | 2.48 | at most 2.5 at typical (stretch) |
+| CPU seconds a bit | 5.5 | 5.1 | 5.6 | |
+
+A run of about 320 bits proves no low error rate. ngspice's devices are noiseless in a transient,
+so the count of errors above says only that those 318 bits arrived intact.
+
+The stress figure covers every FinFET of the IP. The eight kit flops of the 16:8 stand-in are
+scanned too but reported apart, on a line the sign-off does not judge, because their own clocked
+stacks take internal nodes past the rails (0.86 V at typical, 0.90 V at fast) whatever the lane
+does. The fast corner's 0.789 V lies on an internal node of a retimer flop in the first clock
+edge after the operating point, and the slow eye height misses by 2%. Both stay open in
+signoff/pending with the parts of the specification that are not built yet: the duty detector
+and comparator, the logic, the real-number model and budget, the outstage, duty, deemph, model,
+logic, flow and wire-load benches, the four planted faults and the datasheet.
+
+| document | what it holds |
+|---|---|
+| doc/lane_swaps.rst | the lane closed on bench-only behavioural blocks and the swaps to transistors |
+| doc/serializer_timing.rst | retimer and mux timing, CK2 placement and margins |
+| doc/outstage.rst | output stage design, headroom and stress |
+| doc/design_review.rst | the review of the plan, its fixes and what covers each |
+| doc/failures.rst | design failures met, with cause and fix |
+| doc/plots/ | channel loss and the junction eye |
 
 Using it
 --------
