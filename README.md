@@ -58,7 +58,6 @@ logic, flow and wire-load benches, the four planted faults and the datasheet.
 |---|---|
 | doc/lane_swaps.rst | the lane closed on bench-only behavioural blocks and the swaps to transistors |
 | doc/serializer_timing.rst | retimer and mux timing, CK2 placement and margins |
-| doc/outstage.rst | output stage design, headroom and stress |
 | doc/design_review.rst | the review of the plan, its fixes and what covers each |
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/plots/ | channel loss and the junction eye |
