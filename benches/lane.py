@@ -60,30 +60,15 @@ def code_bits(prefix, value, width):
     return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
 
 
-def ck2_fall_time():
-    """CK2 placement, from the header line of the serializer when it states one."""
-    path = ROOT / "lane" / "serializer.sp"
-    if not path.exists():
-        return CK2_FALL
-    first = path.read_text().splitlines()[:1]
-    match = re.search(r"CK2\b.*?\bfalls at ([0-9.]+)\s*ps", first[0] if first else "", re.I)
-    return float(match[1]) * 1e-12 if match else CK2_FALL
-
-
 def block_files(behavioural):
+    """Each block's transistor netlist, or its stand-in where one is asked for by name."""
     files = {}
     for block in BLOCKS:
-        transistors = ROOT / "lane" / f"{block}.sp"
-        if block in behavioural or not transistors.exists():
+        if block in behavioural:
             files[block] = ROOT / "benches" / "behavioural" / f"{block}.sp"
         else:
-            files[block] = transistors
+            files[block] = ROOT / "lane" / f"{block}.sp"
     return files
-
-
-def farend_file():
-    path = ROOT / "benches" / "farend.sp"
-    return path if path.exists() else ROOT / "benches" / "behavioural" / "farend_standin.sp"
 
 
 def own_header(corner, path):
@@ -250,6 +235,8 @@ def setup(args):
     behavioural = {name.strip() for name in args.behavioural.split(",") if name.strip()}
     if behavioural - set(BLOCKS):
         raise BenchError(f"unknown block in --behavioural: {', '.join(sorted(behavioural - set(BLOCKS)))}")
+    if behavioural and not args.corner:
+        raise BenchError("a behavioural stand-in is never run under sign-off; use --corner")
     if args.corner:
         folder = (args.outdir or ROOT / "build" / "lane" / args.corner).resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -267,8 +254,13 @@ def setup(args):
         for path in (header, netlist):
             if not path.is_file():
                 raise BenchError(f"cannot read {path}")
+    if "IS MISSING" in netlist.read_text():
+        raise BenchError(f"{netlist} holds a device that the netlister lost (IS MISSING)")
     files = {"header": header, "netlist": netlist, "lane": ROOT / "lane" / "txlane.sp",
-             **block_files(behavioural), "farend": farend_file()}
+             **block_files(behavioural), "farend": ROOT / "benches" / "farend.sp"}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise BenchError(f"missing {', '.join(missing)}")
     return corner, folder, files
 
 
@@ -282,7 +274,7 @@ def main():
     print(f"corner {corner}, blocks on transistors: {', '.join(on_transistors) or 'none'}, "
           f"far end {files['farend'].relative_to(ROOT)}")
 
-    ck2_fall = ck2_fall_time() + (CLOCK_INSERTION if "clocking" in on_transistors else 0.0)
+    ck2_fall = CK2_FALL + (CLOCK_INSERTION if "clocking" in on_transistors else 0.0)
     times = schedule(args.bits, ck2_fall)
     bits = stimulus.prbs7(times["total"])
 
@@ -309,19 +301,16 @@ def main():
     print(f"latency {result.latency_bits} UI after the compare start at {COMPARE_START * 1e9:g} ns, "
           f"sampling phase {result.phase_ui:.3f} UI, threshold {result.threshold * 1e3:.3f} mA")
 
-    # stress, lane and kit flops apart
-    # The kit flops stand in for the synthesised 16:8 stage, and their own clocked stacks
-    # swing internal nodes about 0.16 V past the rails, so they are reported but not judged.
+    # stress over every FinFET of the run, the kit flops of the 16:8 stage included
+    if not devices:
+        raise BenchError("no FinFET found in the run")
+    worst = stress.scan(raw, devices)
+    print(f"worst stress on {worst.device} ({worst.pair}) at {worst.time * 1e9:.4g} ns")
     lane_devices = [device for device in devices if device.name.startswith("xtx.")]
-    flop_devices = [device for device in devices if not device.name.startswith("xtx.")]
-    worst_flop = stress.scan(raw, flop_devices)
-    print(f"kit flops, not judged: worst {worst_flop.max_v:.3f} V ({worst_flop.pair}) on {worst_flop.device}"
-          f" at {worst_flop.time * 1e9:.4g} ns")
-    worst = stress.scan(raw, lane_devices) if lane_devices else None
-    if worst:
-        print(f"lane worst stress on {worst.device} ({worst.pair}) at {worst.time * 1e9:.4g} ns")
-    else:
-        print("no FinFET in the lane, so the stress figure is not printed")
+    if lane_devices:
+        own = stress.scan(raw, lane_devices)
+        print(f"information, IP cells alone: {own.max_v:.4f} V on {own.device} ({own.pair})"
+              f" at {own.time * 1e9:.4g} ns")
 
     supplies = [(raw.vector("v(vdd)"), raw.vector("i(vvdd)")), (raw.vector("v(vanode)"), raw.vector("i(vvanode)"))]
     joules = energy.per_bit(time, supplies, COMPARE_START, end, UI)
@@ -337,8 +326,7 @@ def main():
     print(f"bit_errors = {result.errors}")
     print(f"eye_height_ma = {opening.height * 1e3:.4f}")
     print(f"eye_width_ui = {opening.width_ui:.4f}")
-    if worst:
-        print(f"stress_max_v = {worst.max_v:.4f}")
+    print(f"stress_max_v = {worst.max_v:.4f}")
     print(f"energy_pj_per_bit = {joules * 1e12:.4f}")
     print(f"cpu_s_per_bit = {cpu / (times['stop'] / UI):.4f}")
 
