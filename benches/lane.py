@@ -115,7 +115,7 @@ def schedule(bits_compared, ck2_fall):
     return dict(first_launch=first_launch, stop=stop, total=total, first_sent=first_sent)
 
 
-def deck_text(files, bits, times, wire_scale, saves, ck2_fall):
+def deck_text(files, bits, times, wire_scale, saves, ck2_fall, step=STEP):
     phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
     lines = ["pavdrive lane, PRBS7 at 16 Gb/s", ""]
     lines += [f".include {files[key]}" for key in ("header", "netlist", "lane", *BLOCKS, "farend")]
@@ -162,7 +162,7 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall):
               "xfe pada padb vanode farend", ""]
 
     lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
-    lines += [f".tran {STEP:.6g} {times['stop']:.6g} 0 {STEP:.6g}", ".end", ""]
+    lines += [f".tran {step:.6g} {times['stop']:.6g} 0 {step:.6g}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -228,6 +228,7 @@ def arguments():
     parser.add_argument("--bits", type=int, default=300, help="bits in the compare window")
     parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1)
     parser.add_argument("--png", type=Path, help="eye plot")
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step, s")
     return parser.parse_args()
 
 
@@ -281,9 +282,9 @@ def main():
     deck = folder / "lane.sp"
     flops = [f"xflop{lane}" for lane in range(8)]
     # The device list needs the deck's own instances, so a first copy is written without saves.
-    deck.write_text(deck_text(files, bits, times, args.wire_scale, [JUNCTION], ck2_fall))
+    deck.write_text(deck_text(files, bits, times, args.wire_scale, [JUNCTION], ck2_fall, args.step))
     devices, saves = save_list(stress, deck, ["xtx"] + flops)
-    deck.write_text(deck_text(files, bits, times, args.wire_scale, saves, ck2_fall))
+    deck.write_text(deck_text(files, bits, times, args.wire_scale, saves, ck2_fall, args.step))
 
     raw_path, cpu = run_ngspice(deck, folder)
     raw = measure_raw.read(raw_path, names=saves)

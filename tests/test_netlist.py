@@ -59,3 +59,11 @@ def test_every_cell_keeps_its_devices(schematic):
     assert "IS MISSING" not in text
     folders = netlist.SYMBOL_DIRS + [netlist.xschem_devices_dir()]
     assert netlist.netlist_devices(text) - text.count("Cwire_") == netlist.schematic_devices(schematic, folders)
+
+
+def test_wire_loads_follow_the_multiplier():
+    single = netlist.add_wire_loads(".subckt one a b\nR1 a mid 1k\nR2 mid b 1k\n.ends\n", "one")
+    assert single.count("{0.15f*wire_scale}") == 3
+    several = netlist.add_wire_loads(".subckt seg a b mult=1\nR1 a mid 1k\nR2 mid b 1k\n.ends\n", "seg")
+    assert several.count("{0.15f*wire_scale*mult}") == 3
+    assert "mult=1 0" not in several

@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = {"vdd", "vss", "vanode", "0", "gnd"}
 WIRE_LOAD = "{0.15f*wire_scale}"
+WIRE_LOAD_EACH = "{0.15f*wire_scale*mult}"
 SYMBOL_DIRS = [ROOT / "cells" / "symbols"]
 XSCHEM_TIMEOUT = 120
 # symbol types that netlist to no element line
@@ -130,8 +131,10 @@ def add_wire_loads(text, cell):
             raise NetlistError(f"{cell}: unknown element {words[0]}")
         nets += words[1:1 + count]
     nets += head[2].split()
-    signal = sorted({net for net in nets if net.lower() not in SUPPLIES})
-    loads = [f"Cwire_{index} {net} 0 {WIRE_LOAD}" for index, net in enumerate(signal)]
+    # A cell that stands for several copies (mult on its .subckt line) has that many wires.
+    load = WIRE_LOAD_EACH if re.search(r"\bmult\s*=", head[2]) else WIRE_LOAD
+    signal = sorted({net for net in nets if net.lower() not in SUPPLIES and "=" not in net})
+    loads = [f"Cwire_{index} {net} 0 {load}" for index, net in enumerate(signal)]
     return text.replace(".ends", "* wire loads\n" + "\n".join(loads) + "\n.ends", 1)
 
 

@@ -1,0 +1,59 @@
+"""Threshold mismatch on every FinFET of a netlist, drawn per flattened instance by ngspice."""
+
+import re
+
+from pavdrive.measure import MeasureError
+
+SIGMA_PER_FIN = 0.010
+
+
+class MismatchError(MeasureError):
+    pass
+
+
+def _value(words, key):
+    for word in words:
+        name, _, value = word.partition("=")
+        if name.lower() == key and value:
+            return value.strip("{}'\"")
+    return None
+
+
+def with_mismatch(text, sigma_per_fin=SIGMA_PER_FIN):
+    """Netlist text with delvtrand on each FinFET line; returns (text, devices).
+
+    ngspice expands agauss once for each flattened instance and draws it from the deck's
+    seed (.options seed), so every copy of a cell gets its own offset and a seed repeats.
+    """
+    if not sigma_per_fin > 0:
+        raise MismatchError(f"sigma per fin must be positive, not {sigma_per_fin}")
+    lines = text.splitlines()
+    out = []
+    devices = 0
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if words and words[0][0] in "Nn" and not line.lstrip().startswith("*"):
+            if number < len(lines) and lines[number].lstrip().startswith("+"):
+                raise MismatchError(f"line {number}: a FinFET card continued on the next line")
+            if _value(words, "delvtrand") is not None:
+                raise MismatchError(f"line {number}: {words[0]} already has delvtrand")
+            fins = _value(words, "nfin")
+            if fins is None:
+                raise MismatchError(f"line {number}: {words[0]} has no nfin")
+            copies = _value(words, "m") or "1"
+            sigma = f"{sigma_per_fin:g}/sqrt(({fins})*({copies}))"
+            line = f"{line} delvtrand={{agauss(0, {sigma}, 1)}}"
+            devices += 1
+        out.append(line)
+    if devices == 0:
+        raise MismatchError("no FinFET in the netlist")
+    return "\n".join(out) + "\n", devices
+
+
+def sigma_mv_per_fin(sigma_per_fin=SIGMA_PER_FIN):
+    return sigma_per_fin * 1e3
+
+
+def drawn(text):
+    """The per-device sigma expressions already in a netlist, for checks."""
+    return re.findall(r"delvtrand=\{agauss\(0, ([^,]+), 1\)\}", text)

@@ -1,0 +1,67 @@
+"""Mismatch on every FinFET: one draw per flattened instance, repeatable by seed."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pavdrive.mismatch import MismatchError, drawn, with_mismatch
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = """.subckt pair d1 d2 g s
+N1 d1 g s s nmos_lvt l=20n nfin=4 m=1
+N2 d2 g s s nmos_lvt l=20n nfin=4 m={mult}
+R1 d1 d2 1k
+.ends
+"""
+
+
+def test_sigma_scales_with_fins_and_copies():
+    text, devices = with_mismatch(CELL)
+    assert devices == 2
+    assert drawn(text) == ["0.01/sqrt((4)*(1))", "0.01/sqrt((4)*(mult))"]
+    assert "R1 d1 d2 1k\n" in text
+
+
+def test_sigma_is_per_fin():
+    text, _ = with_mismatch("N1 d g s s nmos_lvt nfin=1\n", sigma_per_fin=0.02)
+    assert drawn(text) == ["0.02/sqrt((1)*(1))"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("N1 d g s s nmos_lvt l=20n\n", "no nfin"),
+    ("R1 a b 1k\n", "no FinFET"),
+    ("N1 d g s s nmos_lvt nfin=2 delvtrand=0.01\n", "already"),
+    ("N1 d g s s nmos_lvt\n+ nfin=2\n", "continued"),
+])
+def test_garbled_netlists_fail(text, message):
+    with pytest.raises(MismatchError, match=message):
+        with_mismatch(text)
+
+
+def test_bad_sigma_fails():
+    with pytest.raises(MismatchError):
+        with_mismatch(CELL, sigma_per_fin=0)
+
+
+def currents(folder, seed):
+    text, _ = with_mismatch(".subckt one d g\nN1 d g 0 0 nmos_lvt l=20n nfin=1 m=1\n.ends\n")
+    deck = folder / f"seed{seed}.sp"
+    deck.write_text("mismatch draw\n.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n"
+                    f".options seed={seed}\n{text}"
+                    "Vd d 0 0.7\nVg g 0 0.3\nVa da 0 0.7\nVb db 0 0.7\nVc dc 0 0.7\n"
+                    "Xa da g one\nXb db g one\nXc dc g one\n"
+                    ".op\n.control\nrun\nprint i(Va) i(Vb) i(Vc)\n.endc\n.end\n")
+    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                         timeout=60, check=True).stdout
+    return [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("i(v")]
+
+
+def test_each_instance_draws_its_own_offset(tmp_path):
+    shutil.copy(ROOT / "tools" / "spiceinit", tmp_path / ".spiceinit")
+    first = currents(tmp_path, 3)
+    assert len(first) == 3
+    assert len(set(first)) == 3
+    assert currents(tmp_path, 3) == first
+    assert currents(tmp_path, 4) != first
