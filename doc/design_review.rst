@@ -124,3 +124,78 @@ lands.
        register port against it. Its bench must launch user data from that port after resets
        released on either 2 GHz edge.
      - logic bench and flow (not yet built)
+
+Review of the first lane
+------------------------
+
+The landed lane was reviewed by reading its netlists, benches and measurements, by short block
+simulations and by running a clean clone through CI. Its findings and the repairs follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The parallel build lost a cell's transistors and the sign-off still accepted the lane.
+       ``make -j8 cells`` wrote out_tapsel17 with "IS MISSING" for all 14 devices, and the lane
+       ran with its main group dead (eye 0.83 / 0.78 / 0.86 mA at typical / slow / fast) while
+       the pending rows took any value.
+     - high
+     - Each xschem call has a home and rc file of its own. The netlister fails, writing nothing,
+       on a non-zero status, any complaint or "IS MISSING" line, and a device count below the
+       schematic's.
+     - tests/test_netlist.py (a schematic with a missing symbol, a count mismatch, every cell's
+       device count against its schematic); three ``make -j8 cells`` builds with identical
+       netlists in CI
+   * - 16
+     - Floating middle nodes in the dff and mux2 stacks overshoot the rails on every clock edge.
+       At fast, xs1.n5pc reached 0.7875 V every 500 ps, with 80 device-and-pair cases above
+       0.77 V after the first nanosecond.
+     - high
+     - Latches and keepers are an inverter with a transmission gate, and the mux2 is a
+       transmission-gate mux, so no stack has an undriven middle node.
+     - serializer stress bench at three corners; lane stress_max_v at every corner
+   * - 17
+     - The lane's stress figure left out the 192 FinFETs of the kit flops of the 16:8 stage,
+       which reached 0.860 V at typical and 0.902 V at fast.
+     - high
+     - The judged figure covers every FinFET of the run. The kit flops are simulated with
+       junction areas estimated per fin, as the project's own cells carry them.
+     - lane stress_max_v at every corner
+   * - 18
+     - The output stage's cascodes added 272 fF to each pad, more than the pad allowance, and
+       held the slow eye at 1.96 mA.
+     - high
+     - Segment and bias-DAC cascodes sized for capacitance as well as headroom.
+     - lane eye_height_ma at slow
+   * - 19
+     - The documented 7.6 mA idle floor puts pad B at 1.407 V at SS, 0 C and VANODE 3.045 V,
+       outside the stack window.
+     - medium
+     - The idle forces the full modulation code, which holds pad B at about 1.26 V there. The
+       stand-in and the documents now describe that floor.
+     - outstage bench in idle at every corner, both rails and both temperatures
+   * - 20
+     - A missing lane file made the bench take a behavioural stand-in and print its figures as
+       the lane's.
+     - medium
+     - Under the sign-off the bench refuses any stand-in, missing block, missing far end or lost
+       device, and prints no figure.
+     - tests/test_lane_refusals.py
+   * - 21
+     - The modulation DAC's full scale spread from 10.73 mA to 12.03 mA over corners, so the
+       laser's mean in data reached 6.01 mA at fast.
+     - low
+     - Full scale centred at 11 mA at typical with a narrower spread.
+     - out_dac block bench at three corners
+   * - 22
+     - The headroom bench counted the termination's current as the stack's and printed 0.589 at
+       a 0.35 V pad where the stack keeps 0.94.
+     - low
+     - The bench reads the stack's own current.
+     - out_headroom block bench

@@ -86,12 +86,27 @@ Resistors and capacitors not scaled
    `@value*cscale` as one attribute name. The project's symbols now come first and the format
    reads `@value *cscale`. Every slow and fast block figure was run again afterwards.
 
+Parallel build lost a cell's transistors
+   Every netlister process rewrote one shared rc file and home, ignored xschem's status and
+   output, and checked only for ".ends". Under `make -j8` xschem then lost symbols at random and
+   wrote "IS MISSING" lines in place of devices (out_tapsel17 came out with none of its 14), and
+   the lane still ran with its main group dead. Each xschem call now has a home and rc file of
+   its own, and the netlister writes nothing for a cell when xschem fails or complains, when a
+   line reads "IS MISSING", or when the netlist holds fewer devices than the schematic has
+   device symbols. Three `make -j8 cells` builds now give identical netlists.
+
 Lane bench
 ----------
 
 Kit flop operating point at NaN
    The kit's flop netlist carries 10 micro-ohm parasitic resistors, on which ngspice's default
    solver failed. The lane deck uses KLU with Gear integration.
+
+Behavioural stand-in taken silently
+   When lane/outstage.sp or the far end was missing, the bench took the stand-in from
+   benches/behavioural and printed its figures as the lane's. A stand-in is now used only when
+   named with --behavioural outside the sign-off, and a missing block, far end or lost device
+   stops the bench before it prints any figure.
 
 Finished run failed by the log check
    A "singular matrix" warning during gmin stepping, which then completed, was taken as an
