@@ -36,9 +36,10 @@ lands.
      - The reset floor sat on the stress limit. At VANODE 3.045 V a split 6.8 mA floor leaves the
        cathode at 1.29 V, and static reset data steering 32:0 leaves it at 1.51 V.
      - high
-     - The modulation tail never falls below 7.6 mA in reset and idle, and the predriver's idle
-       input steers every segment to the laser, so the laser carries about 5 mA and the cathode
-       sits near 1.05 V.
+     - In reset and idle the modulation DAC is forced to its full code and the predriver's idle
+       input steers every segment to the laser side. The laser then carries about 7.2 to 7.8 mA,
+       and RT carries 3.4 to 4.2 mA of DC into the replica, which holds pad B between 1.05 V and
+       1.26 V. A 7.6 mA floor was tried first and fails (row 19).
      - lane bench stress_max_v, which runs from reset and idle into data at every corner; the
        outstage bench at both rails and both temperatures (not yet built)
    * - 4
