@@ -1,0 +1,152 @@
+"""Figures of the duty detector: filter ripple, settling and gain, comparator offset and delay."""
+
+import math
+
+import numpy as np
+
+from pavdrive.measure import MeasureError
+
+
+def _window(time, values, start, stop):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError("time and values must be vectors of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not start < stop:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"too few points between {start:g} and {stop:g} s")
+    return time[inside], values[inside]
+
+
+def peak_to_peak(time, values, start, stop, detrend=False):
+    """Largest minus smallest value inside the window.
+
+    With detrend, a least-squares line through the window is taken off first, so the last
+    microvolts of a slow settling tail do not count as ripple.
+    """
+    when, part = _window(time, values, start, stop)
+    if detrend:
+        span = when - when[0]
+        slope, offset = np.polyfit(span, part, 1)
+        part = part - (slope * span + offset)
+    return float(part.max() - part.min())
+
+
+def mean(time, values, start, stop):
+    """Time average over the window (trapezoids, so uneven steps count by their length)."""
+    when, part = _window(time, values, start, stop)
+    return float(np.trapezoid(part, when) / (when[-1] - when[0]))
+
+
+def settling_time(time, values, step_time, before, after, fraction=1 / 32):
+    """Time from the step until the waveform stays within fraction of the step of its end value.
+
+    before and after are the settled values either side of the step.
+    """
+    step = after - before
+    if not abs(step) > 0:
+        raise MeasureError("the step has no size")
+    if not 0 < fraction < 1:
+        raise MeasureError(f"fraction {fraction} outside 0 to 1")
+    when, part = _window(time, values, step_time, np.asarray(time)[-1])
+    outside = np.abs(part - after) > fraction * abs(step)
+    if not outside[0]:
+        raise MeasureError("the waveform is already settled at the step")
+    if outside[-1]:
+        raise MeasureError("the waveform has not settled by the end of the run")
+    last = int(np.flatnonzero(outside)[-1])
+    # the crossing back inside, between the last sample outside and the next one
+    limit = fraction * abs(step)
+    error_out = abs(part[last] - after)
+    error_in = abs(part[last + 1] - after)
+    share = (error_out - limit) / (error_out - error_in) if error_out != error_in else 0.0
+    return float(when[last] + share * (when[last + 1] - when[last]) - step_time)
+
+
+def gain_per_percent(low_duty_pct, low_value, high_duty_pct, high_value):
+    """Slope of the detector output over duty, in the value's unit per percent of duty."""
+    if high_duty_pct == low_duty_pct:
+        raise MeasureError("the two duties are equal")
+    for value in (low_duty_pct, low_value, high_duty_pct, high_value):
+        if not math.isfinite(value):
+            raise MeasureError("a gain input is not a finite number")
+    return (high_value - low_value) / (high_duty_pct - low_duty_pct)
+
+
+def crossing(time, values, level, rising, after=None):
+    """First time after `after` that the waveform crosses level in the given direction."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasureError("time and values must be vectors of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("waveform holds NaN or infinity")
+    above = values > level
+    if rising:
+        hits = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        hits = np.flatnonzero(above[:-1] & ~above[1:])
+    if after is not None:
+        hits = hits[time[hits + 1] > after]
+    if not len(hits):
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"no {direction} crossing of {level:g}" +
+                           (f" after {after:g} s" if after is not None else ""))
+    index = int(hits[0])
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def delay(time, start_values, end_values, level, start_rising, end_rising, after=None):
+    """Time from one waveform's crossing of level to the next crossing of another."""
+    start = crossing(time, start_values, level, start_rising, after)
+    end = crossing(time, end_values, level, end_rising, start)
+    return end - start
+
+
+def threshold(decide, low, high, steps):
+    """Input at which a monotonic decision turns from False to True, by bisection.
+
+    decide(value) returns True when the output is high. decide(low) must be False and
+    decide(high) True, so a threshold outside the range is an error, never a bound.
+    """
+    if not low < high:
+        raise MeasureError(f"search range {low:g} to {high:g} is empty")
+    if steps < 1:
+        raise MeasureError("the search needs at least one step")
+    if decide(low) is not False:
+        raise MeasureError(f"the decision is already high at {low:g}: threshold below the range")
+    if decide(high) is not True:
+        raise MeasureError(f"the decision is still low at {high:g}: threshold above the range")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        outcome = decide(middle)
+        if outcome is True:
+            high = middle
+        elif outcome is False:
+            low = middle
+        else:
+            raise MeasureError(f"decision at {middle:g} is {outcome!r}, not True or False")
+    return (low + high) / 2
+
+
+def worst_magnitude(values):
+    """Largest magnitude of a list of figures, with its value and place."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasureError("a value is not a finite number")
+    place = max(range(len(values)), key=lambda index: abs(values[index]))
+    return abs(values[place]), values[place], place
