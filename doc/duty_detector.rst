@@ -1,0 +1,204 @@
+Duty detector
+=============
+
+Each quarter-rate pair (I is P0/P180, Q is P90/P270) leaves its DCC on two complementary phases.
+The duty detector turns the pair's duty error into a differential voltage and makes a one-bit
+decision on it for the sequencer. It is two leaf cells: ``dutyfilt`` averages each phase with two
+RC sections, and ``dutycmp`` compares the two averages on a clock edge, with a ``swap`` input that
+exchanges its inputs so that the sequencer can cancel the comparator's offset. The detector is
+not yet placed in the lane.
+
+A phase with duty *D* averages to *D* VDD, so the filter outputs differ by (2 *D* - 1) VDD. That
+is 14 mV per 1% of duty at 0.7 V (13.3 mV at the slow corner's 0.665 V), and the DCC's LSB of
+about 0.25% is 3.5 mV at the comparator.
+
+Filter
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - ``ckp``, ``ckn``
+     - in
+     - DCC outputs of one pair
+   * - ``avgp``, ``avgn``
+     - out
+     - averages, to ``dutycmp`` ``inp`` and ``inn``
+   * - ``vss``
+     - supply
+     - capacitor return
+
+Each phase goes through R1 = 36 kΩ into C1 = 200 fF, then R2 = 480 kΩ into C2 = 10 fF. The
+comparator adds about 5 fF to C2 (its 4 fF gate capacitors and wiring), so both sections are close
+to 7.2 ns at typical. Above a few hundred megahertz the pair of sections attenuates as
+1/(ω² τ1 τ2), about 3 × 10⁴ at 4 GHz, which leaves roughly 27 µV of ripple from the 0.89 V
+peak-to-peak fundamental of a 0.7 V clock. A single section would need τ ≥ 64 ns for 1 mV and would break the
+training budget.
+
+We keep R2 at 13 times R1 so that the second section barely loads the first (R1 C2 is 7% of τ).
+The response is then close to two equal real poles, whose step settles to 1/32 in about 5.3 τ.
+This is also why the time constants cannot grow much: ripple at fast and settling at slow pull in
+opposite directions, and 7.2 ns leaves margin on both.
+
+The capacitors set the area, so C1 carries the first pole with a large resistor and C2 is kept
+small. We did not go below 10 fF for C2 because it must dominate the comparator's input and absorb
+its clock kickback (kT/C on 15 fF is 0.5 mV rms on each output, 0.04% of duty).
+
+The DCC outputs also drive the muxes and the retimer, so the filter must not slow them. R1 itself
+is the series resistor: the DCC sees the resistor's end (0.15 fF of wiring) and at most 13 µA, not
+C1. A buffer in front would have been worse, because its own rise and fall mismatch would be
+trained away on the buffer's output instead of on the clock that the muxes use. With the detector
+attached, a DCC at code 32 at slow has 0.35 ps slower rises (12.98 ps against 12.63 ps), 0.26 ps
+slower falls and a duty 0.014% lower, from ``benches/blocks/duty_dcc_load.sp`` (schematic,
+run as ``ngspice -b benches/blocks/duty_dcc_load.sp`` from a run folder with ``tools/spiceinit``).
+
+The filter carries no DC current once settled, so resistor or capacitor mismatch changes only its
+dynamics, not its output.
+
+Comparator
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - ``inp``, ``inn``
+     - in
+     - from ``avgp`` and ``avgn``
+   * - ``swap``
+     - in
+     - high exchanges the inputs (``det_swap``)
+   * - ``clk``
+     - in
+     - rising edge decides, low precharges (``det_clk``)
+   * - ``out``
+     - out
+     - high when V(inp) - V(inn) is above the offset, held until the next rising edge
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+The core is a StrongARM latch. Its input pair is 12-fin ``nmos_slvt``, because the inputs sit at
+VDD/2 (0.33 V at slow) and a pair of either type gets only about that much gate drive. At slow
+and 0.33 V the slvt device carries 8.3 µA a fin against 4.2 µA for lvt (pmos: 6.9 and 3.8 µA),
+so the pair stays in moderate inversion. Twelve fins give 2.9 mV of threshold sigma a device and
+4.1 mV for the pair. The latch devices (4 fins) add a little after the pair's gain, and the worst
+of 12 seeds lands near 2.5 sigma, which keeps it well inside the ±20 mV that the two searches
+cancel.
+
+A clock buffer of two small inverters drives the tail and the precharge devices, so the logic sees
+two fins of load. All four internal nodes of the latch (both outputs and both middle nodes) are
+precharged to VDD by their own pmos, so no node of the stack floats in precharge. A 1-fin pmos
+also ties the two latch outputs together in precharge, and each output has 1 fF. Without them the
+high output was kicked 41 mV above VDD at fast when the other output was precharged, and the
+decision inverter behind it saw 0.776 V.
+
+The swap works at both ends. Four 2+2-fin transmission gates in front of the pair exchange the
+inputs, and four 1+1-fin gates behind the decision inverters exchange the set and reset lines
+of the keeper, so ``out`` keeps its meaning in both settings and only the offset changes sign. The
+gate lines are ``swapb`` from an inverter and ``swapt`` through an always-on transmission gate
+with about the inverter's delay. With ``swap`` driving the gates directly, its edge arrived about
+9 ps before ``swapb`` and kicked the keeper's set and reset lines 30 mV below ground.
+
+The pair's gates each carry 4 fF. The clock edge kicks charge from the pair's drains onto its
+gates, and without a local capacitor each gate recovers through its own transmission gate. In the
+first cut (1+1-fin gates, no capacitor) the mismatch of those gates gave seed 1 at typical
+offsets of +0.35 mV straight and +5.35 mV swapped. That error belongs to the input path, so the
+swap did not remove it. With the capacitors and 2+2-fin gates the two offsets of each seed add to
+at most 0.4 mV.
+
+The decision sets a keeper of two 1+1-fin inverters through a single 2-fin nmos on either side.
+There is no stacked gate anywhere in the cell, so the keeper has no middle node to float, and
+``out`` is a 2+2-fin inverter from the keeper.
+
+Use in the sequencer
+--------------------
+
+``det_clk`` rises once for each decision, after the settling wait, and stays high for at least
+1 ns. It is low between decisions, so the latch stays in precharge and its gates load the filter
+statically. A decision kicks the filter outputs by about 13 mV in common mode and 0.5 mV
+differentially, and the filter is back to within 0.1 µV of its level before the next clock edge
+(``delay_rising`` run at typical). ``det_swap`` changes only between decisions. ``out`` holds its
+value through precharge and through a change of ``swap``.
+
+Each straight decision reads V(inp) - V(inn) against +Vos and each swapped decision against -Vos.
+The straight search therefore ends 2 Vos / 3.5 mV LSB above or below the swapped one, and their
+rounded mean is within half an LSB of zero duty error.
+
+Results
+-------
+
+All figures are from the schematic (``make cells`` netlists with wire loads), run by
+``python3 benches/blocks/duty_detector.py --corner CORNER``. The filter bench drives a 4 GHz pair
+with 15 ps edges through 100 Ω at 45/55, steps it to 55/45 at 60 ns, and loads the filter with
+the comparator in precharge. Ripple is the peak-to-peak of one output over 10 ns after a line fit
+is taken off (both outputs, both duties, the worst one), and settling is from the step until the
+difference stays within 1/32 of the step. The comparator benches feed the inputs through the
+filter from VDD/2 ± half the difference behind 100 Ω. Offsets are found by bisection (10 steps
+over ±40 mV, each step one decision from the operating point) for seeds 1 to 12, with
+``delvtrand`` on all 48 FinFETs at 10 mV per fin scaled by 1/sqrt(fins). Decision time is from
+``clk`` at VDD/2 to ``out`` at VDD/2 with a 1 mV input that turns the held decision over, the worse
+of both directions, without mismatch. Stress is the largest Vds, Vgs or Vgd of any FinFET of the
+comparator in the two decision runs and in six decisions with ``swap`` turning between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Requirement
+   * - filter ripple, mV peak to peak
+     - RIPPLE_T
+     - RIPPLE_S
+     - RIPPLE_F
+     - ≤ 0.1
+   * - filter settling to 1/32, ns
+     - SETTLE_T
+     - SETTLE_S
+     - SETTLE_F
+     - ≤ 60 at slow
+   * - filter gain, mV per 1% of duty
+     - GAIN_T
+     - GAIN_S
+     - GAIN_F
+     - about 14
+   * - offset, worst of 12 seeds, swap low, mV
+     - OFFA_T
+     - OFFA_S
+     - OFFA_F
+     - within ±20
+   * - offset, worst of 12 seeds, swap high, mV
+     - OFFB_T
+     - OFFB_S
+     - OFFB_F
+     - within ±20
+   * - offset rms over 12 seeds, mV
+     - RMS_T
+     - RMS_S
+     - RMS_F
+     -
+   * - straight plus swapped offset, worst seed, mV
+     - SUM_T
+     - SUM_S
+     - SUM_F
+     - small against 3.5 mV
+   * - decision time at 1 mV, ns
+     - DEC_T
+     - DEC_S
+     - DEC_F
+     - ≤ 1 at slow
+   * - comparator stress, V
+     - STR_T
+     - STR_S
+     - STR_F
+     - ≤ 0.77
+
+The bench prints each seed's two offsets as well. The duty rows of the specification stay open
+until the sequencer closes the loop around the DCC and this detector.
