@@ -22,7 +22,7 @@ C {lab_pin.sym} -580 -350 0 1 {name=l5 lab=swapb}
 C {lab_pin.sym} -620 -320 0 0 {name=l6 lab=swap}
 C {lab_pin.sym} -580 -290 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -580 -320 0 1 {name=l8 lab=vss}
-T {1+1 fins: static line} -660 -255 0 0 0.2 0.2 {}
+T {1+1 fins: swap moves only between decisions} -660 -255 0 0 0.2 0.2 {}
 C {nfet.sym} -600 -200 0 0 {name=Nswapt_nmos model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} -580 -230 0 1 {name=l9 lab=swap}
 C {lab_pin.sym} -620 -200 0 0 {name=l10 lab=vdd}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 20 -350 0 1 {name=l29 lab=clki}
 C {lab_pin.sym} -20 -320 0 0 {name=l30 lab=clkb}
 C {lab_pin.sym} 20 -290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 20 -320 0 1 {name=l32 lab=vss}
-T {2+2 fins: tail and precharge, about 10 ps edge} -60 -255 0 0 0.2 0.2 {}
+T {1+1 fins: a slower edge kicks the latch nodes less} -60 -255 0 0 0.2 0.2 {}
 T {input crossing} 400 -560 0 0 0.4 0.4 {}
 C {nfet.sym} 400 -440 0 0 {name=Ntg_pa_nmos model=nmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 420 -470 0 1 {name=l33 lab=inp}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 980 -260 0 1 {name=l64 lab=vdd}
 C {cap.sym} 1200 -440 0 0 {name=Cga value=4f}
 C {lab_pin.sym} 1200 -470 0 1 {name=l65 lab=ga}
 C {lab_pin.sym} 1200 -410 0 1 {name=l66 lab=vss}
-T {4f: takes the pair kickback; with 1-fin gates and no cap, gate mismatch left 5.7 mV that the swap kept} 1240 -450 0 0 0.2 0.2 {}
+T {4f: takes the pair kickback, so gate mismatch does not survive the swap} 1240 -450 0 0 0.2 0.2 {}
 C {cap.sym} 1200 -260 0 0 {name=Cgb value=4f}
 C {lab_pin.sym} 1200 -290 0 1 {name=l67 lab=gb}
 C {lab_pin.sym} 1200 -230 0 1 {name=l68 lab=vss}
@@ -111,7 +111,7 @@ C {lab_pin.sym} -380 570 0 1 {name=l69 lab=tail}
 C {lab_pin.sym} -420 600 0 0 {name=l70 lab=clki}
 C {lab_pin.sym} -380 630 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} -380 600 0 1 {name=l72 lab=vss}
-T {6 fins: tail drop under 50 mV, keeps the pair's gate drive} -460 645 0 0 0.2 0.2 {}
+T {6 fins: pulls the pair sources to ground early in the decision} -460 645 0 0 0.2 0.2 {}
 C {nfet.sym} -600 420 0 0 {name=Nin_a model=nmos_slvt nfin=12 m=1}
 C {lab_pin.sym} -580 390 0 1 {name=l73 lab=int_a}
 C {lab_pin.sym} -620 420 0 0 {name=l74 lab=ga}
@@ -129,7 +129,7 @@ C {lab_pin.sym} -580 230 0 1 {name=l81 lab=sa_a}
 C {lab_pin.sym} -620 260 0 0 {name=l82 lab=sa_b}
 C {lab_pin.sym} -580 290 0 1 {name=l83 lab=int_a}
 C {lab_pin.sym} -580 260 0 1 {name=l84 lab=vss}
-T {4 fins: latch mismatch under 2 mV at the input} -660 305 0 0 0.2 0.2 {}
+T {4 fins: latch mismatch is divided by the pair gain} -660 305 0 0 0.2 0.2 {}
 C {nfet.sym} -200 260 0 0 {name=Nlatch_nb model=nmos_lvt nfin=4 m=1}
 C {lab_pin.sym} -180 230 0 1 {name=l85 lab=sa_b}
 C {lab_pin.sym} -220 260 0 0 {name=l86 lab=sa_a}
@@ -151,7 +151,7 @@ C {lab_pin.sym} -980 70 0 1 {name=l97 lab=sa_a}
 C {lab_pin.sym} -1020 100 0 0 {name=l98 lab=clki}
 C {lab_pin.sym} -980 130 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} -980 100 0 1 {name=l100 lab=vdd}
-T {1 fin: precharge in 60 ps, least clock kick} -1060 145 0 0 0.2 0.2 {}
+T {1 fin: precharges well inside the low half, least clock kick} -1060 145 0 0 0.2 0.2 {}
 C {pfet.sym} 200 100 0 0 {name=Npre_b model=pmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 220 70 0 1 {name=l101 lab=sa_b}
 C {lab_pin.sym} 180 100 0 0 {name=l102 lab=clki}
@@ -180,7 +180,7 @@ C {lab_pin.sym} -380 -130 0 1 {name=l117 lab=sa_a}
 C {lab_pin.sym} -420 -100 0 0 {name=l118 lab=clki}
 C {lab_pin.sym} -380 -70 0 1 {name=l119 lab=sa_b}
 C {lab_pin.sym} -380 -100 0 1 {name=l120 lab=vdd}
-T {equal} -460 -55 0 0 0.2 0.2 {}
+T {1 fin: ties the outputs in precharge, so the high one is not kicked above VDD} -460 -55 0 0 0.2 0.2 {}
 T {decision buffers} 600 0 0 0 0.4 0.4 {}
 C {pfet.sym} 600 100 0 0 {name=Ndec_a_pmos model=pmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 620 70 0 1 {name=l121 lab=vdd}
