@@ -123,8 +123,9 @@ Use in the sequencer
 1 ns. It is low between decisions, so the latch stays in precharge and its gates load the filter
 statically. A decision kicks the filter outputs by about 13 mV in common mode and 0.5 mV
 differentially, and the filter is back to within 0.1 µV of its level before the next clock edge
-(``delay_rising`` run at typical). ``det_swap`` changes only between decisions. ``out`` holds its
-value through precharge and through a change of ``swap``.
+(``delay_rising`` run at typical). ``det_swap`` must change only while ``det_clk`` is low, because
+with a decision on the lines a change of ``swap`` would turn the keeper over. ``out`` holds its
+value through precharge and through a change of ``swap`` in precharge.
 
 Each straight decision reads V(inp) - V(inn) against +Vos and each swapped decision against -Vos.
 The straight search therefore ends 2 Vos / 3.5 mV LSB above or below the swapped one, and their

@@ -268,7 +268,7 @@ def decision_delay(header, netlist, folder, vdd, difference, devices_of):
 
 
 def toggling_stress(header, netlist, folder, devices_of):
-    """Decisions with the swap turning between them, so out and every node move each time."""
+    """Decisions with the swap turning between them, so the latch resolves to each side in turn."""
     periods = 6
     stop = CLOCK_RISE + 2 * CLOCK_HIGH * periods
     saves = ["v(out)"]
