@@ -55,6 +55,11 @@ attached, a DCC at code 32 at slow has 0.35 ps slower rises (12.98 ps against 12
 slower falls and a duty 0.014% lower, from ``benches/blocks/duty_dcc_load.sp`` (schematic,
 run as ``ngspice -b benches/blocks/duty_dcc_load.sp`` from a run folder with ``tools/spiceinit``).
 
+The two outputs ripple in opposite phase, so their difference swings twice as far (0.102 mV peak
+to peak at fast). The comparator samples that difference at one phase of the clock, and its error
+there is at most half the difference's swing, which is the single output's peak-to-peak figure in
+the results.
+
 The filter carries no DC current once settled, so resistor or capacitor mismatch changes only its
 dynamics, not its output.
 
@@ -156,48 +161,48 @@ comparator in the two decision runs and in six decisions with ``swap`` turning b
      - Fast
      - Requirement
    * - filter ripple, mV peak to peak
-     - RIPPLE_T
-     - RIPPLE_S
-     - RIPPLE_F
+     - 0.0285
+     - 0.0186
+     - 0.0511
      - ≤ 0.1
    * - filter settling to 1/32, ns
-     - SETTLE_T
-     - SETTLE_S
-     - SETTLE_F
+     - 41.8
+     - 54.8
+     - 30.6
      - ≤ 60 at slow
    * - filter gain, mV per 1% of duty
-     - GAIN_T
-     - GAIN_S
-     - GAIN_F
+     - 14.00
+     - 13.29
+     - 14.70
      - about 14
    * - offset, worst of 12 seeds, swap low, mV
-     - OFFA_T
-     - OFFA_S
+     - 11.4
+     - 11.6
      - OFFA_F
      - within ±20
    * - offset, worst of 12 seeds, swap high, mV
-     - OFFB_T
-     - OFFB_S
+     - 11.5
+     - 11.7
      - OFFB_F
      - within ±20
    * - offset rms over 12 seeds, mV
-     - RMS_T
-     - RMS_S
+     - 5.1
+     - 5.2
      - RMS_F
      -
    * - straight plus swapped offset, worst seed, mV
-     - SUM_T
-     - SUM_S
+     - 0.39
+     - 0.23
      - SUM_F
      - small against 3.5 mV
    * - decision time at 1 mV, ns
-     - DEC_T
-     - DEC_S
+     - 0.113
+     - 0.157
      - DEC_F
      - ≤ 1 at slow
    * - comparator stress, V
-     - STR_T
-     - STR_S
+     - 0.717
+     - 0.681
      - STR_F
      - ≤ 0.77
 
