@@ -92,9 +92,9 @@ The core is a StrongARM latch. Its input pair is 12-fin ``nmos_slvt``, because t
 VDD/2 (0.33 V at slow) and a pair of either type gets only about that much gate drive. At slow
 and 0.33 V the slvt device carries 8.3 µA a fin against 4.2 µA for lvt (pmos: 6.9 and 3.8 µA),
 so the pair stays in moderate inversion. Twelve fins give 2.9 mV of threshold sigma a device and
-4.1 mV for the pair. The latch devices (4 fins) add a little after the pair's gain, and the worst
-of 12 seeds lands near 2.5 sigma, which keeps it well inside the ±20 mV that the two searches
-cancel.
+4.1 mV for the pair. The rest of the latch adds about 3 mV rms after the pair's gain (5.2 mV rms
+over 12 seeds at slow), and the worst seed stays below 12 mV, inside the ±20 mV that the two
+searches cancel.
 
 A clock buffer of two small inverters drives the tail and the precharge devices, so the logic sees
 two fins of load. All four internal nodes of the latch (both outputs and both middle nodes) are
@@ -131,6 +131,11 @@ differentially, and the filter is back to within 0.1 µV of its level before the
 (``delay_rising`` run at typical). ``det_swap`` must change only while ``det_clk`` is low, because
 with a decision on the lines a change of ``swap`` would turn the keeper over. ``out`` holds its
 value through precharge and through a change of ``swap`` in precharge.
+
+``out`` has no defined value until the first rising edge of ``det_clk`` after power-up, so the
+sequencer must not read it before its first decision. A comparator that never decides (no clock,
+or an output stuck at either level) drives both searches to the same rail and is caught by the
+sequencer's rail and spread checks.
 
 Each straight decision reads V(inp) - V(inn) against +Vos and each swapped decision against -Vos.
 The straight search therefore ends 2 Vos / 3.5 mV LSB above or below the swapped one, and their
@@ -175,36 +180,94 @@ comparator in the two decision runs and in six decisions with ``swap`` turning b
      - 13.29
      - 14.70
      - about 14
-   * - offset, worst of 12 seeds, swap low, mV
+   * - offset magnitude, worst of 12 seeds, swap low, mV
      - 11.4
      - 11.6
-     - OFFA_F
+     - 11.4
      - within ±20
-   * - offset, worst of 12 seeds, swap high, mV
+   * - offset magnitude, worst of 12 seeds, swap high, mV
      - 11.5
      - 11.7
-     - OFFB_F
+     - 11.5
      - within ±20
    * - offset rms over 12 seeds, mV
      - 5.1
      - 5.2
-     - RMS_F
+     - 5.1
      -
    * - straight plus swapped offset, worst seed, mV
      - 0.39
      - 0.23
-     - SUM_F
+     - 0.39
      - small against 3.5 mV
    * - decision time at 1 mV, ns
      - 0.113
      - 0.157
-     - DEC_F
+     - 0.085
      - ≤ 1 at slow
    * - comparator stress, V
-     - 0.717
-     - 0.681
-     - STR_F
+     - 0.7172
+     - 0.6811
+     - 0.7545
      - ≤ 0.77
 
-The bench prints each seed's two offsets as well. The duty rows of the specification stay open
+Each seed's offsets, in mV (swap low, then swap high), as the bench prints them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Typical
+     - Slow
+     - Fast
+   * - 1
+     - -2.305 / +1.914
+     - -2.461 / +2.227
+     - -2.227 / +1.836
+   * - 2
+     - +0.430 / -0.430
+     - +0.039 / -0.039
+     - +0.586 / -0.508
+   * - 3
+     - +1.445 / -1.602
+     - +1.680 / -1.758
+     - +1.367 / -1.523
+   * - 4
+     - -3.086 / +3.477
+     - -3.086 / +3.320
+     - -3.086 / +3.477
+   * - 5
+     - +8.633 / -8.789
+     - +9.023 / -9.180
+     - +8.555 / -8.711
+   * - 6
+     - -0.039 / -0.273
+     - -0.039 / -0.195
+     - -0.117 / -0.273
+   * - 7
+     - +8.086 / -8.398
+     - +8.086 / -8.320
+     - +8.008 / -8.398
+   * - 8
+     - -0.430 / +0.430
+     - -0.508 / +0.586
+     - -0.430 / +0.430
+   * - 9
+     - +3.555 / -3.164
+     - +3.398 / -3.164
+     - +3.555 / -3.164
+   * - 10
+     - +11.445 / -11.523
+     - +11.602 / -11.680
+     - +11.367 / -11.523
+   * - 11
+     - +2.539 / -2.852
+     - +2.617 / -2.852
+     - +2.461 / -2.852
+   * - 12
+     - +2.852 / -2.773
+     - +3.086 / -3.008
+     - +2.773 / -2.695
+
+The search resolves 0.08 mV, so a sum of zero means within one step. The duty rows of the specification stay open
 until the sequencer closes the loop around the DCC and this detector.
