@@ -35,8 +35,8 @@ Each phase goes through R1 = 36 kΩ into C1 = 200 fF, then R2 = 480 kΩ into C2 
 comparator adds about 5 fF to C2 (its 4 fF gate capacitors and wiring), so both sections are close
 to 7.2 ns at typical. Above a few hundred megahertz the pair of sections attenuates as
 1/(ω² τ1 τ2), about 3 × 10⁴ at 4 GHz, which leaves roughly 27 µV of ripple from the 0.89 V
-peak-to-peak fundamental of a 0.7 V clock. A single section would need τ ≥ 64 ns for 1 mV and would break the
-training budget.
+peak-to-peak fundamental of a 0.7 V clock. A single section would need τ ≥ 64 ns for 1 mV and
+would break the training budget.
 
 We keep R2 at 13 times R1 so that the second section barely loads the first (R1 C2 is 7% of τ).
 The response is then close to two equal real poles, whose step settles to 1/32 in about 5.3 τ.
@@ -118,14 +118,14 @@ swap did not remove it. With the capacitors and 2+2-fin gates the two offsets of
 at most 0.4 mV.
 
 The decision sets a keeper of two 1+1-fin inverters through a single 2-fin nmos on either side.
-There is no stacked gate anywhere in the cell, so the keeper has no middle node to float, and
-``out`` is a 2+2-fin inverter from the keeper.
+Apart from the latch, whose middle nodes are precharged, no devices are stacked, so the keeper has
+no middle node to float. ``out`` is a 2+2-fin inverter from the keeper.
 
 Use in the sequencer
 --------------------
 
 ``det_clk`` rises once for each decision, after the settling wait, and stays high for at least
-1 ns. It is low between decisions, so the latch stays in precharge and its gates load the filter
+1 ns (the benches use 1 ns high and 1 ns low). It is low between decisions, so the latch stays in precharge and its gates load the filter
 statically. A decision kicks the filter outputs by about 13 mV in common mode and 0.5 mV
 differentially, and the filter is back to within 0.1 µV of its level before the next clock edge
 (``delay_rising`` run at typical). ``det_swap`` must change only while ``det_clk`` is low, because
@@ -138,8 +138,9 @@ or an output stuck at either level) drives both searches to the same rail and is
 sequencer's rail and spread checks.
 
 Each straight decision reads V(inp) - V(inn) against +Vos and each swapped decision against -Vos.
-The straight search therefore ends 2 Vos / 3.5 mV LSB above or below the swapped one, and their
-rounded mean is within half an LSB of zero duty error.
+The two searches therefore end 2 Vos apart (about 2 Vos / 3.5 mV codes), and their rounded mean
+is within half an LSB of zero duty error. Because ``avgp`` rises with the duty of ``ckp``, ``out``
+is high when ``ckp`` is high for more than half the period, beyond the offset.
 
 Results
 -------
