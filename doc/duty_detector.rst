@@ -147,7 +147,7 @@ Results
 
 All figures are from the schematic (``make cells`` netlists with wire loads), run by
 ``python3 benches/blocks/duty_detector.py --corner CORNER``. The filter bench drives a 4 GHz pair
-with 15 ps edges through 100 Ω at 45/55, steps it to 55/45 at 60 ns, and loads the filter with
+with 15 ps edges through 100 Ω at 45/55, steps it to 55/45 at 90 ns, and loads the filter with
 the comparator in precharge. Ripple is the peak-to-peak of one output over 10 ns after a line fit
 is taken off (both outputs, both duties, the worst one), and settling is from the step until the
 difference stays within 1/32 of the step. The comparator benches feed the inputs through the
@@ -167,9 +167,9 @@ comparator in the two decision runs and in six decisions with ``swap`` turning b
      - Fast
      - Requirement
    * - filter ripple, mV peak to peak
-     - 0.0285
-     - 0.0186
-     - 0.0511
+     - 0.0268
+     - 0.0160
+     - 0.0508
      - ≤ 0.1
    * - filter settling to 1/32, ns
      - 41.8
@@ -178,7 +178,7 @@ comparator in the two decision runs and in six decisions with ``swap`` turning b
      - ≤ 60 at slow
    * - filter gain, mV per 1% of duty
      - 14.00
-     - 13.29
+     - 13.30
      - 14.70
      - about 14
    * - offset magnitude, worst of 12 seeds, swap low, mV

@@ -24,8 +24,8 @@ STEP = 1e-12
 # filter run: settle at 45/55, step to 55/45, settle again
 DUTY_LOW = 45
 DUTY_HIGH = 55
-DUTY_STEP_AT = 60e-9
-FILTER_STOP = 230e-9
+DUTY_STEP_AT = 90e-9
+FILTER_STOP = 260e-9
 WINDOW = 10e-9
 
 # comparator runs: one decision from the operating point, clock low (precharge) before it
