@@ -77,6 +77,33 @@ Operating point at 0 C
    the fast corner. The lane deck and the serializer bench add 1 Gohm (10 Gohm in the block
    bench) from every node to ground, which loads a node by at most 1 nA.
 
+Duty detector
+-------------
+
+Swap crossing with its own offset
+   The first 1+1-fin transmission gates fed the StrongARM pair's gates directly, and seed 1 at
+   typical gave +0.35 mV straight and +5.35 mV swapped. The clock edge kicks charge from the
+   pair's drains onto its gates, and each gate recovers through its own transmission gate, so
+   mismatched gate resistances give an offset that belongs to the input path and does not swap.
+   2+2-fin gates and 4 fF on each gate of the pair take the kick, and the straight and swapped
+   offsets of every seed now add to at most 0.4 mV.
+
+Latch output kicked above VDD in precharge
+   At fast the high output rose 41 mV above VDD (0.776 V) when precharge began, coupled from the
+   other output through the cross-coupled pair. A 1-fin equaliser between the outputs, on in
+   precharge, removed it.
+
+Latch output kicked by the evaluation edge
+   With the equaliser, the clock edge coupled through the precharge devices into the outputs and
+   reached 0.771 V at fast. A 1+1-fin clock driver and 1 fF on each latch output hold the kick to
+   17 mV.
+
+Set and reset lines pulled below ground by the swap
+   The output crossing's gates were driven by swap and by swapb from an inverter 9 ps later, so
+   their kicks did not cancel and the keeper's set and reset lines dipped 30 mV below ground. The
+   gates now take swapb and a copy of swap through an always-on transmission gate of the same
+   delay, and the worst stress is 0.7545 V at fast.
+
 Netlists
 --------
 

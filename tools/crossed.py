@@ -2,6 +2,7 @@
 """Run a block deck once at a crossed corner that the specification's ranges allow."""
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -68,14 +69,50 @@ def run(deck, crossing, out_root):
     return result.returncode, result.stdout + result.stderr
 
 
+def header_text(crossing):
+    values = CROSSINGS[crossing]
+    return (f"* crossed corner {crossing}\n"
+            f".include {MODELS.format(process=values['process'])}\n"
+            f".temp {values['temp']}\n"
+            ".options seed=1\n"
+            f".param vdd={values['vdd']} vanode={values['vanode']}"
+            f" rscale={values['rscale']} cscale={values['cscale']}\n")
+
+
+def run_command(command, crossing, out_root):
+    """A sign-off command bench run as the sign-off runs it, with a crossed header."""
+    values = CROSSINGS[crossing]
+    folder = (out_root / crossing / re.sub(r"\W+", "_", command).strip("_")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_text(crossing))
+    cells = sorted((ROOT / "build" / "cells").glob("*.spice")) + sorted((ROOT / "build" / "kit").glob("*.sp"))
+    if not cells:
+        raise CrossedError("no netlists in build/cells: run make all")
+    netlist = folder / "netlist.spice"
+    netlist.write_text("".join(path.read_text() + "\n" for path in cells))
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+               SIGNOFF_CORNER=crossing, SIGNOFF_PROCESS=values["process"].lower(),
+               SIGNOFF_VDD=str(values["vdd"]), SIGNOFF_TEMP=str(values["temp"]), SIGNOFF_SEED="1",
+               SIGNOFF_VANODE=str(values["vanode"]), SIGNOFF_RSCALE=str(values["rscale"]),
+               SIGNOFF_CSCALE=str(values["cscale"]))
+    result = subprocess.run(command, shell=True, cwd=ROOT, env=env, capture_output=True, text=True, check=False)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    return result.returncode, result.stdout + result.stderr
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", type=Path)
+    parser.add_argument("deck", help="a block deck, or with --command a sign-off command bench")
     parser.add_argument("crossing", choices=sorted(CROSSINGS))
+    parser.add_argument("--command", action="store_true", help="run DECK as a shell command under a crossed header")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossed")
     args = parser.parse_args()
     try:
-        code, log = run(args.deck, args.crossing, args.out)
+        if args.command:
+            code, log = run_command(args.deck, args.crossing, args.out)
+        else:
+            code, log = run(Path(args.deck), args.crossing, args.out)
     except CrossedError as error:
         sys.exit(f"crossed: {args.deck}: {error}")
     figures = [line for line in log.splitlines() if " = " in line or "error" in line.lower()]
