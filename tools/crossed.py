@@ -79,16 +79,23 @@ def header_text(crossing):
             f" rscale={values['rscale']} cscale={values['cscale']}\n")
 
 
-def run_command(command, crossing, out_root):
+def run_command(command, crossing, out_root, cells=None):
     """A sign-off command bench run as the sign-off runs it, with a crossed header."""
     values = CROSSINGS[crossing]
     folder = (out_root / crossing / re.sub(r"\W+", "_", command).strip("_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(header_text(crossing))
-    cells = sorted((ROOT / "build" / "cells").glob("*.spice")) + sorted((ROOT / "build" / "kit").glob("*.sp"))
-    if not cells:
+    found = sorted((ROOT / "build" / "cells").glob("*.spice")) + sorted((ROOT / "build" / "kit").glob("*.sp"))
+    if cells:
+        named = {path.stem: path for path in found}
+        missing = [cell for cell in cells if cell not in named]
+        if missing:
+            raise CrossedError(f"no netlist for {', '.join(missing)}: run make all")
+        found = [named[cell] for cell in cells]
+    if not found:
         raise CrossedError("no netlists in build/cells: run make all")
+    cells = found
     netlist = folder / "netlist.spice"
     netlist.write_text("".join(path.read_text() + "\n" for path in cells))
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
@@ -106,11 +113,13 @@ def main():
     parser.add_argument("deck", help="a block deck, or with --command a sign-off command bench")
     parser.add_argument("crossing", choices=sorted(CROSSINGS))
     parser.add_argument("--command", action="store_true", help="run DECK as a shell command under a crossed header")
+    parser.add_argument("--cells", help="with --command: comma list of the cells in the netlist (default all)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossed")
     args = parser.parse_args()
     try:
         if args.command:
-            code, log = run_command(args.deck, args.crossing, args.out)
+            cells = [cell for cell in (args.cells or "").split(",") if cell]
+            code, log = run_command(args.deck, args.crossing, args.out, cells)
         else:
             code, log = run(Path(args.deck), args.crossing, args.out)
     except CrossedError as error:

@@ -169,8 +169,10 @@ def filter_deck(header, netlist, vdd):
 def comparator_deck(header, netlist, difference, swap, seed=None, held=None,
                     stop=DECISION_STOP, swap_toggle=None, saves=None):
     """The comparator behind the filter, its inputs at VDD/2 plus and minus half the difference."""
+    # Trapezoidal integration stalls at the swap edge at FF, 85 C and 0.665 V (time step too
+    # small at 10 ns); Gear runs through it, as a half step does.
     lines = ["duty comparator: decisions", "", f".include {header}", f".include {netlist}",
-             ".param wire_scale=1"]
+             ".param wire_scale=1", ".options method=gear"]
     if seed is not None:
         lines.append(f".options seed={seed}")
     lines += ["", "Vvdd vdd 0 {vdd}",
