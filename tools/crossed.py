@@ -74,7 +74,6 @@ def header_text(crossing):
     return (f"* crossed corner {crossing}\n"
             f".include {MODELS.format(process=values['process'])}\n"
             f".temp {values['temp']}\n"
-            ".options seed=1\n"
             f".param vdd={values['vdd']} vanode={values['vanode']}"
             f" rscale={values['rscale']} cscale={values['cscale']}\n")
 

@@ -171,10 +171,12 @@ def comparator_deck(header, netlist, difference, swap, seed=None, held=None,
     """The comparator behind the filter, its inputs at VDD/2 plus and minus half the difference."""
     # Trapezoidal integration stalls at the swap edge at FF, 85 C and 0.665 V (time step too
     # small at 10 ns); Gear runs through it, as a half step does.
-    lines = ["duty comparator: decisions", "", f".include {header}", f".include {netlist}",
-             ".param wire_scale=1", ".options method=gear"]
+    # The seed goes ahead of the header, because ngspice keeps the first seed it reads and the
+    # sign-off header sets one of its own.
+    lines = ["duty comparator: decisions", ""]
     if seed is not None:
         lines.append(f".options seed={seed}")
+    lines += [f".include {header}", f".include {netlist}", ".param wire_scale=1", ".options method=gear"]
     lines += ["", "Vvdd vdd 0 {vdd}",
               "* input levels behind 100 ohm and the filter",
               f"Vinp inp_source 0 {{vdd/2+{difference / 2:.9g}}}",
@@ -361,6 +363,8 @@ def main():
                   f"sum {(straight + swapped) * 1e3:+.3f} mV")
         straight = [offsets[(seed, 0)] for seed in seeds]
         swapped = [offsets[(seed, 1)] for seed in seeds]
+        if len(seeds) > 1 and len(set(straight)) == 1:
+            raise BenchError("every seed gave the same offset, so the seeds did not reach the mismatch")
         sums = [a + b for a, b in zip(straight, swapped)]
         worst = result["stress"]
         print(f"worst stress on {worst.device} ({worst.pair}) at {worst.time * 1e9:.4g} ns")
