@@ -2,24 +2,32 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNER ?= typical
+KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
+KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
 
-.PHONY: all cells test lane signoff plots clean
+.PHONY: all cells kit test lane signoff plots clean
 
-all: cells
+all: cells kit
 
 cells: $(NETLISTS)
+
+# kit cells with the junction areas that the project's own cells carry
+kit: $(KIT_CELLS)
+
+build/kit/%.sp: tools/kitcell.py $(KIT_NETLIST)
+	$(PYTHON) tools/kitcell.py $* --netlist $(KIT_NETLIST) -o $@
 
 build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym)
 	$(PYTHON) tools/netlist.py $<
 
-test: cells
+test: cells kit
 	$(PYTHON) -m pytest -q
 
 # whole transistor lane at one corner, about 30 CPU minutes
-lane: cells
+lane: cells kit
 	$(PYTHON) benches/lane.py --corner $(CORNER) --png doc/plots/eye_$(CORNER).png
 
-signoff: cells
+signoff: cells kit
 	signoff run signoff/pavdrive.toml
 
 plots:

@@ -2,11 +2,15 @@
 """Copy a cell of the ASAP7 library netlist into a form that BSIM-CMG through OSDI accepts."""
 
 import argparse
-import re
+import os
 import sys
 from pathlib import Path
 
 KIT_NETLIST = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp")
+
+# Junction estimate per fin, the same as the project's own cell symbols use
+JUNCTION_AREA_PER_FIN = 1.2e-15
+JUNCTION_PERIMETER_PER_FIN = 88e-9
 
 
 class KitCellError(Exception):
@@ -61,7 +65,26 @@ def plain_name(name):
     return name.replace("%", "_")
 
 
-def convert_line(line):
+def junction_words(fins):
+    area = f"{fins * JUNCTION_AREA_PER_FIN:.6g}"
+    perimeter = f"{fins * JUNCTION_PERIMETER_PER_FIN:.6g}"
+    return [f"asej={area}", f"adej={area}", f"psej={perimeter}", f"pdej={perimeter}"]
+
+
+def fin_count(words, line):
+    values = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+    if len(values) != 1:
+        raise KitCellError(f"transistor without one nfin: {line}")
+    try:
+        fins = float(values[0])
+    except ValueError:
+        raise KitCellError(f"nfin is not a number: {line}") from None
+    if fins <= 0 or fins != int(fins):
+        raise KitCellError(f"nfin is not a positive whole number: {line}")
+    return int(fins)
+
+
+def convert_line(line, junctions=False):
     """One element line: M becomes N without W, and the extractor's $ annotations go."""
     words = [word for word in line.split() if not word.startswith("$")]
     letter = words[0][0].upper()
@@ -73,7 +96,11 @@ def convert_line(line):
             key = word.split("=", 1)[0].lower()
             if key == "w":
                 continue
+            if junctions and key in ("asej", "adej", "psej", "pdej"):
+                raise KitCellError(f"transistor already carries junctions: {line}")
             device.append(word.lower() if key in ("l", "nfin") else word)
+        if junctions:
+            device += junction_words(fin_count(device[6:], line))
         return " ".join(device)
     if letter == "X":
         return " ".join(plain_name(word) for word in words)
@@ -84,8 +111,12 @@ def convert_line(line):
     raise KitCellError(f"unexpected element in kit cell: {line}")
 
 
-def convert(cell, netlist=KIT_NETLIST):
-    """SPICE text of CELL and of every subcircuit that it calls, children first."""
+def convert(cell, netlist=KIT_NETLIST, junctions=True):
+    """SPICE text of CELL and of every subcircuit that it calls, children first.
+
+    By default every transistor gets the junction areas that the project's own cells carry,
+    which the kit's netlist leaves out.
+    """
     subckts = read_subckts(netlist)
     if cell not in subckts:
         raise KitCellError(f"{cell} is not in {netlist}")
@@ -108,8 +139,11 @@ def convert(cell, netlist=KIT_NETLIST):
     visit(cell, [])
     blocks = []
     for name in order:
-        blocks.append("\n".join(convert_line(line) for line in subckts[name]))
-    return f"* {cell} from {Path(netlist).name}, M lines as N instances\n" + "\n\n".join(blocks) + "\n"
+        blocks.append("\n".join(convert_line(line, junctions) for line in subckts[name]))
+    title = f"* {cell} from {Path(netlist).name}, M lines as N instances"
+    if junctions:
+        title += f", junctions of {JUNCTION_AREA_PER_FIN:g} m2 and {JUNCTION_PERIMETER_PER_FIN:g} m a fin"
+    return title + "\n" + "\n\n".join(blocks) + "\n"
 
 
 def main():
@@ -117,14 +151,18 @@ def main():
     parser.add_argument("cell", help="for example DFFHQNx1_ASAP7_75t_R")
     parser.add_argument("-o", "--output", type=Path, help="default: standard output")
     parser.add_argument("--netlist", type=Path, default=KIT_NETLIST)
+    parser.add_argument("--bare", action="store_true", help="no junction areas, as the kit has it")
     args = parser.parse_args()
     try:
-        text = convert(args.cell, args.netlist)
+        text = convert(args.cell, args.netlist, junctions=not args.bare)
     except KitCellError as error:
         sys.exit(f"kitcell: {error}")
     if args.output:
+        # written beside the target and renamed, so a parallel build never reads half a file
         args.output.parent.mkdir(parents=True, exist_ok=True)
-        args.output.write_text(text)
+        partial = args.output.with_name(f".{args.output.name}.{os.getpid()}")
+        partial.write_text(text)
+        os.replace(partial, args.output)
     else:
         sys.stdout.write(text)
 

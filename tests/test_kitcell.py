@@ -1,0 +1,77 @@
+"""The kit cell converter: N instances, junctions by fin count, and a broken cell stops it."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import kitcell  # noqa: E402
+
+SMALL = ROOT / "tests" / "cases" / "kitcell_small.sp"
+
+
+def device_lines(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("N")}
+
+
+def test_junctions_follow_each_device_fins():
+    devices = device_lines(kitcell.convert("SMALL_ASAP7", SMALL))
+    assert devices["NM0"] == ["NM0", "Y", "N_A", "VSS", "VSS", "nmos_rvt", "l=2e-08", "nfin=3",
+                              "asej=3.6e-15", "adej=3.6e-15", "psej=2.64e-07", "pdej=2.64e-07"]
+    assert devices["NM1"][-4:] == ["asej=1.2e-15", "adej=1.2e-15", "psej=8.8e-08", "pdej=8.8e-08"]
+
+
+def test_bare_copy_has_no_junctions():
+    text = kitcell.convert("SMALL_ASAP7", SMALL, junctions=False)
+    assert "asej" not in text and "psej" not in text
+    assert device_lines(text)["NM1"] == ["NM1", "Y", "N_A", "VDD", "VDD", "pmos_rvt", "l=2e-08", "nfin=1"]
+
+
+def test_children_come_first_and_resistors_stay():
+    text = kitcell.convert("SMALL_ASAP7", SMALL)
+    assert text.index(".subckt PM_SMALL_A") < text.index(".subckt SMALL_ASAP7")
+    assert "r2 3 1 1e-05" in text
+
+
+def test_default_is_the_lane_flop_with_junctions():
+    text = kitcell.convert("DFFHQNx1_ASAP7_75t_R")
+    devices = device_lines(text)
+    assert len(devices) == 24
+    assert all("asej=" in " ".join(words) for words in devices.values())
+
+
+@pytest.mark.parametrize("body", [
+    "MM0 Y A VSS VSS nmos_rvt L=2e-08\n",
+    "MM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=0\n",
+    "MM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=two\n",
+    "MM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=2 asej=1e-15\n",
+    "MM0 Y A VSS\n",
+    "LL1 Y A 1n\n",
+])
+def test_broken_transistor_fails(tmp_path, body):
+    path = tmp_path / "broken.sp"
+    path.write_text(".subckt BROKEN VSS VDD A Y\n" + body + ".ends\n")
+    with pytest.raises(kitcell.KitCellError):
+        kitcell.convert("BROKEN", path)
+
+
+def test_missing_cell_or_file_fails(tmp_path):
+    with pytest.raises(kitcell.KitCellError):
+        kitcell.convert("ABSENT", SMALL)
+    with pytest.raises(kitcell.KitCellError):
+        kitcell.convert("SMALL_ASAP7", tmp_path / "absent.sp")
+
+
+def test_command_writes_the_file_whole_or_fails(tmp_path):
+    target = tmp_path / "kit" / "small.sp"
+    command = [sys.executable, str(ROOT / "tools" / "kitcell.py"), "--netlist", str(SMALL), "-o", str(target)]
+    assert subprocess.run(command + ["SMALL_ASAP7"], check=False).returncode == 0
+    assert target.read_text() == kitcell.convert("SMALL_ASAP7", SMALL)
+    assert list(target.parent.iterdir()) == [target]
+    failed = subprocess.run(command[:-2] + ["-o", str(tmp_path / "other.sp"), "ABSENT"],
+                            capture_output=True, text=True, check=False)
+    assert failed.returncode != 0 and not (tmp_path / "other.sp").exists()
