@@ -84,7 +84,17 @@ def fin_count(words, line):
     return int(fins)
 
 
-def convert_line(line, junctions=False):
+def raised_resistor(words, floor, line):
+    try:
+        ohms = float(words[3])
+    except (IndexError, ValueError):
+        raise KitCellError(f"resistor without a plain value: {line}") from None
+    if ohms < floor:
+        words = words[:3] + [f"{floor:g}"] + words[4:]
+    return words
+
+
+def convert_line(line, junctions=False, resistor_floor=None):
     """One element line: M becomes N without W, and the extractor's $ annotations go."""
     words = [word for word in line.split() if not word.startswith("$")]
     letter = words[0][0].upper()
@@ -106,12 +116,14 @@ def convert_line(line, junctions=False):
         return " ".join(plain_name(word) for word in words)
     if words[0].lower() in (".subckt", ".ends"):
         return " ".join(plain_name(word) for word in words)
+    if letter == "R" and resistor_floor is not None:
+        return " ".join(raised_resistor(words, resistor_floor, line))
     if letter in "RC":
         return " ".join(words)
     raise KitCellError(f"unexpected element in kit cell: {line}")
 
 
-def convert(cell, netlist=KIT_NETLIST, junctions=True):
+def convert(cell, netlist=KIT_NETLIST, junctions=True, resistor_floor=None):
     """SPICE text of CELL and of every subcircuit that it calls, children first.
 
     By default every transistor gets the junction areas that the project's own cells carry,
@@ -139,10 +151,12 @@ def convert(cell, netlist=KIT_NETLIST, junctions=True):
     visit(cell, [])
     blocks = []
     for name in order:
-        blocks.append("\n".join(convert_line(line, junctions) for line in subckts[name]))
+        blocks.append("\n".join(convert_line(line, junctions, resistor_floor) for line in subckts[name]))
     title = f"* {cell} from {Path(netlist).name}, M lines as N instances"
     if junctions:
         title += f", junctions of {JUNCTION_AREA_PER_FIN:g} m2 and {JUNCTION_PERIMETER_PER_FIN:g} m a fin"
+    if resistor_floor is not None:
+        title += f", resistors below {resistor_floor:g} ohm raised to it"
     return title + "\n" + "\n\n".join(blocks) + "\n"
 
 
@@ -152,9 +166,10 @@ def main():
     parser.add_argument("-o", "--output", type=Path, help="default: standard output")
     parser.add_argument("--netlist", type=Path, default=KIT_NETLIST)
     parser.add_argument("--bare", action="store_true", help="no junction areas, as the kit has it")
+    parser.add_argument("--resistor-floor", type=float, help="raise smaller resistors to this, ohm")
     args = parser.parse_args()
     try:
-        text = convert(args.cell, args.netlist, junctions=not args.bare)
+        text = convert(args.cell, args.netlist, junctions=not args.bare, resistor_floor=args.resistor_floor)
     except KitCellError as error:
         sys.exit(f"kitcell: {error}")
     if args.output:

@@ -58,9 +58,10 @@ def flop_netlist(args, folder):
         text = path.read_text()
     else:
         netlist = args.kit_netlist or kitcell.KIT_NETLIST
-        text = kitcell.convert(args.flop, netlist, junctions=not args.bare)
+        options = dict(junctions=not args.bare, resistor_floor=args.resistor_floor)
+        text = kitcell.convert(args.flop, netlist, **options)
         if args.clock_buffer:
-            text += "\n" + kitcell.convert(args.clock_buffer, netlist, junctions=not args.bare)
+            text += "\n" + kitcell.convert(args.clock_buffer, netlist, **options)
         path = folder / "kit.spice"
         path.write_text(text)
     return path, text
@@ -112,6 +113,30 @@ def deck_text(args, files, ports, ck2_fall, bits, stop):
     return lines
 
 
+def crossings_of(time, wave, level, rising=None):
+    above = wave > level
+    places = np.flatnonzero(above[1:] != above[:-1])
+    if rising is not None:
+        places = places[above[places + 1] == rising]
+    fraction = (level - wave[places]) / (wave[places + 1] - wave[places])
+    return time[places] + fraction * (time[places + 1] - time[places])
+
+
+def clock_to_q(raw, clock, half):
+    """Delays from each clock rise to the flop outputs' crossings that follow it within half a period."""
+    time = raw.time
+    rises = crossings_of(time, raw.vector(f"v({clock})"), half, rising=True)
+    delays = []
+    for index in range(8):
+        for moment in crossings_of(time, raw.vector(f"v(d{index})"), half):
+            before = rises[rises < moment]
+            if moment > SETTLE and before.size and moment - before[-1] < lane.CK2_PERIOD / 2:
+                delays.append(moment - before[-1])
+    if not delays:
+        raise BenchError("the kit flops' outputs never change after a clock rise")
+    return np.array(delays)
+
+
 def run(args):
     corner = args.corner
     folder = (args.outdir or ROOT / "build" / "ser_stress" / corner).resolve()
@@ -125,12 +150,12 @@ def run(args):
         if "IS MISSING" in path.read_text():
             raise BenchError(f"{path} holds a device that the netlister lost")
     # copies in the run folder, so that a later rescan reads the netlist that was simulated
-    own = folder / "cells.spice"
-    own.write_text("".join(path.read_text() + "\n" for path in
+    copies = folder / "cells.spice"
+    copies.write_text("".join(path.read_text() + "\n" for path in
                            [*cells, ROOT / "lane" / "clocking.sp", ROOT / "lane" / "serializer.sp"]))
     flop_path, flop_text = flop_netlist(args, folder)
     ports = flop_ports(flop_text, args.flop)
-    files = [header, own, flop_path]
+    files = [header, copies, flop_path]
 
     ck2_fall = lane.CK2_FALL + lane.CLOCK_INSERTION
     bits = stimulus.prbs7(8 * args.bytes)
@@ -143,7 +168,10 @@ def run(args):
         tops.append("xckbuf")
     deck.write_text("\n".join(body + [".end", ""]))
     devices = stress.devices_from_netlist([deck], tops)
-    saves = ["v(main)", "v(vdd)"] + [name for name in stress.vector_names(devices) if name != "v(vdd)"]
+    watched = ["v(main)", "v(vdd)", "v(ck2)"] + [f"v(d{index})" for index in range(8)]
+    if args.clock_buffer:
+        watched.append("v(ck2_flops)")
+    saves = watched + [name for name in stress.vector_names(devices) if name not in watched]
     tail = [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
     tail += [f".tran {args.step:.6g} {stop:.6g} 0 {args.step:.6g}", ".end", ""]
     deck.write_text("\n".join(body + tail))
@@ -187,6 +215,9 @@ def run(args):
     print(f"instances above {LIMIT} V after {SETTLE * 1e9:g} ns: {len(over)}")
     for result, name in rows[:args.show]:
         print(f"  {name}: {result.max_v:.4f} V on {result.device} ({result.pair}) at {result.time * 1e9:.4g} ns")
+    delays = clock_to_q(raw, "ck2_flops" if args.clock_buffer else "ck2", half)
+    print(f"information, kit flop clock-to-q after {SETTLE * 1e9:g} ns: {len(delays)} edges,"
+          f" mean {np.mean(delays) * 1e12:.3f} ps, longest {np.max(delays) * 1e12:.3f} ps")
     print(f"cpu seconds: {cpu:.1f}")
     print(f"stress_max_v = {whole.max_v:.4f}")
     print(f"stress_settled_v = {settled.max_v:.4f}")
@@ -201,6 +232,7 @@ def arguments():
     parser.add_argument("--kit-netlist", type=Path, help="kit library netlist (default the R library)")
     parser.add_argument("--flop-netlist", type=Path, help="netlist of the flop, included as it is")
     parser.add_argument("--bare", action="store_true", help="kit cells without junction areas")
+    parser.add_argument("--resistor-floor", type=float, help="kit resistors raised to this, ohm")
     parser.add_argument("--clock-buffer", help="kit buffer between CK2 and the flops' clock")
     parser.add_argument("--bytes", type=int, default=9, help="bytes of PRBS7, one every 500 ps")
     parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1)
