@@ -75,3 +75,17 @@ def test_command_writes_the_file_whole_or_fails(tmp_path):
     failed = subprocess.run(command[:-2] + ["-o", str(tmp_path / "other.sp"), "ABSENT"],
                             capture_output=True, text=True, check=False)
     assert failed.returncode != 0 and not (tmp_path / "other.sp").exists()
+
+
+def test_resistor_floor_raises_only_smaller_resistors():
+    text = kitcell.convert("SMALL_ASAP7", SMALL, resistor_floor=0.5)
+    assert "r2 3 1 0.5" in text
+    assert "r1 2 1 0.62963" in text
+    assert "c1 1 vss 0.0005f" in text
+
+
+def test_resistor_without_value_fails(tmp_path):
+    path = tmp_path / "broken.sp"
+    path.write_text(".subckt BROKEN VSS VDD A Y\nr1 A Y tiny\n.ends\n")
+    with pytest.raises(kitcell.KitCellError):
+        kitcell.convert("BROKEN", path, resistor_floor=1.0)
