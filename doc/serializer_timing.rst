@@ -189,7 +189,7 @@ Cells
      - rising-edge master-slave, q and qb both driven
    * - ``mux2``
      - a b sel y vdd vss
-     - y = a when sel is low, b when high, static CMOS
+     - y = a when sel is low, b when high, transmission gates
    * - ``mux4``
      - d0 d1 d2 d3 p0 p90 p180 p270 out outb vdd vss
      - out sends d_k in slot k, outb is its complement
@@ -197,15 +197,28 @@ Cells
      - d0 .. d7 ck2 ck2b p0 p90 p180 p270 main mainb post postb vdd vss
      - retimer and the main and post muxes
 
-The ``dff`` is a static master-slave flop with clocked-inverter latches and its own two-inverter
-clock buffer. It is static because ``W`` and ``U`` hold data for a whole 500 ps cycle, and a
-dynamic flop such as TSPC would leave nodes floating for that long. The clocked-inverter input
-keeps the storage node off the driving net, and the keepers are clocked too, so they never fight
-the input. The slave's NMOS takes the clock pin directly and its PMOS takes ``clkb``, so the slave
-opens within one inverter delay of the edge. The master closes one to two inverter delays after
-the edge, but the measured hold stays negative at every corner. Driving the slave from the
-buffered clock pair cost 7 ps of clock-to-q at typical and 9 ps at slow, which came out of the
-mux slot setup.
+The ``dff`` is a static master-slave flop built from inverters and transmission gates. It is
+static because ``W`` and ``U`` hold data for a whole 500 ps cycle. An input inverter keeps the
+storage node off the driving net, and a transmission gate passes it to the master node while clk
+is low. The slave gate passes ``master_b`` to the slave node while clk is high. Its NMOS takes
+the clock pin directly and its PMOS takes ``clkb`` from the flop's one clock inverter, so the
+slave opens within one inverter delay of the edge. ``q`` is two inverters after the slave node and
+``qb`` is taken from ``q``, which keeps the 5-fin output load off the slave node.
+
+Each storage node also carries an always-on 1-fin keeper inverter, which the 2-fin and 3-fin gates
+overdrive. The keepers are not clocked on purpose. A latch whose keeper is clocked, either as a
+clocked inverter or as an inverter with a transmission gate, has a window at one of the two clock
+edges in which the storage node is held by one polarity only, because ``clkb`` lags the clock pin
+by an inverter delay. The gate-drain capacitance of the switching devices then kicks the node
+past the rail. In the clocked-inverter flop that was first built the same mechanism also left
+the middle node of each stack floating, and at fast it reached 0.788 V across one device. With a
+static keeper every storage node is driven at all times, and no device is ever in series with
+another.
+
+The ``mux2`` inverts both inputs and passes one of them to ``y_b`` through a pair of 1-fin
+transmission gates, and a 3-fin inverter drives ``y``. The select has three UI to settle, so the
+gates are small to keep their gate-drain kick on ``y_b`` small, and ``sel_b`` comes from a 1-fin
+inverter, whose slower edge does not overshoot.
 
 The ``mux4`` outputs are designed for 8 fF each. The present output stage puts 32 tap-select
 inputs on each of main, mainb, post and postb, about 10 fF with their wire loads, and the bench

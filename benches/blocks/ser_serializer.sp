@@ -14,8 +14,9 @@ Serializer: PRBS7 through the 8:4 retimer and both 4:1 muxes, CK2 at 50, 45 and 
 .param duty=0.5
 
 * Without a shunt the operating point with eight kit flops fails at 0 C. 10 Gohm per node moves
-* no figure.
-.options rshunt=1e10
+* no figure. KLU takes the kit cells' micro-ohm resistors about five times faster than the
+* default solver, as in the lane deck.
+.options rshunt=1e10 klu method=gear
 
 vdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}

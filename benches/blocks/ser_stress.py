@@ -2,6 +2,7 @@
 """FinFET stress of the clock path, the serializer and the 16:8 stage's kit flops at one corner."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -137,25 +138,48 @@ def clock_to_q(raw, clock, half):
     return np.array(delays)
 
 
-def run(args):
-    corner = args.corner
-    folder = (args.outdir or ROOT / "build" / "ser_stress" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = lane.own_header(corner, folder / "header.spice")
+def own_files(args, folder):
+    """Header, cell copies and kit cells of a run outside sign-off."""
+    header = lane.own_header(args.corner, folder / "header.spice")
     cells = [args.cells / f"{cell}.spice" for cell in CELLS]
     missing = [str(path) for path in cells if not path.is_file()]
     if missing:
         raise BenchError(f"missing {', '.join(missing)}: run make cells")
-    for path in cells:
-        if "IS MISSING" in path.read_text():
-            raise BenchError(f"{path} holds a device that the netlister lost")
     # copies in the run folder, so that a later rescan reads the netlist that was simulated
     copies = folder / "cells.spice"
-    copies.write_text("".join(path.read_text() + "\n" for path in
-                           [*cells, ROOT / "lane" / "clocking.sp", ROOT / "lane" / "serializer.sp"]))
-    flop_path, flop_text = flop_netlist(args, folder)
-    ports = flop_ports(flop_text, args.flop)
-    files = [header, copies, flop_path]
+    copies.write_text("".join(path.read_text() + "\n" for path in cells))
+    flop_path, _ = flop_netlist(args, folder)
+    return [header, copies, flop_path]
+
+
+def signoff_files(args):
+    if args.flop != lane.FLOP or args.bare or args.clock_buffer or args.flop_netlist or args.resistor_floor:
+        raise BenchError("flop options need a corner on the command line")
+    try:
+        files = [Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set; give a corner to run outside signoff") from None
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"cannot read {path}")
+    return files, folder, os.environ.get("SIGNOFF_CORNER", "unknown")
+
+
+def run(args):
+    if args.corner:
+        corner = args.corner
+        folder = (args.outdir or ROOT / "build" / "ser_stress" / corner).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        files = own_files(args, folder)
+    else:
+        files, folder, corner = signoff_files(args)
+    for path in files:
+        if "IS MISSING" in path.read_text():
+            raise BenchError(f"{path} holds a device that the netlister lost")
+    files += [ROOT / "lane" / "clocking.sp", ROOT / "lane" / "serializer.sp"]
+    text = "".join(path.read_text() for path in files)
+    ports = flop_ports(text, args.flop)
 
     ck2_fall = lane.CK2_FALL + lane.CLOCK_INSERTION
     bits = stimulus.prbs7(8 * args.bytes)
@@ -225,7 +249,9 @@ def run(args):
 
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", choices=sorted(lane.CORNERS))
+    parser.add_argument("corner", nargs="?", choices=sorted(lane.CORNERS),
+                        help="own header and netlist; without it the run takes SIGNOFF_HEADER, "
+                        "SIGNOFF_NETLIST and SIGNOFF_DIR")
     parser.add_argument("--outdir", type=Path, help="run folder (default build/ser_stress/CORNER)")
     parser.add_argument("--cells", type=Path, default=ROOT / "build" / "cells", help="cell netlists")
     parser.add_argument("--flop", default=lane.FLOP, help="kit flop of the 16:8 stage")
