@@ -14,8 +14,8 @@ Serializer: PRBS7 through the 8:4 retimer and both 4:1 muxes, CK2 at 50, 45 and 
 .param duty=0.5
 
 * Without a shunt the operating point with eight kit flops fails at 0 C. 10 Gohm per node moves
-* no figure. KLU takes the kit cells' micro-ohm resistors about five times faster than the
-* default solver, as in the lane deck.
+* no figure. KLU and gear as in the lane deck: with the default solver the first 1.9 ns at typical
+* took 2.7 times as long (wall time on a shared machine).
 .options rshunt=1e10 klu method=gear
 
 vdd vdd 0 {vdd}
