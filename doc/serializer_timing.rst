@@ -264,17 +264,31 @@ slot. All three decks are written for typical, and the other corners swap the mo
 ``.param`` line and ``.temp``. The serializer deck sets ``rshunt`` to 10 Gohm, because the
 operating point with eight kit flops does not converge at 0 C without it.
 
-The kit flop netlist is included from ``build/kit/DFFHQNx1_ASAP7_75t_R.sp``. It is the kit's
-DFFHQNx1 from ``asap7sc7p5t_28_R.sp`` with every M line turned into an N instance and W= dropped.
-Its extracted resistors below 1 ohm (down to 10 micro-ohm) are raised to 1 ohm. They cost
-six Newton iterations per time step, and with them raised the flop's clock-to-q moves by 0.01 ps
-while its simulation runs 2.5 times faster. The kit flop has only a QN output, so the bench feeds
-it the complement of each bit.
+``benches/blocks/ser_stress.py CORNER`` runs the clock path (four ``clkbuf`` and both ``dcc`` at
+code 32), the serializer with the tap-select loads and the eight kit flops for 4.5 ns of PRBS7,
+with the lane bench's sources and CK2 placement. It prints the largest Vds, Vgs or Vgd of any
+FinFET over the whole run (``stress_max_v``) and after the first nanosecond
+(``stress_settled_v``), the same for the clock path and serializer alone, the worst instances
+and the kit flops' clock-to-q. ``--flop``, ``--kit-netlist`` and ``--clock-buffer`` put other kit
+flops in the 16:8 stage. Without a corner it runs under sign-off as bench ``ser_stress``, for
+2.5 ns.
+
+The kit flop netlist is ``build/kit/DFFHQNx1_ASAP7_75t_R.sp``, which ``make kit`` writes with
+``tools/kitcell.py``. It is the kit's DFFHQNx1 from ``asap7sc7p5t_28_R.sp`` with every M line
+turned into an N instance, W= dropped, and the junction areas that the own cells carry added to
+every device (1.2e-15 m2 and 88 nm a fin on each side). The kit's extracted resistors are kept as
+they are, down to 10 micro-ohm. Raising those below 1 ohm to 1 ohm was measured on the stress
+bench at typical: every stress figure agreed to 0.1 mV and the flops' clock-to-q to 0.01 ps, but
+the run took 264.6 instead of 296.6 CPU seconds, only 11% less, so the netlist was left as
+extracted. The kit flop has only a QN output, so the benches feed it the complement of each bit.
 
 Results
 -------
 
-Flop timing from ``ser_dff.sp``, in ps. Columns marked 1 and 0 are for a captured 1 and 0.
+Flop timing from ``ser_dff.sp`` (schematic), in ps. Columns marked 1 and 0 are for a captured 1
+and 0. Setup for a 0 is the longest, because the input inverter then charges the master node
+through the gate against the keeper's NMOS. The clocked-inverter flop that was first built had
+22.2 / 24.0 ps of clock-to-q and 20.8 / 18.4 ps of setup at typical.
 
 .. list-table::
    :header-rows: 1
@@ -287,30 +301,32 @@ Flop timing from ``ser_dff.sp``, in ps. Columns marked 1 and 0 are for a capture
      - Hold 1
      - Hold 0
    * - typical
-     - 22.2
-     - 24.0
-     - 20.8
-     - 18.4
-     - -4.3
-     - -8.6
+     - 28.4
+     - 23.6
+     - 25.0
+     - 41.4
+     - -34.3
+     - -14.0
    * - slow
-     - 28.0
-     - 31.0
-     - 27.6
-     - 25.9
-     - -6.4
-     - -11.1
+     - 37.5
+     - 29.4
+     - 31.1
+     - 60.6
+     - -39.8
+     - -15.4
    * - fast
-     - 18.4
-     - 19.7
-     - 16.3
-     - 14.0
-     - -2.9
-     - -6.8
+     - 22.8
+     - 19.8
+     - 21.0
+     - 30.2
+     - -26.7
+     - -12.9
 
-Serializer from ``ser_serializer.sp``, with 136 bits compared on each of main and post in every
-run. The error count is for main and post together. Each window is the worst over every capture
-of its group in the run, in ps, and the eye is the horizontal opening of main at VDD/2.
+Serializer from ``ser_serializer.sp`` (schematic), with 136 bits compared on each of main and
+post in every run. The error count is for main and post together. Each window is the worst over
+every capture of its group in the run, in ps, and the eye is the horizontal opening of main at
+VDD/2. The corner copies of the deck were run with ``ngspice -b`` in a folder each, and the three
+duties took 1363 CPU seconds at typical, 1317 at slow and 1508 at fast.
 
 .. list-table::
    :header-rows: 1
@@ -327,99 +343,91 @@ of its group in the run, in ps, and the eye is the horizontal opening of main at
    * - typical, 50%
      - 0
      - 61.8
-     - 201 / 298
-     - 229 / 268
+     - 194 / 305
+     - 225 / 271
      - 94 / 94
-     - 137 / 99
-     - 38 / 85
-     - 0.38
+     - 143 / 100
+     - 34 / 86
+     - 0.35
    * - typical, 45%
      - 0
      - 61.8
-     - 176 / 323
-     - 254 / 243
+     - 169 / 330
+     - 250 / 246
      - 69 / 94
-     - 137 / 98
-     - 38 / 85
-     - 0.38
+     - 143 / 100
+     - 34 / 86
+     - 0.35
    * - typical, 55%
      - 0
      - 61.8
-     - 226 / 273
-     - 204 / 293
+     - 219 / 280
+     - 200 / 296
      - 94 / 69
-     - 137 / 99
-     - 38 / 85
-     - 0.38
+     - 143 / 100
+     - 34 / 86
+     - 0.35
    * - slow, 50%
      - 0
      - 60.0
-     - 185 / 315
-     - 223 / 273
-     - 87 / 94
-     - 119 / 110
-     - 31 / 90
-     - 0.33
+     - 174 / 325
+     - 217 / 276
+     - 84 / 94
+     - 127 / 112
+     - 25 / 92
+     - 0.30
    * - slow, 45%
      - 0
      - 60.0
-     - 160 / 340
-     - 248 / 248
+     - 149 / 350
+     - 242 / 251
      - 69 / 94
-     - 119 / 108
-     - 31 / 90
-     - 0.33
+     - 127 / 112
+     - 25 / 92
+     - 0.30
    * - slow, 55%
      - 0
      - 60.0
-     - 210 / 290
-     - 198 / 298
-     - 87 / 69
-     - 119 / 110
-     - 31 / 90
-     - 0.33
+     - 199 / 300
+     - 192 / 301
+     - 84 / 69
+     - 127 / 112
+     - 25 / 92
+     - 0.30
    * - fast, 50%
      - 0
      - 62.4
-     - 212 / 287
-     - 233 / 265
+     - 207 / 292
+     - 230 / 267
      - 94 / 94
-     - 147 / 92
-     - 43 / 81
-     - 0.45
+     - 152 / 93
+     - 40 / 82
+     - 0.42
    * - fast, 45%
      - 0
      - 62.4
-     - 187 / 312
-     - 258 / 240
+     - 182 / 317
+     - 255 / 242
      - 69 / 94
-     - 147 / 91
-     - 43 / 81
-     - 0.45
+     - 152 / 93
+     - 40 / 82
+     - 0.42
    * - fast, 55%
      - 0
      - 62.4
-     - 237 / 262
-     - 208 / 290
+     - 232 / 267
+     - 205 / 292
      - 94 / 69
-     - 147 / 92
-     - 43 / 81
-     - 0.45
-   * - slow, 50%, wire loads doubled
-     - 0
-     - 59.9
-     - 183 / 317
-     - 219 / 276
-     - 82 / 94
-     - 104 / 119
-     - 27 / 94
-     - 0.36
+     - 152 / 93
+     - 40 / 82
+     - 0.42
 
 The smallest window is the slot setup, the time from a lane change to the start of its main slot.
 ``ser_mux4.sp`` shows how much of it the ``mux4`` needs. The slot pulses open the transmission gates
 some 15 ps after the phase edge, so a lane may change up to 7.5 ps before its slot (55 ps after the
 previous phase edge) and still leave the crossing spread within 0.2 ps of its floor at every
-corner. At slow that leaves about 24 ps of the 31 ps slot setup to spare.
+corner. At slow that leaves about 17 ps of the 25 ps slot setup to spare. The slot setup lost
+about 6 ps at slow with the transmission-gate flop, whose clock-to-q is longer.
 
 .. list-table::
    :header-rows: 1
@@ -453,9 +461,78 @@ corner. At slow that leaves about 24 ps of the 31 ps slot setup to spare.
 The times in the header are from the phase edge one slot before the lane's own, and the spread
 (in ps) is that of the out crossings at VDD/2 over 60 bits, all of them received correctly on out
 and outb. The select windows are 94 ps less the CK2 edge shift of a duty error, against a flop
-setup of 28 ps at slow. The mux delay from a phase edge to the out crossing is 33.8 ps at typical,
-44.5 ps at slow and 27.1 ps at fast. Power is the serializer's own supply, including the four
+setup of 60.6 ps at slow for a captured 0, so 45/55 duty leaves 8 ps. The mux delay from a phase
+edge to the out crossing is 33.7 ps at typical, 44.5 ps at slow and 27.1 ps at fast. Power is the serializer's own supply, including the four
 outputs into their loads.
+
+Stress
+------
+
+Stress from ``ser_stress.py CORNER`` (schematic, 4.5 ns, 1028 FinFETs), in V. The own cells are
+the four ``clkbuf``, both ``dcc``, the 20 ``dff``, four ``mux2`` and both ``mux4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole run
+     - After 1 ns
+     - Own cells, whole run
+     - Own cells, after 1 ns
+     - Worst own device after 1 ns
+   * - typical
+     - 0.7881
+     - 0.7845
+     - 0.7330
+     - 0.7269
+     - ``xm3.n6n`` (Vgs)
+   * - slow
+     - 0.7360
+     - 0.7360
+     - 0.6946
+     - 0.6944
+     - ``xmain.n23b`` (Vgd)
+   * - fast
+     - 0.8276
+     - 0.8238
+     - 0.7726
+     - 0.7671
+     - ``xpost.n27p`` (Vgd)
+
+The own cells hold 0.77 V after the first nanosecond at every corner. At fast the ``dff`` reaches
+0.7656 V and the ``mux2`` 0.7652 V, against 0.7876 V and 0.7859 V with the clocked-inverter flop
+and the AOI mux first built. The 0.7726 V of the whole run at fast is on the ``mux4`` slot pulse
+``open3`` at the first P90 rise, while P0 has not yet started. In steady state P0 is already high
+when P90 rises. The ``mux4`` slot pulses still come from NOR2 and NAND2 stacks whose middle nodes
+float while both phases hold them off, and at fast those nodes go up to 20 mV past the rails.
+Their devices stay at or below 0.757 V after the first nanosecond.
+
+Every figure above 0.77 V is in the kit flops, on the middle node of the PMOS stack of a
+clocked-inverter keeper (``n17`` of DFFHQNx1). No ASAP7 flop that was tried holds 0.77 V at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit flop at fast
+     - After 1 ns
+   * - DFFHQNx1_ASAP7_75t_R
+     - 0.8238
+   * - DFFHQNx2_ASAP7_75t_R
+     - 0.8229
+   * - DFFHQNx3_ASAP7_75t_R
+     - 0.8220
+   * - DFFHQx4_ASAP7_75t_R
+     - 0.8163
+   * - DFFHQNx1_ASAP7_75t_L
+     - 0.8072
+   * - DFFHQNx1_ASAP7_75t_SL
+     - 0.7949
+   * - DFFHQNx1_ASAP7_75t_R, clock through BUFx4_ASAP7_75t_R
+     - 0.8205
+
+All but the first were 2.5 ns runs (``--bytes 5``). Every one of these flops uses clocked-inverter
+keepers, and the kit buffer on the clock changes the figure by 3 mV only, because the node is
+kicked by the flop's own clock inverters.
 
 What was not run
 ----------------
@@ -463,4 +540,6 @@ What was not run
 These runs use ideal bench clocks with exact quadrature, so the eye shows only the serializer's
 own data-dependent spread. Quadrature and duty errors of the real clocking move the slot edges
 one for one and are covered by the lane bench. No mismatch, supply noise or doubled wire loads
-were run on this block.
+were run on this block with the transmission-gate flop, and the input loads in the table above
+were measured on the clocked-inverter flop. The new flop has 9 gate fins on its clock pin instead
+of 10 and 4 on its data pin instead of 6, so they are upper bounds.

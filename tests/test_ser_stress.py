@@ -60,3 +60,15 @@ def test_clock_to_q_fails_on_a_missing_vector():
     short = Raw("memory", "test", raw.names[:-1], raw.data[:, :-1].copy())
     with pytest.raises(Exception):
         ser_stress.clock_to_q(short, "ck2", 0.5)
+
+
+def test_flop_ports_are_found_through_includes(tmp_path):
+    (tmp_path / "kit.sp").write_text(".subckt FLOP VSS VDD CLK D QN\n.ends\n")
+    (tmp_path / "top.spice").write_text('* cells\n.include "kit.sp"\n')
+    text = ser_stress.expanded_text(tmp_path / "top.spice")
+    assert ser_stress.flop_ports(text, "FLOP") == ["VSS", "VDD", "CLK", "D", "QN"]
+    (tmp_path / "bad.spice").write_text(".include absent.sp\n")
+    with pytest.raises(ser_stress.BenchError):
+        ser_stress.expanded_text(tmp_path / "bad.spice")
+    with pytest.raises(ser_stress.BenchError):
+        ser_stress.flop_ports(text, "OTHER")

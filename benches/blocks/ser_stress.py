@@ -37,6 +37,25 @@ class BenchError(Exception):
     pass
 
 
+def expanded_text(path, depth=0):
+    """Text of a netlist with its .include files in place."""
+    if depth > 8:
+        raise BenchError(f"{path}: includes nest too deep")
+    pieces = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() in (".include", ".inc") and len(words) > 1:
+            target = Path(words[1].strip().strip("'\""))
+            if not target.is_absolute():
+                target = Path(path).parent / target
+            if not target.is_file():
+                raise BenchError(f"{path} includes {target}, which is missing")
+            pieces.append(expanded_text(target, depth + 1))
+        else:
+            pieces.append(line)
+    return "\n".join(pieces)
+
+
 def flop_ports(text, cell):
     match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
     if not match:
@@ -174,11 +193,10 @@ def run(args):
         files = own_files(args, folder)
     else:
         files, folder, corner = signoff_files(args)
-    for path in files:
-        if "IS MISSING" in path.read_text():
-            raise BenchError(f"{path} holds a device that the netlister lost")
     files += [ROOT / "lane" / "clocking.sp", ROOT / "lane" / "serializer.sp"]
-    text = "".join(path.read_text() for path in files)
+    text = "\n".join(expanded_text(path) for path in files)
+    if "IS MISSING" in text:
+        raise BenchError("a netlist holds a device that the netlister lost (IS MISSING)")
     ports = flop_ports(text, args.flop)
 
     ck2_fall = lane.CK2_FALL + lane.CLOCK_INSERTION
