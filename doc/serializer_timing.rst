@@ -212,8 +212,9 @@ edges in which the storage node is held by one polarity only, because ``clkb`` l
 by an inverter delay. The gate-drain capacitance of the switching devices then kicks the node
 past the rail. In the clocked-inverter flop that was first built the same mechanism also left
 the middle node of each stack floating, and at fast it reached 0.788 V across one device. With a
-static keeper every storage node is driven at all times, and no device is ever in series with
-another.
+static keeper every storage node is driven at all times, and no stack has a middle node that can
+float. The price is a ratioed write: the input gate must overdrive the master's keeper, which is
+why the setup for a 0 is longer than with the clocked-inverter flop (see the results).
 
 The ``mux2`` inverts both inputs and passes one of them to ``y_b`` through a pair of 1-fin
 transmission gates, and a 3-fin inverter drives ``y``. The select has three UI to settle, so the
