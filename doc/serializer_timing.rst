@@ -530,8 +530,11 @@ clocked-inverter keeper (``n17`` of DFFHQNx1). No ASAP7 flop that was tried hold
      - 0.7949
    * - DFFHQNx1_ASAP7_75t_R, clock through BUFx4_ASAP7_75t_R
      - 0.8205
+   * - DFFHQNx1_ASAP7_75t_R without junction areas (``--bare``)
+     - 0.9018
 
-All but the first were 2.5 ns runs (``--bytes 5``). Every one of these flops uses clocked-inverter
+All but the first were 2.5 ns runs (``--bytes 5``). The SL flop holds at typical (0.7578 V), as
+the R flop does at slow. Every one of these flops uses clocked-inverter
 keepers, and the kit buffer on the clock changes the figure by 3 mV only, because the node is
 kicked by the flop's own clock inverters.
 
