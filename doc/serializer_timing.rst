@@ -543,11 +543,11 @@ kicked by the flop's own clock inverters.
 What was not run
 ----------------
 
-These runs use ideal bench clocks with exact quadrature, so the eye shows only the serializer's
-own data-dependent spread. Quadrature and duty errors of the real clocking move the slot edges
-one for one and are covered by the lane bench. No mismatch or supply noise was run on this block
-with the transmission-gate flop, and doubled wire loads only on the stress bench at fast
-(``--wire-scale 2 --bytes 5``), where the own cells reach 0.7627 V after the first nanosecond and
-0.7691 V over the whole run. The input loads in the table above
-were measured on the clocked-inverter flop. The new flop has 9 gate fins on its clock pin instead
-of 10 and 4 on its data pin instead of 6, so they are upper bounds.
+The serializer, mux4 and flop runs use ideal bench clocks with exact quadrature, so the eye shows
+only the serializer's own data-dependent spread. Quadrature and duty errors of the real clocking
+move the slot edges one for one and are covered by the lane bench. No mismatch or supply noise was
+run on this block with the transmission-gate flop, and doubled wire loads only on the stress bench
+at fast (``--wire-scale 2 --bytes 5``), where the own cells reach 0.7627 V after the first
+nanosecond and 0.7691 V over the whole run. The input loads in the table above were measured on
+the clocked-inverter flop. The new flop has 9 gate fins on its clock pin instead of 10 and 4 on
+its data pin instead of 6, so they are upper bounds.
