@@ -189,7 +189,7 @@ Cells
      - rising-edge master-slave, q and qb both driven
    * - ``mux2``
      - a b sel y vdd vss
-     - y = a when sel is low, b when high, static CMOS
+     - y = a when sel is low, b when high, transmission gates
    * - ``mux4``
      - d0 d1 d2 d3 p0 p90 p180 p270 out outb vdd vss
      - out sends d_k in slot k, outb is its complement
@@ -197,15 +197,29 @@ Cells
      - d0 .. d7 ck2 ck2b p0 p90 p180 p270 main mainb post postb vdd vss
      - retimer and the main and post muxes
 
-The ``dff`` is a static master-slave flop with clocked-inverter latches and its own two-inverter
-clock buffer. It is static because ``W`` and ``U`` hold data for a whole 500 ps cycle, and a
-dynamic flop such as TSPC would leave nodes floating for that long. The clocked-inverter input
-keeps the storage node off the driving net, and the keepers are clocked too, so they never fight
-the input. The slave's NMOS takes the clock pin directly and its PMOS takes ``clkb``, so the slave
-opens within one inverter delay of the edge. The master closes one to two inverter delays after
-the edge, but the measured hold stays negative at every corner. Driving the slave from the
-buffered clock pair cost 7 ps of clock-to-q at typical and 9 ps at slow, which came out of the
-mux slot setup.
+The ``dff`` is a static master-slave flop built from inverters and transmission gates. It is
+static because ``W`` and ``U`` hold data for a whole 500 ps cycle. An input inverter keeps the
+storage node off the driving net, and a transmission gate passes it to the master node while clk
+is low. The slave gate passes ``master_b`` to the slave node while clk is high. Its NMOS takes
+the clock pin directly and its PMOS takes ``clkb`` from the flop's one clock inverter, so the
+slave opens within one inverter delay of the edge. ``q`` is two inverters after the slave node and
+``qb`` is taken from ``q``, which keeps the 5-fin output load off the slave node.
+
+Each storage node also carries an always-on 1-fin keeper inverter, which the 2-fin and 3-fin gates
+overdrive. The keepers are not clocked on purpose. A latch whose keeper is clocked, either as a
+clocked inverter or as an inverter with a transmission gate, has a window at one of the two clock
+edges in which the storage node is held by one polarity only, because ``clkb`` lags the clock pin
+by an inverter delay. The gate-drain capacitance of the switching devices then kicks the node
+past the rail. In the clocked-inverter flop that was first built the same mechanism also left
+the middle node of each stack floating, and at fast it reached 0.788 V across one device. With a
+static keeper every storage node is driven at all times, and no stack has a middle node that can
+float. The price is a ratioed write: the input gate must overdrive the master's keeper, which is
+why the setup for a 0 is longer than with the clocked-inverter flop (see the results).
+
+The ``mux2`` inverts both inputs and passes one of them to ``y_b`` through a pair of 1-fin
+transmission gates, and a 3-fin inverter drives ``y``. The select has three UI to settle, so the
+gates are small to keep their gate-drain kick on ``y_b`` small, and ``sel_b`` comes from a 1-fin
+inverter, whose slower edge does not overshoot.
 
 The ``mux4`` outputs are designed for 8 fF each. The present output stage puts 32 tap-select
 inputs on each of main, mainb, post and postb, about 10 fF with their wire loads, and the bench
@@ -249,19 +263,35 @@ register windows are the time from the last data crossing to each capture edge (
 the edge to the next data crossing (hold). For a mux slot the hold runs from the end of the post
 slot. All three decks are written for typical, and the other corners swap the model file, the
 ``.param`` line and ``.temp``. The serializer deck sets ``rshunt`` to 10 Gohm, because the
-operating point with eight kit flops does not converge at 0 C without it.
+operating point with eight kit flops does not converge at 0 C without it, and runs KLU with gear
+integration as the lane deck does. The default solver took about 2.7 times as long (wall time
+of the first 1.9 ns at typical).
 
-The kit flop netlist is included from ``build/kit/DFFHQNx1_ASAP7_75t_R.sp``. It is the kit's
-DFFHQNx1 from ``asap7sc7p5t_28_R.sp`` with every M line turned into an N instance and W= dropped.
-Its extracted resistors below 1 ohm (down to 10 micro-ohm) are raised to 1 ohm. They cost
-six Newton iterations per time step, and with them raised the flop's clock-to-q moves by 0.01 ps
-while its simulation runs 2.5 times faster. The kit flop has only a QN output, so the bench feeds
-it the complement of each bit.
+``benches/blocks/ser_stress.py CORNER`` runs the clock path (four ``clkbuf`` and both ``dcc`` at
+code 32), the serializer with the tap-select loads and the eight kit flops for 4.5 ns of PRBS7,
+with the lane bench's sources and CK2 placement. It prints the largest Vds, Vgs or Vgd of any
+FinFET over the whole run (``stress_max_v``) and after the first nanosecond
+(``stress_settled_v``), the same for the clock path and serializer alone, the worst instances
+and the kit flops' clock-to-q. ``--flop``, ``--kit-netlist`` and ``--clock-buffer`` put other kit
+flops in the 16:8 stage. Without a corner it runs under sign-off as bench ``ser_stress``, for
+2.5 ns.
+
+The kit flop netlist is ``build/kit/DFFHQNx1_ASAP7_75t_R.sp``, which ``make kit`` writes with
+``tools/kitcell.py``. It is the kit's DFFHQNx1 from ``asap7sc7p5t_28_R.sp`` with every M line
+turned into an N instance, W= dropped, and the junction areas that the own cells carry added to
+every device (1.2e-15 m2 and 88 nm a fin on each side). The kit's extracted resistors are kept as
+they are, down to 10 micro-ohm. Raising those below 1 ohm to 1 ohm was measured on the stress
+bench at typical: every stress figure agreed to 0.1 mV and the flops' clock-to-q to 0.01 ps, but
+the run took 264.6 instead of 296.6 CPU seconds, only 11% less, so the netlist was left as
+extracted. The kit flop has only a QN output, so the benches feed it the complement of each bit.
 
 Results
 -------
 
-Flop timing from ``ser_dff.sp``, in ps. Columns marked 1 and 0 are for a captured 1 and 0.
+Flop timing from ``ser_dff.sp`` (schematic), in ps. Columns marked 1 and 0 are for a captured 1
+and 0. Setup for a 0 is the longest, because the input inverter then charges the master node
+through the gate against the keeper's NMOS. The clocked-inverter flop that was first built had
+22.2 / 24.0 ps of clock-to-q and 20.8 / 18.4 ps of setup at typical.
 
 .. list-table::
    :header-rows: 1
@@ -274,30 +304,32 @@ Flop timing from ``ser_dff.sp``, in ps. Columns marked 1 and 0 are for a capture
      - Hold 1
      - Hold 0
    * - typical
-     - 22.2
-     - 24.0
-     - 20.8
-     - 18.4
-     - -4.3
-     - -8.6
+     - 28.4
+     - 23.6
+     - 25.0
+     - 41.4
+     - -34.3
+     - -14.0
    * - slow
-     - 28.0
-     - 31.0
-     - 27.6
-     - 25.9
-     - -6.4
-     - -11.1
+     - 37.5
+     - 29.4
+     - 31.1
+     - 60.6
+     - -39.8
+     - -15.4
    * - fast
-     - 18.4
-     - 19.7
-     - 16.3
-     - 14.0
-     - -2.9
-     - -6.8
+     - 22.8
+     - 19.8
+     - 21.0
+     - 30.2
+     - -26.7
+     - -12.9
 
-Serializer from ``ser_serializer.sp``, with 136 bits compared on each of main and post in every
-run. The error count is for main and post together. Each window is the worst over every capture
-of its group in the run, in ps, and the eye is the horizontal opening of main at VDD/2.
+Serializer from ``ser_serializer.sp`` (schematic), with 136 bits compared on each of main and
+post in every run. The error count is for main and post together. Each window is the worst over
+every capture of its group in the run, in ps, and the eye is the horizontal opening of main at
+VDD/2. The corner copies of the deck were run with ``ngspice -b`` in a folder each, and the three
+duties took 1363 CPU seconds at typical, 1317 at slow and 1508 at fast.
 
 .. list-table::
    :header-rows: 1
@@ -314,99 +346,91 @@ of its group in the run, in ps, and the eye is the horizontal opening of main at
    * - typical, 50%
      - 0
      - 61.8
-     - 201 / 298
-     - 229 / 268
+     - 194 / 305
+     - 225 / 271
      - 94 / 94
-     - 137 / 99
-     - 38 / 85
-     - 0.38
+     - 143 / 100
+     - 34 / 86
+     - 0.35
    * - typical, 45%
      - 0
      - 61.8
-     - 176 / 323
-     - 254 / 243
+     - 169 / 330
+     - 250 / 246
      - 69 / 94
-     - 137 / 98
-     - 38 / 85
-     - 0.38
+     - 143 / 100
+     - 34 / 86
+     - 0.35
    * - typical, 55%
      - 0
      - 61.8
-     - 226 / 273
-     - 204 / 293
+     - 219 / 280
+     - 200 / 296
      - 94 / 69
-     - 137 / 99
-     - 38 / 85
-     - 0.38
+     - 143 / 100
+     - 34 / 86
+     - 0.35
    * - slow, 50%
      - 0
      - 60.0
-     - 185 / 315
-     - 223 / 273
-     - 87 / 94
-     - 119 / 110
-     - 31 / 90
-     - 0.33
+     - 174 / 325
+     - 217 / 276
+     - 84 / 94
+     - 127 / 112
+     - 25 / 92
+     - 0.30
    * - slow, 45%
      - 0
      - 60.0
-     - 160 / 340
-     - 248 / 248
+     - 149 / 350
+     - 242 / 251
      - 69 / 94
-     - 119 / 108
-     - 31 / 90
-     - 0.33
+     - 127 / 112
+     - 25 / 92
+     - 0.30
    * - slow, 55%
      - 0
      - 60.0
-     - 210 / 290
-     - 198 / 298
-     - 87 / 69
-     - 119 / 110
-     - 31 / 90
-     - 0.33
+     - 199 / 300
+     - 192 / 301
+     - 84 / 69
+     - 127 / 112
+     - 25 / 92
+     - 0.30
    * - fast, 50%
      - 0
      - 62.4
-     - 212 / 287
-     - 233 / 265
+     - 207 / 292
+     - 230 / 267
      - 94 / 94
-     - 147 / 92
-     - 43 / 81
-     - 0.45
+     - 152 / 93
+     - 40 / 82
+     - 0.42
    * - fast, 45%
      - 0
      - 62.4
-     - 187 / 312
-     - 258 / 240
+     - 182 / 317
+     - 255 / 242
      - 69 / 94
-     - 147 / 91
-     - 43 / 81
-     - 0.45
+     - 152 / 93
+     - 40 / 82
+     - 0.42
    * - fast, 55%
      - 0
      - 62.4
-     - 237 / 262
-     - 208 / 290
+     - 232 / 267
+     - 205 / 292
      - 94 / 69
-     - 147 / 92
-     - 43 / 81
-     - 0.45
-   * - slow, 50%, wire loads doubled
-     - 0
-     - 59.9
-     - 183 / 317
-     - 219 / 276
-     - 82 / 94
-     - 104 / 119
-     - 27 / 94
-     - 0.36
+     - 152 / 93
+     - 40 / 82
+     - 0.42
 
 The smallest window is the slot setup, the time from a lane change to the start of its main slot.
 ``ser_mux4.sp`` shows how much of it the ``mux4`` needs. The slot pulses open the transmission gates
 some 15 ps after the phase edge, so a lane may change up to 7.5 ps before its slot (55 ps after the
 previous phase edge) and still leave the crossing spread within 0.2 ps of its floor at every
-corner. At slow that leaves about 24 ps of the 31 ps slot setup to spare.
+corner. At slow that leaves about 17 ps of the 25 ps slot setup to spare. The slot setup lost
+about 6 ps at slow with the transmission-gate flop, whose clock-to-q is longer.
 
 .. list-table::
    :header-rows: 1
@@ -440,14 +464,90 @@ corner. At slow that leaves about 24 ps of the 31 ps slot setup to spare.
 The times in the header are from the phase edge one slot before the lane's own, and the spread
 (in ps) is that of the out crossings at VDD/2 over 60 bits, all of them received correctly on out
 and outb. The select windows are 94 ps less the CK2 edge shift of a duty error, against a flop
-setup of 28 ps at slow. The mux delay from a phase edge to the out crossing is 33.8 ps at typical,
-44.5 ps at slow and 27.1 ps at fast. Power is the serializer's own supply, including the four
+setup of 60.6 ps at slow for a captured 0, so 45/55 duty leaves 8 ps. The mux delay from a phase
+edge to the out crossing is 33.7 ps at typical, 44.5 ps at slow and 27.1 ps at fast. Power is the serializer's own supply, including the four
 outputs into their loads.
+
+Stress
+------
+
+Stress from ``ser_stress.py CORNER`` (schematic, 4.5 ns, 1028 FinFETs), in V. The own cells are
+the four ``clkbuf``, both ``dcc``, the 20 ``dff``, four ``mux2`` and both ``mux4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole run
+     - After 1 ns
+     - Own cells, whole run
+     - Own cells, after 1 ns
+     - Worst own device after 1 ns
+   * - typical
+     - 0.7881
+     - 0.7845
+     - 0.7330
+     - 0.7269
+     - ``xm3.n6n`` (Vgs)
+   * - slow
+     - 0.7360
+     - 0.7360
+     - 0.6946
+     - 0.6944
+     - ``xmain.n23b`` (Vgd)
+   * - fast
+     - 0.8276
+     - 0.8238
+     - 0.7726
+     - 0.7671
+     - ``xpost.n27p`` (Vgd)
+
+The own cells hold 0.77 V after the first nanosecond at every corner. At fast the ``dff`` reaches
+0.7656 V and the ``mux2`` 0.7652 V, against 0.7876 V and 0.7859 V with the clocked-inverter flop
+and the AOI mux first built. The 0.7726 V of the whole run at fast is on the ``mux4`` slot pulse
+``open3`` at the first P90 rise, while P0 has not yet started. In steady state P0 is already high
+when P90 rises. The ``mux4`` slot pulses still come from NOR2 and NAND2 stacks whose middle nodes
+float while both phases hold them off, and at fast those nodes go up to 20 mV past the rails.
+Their devices stay at or below 0.757 V after the first nanosecond.
+
+Every figure above 0.77 V is in the kit flops, on the middle node of the PMOS stack of a
+clocked-inverter keeper (``n17`` of DFFHQNx1). No ASAP7 flop that was tried holds 0.77 V at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit flop at fast
+     - After 1 ns
+   * - DFFHQNx1_ASAP7_75t_R
+     - 0.8238
+   * - DFFHQNx2_ASAP7_75t_R
+     - 0.8229
+   * - DFFHQNx3_ASAP7_75t_R
+     - 0.8220
+   * - DFFHQx4_ASAP7_75t_R
+     - 0.8163
+   * - DFFHQNx1_ASAP7_75t_L
+     - 0.8072
+   * - DFFHQNx1_ASAP7_75t_SL
+     - 0.7949
+   * - DFFHQNx1_ASAP7_75t_R, clock through BUFx4_ASAP7_75t_R
+     - 0.8205
+   * - DFFHQNx1_ASAP7_75t_R without junction areas (``--bare``)
+     - 0.9018
+
+All but the first were 2.5 ns runs (``--bytes 5``). The SL flop holds at typical (0.7578 V), as
+the R flop does at slow. Every one of these flops uses clocked-inverter
+keepers, and the kit buffer on the clock changes the figure by 3 mV only, because the node is
+kicked by the flop's own clock inverters.
 
 What was not run
 ----------------
 
-These runs use ideal bench clocks with exact quadrature, so the eye shows only the serializer's
-own data-dependent spread. Quadrature and duty errors of the real clocking move the slot edges
-one for one and are covered by the lane bench. No mismatch, supply noise or doubled wire loads
-were run on this block.
+The serializer, mux4 and flop runs use ideal bench clocks with exact quadrature, so the eye shows
+only the serializer's own data-dependent spread. Quadrature and duty errors of the real clocking
+move the slot edges one for one and are covered by the lane bench. No mismatch or supply noise was
+run on this block with the transmission-gate flop, and doubled wire loads only on the stress bench
+at fast (``--wire-scale 2 --bytes 5``), where the own cells reach 0.7627 V after the first
+nanosecond and 0.7691 V over the whole run. The input loads in the table above were measured on
+the clocked-inverter flop. The new flop has 9 gate fins on its clock pin instead of 10 and 4 on
+its data pin instead of 6, so they are upper bounds.
