@@ -120,10 +120,11 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, step=STEP):
     lines = ["pavdrive lane, PRBS7 at 16 Gb/s", ""]
     lines += [f".include {files[key]}" for key in ("header", "netlist", "lane", *BLOCKS, "farend")]
     lines += [f".param wire_scale={wire_scale}",
-              # The kit cells carry 10 micro-ohm resistors, on which the default solver fails.
-              # 1 Gohm from every node gives the retimer's dynamic nodes a DC path, so the
-              # operating point converges at fast; it loads a node by 1 nA at most.
-              ".options klu method=gear rshunt=1e9", ""]
+              # KLU loses the operating point at typical with the transmission-gate flops and
+              # mux2 (every stepping method fails at the laser diode), and the default sparse
+              # solver finds it. 1 Gohm from every node gives the retimer's dynamic nodes a DC
+              # path, so the operating point converges at fast; it loads a node by 1 nA at most.
+              ".options method=gear rshunt=1e9", ""]
 
     # The kit flops have a supply of their own, so the lane's energy leaves them out.
     lines += ["* supplies", "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Vlogic logic 0 {vdd}", ""]
