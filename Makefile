@@ -9,7 +9,7 @@ all: cells
 
 cells: $(NETLISTS)
 
-build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym)
+build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym) $(wildcard cells/*.sym)
 	$(PYTHON) tools/netlist.py $<
 
 test: cells

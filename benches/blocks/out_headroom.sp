@@ -7,14 +7,6 @@
 
 .include ../../build/cells/tapsel.spice
 .include ../../build/cells/predrv.spice
-.include ../../build/cells/out_tapsel2.spice
-.include ../../build/cells/out_predrv2.spice
-.include ../../build/cells/out_tapsel4.spice
-.include ../../build/cells/out_predrv4.spice
-.include ../../build/cells/out_tapsel8.spice
-.include ../../build/cells/out_predrv8.spice
-.include ../../build/cells/out_tapsel17.spice
-.include ../../build/cells/out_predrv17.spice
 .include ../../build/cells/txseg.spice
 .include ../../build/cells/idac_mod.spice
 .include ../../build/cells/idac_bias.spice
@@ -52,9 +44,9 @@ print ratio_0v35
 
 * on side of one segment, pad A swept
 let p = v(pada)
-let mid = v(xout.xseg_main_1.mid_a)
-let tail = v(xout.xseg_main_1.tail)
-let low = v(xout.xseg_main_1.tail_low)
+let mid = v(xout.xseg_main.mid_a)
+let tail = v(xout.xseg_main.tail)
+let low = v(xout.xseg_main.tail_low)
 let vc = v(xout.vcasc)
 let vt = v(xout.vtail)
 let gp = v(xout.gp_main)
@@ -77,8 +69,8 @@ print vc[0] vt[0] gp[0]
 * off side of one segment, pad B swept
 dc vpadb 0.3 1.4 0.01
 let p = v(padb)
-let mid = v(xout.xseg_main_1.mid_b)
-let tail = v(xout.xseg_main_1.tail)
+let mid = v(xout.xseg_main.mid_b)
+let tail = v(xout.xseg_main.tail)
 let vc = v(xout.vcasc)
 let gn = v(xout.gn_main)
 let window = (p ge 0.349) & (p le 1.351)

@@ -10,14 +10,6 @@
 
 .include ../../build/cells/tapsel.spice
 .include ../../build/cells/predrv.spice
-.include ../../build/cells/out_tapsel2.spice
-.include ../../build/cells/out_predrv2.spice
-.include ../../build/cells/out_tapsel4.spice
-.include ../../build/cells/out_predrv4.spice
-.include ../../build/cells/out_tapsel8.spice
-.include ../../build/cells/out_predrv8.spice
-.include ../../build/cells/out_tapsel17.spice
-.include ../../build/cells/out_predrv17.spice
 .include ../../build/cells/txseg.spice
 .include ../../build/cells/idac_mod.spice
 .include ../../build/cells/idac_bias.spice
