@@ -16,24 +16,24 @@ C {iopin.sym} -400 -80 0 0 {name=p9 lab=padb}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=vcasc}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p12 lab=vss}
-C {nfet.sym} 0 -300 0 0 {name=N1 model=nmos_slvt nfin=16 m=32}
+C {nfet.sym} 0 -300 0 0 {name=N1 model=nmos_slvt nfin=16 m=16}
 C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=pada}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=vcasc}
 C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=mid_a}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=vss}
-T {pad cascode, slvt to keep Vds under 0.77 V at 3 mA and 1.35 V} 90 -310 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -180 0 0 {name=N2 model=nmos_lvt nfin=16 m=16}
+T {pad cascode, 256 slvt fins: Vds under 0.77 V at 3 mA and 1.35 V, and little pad capacitance at code 0} 90 -310 0 0 0.2 0.2 {}
+C {nfet.sym} 0 -180 0 0 {name=N2 model=nmos_lvt nfin=16 m=8}
 C {lab_pin.sym} 20 -210 0 1 {name=l17 lab=mid_a}
 C {lab_pin.sym} -20 -180 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l19 lab=low_a}
 C {lab_pin.sym} 20 -180 0 1 {name=l20 lab=vss}
 T {second cascode keeps low_a under 0.7 V at code 0} 90 -190 0 0 0.2 0.2 {}
-C {nfet.sym} 400 -300 0 0 {name=N3 model=nmos_slvt nfin=16 m=32}
+C {nfet.sym} 400 -300 0 0 {name=N3 model=nmos_slvt nfin=16 m=16}
 C {lab_pin.sym} 420 -330 0 1 {name=l21 lab=padb}
 C {lab_pin.sym} 380 -300 0 0 {name=l22 lab=vcasc}
 C {lab_pin.sym} 420 -270 0 1 {name=l23 lab=mid_b}
 C {lab_pin.sym} 420 -300 0 1 {name=l24 lab=vss}
-C {nfet.sym} 400 -180 0 0 {name=N4 model=nmos_lvt nfin=16 m=16}
+C {nfet.sym} 400 -180 0 0 {name=N4 model=nmos_lvt nfin=16 m=8}
 C {lab_pin.sym} 420 -210 0 1 {name=l25 lab=mid_b}
 C {lab_pin.sym} 380 -180 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 420 -150 0 1 {name=l27 lab=low_b}
@@ -279,3 +279,24 @@ C {lab_pin.sym} 3320 -310 0 1 {name=l217 lab=bias_n5}
 C {lab_pin.sym} 3280 -280 0 0 {name=l218 lab=bias5}
 C {lab_pin.sym} 3320 -250 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 3320 -280 0 1 {name=l220 lab=vss}
+C {nfet.sym} 3800 100 0 0 {name=N53 model=nmos_lvt nfin=1 m=1}
+C {lab_pin.sym} 3820 70 0 1 {name=lka1 lab=low_a}
+C {lab_pin.sym} 3780 100 0 0 {name=lka2 lab=iref}
+C {lab_pin.sym} 3820 130 0 1 {name=lka3 lab=bleed_a}
+C {lab_pin.sym} 3820 100 0 1 {name=lka4 lab=vss}
+C {nfet.sym} 3800 220 0 0 {name=N54 model=nmos_lvt nfin=1 m=1}
+C {lab_pin.sym} 3820 190 0 1 {name=lka5 lab=bleed_a}
+C {lab_pin.sym} 3780 220 0 0 {name=lka6 lab=iref}
+C {lab_pin.sym} 3820 250 0 1 {name=lka7 lab=vss}
+C {lab_pin.sym} 3820 220 0 1 {name=lka8 lab=vss}
+C {nfet.sym} 4000 100 0 0 {name=N55 model=nmos_lvt nfin=1 m=1}
+C {lab_pin.sym} 4020 70 0 1 {name=lkb1 lab=low_b}
+C {lab_pin.sym} 3980 100 0 0 {name=lkb2 lab=iref}
+C {lab_pin.sym} 4020 130 0 1 {name=lkb3 lab=bleed_b}
+C {lab_pin.sym} 4020 100 0 1 {name=lkb4 lab=vss}
+C {nfet.sym} 4000 220 0 0 {name=N56 model=nmos_lvt nfin=1 m=1}
+C {lab_pin.sym} 4020 190 0 1 {name=lkb5 lab=bleed_b}
+C {lab_pin.sym} 3980 220 0 0 {name=lkb6 lab=iref}
+C {lab_pin.sym} 4020 250 0 1 {name=lkb7 lab=vss}
+C {lab_pin.sym} 4020 220 0 1 {name=lkb8 lab=vss}
+T {2 uA bleed: the cascode stack never floats at code 0} 3890 90 0 0 0.2 0.2 {}

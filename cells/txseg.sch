@@ -11,37 +11,37 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=vtail}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=pada}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=padb}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
-C {nfet.sym} 0 -200 0 0 {name=N1 model=nmos_lvt nfin=16 m=\{4*mult\}}
+C {nfet.sym} 0 -200 0 0 {name=N1 model=nmos_slvt nfin=24 m=\{mult\}}
 C {lab_pin.sym} 20 -230 0 1 {name=l8 lab=pada}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=vcasc}
 C {lab_pin.sym} 20 -170 0 1 {name=l10 lab=mid_a}
 C {lab_pin.sym} 20 -200 0 1 {name=l11 lab=vss}
-T {64 fins: Vds stays under 0.77 V with the pad at 1.35 V} 90 -210 0 0 0.2 0.2 {}
-C {nfet.sym} 400 -200 0 0 {name=N2 model=nmos_lvt nfin=16 m=\{4*mult\}}
+T {32 fins: sized for pad capacitance, Vds under 0.77 V at a 1.35 V pad} 90 -210 0 0 0.2 0.2 {}
+C {nfet.sym} 400 -200 0 0 {name=N2 model=nmos_slvt nfin=24 m=\{mult\}}
 C {lab_pin.sym} 420 -230 0 1 {name=l12 lab=padb}
 C {lab_pin.sym} 380 -200 0 0 {name=l13 lab=vcasc}
 C {lab_pin.sym} 420 -170 0 1 {name=l14 lab=mid_b}
 C {lab_pin.sym} 420 -200 0 1 {name=l15 lab=vss}
-C {nfet.sym} 0 0 0 0 {name=N3 model=nmos_slvt nfin=24 m=\{mult\}}
+C {nfet.sym} 0 0 0 0 {name=N3 model=nmos_slvt nfin=36 m=\{mult\}}
 C {lab_pin.sym} 20 -30 0 1 {name=l16 lab=mid_a}
 C {lab_pin.sym} -20 0 0 0 {name=l17 lab=gp}
 C {lab_pin.sym} 20 30 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l19 lab=vss}
 T {24 fins slvt: holds the tail near 0.3 V} 90 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 400 0 0 0 {name=N4 model=nmos_slvt nfin=24 m=\{mult\}}
+C {nfet.sym} 400 0 0 0 {name=N4 model=nmos_slvt nfin=36 m=\{mult\}}
 C {lab_pin.sym} 420 -30 0 1 {name=l20 lab=mid_b}
 C {lab_pin.sym} 380 0 0 0 {name=l21 lab=gn}
 C {lab_pin.sym} 420 30 0 1 {name=l22 lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l23 lab=vss}
 C {nfet.sym} 200 200 0 0 {name=N5 model=nmos_lvt nfin=24 m=\{4*mult\}}
-C {lab_pin.sym} 220 170 0 1 {name=l24 lab=tail}
-C {lab_pin.sym} 180 200 0 0 {name=l25 lab=vtail}
-C {lab_pin.sym} 220 230 0 1 {name=l26 lab=tail_low}
-C {lab_pin.sym} 220 200 0 1 {name=l27 lab=vss}
-T {stacked pair: the lower device sees a few tens of mV whatever the code} 290 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 170 0 1 {name=lt0d lab=tail}
+C {lab_pin.sym} 180 200 0 0 {name=lt0g lab=vtail}
+C {lab_pin.sym} 220 230 0 1 {name=lt0s lab=tail_low}
+C {lab_pin.sym} 220 200 0 1 {name=lt0b lab=vss}
 C {nfet.sym} 200 320 0 0 {name=N6 model=nmos_lvt nfin=24 m=\{4*mult\}}
-C {lab_pin.sym} 220 290 0 1 {name=l28 lab=tail_low}
-C {lab_pin.sym} 180 320 0 0 {name=l29 lab=vtail}
-C {lab_pin.sym} 220 350 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 220 320 0 1 {name=l31 lab=vss}
-T {96 fins each: 0.34 mA near 0.38 V} 290 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 290 0 1 {name=lt1d lab=tail_low}
+C {lab_pin.sym} 180 320 0 0 {name=lt1g lab=vtail}
+C {lab_pin.sym} 220 350 0 1 {name=lt1s lab=vss}
+C {lab_pin.sym} 220 320 0 1 {name=lt1b lab=vss}
+T {stack of 2: a long tail whose current barely follows its drain voltage} 290 190 0 0 0.2 0.2 {}
+T {96 fins each: 0.34 mA} 290 210 0 0 0.2 0.2 {}

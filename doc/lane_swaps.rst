@@ -17,8 +17,10 @@ The stand-ins never enter the IP. The clocking stand-in regenerates the four pha
 retimer: the byte register on the fall of CK2, the upper half on its rise, the half select
 sampled on P90 and passed round the phases, and the two 4:1 muxes. It therefore checks the bench's
 CK2 placement and the bit order. The output stage stand-in steers code/63 × 11 mA between the
-pads, with 32 − k segments on the main bit and k on the inverted post bit, holds a 7.68 mA floor
-on pad A while idle is high, and contains the 150 Ω back termination with its 4 pF centre tap.
+pads, with 32 − k segments on the main bit and k on the inverted post bit. While idle is high it
+forces the full modulation code (11 mA) and steers all of it to pad A, as the transistor stage
+does. The laser then takes part of it, and RT carries the rest as DC into the replica. It contains
+the 150 Ω back termination with its 4 pF centre tap.
 The far end is ``benches/farend.sp``. Until that file exists the bench falls back to
 ``benches/behavioural/farend_standin.sp``, which has a lossless trace.
 

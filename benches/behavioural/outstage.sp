@@ -17,9 +17,9 @@ Btap tapcode vss V = min(10, (v(tap3,vss) > v(vdd,vss)/2 ? 8 : 0) + (v(tap2,vss)
 Viref iref irefsense 0
 Riref irefsense vss 4k
 
-* tail current with the idle floor, and the bias on each pad
+* tail current, forced to the full modulation code while idle, and the bias on each pad
 Bidle idling vss V = 0.5 * (1 + tanh(40 * (v(idle,vss) - v(vdd,vss)/2)))
-Btail tail vss V = i(viref) / 100u * max(v(modcode,vss) / 63 * 11m, v(idling,vss) * 7.68m)
+Btail tail vss V = i(viref) / 100u * (v(modcode,vss) + v(idling,vss) * (63 - v(modcode,vss))) / 63 * 11m
 Bpadbias padbias vss V = i(viref) / 100u * v(biascode,vss) / 63 * 3m
 
 * predriver and segment bandwidth

@@ -23,7 +23,7 @@ sed -e "s|^\.include /opt/pdk/asap7/models/ngspice/7nm_..\.pm|.include /opt/pdk/
     -e "s|^\.temp .*|.temp $temp|" \
     -e "s|^\.include \.\./\.\./|.include $root/|" \
     -e "s|^\.include \.\./|.include $root/benches/|" \
-    -e "s|^\.include \([a-z_]*\.sp\)$|.include $root/benches/blocks/\1|" \
+    -e "s|^\.include \([a-z_0-9]*\.sp\)$|.include $root/benches/blocks/\1|" \
     "$root/$bench" > "$folder/bench.sp"
 
 cd "$folder"

@@ -27,22 +27,28 @@ Vpost post 0 0
 Vpostb postb 0 {vdd}
 
 * modulation code 63, bias code 0, post code 0, data enabled
-Xout main mainb post postb vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 iref pada padb vanode vdd 0 outstage
+Vmod mod 0 {vdd}
+Vbias bias 0 0
+Xout main mainb post postb mod mod mod mod mod mod bias bias bias bias bias bias 0 0 0 0 0 iref pada padb vanode vdd 0 outstage
 
+* Pad B follows pad A, so the termination between them carries no current and each pad
+* source reads its own stack alone.
 Vpada pada 0 1.0
-Vpadb padb 0 1.0
+Epadb padb 0 pada 0 1
 
 .control
 dc vpada 0.3 1.4 0.01
 let isteer = -i(vpada)
+let ioff = -i(epadb)
 meas dc i_pad_1v0 find isteer at=1.0
 meas dc i_pad_0v35 find isteer at=0.35
 meas dc i_pad_0v30 find isteer at=0.3
 meas dc i_pad_1v35 find isteer at=1.35
+meas dc i_off_1v35 find ioff at=1.35
 let ratio_0v35 = i_pad_0v35 / i_pad_1v0
 print ratio_0v35
 
-* on side of one segment, pad A swept
+* on side of the main group, pad A
 let p = v(pada)
 let mid = v(xout.xseg_main.mid_a)
 let tail = v(xout.xseg_main.tail)
@@ -54,31 +60,44 @@ meas dc mid_at_0v35 find mid at=0.35
 meas dc tail_at_0v35 find tail at=0.35
 meas dc mid_at_1v35 find mid at=1.35
 meas dc tail_at_1v35 find tail at=1.35
-let casc_vds = abs(p - mid)
-let casc_vgs = abs(vc - mid)
-let casc_vgd = abs(vc - p)
-let sw_vds = abs(mid - tail)
-let window = (p ge 0.349) & (p le 1.351)
-let on_cascode_vds_max = vecmax(window * casc_vds)
-let on_cascode_vgs_max = vecmax(window * casc_vgs)
-let on_cascode_vgd_max = vecmax(window * casc_vgd)
-let on_switch_vds_max = vecmax(window * sw_vds)
+* The pad's top follows VANODE: 1.35 V at 3.045 V
+let top = 1.35 * v(vanode)[0] / 3.045
+let window = (p ge 0.349) & (p le top + 0.001)
+let on_cascode_vds_max = vecmax(window * abs(p - mid))
+let on_cascode_vgs_max = vecmax(window * abs(vc - mid))
+let on_cascode_vgd_max = vecmax(window * abs(vc - p))
+let on_switch_vds_max = vecmax(window * abs(mid - tail))
 print on_cascode_vds_max on_cascode_vgs_max on_cascode_vgd_max on_switch_vds_max
-print vc[0] vt[0] gp[0]
+print vc[0] vt[0] gp[0] top
 
-* off side of one segment, pad B swept
-dc vpadb 0.3 1.4 0.01
+* off side of the main group, pad B
 let p = v(padb)
-let mid = v(xout.xseg_main.mid_b)
-let tail = v(xout.xseg_main.tail)
-let vc = v(xout.vcasc)
+let midoff = v(xout.xseg_main.mid_b)
 let gn = v(xout.gn_main)
-let window = (p ge 0.349) & (p le 1.351)
-let off_cascode_vds_max = vecmax(window * abs(p - mid))
-let off_switch_vds_max = vecmax(window * abs(mid - tail))
-let off_switch_vgd_max = vecmax(window * abs(gn - mid))
-meas dc mid_off_at_1v35 find mid at=1.35
-meas dc mid_off_at_0v35 find mid at=0.35
-print off_cascode_vds_max off_switch_vds_max off_switch_vgd_max gn[0]
+let off_cascode_vds_max = vecmax(window * abs(p - midoff))
+let off_cascode_vgd_max = vecmax(window * abs(vc - p))
+let off_switch_vds_max = vecmax(window * abs(midoff - tail))
+let off_switch_vgd_max = vecmax(window * abs(gn - midoff))
+meas dc mid_off_at_1v35 find midoff at=1.35
+meas dc mid_off_at_0v35 find midoff at=0.35
+print off_cascode_vds_max off_cascode_vgd_max off_switch_vds_max off_switch_vgd_max gn[0]
+
+* bias DAC at code 63 with both pads swept, the modulation DAC off
+let vddval = @vdd[dc]
+alter vbias dc = vddval
+alter vmod dc = 0
+dc vpada 0.3 1.4 0.01
+let ibias = -i(vpada)
+let p = v(pada)
+let top = 1.35 * v(vanode)[0] / 3.045
+let window = (p ge 0.349) & (p le top + 0.001)
+meas dc bias_ma_0v35 find ibias at=0.35
+meas dc bias_ma_1v35 find ibias at=1.35
+let bmid = v(xout.xbias.mid_a)
+let blow = v(xout.xbias.low_a)
+let bias_cascode_vds_max = vecmax(window * abs(p - bmid))
+let bias_cascode_vgd_max = vecmax(window * abs(v(xout.vcasc) - p))
+let bias_second_vds_max = vecmax(window * abs(bmid - blow))
+print bias_cascode_vds_max bias_cascode_vgd_max bias_second_vds_max
 .endc
 .end
