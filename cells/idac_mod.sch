@@ -241,18 +241,24 @@ C {lab_pin.sym} 3120 -310 0 1 {name=l185 lab=mod_n5}
 C {lab_pin.sym} 3080 -280 0 0 {name=l186 lab=mod5}
 C {lab_pin.sym} 3120 -250 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 3120 -280 0 1 {name=l188 lab=vss}
-C {nfet.sym} 700 150 0 0 {name=N80 model=nmos_lvt nfin=36 m=1}
-C {lab_pin.sym} 720 120 0 1 {name=lr0d lab=vtail}
+C {nfet.sym} 700 30 0 0 {name=N84 model=nmos_slvt nfin=9 m=1}
+C {lab_pin.sym} 720 0 0 1 {name=lr4d lab=vtail}
+C {lab_pin.sym} 680 30 0 0 {name=lr4g lab=vdd}
+C {lab_pin.sym} 720 60 0 1 {name=lr4s lab=vtail_sw}
+C {lab_pin.sym} 720 30 0 1 {name=lr4b lab=vss}
+T {replica of an on switch, 9 fins: the diode sees the segment tail drain voltage at slow, where VDD is low} 790 20 0 0 0.2 0.2 {}
+C {nfet.sym} 700 150 0 0 {name=N80 model=nmos_lvt nfin=37 m=1}
+C {lab_pin.sym} 720 120 0 1 {name=lr0d lab=vtail_sw}
 C {lab_pin.sym} 680 150 0 0 {name=lr0g lab=vtail}
 C {lab_pin.sym} 720 180 0 1 {name=lr0s lab=vtail_low}
 C {lab_pin.sym} 720 150 0 1 {name=lr0b lab=vss}
-C {nfet.sym} 700 270 0 0 {name=N81 model=nmos_lvt nfin=36 m=1}
+C {nfet.sym} 700 270 0 0 {name=N81 model=nmos_lvt nfin=37 m=1}
 C {lab_pin.sym} 720 240 0 1 {name=lr1d lab=vtail_low}
 C {lab_pin.sym} 680 270 0 0 {name=lr1g lab=vtail}
 C {lab_pin.sym} 720 300 0 1 {name=lr1s lab=vss}
 C {lab_pin.sym} 720 270 0 1 {name=lr1b lab=vss}
 T {replica of the segment tail stack, 2 high} 790 140 0 0 0.2 0.2 {}
-T {36 fins against 32 x 96 sets 11 mA at code 63 at typical} 790 160 0 0 0.2 0.2 {}
+T {37 fins against 32 x 96 sets 11 mA at code 63 at typical} 790 160 0 0 0.2 0.2 {}
 C {cap.sym} 950 200 0 0 {name=C1 value=4p}
 C {lab_pin.sym} 950 170 0 1 {name=l197 lab=vtail}
 C {lab_pin.sym} 950 230 0 1 {name=l198 lab=vss}
