@@ -241,12 +241,12 @@ C {lab_pin.sym} 3120 -310 0 1 {name=l185 lab=mod_n5}
 C {lab_pin.sym} 3080 -280 0 0 {name=l186 lab=mod5}
 C {lab_pin.sym} 3120 -250 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 3120 -280 0 1 {name=l188 lab=vss}
-C {nfet.sym} 700 30 0 0 {name=N84 model=nmos_slvt nfin=9 m=1}
+C {nfet.sym} 700 30 0 0 {name=N84 model=nmos_slvt nfin=8 m=1}
 C {lab_pin.sym} 720 0 0 1 {name=lr4d lab=vtail}
 C {lab_pin.sym} 680 30 0 0 {name=lr4g lab=vdd}
 C {lab_pin.sym} 720 60 0 1 {name=lr4s lab=vtail_sw}
 C {lab_pin.sym} 720 30 0 1 {name=lr4b lab=vss}
-T {replica of an on switch, 9 fins: the diode sees the segment tail drain voltage at slow, where VDD is low} 790 20 0 0 0.2 0.2 {}
+T {replica of an on switch, 8 fins: the diode sees the segment tail drain voltage at slow, where VDD is low} 790 20 0 0 0.2 0.2 {}
 C {nfet.sym} 700 150 0 0 {name=N80 model=nmos_lvt nfin=37 m=1}
 C {lab_pin.sym} 720 120 0 1 {name=lr0d lab=vtail_sw}
 C {lab_pin.sym} 680 150 0 0 {name=lr0g lab=vtail}
