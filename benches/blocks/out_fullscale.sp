@@ -40,6 +40,8 @@ let vtail_v = v(xout.vtail)
 let tail_v = v(xout.xseg_main.tail)
 let gate_v = v(xout.gp_main)
 let vcasc_v = v(xout.vcasc)
-print mod_full_scale_ma vtail_v tail_v gate_v vcasc_v
+let diode_drain_v = v(xout.xmod.vtail_sw)
+let diode_ua = @n.xout.xmod.n80[ids] * 1e6
+print mod_full_scale_ma vtail_v tail_v diode_drain_v gate_v vcasc_v diode_ua
 .endc
 .end

@@ -1,0 +1,211 @@
+Output stage
+============
+
+The output stage steers the modulation current between the two pads. Pad A drives the laser's
+cathode through its trace, and pad B drives a dark replica of the laser through an identical
+trace, so the pair stays balanced and the laser sees the steered current while the anode rail
+sees a nearly constant load. The stage is ``outstage`` in ``lane/outstage.sp``. It contains 32
+identical segments in five groups, a tap select and a CML predriver for each group, the
+modulation and bias current DACs, the cascode bias and the back termination. The leaf cells are
+xschem schematics in ``cells/``.
+
+Segments and tap groups
+-----------------------
+
+A segment (``txseg``) is a steering pair under two cascodes, over its own tail. The tail is two
+lvt devices of 96 fins stacked, gated by ``vtail`` from the modulation DAC, and carries 1/32 of the
+modulation current (0.34 mA at full scale). The switches are 36-fin slvt devices. The cascodes
+are 24-fin slvt devices with their gates on ``vcasc``. Each pad therefore sees one cascode drain
+per segment and nothing else of the segment.
+
+The segments are grouped as 17 + 8 + 4 + 2 + 1. The group of 17 always carries the main bit. Each
+of the other groups carries the main bit or, when its tap bit is set, the inverted post bit. Post
+code k (``tap3`` to ``tap0``) therefore puts k segments on the post tap, and the de-emphasis is
+20·log10(32/(32 − 2k)). The main group's tap select has its select tied low but still takes the
+post inputs, so that main and post see the same load and delay.
+
+A group is one instance of each cell with a ``mult`` parameter, for example
+``Xseg_main ... txseg mult=17``. Every device inside carries ``m={mult}`` (or ``m={4*mult}``), which
+ngspice honours for OSDI devices where an instance ``m=`` on the subcircuit call would be ignored.
+The netlister gives such a cell mult times the wire load of one copy on each net. xschem writes
+the parameter on the cell's own ``.subckt`` line from the ``@mult=1`` token in the format of the
+symbol next to the schematic (``cells/txseg.sym`` and so on).
+
+Predriver and idle
+------------------
+
+The tap select (``tapsel``) is a CMOS 2:1 mux of the two complementary bit pairs. The predriver
+(``predrv``) is a CML stage with 5 kΩ/mult loads and a tail mirrored from the modulation DAC's
+``vbias``, so the segment gates swing between VDD and about VDD − 0.4 V.
+
+While ``idle`` is high the predriver's data tail is switched off and an idle tail pulls ``outn``
+low, which steers every segment to pad A. The modulation DAC is forced to its full code at the
+same time, so the laser carries its share of the full modulation current and RT carries the rest
+as DC into the replica. This full-code idle holds pad B inside the stack window at every corner.
+A floor of 7.6 mA was tried earlier and fails at SS, 0 °C and VANODE 3.045 V, where the starved
+replica lets pad B rise above 1.35 V (architecture, section Output stage and stress). Once data
+is enabled the same segments steer the data, so the idle floor costs no modulation.
+
+Current DACs
+------------
+
+The modulation DAC (``idac_mod``) takes the bench's 100 µA reference into a stacked nmos diode,
+mirrors 20 µA into a pmos diode, and switches binary pmos legs (2 µA LSB) into the ``vtail``
+diode. The ``vtail`` diode is two stacked 37-fin lvt devices against the 32 × 96 fins of the
+segment tails, which sets the full scale. The legs are forced on by ``idle``.
+
+Every mirror in this chain sees a lower drain voltage on its output than on its diode at the
+slow corner (VDD 0.665 V, high thresholds), and a higher one at the fast corner, and the current
+of a 20 nm device follows its drain voltage. The largest single step is at the segment tail,
+whose drain is VDD less the switch's gate-source voltage, while the ``vtail`` diode's drain is its
+own gate voltage. Two changes narrow the spread. The 36-fin switches lift the tail node at slow. An 8-fin slvt device with its gate on VDD sits
+between the ``vtail`` node and the diode's drain, as a replica of an on switch, so the diode's
+drain follows VDD the way the segment tail does. At slow it pulls the diode's drain well below the
+tail's, which over-corrects the last mirror by about as much as the first two lose. The correction is
+steep below this size (6 fins give +14% at slow), so we keep 8 fins. A taller tail stack was
+also tried, and it made the spread worse because it runs out of headroom at the tail's drain
+voltage.
+
+The bias DAC (``idac_bias``) sinks 0 to 3 mA from each pad (47.6 µA LSB) through two cascodes: a
+256-fin slvt device gated by ``vcasc`` on the pad and a 128-fin lvt device gated by VDD below it.
+A 2 µA bleed under each pair keeps the stack biased at code 0, where no leg conducts, so its
+middle nodes never float. The logic derives the bias code from the modulation code, and at full
+modulation the bias code is 0, so the pad cascode mostly idles and is sized as small as its
+stress at code 63 allows.
+
+Cascode bias and termination
+----------------------------
+
+``vcasc`` is 0.317 of VANODE from a resistor divider (39.6 kΩ and 18.4 kΩ) with 4 pF to absorb the
+gate kicks, 0.87 V at slow, 0.92 V at typical and 0.97 V at fast. It follows the rail because the
+pad's highest level does. The termination (``term``) is 75 Ω from each pad to a centre tap with
+4 pF to ground. With the replica balanced it carries no DC in data.
+
+Stress window
+-------------
+
+No FinFET terminal pair may see more than 0.77 V. The stack is designed for a pad window of 0.35
+to 1.35 V at VANODE 3.045 V. The top of the window scales with VANODE at the other corners (1.22 V
+at slow, 1.29 V at typical), because the cathode's highest level follows the rail. In a segment
+the cascode takes the pad's swing and the switch sees only the cascode's source. The on cascode
+must also sink its share of the full current with the pad at 0.35 V.
+
+``benches/blocks/out_headroom.sp`` holds every segment on pad A at full modulation code and sweeps
+both pads together, so the termination between them carries no current and each pad source reads
+its own stack. It then repeats the sweep with the bias DAC at code 63 and the modulation DAC off.
+The worst pairs over the window are (schematic,
+``benches/blocks/at_corner.sh benches/blocks/out_headroom.sp CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current at 0.35 V / at 1.0 V
+     - On cascode Vds (V)
+     - Cascode Vgd (V)
+     - Off switch Vds (V)
+     - Off switch Vgd (V)
+     - Bias cascode Vds, code 63 (V)
+   * - slow
+     - 0.918
+     - 0.752
+     - 0.524
+     - 0.565
+     - 0.562
+     - 0.698
+   * - typical
+     - 0.954
+     - 0.728
+     - 0.570
+     - 0.578
+     - 0.612
+     - 0.698
+   * - fast
+     - 0.941
+     - 0.725
+     - 0.616
+     - 0.563
+     - 0.594
+     - 0.699
+
+In the lane at slow the 261 FinFETs of the stage stay at or below 0.682 V, transients included
+(predriver of the group of 2, gate-drain, during idle), from the raw file of the lane run below.
+
+Pad capacitance budget
+----------------------
+
+The far end allows 150 fF of pad and ESD on each pad (172 fF at slow, where capacitors are 15%
+high). The stage adds the drain capacitance of every segment cascode and of the bias DAC's pad
+cascode on each pad, whether or not they conduct, and this capacitance sits directly on the
+fastest node of the link. The cascodes are therefore sized for capacitance as well as headroom.
+The segment cascodes are 24 slvt fins. The lower threshold buys back the headroom that 64 lvt fins
+gave, and 16 fins lose current at the low pad (0.35 V), which costs more eye than the capacitance
+saves. The bias DAC's pad cascode is 256 slvt fins, the smallest that stays below 0.77 V at code 63.
+
+``benches/blocks/out_padcap.sp`` leaves the termination open and reads the capacitance on pad A from
+1 to 8 GHz, with every segment steered away from pad A and then towards it (schematic, slow,
+``benches/blocks/at_corner.sh benches/blocks/out_padcap.sp slow``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Pad A, segments off (fF)
+     - Pad A, segments on (fF)
+   * - 64 lvt fins a segment cascode, 512 fins in the bias DAC
+     - 123 to 124
+     - 128
+   * - 24 slvt fins a segment cascode, 256 fins in the bias DAC
+     - 53
+     - 59
+
+Results
+-------
+
+All figures are schematic simulations at the three corners of the project (post code 3,
+modulation code 63, bias code 0 unless stated).
+
+The block testbench ``benches/blocks/out_tran.sp`` drives the stage with PRBS7 from 100 Ω sources,
+post one UI behind main, into the far-end model, and reads the junction eye over about 110 bits
+(``benches/blocks/at_corner.sh benches/blocks/out_tran.sp CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye height (mA)
+     - Laser mean in data (mA)
+     - Laser in idle (mA)
+     - Pad A range (V)
+   * - slow
+     - 2.190
+     - 5.44
+     - 7.20
+     - 0.40 to 0.90
+   * - typical
+     - 2.272
+     - 5.50
+     - 7.31
+     - 0.53 to 1.02
+   * - fast
+     - 2.339
+     - 5.73
+     - 7.45
+     - 0.65 to 1.12
+
+The modulation DAC's full scale at code 63 with both pads at 1.0 V
+(``benches/blocks/at_corner.sh benches/blocks/out_fullscale.sp CORNER``) is 11.02 mA at typical,
+10.99 mA at slow and 11.46 mA at fast. Without the replica switch and with the segment's first
+sizes it was 11.42, 10.85 and 12.02 mA.
+
+The whole transistor lane at slow
+(``python3 benches/lane.py --corner slow --bits 254 --outdir build/lane/slow_attempt3``) compared
+271 bits with no error. The junction eye is 1.924 mA high and 0.724 UI wide, so it misses the
+specification's 2.0 mA at slow. The run took 4.66 CPU seconds a bit. The same stage gives 2.190 mA
+in the block testbench, and the difference comes from the real serializer and muxes at slow,
+which feed the tap selects with slower and less regular edges than the testbench's sources. Three
+lane attempts with successive DAC designs gave 1.873, 1.907 and 1.924 mA.
+
+The lane's 1 ps time step is fine enough for the eye. At slow with ``--bits 60`` (77 bits
+compared, the design before the replica switch), the eye is 1.937 mA at a 1 ps step and 1.951 mA
+at 0.5 ps (``--step 0.5e-12``), 0.7% apart.
