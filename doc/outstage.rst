@@ -58,11 +58,12 @@ Every mirror in this chain sees a lower drain voltage on its output than on its 
 slow corner (VDD 0.665 V, high thresholds), and a higher one at the fast corner, and the current
 of a 20 nm device follows its drain voltage. The largest single step is at the segment tail,
 whose drain is VDD less the switch's gate-source voltage, while the ``vtail`` diode's drain is its
-own gate voltage. Two changes narrow the spread. The 36-fin switches lift the tail node at slow. An 8-fin slvt device with its gate on VDD sits
-between the ``vtail`` node and the diode's drain, as a replica of an on switch, so the diode's
-drain follows VDD the way the segment tail does. At slow it pulls the diode's drain well below the
-tail's, which over-corrects the last mirror by about as much as the first two lose. The correction is
-steep below this size (6 fins give +14% at slow), so we keep 8 fins. A taller tail stack was
+own gate voltage. Two changes narrow the spread. The 36-fin switches lift the tail node at slow.
+An 8-fin slvt device with its gate on VDD sits between the ``vtail`` node and the diode's drain,
+as a replica of an on switch, so the diode's drain follows VDD the way the segment tail does. At
+slow it pulls the diode's drain well below the tail's, which over-corrects the last mirror by
+about as much as the first two lose. The correction is steep below this size (a 6-fin replica
+already puts the slow full scale 9% above typical), so we keep 8 fins. A taller tail stack was
 also tried, and it made the spread worse because it runs out of headroom at the tail's drain
 voltage.
 
