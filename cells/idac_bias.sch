@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=vcasc}
 C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=mid_a}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=vss}
 T {pad cascode, 256 slvt fins: Vds under 0.77 V at 3 mA and 1.35 V, and little pad capacitance at code 0} 90 -310 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -180 0 0 {name=N2 model=nmos_lvt nfin=16 m=8}
+C {nfet.sym} 0 -180 0 0 {name=N2 model=nmos_lvt nfin=16 m=16}
 C {lab_pin.sym} 20 -210 0 1 {name=l17 lab=mid_a}
 C {lab_pin.sym} -20 -180 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l19 lab=low_a}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l21 lab=padb}
 C {lab_pin.sym} 380 -300 0 0 {name=l22 lab=vcasc}
 C {lab_pin.sym} 420 -270 0 1 {name=l23 lab=mid_b}
 C {lab_pin.sym} 420 -300 0 1 {name=l24 lab=vss}
-C {nfet.sym} 400 -180 0 0 {name=N4 model=nmos_lvt nfin=16 m=8}
+C {nfet.sym} 400 -180 0 0 {name=N4 model=nmos_lvt nfin=16 m=16}
 C {lab_pin.sym} 420 -210 0 1 {name=l25 lab=mid_b}
 C {lab_pin.sym} 380 -180 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 420 -150 0 1 {name=l27 lab=low_b}

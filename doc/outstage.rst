@@ -68,7 +68,7 @@ also tried, and it made the spread worse because it runs out of headroom at the 
 voltage.
 
 The bias DAC (``idac_bias``) sinks 0 to 3 mA from each pad (47.6 µA LSB) through two cascodes: a
-256-fin slvt device gated by ``vcasc`` on the pad and a 128-fin lvt device gated by VDD below it.
+256-fin slvt device gated by ``vcasc`` on the pad and a 256-fin lvt device gated by VDD below it.
 A 2 µA bleed under each pair keeps the stack biased at code 0, where no leg conducts, so its
 middle nodes never float. The logic derives the bias code from the modulation code, and at full
 modulation the bias code is 0, so the pad cascode mostly idles and is sized as small as its
