@@ -113,24 +113,27 @@ The worst pairs over the window are (schematic,
      - 0.524
      - 0.565
      - 0.562
-     - 0.698
+     - 0.717
    * - typical
      - 0.954
      - 0.728
      - 0.570
      - 0.578
      - 0.612
-     - 0.698
+     - 0.702
    * - fast
      - 0.941
      - 0.725
      - 0.616
      - 0.563
      - 0.594
-     - 0.699
+     - 0.701
 
-In the lane at slow the 261 FinFETs of the stage stay at or below 0.682 V, transients included
-(predriver of the group of 2, gate-drain, during idle), from the raw file of the lane run below.
+At code 63 the bias DAC sinks 2.81 to 2.95 mA at slow and 2.96 to 3.05 mA at fast over the
+window. In the lane the 261 FinFETs of the stage stay at or below 0.682 V at slow and 0.752 V at
+fast, transients included, read from the raw files of the lane runs below. The closest device at
+fast is the 1-fin device that holds the idle tail's gate low in the group of 1, whose gate-drain
+pair sees VDD plus the kick from the idle tail's drain.
 
 Pad capacitance budget
 ----------------------
@@ -206,6 +209,9 @@ specification's 2.0 mA at slow. The run took 4.66 CPU seconds a bit. The same st
 in the block testbench, and the difference comes from the real serializer and muxes at slow,
 which feed the tap selects with slower and less regular edges than the testbench's sources. Three
 lane attempts with successive DAC designs gave 1.873, 1.907 and 1.924 mA.
+
+A short lane run at fast (``python3 benches/lane.py --corner fast --bits 20``, 38 bits compared, no
+error) gives a 2.35 mA eye and serves the stress figure of the stage above.
 
 The lane's 1 ps time step is fine enough for the eye. At slow with ``--bits 60`` (77 bits
 compared, the design before the replica switch), the eye is 1.937 mA at a 1 ps step and 1.951 mA
