@@ -182,33 +182,36 @@ post one UI behind main, into the far-end model, and reads the junction eye over
      - Laser in idle (mA)
      - Pad A range (V)
    * - slow
-     - 2.190
+     - 2.178
      - 5.44
      - 7.20
      - 0.40 to 0.90
    * - typical
-     - 2.272
+     - 2.267
      - 5.50
      - 7.31
      - 0.53 to 1.02
    * - fast
-     - 2.339
+     - 2.334
      - 5.73
      - 7.45
      - 0.65 to 1.12
 
 The modulation DAC's full scale at code 63 with both pads at 1.0 V
 (``benches/blocks/at_corner.sh benches/blocks/out_fullscale.sp CORNER``) is 11.02 mA at typical,
-10.99 mA at slow and 11.46 mA at fast. Without the replica switch and with the segment's first
+10.99 mA at slow and 11.46 mA at fast. The DAC testbench ``benches/blocks/out_dac.sp`` finds every
+step of the modulation code at least 169 µA and every bias step at least 43 µA at all three
+corners, so both DACs are monotonic. Without the replica switch and with the stage's first
 sizes it was 11.42, 10.85 and 12.02 mA.
 
 The whole transistor lane at slow
 (``python3 benches/lane.py --corner slow --bits 254 --outdir build/lane/slow_attempt3``) compared
 271 bits with no error. The junction eye is 1.924 mA high and 0.724 UI wide, so it misses the
 specification's 2.0 mA at slow. The run took 4.66 CPU seconds a bit. The same stage gives 2.190 mA
-in the block testbench, and the difference comes from the real serializer and muxes at slow,
-which feed the tap selects with slower and less regular edges than the testbench's sources. Three
-lane attempts with successive DAC designs gave 1.873, 1.907 and 1.924 mA.
+in the block testbench (2.178 mA with the final bias DAC). We expect the difference to lie in the lane's serializer and muxes at
+slow, which feed the tap selects with slower and less regular edges than the testbench's
+sources, but no run has isolated it. Three lane attempts with successive DAC designs gave 1.873,
+1.907 and 1.924 mA.
 
 A short lane run at fast (``python3 benches/lane.py --corner fast --bits 20``, 38 bits compared, no
 error) gives a 2.35 mA eye and serves the stress figure of the stage above.
