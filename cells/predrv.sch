@@ -12,7 +12,7 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=outn}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=vbias}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
-T {slice for mult segments} -400 -560 0 0 0.3 0.3 {}
+T {one slice for each of mult segments} -400 -560 0 0 0.3 0.3 {}
 C {res.sym} 0 -420 0 0 {name=R1 value=5k/mult}
 C {lab_pin.sym} 0 -450 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 0 -390 0 1 {name=l10 lab=outn}

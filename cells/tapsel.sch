@@ -13,7 +13,7 @@ C {opin.sym} -400 -200 0 0 {name=p6 lab=outp}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=outn}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
-T {slice for mult segments} -400 -560 0 0 0.3 0.3 {}
+T {one slice for each of mult segments} -400 -560 0 0 0.3 0.3 {}
 T {each output inverts the other polarity of the selected pair} -400 -520 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -400 0 0 {name=N1 model=pmos_lvt nfin=1 m=\{mult\}}
 C {lab_pin.sym} 20 -430 0 1 {name=l10 lab=sel_n}

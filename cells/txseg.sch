@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l8 lab=pada}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=vcasc}
 C {lab_pin.sym} 20 -170 0 1 {name=l10 lab=mid_a}
 C {lab_pin.sym} 20 -200 0 1 {name=l11 lab=vss}
-T {32 fins: sized for pad capacitance, Vds under 0.77 V at a 1.35 V pad} 90 -210 0 0 0.2 0.2 {}
+T {24 slvt fins: small drain capacitance on the pad, yet the full current at a 0.35 V pad} 90 -210 0 0 0.2 0.2 {}
 C {nfet.sym} 400 -200 0 0 {name=N2 model=nmos_slvt nfin=24 m=\{mult\}}
 C {lab_pin.sym} 420 -230 0 1 {name=l12 lab=padb}
 C {lab_pin.sym} 380 -200 0 0 {name=l13 lab=vcasc}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l16 lab=mid_a}
 C {lab_pin.sym} -20 0 0 0 {name=l17 lab=gp}
 C {lab_pin.sym} 20 30 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l19 lab=vss}
-T {24 fins slvt: holds the tail near 0.3 V} 90 -10 0 0 0.2 0.2 {}
+T {36 slvt fins: lifts the tail node, so the tail tracks the DAC diode at slow} 90 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 400 0 0 0 {name=N4 model=nmos_slvt nfin=36 m=\{mult\}}
 C {lab_pin.sym} 420 -30 0 1 {name=l20 lab=mid_b}
 C {lab_pin.sym} 380 0 0 0 {name=l21 lab=gn}
@@ -43,5 +43,5 @@ C {lab_pin.sym} 220 290 0 1 {name=lt1d lab=tail_low}
 C {lab_pin.sym} 180 320 0 0 {name=lt1g lab=vtail}
 C {lab_pin.sym} 220 350 0 1 {name=lt1s lab=vss}
 C {lab_pin.sym} 220 320 0 1 {name=lt1b lab=vss}
-T {stack of 2: a long tail whose current barely follows its drain voltage} 290 190 0 0 0.2 0.2 {}
+T {stack of 2: the lower device sees a few tens of mV whatever the code} 290 190 0 0 0.2 0.2 {}
 T {96 fins each: 0.34 mA} 290 210 0 0 0.2 0.2 {}
