@@ -43,7 +43,7 @@ low, which steers every segment to pad A. The modulation DAC is forced to its fu
 same time, so the laser carries its share of the full modulation current and RT carries the rest
 as DC into the replica. This full-code idle holds pad B inside the stack window at every corner.
 A floor of 7.6 mA was tried earlier and fails at SS, 0 °C and VANODE 3.045 V, where the starved
-replica lets pad B rise above 1.35 V (architecture, section Output stage and stress). Once data
+replica lets pad B rise above 1.35 V (pavdrive architecture, section Output stage and stress). Once data
 is enabled the same segments steer the data, so the idle floor costs no modulation.
 
 Current DACs
