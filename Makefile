@@ -17,7 +17,7 @@ kit: $(KIT_CELLS)
 build/kit/%.sp: tools/kitcell.py $(KIT_NETLIST)
 	$(PYTHON) tools/kitcell.py $* --netlist $(KIT_NETLIST) -o $@
 
-build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym)
+build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym) $(wildcard cells/*.sym)
 	$(PYTHON) tools/netlist.py $<
 
 test: cells kit
