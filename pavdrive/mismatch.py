@@ -42,7 +42,9 @@ def with_mismatch(text, sigma_per_fin=SIGMA_PER_FIN):
                 raise MismatchError(f"line {number}: {words[0]} has no nfin")
             copies = _value(words, "m") or "1"
             sigma = f"{sigma_per_fin:g}/sqrt(({fins})*({copies}))"
-            line = f"{line} delvtrand={{agauss(0, {sigma}, 1)}}"
+            # The kit's cards end in a $ comment, which would swallow anything put after it.
+            card, marker, comment = line.partition(" $")
+            line = f"{card.rstrip()} delvtrand={{agauss(0, {sigma}, 1)}}" + (f" ${comment}" if marker else "")
             devices += 1
         out.append(line)
     if devices == 0:

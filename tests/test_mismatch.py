@@ -24,6 +24,11 @@ def test_sigma_scales_with_fins_and_copies():
     assert "R1 d1 d2 1k\n" in text
 
 
+def test_a_kit_card_keeps_its_offset_out_of_the_comment():
+    text, _ = with_mismatch("NM0 VSS g s VSS nmos_rvt l=2e-08 nfin=2 $x=0.071 $y=0.027\n")
+    assert text == "NM0 VSS g s VSS nmos_rvt l=2e-08 nfin=2 delvtrand={agauss(0, 0.01/sqrt((2)*(1)), 1)} $x=0.071 $y=0.027\n"
+
+
 def test_sigma_is_per_fin():
     text, _ = with_mismatch("N1 d g s s nmos_lvt nfin=1\n", sigma_per_fin=0.02)
     assert drawn(text) == ["0.02/sqrt((1)*(1))"]

@@ -1,0 +1,116 @@
+"""Run folders, corner headers and ngspice calls shared by the block command benches."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CORNERS = {
+    "typical": dict(process="TT", vdd=0.70, temp=25, vanode=2.9, rscale=1.0, cscale=1.0),
+    "slow": dict(process="SS", vdd=0.665, temp=85, vanode=2.755, rscale=1.15, cscale=1.15),
+    "fast": dict(process="FF", vdd=0.735, temp=0, vanode=3.045, rscale=0.85, cscale=0.85),
+}
+
+LOG_PROBLEMS = re.compile(r"^\s*error|fatal|aborted|timestep too small|could not be simulated|no such|"
+                          r"cannot open|unknown subckt|undefined parameter", re.I)
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    corner: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vanode: float
+    temp: float
+    vdd: float
+    process: str
+
+
+def own_header(corner, path, vanode=None, temp=None):
+    values = dict(CORNERS[corner])
+    if vanode is not None:
+        values["vanode"] = vanode
+    if temp is not None:
+        values["temp"] = temp
+    path.write_text(
+        f"* {corner} corner, vanode {values['vanode']}, {values['temp']} C\n"
+        f".include /opt/pdk/asap7/models/ngspice/7nm_{values['process']}.pm\n"
+        ".options seed=1\n"
+        f".temp {values['temp']}\n"
+        f".param vdd={values['vdd']} vanode={values['vanode']}"
+        f" rscale={values['rscale']} cscale={values['cscale']}\n"
+    )
+    return values
+
+
+def own_netlist(path):
+    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    if not cells:
+        raise SimulationError("build/cells holds no netlist: run make cells")
+    path.write_text("".join(cell.read_text() + "\n" for cell in cells))
+
+
+def setup(name, corner=None, vanode=None, temp=None, outdir=None):
+    """Header, netlist and run folder: the bench's own with a corner, else the ones that signoff gives."""
+    if corner:
+        if corner not in CORNERS:
+            raise SimulationError(f"unknown corner {corner}")
+        values = dict(CORNERS[corner])
+        vanode = values["vanode"] if vanode is None else vanode
+        temp = values["temp"] if temp is None else temp
+        folder = Path(outdir or ROOT / "build" / name / f"{corner}_{vanode:g}V_{temp:g}C").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        own_header(corner, folder / "header.spice", vanode, temp)
+        own_netlist(folder / "netlist.spice")
+        result = Setup(corner, folder / "header.spice", folder / "netlist.spice", folder,
+                       vanode, temp, values["vdd"], values["process"])
+    else:
+        try:
+            header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            values = {key: float(os.environ[f"SIGNOFF_{key.upper()}"]) for key in ("vanode", "temp", "vdd")}
+            process = os.environ["SIGNOFF_PROCESS"]
+        except KeyError as error:
+            raise SimulationError(f"{error.args[0]} is not set; give --corner to run outside signoff") from None
+        except ValueError as error:
+            raise SimulationError(f"a SIGNOFF_ setting is not a number: {error}") from None
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"cannot read {path}")
+        result = Setup(os.environ.get("SIGNOFF_CORNER", "unknown"), header, netlist, folder,
+                       values["vanode"], values["temp"], values["vdd"], process)
+    if "IS MISSING" in result.netlist.read_text():
+        raise SimulationError(f"{result.netlist} holds a device that the netlister lost (IS MISSING)")
+    return result
+
+
+def run(deck, raw=None):
+    """Run one deck in its own folder; returns the log text and the CPU seconds."""
+    folder = deck.parent
+    shutil.copy(ROOT / "tools" / "spiceinit", folder / ".spiceinit")
+    log = deck.with_suffix(".log")
+    if raw is not None and raw.exists():
+        raw.unlink()
+    command = ["ngspice", "-b"] + (["-r", str(raw)] if raw is not None else []) + [str(deck)]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, check=False)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines() if LOG_PROBLEMS.search(line)]
+    if result.returncode != 0 or problems or (raw is not None and not raw.exists()):
+        detail = problems[0].strip() if problems else f"exit code {result.returncode}"
+        raise SimulationError(f"ngspice failed ({detail}), see {log}")
+    return text, cpu
