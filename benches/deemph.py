@@ -34,12 +34,15 @@ def codes_of(post_code):
 
 def deck_text(setup, netlist, seed, vdd):
     lines = [f"pavdrive de-emphasis, seed {seed}", "",
-             f".include {setup.header}",
-             # The header's own seed comes first, so this one draws the sample.
+             # ngspice keeps the first seed that it reads, so this one goes ahead of the header's.
              f".options seed={seed}",
+             f".include {setup.header}",
              f".include {netlist}",
              f".include {ROOT / 'lane' / 'outstage.sp'}", f".include {ROOT / 'benches' / 'farend.sp'}",
-             ".param wire_scale=1", ".options klu method=gear rshunt=1e9", "",
+             ".param wire_scale=1",
+             # Every cold operating point meets the FinFETs' unconnected thermal nodes and ends in
+             # gmin stepping, so noopiter goes there at once; it saves a quarter of the run.
+             ".options klu method=gear rshunt=1e9 noopiter", "",
              "* supplies and reference current",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
              "* main and post from the muxes, idle and codes from the logic, levels set by alter"]
@@ -101,6 +104,7 @@ def main():
     print(f"information: delvtrand on {devices} FinFET cards, {mismatch.sigma_mv_per_fin():g} mV per fin")
 
     staircases = []
+    decibels = []
     cpu = 0.0
     for seed in seeds:
         folder = setup.folder / f"seed{seed}"
@@ -112,12 +116,15 @@ def main():
         levels = levels_of(log, deck.with_suffix(".log"))
         by_code = {code: deemph.deemphasis_db(levels[code]) for code in POST_CODES}
         one = deemph.staircase(by_code)
+        decibels.append(tuple(by_code.values()))
         staircases.append(one)
         settled = levels[0]["settled_high"] - levels[0]["settled_low"]
         print(f"information: seed {seed}, settled swing at code 0 {settled * 1e3:.4f} mA, dB by code "
               + " ".join(f"{by_code[code]:.3f}" for code in POST_CODES)
               + f", {one.steps} steps, {one.reversals} reversals")
 
+    if len(staircases) > 1 and len(set(decibels)) == 1:
+        raise BenchError("every seed gave the same de-emphasis, so the mismatch did not act")
     ideal = " ".join(f"{20 * math.log10(32 / (32 - 2 * code)):.3f}" for code in POST_CODES)
     print(f"information: 20 log10(32/(32-2k)) by code {ideal}")
     print(f"information: {cpu:.0f} CPU seconds")

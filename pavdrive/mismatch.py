@@ -28,13 +28,20 @@ def with_mismatch(text, sigma_per_fin=SIGMA_PER_FIN):
     if not sigma_per_fin > 0:
         raise MismatchError(f"sigma per fin must be positive, not {sigma_per_fin}")
     lines = text.splitlines()
+
+    # Cards with their continuation lines
+    cards = []
+    for number, line in enumerate(lines, 1):
+        if line.lstrip().startswith("+") and cards:
+            cards[-1][1].append(line)
+        else:
+            cards.append((number, [line]))
+
     out = []
     devices = 0
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if words and words[0][0] in "Nn" and not line.lstrip().startswith("*"):
-            if number < len(lines) and lines[number].lstrip().startswith("+"):
-                raise MismatchError(f"line {number}: a FinFET card continued on the next line")
+    for number, card in cards:
+        words = [word for line in card for word in line.split(" $")[0].split() if word != "+"]
+        if words and words[0][0] in "Nn" and not card[0].lstrip().startswith("*"):
             if _value(words, "delvtrand") is not None:
                 raise MismatchError(f"line {number}: {words[0]} already has delvtrand")
             fins = _value(words, "nfin")
@@ -43,10 +50,10 @@ def with_mismatch(text, sigma_per_fin=SIGMA_PER_FIN):
             copies = _value(words, "m") or "1"
             sigma = f"{sigma_per_fin:g}/sqrt(({fins})*({copies}))"
             # The kit's cards end in a $ comment, which would swallow anything put after it.
-            card, marker, comment = line.partition(" $")
-            line = f"{card.rstrip()} delvtrand={{agauss(0, {sigma}, 1)}}" + (f" ${comment}" if marker else "")
+            last, marker, comment = card[-1].partition(" $")
+            card[-1] = f"{last.rstrip()} delvtrand={{agauss(0, {sigma}, 1)}}" + (f" ${comment}" if marker else "")
             devices += 1
-        out.append(line)
+        out += card
     if devices == 0:
         raise MismatchError("no FinFET in the netlist")
     return "\n".join(out) + "\n", devices

@@ -29,6 +29,13 @@ def test_a_kit_card_keeps_its_offset_out_of_the_comment():
     assert text == "NM0 VSS g s VSS nmos_rvt l=2e-08 nfin=2 delvtrand={agauss(0, 0.01/sqrt((2)*(1)), 1)} $x=0.071 $y=0.027\n"
 
 
+def test_a_continued_card_takes_its_offset_on_its_last_line():
+    text, devices = with_mismatch("N1 d g s s nmos_lvt l=20n nfin=4\n+ m=16 pdej=1\nR1 d s 1k\n")
+    assert devices == 1
+    assert text == ("N1 d g s s nmos_lvt l=20n nfin=4\n"
+                    "+ m=16 pdej=1 delvtrand={agauss(0, 0.01/sqrt((4)*(16)), 1)}\nR1 d s 1k\n")
+
+
 def test_sigma_is_per_fin():
     text, _ = with_mismatch("N1 d g s s nmos_lvt nfin=1\n", sigma_per_fin=0.02)
     assert drawn(text) == ["0.02/sqrt((1)*(1))"]
@@ -38,7 +45,7 @@ def test_sigma_is_per_fin():
     ("N1 d g s s nmos_lvt l=20n\n", "no nfin"),
     ("R1 a b 1k\n", "no FinFET"),
     ("N1 d g s s nmos_lvt nfin=2 delvtrand=0.01\n", "already"),
-    ("N1 d g s s nmos_lvt\n+ nfin=2\n", "continued"),
+    ("N1 d g s s nmos_lvt\n+ m=2 delvtrand=0.01\n", "already"),
 ])
 def test_garbled_netlists_fail(text, message):
     with pytest.raises(MismatchError, match=message):
