@@ -15,6 +15,7 @@ from pavdrive.codes import POST_CODES, WIDTHS, bias_code, clamp_code  # noqa: E4
 from pavdrive.measure import deemph  # noqa: E402
 
 SEEDS = range(1, 13)
+ATTEMPTS = 3
 SOURCE_OHMS = 100
 TIE_OHMS = 1000
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
@@ -32,7 +33,7 @@ def codes_of(post_code):
     return {"tap": post_code, "mod": mod, "bias": bias_code(mod)}
 
 
-def deck_text(setup, netlist, seed, vdd):
+def deck_text(setup, netlist, seed, vdd, points):
     lines = [f"pavdrive de-emphasis, seed {seed}", "",
              # ngspice keeps the first seed that it reads, so this one goes ahead of the header's.
              f".options seed={seed}",
@@ -41,7 +42,7 @@ def deck_text(setup, netlist, seed, vdd):
              f".include {ROOT / 'lane' / 'outstage.sp'}", f".include {ROOT / 'benches' / 'farend.sp'}",
              ".param wire_scale=1",
              # Every cold operating point meets the FinFETs' unconnected thermal nodes and ends in
-             # gmin stepping, so noopiter goes there at once; it saves a quarter of the run.
+             # gmin stepping, so noopiter goes there at once.
              ".options klu method=gear rshunt=1e9 noopiter", "",
              "* supplies and reference current",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
@@ -56,30 +57,45 @@ def deck_text(setup, netlist, seed, vdd):
     lines += ["", "* output stage and far end", f"xout {PORTS} outstage", "xfe pada padb vanode farend", ""]
 
     control = [".control"]
-    for post_code in POST_CODES:
+    for post_code, combination in points:
+        control.append(f"echo begin {post_code} {combination}")
         for name, value in codes_of(post_code).items():
             for bit in range(WIDTHS[name]):
                 control.append(f"alter vcode_{name}{bit} dc = {vdd * ((value >> bit) & 1):g}")
-        for combination, (main, post) in deemph.COMBINATIONS.items():
-            for node, level in (("main", main), ("mainb", 1 - main), ("post", post), ("postb", 1 - post)):
-                control.append(f"alter vdata_{node} dc = {vdd * level:g}")
-            control += ["op", f"let level = {JUNCTION}", f"echo level {post_code} {combination} $&level"]
+        main, post = deemph.COMBINATIONS[combination]
+        for node, level in (("main", main), ("mainb", 1 - main), ("post", post), ("postb", 1 - post)):
+            control.append(f"alter vdata_{node} dc = {vdd * level:g}")
+        control += ["op", f"let level = {JUNCTION}", f"echo level {post_code} {combination} $&level"]
     control.append(".endc")
     return "\n".join(lines + control + [".end", ""])
 
 
 def levels_of(text, log):
-    """{post code: {combination: junction current}} from a run's log."""
+    """{(post code, combination): junction current} of the points whose operating point converged.
+
+    An operating point that fails leaves ngspice's last iterate behind, and the level printed
+    after it is garbage, so a point counts only when its own part of the log is clean.
+    """
+    start = text.find("\nbegin ")
+    if start < 0:
+        raise BenchError(f"the run reached no operating point, see {log}")
+    problems = [line for line in text[:start].splitlines() if simulate.LOG_PROBLEMS.search(line)]
+    if problems:
+        raise BenchError(f"ngspice failed ({problems[0].strip()}), see {log}")
     found = {}
-    for code, combination, value in re.findall(r"(?m)^level (\d+) (\w+) (\S+)\s*$", text):
+    for block in text[start + 1:].split("\nbegin ")[0:]:
+        block = block.removeprefix("begin ")
+        head, _, rest = block.partition("\n")
+        code, combination = head.split()
+        match = re.search(rf"(?m)^level {code} {combination} (\S+)\s*$", rest)
+        if not match or re.search(r"(?i)failed|could not|error", rest):
+            continue
         try:
-            number = float(value)
+            value = float(match[1])
         except ValueError:
-            raise BenchError(f"post code {code} {combination}: {value!r} is not a number, see {log}") from None
-        found.setdefault(int(code), {})[combination] = number
-    expected = len(POST_CODES) * len(deemph.COMBINATIONS)
-    if sum(len(levels) for levels in found.values()) != expected:
-        raise BenchError(f"the run printed {sum(map(len, found.values()))} of {expected} levels, see {log}")
+            continue
+        if math.isfinite(value):
+            found[(int(code), combination)] = value
     return found
 
 
@@ -103,17 +119,44 @@ def main():
     netlist.write_text(text)
     print(f"information: delvtrand on {devices} FinFET cards, {mismatch.sigma_mv_per_fin():g} mV per fin")
 
+    # At a peak every segment steers the same way whatever the post code, so the peak levels
+    # depend only on the DAC codes; they are solved once for each modulation and bias setting.
+    first_code = {}
+    peak_code = {}
+    for code in POST_CODES:
+        setting = (codes_of(code)["mod"], codes_of(code)["bias"])
+        peak_code[code] = first_code.setdefault(setting, code)
+    points = [(code, combination) for code in POST_CODES for combination in deemph.COMBINATIONS
+              if combination.startswith("settled") or peak_code[code] == code]
+    print(f"information: {len(points)} operating points a seed; peak levels solved at post codes "
+          + ", ".join(str(code) for code in sorted(set(peak_code[code] for code in POST_CODES))))
     staircases = []
     decibels = []
+    retried = 0
     cpu = 0.0
     for seed in seeds:
         folder = setup.folder / f"seed{seed}"
         folder.mkdir(exist_ok=True)
-        deck = folder / "deemph.sp"
-        deck.write_text(deck_text(setup, netlist, seed, setup.vdd))
-        log, seconds = simulate.run(deck)
-        cpu += seconds
-        levels = levels_of(log, deck.with_suffix(".log"))
+        found = {}
+        # A point whose operating point fails is run again in a fresh ngspice, which starts
+        # from its own initial guess rather than from the failed iterate.
+        for attempt in range(ATTEMPTS):
+            wanted = [point for point in points if point not in found]
+            if not wanted:
+                break
+            retried += len(wanted) if attempt else 0
+            deck = folder / f"deemph{attempt or ''}.sp"
+            deck.write_text(deck_text(setup, netlist, seed, setup.vdd, wanted))
+            log, seconds = simulate.run(deck, check=False)
+            cpu += seconds
+            found |= levels_of(log, deck.with_suffix(".log"))
+        missing = [point for point in points if point not in found]
+        if missing:
+            raise BenchError(f"seed {seed}: no operating point after {ATTEMPTS} runs at "
+                             + ", ".join(f"post code {code} {combination}" for code, combination in missing))
+        levels = {code: {combination: found[(code if combination.startswith("settled") else peak_code[code],
+                                             combination)] for combination in deemph.COMBINATIONS}
+                  for code in POST_CODES}
         by_code = {code: deemph.deemphasis_db(levels[code]) for code in POST_CODES}
         one = deemph.staircase(by_code)
         decibels.append(tuple(by_code.values()))
@@ -127,7 +170,7 @@ def main():
         raise BenchError("every seed gave the same de-emphasis, so the mismatch did not act")
     ideal = " ".join(f"{20 * math.log10(32 / (32 - 2 * code)):.3f}" for code in POST_CODES)
     print(f"information: 20 log10(32/(32-2k)) by code {ideal}")
-    print(f"information: {cpu:.0f} CPU seconds")
+    print(f"information: {cpu:.0f} CPU seconds, {retried} operating points run again")
     result = deemph.worst(staircases)
     print(f"seeds = {len(staircases)}")
     print(f"sigma_mv_per_fin = {mismatch.sigma_mv_per_fin():g}")
