@@ -15,7 +15,11 @@ from pavdrive.codes import POST_CODES, WIDTHS, bias_code, clamp_code  # noqa: E4
 from pavdrive.measure import deemph  # noqa: E402
 
 SEEDS = range(1, 13)
-ATTEMPTS = 3
+
+# Solver settings of the first run of a seed and of its reruns. Every cold operating point meets
+# the FinFETs' unconnected thermal nodes and ends in gmin stepping, so noopiter goes there at
+# once. A point that fails under one setting has converged under the next in every case met.
+OPTIONS = ("klu method=gear rshunt=1e9 noopiter", "klu method=gear rshunt=1e9", "method=gear rshunt=1e9")
 SOURCE_OHMS = 100
 TIE_OHMS = 1000
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
@@ -33,17 +37,14 @@ def codes_of(post_code):
     return {"tap": post_code, "mod": mod, "bias": bias_code(mod)}
 
 
-def deck_text(setup, netlist, seed, vdd, points):
+def deck_text(setup, netlist, seed, vdd, points, options=OPTIONS[0]):
     lines = [f"pavdrive de-emphasis, seed {seed}", "",
              # ngspice keeps the first seed that it reads, so this one goes ahead of the header's.
              f".options seed={seed}",
              f".include {setup.header}",
              f".include {netlist}",
              f".include {ROOT / 'lane' / 'outstage.sp'}", f".include {ROOT / 'benches' / 'farend.sp'}",
-             ".param wire_scale=1",
-             # Every cold operating point meets the FinFETs' unconnected thermal nodes and ends in
-             # gmin stepping, so noopiter goes there at once.
-             ".options klu method=gear rshunt=1e9 noopiter", "",
+             ".param wire_scale=1", f".options {options}", "",
              "* supplies and reference current",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
              "* main and post from the muxes, idle and codes from the logic, levels set by alter"]
@@ -138,21 +139,21 @@ def main():
         folder = setup.folder / f"seed{seed}"
         folder.mkdir(exist_ok=True)
         found = {}
-        # A point whose operating point fails is run again in a fresh ngspice, which starts
-        # from its own initial guess rather than from the failed iterate.
-        for attempt in range(ATTEMPTS):
+        # A point whose operating point fails is run again in a fresh ngspice with other solver
+        # settings, which starts from its own initial guess rather than from the failed iterate.
+        for attempt, options in enumerate(OPTIONS):
             wanted = [point for point in points if point not in found]
             if not wanted:
                 break
             retried += len(wanted) if attempt else 0
             deck = folder / f"deemph{attempt or ''}.sp"
-            deck.write_text(deck_text(setup, netlist, seed, setup.vdd, wanted))
+            deck.write_text(deck_text(setup, netlist, seed, setup.vdd, wanted, options))
             log, seconds = simulate.run(deck, check=False)
             cpu += seconds
             found |= levels_of(log, deck.with_suffix(".log"))
         missing = [point for point in points if point not in found]
         if missing:
-            raise BenchError(f"seed {seed}: no operating point after {ATTEMPTS} runs at "
+            raise BenchError(f"seed {seed}: no operating point after {len(OPTIONS)} runs at "
                              + ", ".join(f"post code {code} {combination}" for code, combination in missing))
         levels = {code: {combination: found[(code if combination.startswith("settled") else peak_code[code],
                                              combination)] for combination in deemph.COMBINATIONS}

@@ -98,7 +98,8 @@ def setup(name, corner=None, vanode=None, temp=None, outdir=None):
 def run(deck, raw=None, check=True):
     """Run one deck in its own folder; returns the log text and the CPU seconds.
 
-    With check=False the log's error lines are left to the caller, which must judge them.
+    With check=False the exit code and the log's error lines are left to the caller, which must
+    judge them.
     """
     folder = deck.parent
     shutil.copy(ROOT / "tools" / "spiceinit", folder / ".spiceinit")
@@ -112,7 +113,9 @@ def run(deck, raw=None, check=True):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines() if LOG_PROBLEMS.search(line)] if check else []
+    if not check:
+        return text, cpu
+    problems = [line for line in text.splitlines() if LOG_PROBLEMS.search(line)]
     if result.returncode != 0 or problems or (raw is not None and not raw.exists()):
         detail = problems[0].strip() if problems else f"exit code {result.returncode}"
         raise SimulationError(f"ngspice failed ({detail}), see {log}")
