@@ -52,7 +52,8 @@ are unconnected and the DAC switch gates float at the zero guess. Now and then a
 the level that ngspice prints after a failed point is garbage. The bench takes a level only from a
 point whose part of the log is clean, and solves the others again in a fresh ngspice run with
 other solver settings (without ``noopiter``, then without KLU). Seed 5 at typical, post code 3
-with both inputs low, is such a point: it fails in the first run and converges in the second.
+with both inputs low, is such a point: it fails in the first two runs and converges in the third,
+without KLU.
 
 Mismatch
 --------
