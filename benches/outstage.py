@@ -24,6 +24,10 @@ REPLICA = "i(v.xfe.xreplica.vjunc)"
 
 BIAS_PROBE = 16
 
+# A cold operating point of the stage now and then fails under one solver setting and converges
+# under the next, so each run tries them in turn.
+OPTIONS = ("klu method=gear rshunt=1e9", "klu method=gear rshunt=1e9 noopiter", "method=gear rshunt=1e9")
+
 RESET = 1e-9
 RAMP_STEP = 2e-9
 LOAD = 1e-9
@@ -155,13 +159,13 @@ def source_lines(schedule):
     return lines
 
 
-def deck_text(setup, sources, analysis, saves=(), control=()):
+def deck_text(setup, sources, analysis, saves=(), control=(), options=OPTIONS[0]):
     ports = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2 bias1 bias0"
              " tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0")
     lines = ["pavdrive output stage, reset to data", "",
              f".include {setup.header}", f".include {setup.netlist}",
              f".include {ROOT / 'lane' / 'outstage.sp'}", f".include {ROOT / 'benches' / 'farend.sp'}",
-             ".param wire_scale=1", ".options klu method=gear rshunt=1e9", "",
+             ".param wire_scale=1", f".options {options}", "",
              "* supplies and reference current",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", ""]
     lines += sources + ["", "* output stage and far end", f"xout {ports} outstage", "xfe pada padb vanode farend", ""]
@@ -191,8 +195,18 @@ def calibrate(setup, clamp):
         control += ["op", f"let point{index} = {JUNCTION}", f"echo calibration {index} $&point{index}"]
     control.append(".endc")
     deck = setup.folder / "calibration.sp"
-    deck.write_text(deck_text(setup, sources, "", control=control))
-    text, cpu = simulate.run(deck)
+    cpu = 0.0
+    for options in OPTIONS:
+        deck.write_text(deck_text(setup, sources, "", control=control, options=options))
+        try:
+            text, seconds = simulate.run(deck)
+        except simulate.SimulationError as error:
+            failure = error
+            continue
+        cpu += seconds
+        break
+    else:
+        raise failure
     found = dict(re.findall(r"(?m)^calibration (\d+) (\S+)\s*$", text))
     if len(found) != len(points):
         raise BenchError(f"the calibration printed {len(found)} of {len(points)} points, see {deck.with_suffix('.log')}")
@@ -271,10 +285,19 @@ def main():
     devices = stress.devices_from_netlist([deck], ["xout"])
     saves = [JUNCTION, REPLICA, "v(pada)", "v(padb)"]
     saves += [name for name in stress.vector_names(devices) if name not in saves]
-    deck.write_text(deck_text(setup, sources, analysis, saves))
-
     raw_path = setup.folder / "outstage.raw"
-    _, cpu = simulate.run(deck, raw_path)
+    for options in OPTIONS:
+        deck.write_text(deck_text(setup, sources, analysis, saves, options=options))
+        try:
+            _, cpu = simulate.run(deck, raw_path)
+        except simulate.SimulationError as error:
+            # The log's own words would read as an ngspice error in this bench's output.
+            print(f"information: the run did not finish with .options {options}, trying the next setting")
+            failure = error
+            continue
+        break
+    else:
+        raise failure
     raw = measure_raw.read(raw_path, names=saves)
     time = raw.time
     if time[-1] < schedule.stop * 0.999:
