@@ -90,11 +90,12 @@ corner      command                  low_db    high_db    steps   reversals
 =========== ======================== ========= ========== ======= ===========
 typical     ``--corner typical``     0.0004    8.4109     10      0
 slow        ``--corner slow``        0.0036    8.1563     10      0
-fast        ``--corner fast``        FAST_LOW  FAST_HIGH  FAST_S  FAST_R
+fast        ``--corner fast``        0.0001    8.4615     10      0
 =========== ======================== ========= ========== ======= ===========
 
 At typical the twelve seeds give 8.41 to 8.53 dB at k = 10 against 8.52 dB from the segment
 count, and 5.91 to 6.01 dB at k = 8. At slow they give 8.16 to 8.37 dB at k = 10 and 5.69 to
-5.86 dB at k = 8. The smallest step of any seed is 0.54 dB at typical and 0.51 dB at slow, so a
-reversal is far from the mismatch seen here. The figures fall short of the segment count most at
+5.86 dB at k = 8, and at fast 8.46 to 8.57 dB and 5.96 to 6.05 dB. The smallest step of any seed
+is 0.54 dB at typical, 0.51 dB at slow and 0.55 dB at fast, so a reversal is far from the mismatch
+seen here. The figures fall short of the segment count most at
 large k, where the settled swing is small. The bench prints each seed's figures by code.
