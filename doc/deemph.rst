@@ -39,7 +39,7 @@ level              main post meaning
 A DC solution is used instead of a long held transient because it is exactly the settled level
 and costs far less. It compares levels, not the shape of an edge, so the channel's loss does not
 enter. At k = 0 no segment follows post, and D differs from 0 dB only by what the idle post path
-leaks into the stage.
+leaks into the stage and by the solver's tolerance (the default reltol of 1e-3, about 0.01 dB).
 
 At each post code the bench loads the codes that the logic would load: modulation at its clamp
 for that post code (61 at k = 0, 63 above) and the bias code for a 5.5 mA mean. The scale of the
@@ -59,8 +59,9 @@ Mismatch
 --------
 
 Every FinFET card carries ``delvtrand`` drawn by ngspice from the run's seed, 10 mV per fin
-scaled by 1/√(fins × m). Twelve fixed seeds (1 to 12) are run, one ngspice run each. The seed line is placed ahead of the corner header, because ngspice
-keeps the first seed that it reads. The bench fails if all seeds give the same figures.
+scaled by 1/√(fins × m). Twelve fixed seeds (1 to 12) are run, one ngspice run each. The seed
+line is placed ahead of the corner header, because ngspice keeps the first seed that it reads.
+The bench fails if all seeds give the same figures.
 
 Figures
 -------
@@ -97,5 +98,5 @@ At typical the twelve seeds give 8.41 to 8.53 dB at k = 10 against 8.52 dB from 
 count, and 5.91 to 6.01 dB at k = 8. At slow they give 8.16 to 8.37 dB at k = 10 and 5.69 to
 5.86 dB at k = 8, and at fast 8.46 to 8.57 dB and 5.96 to 6.05 dB. The smallest step of any seed
 is 0.54 dB at typical, 0.51 dB at slow and 0.55 dB at fast, so a reversal is far from the mismatch
-seen here. The figures fall short of the segment count most at
-large k, where the settled swing is small. The bench prints each seed's figures by code.
+seen here. The figures fall short of the segment count most at large k, where the settled swing
+is small. The bench prints each seed's figures by code.
