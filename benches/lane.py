@@ -120,11 +120,12 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, step=STEP):
     lines = ["pavdrive lane, PRBS7 at 16 Gb/s", ""]
     lines += [f".include {files[key]}" for key in ("header", "netlist", "lane", *BLOCKS, "farend")]
     lines += [f".param wire_scale={wire_scale}",
-              # KLU loses the operating point at typical with the transmission-gate flops and
-              # mux2 (every stepping method fails at the laser diode), and the default sparse
-              # solver finds it. 1 Gohm from every node gives the retimer's dynamic nodes a DC
-              # path, so the operating point converges at fast; it loads a node by 1 nA at most.
-              ".options method=gear rshunt=1e9", ""]
+              # 1 Gohm from every node gives the retimer's dynamic nodes a DC path, so the
+              # operating point converges at fast; it loads a node by 1 nA at most.
+              ".options klu method=gear rshunt=1e9",
+              # Without a start near the idle levels of the pads and cathodes, every stepping
+              # method can end with the laser diode reversed (typical with KLU, slow without).
+              ".nodeset v(pada)=0.9 v(padb)=1.1 v(xfe.cathode)=0.95 v(xfe.replica_cathode)=1.15", ""]
 
     # The kit flops have a supply of their own, so the lane's energy leaves them out.
     lines += ["* supplies", "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Vlogic logic 0 {vdd}", ""]
@@ -297,7 +298,9 @@ def main():
 
     # data at the junction
     sent = bits[times["first_sent"]:]
-    result = measure_bits.compare(time, junction, sent, UI, COMPARE_START)
+    # In a short run a late latency compares so few bits that it can match by chance.
+    result = measure_bits.compare(time, junction, sent, UI, COMPARE_START,
+                                  max_latency_bits=min(64, args.bits // 2))
     opening = eye.measure(time, junction, UI, COMPARE_START, end, sent, result.latency_bits,
                           phase_hint=result.phase_ui)
     print(f"latency {result.latency_bits} UI after the compare start at {COMPARE_START * 1e9:g} ns, "
