@@ -51,7 +51,7 @@ C {lab_pin.sym} 980 -400 0 0 {name=l30 lab=idle_n}
 C {lab_pin.sym} 1020 -370 0 1 {name=l31 lab=gate_data}
 C {lab_pin.sym} 1020 -400 0 1 {name=l32 lab=vss}
 T {scaled with the slice to hold the gates against drain kicks} 1090 -410 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 -280 0 0 {name=N6 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 1000 -280 0 0 {name=N6 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1020 -310 0 1 {name=l33 lab=gate_data}
 C {lab_pin.sym} 980 -280 0 0 {name=l34 lab=idle}
 C {lab_pin.sym} 1020 -250 0 1 {name=l35 lab=vss}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1320 -310 0 1 {name=l41 lab=gate_idle}
 C {lab_pin.sym} 1280 -280 0 0 {name=l42 lab=idle_n}
 C {lab_pin.sym} 1320 -250 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1320 -280 0 1 {name=l44 lab=vss}
-C {nfet.sym} 180 -560 0 0 {name=N11 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 180 -560 0 0 {name=N11 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 200 -590 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 160 -560 0 0 {name=l46 lab=idle}
 C {lab_pin.sym} 200 -530 0 1 {name=l47 lab=tail}
@@ -82,3 +82,4 @@ C {lab_pin.sym} 1620 -310 0 1 {name=l53 lab=idle_n}
 C {lab_pin.sym} 1580 -280 0 0 {name=l54 lab=idle}
 C {lab_pin.sym} 1620 -250 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 -280 0 1 {name=l56 lab=vss}
+T {N6 and N11 one unit whatever mult: the data tail then turns off and rises slowly at idle, and its step does not kick outn past vdd} 180 -620 0 0 0.2 0.2 {}
