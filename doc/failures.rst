@@ -72,10 +72,83 @@ One-UI select hops
    is now sampled on both P90 and P180, each 94 ps from its edges, and copied in 125 ps hops, so
    each select has three UI to settle and the retime setup is 119 ps at slow.
 
+Floating stack nodes in the retime flop and the 2:1 mux
+   The first dff used clocked inverters for its input, keepers and slave, and the first mux2 was
+   an AOI with series stacks. The middle node of such a stack floats while both devices are off
+   and is kicked past the rails by gate-drain capacitance on every clock or select edge, which
+   reached 0.7876 V on xs1.n5pc and 0.7859 V in the mux2 at fast. The mux2 is now a
+   transmission-gate mux, and the flop has no series stack at all.
+
+Clocked keepers leave a one-polarity window
+   An inverter and transmission gate in place of each clocked inverter, with a delayed clock from
+   a second inverter, still gave 0.7877 V. Between the clock pin's edge and the inverted clock's
+   edge only NMOS or only PMOS devices hold a storage node, and every assignment of the clocks to
+   the four gates of a latch leaves such a window at one edge. Each storage node now has an
+   always-on 1-fin keeper inverter that the transmission gates overdrive.
+
+Slow setup of the keeper flop
+   The keeper flop needs 60.6 ps of setup for a 0 at slow (25.9 ps before), because the 2-fin
+   input inverter charges the master through the gate against the keeper. It leaves 8 ps of the
+   select window at 45/55 CK2 duty, and the serializer still runs clean at every corner and duty.
+   Driving the master from d directly cut the setup to 10.9 ps but let every overshoot of the
+   driving net reach the storage node (0.7717 V), so the slower flop was kept.
+
+Kit flops over the stress limit
+   Every ASAP7 flop tried (DFFHQNx1, x2 and x3, DFFHQx4, the L and SL DFFHQNx1, and DFFHQNx1
+   behind a kit BUFx4) has clocked-inverter keepers whose PMOS stack's middle node is kicked below
+   ground on the clock edges. With junction areas estimated per fin they reach 0.795 V (SL) to
+   0.824 V at fast after the first nanosecond, and 0.902 V without them. No kit flop holds
+   0.77 V at fast, so the lane's stress row stays open on the 16:8 stage's kit cells.
+
 Operating point at 0 C
    With eight kit flops and the retimer's dynamic nodes, gmin and source stepping both failed at
    the fast corner. The lane deck and the serializer bench add 1 Gohm (10 Gohm in the block
    bench) from every node to ground, which loads a node by at most 1 nA.
+
+Output stage
+------------
+
+Pad capacitance of idle cascodes
+   The 64-fin lvt segment cascodes and the 512-fin bias-DAC cascodes, idle at bias code 0, added
+   about 272 fF to each pad and held the slow eye near 2.0 mA. The segment cascodes are now
+   24 slvt fins, which keep the headroom of the 64 lvt fins with 37% of their capacitance, and
+   the bias-DAC pad cascodes 256 slvt fins. At 16 fins the segments lost current at the low pad
+   and the idle laser fell to 6.68 mA. The stage now adds 53 to 59 fF to pad A at slow.
+
+Bias-DAC cascode stress at code 63
+   With 128 fins the pad cascode needed so much gate drive at 3 mA that its source fell to 0.41 V,
+   and its drain-source voltage reached 0.81 V with the pad at the top of the window. 256 fins
+   bring it to 0.70 V.
+
+Floating stack in the bias DAC at code 0
+   At bias code 0 no current flows in the cascodes and legs, so their middle nodes were held by
+   leakage alone. A 2 uA bleed from the reference mirror under each second cascode keeps them
+   biased.
+
+Modulation DAC full scale over corners
+   Every mirror of the chain sees a lower drain voltage on its output than on its diode at slow
+   and a higher one at fast, so the full scale ran from 10.85 mA to 12.02 mA. Wider switches and
+   an 8-fin replica of an on switch over the vtail diode bring it to 10.99 / 11.02 / 11.46 mA
+   (slow / typical / fast). A taller tail stack made the spread worse, because it runs out of
+   headroom at the tail's drain voltage.
+
+Headroom bench read the termination
+   out_headroom swept pad A with pad B at 1.0 V, so the termination added (VA - VB)/150 ohm to
+   the stack's current and the bench printed 0.589 at a 0.35 V pad. Pad B now follows pad A.
+
+Predriver output kicked past VDD at idle
+   When idle rose, the data tail of a large group turned off and rose within a few picoseconds,
+   and the step coupled through the input pair into outn, which was already at VDD: 0.7853 V on
+   the main group's idle pull-down at fast, 0 C and VANODE 2.755 V (outstage bench). Slowing the
+   idle pull-down's gate did not help. The data-tail switch-off and the tail's park device are
+   now one unit whatever the group's size, so the tail rises slowly and the worst device in that
+   run is 0.758 V.
+
+Operating points of the output-stage benches
+   Every cold operating point of the stage starts from a singular matrix and needs gmin
+   stepping, and a DC sweep by alter failed at 2 of 49 points. The benches take a level only from
+   a point whose own part of the log is clean, and solve a failed point again in a fresh ngspice
+   with other solver settings.
 
 Duty detector
 -------------
@@ -134,6 +207,22 @@ Behavioural stand-in taken silently
    benches/behavioural and printed its figures as the lane's. A stand-in is now used only when
    named with --behavioural outside the sign-off, and a missing block, far end or lost device
    stops the bench before it prints any figure.
+
+Mismatch seeds ignored under the sign-off
+   ngspice keeps the first seed that it reads, and the sign-off header sets one, so a seed
+   placed after the header gave every seed the same sample. The de-emphasis and comparator decks
+   put their seed ahead of the header, and both benches fail when every seed agrees.
+
+Comparator bench stalled at the swap edge
+   At FF, 85 C and 0.665 V the trapezoidal integration stopped with a time step too small at the
+   swap edge. Gear integration runs through it, as a half step does, with the same figures to
+   0.01 mV at the locked corners.
+
+Lane operating point lost with the new flops
+   With the transmission-gate flop and mux2 in the lane, every stepping method ended with the
+   laser diode reversed at typical (KLU) and at slow (default solver), although each cell alone
+   was fine. The deck now sets nodes at the idle levels of the pads and cathodes, which the
+   operating point then finds at every corner.
 
 Finished run failed by the log check
    A "singular matrix" warning during gmin stepping, which then completed, was taken as an
