@@ -320,12 +320,14 @@ def main():
     supplies = [(raw.vector("v(vdd)"), raw.vector("i(vvdd)")), (raw.vector("v(vanode)"), raw.vector("i(vvanode)"))]
     joules = energy.per_bit(time, supplies, COMPARE_START, end, UI)
 
-    if args.png:
+    # Under the sign-off the eye is drawn into the run folder, for the datasheet.
+    png = args.png or (None if args.corner else folder / f"eye_{corner}.png")
+    if png:
         notes = ["wire loads doubled"] if args.wire_scale == 2 else []
         behavioural = [block for block in BLOCKS if block not in on_transistors]
         if behavioural:
             notes.append("behavioural " + ", ".join(behavioural))
-        eye_plot(args.png, time, junction, COMPARE_START, end, opening.centre_ui, corner, result.compared, notes)
+        eye_plot(png, time, junction, COMPARE_START, end, opening.centre_ui, corner, result.compared, notes)
 
     print(f"bits_compared = {result.compared}")
     print(f"bit_errors = {result.errors}")

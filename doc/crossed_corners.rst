@@ -1,0 +1,106 @@
+Crossed corners
+===============
+
+The locked corners keep process, supply, anode rail, temperature and the passive spread together
+(slow is SS, 0.665 V, 85 C, 2.755 V, passives 15% high). The specification's ranges also allow
+them crossed, so we ran each block's shortest bench once at four crossings, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - VANODE (V)
+     - rscale, cscale
+   * - ss_cold
+     - SS
+     - 0.665
+     - 0
+     - 2.755
+     - 1.15
+   * - ff_hot_low
+     - FF
+     - 0.665
+     - 85
+     - 3.045
+     - 0.85
+   * - ss_low_rc
+     - SS
+     - 0.665
+     - 85
+     - 2.755
+     - 0.85
+   * - ff_high_rc
+     - FF
+     - 0.735
+     - 0
+     - 3.045
+     - 1.15
+
+``tools/crossed.py DECK CROSSING`` copies a block deck with its corner lines replaced, and
+``tools/crossed.py --command "BENCH" --cells CELLS CROSSING`` runs a command bench under a header
+that it writes for the crossing, as the sign-off would. SS at 0 C and FF at 85 C with both rails
+are also inside the outstage bench's own combinations at every locked corner.
+
+Results
+-------
+
+All figures are from the schematic. The slow and fast columns of the block documents give the
+locked corners for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and bench
+     - ss_cold
+     - ff_hot_low
+     - ss_low_rc
+     - ff_high_rc
+   * - Clock path (clk_path.sp): duty error (%), quadrature error (ps), largest edge (ps)
+     - 0.20, 0.37, 10.5
+     - 0.19, 0.27, 9.8
+     - 0.31, 0.36, 12.6
+     - 0.13, 0.28, 8.3
+   * - DCC (dcc_slow.sp): range at codes 0 and 63 (%), code 32 duty (%), LSB (%)
+     - -10.56 / +10.03, 49.90, 0.327
+     - -11.43 / +11.00, 49.97, 0.356
+     - -10.47 / +10.19, 50.03, 0.328
+     - -13.12 / +12.44, 49.86, 0.406
+   * - Duty filter (duty_detector.py): ripple (mV), settling to 1/32 (ns), gain (mV per %)
+     - 0.016, 54.8, 13.30
+     - 0.047, 30.6, 13.30
+     - 0.050, 30.4, 13.30
+     - 0.016, 54.9, 14.70
+   * - Duty comparator, 12 seeds: worst offset straight / swapped (mV), worst sum (mV),
+       decision (ns), stress (V)
+     - 11.29 / 11.45, 0.39, 0.153, 0.680
+     - 11.68 / 11.76, 0.39, 0.101, 0.683
+     - 11.60 / 11.68, 0.31, 0.150, 0.681
+     - 11.37 / 11.45, 0.39, 0.088, 0.755
+   * - Clock path, serializer and kit flops (ser_stress.py): stress over every FinFET / IP
+       cells alone (V)
+     - 0.753 / 0.697
+     - 0.738 / 0.697
+     - 0.736 / 0.695
+     - 0.828 / 0.773
+   * - Output stage (out_tran.sp, post code 3, modulation 63): junction eye (mA), idle laser
+       (mA), mean laser in data (mA)
+     - 2.15, 7.06, 5.24
+     - 2.29, 7.42, 5.71
+     - 2.03, 6.92, 5.48
+     - 2.45, 7.81, 5.71
+
+Every block works at every crossing, and only two figures move toward a limit:
+
+- At ff_high_rc the kit flops of the 16:8 stage reach 0.828 V, as they do at the fast corner,
+  and the IP's own cells reach 0.773 V in the first clock edge of the run, where the mux4's slot
+  stack sees P90 rise before P0 has started (0.766 V after the first nanosecond). Both belong to
+  the open stress row of the lane.
+- At ss_low_rc the back termination is 15% low, so more of the segment current stays on chip
+  and the block-bench eye is 7% below its slow-corner value (2.18 mA). The junction eye row is
+  set at the slow corner and is already open, so this case is listed with it.
+
+The duty comparator's stress run first stopped at ff_hot_low with a time step too small at the
+swap edge. The bench now integrates with Gear, which gives the locked corners' figures to 0.01 mV.
