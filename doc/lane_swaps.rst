@@ -7,7 +7,10 @@ stage (``outstage``). The lane bench, ``benches/lane.py``, drives it with PRBS7 
 far-end model and compares the bits at the laser junction with those sent. Each block can come
 from its transistor file in ``lane/`` or from a bench-only stand-in in ``benches/behavioural/``
 with the same subckt name and ports. We closed the lane on the stand-ins first. The transistor
-blocks are then swapped in one at a time, so that a failure points at one block.
+blocks are then swapped in one at a time, so that a failure points at one block. A stand-in is
+taken only when it is named with ``--behavioural`` in a run outside the sign-off. Under the
+sign-off the bench refuses any stand-in, and a missing block, far end or lost device stops it
+before it prints a figure.
 
 Stand-ins
 ---------
@@ -21,22 +24,22 @@ pads, with 32 − k segments on the main bit and k on the inverted post bit. Whi
 forces the full modulation code (11 mA) and steers all of it to pad A, as the transistor stage
 does. The laser then takes part of it, and RT carries the rest as DC into the replica. It contains
 the 150 Ω back termination with its 4 pF centre tap.
-The far end is ``benches/farend.sp``. Until that file exists the bench falls back to
-``benches/behavioural/farend_standin.sp``, which has a lossless trace.
+The far end is ``benches/farend.sp``. ``benches/behavioural/farend_standin.sp``, with a lossless
+trace, served only while the far-end model was being written.
 
 Stimulus
 --------
 
-P0 rises at 0 and CK2 falls at 218.75 ps (mod 500 ps). When the header line of
-``lane/serializer.sp`` states another CK2 fall time, the bench uses that one. Eight kit flops
+P0 rises at 0 and CK2 falls at 218.75 ps (mod 500 ps) at the serializer's pins, which the bench
+moves by the clock path's typical delay of 80 ps. Eight kit flops
 (DFFHQNx1_ASAP7_75t_R) stand in for the 16:8 stage and launch a byte on each rise of CK2. Byte j
 carries bits 8j to 8j + 7 of the sequence on d0 to d7, and d0 goes on the line first. Clocks and
 data come through 100 Ω with 15 ps edges. The codes are mod 63, bias 0, tap 3 and both DCC codes 32. Idle is released at 2 ns,
 and bits are compared from 3.5 ns on, about 320 of them at the default ``--bits 300``.
 
-The stress figure covers the FinFETs of the lane only. The kit flops are scanned too and printed
-on an information line, because their clocked stacks take internal nodes about 0.16 V past the
-rails (0.86 V between drain and source at typical) whatever the lane does.
+The stress figure covers every FinFET of the run, the kit flops of the 16:8 stage included. They
+are simulated with junction areas estimated per fin, as the project's own cells carry them
+(``make kit`` builds the copy). The IP cells alone are printed on an information line.
 
 Running
 -------

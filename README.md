@@ -5,9 +5,9 @@ pavdrive is a 16 Gb/s NRZ VCSEL driver transmitter lane on ASAP7, licensed as IP
 of a parallel optical module. It is a dual-rail, optically single-ended current steerer: the
 laser's anode sits on the off-chip 2.9 V rail and the 0.7 V core steers current through its
 cathode, while the other branch of each steering pair carries a dark replica of the laser, so the
-pair stays balanced. Every FinFET stays within 0.77 V between any two terminals although the
-cathode moves between about 0.42 V and 1.28 V, because each steering switch sits under a cascode
-whose gate tracks the anode rail.
+pair stays balanced. Every FinFET of the IP stays within 0.77 V between any two terminals although
+the cathode moves between about 0.42 V and 1.28 V, because each steering switch sits under a
+cascode whose gate tracks the anode rail.
 
 ```
  16b @1G   +--------+ 8b @2G +--------+ 4b @4G +------+ main +------+      padA ----- trace A ----- laser (130R + D)
@@ -16,7 +16,7 @@ whose gate tracks the anode rail.
            +--------+        +--------+   |    +------+ post | CML  |==> B  |  RT/2                        |
               ^ clk_ser 2G      ^ CK2 pair +--->| mux4 |----->|      |      padB ----- trace B ----- replica (130R + D)
               |                 |               +------+      +------+        ^ Ibias, Imod DACs, cascode bias
- bench P0/P90/P180/P270 -> clkbuf -> DCC (I: P0/P180, Q: P90/P270) -> muxes, retimer
+ bench P0/P90/P180/P270 -> clkbuf -> DCC (I: P0/P180, Q: P90/P270) -> muxes, retimer;  duty detectors -> logic
 ```
 
 Results
@@ -27,55 +27,72 @@ stage, the clock path with its DCCs, the 8:4 retimer, the two 4:1 muxes, the tap
 predrivers, the 32 cascoded segments with their DACs, cascode bias and back termination, and the
 project's far-end model (pads, 7 mm trace, laser and replica). PRBS7 starts in reset with the
 output stage on its idle floor, is released after 2 ns, and is compared bit by bit at the laser
-junction from 3.5 ns on. Every figure below is from the schematic (xschem netlists with junction
-areas and 0.15 fF of wire on every net), measured by the lane bench in the sign-off run of this
-revision. The codes are fixed in the bench: modulation 63 (11 mA), bias 0, post tap 3 (1.8 dB) and
-both DCC codes 32.
+junction from 3.5 ns on. The codes are fixed in the bench: modulation 63 (11.0 mA at typical),
+bias 0, post tap 3 (1.8 dB) and both DCC codes 32.
+
+Every figure below is from the schematic (xschem netlists with junction areas and 0.15 fF of wire
+on every net), printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of this
+revision (CI_RUN_NOTE).
 
 | figure | typical | slow | fast | specification |
 |---|---|---|---|---|
-| bits compared | 318 | 317 | 318 | at least 254 |
-| bit errors | 0 | 0 | 0 | 0 at every corner |
-| junction eye height (mA) | 2.22 | 1.96 | 2.34 | at least 2.0 at slow (not met) |
-| junction eye width (UI) | 0.876 | 0.808 | 0.924 | at least 0.6 at slow |
-| largest FinFET |Vds|, |Vgs| or |Vgd| (V) | 0.748 | 0.704 | 0.789 | at most 0.77 (not met at fast) |
-| energy, both supplies (pJ/bit) | 2.23 | 1.98 | 2.48 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | 5.5 | 5.1 | 5.6 | |
+| bits compared | CI_BITS_TYP | CI_BITS_SLOW | CI_BITS_FAST | at least 254 |
+| bit errors | CI_ERR_TYP | CI_ERR_SLOW | CI_ERR_FAST | 0 at every corner |
+| junction eye height (mA) | CI_EYE_TYP | CI_EYE_SLOW | CI_EYE_FAST | at least 2.0 at slow (not met) |
+| junction eye width (UI) | CI_W_TYP | CI_W_SLOW | CI_W_FAST | at least 0.6 at slow |
+| largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | CI_STRESS_TYP | CI_STRESS_SLOW | CI_STRESS_FAST | at most 0.77 (not met) |
+| the same, IP cells alone (V, information) | CI_IP_TYP | CI_IP_SLOW | CI_IP_FAST | |
+| energy, both supplies (pJ/bit) | CI_EN_TYP | CI_EN_SLOW | CI_EN_FAST | at most 2.5 at typical (stretch) |
+| CPU seconds a bit | CI_CPU_TYP | CI_CPU_SLOW | CI_CPU_FAST | |
+| output stage, reset to data, worst of both rails and 0 and 85 C (V) | CI_OS_TYP | CI_OS_SLOW | CI_OS_FAST | at most 0.77 |
+| de-emphasis at post code 0 / 10 (dB), 12 seeds | CI_DE_TYP | CI_DE_SLOW | CI_DE_FAST | 0 within 0.05 / at least 6.0 |
+| de-emphasis steps / reversals, 12 seeds | CI_DS_TYP | CI_DS_SLOW | CI_DS_FAST | at least 8 / 0 |
 
-A run of about 320 bits proves no low error rate. ngspice's devices are noiseless in a transient,
-so the count of errors above says only that those 318 bits arrived intact.
+A run of about 300 bits proves no low error rate. ngspice's devices are noiseless in a transient,
+so the count of errors above says only that those bits arrived intact.
 
-The stress figure covers every FinFET of the IP. The eight kit flops of the 16:8 stand-in are
-scanned too but reported apart, on a line the sign-off does not judge, because their own clocked
-stacks take internal nodes past the rails (0.86 V at typical, 0.90 V at fast) whatever the lane
-does. The fast corner's 0.789 V lies on an internal node of a retimer flop in the first clock
-edge after the operating point, and the slow eye height misses by 2%. Both stay open in
-signoff/pending with the parts of the specification that are not built yet: the duty detector
-and comparator, the logic, the real-number model and budget, the outstage, duty, deemph, model,
-logic, flow and wire-load benches, the four planted faults and the datasheet.
+Two binding rows stay open, with their attempts in signoff/pending. The slow eye height misses
+2.0 mA after three recorded attempts on the output stage; the same stage gives 2.18 mA in its block
+bench with ideal data, and the second post tap is the planned answer. The lane's stress figure is
+set by the kit flops of the 16:8 stage, whose clocked keeper stacks take a middle node below ground
+on every clock edge; no ASAP7 flop tried holds 0.77 V at fast, while the IP's own cells stay
+within it after the first clock edges. The circuit fault of the output stage (the modulation DAC
+no longer forced to full code in idle) is caught by the outstage bench. The parts of the
+specification that are not built yet (the logic, the real-number model and jitter budget, the
+duty, model, logic, flow and wire-load benches, three of the four faults and the datasheet) are
+listed in signoff/pending too.
+
+The block figures that the lane does not judge are in the design documents:
 
 | document | what it holds |
 |---|---|
+| doc/outstage.rst | output stage: segments, predriver and idle, DACs, cascode bias, pad capacitance, headroom |
+| doc/deemph.rst | the de-emphasis measurement and its figures |
+| doc/serializer_timing.rst | retimer and mux timing, the transmission-gate flop, CK2 placement, margins and stress |
+| doc/duty_detector.rst | the duty detector's filter and comparator, ripple, settling, offset over seeds |
+| doc/crossed_corners.rst | every block's shortest bench at the crossed corners |
 | doc/lane_swaps.rst | the lane closed on bench-only behavioural blocks and the swaps to transistors |
-| doc/serializer_timing.rst | retimer and mux timing, CK2 placement and margins |
-| doc/design_review.rst | the review of the plan, its fixes and what covers each |
+| doc/design_review.rst | the reviews of the plan and of the first lane, their fixes and what covers each |
 | doc/failures.rst | design failures met, with cause and fix |
-| doc/plots/ | channel loss and the junction eye |
+| doc/plots/ | channel loss and the junction eyes of the CI run |
 
 Using it
 --------
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Python 3 with the
-packages in requirements.txt, and the sign-off tool `signoff`. The sign-off tool judges every
-figure against the specification's rows. Only the last line of `signoff run`, when it reads
-SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failure is on the list of open items in
-signoff/pending, which is printed by CI.
+packages in requirements.txt, and the sign-off tool `signoff`, which the project does not contain
+and cannot do without. `signoff` judges every figure against the specification's rows, and only
+its last line, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failure is
+on the list of open items in signoff/pending, which CI prints; it says nothing about whether a
+pending figure moved, so read the figures that the run printed.
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the cells and runs the whole transistor lane at typical (`CORNER=slow` or `fast` for the others), printing its figures and writing doc/plots/eye_typical.png |
-| `make test` | the project's own tests (measurements, far end, stimulus), which CI runs |
+| `make -j8 all` | netlists the cells (failing on any lost device) and builds the kit flop with junction areas |
+| `make test` | the project's own tests (netlister, measurements, far end, stimulus, benches' refusals), which CI runs |
+| `make lane` | the whole transistor lane at typical (`CORNER=slow` or `fast` for the others), about 25 CPU minutes |
 | `make signoff` | the whole sign-off run, as CI runs it |
+| `python3 tools/crossed.py DECK CROSSING` | a block deck at a crossed corner |
 
 Layout of the sources
 ---------------------
@@ -84,7 +101,8 @@ Layout of the sources
 |---|---|
 | cells/ | xschem leaf cells, one block a file, and the device symbols |
 | lane/ | hand-written SPICE above the leaves: clocking, serializer, outstage and the top, pavdrive_tx |
-| benches/ | the lane bench, the far-end model, block benches and bench-only behavioural stand-ins |
-| pavdrive/ | measurement and channel code |
-| doc/ | design notes, the design review, design failures and plots |
+| benches/ | the lane, outstage and deemph benches, the far-end model, block benches and bench-only stand-ins |
+| pavdrive/ | measurement, mismatch and channel code |
+| tools/ | the netlister, the kit-cell converter and the crossed-corner runner |
+| doc/ | design notes, the design reviews, design failures and plots |
 | signoff/ | the locked limits, the configuration and the open items |
