@@ -157,6 +157,8 @@ over ±40 mV, each step one decision from the operating point) for seeds 1 to 12
 ``clk`` at VDD/2 to ``out`` at VDD/2 with a 1 mV input that turns the held decision over, the worse
 of both directions, without mismatch. Stress is the largest Vds, Vgs or Vgd of any FinFET of the
 comparator in the two decision runs and in six decisions with ``swap`` turning between them.
+The comparator runs use Gear integration, because the trapezoidal rule stalls at the swap edge
+at FF, 85 C and 0.665 V. Against the first trapezoidal runs only seed 5 at slow moved, by 0.08 mV.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +241,7 @@ Each seed's offsets, in mV (swap low, then swap high), as the bench prints them:
      - -3.086 / +3.477
    * - 5
      - +8.633 / -8.789
-     - +9.023 / -9.180
+     - +9.102 / -9.180
      - +8.555 / -8.711
    * - 6
      - -0.039 / -0.273
