@@ -158,22 +158,25 @@ simulations and by running a clean clone through CI. Its findings and the repair
        At fast, xs1.n5pc reached 0.7875 V every 500 ps, with 80 device-and-pair cases above
        0.77 V after the first nanosecond.
      - high
-     - Latches and keepers are an inverter with a transmission gate, and the mux2 is a
-       transmission-gate mux, so no stack has an undriven middle node.
-     - serializer stress bench at three corners; lane stress_max_v at every corner
+     - The flop is inverters and transmission gates with an always-on 1-fin keeper on each
+       storage node, and the mux2 is a transmission-gate mux, so no stack has an undriven middle
+       node. The flop and mux2 now reach 0.766 V at fast.
+     - ser_stress bench in the sign-off at every corner; lane stress_max_v at every corner
    * - 17
      - The lane's stress figure left out the 192 FinFETs of the kit flops of the 16:8 stage,
        which reached 0.860 V at typical and 0.902 V at fast.
      - high
      - The judged figure covers every FinFET of the run. The kit flops are simulated with
-       junction areas estimated per fin, as the project's own cells carry them.
-     - lane stress_max_v at every corner
+       junction areas estimated per fin, as the project's own cells carry them. No ASAP7 flop
+       holds 0.77 V at fast, so the row stays open with its attempts.
+     - lane stress_max_v at every corner (open in signoff/pending)
    * - 18
      - The output stage's cascodes added 272 fF to each pad, more than the pad allowance, and
        held the slow eye at 1.96 mA.
      - high
-     - Segment and bias-DAC cascodes sized for capacitance as well as headroom.
-     - lane eye_height_ma at slow
+     - Segment cascodes of 24 slvt fins and bias-DAC pad cascodes of 256 slvt fins, which add
+       53 to 59 fF to pad A at slow. Three recorded lane attempts still miss 2.0 mA.
+     - lane eye_height_ma at slow (open in signoff/pending)
    * - 19
      - The documented 7.6 mA idle floor puts pad B at 1.407 V at SS, 0 C and VANODE 3.045 V,
        outside the stack window.
@@ -192,8 +195,9 @@ simulations and by running a clean clone through CI. Its findings and the repair
      - The modulation DAC's full scale spread from 10.73 mA to 12.03 mA over corners, so the
        laser's mean in data reached 6.01 mA at fast.
      - low
-     - Full scale centred at 11 mA at typical with a narrower spread.
-     - out_dac block bench at three corners
+     - Wider switches and a replica of an on switch over the vtail diode give 10.99 / 11.02 /
+       11.46 mA at slow / typical / fast.
+     - out_fullscale block bench at three corners
    * - 22
      - The headroom bench counted the termination's current as the stack's and printed 0.589 at
        a 0.35 V pad where the stack keeps 0.94.
