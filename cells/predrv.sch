@@ -83,3 +83,7 @@ C {lab_pin.sym} 1580 -280 0 0 {name=l54 lab=idle}
 C {lab_pin.sym} 1620 -250 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 -280 0 1 {name=l56 lab=vss}
 T {N6 and N11 one unit whatever mult: the data tail then turns off and rises slowly at idle, and its step does not kick outn past vdd} 180 -620 0 0 0.2 0.2 {}
+C {cap.sym} 1500 -800 0 0 {name=C1 value="4f*mult"}
+C {lab_pin.sym} 1500 -830 0 1 {name=l90 lab=gate_data}
+C {lab_pin.sym} 1500 -770 0 1 {name=l91 lab=vss}
+T {4f a slice: holds gate_data against tail kicks while the weak N6 holds it in idle} 1540 -810 0 0 0.2 0.2 {}

@@ -161,7 +161,7 @@ simulations and by running a clean clone through CI. Its findings and the repair
      - The flop is inverters and transmission gates with an always-on 1-fin keeper on each
        storage node, and the mux2 is a transmission-gate mux, so no stack has an undriven middle
        node. The flop and mux2 now reach 0.766 V at fast.
-     - ser_stress bench in the sign-off at every corner; lane stress_max_v at every corner
+     - ser_stress block bench at three corners; lane stress_max_v at every corner
    * - 17
      - The lane's stress figure left out the 192 FinFETs of the kit flops of the 16:8 stage,
        which reached 0.860 V at typical and 0.902 V at fast.

@@ -141,8 +141,11 @@ Predriver output kicked past VDD at idle
    and the step coupled through the input pair into outn, which was already at VDD: 0.7853 V on
    the main group's idle pull-down at fast, 0 C and VANODE 2.755 V (outstage bench). Slowing the
    idle pull-down's gate did not help. The data-tail switch-off and the tail's park device are
-   now one unit whatever the group's size, so the tail rises slowly and the worst device in that
-   run is 0.758 V.
+   now one unit whatever the group's size, so the tail rises slowly. The weak switch-off then
+   let the tail, moved by data edges while idle, kick gate_data 62 mV below ground in the lane at
+   fast (0.797 V, Vgd of that switch). 4 fF a slice on gate_data holds it, and the worst devices
+   are now 0.755 V in the outstage run and 0.773 V in the lane (a mux4 node at the first clock
+   edge, as before).
 
 Operating points of the output-stage benches
    Every cold operating point of the stage starts from a singular matrix and needs gmin
