@@ -273,8 +273,8 @@ with the lane bench's sources and CK2 placement. It prints the largest Vds, Vgs 
 FinFET over the whole run (``stress_max_v``) and after the first nanosecond
 (``stress_settled_v``), the same for the clock path and serializer alone, the worst instances
 and the kit flops' clock-to-q. ``--flop``, ``--kit-netlist`` and ``--clock-buffer`` put other kit
-flops in the 16:8 stage. Without a corner it runs under sign-off as bench ``ser_stress``, for
-2.5 ns.
+flops in the 16:8 stage. Without a corner it takes the sign-off's header and netlist like the
+other command benches. No row names it, so it is run by hand and not by the sign-off.
 
 The kit flop netlist is ``build/kit/DFFHQNx1_ASAP7_75t_R.sp``, which ``make kit`` writes with
 ``tools/kitcell.py``. It is the kit's DFFHQNx1 from ``asap7sc7p5t_28_R.sp`` with every M line
