@@ -32,31 +32,36 @@ bias 0, post tap 3 (1.8 dB) and both DCC codes 32.
 
 Every figure below is from the schematic (xschem netlists with junction areas and 0.15 fF of wire
 on every net), printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of this
-revision (CI_RUN_NOTE).
+revision: a fresh clone of commit 146a201 with the shared documents beside it and an empty HOME,
+run as `bash .ci/run` with CI=true (1,9xx s wall on 8 cores). The eye plots of that run are in doc/plots.
 
 | figure | typical | slow | fast | specification |
 |---|---|---|---|---|
-| bits compared | CI_BITS_TYP | CI_BITS_SLOW | CI_BITS_FAST | at least 254 |
-| bit errors | CI_ERR_TYP | CI_ERR_SLOW | CI_ERR_FAST | 0 at every corner |
-| junction eye height (mA) | CI_EYE_TYP | CI_EYE_SLOW | CI_EYE_FAST | at least 2.0 at slow (not met) |
-| junction eye width (UI) | CI_W_TYP | CI_W_SLOW | CI_W_FAST | at least 0.6 at slow |
-| largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | CI_STRESS_TYP | CI_STRESS_SLOW | CI_STRESS_FAST | at most 0.77 (not met) |
-| the same, IP cells alone (V, information) | CI_IP_TYP | CI_IP_SLOW | CI_IP_FAST | |
-| energy, both supplies (pJ/bit) | CI_EN_TYP | CI_EN_SLOW | CI_EN_FAST | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | CI_CPU_TYP | CI_CPU_SLOW | CI_CPU_FAST | |
-| output stage, reset to data, worst of both rails and 0 and 85 C (V) | CI_OS_TYP | CI_OS_SLOW | CI_OS_FAST | at most 0.77 |
-| de-emphasis at post code 0 / 10 (dB), 12 seeds | CI_DE_TYP | CI_DE_SLOW | CI_DE_FAST | 0 within 0.05 / at least 6.0 |
-| de-emphasis steps / reversals, 12 seeds | CI_DS_TYP | CI_DS_SLOW | CI_DS_FAST | at least 8 / 0 |
+| bits compared | 318 | 317 | 318 | at least 254 |
+| bit errors | 0 | 0 | 0 | 0 at every corner |
+| junction eye height (mA) | 2.181 | 1.808 | 2.292 | at least 2.0 at slow (not met) |
+| junction eye width (UI) | 0.864 | 0.724 | 0.904 | at least 0.6 at slow |
+| largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | 0.788 | 0.736 | 0.828 | at most 0.77 (not met) |
+| the same, IP cells alone (V, information) | 0.733 | 0.695 | 0.773 | |
+| energy, both supplies (pJ/bit) | 2.15 | 2.00 | 2.36 | at most 2.5 at typical (stretch) |
+| CPU seconds a bit | 4.0 | 3.7 | 4.1 | |
+| output stage, reset to data, worst of both rails and 0 and 85 C (V) | 0.717 | 0.767 | 0.755 | at most 0.77 |
+| de-emphasis at post code 0 / 10 (dB), 12 seeds | 0.0003 / 8.36 | 0.0000 / 8.01 | 0.0003 / 8.41 | 0 within 0.05 / at least 6.0 |
+| de-emphasis steps / reversals, 12 seeds | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
 
 A run of about 300 bits proves no low error rate. ngspice's devices are noiseless in a transient,
 so the count of errors above says only that those bits arrived intact.
 
 Two binding rows stay open, with their attempts in signoff/pending. The slow eye height misses
-2.0 mA after three recorded attempts on the output stage; the same stage gives 2.18 mA in its block
-bench with ideal data, and the second post tap is the planned answer. The lane's stress figure is
+2.0 mA after three recorded attempts on the output stage (best 1.924 mA). The same stage gives
+2.18 mA in its block bench with ideal data, and the second post tap is the planned answer. The
+last change to the predriver, 4 fF a slice on its data-tail gate to hold that gate in idle, took
+the slow eye from 1.908 mA to 1.808 mA in the sign-off run; the charge that these capacitors draw
+from the bias node at the release of idle is the likely cause, which no run has confirmed yet. The lane's stress figure is
 set by the kit flops of the 16:8 stage, whose clocked keeper stacks take a middle node below ground
-on every clock edge; no ASAP7 flop tried holds 0.77 V at fast, while the IP's own cells stay
-within it after the first clock edges. The circuit fault of the output stage (the modulation DAC
+on every clock edge, and no ASAP7 flop tried holds 0.77 V at fast. The IP's own cells reach
+0.773 V at fast too, on a mux4 slot-stack node at the first clock edge of the run, and stay within
+the limit after the first nanosecond. The circuit fault of the output stage (the modulation DAC
 no longer forced to full code in idle) is caught by the outstage bench. The parts of the
 specification that are not built yet (the logic, the real-number model and jitter budget, the
 duty, model, logic, flow and wire-load benches, three of the four faults and the datasheet) are
