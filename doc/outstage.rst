@@ -46,6 +46,17 @@ A floor of 7.6 mA was tried earlier and fails at SS, 0 °C and VANODE 3.045 V, w
 replica lets pad B rise above 1.35 V (pavdrive architecture, section Output stage and stress). Once data
 is enabled the same segments steer the data, so the idle floor costs no modulation.
 
+The idle edge needs care in the large groups. If the data tail turns off within a few
+picoseconds, its step couples through the input pair into ``outn``, which already sits at VDD
+(0.785 V at fast, 0 °C and VANODE 2.755 V in the outstage bench). The data-tail switch-off (N6)
+and the tail's park device (N11) are therefore one unit whatever ``mult``, so the tail moves
+slowly, and ``gate_data`` carries 4 fF a slice, so that data edges moving the parked tail cannot
+kick it below ground through the one weak switch. In the clean-clone sign-off run the outstage
+bench's worst device over both rails and both temperatures is 0.717 V at typical, 0.767 V at slow
+and 0.755 V at fast. The slow eye fell from 1.908 mA to 1.808 mA with the capacitors in the same
+run; the charge they draw from ``vbias`` at the release of idle is the likely cause, not yet
+confirmed by a run.
+
 Current DACs
 ------------
 
