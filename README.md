@@ -33,7 +33,7 @@ bias 0, post tap 3 (1.8 dB) and both DCC codes 32.
 Every figure below is from the schematic (xschem netlists with junction areas and 0.15 fF of wire
 on every net), printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of this
 revision: a fresh clone of commit 146a201 with the shared documents beside it and an empty HOME,
-run as `bash .ci/run` with CI=true (1,9xx s wall on 8 cores). The eye plots of that run are in doc/plots.
+run as `bash .ci/run` with CI=true (1,814 s wall on 8 cores). The eye plots of that run are in doc/plots.
 
 | figure | typical | slow | fast | specification |
 |---|---|---|---|---|
