@@ -92,12 +92,22 @@ locked corners for comparison.
      - 2.03, 6.92, 5.48
      - 2.45, 7.81, 5.71
 
-Every block works at every crossing, and only two figures move toward a limit:
+   * - Output stage, reset to data (outstage.py): stress over every FinFET of the stage (V), with
+       the predriver before its 4 fF gate capacitors
+     - in the bench's own combinations
+     - 0.691
+     - 0.690
+     - 0.770
+
+Every block works at every crossing, and only three figures move toward a limit:
 
 - At ff_high_rc the kit flops of the 16:8 stage reach 0.828 V, as they do at the fast corner,
   and the IP's own cells reach 0.773 V in the first clock edge of the run, where the mux4's slot
   stack sees P90 rise before P0 has started (0.766 V after the first nanosecond). Both belong to
   the open stress row of the lane.
+- At ff_high_rc the output stage reaches 0.7696 V on the main group's switch during the bias
+  ramp, 0.4 mV inside the limit. The termination is 15% high there, so the idle current leaves
+  the pads higher than at the fast corner.
 - At ss_low_rc the back termination is 15% low, so more of the segment current stays on chip
   and the block-bench eye is 7% below its slow-corner value (2.18 mA). The junction eye row is
   set at the slow corner and is already open, so this case is listed with it.
