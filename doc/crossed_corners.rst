@@ -106,8 +106,8 @@ Every block works at every crossing, and only three figures move toward a limit:
   stack sees P90 rise before P0 has started (0.766 V after the first nanosecond). Both belong to
   the open stress row of the lane.
 - At ff_high_rc the output stage reaches 0.7696 V on the main group's switch during the bias
-  ramp, 0.4 mV inside the limit. The termination is 15% high there, so the idle current leaves
-  the pads higher than at the fast corner.
+  ramp, 0.4 mV inside the limit, with pad A up to 1.239 V. This run was made before the 4 fF
+  capacitors went into the predriver and was not repeated.
 - At ss_low_rc the back termination is 15% low, so more of the segment current stays on chip
   and the block-bench eye is 7% below its slow-corner value (2.18 mA). The junction eye row is
   set at the slow corner and is already open, so this case is listed with it.
