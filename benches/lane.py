@@ -48,8 +48,11 @@ CORNERS = {
     "fast": dict(process="FF", vdd=0.735, temp=0, vanode=3.045, rscale=0.85, cscale=0.85),
 }
 
-# static codes in port order: value and width
-CODES = {"dcci": (32, 6), "dccq": (32, 6), "mod": (63, 6), "bias": (0, 6), "tap": (3, 4)}
+# static codes in port order and their widths
+CODE_WIDTHS = {"dcci": 6, "dccq": 6, "mod": 6, "bias": 6, "tap": 4}
+# Codes for a run by hand with --corner. Under the sign-off the codes and the data come from the
+# logic trained on the model (benches/model.py --lane).
+HAND_CODES = {"dcci": 32, "dccq": 32, "mod": 63, "bias": 0, "tap": 3}
 
 
 class BenchError(Exception):
@@ -115,7 +118,15 @@ def schedule(bits_compared, ck2_fall):
     return dict(first_launch=first_launch, stop=stop, total=total, first_sent=first_sent)
 
 
-def deck_text(files, bits, times, wire_scale, saves, ck2_fall, step=STEP):
+def check_codes(codes):
+    if set(codes) != set(CODE_WIDTHS):
+        raise BenchError(f"codes must be exactly {', '.join(CODE_WIDTHS)}, not {', '.join(sorted(codes))}")
+    for name, value in codes.items():
+        if not isinstance(value, int) or not 0 <= value < 2 ** CODE_WIDTHS[name]:
+            raise BenchError(f"{name} code {value!r} does not fit {CODE_WIDTHS[name]} bits")
+
+
+def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP):
     phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
     lines = ["pavdrive lane, PRBS7 at 16 Gb/s", ""]
     lines += [f".include {files[key]}" for key in ("header", "netlist", "lane", *BLOCKS, "farend")]
@@ -146,8 +157,8 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, step=STEP):
     lines.append("")
 
     lines.append("* static codes")
-    for prefix, (value, width) in CODES.items():
-        for node, level in code_bits(prefix, value, width):
+    for prefix, width in CODE_WIDTHS.items():
+        for node, level in code_bits(prefix, codes[prefix], width):
             lines.append(f"Rtie_{node} {node} {'vdd' if level else '0'} {TIE_OHMS}")
     lines.append("")
 
@@ -158,7 +169,7 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, step=STEP):
               "Iiref 0 iref 100u", ""]
 
     ports = ([f"d{lane}" for lane in range(8)] + ["ck2", "ck2b"] + phases
-             + [node for prefix, code in CODES.items() for node, _ in code_bits(prefix, *code)]
+             + [node for prefix, width in CODE_WIDTHS.items() for node, _ in code_bits(prefix, 0, width)]
              + ["idle", "iref", "pada", "padb", "vanode", "vdd", "0"])
     lines += ["* lane and far end", "xtx " + " ".join(ports) + " pavdrive_tx",
               "xfe pada padb vanode farend", ""]
@@ -257,36 +268,52 @@ def setup(args):
         for path in (header, netlist):
             if not path.is_file():
                 raise BenchError(f"cannot read {path}")
-    if "IS MISSING" in netlist.read_text():
+    return corner, folder, lane_files(header, netlist, behavioural)
+
+
+def lane_files(header, netlist, behavioural=()):
+    """Every file of the lane's deck; a lost device or a missing file is refused."""
+    if "IS MISSING" in Path(netlist).read_text():
         raise BenchError(f"{netlist} holds a device that the netlister lost (IS MISSING)")
-    files = {"header": header, "netlist": netlist, "lane": ROOT / "lane" / "txlane.sp",
-             **block_files(behavioural), "farend": ROOT / "benches" / "farend.sp"}
+    files = {"header": Path(header), "netlist": Path(netlist), "lane": ROOT / "lane" / "txlane.sp",
+             **block_files(set(behavioural)), "farend": ROOT / "benches" / "farend.sp"}
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:
         raise BenchError(f"missing {', '.join(missing)}")
-    return corner, folder, files
+    return files
 
 
-def main():
-    args = arguments()
-    corner, folder, files = setup(args)
+def bits_needed(bits_compared, on_transistors=BLOCKS):
+    """Line bits that a run with this compare window sends, from its first byte on."""
+    ck2_fall = CK2_FALL + (CLOCK_INSERTION if "clocking" in on_transistors else 0.0)
+    return schedule(bits_compared, ck2_fall)["total"]
+
+
+def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_scale=1, step=STEP, png=None):
+    """Run the lane on these codes and line bits, print its figures, and return them with the window."""
     from pavdrive.measure import bits as measure_bits
     from pavdrive.measure import energy, eye, raw as measure_raw, stress
 
+    check_codes(codes)
     on_transistors = [block for block in BLOCKS if files[block].parent.name == "lane"]
     print(f"corner {corner}, blocks on transistors: {', '.join(on_transistors) or 'none'}, "
           f"far end {files['farend'].relative_to(ROOT)}")
+    print("codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 
     ck2_fall = CK2_FALL + (CLOCK_INSERTION if "clocking" in on_transistors else 0.0)
-    times = schedule(args.bits, ck2_fall)
-    bits = stimulus.prbs7(times["total"])
+    times = schedule(bits_compared, ck2_fall)
+    if len(line_bits) < times["total"]:
+        raise BenchError(f"the run needs {times['total']} line bits and got {len(line_bits)}")
+    if any(bit not in (0, 1) for bit in line_bits):
+        raise BenchError("a line bit is neither 0 nor 1")
+    bits = list(line_bits[:times["total"]])
 
     deck = folder / "lane.sp"
     flops = [f"xflop{lane}" for lane in range(8)]
     # The device list needs the deck's own instances, so a first copy is written without saves.
-    deck.write_text(deck_text(files, bits, times, args.wire_scale, [JUNCTION], ck2_fall, args.step))
+    deck.write_text(deck_text(files, bits, times, wire_scale, [JUNCTION], ck2_fall, codes, step))
     devices, saves = save_list(stress, deck, ["xtx"] + flops)
-    deck.write_text(deck_text(files, bits, times, args.wire_scale, saves, ck2_fall, args.step))
+    deck.write_text(deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step))
 
     raw_path, cpu = run_ngspice(deck, folder)
     raw = measure_raw.read(raw_path, names=saves)
@@ -300,7 +327,7 @@ def main():
     sent = bits[times["first_sent"]:]
     # In a short run a late latency compares so few bits that it can match by chance.
     result = measure_bits.compare(time, junction, sent, UI, COMPARE_START,
-                                  max_latency_bits=min(64, args.bits // 2))
+                                  max_latency_bits=min(64, bits_compared // 2))
     opening = eye.measure(time, junction, UI, COMPARE_START, end, sent, result.latency_bits,
                           phase_hint=result.phase_ui)
     print(f"latency {result.latency_bits} UI after the compare start at {COMPARE_START * 1e9:g} ns, "
@@ -320,22 +347,40 @@ def main():
     supplies = [(raw.vector("v(vdd)"), raw.vector("i(vvdd)")), (raw.vector("v(vanode)"), raw.vector("i(vvanode)"))]
     joules = energy.per_bit(time, supplies, COMPARE_START, end, UI)
 
-    # Under the sign-off the eye is drawn into the run folder, for the datasheet.
-    png = args.png or (None if args.corner else folder / f"eye_{corner}.png")
     if png:
-        notes = ["wire loads doubled"] if args.wire_scale == 2 else []
+        notes = ["wire loads doubled"] if wire_scale == 2 else []
         behavioural = [block for block in BLOCKS if block not in on_transistors]
         if behavioural:
             notes.append("behavioural " + ", ".join(behavioural))
         eye_plot(png, time, junction, COMPARE_START, end, opening.centre_ui, corner, result.compared, notes)
 
-    print(f"bits_compared = {result.compared}")
-    print(f"bit_errors = {result.errors}")
-    print(f"eye_height_ma = {opening.height * 1e3:.4f}")
-    print(f"eye_width_ui = {opening.width_ui:.4f}")
-    print(f"stress_max_v = {worst.max_v:.4f}")
-    print(f"energy_pj_per_bit = {joules * 1e12:.4f}")
-    print(f"cpu_s_per_bit = {cpu / (times['stop'] / UI):.4f}")
+    figures = {
+        "bits_compared": result.compared,
+        "bit_errors": result.errors,
+        "eye_height_ma": opening.height * 1e3,
+        "eye_width_ui": opening.width_ui,
+        "stress_max_v": worst.max_v,
+        "energy_pj_per_bit": joules * 1e12,
+        "cpu_s_per_bit": cpu / (times["stop"] / UI),
+    }
+    print(f"bits_compared = {figures['bits_compared']}")
+    print(f"bit_errors = {figures['bit_errors']}")
+    for name in ("eye_height_ma", "eye_width_ui", "stress_max_v", "energy_pj_per_bit", "cpu_s_per_bit"):
+        print(f"{name} = {figures[name]:.4f}")
+    window = dict(time=time, junction=junction, sent=sent, latency_bits=result.latency_bits,
+                  compare_start=COMPARE_START, end=end, first_sent=times["first_sent"])
+    return figures, window
+
+
+def main():
+    args = arguments()
+    corner, folder, files = setup(args)
+    if not args.corner:
+        raise BenchError("under the sign-off the lane takes its codes and data from the logic trained on "
+                         "the model: run benches/model.py --lane")
+    on_transistors = [block for block in BLOCKS if files[block].parent.name == "lane"]
+    line_bits = stimulus.prbs7(bits_needed(args.bits, on_transistors))
+    run_lane(corner, folder, files, dict(HAND_CODES), line_bits, args.bits, args.wire_scale, args.step, args.png)
 
 
 if __name__ == "__main__":
