@@ -1,4 +1,4 @@
-"""The logic's code rules for the output stage, in its own nominal figures."""
+"""The logic's code rules for the output stage, as the register block computes them."""
 
 import math
 
@@ -14,19 +14,84 @@ LOW_MIN_MA = 3.5
 WIDTHS = {"mod": 6, "bias": 6, "tap": 4}
 POST_CODES = range(11)
 
+# The logic counts current in units of 1/126 mA: half a modulation LSB is 11 units and a bias
+# LSB is 6, so every rule below is exact in integers.
+UNITS_PER_MA = 126
+HALF_MOD_LSB = 11
+BIAS_LSB = 6
+TARGET_MIN = 567
+TARGET_MAX = 693
+POST_MAX = 10
 
-def clamp_code(post_code):
-    """Highest modulation code whose settled laser swing stays within SWING_MAX_MA at the worst split."""
+# The clamp keeps the nominal low level at 460 units (3.651 mA) after rounding of the bias
+# code. The 0.15 mA over LOW_MIN_MA covers the modulation DAC's low gain at slow, which left the
+# laser 0.09 mA under its nominal low level at slow, 0 C and VANODE 2.755 V.
+LOW_FLOOR = 460
+ROUNDING = 3
+# swing = m * 22 * 0.37 * (16 - k) / 16 units, so swing <= 4.0 mA is m * (16 - k) <= 990, and
+# half the swing is 407 m (16 - k) / 1600 units
+SWING_PRODUCT_MAX = 990
+HALF_SWING_NUM = 407
+HALF_SWING_DEN = 1600
+
+
+def target_code(mean_ma):
+    """Register value of a mean-current target in mA."""
+    return int(round(mean_ma * UNITS_PER_MA))
+
+
+def clamp_target(target):
+    return min(TARGET_MAX, max(TARGET_MIN, target))
+
+
+def clamp_post(post_code):
+    return min(POST_MAX, post_code)
+
+
+def modulation_fits(mod_code, post_code, target):
+    """Swing, laser low level and a bias code of at least zero, at the clamped target."""
+    product = mod_code * (16 - post_code)
+    return (product <= SWING_PRODUCT_MAX
+            and HALF_SWING_NUM * product <= HALF_SWING_DEN * (target - LOW_FLOOR - ROUNDING)
+            and HALF_MOD_LSB * mod_code <= target + ROUNDING)
+
+
+def bias_fits(mod_code, target):
+    """The bias code that the target needs stays within 63."""
+    return target - HALF_MOD_LSB * mod_code <= 63 * BIAS_LSB + ROUNDING - 1
+
+
+def drive_codes(target, mod_request, post_request):
+    """(target, mod, bias, post) as the register block reads them back and drives them."""
+    if target < 0 or not 0 <= mod_request < 64 or not 0 <= post_request < 16:
+        raise ValueError(f"register values out of their fields: {target}, {mod_request}, {post_request}")
+    target = clamp_target(target)
+    post = clamp_post(post_request)
+    highest = max(code for code in range(64) if modulation_fits(code, post, target))
+    lowest = min(code for code in range(64) if bias_fits(code, target))
+    mod = min(highest, max(lowest, mod_request))
+    bias = (target - HALF_MOD_LSB * mod + ROUNDING) // BIAS_LSB
+    return target, mod, bias, post
+
+
+def clamp_code(post_code, mean_ma=MEAN_MA):
+    """Highest modulation code that the clamp allows at a post code and mean-current target."""
     if post_code not in POST_CODES:
         raise ValueError(f"post code {post_code} is outside 0 to 10")
-    share = SPLIT_WORST * (1 - post_code / 16)
-    return min(63, int(math.floor(63 * SWING_MAX_MA / (MOD_FULL_MA * share) + 1e-9)))
+    return drive_codes(target_code(mean_ma), 63, post_code)[1]
 
 
 def bias_code(mod_code, mean_ma=MEAN_MA):
     """Bias code that the logic derives from the modulation code for a mean-current target."""
-    wanted = (mean_ma - mod_code / 63 * MOD_FULL_MA / 2) / (BIAS_FULL_MA / 63)
-    return max(0, min(63, int(round(wanted))))
+    wanted = (target_code(mean_ma) - HALF_MOD_LSB * mod_code + ROUNDING) // BIAS_LSB
+    return max(0, min(63, wanted))
+
+
+def low_level_ma(mod_code, bias, post_code, split=SPLIT_WORST):
+    """Nominal settled low level of the laser in mA."""
+    modulation = mod_code * MOD_FULL_MA / 63
+    swing = modulation * split * (1 - post_code / 16)
+    return bias * BIAS_FULL_MA / 63 + modulation / 2 - swing / 2
 
 
 def bits(name, value):

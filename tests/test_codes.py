@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pavdrive.codes import bias_code, bits, clamp_code
+from pavdrive.codes import bias_code, bits, clamp_code, drive_codes, low_level_ma
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,20 +17,42 @@ def outstage():
     return module
 
 
-def test_clamp_bites_at_post_code_zero_only():
-    # 61/63 of 11 mA at a 0.37 share is 3.94 mA; 62/63 would be 4.01 mA
-    assert clamp_code(0) == 61
-    assert [clamp_code(code) for code in range(1, 11)] == [63] * 10
+def test_clamp_at_the_lane_defaults_and_post_code_zero():
+    # post 3 keeps full modulation with no bias; at post 0 the low-level floor binds before the
+    # 4.0 mA swing limit (61 codes), at 56 codes with a bias of 13
+    assert clamp_code(3) == 63
+    assert bias_code(63) == 0
+    assert clamp_code(0) == 56
+    assert bias_code(56) == 13
+    assert [clamp_code(code) for code in range(11)] == [56, 60] + [63] * 9
 
 
 def test_bias_follows_the_mean_target():
-    assert bias_code(63) == 0
     assert bias_code(61) == 4
     assert bias_code(0) == 63
     assert bias_code(32, mean_ma=3.0) == 4
 
 
-@pytest.mark.parametrize("call", [lambda: clamp_code(11), lambda: bits("mod", 64), lambda: bits("tap", -1)])
+def test_clamped_codes_keep_the_low_level_and_swing():
+    for target in range(0, 1024, 7):
+        for post in range(16):
+            for request in range(0, 64, 3):
+                used_target, mod, bias, used_post = drive_codes(target, request, post)
+                assert 567 <= used_target <= 693 and used_post <= 10 and 0 <= bias <= 63
+                assert low_level_ma(mod, bias, used_post) >= 3.65
+                assert mod * 11.0 / 63 * 0.37 * (1 - used_post / 16) <= 4.0
+
+
+def test_a_low_target_is_raised_and_the_modulation_clamped():
+    # 2 mA asked with 4 mA of modulation: the target reads back 4.5 mA (567)
+    assert drive_codes(252, 23, 0) == (567, 23, 52, 0)
+    # 4.5 mA with full modulation at post 0 would leave the laser at 3.47 mA
+    assert low_level_ma(63, 0, 0) < 3.5
+    assert drive_codes(567, 63, 0) == (567, 25, 49, 0)
+
+
+@pytest.mark.parametrize("call", [lambda: clamp_code(11), lambda: bits("mod", 64), lambda: bits("tap", -1),
+                                  lambda: drive_codes(693, 64, 3), lambda: drive_codes(-1, 63, 3)])
 def test_out_of_range_codes_fail(call):
     with pytest.raises(ValueError):
         call()

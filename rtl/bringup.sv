@@ -1,0 +1,298 @@
+// Bring-up sequencer: ramps the bias code with the predrivers idle, trains both DCC codes, loads
+// the taps and releases tx_idle. Each pair runs two 6-step binary searches side by side, one with
+// the comparator's inputs straight and one swapped, and loads the rounded mean of their results,
+// which cancels the comparator's offset. A phase that runs past its limit, or a pair whose results
+// lie more than 16 LSB apart or whose mean sits at a rail, sets its time-out flag and stops the
+// bring-up with tx_idle high.
+module bringup (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // registers
+  input  logic        enable,
+  input  logic        dcc_override,
+  input  logic [5:0]  dcc_i_written,
+  input  logic [5:0]  dcc_q_written,
+  input  logic [7:0]  settle_wait,
+  input  logic [3:0]  ramp_interval,
+  input  logic [15:0] ramp_limit,
+  input  logic [15:0] train_limit,
+  input  logic [15:0] taps_limit,
+  input  logic [5:0]  mod,
+  input  logic [5:0]  bias,
+  input  logic [3:0]  post,
+  input  logic        codes_current,
+
+  // comparator decisions, already synchronised
+  input  logic        decision_i,
+  input  logic        decision_q,
+
+  output logic [5:0]  bias_code,
+  output logic [5:0]  mod_code,
+  output logic [3:0]  post_code,
+  output logic [5:0]  dcc_i,
+  output logic [5:0]  dcc_q,
+  output logic        tx_idle,
+  output logic        det_clk,
+  output logic        det_swap,
+  output logic        ready,
+  output logic        fault_timeout,
+  output logic [3:0]  timeouts,
+  output logic [2:0]  state_code,
+  output logic [5:0]  straight_i,
+  output logic [5:0]  swapped_i,
+  output logic [5:0]  straight_q,
+  output logic [5:0]  swapped_q,
+  output logic [15:0] train_cycles
+);
+  typedef enum logic [2:0] {
+    Off   = 3'd0,
+    Ramp  = 3'd1,
+    Train = 3'd2,
+    Taps  = 3'd3,
+    Ready = 3'd4,
+    Fault = 3'd5
+  } state_t;
+
+  typedef enum logic [2:0] {
+    Set       = 3'd0,
+    Settle    = 3'd1,
+    ClockHigh = 3'd2,
+    ClockLow  = 3'd3,
+    Decide    = 3'd4,
+    Load      = 3'd5
+  } step_t;
+
+  // flags in timeouts
+  localparam int FlagRamp = 0;
+  localparam int FlagI    = 1;
+  localparam int FlagQ    = 2;
+  localparam int FlagTaps = 3;
+
+  localparam logic [7:0] ClockHighCycles = 8'd2;
+  localparam logic [7:0] ClockLowCycles  = 8'd2;
+  localparam logic [7:0] TapsHold        = 8'd8;
+  localparam logic [5:0] MaxSpread       = 6'd16;
+
+  state_t      state;
+  step_t       step;
+  logic [2:0]  bit_index;
+  logic        swapped;
+  logic [7:0]  count;
+  logic [15:0] phase_cycles;
+  logic [5:0]  bit_mask;
+  logic [5:0]  mean_i;
+  logic [5:0]  mean_q;
+  logic        bad_i;
+  logic        bad_q;
+
+  assign state_code    = state;
+  assign ready         = state == Ready;
+  assign fault_timeout = |timeouts;
+  assign bit_mask      = 6'b100000 >> bit_index;
+
+  // rounded means and the spread and rail checks
+  function automatic logic [5:0] rounded_mean(input logic [5:0] a, input logic [5:0] b);
+    return 6'(({1'b0, a} + {1'b0, b} + 7'd1) >> 1);
+  endfunction
+
+  function automatic logic pair_bad(input logic [5:0] a, input logic [5:0] b, input logic [5:0] mean);
+    logic [5:0] spread;
+    spread = (a > b) ? a - b : b - a;
+    return spread > MaxSpread || mean == 6'd0 || mean == 6'd63;
+  endfunction
+
+  assign mean_i = rounded_mean(straight_i, swapped_i);
+  assign mean_q = rounded_mean(straight_q, swapped_q);
+  assign bad_i  = pair_bad(straight_i, swapped_i, mean_i);
+  assign bad_q  = pair_bad(straight_q, swapped_q, mean_q);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= Off;
+      step         <= Set;
+      bit_index    <= '0;
+      swapped      <= 1'b0;
+      count        <= '0;
+      phase_cycles <= '0;
+      bias_code    <= '0;
+      mod_code     <= '0;
+      post_code    <= '0;
+      dcc_i        <= 6'd32;
+      dcc_q        <= 6'd32;
+      tx_idle      <= 1'b1;
+      det_clk      <= 1'b0;
+      det_swap     <= 1'b0;
+      timeouts     <= '0;
+      straight_i   <= '0;
+      swapped_i    <= '0;
+      straight_q   <= '0;
+      swapped_q    <= '0;
+      train_cycles <= '0;
+    end else if (!enable) begin
+      state     <= Off;
+      tx_idle   <= 1'b1;
+      det_clk   <= 1'b0;
+      det_swap  <= 1'b0;
+      bias_code <= '0;
+      mod_code  <= '0;
+      post_code <= '0;
+      if (dcc_override) begin
+        dcc_i <= dcc_i_written;
+        dcc_q <= dcc_q_written;
+      end
+    end else begin
+      if (phase_cycles != 16'hffff) phase_cycles <= phase_cycles + 16'd1;
+
+      case (state)
+        Off: begin
+          state        <= Ramp;
+          timeouts     <= '0;
+          phase_cycles <= '0;
+          count        <= '0;
+        end
+
+        // one bias step every ramp_interval clocks
+        Ramp: begin
+          if (phase_cycles > ramp_limit) begin
+            timeouts[FlagRamp] <= 1'b1;
+            state              <= Fault;
+          end else if (bias_code == bias && codes_current) begin
+            state        <= Train;
+            step         <= Set;
+            bit_index    <= '0;
+            swapped      <= 1'b0;
+            straight_i   <= '0;
+            swapped_i    <= '0;
+            straight_q   <= '0;
+            swapped_q    <= '0;
+            phase_cycles <= '0;
+          end else if (count + 8'd1 >= {4'd0, ramp_interval}) begin
+            count <= '0;
+            if (bias_code < bias) bias_code <= bias_code + 6'd1;
+            else if (bias_code > bias) bias_code <= bias_code - 6'd1;
+          end else begin
+            count <= count + 8'd1;
+          end
+        end
+
+        Train: begin
+          if (dcc_override) begin
+            dcc_i        <= dcc_i_written;
+            dcc_q        <= dcc_q_written;
+            state        <= Taps;
+            count        <= '0;
+            phase_cycles <= '0;
+          end else if (phase_cycles >= train_limit) begin
+            timeouts[FlagI] <= 1'b1;
+            timeouts[FlagQ] <= 1'b1;
+            train_cycles    <= phase_cycles;
+            det_clk         <= 1'b0;
+            state           <= Fault;
+          end else begin
+            case (step)
+              // det_swap moves only here, while det_clk is low
+              Set: begin
+                det_swap <= swapped;
+                dcc_i    <= (swapped ? swapped_i : straight_i) | bit_mask;
+                dcc_q    <= (swapped ? swapped_q : straight_q) | bit_mask;
+                count    <= settle_wait;
+                step     <= Settle;
+              end
+
+              Settle: begin
+                if (count <= 8'd1) begin
+                  det_clk <= 1'b1;
+                  count   <= ClockHighCycles;
+                  step    <= ClockHigh;
+                end else count <= count - 8'd1;
+              end
+
+              ClockHigh: begin
+                if (count <= 8'd1) begin
+                  det_clk <= 1'b0;
+                  count   <= ClockLowCycles;
+                  step    <= ClockLow;
+                end else count <= count - 8'd1;
+              end
+
+              // two clocks for the synchroniser
+              ClockLow: begin
+                if (count <= 8'd1) step <= Decide;
+                else count <= count - 8'd1;
+              end
+
+              // a low decision means ckp's duty is under half, so the trial bit stays
+              Decide: begin
+                if (swapped) begin
+                  if (!decision_i) swapped_i <= swapped_i | bit_mask;
+                  if (!decision_q) swapped_q <= swapped_q | bit_mask;
+                end else begin
+                  if (!decision_i) straight_i <= straight_i | bit_mask;
+                  if (!decision_q) straight_q <= straight_q | bit_mask;
+                end
+                swapped <= !swapped;
+                if (swapped && bit_index == 3'd5) step <= Load;
+                else begin
+                  if (swapped) bit_index <= bit_index + 3'd1;
+                  step <= Set;
+                end
+              end
+
+              Load: begin
+                dcc_i        <= mean_i;
+                dcc_q        <= mean_q;
+                det_swap     <= 1'b0;
+                train_cycles <= phase_cycles + 16'd1;
+                if (bad_i || bad_q) begin
+                  timeouts[FlagI] <= bad_i;
+                  timeouts[FlagQ] <= bad_q;
+                  state           <= Fault;
+                end else begin
+                  state        <= Taps;
+                  count        <= '0;
+                  phase_cycles <= '0;
+                end
+              end
+
+              default: step <= Set;
+            endcase
+          end
+        end
+
+        // codes in, a short hold, then data
+        Taps: begin
+          mod_code  <= mod;
+          bias_code <= bias;
+          post_code <= post;
+          if (phase_cycles > taps_limit) begin
+            timeouts[FlagTaps] <= 1'b1;
+            state              <= Fault;
+          end else if (count >= TapsHold && codes_current) begin
+            tx_idle <= 1'b0;
+            state   <= Ready;
+          end else if (count < TapsHold) begin
+            count <= count + 8'd1;
+          end
+        end
+
+        // the codes follow the registers, modulation and bias together
+        Ready: begin
+          mod_code  <= mod;
+          bias_code <= bias;
+          post_code <= post;
+          if (dcc_override) begin
+            dcc_i <= dcc_i_written;
+            dcc_q <= dcc_q_written;
+          end
+        end
+
+        Fault: begin
+          tx_idle <= 1'b1;
+          det_clk <= 1'b0;
+        end
+
+        default: state <= Off;
+      endcase
+    end
+endmodule

@@ -1,0 +1,23 @@
+// 16:8 stage: the low byte of each word, then the high byte
+module serializer (
+  input  logic        clk_ser,
+  input  logic        rst_n,
+  input  logic        word_high,
+  input  logic [15:0] word,
+  output logic [7:0]  ser_data
+);
+  logic [7:0] high_byte;
+
+  // The word is taken while the word clock is high, half a word after it changed, so the capture has
+  // a full clk_ser period of margin on either side.
+  always_ff @(posedge clk_ser or negedge rst_n)
+    if (!rst_n) begin
+      ser_data  <= '0;
+      high_byte <= '0;
+    end else if (word_high) begin
+      ser_data  <= word[7:0];
+      high_byte <= word[15:8];
+    end else begin
+      ser_data  <= high_byte;
+    end
+endmodule
