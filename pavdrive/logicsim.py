@@ -230,3 +230,49 @@ def train_on_table(folder, oracle, settle_wait, registers=None, line_bits=0, max
         table_path.write_text("".join(f"{pair} {swap} {code} {decision}\n"
                                       for (pair, swap, code), decision in sorted(decisions.items())))
     raise LogicSimError(f"the bring-up still lacked decisions after {max_runs} runs")
+
+
+def run_registers(folder, commands):
+    """Register accesses on the logic alone: ("w", address, value), ("r", address), ("wait", clocks)
+    and ("ports",). Returns the reads as (address, value) and the port readings as dicts, in order.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for command in commands:
+        kind, *values = command
+        if kind == "w" and len(values) == 2 and values[0] in REGISTERS.values() and 0 <= values[1] < 2 ** 16:
+            lines.append(f"w {values[0]} {values[1]}")
+        elif kind == "r" and len(values) == 1 and values[0] in REGISTERS.values():
+            lines.append(f"r {values[0]} 0")
+        elif kind == "wait" and len(values) == 1 and values[0] > 0:
+            lines.append(f"wait 0 {values[0]}")
+        elif kind == "ports" and not values:
+            lines.append("ports 0 0")
+        else:
+            raise ValueError(f"register command {command!r} is not valid")
+    script = folder / "script.txt"
+    script.write_text("\n".join(lines) + "\n")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicSimError(f"{tool} is not installed")
+    binary = folder / "registers.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_registers", f'-Ptb_registers.SCRIPT="{script}"',
+                           "-o", str(binary), *map(str, RTL), str(ROOT / "benches" / "logic" / "tb_registers.sv")],
+                          capture_output=True, text=True, cwd=folder)
+    (folder / "compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
+        raise LogicSimError(f"iverilog failed, see {folder / 'compile.log'}")
+    text = run_bench(folder, binary)
+    results = []
+    for line in text.splitlines():
+        read = re.fullmatch(r"read (\d+) (\d+)", line)
+        ports = re.fullmatch(r"ports bias (\d+) mod (\d+) tap (\d+) idle ([01]) ready ([01])", line)
+        if read:
+            results.append((int(read.group(1)), int(read.group(2))))
+        elif ports:
+            results.append(dict(zip(("bias", "mod", "tap", "idle", "ready"), map(int, ports.groups()))))
+    expected = sum(1 for command in commands if command[0] in ("r", "ports"))
+    if len(results) != expected:
+        raise LogicSimError(f"{len(results)} of {expected} register results came back, see {folder / 'run.log'}")
+    return results
