@@ -136,7 +136,8 @@ def run_bench(folder, binary):
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
     text = done.stdout + done.stderr
     (Path(folder) / "run.log").write_text(text)
-    if done.returncode != 0 or re.search(r"fatal|error|assert", text, re.I):
+    # Icarus marks a failed assertion with ERROR and $fatal with FATAL at the start of a line.
+    if done.returncode != 0 or re.search(r"(?m)^(ERROR|FATAL|stopped)", text):
         raise LogicSimError(f"the logic simulation failed, see {Path(folder) / 'run.log'}")
     if not re.search(r"(?m)^end$", text):
         raise LogicSimError(f"the logic simulation did not finish, see {Path(folder) / 'run.log'}")

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Self-checking bench of the SystemVerilog logic around the DCC and duty detector models."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pavdrive import logicsim  # noqa: E402
+from pavdrive.codes import LOW_MIN_MA, drive_codes, low_level_ma  # noqa: E402
+from pavdrive.stimulus import prbs7  # noqa: E402
+
+# DCC transfer at typical from a 50% pair (benches/blocks/dcc_transfer.sp, schematic): duty of
+# ckp at codes 0, 32 and 63, in %. The table between them is linear, and a bench clock away
+# from 50% shifts it by its own error.
+DCC_CODE0_PCT = 39.146
+DCC_CODE32_PCT = 49.907
+DCC_CODE63_PCT = 60.331
+
+# Duty detector at typical (Duty detector, Results): both sections close to 7.2 ns, ripple,
+# decision time at 1 mV; the comparator offset is set by each case.
+TAU_NS = 7.2
+RIPPLE_MV = 0.0268
+DECISION_NS = 0.113
+VDD = 0.70
+OFFSET_SEED1_MV = -2.305
+OFFSET_SEED5_MV = 8.633
+
+# The settling wait covers the filter's 54.8 ns to 1/32 at slow.
+SETTLE_WAIT = 64
+TRAIN_CLOCKS_MAX = 2000
+RESIDUAL_MAX_PCT = 0.5
+LINE_BITS = 254
+
+
+class BenchError(Exception):
+    pass
+
+
+def duty_table(bench_duty_pct):
+    """Duty fraction of ckp at each code for a bench clock of bench_duty_pct."""
+    shift = bench_duty_pct - 50.0
+    table = []
+    for code in range(64):
+        if code <= 32:
+            pct = DCC_CODE0_PCT + (DCC_CODE32_PCT - DCC_CODE0_PCT) * code / 32
+        else:
+            pct = DCC_CODE32_PCT + (DCC_CODE63_PCT - DCC_CODE32_PCT) * (code - 32) / 31
+        table.append((pct + shift) / 100)
+    return table
+
+
+def pair(bench_duty_pct, offset_mv):
+    return logicsim.PairModel(duty=duty_table(bench_duty_pct), tau1_ns=TAU_NS, tau2_ns=TAU_NS,
+                              ripple_mv=RIPPLE_MV, offset_mv=offset_mv, decision_ns=DECISION_NS, vdd=VDD)
+
+
+class Cases:
+    def __init__(self, folder):
+        self.folder = folder
+        self.results = []
+        self.timeout_flagged = None
+        self.reset_unknown = None
+
+    def record(self, name, passed, detail):
+        self.results.append((name, passed))
+        print(f"case {name}: {'pass' if passed else 'MISS'} ({detail})")
+
+    def trained(self, name, bench_duty_pct, offset_i_mv, offset_q_mv, **extra):
+        return logicsim.train(self.folder / name, pair(bench_duty_pct, offset_i_mv),
+                              pair(bench_duty_pct, offset_q_mv), SETTLE_WAIT, **extra)
+
+
+def describe(result):
+    flags = ", ".join(name for name, value in result.timeout.items() if value) or "none"
+    return (f"ready {int(result.ready)}, flags {flags}, dcc i {result.codes['dcci']} q {result.codes['dccq']},"
+            f" straight {result.straight['i']}/{result.straight['q']}, swapped {result.swapped['i']}/{result.swapped['q']},"
+            f" {result.train_cycles} word clocks of training")
+
+
+def trained_well(result):
+    residuals = [abs(value) for value in result.residual_pct.values()]
+    return (result.ready and not result.timeout["fault_timeout"] and result.train_cycles <= TRAIN_CLOCKS_MAX
+            and max(residuals) <= RESIDUAL_MAX_PCT)
+
+
+def residual_text(result):
+    return f"residual i {result.residual_pct['i']:+.3f}% q {result.residual_pct['q']:+.3f}%"
+
+
+def bring_up_cases(cases):
+    # normal bring-up from a 45/55 bench clock, with the offsets of seeds 1 and 5, and its line bits
+    result = cases.trained("normal", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, line_bits=LINE_BITS)
+    reference = "".join(map(str, prbs7(127 * 4)))
+    line = "".join(map(str, result.line_bits))
+    prbs_ok = len(line) == LINE_BITS and line in reference
+    cases.record("normal_bringup", trained_well(result) and prbs_ok,
+                 f"{describe(result)}, {residual_text(result)}, {len(line)} line bits"
+                 f" {'follow' if prbs_ok else 'do not follow'} PRBS7")
+
+    # 35/65 bench clock: beyond the DCC's range
+    result = cases.trained("clock_35_65", 35.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV)
+    flagged = result.timeout["fault_timeout"] and result.timeout["dcc_i"] and result.timeout["dcc_q"]
+    cases.timeout_flagged = int(flagged and not result.ready)
+    cases.record("clock_35_65", bool(cases.timeout_flagged), describe(result))
+
+    # comparator offsets of +20 mV and -20 mV on each pair, cancelled by the two searches
+    for offset_i, offset_q in ((20.0, -20.0), (-20.0, 20.0)):
+        name = f"offset_i{offset_i:+.0f}mv_q{offset_q:+.0f}mv"
+        result = cases.trained(name, 45.0, offset_i, offset_q)
+        cases.record(name, trained_well(result), f"{describe(result)}, {residual_text(result)}")
+
+    # a stuck comparator flags its own pair
+    for level, stuck, flag, other in ((0, (0, None), "dcc_i", "dcc_q"), (1, (None, 1), "dcc_q", "dcc_i")):
+        name = f"stuck_at_{level}_{flag[-1]}"
+        result = cases.trained(name, 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, stuck=stuck)
+        passed = result.timeout[flag] and not result.timeout[other] and result.timeout["fault_timeout"]
+        cases.record(name, passed and not result.ready, describe(result))
+
+    # a training limit under the time that the searches need
+    result = cases.trained("train_limit", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, registers={"train_limit": 500})
+    passed = result.timeout["dcc_i"] and result.timeout["dcc_q"] and not result.ready
+    cases.record("train_limit", passed, f"limit 500 word clocks, {describe(result)}")
+
+
+def register_cases(cases):
+    # a modulation code past the clamp at post code 0, then one past the field
+    commands = [("w", 4, 0), ("w", 3, 63), ("wait", 30), ("r", 3), ("r", 12),
+                ("w", 3, 100), ("wait", 30), ("r", 3)]
+    reads = [value for _, value in logicsim.run_registers(cases.folder / "mod_clamp", commands)]
+    expected = [drive_codes(693, 63, 0)[1], drive_codes(693, 63, 0)[2], drive_codes(693, 63, 0)[1]]
+    cases.record("mod_clamp", reads == expected,
+                 f"mod 63 and 100 at post 0 read back {reads[0]} and {reads[2]} with bias {reads[1]},"
+                 f" expected {expected[0]} with bias {expected[1]}")
+
+    # 2 mA target with 4 mA of modulation, then 4.5 mA with full modulation, both at post 0
+    commands = [("w", 4, 0), ("w", 2, 252), ("w", 3, 23), ("wait", 30), ("r", 2), ("r", 3), ("r", 12),
+                ("w", 2, 567), ("w", 3, 63), ("wait", 30), ("r", 2), ("r", 3), ("r", 12)]
+    reads = [value for _, value in logicsim.run_registers(cases.folder / "low_level_clamp", commands)]
+    expected = list(drive_codes(252, 23, 0)[:3]) + list(drive_codes(567, 63, 0)[:3])
+    lows = [low_level_ma(reads[1], reads[2], 0), low_level_ma(reads[4], reads[5], 0)]
+    unclamped = [low_level_ma(23, 0, 0), low_level_ma(63, 0, 0)]
+    passed = reads == expected and min(lows) >= LOW_MIN_MA and max(unclamped) < LOW_MIN_MA
+    cases.record("low_level_clamp", passed,
+                 f"target 252 mod 23 read back target {reads[0]} mod {reads[1]} bias {reads[2]},"
+                 f" target 567 mod 63 read back mod {reads[4]} bias {reads[5]}; nominal low levels"
+                 f" {lows[0]:.3f} and {lows[1]:.3f} mA at the worst split, {unclamped[0]:.3f} and"
+                 f" {unclamped[1]:.3f} mA unclamped")
+
+    # every register: reset values, writes, clamps of the wait and the ramp step, read-only ones
+    writes = {0: 6, 2: 650, 4: 12, 5: 17, 6: 45, 7: 1, 8: 0, 9: 1234, 10: 1777, 11: 99}
+    expected = {0: 6, 2: 650, 4: 10, 5: 17, 6: 45, 7: 4, 8: 1, 9: 1234, 10: 1777, 11: 99}
+    resets = {0: 2, 1: 0x40, 2: 693, 3: 63, 4: 3, 5: 32, 6: 32, 7: 64, 8: 4, 9: 512, 10: 2000, 11: 64,
+              12: 0, 13: 0, 14: 0, 15: 0}
+    commands = [("r", address) for address in range(16)]
+    commands += [("w", address, value) for address, value in writes.items()] + [("wait", 30)]
+    commands += [("r", address) for address in writes] + [("w", 7, 300), ("r", 7), ("w", 1, 0xffff), ("r", 1)]
+    reads = [value for _, value in logicsim.run_registers(cases.folder / "registers", commands)]
+    got_resets = dict(zip(range(16), reads[:16]))
+    got_writes = dict(zip(writes, reads[16:16 + len(writes)]))
+    wait_high, status = reads[-2], reads[-1]
+    wrong = [f"reset {a}: {got_resets[a]}" for a in resets if got_resets[a] != resets[a]]
+    wrong += [f"write {a}: {got_writes[a]}" for a in expected if got_writes[a] != expected[a]]
+    if wait_high != 255:
+        wrong.append(f"settle wait 300 read {wait_high}")
+    if status != 0x40:
+        wrong.append(f"status after a write {status:#x}")
+    cases.record("registers", not wrong,
+                 f"{len(resets)} reset values, {len(writes) + 2} writes read back" + (f"; wrong: {', '.join(wrong)}" if wrong else ""))
+
+
+def reset_case(cases):
+    folder = cases.folder / "reset"
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "reset.vvp"
+    sources = [*map(str, logicsim.RTL), str(ROOT / "benches" / "logic" / "tb_reset.sv")]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_reset", "-o", str(binary), *sources],
+                          capture_output=True, text=True, cwd=folder)
+    (folder / "compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
+        raise BenchError(f"iverilog failed on the reset test, see {folder / 'compile.log'}")
+    text = logicsim.run_bench(folder, binary)
+    unknown = re.search(r"(?m)^reset_unknown_outputs (\d+)$", text)
+    data = re.findall(r"(?m)^user_data (\w+) errors (\d+) bits (\d+)$", text)
+    ready = re.findall(r"(?m)^bring_up (\w+) ready ([01])$", text)
+    if not unknown or len(data) != 2 or len(ready) != 2:
+        raise BenchError(f"the reset test's log lacks its results, see {folder / 'run.log'}")
+    cases.reset_unknown = int(unknown.group(1))
+    immediate = "reset_not_immediate" not in text
+    cases.record("reset", cases.reset_unknown == 0 and immediate,
+                 f"{cases.reset_unknown} outputs unknown from the first reset on; an asynchronous reset"
+                 f" {'clears' if immediate else 'does not clear'} the outputs at once")
+    for edge, errors, bits in data:
+        edge_ready = dict(ready)[edge] == "1"
+        cases.record(f"user_data_{edge}", edge_ready and int(errors) == 0 and int(bits) > 0,
+                     f"reset released on a {edge} clk_ser edge, ready {int(edge_ready)}, {bits} user bits"
+                     f" launched from clk_word, {errors} wrong")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--outdir", type=Path, help="run folder (default: $SIGNOFF_DIR or build/logic)")
+    args = parser.parse_args()
+    folder = args.outdir or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder = folder.resolve()
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"run folder {folder}; model figures typed in from the DCC transfer and the duty detector at typical")
+
+    cases = Cases(folder)
+    bring_up_cases(cases)
+    register_cases(cases)
+    reset_case(cases)
+
+    if cases.timeout_flagged is None or cases.reset_unknown is None:
+        raise BenchError("a case that sets a figure did not run")
+    failures = sum(1 for _, passed in cases.results if not passed)
+    misses = [name for name, passed in cases.results if not passed]
+    if misses:
+        print(f"information: missed cases: {', '.join(misses)}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases.results)}")
+    print(f"timeout_flagged = {cases.timeout_flagged}")
+    print(f"reset_unknown_outputs = {cases.reset_unknown}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must end the bench with a non-zero status
+        message = f"logic bench failed: {type(error).__name__}: {error}".replace("=", " is ")
+        print(message, file=sys.stderr)
+        sys.exit(1)
