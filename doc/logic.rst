@@ -1,0 +1,319 @@
+Logic
+=====
+
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``pavdrive_logic`` on
+top. It divides the 2 GHz ``clk_ser`` by two into the 1 GHz word clock, which leaves the block on
+``clk_word`` so that the user's data and the register port can be timed against it. On the word
+clock it holds the registers, the PRBS7 generator, the rule that turns the mean-current target and
+the modulation request into DAC codes, and the bring-up sequencer. A 16:8 stage on ``clk_ser``
+sends each word to the 8:4 retimer as two bytes, low byte first.
+
+Reset is asserted asynchronously and released on a ``clk_ser`` edge through two flops. The word
+clock is held low in reset, so its first rising edge comes one ``clk_ser`` period after the release
+and every word-clock flop sees its reset go away before its first edge. Every output has a reset
+value, and the predrivers stay idle (``tx_idle`` high) until the sequencer has finished.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 67
+
+   * - Port
+     - Dir
+     - Use
+   * - ``clk_ser``
+     - in
+     - 2 GHz clock
+   * - ``rst_n``
+     - in
+     - reset, low active
+   * - ``clk_word``
+     - out
+     - 1 GHz word clock; ``tx_word`` and the register port are captured on its rising edge
+   * - ``reg_addr[4:0]``, ``reg_wdata[15:0]``, ``reg_we``
+     - in
+     - register write on a rising edge of ``clk_word`` with ``reg_we`` high
+   * - ``reg_rdata[15:0]``
+     - out
+     - the register at ``reg_addr``, one word clock after the address
+   * - ``tx_word[15:0]``
+     - in
+     - user data when PRBS7 is off; bit 0 goes first on the line
+   * - ``ser_data[7:0]``
+     - out
+     - to the retimer, launched on the rising edge of ``clk_ser``; bit k of byte j is line bit 8j + k
+   * - ``bias_code[5:0]``, ``mod_code[5:0]``, ``post_code[3:0]``
+     - out
+     - output stage DAC and tap codes
+   * - ``dcc_i[5:0]``, ``dcc_q[5:0]``
+     - out
+     - DCC codes of the I and Q pairs (32 is no correction)
+   * - ``tx_idle``
+     - out
+     - predriver idle, high from reset until data is enabled
+   * - ``det_clk``, ``det_swap``
+     - out
+     - comparator clock and input swap, shared by both duty detectors
+   * - ``det_i``, ``det_q``
+     - in
+     - comparator decisions (high when ``ckp`` is high for more than half the period), synchronised
+       by two flops
+   * - ``ready``, ``fault_timeout``
+     - out
+     - bring-up finished, or stopped by a time-out flag
+
+The 16:8 stage takes the word while ``clk_word`` is high, half a word after the word register
+changed, and sends the high byte one ``clk_ser`` cycle later. Its select is a copy of the divider
+flop, so no clock net drives data.
+
+Registers
+---------
+
+Reads come one word clock after the address. A write of a value outside its range reads back
+clamped. Addresses 16 to 31 read as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 48 10 20
+
+   * - Addr
+     - Name
+     - Fields
+     - Reset
+     - Clamping
+   * - 0
+     - control
+     - [0] enable (starts the bring-up; low returns to idle), [1] PRBS7 on, [2] DCC override
+     - 0x0002
+     -
+   * - 1
+     - status (read only)
+     - [0] ready, [1] fault_timeout, [2] ramp time-out, [3] I-pair time-out, [4] Q-pair
+       time-out, [5] tap-load time-out, [6] codes current, [10:8] sequencer state
+     - 0x0040
+     -
+   * - 2
+     - target
+     - [9:0] laser mean current, LSB 1/126 mA (7.94 µA)
+     - 693 (5.5 mA)
+     - 567 to 693
+   * - 3
+     - mod
+     - [5:0] modulation request; reads back the clamped code
+     - 63
+     - see below
+   * - 4
+     - post
+     - [3:0] post-cursor code
+     - 3
+     - 0 to 10
+   * - 5, 6
+     - dcc_i, dcc_q
+     - [5:0] reads the code on the port; a write is used in override
+     - 32
+     -
+   * - 7
+     - settle_wait
+     - [7:0] word clocks from a DCC code change to the comparator clock
+     - 64
+     - 4 to 255
+   * - 8
+     - ramp_step
+     - [3:0] word clocks per bias step
+     - 4
+     - 1 to 15
+   * - 9, 10, 11
+     - ramp_limit, train_limit, taps_limit
+     - [15:0] word clocks allowed for the bias ramp, the duty training and the tap load
+     - 512, 2000, 64
+     -
+   * - 12
+     - bias (read only)
+     - [5:0] bias code derived from the target and the clamped modulation
+     -
+     -
+   * - 13, 14
+     - result_i, result_q (read only)
+     - [5:0] straight search result, [13:8] swapped search result
+     - 0
+     -
+   * - 15
+     - train_cycles (read only)
+     - [15:0] word clocks of the last duty training
+     - 0
+     -
+
+Modulation clamp and bias code
+------------------------------
+
+The laser's mean current is Ibias + Imod/2 with a balanced replica, so the logic holds a target for
+the mean and derives the bias code from it and the modulation code. It counts current in units of
+1/126 mA, in which half a modulation LSB (11/126 mA) is 11 units and a bias LSB (3/63 mA) is 6, so
+the rule is exact in integers. With a target T and a post code k, the modulation code m is clamped
+to the largest code for which
+
+* the settled laser swing at the worst split, Imod (1 − k/16) · 0.37, is at most 4.0 mA, which is
+  m (16 − k) ≤ 990,
+* the laser's low level, the mean less half that swing, stays at or above 460 units (3.651 mA)
+  after rounding of the bias code, which is 407 m (16 − k) ≤ 1600 (T − 463),
+* and the bias code is not negative (11 m ≤ T + 3).
+
+It is raised to the smallest code whose bias code does not pass 63. The bias code is then
+floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a 14-clock pass that
+repeats all the time, and both change at the end of a pass, so modulation and bias always move
+together. Status bit 6 is high when the codes read back belong to the registers as they stand now.
+``pavdrive/codes.py`` holds the same rule for the benches.
+
+We put the floor 0.15 mA above the 3.5 mA limit because the modulation and bias DACs run low at
+slow. With the first rule (floor 3.5 mA, post code 0 giving mod 61 and bias 4) the outstage bench
+measured the laser's low level at 3.455 mA at slow, 0 °C and VANODE 2.755 V. With this rule the same
+corner gets mod 56 and bias 13, and the laser's lowest current in the data phase is 3.607 mA
+(schematic, ``python3 benches/outstage.py --corner slow --vanode 2.755 --temp 0``).
+
+Some examples at a 5.5 mA target: post code 3 (the lane's default) keeps mod 63 and bias 0, post 1
+allows mod 60, and post 0 allows mod 56 with bias 13. A write of a 2 mA target with 4 mA of
+modulation reads back 4.5 mA (567) with mod 23 and bias 52, and a 4.5 mA target with full
+modulation at post 0 reads back mod 25 and bias 49.
+
+Bring-up sequencer
+------------------
+
+The sequencer starts when ``enable`` is written high and runs through these states:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 6 60 22
+
+   * - State
+     - Code
+     - Action
+     - Ends
+   * - off
+     - 0
+     - ``tx_idle`` high, every output code zero except the DCC codes
+     - ``enable`` high
+   * - ramp
+     - 1
+     - ``bias_code`` steps by one toward the derived code every ``ramp_step`` word clocks, with
+       ``tx_idle`` high (in idle the modulation DAC is forced to full code)
+     - the bias code reached; ramp flag after ``ramp_limit``
+   * - train
+     - 2
+     - both DCC pairs trained at once (below)
+     - 12 decisions; I and Q flags after ``train_limit``
+   * - taps
+     - 3
+     - ``mod_code``, ``bias_code`` and ``post_code`` loaded and held 8 word clocks
+     - ``tx_idle`` released; tap flag after ``taps_limit``
+   * - ready
+     - 4
+     - ``ready`` high; codes follow the registers
+     - ``enable`` low
+   * - fault
+     - 5
+     - ``tx_idle`` high, ``fault_timeout`` high, flags readable
+     - ``enable`` low
+
+Each pair runs two 6-step binary searches side by side, one with the comparator's inputs straight
+and one with them swapped. A step sets the straight search's trial code (its result so far with the
+next bit set) on both DCCs, waits ``settle_wait`` word clocks, raises ``det_clk`` for 2 word clocks,
+waits 2 more for the synchroniser and keeps the bit if the decision is low (duty under half).
+Then it does the same for the swapped search with ``det_swap`` high. ``det_swap`` only moves in the
+first clock of a step, while ``det_clk`` has been low for at least three word clocks. A straight
+decision reads the duty error against +Vos and a swapped one against −Vos, so the two results lie
+2 Vos apart and their rounded mean, which is loaded, is within half an LSB of zero duty error.
+For example, a comparator offset of +20 mV with the typical DCC transfer ends the straight search at
+code 51 and the swapped one at 42, and code 47 is loaded.
+
+A pair's flag is set when its two results differ by more than 16 LSB (a stuck or dead comparator
+walks both searches to a rail) or their mean is 0 or 63 (a duty error outside the DCC's range).
+A 35/65 bench clock is 15% off, beyond the DCC's ±10% at typical, so both searches reach code 63
+and the flag is set.
+
+Bring-up timing
+---------------
+
+At the defaults the ramp takes ``ramp_step`` times the bias code (none at the lane's default codes,
+52 word clocks at post code 0), the training takes 12 × (``settle_wait`` + 6) + 1 = 841 word
+clocks, and the tap load 9 to 22 word clocks. The settling wait of 64 word clocks covers the
+filter's settling to 1/32 at slow (54.8 ns). The longest wait, 255 word clocks, would take 3,133
+word clocks and end in the flags at the default ``train_limit`` of 2,000.
+
+Models
+------
+
+``model/dcc.sv`` gives the duty of ``ckp`` at each code from a table of 64 fractions, read from a
+file that the caller writes at its corner. ``model/duty_detector.sv`` is the detector. The filter is
+two real poles acting on u = VDD (2D − 1), stepped exactly from one event to the next (a change of
+duty or a comparator clock), so no 4 GHz waveform is simulated and a whole bring-up runs in about
+0.2 s. At the rising edge of ``det_clk`` the comparator reads the filter output plus the ripple at
+that instant (half the differential peak-to-peak, times the cosine of the 4 GHz phase, which is at
+its crest on every word-clock edge) against its offset, whose sign follows ``det_swap``, and its
+output changes ``decision_ns`` later. Both models check their parameters and invariants with
+immediate assertions, among them the comparator contract (``det_clk`` high at least 1 ns,
+``det_swap`` still while ``det_clk`` is high). ``pavdrive/logicsim.py`` runs the bring-up in Icarus
+around these models, or around a table of decisions made elsewhere.
+
+Verification
+------------
+
+``benches/logic.py`` (bench ``logic``) runs the logic around the models with figures typed in from
+typical runs: the DCC transfer at typical from ``benches/blocks/dcc_transfer.sp`` (schematic, duty
+of 39.146% at code 0, 49.907% at code 32 and 60.331% at code 63, linear between), shifted by the
+bench clock's own error, and the detector figures of the Duty detector document (two 7.2 ns poles,
+0.0268 mV ripple, 0.113 ns decision, offsets of its seeds 1 and 5, −2.305 and +8.633 mV). A case
+passes as listed below. The results are from ``signoff sim signoff/pavdrive.toml logic`` (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Case
+     - Passes when
+     - Result
+   * - normal bring-up
+     - 45/55 bench clock: ready, no flag, both residuals within 0.5%, training within 2,000 word
+       clocks, 254 line bits follow PRBS7
+     - ready, codes 47 and 47, residual −0.049%, 841 word clocks
+   * - 35/65 clock
+     - both pair flags and ``fault_timeout``, not ready
+     - flagged, both searches at 63
+   * - offsets I +20 mV, Q −20 mV, and reversed
+     - as the normal bring-up
+     - straight 51 / swapped 42 and the reverse, code 47, residual −0.049%
+   * - stuck at 0 (I), stuck at 1 (Q)
+     - the stuck pair's flag only, not ready
+     - flagged at 63 and at 0
+   * - training limit of 500
+     - both pair flags, not ready
+     - flagged at 500 word clocks
+   * - modulation clamp
+     - mod 63 and 100 at post 0 read back the clamped 56, bias 13
+     - as expected
+   * - low-level clamp
+     - 2 mA with 4 mA of modulation, and 4.5 mA with full modulation, read back as the rule gives,
+       with nominal low levels at or above 3.5 mA
+     - 3.741 and 3.708 mA (1.265 and 3.465 mA unclamped)
+   * - registers
+     - 16 reset values and every write read back, clamps included
+     - as expected
+   * - reset
+     - no output unknown from the first reset on, and an asynchronous reset clears the outputs at
+       once
+     - 0 unknown outputs
+   * - user data after a release on a rising and on a falling ``clk_ser`` edge
+     - 976 user bits launched from ``clk_word`` come out in order, bit 0 first
+     - 0 wrong on both
+
+The bench prints ``failures`` (13 cases, none missed), ``cases``, ``timeout_flagged`` (1) and
+``reset_unknown_outputs`` (0). The test bug ``tests/faults/swap_never_raised.patch`` keeps
+``det_swap`` low, so both searches end on the same code. It fails the two offset cases (residuals
+of +1.296% and −1.730%) and is caught by ``logic_failures``.
+
+The unit tests check the register block's clamp in Icarus against ``pavdrive/codes.py`` for every
+post code and a spread of targets and requests, the PRBS7 words against ``pavdrive/stimulus.py``,
+the detector model's step response, ripple and swap against their equations, known codes of the
+bring-up from a decision table, and that ``verilator --lint-only -Wall`` is clean and Yosys
+(``read_slang``, ``synth -top pavdrive_logic``) infers no latch.
