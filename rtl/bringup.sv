@@ -74,6 +74,10 @@ module bringup (
   localparam logic [7:0] TapsHold        = 8'd8;
   localparam logic [5:0] MaxSpread       = 6'd16;
 
+  // In idle the modulation DAC is forced to full code whatever it is given. Giving it full code
+  // too keeps its legs from switching while idle is high, which kicks the segment tails.
+  localparam logic [5:0] IdleMod         = 6'd63;
+
   state_t      state;
   step_t       step;
   logic [2:0]  bit_index;
@@ -116,7 +120,7 @@ module bringup (
       count        <= '0;
       phase_cycles <= '0;
       bias_code    <= '0;
-      mod_code     <= '0;
+      mod_code     <= IdleMod;
       post_code    <= '0;
       dcc_i        <= 6'd32;
       dcc_q        <= 6'd32;
@@ -135,7 +139,7 @@ module bringup (
       det_clk   <= 1'b0;
       det_swap  <= 1'b0;
       bias_code <= '0;
-      mod_code  <= '0;
+      mod_code  <= IdleMod;
       post_code <= '0;
       if (dcc_override) begin
         dcc_i <= dcc_i_written;
