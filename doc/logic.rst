@@ -192,7 +192,8 @@ The sequencer starts when ``enable`` is written high and runs through these stat
      - Ends
    * - off
      - 0
-     - ``tx_idle`` high, every output code zero except the DCC codes
+     - ``tx_idle`` high, bias and post codes zero, modulation code 63 (the code that idle forces
+       on the DAC anyway, so its legs do not switch in idle)
      - ``enable`` high
    * - ramp
      - 1
@@ -237,7 +238,8 @@ Bring-up timing
 
 At the defaults the ramp takes ``ramp_step`` times the bias code (none at the lane's default codes,
 52 word clocks at post code 0), the training takes 12 × (``settle_wait`` + 6) + 1 = 841 word
-clocks, and the tap load 9 to 22 word clocks. The settling wait of 64 word clocks covers the
+clocks, and the tap load about 10 word clocks (a bring-up at the defaults reaches ``ready``
+860 word clocks after the reset is released). The settling wait of 64 word clocks covers the
 filter's settling to 1/32 at slow (54.8 ns). The longest wait, 255 word clocks, would take 3,133
 word clocks and end in the flags at the default ``train_limit`` of 2,000.
 
