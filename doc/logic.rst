@@ -238,8 +238,9 @@ Bring-up timing
 
 At the defaults the ramp takes ``ramp_step`` times the bias code (none at the lane's default codes,
 52 word clocks at post code 0), the training takes 12 × (``settle_wait`` + 6) + 1 = 841 word
-clocks, and the tap load about 10 word clocks (a bring-up at the defaults reaches ``ready``
-860 word clocks after the reset is released). The settling wait of 64 word clocks covers the
+clocks, and the tap load about 10 word clocks (in the logic bench's normal case, whose testbench writes the settling
+wait and ``enable`` a few word clocks after the reset, ``ready`` rises 860 word clocks after the
+release). The settling wait of 64 word clocks covers the
 filter's settling to 1/32 at slow (54.8 ns). The longest wait, 255 word clocks, would take 3,133
 word clocks and end in the flags at the default ``train_limit`` of 2,000.
 
