@@ -63,3 +63,33 @@ def test_lost_device_is_refused(tmp_path):
     assert result.returncode != 0
     assert "IS MISSING" in result.stderr
     assert no_figure(result)
+
+
+def test_hand_codes_are_refused_under_signoff(tmp_path):
+    bench = copy_project(tmp_path / "project")
+    result = signoff_run(bench, tmp_path)
+    assert result.returncode != 0
+    assert "model.py --lane" in result.stderr
+    assert no_figure(result)
+
+
+def test_codes_outside_their_width_are_refused():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+
+    good = dict(lane.HAND_CODES)
+    lane.check_codes(good)
+    for name, value in (("tap", 16), ("mod", 64), ("dcci", -1), ("bias", 1.5)):
+        codes = dict(good, **{name: value})
+        try:
+            lane.check_codes(codes)
+        except lane.BenchError as error:
+            assert name in str(error)
+        else:
+            raise AssertionError(f"{name} {value} was accepted")
+    try:
+        lane.check_codes({key: value for key, value in good.items() if key != "tap"})
+    except lane.BenchError:
+        pass
+    else:
+        raise AssertionError("a missing code was accepted")
