@@ -8,19 +8,16 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from pavdrive.bench import BenchError
+from pavdrive.corners import CORNERS, corner_values
 
-CORNERS = {
-    "typical": dict(process="TT", vdd=0.70, temp=25, vanode=2.9, rscale=1.0, cscale=1.0),
-    "slow": dict(process="SS", vdd=0.665, temp=85, vanode=2.755, rscale=1.15, cscale=1.15),
-    "fast": dict(process="FF", vdd=0.735, temp=0, vanode=3.045, rscale=0.85, cscale=0.85),
-}
+ROOT = Path(__file__).resolve().parent.parent
 
 LOG_PROBLEMS = re.compile(r"^\s*error|fatal|aborted|timestep too small|could not be simulated|no such|"
                           r"cannot open|unknown subckt|undefined parameter", re.I)
 
 
-class SimulationError(Exception):
+class SimulationError(BenchError):
     pass
 
 
@@ -37,7 +34,7 @@ class Setup:
 
 
 def own_header(corner, path, vanode=None, temp=None):
-    values = dict(CORNERS[corner])
+    values = corner_values(corner)
     if vanode is not None:
         values["vanode"] = vanode
     if temp is not None:
@@ -53,15 +50,30 @@ def own_header(corner, path, vanode=None, temp=None):
     return values
 
 
-def own_netlist(path):
-    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
-    if not cells:
-        raise SimulationError("build/cells holds no netlist: run make cells")
-    path.write_text("".join(cell.read_text() + "\n" for cell in cells))
+def cell_text(cells=None, folder=None):
+    """The named cells' netlists one after the other, or every cell's when none are named."""
+    folder = Path(folder or ROOT / "build" / "cells")
+    if cells is None:
+        paths = sorted(folder.glob("*.spice"))
+        if not paths:
+            raise SimulationError("build/cells holds no netlist: run make cells")
+    else:
+        paths = [folder / f"{cell}.spice" for cell in cells]
+        missing = [str(path) for path in paths if not path.is_file()]
+        if missing:
+            raise SimulationError(f"missing {', '.join(missing)}: run make cells")
+    return "".join(path.read_text() + "\n" for path in paths)
 
 
-def setup(name, corner=None, vanode=None, temp=None, outdir=None):
-    """Header, netlist and run folder: the bench's own with a corner, else the ones that signoff gives."""
+def own_netlist(path, cells=None, folder=None):
+    path.write_text(cell_text(cells, folder))
+
+
+def setup(name, corner=None, vanode=None, temp=None, outdir=None, cells=None, cell_folder=None):
+    """Header, netlist and run folder: the bench's own with a corner, else the ones that signoff gives.
+
+    With cells named, the own netlist holds just those, and either netlist must define each.
+    """
     if corner:
         if corner not in CORNERS:
             raise SimulationError(f"unknown corner {corner}")
@@ -71,7 +83,7 @@ def setup(name, corner=None, vanode=None, temp=None, outdir=None):
         folder = Path(outdir or ROOT / "build" / name / f"{corner}_{vanode:g}V_{temp:g}C").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         own_header(corner, folder / "header.spice", vanode, temp)
-        own_netlist(folder / "netlist.spice")
+        own_netlist(folder / "netlist.spice", cells, cell_folder)
         result = Setup(corner, folder / "header.spice", folder / "netlist.spice", folder,
                        vanode, temp, values["vdd"], values["process"])
     else:
@@ -90,8 +102,12 @@ def setup(name, corner=None, vanode=None, temp=None, outdir=None):
                 raise SimulationError(f"cannot read {path}")
         result = Setup(os.environ.get("SIGNOFF_CORNER", "unknown"), header, netlist, folder,
                        values["vanode"], values["temp"], values["vdd"], process)
-    if "IS MISSING" in result.netlist.read_text():
+    text = result.netlist.read_text()
+    if "IS MISSING" in text:
         raise SimulationError(f"{result.netlist} holds a device that the netlister lost (IS MISSING)")
+    for cell in cells or ():
+        if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text):
+            raise SimulationError(f"{result.netlist} has no subckt {cell}")
     return result
 
 
