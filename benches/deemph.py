@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pavdrive import mismatch, simulate  # noqa: E402
+from pavdrive.bench import BenchError, run_main  # noqa: E402
 from pavdrive.codes import POST_CODES, WIDTHS, bias_code, clamp_code  # noqa: E402
 from pavdrive.measure import deemph  # noqa: E402
 
@@ -25,10 +26,6 @@ TIE_OHMS = 1000
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
 PORTS = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2 bias1 bias0"
          " tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0")
-
-
-class BenchError(Exception):
-    pass
 
 
 def codes_of(post_code):
@@ -182,10 +179,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        # Any text with an equals sign would be read as a figure.
-        message = f"deemph bench failed: {type(error).__name__}: {error}".replace("=", " is ")
-        print(message, file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "deemph bench")

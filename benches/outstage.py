@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pavdrive import simulate  # noqa: E402
+from pavdrive.bench import BenchError, run_main  # noqa: E402
 from pavdrive.codes import LOW_MIN_MA, WIDTHS as CODE_WIDTHS, bias_code, clamp_code  # noqa: E402
 
 UI = 62.5e-12
@@ -40,10 +41,6 @@ TAIL = 0.25e-9
 # laser at its lowest settled level, and the idle release lands on it.
 PATTERN = ([0] * 24 + [1] * 16 + [1, 0] * 8 + [0] * 10 + [1] + [0] * 10 + [1] * 10 + [0] + [1] * 10
            + [0] * 24)
-
-
-class BenchError(Exception):
-    pass
 
 
 def steps_pwl(events, edge):
@@ -317,10 +314,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        # Any text with an equals sign would be read as a figure.
-        message = f"outstage bench failed: {type(error).__name__}: {error}".replace("=", " is ")
-        print(message, file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "outstage bench")
