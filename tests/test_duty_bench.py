@@ -21,14 +21,16 @@ def signoff_run(tmp_path, monkeypatch, netlist_text, header_text=".param vdd=0.7
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name, value in (("VANODE", "2.9"), ("TEMP", "25"), ("VDD", "0.7"), ("PROCESS", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
     args = duty_detector.argparse.Namespace(corner=None, outdir=None)
     return duty_detector.setup(args)
 
 
 def test_complete_netlist_is_taken(tmp_path, monkeypatch):
-    corner, folder, header, netlist = signoff_run(tmp_path, monkeypatch, CELLS)
-    assert folder == tmp_path.resolve()
-    assert duty_detector.header_vdd(header) == pytest.approx(0.7)
+    bench = signoff_run(tmp_path, monkeypatch, CELLS)
+    assert bench.folder == tmp_path.resolve()
+    assert duty_detector.header_vdd(bench.header) == pytest.approx(0.7)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -41,9 +43,9 @@ def test_incomplete_netlist_fails(tmp_path, monkeypatch, text, message):
 
 
 def test_header_without_vdd_fails(tmp_path, monkeypatch):
-    _, _, header, _ = signoff_run(tmp_path, monkeypatch, CELLS, header_text=".temp 25\n")
+    bench = signoff_run(tmp_path, monkeypatch, CELLS, header_text=".temp 25\n")
     with pytest.raises(duty_detector.BenchError, match="vdd"):
-        duty_detector.header_vdd(header)
+        duty_detector.header_vdd(bench.header)
 
 
 def test_missing_environment_fails(monkeypatch):

@@ -2,10 +2,7 @@
 """Block bench of the duty detector: dutyfilt ripple, settling and gain; dutycmp offset, delay and stress."""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pavdrive import mismatch  # noqa: E402
+from pavdrive import mismatch, simulate  # noqa: E402
+from pavdrive.bench import BenchError, run_main  # noqa: E402
 from pavdrive.measure import duty, raw as measure_raw, stress  # noqa: E402
 
 PERIOD = 250e-12
@@ -40,30 +38,10 @@ SMALL_INPUT = 1e-3
 FIRST_SEED = 1
 WORKERS = 2
 
-CORNERS = {
-    "typical": dict(process="TT", vdd=0.70, temp=25, vanode=2.9, rscale=1.0, cscale=1.0),
-    "slow": dict(process="SS", vdd=0.665, temp=85, vanode=2.755, rscale=1.15, cscale=1.15),
-    "fast": dict(process="FF", vdd=0.735, temp=0, vanode=3.045, rscale=0.85, cscale=0.85),
-}
 CELLS = ("dutyfilt", "dutycmp")
 
 
-class BenchError(Exception):
-    pass
-
-
 # Run set-up
-
-def own_header(corner, path):
-    values = CORNERS[corner]
-    path.write_text(
-        f"* {corner} corner\n"
-        f".include /opt/pdk/asap7/models/ngspice/7nm_{values['process']}.pm\n"
-        f".temp {values['temp']}\n"
-        f".param vdd={values['vdd']} vanode={values['vanode']}"
-        f" rscale={values['rscale']} cscale={values['cscale']}\n")
-    return path
-
 
 def header_vdd(path):
     match = re.search(r"(?im)^\.param\b.*\bvdd\s*=\s*([0-9.eE+-]+)", path.read_text())
@@ -73,57 +51,17 @@ def header_vdd(path):
 
 
 def setup(args):
-    if args.corner:
-        folder = (args.outdir or ROOT / "build" / "blocks" / f"duty_{args.corner}").resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = own_header(args.corner, folder / "header.spice")
-        cells = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in CELLS]
-        missing = [str(path) for path in cells if not path.is_file()]
-        if missing:
-            raise BenchError(f"missing {', '.join(missing)}: run make cells")
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join(path.read_text() + "\n" for path in cells))
-        corner = args.corner
-    else:
-        try:
-            header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        except KeyError as error:
-            raise BenchError(f"{error.args[0]} is not set; give --corner to run outside signoff") from None
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"cannot read {path}")
-    text = netlist.read_text()
-    if "IS MISSING" in text:
-        raise BenchError(f"{netlist} holds a device that the netlister lost (IS MISSING)")
-    for cell in CELLS:
-        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
-            raise BenchError(f"{netlist} has no subckt {cell}")
-    return corner, folder, header, netlist
+    outdir = args.outdir or (ROOT / "build" / "blocks" / f"duty_{args.corner}" if args.corner else None)
+    return simulate.setup("duty", args.corner, outdir=outdir, cells=CELLS)
 
 
 def run_ngspice(deck, folder):
-    """Run one deck in its own folder and return the raw file; any complaint fails it."""
+    """Run one deck in its own folder and return the raw file."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / "tools" / "spiceinit", folder / ".spiceinit")
     path = folder / "run.sp"
     path.write_text(deck)
-    raw = folder / "run.raw"
-    log = folder / "run.log"
-    raw.unlink(missing_ok=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(path)], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT, check=False)
-    text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if re.search(r"^\s*error|fatal|aborted|timestep too small|could not be simulated|"
-                             r"no such|cannot open|unknown subckt", line, re.I)]
-    if result.returncode != 0 or problems or not raw.exists():
-        detail = problems[0].strip() if problems else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed ({detail}), see {log}")
-    return raw
+    simulate.run(path, folder / "run.raw")
+    return folder / "run.raw"
 
 
 # Decks
@@ -318,8 +256,8 @@ def measure_comparator(header, netlist, folder, vdd, seeds, offsets=True):
 
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="own header and netlist; without it the "
-                        "run takes SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
+    parser.add_argument("--corner", choices=sorted(simulate.CORNERS),
+                        help="own header and netlist; without it the run takes the SIGNOFF_ settings")
     parser.add_argument("--outdir", type=Path, help="run folder (default build/blocks/duty_CORNER)")
     parser.add_argument("--part", choices=("filter", "comparator", "decision", "both"),
                         help="decision: the comparator's delay and stress without the offset search", default="both")
@@ -331,9 +269,10 @@ def main():
     args = arguments()
     if args.seeds < 1:
         raise BenchError("at least one seed")
-    corner, folder, header, netlist = setup(args)
+    bench = setup(args)
+    folder, header, netlist = bench.folder, bench.header, bench.netlist
     vdd = header_vdd(header)
-    print(f"corner {corner}, vdd {vdd:g} V, schematic netlists {netlist}", flush=True)
+    print(f"corner {bench.corner}, vdd {vdd:g} V, schematic netlists {netlist}", flush=True)
 
     if args.part in ("filter", "both"):
         result = measure_filter(header, netlist, folder, vdd)
@@ -379,9 +318,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        message = f"duty detector bench failed: {type(error).__name__}: {error}".replace("=", " is ")
-        print(message, file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "duty detector bench")

@@ -2,7 +2,6 @@
 """FinFET stress of the clock path, the serializer and the 16:8 stage's kit flops at one corner."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -16,7 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import kitcell  # noqa: E402
 import lane  # noqa: E402
-from pavdrive import stimulus  # noqa: E402
+from pavdrive import simulate, stimulus  # noqa: E402
+from pavdrive.bench import BenchError, run_main  # noqa: E402
 from pavdrive.measure import raw as measure_raw, stress  # noqa: E402
 
 CELLS = ("clkbuf", "dcc", "dff", "mux2", "mux4")
@@ -31,10 +31,6 @@ C1 in vss 4.8f
 C2 out vss 4.8f
 .ends
 """
-
-
-class BenchError(Exception):
-    pass
 
 
 def expanded_text(path, depth=0):
@@ -157,42 +153,23 @@ def clock_to_q(raw, clock, half):
     return np.array(delays)
 
 
-def own_files(args, folder):
-    """Header, cell copies and kit cells of a run outside sign-off."""
-    header = lane.own_header(args.corner, folder / "header.spice")
-    cells = [args.cells / f"{cell}.spice" for cell in CELLS]
-    missing = [str(path) for path in cells if not path.is_file()]
-    if missing:
-        raise BenchError(f"missing {', '.join(missing)}: run make cells")
-    # copies in the run folder, so that a later rescan reads the netlist that was simulated
-    copies = folder / "cells.spice"
-    copies.write_text("".join(path.read_text() + "\n" for path in cells))
-    flop_path, _ = flop_netlist(args, folder)
-    return [header, copies, flop_path]
-
-
-def signoff_files(args):
-    if args.flop != lane.FLOP or args.bare or args.clock_buffer or args.flop_netlist or args.resistor_floor:
-        raise BenchError("flop options need a corner on the command line")
-    try:
-        files = [Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set; give a corner to run outside signoff") from None
-    for path in files:
-        if not path.is_file():
-            raise BenchError(f"cannot read {path}")
-    return files, folder, os.environ.get("SIGNOFF_CORNER", "unknown")
+def run_setup(args):
+    """Header, cell netlist and run folder; a run by hand also converts its own kit cells."""
+    if not args.corner:
+        if args.flop != lane.FLOP or args.bare or args.clock_buffer or args.flop_netlist or args.resistor_floor:
+            raise BenchError("flop options need a corner on the command line")
+        bench = simulate.setup("ser_stress")
+        return bench, [bench.header, bench.netlist]
+    outdir = args.outdir or ROOT / "build" / "ser_stress" / args.corner
+    # the cells are copied into the run folder, so that a later rescan reads what was simulated
+    bench = simulate.setup("ser_stress", args.corner, outdir=outdir, cells=CELLS, cell_folder=args.cells)
+    flop_path, _ = flop_netlist(args, bench.folder)
+    return bench, [bench.header, bench.netlist, flop_path]
 
 
 def run(args):
-    if args.corner:
-        corner = args.corner
-        folder = (args.outdir or ROOT / "build" / "ser_stress" / corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        files = own_files(args, folder)
-    else:
-        files, folder, corner = signoff_files(args)
+    bench, files = run_setup(args)
+    corner, folder = bench.corner, bench.folder
     files += [ROOT / "lane" / "clocking.sp", ROOT / "lane" / "serializer.sp"]
     text = "\n".join(expanded_text(path) for path in files)
     if "IS MISSING" in text:
@@ -218,7 +195,8 @@ def run(args):
     tail += [f".tran {args.step:.6g} {stop:.6g} 0 {args.step:.6g}", ".end", ""]
     deck.write_text("\n".join(body + tail))
 
-    raw_path, cpu = lane.run_ngspice(deck, folder)
+    raw_path = folder / "lane.raw"
+    _, cpu = simulate.run(deck, raw_path)
     raw = measure_raw.read(raw_path, names=saves)
     time = raw.time
     if time[-1] < stop * 0.999:
@@ -267,9 +245,8 @@ def run(args):
 
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", choices=sorted(lane.CORNERS),
-                        help="own header and netlist; without it the run takes SIGNOFF_HEADER, "
-                        "SIGNOFF_NETLIST and SIGNOFF_DIR")
+    parser.add_argument("corner", nargs="?", choices=sorted(simulate.CORNERS),
+                        help="own header and netlist; without it the run takes the SIGNOFF_ settings")
     parser.add_argument("--outdir", type=Path, help="run folder (default build/ser_stress/CORNER)")
     parser.add_argument("--cells", type=Path, default=ROOT / "build" / "cells", help="cell netlists")
     parser.add_argument("--flop", default=lane.FLOP, help="kit flop of the 16:8 stage")
@@ -286,9 +263,4 @@ def arguments():
 
 
 if __name__ == "__main__":
-    try:
-        run(arguments())
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        message = f"stress bench failed: {type(error).__name__}: {error}".replace("=", " is ")
-        print(message, file=sys.stderr)
-        sys.exit(1)
+    run_main(lambda: run(arguments()), "stress bench")
