@@ -39,9 +39,11 @@ them crossed, so we ran each block's shortest bench once at four crossings, outs
      - 3.045
      - 1.15
 
-``tools/crossed.py DECK CROSSING`` copies a block deck with its corner lines replaced, and
-``tools/crossed.py --command "BENCH" --cells CELLS CROSSING`` runs a command bench under a header
-that it writes for the crossing, as the sign-off would. SS at 0 C and FF at 85 C with both rails
+``tools/crossed.py DECK CROSSING`` copies a block deck with its corner lines replaced, runs it and
+prints its figures, and ``tools/crossed.py --command "BENCH" --cells CELLS CROSSING`` runs a command
+bench under a header that it writes for the crossing, as the sign-off would. The same tool takes a
+locked corner (typical, slow or fast) in place of the crossing, which is how the block decks are run
+at the project's own corners. SS at 0 C and FF at 85 C with both rails
 are also inside the outstage bench's own combinations at every locked corner.
 
 Results

@@ -106,7 +106,7 @@ must also sink its share of the full current with the pad at 0.35 V.
 both pads together, so the termination between them carries no current and each pad source reads
 its own stack. It then repeats the sweep with the bias DAC at code 63 and the modulation DAC off.
 The worst pairs over the window are (schematic,
-``benches/blocks/at_corner.sh benches/blocks/out_headroom.sp CORNER``):
+``tools/crossed.py benches/blocks/out_headroom.sp CORNER``):
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ saves. The bias DAC's pad cascode is 256 slvt fins, the smallest that stays belo
 
 ``benches/blocks/out_padcap.sp`` leaves the termination open and reads the capacitance on pad A from
 1 to 8 GHz, with every segment steered away from pad A and then towards it (schematic, slow,
-``benches/blocks/at_corner.sh benches/blocks/out_padcap.sp slow``):
+``tools/crossed.py benches/blocks/out_padcap.sp slow``):
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ modulation code 63, bias code 0 unless stated).
 
 The block testbench ``benches/blocks/out_tran.sp`` drives the stage with PRBS7 from 100 Ω sources,
 post one UI behind main, into the far-end model, and reads the junction eye over about 110 bits
-(``benches/blocks/at_corner.sh benches/blocks/out_tran.sp CORNER``):
+(``tools/crossed.py benches/blocks/out_tran.sp CORNER``):
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +209,7 @@ post one UI behind main, into the far-end model, and reads the junction eye over
      - 0.65 to 1.12
 
 The modulation DAC's full scale at code 63 with both pads at 1.0 V
-(``benches/blocks/at_corner.sh benches/blocks/out_fullscale.sp CORNER``) is 11.02 mA at typical,
+(``tools/crossed.py benches/blocks/out_fullscale.sp CORNER``) is 11.02 mA at typical,
 10.99 mA at slow and 11.46 mA at fast. The DAC testbench ``benches/blocks/out_dac.sp`` finds every
 step of the modulation code at least 169 µA and every bias step at least 43 µA at all three
 corners, so both DACs are monotonic. Without the replica switch and with the stage's first

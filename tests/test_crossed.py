@@ -21,7 +21,7 @@ DECK = """bench title
 
 
 def test_ff_hot_low_supply():
-    text = crossed.crossed_deck(DECK, Path("/project/benches/blocks"), crossed.CROSSINGS["ff_hot_low"])
+    text = crossed.corner_deck(DECK, Path("/project/benches/blocks"), crossed.CROSSINGS["ff_hot_low"])
     assert ".include /opt/pdk/asap7/models/ngspice/7nm_FF.pm" in text
     assert ".param vdd=0.665 vanode=3.045 rscale=0.85 cscale=0.85 wire_scale=2" in text
     assert ".temp 85" in text
@@ -31,12 +31,12 @@ def test_ff_hot_low_supply():
 
 
 def test_slow_cold():
-    text = crossed.crossed_deck(DECK, Path("/p/b"), crossed.CROSSINGS["ss_cold"])
+    text = crossed.corner_deck(DECK, Path("/p/b"), crossed.CROSSINGS["ss_cold"])
     assert "7nm_SS.pm" in text and ".temp 0\n" in text and "vdd=0.665" in text
 
 
 @pytest.mark.parametrize("drop", [".temp 25\n", ".param vdd=0.70 vanode=2.9 rscale=1.0 cscale=1.0 wire_scale=2\n",
                                   ".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n"])
 def test_deck_without_corner_lines_fails(drop):
-    with pytest.raises(crossed.CrossedError):
-        crossed.crossed_deck(DECK.replace(drop, ""), Path("/p"), crossed.CROSSINGS["ss_cold"])
+    with pytest.raises(crossed.BenchError):
+        crossed.corner_deck(DECK.replace(drop, ""), Path("/p"), crossed.CROSSINGS["ss_cold"])
