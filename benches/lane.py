@@ -3,10 +3,6 @@
 
 import argparse
 import os
-import re
-import resource
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import kitcell  # noqa: E402
-from pavdrive import stimulus  # noqa: E402
+from pavdrive import simulate, stimulus  # noqa: E402
+from pavdrive.bench import BenchError, run_main  # noqa: E402
 
 UI = 62.5e-12
 PHASE_PERIOD = 4 * UI
@@ -42,21 +39,11 @@ BLOCKS = ("clocking", "serializer", "outstage")
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
 
-CORNERS = {
-    "typical": dict(process="TT", vdd=0.70, temp=25, vanode=2.9, rscale=1.0, cscale=1.0),
-    "slow": dict(process="SS", vdd=0.665, temp=85, vanode=2.755, rscale=1.15, cscale=1.15),
-    "fast": dict(process="FF", vdd=0.735, temp=0, vanode=3.045, rscale=0.85, cscale=0.85),
-}
-
 # static codes in port order and their widths
 CODE_WIDTHS = {"dcci": 6, "dccq": 6, "mod": 6, "bias": 6, "tap": 4}
 # Codes for a run by hand with --corner. Under the sign-off the codes and the data come from the
 # logic trained on the model (benches/model.py --lane).
 HAND_CODES = {"dcci": 32, "dccq": 32, "mod": 63, "bias": 0, "tap": 3}
-
-
-class BenchError(Exception):
-    pass
 
 
 def code_bits(prefix, value, width):
@@ -74,26 +61,8 @@ def block_files(behavioural):
     return files
 
 
-def own_header(corner, path):
-    values = CORNERS[corner]
-    models = f"/opt/pdk/asap7/models/ngspice/7nm_{values['process']}.pm"
-    path.write_text(
-        f"* {corner} corner\n"
-        f".include {models}\n"
-        f".temp {values['temp']}\n"
-        ".options seed=1\n"
-        f".param vdd={values['vdd']} vanode={values['vanode']}"
-        f" rscale={values['rscale']} cscale={values['cscale']}\n"
-    )
-    return path
-
-
 def own_netlist(path):
-    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
-    if not cells:
-        raise BenchError("build/cells holds no netlist: run make cells")
-    text = "".join(cell.read_text() + "\n" for cell in cells)
-    path.write_text(text + kitcell.convert(FLOP))
+    path.write_text(simulate.cell_text() + kitcell.convert(FLOP))
     return path
 
 
@@ -179,28 +148,6 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP)
     return "\n".join(lines)
 
 
-def run_ngspice(deck, folder):
-    shutil.copy(ROOT / "tools" / "spiceinit", folder / ".spiceinit")
-    raw = folder / "lane.raw"
-    log = folder / "lane.log"
-    if raw.exists():
-        raw.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT, check=False)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if re.search(r"^\s*error|fatal|aborted|timestep too small|"
-                             r"could not be simulated|no such|cannot open|unknown subckt", line, re.I)]
-    if result.returncode != 0 or problems or not raw.exists():
-        detail = problems[0].strip() if problems else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed ({detail}), see {log}")
-    return raw, cpu
-
-
 def save_list(measure_stress, deck, top):
     devices = measure_stress.devices_from_netlist([deck], top)
     saves = [JUNCTION, "v(pada)", "v(padb)", "v(vdd)", "v(vanode)", "i(vvdd)", "i(vvanode)"]
@@ -234,7 +181,7 @@ def eye_plot(path, time, signal, start, stop, phase, corner, bits, notes):
 
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="own header and netlist; without it the "
+    parser.add_argument("--corner", choices=sorted(simulate.CORNERS), help="own header and netlist; without it the "
                         "run takes SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
     parser.add_argument("--outdir", type=Path, help="run folder (default build/lane/CORNER)")
     parser.add_argument("--behavioural", default="", help="comma list of blocks taken from benches/behavioural")
@@ -254,7 +201,8 @@ def setup(args):
     if args.corner:
         folder = (args.outdir or ROOT / "build" / "lane" / args.corner).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        header = own_header(args.corner, folder / "header.spice")
+        header = folder / "header.spice"
+        simulate.own_header(args.corner, header)
         netlist = own_netlist(folder / "netlist.spice")
         corner = args.corner
     else:
@@ -315,7 +263,8 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
     devices, saves = save_list(stress, deck, ["xtx"] + flops)
     deck.write_text(deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step))
 
-    raw_path, cpu = run_ngspice(deck, folder)
+    raw_path = folder / "lane.raw"
+    _, cpu = simulate.run(deck, raw_path)
     raw = measure_raw.read(raw_path, names=saves)
     time = raw.time
     if time[-1] < times["stop"] * 0.999:
@@ -384,10 +333,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        # Any text with an equals sign would be read as a figure.
-        message = f"lane bench failed: {type(error).__name__}: {error}".replace("=", " is ")
-        print(message, file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "lane bench")
