@@ -137,7 +137,8 @@ module bringup (
       state     <= Off;
       tx_idle   <= 1'b1;
       det_clk   <= 1'b0;
-      det_swap  <= 1'b0;
+      // det_swap waits for det_clk to be low, as the comparator's keeper would turn over
+      if (!det_clk) det_swap <= 1'b0;
       bias_code <= '0;
       mod_code  <= IdleMod;
       post_code <= '0;
