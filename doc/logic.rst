@@ -170,7 +170,14 @@ We put the floor 0.15 mA above the 3.5 mA limit because the modulation and bias 
 slow. With the first rule (floor 3.5 mA, post code 0 giving mod 61 and bias 4) the outstage bench
 measured the laser's low level at 3.455 mA at slow, 0 °C and VANODE 2.755 V. With this rule the same
 corner gets mod 56 and bias 13, and the laser's lowest current in the data phase is 3.607 mA
-(schematic, ``python3 benches/outstage.py --corner slow --vanode 2.755 --temp 0``).
+(schematic, ``python3 benches/outstage.py --corner slow --vanode 2.755 --temp 0``). At 85 °C it is
+3.744 mA.
+
+Note that in idle the laser carries the forced full modulation plus the bias code. The 13 bias
+codes that post code 0 needs therefore lower pad A in idle, to 0.3495 V during the bias ramp at slow,
+85 °C and VANODE 2.755 V (0.3564 V at 0 °C), at the edge of the stack's 0.35 V window, with the
+largest FinFET stress at 0.679 V. The logic does not limit the bias code in idle, so a low
+modulation request at a high target, which needs a large bias code, raises the idle current further.
 
 Some examples at a 5.5 mA target: post code 3 (the lane's default) keeps mod 63 and bias 0, post 1
 allows mod 60, and post 0 allows mod 56 with bias 13. A write of a 2 mA target with 4 mA of
