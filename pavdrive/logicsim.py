@@ -98,7 +98,13 @@ def register_writes(settle_wait, registers):
     return writes
 
 
+# detector parameters in settings.svh, and the values that stand in when a table decides
+PAIR_PARAMETERS = (("Tau1Ns", "tau1_ns", 7.2), ("Tau2Ns", "tau2_ns", 7.2), ("RippleMv", "ripple_mv", 0.0),
+                   ("OffsetMv", "offset_mv", 0.0), ("DecisionNs", "decision_ns", 0.15), ("Vdd", "vdd", 0.7))
+
+
 def settings_text(writes, line_bits, pairs=None, table=None, stuck=(-1, -1)):
+    """settings.svh for tb_bringup: pairs maps "i" and "q" to (PairModel, duty file) in model mode."""
     lines = [f"localparam real SerPeriodNs = {SER_PERIOD_NS};",
              f"localparam int MaxWordClocks = {MAX_WORD_CLOCKS};",
              f"localparam int LineBits = {line_bits};",
@@ -106,30 +112,19 @@ def settings_text(writes, line_bits, pairs=None, table=None, stuck=(-1, -1)):
              f'localparam TableFile = "{table or ""}";',
              f"localparam int StuckI = {stuck[0]};",
              f"localparam int StuckQ = {stuck[1]};"]
-    decision_ns = max(pair.decision_ns for pair in pairs.values()) if pairs else 0.15
-    lines.append(f"localparam real DecisionNs = {decision_ns!r};")
+    decision_ns = max(model.decision_ns for model, _ in pairs.values()) if pairs else 0.15
+    lines.append(f"localparam real DecisionNs = {float(decision_ns)!r};")
     for name in ("i", "q"):
-        pair = pairs[name] if pairs else None
+        model, path = pairs[name] if pairs else (None, "")
         suffix = name.upper()
-        lines.append(f'localparam DutyFile{suffix} = "{pair.file if pair else ""}";')
-        for label, key in (("Tau1Ns", "tau1_ns"), ("Tau2Ns", "tau2_ns"), ("RippleMv", "ripple_mv"),
-                           ("OffsetMv", "offset_mv"), ("DecisionNs", "decision_ns"), ("Vdd", "vdd")):
-            value = float(getattr(pair.model, key)) if pair else (0.7 if key == "vdd" else 1.0 if key != "offset_mv" and key != "ripple_mv" else 0.0)
+        lines.append(f'localparam DutyFile{suffix} = "{path}";')
+        for label, key, stand_in in PAIR_PARAMETERS:
+            value = float(getattr(model, key)) if model else stand_in
             lines.append(f"localparam real {label}{suffix} = {value!r};")
     lines.append("task automatic setup_registers();")
     lines += [f"  write_register({address}, {value});" for address, value in writes]
     lines.append("endtask")
     return "\n".join(lines) + "\n"
-
-
-@dataclass
-class _PairFile:
-    model: PairModel
-    file: Path
-
-    @property
-    def decision_ns(self):
-        return self.model.decision_ns
 
 
 def run_bench(folder, binary):
@@ -188,7 +183,7 @@ def train(folder, pair_i, pair_q, settle_wait, registers=None, line_bits=0, stuc
         model.check(name)
         path = folder / f"duty_{name}.txt"
         path.write_text("".join(f"{duty!r}\n" for duty in model.duty))
-        pairs[name] = _PairFile(model, path)
+        pairs[name] = (model, path)
     levels = tuple(-1 if level is None else int(level) for level in stuck)
     if any(level not in (-1, 0, 1) for level in levels):
         raise ValueError(f"stuck levels {stuck!r} must be None, 0 or 1")
