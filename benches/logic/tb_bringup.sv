@@ -83,36 +83,46 @@ module tb_bringup;
   initial begin
     int value;
     int ready_at;
-    int line_count;
+    int line_count = 0;
+    logic line [];
     #(SerPeriodNs * 4.25);
     rst_n = 1'b1;
     repeat (4) @(posedge clk_word);
     setup_registers();
     write_register(0, 3);
+    line = new[LineBits > 0 ? LineBits : 1];
 
     wait (ready === 1'b1 || fault_timeout === 1'b1 || word_clocks >= MaxWordClocks);
     ready_at = word_clocks;
-    repeat (40) @(posedge clk_word);
-    $display("result ready %b fault_timeout %b word_clock %0d", ready, fault_timeout, ready_at);
-    $display("port bias %0d mod %0d tap %0d dcci %0d dccq %0d idle %b", bias_code, mod_code, post_code,
-             dcc_i, dcc_q, tx_idle);
-    for (int address = 0; address < 16; address++) begin
-      read_register(address, value);
-      $display("register %0d %0d", address, value);
-    end
 
-    // line bits from the first byte after ready
-    if (ready === 1'b1 && LineBits > 0) begin
-      line_count = 0;
-      $write("line ");
-      while (line_count < LineBits) begin
-        @(posedge clk_ser);
-        #(SerPeriodNs / 4.0);
-        for (int k = 0; k < 8 && line_count < LineBits; k++) begin
-          $write("%b", ser_data[k]);
-          line_count++;
+    // line bits from the first byte after ready, while the registers are read
+    fork
+      if (ready === 1'b1 && LineBits > 0) begin
+        line_count = 0;
+        while (line_count < LineBits) begin
+          @(posedge clk_ser);
+          #(SerPeriodNs / 4.0);
+          for (int k = 0; k < 8 && line_count < LineBits; k++) begin
+            line[line_count] = ser_data[k];
+            line_count++;
+          end
         end
       end
+      begin
+        repeat (40) @(posedge clk_word);
+        $display("result ready %b fault_timeout %b word_clock %0d", ready, fault_timeout, ready_at);
+        $display("port bias %0d mod %0d tap %0d dcci %0d dccq %0d idle %b", bias_code, mod_code, post_code,
+                 dcc_i, dcc_q, tx_idle);
+        for (int address = 0; address < 16; address++) begin
+          read_register(address, value);
+          $display("register %0d %0d", address, value);
+        end
+      end
+    join
+
+    if (line_count > 0) begin
+      $write("line ");
+      for (int k = 0; k < line_count; k++) $write("%b", line[k]);
       $display("");
     end
     $display("end");
