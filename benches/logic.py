@@ -131,8 +131,8 @@ def bring_up_cases(cases):
 
 def register_cases(cases):
     # a modulation code past the clamp at post code 0, then one past the field
-    commands = [("w", 4, 0), ("w", 3, 63), ("wait", 30), ("r", 3), ("r", 12),
-                ("w", 3, 100), ("wait", 30), ("r", 3)]
+    commands = [("w", 4, 0), ("w", 3, 63), ("wait", 100), ("r", 3), ("r", 12),
+                ("w", 3, 100), ("wait", 100), ("r", 3)]
     reads = [value for _, value in logicsim.run_registers(cases.folder / "mod_clamp", commands)]
     expected = [drive_codes(693, 63, 0)[1], drive_codes(693, 63, 0)[2], drive_codes(693, 63, 0)[1]]
     cases.record("mod_clamp", reads == expected,
@@ -140,8 +140,8 @@ def register_cases(cases):
                  f" expected {expected[0]} with bias {expected[1]}")
 
     # 2 mA target with 4 mA of modulation, then 4.5 mA with full modulation, both at post 0
-    commands = [("w", 4, 0), ("w", 2, 252), ("w", 3, 23), ("wait", 30), ("r", 2), ("r", 3), ("r", 12),
-                ("w", 2, 567), ("w", 3, 63), ("wait", 30), ("r", 2), ("r", 3), ("r", 12)]
+    commands = [("w", 4, 0), ("w", 2, 252), ("w", 3, 23), ("wait", 100), ("r", 2), ("r", 3), ("r", 12),
+                ("w", 2, 567), ("w", 3, 63), ("wait", 100), ("r", 2), ("r", 3), ("r", 12)]
     reads = [value for _, value in logicsim.run_registers(cases.folder / "low_level_clamp", commands)]
     expected = list(drive_codes(252, 23, 0)[:3]) + list(drive_codes(567, 63, 0)[:3])
     lows = [low_level_ma(reads[1], reads[2], 0), low_level_ma(reads[4], reads[5], 0)]
@@ -159,7 +159,7 @@ def register_cases(cases):
     resets = {0: 2, 1: 0x40, 2: 693, 3: 63, 4: 3, 5: 32, 6: 32, 7: 64, 8: 4, 9: 512, 10: 2000, 11: 64,
               12: 0, 13: 0, 14: 0, 15: 0}
     commands = [("r", address) for address in range(16)]
-    commands += [("w", address, value) for address, value in writes.items()] + [("wait", 30)]
+    commands += [("w", address, value) for address, value in writes.items()] + [("wait", 100)]
     commands += [("r", address) for address in writes] + [("w", 7, 300), ("r", 7), ("w", 1, 0xffff), ("r", 1)]
     reads = [value for _, value in logicsim.run_registers(cases.folder / "registers", commands)]
     got_resets = dict(zip(range(16), reads[:16]))

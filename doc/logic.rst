@@ -161,9 +161,11 @@ to the largest code for which
 * and the bias code is not negative (11 m ≤ T + 3).
 
 It is raised to the smallest code whose bias code does not pass 63. The bias code is then
-floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a 14-clock pass that
-repeats all the time, and both change at the end of a pass, so modulation and bias always move
-together. Status bit 6 is high when the codes read back belong to the registers as they stand now.
+floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a pass of 42 word
+clocks that repeats all the time, and both change at the end of a pass, so modulation and bias
+always move together. A search step takes three clocks (a product, its scaling and a comparison),
+so no multiplier sits in series with another on one clock, and a register write reaches the codes
+within 84 word clocks. Status bit 6 is high when the codes read back belong to the registers as they stand now.
 ``pavdrive/codes.py`` holds the same rule for the benches.
 
 We put the floor 0.15 mA above the 3.5 mA limit because the modulation and bias DACs run low at

@@ -11,7 +11,7 @@ def test_every_post_code_and_a_spread_of_targets(tmp_path):
     cases = [(target, mod, post) for post in range(16) for target in TARGETS for mod in MODS]
     commands = []
     for target, mod, post in cases:
-        commands += [("w", 2, target), ("w", 3, mod), ("w", 4, post), ("wait", 30),
+        commands += [("w", 2, target), ("w", 3, mod), ("w", 4, post), ("wait", 100),
                      ("r", 2), ("r", 3), ("r", 12), ("r", 4)]
     reads = logicsim.run_registers(tmp_path, commands)
     assert len(reads) == 4 * len(cases)
