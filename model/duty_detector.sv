@@ -40,6 +40,9 @@ module duty_detector #(
     updated  = 0.0;
     clk_rose = -1.0;
     out      = 1'bx;
+
+    // The DCC model sets its first duty at time 0 too, so the input is read once both have run.
+    #0 u = VDD * (2.0 * duty - 1.0);
   end
 
   // exact step of the two poles over h ns with the input held at u
