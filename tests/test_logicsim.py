@@ -108,3 +108,22 @@ def test_model_assertion_stops_the_run(tmp_path):
     pair.decision_ns = 1.5
     with pytest.raises(logicsim.LogicSimError):
         logicsim.train(tmp_path, pair, linear_pair(0.0), SETTLE)
+
+
+@pytest.mark.parametrize("command", [("w", 99, 1), ("w", 2, 70000), ("r", 40), ("wait", 0), ("x",)])
+def test_bad_register_commands_fail(tmp_path, command):
+    with pytest.raises(ValueError):
+        logicsim.run_registers(tmp_path, [command])
+
+
+def test_bench_without_icarus_fails_and_prints_no_figure(tmp_path):
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    env = dict(os.environ, PATH=str(Path(sys.executable).parent))
+    done = subprocess.run([sys.executable, str(root / "benches" / "logic.py"), "--outdir", str(tmp_path)],
+                          capture_output=True, text=True, env=env)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
