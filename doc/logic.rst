@@ -165,15 +165,16 @@ floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a
 clocks that repeats all the time, and both change at the end of a pass, so modulation and bias
 always move together. A search step takes three clocks (a product, its scaling and a comparison),
 so no multiplier sits in series with another on one clock, and a register write reaches the codes
-within 84 word clocks. Status bit 6 is high when the codes read back belong to the registers as they stand now.
-``pavdrive/codes.py`` holds the same rule for the benches.
+within 84 word clocks. Status bit 6 is high when the codes read back belong to the registers as
+they stand now. ``pavdrive/codes.py`` holds the same rule for the benches.
 
 We put the floor 0.15 mA above the 3.5 mA limit because the modulation and bias DACs run low at
 slow. With the first rule (floor 3.5 mA, post code 0 giving mod 61 and bias 4) the outstage bench
 measured the laser's low level at 3.455 mA at slow, 0 °C and VANODE 2.755 V. With this rule the same
 corner gets mod 56 and bias 13, and the laser's lowest current in the data phase is 3.607 mA
 (schematic, ``python3 benches/outstage.py --corner slow --vanode 2.755 --temp 0``). At 85 °C it is
-3.744 mA.
+3.744 mA. At fast, 0 °C and VANODE 2.755 V, where the stress row had its least margin, the same
+codes give a largest FinFET stress of 0.7551 V.
 
 Note that in idle the laser carries the forced full modulation plus the bias code. The 13 bias
 codes that post code 0 needs therefore lower pad A in idle, to 0.3495 V during the bias ramp at slow,
