@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pavdrive import logicsim  # noqa: E402
-from pavdrive.codes import LOW_MIN_MA, drive_codes, low_level_ma  # noqa: E402
+from pavdrive.codes import (LOW_MIN_MA, MOD_FULL_MA, SPLIT_WORST, SWING_MAX_MA, drive_codes,  # noqa: E402
+                            low_level_ma)
 from pavdrive.stimulus import prbs7  # noqa: E402
 
 # DCC transfer at typical from a 50% pair (benches/blocks/dcc_transfer.sp, schematic): duty of
@@ -152,6 +153,26 @@ def register_cases(cases):
                  f" target 567 mod 63 read back mod {reads[4]} bias {reads[5]}; nominal low levels"
                  f" {lows[0]:.3f} and {lows[1]:.3f} mA at the worst split, {unclamped[0]:.3f} and"
                  f" {unclamped[1]:.3f} mA unclamped")
+
+    # the same writes one at a time with data running, the ports read on every word clock
+    commands = [("w", 0, 5), ("wait", 40), ("w", 4, 0), ("watch", 100), ("w", 2, 252), ("watch", 100),
+                ("w", 3, 23), ("watch", 100)]
+    ports = [reading for reading in logicsim.run_registers(cases.folder / "clamp_in_data", commands)
+             if isinstance(reading, dict)]
+    running = [reading for reading in ports if reading["ready"] and not reading["idle"]]
+    states = []
+    for reading in running:
+        state = (reading["mod"], reading["bias"], reading["tap"])
+        if not states or states[-1] != state:
+            states.append(state)
+    lows = [low_level_ma(*state) for state in states]
+    swings = [state[0] * MOD_FULL_MA / 63 * SPLIT_WORST * (1 - state[2] / 16) for state in states]
+    final = drive_codes(252, 23, 0)
+    passed = (len(running) == len(ports) == 300 and states[-1] == (final[1], final[2], final[3])
+              and min(lows) >= LOW_MIN_MA and max(swings) <= SWING_MAX_MA)
+    cases.record("clamp_in_data", passed,
+                 f"codes (mod, bias, post) in data after each write: {', '.join(map(str, states))};"
+                 f" lowest nominal low level {min(lows):.3f} mA, largest swing {max(swings):.3f} mA")
 
     # every register: reset values, writes, clamps of the wait and the ramp step, read-only ones
     writes = {0: 6, 2: 650, 4: 12, 5: 17, 6: 45, 7: 1, 8: 0, 9: 1234, 10: 1777, 11: 99}

@@ -309,6 +309,12 @@ passes as listed below. The results are from ``signoff sim signoff/pavdrive.toml
      - 2 mA with 4 mA of modulation, and 4.5 mA with full modulation, read back as the rule gives,
        with nominal low levels at or above 3.5 mA
      - 3.741 and 3.708 mA (1.265 and 3.465 mA unclamped)
+   * - clamp in data
+     - post 0, then a 2 mA target, then 4 mA of modulation written one at a time with data running:
+       every state on the ports keeps the nominal low level at or above 3.5 mA and the swing within
+       4.0 mA, and modulation and bias change on the same clock
+     - (63, 0, 3), (56, 13, 0), (25, 49, 0), (23, 52, 0) as (mod, bias, post); lowest 3.699 mA,
+       largest swing 3.618 mA
    * - registers
      - 16 reset values and every write read back, clamps included
      - as expected
@@ -320,7 +326,7 @@ passes as listed below. The results are from ``signoff sim signoff/pavdrive.toml
      - 976 user bits launched from ``clk_word`` come out in order, bit 0 first
      - 0 wrong on both
 
-The bench prints ``failures`` (13 cases, none missed), ``cases``, ``timeout_flagged`` (1) and
+The bench prints ``failures`` (14 cases, none missed), ``cases``, ``timeout_flagged`` (1) and
 ``reset_unknown_outputs`` (0). The test bug ``tests/faults/swap_never_raised.patch`` keeps
 ``det_swap`` low, so both searches end on the same code. It fails the two offset cases (residuals
 of +1.296% and −1.730%) and is caught by ``logic_failures``.

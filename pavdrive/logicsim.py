@@ -229,8 +229,9 @@ def train_on_table(folder, oracle, settle_wait, registers=None, line_bits=0, max
 
 
 def run_registers(folder, commands):
-    """Register accesses on the logic alone: ("w", address, value), ("r", address), ("wait", clocks)
-    and ("ports",). Returns the reads as (address, value) and the port readings as dicts, in order.
+    """Register accesses on the logic alone: ("w", address, value), ("r", address), ("wait", clocks),
+    ("ports",) and ("watch", clocks), which reads the ports on every word clock. Returns the reads as
+    (address, value) and the port readings as dicts, in order.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -245,6 +246,8 @@ def run_registers(folder, commands):
             lines.append(f"wait 0 {values[0]}")
         elif kind == "ports" and not values:
             lines.append("ports 0 0")
+        elif kind == "watch" and len(values) == 1 and values[0] > 0:
+            lines.append(f"watch 0 {values[0]}")
         else:
             raise ValueError(f"register command {command!r} is not valid")
     script = folder / "script.txt"
@@ -269,6 +272,7 @@ def run_registers(folder, commands):
         elif ports:
             results.append(dict(zip(("bias", "mod", "tap", "idle", "ready"), map(int, ports.groups()))))
     expected = sum(1 for command in commands if command[0] in ("r", "ports"))
+    expected += sum(command[1] for command in commands if command[0] == "watch")
     if len(results) != expected:
         raise LogicSimError(f"{len(results)} of {expected} register results came back, see {folder / 'run.log'}")
     return results

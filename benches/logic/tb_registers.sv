@@ -52,6 +52,12 @@ module tb_registers;
         @(negedge clk_word);
         $display("ports bias %0d mod %0d tap %0d idle %b ready %b", bias_code, mod_code, post_code,
                  tx_idle, ready);
+      end else if (command == "watch") begin
+        repeat (value) begin
+          @(negedge clk_word);
+          $display("ports bias %0d mod %0d tap %0d idle %b ready %b", bias_code, mod_code, post_code,
+                   tx_idle, ready);
+        end
       end else $fatal(1, "tb_registers: unknown command '%s'", command);
     end
     $display("end");
