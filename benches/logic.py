@@ -167,8 +167,9 @@ def register_cases(cases):
             states.append(state)
     lows = [low_level_ma(*state) for state in states]
     swings = [state[0] * MOD_FULL_MA / 63 * SPLIT_WORST * (1 - state[2] / 16) for state in states]
-    final = drive_codes(252, 23, 0)
-    passed = (len(running) == len(ports) == 300 and states[-1] == (final[1], final[2], final[3])
+    # a code that moved a clock before the others would show as a state of its own
+    expected = [drive_codes(*request)[1:] for request in ((693, 63, 3), (693, 63, 0), (252, 63, 0), (252, 23, 0))]
+    passed = (len(running) == len(ports) == 300 and states == expected
               and min(lows) >= LOW_MIN_MA and max(swings) <= SWING_MAX_MA)
     cases.record("clamp_in_data", passed,
                  f"codes (mod, bias, post) in data after each write: {', '.join(map(str, states))};"
