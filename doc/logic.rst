@@ -178,8 +178,9 @@ codes give a largest FinFET stress of 0.7551 V.
 
 Note that in idle the laser carries the forced full modulation plus the bias code. The 13 bias
 codes that post code 0 needs therefore lower pad A in idle, to 0.3495 V during the bias ramp at slow,
-85 °C and VANODE 2.755 V (0.3564 V at 0 °C), at the edge of the stack's 0.35 V window, with the
-largest FinFET stress at 0.679 V. The logic does not limit the bias code in idle, so a low
+85 °C and VANODE 2.755 V (0.3564 V at 0 °C) and to 0.3350 V at fast, 85 °C and 2.755 V (0.3831 V
+before the ramp), under the stack's 0.35 V window. The largest FinFET stress in these runs is
+0.679 V at slow and 0.7530 V at fast. The logic does not limit the bias code in idle, so a low
 modulation request at a high target, which needs a large bias code, raises the idle current further.
 
 Some examples at a 5.5 mA target: post code 3 (the lane's default) keeps mod 63 and bias 0, post 1
