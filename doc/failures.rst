@@ -247,3 +247,24 @@ Eye centred on a UI boundary
    On a flat-topped eye the trial centres tied on height, so a trial whose UI boundary cut the
    open eye could win. The trial with the widest eye now wins and the eye is folded again about
    its middle.
+
+Logic
+-----
+
+Laser low level under its floor at the first clamp rule
+   The first rule held the nominal low level at exactly 3.5 mA (post code 0 gave mod 61 and
+   bias 4, nominally 3.545 mA), but the outstage bench measured 3.455 mA at slow, 0 C and VANODE
+   2.755 V, because both DACs run a few percent low there (0.0449 mA a bias LSB against 0.0476).
+   The clamp now keeps the nominal low level at 3.651 mA after the bias code is rounded, which
+   gives mod 56 and bias 13 at 5.5 mA and post code 0, and the outstage bench measures 3.607 mA.
+
+Clamp path too slow for the word clock
+   A first timing estimate with slow cells and no wires put the clamp and bias arithmetic 739 ps
+   over the 1 ns word clock. Each search step now spends three word clocks on the code update, so
+   the arithmetic has three cycles and the codes reach their ports within 84 word clocks of a
+   register write.
+
+Reset test refused on its own result line
+   The simulation wrapper first looked for "error" anywhere in the log, and the reset test's
+   result line reads "user_data rising errors 0". It now looks for the simulator's own ERROR and
+   FATAL lines and its exit status.
