@@ -262,22 +262,23 @@ T {37 fins against 32 x 96 sets 11 mA at code 63 at typical} 790 160 0 0 0.2 0.2
 C {cap.sym} 950 200 0 0 {name=C1 value=4p}
 C {lab_pin.sym} 950 170 0 1 {name=l197 lab=vtail}
 C {lab_pin.sym} 950 230 0 1 {name=l198 lab=vss}
-C {pfet.sym} 1300 50 0 0 {name=N45 model=pmos_lvt nfin=2 m=10}
+C {pfet.sym} 1300 50 0 0 {name=N45 model=pmos_lvt nfin=2 m=200}
 C {lab_pin.sym} 1320 20 0 1 {name=l199 lab=vbias_mid}
 C {lab_pin.sym} 1280 50 0 0 {name=l200 lab=pref}
 C {lab_pin.sym} 1320 80 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 1320 50 0 1 {name=l202 lab=vdd}
-C {pfet.sym} 1300 170 0 0 {name=N46 model=pmos_lvt nfin=2 m=10}
+C {pfet.sym} 1300 170 0 0 {name=N46 model=pmos_lvt nfin=2 m=200}
 C {lab_pin.sym} 1320 140 0 1 {name=l203 lab=vbias}
 C {lab_pin.sym} 1280 170 0 0 {name=l204 lab=pref}
 C {lab_pin.sym} 1320 200 0 1 {name=l205 lab=vbias_mid}
 C {lab_pin.sym} 1320 170 0 1 {name=l206 lab=vdd}
-C {nfet.sym} 1600 170 0 0 {name=N47 model=nmos_lvt nfin=3 m=1}
+C {nfet.sym} 1600 170 0 0 {name=N47 model=nmos_lvt nfin=3 m=20}
 C {lab_pin.sym} 1620 140 0 1 {name=l207 lab=vbias}
 C {lab_pin.sym} 1580 170 0 0 {name=l208 lab=vbias}
 C {lab_pin.sym} 1620 200 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1620 170 0 1 {name=l210 lab=vss}
-T {predriver tail copy} 1690 160 0 0 0.2 0.2 {}
+T {predriver tail copy, 400 uA in 60 fins: the density of the 12-fin slice tails, so vbias is unchanged} 1690 160 0 0 0.2 0.2 {}
+T {the 32 gate_data nodes take about 60 fC from vbias at idle release. At 400 uA vbias recovers in 0.4 ns at slow, against 7 ns at 20 uA} 1690 180 0 0 0.2 0.2 {}
 C {cap.sym} 1800 170 0 0 {name=C2 value=1p}
 C {lab_pin.sym} 1800 140 0 1 {name=l211 lab=vbias}
 C {lab_pin.sym} 1800 200 0 1 {name=l212 lab=vss}
