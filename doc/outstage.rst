@@ -51,11 +51,12 @@ picoseconds, its step couples through the input pair into ``outn``, which alread
 (0.785 V at fast, 0 °C and VANODE 2.755 V in the outstage bench). The data-tail switch-off (N6)
 and the tail's park device (N11) are therefore one unit whatever ``mult``, so the tail moves
 slowly, and ``gate_data`` carries 4 fF a slice, so that data edges moving the parked tail cannot
-kick it below ground through the one weak switch. In the clean-clone sign-off run the outstage
-bench's worst device over both rails and both temperatures is 0.717 V at typical, 0.767 V at slow
-and 0.755 V at fast. The slow eye fell from 1.908 mA to 1.808 mA with the capacitors in the same
-run; the charge they draw from ``vbias`` at the release of idle is the likely cause, not yet
-confirmed by a run.
+kick it below ground through the one weak switch.
+
+At the release of idle every slice connects ``gate_data`` to ``vbias``, and the 32 slices take
+about 60 fC from it (4 fF and the 12-fin tail gate each, charged to 0.378 V at slow). The DAC's
+``vbias`` diode must put that charge back before the first bits count, so its current is set by
+this recovery rather than by the tails it copies (see Current DACs).
 
 Current DACs
 ------------
@@ -64,6 +65,46 @@ The modulation DAC (``idac_mod``) takes the bench's 100 µA reference into a sta
 mirrors 20 µA into a pmos diode, and switches binary pmos legs (2 µA LSB) into the ``vtail``
 diode. The ``vtail`` diode is two stacked 37-fin lvt devices against the 32 × 96 fins of the
 segment tails, which sets the full scale. The legs are forced on by ``idle``.
+
+The predriver tails take ``vbias`` from a diode of 20 × 3 lvt fins, fed 400 µA by a 20:1 pmos
+mirror from the 20 µA diode. This is the current density of the 12-fin slice tails, so ``vbias``
+and the tail currents are those of the first cut with a 3-fin diode at 20 µA. The extra current
+buys transconductance. At the release of idle the slices' ``gate_data`` nodes pull ``vbias``
+down, and the diode alone brings it back (the 1 pF on ``vbias`` stays, against data kicks). The
+slow block testbench (``out_tran.sp`` at slow, run to 12 ns, schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``vbias`` diode
+     - Idle (V)
+     - Lowest (V)
+     - At 3.5 ns (V)
+     - At 6 ns (V)
+     - Eye, 3 to 9.25 ns (mA)
+   * - 3 fins, 20 µA
+     - 0.3778
+     - 0.3333
+     - 0.3389
+     - 0.3506
+     - 2.086
+   * - 30 fins, 200 µA
+     - 0.3780
+     - 0.3442
+     - 0.3711
+     - 0.3778
+     - 2.162
+   * - 60 fins, 400 µA
+     - 0.3780
+     - 0.3507
+     - 0.3767
+     - 0.3780
+     - 2.170
+
+Idle is released at 2 ns, and the lane starts comparing at 3.5 ns. At 20 µA ``vbias`` recovers
+with a time constant of about 7 ns, so the lane's first 10 ns of bits ran with short predriver
+tails. At 400 µA the time constant is about 0.4 ns and ``vbias`` is 0.35% low at 3.5 ns. The
+extra 380 µA costs 0.25 mW from VDD at slow.
 
 Every mirror in this chain sees a lower drain voltage on its output than on its diode at the
 slow corner (VDD 0.665 V, high thresholds), and a higher one at the fast corner, and the current
@@ -146,6 +187,42 @@ fast, transients included, read from the raw files of the lane runs below. The c
 fast is the 1-fin device that holds the idle tail's gate low in the group of 1, whose gate-drain
 pair sees VDD plus the kick from the idle tail's drain.
 
+The outstage bench (``python3 benches/outstage.py --corner CORNER --vanode V --temp T``, schematic,
+with the 400 µA ``vbias`` diode) gives these worst pairs at the two corners where stress is tight:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VANODE, temperature
+     - Worst pair (V)
+     - Device
+   * - slow, 2.755 V, 0 °C
+     - 0.6810
+     - ``xsel_1.n14`` (Vds), idle
+   * - slow, 2.755 V, 85 °C
+     - 0.6802
+     - ``xsel_1.n14`` (Vds), idle
+   * - slow, 3.045 V, 0 °C
+     - 0.7590
+     - ``xseg_main.n4`` (Vgd), reset and idle
+   * - slow, 3.045 V, 85 °C
+     - 0.7681
+     - ``xseg_main.n4`` (Vgd), reset and idle
+   * - fast, 2.755 V, 0 °C
+     - 0.7551
+     - ``xsel_8.n1`` (Vgd), data
+   * - fast, 2.755 V, 85 °C
+     - 0.7541
+     - ``xsel_1.n14`` (Vds), idle
+   * - fast, 3.045 V, 0 °C
+     - 0.7551
+     - ``xsel_8.n1`` (Vgd), data
+
+The tightest case is a DC level. In reset and idle, ``xseg_main.n4`` is the B-side switch of the
+main group, held off by the predriver's idle low level while pad B sits at its highest. With the
+old 20 µA diode the same case read 0.7668 V. The new diode sits 0.2 mV higher, which lowers the
+idle level of ``gn_main`` by 0.7 mV.
+
 Pad capacitance budget
 ----------------------
 
@@ -224,6 +301,14 @@ sources, but no run has isolated it. Three lane attempts with successive DAC des
 1.907 and 1.924 mA. The last of them still had a 128-fin second cascode in the bias DAC, which
 compressed the bias DAC at slow. The 256-fin device of the final design costs 0.9% of the lane
 eye.
+
+With the 400 µA ``vbias`` diode the same lane at slow
+(``python3 benches/lane.py --corner slow``, 317 bits compared, no error) gives a 1.905 mA eye,
+0.720 UI wide. Before the change it gave 1.808 mA. Split at 13.5 ns with the same sampling phase,
+the two halves of the compare window give 1.908 and 1.934 mA (1.808 and 1.924 mA before). The
+remaining shortfall of 0.095 mA is therefore mostly in the settled eye. The small gap between the
+halves follows ``vtail``, which steps up by about 0.9 mV at the release of idle and settles with
+a time constant of about 5 ns.
 
 A short lane run at fast (``python3 benches/lane.py --corner fast --bits 20``, 38 bits compared, no
 error) gives a 2.35 mA eye and serves the stress figure of the stage above.
