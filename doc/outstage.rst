@@ -66,12 +66,25 @@ mirrors 20 µA into a pmos diode, and switches binary pmos legs (2 µA LSB) into
 diode. The ``vtail`` diode is two stacked 37-fin lvt devices against the 32 × 96 fins of the
 segment tails, which sets the full scale. The legs are forced on by ``idle``.
 
+Every mirror in this chain sees a lower drain voltage on its output than on its diode at the
+slow corner (VDD 0.665 V, high thresholds), and a higher one at the fast corner, and the current
+of a 20 nm device follows its drain voltage. The largest single step is at the segment tail,
+whose drain is VDD less the switch's gate-source voltage, while the ``vtail`` diode's drain is its
+own gate voltage. Two changes narrow the spread. The 36-fin switches lift the tail node at slow.
+An 8-fin slvt device with its gate on VDD sits between the ``vtail`` node and the diode's drain,
+as a replica of an on switch, so the diode's drain follows VDD the way the segment tail does. At
+slow it pulls the diode's drain well below the tail's, which over-corrects the last mirror by
+about as much as the first two lose. The correction is steep below this size (a 6-fin replica
+already puts the slow full scale 9% above typical), so we keep 8 fins. A taller tail stack was
+also tried, and it made the spread worse because it runs out of headroom at the tail's drain
+voltage.
+
 The predriver tails take ``vbias`` from a diode of 20 × 3 lvt fins, fed 400 µA by a 20:1 pmos
 mirror from the 20 µA diode. This is the current density of the 12-fin slice tails, so ``vbias``
 and the tail currents are those of the first cut with a 3-fin diode at 20 µA. The extra current
 buys transconductance. At the release of idle the slices' ``gate_data`` nodes pull ``vbias``
 down, and the diode alone brings it back (the 1 pF on ``vbias`` stays, against data kicks). The
-slow block testbench (``out_tran.sp`` at slow, run to 12 ns, schematic) gives:
+block testbench ``benches/blocks/out_tran.sp``, set to slow and run to 12 ns, gives (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -105,19 +118,6 @@ Idle is released at 2 ns, and the lane starts comparing at 3.5 ns. At 20 µA ``v
 with a time constant of about 7 ns, so the lane's first 10 ns of bits ran with short predriver
 tails. At 400 µA the time constant is about 0.4 ns and ``vbias`` is 0.35% low at 3.5 ns. The
 extra 380 µA costs 0.25 mW from VDD at slow.
-
-Every mirror in this chain sees a lower drain voltage on its output than on its diode at the
-slow corner (VDD 0.665 V, high thresholds), and a higher one at the fast corner, and the current
-of a 20 nm device follows its drain voltage. The largest single step is at the segment tail,
-whose drain is VDD less the switch's gate-source voltage, while the ``vtail`` diode's drain is its
-own gate voltage. Two changes narrow the spread. The 36-fin switches lift the tail node at slow.
-An 8-fin slvt device with its gate on VDD sits between the ``vtail`` node and the diode's drain,
-as a replica of an on switch, so the diode's drain follows VDD the way the segment tail does. At
-slow it pulls the diode's drain well below the tail's, which over-corrects the last mirror by
-about as much as the first two lose. The correction is steep below this size (a 6-fin replica
-already puts the slow full scale 9% above typical), so we keep 8 fins. A taller tail stack was
-also tried, and it made the spread worse because it runs out of headroom at the tail's drain
-voltage.
 
 The bias DAC (``idac_bias``) sinks 0 to 3 mA from each pad (47.6 µA LSB) through two cascodes: a
 256-fin slvt device gated by ``vcasc`` on the pad and a 256-fin lvt device gated by VDD below it.
