@@ -270,19 +270,19 @@ post one UI behind main, into the far-end model, and reads the junction eye over
      - Laser in idle (mA)
      - Pad A range (V)
    * - slow
-     - 2.178
+     - 2.170
      - 5.44
      - 7.20
      - 0.40 to 0.90
    * - typical
-     - 2.267
+     - 2.265
      - 5.50
      - 7.31
      - 0.53 to 1.02
    * - fast
-     - 2.334
-     - 5.73
-     - 7.45
+     - 2.336
+     - 5.72
+     - 7.44
      - 0.65 to 1.12
 
 The modulation DAC's full scale at code 63 with both pads at 1.0 V
