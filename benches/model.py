@@ -1,0 +1,599 @@
+#!/usr/bin/env python3
+"""Block runs at the corner, the logic trained on the real-number model, and the jitter estimate."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from pavdrive import budget, simulate  # noqa: E402
+from pavdrive import stimulus  # noqa: E402
+from pavdrive.measure import MeasureError, bits as measure_bits, duty, eye, raw as measure_raw  # noqa: E402
+from pavdrive.measure import response  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 4 * UI
+WORD_CLOCK = 1e-9
+EDGE = 15e-12
+SOURCE_OHMS = 100
+TIE_OHMS = 1000
+STEP = 1e-12
+
+# DCC duty at these codes, linear between them
+DCC_CODES = (0, 16, 28, 32, 36, 48, 63)
+DCC_RUN = 1.1e-9
+
+# filter: settled at 45/55 from its initial condition, stepped to 55/45
+DUTY_LOW = 0.45
+DUTY_HIGH = 0.55
+FILTER_STEP_AT = 3e-9
+FILTER_STOP = 33e-9
+RIPPLE_WINDOW = (2e-9, 3e-9)
+SETTLE_FRACTION = 1 / 32
+
+# comparator: one decision from the operating point, as in the block bench
+CLOCK_RISE = 0.2e-9
+CLOCK_HIGH = 1.0e-9
+DECISION_STOP = 1.4e-9
+HELD_UNTIL = CLOCK_RISE + 1.9 * CLOCK_HIGH
+OFFSET_RANGE = 0.040
+OFFSET_STEPS = 10
+SMALL_INPUT = 1e-3
+
+# output stage: idle, then a lone one in zeros and a lone zero in ones, then PRBS7 as a check
+IDLE_RELEASE_BITS = 32
+SETTLE_BITS = 48
+SPAN_BITS = 32
+CHECK_BITS = 80
+STEPS = 50
+LEVEL_BITS = 8
+JUNCTION = "i(v.xfe.xlaser.vjunc)"
+STAGE_OPTIONS = "klu method=gear rshunt=1e9"
+
+SETTLE_WAIT_MAX = 255
+TRAIN_LIMIT = 0xFFFF
+MODEL_BITS = 400
+MODEL_SKIP_BITS = SPAN_BITS
+
+
+class BenchError(Exception):
+    pass
+
+
+def code_levels(prefix, value, width=6):
+    return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
+
+
+def includes(setup, *extra):
+    files = [setup.header, setup.netlist, *extra]
+    return [f".include {path}" for path in files]
+
+
+def clock(name, node, rise, low="0", high="{vdd}", duty_fraction=0.5, period=PERIOD):
+    """A clock behind the source impedance, its rising 50% point at rise."""
+    delay = (rise - EDGE / 2) % period
+    return (f"V{name} {node}_source 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g}"
+            f" {duty_fraction * period - EDGE:.6g} {period:.6g})\n"
+            f"R{name} {node}_source {node} {SOURCE_OHMS}")
+
+
+def checked_run(deck_path, text, raw=None):
+    deck_path.parent.mkdir(parents=True, exist_ok=True)
+    deck_path.write_text(text)
+    log, cpu = simulate.run(deck_path, raw)
+    return log, cpu
+
+
+def needs_subckts(netlist, names):
+    text = Path(netlist).read_text()
+    missing = [name for name in names if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
+    if missing:
+        raise BenchError(f"{netlist} has no subckt {', '.join(missing)}")
+
+
+# DCC
+
+def dcc_deck(setup, codes):
+    """The I pair as in the lane: P0 and P180 through their buffers into one DCC and its loads."""
+    lines = ["model bench: DCC output duty at the codes of the table", "",
+             *includes(setup, ROOT / "benches" / "blocks" / "clk_load.sp"),
+             ".param wire_scale=1", "", "Vvdd vdd 0 {vdd}", "",
+             "* 50% phases, 15 ps edges behind 100 ohm",
+             clock("phase0", "p0_in", 0), clock("phase180", "p180_in", 2 * UI), "",
+             "* code from 1 kohm logic outputs"]
+    for node, _ in code_levels("dcc", 0):
+        lines += [f"V{node} {node}_source 0 0", f"R{node} {node}_source {node} {TIE_OHMS}"]
+    codes_ports = " ".join(node for node, _ in code_levels("dcc", 0))
+    lines += ["", "Xbuf0 p0_in p0_buf vdd 0 clkbuf", "Xbuf180 p180_in p180_buf vdd 0 clkbuf",
+              f"Xdcc p0_buf p180_buf p0 p180 {codes_ports} vdd 0 dcc",
+              "* serializer clock load on both phases",
+              "Xload_p0 p0 vdd 0 clk_load", "Xload_p180 p180 vdd 0 clk_load",
+              "", ".control", "let half = @vvdd[dc] / 2"]
+    for code in codes:
+        for node, level in code_levels("dcc", code):
+            lines.append(f"alter v{node} dc = {level} * @vvdd[dc]")
+        # sentinels, because a failed meas keeps the value it had before
+        lines += [f"tran {STEP:.6g} {DCC_RUN:.6g} 0 {STEP:.6g}",
+                  "let rise = -1", "let fall = -1",
+                  "meas tran rise when v(p0)=half rise=3",
+                  "meas tran fall when v(p0)=half fall=3",
+                  f"echo dcc {code} $&rise $&fall", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def high_fraction(rise, fall):
+    if rise <= 0 or fall <= 0:
+        raise BenchError("a DCC edge was not found")
+    high = (fall - rise) % PERIOD
+    return high / PERIOD
+
+
+def measure_dcc(setup):
+    log, cpu = checked_run(setup.folder / "dcc" / "dcc.sp", dcc_deck(setup, DCC_CODES))
+    found = {int(code): [float(value) for value in values.split()]
+             for code, values in re.findall(r"(?m)^dcc (\d+) (.+)$", log)}
+    if sorted(found) != sorted(DCC_CODES):
+        raise BenchError(f"the DCC run printed codes {sorted(found)}, not {list(DCC_CODES)}")
+    points = [high_fraction(*found[code]) for code in DCC_CODES]
+    table = response.table_from_points(DCC_CODES, points)
+    if min(table[code + 1] - table[code] for code in range(63)) <= 0:
+        raise BenchError("the measured DCC duty does not rise with the code")
+    # The Q pair is the same cell behind the same buffers and loads, so it shares the I pair's table.
+    return {"i": table, "q": list(table)}, cpu
+
+
+# Duty detector
+
+def filter_deck(setup):
+    """A 4 GHz pair stepping from 45/55 to 55/45 into the filter, comparator idle as its load."""
+    extra = DUTY_HIGH - DUTY_LOW
+    start = FILTER_STEP_AT + DUTY_LOW * PERIOD
+    vdd = setup.vdd
+
+    def pulse(name, plus, minus, low, high, delay, width):
+        return (f"V{name} {plus} {minus} PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g}"
+                f" {width:.6g} {PERIOD:.6g})")
+
+    # A second source in series adds the extra high time right behind each fall, from the step
+    # on, so the pair keeps its 15 ps edges through the change.
+    lines = ["model bench: duty filter step", "", *includes(setup), ".param wire_scale=1", "",
+             "Vvdd vdd 0 {vdd}", "",
+             pulse("ckp_base", "ckp_join", "0", 0, "{vdd}", 0, DUTY_LOW * PERIOD - EDGE),
+             pulse("ckp_extra", "ckp_source", "ckp_join", 0, "{vdd}", start, extra * PERIOD - EDGE),
+             f"Rckp ckp_source ckp {SOURCE_OHMS}",
+             pulse("ckn_base", "ckn_join", "0", "{vdd}", 0, 0, DUTY_LOW * PERIOD - EDGE),
+             pulse("ckn_extra", "ckn_source", "ckn_join", 0, "{-vdd}", start, extra * PERIOD - EDGE),
+             f"Rckn ckn_source ckn {SOURCE_OHMS}", "",
+             "* comparator in precharge, as between decisions",
+             "Vclk clk_source 0 0", f"Rclk clk_source clk {SOURCE_OHMS}",
+             "Vswap swap_source 0 0", f"Rswap swap_source swap {SOURCE_OHMS}", "",
+             "Xfilter ckp ckn avgp avgn 0 dutyfilt",
+             "Xcomparator avgp avgn swap clk out vdd 0 dutycmp", "",
+             f".ic v(xfilter.midp)={vdd * DUTY_LOW:.6g} v(avgp)={vdd * DUTY_LOW:.6g}"
+             f" v(xfilter.midn)={vdd * (1 - DUTY_LOW):.6g} v(avgn)={vdd * (1 - DUTY_LOW):.6g}",
+             ".save v(avgp) v(avgn)",
+             f".tran {STEP:.6g} {FILTER_STOP:.6g} 0 {2 * STEP:.6g}", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_filter(setup):
+    folder = setup.folder / "filter"
+    raw_path = folder / "filter.raw"
+    _, cpu = checked_run(folder / "filter.sp", filter_deck(setup), raw_path)
+    raw = measure_raw.read(raw_path)
+    time = raw.time
+    if time[-1] < FILTER_STOP * 0.999:
+        raise BenchError(f"the filter run stopped at {time[-1]:.4g} s")
+    difference = raw.vector("v(avgp)") - raw.vector("v(avgn)")
+    before = (2 * DUTY_LOW - 1) * setup.vdd
+    after = (2 * DUTY_HIGH - 1) * setup.vdd
+    step_time = FILTER_STEP_AT + DUTY_LOW * PERIOD
+    tau1, tau2, misfit = response.fit_two_poles(time, difference, step_time, before, after)
+    ripple = duty.peak_to_peak(time, difference, *RIPPLE_WINDOW, detrend=True)
+    settling = response.settling_from_poles(tau1, tau2, SETTLE_FRACTION)
+    return dict(tau1=tau1, tau2=tau2, misfit=misfit, ripple=ripple, settling=settling), cpu
+
+
+def comparator_deck(setup, difference, held=None, stop=DECISION_STOP, saves=("v(out)", "v(clk)")):
+    """The comparator behind the filter, its inputs at VDD/2 plus and minus half the difference."""
+    # Gear, because the trapezoidal rule stalls at the swap edge at one crossed corner.
+    lines = ["model bench: comparator decision", "", ".options seed=1", *includes(setup),
+             ".param wire_scale=1", ".options method=gear", "", "Vvdd vdd 0 {vdd}",
+             f"Vinp inp_source 0 {{vdd/2+{difference / 2:.9g}}}",
+             f"Vinn inn_source 0 {{vdd/2-{difference / 2:.9g}}}",
+             f"Rinp inp_source ckp {SOURCE_OHMS}", f"Rinn inn_source ckn {SOURCE_OHMS}",
+             "Xfilter ckp ckn avgp avgn 0 dutyfilt",
+             f"Vclk clk_source 0 PULSE(0 {{vdd}} {CLOCK_RISE - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g}"
+             f" {CLOCK_HIGH - EDGE:.6g} {2 * CLOCK_HIGH:.6g})",
+             "Vswap swap_source 0 0",
+             f"Rclk clk_source clk {SOURCE_OHMS}", f"Rswap swap_source swap {SOURCE_OHMS}",
+             "Xcomparator avgp avgn swap clk out vdd 0 dutycmp", ""]
+    if held is not None:
+        lines.append(f".ic v(xcomparator.hold)={'{vdd}' if held else 0}"
+                     f" v(xcomparator.hold_b)={0 if held else '{vdd}'}")
+    lines += [".save " + " ".join(saves), f".tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_comparator(setup):
+    folder = setup.folder / "comparator"
+    cpu = 0.0
+    runs = iter(range(1000))
+
+    def decide(difference):
+        nonlocal cpu
+        place = folder / f"decision{next(runs)}"
+        _, seconds = checked_run(place / "run.sp", comparator_deck(setup, difference), place / "run.raw")
+        cpu += seconds
+        raw = measure_raw.read(place / "run.raw")
+        if raw.time[-1] < DECISION_STOP * 0.999:
+            raise BenchError(f"{place}: the run stopped early")
+        level = raw.vector("v(out)")[-1]
+        if level > 0.9 * setup.vdd:
+            return True
+        if level < 0.1 * setup.vdd:
+            return False
+        raise BenchError(f"{place}: out at {level:.3f} V is no logic level")
+
+    offset = duty.threshold(decide, -OFFSET_RANGE, OFFSET_RANGE, OFFSET_STEPS)
+
+    delays = []
+    for difference in (SMALL_INPUT, -SMALL_INPUT):
+        held = difference < 0
+        place = folder / ("delay_falling" if held else "delay_rising")
+        _, seconds = checked_run(place / "run.sp", comparator_deck(setup, difference, held=held, stop=HELD_UNTIL),
+                                 place / "run.raw")
+        cpu += seconds
+        raw = measure_raw.read(place / "run.raw")
+        delays.append(duty.delay(raw.time, raw.vector("v(clk)"), raw.vector("v(out)"), setup.vdd / 2,
+                                 True, not held))
+    return dict(offset=offset, decision=max(delays)), cpu
+
+
+# Output stage and far end
+
+def stage_sources(codes, data_bits, idle_release):
+    """Data from 100 ohm sources (post one UI behind main), idle and codes from 1 kohm ties."""
+    lines = ["* data from the muxes, post one UI behind main"]
+    for node, delay, invert in (("main", 0, False), ("mainb", 0, True), ("post", 1, False), ("postb", 1, True)):
+        levels = [0] * (delay + 1) + list(data_bits)
+        source = stimulus.pwl(levels, UI, UI, EDGE, 0, "{vdd}", invert=invert)
+        lines += [f"Vdata_{node} {node}_source 0 {source}", f"Rdata_{node} {node}_source {node} {SOURCE_OHMS}"]
+    lines += ["* idle, then data",
+              f"Vidle idle_source 0 PWL(0 {{vdd}} {idle_release - EDGE / 2:.6g} {{vdd}}"
+              f" {idle_release + EDGE / 2:.6g} 0)",
+              f"Ridle idle_source idle {TIE_OHMS}", "* static codes"]
+    for name, width in (("mod", 6), ("bias", 6), ("tap", 4)):
+        for node, level in code_levels(name, codes[name], width):
+            lines.append(f"Rtie_{node} {node} {'vdd' if level else '0'} {TIE_OHMS}")
+    return lines
+
+
+STAGE_PORTS = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2 bias1 bias0"
+               " tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0")
+
+
+def pulse_pattern():
+    """Line bits of the pulse run and the places of its parts, in UI from time 0."""
+    lone_one = IDLE_RELEASE_BITS + SETTLE_BITS
+    ones_from = lone_one + 1 + SPAN_BITS
+    lone_zero = ones_from + SETTLE_BITS
+    check_from = lone_zero + 1 + SPAN_BITS
+    check = stimulus.prbs7(CHECK_BITS)
+    bits = ([0] * lone_one + [1] + [0] * SPAN_BITS + [1] * SETTLE_BITS + [0] + [1] * SPAN_BITS
+            + check + [0] * 4)
+    return bits, dict(lone_one=lone_one, ones_from=ones_from, lone_zero=lone_zero, check_from=check_from,
+                      check=check)
+
+
+def stage_deck(setup, codes, bits):
+    lines = ["model bench: output stage pulse response through the far end", "",
+             *includes(setup, ROOT / "lane" / "outstage.sp", ROOT / "benches" / "farend.sp"),
+             ".param wire_scale=1", f".options {STAGE_OPTIONS}",
+             ".nodeset v(pada)=0.9 v(padb)=1.1 v(xfe.cathode)=0.95 v(xfe.replica_cathode)=1.15", "",
+             "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", ""]
+    lines += stage_sources(codes, bits, IDLE_RELEASE_BITS * UI)
+    lines += ["", f"xout {STAGE_PORTS} outstage", "xfe pada padb vanode farend", "",
+              f".save {JUNCTION} v(pada) v(padb)",
+              f".tran {STEP:.6g} {len(bits) * UI:.6g} 0 {STEP:.6g}", ".end", ""]
+    return "\n".join(lines)
+
+
+def level(time, signal, last_bit):
+    """Mean over the LEVEL_BITS whole UIs that end at last_bit."""
+    return duty.mean(time, signal, (last_bit - LEVEL_BITS) * UI, last_bit * UI)
+
+
+def measure_pulse(setup, codes):
+    bits, places = pulse_pattern()
+    folder = setup.folder / "pulse"
+    raw_path = folder / "pulse.raw"
+    _, cpu = checked_run(folder / "pulse.sp", stage_deck(setup, codes, bits), raw_path)
+    raw = measure_raw.read(raw_path)
+    time = raw.time
+    if time[-1] < len(bits) * UI * 0.999:
+        raise BenchError(f"the pulse run stopped at {time[-1]:.4g} s")
+    junction = raw.vector(JUNCTION) * 1e3
+
+    zeros = level(time, junction, places["lone_one"])
+    ones = level(time, junction, places["lone_zero"])
+    one = response.pulse_response(time, junction, places["lone_one"] * UI, UI, SPAN_BITS, STEPS, zeros)
+    zero = response.pulse_response(time, junction, places["lone_zero"] * UI, UI, SPAN_BITS, STEPS, ones, -1)
+
+    # The lone one and the lone zero are averaged, which takes out the laser diode's curvature to
+    # first order, and the baseline puts the model's mean midway between the two settled levels.
+    pulse = (one + zero) / 2
+    baseline = (zeros + ones) / 2 - pulse.sum() / STEPS / 2
+
+    # check against the PRBS7 part of the same run
+    history = bits[:places["check_from"] + CHECK_BITS]
+    model = response.superpose(baseline, pulse, history, STEPS)[places["check_from"] * STEPS:]
+    measured = response.bit_samples(time, junction, places["check_from"] * UI, UI, CHECK_BITS, STEPS)
+    check = dict(rms_ma=float(np.sqrt(np.mean((model - measured) ** 2))),
+                 peak_ma=float(np.max(np.abs(model - measured))))
+    tail = float(np.max(np.abs(pulse[-STEPS:])))
+    return dict(zeros=zeros, ones=ones, pulse=pulse, baseline=baseline, check=check, tail=tail,
+                one_zero_gap=float(np.max(np.abs(one - zero)))), cpu
+
+
+def dac_deck(setup, points):
+    """Both DACs at held pads, every segment on pad A; points are (mod, bias) codes."""
+    lines = ["model bench: DAC currents with the pads held at 1.0 V", "",
+             *includes(setup, ROOT / "lane" / "outstage.sp"), ".param wire_scale=1", "",
+             "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u",
+             "Vmain main_source 0 {vdd}", f"Rmain main_source main {SOURCE_OHMS}",
+             "Vmainb mainb_source 0 0", f"Rmainb mainb_source mainb {SOURCE_OHMS}",
+             "Vpost post 0 0", "Vpostb postb 0 {vdd}", "Vidle idle 0 0",
+             "Vpada pada 0 1.0", "Vpadb padb 0 1.0"]
+    for name in ("mod", "bias"):
+        lines += [f"V{node} {node} 0 0" for node, _ in code_levels(name, 0)]
+    lines += ["", f"Xout {STAGE_PORTS.replace('tap3 tap2 tap1 tap0', '0 0 0 0')} outstage", "", ".control"]
+    for index, (mod, bias) in enumerate(points):
+        for name, value in (("mod", mod), ("bias", bias)):
+            for node, bit in code_levels(name, value):
+                lines.append(f"alter v{node} dc = {bit} * @vvdd[dc]")
+        lines += ["op", f"echo dac {mod} {bias} $&i(vpada) $&i(vpadb)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_dacs(setup, codes):
+    """Each DAC's legs about its loaded code, the other DAC at zero."""
+    points = ([(code, 0) for code in response.neighbour_codes(codes["mod"])]
+              + [(0, code) for code in response.neighbour_codes(codes["bias"])])
+    log, cpu = checked_run(setup.folder / "dac" / "dac.sp", dac_deck(setup, points))
+    found = {}
+    for mod, bias, pad_a, pad_b in re.findall(r"(?m)^dac (\d+) (\d+) (\S+) (\S+)\s*$", log):
+        found[(int(mod), int(bias))] = (-float(pad_a) * 1e3, -float(pad_b) * 1e3)
+    missing = [point for point in points if point not in found]
+    if missing:
+        raise BenchError(f"the DAC run printed no current at {missing}")
+    # Modulation is the total sunk from both pads with the bias DAC at zero. Bias is pad B's
+    # current with the modulation at zero, where every segment steers to pad A.
+    modulation = {code: sum(found[(code, 0)]) for code in response.neighbour_codes(codes["mod"])}
+    bias = {code: found[(0, code)][1] for code in response.neighbour_codes(codes["bias"])}
+    return dict(mod_legs=response.local_legs(modulation, codes["mod"]),
+                bias_legs=response.local_legs(bias, codes["bias"]),
+                mod_at_code=modulation[codes["mod"]], bias_at_code=bias[codes["bias"]]), cpu
+
+
+# Real-number model in Icarus
+
+def model_eye_samples(folder, dacs, pulse, codes, line_bits):
+    """Run model/dac.sv and model/outstage.sv over the line bits; junction samples in mA."""
+    folder.mkdir(parents=True, exist_ok=True)
+    modulation = response.leg_current(*dacs["mod_legs"], codes["mod"])
+    bias = response.leg_current(*dacs["bias_legs"], codes["bias"])
+    pulse_file = folder / "pulse.txt"
+    pulse_file.write_text(f"{pulse['baseline']:.9g} {modulation:.9g} {bias:.9g}\n"
+                          + "\n".join(f"{value:.9g}" for value in pulse["pulse"]) + "\n")
+    bits_file = folder / "line_bits.txt"
+    bits_file.write_text("".join(f"{bit}\n" for bit in line_bits))
+
+    def legs(prefix, zero_and_legs):
+        zero, weights = zero_and_legs
+        return ", ".join([f".ZERO_MA({zero:.9g})"] + [f".LEG{bit}_MA({weight:.9g})"
+                                                    for bit, weight in enumerate(weights)])
+
+    sample = UI / STEPS * 1e12
+    bench = f"""`timescale 1ps/1fs
+module model_bench;
+    logic sample_clk = 1'b0;
+    logic line_bit = 1'b0;
+    logic line [{len(line_bits)}];
+    real modulation_ma, bias_ma, junction_ma;
+    int out;
+
+    dac #({legs('mod', dacs['mod_legs'])}, .FULL_IN_IDLE(1'b1)) modulation_dac (
+        .code(6'd{codes['mod']}), .idle(1'b0), .current_ma(modulation_ma));
+    dac #({legs('bias', dacs['bias_legs'])}) bias_dac (
+        .code(6'd{codes['bias']}), .idle(1'b0), .current_ma(bias_ma));
+    outstage #(.PULSE_FILE("{pulse_file}"), .SPAN({SPAN_BITS}), .STEPS({STEPS})) stage (
+        .sample_clk(sample_clk), .line_bit(line_bit), .modulation_ma(modulation_ma), .bias_ma(bias_ma),
+        .junction_ma(junction_ma));
+
+    initial begin
+        $readmemb("{bits_file}", line);
+        out = $fopen("{folder / 'junction.txt'}", "w");
+        for (int index = 0; index < {len(line_bits)}; index++) begin
+            line_bit = line[index];
+            for (int step = 0; step < {STEPS}; step++) begin
+                #({sample / 2:.6f}) sample_clk = 1'b1;
+                #({sample / 2:.6f}) sample_clk = 1'b0;
+                $fdisplay(out, "%.9f", junction_ma);
+            end
+        end
+        $fclose(out);
+        $finish;
+    end
+endmodule
+"""
+    (folder / "model_bench.sv").write_text(bench)
+    sources = [ROOT / "model" / "dac.sv", ROOT / "model" / "outstage.sv", folder / "model_bench.sv"]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model_bench.vvp"),
+                               *map(str, sources)], capture_output=True, text=True, check=False)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
+    ran = subprocess.run(["vvp", "-n", str(folder / "model_bench.vvp")], capture_output=True, text=True,
+                         check=False, cwd=folder)
+    (folder / "model_bench.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0 or re.search(r"(?m)^(ERROR|FATAL)", ran.stdout + ran.stderr):
+        raise BenchError(f"the model run failed, see {folder / 'model_bench.log'}")
+    samples = np.loadtxt(folder / "junction.txt", ndmin=1)
+    if samples.size != len(line_bits) * STEPS:
+        raise BenchError(f"the model wrote {samples.size} samples, not {len(line_bits) * STEPS}")
+    return samples
+
+
+def model_eye(folder, dacs, pulse, codes, line_bits, first_bit):
+    """Eye of the model's junction current over the line bits from first_bit on."""
+    samples = model_eye_samples(folder, dacs, pulse, codes, line_bits)
+    time = np.arange(samples.size) * (UI / STEPS)
+    start = first_bit * UI
+    sent = list(line_bits[first_bit:])
+    stop = time[-1]
+    result = measure_bits.compare(time, samples, sent, UI, start, max_latency_bits=8)
+    opening = eye.measure(time, samples, UI, start, stop, sent, result.latency_bits, phase_hint=result.phase_ui)
+    return dict(height_ma=opening.height, width_ui=opening.width_ui, errors=result.errors,
+                compared=result.compared, latency=result.latency_bits)
+
+
+# Training on the model
+
+def train(folder, corner_vdd, dcc_tables, detector, comparator, line_bits):
+    from pavdrive import logicsim
+
+    settle_words = math.ceil(detector["settling"] / WORD_CLOCK)
+    settle_wait = min(SETTLE_WAIT_MAX, settle_words)
+    if settle_words > SETTLE_WAIT_MAX:
+        print(f"information: the settling needs {settle_words} word clocks, the wait register holds "
+              f"{SETTLE_WAIT_MAX}")
+    pairs = [logicsim.PairModel(duty=dcc_tables[pair], tau1_ns=detector["tau1"] * 1e9,
+                                tau2_ns=detector["tau2"] * 1e9, ripple_mv=detector["ripple"] * 1e3,
+                                offset_mv=comparator["offset"] * 1e3,
+                                decision_ns=comparator["decision"] * 1e9, vdd=corner_vdd)
+             for pair in ("i", "q")]
+    # The time-out limit is lifted, so a slow filter shows as word clocks and is not cut at the limit.
+    result = logicsim.train(folder, pairs[0], pairs[1], settle_wait,
+                            registers={"train_limit": TRAIN_LIMIT}, line_bits=line_bits)
+    return result, settle_wait
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(simulate.CORNERS), help="own header and netlist; without it "
+                        "the run takes SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
+    parser.add_argument("--outdir", type=Path, help="run folder")
+    parser.add_argument("--lane", action="store_true", help="go on to the whole transistor lane and compare")
+    parser.add_argument("--lane-bits", type=int, default=300, help="bits in the lane's compare window")
+    return parser.parse_args()
+
+
+def main():
+    args = arguments()
+    if args.lane_bits < 20:
+        raise BenchError("the lane's compare window needs at least 20 bits")
+    setup = simulate.setup("model", args.corner, outdir=args.outdir)
+    needs_subckts(setup.netlist, ("clkbuf", "dcc", "dutyfilt", "dutycmp", "tapsel", "predrv", "txseg",
+                                  "idac_mod", "idac_bias", "vcasc", "term"))
+    print(f"corner {setup.corner}, vdd {setup.vdd:g} V, vanode {setup.vanode:g} V, {setup.temp:g} C, "
+          f"schematic netlist {setup.netlist}", flush=True)
+    cpu = {}
+
+    dcc_tables, cpu["dcc"] = measure_dcc(setup)
+    for pair in ("i", "q"):
+        table = dcc_tables[pair]
+        print(f"dcc {pair}: ckp duty {table[0] * 100:.3f}% at code 0, {table[32] * 100:.3f}% at 32, "
+              f"{table[63] * 100:.3f}% at 63 ({len(DCC_CODES)} codes run, linear between)")
+
+    detector, cpu["filter"] = measure_filter(setup)
+    print(f"filter: poles {detector['tau1'] * 1e9:.3f} ns and {detector['tau2'] * 1e9:.3f} ns "
+          f"(rms misfit {detector['misfit'] * 100:.3f}% of the step), settling to 1/32 "
+          f"{detector['settling'] * 1e9:.2f} ns, ripple {detector['ripple'] * 1e3:.4f} mV pp differential")
+
+    comparator, cpu["comparator"] = measure_comparator(setup)
+    print(f"comparator: offset {comparator['offset'] * 1e3:+.3f} mV (no mismatch), decision "
+          f"{comparator['decision'] * 1e9:.4f} ns at 1 mV", flush=True)
+
+    lane_module = None
+    if args.lane:
+        import lane as lane_module
+        line_count = lane_module.bits_needed(args.lane_bits)
+    else:
+        line_count = MODEL_BITS
+    result, settle_wait = train(setup.folder / "logic", setup.vdd, dcc_tables, detector, comparator, line_count)
+    codes = dict(result.codes)
+    print("codes " + ", ".join(f"{name} {value}" for name, value in codes.items()) +
+          f", settling wait {settle_wait} word clocks")
+    print(f"training: straight/swapped {result.straight} / {result.swapped}, time-outs {result.timeout}, "
+          f"ready {result.ready}, residual {result.residual_pct}")
+    if not result.ready:
+        print("information: the logic did not reach ready on the model")
+
+    dacs, cpu["dac"] = measure_dacs(setup, codes)
+    modulation = response.leg_current(*dacs["mod_legs"], codes["mod"])
+    bias = response.leg_current(*dacs["bias_legs"], codes["bias"])
+    print(f"dac: modulation {dacs['mod_at_code']:.4f} mA measured at code {codes['mod']}, {modulation:.4f} mA "
+          f"from the legs; bias {dacs['bias_at_code']:.4f} mA at code {codes['bias']}, {bias:.4f} mA from the legs")
+
+    pulse, cpu["pulse"] = measure_pulse(setup, codes)
+    print(f"pulse: zeros {pulse['zeros']:.4f} mA, ones {pulse['ones']:.4f} mA, peak "
+          f"{pulse['pulse'].max():.4f} mA, last UI within {pulse['tail'] * 1e3:.2f} uA; lone one against lone "
+          f"zero {pulse['one_zero_gap']:.4f} mA at most; superposition against the run's {CHECK_BITS} PRBS7 "
+          f"bits {pulse['check']['rms_ma']:.4f} mA rms, {pulse['check']['peak_ma']:.4f} mA peak", flush=True)
+
+    line_bits = list(result.line_bits)
+    if len(line_bits) < line_count:
+        raise BenchError(f"the logic recorded {len(line_bits)} line bits, not {line_count}")
+    own = model_eye(setup.folder / "model_eye", dacs, pulse, codes, line_bits, MODEL_SKIP_BITS)
+    print(f"model eye over {own['compared']} bits: {own['height_ma']:.4f} mA, {own['width_ui']:.4f} UI, "
+          f"{own['errors']} errors")
+
+    residues = result.residual_pct
+    estimate = budget.estimate(residues["i"], residues["q"], own["width_ui"])
+    for line in budget.report(estimate, residues["i"], residues["q"]):
+        print(line)
+    print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()) +
+          f", ngspice total {sum(cpu.values()):.1f}", flush=True)
+
+    print(f"duty_train_cycles = {result.train_cycles}")
+    print(f"rj_ps_rms = {estimate.rj_ps_rms:.3f}")
+    print(f"tj_1e12_ui = {estimate.total_ui:.4f}")
+
+    if args.lane:
+        compare_lane(lane_module, setup, codes, line_bits, args.lane_bits, dacs, pulse)
+
+
+def compare_lane(lane, setup, codes, line_bits, bits_compared, dacs, pulse):
+    files = lane.lane_files(setup.header, setup.netlist)
+    folder = setup.folder / "lane"
+    folder.mkdir(parents=True, exist_ok=True)
+    figures, window = lane.run_lane(setup.corner, folder, files, codes, line_bits, bits_compared,
+                                    png=folder / f"eye_{setup.corner}.png")
+    sent_from = window["first_sent"]
+    own = model_eye(setup.folder / "model_lane", dacs, pulse, codes, line_bits[:sent_from + len(window["sent"])],
+                    sent_from)
+    print(f"model eye over the lane's bits: {own['height_ma']:.4f} mA, {own['width_ui']:.4f} UI "
+          f"({own['compared']} bits, {own['errors']} errors)")
+    height = 100 * abs(own["height_ma"] - figures["eye_height_ma"]) / figures["eye_height_ma"]
+    width = 100 * abs(own["width_ui"] - figures["eye_width_ui"]) / figures["eye_width_ui"]
+    print(f"eye_height_err_pct = {height:.3f}")
+    print(f"eye_width_err_pct = {width:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Exception, MeasureError) as error:  # every failure must end the bench with a non-zero status
+        message = f"model bench failed: {type(error).__name__}: {error}".replace("=", " is ")
+        print(message, file=sys.stderr)
+        sys.exit(1)
