@@ -570,13 +570,21 @@ def main():
     print(f"tj_1e12_ui = {estimate.total_ui:.4f}")
 
     if args.lane:
-        compare_lane(lane_module, setup, codes, line_bits, args.lane_bits, dacs, pulse)
+        compare_lane(lane_module, setup, codes, line_bits, args.lane_bits, dacs, pulse, bool(args.corner))
 
 
-def compare_lane(lane, setup, codes, line_bits, bits_compared, dacs, pulse):
-    files = lane.lane_files(setup.header, setup.netlist)
+def compare_lane(lane, setup, codes, line_bits, bits_compared, dacs, pulse, own_corner):
     folder = setup.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
+    netlist = setup.netlist
+    if own_corner:
+        # The sign-off netlist carries the kit flop of the 16:8 stage; an own run adds it here.
+        kit = ROOT / "build" / "kit" / f"{lane.FLOP}.sp"
+        if not kit.is_file():
+            raise BenchError(f"missing {kit}: run make kit")
+        netlist = folder / "netlist.spice"
+        netlist.write_text(setup.netlist.read_text() + "\n" + kit.read_text())
+    files = lane.lane_files(setup.header, netlist)
     figures, window = lane.run_lane(setup.corner, folder, files, codes, line_bits, bits_compared,
                                     png=folder / f"eye_{setup.corner}.png")
     sent_from = window["first_sent"]
