@@ -58,6 +58,7 @@ LEVEL_BITS = 8
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
 STAGE_OPTIONS = "klu method=gear rshunt=1e9"
 
+DAC_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SETTLE_WAIT_MAX = 255
 TRAIN_LIMIT = 0xFFFF
 MODEL_BITS = 400
@@ -367,9 +368,10 @@ def dac_deck(setup, points):
 
 
 def measure_dacs(setup, codes):
-    """Each DAC's legs about its loaded code, the other DAC at zero."""
-    points = ([(code, 0) for code in response.neighbour_codes(codes["mod"])]
-              + [(0, code) for code in response.neighbour_codes(codes["bias"])])
+    """Each DAC's table: the current at DAC_CODES and at the loaded code, linear between."""
+    mod_codes = sorted(set(DAC_CODES) | {codes["mod"]})
+    bias_codes = sorted(set(DAC_CODES) | {codes["bias"]})
+    points = [(code, 0) for code in mod_codes] + [(0, code) for code in bias_codes]
     log, cpu = checked_run(setup.folder / "dac" / "dac.sp", dac_deck(setup, points))
     found = {}
     for mod, bias, pad_a, pad_b in re.findall(r"(?m)^dac (\d+) (\d+) (\S+) (\S+)\s*$", log):
@@ -379,11 +381,12 @@ def measure_dacs(setup, codes):
         raise BenchError(f"the DAC run printed no current at {missing}")
     # Modulation is the total sunk from both pads with the bias DAC at zero. Bias is pad B's
     # current with the modulation at zero, where every segment steers to pad A.
-    modulation = {code: sum(found[(code, 0)]) for code in response.neighbour_codes(codes["mod"])}
-    bias = {code: found[(0, code)][1] for code in response.neighbour_codes(codes["bias"])}
-    return dict(mod_legs=response.local_legs(modulation, codes["mod"]),
-                bias_legs=response.local_legs(bias, codes["bias"]),
-                mod_at_code=modulation[codes["mod"]], bias_at_code=bias[codes["bias"]]), cpu
+    modulation = response.table_from_points(mod_codes, [sum(found[(code, 0)]) for code in mod_codes])
+    bias = response.table_from_points(bias_codes, [found[(0, code)][1] for code in bias_codes])
+    for name, table in (("modulation", modulation), ("bias", bias)):
+        if min(table[code + 1] - table[code] for code in range(63)) <= 0:
+            raise BenchError(f"the measured {name} DAC current does not rise with the code")
+    return dict(mod=modulation, bias=bias, points=len(mod_codes) + len(bias_codes)), cpu
 
 
 # Real-number model in Icarus
@@ -391,18 +394,15 @@ def measure_dacs(setup, codes):
 def model_eye_samples(folder, dacs, pulse, codes, line_bits):
     """Run model/dac.sv and model/outstage.sv over the line bits; junction samples in mA."""
     folder.mkdir(parents=True, exist_ok=True)
-    modulation = response.leg_current(*dacs["mod_legs"], codes["mod"])
-    bias = response.leg_current(*dacs["bias_legs"], codes["bias"])
+    modulation = dacs["mod"][codes["mod"]]
+    bias = dacs["bias"][codes["bias"]]
+    for name in ("mod", "bias"):
+        (folder / f"dac_{name}.txt").write_text("".join(f"{value:.9g}\n" for value in dacs[name]))
     pulse_file = folder / "pulse.txt"
     pulse_file.write_text(f"{pulse['baseline']:.9g} {modulation:.9g} {bias:.9g}\n"
                           + "\n".join(f"{value:.9g}" for value in pulse["pulse"]) + "\n")
     bits_file = folder / "line_bits.txt"
     bits_file.write_text("".join(f"{bit}\n" for bit in line_bits))
-
-    def legs(prefix, zero_and_legs):
-        zero, weights = zero_and_legs
-        return ", ".join([f".ZERO_MA({zero:.9g})"] + [f".LEG{bit}_MA({weight:.9g})"
-                                                    for bit, weight in enumerate(weights)])
 
     sample = UI / STEPS * 1e12
     bench = f"""`timescale 1ps/1fs
@@ -413,9 +413,9 @@ module model_bench;
     real modulation_ma, bias_ma, junction_ma;
     int out;
 
-    dac #({legs('mod', dacs['mod_legs'])}, .FULL_IN_IDLE(1'b1)) modulation_dac (
+    dac #(.TABLE("{folder / 'dac_mod.txt'}"), .FULL_IN_IDLE(1'b1)) modulation_dac (
         .code(6'd{codes['mod']}), .idle(1'b0), .current_ma(modulation_ma));
-    dac #({legs('bias', dacs['bias_legs'])}) bias_dac (
+    dac #(.TABLE("{folder / 'dac_bias.txt'}")) bias_dac (
         .code(6'd{codes['bias']}), .idle(1'b0), .current_ma(bias_ma));
     outstage #(.PULSE_FILE("{pulse_file}"), .SPAN({SPAN_BITS}), .STEPS({STEPS})) stage (
         .sample_clk(sample_clk), .line_bit(line_bit), .modulation_ma(modulation_ma), .bias_ma(bias_ma),
@@ -540,10 +540,9 @@ def main():
         print("information: the logic did not reach ready on the model")
 
     dacs, cpu["dac"] = measure_dacs(setup, codes)
-    modulation = response.leg_current(*dacs["mod_legs"], codes["mod"])
-    bias = response.leg_current(*dacs["bias_legs"], codes["bias"])
-    print(f"dac: modulation {dacs['mod_at_code']:.4f} mA measured at code {codes['mod']}, {modulation:.4f} mA "
-          f"from the legs; bias {dacs['bias_at_code']:.4f} mA at code {codes['bias']}, {bias:.4f} mA from the legs")
+    print(f"dac: modulation {dacs['mod'][codes['mod']]:.4f} mA at code {codes['mod']} ({dacs['mod'][63]:.4f} mA "
+          f"at 63), bias {dacs['bias'][codes['bias']]:.4f} mA at code {codes['bias']} ({dacs['bias'][63]:.4f} mA "
+          f"at 63); {dacs['points']} operating points, linear between")
 
     pulse, cpu["pulse"] = measure_pulse(setup, codes)
     print(f"pulse: zeros {pulse['zeros']:.4f} mA, ones {pulse['ones']:.4f} mA, peak "

@@ -122,36 +122,3 @@ def test_table_between_measured_codes():
         response.table_from_points([0, 40, 32, 63], [0.4, 0.52, 0.5, 0.6])
     with pytest.raises(MeasureError):
         response.table_from_points([0, 32, 63], [0.4, float("nan"), 0.6])
-
-
-def compressed(code):
-    # a DAC of 0.2 mA legs that loses 0.1% of its current per code above zero
-    return 0.01 + 0.2 * code * (1 - 0.001 * code)
-
-
-@pytest.mark.parametrize("code", [0, 63, 37])
-def test_local_legs_are_exact_at_the_code_and_one_bit_away(code):
-    currents = {point: compressed(point) for point in response.neighbour_codes(code)}
-    zero, legs = response.local_legs(currents, code)
-    for point in response.neighbour_codes(code):
-        assert response.leg_current(zero, legs, point) == pytest.approx(compressed(point), abs=1e-12)
-    assert all(weight > 0 for weight in legs)
-
-
-def test_local_legs_from_zero_by_hand():
-    currents = {0: 0.01, 1: 0.21, 2: 0.41, 4: 0.81, 8: 1.61, 16: 3.21, 32: 6.41}
-    zero, legs = response.local_legs(currents, 0)
-    assert zero == pytest.approx(0.01)
-    assert legs == pytest.approx([0.2, 0.4, 0.8, 1.6, 3.2, 6.4])
-    assert response.leg_current(zero, legs, 63) == pytest.approx(12.61)
-
-
-def test_local_legs_refuse_missing_or_garbled_currents():
-    with pytest.raises(MeasureError):
-        response.local_legs({0: 0.0, 1: 0.2}, 0)
-    currents = {point: compressed(point) for point in response.neighbour_codes(5)}
-    currents[4] = float("inf")
-    with pytest.raises(MeasureError):
-        response.local_legs(currents, 5)
-    with pytest.raises(MeasureError):
-        response.neighbour_codes(64)

@@ -17,9 +17,9 @@ module model_test;
     logic line [{count}] = '{{{bits}}};
     real modulation_ma, bias_ma, junction_ma;
 
-    dac #(.ZERO_MA(0.01), .LEG0_MA(0.2), .LEG1_MA(0.4), .LEG2_MA(0.8), .LEG3_MA(1.6), .LEG4_MA(3.2),
-          .LEG5_MA(6.4), .FULL_IN_IDLE(1'b1)) modulation_dac (.code(code), .idle(1'b{idle}), .current_ma(modulation_ma));
-    dac bias_dac (.code(6'd0), .idle(1'b0), .current_ma(bias_ma));
+    dac #(.TABLE("{modulation}"), .FULL_IN_IDLE(1'b1)) modulation_dac (.code(code), .idle(1'b{idle}),
+        .current_ma(modulation_ma));
+    dac #(.TABLE("{bias}")) bias_dac (.code(6'd0), .idle(1'b{idle}), .current_ma(bias_ma));
     outstage #(.PULSE_FILE("{pulse}"), .SPAN(2), .STEPS(2)) stage (.sample_clk(sample_clk), .line_bit(line_bit),
         .modulation_ma(modulation_ma), .bias_ma(bias_ma), .junction_ma(junction_ma));
 
@@ -37,22 +37,34 @@ module model_test;
 endmodule
 """
 
+# 0.01 mA plus 0.2 mA a code
+LINEAR = [0.01 + 0.2 * code for code in range(64)]
 
-def run_model(tmp_path, bits, code=5, idle=0, taken_ma=1.01, pulse=(1.0, 2.0, 3.0, 4.0)):
-    pulse_file = tmp_path / "pulse.txt"
-    pulse_file.write_text(f"10.0 {taken_ma} 0.0\n" + " ".join(map(str, pulse)) + "\n")
+
+def compile_and_run(tmp_path, bench_text, *sources):
     bench = tmp_path / "bench.sv"
-    bench.write_text(BENCH.format(code=code, count=len(bits), bits=", ".join(map(str, bits)), idle=idle,
-                                  pulse=pulse_file))
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(ROOT / "model" / "dac.sv"),
-                    str(ROOT / "model" / "outstage.sv"), str(bench)], check=True, capture_output=True)
-    ran = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    bench.write_text(bench_text)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), *map(str, sources), str(bench)],
+                   check=True, capture_output=True)
+    return subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+
+
+def run_model(tmp_path, bits, code=5, idle=0, taken_ma=1.01, pulse=(1.0, 2.0, 3.0, 4.0), modulation=LINEAR):
+    files = {}
+    for name, values in (("modulation", modulation), ("bias", [0.002 + 0.05 * code for code in range(64)])):
+        files[name] = tmp_path / f"{name}.txt"
+        files[name].write_text("".join(f"{value}\n" for value in values))
+    pulse_file = tmp_path / "pulse.txt"
+    pulse_file.write_text(f"10.0 {taken_ma} 0.002\n" + " ".join(map(str, pulse)) + "\n")
+    text = BENCH.format(code=code, count=len(bits), bits=", ".join(map(str, bits)), idle=idle,
+                        pulse=pulse_file, **files)
+    ran = compile_and_run(tmp_path, text, ROOT / "model" / "dac.sv", ROOT / "model" / "outstage.sv")
     samples = [float(line.split()[1]) for line in ran.stdout.splitlines() if line.startswith("sample ")]
     return ran, samples
 
 
 def test_outstage_superposes_the_pulse(tmp_path):
-    # code 5 gives 0.01 + 0.2 + 0.8 = 1.01 mA, the pulse's own modulation
+    # code 5 gives 0.01 + 1.0 = 1.01 mA, the pulse's own modulation
     bits = [1, 0, 1, 1]
     ran, samples = run_model(tmp_path, bits)
     assert ran.returncode == 0, ran.stdout
@@ -80,16 +92,12 @@ def test_short_pulse_file_fails(tmp_path):
     assert "ends after 3 of 4 samples" in ran.stdout
 
 
-def test_dac_that_is_not_monotonic_fails(tmp_path):
-    bench = tmp_path / "dac.sv"
-    bench.write_text("""module dac_test;
-    real current_ma;
-    dac #(.LEG0_MA(0.2), .LEG1_MA(0.4), .LEG2_MA(0.5)) broken (.code(6'd3), .idle(1'b0), .current_ma(current_ma));
-    initial #1 $finish;
-endmodule
-""")
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "dac.vvp"), str(ROOT / "model" / "dac.sv"),
-                    str(bench)], check=True, capture_output=True)
-    ran = subprocess.run(["vvp", "-n", str(tmp_path / "dac.vvp")], capture_output=True, text=True)
+@pytest.mark.parametrize("broken, message", [
+    ([0.01 + 0.2 * code - (0.3 if code == 32 else 0) for code in range(64)], "does not rise"),
+    (LINEAR[:40], "holds 40 currents"),
+    ([-0.1] + LINEAR[1:], "negative"),
+])
+def test_dac_refuses_a_bad_table(tmp_path, broken, message):
+    ran, _ = run_model(tmp_path, [1, 0], modulation=broken)
     assert ran.returncode != 0
-    assert "lighter than the legs below it" in ran.stdout
+    assert message in ran.stdout

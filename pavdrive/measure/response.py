@@ -139,37 +139,3 @@ def table_from_points(codes, values, size=64):
     if not all(math.isfinite(value) for value in values):
         raise MeasureError("a measured value is not finite")
     return [float(value) for value in np.interp(np.arange(size), codes, values)]
-
-
-def neighbour_codes(code, width=6):
-    """The code and the codes one bit away from it, the points that local_legs needs."""
-    if not 0 <= code < 1 << width:
-        raise MeasureError(f"code {code} does not fit {width} bits")
-    return [code] + [code ^ (1 << bit) for bit in range(width)]
-
-
-def local_legs(currents, code, width=6):
-    """Binary DAC legs linearised about a code: exact there and at every code one bit away.
-
-    currents maps each of neighbour_codes(code) to its current. Returns the zero-code current and
-    the weight of each leg, so that zero + sum of the weights of the bits set gives the current.
-    """
-    missing = [point for point in neighbour_codes(code, width) if point not in currents]
-    if missing:
-        raise MeasureError(f"no current measured at codes {missing}")
-    for point in neighbour_codes(code, width):
-        if not math.isfinite(currents[point]):
-            raise MeasureError(f"the current at code {point} is not finite")
-    legs = []
-    for bit in range(width):
-        on, off = (code, code ^ (1 << bit)) if (code >> bit) & 1 else (code ^ (1 << bit), code)
-        legs.append(float(currents[on]) - float(currents[off]))
-    zero = float(currents[code]) - sum(weight for bit, weight in enumerate(legs) if (code >> bit) & 1)
-    return zero, legs
-
-
-def leg_current(zero, legs, code):
-    """Current of a binary DAC at a code, from its zero-code current and leg weights."""
-    if not 0 <= code < 1 << len(legs):
-        raise MeasureError(f"code {code} does not fit {len(legs)} bits")
-    return zero + sum(weight for bit, weight in enumerate(legs) if (code >> bit) & 1)
