@@ -48,13 +48,13 @@ OFFSET_RANGE = 0.040
 OFFSET_STEPS = 10
 SMALL_INPUT = 1e-3
 
-# output stage: idle, then a lone one in zeros and a lone zero in ones, then PRBS7 as a check
+# output stage: idle, zeros, then PRBS7 for the pulse fit and a check
 IDLE_RELEASE_BITS = 32
-SETTLE_BITS = 48
+SETTLE_BITS = 16
 SPAN_BITS = 32
+FIT_BITS = 127
 CHECK_BITS = 80
 STEPS = 50
-LEVEL_BITS = 8
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
 STAGE_OPTIONS = "klu method=gear rshunt=1e9"
 
@@ -284,16 +284,11 @@ STAGE_PORTS = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 
 
 
 def pulse_pattern():
-    """Line bits of the pulse run and the places of its parts, in UI from time 0."""
-    lone_one = IDLE_RELEASE_BITS + SETTLE_BITS
-    ones_from = lone_one + 1 + SPAN_BITS
-    lone_zero = ones_from + SETTLE_BITS
-    check_from = lone_zero + 1 + SPAN_BITS
-    check = stimulus.prbs7(CHECK_BITS)
-    bits = ([0] * lone_one + [1] + [0] * SPAN_BITS + [1] * SETTLE_BITS + [0] + [1] * SPAN_BITS
-            + check + [0] * 4)
-    return bits, dict(lone_one=lone_one, ones_from=ones_from, lone_zero=lone_zero, check_from=check_from,
-                      check=check)
+    """Line bits of the pulse run and the first UI of its fitted and checked parts."""
+    fit_from = IDLE_RELEASE_BITS + SETTLE_BITS + SPAN_BITS
+    check_from = fit_from + FIT_BITS
+    bits = [0] * (IDLE_RELEASE_BITS + SETTLE_BITS) + stimulus.prbs7(SPAN_BITS + FIT_BITS + CHECK_BITS) + [0] * 4
+    return bits, dict(fit_from=fit_from, check_from=check_from)
 
 
 def stage_deck(setup, codes, bits):
@@ -309,11 +304,6 @@ def stage_deck(setup, codes, bits):
     return "\n".join(lines)
 
 
-def level(time, signal, last_bit):
-    """Mean over the LEVEL_BITS whole UIs that end at last_bit."""
-    return duty.mean(time, signal, (last_bit - LEVEL_BITS) * UI, last_bit * UI)
-
-
 def measure_pulse(setup, codes):
     bits, places = pulse_pattern()
     folder = setup.folder / "pulse"
@@ -325,25 +315,20 @@ def measure_pulse(setup, codes):
         raise BenchError(f"the pulse run stopped at {time[-1]:.4g} s")
     junction = raw.vector(JUNCTION) * 1e3
 
-    zeros = level(time, junction, places["lone_one"])
-    ones = level(time, junction, places["lone_zero"])
-    one = response.pulse_response(time, junction, places["lone_one"] * UI, UI, SPAN_BITS, STEPS, zeros)
-    zero = response.pulse_response(time, junction, places["lone_zero"] * UI, UI, SPAN_BITS, STEPS, ones, -1)
+    # The stage is not linear (its edges differ and the diode curves), and after a long run of
+    # zeros its low level keeps sinking for tens of UI. A lone bit after a long run therefore
+    # misstates the pulse, so the pulse is fitted to a whole PRBS7 period of ordinary data.
+    fitted = response.bit_samples(time, junction, places["fit_from"] * UI, UI, FIT_BITS, STEPS)
+    baseline, pulse, misfit = response.fit_pulse(fitted, bits, places["fit_from"], SPAN_BITS, STEPS)
 
-    # The lone one and the lone zero are averaged, which takes out the laser diode's curvature to
-    # first order, and the baseline puts the model's mean midway between the two settled levels.
-    pulse = (one + zero) / 2
-    baseline = (zeros + ones) / 2 - pulse.sum() / STEPS / 2
-
-    # check against the PRBS7 part of the same run
-    history = bits[:places["check_from"] + CHECK_BITS]
-    model = response.superpose(baseline, pulse, history, STEPS)[places["check_from"] * STEPS:]
+    # check against the following PRBS7 bits of the same run
+    model = response.superpose(baseline, pulse, bits[:places["check_from"] + CHECK_BITS], STEPS)
+    model = model[places["check_from"] * STEPS:]
     measured = response.bit_samples(time, junction, places["check_from"] * UI, UI, CHECK_BITS, STEPS)
     check = dict(rms_ma=float(np.sqrt(np.mean((model - measured) ** 2))),
                  peak_ma=float(np.max(np.abs(model - measured))))
     tail = float(np.max(np.abs(pulse[-STEPS:])))
-    return dict(zeros=zeros, ones=ones, pulse=pulse, baseline=baseline, check=check, tail=tail,
-                one_zero_gap=float(np.max(np.abs(one - zero)))), cpu
+    return dict(pulse=pulse, baseline=baseline, misfit=misfit, check=check, tail=tail), cpu
 
 
 def dac_deck(setup, points):
@@ -545,10 +530,10 @@ def main():
           f"at 63); {dacs['points']} operating points, linear between")
 
     pulse, cpu["pulse"] = measure_pulse(setup, codes)
-    print(f"pulse: zeros {pulse['zeros']:.4f} mA, ones {pulse['ones']:.4f} mA, peak "
-          f"{pulse['pulse'].max():.4f} mA, last UI within {pulse['tail'] * 1e3:.2f} uA; lone one against lone "
-          f"zero {pulse['one_zero_gap']:.4f} mA at most; superposition against the run's {CHECK_BITS} PRBS7 "
-          f"bits {pulse['check']['rms_ma']:.4f} mA rms, {pulse['check']['peak_ma']:.4f} mA peak", flush=True)
+    print(f"pulse: baseline {pulse['baseline']:.4f} mA, peak {pulse['pulse'].max():.4f} mA, last UI within "
+          f"{pulse['tail'] * 1e3:.2f} uA, fit over {FIT_BITS} PRBS7 bits {pulse['misfit']:.4f} mA rms; against the "
+          f"next {CHECK_BITS} bits {pulse['check']['rms_ma']:.4f} mA rms, {pulse['check']['peak_ma']:.4f} mA peak",
+          flush=True)
 
     line_bits = list(result.line_bits)
     if len(line_bits) < line_count:

@@ -122,3 +122,34 @@ def test_table_between_measured_codes():
         response.table_from_points([0, 40, 32, 63], [0.4, 0.52, 0.5, 0.6])
     with pytest.raises(MeasureError):
         response.table_from_points([0, 32, 63], [0.4, float("nan"), 0.6])
+
+
+def test_fit_pulse_recovers_a_known_response():
+    from pavdrive import stimulus
+    bits = stimulus.prbs7(200)
+    steps = 4
+    pulse = np.array([0.0, 0.5, 1.0, 2.0, 2.5, 2.0, 1.0, 0.5, -0.4, -0.3, -0.2, -0.1, 0.1, 0.05, 0.0, 0.0])
+    wave = response.superpose(4.0, pulse, bits, steps)
+    baseline, found, misfit = response.fit_pulse(wave[40 * steps:180 * steps], bits, 40, 4, steps)
+    assert baseline == pytest.approx(4.0, abs=1e-9)
+    assert found == pytest.approx(pulse, abs=1e-9)
+    assert misfit < 1e-9
+    # a pulse twice as large is found twice as large
+    wave = response.superpose(4.0, 2 * pulse, bits, steps)
+    assert response.fit_pulse(wave[40 * steps:180 * steps], bits, 40, 4, steps)[1] == pytest.approx(2 * pulse)
+
+
+def test_fit_pulse_refuses_bad_input():
+    from pavdrive import stimulus
+    bits = stimulus.prbs7(200)
+    wave = response.superpose(4.0, [1.0, 2.0, 3.0, 4.0], bits, 2)
+    with pytest.raises(MeasureError):
+        response.fit_pulse(wave[:100], bits, 0, 2, 2)
+    with pytest.raises(MeasureError):
+        response.fit_pulse(wave[20:24], bits, 10, 2, 2)
+    with pytest.raises(MeasureError):
+        response.fit_pulse(wave[20:120], [1] * 200, 10, 2, 2)
+    garbled = wave[20:120].copy()
+    garbled[7] = np.nan
+    with pytest.raises(MeasureError):
+        response.fit_pulse(garbled, bits, 10, 2, 2)

@@ -139,3 +139,37 @@ def table_from_points(codes, values, size=64):
     if not all(math.isfinite(value) for value in values):
         raise MeasureError("a measured value is not finite")
     return [float(value) for value in np.interp(np.arange(size), codes, values)]
+
+
+def fit_pulse(samples, bits, first, span, steps):
+    """Baseline and pulse response that best explain a waveform driven by known bits.
+
+    samples holds steps points a UI over the UIs first, first + 1, ... of bits, where bit n starts
+    at UI n. Each phase of the UI is fitted on its own by least squares to
+    baseline + sum over k < span of bits[n - k] p_k, and the baselines of the phases are averaged.
+    Returns (baseline, pulse, rms misfit).
+    """
+    samples = np.asarray(samples, dtype=float)
+    bits = np.asarray(bits)
+    if int(span) != span or span < 1 or int(steps) != steps or steps < 1:
+        raise MeasureError("span and steps must be whole numbers, 1 or more")
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bits must be a list of 0 and 1")
+    if samples.ndim != 1 or samples.size == 0 or samples.size % steps or not np.all(np.isfinite(samples)):
+        raise MeasureError("samples must be finite and hold whole UIs")
+    units = samples.size // steps
+    if first < span - 1 or first + units > bits.size:
+        raise MeasureError("the bits do not cover the fitted UIs and their history")
+    if units < 2 * (span + 1):
+        raise MeasureError(f"{units} UIs are too few to fit {span} UI of pulse response")
+
+    rows = np.array([[1.0] + [float(bits[unit - age]) for age in range(span)]
+                     for unit in range(first, first + units)])
+    if np.linalg.matrix_rank(rows) < span + 1:
+        raise MeasureError("the bits do not tell the pulse response's UIs apart")
+    folded = samples.reshape(units, steps)
+    solution, *_ = np.linalg.lstsq(rows, folded, rcond=None)
+    pulse = solution[1:].reshape(-1)
+    baseline = float(solution[0].mean())
+    misfit = float(np.sqrt(np.mean((rows @ solution - folded) ** 2)))
+    return baseline, pulse, misfit
