@@ -480,6 +480,8 @@ def arguments():
     parser.add_argument("--outdir", type=Path, help="run folder")
     parser.add_argument("--lane", action="store_true", help="go on to the whole transistor lane and compare")
     parser.add_argument("--lane-bits", type=int, default=300, help="bits in the lane's compare window")
+    parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1,
+                        help="wire loads of the lane run (the block runs keep 1)")
     return parser.parse_args()
 
 
@@ -554,10 +556,11 @@ def main():
     print(f"tj_1e12_ui = {estimate.total_ui:.4f}")
 
     if args.lane:
-        compare_lane(lane_module, setup, codes, line_bits, args.lane_bits, dacs, pulse, bool(args.corner))
+        compare_lane(lane_module, setup, codes, line_bits, args.lane_bits, dacs, pulse, bool(args.corner),
+                     args.wire_scale)
 
 
-def compare_lane(lane, setup, codes, line_bits, bits_compared, dacs, pulse, own_corner):
+def compare_lane(lane, setup, codes, line_bits, bits_compared, dacs, pulse, own_corner, wire_scale):
     folder = setup.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = setup.netlist
@@ -569,7 +572,7 @@ def compare_lane(lane, setup, codes, line_bits, bits_compared, dacs, pulse, own_
         netlist = folder / "netlist.spice"
         netlist.write_text(setup.netlist.read_text() + "\n" + kit.read_text())
     files = lane.lane_files(setup.header, netlist)
-    figures, window = lane.run_lane(setup.corner, folder, files, codes, line_bits, bits_compared,
+    figures, window = lane.run_lane(setup.corner, folder, files, codes, line_bits, bits_compared, wire_scale,
                                     png=folder / f"eye_{setup.corner}.png")
     sent_from = window["first_sent"]
     own = model_eye(setup.folder / "model_lane", dacs, pulse, codes, line_bits[:sent_from + len(window["sent"])],

@@ -1,0 +1,215 @@
+Real-number model
+=================
+
+The sequencer is trained, and long bit streams are run, on real-number SystemVerilog models of
+the analog blocks instead of transistors. Each model is a short file under ``model/`` that reads
+like its equation and checks its parameters with immediate assertions. Every parameter comes from
+a short transistor run of the block at the same corner, made by the model bench
+(``benches/model.py``) just before the models are used, so the model always follows the
+netlists of that sign-off run.
+
+Models
+------
+
+DCC
+~~~
+
+``model/dcc.sv`` gives the duty of ``ckp`` at the DAC code as a table lookup,
+
+.. math::
+
+   D = T_{\mathrm{dcc}}[\mathit{code}]
+
+with 64 fractions read from a file. The model bench measures the duty of the I pair at seven
+codes (0, 16, 28, 32, 36, 48 and 63) and interpolates linearly between them. The codes are dense
+near 32, where the searches end. The Q pair is the same cell behind the same buffers and loads,
+so it shares the table. In a first run with both pairs the two tables agreed within 0.001%.
+
+Duty detector
+~~~~~~~~~~~~~
+
+``model/duty_detector.sv`` holds the two RC sections as two real poles acting on
+u = VDD (2D − 1), the difference of the two filter inputs' means. Between events (a change of
+duty or a comparator clock) the state is advanced exactly over the interval h:
+
+.. math::
+
+   a &= x_1 - u, \qquad w = x_2 - u \\
+   x_2 &\leftarrow u + w\,e^{-h/\tau_2} + a\,\frac{\tau_1}{\tau_1 - \tau_2}\left(e^{-h/\tau_1} - e^{-h/\tau_2}\right) \\
+   x_1 &\leftarrow u + a\,e^{-h/\tau_1}
+
+(with the double-pole limit a (h/τ) e^{−h/τ} when the poles are equal). At a rising edge of
+``det_clk`` the comparator compares x₂ plus the ripple, r/2 · cos(2π · 4 GHz · t), against its
+offset, +V_os with ``swap`` low and −V_os with ``swap`` high, and its output follows after the
+decision time. The model asserts the comparator contract: ``det_clk`` high for at least 1 ns and
+``swap`` still while it is high.
+
+Current DACs
+~~~~~~~~~~~~
+
+``model/dac.sv`` gives the current of the modulation or the bias DAC as a table,
+
+.. math::
+
+   I = T_{\mathrm{dac}}[\mathit{code}]
+
+with the modulation DAC forced to its full code while ``idle`` is high. The table must rise at
+every code. A model made of binary legs was tried first and was dropped. The legs measured up from
+code 0 summed to 11.41 mA at code 63 against 11.02 mA measured at typical, because the DAC
+compresses at the top. Legs measured down from the loaded code were exact there, but at slow they
+made code 32 lighter than code 31.
+
+Output stage and far end
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model/outstage.sv`` gives the laser junction current (the diode's conduction current, as in the
+lane) as a baseline plus the pulse response of every one on the line,
+
+.. math::
+
+   i(t) = i_0 + \sum_k b_k\, p(t - kT)
+
+sampled 50 times a UI, with p taken over 32 UI and i₀ the current with no ones on the line. The pulse response is that of the whole
+output stage (tap selects, predrivers, segments with their post tap, DACs, cascode bias and
+termination) through the far end, at the modulation, bias and post codes that the logic loads.
+The model refuses to run at any other codes. The modulation and bias currents that drive it come
+from the DAC models and must match the currents of the pulse run within 1 µA.
+
+The pulse response and the baseline are fitted to the stage's response to ordinary data. The
+bench drives a whole PRBS7 period (127 bits, after 32 bits of history) through the stage and,
+for each of the 50 phases of the UI, finds by least squares the baseline and the 32 values of p
+that best explain the junction current,
+
+.. math::
+
+   i(nT + \phi) \approx i_0(\phi) + \sum_{k=0}^{31} b_{n-k}\, p(kT + \phi)
+
+and i₀ is the mean of the 50 baselines. The 80 PRBS7 bits that follow in the same run check the
+result. At typical the fit leaves 0.045 mA rms, and the check 0.081 mA rms (0.30 mA at worst).
+
+We first took p from a lone one in zeros and from a lone zero in ones. The stage is not linear,
+because its rising and falling edges differ and the laser diode curves, so the two responses
+differed by up to 0.45 mA at typical. Worse, after a long run of zeros the low level keeps
+sinking for tens of UI (from 4.10 mA to 4.03 mA over 64 UI at typical, and from 4.09 mA to
+3.86 mA at slow), so the lone one's response carried a drifting baseline. At slow its response
+summed to 1.66 mA against a 2.98 mA step between the settled levels. Against the 80 check bits
+at slow the average of the two lone responses gave a 1.77 mA eye where the transistors gave
+2.17 mA. The least-squares fit over data gives 2.17 mA there.
+
+Parameters and their runs
+-------------------------
+
+Every run is a transient or operating point of the schematic netlists at the corner, with the
+sign-off header and netlist (``--corner`` builds its own), one ngspice at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Parameter
+     - Block run
+     - Measurement
+   * - DCC table
+     - P0 and P180, 50% with 15 ps edges behind 100 Ω, through two ``clkbuf`` into one ``dcc``,
+       each output loaded with the serializer clock load; 1.1 ns at each of seven codes
+     - high time of ``ckp`` from its third rise to its third fall at VDD/2, over 250 ps
+   * - τ₁, τ₂
+     - ``dutyfilt`` with ``dutycmp`` in precharge as its load, fed from a 4 GHz pair behind
+       100 Ω; starts settled at 45/55 (initial condition), steps to 55/45 at 3 ns, runs to 33 ns
+     - least-squares fit of the normalised two-pole step response to the filter's difference, with
+       the levels either side known from the duty (±0.1 VDD); must fit within 2% rms
+   * - settling
+     - from τ₁ and τ₂
+     - time for the fitted response to stay within 1/32 of the step
+   * - ripple
+     - the same run, 2 to 3 ns
+     - peak to peak of the filter's difference after a line fit is taken off
+   * - V_os
+     - ``dutycmp`` behind the filter, inputs at VDD/2 ± half the difference, one decision from the
+       operating point, ``swap`` low, no mismatch (seed 1)
+     - bisection over ±40 mV in 10 steps (0.08 mV)
+   * - decision time
+     - the same, with 1 mV that turns the held decision over, both directions
+     - ``clk`` at VDD/2 to ``out`` at VDD/2, the slower
+   * - DAC tables
+     - ``outstage`` with both pads held at 1.0 V and every segment on pad A; operating points at
+       codes 0, 8, 16, 24, 32, 40, 48, 56, 63 and the loaded code, the other DAC at zero
+     - modulation: current from both pads; bias: current from pad B
+   * - i₀, p
+     - ``outstage`` and the far end at the loaded codes, data from 100 Ω sources with 15 ps edges
+       (post one UI behind main); idle until 2 ns, then 16 zeros and 239 PRBS7 bits (291 UI)
+     - least-squares fit over the 127 bits that follow the first 32, phase by phase; the last
+       80 bits check the superposition
+
+Training and the settling wait
+------------------------------
+
+The bench programs the sequencer's settling wait (register 7, word clocks of 1 ns) as the
+settling to 1/32 rounded up, and lifts the training time-out to 65,535 word clocks, so that a
+slow filter shows as word clocks instead of ending at the limit. The register holds at most 255.
+A filter that needs more is programmed at 255 and the bench says so. The logic then runs reset,
+the bias ramp, the duty training of both pairs, the tap load and ready around the models
+(``pavdrive/logicsim.py``), and records the line bits that follow with PRBS7 on. The model bench
+prints the training's word clocks as ``duty_train_cycles``.
+
+Eye of the model
+----------------
+
+The bench runs ``model/dac.sv`` and ``model/outstage.sv`` in Icarus over the logic's recorded
+line bits and measures the junction eye with the lane's own eye measurement (height in mA, width
+at the mid-level threshold). The first 32 bits are left out, because the model starts with zeros
+in its history. With ``--lane`` it goes on to the whole transistor lane, run on the same codes and
+line bits, and compares the eyes over the bits that the lane compared. The error is
+100 |model − lane| / lane for height and width.
+
+Jitter budget
+-------------
+
+``pavdrive/budget.py`` divides the UI at a bit error ratio of 1e-12. The deterministic terms add
+peak to peak and the random term is 14.07 times its rms. The printed total is an estimate. It is
+not a measured error rate, because ngspice's devices are noiseless and the model is
+deterministic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Term
+     - Allocation
+     - Figure in the estimate
+   * - duty residue, I and Q with their signs
+     - 0.04 UI
+     - from the training: the loaded codes' duty errors d_I and d_Q in the DCC table
+   * - junction ISI after de-emphasis
+     - 0.12 UI
+     - 1 minus the model eye's width
+   * - quadrature error after buffers
+     - 0.03 UI
+     - allocation, not measured
+   * - mux and predriver data-dependent jitter
+     - 0.04 UI
+     - allocation, not measured
+   * - supply and crosstalk
+     - 0.02 UI
+     - allocation, not measured
+   * - random, bench clock
+     - 0.08 UI
+     - 0.3 ps rms assumed, × 14.07 = 0.0675 UI
+   * - total
+     - 0.33 UI
+     -
+
+A pair's duty error d moves the rising edge of its second phase by d times the 250 ps period,
+while the first phase sets the reference. The four slot edges therefore sit at 0, 0, d_I and d_Q
+of the period, and the duty term is their spread, 4 UI × (max(0, d_I, d_Q) − min(0, d_I, d_Q)).
+Residues of opposite signs add (0.5% and −0.5% give 0.04 UI), and residues of one sign give the
+larger. The ISI term counts the predriver's own share of data-dependent jitter too, because the
+pulse response includes it. The allocation for the mux and predriver is kept whole all the same.
+
+Results
+-------
+
+All figures are from the schematic netlists (``make cells``) and the model, printed by
+``python3 benches/model.py --corner CORNER``.
+
+RESULTS_TABLE
