@@ -94,7 +94,7 @@ sinking for tens of UI (from 4.10 mA to 4.03 mA over 64 UI at typical, and from 
 3.86 mA at slow), so the lone one's response carried a drifting baseline. At slow its response
 summed to 1.66 mA against a 2.98 mA step between the settled levels. Against the 80 check bits
 at slow the average of the two lone responses gave a 1.77 mA eye where the transistors gave
-2.17 mA. The least-squares fit over data gives 2.17 mA there.
+2.17 mA. The least-squares fit leaves 0.047 mA rms on those bits.
 
 Parameters and their runs
 -------------------------
@@ -212,4 +212,123 @@ Results
 All figures are from the schematic netlists (``make cells``) and the model, printed by
 ``python3 benches/model.py --corner CORNER``.
 
-RESULTS_TABLE
+The runs are ``python3 benches/model.py --corner typical`` and ``--corner fast`` (model bench
+alone) and ``python3 benches/model.py --corner slow --lane`` (whose model part prints the slow
+column), all on the revision that fits the pulse over PRBS7. The model eye is over the logic's own
+line bits (365 at typical and fast, and at slow the 357 that the lane run needed after the first
+32).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - DCC duty at codes 0 / 32 / 63, %
+     - 39.146 / 49.907 / 60.330
+     - 38.642 / 49.977 / 60.946
+     - 38.757 / 49.919 / 60.731
+   * - filter poles τ₁ / τ₂, ns
+     - 10.603 / 4.505
+     - 14.032 / 5.929
+     - 7.760 / 3.206
+   * - fit misfit, % of the step (rms)
+     - 0.50
+     - 0.38
+     - 0.63
+   * - settling to 1/32 from the poles, ns
+     - 42.59
+     - 56.31
+     - 31.02
+   * - differential ripple, mV peak to peak
+     - 0.062
+     - 0.036
+     - 0.120
+   * - comparator offset (no mismatch), mV
+     - −0.039
+     - −0.039
+     - +0.039
+   * - decision time at 1 mV, ns
+     - 0.113
+     - 0.157
+     - 0.085
+   * - settling wait, word clocks
+     - 43
+     - 57
+     - 32
+   * - loaded codes dcci / dccq / mod / bias / tap
+     - 32 / 32 / 63 / 0 / 3
+     - 32 / 32 / 63 / 0 / 3
+     - 32 / 32 / 63 / 0 / 3
+   * - duty residue I and Q, %
+     - −0.093
+     - −0.023
+     - −0.081
+   * - modulation at code 63, mA
+     - 11.021
+     - 10.986
+     - 11.456
+   * - pulse fit / check, mA rms
+     - 0.045 / 0.081
+     - 0.038 / 0.047
+     - 0.051 / 0.093
+   * - model eye, mA / UI
+     - 2.313 / 0.940
+     - 2.142 / 0.912
+     - 2.349 / 0.960
+   * - ``duty_train_cycles``, word clocks
+     - 589
+     - 757
+     - 457
+   * - ``tj_1e12_ui`` (estimate)
+     - 0.221
+     - 0.246
+     - 0.201
+   * - ngspice CPU seconds
+     - 296
+     - 294
+     - 297
+
+The CPU figures were taken while the machine carried seven other simulations. Alone, the slow
+bench took 263 CPU seconds on the revision before the pulse fit, well inside the 8 minutes that
+it has beside the lanes. The fit's run is 15 UI longer.
+
+With ``--lane`` the whole transistor lane runs on the same codes and line bits (schematic, 300
+bits asked for). The lane figures and the model's come from the same run except where noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+   * - lane bits compared / errors
+     - 318 / 0
+     - 317 / 0
+   * - lane eye, mA / UI
+     - 2.205 / 0.864
+     - 1.831 / 0.712
+   * - model eye over the lane's 338 bits, mA / UI
+     - 2.313 / 0.940
+     - 2.142 / 0.908
+   * - ``eye_height_err_pct``
+     - 4.87
+     - 16.97
+   * - ``eye_width_err_pct``
+     - 8.80
+     - 27.53
+
+The typical lane ran on the revision before the pulse fit, whose model (lone-bit pulses) printed
+2.876% and 8.796%. The typical model column above is the final model over the same line bits,
+evaluated afterwards from that run's saved waveform with the bench's own eye function. The slow
+column is printed by the final bench.
+
+At slow the model's eye is 27.5% wider than the lane's, which misses the specification's 20%.
+The model reads the output stage driven by ideal 15 ps data edges, and that stage's own eye at
+slow is 2.17 mA and 0.88 UI on the check bits of the pulse run. In the lane the same stage is fed
+by the retimer, the 4:1 muxes and the clock path. The lane's threshold crossings at slow spread
+over 17.9 ps (0.29 UI), and their mean per slot differs by at most 2.4 ps, so the extra closure is
+data-dependent, not a slot-timing error. A pulse run through the real retime flops, muxes and
+clock path would carry it, but at 4.5 CPU seconds a bit it does not fit the model bench's 8
+minutes.
