@@ -182,9 +182,10 @@ The worst pairs over the window are (schematic,
      - 0.701
 
 At code 63 the bias DAC sinks 2.81 to 2.95 mA at slow and 2.96 to 3.05 mA at fast over the
-window. In the lane the 261 FinFETs of the stage stay at or below 0.682 V at slow and 0.752 V at
-fast, transients included, read from the raw files of the lane runs below. The closest device at
-fast is the 1-fin device that holds the idle tail's gate low in the group of 1, whose gate-drain
+window. In the lane the 261 FinFETs of the stage stay at or below 0.686 V at slow and 0.752 V at
+fast, transients included, read from the raw files of the full-length lane runs with the
+400 µA ``vbias`` diode (``python3 benches/lane.py --corner slow`` and ``--corner fast``). The
+closest device at fast is the 1-fin device that holds the idle tail's gate low in the group of 1, whose gate-drain
 pair sees VDD plus the kick from the idle tail's drain.
 
 The outstage bench (``python3 benches/outstage.py --corner CORNER --vanode V --temp T``, schematic,
@@ -311,7 +312,9 @@ halves follows ``vtail``, which steps up by about 0.9 mV at the release of idle 
 a time constant of about 5 ns.
 
 A short lane run at fast (``python3 benches/lane.py --corner fast --bits 20``, 38 bits compared, no
-error) gives a 2.35 mA eye and serves the stress figure of the stage above.
+error) gives a 2.35 mA eye. The full-length lane at fast with the 400 µA ``vbias`` diode
+(``python3 benches/lane.py --corner fast``, 318 bits compared, no error) gives 2.318 mA and
+0.900 UI.
 
 The lane's 1 ps time step is fine enough for the eye. At slow with ``--bits 60`` (77 bits
 compared, the design before the replica switch), the eye is 1.937 mA at a 1 ps step and 1.951 mA
