@@ -219,6 +219,8 @@ with the 400 µA ``vbias`` diode) gives these worst pairs at the two corners whe
      - 0.7551
      - ``xsel_8.n1`` (Vgd), data
 
+At typical the worst pair is 0.719 V (``xsel_1.n14``, VANODE 3.045 V at 0 °C and at 85 °C).
+
 The tightest case is a DC level. In reset and idle, ``xseg_main.n4`` is the B-side switch of the
 main group, held off by the predriver's idle low level while pad B sits at its highest. With the
 old 20 µA diode the same case read 0.7668 V. The new diode sits 0.2 mV higher, which lowers the
