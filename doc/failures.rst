@@ -147,6 +147,17 @@ Predriver output kicked past VDD at idle
    are now 0.755 V in the outstage run and 0.773 V in the lane (a mux4 node at the first clock
    edge, as before).
 
+Predriver tails short after the release of idle
+   At the release of idle every predriver slice connects gate_data (4 fF and the 12-fin tail
+   gate, 32 slices, about 60 fC in all) to vbias, which the modulation DAC held with 1 pF and a
+   3-fin diode at 20 uA. vbias fell from 0.378 V to 0.333 V at slow and came back with a time
+   constant of about 7 ns (0.339 V at 3.5 ns, 0.376 V at 23 ns), so the lane compared its first
+   bits with short predriver tails: 1.808 mA over 3.5 to 13.5 ns against 1.924 mA over 13.5 to
+   23.75 ns (lane bench, slow). The diode now runs at 400 uA in 60 fins, the same current density,
+   so vbias is unchanged and recovers with a time constant of about 0.4 ns (0.3767 V at 3.5 ns).
+   200 uA still left it 1.8% low at 3.5 ns. The slow lane eye is now 1.905 mA (halves 1.908 and
+   1.934 mA) with the stress unchanged, and the DAC takes 0.25 mW more from VDD.
+
 Operating points of the output-stage benches
    Every cold operating point of the stage starts from a singular matrix and needs gmin
    stepping, and a DC sweep by alter failed at 2 of 49 points. The benches take a level only from
@@ -268,3 +279,27 @@ Reset test refused on its own result line
    The simulation wrapper first looked for "error" anywhere in the log, and the reset test's
    result line reads "user_data rising errors 0". It now looks for the simulator's own ERROR and
    FATAL lines and its exit status.
+
+Model
+-----
+
+Modulation DAC model summed from its legs
+   A binary-leg model with the legs measured up from code 0 summed to 11.41 mA at code 63
+   against 11.02 mA measured at typical, because the DAC compresses at the top. Legs measured
+   about the loaded code then failed the model's own monotonic assertion at slow (leg 5 at
+   5.582 mA against 5.632 mA for the legs below it), which stopped the model run. The DAC model
+   is now a 64-entry table measured at codes 0, 8, ..., 56, 63 and at the loaded code, linear
+   between.
+
+Pulse response from lone bits
+   A lone one in zeros and a lone zero in ones differed by up to 0.45 mA at typical, and after a
+   long run of zeros the low level kept sinking for tens of UI (4.09 to 3.93 mA at slow), so the
+   lone one's response summed to 1.66 mA against a 2.98 mA step at slow. Their average gave a
+   1.77 mA eye on check bits where the transistors gave 2.17 mA. The baseline and 32 UI of pulse
+   are now fitted by least squares, phase by phase, over one PRBS7 period and checked on the next
+   80 bits (0.047 mA rms at slow).
+
+Filter fit overflow
+   The two-pole fit of the detector filter first ran unbounded and overflowed the exponential on
+   a wild trial step. It now runs with the time constants bounded to 1e-4 to 1e3 times the run's
+   length.
