@@ -24,14 +24,15 @@ lands.
      - high
      - Two 6-step binary searches run side by side, one straight and one swapped, and the code
        loaded is their rounded mean, which cancels the offset to half an LSB.
-     - duty bench over 12 or more seeds, and logic-bench cases at +20 mV and -20 mV offset
-       (not yet built)
+     - duty bench over 12 seeds at every corner (residual_worst_pct); logic-bench cases
+       offset_i+20mv_q-20mv and offset_i-20mv_q+20mv, each ending within 0.05% duty in the model
    * - 2
      - A stuck or dead comparator walks the code to a rail and ready rises with 8% duty error.
      - medium
      - The time-out flag is also set when the two searches differ by more than 16 LSB or their
        mean lies at a rail.
-     - logic-bench cases with the comparator stuck at 0 and at 1 (not yet built)
+     - logic-bench cases stuck_at_0_i and stuck_at_1_q, each ending in the time-out flag with
+       ready low
    * - 3
      - The reset floor sat on the stress limit. At VANODE 3.045 V a split 6.8 mA floor leaves the
        cathode at 1.29 V, and static reset data steering 32:0 leaves it at 1.51 V.
@@ -41,7 +42,7 @@ lands.
        and RT carries 3.4 to 4.2 mA of DC into the replica, which holds pad B between 1.05 V and
        1.26 V. A 7.6 mA floor was tried first and fails (row 19).
      - lane bench stress_max_v, which runs from reset and idle into data at every corner; the
-       outstage bench at both rails and both temperatures (not yet built)
+       outstage bench at both rails and both temperatures (stress_output)
    * - 4
      - The stress window had no margin. RT 15% high at slow with post code 0 and full modulation
        puts the cathode at 1.35 V and the cascode at 0.84 V, and free bias and modulation codes
@@ -50,28 +51,30 @@ lands.
      - RT is 150 ohm. The stack is designed for a pad window of 0.35 V to 1.35 V with the cascode
        gate at about 1.0 V, ratiometric to VANODE. The logic derives the bias code from the
        modulation code and clamps the modulation by the post code.
-     - lane bench stress_max_v at every corner with the fixed codes; the outstage bench at post
-       code 0 with the modulation at its clamp and the logic's clamp case (not yet built)
+     - lane bench stress_max_v at every corner on the codes that the logic found; the outstage
+       bench at post code 0 with the modulation at its clamp; the logic-bench case mod_clamp
    * - 5
      - A one-pole detector filter leaves 2 to 6 mV of ripple, read by a comparator clocked in step
        with the phases as a fixed 0.16% to 0.45% duty error.
      - medium
      - Two RC sections of about 7 ns each, with ripple under 0.1 mV, and a second-order detector
        in the model.
-     - duty bench residual and the model bench's detector figures (not yet built)
+     - duty bench residual; the model bench's filter line (poles, settling and ripple from a
+       transistor run at each corner)
    * - 6
      - A whole duty search on transistors takes 10 to 25 minutes a seed, so 36 such runs do not
        fit the CI budget.
      - medium
      - Each seed is measured in short transistor runs at the codes the search visits, and one last
        short run reads the residual. The whole closed loop is a recorded make target.
-     - CI wall time printed by .ci/run; the make target's record (not yet built)
+     - CI wall time printed by .ci/run; the duty bench's short runs; the closed-loop make target
+       and its record in the duty detector document
    * - 7
      - The jitter budget counted one pair's duty residue. I at +1% and Q at -1% cost 0.08 UI and
        the total reaches 0.37 UI.
      - medium
      - Both pairs are budgeted with their signs, and each is trained to 0.5%.
-     - model bench tj_1e12_ui (not yet built)
+     - model bench tj_1e12_ui, which sums both pairs' trained residues with their signs
    * - 8
      - CK2 was used on both edges without a DCC, so a 55/45 CK2 left 6 ps before a capture.
      - medium
@@ -101,7 +104,8 @@ lands.
      - The logic must clamp the target and the modulation together so that the laser's low level,
        Ibias + Imod/2 minus half the swing, stays at or above 3.5 mA whenever VANODE is up, and the
        outstage bench must run at that limit as well as at the modulation clamp.
-     - logic-bench clamp case and the outstage bench at the low-current limit (not yet built)
+     - logic-bench cases low_level_clamp and clamp_in_data; the outstage bench at post code 0
+       with the modulation at its clamp (laser low level 3.607 mA at slow, 0 C, VANODE 2.755 V)
    * - 12
      - A half select made by a divider on the 4 GHz phases starts in a random state, so half of
        all power-ups swap b_k with b_(k+4). ngspice always starts the same way and cannot show it.
@@ -116,7 +120,8 @@ lands.
      - The upper half is re-registered on CK2's rise, so the byte register's capture has about
        100 ps of margin either side. The lane bench checks the bits against the sent order with
        b0 first. Driving the lane with ser_data recorded from the real logic comes with the logic.
-     - serializer block bench and lane bench; the recorded ser_data case (not yet built)
+     - serializer block bench; the lane bench, which runs on ser_data recorded from the real
+       logic's PRBS7 and compares bit 0 first
    * - 14
      - The logic divides its 1 GHz word clock inside and brings none out, so after some resets
        tx_word and register writes are captured as they change.
@@ -124,7 +129,8 @@ lands.
      - The logic must bring its word clock out as a port, and the flow must time tx_word and the
        register port against it. Its bench must launch user data from that port after resets
        released on either 2 GHz edge.
-     - logic bench and flow (not yet built)
+     - logic-bench cases user_data_rising and user_data_falling; the flow's timing of the
+       word-clock ports (not yet built)
 
 Review of the first lane
 ------------------------
