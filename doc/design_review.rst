@@ -119,7 +119,7 @@ lands.
      - high
      - The upper half is re-registered on CK2's rise, so the byte register's capture has about
        100 ps of margin either side. The lane bench checks the bits against the sent order with
-       b0 first. Driving the lane with ser_data recorded from the real logic comes with the logic.
+       b0 first, on ser_data recorded from the real logic.
      - serializer block bench; the lane bench, which runs on ser_data recorded from the real
        logic's PRBS7 and compares bit 0 first
    * - 14
