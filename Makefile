@@ -5,7 +5,7 @@ CORNER ?= typical
 KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
 
-.PHONY: all cells kit test lane signoff plots clean
+.PHONY: all cells kit test model lane logic signoff plots clean
 
 all: cells kit
 
@@ -23,9 +23,17 @@ build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym
 test: cells kit
 	$(PYTHON) -m pytest -q
 
-# whole transistor lane at one corner, about 30 CPU minutes
+# the model bench at one corner, about 5 CPU minutes
+model: cells kit
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# the model, then the whole transistor lane on the logic's codes and data, about 35 CPU minutes
 lane: cells kit
-	$(PYTHON) benches/lane.py --corner $(CORNER) --png doc/plots/eye_$(CORNER).png
+	$(PYTHON) benches/model.py --corner $(CORNER) --lane
+
+# the logic bench and the reset test
+logic:
+	$(PYTHON) benches/logic.py
 
 signoff: cells kit
 	signoff run signoff/pavdrive.toml
