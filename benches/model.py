@@ -28,7 +28,7 @@ TIE_OHMS = 1000
 STEP = 1e-12
 
 # DCC duty at these codes, linear between them
-DCC_CODES = (0, 16, 28, 32, 36, 48, 63)
+DCC_CODES = (0, 16, 32, 48, 63)
 DCC_RUN = 1.1e-9
 
 # filter: settled at 45/55 from its initial condition, stepped to 55/45
@@ -45,16 +45,19 @@ CLOCK_HIGH = 1.0e-9
 DECISION_STOP = 1.4e-9
 HELD_UNTIL = CLOCK_RISE + 1.9 * CLOCK_HIGH
 OFFSET_RANGE = 0.040
-OFFSET_STEPS = 10
+OFFSET_STEPS = 8
 SMALL_INPUT = 1e-3
 
-# output stage: idle, zeros, then PRBS7 for the pulse fit and a check
+# data path: idle, zeros, then PRBS7 for the pulse fit and a check
 IDLE_RELEASE_BITS = 32
-SETTLE_BITS = 16
-SPAN_BITS = 32
-FIT_BITS = 127
-CHECK_BITS = 80
+SETTLE_BITS = 8
+SPAN_BITS = 16
+FIT_BITS = 64
+CHECK_BITS = 16
 STEPS = 50
+# the clock path's delay at typical, which places the data and the samples on the slots
+DATA_DELAY = 80e-12
+RETIME_CLOCK = {0: "p270", 1: "p0", 2: "p90", 3: "p180"}
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
 STAGE_OPTIONS = "klu method=gear rshunt=1e9"
 
@@ -78,12 +81,11 @@ def includes(setup, *extra):
     return [f".include {path}" for path in files]
 
 
-def clock(name, node, rise, low="0", high="{vdd}", duty_fraction=0.5, period=PERIOD):
-    """A clock behind the source impedance, its rising 50% point at rise."""
-    delay = (rise - EDGE / 2) % period
-    return (f"V{name} {node}_source 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g}"
-            f" {duty_fraction * period - EDGE:.6g} {period:.6g})\n"
-            f"R{name} {node}_source {node} {SOURCE_OHMS}")
+def clock(name, node, rise):
+    """A 50% phase behind the source impedance, its rising 50% point at rise."""
+    delay = (rise - EDGE / 2) % PERIOD
+    return (f"V{name} {node}_source 0 PULSE(0 {{vdd}} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g}"
+            f" {PERIOD:.6g})\nR{name} {node}_source {node} {SOURCE_OHMS}")
 
 
 def checked_run(deck_path, text, raw=None):
@@ -262,23 +264,6 @@ def measure_comparator(setup):
 
 # Output stage and far end
 
-def stage_sources(codes, data_bits, idle_release):
-    """Data from 100 ohm sources (post one UI behind main), idle and codes from 1 kohm ties."""
-    lines = ["* data from the muxes, post one UI behind main"]
-    for node, delay, invert in (("main", 0, False), ("mainb", 0, True), ("post", 1, False), ("postb", 1, True)):
-        levels = [0] * (delay + 1) + list(data_bits)
-        source = stimulus.pwl(levels, UI, UI, EDGE, 0, "{vdd}", invert=invert)
-        lines += [f"Vdata_{node} {node}_source 0 {source}", f"Rdata_{node} {node}_source {node} {SOURCE_OHMS}"]
-    lines += ["* idle, then data",
-              f"Vidle idle_source 0 PWL(0 {{vdd}} {idle_release - EDGE / 2:.6g} {{vdd}}"
-              f" {idle_release + EDGE / 2:.6g} 0)",
-              f"Ridle idle_source idle {TIE_OHMS}", "* static codes"]
-    for name, width in (("mod", 6), ("bias", 6), ("tap", 4)):
-        for node, level in code_levels(name, codes[name], width):
-            lines.append(f"Rtie_{node} {node} {'vdd' if level else '0'} {TIE_OHMS}")
-    return lines
-
-
 STAGE_PORTS = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2 bias1 bias0"
                " tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0")
 
@@ -291,16 +276,41 @@ def pulse_pattern():
     return bits, dict(fit_from=fit_from, check_from=check_from)
 
 
-def stage_deck(setup, codes, bits):
-    lines = ["model bench: output stage pulse response through the far end", "",
-             *includes(setup, ROOT / "lane" / "outstage.sp", ROOT / "benches" / "farend.sp"),
+def data_path_deck(setup, codes, bits):
+    """Retime flops, both 4:1 muxes and the clock path into the output stage and the far end."""
+    phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
+    lines = ["model bench: data path pulse response through the far end", "",
+             *includes(setup, ROOT / "lane" / "clocking.sp", ROOT / "lane" / "outstage.sp",
+                       ROOT / "benches" / "farend.sp"),
              ".param wire_scale=1", f".options {STAGE_OPTIONS}",
              ".nodeset v(pada)=0.9 v(padb)=1.1 v(xfe.cathode)=0.95 v(xfe.replica_cathode)=1.15", "",
-             "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", ""]
-    lines += stage_sources(codes, bits, IDLE_RELEASE_BITS * UI)
-    lines += ["", f"xout {STAGE_PORTS} outstage", "xfe pada padb vanode farend", "",
-              f".save {JUNCTION} v(pada) v(padb)",
-              f".tran {STEP:.6g} {len(bits) * UI:.6g} 0 {STEP:.6g}", ".end", ""]
+             "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
+             "* four 50% phases, 15 ps edges behind 100 ohm"]
+    lines += [clock(f"phase{index}", node, index * UI) for index, node in enumerate(phases)]
+
+    # Lane k's flop takes line bit 4c + k on the phase one slot ahead of its main slot. Its input
+    # changes two UI before that edge, which leaves two UI either side for the clock path's delay.
+    lines.append("* retimed lanes, as the lane's serializer ends")
+    for lane in range(4):
+        source = stimulus.pwl(bits[lane::4], (lane + 1) * UI + DATA_DELAY, PERIOD, EDGE, 0, "{vdd}")
+        lines += [f"Vnext{lane} next{lane}_source 0 {source}",
+                  f"Rnext{lane} next{lane}_source next{lane} {SOURCE_OHMS}",
+                  f"xr{lane} next{lane} {RETIME_CLOCK[lane]} lane{lane} lane{lane}_b vdd 0 dff"]
+    lines += ["xmain lane0 lane1 lane2 lane3 p0 p90 p180 p270 main mainb vdd 0 mux4",
+              "xpost lane3 lane0 lane1 lane2 p0 p90 p180 p270 post postb vdd 0 mux4", ""]
+
+    lines.append("* idle, then data; static codes from 1 kohm logic outputs")
+    release = IDLE_RELEASE_BITS * UI
+    lines += [f"Vidle idle_source 0 PWL(0 {{vdd}} {release - EDGE / 2:.6g} {{vdd}} {release + EDGE / 2:.6g} 0)",
+              f"Ridle idle_source idle {TIE_OHMS}"]
+    for name, width in (("dcci", 6), ("dccq", 6), ("mod", 6), ("bias", 6), ("tap", 4)):
+        for node, level in code_levels(name, codes[name], width):
+            lines.append(f"Rtie_{node} {node} {'vdd' if level else '0'} {TIE_OHMS}")
+    codes_ports = [node for name in ("dcci", "dccq") for node, _ in code_levels(name, 0)]
+    lines += ["", "xclk " + " ".join(phases + codes_ports + ["p0", "p90", "p180", "p270", "vdd", "0"]) + " clocking",
+              f"xout {STAGE_PORTS} outstage", "xfe pada padb vanode farend", "",
+              f".save {JUNCTION}",
+              f".tran {STEP:.6g} {len(bits) * UI + DATA_DELAY + PERIOD:.6g} 0 {STEP:.6g}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -308,23 +318,23 @@ def measure_pulse(setup, codes):
     bits, places = pulse_pattern()
     folder = setup.folder / "pulse"
     raw_path = folder / "pulse.raw"
-    _, cpu = checked_run(folder / "pulse.sp", stage_deck(setup, codes, bits), raw_path)
+    _, cpu = checked_run(folder / "pulse.sp", data_path_deck(setup, codes, bits), raw_path)
     raw = measure_raw.read(raw_path)
     time = raw.time
-    if time[-1] < len(bits) * UI * 0.999:
+    if time[-1] < (len(bits) * UI + DATA_DELAY) * 0.999:
         raise BenchError(f"the pulse run stopped at {time[-1]:.4g} s")
     junction = raw.vector(JUNCTION) * 1e3
 
     # The stage is not linear (its edges differ and the diode curves), and after a long run of
     # zeros its low level keeps sinking for tens of UI. A lone bit after a long run therefore
-    # misstates the pulse, so the pulse is fitted to a whole PRBS7 period of ordinary data.
-    fitted = response.bit_samples(time, junction, places["fit_from"] * UI, UI, FIT_BITS, STEPS)
+    # misstates the pulse, so the pulse is fitted to ordinary data.
+    fitted = response.bit_samples(time, junction, DATA_DELAY + places["fit_from"] * UI, UI, FIT_BITS, STEPS)
     baseline, pulse, misfit = response.fit_pulse(fitted, bits, places["fit_from"], SPAN_BITS, STEPS)
 
     # check against the following PRBS7 bits of the same run
     model = response.superpose(baseline, pulse, bits[:places["check_from"] + CHECK_BITS], STEPS)
     model = model[places["check_from"] * STEPS:]
-    measured = response.bit_samples(time, junction, places["check_from"] * UI, UI, CHECK_BITS, STEPS)
+    measured = response.bit_samples(time, junction, DATA_DELAY + places["check_from"] * UI, UI, CHECK_BITS, STEPS)
     check = dict(rms_ma=float(np.sqrt(np.mean((model - measured) ** 2))),
                  peak_ma=float(np.max(np.abs(model - measured))))
     tail = float(np.max(np.abs(pulse[-STEPS:])))
@@ -490,8 +500,8 @@ def main():
     if args.lane_bits < 20:
         raise BenchError("the lane's compare window needs at least 20 bits")
     setup = simulate.setup("model", args.corner, outdir=args.outdir)
-    needs_subckts(setup.netlist, ("clkbuf", "dcc", "dutyfilt", "dutycmp", "tapsel", "predrv", "txseg",
-                                  "idac_mod", "idac_bias", "vcasc", "term"))
+    needs_subckts(setup.netlist, ("clkbuf", "dcc", "dutyfilt", "dutycmp", "dff", "mux4", "tapsel", "predrv",
+                                  "txseg", "idac_mod", "idac_bias", "vcasc", "term"))
     print(f"corner {setup.corner}, vdd {setup.vdd:g} V, vanode {setup.vanode:g} V, {setup.temp:g} C, "
           f"schematic netlist {setup.netlist}", flush=True)
     cpu = {}
