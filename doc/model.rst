@@ -20,10 +20,11 @@ DCC
 
    D = T_{\mathrm{dcc}}[\mathit{code}]
 
-with 64 fractions read from a file. The model bench measures the duty of the I pair at seven
-codes (0, 16, 28, 32, 36, 48 and 63) and interpolates linearly between them. The codes are dense
-near 32, where the searches end. The Q pair is the same cell behind the same buffers and loads,
-so it shares the table. In a first run with both pairs the two tables agreed within 0.001%.
+with 64 fractions read from a file. The model bench measures the duty of the I pair at five
+codes (0, 16, 32, 48 and 63) and interpolates linearly between them. A run at nine codes, every
+eighth, put the interpolation error between 16 and 32 at 0.001% of duty at typical. The Q pair is
+the same cell behind the same buffers and loads, so it shares the table. In a first run with both
+pairs the two tables agreed within 0.001%.
 
 Duty detector
 ~~~~~~~~~~~~~
@@ -69,32 +70,43 @@ lane) as a baseline plus the pulse response of every one on the line,
 
    i(t) = i_0 + \sum_k b_k\, p(t - kT)
 
-sampled 50 times a UI, with p taken over 32 UI and i₀ the current with no ones on the line. The pulse response is that of the whole
-output stage (tap selects, predrivers, segments with their post tap, DACs, cascode bias and
-termination) through the far end, at the modulation, bias and post codes that the logic loads.
-The model refuses to run at any other codes. The modulation and bias currents that drive it come
-from the DAC models and must match the currents of the pulse run within 1 µA.
+sampled 50 times a UI, with p taken over 16 UI and i₀ the current with no ones on the line.
+The pulse response is that of the whole data path from the retime flops on: the four lane flops
+clocked by the quarter-rate phases through the clock path (buffers and both DCCs at their loaded
+codes), the main and post 4:1 muxes, and the output stage (tap selects, predrivers, segments with
+their post tap, DACs, cascode bias and termination) through the far end, at the codes that the
+logic loads. The model refuses to run at any other modulation and bias currents. Those currents
+come from the DAC models and must match the currents of the pulse run within 1 µA.
 
-The pulse response and the baseline are fitted to the stage's response to ordinary data. The
-bench drives a whole PRBS7 period (127 bits, after 32 bits of history) through the stage and,
-for each of the 50 phases of the UI, finds by least squares the baseline and the 32 values of p
-that best explain the junction current,
+The pulse response and the baseline are fitted to the path's response to ordinary data. The
+bench drives 64 PRBS7 bits, after 16 bits of history, through the path and, for each of the 50
+phases of the UI, finds by least squares the baseline and the 16 values of p that best explain
+the junction current,
 
 .. math::
 
-   i(nT + \phi) \approx i_0(\phi) + \sum_{k=0}^{31} b_{n-k}\, p(kT + \phi)
+   i(nT + \phi) \approx i_0(\phi) + \sum_{k=0}^{15} b_{n-k}\, p(kT + \phi)
 
-and i₀ is the mean of the 50 baselines. The 80 PRBS7 bits that follow in the same run check the
-result. At typical the fit leaves 0.045 mA rms, and the check 0.081 mA rms (0.30 mA at worst).
+and i₀ is the mean of the 50 baselines. The 16 PRBS7 bits that follow in the same run check the
+result.
 
-We first took p from a lone one in zeros and from a lone zero in ones. The stage is not linear,
-because its rising and falling edges differ and the laser diode curves, so the two responses
-differed by up to 0.45 mA at typical. Worse, after a long run of zeros the low level keeps
-sinking for tens of UI (from 4.10 mA to 4.03 mA over 64 UI at typical, and from 4.09 mA to
-3.86 mA at slow), so the lone one's response carried a drifting baseline. At slow its response
-summed to 1.66 mA against a 2.98 mA step between the settled levels. Against the 80 check bits
-at slow the average of the two lone responses gave a 1.77 mA eye where the transistors gave
-2.17 mA. The least-squares fit leaves 0.047 mA rms on those bits.
+Two earlier forms were tried. The first took p from a lone one in zeros and from a lone zero in
+ones, through the output stage alone. The stage is not linear, because its rising and falling
+edges differ and the laser diode curves, so the two responses differed by up to 0.45 mA at
+typical. Worse, after a long run of zeros the low level keeps sinking for tens of UI (from
+4.10 mA to 4.03 mA between 8 and 48 UI after the idle release at typical, and from 4.09 mA to
+3.93 mA at slow), so the lone one's response carried a drifting baseline. At slow it summed to
+1.66 mA against a 2.98 mA step between the settled levels, and the average of the two lone
+responses gave a 1.77 mA eye on PRBS7 where the transistors gave 2.17 mA.
+
+The second form fitted p over a whole PRBS7 period as above, but through the output stage alone,
+driven by ideal 15 ps data edges. It reproduced that stage well (0.047 mA rms at slow), but the
+stage alone has a much wider eye than the lane. At slow the lane's eye was 1.831 mA and 0.712 UI,
+and the model's 2.142 mA and 0.908 UI, 17.0% and 27.5% apart. The lane's threshold crossings at
+slow spread over 17.9 ps while their mean per slot differs by at most 2.4 ps, so the extra closure
+is data-dependent and comes from the flops, muxes and clock path. Fitted through them, the model
+came within 3% in height and 5% in width of the same lane run, which is why the data path is in
+the pulse run. The run costs about 2 CPU seconds a UI, so it is kept to 140 UI.
 
 Parameters and their runs
 -------------------------
@@ -111,7 +123,7 @@ sign-off header and netlist (``--corner`` builds its own), one ngspice at a time
      - Measurement
    * - DCC table
      - P0 and P180, 50% with 15 ps edges behind 100 Ω, through two ``clkbuf`` into one ``dcc``,
-       each output loaded with the serializer clock load; 1.1 ns at each of seven codes
+       each output loaded with the serializer clock load; 1.1 ns at each of five codes
      - high time of ``ckp`` from its third rise to its third fall at VDD/2, over 250 ps
    * - τ₁, τ₂
      - ``dutyfilt`` with ``dutycmp`` in precharge as its load, fed from a 4 GHz pair behind
@@ -127,7 +139,7 @@ sign-off header and netlist (``--corner`` builds its own), one ngspice at a time
    * - V_os
      - ``dutycmp`` behind the filter, inputs at VDD/2 ± half the difference, one decision from the
        operating point, ``swap`` low, no mismatch (seed 1)
-     - bisection over ±40 mV in 10 steps (0.08 mV)
+     - bisection over ±40 mV in 8 steps (0.31 mV, 0.02% of duty)
    * - decision time
      - the same, with 1 mV that turns the held decision over, both directions
      - ``clk`` at VDD/2 to ``out`` at VDD/2, the slower
@@ -136,10 +148,11 @@ sign-off header and netlist (``--corner`` builds its own), one ngspice at a time
        codes 0, 8, 16, 24, 32, 40, 48, 56, 63 and the loaded code, the other DAC at zero
      - modulation: current from both pads; bias: current from pad B
    * - i₀, p
-     - ``outstage`` and the far end at the loaded codes, data from 100 Ω sources with 15 ps edges
-       (post one UI behind main); idle until 2 ns, then 16 zeros and 239 PRBS7 bits (291 UI)
-     - least-squares fit over the 127 bits that follow the first 32, phase by phase; the last
-       80 bits check the superposition
+     - four ``dff`` lane flops fed from 100 Ω sources with 15 ps edges, clocked by the four
+       phases through ``clocking`` (buffers and DCCs), both ``mux4``, ``outstage`` and the far end
+       at the loaded codes; idle until 2 ns, then 8 zeros and 96 PRBS7 bits (108 UI of data)
+     - least-squares fit over the 64 bits that follow the first 16, phase by phase; the last
+       16 bits check the superposition
 
 Training and the settling wait
 ------------------------------
@@ -152,12 +165,17 @@ the bias ramp, the duty training of both pairs, the tap load and ready around th
 (``pavdrive/logicsim.py``), and records the line bits that follow with PRBS7 on. The model bench
 prints the training's word clocks as ``duty_train_cycles``.
 
+The circuit fault ``tests/faults/filter_resistor_tenfold.patch`` enters both first resistors of
+the filter as 360 kΩ. At typical the fit then finds poles of 80.5 ns and 6.0 ns and a settling of
+285 ns, the wait is programmed at 255 and the training takes 3,133 word clocks, against 589
+without the fault (``python3 benches/model.py --corner typical`` on a patched copy).
+
 Eye of the model
 ----------------
 
 The bench runs ``model/dac.sv`` and ``model/outstage.sv`` in Icarus over the logic's recorded
 line bits and measures the junction eye with the lane's own eye measurement (height in mA, width
-at the mid-level threshold). The first 32 bits are left out, because the model starts with zeros
+at the mid-level threshold). The first 16 bits are left out, because the model starts with zeros
 in its history. With ``--lane`` it goes on to the whole transistor lane, run on the same codes and
 line bits, and compares the eyes over the bits that the lane compared. The error is
 100 |model − lane| / lane for height and width.
@@ -198,6 +216,11 @@ deterministic.
    * - total
      - 0.33 UI
      -
+
+Note that the ISI term comes from the model's eye, which at slow is much wider than the lane's
+(see the results). With the slow lane's closure (1 − 0.712 = 0.288 UI) in place of the model's
+0.088 UI, the slow estimate would be 0.446 UI instead of 0.246 UI, above the specification's
+0.35 UI stretch figure.
 
 A pair's duty error d moves the rising edge of its second phase by d times the 250 ps period,
 while the first phase sets the reference. The four slot edges therefore sit at 0, 0, d_I and d_Q
