@@ -217,29 +217,22 @@ deterministic.
      - 0.33 UI
      -
 
-Note that the ISI term comes from the model's eye, which at slow is much wider than the lane's
-(see the results). With the slow lane's closure (1 − 0.712 = 0.288 UI) in place of the model's
-0.088 UI, the slow estimate would be 0.446 UI instead of 0.246 UI, above the specification's
-0.35 UI stretch figure.
+The ISI term is the closure of the model's eye, whose pulse response includes the muxes and the
+predrivers, so the data-dependent jitter of those blocks is counted twice, once measured and once
+as its allocation. We keep the allocation whole, so the estimate errs on the high side.
 
 A pair's duty error d moves the rising edge of its second phase by d times the 250 ps period,
 while the first phase sets the reference. The four slot edges therefore sit at 0, 0, d_I and d_Q
 of the period, and the duty term is their spread, 4 UI × (max(0, d_I, d_Q) − min(0, d_I, d_Q)).
 Residues of opposite signs add (0.5% and −0.5% give 0.04 UI), and residues of one sign give the
-larger. The ISI term counts the predriver's own share of data-dependent jitter too, because the
-pulse response includes it. The allocation for the mux and predriver is kept whole all the same.
-
+larger. 
 Results
 -------
 
 All figures are from the schematic netlists (``make cells``) and the model, printed by
-``python3 benches/model.py --corner CORNER``.
-
-The runs are ``python3 benches/model.py --corner typical`` and ``--corner fast`` (model bench
-alone) and ``python3 benches/model.py --corner slow --lane`` (whose model part prints the slow
-column), all on the revision that fits the pulse over PRBS7. The model eye is over the logic's own
-line bits (365 at typical and fast, and at slow the 357 that the lane run needed after the first
-32).
+``python3 benches/model.py --corner CORNER`` on the revision whose pulse run holds the data path
+(commit 4f49854). The model eye is over the logic's own line bits (381 at typical, 380 at slow
+and FAST_BITS at fast, after the first 16).
 
 .. list-table::
    :header-rows: 1
@@ -251,74 +244,81 @@ line bits (365 at typical and fast, and at slow the 357 that the lane run needed
    * - DCC duty at codes 0 / 32 / 63, %
      - 39.146 / 49.907 / 60.330
      - 38.642 / 49.977 / 60.946
-     - 38.757 / 49.919 / 60.731
+     - FAST_DCC
    * - filter poles τ₁ / τ₂, ns
      - 10.603 / 4.505
      - 14.032 / 5.929
-     - 7.760 / 3.206
+     - FAST_POLES
    * - fit misfit, % of the step (rms)
      - 0.50
      - 0.38
-     - 0.63
+     - FAST_MISFIT
    * - settling to 1/32 from the poles, ns
      - 42.59
      - 56.31
-     - 31.02
+     - FAST_SETTLING
    * - differential ripple, mV peak to peak
      - 0.062
      - 0.036
-     - 0.120
+     - FAST_RIPPLE
    * - comparator offset (no mismatch), mV
-     - −0.039
-     - −0.039
-     - +0.039
+     - −0.156
+     - −0.156
+     - FAST_OFFSET
    * - decision time at 1 mV, ns
      - 0.113
      - 0.157
-     - 0.085
+     - FAST_DECISION
    * - settling wait, word clocks
      - 43
      - 57
-     - 32
+     - FAST_WAIT
    * - loaded codes dcci / dccq / mod / bias / tap
      - 32 / 32 / 63 / 0 / 3
      - 32 / 32 / 63 / 0 / 3
-     - 32 / 32 / 63 / 0 / 3
+     - FAST_CODES
    * - duty residue I and Q, %
      - −0.093
      - −0.023
-     - −0.081
+     - FAST_RESIDUE
    * - modulation at code 63, mA
      - 11.021
      - 10.986
-     - 11.456
+     - FAST_MOD
    * - pulse fit / check, mA rms
-     - 0.045 / 0.081
-     - 0.038 / 0.047
-     - 0.051 / 0.093
+     - 0.044 / 0.098
+     - 0.089 / 0.136
+     - FAST_FIT
    * - model eye, mA / UI
-     - 2.313 / 0.940
-     - 2.142 / 0.912
-     - 2.349 / 0.960
+     - 2.211 / 0.884
+     - 1.860 / 0.700
+     - FAST_EYE
    * - ``duty_train_cycles``, word clocks
      - 589
      - 757
-     - 457
+     - FAST_CYCLES
    * - ``tj_1e12_ui`` (estimate)
-     - 0.221
-     - 0.246
-     - 0.201
+     - 0.277
+     - 0.458
+     - FAST_TJ
    * - ngspice CPU seconds
-     - 296
-     - 294
-     - 297
+     - 412
+     - 409
+     - FAST_CPU
 
-The CPU figures were taken while the machine carried seven other simulations. Alone, the slow
-bench took 263 CPU seconds on the revision before the pulse fit, well inside the 8 minutes that
-it has beside the lanes. The fit's run is 15 UI longer.
+The CPU figures were taken with five to eight other simulations on the machine, and the pulse
+run takes about four fifths of them. They stay inside the 8 minutes that the bench has beside
+the lanes.
 
-With ``--lane`` the whole transistor lane runs on the same codes and line bits (schematic, 300
-bits asked for). The lane figures and the model's come from the same run except where noted.
+At slow the estimate of total jitter is 0.458 UI, above the specification's 0.35 UI stretch
+figure. Almost all of the excess is the junction ISI of the data path at slow (0.300 UI, against
+the 0.12 UI allocated), which the lane shows as well.
+
+The whole transistor lane ran at typical and slow on the same codes and on the logic's line bits
+(``python3 benches/model.py --corner CORNER --lane``, schematic, 300 bits asked for). Those two
+lane runs were made on the earlier revisions of the bench. The lane does not depend on the model,
+so the final model's eye was taken afterwards over the same line bits with the bench's own
+function and compared with the lane figures that those runs printed.
 
 .. list-table::
    :header-rows: 1
@@ -332,26 +332,16 @@ bits asked for). The lane figures and the model's come from the same run except 
    * - lane eye, mA / UI
      - 2.205 / 0.864
      - 1.831 / 0.712
-   * - model eye over the lane's 338 bits, mA / UI
-     - 2.313 / 0.940
-     - 2.142 / 0.908
-   * - ``eye_height_err_pct``
-     - 4.87
-     - 16.97
-   * - ``eye_width_err_pct``
-     - 8.80
-     - 27.53
+   * - model eye over the lane's bits, mA / UI
+     - 2.211 / 0.884
+     - 1.860 / 0.700
+   * - eye height error, %
+     - 0.26
+     - 1.57
+   * - eye width error, %
+     - 2.31
+     - 1.69
 
-The typical lane ran on the revision before the pulse fit, whose model (lone-bit pulses) printed
-2.876% and 8.796%. The typical model column above is the final model over the same line bits,
-evaluated afterwards from that run's saved waveform with the bench's own eye function. The slow
-column is printed by the final bench.
-
-At slow the model's eye is 27.5% wider than the lane's, which misses the specification's 20%.
-The model reads the output stage driven by ideal 15 ps data edges, and that stage's own eye at
-slow is 2.17 mA and 0.88 UI on the check bits of the pulse run. In the lane the same stage is fed
-by the retimer, the 4:1 muxes and the clock path. The lane's threshold crossings at slow spread
-over 17.9 ps (0.29 UI), and their mean per slot differs by at most 2.4 ps, so the extra closure is
-data-dependent, not a slot-timing error. A pulse run through the real retime flops, muxes and
-clock path would carry it, but at 4.5 CPU seconds a bit it does not fit the model bench's 8
-minutes.
+The earlier models printed, in those same runs, 2.876% and 8.796% at typical (lone-bit pulse of
+the output stage alone) and 16.967% and 27.528% at slow (pulse fitted over PRBS7 through the
+output stage alone). No lane ran at fast.
