@@ -232,7 +232,7 @@ Results
 All figures are from the schematic netlists (``make cells``) and the model, printed by
 ``python3 benches/model.py --corner CORNER`` on the revision whose pulse run holds the data path
 (commit 4f49854). The model eye is over the logic's own line bits (381 at typical, 380 at slow
-and FAST_BITS at fast, after the first 16).
+and 382 at fast, after the first 16).
 
 .. list-table::
    :header-rows: 1
@@ -244,67 +244,67 @@ and FAST_BITS at fast, after the first 16).
    * - DCC duty at codes 0 / 32 / 63, %
      - 39.146 / 49.907 / 60.330
      - 38.642 / 49.977 / 60.946
-     - FAST_DCC
+     - 38.757 / 49.919 / 60.731
    * - filter poles τ₁ / τ₂, ns
      - 10.603 / 4.505
      - 14.032 / 5.929
-     - FAST_POLES
+     - 7.760 / 3.206
    * - fit misfit, % of the step (rms)
      - 0.50
      - 0.38
-     - FAST_MISFIT
+     - 0.63
    * - settling to 1/32 from the poles, ns
      - 42.59
      - 56.31
-     - FAST_SETTLING
+     - 31.02
    * - differential ripple, mV peak to peak
      - 0.062
      - 0.036
-     - FAST_RIPPLE
+     - 0.120
    * - comparator offset (no mismatch), mV
      - −0.156
      - −0.156
-     - FAST_OFFSET
+     - +0.156
    * - decision time at 1 mV, ns
      - 0.113
      - 0.157
-     - FAST_DECISION
+     - 0.085
    * - settling wait, word clocks
      - 43
      - 57
-     - FAST_WAIT
+     - 32
    * - loaded codes dcci / dccq / mod / bias / tap
      - 32 / 32 / 63 / 0 / 3
      - 32 / 32 / 63 / 0 / 3
-     - FAST_CODES
+     - 32 / 32 / 63 / 0 / 3
    * - duty residue I and Q, %
      - −0.093
      - −0.023
-     - FAST_RESIDUE
+     - −0.081
    * - modulation at code 63, mA
      - 11.021
      - 10.986
-     - FAST_MOD
+     - 11.456
    * - pulse fit / check, mA rms
      - 0.044 / 0.098
      - 0.089 / 0.136
-     - FAST_FIT
+     - 0.043 / 0.095
    * - model eye, mA / UI
      - 2.211 / 0.884
      - 1.860 / 0.700
-     - FAST_EYE
+     - 2.338 / 0.944
    * - ``duty_train_cycles``, word clocks
      - 589
      - 757
-     - FAST_CYCLES
+     - 457
    * - ``tj_1e12_ui`` (estimate)
      - 0.277
      - 0.458
-     - FAST_TJ
+     - 0.217
    * - ngspice CPU seconds
      - 412
      - 409
-     - FAST_CPU
+     - 364
 
 The CPU figures were taken with five to eight other simulations on the machine, and the pulse
 run takes about four fifths of them. They stay inside the 8 minutes that the bench has beside
