@@ -105,8 +105,8 @@ stage alone has a much wider eye than the lane. At slow the lane's eye was 1.831
 and the model's 2.142 mA and 0.908 UI, 17.0% and 27.5% apart. The lane's threshold crossings at
 slow spread over 17.9 ps while their mean per slot differs by at most 2.4 ps, so the extra closure
 is data-dependent and comes from the flops, muxes and clock path. Fitted through them, the model
-came within 3% in height and 5% in width of the same lane run, which is why the data path is in
-the pulse run. The run costs about 2 CPU seconds a UI, so it is kept to 140 UI.
+comes within 1.6% in height and 1.7% in width of the same lane run (see the results), which is why
+the data path is in the pulse run. The run costs about 2 CPU seconds a UI, so it is kept to 140 UI.
 
 Parameters and their runs
 -------------------------
@@ -168,7 +168,8 @@ prints the training's word clocks as ``duty_train_cycles``.
 The circuit fault ``tests/faults/filter_resistor_tenfold.patch`` enters both first resistors of
 the filter as 360 kΩ. At typical the fit then finds poles of 80.5 ns and 6.0 ns and a settling of
 285 ns, the wait is programmed at 255 and the training takes 3,133 word clocks, against 589
-without the fault (``python3 benches/model.py --corner typical`` on a patched copy).
+without the fault (``python3 benches/model.py --corner typical`` on a patched copy of the bench's
+first revision, whose filter, comparator and training steps are those of the final one).
 
 Eye of the model
 ----------------
