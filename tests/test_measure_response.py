@@ -96,20 +96,6 @@ def test_superpose_refuses_bad_input():
         response.superpose(10.0, [1.0, 2.0], [], 2)
 
 
-def test_pulse_response_of_a_lone_one_and_a_lone_zero():
-    ui = 62.5e-12
-    time = np.arange(0, 40 * ui, ui / 50)
-    shape = np.where((time >= 10 * ui) & (time < 11 * ui), 2.0, 0.0)
-    one = response.pulse_response(time, 4.0 + shape, 10 * ui, ui, 2, 4, 4.0)
-    zero = response.pulse_response(time, 6.0 - shape, 10 * ui, ui, 2, 4, 6.0, polarity=-1)
-    assert list(one) == [2, 2, 2, 2, 0, 0, 0, 0]
-    assert list(zero) == list(one)
-    with pytest.raises(MeasureError):
-        response.pulse_response(time, shape, 39 * ui, ui, 2, 4, 0.0)
-    with pytest.raises(MeasureError):
-        response.pulse_response(time, shape, 10 * ui, ui, 2, 4, 0.0, polarity=2)
-
-
 def test_table_between_measured_codes():
     table = response.table_from_points([0, 32, 63], [0.40, 0.50, 0.60])
     assert len(table) == 64
@@ -153,3 +139,15 @@ def test_fit_pulse_refuses_bad_input():
     garbled[7] = np.nan
     with pytest.raises(MeasureError):
         response.fit_pulse(garbled, bits, 10, 2, 2)
+
+
+def test_bit_samples_of_a_ramp():
+    # 1 mA per UI, two samples a UI from UI 3: 3.0, 3.5, 4.0, 4.5
+    ui = 62.5e-12
+    time = np.linspace(0, 10 * ui, 1001)
+    samples = response.bit_samples(time, time / ui, 3 * ui, ui, 2, 2)
+    assert samples == pytest.approx([3.0, 3.5, 4.0, 4.5])
+    with pytest.raises(MeasureError):
+        response.bit_samples(time, time / ui, 9 * ui, ui, 2, 2)
+    with pytest.raises(MeasureError):
+        response.bit_samples(time, time / ui, 3 * ui, ui, 0, 2)

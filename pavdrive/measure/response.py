@@ -95,18 +95,6 @@ def bit_samples(time, signal, start, ui, bits, steps):
     return np.interp(grid, time, signal)
 
 
-def pulse_response(time, signal, bit_start, ui, span_bits, steps, baseline, polarity=1):
-    """Response to a lone bit from bit_start on, less the baseline it sits on.
-
-    polarity -1 reads a lone zero in a run of ones, whose baseline is the ones' level; its
-    response is turned over so that both readings are a one's response.
-    """
-    if polarity not in (1, -1):
-        raise MeasureError("polarity must be 1 or -1")
-    samples = bit_samples(time, signal, bit_start, ui, span_bits, steps)
-    return polarity * (samples - baseline)
-
-
 def superpose(baseline, pulse, bits, steps):
     """Baseline plus the pulse response of every one, sampled steps points a UI."""
     pulse = np.asarray(pulse, dtype=float)
