@@ -168,8 +168,8 @@ prints the training's word clocks as ``duty_train_cycles``.
 The circuit fault ``tests/faults/filter_resistor_tenfold.patch`` enters both first resistors of
 the filter as 360 kΩ. At typical the fit then finds poles of 80.5 ns and 6.0 ns and a settling of
 285 ns, the wait is programmed at 255 and the training takes 3,133 word clocks, against 589
-without the fault (``python3 benches/model.py --corner typical`` on a patched copy of the bench's
-first revision, whose filter, comparator and training steps are those of the final one).
+without the fault (``python3 benches/model.py --corner typical`` on a patched copy). The bench
+then runs on to the end and exits normally, so the row fails on its figure.
 
 Eye of the model
 ----------------
