@@ -179,7 +179,7 @@ line bits and measures the junction eye with the lane's own eye measurement (hei
 at the mid-level threshold). The first 16 bits are left out, because the model starts with zeros
 in its history. With ``--lane`` it goes on to the whole transistor lane, run on the same codes and
 line bits, and compares the eyes over the bits that the lane compared. The error is
-100 |model − lane| / lane for height and width.
+100 × abs(model − lane) / lane for height and width.
 
 Jitter budget
 -------------
@@ -226,7 +226,8 @@ A pair's duty error d moves the rising edge of its second phase by d times the 2
 while the first phase sets the reference. The four slot edges therefore sit at 0, 0, d_I and d_Q
 of the period, and the duty term is their spread, 4 UI × (max(0, d_I, d_Q) − min(0, d_I, d_Q)).
 Residues of opposite signs add (0.5% and −0.5% give 0.04 UI), and residues of one sign give the
-larger. 
+larger.
+
 Results
 -------
 
