@@ -20,10 +20,11 @@ DCC
 
    D = T_{\mathrm{dcc}}[\mathit{code}]
 
-with 64 fractions read from a file. The model bench measures the duty of the I pair at seven
-codes (0, 16, 28, 32, 36, 48 and 63) and interpolates linearly between them. The codes are dense
-near 32, where the searches end. The Q pair is the same cell behind the same buffers and loads,
-so it shares the table. In a first run with both pairs the two tables agreed within 0.001%.
+with 64 fractions read from a file. The model bench measures the duty of the I pair at five
+codes (0, 16, 32, 48 and 63) and interpolates linearly between them. A run at nine codes, every
+eighth, put the interpolation error between 16 and 32 at 0.001% of duty at typical. The Q pair is
+the same cell behind the same buffers and loads, so it shares the table. In a first run with both
+pairs the two tables agreed within 0.001%.
 
 Duty detector
 ~~~~~~~~~~~~~
@@ -69,32 +70,43 @@ lane) as a baseline plus the pulse response of every one on the line,
 
    i(t) = i_0 + \sum_k b_k\, p(t - kT)
 
-sampled 50 times a UI, with p taken over 32 UI and i₀ the current with no ones on the line. The pulse response is that of the whole
-output stage (tap selects, predrivers, segments with their post tap, DACs, cascode bias and
-termination) through the far end, at the modulation, bias and post codes that the logic loads.
-The model refuses to run at any other codes. The modulation and bias currents that drive it come
-from the DAC models and must match the currents of the pulse run within 1 µA.
+sampled 50 times a UI, with p taken over 16 UI and i₀ the current with no ones on the line.
+The pulse response is that of the whole data path from the retime flops on: the four lane flops
+clocked by the quarter-rate phases through the clock path (buffers and both DCCs at their loaded
+codes), the main and post 4:1 muxes, and the output stage (tap selects, predrivers, segments with
+their post tap, DACs, cascode bias and termination) through the far end, at the codes that the
+logic loads. The model refuses to run at any other modulation and bias currents. Those currents
+come from the DAC models and must match the currents of the pulse run within 1 µA.
 
-The pulse response and the baseline are fitted to the stage's response to ordinary data. The
-bench drives a whole PRBS7 period (127 bits, after 32 bits of history) through the stage and,
-for each of the 50 phases of the UI, finds by least squares the baseline and the 32 values of p
-that best explain the junction current,
+The pulse response and the baseline are fitted to the path's response to ordinary data. The
+bench drives 64 PRBS7 bits, after 16 bits of history, through the path and, for each of the 50
+phases of the UI, finds by least squares the baseline and the 16 values of p that best explain
+the junction current,
 
 .. math::
 
-   i(nT + \phi) \approx i_0(\phi) + \sum_{k=0}^{31} b_{n-k}\, p(kT + \phi)
+   i(nT + \phi) \approx i_0(\phi) + \sum_{k=0}^{15} b_{n-k}\, p(kT + \phi)
 
-and i₀ is the mean of the 50 baselines. The 80 PRBS7 bits that follow in the same run check the
-result. At typical the fit leaves 0.045 mA rms, and the check 0.081 mA rms (0.30 mA at worst).
+and i₀ is the mean of the 50 baselines. The 16 PRBS7 bits that follow in the same run check the
+result.
 
-We first took p from a lone one in zeros and from a lone zero in ones. The stage is not linear,
-because its rising and falling edges differ and the laser diode curves, so the two responses
-differed by up to 0.45 mA at typical. Worse, after a long run of zeros the low level keeps
-sinking for tens of UI (from 4.10 mA to 4.03 mA over 64 UI at typical, and from 4.09 mA to
-3.86 mA at slow), so the lone one's response carried a drifting baseline. At slow its response
-summed to 1.66 mA against a 2.98 mA step between the settled levels. Against the 80 check bits
-at slow the average of the two lone responses gave a 1.77 mA eye where the transistors gave
-2.17 mA. The least-squares fit leaves 0.047 mA rms on those bits.
+Two earlier forms were tried. The first took p from a lone one in zeros and from a lone zero in
+ones, through the output stage alone. The stage is not linear, because its rising and falling
+edges differ and the laser diode curves, so the two responses differed by up to 0.45 mA at
+typical. Worse, after a long run of zeros the low level keeps sinking for tens of UI (from
+4.10 mA to 4.03 mA between 8 and 48 UI after the idle release at typical, and from 4.09 mA to
+3.93 mA at slow), so the lone one's response carried a drifting baseline. At slow it summed to
+1.66 mA against a 2.98 mA step between the settled levels, and the average of the two lone
+responses gave a 1.77 mA eye on PRBS7 where the transistors gave 2.17 mA.
+
+The second form fitted p over a whole PRBS7 period as above, but through the output stage alone,
+driven by ideal 15 ps data edges. It reproduced that stage well (0.047 mA rms at slow), but the
+stage alone has a much wider eye than the lane. At slow the lane's eye was 1.831 mA and 0.712 UI,
+and the model's 2.142 mA and 0.908 UI, 17.0% and 27.5% apart. The lane's threshold crossings at
+slow spread over 17.9 ps while their mean per slot differs by at most 2.4 ps, so the extra closure
+is data-dependent and comes from the flops, muxes and clock path. Fitted through them, the model
+comes within 1.6% in height and 1.7% in width of the same lane run (see the results), which is why
+the data path is in the pulse run. The run costs about 2 CPU seconds a UI, so it is kept to 140 UI.
 
 Parameters and their runs
 -------------------------
@@ -111,7 +123,7 @@ sign-off header and netlist (``--corner`` builds its own), one ngspice at a time
      - Measurement
    * - DCC table
      - P0 and P180, 50% with 15 ps edges behind 100 Ω, through two ``clkbuf`` into one ``dcc``,
-       each output loaded with the serializer clock load; 1.1 ns at each of seven codes
+       each output loaded with the serializer clock load; 1.1 ns at each of five codes
      - high time of ``ckp`` from its third rise to its third fall at VDD/2, over 250 ps
    * - τ₁, τ₂
      - ``dutyfilt`` with ``dutycmp`` in precharge as its load, fed from a 4 GHz pair behind
@@ -127,7 +139,7 @@ sign-off header and netlist (``--corner`` builds its own), one ngspice at a time
    * - V_os
      - ``dutycmp`` behind the filter, inputs at VDD/2 ± half the difference, one decision from the
        operating point, ``swap`` low, no mismatch (seed 1)
-     - bisection over ±40 mV in 10 steps (0.08 mV)
+     - bisection over ±40 mV in 8 steps (0.31 mV, 0.02% of duty)
    * - decision time
      - the same, with 1 mV that turns the held decision over, both directions
      - ``clk`` at VDD/2 to ``out`` at VDD/2, the slower
@@ -136,10 +148,11 @@ sign-off header and netlist (``--corner`` builds its own), one ngspice at a time
        codes 0, 8, 16, 24, 32, 40, 48, 56, 63 and the loaded code, the other DAC at zero
      - modulation: current from both pads; bias: current from pad B
    * - i₀, p
-     - ``outstage`` and the far end at the loaded codes, data from 100 Ω sources with 15 ps edges
-       (post one UI behind main); idle until 2 ns, then 16 zeros and 239 PRBS7 bits (291 UI)
-     - least-squares fit over the 127 bits that follow the first 32, phase by phase; the last
-       80 bits check the superposition
+     - four ``dff`` lane flops fed from 100 Ω sources with 15 ps edges, clocked by the four
+       phases through ``clocking`` (buffers and DCCs), both ``mux4``, ``outstage`` and the far end
+       at the loaded codes; idle until 2 ns, then 8 zeros and 96 PRBS7 bits (108 UI of data)
+     - least-squares fit over the 64 bits that follow the first 16, phase by phase; the last
+       16 bits check the superposition
 
 Training and the settling wait
 ------------------------------
@@ -152,15 +165,21 @@ the bias ramp, the duty training of both pairs, the tap load and ready around th
 (``pavdrive/logicsim.py``), and records the line bits that follow with PRBS7 on. The model bench
 prints the training's word clocks as ``duty_train_cycles``.
 
+The circuit fault ``tests/faults/filter_resistor_tenfold.patch`` enters both first resistors of
+the filter as 360 kΩ. At typical the fit then finds poles of 80.5 ns and 6.0 ns and a settling of
+285 ns, the wait is programmed at 255 and the training takes 3,133 word clocks, against 589
+without the fault (``python3 benches/model.py --corner typical`` on a patched copy). The bench
+then runs on to the end and exits normally, so the row fails on its figure.
+
 Eye of the model
 ----------------
 
 The bench runs ``model/dac.sv`` and ``model/outstage.sv`` in Icarus over the logic's recorded
 line bits and measures the junction eye with the lane's own eye measurement (height in mA, width
-at the mid-level threshold). The first 32 bits are left out, because the model starts with zeros
+at the mid-level threshold). The first 16 bits are left out, because the model starts with zeros
 in its history. With ``--lane`` it goes on to the whole transistor lane, run on the same codes and
 line bits, and compares the eyes over the bits that the lane compared. The error is
-100 |model − lane| / lane for height and width.
+100 × abs(model − lane) / lane for height and width.
 
 Jitter budget
 -------------
@@ -199,24 +218,23 @@ deterministic.
      - 0.33 UI
      -
 
+The ISI term is the closure of the model's eye, whose pulse response includes the muxes and the
+predrivers, so the data-dependent jitter of those blocks is counted twice, once measured and once
+as its allocation. We keep the allocation whole, so the estimate errs on the high side.
+
 A pair's duty error d moves the rising edge of its second phase by d times the 250 ps period,
 while the first phase sets the reference. The four slot edges therefore sit at 0, 0, d_I and d_Q
 of the period, and the duty term is their spread, 4 UI × (max(0, d_I, d_Q) − min(0, d_I, d_Q)).
 Residues of opposite signs add (0.5% and −0.5% give 0.04 UI), and residues of one sign give the
-larger. The ISI term counts the predriver's own share of data-dependent jitter too, because the
-pulse response includes it. The allocation for the mux and predriver is kept whole all the same.
+larger.
 
 Results
 -------
 
 All figures are from the schematic netlists (``make cells``) and the model, printed by
-``python3 benches/model.py --corner CORNER``.
-
-The runs are ``python3 benches/model.py --corner typical`` and ``--corner fast`` (model bench
-alone) and ``python3 benches/model.py --corner slow --lane`` (whose model part prints the slow
-column), all on the revision that fits the pulse over PRBS7. The model eye is over the logic's own
-line bits (365 at typical and fast, and at slow the 357 that the lane run needed after the first
-32).
+``python3 benches/model.py --corner CORNER`` on the revision whose pulse run holds the data path
+(commit 4f49854). The model eye is over the logic's own line bits (381 at typical, 380 at slow
+and 382 at fast, after the first 16).
 
 .. list-table::
    :header-rows: 1
@@ -246,9 +264,9 @@ line bits (365 at typical and fast, and at slow the 357 that the lane run needed
      - 0.036
      - 0.120
    * - comparator offset (no mismatch), mV
-     - −0.039
-     - −0.039
-     - +0.039
+     - −0.156
+     - −0.156
+     - +0.156
    * - decision time at 1 mV, ns
      - 0.113
      - 0.157
@@ -270,32 +288,39 @@ line bits (365 at typical and fast, and at slow the 357 that the lane run needed
      - 10.986
      - 11.456
    * - pulse fit / check, mA rms
-     - 0.045 / 0.081
-     - 0.038 / 0.047
-     - 0.051 / 0.093
+     - 0.044 / 0.098
+     - 0.089 / 0.136
+     - 0.043 / 0.095
    * - model eye, mA / UI
-     - 2.313 / 0.940
-     - 2.142 / 0.912
-     - 2.349 / 0.960
+     - 2.211 / 0.884
+     - 1.860 / 0.700
+     - 2.338 / 0.944
    * - ``duty_train_cycles``, word clocks
      - 589
      - 757
      - 457
    * - ``tj_1e12_ui`` (estimate)
-     - 0.221
-     - 0.246
-     - 0.201
+     - 0.277
+     - 0.458
+     - 0.217
    * - ngspice CPU seconds
-     - 296
-     - 294
-     - 297
+     - 412
+     - 409
+     - 364
 
-The CPU figures were taken while the machine carried seven other simulations. Alone, the slow
-bench took 263 CPU seconds on the revision before the pulse fit, well inside the 8 minutes that
-it has beside the lanes. The fit's run is 15 UI longer.
+The CPU figures were taken with five to eight other simulations on the machine, and the pulse
+run takes about four fifths of them. They stay inside the 8 minutes that the bench has beside
+the lanes.
 
-With ``--lane`` the whole transistor lane runs on the same codes and line bits (schematic, 300
-bits asked for). The lane figures and the model's come from the same run except where noted.
+At slow the estimate of total jitter is 0.458 UI, above the specification's 0.35 UI stretch
+figure. Almost all of the excess is the junction ISI of the data path at slow (0.300 UI, against
+the 0.12 UI allocated), which the lane shows as well.
+
+The whole transistor lane ran at typical and slow on the same codes and on the logic's line bits
+(``python3 benches/model.py --corner CORNER --lane``, schematic, 300 bits asked for). Those two
+lane runs were made on the earlier revisions of the bench. The lane does not depend on the model,
+so the final model's eye was taken afterwards over the same line bits with the bench's own
+function and compared with the lane figures that those runs printed.
 
 .. list-table::
    :header-rows: 1
@@ -309,26 +334,16 @@ bits asked for). The lane figures and the model's come from the same run except 
    * - lane eye, mA / UI
      - 2.205 / 0.864
      - 1.831 / 0.712
-   * - model eye over the lane's 338 bits, mA / UI
-     - 2.313 / 0.940
-     - 2.142 / 0.908
-   * - ``eye_height_err_pct``
-     - 4.87
-     - 16.97
-   * - ``eye_width_err_pct``
-     - 8.80
-     - 27.53
+   * - model eye over the lane's bits, mA / UI
+     - 2.211 / 0.884
+     - 1.860 / 0.700
+   * - eye height error, %
+     - 0.26
+     - 1.57
+   * - eye width error, %
+     - 2.31
+     - 1.69
 
-The typical lane ran on the revision before the pulse fit, whose model (lone-bit pulses) printed
-2.876% and 8.796%. The typical model column above is the final model over the same line bits,
-evaluated afterwards from that run's saved waveform with the bench's own eye function. The slow
-column is printed by the final bench.
-
-At slow the model's eye is 27.5% wider than the lane's, which misses the specification's 20%.
-The model reads the output stage driven by ideal 15 ps data edges, and that stage's own eye at
-slow is 2.17 mA and 0.88 UI on the check bits of the pulse run. In the lane the same stage is fed
-by the retimer, the 4:1 muxes and the clock path. The lane's threshold crossings at slow spread
-over 17.9 ps (0.29 UI), and their mean per slot differs by at most 2.4 ps, so the extra closure is
-data-dependent, not a slot-timing error. A pulse run through the real retime flops, muxes and
-clock path would carry it, but at 4.5 CPU seconds a bit it does not fit the model bench's 8
-minutes.
+The earlier models printed, in those same runs, 2.876% and 8.796% at typical (lone-bit pulse of
+the output stage alone) and 16.967% and 27.528% at slow (pulse fitted over PRBS7 through the
+output stage alone). No lane ran at fast.
