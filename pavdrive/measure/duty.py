@@ -150,3 +150,50 @@ def worst_magnitude(values):
             raise MeasureError("a value is not a finite number")
     place = max(range(len(values)), key=lambda index: abs(values[index]))
     return abs(values[place]), values[place], place
+
+
+def duty_cycle(time, values, level, period, after=0.0, tolerance=0.01):
+    """High fraction of the first whole period after `after`, and the time that period starts.
+
+    The period runs from the first edge after `after` to the next edge in the same direction,
+    which must come one period later within tolerance of a period, so a clock at the wrong rate
+    or a waveform without edges fails.
+    """
+    if not period > 0:
+        raise MeasureError(f"period {period:g} is not positive")
+    try:
+        rise = crossing(time, values, level, True, after)
+    except MeasureError:
+        rise = math.inf
+    try:
+        fall = crossing(time, values, level, False, after)
+    except MeasureError:
+        fall = math.inf
+    if math.isinf(rise) and math.isinf(fall):
+        raise MeasureError(f"no edge through {level:g} after {after:g} s")
+    rising = rise < fall
+    start = rise if rising else fall
+    middle = crossing(time, values, level, not rising, start)
+    end = crossing(time, values, level, rising, middle)
+    if abs(end - start - period) > tolerance * period:
+        raise MeasureError(f"edges {end - start:.4g} s apart, not one period of {period:.4g} s")
+    high = middle - start if rising else end - middle
+    return high / period, start
+
+
+def error_pct(duty_fraction):
+    """Signed duty error in percent of the period: positive when high for more than half."""
+    if not (math.isfinite(duty_fraction) and 0 < duty_fraction < 1):
+        raise MeasureError(f"duty {duty_fraction!r} is not a fraction between 0 and 1")
+    return 100 * (duty_fraction - 0.5)
+
+
+def logic_level(value, vdd, margin=0.1):
+    """True for a high level, False for a low one; anything in between fails."""
+    if not (math.isfinite(value) and vdd > 0):
+        raise MeasureError(f"level {value!r} at supply {vdd!r} cannot be judged")
+    if value > (1 - margin) * vdd:
+        return True
+    if value < margin * vdd:
+        return False
+    raise MeasureError(f"{value:.4g} V is no logic level at a {vdd:g} V supply")

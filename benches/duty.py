@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+"""Duty bench: DCC and duty detector on transistors with mismatch, trained by the real sequencer."""
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pavdrive import mismatch, simulate  # noqa: E402
+from pavdrive.measure import duty, raw as measure_raw  # noqa: E402
+
+PERIOD = 250e-12
+EDGE = 15e-12
+SOURCE_OHMS = 100
+STEP = 1e-12
+
+# bench clocks: I at 45/55 and Q at 55/45, as the chip sees them after a skewed source
+INPUT_HIGH = {"i": 0.45, "q": 0.55}
+CODE_NAMES = {"i": "dcci", "q": "dccq"}
+
+# The Q pair is another instance on the same chip, so it draws its own mismatch.
+SEED_STEP_Q = 100
+
+# Run lengths. The duty and decision runs read the first whole period after 50 ps, and the
+# decision run clocks the comparator at 200 ps and reads out 250 ps later. The residual run
+# reads the second period.
+DUTY_STOP = 0.38e-9
+DUTY_AFTER = 0.05e-9
+CLOCK_AT = 0.2e-9
+DECISION_STOP = 0.45e-9
+RESIDUAL_STOP = 0.65e-9
+RESIDUAL_AFTER = 0.3e-9
+
+# The decision run's duty must repeat the duty run's, else the draws moved. The duty run leaves
+# out the comparator, which comes last in the deck so that the DCC keeps its draws.
+REPEAT_TOLERANCE = 1e-4
+
+# DCC step used for a first preset, a fraction of the period per code
+NOMINAL_LSB = 0.0033
+
+# sequencer settling wait in word clocks: 64 ns covers 54.8 ns of filter settling at slow
+SETTLE_WAIT = 64
+
+CELLS = ("clkbuf", "dcc", "dutyfilt", "dutycmp")
+
+# synchroniser input of the logic on the comparator output
+LOGIC_INPUT = """.subckt logic_input in vdd vss
+Ninput_pmos vdd in input_out vdd pmos_lvt l=20n nfin=1 m=1 asej={1.2e-15} adej={1.2e-15} psej={88e-9} pdej={88e-9}
+Ninput_nmos input_out in vss vss nmos_lvt l=20n nfin=1 m=1 asej={1.2e-15} adej={1.2e-15} psej={88e-9} pdej={88e-9}
+.ends
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def pulse(name, plus, low, high, width, delay=0.0):
+    return (f"V{name} {plus} 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {width} {PERIOD:.6g})")
+
+
+def deck(header, cells, seed, pair, code, preset, stop, decide=False, swapped=False, detector=True):
+    """One pair: bench clock, clkbuf, dcc with the lane's load, dutyfilt and dutycmp.
+
+    Every run of a seed and pair has the same instances in the same order, so ngspice draws
+    the same mismatch for each; only sources, presets and the stop time change.
+    """
+    if not 0 <= code <= 63:
+        raise BenchError(f"code {code} outside 0 to 63")
+    high = INPUT_HIGH[pair]
+    width = f"{{{high}*{PERIOD:.6g}-{EDGE:.6g}}}"
+    bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
+    preset_p, preset_n = preset
+    clock = (pulse("clk", "clk_source", 0, "{vdd}", f"{1e-9:.6g}", CLOCK_AT - EDGE / 2) if decide
+             else "Vclk clk_source 0 0")
+    lines = [
+        f"duty bench: {pair} pair, seed {seed}, code {code}", "",
+        # the seed goes ahead of the header, because ngspice keeps the first seed it reads
+        f".options seed={seed + (SEED_STEP_Q if pair == 'q' else 0)}",
+        f".include {header}", f".include {cells}", ".param wire_scale=1", "",
+        "Vvdd vdd 0 {vdd}", "",
+        "* bench pair behind 100 ohm",
+        pulse("ckp", "ckp_source", 0, "{vdd}", width),
+        pulse("ckn", "ckn_source", "{vdd}", 0, width),
+        f"Rckp ckp_source ckp_in {SOURCE_OHMS}", f"Rckn ckn_source ckn_in {SOURCE_OHMS}", "",
+        "* clock path and its load",
+        "Xbuf_p ckp_in buf_p vdd 0 clkbuf", "Xbuf_n ckn_in buf_n vdd 0 clkbuf",
+        "Xdcc buf_p buf_n ckp ckn code5 code4 code3 code2 code1 code0 vdd 0 dcc",
+        "Xload_p ckp vdd 0 clk_load", "Xload_n ckn vdd 0 clk_load", "",
+        "Xfilter ckp ckn avgp avgn 0 dutyfilt", "",
+        "* code, swap and comparator clock from the logic, 15 ps edges behind 100 ohm",
+    ]
+    for bit, value in zip(range(5, -1, -1), bits):
+        lines.append(f"Vcode{bit} code{bit} 0 {'{vdd}' if value else 0}")
+    lines += [
+        f"Vswap swap_source 0 {'{vdd}' if swapped else 0}", f"Rswap swap_source swap {SOURCE_OHMS}",
+        clock, f"Rclk clk_source clk {SOURCE_OHMS}", ""]
+    if detector:
+        lines += ["Xcomparator avgp avgn swap clk out vdd 0 dutycmp", "Xsync out vdd 0 logic_input", ""]
+    lines += [
+        "* filters preset at the phase means",
+        f".ic v(xfilter.midp)={preset_p:.9g} v(avgp)={preset_p:.9g}"
+        f" v(xfilter.midn)={preset_n:.9g} v(avgn)={preset_n:.9g}",
+        ".save v(ckp) v(ckn) v(avgp) v(avgn)" + (" v(clk) v(out)" if detector else ""),
+        f".tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class Costs:
+    seconds: dict = field(default_factory=dict)
+    counts: dict = field(default_factory=dict)
+
+    def add(self, kind, cpu):
+        self.seconds[kind] = self.seconds.get(kind, 0.0) + cpu
+        self.counts[kind] = self.counts.get(kind, 0) + 1
+
+    def total(self):
+        return sum(self.seconds.values())
+
+
+class Pair:
+    """One seed's DCC and detector for one clock pair, run on demand and cached."""
+
+    def __init__(self, bench, seed, name):
+        self.bench = bench
+        self.seed = seed
+        self.name = name
+        self.folder = bench.folder / f"seed{seed:02d}_{name}"
+        self.duties = {}
+        self.decisions = {}
+        self.residual = None
+
+    def simulate(self, label, code, preset, stop, **options):
+        folder = self.folder / label
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "run.sp"
+        path.write_text(deck(self.bench.header, self.bench.cells, self.seed, self.name, code, preset, stop,
+                             **options))
+        raw_path = folder / "run.raw"
+        _, cpu = simulate.run(path, raw_path)
+        self.bench.costs.add(label.split("_")[-1], cpu)
+        raw = measure_raw.read(raw_path)
+        if raw.time[-1] < stop * 0.999:
+            raise BenchError(f"{folder}: the run stopped at {raw.time[-1]:.4g} s")
+        return raw
+
+    def phases(self, raw, after):
+        vdd = self.bench.vdd
+        result = {}
+        for phase in ("ckp", "ckn"):
+            values = raw.vector(f"v({phase})")
+            fraction, start = duty.duty_cycle(raw.time, values, vdd / 2, PERIOD, after)
+            result[phase] = fraction
+            result[f"mean_{phase}"] = duty.mean(raw.time, values, start, start + PERIOD)
+        return result
+
+    def estimated_preset(self, code):
+        """Phase means expected at a code, from the codes measured so far.
+
+        The filter's first resistor loads the DCC output by about 10 uA, so a preset 30 mV off
+        moves the duty by 0.02%; an estimate within a few millivolts keeps that below 0.002%.
+        """
+        known = sorted(self.duties)
+        if code in self.duties:
+            measured = self.duties[code]
+            return measured["mean_ckp"], measured["mean_ckn"]
+        if not known:
+            high = INPUT_HIGH[self.name] + (code - 32) * NOMINAL_LSB
+            return self.bench.vdd * high, self.bench.vdd * (1 - high)
+        if len(known) == 1:
+            low, high = known[0], None
+        else:
+            below = [c for c in known if c < code]
+            above = [c for c in known if c > code]
+            low, high = (below[-1] if below else above[0]), (above[0] if above and below else
+                                                             (above[1] if not below else below[-2]))
+        result = []
+        for phase, sign in (("mean_ckp", 1), ("mean_ckn", -1)):
+            start = self.duties[low][phase]
+            if high is None:
+                slope = sign * NOMINAL_LSB * self.bench.vdd
+            else:
+                slope = (self.duties[high][phase] - start) / (high - low)
+            result.append(start + slope * (code - low))
+        return tuple(result)
+
+    def duty(self, code):
+        if code not in self.duties:
+            raw = self.simulate(f"code{code:02d}_duty", code, self.estimated_preset(code), DUTY_STOP,
+                                detector=False)
+            self.duties[code] = self.phases(raw, DUTY_AFTER)
+        return self.duties[code]
+
+    def decide(self, code, swapped):
+        key = (code, bool(swapped))
+        if key not in self.decisions:
+            measured = self.duty(code)
+            preset = (measured["mean_ckp"], measured["mean_ckn"])
+            label = f"code{code:02d}_{'swapped' if swapped else 'straight'}_decision"
+            raw = self.simulate(label, code, preset, DECISION_STOP, decide=True, swapped=bool(swapped))
+            again = self.phases(raw, DUTY_AFTER)
+            if abs(again["ckp"] - measured["ckp"]) > REPEAT_TOLERANCE:
+                raise BenchError(f"seed {self.seed} {self.name} code {code}: duty {again['ckp']:.5f} in the "
+                                 f"decision run against {measured['ckp']:.5f} in the duty run")
+            self.decisions[key] = int(duty.logic_level(raw.vector("v(out)")[-1], self.bench.vdd))
+        return self.decisions[key]
+
+    def read_residual(self, code):
+        raw = self.simulate(f"code{code:02d}_residual", code, self.estimated_preset(code), RESIDUAL_STOP)
+        measured = self.phases(raw, RESIDUAL_AFTER)
+        self.residual = dict(code=code, ckp=duty.error_pct(measured["ckp"]), ckn=duty.error_pct(measured["ckn"]))
+        return self.residual
+
+
+class Bench:
+    def __init__(self, setup, pairs):
+        self.setup = setup
+        self.folder = setup.folder
+        self.header = setup.header
+        self.vdd = setup.vdd
+        self.pairs = pairs
+        self.costs = Costs()
+        text = setup.netlist.read_text()
+        for cell in CELLS:
+            if f".subckt {cell} " not in text.lower():
+                raise BenchError(f"{setup.netlist} has no subckt {cell}")
+        # the serializer's clock load on each phase, as in the lane
+        loads = (ROOT / "benches" / "blocks" / "clk_load.sp").read_text() + "\n" + LOGIC_INPUT
+        drawn, self.devices = mismatch.with_mismatch(text + "\n" + loads)
+        self.cells = self.folder / "cells_mismatch.spice"
+        self.cells.write_text(drawn)
+
+    def train(self, seed, train_on_table):
+        pairs = {name: Pair(self, seed, name) for name in self.pairs}
+
+        def oracle(pair, code, swapped):
+            if pair not in pairs:
+                raise BenchError(f"the sequencer asked for pair {pair!r}, which this run does not train")
+            return pairs[pair].decide(int(code), bool(swapped))
+
+        folder = self.folder / f"seed{seed:02d}_logic"
+        folder.mkdir(parents=True, exist_ok=True)
+        result = train_on_table(folder, oracle, SETTLE_WAIT)
+        for name, pair in pairs.items():
+            code = result.codes[CODE_NAMES[name]]
+            pair.read_residual(code)
+        return pairs, result
+
+
+def worst_residual(pairs_by_seed):
+    """Worst magnitude over seeds, pairs and both phases of a pair; with its place."""
+    places = []
+    values = []
+    for seed, pairs in pairs_by_seed.items():
+        for name, pair in pairs.items():
+            for phase in ("ckp", "ckn"):
+                places.append((seed, name, phase))
+                values.append(pair.residual[phase])
+    magnitude, value, index = duty.worst_magnitude(values)
+    return magnitude, value, places[index]
+
+
+def check_seeds_differ(pairs_by_seed):
+    """Refuse a run whose seeds all gave one duty at code 32: the mismatch did not reach it."""
+    if len(pairs_by_seed) < 2:
+        raise BenchError("at least two seeds are needed to see the mismatch")
+    for name in next(iter(pairs_by_seed.values())):
+        values = {round(pairs[name].duty(32)["ckp"], 9) for pairs in pairs_by_seed.values()}
+        if len(values) == 1:
+            raise BenchError(f"every seed gave the {name} pair the same duty at code 32, so the seeds "
+                             "did not reach the mismatch")
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(simulate.CORNERS),
+                        help="own header and netlist; without it the run takes the SIGNOFF_ settings")
+    parser.add_argument("--seeds", type=int, default=12, help="mismatch seeds, from seed 1")
+    parser.add_argument("--pairs", default="i,q", help="pairs to train on transistors: i, q or i,q")
+    return parser.parse_args()
+
+
+def main():
+    from pavdrive import logicsim
+
+    args = arguments()
+    pairs = [name.strip() for name in args.pairs.split(",") if name.strip()]
+    if not pairs or any(name not in INPUT_HIGH for name in pairs) or len(set(pairs)) != len(pairs):
+        raise BenchError(f"--pairs {args.pairs!r}: give i, q or i,q")
+    if args.seeds < 12:
+        raise BenchError("the duty rows need at least 12 seeds")
+    setup = simulate.setup("duty", args.corner)
+    bench = Bench(setup, pairs)
+    print(f"corner {setup.corner}, vdd {setup.vdd:g} V, schematic netlist {setup.netlist}", flush=True)
+    print(f"mismatch: delvtrand on {bench.devices} FinFETs, {mismatch.sigma_mv_per_fin():g} mV per fin "
+          f"scaled by 1/sqrt(fins); pairs trained on transistors: {', '.join(p.upper() for p in pairs)}",
+          flush=True)
+
+    results = {}
+    for seed in range(1, args.seeds + 1):
+        trained, result = bench.train(seed, logicsim.train_on_table)
+        results[seed] = trained
+        parts = []
+        for name, pair in trained.items():
+            code = pair.residual["code"]
+            straight, swapped = result.straight[name], result.swapped[name]
+            parts.append(f"{name.upper()} code {code} (straight {straight}, swapped {swapped}), duty at 32 "
+                         f"{100 * pair.duty(32)['ckp']:.3f}%, residual {pair.residual['ckp']:+.3f}% ckp "
+                         f"{pair.residual['ckn']:+.3f}% ckn, {len(pair.duties) + 1} duty and "
+                         f"{len(pair.decisions)} decision runs")
+        print(f"seed {seed}: " + "; ".join(parts), flush=True)
+        if any(result.timeout.values()) if isinstance(result.timeout, dict) else result.timeout:
+            raise BenchError(f"seed {seed}: the sequencer timed out ({result.timeout})")
+        if not result.ready:
+            raise BenchError(f"seed {seed}: the sequencer never raised ready")
+
+    check_seeds_differ(results)
+    magnitude, value, (seed, name, phase) = worst_residual(results)
+    costs = bench.costs
+    print("cpu: " + ", ".join(f"{kind} {costs.counts[kind]} runs {costs.seconds[kind]:.0f} s "
+                             f"({costs.seconds[kind] / costs.counts[kind]:.2f} s a run)" for kind in sorted(costs.seconds))
+          + f", ngspice total {costs.total() / 60:.1f} min")
+    print(f"worst residual {value:+.3f}% on seed {seed}, {name.upper()} pair, {phase}")
+    print(f"residual_worst_pct = {magnitude:.4f}")
+    print(f"seeds = {len(results)}")
+    print(f"sigma_mv_per_fin = {mismatch.sigma_mv_per_fin():g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must end the bench with a non-zero status
+        message = f"duty bench failed: {type(error).__name__}: {error}".replace("=", " is ")
+        print(message, file=sys.stderr)
+        sys.exit(1)
