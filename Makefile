@@ -5,7 +5,7 @@ CORNER ?= typical
 KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
 
-.PHONY: all cells kit test lane signoff plots clean
+.PHONY: all cells kit test lane signoff plots clean duty-loop
 
 all: cells kit
 
@@ -26,6 +26,16 @@ test: cells kit
 # whole transistor lane at one corner, about 30 CPU minutes
 lane: cells kit
 	$(PYTHON) benches/lane.py --corner $(CORNER) --png doc/plots/eye_$(CORNER).png
+
+# closed duty loop in one transient per seed, about an hour a seed at typical; make -j2 runs
+# the seeds side by side
+SEEDS ?= 1 2
+duty-loop: $(foreach seed,$(SEEDS),duty-loop-$(seed))
+
+duty-loop-%: cells
+	mkdir -p build/duty_loop
+	$(PYTHON) benches/duty_loop.py --corner $(CORNER) --seed $* > build/duty_loop/$(CORNER)_seed$*.log 2>&1; \
+	status=$$?; cat build/duty_loop/$(CORNER)_seed$*.log; exit $$status
 
 signoff: cells kit
 	signoff run signoff/pavdrive.toml

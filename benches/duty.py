@@ -24,18 +24,17 @@ CODE_NAMES = {"i": "dcci", "q": "dccq"}
 # The Q pair is another instance on the same chip, so it draws its own mismatch.
 SEED_STEP_Q = 100
 
-# Run lengths. The duty and decision runs read the first whole period after 50 ps, and the
-# decision run clocks the comparator at 200 ps and reads out 250 ps later. The residual run
-# reads the second period.
-DUTY_STOP = 0.38e-9
-DUTY_AFTER = 0.05e-9
+# Run lengths. The duty and residual runs read the second whole period, because the first
+# one after the operating point can be 0.3% off. The decision run clocks the comparator at
+# 200 ps and reads out 250 ps later.
+DUTY_STOP = 0.63e-9
+DUTY_AFTER = 0.3e-9
 CLOCK_AT = 0.2e-9
 DECISION_STOP = 0.45e-9
-RESIDUAL_STOP = 0.65e-9
-RESIDUAL_AFTER = 0.3e-9
 
-# The decision run's duty must repeat the duty run's, else the draws moved. The duty run leaves
-# out the comparator, which comes last in the deck so that the DCC keeps its draws.
+# The residual run must repeat the duty run at a code that both measured, else the draws
+# moved. The duty run leaves out the comparator, which comes last in the deck so that the DCC
+# keeps its draws.
 REPEAT_TOLERANCE = 1e-4
 
 # DCC step used for a first preset, a fraction of the period per code
@@ -202,16 +201,15 @@ class Pair:
             preset = (measured["mean_ckp"], measured["mean_ckn"])
             label = f"code{code:02d}_{'swapped' if swapped else 'straight'}_decision"
             raw = self.simulate(label, code, preset, DECISION_STOP, decide=True, swapped=bool(swapped))
-            again = self.phases(raw, DUTY_AFTER)
-            if abs(again["ckp"] - measured["ckp"]) > REPEAT_TOLERANCE:
-                raise BenchError(f"seed {self.seed} {self.name} code {code}: duty {again['ckp']:.5f} in the "
-                                 f"decision run against {measured['ckp']:.5f} in the duty run")
             self.decisions[key] = int(duty.logic_level(raw.vector("v(out)")[-1], self.bench.vdd))
         return self.decisions[key]
 
     def read_residual(self, code):
-        raw = self.simulate(f"code{code:02d}_residual", code, self.estimated_preset(code), RESIDUAL_STOP)
-        measured = self.phases(raw, RESIDUAL_AFTER)
+        raw = self.simulate(f"code{code:02d}_residual", code, self.estimated_preset(code), DUTY_STOP)
+        measured = self.phases(raw, DUTY_AFTER)
+        if code in self.duties and abs(measured["ckp"] - self.duties[code]["ckp"]) > REPEAT_TOLERANCE:
+            raise BenchError(f"seed {self.seed} {self.name} code {code}: duty {measured['ckp']:.5f} in the "
+                             f"residual run against {self.duties[code]['ckp']:.5f} in the duty run")
         self.residual = dict(code=code, ckp=duty.error_pct(measured["ckp"]), ckn=duty.error_pct(measured["ckn"]))
         return self.residual
 
