@@ -294,8 +294,9 @@ def main():
     setup = simulate.setup("duty", args.corner)
     bench = Bench(setup, pairs)
     print(f"corner {setup.corner}, vdd {setup.vdd:g} V, schematic netlist {setup.netlist}", flush=True)
-    print(f"mismatch: delvtrand on {bench.devices} FinFETs, {mismatch.sigma_mv_per_fin():g} mV per fin "
-          f"scaled by 1/sqrt(fins); pairs trained on transistors: {', '.join(p.upper() for p in pairs)}",
+    print(f"mismatch: delvtrand on every FinFET ({bench.devices} device lines in the netlist), "
+          f"{mismatch.sigma_mv_per_fin():g} mV per fin scaled by 1/sqrt(fins); pairs trained on transistors: "
+          f"{', '.join(p.upper() for p in pairs)}",
           flush=True)
 
     results = {}

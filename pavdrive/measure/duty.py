@@ -161,6 +161,8 @@ def duty_cycle(time, values, level, period, after=0.0, tolerance=0.01):
     """
     if not period > 0:
         raise MeasureError(f"period {period:g} is not positive")
+    time = np.asarray(time, dtype=float)
+    _window(time, values, time[0], time[-1])
     try:
         rise = crossing(time, values, level, True, after)
     except MeasureError:

@@ -1,0 +1,217 @@
+"""Duty cycle, residual and seed checks of the two-block duty bench, and its closed-loop log reader."""
+
+import importlib.util
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from pavdrive.measure import MeasureError
+from pavdrive.measure import duty
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 250e-12
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("duty_bench", "benches/duty.py")
+loop = load("duty_loop", "benches/duty_loop.py")
+
+
+def clock(high, periods=4, delay=30e-12, edge=15e-12, vdd=0.7, step=0.5e-12):
+    """Trapezoid clock: rises at delay, high for `high` of the period at VDD/2, 15 ps edges."""
+    time = np.arange(0, periods * PERIOD, step)
+    phase = (time - delay) % PERIOD
+    width = high * PERIOD
+    rising = np.clip((phase + edge / 2) / edge, 0, 1)
+    falling = np.clip((phase - width + edge / 2) / edge, 0, 1)
+    return time, vdd * (rising - falling)
+
+
+# duty cycle
+
+@pytest.mark.parametrize("high", [0.45, 0.5032, 0.55])
+def test_duty_of_a_known_clock(high):
+    time, values = clock(high)
+    fraction, start = duty.duty_cycle(time, values, 0.35, PERIOD, after=0.2e-9)
+    assert fraction == pytest.approx(high, abs=2e-5)
+    assert start == pytest.approx(0.28e-9, abs=1e-12)
+
+
+def test_duty_starting_on_a_falling_edge():
+    # 60 ps after the rise the first edge found is the fall; the high time still counts
+    time, values = clock(0.45)
+    fraction, start = duty.duty_cycle(time, values, 0.35, PERIOD, after=0.09e-9)
+    assert fraction == pytest.approx(0.45, abs=2e-5)
+    assert start == pytest.approx(30e-12 + 0.45 * PERIOD, abs=1e-12)
+
+
+def test_inverted_clock_reads_the_other_phase():
+    time, values = clock(0.45)
+    fraction, _ = duty.duty_cycle(time, 0.7 - values, 0.35, PERIOD, after=0.1e-9)
+    assert fraction == pytest.approx(0.55, abs=2e-5)
+
+
+def test_clock_at_half_the_rate_fails():
+    time, values = clock(0.45, periods=8)
+    slow = np.interp(time / 2, time, values)
+    with pytest.raises(MeasureError, match="not one period"):
+        duty.duty_cycle(time, slow, 0.35, PERIOD, after=0.1e-9)
+
+
+@pytest.mark.parametrize("values, message", [
+    (np.full(1000, 0.7), "no edge"),
+    (np.where(np.arange(1000) == 500, np.nan, 0.1), "NaN"),
+])
+def test_waveform_without_a_clock_fails(values, message):
+    time = np.arange(1000) * 1e-12
+    with pytest.raises(MeasureError, match=message):
+        duty.duty_cycle(time, values, 0.35, PERIOD)
+
+
+def test_period_must_be_positive():
+    time, values = clock(0.5)
+    with pytest.raises(MeasureError):
+        duty.duty_cycle(time, values, 0.35, 0.0)
+
+
+# residual and decisions
+
+@pytest.mark.parametrize("fraction, expected", [(0.5032, 0.32), (0.4968, -0.32), (0.5, 0.0)])
+def test_error_sign_and_magnitude(fraction, expected):
+    assert duty.error_pct(fraction) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, 50.3, float("nan")])
+def test_error_of_no_fraction_fails(fraction):
+    with pytest.raises(MeasureError):
+        duty.error_pct(fraction)
+
+
+def test_logic_levels():
+    assert duty.logic_level(0.69, 0.7) is True
+    assert duty.logic_level(0.01, 0.7) is False
+    with pytest.raises(MeasureError, match="no logic level"):
+        duty.logic_level(0.35, 0.7)
+    with pytest.raises(MeasureError):
+        duty.logic_level(float("nan"), 0.7)
+
+
+def pairs(residuals):
+    """{seed: {pair: object with residual}} from {seed: {pair: (ckp, ckn)}}."""
+    return {seed: {name: SimpleNamespace(residual=dict(ckp=values[0], ckn=values[1]))
+                   for name, values in by_pair.items()}
+            for seed, by_pair in residuals.items()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_residual_either_order(order):
+    residuals = {1: {"i": (0.10, -0.05), "q": (0.02, 0.01)},
+                 2: {"i": (-0.01, 0.03), "q": (-0.41, 0.20)},
+                 3: {"i": (0.30, -0.39), "q": (0.0, 0.0)}}
+    ordered = dict(list(residuals.items())[::order])
+    magnitude, value, place = bench.worst_residual(pairs(ordered))
+    assert magnitude == pytest.approx(0.41)
+    assert value == pytest.approx(-0.41)
+    assert place == (2, "q", "ckp")
+
+
+def test_worst_residual_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        bench.worst_residual({})
+
+
+def seeds_with_duties(duties):
+    return {seed: {"i": SimpleNamespace(duty=lambda code, value=value: {"ckp": value})}
+            for seed, value in enumerate(duties, 1)}
+
+
+def test_equal_seeds_are_refused():
+    with pytest.raises(bench.BenchError, match="same duty"):
+        bench.check_seeds_differ(seeds_with_duties([0.4497] * 12))
+
+
+def test_differing_seeds_pass():
+    bench.check_seeds_differ(seeds_with_duties([0.4497] * 11 + [0.4501]))
+
+
+def test_one_seed_is_refused():
+    with pytest.raises(bench.BenchError, match="two seeds"):
+        bench.check_seeds_differ(seeds_with_duties([0.4497]))
+
+
+# decks
+
+def test_deck_sets_code_bits_seed_and_detector():
+    text = bench.deck("header.spice", "cells.spice", 3, "q", 37, (0.38, 0.32), 0.45e-9, decide=True,
+                      swapped=True)
+    assert ".options seed=103" in text
+    bits = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vcode")}
+    assert bits == {"Vcode5": "{vdd}", "Vcode4": "0", "Vcode3": "0", "Vcode2": "{vdd}", "Vcode1": "0",
+                    "Vcode0": "{vdd}"}
+    assert "Vswap swap_source 0 {vdd}" in text
+    assert "Xcomparator avgp avgn swap clk out vdd 0 dutycmp" in text
+    assert "v(avgp)=0.38 " in text and "v(avgn)=0.32" in text
+    # the options line must come ahead of the header, which may carry a seed of its own
+    assert text.index(".options seed") < text.index(".include header.spice")
+
+
+def test_duty_deck_leaves_the_comparator_last_and_out():
+    full = bench.deck("h", "c", 1, "i", 32, (0.3, 0.4), 1e-9)
+    bare = bench.deck("h", "c", 1, "i", 32, (0.3, 0.4), 1e-9, detector=False)
+    instances = [line.split()[0] for line in full.splitlines() if line.startswith("X")]
+    assert instances[-2:] == ["Xcomparator", "Xsync"]
+    assert [line.split()[0] for line in bare.splitlines() if line.startswith("X")] == instances[:-2]
+    assert "Vclk clk_source 0 0" in full
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_deck_refuses_a_code_outside_the_range(code):
+    with pytest.raises(bench.BenchError):
+        bench.deck("h", "c", 1, "i", code, (0.3, 0.4), 1e-9)
+
+
+def test_bench_refuses_a_netlist_without_the_comparator(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt clkbuf in out vdd vss\n.ends\n.subckt dcc a b\n.ends\n"
+                       ".subckt dutyfilt ckp ckn avgp avgn vss\n.ends\n")
+    setup = SimpleNamespace(folder=tmp_path, header=tmp_path / "h", vdd=0.7, netlist=netlist)
+    with pytest.raises(bench.BenchError, match="dutycmp"):
+        bench.Bench(setup, ["i"])
+
+
+def test_preset_follows_the_measured_codes():
+    pair = bench.Pair(SimpleNamespace(folder=Path("/nonexistent"), vdd=0.7), 1, "i")
+    pair.duties = {32: dict(mean_ckp=0.315, mean_ckn=0.385), 48: dict(mean_ckp=0.351, mean_ckn=0.349)}
+    plus, minus = pair.estimated_preset(40)
+    assert plus == pytest.approx(0.333)
+    assert minus == pytest.approx(0.367)
+    assert pair.estimated_preset(48) == (0.351, 0.349)
+    plus, _ = pair.estimated_preset(56)
+    assert plus == pytest.approx(0.369)
+
+
+# closed-loop log
+
+LOOP_LOG = """Reference value :  5.81160e-08loop decision at 58.150 ns: swap 0, i 32 -> 0, q 32 -> 0
+loop decision at 68.150 ns: swap 1, i 32 -> 1, q 32 -> 0
+loop result at 611.250 ns: ready 0 fault_timeout 1 dcc_i 47 dcc_q 63
+"""
+
+
+def test_loop_log_is_read():
+    decisions, result = loop.parse_log(LOOP_LOG)
+    assert [(step["swapped"], step["code_i"], step["out_i"]) for step in decisions] == [(0, 32, 0), (1, 32, 1)]
+    assert result == dict(time=611.25, ready=0, fault=1, dcci=47, dccq=63)
+
+
+def test_loop_log_without_a_result_fails():
+    with pytest.raises(loop.LoopError, match="no loop result"):
+        loop.parse_log(LOOP_LOG.rsplit("loop result", 1)[0])
