@@ -272,5 +272,44 @@ Each seed's offsets, in mV (swap low, then swap high), as the bench prints them:
      - +3.086 / -3.008
      - +2.773 / -2.695
 
-The search resolves 0.08 mV, so a sum of zero means within one step. The duty rows of the specification stay open
-until the sequencer closes the loop around the DCC and this detector.
+The search resolves 0.08 mV, so a sum of zero means within one step.
+
+Two-block bench
+---------------
+
+The ``duty`` bench (``benches/duty.py``) checks the specification's duty rows on transistors: a
+pair's DCC and its detector, trained by the real sequencer, with mismatch. Each pair is built as in
+the lane. A bench clock behind 100 Ω with 15 ps edges drives two ``clkbuf``, the ``dcc`` outputs
+carry the serializer's clock load (``benches/blocks/clk_load.sp``) and ``dutyfilt``, and
+``dutycmp`` drives a 1+1-fin inverter that stands for the logic's synchroniser. The swap and
+comparator clock come through 100 Ω with 15 ps edges. Both pairs are trained, I from a 45/55 clock
+and Q from a 55/45 clock, as the sequencer trains them together.
+
+Every FinFET carries ``delvtrand`` at 10 mV per fin scaled by 1/sqrt(fins). Seeds 1 to 12 are
+used, and the Q pair draws from the seed plus 100, because it is another instance on the chip. The
+bench refuses a run in which every seed gives a pair the same duty at code 32.
+
+A whole search on transistors would take 10 to 25 minutes a seed, so the bench measures only
+what the search asks for. ``logicsim.train_on_table`` runs ``pavdrive_logic`` in Icarus and asks
+for each decision as it reaches it (pair, code and swap). For a new code the bench first makes a
+duty run: the DCC at that code for 0.63 ns, with the duty and the phase means read over the second
+whole period. The first period after the operating point can be 0.3% off (seed 4, Q pair, code 20
+at typical read 50.90% there and 50.65% from the second period on). The decision run then
+presets both filter sections at those means with ``.ic``, keeps the DCC running into them, and
+clocks the comparator once at 0.2 ns. Its output is read 0.25 ns later and must be at a logic
+level. After the search the loaded code gets one more 0.63 ns run with the comparator in place,
+which gives the residual. At a code that the search visited, that run must repeat the duty run's
+figure within 0.01%, which checks that the draws stay the same from run to run.
+
+Every run of a seed and pair has the same instances in the same order, and ngspice draws the
+mismatch by instance order, so all of them see the same chip. The duty run leaves out the
+comparator and the synchroniser, which come last in the deck, to save a third of its time.
+
+The preset matters more than one might think. The filter's first resistor takes about 10 µA from
+the DCC output, so a filter preset 30 mV off moves the measured duty by about 0.02%. The duty run
+therefore presets the filter at an estimate from the codes measured so far.
+
+The bench prints ``residual_worst_pct``, the largest duty error of either phase of either pair
+over the seeds (a magnitude), ``seeds`` and ``sigma_mv_per_fin``, and one line a seed with both
+searches' results, the loaded codes and the residuals.
+
