@@ -17,7 +17,7 @@ EDGE = 15e-12
 SOURCE_OHMS = 100
 STEP = 1e-12
 
-# bench clocks: I at 45/55 and Q at 55/45, as the chip sees them after a skewed source
+# bench clock duty of each pair's ckp
 INPUT_HIGH = {"i": 0.45, "q": 0.55}
 CODE_NAMES = {"i": "dcci", "q": "dccq"}
 
@@ -40,7 +40,8 @@ REPEAT_TOLERANCE = 1e-4
 # DCC step used for a first preset, a fraction of the period per code
 NOMINAL_LSB = 0.0033
 
-# sequencer settling wait in word clocks: 64 ns covers 54.8 ns of filter settling at slow
+# Sequencer settling wait in word clocks. Decisions come from presets here, so it sets only the
+# cycle count; 64 ns covers the filter's 54.8 ns at slow.
 SETTLE_WAIT = 64
 
 CELLS = ("clkbuf", "dcc", "dutyfilt", "dutycmp")
