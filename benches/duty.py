@@ -26,11 +26,11 @@ SEED_STEP_Q = 100
 
 # Run lengths. The duty and residual runs read the second whole period, because the first
 # one after the operating point can be 0.3% off. The decision run clocks the comparator at
-# 200 ps and reads out 250 ps later.
+# 50 ps, before the filter can drift from its preset, and reads out 250 ps later.
 DUTY_STOP = 0.63e-9
 DUTY_AFTER = 0.3e-9
-CLOCK_AT = 0.2e-9
-DECISION_STOP = 0.45e-9
+CLOCK_AT = 0.05e-9
+DECISION_STOP = 0.3e-9
 
 # The residual run must repeat the duty run at a code that both measured, else the draws
 # moved. The duty run leaves out the comparator, which comes last in the deck so that the DCC
@@ -58,8 +58,8 @@ class BenchError(Exception):
     pass
 
 
-def pulse(name, plus, low, high, width, delay=0.0):
-    return (f"V{name} {plus} 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {width} {PERIOD:.6g})")
+def pulse(name, plus, low, high, width, delay=0.0, period=PERIOD):
+    return (f"V{name} {plus} 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {width} {period:.6g})")
 
 
 def deck(header, cells, seed, pair, code, preset, stop, decide=False, swapped=False, detector=True):
@@ -74,7 +74,7 @@ def deck(header, cells, seed, pair, code, preset, stop, decide=False, swapped=Fa
     width = f"{{{high}*{PERIOD:.6g}-{EDGE:.6g}}}"
     bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
     preset_p, preset_n = preset
-    clock = (pulse("clk", "clk_source", 0, "{vdd}", f"{1e-9:.6g}", CLOCK_AT - EDGE / 2) if decide
+    clock = (pulse("clk", "clk_source", 0, "{vdd}", f"{1e-9:.6g}", CLOCK_AT - EDGE / 2, 2e-9) if decide
              else "Vclk clk_source 0 0")
     lines = [
         f"duty bench: {pair} pair, seed {seed}, code {code}", "",
