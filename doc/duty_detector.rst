@@ -445,8 +445,9 @@ in percent.
      - 54.879
      - -0.171 / +0.156
 
-The two searches end at most 4 codes apart (seed 3, Q), an offset of about 2 codes or 7 mV,
-inside the spread that the comparator bench found (worst 11.5 mV over its 12 seeds). The same
-seed number draws a different chip here, because the decks differ. The residual of a phase is not simply half an LSB. The detector nulls the
-difference between the two phase means, so when the DCC's two outputs do not add to exactly
-100% the trained point lies between them (seed 9, I: ``ckp`` at -0.305% and ``ckn`` at +0.184%).
+The two searches end at most 4 codes apart (seed 3, Q), an offset of about 2 codes or 7 mV, inside
+the spread that the comparator bench found (worst 11.5 mV over its 12 seeds). The same seed number
+draws a different chip here, because the decks differ. The residual of a phase is not simply half
+an LSB. The detector nulls the difference between the two phase means, so when the DCC's two
+outputs do not add to exactly 100% the trained point lies between them (seed 9, I: ``ckp`` at
+-0.305% and ``ckn`` at +0.184%).
