@@ -319,7 +319,7 @@ Results
 The figures are from the schematic (``make cells`` netlists with wire loads). The typical run
 was made at commit 9f6a385 with the comparator clocked at 0.2 ns and read at 0.45 ns. The
 decision run was then shortened (clock at 50 ps, read at 0.3 ns) to save CPU time, and the slow
-run was made with that version.
+run was made with that version (commit 9ee2743).
 
 .. list-table::
    :header-rows: 1
@@ -329,19 +329,19 @@ run was made with that version.
      - Slow
    * - ``residual_worst_pct``, worst phase of either pair over 12 seeds
      - 0.305 (seed 9, I, ``ckp``)
-     - SLOW_RESIDUAL
+     - 0.474 (seed 1, Q, ``ckn``)
    * - ngspice CPU time, minutes
      - 37.2
-     - SLOW_CPU
+     - 29.4
    * - decision runs (count, CPU seconds a run)
      - 288, 4.72
-     - SLOW_DECISION
+     - 288, 3.38
    * - duty runs
      - 188, 3.85
-     - SLOW_DUTY
+     - 182, 3.68
    * - residual runs
      - 24, 6.25
-     - SLOW_RESIDUAL_RUNS
+     - 24, 4.94
 
 CPU times were taken with seven to eight other ngspice runs sharing the eight cores, which
 inflates them. The fast corner was not run.
@@ -444,6 +444,103 @@ in percent.
      - 17 (18 / 16)
      - 54.879
      - -0.171 / +0.156
+
+The same figures at slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - I code
+     - I duty at 32, %
+     - I residual, %
+     - Q code
+     - Q duty at 32, %
+     - Q residual, %
+   * - 1
+     - 47 (47 / 46)
+     - 45.039
+     - +0.354 / +0.025
+     - 18 (17 / 19)
+     - 54.935
+     - -0.009 / +0.474
+   * - 2
+     - 46 (46 / 45)
+     - 45.076
+     - +0.066 / +0.071
+     - 19 (18 / 20)
+     - 54.482
+     - -0.133 / +0.221
+   * - 3
+     - 48 (48 / 47)
+     - 44.501
+     - +0.175 / +0.056
+     - 18 (16 / 20)
+     - 55.002
+     - +0.008 / +0.254
+   * - 4
+     - 46 (46 / 46)
+     - 44.942
+     - -0.039 / +0.263
+     - 19 (19 / 19)
+     - 54.649
+     - +0.053 / +0.202
+   * - 5
+     - 43 (43 / 43)
+     - 46.064
+     - +0.022 / +0.054
+     - 18 (17 / 18)
+     - 55.317
+     - +0.300 / +0.330
+   * - 6
+     - 45 (46 / 44)
+     - 45.308
+     - -0.071 / +0.250
+     - 17 (16 / 17)
+     - 55.456
+     - +0.116 / +0.211
+   * - 7
+     - 47 (48 / 45)
+     - 44.684
+     - -0.008 / +0.161
+     - 18 (18 / 18)
+     - 54.790
+     - -0.206 / +0.135
+   * - 8
+     - 48 (47 / 48)
+     - 44.366
+     - +0.086 / +0.094
+     - 15 (16 / 14)
+     - 55.838
+     - -0.250 / +0.425
+   * - 9
+     - 46 (45 / 46)
+     - 45.115
+     - +0.051 / -0.057
+     - 18 (18 / 17)
+     - 55.239
+     - +0.263 / +0.006
+   * - 10
+     - 46 (46 / 45)
+     - 45.081
+     - +0.078 / +0.028
+     - 17 (16 / 17)
+     - 55.418
+     - +0.089 / +0.056
+   * - 11
+     - 47 (48 / 45)
+     - 44.554
+     - -0.064 / +0.097
+     - 20 (19 / 21)
+     - 54.336
+     - +0.055 / +0.209
+   * - 12
+     - 47 (45 / 48)
+     - 44.974
+     - +0.380 / +0.187
+     - 18 (19 / 17)
+     - 54.933
+     - -0.042 / +0.194
 
 The two searches end at most 4 codes apart (seed 3, Q), an offset of about 2 codes or 7 mV, inside
 the spread that the comparator bench found (worst 11.5 mV over its 12 seeds). The same seed number
