@@ -548,3 +548,51 @@ draws a different chip here, because the decks differ. The residual of a phase i
 an LSB. The detector nulls the difference between the two phase means, so when the DCC's two
 outputs do not add to exactly 100% the trained point lies between them (seed 9, I: ``ckp`` at
 -0.305% and ``ckn`` at +0.184%).
+
+Closed loop in one transient
+----------------------------
+
+``make duty-loop CORNER=typical SEEDS="1 2"`` (``benches/duty_loop.py``) runs the whole training
+as one ngspice transient. The I pair's chain is the same as in the two-block bench, in the same
+instance order, so a seed draws the same chip as the bench's I pair of that seed. The logic is
+``pavdrive_logic`` in Icarus through ``d_cosim`` (``simulation="ivlng"``), wrapped by
+``benches/duty_loop/duty_loop.sv``, which makes ``clk_ser``, the reset and the register writes
+itself. An ``adc_bridge`` at VDD/2 takes the comparator's output to ``det_i``. ``det_clk``,
+``det_swap`` and the six code bits leave through ``dac_bridge`` outputs with 15 ps edges and
+100 Ω. The filters start at the phase means of code 32, where they settle during reset and the
+bias ramp, and ngspice stops 2 ns after the sequencer's result.
+
+The settling wait is 44 word clocks at typical and fast and 56 at slow, which covers the filter's
+settling to 1/32 (41.8, 30.6 and 54.8 ns). The Q pair is left out to halve the CPU time. Its
+decision input is held low, so the Q search runs to code 63 and sets its time-out and
+``fault_timeout``, as the rail check intends. The I code is loaded all the same.
+
+Both seeds were run at typical side by side (``make -j2 duty-loop CORNER=typical``, schematic,
+commit 9f6a385). Each took about 70 CPU minutes for 615 ns, against the 10 to 25 minutes a seed
+that the plan expected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - I straight / swapped / loaded
+     - Residual ``ckp`` / ``ckn``, %
+     - Two-block bench, same seed
+     - CPU, minutes
+   * - 1
+     - 47 / 46 / 47
+     - +0.023 / +0.130
+     - 47 / 46 / 47, +0.023 / +0.130
+     - 69.8
+   * - 2
+     - 46 / 46 / 46
+     - -0.268 / +0.242
+     - 47 / 46 / 47, +0.064 / -0.089
+     - 70.3
+
+Seed 1 repeats the bench to the last digit. At seed 2 the straight decision at code 47 went the
+other way. In the bench the filter difference there was +0.97 mV and the decision was low, so the
+straight threshold lies within about 0.1 mV of that level. The loop's filter carries the previous
+code's settling tail and ripple (each below 0.05 mV), and its comparator holds the previous
+decision, while every bench decision starts from the operating point. Either difference can turn a
+decision that close, and it moves the loaded code by one LSB. Both results are well inside 1%.
