@@ -298,7 +298,7 @@ at typical read 50.90% there and 50.65% from the second period on). The decision
 presets both filter sections at those means with ``.ic``, keeps the DCC running into them, and
 clocks the comparator once at 50 ps (0.2 ns in the first typical run). Its output is read 0.25 ns
 later and must be at a logic level. The preset leaves the first section off its ripple phase by
-up to 2.5 mV, but only about 20 µV of that reaches the second section by the decision. After the search the loaded code gets one more 0.63 ns run with the comparator in place,
+up to 3 mV, but only about 20 µV of that reaches the second section by the decision. After the search the loaded code gets one more 0.63 ns run with the comparator in place,
 which gives the residual. At a code that the search visited, that run must repeat the duty run's
 figure within 0.01%, which checks that the draws stay the same from run to run.
 
