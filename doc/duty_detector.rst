@@ -289,18 +289,19 @@ Every FinFET carries ``delvtrand`` at 10 mV per fin scaled by 1/sqrt(fins). Seed
 used, and the Q pair draws from the seed plus 100, because it is another instance on the chip. The
 bench refuses a run in which every seed gives a pair the same duty at code 32.
 
-A whole search on transistors would take 10 to 25 minutes a seed, so the bench measures only
-what the search asks for. ``logicsim.train_on_table`` runs ``pavdrive_logic`` in Icarus and asks
-for each decision as it reaches it (pair, code and swap). For a new code the bench first makes a
-duty run: the DCC at that code for 0.63 ns, with the duty and the phase means read over the second
-whole period. The first period after the operating point can be 0.3% off (seed 4, Q pair, code 20
-at typical read 50.90% there and 50.65% from the second period on). The decision run then
-presets both filter sections at those means with ``.ic``, keeps the DCC running into them, and
-clocks the comparator once at 50 ps (0.2 ns in the first typical run). Its output is read 0.25 ns
-later and must be at a logic level. The preset leaves the first section off its ripple phase by
-up to 3 mV, but only about 20 µV of that reaches the second section by the decision. After the search the loaded code gets one more 0.63 ns run with the comparator in place,
-which gives the residual. At a code that the search visited, that run must repeat the duty run's
-figure within 0.01%, which checks that the draws stay the same from run to run.
+A whole search on transistors would take 10 to 25 minutes a seed, so the bench measures only what
+the search asks for. ``logicsim.train_on_table`` runs ``pavdrive_logic`` in Icarus and asks for
+each decision as it reaches it (pair, code and swap). For a new code the bench first makes a duty
+run: the DCC at that code for 0.63 ns, with the duty and the phase means read over the second whole
+period. The first period after the operating point can be 0.3% off (seed 4, Q pair, code 20 at
+typical read 50.90% there and 50.65% from the second period on). The decision run then presets both
+filter sections at those means with ``.ic``, keeps the DCC running into them, and clocks the
+comparator once at 50 ps (0.2 ns in the first typical run). Its output is read 0.25 ns later and
+must be at a logic level. The preset leaves the first section off its ripple phase by up to 3 mV,
+but only about 20 µV of that reaches the second section by the decision. After the search the
+loaded code gets one more 0.63 ns run with the comparator in place, which gives the residual. At a
+code that the search visited, that run must repeat the duty run's figure within 0.01%, which checks
+that the draws stay the same from run to run.
 
 Every run of a seed and pair has the same instances in the same order, and ngspice draws the
 mismatch by instance order, so all of them see the same chip. The duty run leaves out the
