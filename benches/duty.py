@@ -279,7 +279,6 @@ def arguments():
     parser.add_argument("--corner", choices=sorted(simulate.CORNERS),
                         help="own header and netlist; without it the run takes the SIGNOFF_ settings")
     parser.add_argument("--seeds", type=int, default=12, help="mismatch seeds, from seed 1")
-    parser.add_argument("--pairs", default="i,q", help="pairs to train on transistors: i, q or i,q")
     return parser.parse_args()
 
 
@@ -287,9 +286,7 @@ def main():
     from pavdrive import logicsim
 
     args = arguments()
-    pairs = [name.strip() for name in args.pairs.split(",") if name.strip()]
-    if not pairs or any(name not in INPUT_HIGH for name in pairs) or len(set(pairs)) != len(pairs):
-        raise BenchError(f"--pairs {args.pairs!r}: give i, q or i,q")
+    pairs = list(INPUT_HIGH)
     if args.seeds < 12:
         raise BenchError("the duty rows need at least 12 seeds")
     setup = simulate.setup("duty", args.corner)
@@ -310,10 +307,10 @@ def main():
             straight, swapped = result.straight[name], result.swapped[name]
             parts.append(f"{name.upper()} code {code} (straight {straight}, swapped {swapped}), duty at 32 "
                          f"{100 * pair.duty(32)['ckp']:.3f}%, residual {pair.residual['ckp']:+.3f}% ckp "
-                         f"{pair.residual['ckn']:+.3f}% ckn, {len(pair.duties) + 1} duty and "
-                         f"{len(pair.decisions)} decision runs")
+                         f"{pair.residual['ckn']:+.3f}% ckn, {len(pair.duties)} duty, "
+                         f"{len(pair.decisions)} decision and 1 residual runs")
         print(f"seed {seed}: " + "; ".join(parts), flush=True)
-        if any(result.timeout.values()) if isinstance(result.timeout, dict) else result.timeout:
+        if any(result.timeout.values()):
             raise BenchError(f"seed {seed}: the sequencer timed out ({result.timeout})")
         if not result.ready:
             raise BenchError(f"seed {seed}: the sequencer never raised ready")
