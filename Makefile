@@ -27,7 +27,7 @@ test: cells kit
 lane: cells kit
 	$(PYTHON) benches/lane.py --corner $(CORNER) --png doc/plots/eye_$(CORNER).png
 
-# closed duty loop in one transient per seed, about an hour a seed at typical; make -j2 runs
+# closed duty loop in one transient per seed, about 70 CPU minutes a seed at typical; make -j2 runs
 # the seeds side by side
 SEEDS ?= 1 2
 duty-loop: $(foreach seed,$(SEEDS),duty-loop-$(seed))
