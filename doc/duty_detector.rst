@@ -329,24 +329,37 @@ run was made with that version (commit 9ee2743).
    * - Figure
      - Typical
      - Slow
+     - Fast
+     - Typical, commit 9ee2743
    * - ``residual_worst_pct``, worst phase of either pair over 12 seeds
      - 0.305 (seed 9, I, ``ckp``)
      - 0.474 (seed 1, Q, ``ckn``)
+     - 0.338 (seed 12, Q, ``ckp``)
+     - 0.305 (seed 9, I, ``ckp``)
    * - ngspice CPU time, minutes
      - 37.2
      - 29.4
+     - 25.6
+     - 23.6
    * - decision runs (count, CPU seconds a run)
      - 288, 4.72
      - 288, 3.38
+     - 288, 3.10
+     - 288, 2.71
    * - duty runs
      - 188, 3.85
      - 182, 3.68
+     - 175, 3.08
+     - 188, 2.82
    * - residual runs
      - 24, 6.25
      - 24, 4.94
+     - 24, 4.22
+     - 24, 4.27
 
-CPU times were taken with seven to eight other ngspice runs sharing the eight cores, which
-inflates them. The fast corner was not run.
+CPU times were taken with five to eight other ngspice runs sharing the eight cores, which
+inflates them. The final typical run gives every seed the same codes and residuals as the first,
+except seed 2 (see the closed loop below).
 
 Each seed at typical, as the bench prints it: the loaded code with the straight and swapped
 search results, the ``ckp`` duty at code 32, and the residual duty error of ``ckp`` and ``ckn``
@@ -589,12 +602,11 @@ that the plan expected.
    * - 2
      - 46 / 46 / 46
      - -0.268 / +0.242
-     - 47 / 46 / 47, +0.064 / -0.089
+     - 47 / 46 / 47, +0.064 / -0.089 (commit 9f6a385); 46 / 46 / 46, -0.269 / +0.243 (commit 9ee2743)
      - 70.3
 
-Seed 1 repeats the bench to the last digit. At seed 2 the straight decision at code 47 went the
-other way. In the bench the filter difference there was +0.97 mV and the decision was low, so the
-straight threshold lies within about 0.1 mV of that level. The loop's filter carries the previous
-code's settling tail and ripple (each below 0.05 mV), and its comparator holds the previous
-decision, while every bench decision starts from the operating point. Either difference can turn a
-decision that close, and it moves the loaded code by one LSB. Both results are well inside 1%.
+Seed 1 repeats the bench to the last digit. At seed 2 the first bench version (comparator clocked
+at 0.2 ns) took the straight decision at code 47 the other way. The filter difference there was
++0.97 mV, within about 0.1 mV of the threshold, and by 0.2 ns the preset had drifted enough to turn
+it. With the comparator clocked at 50 ps the bench gives seed 2 the loop's decisions and residuals
+(46 / 46 / 46, -0.269% and +0.243%). Both results are well inside 1%.
