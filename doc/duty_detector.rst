@@ -321,7 +321,7 @@ Results
 The figures are from the schematic (``make cells`` netlists with wire loads). The typical run
 was made at commit 9f6a385 with the comparator clocked at 0.2 ns and read at 0.45 ns. The
 decision run was then shortened (clock at 50 ps, read at 0.3 ns) to save CPU time, and the slow
-run was made with that version (commit 9ee2743).
+run, the fast run and a second typical run were made with that version (commit 9ee2743).
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +361,7 @@ CPU times were taken with five to eight other ngspice runs sharing the eight cor
 inflates them. The final typical run gives every seed the same codes and residuals as the first,
 except seed 2 (see the closed loop below).
 
-Each seed at typical, as the bench prints it: the loaded code with the straight and swapped
+Each seed in the first typical run, as the bench prints it: the loaded code with the straight and swapped
 search results, the ``ckp`` duty at code 32, and the residual duty error of ``ckp`` and ``ckn``
 in percent.
 
