@@ -327,7 +327,7 @@ run, the fast run and a second typical run were made with that version (commit 9
    :header-rows: 1
 
    * - Figure
-     - Typical
+     - Typical, commit 9f6a385
      - Slow
      - Fast
      - Typical, commit 9ee2743
