@@ -602,7 +602,7 @@ that the plan expected.
    * - 2
      - 46 / 46 / 46
      - -0.268 / +0.242
-     - 47 / 46 / 47, +0.064 / -0.089 (commit 9f6a385); 46 / 46 / 46, -0.269 / +0.243 (commit 9ee2743)
+     - first version 47 / 46 / 47, +0.064 / -0.089, final version 46 / 46 / 46, -0.269 / +0.243
      - 70.3
 
 Seed 1 repeats the bench to the last digit. At seed 2 the first bench version (comparator clocked
