@@ -5,7 +5,7 @@ CORNER ?= typical
 KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
 
-.PHONY: all cells kit test model lane logic signoff plots clean
+.PHONY: all cells kit test model lane logic duty duty-loop signoff plots clean
 
 all: cells kit
 
@@ -34,6 +34,20 @@ lane: cells kit
 # the logic bench and the reset test
 logic:
 	$(PYTHON) benches/logic.py
+
+# the two-block duty bench over 12 mismatch seeds, about 25 CPU minutes
+duty: cells
+	$(PYTHON) benches/duty.py --corner $(CORNER)
+
+# closed duty loop in one transient per seed, about 70 CPU minutes a seed at typical; make -j2 runs
+# the seeds side by side
+SEEDS ?= 1 2
+duty-loop: $(foreach seed,$(SEEDS),duty-loop-$(seed))
+
+duty-loop-%: cells
+	mkdir -p build/duty_loop
+	$(PYTHON) benches/duty_loop.py --corner $(CORNER) --seed $* > build/duty_loop/$(CORNER)_seed$*.log 2>&1; \
+	status=$$?; cat build/duty_loop/$(CORNER)_seed$*.log; exit $$status
 
 signoff: cells kit
 	signoff run signoff/pavdrive.toml

@@ -272,5 +272,341 @@ Each seed's offsets, in mV (swap low, then swap high), as the bench prints them:
      - +3.086 / -3.008
      - +2.773 / -2.695
 
-The search resolves 0.08 mV, so a sum of zero means within one step. The duty rows of the specification stay open
-until the sequencer closes the loop around the DCC and this detector.
+The search resolves 0.08 mV, so a sum of zero means within one step.
+
+Two-block bench
+---------------
+
+The ``duty`` bench (``benches/duty.py``) checks the specification's duty rows on transistors: a
+pair's DCC and its detector, trained by the real sequencer, with mismatch. Each pair is built as in
+the lane. A bench clock behind 100 Ω with 15 ps edges drives two ``clkbuf``, the ``dcc`` outputs
+carry the serializer's clock load (``benches/blocks/clk_load.sp``) and ``dutyfilt``, and
+``dutycmp`` drives a 1+1-fin inverter that stands for the logic's synchroniser. The swap and
+comparator clock come through 100 Ω with 15 ps edges. Both pairs are trained, I from a 45/55 clock
+and Q from a 55/45 clock, as the sequencer trains them together.
+
+Every FinFET carries ``delvtrand`` at 10 mV per fin scaled by 1/sqrt(fins). Seeds 1 to 12 are
+used, and the Q pair draws from the seed plus 100, because it is another instance on the chip. The
+bench refuses a run in which every seed gives a pair the same duty at code 32.
+
+A whole search on transistors would take 10 to 25 minutes a seed, so the bench measures only what
+the search asks for. ``logicsim.train_on_table`` runs ``pavdrive_logic`` in Icarus and asks for
+each decision as it reaches it (pair, code and swap). For a new code the bench first makes a duty
+run: the DCC at that code for 0.63 ns, with the duty and the phase means read over the second whole
+period. The first period after the operating point can be 0.3% off (seed 4, Q pair, code 20 at
+typical read 50.90% there and 50.65% from the second period on). The decision run then presets both
+filter sections at those means with ``.ic``, keeps the DCC running into them, and clocks the
+comparator once at 50 ps (0.2 ns in the first typical run). Its output is read 0.25 ns later and
+must be at a logic level. The preset leaves the first section off its ripple phase by up to 3 mV,
+but only about 20 µV of that reaches the second section by the decision. After the search the
+loaded code gets one more 0.63 ns run with the comparator in place, which gives the residual. At a
+code that the search visited, that run must repeat the duty run's figure within 0.01%, which checks
+that the draws stay the same from run to run.
+
+Every run of a seed and pair has the same instances in the same order, and ngspice draws the
+mismatch by instance order, so all of them see the same chip. The duty run leaves out the
+comparator and the synchroniser, which come last in the deck, to save a third of its time.
+
+The preset matters more than one might think. The filter's first resistor takes about 10 µA from
+the DCC output, so a filter preset 30 mV off moves the measured duty by about 0.02%. The duty run
+therefore presets the filter at an estimate from the codes measured so far.
+
+The bench prints ``residual_worst_pct``, the largest duty error of either phase of either pair
+over the seeds (a magnitude), ``seeds`` and ``sigma_mv_per_fin``, and one line a seed with both
+searches' results, the loaded codes and the residuals.
+
+Results
+~~~~~~~
+
+The figures are from the schematic (``make cells`` netlists with wire loads). The typical run
+was made at commit 9f6a385 with the comparator clocked at 0.2 ns and read at 0.45 ns. The
+decision run was then shortened (clock at 50 ps, read at 0.3 ns) to save CPU time, and the slow
+run, the fast run and a second typical run were made with that version (commit 9ee2743).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, commit 9f6a385
+     - Slow
+     - Fast
+     - Typical, commit 9ee2743
+   * - ``residual_worst_pct``, worst phase of either pair over 12 seeds
+     - 0.305 (seed 9, I, ``ckp``)
+     - 0.474 (seed 1, Q, ``ckn``)
+     - 0.338 (seed 12, Q, ``ckp``)
+     - 0.305 (seed 9, I, ``ckp``)
+   * - ngspice CPU time, minutes
+     - 37.2
+     - 29.4
+     - 25.6
+     - 23.6
+   * - decision runs (count, CPU seconds a run)
+     - 288, 4.72
+     - 288, 3.38
+     - 288, 3.10
+     - 288, 2.71
+   * - duty runs
+     - 188, 3.85
+     - 182, 3.68
+     - 175, 3.08
+     - 188, 2.82
+   * - residual runs
+     - 24, 6.25
+     - 24, 4.94
+     - 24, 4.22
+     - 24, 4.27
+
+CPU times were taken with five to eight other ngspice runs sharing the eight cores, which
+inflates them. The final typical run gives every seed the same codes and residuals as the first,
+except seed 2 (see the closed loop below).
+
+Each seed in the first typical run, as the bench prints it: the loaded code with the straight and swapped
+search results, the ``ckp`` duty at code 32, and the residual duty error of ``ckp`` and ``ckn``
+in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - I code
+     - I duty at 32, %
+     - I residual, %
+     - Q code
+     - Q duty at 32, %
+     - Q residual, %
+   * - 1
+     - 47 (47 / 46)
+     - 44.975
+     - +0.023 / +0.130
+     - 18 (17 / 18)
+     - 54.871
+     - +0.174 / +0.033
+   * - 2
+     - 47 (47 / 46)
+     - 45.007
+     - +0.064 / -0.089
+     - 18 (17 / 19)
+     - 54.547
+     - -0.163 / +0.100
+   * - 3
+     - 48 (48 / 47)
+     - 44.601
+     - -0.006 / +0.055
+     - 17 (15 / 19)
+     - 54.907
+     - -0.167 / +0.231
+   * - 4
+     - 47 (47 / 46)
+     - 44.875
+     - -0.049 / +0.084
+     - 18 (18 / 18)
+     - 54.664
+     - -0.026 / +0.090
+   * - 5
+     - 44 (44 / 44)
+     - 45.668
+     - -0.251 / +0.188
+     - 17 (16 / 18)
+     - 55.133
+     - +0.060 / +0.272
+   * - 6
+     - 46 (46 / 45)
+     - 45.179
+     - -0.112 / +0.113
+     - 16 (15 / 17)
+     - 55.254
+     - -0.145 / +0.248
+   * - 7
+     - 48 (49 / 46)
+     - 44.724
+     - +0.101 / -0.106
+     - 18 (18 / 17)
+     - 54.729
+     - -0.006 / -0.173
+   * - 8
+     - 48 (47 / 49)
+     - 44.446
+     - -0.137 / +0.144
+     - 15 (16 / 14)
+     - 55.508
+     - -0.255 / +0.261
+   * - 9
+     - 46 (46 / 46)
+     - 45.004
+     - -0.305 / +0.184
+     - 17 (17 / 16)
+     - 55.082
+     - +0.031 / +0.051
+   * - 10
+     - 47 (47 / 46)
+     - 44.986
+     - +0.058 / -0.105
+     - 16 (15 / 17)
+     - 55.236
+     - -0.160 / +0.140
+   * - 11
+     - 48 (49 / 46)
+     - 44.621
+     - +0.035 / -0.134
+     - 19 (18 / 20)
+     - 54.398
+     - +0.011 / +0.053
+   * - 12
+     - 47 (45 / 48)
+     - 44.954
+     - +0.061 / +0.224
+     - 17 (18 / 16)
+     - 54.879
+     - -0.171 / +0.156
+
+The same figures at slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - I code
+     - I duty at 32, %
+     - I residual, %
+     - Q code
+     - Q duty at 32, %
+     - Q residual, %
+   * - 1
+     - 47 (47 / 46)
+     - 45.039
+     - +0.354 / +0.025
+     - 18 (17 / 19)
+     - 54.935
+     - -0.009 / +0.474
+   * - 2
+     - 46 (46 / 45)
+     - 45.076
+     - +0.066 / +0.071
+     - 19 (18 / 20)
+     - 54.482
+     - -0.133 / +0.221
+   * - 3
+     - 48 (48 / 47)
+     - 44.501
+     - +0.175 / +0.056
+     - 18 (16 / 20)
+     - 55.002
+     - +0.008 / +0.254
+   * - 4
+     - 46 (46 / 46)
+     - 44.942
+     - -0.039 / +0.263
+     - 19 (19 / 19)
+     - 54.649
+     - +0.053 / +0.202
+   * - 5
+     - 43 (43 / 43)
+     - 46.064
+     - +0.022 / +0.054
+     - 18 (17 / 18)
+     - 55.317
+     - +0.300 / +0.330
+   * - 6
+     - 45 (46 / 44)
+     - 45.308
+     - -0.071 / +0.250
+     - 17 (16 / 17)
+     - 55.456
+     - +0.116 / +0.211
+   * - 7
+     - 47 (48 / 45)
+     - 44.684
+     - -0.008 / +0.161
+     - 18 (18 / 18)
+     - 54.790
+     - -0.206 / +0.135
+   * - 8
+     - 48 (47 / 48)
+     - 44.366
+     - +0.086 / +0.094
+     - 15 (16 / 14)
+     - 55.838
+     - -0.250 / +0.425
+   * - 9
+     - 46 (45 / 46)
+     - 45.115
+     - +0.051 / -0.057
+     - 18 (18 / 17)
+     - 55.239
+     - +0.263 / +0.006
+   * - 10
+     - 46 (46 / 45)
+     - 45.081
+     - +0.078 / +0.028
+     - 17 (16 / 17)
+     - 55.418
+     - +0.089 / +0.056
+   * - 11
+     - 47 (48 / 45)
+     - 44.554
+     - -0.064 / +0.097
+     - 20 (19 / 21)
+     - 54.336
+     - +0.055 / +0.209
+   * - 12
+     - 47 (45 / 48)
+     - 44.974
+     - +0.380 / +0.187
+     - 18 (19 / 17)
+     - 54.933
+     - -0.042 / +0.194
+
+The two searches end at most 4 codes apart (seed 3, Q), an offset of about 2 codes or 7 mV, inside
+the spread that the comparator bench found (worst 11.5 mV over its 12 seeds). The same seed number
+draws a different chip here, because the decks differ. The residual of a phase is not simply half
+an LSB. The detector nulls the difference between the two phase means, so when the DCC's two
+outputs do not add to exactly 100% the trained point lies between them (seed 9, I: ``ckp`` at
+-0.305% and ``ckn`` at +0.184%).
+
+Closed loop in one transient
+----------------------------
+
+``make duty-loop CORNER=typical SEEDS="1 2"`` (``benches/duty_loop.py``) runs the whole training
+as one ngspice transient. The I pair's chain is the same as in the two-block bench, in the same
+instance order, so a seed draws the same chip as the bench's I pair of that seed. The logic is
+``pavdrive_logic`` in Icarus through ``d_cosim`` (``simulation="ivlng"``), wrapped by
+``benches/duty_loop/duty_loop.sv``, which makes ``clk_ser``, the reset and the register writes
+itself. An ``adc_bridge`` at VDD/2 takes the comparator's output to ``det_i``. ``det_clk``,
+``det_swap`` and the six code bits leave through ``dac_bridge`` outputs with 15 ps edges and
+100 Ω. The filters start at the phase means of code 32, where they settle during reset and the
+bias ramp, and ngspice stops 2 ns after the sequencer's result.
+
+The settling wait is 44 word clocks at typical and fast and 56 at slow, which covers the filter's
+settling to 1/32 (41.8, 30.6 and 54.8 ns). The Q pair is left out to halve the CPU time. Its
+decision input is held low, so the Q search runs to code 63 and sets its time-out and
+``fault_timeout``, as the rail check intends. The I code is loaded all the same.
+
+Both seeds were run at typical side by side (``make -j2 duty-loop CORNER=typical``, schematic,
+commit 9f6a385). Each took about 70 CPU minutes for 615 ns, against the 10 to 25 minutes a seed
+that the plan expected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - I straight / swapped / loaded
+     - Residual ``ckp`` / ``ckn``, %
+     - Two-block bench, same seed
+     - CPU, minutes
+   * - 1
+     - 47 / 46 / 47
+     - +0.023 / +0.130
+     - 47 / 46 / 47, +0.023 / +0.130
+     - 69.8
+   * - 2
+     - 46 / 46 / 46
+     - -0.268 / +0.242
+     - first version 47 / 46 / 47, +0.064 / -0.089, final version 46 / 46 / 46, -0.269 / +0.243
+     - 70.3
+
+Seed 1 repeats the bench to the last digit. At seed 2 the first bench version (comparator clocked
+at 0.2 ns) took the straight decision at code 47 the other way. The filter difference there was
++0.97 mV, within about 0.1 mV of the threshold, and by 0.2 ns the preset had drifted enough to turn
+it. With the comparator clocked at 50 ps the bench gives seed 2 the loop's decisions and residuals
+(46 / 46 / 46, -0.269% and +0.243%). Both results are well inside 1%.
