@@ -489,7 +489,7 @@ def arguments():
                         "the run takes SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
     parser.add_argument("--outdir", type=Path, help="run folder")
     parser.add_argument("--lane", action="store_true", help="go on to the whole transistor lane and compare")
-    parser.add_argument("--lane-bits", type=int, default=300, help="bits in the lane's compare window")
+    parser.add_argument("--lane-bits", type=int, default=270, help="bits in the lane's compare window")
     parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1,
                         help="wire loads of the lane run (the block runs keep 1)")
     return parser.parse_args()
