@@ -191,6 +191,18 @@ Set and reset lines pulled below ground by the swap
    gates now take swapb and a copy of swap through an always-on transmission gate of the same
    delay, and the worst stress is 0.7545 V at fast.
 
+First period of a duty run not settled
+   The duty bench first read the first whole clock period after the operating point. Seed 4,
+   Q pair, code 20 at typical read 50.897% in the duty run and 50.633% in the decision run, whose
+   filter preset differs, while both read 50.645% from the second period on, because the DCC's
+   state at the operating point is not its periodic state. Duty and residual runs now read the
+   second period.
+
+Filter preset moving the DCC's duty
+   The preset on the filter's first capacitor sets the current in its 36 kohm resistor, and a
+   preset 30 mV off moved the DCC's duty by 0.02% (slow, seed 1, code 48). Duty runs now preset
+   the filter at a level interpolated from the codes already measured.
+
 Netlists
 --------
 
