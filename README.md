@@ -23,49 +23,81 @@ Results
 -------
 
 The whole lane runs on transistors at every corner: the kit's flops standing in for the 16:8
-stage, the clock path with its DCCs, the 8:4 retimer, the two 4:1 muxes, the tap selects, the CML
-predrivers, the 32 cascoded segments with their DACs, cascode bias and back termination, and the
-project's far-end model (pads, 7 mm trace, laser and replica). PRBS7 starts in reset with the
-output stage on its idle floor, is released after 2 ns, and is compared bit by bit at the laser
-junction from 3.5 ns on. The codes are fixed in the bench: modulation 63 (11.0 mA at typical),
-bias 0, post tap 3 (1.8 dB) and both DCC codes 32.
+stage's output flops, the clock path with its DCCs, the 8:4 retimer, the two 4:1 muxes, the tap
+selects, the CML predrivers, the 32 cascoded segments with their DACs, cascode bias and back
+termination, and the project's far-end model (pads, 7 mm trace, laser and replica). Before the
+lane runs, the same command measures the blocks at that corner in short transistor runs, builds
+the real-number model from them, and brings the SystemVerilog logic up around the model in
+Icarus. The lane then takes the codes that the logic loaded and the ser_data bytes that the
+logic's PRBS7 produced after ready. PRBS7 starts in reset with the output stage on its idle
+floor, is released after 2 ns, and is compared bit by bit at the laser junction from 3.5 ns on.
 
-Every figure below is from the schematic (xschem netlists with junction areas and 0.15 fF of wire
-on every net), printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of this
-revision: a fresh clone of commit 146a201 with the shared documents beside it and an empty HOME,
-run as `bash .ci/run` with CI=true (1,814 s wall on 8 cores). The eye plots of that run are in doc/plots.
+The codes that the logic found on the model were the same at all three corners: modulation 63,
+bias 0 (mean-current target 5.5 mA), post tap 3 (1.8 dB) and both DCC codes 32, because the
+lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at every corner (49.92%,
+49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
 
-| figure | typical | slow | fast | specification |
-|---|---|---|---|---|
-| bits compared | 318 | 317 | 318 | at least 254 |
-| bit errors | 0 | 0 | 0 | 0 at every corner |
-| junction eye height (mA) | 2.181 | 1.808 | 2.292 | at least 2.0 at slow (not met) |
-| junction eye width (UI) | 0.864 | 0.724 | 0.904 | at least 0.6 at slow |
-| largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | 0.788 | 0.736 | 0.828 | at most 0.77 (not met) |
-| the same, IP cells alone (V, information) | 0.733 | 0.695 | 0.773 | |
-| energy, both supplies (pJ/bit) | 2.15 | 2.00 | 2.36 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | 4.0 | 3.7 | 4.1 | |
-| output stage, reset to data, worst of both rails and 0 and 85 C (V) | 0.717 | 0.767 | 0.755 | at most 0.77 |
-| de-emphasis at post code 0 / 10 (dB), 12 seeds | 0.0003 / 8.36 | 0.0000 / 8.01 | 0.0003 / 8.41 | 0 within 0.05 / at least 6.0 |
-| de-emphasis steps / reversals, 12 seeds | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
+Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
+commit 8d18131: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true (3,440 s wall on 8 cores). "Schematic" means xschem netlists with
+junction areas and 0.15 fF of wire on every net; "model" means the real-number model built in the
+same run. The eye plots of that run are in doc/plots.
 
-A run of about 300 bits proves no low error rate. ngspice's devices are noiseless in a transient,
-so the count of errors above says only that those bits arrived intact.
+| figure | view | typical | slow | fast | specification |
+|---|---|---|---|---|---|
+| bits compared | schematic | 288 | 287 | 288 | at least 254 |
+| bit errors | schematic | 0 | 0 | 0 | 0 at every corner |
+| junction eye height (mA) | schematic | 2.209 | 1.909 | 2.320 | at least 2.0 at slow (not met) |
+| junction eye width (UI) | schematic | 0.868 | 0.716 | 0.900 | at least 0.6 at slow |
+| largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (not met) |
+| the same, IP cells alone (V, information) | schematic | 0.733 | 0.695 | 0.773 | |
+| energy, both supplies (pJ/bit) | schematic | 2.17 | 2.02 | 2.39 | at most 2.5 at typical (stretch) |
+| CPU seconds a bit | schematic | 4.3 | 4.1 | 4.3 | |
+| model eye height / width over the lane's bits (mA / UI) | model | 2.237 / 0.876 | 1.925 / 0.692 | 2.349 / 0.936 | |
+| model against lane, eye height / width (%) | model and schematic | 1.27 / 0.92 | 0.81 / 3.35 | 1.24 / 4.00 | at most 20 / 20 |
+| duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
+| total jitter at 1e-12, estimate (UI) | model | 0.281 | 0.466 | 0.225 | at most 0.35 (stretch, not met at slow) |
+| residual duty error, worst of 12 seeds and both pairs (%) | schematic | 0.305 | 0.474 | 0.338 | at most 1.0 |
+| output stage, reset to data, worst of both rails and 0 and 85 C (V) | schematic | 0.719 | 0.768 | 0.755 | at most 0.77 |
+| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0001 / 8.36 | 0.0002 / 8.00 | 0.0001 / 8.41 | 0 within 0.05 / at least 6.0 |
+| de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
+
+The logic bench (Icarus, around the model with figures typed in at typical) runs 14 cases with 0
+failures, ends the 35/65 bench-clock case in the time-out flag, and finds no unknown output after
+reset. The duty bench drives the I pair from a 45/55 and the Q pair from a 55/45 bench clock, with
+a threshold offset of 10 mV sigma per fin on every FinFET.
+
+A run of about 290 bits proves no low error rate. ngspice's devices are noiseless in a transient,
+so the count of errors above says only that those bits arrived intact. The total-jitter figure is
+an estimate from the model: it assumes 0.3 ps rms random jitter on the bench clock, takes the
+duty residues of both pairs and the model eye's ISI from the same run, and uses the allocations of
+the jitter budget for quadrature error, data-dependent jitter of the mux and predriver, and supply
+and crosstalk (doc/model.rst). At slow the ISI alone is 0.31 UI, so the estimate misses the
+stretch row there.
 
 Two binding rows stay open, with their attempts in signoff/pending. The slow eye height misses
-2.0 mA after three recorded attempts on the output stage (best 1.924 mA). The same stage gives
-2.18 mA in its block bench with ideal data, and the second post tap is the planned answer. The
-last change to the predriver, 4 fF a slice on its data-tail gate to hold that gate in idle, took
-the slow eye from 1.908 mA to 1.808 mA in the sign-off run; the charge that these capacitors draw
-from the bias node at the release of idle is the likely cause, which no run has confirmed yet. The lane's stress figure is
-set by the kit flops of the 16:8 stage, whose clocked keeper stacks take a middle node below ground
-on every clock edge, and no ASAP7 flop tried holds 0.77 V at fast. The IP's own cells reach
-0.773 V at fast too, on a mux4 slot-stack node at the first clock edge of the run, and stay within
-the limit after the first nanosecond. The circuit fault of the output stage (the modulation DAC
-no longer forced to full code in idle) is caught by the outstage bench. The parts of the
-specification that are not built yet (the logic, the real-number model and jitter budget, the
-duty, model, logic, flow and wire-load benches, three of the four faults and the datasheet) are
-listed in signoff/pending too.
+2.0 mA by 0.09 mA. Its last attempt found that the release of idle pulled the predrivers' bias
+node 12% low for tens of nanoseconds; the modulation DAC's bias diode now runs at 400 uA, which
+took the slow eye from 1.808 mA to 1.909 mA. The eye over the second half of the compare window is
+1.934 mA, so what is left is the settled eye of this tap structure, and the second post tap is the
+planned answer. The lane's stress figure is set by the kit flops of the 16:8 stage, whose clocked
+keeper stacks take a middle node below ground on every clock edge, and no ASAP7 flop tried holds
+0.77 V at fast. The IP's own cells reach 0.773 V at fast too, on a mux4 slot-stack node at the
+first clock edge of the run, and stay within the limit after the first nanosecond.
+
+Three faults are planted by the sign-off run, and each is caught: the modulation DAC no longer
+forced to full code in idle (stress_output), the sequencer never raising det_swap
+(logic_failures), and both first resistors of the duty filter ten times too large, which the
+model bench sees as a settling of 205 to 381 ns and a training of 2,533 to 3,133 word clocks
+(train_cycles). The OpenROAD flow of the logic, the wire-load study and its bench, the layout
+fault and the datasheet are not built yet, and are listed in signoff/pending.
+
+The CI run took 3,440 s, more than the 45 minutes aimed at. The specification's rows took
+2,328 s, set by the duty bench (about 35 minutes on one core, started after the output-stage
+runs), and the faults 1,077 s, because each of the three faults gets two of the eight cores, so
+the output-stage fault's 12 runs go two at a time. The duty bench's decision runs are the first
+place to save: the two pairs could share one deck, and the straight and swapped decisions at the
+first code one run.
 
 The block figures that the lane does not judge are in the design documents:
 
@@ -74,7 +106,9 @@ The block figures that the lane does not judge are in the design documents:
 | doc/outstage.rst | output stage: segments, predriver and idle, DACs, cascode bias, pad capacitance, headroom |
 | doc/deemph.rst | the de-emphasis measurement and its figures |
 | doc/serializer_timing.rst | retimer and mux timing, the transmission-gate flop, CK2 placement, margins and stress |
-| doc/duty_detector.rst | the duty detector's filter and comparator, ripple, settling, offset over seeds |
+| doc/duty_detector.rst | the duty detector's filter and comparator, the two-block duty bench over 12 seeds, and the closed loop in one transient |
+| doc/logic.rst | the logic: ports, registers, the code clamp, the bring-up sequencer and its limits, the logic bench's cases |
+| doc/model.rst | the real-number models, the block run behind each parameter, and the jitter budget |
 | doc/crossed_corners.rst | every block's shortest bench at the crossed corners |
 | doc/lane_swaps.rst | the lane closed on bench-only behavioural blocks and the swaps to transistors |
 | doc/design_review.rst | the reviews of the plan and of the first lane, their fixes and what covers each |
@@ -84,8 +118,9 @@ The block figures that the lane does not judge are in the design documents:
 Using it
 --------
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Python 3 with the
-packages in requirements.txt, and the sign-off tool `signoff`, which the project does not contain
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog,
+Verilator and Yosys with read_slang (the logic's tests and benches), Python 3 with the packages in
+requirements.txt, and the sign-off tool `signoff`, which the project does not contain
 and cannot do without. `signoff` judges every figure against the specification's rows, and only
 its last line, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failure is
 on the list of open items in signoff/pending, which CI prints; it says nothing about whether a
@@ -94,10 +129,14 @@ pending figure moved, so read the figures that the run printed.
 | command | what it does |
 |---|---|
 | `make -j8 all` | netlists the cells (failing on any lost device) and builds the kit flop with junction areas |
-| `make test` | the project's own tests (netlister, measurements, far end, stimulus, benches' refusals), which CI runs |
-| `make lane` | the whole transistor lane at typical (`CORNER=slow` or `fast` for the others), about 25 CPU minutes |
+| `make test` | the project's own tests (netlister, measurements, far end, stimulus, logic against the code rules, lint and synthesis of the RTL, models, benches' refusals), which CI runs |
+| `make model` | the model bench at typical (`CORNER=slow` or `fast` for the others), about 7 CPU minutes |
+| `make lane` | the model bench, then the whole transistor lane on the logic's codes and data, about 35 CPU minutes |
+| `make logic` | the logic bench and the Icarus reset test, a few seconds |
+| `make duty` | the two-block duty bench over 12 mismatch seeds, about 25 CPU minutes |
+| `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed |
 | `make signoff` | the whole sign-off run, as CI runs it |
-| `python3 tools/crossed.py DECK CROSSING` | a block deck at a crossed corner |
+| `python3 tools/crossed.py DECK CORNER` | a block deck at a locked or a crossed corner |
 
 Layout of the sources
 ---------------------
@@ -106,8 +145,10 @@ Layout of the sources
 |---|---|
 | cells/ | xschem leaf cells, one block a file, and the device symbols |
 | lane/ | hand-written SPICE above the leaves: clocking, serializer, outstage and the top, pavdrive_tx |
-| benches/ | the lane, outstage and deemph benches, the far-end model, block benches and bench-only stand-ins |
-| pavdrive/ | measurement, mismatch and channel code |
+| rtl/ | the synthesisable SystemVerilog logic, one module a file, pavdrive_logic on top |
+| model/ | the real-number SystemVerilog models of the DCC, duty detector, DACs and output stage |
+| benches/ | the model (with the lane), duty, logic, outstage and deemph benches, the far-end model, block benches and bench-only stand-ins |
+| pavdrive/ | measurement, mismatch, channel, logic-simulation and jitter-budget code |
 | tools/ | the netlister, the kit-cell converter and the crossed-corner runner |
 | doc/ | design notes, the design reviews, design failures and plots |
 | signoff/ | the locked limits, the configuration and the open items |
