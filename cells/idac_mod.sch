@@ -277,6 +277,7 @@ C {lab_pin.sym} 1620 140 0 1 {name=l207 lab=vbias}
 C {lab_pin.sym} 1580 170 0 0 {name=l208 lab=vbias}
 C {lab_pin.sym} 1620 200 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1620 170 0 1 {name=l210 lab=vss}
+T {pmos mirror, 20:1 from the 20 uA reference: 400 uA into the diode} 1340 20 0 0 0.2 0.2 {}
 T {predriver tail copy, 400 uA in 60 fins: the density of the 12-fin slice tails, so vbias is unchanged} 1690 160 0 0 0.2 0.2 {}
 T {the 32 gate_data nodes take about 60 fC from vbias at idle release. At 400 uA vbias recovers with a 0.4 ns time constant at slow, 7 ns at 20 uA} 1690 180 0 0 0.2 0.2 {}
 C {cap.sym} 1800 170 0 0 {name=C2 value=1p}
