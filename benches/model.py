@@ -108,7 +108,7 @@ def dcc_deck(setup, codes):
     """The I pair as in the lane: P0 and P180 through their buffers into one DCC and its loads."""
     lines = ["model bench: DCC output duty at the codes of the table", "",
              *includes(setup, ROOT / "benches" / "blocks" / "clk_load.sp"),
-             ".param wire_scale=1", "", "Vvdd vdd 0 {vdd}", "",
+             f".param wire_scale={setup.wire_scale}", "", "Vvdd vdd 0 {vdd}", "",
              "* 50% phases, 15 ps edges behind 100 ohm",
              clock("phase0", "p0_in", 0), clock("phase180", "p180_in", 2 * UI), "",
              "* code from 1 kohm logic outputs"]
@@ -168,7 +168,7 @@ def filter_deck(setup):
 
     # A second source in series adds the extra high time right behind each fall, from the step
     # on, so the pair keeps its 15 ps edges through the change.
-    lines = ["model bench: duty filter step", "", *includes(setup), ".param wire_scale=1", "",
+    lines = ["model bench: duty filter step", "", *includes(setup), f".param wire_scale={setup.wire_scale}", "",
              "Vvdd vdd 0 {vdd}", "",
              pulse("ckp_base", "ckp_join", "0", 0, "{vdd}", 0, DUTY_LOW * PERIOD - EDGE),
              pulse("ckp_extra", "ckp_source", "ckp_join", 0, "{vdd}", start, extra * PERIOD - EDGE),
@@ -210,7 +210,7 @@ def comparator_deck(setup, difference, held=None, stop=DECISION_STOP, saves=("v(
     """The comparator behind the filter, its inputs at VDD/2 plus and minus half the difference."""
     # Gear, because the trapezoidal rule stalls at the swap edge at one crossed corner.
     lines = ["model bench: comparator decision", "", ".options seed=1", *includes(setup),
-             ".param wire_scale=1", ".options method=gear", "", "Vvdd vdd 0 {vdd}",
+             f".param wire_scale={setup.wire_scale}", ".options method=gear", "", "Vvdd vdd 0 {vdd}",
              f"Vinp inp_source 0 {{vdd/2+{difference / 2:.9g}}}",
              f"Vinn inn_source 0 {{vdd/2-{difference / 2:.9g}}}",
              f"Rinp inp_source ckp {SOURCE_OHMS}", f"Rinn inn_source ckn {SOURCE_OHMS}",
@@ -282,7 +282,7 @@ def data_path_deck(setup, codes, bits):
     lines = ["model bench: data path pulse response through the far end", "",
              *includes(setup, ROOT / "lane" / "clocking.sp", ROOT / "lane" / "outstage.sp",
                        ROOT / "benches" / "farend.sp"),
-             ".param wire_scale=1", f".options {STAGE_OPTIONS}",
+             f".param wire_scale={setup.wire_scale}", f".options {STAGE_OPTIONS}",
              ".nodeset v(pada)=0.9 v(padb)=1.1 v(xfe.cathode)=0.95 v(xfe.replica_cathode)=1.15", "",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
              "* four 50% phases, 15 ps edges behind 100 ohm"]
@@ -344,7 +344,7 @@ def measure_pulse(setup, codes):
 def dac_deck(setup, points):
     """Both DACs at held pads, every segment on pad A; points are (mod, bias) codes."""
     lines = ["model bench: DAC currents with the pads held at 1.0 V", "",
-             *includes(setup, ROOT / "lane" / "outstage.sp"), ".param wire_scale=1", "",
+             *includes(setup, ROOT / "lane" / "outstage.sp"), f".param wire_scale={setup.wire_scale}", "",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u",
              "Vmain main_source 0 {vdd}", f"Rmain main_source main {SOURCE_OHMS}",
              "Vmainb mainb_source 0 0", f"Rmainb mainb_source mainb {SOURCE_OHMS}",
@@ -492,6 +492,8 @@ def arguments():
     parser.add_argument("--lane-bits", type=int, default=270, help="bits in the lane's compare window")
     parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1,
                         help="wire loads of the lane run (the block runs keep 1)")
+    parser.add_argument("--block-wire-scale", type=int, choices=(1, 2), default=1,
+                        help="wire loads of the block runs that the model is fitted to")
     return parser.parse_args()
 
 
@@ -499,11 +501,11 @@ def main():
     args = arguments()
     if args.lane_bits < 20:
         raise BenchError("the lane's compare window needs at least 20 bits")
-    setup = simulate.setup("model", args.corner, outdir=args.outdir)
+    setup = simulate.setup("model", args.corner, outdir=args.outdir, wire_scale=args.block_wire_scale)
     needs_subckts(setup.netlist, ("clkbuf", "dcc", "dutyfilt", "dutycmp", "dff", "mux4", "tapsel", "predrv",
                                   "txseg", "idac_mod", "idac_bias", "vcasc", "term"))
     print(f"corner {setup.corner}, vdd {setup.vdd:g} V, vanode {setup.vanode:g} V, {setup.temp:g} C, "
-          f"schematic netlist {setup.netlist}", flush=True)
+          f"block runs with wire loads x{setup.wire_scale}, schematic netlist {setup.netlist}", flush=True)
     cpu = {}
 
     dcc_tables, cpu["dcc"] = measure_dcc(setup)
@@ -511,6 +513,9 @@ def main():
         table = dcc_tables[pair]
         print(f"dcc {pair}: ckp duty {table[0] * 100:.3f}% at code 0, {table[32] * 100:.3f}% at 32, "
               f"{table[63] * 100:.3f}% at 63 ({len(DCC_CODES)} codes run, linear between)")
+
+    # reach of the DCC from code 32 either way, the smaller side of either pair
+    dcc_span = min(min(table[63] - table[32], table[32] - table[0]) for table in dcc_tables.values()) * 100
 
     detector, cpu["filter"] = measure_filter(setup)
     print(f"filter: poles {detector['tau1'] * 1e9:.3f} ns and {detector['tau2'] * 1e9:.3f} ns "
@@ -561,6 +566,7 @@ def main():
     print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()) +
           f", ngspice total {sum(cpu.values()):.1f}", flush=True)
 
+    print(f"dcc_span_pct = {dcc_span:.3f}")
     print(f"duty_train_cycles = {result.train_cycles}")
     print(f"rj_ps_rms = {estimate.rj_ps_rms:.3f}")
     print(f"tj_1e12_ui = {estimate.total_ui:.4f}")
@@ -589,8 +595,8 @@ def compare_lane(lane, setup, codes, line_bits, bits_compared, dacs, pulse, own_
                     sent_from)
     print(f"model eye over the lane's bits: {own['height_ma']:.4f} mA, {own['width_ui']:.4f} UI "
           f"({own['compared']} bits, {own['errors']} errors)")
-    height = 100 * abs(own["height_ma"] - figures["eye_height_ma"]) / figures["eye_height_ma"]
-    width = 100 * abs(own["width_ui"] - figures["eye_width_ui"]) / figures["eye_width_ui"]
+    height = eye.disagreement_pct(own["height_ma"], figures["eye_height_ma"])
+    width = eye.disagreement_pct(own["width_ui"], figures["eye_width_ui"])
     print(f"eye_height_err_pct = {height:.3f}")
     print(f"eye_width_err_pct = {width:.3f}")
 

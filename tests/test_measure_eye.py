@@ -5,7 +5,7 @@ import pytest
 
 from pavdrive.measure import MeasureError
 from pavdrive.measure.bits import compare
-from pavdrive.measure.eye import measure
+from pavdrive.measure.eye import disagreement_pct, measure
 from test_measure_bits import CENTRE, DELAY, LATENCY, UI, nrz, prbs7
 
 # Every pair of bits appears equally often in this word, so with whole words in the
@@ -95,3 +95,26 @@ def test_bad_input_raises(change):
         latency = 200
     with pytest.raises(MeasureError):
         measure(time, current, UI, start, stop, bits, latency)
+
+
+def test_disagreement_known_answer_in_both_orders():
+    # 1.925 against 1.909 is 0.016 / 1.909; swapped the lane's figure is the larger one
+    assert disagreement_pct(1.925, 1.909) == pytest.approx(0.83814, abs=1e-4)
+    assert disagreement_pct(1.909, 1.925) == pytest.approx(0.83117, abs=1e-4)
+    assert disagreement_pct(0.5, 1.0) == pytest.approx(50.0)
+    assert disagreement_pct(2.0, 1.0) == pytest.approx(100.0)
+
+
+def test_disagreement_on_a_closed_lane_eye_fails_the_row():
+    # the slow lane with wire loads doubled: closed lane eye, open model eye
+    assert disagreement_pct(0.692, 0.0) == pytest.approx(100.0)
+    assert disagreement_pct(1.9249, -1.8355) == pytest.approx(195.355, abs=1e-3)
+    assert disagreement_pct(-0.5, -1.8) == pytest.approx(100.0)
+    assert disagreement_pct(0.0, 0.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, lane", [(float("nan"), 1.0), (1.0, float("inf")), (None, 1.0), ("1.9", 1.9),
+                                         (True, 1.0)])
+def test_disagreement_refuses_a_garbled_figure(model, lane):
+    with pytest.raises(MeasureError):
+        disagreement_pct(model, lane)

@@ -72,3 +72,25 @@ def measure(time, signal, ui, start, stop, bits, latency_bits, phase_hint=None):
               for index in range(TRIAL_CENTRES)]
     best = max(trials, key=lambda trial: (trial.width_ui, trial.height))
     return _fold(folded, bits, int(latency_bits), best.centre_ui)
+
+
+def disagreement_pct(model, lane):
+    """How far a model's eye figure lies from the transistor lane's, in % of the lane's.
+
+    A closed lane eye (zero or less) has no scale of its own, so the difference is taken in % of
+    the model's figure, which is 100% or more whenever the model shows an open eye. When both
+    eyes are closed the figures say nothing about agreement, and 100% is returned.
+    """
+    values = []
+    for name, value in (("model", model), ("lane", lane)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise MeasureError(f"the {name} eye figure {value!r} is not a number")
+        if not np.isfinite(value):
+            raise MeasureError(f"the {name} eye figure is {value}")
+        values.append(float(value))
+    model, lane = values
+    if lane > 0:
+        return 100 * abs(model - lane) / lane
+    if model > 0:
+        return 100 * (model - lane) / model
+    return 100.0
