@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
@@ -38,6 +40,15 @@ CLOCK_INSERTION = 80e-12
 BLOCKS = ("clocking", "serializer", "outstage")
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
+
+# Registers of the 8:4 retimer: name, clock and data as seen at its pins, and the clock period.
+RETIMER = ([(f"w{bit}", "v(ck2b)", f"v(d{bit})", CK2_PERIOD) for bit in range(8)] +
+           [(f"u{bit}", "v(ck2)", f"v(xtx.xser.w{bit + 4})", CK2_PERIOD) for bit in range(4)] +
+           [("sel1", "v(xtx.p90)", "v(ck2)", PHASE_PERIOD), ("sel2", "v(xtx.p180)", "v(ck2)", PHASE_PERIOD),
+            ("sel3", "v(xtx.p270)", "v(xtx.xser.sel1)", PHASE_PERIOD),
+            ("sel0", "v(xtx.p0)", "v(xtx.xser.sel2_b)", PHASE_PERIOD)] +
+           [(f"r{lane}", f"v(xtx.{phase})", f"v(xtx.xser.next{lane})", PHASE_PERIOD)
+            for lane, phase in enumerate(("p270", "p0", "p90", "p180"))])
 
 # static codes in port order and their widths
 CODE_WIDTHS = {"dcci": 6, "dccq": 6, "mod": 6, "bias": 6, "tap": 4}
@@ -158,7 +169,6 @@ def eye_plot(path, time, signal, start, stop, phase, corner, bits, notes):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    import numpy as np
 
     window = (time >= start) & (time <= stop)
     folded = ((time[window] - start - (phase - 0.5) * UI) % (2 * UI)) / UI
@@ -237,6 +247,21 @@ def bits_needed(bits_compared, on_transistors=BLOCKS):
     return schedule(bits_compared, ck2_fall)["total"]
 
 
+def retimer_windows(raw, start, stop):
+    """Setup and hold of every register of the 8:4 retimer from start to stop, and the tightest."""
+    from pavdrive.measure import windows
+
+    vdd = float(np.median(raw.vector("v(vdd)")))
+    found = {}
+    for name, clock, data, period in RETIMER:
+        found[name] = windows.window(raw.time, raw.vector(clock), raw.vector(data), vdd / 2, start, stop, period)
+    for group in ("w", "u", "sel", "r"):
+        members = [name for name in found if name.rstrip("0123456789") == group]
+        print(f"retimer {group}: setup " + " ".join(f"{found[name].setup * 1e12:.1f}" for name in members) +
+              ", hold " + " ".join(f"{found[name].hold * 1e12:.1f}" for name in members) + " ps")
+    return windows.tightest(found)
+
+
 def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_scale=1, step=STEP, png=None):
     """Run the lane on these codes and line bits, print its figures, and return them with the window."""
     from pavdrive.measure import bits as measure_bits
@@ -245,7 +270,7 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
     check_codes(codes)
     on_transistors = [block for block in BLOCKS if files[block].parent.name == "lane"]
     print(f"corner {corner}, blocks on transistors: {', '.join(on_transistors) or 'none'}, "
-          f"far end {files['farend'].relative_to(ROOT)}")
+          f"far end {files['farend'].relative_to(ROOT)}, wire loads x{wire_scale}")
     print("codes " + ", ".join(f"{name} {value}" for name, value in codes.items()))
 
     ck2_fall = CK2_FALL + (CLOCK_INSERTION if "clocking" in on_transistors else 0.0)
@@ -293,6 +318,9 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
         print(f"information, IP cells alone: {own.max_v:.4f} V on {own.device} ({own.pair})"
               f" at {own.time * 1e9:.4g} ns")
 
+    (setup, setup_name), (hold, hold_name) = retimer_windows(raw, COMPARE_START, end)
+    print(f"tightest retimer setup on {setup_name}, hold on {hold_name}")
+
     supplies = [(raw.vector("v(vdd)"), raw.vector("i(vvdd)")), (raw.vector("v(vanode)"), raw.vector("i(vvanode)"))]
     joules = energy.per_bit(time, supplies, COMPARE_START, end, UI)
 
@@ -309,12 +337,15 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
         "eye_height_ma": opening.height * 1e3,
         "eye_width_ui": opening.width_ui,
         "stress_max_v": worst.max_v,
+        "retimer_setup_ps": setup * 1e12,
+        "retimer_hold_ps": hold * 1e12,
         "energy_pj_per_bit": joules * 1e12,
         "cpu_s_per_bit": cpu / (times["stop"] / UI),
     }
     print(f"bits_compared = {figures['bits_compared']}")
     print(f"bit_errors = {figures['bit_errors']}")
-    for name in ("eye_height_ma", "eye_width_ui", "stress_max_v", "energy_pj_per_bit", "cpu_s_per_bit"):
+    for name in ("eye_height_ma", "eye_width_ui", "stress_max_v", "retimer_setup_ps", "retimer_hold_ps",
+                 "energy_pj_per_bit", "cpu_s_per_bit"):
         print(f"{name} = {figures[name]:.4f}")
     window = dict(time=time, junction=junction, sent=sent, latency_bits=result.latency_bits,
                   compare_start=COMPARE_START, end=end, first_sent=times["first_sent"])
