@@ -41,7 +41,7 @@ def deck_text(setup, netlist, seed, vdd, points, options=OPTIONS[0]):
              f".include {setup.header}",
              f".include {netlist}",
              f".include {ROOT / 'lane' / 'outstage.sp'}", f".include {ROOT / 'benches' / 'farend.sp'}",
-             ".param wire_scale=1", f".options {options}", "",
+             f".param wire_scale={setup.wire_scale}", f".options {options}", "",
              "* supplies and reference current",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
              "* main and post from the muxes, idle and codes from the logic, levels set by alter"]
@@ -103,14 +103,16 @@ def arguments():
                         help="own header and netlist; without it the run takes the SIGNOFF_ settings")
     parser.add_argument("--outdir", type=Path, help="run folder")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="run the first N seeds (work only)")
+    parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1, help="wire loads estimated or doubled")
     return parser.parse_args()
 
 
 def main():
     args = arguments()
-    setup = simulate.setup("deemph", args.corner, outdir=args.outdir)
+    setup = simulate.setup("deemph", args.corner, outdir=args.outdir, wire_scale=args.wire_scale)
     seeds = list(SEEDS)[:args.seeds]
-    print(f"corner {setup.corner}, vanode {setup.vanode:g} V, {setup.temp:g} C, run folder {setup.folder}")
+    print(f"corner {setup.corner}, vanode {setup.vanode:g} V, {setup.temp:g} C, wire loads x{setup.wire_scale}, "
+          f"run folder {setup.folder}")
 
     text, devices = mismatch.with_mismatch(setup.netlist.read_text())
     netlist = setup.folder / "netlist_mismatch.spice"

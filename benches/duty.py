@@ -62,7 +62,7 @@ def pulse(name, plus, low, high, width, delay=0.0, period=PERIOD):
     return (f"V{name} {plus} 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {width} {period:.6g})")
 
 
-def deck(header, cells, seed, pair, code, preset, stop, decide=False, swapped=False, detector=True):
+def deck(header, cells, seed, pair, code, preset, stop, decide=False, swapped=False, detector=True, wire_scale=1):
     """One pair: bench clock, clkbuf, dcc with the lane's load, dutyfilt and dutycmp.
 
     Every run of a seed and pair has the same instances in the same order, so ngspice draws
@@ -80,7 +80,7 @@ def deck(header, cells, seed, pair, code, preset, stop, decide=False, swapped=Fa
         f"duty bench: {pair} pair, seed {seed}, code {code}", "",
         # the seed goes ahead of the header, because ngspice keeps the first seed it reads
         f".options seed={seed + (SEED_STEP_Q if pair == 'q' else 0)}",
-        f".include {header}", f".include {cells}", ".param wire_scale=1", "",
+        f".include {header}", f".include {cells}", f".param wire_scale={wire_scale}", "",
         "Vvdd vdd 0 {vdd}", "",
         "* bench pair behind 100 ohm",
         pulse("ckp", "ckp_source", 0, "{vdd}", width),
@@ -139,7 +139,7 @@ class Pair:
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / "run.sp"
         path.write_text(deck(self.bench.header, self.bench.cells, self.seed, self.name, code, preset, stop,
-                             **options))
+                             wire_scale=self.bench.setup.wire_scale, **options))
         raw_path = folder / "run.raw"
         _, cpu = simulate.run(path, raw_path)
         self.bench.costs.add(label.split("_")[-1], cpu)
@@ -279,6 +279,8 @@ def arguments():
     parser.add_argument("--corner", choices=sorted(simulate.CORNERS),
                         help="own header and netlist; without it the run takes the SIGNOFF_ settings")
     parser.add_argument("--seeds", type=int, default=12, help="mismatch seeds, from seed 1")
+    parser.add_argument("--outdir", type=Path, help="run folder")
+    parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1, help="wire loads estimated or doubled")
     return parser.parse_args()
 
 
@@ -289,9 +291,10 @@ def main():
     pairs = list(INPUT_HIGH)
     if args.seeds < 12:
         raise BenchError("the duty rows need at least 12 seeds")
-    setup = simulate.setup("duty", args.corner)
+    setup = simulate.setup("duty", args.corner, outdir=args.outdir, wire_scale=args.wire_scale)
     bench = Bench(setup, pairs)
-    print(f"corner {setup.corner}, vdd {setup.vdd:g} V, schematic netlist {setup.netlist}", flush=True)
+    print(f"corner {setup.corner}, vdd {setup.vdd:g} V, wire loads x{setup.wire_scale}, schematic netlist "
+          f"{setup.netlist}", flush=True)
     print(f"mismatch: delvtrand on every FinFET ({bench.devices} device lines in the netlist), "
           f"{mismatch.sigma_mv_per_fin():g} mV per fin scaled by 1/sqrt(fins); pairs trained on transistors: "
           f"{', '.join(p.upper() for p in pairs)}",

@@ -162,7 +162,7 @@ def deck_text(setup, sources, analysis, saves=(), control=(), options=OPTIONS[0]
     lines = ["pavdrive output stage, reset to data", "",
              f".include {setup.header}", f".include {setup.netlist}",
              f".include {ROOT / 'lane' / 'outstage.sp'}", f".include {ROOT / 'benches' / 'farend.sp'}",
-             ".param wire_scale=1", f".options {options}", "",
+             f".param wire_scale={setup.wire_scale}", f".options {options}", "",
              "* supplies and reference current",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", ""]
     lines += sources + ["", "* output stage and far end", f"xout {ports} outstage", "xfe pada padb vanode farend", ""]
@@ -252,6 +252,7 @@ def arguments():
     parser.add_argument("--temp", type=float, help="temperature, C (default: the corner's)")
     parser.add_argument("--outdir", type=Path, help="run folder")
     parser.add_argument("--step", type=float, default=STEP, help="largest time step, s")
+    parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1, help="wire loads estimated or doubled")
     return parser.parse_args()
 
 
@@ -259,10 +260,11 @@ def main():
     args = arguments()
     if not args.corner and (args.vanode is not None or args.temp is not None):
         raise BenchError("--vanode and --temp go with --corner")
-    setup = simulate.setup("outstage", args.corner, args.vanode, args.temp, args.outdir)
+    setup = simulate.setup("outstage", args.corner, args.vanode, args.temp, args.outdir, wire_scale=args.wire_scale)
     from pavdrive.measure import raw as measure_raw, stress
 
-    print(f"corner {setup.corner}, vanode {setup.vanode:g} V, {setup.temp:g} C, run folder {setup.folder}")
+    print(f"corner {setup.corner}, vanode {setup.vanode:g} V, {setup.temp:g} C, wire loads x{setup.wire_scale}, "
+          f"run folder {setup.folder}")
     codes_a = {"mod": clamp_code(0), "tap": 0}
     codes_a["bias"] = bias_code(codes_a["mod"])
     levels, calibration_cpu = calibrate(setup, codes_a["mod"])

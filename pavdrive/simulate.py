@@ -31,6 +31,7 @@ class Setup:
     temp: float
     vdd: float
     process: str
+    wire_scale: int = 1
 
 
 def own_header(corner, path, vanode=None, temp=None):
@@ -69,11 +70,13 @@ def own_netlist(path, cells=None, folder=None):
     path.write_text(cell_text(cells, folder))
 
 
-def setup(name, corner=None, vanode=None, temp=None, outdir=None, cells=None, cell_folder=None):
+def setup(name, corner=None, vanode=None, temp=None, outdir=None, cells=None, cell_folder=None, wire_scale=1):
     """Header, netlist and run folder: the bench's own with a corner, else the ones that signoff gives.
 
     With cells named, the own netlist holds just those, and either netlist must define each.
     """
+    if wire_scale not in (1, 2):
+        raise SimulationError(f"wire loads are estimated (1) or doubled (2), not {wire_scale!r}")
     if corner:
         if corner not in CORNERS:
             raise SimulationError(f"unknown corner {corner}")
@@ -85,7 +88,7 @@ def setup(name, corner=None, vanode=None, temp=None, outdir=None, cells=None, ce
         own_header(corner, folder / "header.spice", vanode, temp)
         own_netlist(folder / "netlist.spice", cells, cell_folder)
         result = Setup(corner, folder / "header.spice", folder / "netlist.spice", folder,
-                       vanode, temp, values["vdd"], values["process"])
+                       vanode, temp, values["vdd"], values["process"], wire_scale)
     else:
         try:
             header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -101,7 +104,7 @@ def setup(name, corner=None, vanode=None, temp=None, outdir=None, cells=None, ce
             if not path.is_file():
                 raise SimulationError(f"cannot read {path}")
         result = Setup(os.environ.get("SIGNOFF_CORNER", "unknown"), header, netlist, folder,
-                       values["vanode"], values["temp"], values["vdd"], process)
+                       values["vanode"], values["temp"], values["vdd"], process, wire_scale)
     text = result.netlist.read_text()
     if "IS MISSING" in text:
         raise SimulationError(f"{result.netlist} holds a device that the netlister lost (IS MISSING)")
