@@ -5,7 +5,7 @@ CORNER ?= typical
 KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
 
-.PHONY: all cells kit test model lane logic duty duty-loop signoff plots clean
+.PHONY: all cells kit test model lane logic duty duty-loop wire-loads signoff plots clean
 
 all: cells kit
 
@@ -48,6 +48,12 @@ duty-loop-%: cells
 	mkdir -p build/duty_loop
 	$(PYTHON) benches/duty_loop.py --corner $(CORNER) --seed $* > build/duty_loop/$(CORNER)_seed$*.log 2>&1; \
 	status=$$?; cat build/duty_loop/$(CORNER)_seed$*.log; exit $$status
+
+# every margin with wire loads as estimated and doubled: 42 runs, about 9 CPU hours, JOBS side by
+# side; writes doc/wire_loads_table.rst
+JOBS ?= 8
+wire-loads: cells kit
+	$(PYTHON) benches/wire_loads.py --jobs $(JOBS)
 
 signoff: cells kit
 	signoff run signoff/pavdrive.toml
