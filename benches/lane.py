@@ -33,6 +33,10 @@ LAUNCH_TO_LINE = 531.25e-12
 LATENCY_MARGIN_BITS = 4
 TAIL_BITS = 24
 
+# A cold operating point of the lane fails now and then under one solver setting and converges
+# under another, so the run tries them in turn. The last, without KLU, takes about 2.7 times as long.
+OPTIONS = ("klu method=gear rshunt=1e9", "klu method=gear rshunt=1e9 noopiter", "method=gear rshunt=1e9")
+
 CK2_FALL = 218.75e-12
 # CK2 does not pass through the clock path, which delays the four phases by 80 ps at typical
 # (68 ps fast, 98 ps slow), so the bench's clock source moves CK2 by the typical delay.
@@ -106,14 +110,14 @@ def check_codes(codes):
             raise BenchError(f"{name} code {value!r} does not fit {CODE_WIDTHS[name]} bits")
 
 
-def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP):
+def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP, options=OPTIONS[0]):
     phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
     lines = ["pavdrive lane, PRBS7 at 16 Gb/s", ""]
     lines += [f".include {files[key]}" for key in ("header", "netlist", "lane", *BLOCKS, "farend")]
     lines += [f".param wire_scale={wire_scale}",
               # 1 Gohm from every node gives the retimer's dynamic nodes a DC path, so the
               # operating point converges at fast; it loads a node by 1 nA at most.
-              ".options klu method=gear rshunt=1e9",
+              f".options {options}",
               # Without a start near the idle levels of the pads and cathodes, every stepping
               # method can end with the laser diode reversed (typical with KLU, slow without).
               ".nodeset v(pada)=0.9 v(padb)=1.1 v(xfe.cathode)=0.95 v(xfe.replica_cathode)=1.15", ""]
@@ -286,10 +290,19 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
     # The device list needs the deck's own instances, so a first copy is written without saves.
     deck.write_text(deck_text(files, bits, times, wire_scale, [JUNCTION], ck2_fall, codes, step))
     devices, saves = save_list(stress, deck, ["xtx"] + flops)
-    deck.write_text(deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step))
 
     raw_path = folder / "lane.raw"
-    _, cpu = simulate.run(deck, raw_path)
+    for index, options in enumerate(OPTIONS):
+        deck.write_text(deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step, options))
+        try:
+            _, cpu = simulate.run(deck, raw_path)
+        except simulate.SimulationError as error:
+            print(f"information: the lane run failed under solver setting {index + 1} of {len(OPTIONS)}")
+            failure = error
+            continue
+        break
+    else:
+        raise failure
     raw = measure_raw.read(raw_path, names=saves)
     time = raw.time
     if time[-1] < times["stop"] * 0.999:

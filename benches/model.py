@@ -59,7 +59,9 @@ STEPS = 50
 DATA_DELAY = 80e-12
 RETIME_CLOCK = {0: "p270", 1: "p0", 2: "p90", 3: "p180"}
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
-STAGE_OPTIONS = "klu method=gear rshunt=1e9"
+# The cold operating point of the data path fails now and then under one solver setting and
+# converges under another, so the pulse run tries them in turn (KLU first, for its speed).
+STAGE_OPTIONS = ("klu method=gear rshunt=1e9", "klu method=gear rshunt=1e9 noopiter", "method=gear rshunt=1e9")
 
 DAC_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SETTLE_WAIT_MAX = 255
@@ -276,13 +278,13 @@ def pulse_pattern():
     return bits, dict(fit_from=fit_from, check_from=check_from)
 
 
-def data_path_deck(setup, codes, bits):
+def data_path_deck(setup, codes, bits, options=STAGE_OPTIONS[0]):
     """Retime flops, both 4:1 muxes and the clock path into the output stage and the far end."""
     phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
     lines = ["model bench: data path pulse response through the far end", "",
              *includes(setup, ROOT / "lane" / "clocking.sp", ROOT / "lane" / "outstage.sp",
                        ROOT / "benches" / "farend.sp"),
-             f".param wire_scale={setup.wire_scale}", f".options {STAGE_OPTIONS}",
+             f".param wire_scale={setup.wire_scale}", f".options {options}",
              ".nodeset v(pada)=0.9 v(padb)=1.1 v(xfe.cathode)=0.95 v(xfe.replica_cathode)=1.15", "",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
              "* four 50% phases, 15 ps edges behind 100 ohm"]
@@ -318,7 +320,18 @@ def measure_pulse(setup, codes):
     bits, places = pulse_pattern()
     folder = setup.folder / "pulse"
     raw_path = folder / "pulse.raw"
-    _, cpu = checked_run(folder / "pulse.sp", data_path_deck(setup, codes, bits), raw_path)
+    cpu = 0.0
+    for index, options in enumerate(STAGE_OPTIONS):
+        try:
+            _, seconds = checked_run(folder / "pulse.sp", data_path_deck(setup, codes, bits, options), raw_path)
+        except simulate.SimulationError as error:
+            print(f"information: the pulse run failed under solver setting {index + 1} of {len(STAGE_OPTIONS)}")
+            failure = error
+            continue
+        cpu += seconds
+        break
+    else:
+        raise failure
     raw = measure_raw.read(raw_path)
     time = raw.time
     if time[-1] < (len(bits) * UI + DATA_DELAY) * 0.999:

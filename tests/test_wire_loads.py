@@ -60,3 +60,8 @@ def test_every_bench_of_the_study_runs_at_both_scales():
         for scale in (1, 2):
             assert len([run for run in planned if run.bench == bench and run.scale == scale]) == count
     assert Run("lane", "slow", 2).command(Path("x"))[-4:] == ["--wire-scale", "2", "--block-wire-scale", "2"]
+
+
+def test_net_table_needs_both_slow_lane_runs(tmp_path):
+    with pytest.raises(BenchError):
+        wire_loads.nets_table(tmp_path)
