@@ -33,10 +33,6 @@ LAUNCH_TO_LINE = 531.25e-12
 LATENCY_MARGIN_BITS = 4
 TAIL_BITS = 24
 
-# A cold operating point of the lane fails now and then under one solver setting and converges
-# under another, so the run tries them in turn. The last, without KLU, takes about 2.7 times as long.
-OPTIONS = ("klu method=gear rshunt=1e9", "klu method=gear rshunt=1e9 noopiter", "method=gear rshunt=1e9")
-
 CK2_FALL = 218.75e-12
 # CK2 does not pass through the clock path, which delays the four phases by 80 ps at typical
 # (68 ps fast, 98 ps slow), so the bench's clock source moves CK2 by the typical delay.
@@ -110,7 +106,8 @@ def check_codes(codes):
             raise BenchError(f"{name} code {value!r} does not fit {CODE_WIDTHS[name]} bits")
 
 
-def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP, options=OPTIONS[0]):
+def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP,
+              options=simulate.SOLVER_SETTINGS[0]):
     phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
     lines = ["pavdrive lane, PRBS7 at 16 Gb/s", ""]
     lines += [f".include {files[key]}" for key in ("header", "netlist", "lane", *BLOCKS, "farend")]
@@ -292,17 +289,9 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
     devices, saves = save_list(stress, deck, ["xtx"] + flops)
 
     raw_path = folder / "lane.raw"
-    for index, options in enumerate(OPTIONS):
-        deck.write_text(deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step, options))
-        try:
-            _, cpu = simulate.run(deck, raw_path)
-        except simulate.SimulationError as error:
-            print(f"information: the lane run failed under solver setting {index + 1} of {len(OPTIONS)}")
-            failure = error
-            continue
-        break
-    else:
-        raise failure
+    _, cpu = simulate.run_settings(
+        deck, lambda options: deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step, options),
+        raw_path, "lane run")
     raw = measure_raw.read(raw_path, names=saves)
     time = raw.time
     if time[-1] < times["stop"] * 0.999:

@@ -59,9 +59,6 @@ STEPS = 50
 DATA_DELAY = 80e-12
 RETIME_CLOCK = {0: "p270", 1: "p0", 2: "p90", 3: "p180"}
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
-# The cold operating point of the data path fails now and then under one solver setting and
-# converges under another, so the pulse run tries them in turn (KLU first, for its speed).
-STAGE_OPTIONS = ("klu method=gear rshunt=1e9", "klu method=gear rshunt=1e9 noopiter", "method=gear rshunt=1e9")
 
 DAC_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SETTLE_WAIT_MAX = 255
@@ -278,7 +275,7 @@ def pulse_pattern():
     return bits, dict(fit_from=fit_from, check_from=check_from)
 
 
-def data_path_deck(setup, codes, bits, options=STAGE_OPTIONS[0]):
+def data_path_deck(setup, codes, bits, options=simulate.SOLVER_SETTINGS[0]):
     """Retime flops, both 4:1 muxes and the clock path into the output stage and the far end."""
     phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
     lines = ["model bench: data path pulse response through the far end", "",
@@ -320,18 +317,9 @@ def measure_pulse(setup, codes):
     bits, places = pulse_pattern()
     folder = setup.folder / "pulse"
     raw_path = folder / "pulse.raw"
-    cpu = 0.0
-    for index, options in enumerate(STAGE_OPTIONS):
-        try:
-            _, seconds = checked_run(folder / "pulse.sp", data_path_deck(setup, codes, bits, options), raw_path)
-        except simulate.SimulationError as error:
-            print(f"information: the pulse run failed under solver setting {index + 1} of {len(STAGE_OPTIONS)}")
-            failure = error
-            continue
-        cpu += seconds
-        break
-    else:
-        raise failure
+    folder.mkdir(parents=True, exist_ok=True)
+    _, cpu = simulate.run_settings(folder / "pulse.sp", lambda options: data_path_deck(setup, codes, bits, options),
+                                   raw_path, "pulse run")
     raw = measure_raw.read(raw_path)
     time = raw.time
     if time[-1] < (len(bits) * UI + DATA_DELAY) * 0.999:

@@ -25,10 +25,6 @@ REPLICA = "i(v.xfe.xreplica.vjunc)"
 
 BIAS_PROBE = 16
 
-# A cold operating point of the stage now and then fails under one solver setting and converges
-# under the next, so each run tries them in turn.
-OPTIONS = ("klu method=gear rshunt=1e9", "klu method=gear rshunt=1e9 noopiter", "method=gear rshunt=1e9")
-
 RESET = 1e-9
 RAMP_STEP = 2e-9
 LOAD = 1e-9
@@ -156,7 +152,7 @@ def source_lines(schedule):
     return lines
 
 
-def deck_text(setup, sources, analysis, saves=(), control=(), options=OPTIONS[0]):
+def deck_text(setup, sources, analysis, saves=(), control=(), options=simulate.SOLVER_SETTINGS[0]):
     ports = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2 bias1 bias0"
              " tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0")
     lines = ["pavdrive output stage, reset to data", "",
@@ -192,18 +188,8 @@ def calibrate(setup, clamp):
         control += ["op", f"let point{index} = {JUNCTION}", f"echo calibration {index} $&point{index}"]
     control.append(".endc")
     deck = setup.folder / "calibration.sp"
-    cpu = 0.0
-    for options in OPTIONS:
-        deck.write_text(deck_text(setup, sources, "", control=control, options=options))
-        try:
-            text, seconds = simulate.run(deck)
-        except simulate.SimulationError as error:
-            failure = error
-            continue
-        cpu += seconds
-        break
-    else:
-        raise failure
+    text, cpu = simulate.run_settings(deck, lambda options: deck_text(setup, sources, "", control=control,
+                                                                      options=options), label="calibration")
     found = dict(re.findall(r"(?m)^calibration (\d+) (\S+)\s*$", text))
     if len(found) != len(points):
         raise BenchError(f"the calibration printed {len(found)} of {len(points)} points, see {deck.with_suffix('.log')}")
@@ -285,18 +271,8 @@ def main():
     saves = [JUNCTION, REPLICA, "v(pada)", "v(padb)"]
     saves += [name for name in stress.vector_names(devices) if name not in saves]
     raw_path = setup.folder / "outstage.raw"
-    for options in OPTIONS:
-        deck.write_text(deck_text(setup, sources, analysis, saves, options=options))
-        try:
-            _, cpu = simulate.run(deck, raw_path)
-        except simulate.SimulationError as error:
-            # The log's own words would read as an ngspice error in this bench's output.
-            print(f"information: the run did not finish with .options {options}, trying the next setting")
-            failure = error
-            continue
-        break
-    else:
-        raise failure
+    _, cpu = simulate.run_settings(deck, lambda options: deck_text(setup, sources, analysis, saves, options=options),
+                                   raw_path, "stress run")
     raw = measure_raw.read(raw_path, names=saves)
     time = raw.time
     if time[-1] < schedule.stop * 0.999:

@@ -114,6 +114,24 @@ def setup(name, corner=None, vanode=None, temp=None, outdir=None, cells=None, ce
     return result
 
 
+# A cold operating point of the output stage or the lane fails now and then under one solver
+# setting and converges under another. KLU comes first for its speed.
+SOLVER_SETTINGS = ("klu method=gear rshunt=1e9", "klu method=gear rshunt=1e9 noopiter", "method=gear rshunt=1e9")
+
+
+def run_settings(deck, text_for, raw=None, label="run", settings=SOLVER_SETTINGS):
+    """Write the deck for each solver setting in turn and run it; the first that finishes counts."""
+    for index, options in enumerate(settings):
+        deck.write_text(text_for(options))
+        try:
+            return run(deck, raw)
+        except SimulationError as error:
+            # The log's own words would read as an ngspice error in the bench's output.
+            print(f"information: the {label} failed under solver setting {index + 1} of {len(settings)}")
+            failure = error
+    raise failure
+
+
 def run(deck, raw=None, check=True):
     """Run one deck in its own folder; returns the log text and the CPU seconds.
 

@@ -67,3 +67,29 @@ def test_wrapper_exits_non_zero_without_an_equals_sign(capsys):
 def test_wrapper_leaves_a_passing_main_alone(capsys):
     bench.run_main(lambda: print("figure = 1"), "unit bench")
     assert capsys.readouterr().out == "figure = 1\n"
+
+
+def test_solver_settings_tried_in_turn(tmp_path, monkeypatch, capsys):
+    tried = []
+
+    def fake_run(deck, raw=None):
+        tried.append(deck.read_text())
+        if "second" not in tried[-1]:
+            raise simulate.SimulationError("no operating point")
+        return "log", 1.5
+
+    monkeypatch.setattr(simulate, "run", fake_run)
+    deck = tmp_path / "run.sp"
+    result = simulate.run_settings(deck, lambda options: f"deck {options}", settings=("first", "second", "third"))
+    assert result == ("log", 1.5)
+    assert tried == ["deck first", "deck second"]
+    assert "setting 1 of 3" in capsys.readouterr().out
+
+
+def test_every_solver_setting_failing_fails(tmp_path, monkeypatch):
+    def fake_run(deck, raw=None):
+        raise simulate.SimulationError("no operating point")
+
+    monkeypatch.setattr(simulate, "run", fake_run)
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_settings(tmp_path / "run.sp", lambda options: options, settings=("first", "second"))
