@@ -158,6 +158,19 @@ Predriver tails short after the release of idle
    200 uA still left it 1.8% low at 3.5 ns. The slow lane eye is now 1.905 mA (halves 1.908 and
    1.934 mA) with the stress unchanged, and the DAC takes 0.25 mW more from VDD.
 
+Main tap loaded by the tap selects' pass gates
+   The tap select passed main and post to its output inverter through transmission gates, so a
+   group's inverter and mux node hung on whichever tap its select chose. At post code 3 main
+   carried 29 slices of that load and post 3, while the serializer's own benches loaded every
+   mux4 output with 32 inverter gates, which hid it. At slow the mux4 that drives main reached only
+   0.55 V of 0.665 V on a 010 pattern, where post swung rail to rail. This was the eye that the
+   slow lane lost against the output stage's own testbench (1.909 against 2.178 mA). With wire
+   loads doubled main reached 0.47 V on 0101 and the slow lane made 35 errors in 287 bits. Every
+   tap-select input now drives a 1-fin inverter ahead of its pass gate, so each of main, mainb,
+   post and postb sees 32 inverter gates at any post code. The slow lane on the same codes then
+   gave 2.130 mA and 0.848 UI with no error, and 1.959 mA and 0.776 UI with wire loads doubled
+   (``python3 benches/lane.py --corner slow --bits 270``, with ``--wire-scale 2`` for the second).
+
 Operating points of the output-stage benches
    Every cold operating point of the stage starts from a singular matrix and needs gmin
    stepping, and a DC sweep by alter failed at 2 of 49 points. The benches take a level only from

@@ -34,7 +34,11 @@ symbol next to the schematic (``cells/txseg.sym`` and so on).
 Predriver and idle
 ------------------
 
-The tap select (``tapsel``) is a CMOS 2:1 mux of the two complementary bit pairs. The predriver
+The tap select (``tapsel``) is a CMOS 2:1 mux of the two complementary bit pairs. Each of its
+four inputs drives a 1-fin inverter, and transmission gates pass the chosen pair of inverted bits
+to two 1-fin output inverters. The input inverters keep the pass gates and everything behind them
+off the serializer's nets, so each of main, mainb, post and postb carries 32 inverter gates at any
+post code. The predriver
 (``predrv``) is a CML stage with 5 kΩ/mult loads and a tail mirrored from the modulation DAC's
 ``vbias``, so the segment gates swing between VDD and about VDD − 0.4 V.
 
@@ -312,6 +316,13 @@ the two halves of the compare window give 1.908 and 1.934 mA (1.808 and 1.924 mA
 remaining shortfall of 0.095 mA is therefore mostly in the settled eye. The small gap between the
 halves follows ``vtail``, which steps up by about 0.9 mV at the release of idle and settles with
 a time constant of about 5 ns.
+
+The shortfall was in the tap selects. They first passed main and post through transmission gates
+straight to their output inverters, so main carried the pass gate, mux node and inverter of every
+slice on the main tap (29 at post code 3) and post only 3. At slow the mux4 that drives main then
+reached 0.55 V on a 010 pattern while post swung rail to rail. With an inverter on every
+tap-select input the slow lane (``python3 benches/lane.py --corner slow --bits 270``, 287 bits
+compared, no error) gives 2.130 mA and 0.848 UI, against 1.909 mA and 0.716 UI before.
 
 A short lane run at fast (``python3 benches/lane.py --corner fast --bits 20``, 38 bits compared, no
 error) gives a 2.35 mA eye. The full-length lane at fast with the 400 µA ``vbias`` diode

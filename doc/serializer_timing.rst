@@ -221,9 +221,9 @@ transmission gates, and a 3-fin inverter drives ``y``. The select has three UI t
 gates are small to keep their gate-drain kick on ``y_b`` small, and ``sel_b`` comes from a 1-fin
 inverter, whose slower edge does not overshoot.
 
-The ``mux4`` outputs are designed for 8 fF each. The present output stage puts 32 tap-select
-inputs on each of main, mainb, post and postb, about 10 fF with their wire loads, and the bench
-uses a transistor copy of that load.
+The ``mux4`` outputs are designed for 8 fF each. The output stage puts 32 tap-select inputs, a
+1-fin inverter each, on each of main, mainb, post and postb at any post code. The benches load
+every output with 32 inverters of 2 fins and 4.8 fF of wire, which is the heavier load.
 
 Loads that the serializer presents, from the charge per rising edge at typical:
 

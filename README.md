@@ -109,6 +109,7 @@ The block figures that the lane does not judge are in the design documents:
 | doc/duty_detector.rst | the duty detector's filter and comparator, the two-block duty bench over 12 seeds, and the closed loop in one transient |
 | doc/logic.rst | the logic: ports, registers, the code clamp, the bring-up sequencer and its limits, the logic bench's cases |
 | doc/model.rst | the real-number models, the block run behind each parameter, and the jitter budget |
+| doc/wire_loads.rst | every margin with wire loads as estimated and doubled, the shifts and the nets that carry them |
 | doc/crossed_corners.rst | every block's shortest bench at the crossed corners |
 | doc/lane_swaps.rst | the lane closed on bench-only behavioural blocks and the swaps to transistors |
 | doc/design_review.rst | the reviews of the plan and of the first lane, their fixes and what covers each |
@@ -135,6 +136,7 @@ pending figure moved, so read the figures that the run printed.
 | `make logic` | the logic bench and the Icarus reset test, a few seconds |
 | `make duty` | the two-block duty bench over 12 mismatch seeds, about 25 CPU minutes |
 | `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed |
+| `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, about 9 CPU hours, `JOBS=8` side by side), writing the tables of doc/wire_loads.rst |
 | `make signoff` | the whole sign-off run, as CI runs it |
 | `python3 tools/crossed.py DECK CORNER` | a block deck at a locked or a crossed corner |
 
