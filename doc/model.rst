@@ -347,3 +347,9 @@ function and compared with the lane figures that those runs printed.
 The earlier models printed, in those same runs, 2.876% and 8.796% at typical (lone-bit pulse of
 the output stage alone) and 16.967% and 27.528% at slow (pulse fitted over PRBS7 through the
 output stage alone). No lane ran at fast.
+
+The tap selects now put an inverter on each input, which keeps the output stage's load on main
+equal to that on post (see the output stage document). In the clean-clone sign-off run of commit
+fbf361e the model bench gives a model eye of 2.315 / 0.924, 2.170 / 0.872 and 2.374 / 0.952 mA /
+UI and a total jitter estimate of 0.237, 0.286 and 0.209 UI at typical, slow and fast, so the
+estimate meets the 0.35 UI stretch figure at every corner. The ISI term at slow is 0.128 UI.

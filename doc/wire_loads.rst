@@ -23,14 +23,19 @@ and once doubled, eight runs side by side:
 
 It then writes the two tables below. The sign-off's ``lane_wire2x`` bench is the same lane run at
 slow with the loads doubled in the lane only, on the codes that the logic found on the model as
-estimated. At slow both ways give the same codes.
+estimated. At slow both ways give the same codes (modulation 63, bias 0, post tap 3, both DCCs
+32). In the clean-clone sign-off run of commit fbf361e it compared 287 bits with no error and
+gave a junction eye of 1.963 mA and 0.772 UI, against the study's 1.946 mA and 0.768 UI on the
+line bits of the model trained with the loads doubled.
 
 Shifts
 ------
 
 The table comes from one run of ``make wire-loads`` on a clean clone of commit 0964a6d (42 runs,
 1.4 h on 8 workers). A limit is the specification's row, where it has one. The shift is the
-doubled figure less the estimated one, and "missed" marks a figure outside its limit.
+doubled figure less the estimated one, and "missed" marks a figure outside its limit. The duty
+training and the jitter estimate come from the model, the agreement rows set the model against the
+lane, and every other figure is from the schematic.
 
 .. include:: wire_loads_table.rst
 
@@ -61,12 +66,33 @@ inverter then slows from 17.6 / 15.8 ps to 24.3 / 21.2 ps (20-80%, rise / fall).
 outputs, each a 1-fin inverter driving its slice's predriver input, slow from 15.5 / 13.5 ps to
 23.1 / 20.3 ps, and the delay from main to the main group's tap-select output grows from 36.5 to
 49.8 ps. The predriver's fall follows (14.7 to 19.1 ps), while the pad edges are set by the pad's
-150 fF and hardly move. Before layout this path needs one of two things: tracks from the muxes to
-the 32 slices short enough to stay within the estimate (the muxes placed at the middle of the
-segment array, with main and post routed as a matched bus), or drivers sized for the doubled
-load, which means a larger mux4 output inverter and 2-fin tap-select output inverters. Either
-costs VDD power in the serializer, and the output inverter's size is also the mux4's own load on
-its shared node.
+150 fF and hardly move. Two netlist variants were run at slow with the loads doubled
+(``python3 benches/lane.py --corner slow --bits 270 --wire-scale 2``, on the bench's own codes,
+which equal those that the logic finds at slow, 287 bits and no error in each). Neither is
+adopted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Eye height (mA)
+     - Eye width (UI)
+   * - as built (16-fin mux4 output, 1-fin tap-select output)
+     - 1.959
+     - 0.776
+   * - 24-fin mux4 output inverters
+     - 1.977
+     - 0.784
+   * - 2-fin tap-select output inverters
+     - 1.977
+     - 0.768
+
+Each recovers about a tenth of the 0.19 mA, so neither driver carries most of the loss, and the
+rest was not isolated by a run. The predriver outputs and the segment gates behind them are the
+next nets to look at. Before layout this path needs tracks from the muxes to the 32 slices that
+stay within the estimate (the muxes placed at the middle of the segment array, with main and post
+routed as a matched bus) rather than larger drivers, which cost VDD power and, in the mux4, load
+its own shared node.
 
 **Retimer select chain.** The tightest setup at slow is the ``sel0`` flop, which takes ``sel2_b``
 on P0 one hop after ``sel2`` took CK2 on P180. It falls from 83.6 to 75.4 ps, against 60.6 ps of

@@ -38,8 +38,9 @@ lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at ev
 49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
 
 Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
-commit 8d18131: a fresh clone with the shared documents beside it and an empty HOME, run as
-`bash .ci/run` with CI=true (3,440 s wall on 8 cores). "Schematic" means xschem netlists with
+commit fbf361e: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true (4,774 s wall on 8 cores, 398 tests passed, SIGNOFF OPEN with 21 of
+the 28 specification items passed and the other 7 on the list of open items). "Schematic" means xschem netlists with
 junction areas and 0.15 fF of wire on every net; "model" means the real-number model built in the
 same run. The eye plots of that run are in doc/plots.
 
@@ -47,19 +48,21 @@ same run. The eye plots of that run are in doc/plots.
 |---|---|---|---|---|---|
 | bits compared | schematic | 288 | 287 | 288 | at least 254 |
 | bit errors | schematic | 0 | 0 | 0 | 0 at every corner |
-| junction eye height (mA) | schematic | 2.209 | 1.909 | 2.320 | at least 2.0 at slow (not met) |
-| junction eye width (UI) | schematic | 0.868 | 0.716 | 0.900 | at least 0.6 at slow |
+| junction eye height (mA) | schematic | 2.243 | 2.133 | 2.338 | at least 2.0 at slow |
+| junction eye width (UI) | schematic | 0.900 | 0.848 | 0.912 | at least 0.6 at slow |
+| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.963 / 0.772 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
 | largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (not met) |
 | the same, IP cells alone (V, information) | schematic | 0.733 | 0.695 | 0.773 | |
-| energy, both supplies (pJ/bit) | schematic | 2.17 | 2.02 | 2.39 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | schematic | 4.3 | 4.1 | 4.3 | |
-| model eye height / width over the lane's bits (mA / UI) | model | 2.237 / 0.876 | 1.925 / 0.692 | 2.349 / 0.936 | |
-| model against lane, eye height / width (%) | model and schematic | 1.27 / 0.92 | 0.81 / 3.35 | 1.24 / 4.00 | at most 20 / 20 |
+| tightest setup / hold of the 8:4 retimer (ps, information) | schematic | 90.8 / 96.9 | 83.6 / 78.8 | 79.5 / 91.8 | |
+| energy, both supplies (pJ/bit) | schematic | 2.18 | 2.02 | 2.40 | at most 2.5 at typical (stretch) |
+| CPU seconds a bit | schematic | 4.4 | 4.2 | 4.7 | |
+| model eye height / width over the lane's bits (mA / UI) | model | 2.315 / 0.924 | 2.170 / 0.872 | 2.374 / 0.952 | |
+| model against lane, eye height / width (%) | model and schematic | 3.21 / 2.67 | 1.75 / 2.83 | 1.53 / 4.39 | at most 20 / 20 |
 | duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
-| total jitter at 1e-12, estimate (UI) | model | 0.281 | 0.466 | 0.225 | at most 0.35 (stretch, not met at slow) |
+| total jitter at 1e-12, estimate (UI) | model | 0.237 | 0.286 | 0.209 | at most 0.35 (stretch) |
 | residual duty error, worst of 12 seeds and both pairs (%) | schematic | 0.305 | 0.474 | 0.338 | at most 1.0 |
-| output stage, reset to data, worst of both rails and 0 and 85 C (V) | schematic | 0.719 | 0.768 | 0.755 | at most 0.77 |
-| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0001 / 8.36 | 0.0002 / 8.00 | 0.0001 / 8.41 | 0 within 0.05 / at least 6.0 |
+| output stage, reset to data, worst of both rails and 0 and 85 C (V) | schematic | 0.719 | 0.768 | 0.757 | at most 0.77 |
+| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0003 / 8.29 | 0.0007 / 7.90 | 0.0001 / 8.36 | 0 within 0.05 / at least 6.0 |
 | de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
 
 The logic bench (Icarus, around the model with figures typed in at typical) runs 14 cases with 0
@@ -72,32 +75,43 @@ so the count of errors above says only that those bits arrived intact. The total
 an estimate from the model: it assumes 0.3 ps rms random jitter on the bench clock, takes the
 duty residues of both pairs and the model eye's ISI from the same run, and uses the allocations of
 the jitter budget for quadrature error, data-dependent jitter of the mux and predriver, and supply
-and crosstalk (doc/model.rst). At slow the ISI alone is 0.31 UI, so the estimate misses the
-stretch row there.
+and crosstalk (doc/model.rst). At slow the ISI term is 0.13 UI.
 
-Two binding rows stay open, with their attempts in signoff/pending. The slow eye height misses
-2.0 mA by 0.09 mA. Its last attempt found that the release of idle pulled the predrivers' bias
-node 12% low for tens of nanoseconds; the modulation DAC's bias diode now runs at 400 uA, which
-took the slow eye from 1.808 mA to 1.909 mA. The eye over the second half of the compare window is
-1.934 mA, so what is left is the settled eye of this tap structure, and the second post tap is the
-planned answer. The lane's stress figure is set by the kit flops of the 16:8 stage, whose clocked
-keeper stacks take a middle node below ground on every clock edge, and no ASAP7 flop tried holds
-0.77 V at fast. The IP's own cells reach 0.773 V at fast too, on a mux4 slot-stack node at the
-first clock edge of the run, and stay within the limit after the first nanosecond.
+The slow eye height met 2.0 mA once the tap selects got an inverter on every input. They had
+passed main and post through transmission gates straight to their output inverters, so at post
+code 3 the mux4 driving main carried 29 slices of pass gate, mux node and inverter and the one
+driving post only 3, and at slow main reached 0.55 V of 0.665 V on a 010 pattern. The slow eye went
+from 1.909 to 2.133 mA and its width from 0.716 to 0.848 UI (doc/failures.rst).
+
+One binding row stays open, with its attempts in signoff/pending. The lane's stress figure is set
+by the kit flops of the 16:8 stage, whose clocked keeper stacks take a middle node below ground on
+every clock edge, and no ASAP7 flop tried holds 0.77 V at fast. The IP's own cells reach 0.773 V
+at fast too, on a mux4 slot-stack node at the first clock edge of the run, and stay within the
+limit after the first nanosecond.
+
+With every estimated wire load doubled the lane still carries PRBS7 with no error at every corner,
+and every binding row that holds with the loads as estimated still holds (doc/wire_loads.rst, from
+one run of `make wire-loads`). The sign-off's lane_wire2x bench (287 bits compared, no error) gives
+1.963 mA and 0.772 UI at slow, so the stretch row on eye height is missed by 0.04 mA. The
+output data path loses the most: main, post and the tap-select outputs slow by about half, which
+costs the slow eye 0.19 mA and the jitter estimate 0.09 UI. The retimer's select chain loses over a
+third of its setup margin at slow, as the flops' clock-to-q and the clock path's delay grow.
 
 Three faults are planted by the sign-off run, and each is caught: the modulation DAC no longer
 forced to full code in idle (stress_output), the sequencer never raising det_swap
 (logic_failures), and both first resistors of the duty filter ten times too large, which the
 model bench sees as a settling of 205 to 381 ns and a training of 2,533 to 3,133 word clocks
-(train_cycles). The OpenROAD flow of the logic, the wire-load study and its bench, the layout
-fault and the datasheet are not built yet, and are listed in signoff/pending.
+(train_cycles). The OpenROAD flow of the logic, the layout fault and the datasheet are not built
+yet, and are listed in signoff/pending.
 
-The CI run took 3,440 s, more than the 45 minutes aimed at. The specification's rows took
-2,328 s, set by the duty bench (about 35 minutes on one core, started after the output-stage
-runs), and the faults 1,077 s, because each of the three faults gets two of the eight cores, so
-the output-stage fault's 12 runs go two at a time. The duty bench's decision runs are the first
-place to save: the two pairs could share one deck, and the straight and swapped decisions at the
-first code one run.
+The CI run took 4,774 s, more than the 45 minutes aimed at. The specification's rows took
+3,702 s. The sign-off starts its jobs in the order of the locked rows, so the lane_wire2x bench,
+whose rows come last, starts only when the first lane finishes (about 35 minutes in) and runs
+another 30 minutes. The faults took 1,025 s, because each of the three faults gets two of the
+eight cores, so the output-stage fault's 12 runs go two at a time. The lane_wire2x bench repeats
+the slow lane's model part, which is one place to save, and the duty bench's decision runs are
+another: the two pairs could share one deck, and the straight and swapped decisions at the first
+code one run.
 
 The block figures that the lane does not judge are in the design documents:
 
@@ -114,7 +128,7 @@ The block figures that the lane does not judge are in the design documents:
 | doc/lane_swaps.rst | the lane closed on bench-only behavioural blocks and the swaps to transistors |
 | doc/design_review.rst | the reviews of the plan and of the first lane, their fixes and what covers each |
 | doc/failures.rst | design failures met, with cause and fix |
-| doc/plots/ | channel loss and the junction eyes of the CI run |
+| doc/plots/ | channel loss and the junction eyes of the CI run, with wire loads as estimated and doubled |
 
 Using it
 --------
