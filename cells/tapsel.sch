@@ -128,3 +128,6 @@ C {lab_pin.sym} 880 20 0 0 {name=l95 lab=bn}
 C {lab_pin.sym} 920 50 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 920 20 0 1 {name=l97 lab=vss}
 T {input inverters, 1 fin: the pair of one slice is the whole load that a slice puts on the mux4} 0 -180 0 0 0.2 0.2 {}
+T {pass gates, 1 fin: each drives only the mux node and one 1-fin inverter} 300 -480 0 0 0.2 0.2 {}
+T {output inverter, 1 fin: one predriver input; 2 fins gained 0.018 mA of slow eye with wire loads doubled} 850 -480 0 0 0.2 0.2 {}
+T {select inverter, 1 fin: the select is static} 0 -480 0 0 0.2 0.2 {}
