@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from pavdrive import logicsim  # noqa: E402
 from pavdrive.codes import (LOW_MIN_MA, MOD_FULL_MA, SPLIT_WORST, SWING_MAX_MA, drive_codes,  # noqa: E402
-                            low_level_ma)
+                            largest_bias, low_level_ma)
 from pavdrive.stimulus import prbs7  # noqa: E402
 
 # DCC transfer at typical from a 50% pair (benches/blocks/dcc_transfer.sp, schematic): duty of
@@ -78,6 +78,24 @@ class Cases:
                               pair(bench_duty_pct, offset_q_mv), SETTLE_WAIT, **extra)
 
 
+def settled_search(table, offset_mv, ripple_mv=RIPPLE_MV, vdd=VDD):
+    """Result of one 6-step search on fully settled filters, as the model's comparator decides it."""
+    code = 0
+    for bit in reversed(range(6)):
+        trial = code | 1 << bit
+        if not 1000 * vdd * (2 * table[trial] - 1) + ripple_mv / 2 > offset_mv:
+            code = trial
+    return code
+
+
+def expected_pair(bench_duty_pct, offset_mv):
+    """(straight, swapped, flagged) that the model gives a pair: flagged at a rail or past 16 LSB apart."""
+    table = duty_table(bench_duty_pct)
+    straight, swapped = settled_search(table, offset_mv), settled_search(table, -offset_mv)
+    flagged = abs(straight - swapped) > 16 or {straight, swapped} & {0, 63} != set()
+    return straight, swapped, flagged
+
+
 def describe(result):
     flags = ", ".join(name for name, value in result.timeout.items() if value) or "none"
     return (f"ready {int(result.ready)}, flags {flags}, dcc i {result.codes['dcci']} q {result.codes['dccq']},"
@@ -85,14 +103,46 @@ def describe(result):
             f" {result.train_cycles} word clocks of training")
 
 
+def only_flags(result, *names):
+    """fault_timeout with exactly the named flags, and not ready."""
+    wanted = set(names) | {"fault_timeout"}
+    return {name for name, value in result.timeout.items() if value} == wanted and not result.ready
+
+
+def idle_clean(result):
+    """Bias DAC at zero and modulation at full code in every idle word clock, and both stepping on
+    the release when there is one."""
+    clean = result.idle["clocks"] > 0 and result.idle["bias_not_zero"] == 0 and result.idle["mod_not_full"] == 0
+    if result.ready:
+        release = result.release
+        clean = clean and release is not None and release["mod"] == (63, result.codes["mod"]) \
+            and release["bias"] == (0, result.codes["bias"])
+    else:
+        clean = clean and result.release is None
+    return clean
+
+
+def idle_text(result):
+    text = (f"{result.idle['clocks']} idle word clocks, bias not zero in {result.idle['bias_not_zero']},"
+            f" modulation not full in {result.idle['mod_not_full']}")
+    if result.release:
+        text += (f"; at the release mod {result.release['mod'][0]} to {result.release['mod'][1]} and bias"
+                 f" {result.release['bias'][0]} to {result.release['bias'][1]} on one word clock")
+    return text
+
+
 def trained_well(result):
     residuals = [abs(value) for value in result.residual_pct.values()]
     return (result.ready and not result.timeout["fault_timeout"] and result.train_cycles <= TRAIN_CLOCKS_MAX
-            and max(residuals) <= RESIDUAL_MAX_PCT)
+            and max(residuals) <= RESIDUAL_MAX_PCT and idle_clean(result))
 
 
 def residual_text(result):
     return f"residual i {result.residual_pct['i']:+.3f}% q {result.residual_pct['q']:+.3f}%"
+
+
+def codes_text(result):
+    return f"codes (mod, bias, post) {result.codes['mod']}, {result.codes['bias']}, {result.codes['tap']}"
 
 
 def bring_up_cases(cases):
@@ -103,13 +153,13 @@ def bring_up_cases(cases):
     prbs_ok = len(line) == LINE_BITS and line in reference
     cases.record("normal_bringup", trained_well(result) and prbs_ok,
                  f"{describe(result)}, {residual_text(result)}, {len(line)} line bits"
-                 f" {'follow' if prbs_ok else 'do not follow'} PRBS7")
+                 f" {'follow' if prbs_ok else 'do not follow'} PRBS7; {idle_text(result)}")
 
     # 35/65 bench clock: beyond the DCC's range
     result = cases.trained("clock_35_65", 35.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV)
-    flagged = result.timeout["fault_timeout"] and result.timeout["dcc_i"] and result.timeout["dcc_q"]
-    cases.timeout_flagged = int(flagged and not result.ready)
-    cases.record("clock_35_65", bool(cases.timeout_flagged), describe(result))
+    flagged = only_flags(result, "dcc_i", "dcc_q")
+    cases.timeout_flagged = int(flagged)
+    cases.record("clock_35_65", flagged and idle_clean(result), f"{describe(result)}; {idle_text(result)}")
 
     # comparator offsets of +20 mV and -20 mV on each pair, cancelled by the two searches
     for offset_i, offset_q in ((20.0, -20.0), (-20.0, 20.0)):
@@ -117,17 +167,69 @@ def bring_up_cases(cases):
         result = cases.trained(name, 45.0, offset_i, offset_q)
         cases.record(name, trained_well(result), f"{describe(result)}, {residual_text(result)}")
 
+    # Bench clocks near the edge of the DCC's range with large offsets. A pair whose search ends at
+    # a rail must be flagged, and a pair whose searches both stay inside must train within the limit.
+    for clock, offset_i, offset_q in ((39.2, 11.5, 11.5), (38.8, 20.0, -20.0), (38.8, -20.0, 20.0),
+                                      (40.0, 20.0, -20.0), (40.0, -20.0, 20.0)):
+        name = f"clock_{clock:g}_i{offset_i:+g}mv_q{offset_q:+g}mv".replace(".", "p")
+        result = cases.trained(name, clock, offset_i, offset_q)
+        expected = {"i": expected_pair(clock, offset_i), "q": expected_pair(clock, offset_q)}
+        searches_match = all((result.straight[pair], result.swapped[pair]) == expected[pair][:2] for pair in "iq")
+        flags = [f"dcc_{pair}" for pair in "iq" if expected[pair][2]]
+        if flags:
+            passed = only_flags(result, *flags) and idle_clean(result)
+            verdict = f"model: flag {', '.join(flags)}"
+        else:
+            passed = trained_well(result)
+            verdict = "model: trained"
+        model_text = ", ".join(f"{pair} {expected[pair][0]}/{expected[pair][1]}" for pair in "iq")
+        cases.record(name, passed and searches_match,
+                     f"{verdict} (straight/swapped {model_text}); {describe(result)}, {residual_text(result)}")
+
     # a stuck comparator flags its own pair
-    for level, stuck, flag, other in ((0, (0, None), "dcc_i", "dcc_q"), (1, (None, 1), "dcc_q", "dcc_i")):
+    for level, stuck, flag in ((0, (0, None), "dcc_i"), (1, (None, 1), "dcc_q")):
         name = f"stuck_at_{level}_{flag[-1]}"
         result = cases.trained(name, 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, stuck=stuck)
-        passed = result.timeout[flag] and not result.timeout[other] and result.timeout["fault_timeout"]
-        cases.record(name, passed and not result.ready, describe(result))
+        cases.record(name, only_flags(result, flag) and idle_clean(result), describe(result))
 
-    # a training limit under the time that the searches need
-    result = cases.trained("train_limit", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, registers={"train_limit": 500})
-    passed = result.timeout["dcc_i"] and result.timeout["dcc_q"] and not result.ready
-    cases.record("train_limit", passed, f"limit 500 word clocks, {describe(result)}")
+    # Each phase's limit under the time that the phase needs. The training limit is shared by the
+    # two pairs, so it sets both flags at once; the stuck cases set each alone.
+    limits = (("ramp_limit", {"mod": 29, "ramp_limit": 100}, ("ramp",), "ramp of 62 bias codes at 4 word clocks a step"),
+              ("train_limit", {"train_limit": 500}, ("dcc_i", "dcc_q"), "training of 841 word clocks"),
+              ("taps_limit", {"taps_limit": 4}, ("taps",), "tap load held 8 word clocks"))
+    for name, registers, flags, need in limits:
+        result = cases.trained(name, 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, registers=registers)
+        limit = next(value for key, value in registers.items() if key.endswith("limit"))
+        cases.record(name, only_flags(result, *flags) and idle_clean(result),
+                     f"limit {limit} word clocks against a {need}, expected flags {', '.join(flags)}; "
+                     f"{describe(result)}; {idle_text(result)}")
+
+    # the largest bias code that the clamp gives: zero on the DAC in every idle clock
+    bias, (target, mod, post) = largest_bias()
+    result = cases.trained("idle_largest_bias", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV,
+                           registers={"target": target, "mod": mod, "post": post})
+    wanted = drive_codes(target, mod, post)[1:]
+    got = (result.codes["mod"], result.codes["bias"], result.codes["tap"])
+    cases.record("idle_largest_bias", trained_well(result) and got == wanted and result.codes["bias"] == bias,
+                 f"target {target}, mod request {mod}, post {post}: bias code {bias} expected, {codes_text(result)};"
+                 f" {idle_text(result)}")
+
+    # A write that changes the codes, late in the training and early in the tap load. The
+    # training write lands 6 word clocks before the training ends, where the code block's new
+    # pass would outlast a tap-load limit that is not restarted.
+    for name, state, delay, registers, write in (("write_in_training", "train", 835, {}, ("mod", 40)),
+                                                 ("write_in_taps", "taps", 2, {}, ("post", 0))):
+        requests = {"target": 693, "mod": 63, "post": 3} | {write[0]: write[1]}
+        wanted = drive_codes(requests["target"], requests["mod"], requests["post"])[1:]
+        result = cases.trained(name, 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, registers=registers,
+                               late_writes=[(state, delay, *write)])
+        got = (result.codes["mod"], result.codes["bias"], result.codes["tap"])
+        landed = [write["state"] for write in result.late_writes] == [logicsim.STATES[state]]
+        passed = trained_well(result) and got == wanted and landed
+        cases.record(name, passed,
+                     f"{write[0]} {write[1]} written {delay} word clocks into {state}"
+                     f" ({'landed there' if landed else 'did not land there'}), expected (mod, bias, post) {wanted};"
+                     f" {describe(result)}, {codes_text(result)}; {idle_text(result)}")
 
 
 def register_cases(cases):

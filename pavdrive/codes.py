@@ -34,6 +34,11 @@ SWING_PRODUCT_MAX = 990
 HALF_SWING_NUM = 407
 HALF_SWING_DEN = 1600
 
+# In reset and idle the modulation DAC gets its full code and the bias DAC zero, because a bias
+# code on top of the full-code floor pulls pad A under the stack's window.
+IDLE_MOD = 63
+IDLE_BIAS = 0
+
 
 def target_code(mean_ma):
     """Register value of a mean-current target in mA."""
@@ -62,7 +67,7 @@ def bias_fits(mod_code, target):
 
 
 def drive_codes(target, mod_request, post_request):
-    """(target, mod, bias, post) as the register block reads them back and drives them."""
+    """(target, mod, bias, post) as the register block reads them back and drives them with data on."""
     if target < 0 or not 0 <= mod_request < 64 or not 0 <= post_request < 16:
         raise ValueError(f"register values out of their fields: {target}, {mod_request}, {post_request}")
     target = clamp_target(target)
@@ -72,6 +77,28 @@ def drive_codes(target, mod_request, post_request):
     mod = min(highest, max(lowest, mod_request))
     bias = (target - HALF_MOD_LSB * mod + ROUNDING) // BIAS_LSB
     return target, mod, bias, post
+
+
+def dac_codes(target, mod_request, post_request, idle):
+    """(mod, bias) on the DAC ports: the clamped codes with data on, the idle codes while tx_idle is high."""
+    if idle not in (True, False):
+        raise ValueError(f"idle {idle!r} must be True or False")
+    _, mod, bias, _ = drive_codes(target, mod_request, post_request)
+    return (IDLE_MOD, IDLE_BIAS) if idle else (mod, bias)
+
+
+def largest_bias():
+    """Largest bias code that the clamp gives, and the first request (target, mod, post) giving it.
+
+    The post code only lowers the highest modulation code, never the lowest, so post 0 finds it.
+    """
+    best = None
+    for target in range(TARGET_MIN, TARGET_MAX + 1):
+        for mod_request in range(64):
+            bias = drive_codes(target, mod_request, 0)[2]
+            if best is None or bias > best[0]:
+                best = (bias, (target, mod_request, 0))
+    return best
 
 
 def clamp_code(post_code, mean_ma=MEAN_MA):

@@ -18,6 +18,7 @@ REGISTERS = {
     "bias": 12, "result_i": 13, "result_q": 14, "train_cycles": 15,
 }
 STATUS_FLAGS = {"ramp": 2, "dcc_i": 3, "dcc_q": 4, "taps": 5}
+STATES = {"off": 0, "ramp": 1, "train": 2, "taps": 3, "ready": 4, "fault": 5}
 SETTLE_RANGE = range(4, 256)
 MAX_WORD_CLOCKS = 10000
 SER_PERIOD_NS = 0.5
@@ -68,6 +69,9 @@ class TrainResult:
     trace: list
     registers: dict = field(default_factory=dict)
     word_clocks: int = 0
+    idle: dict = field(default_factory=dict)
+    release: dict = None
+    late_writes: list = field(default_factory=list)
 
 
 def compile_bench(folder):
@@ -98,13 +102,32 @@ def register_writes(settle_wait, registers):
     return writes
 
 
+def late_write_lines(late_writes):
+    """Calls of tb_bringup's write_in_state for (state, word clocks after entering it, register, value)."""
+    lines = []
+    for write in late_writes or ():
+        if not isinstance(write, (tuple, list)) or len(write) != 4:
+            raise ValueError(f"late write {write!r} is not (state, delay, register, value)")
+        state, delay, key, value = write
+        address = REGISTERS.get(key) if isinstance(key, str) else key
+        if state not in STATES or state in ("off", "fault"):
+            raise ValueError(f"late write {write!r}: the state must be ramp, train, taps or ready")
+        if not isinstance(delay, int) or isinstance(delay, bool) or delay < 0:
+            raise ValueError(f"late write {write!r}: the delay must be a whole number of word clocks")
+        if address not in REGISTERS.values() or not isinstance(value, int) or not 0 <= value < 2 ** 16:
+            raise ValueError(f"late write {write!r} is not a valid register write")
+        lines.append(f"    write_in_state({STATES[state]}, {delay}, {address}, {value});")
+    return lines
+
+
 # detector parameters in settings.svh, and the values that stand in when a table decides
 PAIR_PARAMETERS = (("Tau1Ns", "tau1_ns", 7.2), ("Tau2Ns", "tau2_ns", 7.2), ("RippleMv", "ripple_mv", 0.0),
                    ("OffsetMv", "offset_mv", 0.0), ("DecisionNs", "decision_ns", 0.15), ("Vdd", "vdd", 0.7))
 
 
-def settings_text(writes, line_bits, pairs=None, table=None, stuck=(-1, -1)):
+def settings_text(writes, line_bits, pairs=None, table=None, stuck=(-1, -1), late_writes=()):
     """settings.svh for tb_bringup: pairs maps "i" and "q" to (PairModel, duty file) in model mode."""
+    late = late_write_lines(late_writes)
     lines = [f"localparam real SerPeriodNs = {SER_PERIOD_NS};",
              f"localparam int MaxWordClocks = {MAX_WORD_CLOCKS};",
              f"localparam int LineBits = {line_bits};",
@@ -123,6 +146,10 @@ def settings_text(writes, line_bits, pairs=None, table=None, stuck=(-1, -1)):
             lines.append(f"localparam real {label}{suffix} = {value!r};")
     lines.append("task automatic setup_registers();")
     lines += [f"  write_register({address}, {value});" for address, value in writes]
+    lines.append("endtask")
+    lines.append("task automatic late_writes();")
+    if late:
+        lines += ["  fork", *late, "  join"]
     lines.append("endtask")
     return "\n".join(lines) + "\n"
 
@@ -144,7 +171,8 @@ def parse(text, duty=None):
     result = re.search(r"(?m)^result ready ([01]) fault_timeout ([01]) word_clock (\d+)$", text)
     port = re.search(r"(?m)^port bias (\d+) mod (\d+) tap (\d+) dcci (\d+) dccq (\d+) idle ([01])$", text)
     registers = {int(a): int(v) for a, v in re.findall(r"(?m)^register (\d+) (\d+)$", text)}
-    if not result or not port or sorted(registers) != list(range(16)):
+    idle = re.search(r"(?m)^idle clocks (\d+) bias_not_zero (\d+) mod_not_full (\d+)$", text)
+    if not result or not port or not idle or sorted(registers) != list(range(16)):
         raise LogicSimError("the logic simulation's log lacks its results")
     codes = dict(zip(("bias", "mod", "tap", "dcci", "dccq"), map(int, port.groups()[:5])))
     status = registers[REGISTERS["status"]]
@@ -157,6 +185,15 @@ def parse(text, duty=None):
              for pair, swap, code, decision in re.findall(r"(?m)^decision ([iq]) ([01]) (\d+) ([01x])$", text)
              if decision in "01"]
     line = re.search(r"(?m)^line ([01]*)$", text)
+    releases = re.findall(r"(?m)^release mod (\d+) (\d+) bias (\d+) (\d+) at (\d+)$", text)
+    if len(releases) > 1:
+        raise LogicSimError("the logic released tx_idle more than once")
+    release = None
+    if releases:
+        values = list(map(int, releases[0]))
+        release = dict(mod=tuple(values[0:2]), bias=tuple(values[2:4]), word_clock=values[4])
+    late = [dict(address=int(a), value=int(v), state=int(s))
+            for a, v, s in re.findall(r"(?m)^late_write (\d+) (\d+) state (\d+)$", text)]
     residual = {"i": None, "q": None}
     if duty:
         residual = {"i": 100 * (duty["i"][codes["dcci"]] - 0.5), "q": 100 * (duty["q"][codes["dccq"]] - 0.5)}
@@ -164,13 +201,18 @@ def parse(text, duty=None):
                        train_cycles=registers[REGISTERS["train_cycles"]], timeout=timeout,
                        ready=result.group(1) == "1", line_bits=[int(b) for b in line.group(1)] if line else [],
                        residual_pct=residual, trace=trace, registers=registers,
-                       word_clocks=int(result.group(3)))
+                       word_clocks=int(result.group(3)),
+                       idle=dict(zip(("clocks", "bias_not_zero", "mod_not_full"), map(int, idle.groups()))),
+                       release=release, late_writes=late)
 
 
-def train(folder, pair_i, pair_q, settle_wait, registers=None, line_bits=0, stuck=(None, None)):
+def train(folder, pair_i, pair_q, settle_wait, registers=None, line_bits=0, stuck=(None, None),
+          late_writes=()):
     """Reset, register writes, bias ramp, duty training, tap load and ready, around the models.
 
     stuck holds a comparator output level per pair (None for the model's own decision).
+    late_writes holds register writes made during the bring-up, as (state, word clocks after
+    the sequencer enters it, register, value).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -188,13 +230,14 @@ def train(folder, pair_i, pair_q, settle_wait, registers=None, line_bits=0, stuc
     if any(level not in (-1, 0, 1) for level in levels):
         raise ValueError(f"stuck levels {stuck!r} must be None, 0 or 1")
     writes = register_writes(settle_wait, registers)
-    (folder / "settings.svh").write_text(settings_text(writes, line_bits, pairs=pairs, stuck=levels))
+    (folder / "settings.svh").write_text(settings_text(writes, line_bits, pairs=pairs, stuck=levels,
+                                                       late_writes=late_writes))
     binary = compile_bench(folder)
     text = run_bench(folder, binary)
     return parse(text, duty={"i": pair_i.duty, "q": pair_q.duty})
 
 
-def train_on_table(folder, oracle, settle_wait, registers=None, line_bits=0, max_runs=40):
+def train_on_table(folder, oracle, settle_wait, registers=None, line_bits=0, max_runs=40, late_writes=()):
     """The same bring-up with each decision taken from oracle(pair, code, swapped) -> 0 or 1.
 
     The run stops at the first decision that the table lacks; the oracle gives it and the
@@ -207,7 +250,8 @@ def train_on_table(folder, oracle, settle_wait, registers=None, line_bits=0, max
     writes = register_writes(settle_wait, registers)
     table_path = folder / "decisions.txt"
     table_path.write_text("")
-    (folder / "settings.svh").write_text(settings_text(writes, line_bits, table=table_path))
+    (folder / "settings.svh").write_text(settings_text(writes, line_bits, table=table_path,
+                                                       late_writes=late_writes))
     binary = compile_bench(folder)
     decisions = {}
     for _ in range(max_runs):

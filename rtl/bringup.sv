@@ -1,9 +1,11 @@
 // Bring-up sequencer: ramps the bias code with the predrivers idle, trains both DCC codes, loads
 // the taps and releases tx_idle. Each pair runs two 6-step binary searches side by side, one with
 // the comparator's inputs straight and one swapped, and loads the rounded mean of their results,
-// which cancels the comparator's offset. A phase that runs past its limit, or a pair whose results
-// lie more than 16 LSB apart or whose mean sits at a rail, sets its time-out flag and stops the
-// bring-up with tx_idle high.
+// which cancels the comparator's offset. The bias DAC is held at zero and the modulation DAC at
+// full code for as long as tx_idle is high, so the ramp runs on an internal register and both
+// codes step to their values on the clock that releases tx_idle. A phase that runs past its limit,
+// or a pair whose results lie more than 16 LSB apart or either of whose searches ends at a rail,
+// sets its time-out flag and stops the bring-up with tx_idle high.
 module bringup (
   input  logic        clk,
   input  logic        rst_n,
@@ -22,6 +24,7 @@ module bringup (
   input  logic [5:0]  bias,
   input  logic [3:0]  post,
   input  logic        codes_current,
+  input  logic        codes_restart,
 
   // comparator decisions, already synchronised
   input  logic        decision_i,
@@ -75,8 +78,10 @@ module bringup (
   localparam logic [5:0] MaxSpread       = 6'd16;
 
   // In idle the modulation DAC is forced to full code whatever it is given. Giving it full code
-  // too keeps its legs from switching while idle is high, which kicks the segment tails.
+  // too keeps its legs from switching while idle is high, which kicks the segment tails. A bias
+  // code on top of that floor would pull pad A under its window, so the bias DAC gets zero.
   localparam logic [5:0] IdleMod         = 6'd63;
+  localparam logic [5:0] IdleBias        = 6'd0;
 
   state_t      state;
   step_t       step;
@@ -84,6 +89,7 @@ module bringup (
   logic        swapped;
   logic [7:0]  count;
   logic [15:0] phase_cycles;
+  logic [5:0]  bias_ramp;
   logic [5:0]  bit_mask;
   logic [5:0]  mean_i;
   logic [5:0]  mean_q;
@@ -100,16 +106,22 @@ module bringup (
     return 6'(({1'b0, a} + {1'b0, b} + 7'd1) >> 1);
   endfunction
 
-  function automatic logic pair_bad(input logic [5:0] a, input logic [5:0] b, input logic [5:0] mean);
+  function automatic logic at_rail(input logic [5:0] code);
+    return code == 6'd0 || code == 6'd63;
+  endfunction
+
+  // A search that ends at a rail may have been stopped by the DCC's range, and its offset then no
+  // longer cancels against the other search, so the pair is flagged.
+  function automatic logic pair_bad(input logic [5:0] a, input logic [5:0] b);
     logic [5:0] spread;
     spread = (a > b) ? a - b : b - a;
-    return spread > MaxSpread || mean == 6'd0 || mean == 6'd63;
+    return spread > MaxSpread || at_rail(a) || at_rail(b);
   endfunction
 
   assign mean_i = rounded_mean(straight_i, swapped_i);
   assign mean_q = rounded_mean(straight_q, swapped_q);
-  assign bad_i  = pair_bad(straight_i, swapped_i, mean_i);
-  assign bad_q  = pair_bad(straight_q, swapped_q, mean_q);
+  assign bad_i  = pair_bad(straight_i, swapped_i);
+  assign bad_q  = pair_bad(straight_q, swapped_q);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -119,7 +131,8 @@ module bringup (
       swapped      <= 1'b0;
       count        <= '0;
       phase_cycles <= '0;
-      bias_code    <= '0;
+      bias_ramp    <= '0;
+      bias_code    <= IdleBias;
       mod_code     <= IdleMod;
       post_code    <= '0;
       dcc_i        <= 6'd32;
@@ -139,7 +152,8 @@ module bringup (
       det_clk   <= 1'b0;
       // det_swap waits for det_clk to be low, as the comparator's keeper would turn over
       if (!det_clk) det_swap <= 1'b0;
-      bias_code <= '0;
+      bias_ramp <= '0;
+      bias_code <= IdleBias;
       mod_code  <= IdleMod;
       post_code <= '0;
       if (dcc_override) begin
@@ -157,12 +171,12 @@ module bringup (
           count        <= '0;
         end
 
-        // one bias step every ramp_interval clocks
+        // one bias step every ramp_interval clocks, held off the DAC until the release
         Ramp: begin
           if (phase_cycles > ramp_limit) begin
             timeouts[FlagRamp] <= 1'b1;
             state              <= Fault;
-          end else if (bias_code == bias && codes_current) begin
+          end else if (bias_ramp == bias && codes_current) begin
             state        <= Train;
             step         <= Set;
             bit_index    <= '0;
@@ -174,8 +188,8 @@ module bringup (
             phase_cycles <= '0;
           end else if (count + 8'd1 >= {4'd0, ramp_interval}) begin
             count <= '0;
-            if (bias_code < bias) bias_code <= bias_code + 6'd1;
-            else if (bias_code > bias) bias_code <= bias_code - 6'd1;
+            if (bias_ramp < bias) bias_ramp <= bias_ramp + 6'd1;
+            else if (bias_ramp > bias) bias_ramp <= bias_ramp - 6'd1;
           end else begin
             count <= count + 8'd1;
           end
@@ -265,17 +279,20 @@ module bringup (
           end
         end
 
-        // codes in, a short hold, then data
+        // Post code in and a short hold, then data, with modulation and bias stepping on the
+        // release. A write that restarts the code block also restarts the time-out, because a write
+        // late in the training would leave too little of the limit for the block's new pass.
         Taps: begin
-          mod_code  <= mod;
-          bias_code <= bias;
           post_code <= post;
-          if (phase_cycles > taps_limit) begin
+          if (codes_restart) phase_cycles <= '0;
+          if (phase_cycles > taps_limit && !codes_restart) begin
             timeouts[FlagTaps] <= 1'b1;
             state              <= Fault;
           end else if (count >= TapsHold && codes_current) begin
-            tx_idle <= 1'b0;
-            state   <= Ready;
+            tx_idle   <= 1'b0;
+            mod_code  <= mod;
+            bias_code <= bias;
+            state     <= Ready;
           end else if (count < TapsHold) begin
             count <= count + 8'd1;
           end
@@ -293,8 +310,10 @@ module bringup (
         end
 
         Fault: begin
-          tx_idle <= 1'b1;
-          det_clk <= 1'b0;
+          tx_idle   <= 1'b1;
+          det_clk   <= 1'b0;
+          bias_code <= IdleBias;
+          mod_code  <= IdleMod;
         end
 
         default: state <= Off;

@@ -3,6 +3,8 @@
 // worst split and the laser's low level above its floor, and the bias code follows from the
 // mean-current target and the clamped modulation. Binary searches find the limits and the bias
 // code in a pass of 42 clocks that repeats all the time, and both codes change together at its end.
+// A request that changes during a pass restarts the pass, so the codes follow 44 clocks after the
+// last write.
 module drive_codes (
   input  logic       clk,
   input  logic       rst_n,
@@ -13,7 +15,8 @@ module drive_codes (
   output logic [3:0] post,
   output logic [5:0] mod,
   output logic [5:0] bias,
-  output logic       current
+  output logic       current,
+  output logic       restart
 );
   // Currents are counted in units of 1/126 mA: half a modulation LSB is 11 units and a bias LSB
   // is 6. pavdrive/codes.py holds the same rule.
@@ -58,11 +61,15 @@ module drive_codes (
   logic [9:0]  bias_room;
   logic [9:0]  target_clamped;
   logic [4:0]  post_weight;
+  logic        request_changed;
 
   assign target_clamped = (target_request < TargetMin) ? TargetMin :
                           (target_request > TargetMax) ? TargetMax : target_request;
 
   assign post_weight = 5'd16 - {1'b0, pass_post};
+
+  assign request_changed = {target_request, mod_request, post_request}
+                           != {pass_target_request, pass_mod_request, pass_post_request};
 
   // steps 0 to 5 search the modulation limits, 6 clamps, 7 to 12 search the bias code
   assign bit_mask    = (step < 4'd6) ? 6'b100000 >> step : 6'b100000 >> (step - 4'd7);
@@ -76,6 +83,7 @@ module drive_codes (
     if (!rst_n) begin
       step                <= '0;
       phase               <= '0;
+      restart             <= 1'b0;
       used_target_request <= ResetTarget;
       used_mod_request    <= ResetMod;
       used_post_request   <= ResetPost;
@@ -101,6 +109,10 @@ module drive_codes (
       mod                 <= ResetMod;
       bias                <= ResetBias;
     end else begin
+      // The compare is registered, and the pass restarts a clock later. The restart clears its
+      // own flag because the new requests are in the pass registers only after it.
+      restart <= request_changed && !restart;
+
       phase <= (phase == 2'd2) ? 2'd0 : phase + 2'd1;
       if (phase == 2'd2) step <= (step == LastStep) ? 4'd0 : step + 4'd1;
 
@@ -155,6 +167,20 @@ module drive_codes (
           end
         end
       endcase
+
+      // new requests in mid-pass
+      if (restart) begin
+        step                <= '0;
+        phase               <= '0;
+        pass_target_request <= target_request;
+        pass_mod_request    <= mod_request;
+        pass_post_request   <= post_request;
+        pass_target         <= target_clamped;
+        pass_post           <= (post_request > PostMax) ? PostMax : post_request;
+        highest             <= '0;
+        below_lowest        <= '0;
+        bias_found          <= '0;
+      end
     end
 
   assign current = used_target_request == target_request && used_mod_request == mod_request

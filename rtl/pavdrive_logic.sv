@@ -43,6 +43,7 @@ module pavdrive_logic (
   logic [5:0]  bias;
   logic [3:0]  post;
   logic        codes_current;
+  logic        codes_restart;
   logic [1:0]  decisions;
   logic [3:0]  timeouts;
   logic [2:0]  state;
@@ -71,7 +72,7 @@ module pavdrive_logic (
   drive_codes codes (
     .clk(clk_word), .rst_n(rst_ser_n),
     .target_request, .mod_request, .post_request,
-    .target, .post, .mod, .bias, .current(codes_current)
+    .target, .post, .mod, .bias, .current(codes_current), .restart(codes_restart)
   );
 
   sync2 #(.WIDTH(2)) detector_sync (
@@ -81,7 +82,7 @@ module pavdrive_logic (
   bringup sequencer (
     .clk(clk_word), .rst_n(rst_ser_n),
     .enable, .dcc_override, .dcc_i_written, .dcc_q_written, .settle_wait, .ramp_interval,
-    .ramp_limit, .train_limit, .taps_limit, .mod, .bias, .post, .codes_current,
+    .ramp_limit, .train_limit, .taps_limit, .mod, .bias, .post, .codes_current, .codes_restart,
     .decision_i(decisions[0]), .decision_q(decisions[1]),
     .bias_code, .mod_code, .post_code, .dcc_i, .dcc_q, .tx_idle, .det_clk, .det_swap,
     .ready, .fault_timeout, .timeouts, .state_code(state),

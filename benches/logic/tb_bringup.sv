@@ -56,6 +56,20 @@ module tb_bringup;
     reg_we <= 1'b0;
   endtask
 
+  // a write made some word clocks after the sequencer enters a state, logged with the state that
+  // the sequencer is in while the write is on the port
+  task automatic write_in_state(input int state, input int delay, input int address, input int value);
+    wait (dut.state == 3'(state));
+    repeat (delay) @(posedge clk_word);
+    reg_addr  <= 5'(address);
+    reg_wdata <= 16'(value);
+    reg_we    <= 1'b1;
+    @(negedge clk_word);
+    $display("late_write %0d %0d state %0d", address, value, dut.state);
+    @(posedge clk_word);
+    reg_we <= 1'b0;
+  endtask
+
   task automatic read_register(input int address, output int value);
     @(posedge clk_word);
     reg_addr <= 5'(address);
@@ -80,6 +94,27 @@ module tb_bringup;
   int word_clocks = 0;
   always @(posedge clk_word) word_clocks++;
 
+  // ports in idle, and the codes on either side of the release
+  int idle_clocks = 0;
+  int idle_bias_clocks = 0;
+  int idle_mod_clocks = 0;
+  logic       was_idle = 1'b1;
+  logic [5:0] mod_before = '0;
+  logic [5:0] bias_before = '0;
+
+  always @(negedge clk_word) begin
+    if (tx_idle !== 1'b0) begin
+      idle_clocks++;
+      if (bias_code !== 6'd0) idle_bias_clocks++;
+      if (mod_code !== 6'd63) idle_mod_clocks++;
+    end else if (was_idle)
+      $display("release mod %0d %0d bias %0d %0d at %0d", mod_before, mod_code, bias_before, bias_code,
+               word_clocks);
+    was_idle    = tx_idle !== 1'b0;
+    mod_before  = mod_code;
+    bias_before = bias_code;
+  end
+
   initial begin
     int value;
     int ready_at;
@@ -90,6 +125,9 @@ module tb_bringup;
     repeat (4) @(posedge clk_word);
     setup_registers();
     write_register(0, 3);
+    fork
+      late_writes();
+    join_none
     line = new[LineBits > 0 ? LineBits : 1];
 
     wait (ready === 1'b1 || fault_timeout === 1'b1 || word_clocks >= MaxWordClocks);
@@ -113,6 +151,8 @@ module tb_bringup;
         $display("result ready %b fault_timeout %b word_clock %0d", ready, fault_timeout, ready_at);
         $display("port bias %0d mod %0d tap %0d dcci %0d dccq %0d idle %b", bias_code, mod_code, post_code,
                  dcc_i, dcc_q, tx_idle);
+        $display("idle clocks %0d bias_not_zero %0d mod_not_full %0d", idle_clocks, idle_bias_clocks,
+                 idle_mod_clocks);
         for (int address = 0; address < 16; address++) begin
           read_register(address, value);
           $display("register %0d %0d", address, value);
