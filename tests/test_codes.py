@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pavdrive.codes import bias_code, bits, clamp_code, drive_codes, low_level_ma
+from pavdrive.codes import bias_code, bits, clamp_code, dac_codes, drive_codes, largest_bias, low_level_ma
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -49,6 +49,21 @@ def test_a_low_target_is_raised_and_the_modulation_clamped():
     # 4.5 mA with full modulation at post 0 would leave the laser at 3.47 mA
     assert low_level_ma(63, 0, 0) < 3.5
     assert drive_codes(567, 63, 0) == (567, 25, 49, 0)
+
+
+def test_the_largest_bias_code_of_the_clamp():
+    # 4.5 mA with a modulation request under the lowest code (17) gives bias 63; at the
+    # default 5.5 mA, mod 29 gives 62
+    assert largest_bias() == (63, (567, 0, 0))
+    assert drive_codes(567, 0, 0) == (567, 17, 63, 0)
+    assert drive_codes(693, 29, 3) == (693, 29, 62, 3)
+
+
+def test_dac_codes_in_idle_and_with_data():
+    assert dac_codes(693, 29, 3, idle=True) == (63, 0)
+    assert dac_codes(693, 29, 3, idle=False) == (29, 62)
+    with pytest.raises(ValueError):
+        dac_codes(693, 29, 3, idle=None)
 
 
 @pytest.mark.parametrize("call", [lambda: clamp_code(11), lambda: bits("mod", 64), lambda: bits("tap", -1),

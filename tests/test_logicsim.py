@@ -44,6 +44,35 @@ def test_spread_over_16_codes_sets_the_flag(tmp_path):
     assert not result.ready
 
 
+@pytest.mark.parametrize("i_results, q_results, flags", [
+    ((63, 61), (40, 42), {"dcc_i"}),
+    ((61, 63), (40, 42), {"dcc_i"}),
+    ((40, 42), (0, 2), {"dcc_q"}),
+    ((40, 42), (2, 0), {"dcc_q"}),
+    ((63, 62), (0, 1), {"dcc_i", "dcc_q"}),
+    ((62, 60), (1, 3), set()),
+])
+def test_a_search_ending_at_a_rail_sets_its_pair_flag(tmp_path, i_results, q_results, flags):
+    thresholds = {("i", False): i_results[0], ("i", True): i_results[1],
+                  ("q", False): q_results[0], ("q", True): q_results[1]}
+    result = logicsim.train_on_table(tmp_path, threshold_oracle(thresholds), SETTLE)
+    assert (result.straight, result.swapped) == ({"i": i_results[0], "q": q_results[0]},
+                                                 {"i": i_results[1], "q": q_results[1]})
+    raised = {name for name, value in result.timeout.items() if value and name != "fault_timeout"}
+    assert raised == flags
+    assert result.ready == (not flags) and result.timeout["fault_timeout"] == bool(flags)
+
+
+def test_searches_that_agree_leave_up_to_one_lsb(tmp_path):
+    # no offset and zero duty error at code 30.9: both searches end at 30 and 30 is loaded,
+    # 0.9 LSB under; two results an odd number of codes apart would leave half an LSB at most
+    pair = linear_pair(0.0, centre_code=30.9)
+    result = logicsim.train(tmp_path, pair, pair, SETTLE)
+    assert result.straight == result.swapped == {"i": 30, "q": 30}
+    assert result.codes["dcci"] == 30
+    assert result.residual_pct["i"] == pytest.approx(-0.9 * 0.33)
+
+
 def test_model_offsets_cancel(tmp_path):
     # 0.33% a code is 4.62 mV a code at 0.7 V; +10 mV straight ends 2.16 codes up, swapped 2.16 down
     result = logicsim.train(tmp_path / "a", linear_pair(10.0, centre_code=30.3), linear_pair(-5.0), SETTLE)
