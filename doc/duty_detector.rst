@@ -139,8 +139,9 @@ sequencer's rail and spread checks.
 
 Each straight decision reads V(inp) - V(inn) against +Vos and each swapped decision against -Vos.
 The two searches therefore end 2 Vos apart (about 2 Vos / 3.5 mV codes), and their rounded mean
-is within half an LSB of zero duty error. Because ``avgp`` rises with the duty of ``ckp``, ``out``
-is high when ``ckp`` is high for more than half the period, beyond the offset.
+is within one LSB of zero duty error (half an LSB when the two results are an odd number of codes
+apart, as the Logic document explains). Because ``avgp`` rises with the duty of ``ckp``, ``out`` is
+high when ``ckp`` is high for more than half the period, beyond the offset.
 
 Results
 -------

@@ -46,7 +46,7 @@ Ports
      - to the retimer, launched on the rising edge of ``clk_ser``; bit k of byte j is line bit 8j + k
    * - ``bias_code[5:0]``, ``mod_code[5:0]``, ``post_code[3:0]``
      - out
-     - output stage DAC and tap codes
+     - output stage DAC and tap codes (bias 0 and modulation 63 while ``tx_idle`` is high)
    * - ``dcc_i[5:0]``, ``dcc_q[5:0]``
      - out
      - DCC codes of the I and Q pairs (32 is no correction)
@@ -131,7 +131,7 @@ clamped. Addresses 16 to 31 read as zero.
      -
    * - 12
      - bias (read only)
-     - [5:0] bias code derived from the target and the clamped modulation
+     - [5:0] bias code derived from the target and the clamped modulation (the port holds 0 in idle)
      -
      -
    * - 13, 14
@@ -164,9 +164,11 @@ It is raised to the smallest code whose bias code does not pass 63. The bias cod
 floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a pass of 42 word
 clocks that repeats all the time, and both change at the end of a pass, so modulation and bias
 always move together. A search step takes three clocks (a product, its scaling and a comparison),
-so no multiplier sits in series with another on one clock, and a register write reaches the codes
-within 84 word clocks. Status bit 6 is high when the codes read back belong to the registers as
-they stand now. ``pavdrive/codes.py`` holds the same rule for the benches.
+so no multiplier sits in series with another on one clock. A write that changes a request restarts
+the pass, so the codes follow 44 word clocks after the last such write and reach the ports one clock
+later. The comparison of the requests is registered, which puts the restart one clock after the
+write. Status bit 6 is high when the codes read back belong to the
+registers as they stand now. ``pavdrive/codes.py`` holds the same rule for the benches.
 
 We put the floor 0.15 mA above the 3.5 mA limit because the modulation and bias DACs run low at
 slow. With the first rule (floor 3.5 mA, post code 0 giving mod 61 and bias 4) the outstage bench
@@ -176,17 +178,25 @@ corner gets mod 56 and bias 13, and the laser's lowest current in the data phase
 3.744 mA. At fast, 0 °C and VANODE 2.755 V, where the stress row had its least margin, the same
 codes give a largest FinFET stress of 0.7551 V.
 
-Note that in idle the laser carries the forced full modulation plus the bias code. The 13 bias
-codes that post code 0 needs therefore lower pad A in idle, to 0.3495 V during the bias ramp at slow,
-85 °C and VANODE 2.755 V (0.3564 V at 0 °C) and to 0.3350 V at fast, 85 °C and 2.755 V (0.3831 V
-before the ramp), under the stack's 0.35 V window. The largest FinFET stress in these runs is
-0.679 V at slow and 0.7530 V at fast. The logic does not limit the bias code in idle, so a low
-modulation request at a high target, which needs a large bias code, raises the idle current further.
-
 Some examples at a 5.5 mA target: post code 3 (the lane's default) keeps mod 63 and bias 0, post 1
 allows mod 60, and post 0 allows mod 56 with bias 13. A write of a 2 mA target with 4 mA of
 modulation reads back 4.5 mA (567) with mod 23 and bias 52, and a 4.5 mA target with full
-modulation at post 0 reads back mod 25 and bias 49.
+modulation at post 0 reads back mod 25 and bias 49. The largest bias code the rule gives is 63, at
+a 4.5 mA target with a modulation request of 17 or less (mod 17). At 5.5 mA a request of 29 or less
+gives mod 29 and bias 62.
+
+Codes in idle
+-------------
+
+While ``tx_idle`` is high, in reset, in the bring-up and after a fault, the modulation port holds 63
+and the bias port 0, whatever the registers hold. The modulation DAC is forced to its full code by
+``idle`` anyway, and giving it 63 as well keeps its legs from switching. A bias code on top of that
+floor would pull pad A under the stack's 0.35 V window, so bias is applied only with data. The
+sequencer still ramps the bias code from zero to its derived value before the training, on an
+internal register that the DAC does not see. Both codes step to their values on the word clock that
+releases ``tx_idle``, and back to 63 and 0 on the clock that raises it again. In ready a write that
+changes the codes moves modulation and bias on the same clock. ``dac_codes`` in
+``pavdrive/codes.py`` gives the port codes in both cases.
 
 Bring-up sequencer
 ------------------
@@ -203,22 +213,20 @@ The sequencer starts when ``enable`` is written high and runs through these stat
      - Ends
    * - off
      - 0
-     - ``tx_idle`` high, bias and post codes zero, modulation code 63 (the code that idle forces
-       on the DAC anyway, so its legs do not switch in idle)
+     - ``tx_idle`` high, bias and post codes zero, modulation code 63
      - ``enable`` high
    * - ramp
      - 1
-     - ``bias_code`` steps by one toward the derived code every ``ramp_step`` word clocks, with
-       ``tx_idle`` high (in idle the modulation DAC is forced to full code)
-     - the bias code reached; ramp flag after ``ramp_limit``
+     - the internal bias ramp steps by one toward the derived code every ``ramp_step`` word clocks
+     - the ramp at the derived code and the codes current
    * - train
      - 2
      - both DCC pairs trained at once (below)
-     - 12 decisions; I and Q flags after ``train_limit``
+     - 12 decisions
    * - taps
      - 3
-     - ``mod_code``, ``bias_code`` and ``post_code`` loaded and held 8 word clocks
-     - ``tx_idle`` released; tap flag after ``taps_limit``
+     - ``post_code`` loaded and held 8 word clocks
+     - the codes current; ``tx_idle`` released with ``mod_code`` and ``bias_code`` on the same clock
    * - ready
      - 4
      - ``ready`` high; codes follow the registers
@@ -235,23 +243,71 @@ waits 2 more for the synchroniser and keeps the bit if the decision is low (duty
 Then it does the same for the swapped search with ``det_swap`` high. ``det_swap`` only moves in the
 first clock of a step, while ``det_clk`` has been low for at least three word clocks. A straight
 decision reads the duty error against +Vos and a swapped one against −Vos, so the two results lie
-2 Vos apart and their rounded mean, which is loaded, is within half an LSB of zero duty error.
-For example, a comparator offset of +20 mV with the typical DCC transfer ends the straight search at
-code 51 and the swapped one at 42, and code 47 is loaded.
+2 Vos apart and their rounded mean, which is loaded, is within one LSB of zero duty error. Each
+search ends on the code just under its crossing, so the mean of the two results lies up to one LSB
+under the point of zero error. When the results are an odd number of codes apart the rounding up
+brings the loaded code within half an LSB. When they end on the same code (as with no offset) or
+an even number apart, up to one LSB remains. For example, with no offset and zero error at code 30.9 both
+searches end at 30 and code 30 is loaded, 0.9 LSB under. A comparator offset of +20 mV at a 45/55
+bench clock with the typical DCC transfer ends the straight search at code 51 and the swapped one
+at 42, and code 47 is loaded.
 
-A pair's flag is set when its two results differ by more than 16 LSB (a stuck or dead comparator
-walks both searches to a rail) or their mean is 0 or 63 (a duty error outside the DCC's range).
-A 35/65 bench clock is 15% off, beyond the DCC's ±10% at typical, so both searches reach code 63
-and the flag is set.
+Flags
+-----
+
+A flag stops the bring-up in the fault state with ``tx_idle`` high and raises ``fault_timeout``.
+The flags are cleared when ``enable`` is written high again after a low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Flag
+     - Status bit
+     - Set when
+   * - ramp
+     - 2
+     - the ramp, with its wait for the code block, runs past ``ramp_limit`` word clocks
+   * - I pair
+     - 3
+     - the training runs past ``train_limit`` (which sets the Q flag too), the pair's two results
+       differ by more than 16 LSB, or either of its searches ends at code 0 or 63
+   * - Q pair
+     - 4
+     - as the I pair
+   * - taps
+     - 5
+     - the tap load runs past ``taps_limit`` word clocks, counted from entering it or from the last
+       restart of the code block
+
+Two results more than 16 LSB apart mean an offset of more than about 38 mV, far beyond the
+comparator's ±20 mV. A search that ends at a rail may have been stopped by the DCC's range. Its result
+then no longer lies Vos from the point of zero error, so the offset no longer cancels and the
+loaded code can be more than 1% off with nothing else to show it. A stuck comparator walks both
+searches to the same rail. A 35/65 bench clock is 15% off, beyond the DCC's ±10% at typical, so both
+searches reach code 63. Note that the pair's rounded mean is still loaded on the DCC when it is
+flagged.
+
+A search can end at a rail with the duty error inside the DCC's range when the offset pushes it
+there, so a large offset narrows the range of bench clocks that can be trained. At a 40/60 bench
+clock the typical DCC reaches a duty error of +0.33% at code 63, and an offset of 20 mV, 1.43% of
+duty, ends one search at 63 and the other at 57. Rounded, their mean of code 60 would leave −0.68%.
+
+A register write that changes the codes during the training or the tap load restarts the code
+block's pass, and the code block tells the sequencer, which restarts the tap load's time-out. The
+tap load then waits at most 45 word clocks after the last write. A block that only finished its
+pass in progress could take up to 84 word clocks after a write late in the training, against a
+``taps_limit`` of 64.
 
 Bring-up timing
 ---------------
 
 At the defaults the ramp takes ``ramp_step`` times the bias code (none at the lane's default codes,
-52 word clocks at post code 0), the training takes 12 × (``settle_wait`` + 6) + 1 = 841 word
-clocks, and the tap load about 10 word clocks (in the logic bench's normal case, whose testbench writes the settling
-wait and ``enable`` a few word clocks after the reset, ``ready`` rises 860 word clocks after the
-release). The settling wait of 64 word clocks covers the
+52 word clocks at post code 0, 252 at the largest bias code), the training takes
+12 × (``settle_wait`` + 6) + 1 = 841 word clocks, and the tap load about 10 word clocks. In the logic
+bench's normal case, whose testbench writes the settling wait and ``enable`` a few word clocks after
+the reset, ``ready`` rises 860 word clocks after the release of the reset. A write that changes the
+codes adds up to 45 word clocks to the tap load. The settling wait of 64 word clocks covers the
 filter's settling to 1/32 at slow (54.8 ns). The longest wait, 255 word clocks, would take 3,133
 word clocks and end in the flags at the default ``train_limit`` of 2,000.
 
@@ -277,8 +333,15 @@ Verification
 typical runs: the DCC transfer at typical from ``benches/blocks/dcc_transfer.sp`` (schematic, duty
 of 39.146% at code 0, 49.907% at code 32 and 60.331% at code 63, linear between), shifted by the
 bench clock's own error, and the detector figures of the Duty detector document (two 7.2 ns poles,
-0.0268 mV ripple, 0.113 ns decision, offsets of its seeds 1 and 5, −2.305 and +8.633 mV). A case
-passes as listed below. The results are from ``signoff sim signoff/pavdrive.toml logic`` (model).
+0.0268 mV ripple, 0.113 ns decision, offsets of its seeds 1 and 5, −2.305 and +8.633 mV). Every
+bring-up case also counts the word clocks in idle in which ``bias_code`` is not 0 or ``mod_code`` is
+not 63, which must be none, and where the bring-up ends ready it checks that both codes step on the
+clock of the release. For the bench clocks near the edge of the DCC's range the bench works out the
+expected searches itself, from the same duty table and offsets with the filters settled, and the
+case passes when the logic's searches match them and the pair is flagged exactly where a search
+ends at a rail. Every one of these cases is flagged, because in each a 20 mV offset (or 11.5 mV at
+39.2/60.8) pushes one search past code 63. The results below are from ``python3 benches/logic.py``
+at commit 1a16a69 (model).
 
 .. list-table::
    :header-rows: 1
@@ -290,19 +353,45 @@ passes as listed below. The results are from ``signoff sim signoff/pavdrive.toml
    * - normal bring-up
      - 45/55 bench clock: ready, no flag, both residuals within 0.5%, training within 2,000 word
        clocks, 254 line bits follow PRBS7
-     - ready, codes 47 and 47, residual −0.049%, 841 word clocks
+     - ready, codes 47 and 47, residual −0.049%, 841 word clocks, 860 idle word clocks
    * - 35/65 clock
-     - both pair flags and ``fault_timeout``, not ready
+     - both pair flags and ``fault_timeout`` only, not ready
      - flagged, both searches at 63
    * - offsets I +20 mV, Q −20 mV, and reversed
      - as the normal bring-up
      - straight 51 / swapped 42 and the reverse, code 47, residual −0.049%
+   * - 39.2/60.8, +11.5 mV on both pairs
+     - the flags the model expects, searches as the model gives
+     - 63 / 61 on both pairs, both flagged (the mean, 62, would leave −0.805%)
+   * - 38.8/61.2, I +20 mV and Q −20 mV, and reversed
+     - as above
+     - 63 / 61 and 61 / 63, both flagged (−1.205% at 62)
+   * - 40/60, I +20 mV and Q −20 mV, and reversed
+     - as above
+     - 63 / 57 and 57 / 63, both flagged (−0.678% at 60)
    * - stuck at 0 (I), stuck at 1 (Q)
      - the stuck pair's flag only, not ready
      - flagged at 63 and at 0
+   * - ramp limit of 100
+     - a ramp of 62 codes at 4 word clocks a step (mod 29): the ramp flag only
+     - flagged, 155 idle word clocks
    * - training limit of 500
-     - both pair flags, not ready
+     - both pair flags only (the limit is shared), not ready
      - flagged at 500 word clocks
+   * - tap-load limit of 4
+     - a hold of 8 word clocks: the tap flag only
+     - flagged
+   * - idle at the largest bias code
+     - target 567, mod request 0, post 0: ready with mod 17 and bias 63, which step from 63 and 0
+       on the release
+     - as expected, 1,158 idle word clocks with bias 0
+   * - write in the training
+     - mod 40 written 835 word clocks into the training (6 before its end): ready with mod 40,
+       bias 42, post 3
+     - as expected, released 31 word clocks later than the normal case
+   * - write in the tap load
+     - post 0 written 2 word clocks into the tap load: ready with mod 56, bias 13, post 0
+     - as expected, released 39 word clocks later than the normal case
    * - modulation clamp
      - mod 63 and 100 at post 0 read back the clamped 56, bias 13
      - as expected
@@ -327,13 +416,18 @@ passes as listed below. The results are from ``signoff sim signoff/pavdrive.toml
      - 976 user bits launched from ``clk_word`` come out in order, bit 0 first
      - 0 wrong on both
 
-The bench prints ``failures`` (14 cases, none missed), ``cases``, ``timeout_flagged`` (1) and
-``reset_unknown_outputs`` (0). The test bug ``tests/faults/swap_never_raised.patch`` keeps
-``det_swap`` low, so both searches end on the same code. It fails the two offset cases (residuals
-of +1.296% and −1.730%) and is caught by ``logic_failures``.
+The bench prints ``failures`` (24 cases, none missed), ``cases``, ``timeout_flagged`` (1, from the
+35/65 case) and ``reset_unknown_outputs`` (0). It takes about 4 CPU seconds. The test bug
+``tests/faults/swap_never_raised.patch`` keeps ``det_swap`` low, so both searches end on the same
+code. It fails the two offset cases (residuals of +1.296% and −1.730%) and the five cases near the
+edge of the range, and is caught by ``logic_failures``.
 
 The unit tests check the register block's clamp in Icarus against ``pavdrive/codes.py`` for every
 post code and a spread of targets and requests, the PRBS7 words against ``pavdrive/stimulus.py``,
 the detector model's step response, ripple and swap against their equations, known codes of the
-bring-up from a decision table, and that ``verilator --lint-only -Wall`` is clean and Yosys
-(``read_slang``, ``synth -top pavdrive_logic``) infers no latch.
+bring-up from a decision table, a search at either rail flagging its own pair (and codes 1 and 62
+flagging none), the codes in idle at the largest bias code through a bring-up, a fault and a
+return to idle, the code block's restart (a write reaches the ports exactly 45 word clocks later,
+and the codes of a request overwritten within a pass never appear), writes late in the training and
+the tap load, and that ``verilator --lint-only -Wall`` is clean and Yosys (``read_slang``,
+``synth -top pavdrive_logic``) infers no latch.
