@@ -215,16 +215,15 @@ def bring_up_cases(cases):
                  f" {idle_text(result)}")
 
     # A write that changes the codes, late in the training and early in the tap load. The
-    # training write lands 6 word clocks before the training ends, where the code block's new
-    # pass would outlast a tap-load limit that is not restarted.
-    for name, state, delay, registers, write in (("write_in_training", "train", 835, {}, ("mod", 40)),
-                                                 ("write_in_taps", "taps", 2, {}, ("post", 0))):
+    # training write lands 6 word clocks before the training ends, where a code block that only
+    # finished the pass in progress would leave the tap load past its limit.
+    for name, state, delay, write in (("write_in_training", "train", 835, ("mod", 40)),
+                                      ("write_in_taps", "taps", 2, ("post", 0))):
         requests = {"target": 693, "mod": 63, "post": 3} | {write[0]: write[1]}
         wanted = drive_codes(requests["target"], requests["mod"], requests["post"])[1:]
-        result = cases.trained(name, 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, registers=registers,
-                               late_writes=[(state, delay, *write)])
+        result = cases.trained(name, 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, late_writes=[(state, delay, *write)])
         got = (result.codes["mod"], result.codes["bias"], result.codes["tap"])
-        landed = [write["state"] for write in result.late_writes] == [logicsim.STATES[state]]
+        landed = [entry["state"] for entry in result.late_writes] == [logicsim.STATES[state]]
         passed = trained_well(result) and got == wanted and landed
         cases.record(name, passed,
                      f"{write[0]} {write[1]} written {delay} word clocks into {state}"
