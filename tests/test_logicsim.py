@@ -156,3 +156,27 @@ def test_bench_without_icarus_fails_and_prints_no_figure(tmp_path):
                           capture_output=True, text=True, env=env)
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+def read_case_log():
+    from pathlib import Path
+    return (Path(__file__).parent / "cases" / "logic_bringup_ready.log").read_text()
+
+
+def test_log_gives_the_idle_counts_the_release_and_the_late_write():
+    result = logicsim.parse(read_case_log())
+    assert result.ready and result.codes["mod"] == 40 and result.codes["bias"] == 42
+    assert result.idle == {"clocks": 891, "bias_not_zero": 0, "mod_not_full": 0}
+    assert result.release == {"mod": (63, 40), "bias": (0, 42), "word_clock": 891}
+    assert result.late_writes == [{"address": 3, "value": 40, "state": 2}]
+    assert (result.straight, result.swapped) == ({"i": 46, "q": 48}, {"i": 47, "q": 45})
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("idle clocks 891 bias_not_zero 0 mod_not_full 0\n", ""),
+    lambda text: text.replace("bias_not_zero 0", "bias_not_zero x"),
+    lambda text: text.replace("release mod 63 40 bias 0 42 at 891\n", "release mod 63 40 bias 0 42 at 891\n" * 2),
+])
+def test_log_without_its_idle_count_or_with_two_releases_fails(change):
+    with pytest.raises(logicsim.LogicSimError):
+        logicsim.parse(change(read_case_log()))
