@@ -23,8 +23,7 @@ lands.
        has about 7 mV sigma, and the worst of 12 seeds (about 14 mV) is 1.0% of duty.
      - high
      - Two 6-step binary searches run side by side, one straight and one swapped, and the code
-       loaded is their rounded mean, which leaves the duty within one LSB of zero error (half an
-       LSB unless both searches end on the same code).
+       loaded is their rounded mean, which leaves the duty within one LSB of zero error.
      - duty bench over 12 seeds at every corner (residual_worst_pct); logic-bench cases
        offset_i+20mv_q-20mv and offset_i-20mv_q+20mv, each ending within 0.05% duty in the model
    * - 2
