@@ -4,6 +4,7 @@
 import argparse
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -13,19 +14,28 @@ sys.path.insert(0, str(ROOT))
 from pavdrive import mismatch, simulate  # noqa: E402
 from pavdrive.bench import BenchError, run_main  # noqa: E402
 from pavdrive.codes import POST_CODES, WIDTHS, bias_code, clamp_code  # noqa: E402
-from pavdrive.measure import deemph  # noqa: E402
+from pavdrive.measure import MeasureError, deemph  # noqa: E402
 
 SEEDS = range(1, 13)
 
-# Solver settings of the first run of a seed and of its reruns. Every cold operating point meets
-# the FinFETs' unconnected thermal nodes and ends in gmin stepping, so noopiter goes there at
-# once. A point that fails under one setting has converged under the next in every case met.
+# Solver settings of the first run of a seed and of its reruns. The transient's starting
+# operating point meets the FinFETs' unconnected thermal nodes and ends in gmin stepping, so
+# noopiter goes there at once. A run that fails under one setting is run again under the next.
 OPTIONS = ("klu method=gear rshunt=1e9 noopiter", "klu method=gear rshunt=1e9", "method=gear rshunt=1e9")
 SOURCE_OHMS = 100
 TIE_OHMS = 1000
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
 PORTS = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2 bias1 bias0"
          " tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0")
+
+# Holds and edges of the stepped transient. At slow a data or tap change settles to about 10 nA
+# in 50 ns, and a new modulation or bias code, which moves the DAC's 4 pF tail node, in about
+# 150 ns. A level counts when the last quarter of its hold moved it by at most SETTLED_AMPS.
+HOLD = 80e-9
+DAC_HOLD = 200e-9
+EDGE = 20e-12
+MAX_STEP = 10e-9
+SETTLED_AMPS = 1e-7
 
 
 def codes_of(post_code):
@@ -34,7 +44,58 @@ def codes_of(post_code):
     return {"tap": post_code, "mod": mod, "bias": bias_code(mod)}
 
 
-def deck_text(setup, netlist, seed, vdd, points, options=OPTIONS[0]):
+def inputs_of(point, vdd):
+    """Source voltage of every code bit and data input at one (post code, combination)."""
+    code, combination = point
+    levels = {}
+    for name, value in codes_of(code).items():
+        for bit in range(WIDTHS[name]):
+            levels[f"code_{name}{bit}"] = vdd * ((value >> bit) & 1)
+    main, post = deemph.COMBINATIONS[combination]
+    for node, level in (("main", main), ("mainb", 1 - main), ("post", post), ("postb", 1 - post)):
+        levels[f"data_{node}"] = vdd * level
+    return levels
+
+
+def ordered(points):
+    """The points code by code, each code's combinations in the order that toggles fewest inputs."""
+    result = []
+    state = (0, 0)
+    for code in sorted({code for code, _ in points}):
+        left = [combination for point_code, combination in points if point_code == code]
+        while left:
+            combination = min(left, key=lambda name: sum(
+                a != b for a, b in zip(deemph.COMBINATIONS[name], state)))
+            left.remove(combination)
+            result.append((code, combination))
+            state = deemph.COMBINATIONS[combination]
+    return result
+
+
+def schedule(points):
+    """[(point, start, end)]: each point's hold, longer where the DAC codes change."""
+    timed = []
+    start = 0.0
+    before = None
+    for point in points:
+        codes = codes_of(point[0])
+        hold = DAC_HOLD if before is not None and (codes["mod"], codes["bias"]) != before else HOLD
+        timed.append((point, start, start + hold))
+        start += hold
+        before = (codes["mod"], codes["bias"])
+    return timed
+
+
+def pwl(values, starts):
+    """PWL pairs that hold each value from its start and step with a real edge."""
+    pairs = [f"0 {values[0]:g}"]
+    for before, after, start in zip(values, values[1:], starts[1:]):
+        if after != before:
+            pairs += [f"{start:.9g} {before:g}", f"{start + EDGE:.9g} {after:g}"]
+    return " ".join(pairs)
+
+
+def deck_text(setup, netlist, seed, vdd, timed, options=OPTIONS[0]):
     lines = [f"pavdrive de-emphasis, seed {seed}", "",
              # ngspice keeps the first seed that it reads, so this one goes ahead of the header's.
              f".options seed={seed}",
@@ -44,57 +105,61 @@ def deck_text(setup, netlist, seed, vdd, points, options=OPTIONS[0]):
              f".param wire_scale={setup.wire_scale}", f".options {options}", "",
              "* supplies and reference current",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
-             "* main and post from the muxes, idle and codes from the logic, levels set by alter"]
-    for node in ("main", "mainb", "post", "postb"):
-        lines += [f"Vdata_{node} {node}_source 0 0", f"Rdata_{node} {node}_source {node} {SOURCE_OHMS}"]
+             "* main and post from the muxes, idle and codes from the logic, stepped point by point"]
+    levels = [inputs_of(point, vdd) for point, _, _ in timed]
+    starts = [start for _, start, _ in timed]
+    for name in levels[0]:
+        node = name.partition("_")[2]
+        ohms = SOURCE_OHMS if name.startswith("data") else TIE_OHMS
+        lines += [f"V{name} {node}_source 0 pwl({pwl([level[name] for level in levels], starts)})",
+                  f"R{name} {node}_source {node} {ohms}"]
     lines += ["Vidle idle_source 0 0", f"Ridle idle_source idle {TIE_OHMS}"]
-    for name, width in WIDTHS.items():
-        for bit in range(width):
-            lines += [f"Vcode_{name}{bit} {name}{bit}_source 0 0",
-                      f"Rcode_{name}{bit} {name}{bit}_source {name}{bit} {TIE_OHMS}"]
     lines += ["", "* output stage and far end", f"xout {PORTS} outstage", "xfe pada padb vanode farend", ""]
 
-    control = [".control"]
-    for post_code, combination in points:
-        control.append(f"echo begin {post_code} {combination}")
-        for name, value in codes_of(post_code).items():
-            for bit in range(WIDTHS[name]):
-                control.append(f"alter vcode_{name}{bit} dc = {vdd * ((value >> bit) & 1):g}")
-        main, post = deemph.COMBINATIONS[combination]
-        for node, level in (("main", main), ("mainb", 1 - main), ("post", post), ("postb", 1 - post)):
-            control.append(f"alter vdata_{node} dc = {vdd * level:g}")
-        control += ["op", f"let level = {JUNCTION}", f"echo level {post_code} {combination} $&level"]
+    control = [".control", f"tran 1n {timed[-1][2]:.9g} 0 {MAX_STEP:g}"]
+    for index, ((code, combination), start, end) in enumerate(timed):
+        control += [f"meas tran mid{index} find {JUNCTION} at={start + 0.75 * (end - start):.9g}",
+                    f"meas tran end{index} find {JUNCTION} at={end:.9g}",
+                    f"echo level {code} {combination} $&mid{index} $&end{index}"]
     control.append(".endc")
     return "\n".join(lines + control + [".end", ""])
 
 
-def levels_of(text, log):
-    """{(post code, combination): junction current} of the points whose operating point converged.
+LEVEL_LINE = re.compile(r"level\s+(\S+)\s+(\S+)\s+(.*)")
 
-    An operating point that fails leaves ngspice's last iterate behind, and the level printed
-    after it is garbage, so a point counts only when its own part of the log is clean.
+
+def levels_of(text, points, log):
+    """{(post code, combination): (current three quarters into the hold, current at its end)}.
+
+    Every point must have exactly one line with two finite numbers; anything else fails.
     """
-    start = text.find("\nbegin ")
-    if start < 0:
-        raise BenchError(f"the run reached no operating point, see {log}")
-    problems = [line for line in text[:start].splitlines() if simulate.LOG_PROBLEMS.search(line)]
-    if problems:
-        raise BenchError(f"ngspice failed ({problems[0].strip()}), see {log}")
     found = {}
-    for block in text[start + 1:].split("\nbegin ")[0:]:
-        block = block.removeprefix("begin ")
-        head, _, rest = block.partition("\n")
-        code, combination = head.split()
-        match = re.search(rf"(?m)^level {code} {combination} (\S+)\s*$", rest)
-        if not match or re.search(r"(?i)failed|could not|error", rest):
+    for line in text.splitlines():
+        match = LEVEL_LINE.fullmatch(line.strip())
+        if not match:
             continue
+        code, combination, rest = match.groups()
+        words = rest.split()
         try:
-            value = float(match[1])
+            point = (int(code), combination)
+            values = tuple(float(word) for word in words)
         except ValueError:
-            continue
-        if math.isfinite(value):
-            found[(int(code), combination)] = value
+            raise BenchError(f"garbled level line {line.strip()!r}, see {log}") from None
+        if point not in points or len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"garbled level line {line.strip()!r}, see {log}")
+        if point in found:
+            raise BenchError(f"two level lines for post code {code} {combination}, see {log}")
+        found[point] = values
+    missing = [point for point in points if point not in found]
+    if missing:
+        raise BenchError("no level at " + ", ".join(f"post code {code} {combination}" for code, combination in missing)
+                         + f", see {log}")
     return found
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def arguments():
@@ -126,34 +191,43 @@ def main():
     for code in POST_CODES:
         setting = (codes_of(code)["mod"], codes_of(code)["bias"])
         peak_code[code] = first_code.setdefault(setting, code)
-    points = [(code, combination) for code in POST_CODES for combination in deemph.COMBINATIONS
-              if combination.startswith("settled") or peak_code[code] == code]
-    print(f"information: {len(points)} operating points a seed; peak levels solved at post codes "
-          + ", ".join(str(code) for code in sorted(set(peak_code[code] for code in POST_CODES))))
+    points = ordered([(code, combination) for code in POST_CODES for combination in deemph.COMBINATIONS
+                      if combination.startswith("settled") or peak_code[code] == code])
+    timed = schedule(points)
+    print(f"information: {len(points)} levels a seed in one transient of {timed[-1][2] * 1e9:.0f} ns; peak levels "
+          "at post codes " + ", ".join(str(code) for code in sorted(set(peak_code.values()))))
+
     staircases = []
     decibels = []
-    retried = 0
+    largest_move = 0.0
     cpu = 0.0
     for seed in seeds:
+        before = cpu_seconds()
         folder = setup.folder / f"seed{seed}"
         folder.mkdir(exist_ok=True)
-        found = {}
-        # A point whose operating point fails is run again in a fresh ngspice with other solver
-        # settings, which starts from its own initial guess rather than from the failed iterate.
+        # A failed run is repeated in a fresh ngspice under the next solver setting, which
+        # starts from its own operating point.
         for attempt, options in enumerate(OPTIONS):
-            wanted = [point for point in points if point not in found]
-            if not wanted:
-                break
-            retried += len(wanted) if attempt else 0
             deck = folder / f"deemph{attempt or ''}.sp"
-            deck.write_text(deck_text(setup, netlist, seed, setup.vdd, wanted, options))
-            log, seconds = simulate.run(deck, check=False)
-            cpu += seconds
-            found |= levels_of(log, deck.with_suffix(".log"))
-        missing = [point for point in points if point not in found]
-        if missing:
-            raise BenchError(f"seed {seed}: no operating point after {len(OPTIONS)} runs at "
-                             + ", ".join(f"post code {code} {combination}" for code, combination in missing))
+            deck.write_text(deck_text(setup, netlist, seed, setup.vdd, timed, options))
+            try:
+                log, _ = simulate.run(deck)
+            except simulate.SimulationError as error:
+                print(f"information: seed {seed} failed under solver setting {attempt + 1} of {len(OPTIONS)}")
+                if attempt + 1 == len(OPTIONS):
+                    raise BenchError(f"seed {seed}: {error}") from None
+                continue
+            break
+        seconds = cpu_seconds() - before
+        cpu += seconds
+        samples = levels_of(log, points, deck.with_suffix(".log"))
+        found = {}
+        for point, (middle, end) in samples.items():
+            try:
+                found[point] = deemph.settled_level(middle, end, SETTLED_AMPS)
+            except MeasureError as error:
+                raise BenchError(f"seed {seed}, post code {point[0]} {point[1]}: {error}") from None
+            largest_move = max(largest_move, abs(end - middle))
         levels = {code: {combination: found[(code if combination.startswith("settled") else peak_code[code],
                                              combination)] for combination in deemph.COMBINATIONS}
                   for code in POST_CODES}
@@ -164,13 +238,14 @@ def main():
         settled = levels[0]["settled_high"] - levels[0]["settled_low"]
         print(f"information: seed {seed}, settled swing at code 0 {settled * 1e3:.4f} mA, dB by code "
               + " ".join(f"{by_code[code]:.3f}" for code in POST_CODES)
-              + f", {one.steps} steps, {one.reversals} reversals")
+              + f", {one.steps} steps, {one.reversals} reversals, {seconds:.1f} CPU s")
 
     if len(staircases) > 1 and len(set(decibels)) == 1:
         raise BenchError("every seed gave the same de-emphasis, so the mismatch did not act")
     ideal = " ".join(f"{20 * math.log10(32 / (32 - 2 * code)):.3f}" for code in POST_CODES)
     print(f"information: 20 log10(32/(32-2k)) by code {ideal}")
-    print(f"information: {cpu:.0f} CPU seconds, {retried} operating points run again")
+    print(f"information: largest move over the last quarter of a hold {largest_move * 1e9:.0f} nA")
+    print(f"information: {cpu:.0f} CPU seconds")
     result = deemph.worst(staircases)
     print(f"seeds = {len(staircases)}")
     print(f"sigma_mv_per_fin = {mismatch.sigma_mv_per_fin():g}")

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from pavdrive.measure import MeasureError
-from pavdrive.measure.deemph import Staircase, deemphasis_db, staircase, worst
+from pavdrive.measure.deemph import Staircase, deemphasis_db, settled_level, staircase, worst
 
 
 def levels(peak_high, peak_low, settled_high, settled_low):
@@ -100,3 +100,25 @@ def test_worst_takes_each_figure_on_its_own():
 def test_worst_of_nothing_fails():
     with pytest.raises(MeasureError):
         worst([])
+
+
+def test_a_settled_level_is_the_end_sample():
+    assert settled_level(3.6851e-3, 3.6852e-3, 1e-7) == 3.6852e-3
+    assert settled_level(3.6852e-3, 3.6851e-3, 1e-7) == 3.6851e-3
+
+
+def test_a_level_still_moving_fails_either_way():
+    for middle, end in ((3.6850e-3, 3.6852e-3), (3.6852e-3, 3.6850e-3)):
+        with pytest.raises(MeasureError, match="not settled"):
+            settled_level(middle, end, 1e-7)
+
+
+@pytest.mark.parametrize("middle, end, tolerance, message", [
+    (None, 3.6e-3, 1e-7, "middle sample is not a number"),
+    (3.6e-3, "3.6e-3", 1e-7, "end sample is not a number"),
+    (3.6e-3, float("nan"), 1e-7, "end sample is not a number"),
+    (3.6e-3, 3.6e-3, 0, "tolerance must be positive"),
+])
+def test_garbled_samples_fail(middle, end, tolerance, message):
+    with pytest.raises(MeasureError, match=message):
+        settled_level(middle, end, tolerance)

@@ -36,6 +36,21 @@ def _level(levels, name):
     return value
 
 
+def settled_level(middle, end, tolerance):
+    """The level at the end of a hold, once the last part of the hold has moved it by at most tolerance."""
+    values = []
+    for name, value in (("middle", middle), ("end", end)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"the {name} sample is not a number: {value!r}")
+        values.append(float(value))
+    if not tolerance > 0:
+        raise MeasureError(f"the settling tolerance must be positive, not {tolerance!r}")
+    if abs(values[1] - values[0]) > tolerance:
+        raise MeasureError(f"not settled: {values[0]:.6g} A then {values[1]:.6g} A, "
+                           f"more than {tolerance:.3g} A apart")
+    return values[1]
+
+
 def deemphasis_db(levels):
     """20 log10(peak swing / settled swing) from the four junction currents of one code."""
     peak = _level(levels, "peak_high") - _level(levels, "peak_low")
