@@ -29,8 +29,8 @@ PORTS = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 
          " tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0")
 
 # Holds and edges of the stepped transient. At slow a data or tap change settles to about 10 nA
-# in 50 ns, and a new modulation or bias code, which moves the DAC's 4 pF tail node, in about
-# 150 ns. A level counts when the last quarter of its hold moved it by at most SETTLED_AMPS.
+# in 50 ns, and a new modulation or bias code in about 150 ns. A level counts when the last
+# quarter of its hold moved it by at most SETTLED_AMPS.
 HOLD = 80e-9
 DAC_HOLD = 200e-9
 EDGE = 20e-12
