@@ -5,7 +5,8 @@ CORNER ?= typical
 KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
 
-.PHONY: all cells kit test model lane logic duty duty-loop wire-loads signoff plots clean
+.PHONY: all cells kit test model lane logic duty duty-loop wire-loads signoff plots clean \
+	kit-flop-stress kit-flop-junctions kit-flop-clock-edges
 
 all: cells kit
 
@@ -51,9 +52,22 @@ duty-loop-%: cells
 
 # every margin with wire loads as estimated and doubled: 42 runs, about 9 CPU hours, JOBS side by
 # side; writes doc/wire_loads_table.rst
-JOBS ?= 8
 wire-loads: cells kit
-	$(PYTHON) benches/wire_loads.py --jobs $(JOBS)
+	$(PYTHON) benches/wire_loads.py --jobs $(or $(JOBS),8)
+
+# attempt records of stress_lane under signoff/attempts, from the kit cell stress bench, JOBS
+# (default 2) side by side; each refuses uncommitted sources. Every sequential cell of the kit's
+# R, L and SL netlists at fast: 156 runs, about 45 CPU minutes
+kit-flop-stress:
+	$(PYTHON) benches/blocks/kit_flop_records.py cells --jobs $(or $(JOBS),2)
+
+# the lane's kit flop with its junction estimate x1, x2 and x4 at three corners, about 2 CPU minutes
+kit-flop-junctions:
+	$(PYTHON) benches/blocks/kit_flop_records.py junctions --jobs $(or $(JOBS),2)
+
+# the lane's kit flop at fast with slower clock edges, about 3 CPU minutes
+kit-flop-clock-edges:
+	$(PYTHON) benches/blocks/kit_flop_records.py clock-edges --jobs $(or $(JOBS),2)
 
 signoff: cells kit
 	signoff run signoff/pavdrive.toml

@@ -89,3 +89,42 @@ def test_resistor_without_value_fails(tmp_path):
     path.write_text(".subckt BROKEN VSS VDD A Y\nr1 A Y tiny\n.ends\n")
     with pytest.raises(kitcell.KitCellError):
         kitcell.convert("BROKEN", path, resistor_floor=1.0)
+
+
+def test_junction_scale_multiplies_areas_and_perimeters():
+    devices = device_lines(kitcell.convert("SMALL_ASAP7", SMALL, junction_scale=4))
+    assert devices["NM0"][-4:] == ["asej=1.44e-14", "adej=1.44e-14", "psej=1.056e-06", "pdej=1.056e-06"]
+    assert devices["NM1"][-4:] == ["asej=4.8e-15", "adej=4.8e-15", "psej=3.52e-07", "pdej=3.52e-07"]
+    assert "(areas and perimeters x4)" in kitcell.convert("SMALL_ASAP7", SMALL, junction_scale="4")
+    assert kitcell.convert("SMALL_ASAP7", SMALL, junction_scale=1) == kitcell.convert("SMALL_ASAP7", SMALL)
+
+
+def test_junction_scale_of_areas_alone():
+    text = kitcell.convert("SMALL_ASAP7", SMALL, junction_scale=2, perimeters=False)
+    assert device_lines(text)["NM0"][-4:] == ["asej=7.2e-15", "adej=7.2e-15", "psej=2.64e-07", "pdej=2.64e-07"]
+    assert "(areas alone x2)" in text
+    # the flag changes nothing at a scale of one
+    assert kitcell.convert("SMALL_ASAP7", SMALL, perimeters=False) == kitcell.convert("SMALL_ASAP7", SMALL)
+
+
+@pytest.mark.parametrize("scale", [0, -2, "two", "", None, float("nan"), float("inf")])
+def test_bad_junction_scale_fails(scale):
+    with pytest.raises(kitcell.KitCellError):
+        kitcell.convert("SMALL_ASAP7", SMALL, junction_scale=scale)
+
+
+def test_junction_scale_needs_junctions():
+    with pytest.raises(kitcell.KitCellError):
+        kitcell.convert("SMALL_ASAP7", SMALL, junctions=False, junction_scale=2)
+
+
+def test_command_takes_a_junction_scale(tmp_path):
+    target = tmp_path / "small.sp"
+    command = [sys.executable, str(ROOT / "tools" / "kitcell.py"), "--netlist", str(SMALL), "SMALL_ASAP7"]
+    assert subprocess.run(command + ["--junction-scale", "2", "-o", str(target)], check=False).returncode == 0
+    assert target.read_text() == kitcell.convert("SMALL_ASAP7", SMALL, junction_scale=2)
+    assert subprocess.run(command + ["--junction-scale", "2", "--areas-only", "-o", str(target)],
+                          check=False).returncode == 0
+    assert target.read_text() == kitcell.convert("SMALL_ASAP7", SMALL, junction_scale=2, perimeters=False)
+    failed = subprocess.run(command + ["--junction-scale", "0"], capture_output=True, text=True, check=False)
+    assert failed.returncode != 0 and "junction scale" in failed.stderr

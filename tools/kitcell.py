@@ -65,9 +65,9 @@ def plain_name(name):
     return name.replace("%", "_")
 
 
-def junction_words(fins):
-    area = f"{fins * JUNCTION_AREA_PER_FIN:.6g}"
-    perimeter = f"{fins * JUNCTION_PERIMETER_PER_FIN:.6g}"
+def junction_words(fins, scale=1.0, perimeters=True):
+    area = f"{fins * JUNCTION_AREA_PER_FIN * scale:.6g}"
+    perimeter = f"{fins * JUNCTION_PERIMETER_PER_FIN * (scale if perimeters else 1.0):.6g}"
     return [f"asej={area}", f"adej={area}", f"psej={perimeter}", f"pdej={perimeter}"]
 
 
@@ -94,7 +94,7 @@ def raised_resistor(words, floor, line):
     return words
 
 
-def convert_line(line, junctions=False, resistor_floor=None):
+def convert_line(line, junctions=False, resistor_floor=None, junction_scale=1.0, perimeters=True):
     """One element line: M becomes N without W, and the extractor's $ annotations go."""
     words = [word for word in line.split() if not word.startswith("$")]
     letter = words[0][0].upper()
@@ -110,7 +110,7 @@ def convert_line(line, junctions=False, resistor_floor=None):
                 raise KitCellError(f"transistor already carries junctions: {line}")
             device.append(word.lower() if key in ("l", "nfin") else word)
         if junctions:
-            device += junction_words(fin_count(device[6:], line))
+            device += junction_words(fin_count(device[6:], line), junction_scale, perimeters)
         return " ".join(device)
     if letter == "X":
         return " ".join(plain_name(word) for word in words)
@@ -123,12 +123,28 @@ def convert_line(line, junctions=False, resistor_floor=None):
     raise KitCellError(f"unexpected element in kit cell: {line}")
 
 
-def convert(cell, netlist=KIT_NETLIST, junctions=True, resistor_floor=None):
+def check_junction_scale(scale):
+    """The factor on the junction areas: a positive, finite number."""
+    try:
+        value = float(scale)
+    except (TypeError, ValueError):
+        raise KitCellError(f"junction scale is not a number: {scale!r}") from None
+    if not value > 0 or value == float("inf"):
+        raise KitCellError(f"junction scale must be positive and finite, not {scale!r}")
+    return value
+
+
+def convert(cell, netlist=KIT_NETLIST, junctions=True, resistor_floor=None, junction_scale=1.0,
+            perimeters=True):
     """SPICE text of CELL and of every subcircuit that it calls, children first.
 
     By default every transistor gets the junction areas that the project's own cells carry,
-    which the kit's netlist leaves out.
+    which the kit's netlist leaves out. junction_scale multiplies that estimate, areas and
+    perimeters, or with perimeters=False the areas alone; it needs junctions.
     """
+    junction_scale = check_junction_scale(junction_scale)
+    if not junctions and junction_scale != 1.0:
+        raise KitCellError("a junction scale needs the junction areas (not --bare)")
     subckts = read_subckts(netlist)
     if cell not in subckts:
         raise KitCellError(f"{cell} is not in {netlist}")
@@ -151,10 +167,14 @@ def convert(cell, netlist=KIT_NETLIST, junctions=True, resistor_floor=None):
     visit(cell, [])
     blocks = []
     for name in order:
-        blocks.append("\n".join(convert_line(line, junctions, resistor_floor) for line in subckts[name]))
+        blocks.append("\n".join(convert_line(line, junctions, resistor_floor, junction_scale, perimeters)
+                                for line in subckts[name]))
     title = f"* {cell} from {Path(netlist).name}, M lines as N instances"
     if junctions:
-        title += f", junctions of {JUNCTION_AREA_PER_FIN:g} m2 and {JUNCTION_PERIMETER_PER_FIN:g} m a fin"
+        perimeter = JUNCTION_PERIMETER_PER_FIN * (junction_scale if perimeters else 1.0)
+        title += f", junctions of {JUNCTION_AREA_PER_FIN * junction_scale:g} m2 and {perimeter:g} m a fin"
+        if junction_scale != 1.0:
+            title += f" ({'areas and perimeters' if perimeters else 'areas alone'} x{junction_scale:g})"
     if resistor_floor is not None:
         title += f", resistors below {resistor_floor:g} ohm raised to it"
     return title + "\n" + "\n\n".join(blocks) + "\n"
@@ -167,9 +187,13 @@ def main():
     parser.add_argument("--netlist", type=Path, default=KIT_NETLIST)
     parser.add_argument("--bare", action="store_true", help="no junction areas, as the kit has it")
     parser.add_argument("--resistor-floor", type=float, help="raise smaller resistors to this, ohm")
+    parser.add_argument("--junction-scale", default="1",
+                        help="factor on the junction estimate per fin, areas and perimeters (default 1)")
+    parser.add_argument("--areas-only", action="store_true", help="the junction scale leaves the perimeters")
     args = parser.parse_args()
     try:
-        text = convert(args.cell, args.netlist, junctions=not args.bare, resistor_floor=args.resistor_floor)
+        text = convert(args.cell, args.netlist, junctions=not args.bare, resistor_floor=args.resistor_floor,
+                       junction_scale=args.junction_scale, perimeters=not args.areas_only)
     except KitCellError as error:
         sys.exit(f"kitcell: {error}")
     if args.output:
