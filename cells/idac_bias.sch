@@ -43,7 +43,6 @@ C {lab_pin.sym} 820 70 0 1 {name=l29 lab=low_a}
 C {lab_pin.sym} 780 100 0 0 {name=l30 lab=gate0}
 C {lab_pin.sym} 820 130 0 1 {name=l31 lab=src_a0}
 C {lab_pin.sym} 820 100 0 1 {name=l32 lab=vss}
-T {LSB: 47.6 uA} 890 90 0 0 0.2 0.2 {}
 C {nfet.sym} 800 220 0 0 {name=N6 model=nmos_lvt nfin=24 m=1}
 C {lab_pin.sym} 820 190 0 1 {name=l33 lab=src_a0}
 C {lab_pin.sym} 780 220 0 0 {name=l34 lab=gate0}
@@ -60,7 +59,7 @@ C {lab_pin.sym} 980 220 0 0 {name=l42 lab=gate0}
 C {lab_pin.sym} 1020 250 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 220 0 1 {name=l44 lab=vss}
 C {nfet.sym} 800 -60 0 0 {name=N9 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 820 -90 0 1 {name=l45 lab=iref}
+C {lab_pin.sym} 820 -90 0 1 {name=l45 lab=bgate}
 C {lab_pin.sym} 780 -60 0 0 {name=l46 lab=bias0}
 C {lab_pin.sym} 820 -30 0 1 {name=l47 lab=gate0}
 C {lab_pin.sym} 820 -60 0 1 {name=l48 lab=vss}
@@ -99,12 +98,12 @@ C {lab_pin.sym} 1520 190 0 1 {name=l73 lab=src_b1}
 C {lab_pin.sym} 1480 220 0 0 {name=l74 lab=gate1}
 C {lab_pin.sym} 1520 250 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1520 220 0 1 {name=l76 lab=vss}
-C {nfet.sym} 1300 -60 0 0 {name=N17 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 1320 -90 0 1 {name=l77 lab=iref}
+C {nfet.sym} 1300 -60 0 0 {name=N17 model=nmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 1320 -90 0 1 {name=l77 lab=bgate}
 C {lab_pin.sym} 1280 -60 0 0 {name=l78 lab=bias1}
 C {lab_pin.sym} 1320 -30 0 1 {name=l79 lab=gate1}
 C {lab_pin.sym} 1320 -60 0 1 {name=l80 lab=vss}
-C {nfet.sym} 1500 -60 0 0 {name=N18 model=nmos_lvt nfin=1 m=1}
+C {nfet.sym} 1500 -60 0 0 {name=N18 model=nmos_lvt nfin=2 m=1}
 C {lab_pin.sym} 1520 -90 0 1 {name=l81 lab=gate1}
 C {lab_pin.sym} 1480 -60 0 0 {name=l82 lab=bias_n1}
 C {lab_pin.sym} 1520 -30 0 1 {name=l83 lab=vss}
@@ -139,12 +138,12 @@ C {lab_pin.sym} 2020 190 0 1 {name=l105 lab=src_b2}
 C {lab_pin.sym} 1980 220 0 0 {name=l106 lab=gate2}
 C {lab_pin.sym} 2020 250 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 2020 220 0 1 {name=l108 lab=vss}
-C {nfet.sym} 1800 -60 0 0 {name=N25 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 1820 -90 0 1 {name=l109 lab=iref}
+C {nfet.sym} 1800 -60 0 0 {name=N25 model=nmos_lvt nfin=4 m=1}
+C {lab_pin.sym} 1820 -90 0 1 {name=l109 lab=bgate}
 C {lab_pin.sym} 1780 -60 0 0 {name=l110 lab=bias2}
 C {lab_pin.sym} 1820 -30 0 1 {name=l111 lab=gate2}
 C {lab_pin.sym} 1820 -60 0 1 {name=l112 lab=vss}
-C {nfet.sym} 2000 -60 0 0 {name=N26 model=nmos_lvt nfin=1 m=1}
+C {nfet.sym} 2000 -60 0 0 {name=N26 model=nmos_lvt nfin=4 m=1}
 C {lab_pin.sym} 2020 -90 0 1 {name=l113 lab=gate2}
 C {lab_pin.sym} 1980 -60 0 0 {name=l114 lab=bias_n2}
 C {lab_pin.sym} 2020 -30 0 1 {name=l115 lab=vss}
@@ -179,12 +178,12 @@ C {lab_pin.sym} 2520 190 0 1 {name=l137 lab=src_b3}
 C {lab_pin.sym} 2480 220 0 0 {name=l138 lab=gate3}
 C {lab_pin.sym} 2520 250 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 2520 220 0 1 {name=l140 lab=vss}
-C {nfet.sym} 2300 -60 0 0 {name=N33 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 2320 -90 0 1 {name=l141 lab=iref}
+C {nfet.sym} 2300 -60 0 0 {name=N33 model=nmos_lvt nfin=8 m=1}
+C {lab_pin.sym} 2320 -90 0 1 {name=l141 lab=bgate}
 C {lab_pin.sym} 2280 -60 0 0 {name=l142 lab=bias3}
 C {lab_pin.sym} 2320 -30 0 1 {name=l143 lab=gate3}
 C {lab_pin.sym} 2320 -60 0 1 {name=l144 lab=vss}
-C {nfet.sym} 2500 -60 0 0 {name=N34 model=nmos_lvt nfin=1 m=1}
+C {nfet.sym} 2500 -60 0 0 {name=N34 model=nmos_lvt nfin=8 m=1}
 C {lab_pin.sym} 2520 -90 0 1 {name=l145 lab=gate3}
 C {lab_pin.sym} 2480 -60 0 0 {name=l146 lab=bias_n3}
 C {lab_pin.sym} 2520 -30 0 1 {name=l147 lab=vss}
@@ -219,12 +218,12 @@ C {lab_pin.sym} 3020 190 0 1 {name=l169 lab=src_b4}
 C {lab_pin.sym} 2980 220 0 0 {name=l170 lab=gate4}
 C {lab_pin.sym} 3020 250 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 3020 220 0 1 {name=l172 lab=vss}
-C {nfet.sym} 2800 -60 0 0 {name=N41 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 2820 -90 0 1 {name=l173 lab=iref}
+C {nfet.sym} 2800 -60 0 0 {name=N41 model=nmos_lvt nfin=16 m=1}
+C {lab_pin.sym} 2820 -90 0 1 {name=l173 lab=bgate}
 C {lab_pin.sym} 2780 -60 0 0 {name=l174 lab=bias4}
 C {lab_pin.sym} 2820 -30 0 1 {name=l175 lab=gate4}
 C {lab_pin.sym} 2820 -60 0 1 {name=l176 lab=vss}
-C {nfet.sym} 3000 -60 0 0 {name=N42 model=nmos_lvt nfin=1 m=1}
+C {nfet.sym} 3000 -60 0 0 {name=N42 model=nmos_lvt nfin=16 m=1}
 C {lab_pin.sym} 3020 -90 0 1 {name=l177 lab=gate4}
 C {lab_pin.sym} 2980 -60 0 0 {name=l178 lab=bias_n4}
 C {lab_pin.sym} 3020 -30 0 1 {name=l179 lab=vss}
@@ -259,12 +258,12 @@ C {lab_pin.sym} 3520 190 0 1 {name=l201 lab=src_b5}
 C {lab_pin.sym} 3480 220 0 0 {name=l202 lab=gate5}
 C {lab_pin.sym} 3520 250 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 3520 220 0 1 {name=l204 lab=vss}
-C {nfet.sym} 3300 -60 0 0 {name=N49 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 3320 -90 0 1 {name=l205 lab=iref}
+C {nfet.sym} 3300 -60 0 0 {name=N49 model=nmos_lvt nfin=32 m=1}
+C {lab_pin.sym} 3320 -90 0 1 {name=l205 lab=bgate}
 C {lab_pin.sym} 3280 -60 0 0 {name=l206 lab=bias5}
 C {lab_pin.sym} 3320 -30 0 1 {name=l207 lab=gate5}
 C {lab_pin.sym} 3320 -60 0 1 {name=l208 lab=vss}
-C {nfet.sym} 3500 -60 0 0 {name=N50 model=nmos_lvt nfin=1 m=1}
+C {nfet.sym} 3500 -60 0 0 {name=N50 model=nmos_lvt nfin=32 m=1}
 C {lab_pin.sym} 3520 -90 0 1 {name=l209 lab=gate5}
 C {lab_pin.sym} 3480 -60 0 0 {name=l210 lab=bias_n5}
 C {lab_pin.sym} 3520 -30 0 1 {name=l211 lab=vss}
@@ -279,24 +278,74 @@ C {lab_pin.sym} 3320 -310 0 1 {name=l217 lab=bias_n5}
 C {lab_pin.sym} 3280 -280 0 0 {name=l218 lab=bias5}
 C {lab_pin.sym} 3320 -250 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 3320 -280 0 1 {name=l220 lab=vss}
+T {LSB leg, 2 x 24 lvt fins a side: 47.6 uA at the density of the iref diode} 890 90 0 0 0.2 0.2 {}
+T {pass and pull-down, 1 fin per LSB: every leg gate charges in about 0.1 ns, so bgate sees the step at once and not as a 2 ns drain} 890 -70 0 0 0.2 0.2 {}
 C {nfet.sym} 3800 100 0 0 {name=N53 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 3820 70 0 1 {name=lka1 lab=low_a}
-C {lab_pin.sym} 3780 100 0 0 {name=lka2 lab=iref}
-C {lab_pin.sym} 3820 130 0 1 {name=lka3 lab=bleed_a}
-C {lab_pin.sym} 3820 100 0 1 {name=lka4 lab=vss}
+C {lab_pin.sym} 3820 70 0 1 {name=l221 lab=low_a}
+C {lab_pin.sym} 3780 100 0 0 {name=l222 lab=iref}
+C {lab_pin.sym} 3820 130 0 1 {name=l223 lab=bleed_a}
+C {lab_pin.sym} 3820 100 0 1 {name=l224 lab=vss}
 C {nfet.sym} 3800 220 0 0 {name=N54 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 3820 190 0 1 {name=lka5 lab=bleed_a}
-C {lab_pin.sym} 3780 220 0 0 {name=lka6 lab=iref}
-C {lab_pin.sym} 3820 250 0 1 {name=lka7 lab=vss}
-C {lab_pin.sym} 3820 220 0 1 {name=lka8 lab=vss}
+C {lab_pin.sym} 3820 190 0 1 {name=l225 lab=bleed_a}
+C {lab_pin.sym} 3780 220 0 0 {name=l226 lab=iref}
+C {lab_pin.sym} 3820 250 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 3820 220 0 1 {name=l228 lab=vss}
 C {nfet.sym} 4000 100 0 0 {name=N55 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 4020 70 0 1 {name=lkb1 lab=low_b}
-C {lab_pin.sym} 3980 100 0 0 {name=lkb2 lab=iref}
-C {lab_pin.sym} 4020 130 0 1 {name=lkb3 lab=bleed_b}
-C {lab_pin.sym} 4020 100 0 1 {name=lkb4 lab=vss}
+C {lab_pin.sym} 4020 70 0 1 {name=l229 lab=low_b}
+C {lab_pin.sym} 3980 100 0 0 {name=l230 lab=iref}
+C {lab_pin.sym} 4020 130 0 1 {name=l231 lab=bleed_b}
+C {lab_pin.sym} 4020 100 0 1 {name=l232 lab=vss}
 C {nfet.sym} 4000 220 0 0 {name=N56 model=nmos_lvt nfin=1 m=1}
-C {lab_pin.sym} 4020 190 0 1 {name=lkb5 lab=bleed_b}
-C {lab_pin.sym} 3980 220 0 0 {name=lkb6 lab=iref}
-C {lab_pin.sym} 4020 250 0 1 {name=lkb7 lab=vss}
-C {lab_pin.sym} 4020 220 0 1 {name=lkb8 lab=vss}
+C {lab_pin.sym} 4020 190 0 1 {name=l233 lab=bleed_b}
+C {lab_pin.sym} 3980 220 0 0 {name=l234 lab=iref}
+C {lab_pin.sym} 4020 250 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 4020 220 0 1 {name=l236 lab=vss}
 T {2 uA bleed: the cascode stack never floats at code 0} 3890 90 0 0 0.2 0.2 {}
+C {nfet.sym} 0 500 0 0 {name=N57 model=nmos_lvt nfin=2 m=5}
+C {lab_pin.sym} 20 470 0 1 {name=l237 lab=bref}
+C {lab_pin.sym} -20 500 0 0 {name=l238 lab=iref}
+C {lab_pin.sym} 20 530 0 1 {name=l239 lab=bref_low}
+C {lab_pin.sym} 20 500 0 1 {name=l240 lab=vss}
+C {nfet.sym} 0 620 0 0 {name=N58 model=nmos_lvt nfin=2 m=5}
+C {lab_pin.sym} 20 590 0 1 {name=l241 lab=bref_low}
+C {lab_pin.sym} -20 620 0 0 {name=l242 lab=iref}
+C {lab_pin.sym} 20 650 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 20 620 0 1 {name=l244 lab=vss}
+T {20 uA copy of iref, 10 fins against the diode's 50: the only load on iref, and a fixed one} 90 490 0 0 0.2 0.2 {}
+C {pfet.sym} 400 380 0 0 {name=N59 model=pmos_lvt nfin=2 m=10}
+C {lab_pin.sym} 420 350 0 1 {name=l245 lab=bref_mid}
+C {lab_pin.sym} 380 380 0 0 {name=l246 lab=bref}
+C {lab_pin.sym} 420 410 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 420 380 0 1 {name=l248 lab=vdd}
+C {pfet.sym} 400 500 0 0 {name=N60 model=pmos_lvt nfin=2 m=10}
+C {lab_pin.sym} 420 470 0 1 {name=l249 lab=bref}
+C {lab_pin.sym} 380 500 0 0 {name=l250 lab=bref}
+C {lab_pin.sym} 420 530 0 1 {name=l251 lab=bref_mid}
+C {lab_pin.sym} 420 500 0 1 {name=l252 lab=vdd}
+T {stacked pmos diode, 2 uA for each 2-fin pair, as in the modulation DAC} 490 370 0 0 0.2 0.2 {}
+C {pfet.sym} 800 380 0 0 {name=N61 model=pmos_lvt nfin=2 m=185}
+C {lab_pin.sym} 820 350 0 1 {name=l253 lab=bgate_mid}
+C {lab_pin.sym} 780 380 0 0 {name=l254 lab=bref}
+C {lab_pin.sym} 820 410 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 820 380 0 1 {name=l256 lab=vdd}
+C {pfet.sym} 800 500 0 0 {name=N62 model=pmos_lvt nfin=2 m=185}
+C {lab_pin.sym} 820 470 0 1 {name=l257 lab=bgate}
+C {lab_pin.sym} 780 500 0 0 {name=l258 lab=bref}
+C {lab_pin.sym} 820 530 0 1 {name=l259 lab=bgate_mid}
+C {lab_pin.sym} 820 500 0 1 {name=l260 lab=vdd}
+T {18.5:1 pmos mirror: 370 uA into the gate diode} 890 370 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 500 0 0 {name=N63 model=nmos_lvt nfin=24 m=8}
+C {lab_pin.sym} 1320 470 0 1 {name=l261 lab=bgate}
+C {lab_pin.sym} 1280 500 0 0 {name=l262 lab=bgate}
+C {lab_pin.sym} 1320 530 0 1 {name=l263 lab=bgate_low}
+C {lab_pin.sym} 1320 500 0 1 {name=l264 lab=vss}
+C {nfet.sym} 1300 620 0 0 {name=N64 model=nmos_lvt nfin=24 m=8}
+C {lab_pin.sym} 1320 590 0 1 {name=l265 lab=bgate_low}
+C {lab_pin.sym} 1280 620 0 0 {name=l266 lab=bgate}
+C {lab_pin.sym} 1320 650 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 1320 620 0 1 {name=l268 lab=vss}
+T {gate diode, 8 LSB legs stacked like the legs: it refills a switched leg gate in a few 100 ps and iref never sees it} 1390 490 0 0 0.2 0.2 {}
+C {cap.sym} 1800 560 0 0 {name=C1 value=1p}
+C {lab_pin.sym} 1800 530 0 1 {name=l269 lab=bgate}
+C {lab_pin.sym} 1800 590 0 1 {name=l270 lab=vss}
+T {1 pF holds bgate to about 12% when the 32-LSB leg switches on, so legs already on dip briefly} 1890 550 0 0 0.2 0.2 {}
