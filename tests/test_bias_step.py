@@ -1,0 +1,62 @@
+"""The bias step bench's code sources and the reading of its transfer run."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import bias_step  # noqa: E402
+from pavdrive.bench import BenchError  # noqa: E402
+
+
+def transfer_log(codes=range(64), lsb=47.6e-6, pads=(0.35, 1.35)):
+    lines = ["Circuit: pavdrive bias DAC transfer"]
+    for code in codes:
+        current = 2e-6 + lsb * code
+        lines.append(f"code {code} a {current:e} b {current * 0.999:e} vdd {1e-3 + current:e} iref 3.25e-01")
+    lines += [f"pads {volts} a {2.9e-3 + volts * 1e-4:e}" for volts in pads]
+    return "\n".join(lines) + "\n"
+
+
+def test_code_pwl_ramps_each_change_over_the_code_edge():
+    text = bias_step.code_pwl([(0.0, 0), (1e-9, 1), (2e-9, 1), (4.5e-9, 0)], 0.7)
+    assert text == "PWL(0 0 9.75e-10 0 1.025e-09 0.7 4.475e-09 0.7 4.525e-09 0)"
+
+
+def test_code_sources_split_the_code_into_bits():
+    lines = bias_step.code_sources("bias", [(0.0, 13), (1e-9, 32)], 0.7)
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    assert sources["Vcode_bias0"].endswith("PWL(0 0.7 9.75e-10 0.7 1.025e-09 0)")
+    assert sources["Vcode_bias1"].endswith("PWL(0 0)")
+    assert sources["Vcode_bias5"].endswith("PWL(0 0 9.75e-10 0 1.025e-09 0.7)")
+    assert sum(line.startswith("Rcode_bias") for line in lines) == 6
+
+
+def test_transfer_log_is_read_in_code_order():
+    table, edges = bias_step.read_transfer(transfer_log())
+    assert table.shape == (64, 4)
+    assert table[63, 0] == pytest.approx(2e-6 + 63 * 47.6e-6)
+    assert table[10, 1] == pytest.approx((2e-6 + 10 * 47.6e-6) * 0.999)
+    assert edges == pytest.approx({0.35: 2.935e-3, 1.35: 3.035e-3})
+
+
+def test_a_transfer_log_with_a_missing_code_fails():
+    with pytest.raises(BenchError):
+        bias_step.read_transfer(transfer_log(codes=[code for code in range(64) if code != 40]))
+
+
+def test_a_transfer_log_without_a_pad_edge_fails():
+    with pytest.raises(BenchError):
+        bias_step.read_transfer(transfer_log(pads=(0.35,)))
+
+
+def test_a_transfer_log_with_a_garbled_value_fails():
+    with pytest.raises(BenchError):
+        bias_step.read_transfer(transfer_log().replace("vdd 1.", "vdd garbage1.", 1))
+    with pytest.raises(BenchError):
+        bias_step.read_transfer(transfer_log().replace("code 7 a 3", "code 7 a nan3", 1))
+    with pytest.raises(BenchError):
+        bias_step.read_transfer(transfer_log().replace("pads 1.35 a 3", "pads 1.35 a -nan", 1))
