@@ -103,6 +103,22 @@ def test_excursion_of_a_step_that_first_goes_the_wrong_way():
     assert excursion(grid, over, before, after) == pytest.approx(over.max() - 8.4e-3)
 
 
+def test_recovery_back_into_the_range_of_the_held_runs():
+    grid = np.arange(0, 4e-9, 1e-12)
+    before = np.full(grid.size, 11.0e-3)
+    after = np.full(grid.size, 10.5e-3)
+    run = after - 700e-6 * np.exp(-grid / 0.5e-9)
+    worst, recovery = excursion(grid, run, before, after, 55e-6)
+    assert worst == pytest.approx(-700e-6)
+    assert recovery == pytest.approx(0.5e-9 * math.log(700 / 55), rel=1e-3)
+    assert excursion(grid, run, after, before, 55e-6) == pytest.approx((-700e-6, recovery), rel=1e-6)
+    assert excursion(grid, -run, -before, -after, 55e-6) == pytest.approx((700e-6, recovery), rel=1e-6)
+    inside = before - 0.5e-3 * (1 - np.exp(-grid / 0.5e-9))
+    assert excursion(grid, inside, before, after, 55e-6) == (0, 0)
+    with pytest.raises(MeasureError):
+        excursion(grid[:500], run[:500] - 1e-3, before[:500], after[:500], 55e-6)
+
+
 def test_transfer_of_a_straight_dac():
     figures = transfer(47.6e-6 * np.arange(64) + 2e-6)
     assert figures["lsb"] == pytest.approx(47.6e-6)

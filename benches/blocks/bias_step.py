@@ -30,10 +30,9 @@ PAIRS = ((13, 32), (0, 62))
 FIRST_STEP = 1e-9
 WINDOW = 3.5e-9
 
-# Bands of the recovery times: 0.5% of the 11 mA modulation current, and 1% of the 2.0 mA eye
-# at the laser.
+# The modulation current recovers to 0.5% of its 11 mA, the laser settles to 1/32 of its step.
 MOD_BAND = 55e-6
-LASER_BAND = 20e-6
+LASER_FRACTION = 1 / 32
 
 GROUPS = {"main": 17, "8": 8, "4": 4, "2": 2, "1": 1}
 LASER = "i(v.xfar.xlaser.vjunc)"
@@ -131,8 +130,12 @@ def step_deck(setup, events, stop, saves, options):
     return "\n".join(lines)
 
 
-def run_steps(setup, first, second):
-    """A run stepping first to second and back, and one held at each code, with the same data."""
+def run_steps(setup, first, second, reuse=False):
+    """A run stepping first to second and back, and one held at each code, with the same data.
+
+    With reuse, a run whose deck on disk is the one that this bench writes is read from its raw
+    file and not simulated again.
+    """
     turn = FIRST_STEP + WINDOW
     stop = turn + WINDOW
     tails = tail_vectors()
@@ -144,10 +147,14 @@ def run_steps(setup, first, second):
     for label, events in schedules.items():
         deck = setup.folder / f"step_{first}_{second}_{label}.sp"
         raw_path = deck.with_suffix(".raw")
-        _, seconds = simulate.run_settings(
-            deck, lambda options, events=events: step_deck(setup, events, stop, saves, options),
-            raw_path, f"{label} run of {first} and {second}")
-        cpu += seconds
+        texts = [step_deck(setup, events, stop, saves, options) for options in simulate.SOLVER_SETTINGS]
+        if reuse and raw_path.is_file() and deck.is_file() and deck.read_text() in texts:
+            print(f"information: {label} run of {first} and {second} read again from {raw_path}")
+        else:
+            _, seconds = simulate.run_settings(
+                deck, lambda options, events=events: step_deck(setup, events, stop, saves, options),
+                raw_path, f"{label} run of {first} and {second}")
+            cpu += seconds
         raw = measure_raw.read(raw_path, names=names)
         if raw.time[-1] < stop * 0.999:
             raise BenchError(f"the {label} run stopped at {raw.time[-1]:.4g} s of {stop:.4g} s")
@@ -164,20 +171,25 @@ def step_figures(waves, start, stop, before, after):
         return smoothed(wave["time"], wave[name], UI, start, stop, GRID)
 
     grid, modulation = on_grid("step", "modulation")
-    _, modulation_held = on_grid(after, "modulation")
+    _, modulation_before = on_grid(before, "modulation")
+    _, modulation_after = on_grid(after, "modulation")
+    mod_excursion, mod_recovery = excursion(grid, modulation, modulation_before, modulation_after, MOD_BAND)
     _, laser = on_grid("step", "laser")
     _, laser_before = on_grid(before, "laser")
     _, laser_after = on_grid(after, "laser")
-    _, iref = on_grid("step", "iref")
-    _, iref_held = on_grid(after, "iref")
-    mod_peak, mod_when, mod_recovery = disturbance(grid, modulation, modulation_held, MOD_BAND)
-    _, _, laser_settle = disturbance(grid, laser, laser_after, LASER_BAND)
-    return {"mod_peak_ua": mod_peak * 1e6, "mod_peak_at_ns": mod_when * 1e9,
-            "mod_recovery_ns": mod_recovery * 1e9,
-            "laser_excursion_ua": excursion(grid, laser, laser_before, laser_after) * 1e6,
-            "laser_settle_ns": laser_settle * 1e9,
-            "iref_dip_mv": float(np.min(iref - iref_held)) * 1e3,
-            "mod_held_ma": float(np.mean(modulation_held)) * 1e3}
+    laser_step = abs(float(np.mean(laser_after - laser_before)))
+    _, _, laser_settle = disturbance(grid, laser, laser_after, laser_step * LASER_FRACTION)
+    figures = {"mod_excursion_ua": mod_excursion * 1e6, "mod_recovery_ns": mod_recovery * 1e9,
+               "laser_excursion_ua": excursion(grid, laser, laser_before, laser_after) * 1e6,
+               "laser_settle_ns": laser_settle * 1e9}
+    for name in ("iref", "vtail"):
+        _, run = on_grid("step", name)
+        _, held_before = on_grid(before, name)
+        _, held_after = on_grid(after, name)
+        figures[f"{name}_excursion_mv"] = excursion(grid, run, held_before, held_after) * 1e3
+    figures["mod_held_ma"] = (float(np.mean(modulation_before)) * 1e3, float(np.mean(modulation_after)) * 1e3)
+    figures["laser_step_ma"] = laser_step * 1e3
+    return figures
 
 
 def arguments():
@@ -187,6 +199,8 @@ def arguments():
     parser.add_argument("--cells", type=Path, help="folder of cell netlists (default build/cells)")
     parser.add_argument("--outdir", type=Path, help="run folder")
     parser.add_argument("--transfer-only", action="store_true", help="the code transfer without the steps")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read a step run again from its raw file when its deck is unchanged")
     return parser.parse_args()
 
 
@@ -216,13 +230,14 @@ def main():
 
     if not args.transfer_only:
         for first, second in PAIRS:
-            waves, (up, down, stop), seconds = run_steps(setup, first, second)
+            waves, (up, down, stop), seconds = run_steps(setup, first, second, args.reuse)
             cpu += seconds
             for start, end, before, after, name in ((up, down, "first", "second", f"step_{first}_{second}"),
                                                     (down, stop, "second", "first", f"step_{second}_{first}")):
                 result = step_figures(waves, start, end, before, after)
-                print(f"information: {name} with the modulation current at {result.pop('mod_held_ma'):.3f} mA,"
-                      f" peak {result.pop('mod_peak_at_ns'):.3f} ns after the step")
+                held = result.pop("mod_held_ma")
+                print(f"information: {name}, modulation current {held[0]:.3f} mA held before and"
+                      f" {held[1]:.3f} mA held after, laser step {result.pop('laser_step_ma'):.3f} mA")
                 for key, value in result.items():
                     print(f"{name}_{key} = {value:.4f}")
     print(f"information: {cpu:.0f} CPU seconds")

@@ -53,20 +53,24 @@ def disturbance(grid, run, held, band):
     return float(deviation[worst]), float(grid[worst] - grid[0]), recovery
 
 
-def excursion(grid, run, held_before, held_after):
-    """Largest distance of run outside the band between the runs held at the two codes.
+def excursion(grid, run, held_before, held_after, band=None):
+    """Largest distance of run outside the range between the runs held at the two codes.
 
     A clean step moves from one held run to the other and never leaves the range between them.
-    The sign says whether the run went above (positive) or below (negative) that range.
+    The sign says whether the run went above (positive) or below (negative) that range. With a
+    band, the time from the first grid point until the run stays within band of the range comes
+    second (0 when it never leaves it, an error when it is still outside at the end).
     """
     grid, run, held_before, held_after = checked(grid, run, held_before, held_after)
     low = np.minimum(held_before, held_after)
     high = np.maximum(held_before, held_after)
     above = np.maximum(run - high, 0.0)
     below = np.maximum(low - run, 0.0)
-    if above.max() >= below.max():
-        return float(above.max())
-    return float(-below.max())
+    worst = float(above.max()) if above.max() >= below.max() else float(-below.max())
+    if band is None:
+        return worst
+    outside = np.maximum(above, below)
+    return worst, disturbance(grid, outside, np.zeros(grid.size), band)[2]
 
 
 def transfer(currents):
