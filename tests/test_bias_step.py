@@ -60,3 +60,14 @@ def test_a_transfer_log_with_a_garbled_value_fails():
         bias_step.read_transfer(transfer_log().replace("code 7 a 3", "code 7 a nan3", 1))
     with pytest.raises(BenchError):
         bias_step.read_transfer(transfer_log().replace("pads 1.35 a 3", "pads 1.35 a -nan", 1))
+
+
+def test_code_pairs_are_read_in_order():
+    assert bias_step.pairs("13,32/0,62") == ((13, 32), (0, 62))
+    assert bias_step.pairs("32,13") == ((32, 13),)
+
+
+def test_garbled_code_pairs_fail():
+    for text in ("13", "13,32,40", "13,64", "13,13", "a,b", "13,32/"):
+        with pytest.raises(Exception):
+            bias_step.pairs(text)

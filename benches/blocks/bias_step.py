@@ -130,14 +130,14 @@ def step_deck(setup, events, stop, saves, options):
     return "\n".join(lines)
 
 
-def run_steps(setup, first, second, reuse=False):
+def run_steps(setup, first, second, window, reuse=False):
     """A run stepping first to second and back, and one held at each code, with the same data.
 
     With reuse, a run whose deck on disk is the one that this bench writes is read from its raw
     file and not simulated again.
     """
-    turn = FIRST_STEP + WINDOW
-    stop = turn + WINDOW
+    turn = FIRST_STEP + window
+    stop = turn + window
     tails = tail_vectors()
     saves = [LASER, "v(iref)", "v(xout.vtail)"] + list(tails)
     names = [LASER, "v(iref)", "v(xout.vtail)"] + [f"i({name})" for name in tails]
@@ -192,6 +192,17 @@ def step_figures(waves, start, stop, before, after):
     return figures
 
 
+def pairs(text):
+    try:
+        found = tuple(tuple(int(code) for code in pair.split(",")) for pair in text.split("/"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a list of code pairs like 13,32/0,62") from None
+    if not found or any(len(pair) != 2 or pair[0] == pair[1] or not all(0 <= code < 64 for code in pair)
+                        for pair in found):
+        raise argparse.ArgumentTypeError(f"{text} is not a list of code pairs like 13,32/0,62")
+    return found
+
+
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(simulate.CORNERS),
@@ -199,6 +210,8 @@ def arguments():
     parser.add_argument("--cells", type=Path, help="folder of cell netlists (default build/cells)")
     parser.add_argument("--outdir", type=Path, help="run folder")
     parser.add_argument("--transfer-only", action="store_true", help="the code transfer without the steps")
+    parser.add_argument("--window", type=float, default=WINDOW, help="time after each step, s")
+    parser.add_argument("--pairs", type=pairs, default=PAIRS, help="code pairs to step, as 13,32/0,62")
     parser.add_argument("--reuse", action="store_true",
                         help="read a step run again from its raw file when its deck is unchanged")
     return parser.parse_args()
@@ -229,8 +242,8 @@ def main():
     print(f"dac_vdd_code0_ua = {table[0, 2] * 1e6:.2f}")
 
     if not args.transfer_only:
-        for first, second in PAIRS:
-            waves, (up, down, stop), seconds = run_steps(setup, first, second, args.reuse)
+        for first, second in args.pairs:
+            waves, (up, down, stop), seconds = run_steps(setup, first, second, args.window, args.reuse)
             cpu += seconds
             for start, end, before, after, name in ((up, down, "first", "second", f"step_{first}_{second}"),
                                                     (down, stop, "second", "first", f"step_{second}_{first}")):
