@@ -278,8 +278,9 @@ C {lab_pin.sym} 3320 -310 0 1 {name=l217 lab=bias_n5}
 C {lab_pin.sym} 3280 -280 0 0 {name=l218 lab=bias5}
 C {lab_pin.sym} 3320 -250 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 3320 -280 0 1 {name=l220 lab=vss}
-T {LSB leg, 2 x 24 lvt fins a side: 47.6 uA at the density of the iref diode} 890 90 0 0 0.2 0.2 {}
-T {pass and pull-down, 1 fin per LSB: every leg gate charges in about 0.1 ns, so bgate sees the step at once and not as a 2 ns drain} 890 -70 0 0 0.2 0.2 {}
+T {LSB leg, 24 lvt fins stacked two high on each side: 47.6 uA at the gate diode's density} 890 90 0 0 0.2 0.2 {}
+T {pass and pull-down, 1 fin per LSB: every leg's gates charge or discharge in about 0.1 ns} 890 -70 0 0 0.2 0.2 {}
+T {1-fin inverter for each bit: it only drives the pull-down's gate, at most 32 fins} 890 -410 0 0 0.2 0.2 {}
 C {nfet.sym} 3800 100 0 0 {name=N53 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 3820 70 0 1 {name=l221 lab=low_a}
 C {lab_pin.sym} 3780 100 0 0 {name=l222 lab=iref}
@@ -311,7 +312,7 @@ C {lab_pin.sym} 20 590 0 1 {name=l241 lab=bref_low}
 C {lab_pin.sym} -20 620 0 0 {name=l242 lab=iref}
 C {lab_pin.sym} 20 650 0 1 {name=l243 lab=vss}
 C {lab_pin.sym} 20 620 0 1 {name=l244 lab=vss}
-T {20 uA copy of iref, 10 fins against the diode's 50: the only load on iref, and a fixed one} 90 490 0 0 0.2 0.2 {}
+T {20 uA copy of iref, 10 fins against the reference diode's 50: its gate never moves, so a code step leaves iref alone} 90 490 0 0 0.2 0.2 {}
 C {pfet.sym} 400 380 0 0 {name=N59 model=pmos_lvt nfin=2 m=10}
 C {lab_pin.sym} 420 350 0 1 {name=l245 lab=bref_mid}
 C {lab_pin.sym} 380 380 0 0 {name=l246 lab=bref}
@@ -344,8 +345,8 @@ C {lab_pin.sym} 1320 590 0 1 {name=l265 lab=bgate_low}
 C {lab_pin.sym} 1280 620 0 0 {name=l266 lab=bgate}
 C {lab_pin.sym} 1320 650 0 1 {name=l267 lab=vss}
 C {lab_pin.sym} 1320 620 0 1 {name=l268 lab=vss}
-T {gate diode, 8 LSB legs stacked like the legs: it refills a switched leg gate in a few 100 ps and iref never sees it} 1390 490 0 0 0.2 0.2 {}
+T {gate diode, 8 LSB legs stacked like the legs: 370 uA refills the 32-LSB leg's gates (about 40 fC) in about 0.1 ns} 1390 490 0 0 0.2 0.2 {}
 C {cap.sym} 1800 560 0 0 {name=C1 value=1p}
 C {lab_pin.sym} 1800 530 0 1 {name=l269 lab=bgate}
 C {lab_pin.sym} 1800 590 0 1 {name=l270 lab=vss}
-T {1 pF holds bgate to about 12% when the 32-LSB leg switches on, so legs already on dip briefly} 1890 550 0 0 0.2 0.2 {}
+T {1 pF against about 140 fF of the 32-LSB leg's gates: bgate dips about 12% when that leg switches on} 1890 550 0 0 0.2 0.2 {}
