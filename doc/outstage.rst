@@ -123,12 +123,284 @@ with a time constant of about 7 ns, so the lane's first 10 ns of bits ran with s
 tails. At 400 µA the time constant is about 0.4 ns and ``vbias`` is 0.35% low at 3.5 ns. The
 extra 380 µA costs 0.25 mW from VDD at slow.
 
-The bias DAC (``idac_bias``) sinks 0 to 3 mA from each pad (47.6 µA LSB) through two cascodes: a
-256-fin slvt device gated by ``vcasc`` on the pad and a 256-fin lvt device gated by VDD below it.
-A 2 µA bleed under each pair keeps the stack biased at code 0, where no leg conducts, so its
-middle nodes never float. The logic derives the bias code from the modulation code, and at full
-modulation the bias code is 0, so the pad cascode mostly idles and is sized as small as its
+Bias DAC
+--------
+
+The bias DAC (``idac_bias``) sinks 0 to 3 mA from each pad in 6 bits (47.6 µA LSB) through two
+cascodes: a 256-fin slvt device gated by ``vcasc`` on the pad and a 256-fin lvt device gated by VDD
+below it. A 2 µA bleed under each pair keeps the stack biased at code 0, where no leg conducts, so
+its middle nodes never float. The logic derives the bias code from the modulation code, and at
+full modulation the bias code is 0, so the pad cascode mostly idles and is sized as small as its
 stress at code 63 allows.
+
+Each bit has one binary leg on each side, a stack of two lvt devices with 24 fins per LSB, and
+switches it at the gate. While the bit is high a pass device joins the leg's gates to the DAC's
+own gate node ``bgate``, and while it is low a pull-down holds them at ground. Both are one fin per
+LSB (32 fins in bit 5), so every leg's gates charge or discharge in about 0.1 ns. ``bgate`` is a
+diode of 8 LSB legs (192 lvt fins, stacked two high like the legs), fed 370 µA by an 18.5:1 pmos
+mirror from a 20 µA copy of ``iref``, with 1 pF on it. The copy has 10 fins against the 50 of the
+modulation DAC's reference diode. Its gate and the two bleeds are the DAC's only load on ``iref``,
+and none of them moves with the code, so a bias code step no longer reaches the modulation DAC.
+Every node of the new part lies between ground and VDD.
+
+The first design joined the leg gates to ``iref`` itself through 1-fin pass devices. Switching a
+leg on took its gate charge (about 40 fC for bit 5) from the node that also feeds the modulation
+DAC's pmos reference. At typical a step from 13 to 32 pulled ``iref`` down by 21 mV and the
+segment tails' gate ``vtail`` by 4 mV, and the modulation current sagged by 0.47 mA and came back
+with the time constant of ``vtail`` (about 5 ns). In idle at full modulation the same step cut the
+laser from 7.50 to 7.01 mA.
+
+The new part costs 0.40 mA from VDD at every code (0.28 mW at typical) and about 1,300 fins and
+1 pF, against 6,048 fins in the legs. Its two extra mirrors also widen the spread of the full scale
+over the corners, from -2.5% / +1.9% to -4.2% / +5.3% of typical, because the copy's and the pmos
+mirror's drains follow VDD while the diodes' do not.
+
+Bias steps
+~~~~~~~~~~
+
+``benches/blocks/bias_step.py`` first measures the code transfer with both pads held at 1.0 V.
+It then steps the bias code with the modulation DAC at code 63, post code 3 and PRBS7 data into
+the far-end model, and compares each step run with two runs held at the two codes, with the same
+data, after averaging every waveform over one UI. A clean step moves from one held run to the
+other. The bench prints how far the modulation current (the sum of the segment tails) leaves the
+range between the held runs and the time until it is back within 55 µA (0.5%) of that range, the
+same excursion for the laser current, ``iref`` and ``vtail``, and the time until the laser is
+within 1/32 of its step of the held run at the new code. A run that has not recovered by the end
+of its window fails. For the comparison, the first design's schematic (commit 647fc4d) is
+netlisted by ``tools/netlist.py --out build/cells_old`` beside copies of the other cells, and the
+bench is run with ``--cells build/cells_old``.
+
+The code transfer (schematic, ``python3 benches/blocks/bias_step.py --corner CORNER``, with
+``--transfer-only`` for the first design, commit 33e9479):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design, corner
+     - Code 63 at 1.0 V (mA)
+     - LSB (µA)
+     - Smallest step (µA)
+     - Worst DNL / INL (LSB)
+     - Code 63 at 0.35 / 1.35 V (mA)
+   * - first, slow
+     - 2.916
+     - 46.25
+     - 43.05
+     - -0.07 / 0.89
+     - 2.771 / 2.917
+   * - new, slow
+     - 2.866
+     - 45.45
+     - 42.46
+     - -0.07 / 0.86
+     - 2.730 / 2.867
+   * - first, typical
+     - 2.992
+     - 47.46
+     - 45.93
+     - 0.05 / 0.51
+     - 2.909 / 2.993
+   * - new, typical
+     - 2.993
+     - 47.47
+     - 45.95
+     - 0.05 / 0.51
+     - 2.909 / 2.993
+   * - first, fast
+     - 3.048
+     - 48.35
+     - 47.16
+     - 0.04 / 0.42
+     - 2.955 / 3.049
+   * - new, fast
+     - 3.151
+     - 49.98
+     - 48.73
+     - 0.04 / 0.42
+     - 3.053 / 3.151
+
+Both designs are monotonic at every corner. The INL is the compression of the top codes, where
+``low_a`` falls and the legs' drains with it. At code 63 the pad cascode's worst Vds over the pad
+window at fast is 0.704 V (schematic, ``tools/crossed.py benches/blocks/out_headroom.sp fast``,
+commit 7f9ab65), 3 mV above the first design's 0.701 V in the table under Stress window.
+
+The step from 13 to 32 and back at typical, with 16 ns after each step so that the first design
+recovers inside the window (schematic, ``python3 benches/blocks/bias_step.py --corner typical
+--pairs 13,32 --window 16e-9``, with ``--cells build/cells_old`` for the first design, commit
+33e9479):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design, step
+     - Modulation current outside the held runs (µA)
+     - Back within 55 µA (ns)
+     - Laser outside the held runs (µA)
+     - Laser settled to 1/32 (ns)
+     - ``iref`` outside (mV)
+     - ``vtail`` outside (mV)
+   * - first, 13 to 32
+     - -472
+     - 10.12
+     - -608
+     - 11.69
+     - -21.405
+     - -4.00
+   * - first, 32 to 13
+     - -195
+     - 3.81
+     - -102
+     - 6.31
+     - -41.382
+     - -1.89
+   * - new, 13 to 32
+     - -36
+     - 0.00
+     - -108
+     - 2.65
+     - -0.015
+     - -0.31
+   * - new, 32 to 13
+     - 32
+     - 0.00
+     - 0
+     - 2.19
+     - 0.018
+     - 0.26
+
+In the first design the modulation current left the range of the held runs by 0.47 mA and took
+10 ns to come back within 55 µA, and the laser fell 0.61 mA below its level before the step.
+The step back, where the three low bits switch on, pulled ``iref`` down further (41 mV), but their
+legs are smaller and the modulation current sagged by 0.2 mA. The new design keeps ``iref`` within 0.02 mV and the modulation current within
+36 µA of the held runs.
+
+What remains is the pads' own move. A bias step moves both pads by the laser's and the replica's
+share of the step, the segment tails feel it through the cascodes, and ``vtail`` dips by about
+0.3 mV. The laser's settling to 1/32 of its step (2 to 2.7 ns) is much the same for a step down,
+so we read it as the far end's common-mode response through the centre tap rather than the DAC's.
+On the step up the
+laser still dips about 0.1 mA below its starting level. We expect this to be bit 5 charging its
+gates from ``bgate`` more slowly than the low bits discharge theirs, but no run has isolated it.
+
+The new design at the three corners (schematic, ``python3 benches/blocks/bias_step.py --corner
+CORNER`` at commit 33e9479 at slow and fast, and ``tools/crossed.py --command "python3
+benches/blocks/bias_step.py" typical`` at commit 7f9ab65):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step
+     - Modulation current outside the held runs (µA)
+     - Back within 55 µA (ns)
+     - Laser outside the held runs (µA)
+     - Laser settled to 1/32 (ns)
+     - ``iref`` outside (mV)
+     - ``vtail`` outside (mV)
+   * - slow, 13 to 32
+     - 48
+     - 0.00
+     - -105
+     - 2.28
+     - -0.018
+     - -0.25
+   * - slow, 32 to 13
+     - -9
+     - 0.00
+     - 0
+     - 1.97
+     - 0.026
+     - -0.19
+   * - slow, 0 to 62
+     - -31
+     - 0.00
+     - -1
+     - 2.17
+     - -0.050
+     - -0.76
+   * - slow, 62 to 0
+     - 27
+     - 0.00
+     - 0
+     - 2.22
+     - 0.059
+     - -0.55
+   * - typical, 13 to 32
+     - -36
+     - 0.00
+     - -108
+     - 2.65
+     - -0.015
+     - -0.31
+   * - typical, 32 to 13
+     - -20
+     - 0.00
+     - 0
+     - 2.04
+     - 0.018
+     - -0.18
+   * - typical, 0 to 62
+     - -71
+     - 3.45
+     - 0
+     - 2.22
+     - -0.045
+     - -0.97
+   * - typical, 62 to 0
+     - 67
+     - 1.81
+     - 0
+     - 2.16
+     - 0.046
+     - -0.56
+   * - fast, 13 to 32
+     - -41
+     - 0.00
+     - -113
+     - 2.31
+     - -0.013
+     - -0.27
+   * - fast, 32 to 13
+     - 22
+     - 0.00
+     - 0
+     - 1.73
+     - 0.014
+     - 0.16
+   * - fast, 0 to 62 (8 ns window)
+     - -108
+     - 3.73
+     - 0
+     - 2.24
+     - -0.038
+     - -1.01
+   * - fast, 62 to 0 (8 ns window)
+     - 162
+     - 3.00
+     - 0
+     - 2.02
+     - 0.035
+     - 1.10
+
+At fast the step from 0 to 62 is run with ``--pairs 0,62 --window 8e-9`` (commit 7f9ab65). With
+the default window of 3.5 ns the modulation current is still 55.1 µA outside the range of the held
+runs at the end of the window, and the bench fails.
+
+Bias 62 on top of modulation code 63 is not an operating point, since the logic gives bias 0 at
+modulation 63. Pad A then sits so low that the segments lose 0.5 mA of modulation current at
+typical (10.42 against 10.94 mA held), and the step kicks ``vtail`` by up to 1 mV. The modulation
+current then stays near the edge of the range between the held runs and comes back within
+55 µA with the time constant of ``vtail``.
+
+The lane at slow with the new DAC (schematic, ``python3 benches/model.py --corner slow --lane``,
+commit e288bd0, 287 bits compared, no error) gives a junction eye of 2.133 mA and 0.848 UI, 0.736 V
+as the whole lane's worst pair (a kit flop) and 0.695 V for the IP's own cells. These are the
+figures of the sign-off run of commit fbf361e to the digits printed there, while the energy rises
+from 2.02 to 2.040 pJ/bit with the DAC's new 0.26 mW at slow. The outstage bench (schematic) gives
+0.7682 V at slow, VANODE 3.045 V and 85 °C (``python3 benches/outstage.py --corner slow --vanode
+3.045 --temp 85``, commit 170863c), on ``xseg_main.n4`` (Vgd) at the start of the bias ramp, 0.1 mV
+above the 0.7681 V in the table under Stress window, and 0.7573 V at fast, VANODE 3.045 V and 0 °C (``--corner fast --vanode
+3.045 --temp 0``, commit 7f9ab65), on ``xsel_8.n1`` (Vgd) in data, where the sign-off run of
+commit fbf361e printed 0.757 V for the worst of both rails and temperatures at fast.
 
 Cascode bias and termination
 ----------------------------
