@@ -159,6 +159,9 @@ def run_steps(setup, first, second, window, reuse=False):
         if raw.time[-1] < stop * 0.999:
             raise BenchError(f"the {label} run stopped at {raw.time[-1]:.4g} s of {stop:.4g} s")
         modulation = sum(weight * raw.vector(f"i({name})") for name, weight in tails.items())
+        # a lost or miscounted segment group reads as half or twice the 11 mA
+        if not 5.5e-3 < float(np.mean(modulation)) < 16.5e-3:
+            raise BenchError(f"the {label} run's segment tails sum to {np.mean(modulation) * 1e3:.3f} mA")
         waves[label] = {"time": raw.time, "modulation": modulation, "laser": raw.vector(LASER),
                         "iref": raw.vector("v(iref)"), "vtail": raw.vector("v(xout.vtail)")}
     return waves, (FIRST_STEP, turn, stop), cpu
