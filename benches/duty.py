@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pavdrive import mismatch, simulate  # noqa: E402
+from pavdrive import mismatch, simulate, spice_session  # noqa: E402
 from pavdrive.measure import duty, raw as measure_raw  # noqa: E402
 
 PERIOD = 250e-12
@@ -62,25 +62,31 @@ def pulse(name, plus, low, high, width, delay=0.0, period=PERIOD):
     return (f"V{name} {plus} 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {width} {period:.6g})")
 
 
-def deck(header, cells, seed, pair, code, preset, stop, decide=False, swapped=False, detector=True, wire_scale=1):
-    """One pair: bench clock, clkbuf, dcc with the lane's load, dutyfilt and dutycmp.
-
-    Every run of a seed and pair has the same instances in the same order, so ngspice draws
-    the same mismatch for each; only sources, presets and the stop time change.
-    """
+def code_levels(code):
     if not 0 <= code <= 63:
         raise BenchError(f"code {code} outside 0 to 63")
+    return {f"code{bit}": (code >> bit) & 1 for bit in range(5, -1, -1)}
+
+
+def deck(header, cells, seed, pair, detector=True, wire_scale=1):
+    """One pair: bench clock, clkbuf, dcc with the lane's load, dutyfilt and, with detector, dutycmp.
+
+    The code, swap, comparator clock and filter presets are parameters, which a run changes with
+    alterparam and reset. The reset parses the deck again and draws the same mismatch, and so
+    does the deck without the detector, whose instances are the first ones of the full deck.
+    """
     high = INPUT_HIGH[pair]
     width = f"{{{high}*{PERIOD:.6g}-{EDGE:.6g}}}"
-    bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
-    preset_p, preset_n = preset
-    clock = (pulse("clk", "clk_source", 0, "{vdd}", f"{1e-9:.6g}", CLOCK_AT - EDGE / 2, 2e-9) if decide
+    clock = (pulse("clk", "clk_source", 0, "{clocked*vdd}", f"{1e-9:.6g}", CLOCK_AT - EDGE / 2, 2e-9) if detector
              else "Vclk clk_source 0 0")
+    defaults = dict(code_levels(32), swapped=0, clocked=0, preset_p=0, preset_n=0)
     lines = [
-        f"duty bench: {pair} pair, seed {seed}, code {code}", "",
+        f"duty bench: {pair} pair, seed {seed}, {'detector' if detector else 'duty'} runs", "",
         # the seed goes ahead of the header, because ngspice keeps the first seed it reads
         f".options seed={seed + (SEED_STEP_Q if pair == 'q' else 0)}",
-        f".include {header}", f".include {cells}", f".param wire_scale={wire_scale}", "",
+        f".include {header}", f".include {cells}", f".param wire_scale={wire_scale}",
+        ".param " + " ".join(f"{name}={value}" for name, value in defaults.items()),
+        ".options klu", "",
         "Vvdd vdd 0 {vdd}", "",
         "* bench pair behind 100 ohm",
         pulse("ckp", "ckp_source", 0, "{vdd}", width),
@@ -93,37 +99,48 @@ def deck(header, cells, seed, pair, code, preset, stop, decide=False, swapped=Fa
         "Xfilter ckp ckn avgp avgn 0 dutyfilt", "",
         "* code, swap and comparator clock from the logic, 15 ps edges behind 100 ohm",
     ]
-    for bit, value in zip(range(5, -1, -1), bits):
-        lines.append(f"Vcode{bit} code{bit} 0 {'{vdd}' if value else 0}")
+    lines += [f"Vcode{bit} code{bit} 0 {{code{bit}*vdd}}" for bit in range(5, -1, -1)]
     lines += [
-        f"Vswap swap_source 0 {'{vdd}' if swapped else 0}", f"Rswap swap_source swap {SOURCE_OHMS}",
+        "Vswap swap_source 0 {swapped*vdd}", f"Rswap swap_source swap {SOURCE_OHMS}",
         clock, f"Rclk clk_source clk {SOURCE_OHMS}", ""]
     if detector:
         lines += ["Xcomparator avgp avgn swap clk out vdd 0 dutycmp", "Xsync out vdd 0 logic_input", ""]
     lines += [
         "* filters preset at the phase means",
-        f".ic v(xfilter.midp)={preset_p:.9g} v(avgp)={preset_p:.9g}"
-        f" v(xfilter.midn)={preset_n:.9g} v(avgn)={preset_n:.9g}",
-        ".save v(ckp) v(ckn) v(avgp) v(avgn)" + (" v(clk) v(out)" if detector else ""),
-        f".tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", ".end", ""]
+        ".ic v(xfilter.midp)={preset_p} v(avgp)={preset_p} v(xfilter.midn)={preset_n} v(avgn)={preset_n}",
+        ".end", ""]
     return "\n".join(lines)
+
+
+def run_commands(parameters, stop, raw_path, saves):
+    """ngspice commands of one run: parameters, a fresh parse, the transient and its raw file."""
+    lines = [f"alterparam {name}={value:.9g}" if isinstance(value, float) else f"alterparam {name}={value}"
+             for name, value in parameters.items()]
+    return lines + ["reset", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+                    f"write {raw_path} " + " ".join(saves), "destroy all"]
 
 
 @dataclass
 class Costs:
     seconds: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
+    processes: float = 0.0
 
     def add(self, kind, cpu):
         self.seconds[kind] = self.seconds.get(kind, 0.0) + cpu
         self.counts[kind] = self.counts.get(kind, 0) + 1
 
     def total(self):
-        return sum(self.seconds.values())
+        """Whole CPU time of the ngspice processes, start-up and parsing included."""
+        return self.processes
 
 
 class Pair:
-    """One seed's DCC and detector for one clock pair, run on demand and cached."""
+    """One seed's DCC and detector for one clock pair, run on demand and cached.
+
+    Duty runs go to an ngspice process on the deck without the comparator, which saves a third
+    of their time; decisions and the residual go to one on the whole deck.
+    """
 
     def __init__(self, bench, seed, name):
         self.bench = bench
@@ -133,20 +150,38 @@ class Pair:
         self.duties = {}
         self.decisions = {}
         self.residual = None
+        self.sessions = {}
+        self.runs = 0
 
-    def simulate(self, label, code, preset, stop, **options):
-        folder = self.folder / label
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / "run.sp"
-        path.write_text(deck(self.bench.header, self.bench.cells, self.seed, self.name, code, preset, stop,
-                             wire_scale=self.bench.setup.wire_scale, **options))
-        raw_path = folder / "run.raw"
-        _, cpu = simulate.run(path, raw_path)
-        self.bench.costs.add(label.split("_")[-1], cpu)
+    def session(self, detector):
+        kind = "detector" if detector else "duty"
+        if kind not in self.sessions:
+            folder = self.folder / kind
+            folder.mkdir(parents=True, exist_ok=True)
+            path = folder / "pair.sp"
+            path.write_text(deck(self.bench.header, self.bench.cells, self.seed, self.name, detector=detector,
+                                 wire_scale=self.bench.setup.wire_scale))
+            self.sessions[kind] = spice_session.Session(folder, path)
+        return self.sessions[kind]
+
+    def simulate(self, label, code, preset, stop, detector=True, clocked=False, swapped=False):
+        session = self.session(detector)
+        self.runs += 1
+        raw_path = session.folder / f"{self.runs:02d}_{label}.raw"
+        parameters = dict(code_levels(code), swapped=int(swapped), clocked=int(clocked),
+                          preset_p=float(preset[0]), preset_n=float(preset[1]))
+        saves = ["v(ckp)", "v(ckn)", "v(avgp)", "v(avgn)"] + (["v(clk)", "v(out)"] if detector else [])
+        before = session.cpu()
+        session.command(run_commands(parameters, stop, raw_path.name, saves))
+        self.bench.costs.add(label.split("_")[-1], session.cpu() - before)
         raw = measure_raw.read(raw_path)
         if raw.time[-1] < stop * 0.999:
-            raise BenchError(f"{folder}: the run stopped at {raw.time[-1]:.4g} s")
+            raise BenchError(f"{raw_path}: the run stopped at {raw.time[-1]:.4g} s")
         return raw
+
+    def close(self):
+        for session in self.sessions.values():
+            self.bench.costs.processes += session.close()
 
     def phases(self, raw, after):
         vdd = self.bench.vdd
@@ -201,7 +236,7 @@ class Pair:
             measured = self.duty(code)
             preset = (measured["mean_ckp"], measured["mean_ckn"])
             label = f"code{code:02d}_{'swapped' if swapped else 'straight'}_decision"
-            raw = self.simulate(label, code, preset, DECISION_STOP, decide=True, swapped=bool(swapped))
+            raw = self.simulate(label, code, preset, DECISION_STOP, clocked=True, swapped=bool(swapped))
             self.decisions[key] = int(duty.logic_level(raw.vector("v(out)")[-1], self.bench.vdd))
         return self.decisions[key]
 
@@ -216,9 +251,10 @@ class Pair:
 
 
 class Bench:
-    def __init__(self, setup, pairs):
+    def __init__(self, setup, pairs, folder=None):
         self.setup = setup
-        self.folder = setup.folder
+        self.folder = Path(folder or setup.folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.header = setup.header
         self.vdd = setup.vdd
         self.pairs = pairs
@@ -243,10 +279,15 @@ class Bench:
 
         folder = self.folder / f"seed{seed:02d}_logic"
         folder.mkdir(parents=True, exist_ok=True)
-        result = train_on_table(folder, oracle, SETTLE_WAIT)
-        for name, pair in pairs.items():
-            code = result.codes[CODE_NAMES[name]]
-            pair.read_residual(code)
+        try:
+            result = train_on_table(folder, oracle, SETTLE_WAIT)
+            for name, pair in pairs.items():
+                code = result.codes[CODE_NAMES[name]]
+                pair.read_residual(code)
+                pair.duty(32)
+        finally:
+            for pair in pairs.values():
+                pair.close()
         return pairs, result
 
 
@@ -274,6 +315,53 @@ def check_seeds_differ(pairs_by_seed):
                              "did not reach the mismatch")
 
 
+def pair_residue(residual):
+    """A pair's duty error as its detector sees it, half the difference of its phases' errors, in %.
+
+    This is the share of the period by which the second phase's rising edge moves when the
+    phases are complementary, and it is what the jitter budget takes for the pair.
+    """
+    return (residual["ckp"] - residual["ckn"]) / 2
+
+
+def seed_line(seed, trained, result):
+    parts = []
+    for name, pair in trained.items():
+        code = pair.residual["code"]
+        straight, swapped = result.straight[name], result.swapped[name]
+        parts.append(f"{name.upper()} code {code} (straight {straight}, swapped {swapped}), duty at 32 "
+                     f"{100 * pair.duty(32)['ckp']:.3f}%, residual {pair.residual['ckp']:+.3f}% ckp "
+                     f"{pair.residual['ckn']:+.3f}% ckn, {len(pair.duties)} duty, "
+                     f"{len(pair.decisions)} decision and 1 residual runs")
+    return f"seed {seed}: " + "; ".join(parts)
+
+
+def train_seeds(bench, seeds, report=print):
+    """Train every seed on transistors; {seed: {pair: Pair}} with each pair's residual."""
+    from pavdrive import logicsim
+
+    if seeds < 12:
+        raise BenchError("the duty rows need at least 12 seeds")
+    results = {}
+    for seed in range(1, seeds + 1):
+        trained, result = bench.train(seed, logicsim.train_on_table)
+        results[seed] = trained
+        report(seed_line(seed, trained, result))
+        if any(result.timeout.values()):
+            raise BenchError(f"seed {seed}: the sequencer timed out ({result.timeout})")
+        if not result.ready:
+            raise BenchError(f"seed {seed}: the sequencer never raised ready")
+    check_seeds_differ(results)
+    return results
+
+
+def cost_line(costs):
+    return ("cpu: " + ", ".join(f"{kind} {costs.counts[kind]} runs {costs.seconds[kind]:.0f} s "
+                                f"({costs.seconds[kind] / costs.counts[kind]:.2f} s a run)"
+                                for kind in sorted(costs.seconds))
+            + f", ngspice processes {costs.total():.0f} s in all")
+
+
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(simulate.CORNERS),
@@ -285,8 +373,6 @@ def arguments():
 
 
 def main():
-    from pavdrive import logicsim
-
     args = arguments()
     pairs = list(INPUT_HIGH)
     if args.seeds < 12:
@@ -300,30 +386,9 @@ def main():
           f"{', '.join(p.upper() for p in pairs)}",
           flush=True)
 
-    results = {}
-    for seed in range(1, args.seeds + 1):
-        trained, result = bench.train(seed, logicsim.train_on_table)
-        results[seed] = trained
-        parts = []
-        for name, pair in trained.items():
-            code = pair.residual["code"]
-            straight, swapped = result.straight[name], result.swapped[name]
-            parts.append(f"{name.upper()} code {code} (straight {straight}, swapped {swapped}), duty at 32 "
-                         f"{100 * pair.duty(32)['ckp']:.3f}%, residual {pair.residual['ckp']:+.3f}% ckp "
-                         f"{pair.residual['ckn']:+.3f}% ckn, {len(pair.duties)} duty, "
-                         f"{len(pair.decisions)} decision and 1 residual runs")
-        print(f"seed {seed}: " + "; ".join(parts), flush=True)
-        if any(result.timeout.values()):
-            raise BenchError(f"seed {seed}: the sequencer timed out ({result.timeout})")
-        if not result.ready:
-            raise BenchError(f"seed {seed}: the sequencer never raised ready")
-
-    check_seeds_differ(results)
+    results = train_seeds(bench, args.seeds, report=lambda line: print(line, flush=True))
     magnitude, value, (seed, name, phase) = worst_residual(results)
-    costs = bench.costs
-    print("cpu: " + ", ".join(f"{kind} {costs.counts[kind]} runs {costs.seconds[kind]:.0f} s "
-                             f"({costs.seconds[kind] / costs.counts[kind]:.2f} s a run)" for kind in sorted(costs.seconds))
-          + f", ngspice total {costs.total() / 60:.1f} min")
+    print(cost_line(bench.costs))
     print(f"worst residual {value:+.3f}% on seed {seed}, {name.upper()} pair, {phase}")
     print(f"residual_worst_pct = {magnitude:.4f}")
     print(f"seeds = {len(results)}")

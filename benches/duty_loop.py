@@ -126,7 +126,11 @@ def main():
     # filter presets from a short run of each pair at code 32
     presets = {}
     for pair in pairs:
-        measured = duty_bench.Pair(bench, args.seed, pair).duty(32)
+        short = duty_bench.Pair(bench, args.seed, pair)
+        try:
+            measured = short.duty(32)
+        finally:
+            short.close()
         presets[pair] = (measured["mean_ckp"], measured["mean_ckn"])
 
     folder = setup.folder / "loop"
