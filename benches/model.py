@@ -65,6 +65,7 @@ SETTLE_WAIT_MAX = 255
 TRAIN_LIMIT = 0xFFFF
 MODEL_BITS = 400
 MODEL_SKIP_BITS = SPAN_BITS
+DUTY_SEEDS = 12
 
 
 class BenchError(Exception):
@@ -484,6 +485,28 @@ def train(folder, corner_vdd, dcc_tables, detector, comparator, line_bits):
     return result, settle_wait
 
 
+# Duty residues with mismatch
+
+def duty_residues(setup, report=print):
+    """Both pairs trained on transistors with mismatch, as the duty bench trains them.
+
+    Returns {seed: (I, Q)} pair residues in percent and the CPU seconds of the ngspice runs.
+    """
+    import duty as duty_bench
+
+    bench = duty_bench.Bench(setup, list(duty_bench.INPUT_HIGH), folder=setup.folder / "duty")
+    results = duty_bench.train_seeds(bench, DUTY_SEEDS, report=lambda line: None)
+    residues = {}
+    for seed, pairs in results.items():
+        residues[seed] = tuple(duty_bench.pair_residue(pairs[name].residual) for name in ("i", "q"))
+        parts = [f"{name.upper()} code {pair.residual['code']}, {pair.residual['ckp']:+.3f}% ckp "
+                 f"{pair.residual['ckn']:+.3f}% ckn, residue {residue:+.3f}%"
+                 for (name, pair), residue in zip(pairs.items(), residues[seed])]
+        report(f"information: duty seed {seed}: " + "; ".join(parts) +
+               f"; slot edges spread {budget.duty_ui(*residues[seed]):.4f} UI")
+    return residues, bench.costs.total()
+
+
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(simulate.CORNERS), help="own header and netlist; without it "
@@ -560,17 +583,23 @@ def main():
     print(f"model eye over {own['compared']} bits: {own['height_ma']:.4f} mA, {own['width_ui']:.4f} UI, "
           f"{own['errors']} errors")
 
-    residues = result.residual_pct
-    estimate = budget.estimate(residues["i"], residues["q"], own["width_ui"])
-    for line in budget.report(estimate, residues["i"], residues["q"]):
-        print(line)
+    # The lane rows take no jitter estimate, so a lane run leaves out the duty runs it needs.
+    estimate = None
+    if not args.lane:
+        residues, cpu["duty"] = duty_residues(setup, report=lambda line: print(line, flush=True))
+        seed, residue_i, residue_q, _ = budget.worst_duty(residues)
+        print(f"information: duty term from seed {seed}, the widest slot-edge spread of {len(residues)} seeds")
+        estimate = budget.estimate(residue_i, residue_q, own["width_ui"])
+        for line in budget.report(estimate, residue_i, residue_q):
+            print(line)
     print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()) +
           f", ngspice total {sum(cpu.values()):.1f}", flush=True)
 
     print(f"dcc_span_pct = {dcc_span:.3f}")
     print(f"duty_train_cycles = {result.train_cycles}")
-    print(f"rj_ps_rms = {estimate.rj_ps_rms:.3f}")
-    print(f"tj_1e12_ui = {estimate.total_ui:.4f}")
+    if estimate:
+        print(f"rj_ps_rms = {estimate.rj_ps_rms:.3f}")
+        print(f"tj_1e12_ui = {estimate.total_ui:.4f}")
 
     if args.lane:
         compare_lane(lane_module, setup, codes, line_bits, args.lane_bits, dacs, pulse, bool(args.corner),

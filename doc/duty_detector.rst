@@ -303,9 +303,19 @@ loaded code gets one more 0.63 ns run with the comparator in place, which gives 
 code that the search visited, that run must repeat the duty run's figure within 0.01%, which checks
 that the draws stay the same from run to run.
 
-Every run of a seed and pair has the same instances in the same order, and ngspice draws the
-mismatch by instance order, so all of them see the same chip. The duty run leaves out the
-comparator and the synchroniser, which come last in the deck, to save a third of its time.
+Each seed and pair keeps two ngspice processes open in pipe mode (``pavdrive/spice_session.py``).
+One holds the deck without the comparator and the synchroniser, which saves a third of a duty
+run's time, and the other holds the whole deck for the decisions and the residual. The code bits,
+the swap, the comparator clock and the filter presets are parameters of the deck. A run sets them
+with ``alterparam``, parses the deck again with ``reset``, runs its transient and writes its raw
+file. ngspice draws the mismatch by instance order from the deck's seed, and it draws it again
+the same way at each new parse. The comparator and the synchroniser come last in the deck, so the
+two processes see the same chip.
+
+Both decks use KLU. With the default solver the operating point of a decision run took about 820
+Newton iterations, nearly as many as its transient (970), and with KLU it takes about 130. The
+operating point may then leave the comparator's keeper at a middle level (``out`` at 0.09 V for
+seed 1, I, code 32 at slow), which the decision overwrites well before the read.
 
 The preset matters more than one might think. The filter's first resistor takes about 10 µA from
 the DCC output, so a filter preset 30 mV off moves the measured duty by about 0.02%. The duty run

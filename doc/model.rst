@@ -198,7 +198,7 @@ deterministic.
      - Figure in the estimate
    * - duty residue, I and Q with their signs
      - 0.04 UI
-     - from the training: the loaded codes' duty errors d_I and d_Q in the DCC table
+     - both pairs trained on transistors with mismatch, seeds 1 to 12, the worst seed
    * - junction ISI after de-emphasis
      - 0.12 UI
      - 1 minus the model eye's width
@@ -227,6 +227,18 @@ while the first phase sets the reference. The four slot edges therefore sit at 0
 of the period, and the duty term is their spread, 4 UI × (max(0, d_I, d_Q) − min(0, d_I, d_Q)).
 Residues of opposite signs add (0.5% and −0.5% give 0.04 UI), and residues of one sign give the
 larger.
+
+The residues are measured, not modelled. The bench runs the duty bench's own training
+(``benches/duty.py``, see the duty detector document) at its corner: both pairs of seeds 1 to 12
+on transistors with 10 mV per fin of threshold mismatch, trained by ``pavdrive_logic`` on their
+decisions, with the residual read at the loaded codes. A pair's residue is half the difference of
+its two phases' duty errors, d = (e_ckp − e_ckn) / 2. That is the error that the detector nulls,
+and it equals e_ckp when the phases are complementary, as in the model. Each seed is one chip, so
+its d_I and d_Q give one spread, and the estimate takes the seed with the widest. The bench prints
+every seed's residues as information lines.
+
+A lane run (``--lane``) leaves these duty runs out and prints no jitter estimate, because no lane
+row takes it.
 
 Results
 -------

@@ -45,6 +45,25 @@ def duty_ui(residue_i_pct, residue_q_pct):
     return (max(shifts) - min(shifts)) * PHASE_PERIOD_UI
 
 
+def worst_duty(residues):
+    """The seed whose I and Q residues spread the slot edges most: (seed, I, Q, UI).
+
+    residues maps each seed, one chip, to its signed (I, Q) pair residues in percent.
+    """
+    if not residues:
+        raise BudgetError("no seeds to take the duty residues from")
+    worst = None
+    for seed, pair in residues.items():
+        try:
+            residue_i, residue_q = pair
+        except (TypeError, ValueError):
+            raise BudgetError(f"seed {seed}: {pair!r} is not an I and a Q residue") from None
+        spread = duty_ui(residue_i, residue_q)
+        if worst is None or spread > worst[3]:
+            worst = (seed, float(residue_i), float(residue_q), spread)
+    return worst
+
+
 def isi_ui(eye_width_ui):
     """Closure of the model eye at its mid-level threshold, in UI."""
     width = _finite(eye_width_ui, "the eye width")
@@ -62,7 +81,8 @@ def random_ui(rj_ps_rms=RJ_PS_RMS):
 
 def estimate(residue_i_pct, residue_q_pct, eye_width_ui, rj_ps_rms=RJ_PS_RMS):
     """Total jitter at 1e-12: the deterministic terms added peak to peak, plus 14.07 sigma."""
-    rows = [("duty residue, I and Q with their signs", duty_ui(residue_i_pct, residue_q_pct), "model training"),
+    rows = [("duty residue, I and Q with their signs", duty_ui(residue_i_pct, residue_q_pct),
+             "transistors with mismatch, worst seed"),
             ("junction ISI (1 - model eye width)", isi_ui(eye_width_ui), "model eye")]
     rows += [(name, value, "allocation") for name, value in ALLOCATIONS]
     rows.append((f"random, {rj_ps_rms:g} ps rms x {Q_1E12} at 1e-12", random_ui(rj_ps_rms), "assumed"))

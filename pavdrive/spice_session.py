@@ -29,6 +29,7 @@ class Session:
                                         text=True, errors="replace")
         self.count = 0
         self.seconds = None
+        self.last_cpu = 0.0
         self.command([])
 
     def cpu(self):
@@ -39,10 +40,11 @@ class Session:
             fields = (Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()
         except OSError:
             raise SimulationError(f"ngspice in {self.folder} is gone") from None
-        return (int(fields[11]) + int(fields[12])) / TICKS
+        self.last_cpu = (int(fields[11]) + int(fields[12])) / TICKS
+        return self.last_cpu
 
     def command(self, lines):
-        if self.process.poll() is not None or self.seconds is not None:
+        if self.seconds is not None or self.process.stdin.closed:
             raise SimulationError(f"ngspice in {self.folder} has ended")
         self.count += 1
         marker = f"end of group {self.count}"
@@ -58,6 +60,7 @@ class Session:
             if not line:
                 self.log.write("".join(reply))
                 self.log.flush()
+                self.process.stdin.close()
                 raise SimulationError(f"ngspice in {self.folder} ended during a run, see {self.log.name}")
             if line.strip() == marker:
                 break
@@ -75,14 +78,20 @@ class Session:
         if self.seconds is not None:
             return self.seconds
         try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
+            if not self.process.stdin.closed:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
         except BrokenPipeError:
             pass
         self.process.stdout.read()
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.seconds = usage.ru_utime + usage.ru_stime
+        try:
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.seconds = usage.ru_utime + usage.ru_stime
+        except ChildProcessError:
+            # already reaped, so the last reading stands
+            self.process.wait()
+            self.seconds = self.last_cpu
         self.log.close()
         return self.seconds
 
@@ -91,6 +100,5 @@ class Session:
 
     def __exit__(self, *_):
         if self.seconds is None:
-            if self.process.poll() is None:
-                self.process.kill()
+            self.process.kill()
             self.close()

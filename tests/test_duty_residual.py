@@ -149,33 +149,52 @@ def test_one_seed_is_refused():
 
 # decks
 
-def test_deck_sets_code_bits_seed_and_detector():
-    text = bench.deck("header.spice", "cells.spice", 3, "q", 37, (0.38, 0.32), 0.45e-9, decide=True,
-                      swapped=True)
+def test_deck_sets_seed_parameters_and_detector():
+    text = bench.deck("header.spice", "cells.spice", 3, "q")
     assert ".options seed=103" in text
-    bits = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vcode")}
-    assert bits == {"Vcode5": "{vdd}", "Vcode4": "0", "Vcode3": "0", "Vcode2": "{vdd}", "Vcode1": "0",
-                    "Vcode0": "{vdd}"}
-    assert "Vswap swap_source 0 {vdd}" in text
-    assert "Xcomparator avgp avgn swap clk out vdd 0 dutycmp" in text
-    assert "v(avgp)=0.38 " in text and "v(avgn)=0.32" in text
     # the options line must come ahead of the header, which may carry a seed of its own
     assert text.index(".options seed") < text.index(".include header.spice")
+    sources = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vcode")}
+    assert sources == {f"Vcode{bit}": f"{{code{bit}*vdd}}" for bit in range(6)}
+    assert "Vswap swap_source 0 {swapped*vdd}" in text
+    assert "PULSE(0 {clocked*vdd} 4.25e-11" in text
+    assert "Xcomparator avgp avgn swap clk out vdd 0 dutycmp" in text
+    assert "v(avgp)={preset_p}" in text and "v(avgn)={preset_n}" in text
+    # 55/45 on the Q pair's ckp
+    assert "{0.55*2.5e-10-1.5e-11}" in text
 
 
 def test_duty_deck_leaves_the_comparator_last_and_out():
-    full = bench.deck("h", "c", 1, "i", 32, (0.3, 0.4), 1e-9)
-    bare = bench.deck("h", "c", 1, "i", 32, (0.3, 0.4), 1e-9, detector=False)
+    full = bench.deck("h", "c", 1, "i")
+    bare = bench.deck("h", "c", 1, "i", detector=False)
     instances = [line.split()[0] for line in full.splitlines() if line.startswith("X")]
     assert instances[-2:] == ["Xcomparator", "Xsync"]
     assert [line.split()[0] for line in bare.splitlines() if line.startswith("X")] == instances[:-2]
-    assert "Vclk clk_source 0 0" in full
+    assert "Vclk clk_source 0 0" in bare
+
+
+def test_run_commands_set_the_code_bits_and_presets():
+    parameters = dict(bench.code_levels(37), swapped=1, clocked=1, preset_p=0.38, preset_n=0.32)
+    lines = bench.run_commands(parameters, 0.3e-9, "run.raw", ["v(out)"])
+    assert lines[:6] == ["alterparam code5=1", "alterparam code4=0", "alterparam code3=0", "alterparam code2=1",
+                         "alterparam code1=0", "alterparam code0=1"]
+    assert "alterparam swapped=1" in lines and "alterparam preset_p=0.38" in lines
+    # the parameters take effect only through a new parse
+    assert lines.index("reset") > max(index for index, line in enumerate(lines) if line.startswith("alterparam"))
+    assert lines[lines.index("reset") + 1] == "tran 1e-12 3e-10 0 1e-12"
+    assert "write run.raw v(out)" in lines
 
 
 @pytest.mark.parametrize("code", [-1, 64])
-def test_deck_refuses_a_code_outside_the_range(code):
+def test_a_code_outside_the_range_is_refused(code):
     with pytest.raises(bench.BenchError):
-        bench.deck("h", "c", 1, "i", code, (0.3, 0.4), 1e-9)
+        bench.code_levels(code)
+
+
+@pytest.mark.parametrize("ckp, ckn, expected", [(0.354, 0.025, 0.1645), (-0.009, 0.474, -0.2415),
+                                                (0.2, -0.2, 0.2)])
+def test_pair_residue_is_half_the_phase_difference(ckp, ckn, expected):
+    assert bench.pair_residue(dict(ckp=ckp, ckn=ckn)) == pytest.approx(expected)
 
 
 def test_bench_refuses_a_netlist_without_the_comparator(tmp_path):
