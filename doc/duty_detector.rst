@@ -322,8 +322,8 @@ the DCC output, so a filter preset 30 mV off moves the measured duty by about 0.
 therefore presets the filter at an estimate from the codes measured so far.
 
 The bench prints ``residual_worst_pct``, the largest duty error of either phase of either pair
-over the seeds (a magnitude), ``seeds`` and ``sigma_mv_per_fin``, and one line a seed with both
-searches' results, the loaded codes and the residuals.
+over the seeds (a magnitude), ``seeds`` and ``sigma_mv_per_fin``, one line a seed with both
+searches' results, the loaded codes and the residuals, and the CPU time of each kind of run.
 
 Results
 ~~~~~~~
@@ -370,6 +370,41 @@ run, the fast run and a second typical run were made with that version (commit 9
 CPU times were taken with five to eight other ngspice runs sharing the eight cores, which
 inflates them. The final typical run gives every seed the same codes and residuals as the first,
 except seed 2 (see the closed loop below).
+
+Those runs started one ngspice process a run. The present bench keeps two processes a seed and
+pair and solves with KLU. Both versions were run at slow side by side, with about ten other
+simulations on the eight cores (``python3 benches/duty.py --corner slow``, schematic, commit
+647fc4d before and commit 1ee73b3 after). Every seed and pair gives the same codes and the same
+duty at code 32 as before, and residuals within 0.0001%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at slow
+     - One process a run (647fc4d)
+     - Two processes a seed and pair (1ee73b3)
+   * - ``residual_worst_pct``
+     - 0.4745 (seed 1, Q, ``ckn``)
+     - 0.4745 (seed 1, Q, ``ckn``)
+   * - decision runs (count, CPU seconds a run)
+     - 288, 3.27
+     - 288, 2.42
+   * - duty runs
+     - 182, 3.53
+     - 182, 2.99
+   * - residual runs
+     - 24, 4.69
+     - 24, 4.41
+   * - ngspice CPU time, minutes
+     - 28.3
+     - 22.5
+
+The saving is small because nearly all of the time is in the transients themselves. Starting
+ngspice with the kit's models costs about 0.04 s, and the operating point with KLU about a tenth of
+a run. A duty run has 668 time points at the 1 ps step and a decision run 328, with about three
+Newton iterations a point, and loading the FinFET models takes about 90% of each. A coarser step
+would change the answers. At 2 ps the duty of the same run moves by 0.01% and the phase mean by
+0.08 mV, and at 5 ps the duty moves by 0.08%.
 
 Each seed in the first typical run, as the bench prints it: the loaded code with the straight and swapped
 search results, the ``ckp`` duty at code 32, and the residual duty error of ``ckp`` and ``ckn``
