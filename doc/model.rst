@@ -369,8 +369,8 @@ estimate meets the 0.35 UI stretch figure at every corner. The ISI term at slow 
 Those estimates took the duty term from the model's own training, which has no mismatch
 (residues of −0.093, −0.023 and −0.081% at typical, slow and fast, one sign for both pairs, about
 0.004 UI). With the residues measured on transistors with mismatch, as the jitter budget above
-describes, ``python3 benches/model.py --corner CORNER`` (schematic and model, commit 41f3a7d)
-gives the figures below. The model eye is the same as in the run of commit fbf361e, and every
+describes, ``python3 benches/model.py --corner CORNER`` (schematic and model, commit 41f3a7d,
+and 356ac32 with the same code at fast) gives the figures below. The model eye is the same as in the run of commit fbf361e, and every
 seed's residuals are those of the duty bench at the same corner.
 
 .. list-table::
@@ -383,27 +383,27 @@ seed's residuals are those of the duty bench at the same corner.
    * - seed with the widest slot-edge spread
      - 8
      - 1
-     - FAST_SEED
+     - 12
    * - its residues d_I / d_Q, %
      - −0.141 / −0.258
      - +0.165 / −0.242
-     - FAST_RESIDUES
+     - +0.161 / −0.324
    * - duty term, UI
      - 0.0103
      - 0.0163
-     - FAST_TERM
+     - 0.0194
    * - ``tj_1e12_ui`` (estimate)
      - 0.244
      - 0.302
-     - FAST_TJ
+     - 0.225
    * - ``duty_train_cycles``, word clocks
      - 589
      - 757
-     - FAST_CYCLES
+     - 457
    * - ngspice CPU seconds, duty runs / the rest
      - 1483 / 456
      - 1367 / 429
-     - FAST_CPU
+     - 1412 / 464
 
 At typical the worst seed's residues have one sign, so the larger one sets the spread. The
 estimate meets the 0.35 UI stretch figure at every corner. The duty runs cost three times the
