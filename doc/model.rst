@@ -369,9 +369,10 @@ estimate meets the 0.35 UI stretch figure at every corner. The ISI term at slow 
 Those estimates took the duty term from the model's own training, which has no mismatch
 (residues of −0.093, −0.023 and −0.081% at typical, slow and fast, one sign for both pairs, about
 0.004 UI). With the residues measured on transistors with mismatch, as the jitter budget above
-describes, ``python3 benches/model.py --corner CORNER`` (schematic and model, commit 41f3a7d,
-and 356ac32 with the same code at fast) gives the figures below. The model eye is the same as in the run of commit fbf361e, and every
-seed's residuals are those of the duty bench at the same corner.
+describes, ``python3 benches/model.py --corner CORNER`` gives the figures below (schematic and
+model, commit 41f3a7d, and at fast commit 356ac32 with the same code). The model eye is that of
+the run of commit fbf361e. The seeds' residuals at slow and typical are those of the duty bench,
+and at fast the worst phase is the duty bench's 0.338% (seed 12, Q, ``ckp``).
 
 .. list-table::
    :header-rows: 1
