@@ -198,7 +198,7 @@ deterministic.
      - Figure in the estimate
    * - duty residue, I and Q with their signs
      - 0.04 UI
-     - from the training: the loaded codes' duty errors d_I and d_Q in the DCC table
+     - both pairs trained on transistors with mismatch, seeds 1 to 12, the worst seed
    * - junction ISI after de-emphasis
      - 0.12 UI
      - 1 minus the model eye's width
@@ -227,6 +227,18 @@ while the first phase sets the reference. The four slot edges therefore sit at 0
 of the period, and the duty term is their spread, 4 UI × (max(0, d_I, d_Q) − min(0, d_I, d_Q)).
 Residues of opposite signs add (0.5% and −0.5% give 0.04 UI), and residues of one sign give the
 larger.
+
+The residues are measured, not modelled. The bench runs the duty bench's own training
+(``benches/duty.py``, see the duty detector document) at its corner: both pairs of seeds 1 to 12
+on transistors with 10 mV per fin of threshold mismatch, trained by ``pavdrive_logic`` on their
+decisions, with the residual read at the loaded codes. A pair's residue is half the difference of
+its two phases' duty errors, d = (e_ckp − e_ckn) / 2. That is the error that the detector nulls,
+and it equals e_ckp when the phases are complementary, as in the model. Each seed is one chip, so
+its d_I and d_Q give one spread, and the estimate takes the seed with the widest. The bench prints
+every seed's residues as information lines.
+
+A lane run (``--lane``) leaves these duty runs out and prints no jitter estimate, because no lane
+row takes it.
 
 Results
 -------
@@ -309,8 +321,8 @@ and 382 at fast, after the first 16).
      - 364
 
 The CPU figures were taken with five to eight other simulations on the machine, and the pulse
-run takes about four fifths of them. They stay inside the 8 minutes that the bench has beside
-the lanes.
+run takes about four fifths of them. At that revision they stayed inside the 8 minutes that the
+bench had beside the lanes.
 
 At slow the estimate of total jitter is 0.458 UI, above the specification's 0.35 UI stretch
 figure. Almost all of the excess is the junction ISI of the data path at slow (0.300 UI, against
@@ -353,3 +365,49 @@ equal to that on post (see the output stage document). In the clean-clone sign-o
 fbf361e the model bench gives a model eye of 2.315 / 0.924, 2.170 / 0.872 and 2.374 / 0.952 mA /
 UI and a total jitter estimate of 0.237, 0.286 and 0.209 UI at typical, slow and fast, so the
 estimate meets the 0.35 UI stretch figure at every corner. The ISI term at slow is 0.128 UI.
+
+Those estimates took the duty term from the model's own training, which has no mismatch
+(residues of −0.093, −0.023 and −0.081% at typical, slow and fast, one sign for both pairs, about
+0.004 UI). With the residues measured on transistors with mismatch, as the jitter budget above
+describes, ``python3 benches/model.py --corner CORNER`` gives the figures below (schematic and
+model, commit 41f3a7d, and at fast commit 356ac32 with the same code). The model eye is that of
+the run of commit fbf361e. The seeds' residuals at slow and typical are those of the duty bench,
+and at fast the worst phase is the duty bench's 0.338% (seed 12, Q, ``ckp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - seed with the widest slot-edge spread
+     - 8
+     - 1
+     - 12
+   * - its residues d_I / d_Q, %
+     - −0.141 / −0.258
+     - +0.165 / −0.242
+     - +0.161 / −0.324
+   * - duty term, UI
+     - 0.0103
+     - 0.0163
+     - 0.0194
+   * - ``tj_1e12_ui`` (estimate)
+     - 0.244
+     - 0.302
+     - 0.225
+   * - ``duty_train_cycles``, word clocks
+     - 589
+     - 757
+     - 457
+   * - ngspice CPU seconds, duty runs / the rest
+     - 1483 / 456
+     - 1367 / 429
+     - 1412 / 464
+
+At typical the worst seed's residues have one sign, so the larger one sets the spread. The
+estimate meets the 0.35 UI stretch figure at every corner. The duty runs cost three times the
+rest of the bench, because the bench trains all 24 pairs on transistors as the duty bench does.
+The CPU figures were taken with eight to ten other simulations on the eight cores, and a run took
+about 35 minutes. The bench's time limit in the sign-off configuration is therefore 60 minutes.
