@@ -37,12 +37,13 @@ C {lab_pin.sym} 160 -140 0 0 {name=l22 lab=gate_data}
 C {lab_pin.sym} 200 -110 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 200 -140 0 1 {name=l24 lab=vss}
 T {data tail, on unless idle} 270 -150 0 0 0.2 0.2 {}
-C {nfet.sym} 700 -140 0 0 {name=N4 model=nmos_lvt nfin=12 m=\{mult\}}
+C {nfet.sym} 700 -140 0 0 {name=N4 model=nmos_lvt nfin=6 m=\{mult\}}
 C {lab_pin.sym} 720 -170 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 680 -140 0 0 {name=l26 lab=gate_idle}
 C {lab_pin.sym} 720 -110 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 720 -140 0 1 {name=l28 lab=vss}
-T {idle tail pulls outn to its usual low level} 790 -150 0 0 0.2 0.2 {}
+T {idle tail, 6 fins: half the data tail, so outn idles about 0.2 V under vdd} 790 -150 0 0 0.2 0.2 {}
+T {the off switch then leaks enough to hold its drain under vcasc, and its gate-drain pair stays near 0.5 V at low VDD and high R} 790 -130 0 0 0.2 0.2 {}
 T {idle switches the tail gates, not the data path,} 1000 -600 0 0 0.2 0.2 {}
 T {so no stacked node floats while data toggles} 1000 -580 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 -400 0 0 {name=N5 model=nmos_lvt nfin=1 m=\{mult\}}
