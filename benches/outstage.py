@@ -10,9 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pavdrive import simulate  # noqa: E402
+from pavdrive import mismatch, simulate  # noqa: E402
 from pavdrive.bench import BenchError, run_main  # noqa: E402
-from pavdrive.codes import LOW_MIN_MA, WIDTHS as CODE_WIDTHS, bias_code, clamp_code  # noqa: E402
+from pavdrive.codes import (LOW_MIN_MA, TARGET_MAX, TARGET_MIN, WIDTHS as CODE_WIDTHS, bias_code,  # noqa: E402
+                            clamp_code, drive_codes)
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -22,21 +23,42 @@ TIE_OHMS = 1000
 STEP = 2e-12
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
 REPLICA = "i(v.xfe.xreplica.vjunc)"
+SEEDS = range(1, 13)
 
 BIAS_PROBE = 16
 
-RESET = 1e-9
-RAMP_STEP = 2e-9
-LOAD = 1e-9
-IDLE_AGAIN = 1e-9
-LOAD_AGAIN = 1e-9
-TAIL = 0.25e-9
+# the logic's outputs in reset and idle, whatever the registers hold
+IDLE_CODES = {"mod": 63, "bias": 0}
+
+RESET_UI = 16
+IDLE_UI = 12
+TAIL_UI = 16
 
 # Long runs settle through the far end; single bits after runs and alternating bits give the
 # largest overshoot. Each data phase starts and ends on a long run of zeros, which leaves the
 # laser at its lowest settled level, and the idle release lands on it.
 PATTERN = ([0] * 24 + [1] * 16 + [1, 0] * 8 + [0] * 10 + [1] + [0] * 10 + [1] * 10 + [0] + [1] * 10
            + [0] * 24)
+# a register write lands on alternating bits, then the runs settle at the new codes
+STEP_PATTERN = [1, 0] * 4 + [0] * 12 + [1] * 12 + [0] * 12
+
+# Supply ramps of the power-up cases, with reset held. A microsecond is faster than any
+# regulator's start, and slow against the 50 ns of the vcasc divider.
+POWER_RAMP = 1e-6
+POWER_HOLD = 0.5e-6
+POWER_STEP = 10e-9
+IREF_A = 100e-6
+# (name, supplies in the order they come up, in the order they go down)
+POWER_ORDERS = (
+    ("VDD, iref, VANODE up; VANODE, VDD, iref down", ("vdd", "iref", "vanode"), ("vanode", "vdd", "iref")),
+    ("iref, VDD, VANODE up; VANODE, iref, VDD down", ("iref", "vdd", "vanode"), ("vanode", "iref", "vdd")),
+)
+# orders that break the power-up rule, run on request to show why it stands
+FORBIDDEN_ORDERS = (
+    ("iref late: VDD, VANODE, iref up; iref, VANODE, VDD down", ("vdd", "vanode", "iref"), ("iref", "vanode", "vdd")),
+    ("VDD late: iref, VANODE, VDD up; VDD, VANODE, iref down", ("iref", "vanode", "vdd"), ("vdd", "vanode", "iref")),
+)
+SUPPLY_NAMES = {"vdd": "VDD", "iref": "iref", "vanode": "VANODE"}
 
 
 def steps_pwl(events, edge):
@@ -48,6 +70,17 @@ def steps_pwl(events, edge):
         points += [(time - edge / 2, points[-1][1]), (time + edge / 2, level)]
     words = [f"{time:.9g} {'{vdd}' if level else 0}" for time, level in points]
     return "PWL(" + " ".join(words) + ")"
+
+
+def largest_bias_codes(targets=range(TARGET_MIN, TARGET_MAX + 1), post_code=0):
+    """(mod, bias, target) of the largest bias code that any register value gives, lowest target first."""
+    best = None
+    for target in targets:
+        for request in range(64):
+            _, mod, bias, _ = drive_codes(target, request, post_code)
+            if best is None or bias > best[1]:
+                best = (mod, bias, target)
+    return best
 
 
 def calibration_points(clamp):
@@ -76,57 +109,47 @@ def low_level_codes(levels, clamp):
 
 
 class Schedule:
-    """Phases of the run and the level of every driven port over time."""
+    """Phases of the run and the level of every driven port over time, on the UI grid."""
 
-    def __init__(self, codes_a, codes_b):
+    def __init__(self):
         self.phases = []
-        self.codes = {name: [(0.0, 0)] for name in CODE_WIDTHS}
+        self.codes = {"mod": [(0.0, IDLE_CODES["mod"])], "bias": [(0.0, IDLE_CODES["bias"])], "tap": [(0.0, 0)]}
         self.idle = [(0.0, 1)]
-        bits = []
+        self.bits = []
 
-        def phase(name, start, stop):
-            self.phases.append((name, start, stop))
+    @property
+    def time(self):
+        return len(self.bits) * UI
 
-        def on_grid(time):
-            return math.ceil(time / UI - 1e-6) * UI
+    def _codes(self, codes):
+        for name, value in codes.items():
+            self.codes[name].append((self.time, value))
 
-        phase("reset", 0.0, RESET)
-        time = RESET
-        for code in range(1, codes_a["bias"] + 1):
-            self.codes["bias"].append((time, code))
-            time += RAMP_STEP
-        phase("bias ramp", RESET, time)
-        self.codes["mod"].append((time, codes_a["mod"]))
-        self.codes["tap"].append((time, codes_a["tap"]))
-        release = on_grid(time + LOAD)
-        phase("load", time, release)
+    def hold_idle(self, name, count):
+        """Idle from now on (the logic's idle codes in the same word clock) for count UI."""
+        start = self.time
+        if self.idle[-1][1] == 0:
+            self.idle.append((start, 1))
+            self._codes(IDLE_CODES)
+        self.bits += [0] * count
+        self.phases.append((name, start, self.time))
 
-        bits += [0] * round(release / UI)
-        self.idle.append((release, 0))
-        bits += PATTERN
-        stop = release + len(PATTERN) * UI
-        phase("data, modulation at the clamp", release, stop)
+    def data(self, name, codes, pattern):
+        """Codes stepped now (with the release, if idle), then pattern."""
+        start = self.time
+        self._codes(codes)
+        if self.idle[-1][1] == 1:
+            self.idle.append((start, 0))
+        self.bits += list(pattern)
+        self.phases.append((name, start, self.time))
 
-        self.idle.append((stop, 1))
-        load = stop + IDLE_AGAIN
-        self.codes["mod"].append((load, codes_b["mod"]))
-        self.codes["bias"].append((load, codes_b["bias"]))
-        self.codes["tap"].append((load, codes_b["tap"]))
-        release = on_grid(load + LOAD_AGAIN)
-        phase("idle", stop, load)
-        phase("load", load, release)
-        bits += [0] * round((release - stop) / UI)
-        self.idle.append((release, 0))
-        bits += PATTERN
-        stop = release + len(PATTERN) * UI
-        phase("data, laser low level at the limit", release, stop)
-        self.stop = stop + TAIL
-        phase("tail", stop, self.stop)
-        self.bits = bits + [0] * (round(TAIL / UI) + 2)
+    @property
+    def stop(self):
+        return self.time
 
-    def data(self, delay_bits=0):
+    def data_events(self, delay_bits=0):
         """Events of main (post with delay_bits = 1): bit n holds from n UI on."""
-        bits = [0] * delay_bits + self.bits
+        bits = [0] * delay_bits + self.bits + [0] * 2
         return [(0.0, bits[0])] + [(index * UI, bit) for index, bit in enumerate(bits) if index]
 
     def phase_at(self, time):
@@ -136,13 +159,64 @@ class Schedule:
         return self.phases[-1][0]
 
 
+def data_schedule(low_limit, largest, largest_default):
+    """Reset, every release, a register write during data and every return to idle."""
+    schedule = Schedule()
+    clamp = {"mod": clamp_code(0), "tap": 0}
+    clamp["bias"] = bias_code(clamp["mod"])
+    mod, bias, target = largest_default
+    schedule.hold_idle(f"reset and idle, bias {bias} requested", RESET_UI)
+    schedule.data(f"data at mod {mod} bias {bias}", {"mod": mod, "bias": bias}, PATTERN)
+    schedule.hold_idle("idle", IDLE_UI)
+    schedule.data(f"data at the clamp, mod {clamp['mod']} bias {clamp['bias']}", clamp, PATTERN)
+    schedule.data(f"register write in data, mod {mod} bias {bias}", {"mod": mod, "bias": bias}, STEP_PATTERN)
+    schedule.data(f"register write back, mod {clamp['mod']} bias {clamp['bias']}", clamp, STEP_PATTERN)
+    schedule.hold_idle("idle", IDLE_UI)
+    schedule.data(f"data at the laser low-level limit, mod {low_limit['mod']} bias {low_limit['bias']}",
+                  low_limit, PATTERN)
+    schedule.hold_idle("idle", IDLE_UI)
+    mod, bias, target = largest
+    schedule.data(f"data at the largest bias code, mod {mod} bias {bias}", {"mod": mod, "bias": bias},
+                  STEP_PATTERN + [0] * 12)
+    schedule.hold_idle("idle", TAIL_UI)
+    return schedule
+
+
+class PowerSchedule:
+    """Supply ramps of the given orders one after the other, reset held throughout."""
+
+    def __init__(self, orders):
+        self.phases = []
+        self.levels = {name: [(0.0, 0)] for name in SUPPLY_NAMES}
+        time = POWER_HOLD
+        for label, up, down in orders:
+            for direction, names in (("up", up), ("down", down)):
+                for name in names:
+                    level = 1 if direction == "up" else 0
+                    self.levels[name].append((time, 1 - level))
+                    self.levels[name].append((time + POWER_RAMP, level))
+                    self.phases.append((f"{label}: {SUPPLY_NAMES[name]} {direction}", time,
+                                        time + POWER_RAMP + POWER_HOLD))
+                    time += POWER_RAMP + POWER_HOLD
+        self.stop = time
+
+    def pwl(self, name, full):
+        return "PWL(" + " ".join(f"{time:.9g} {full if level else 0}" for time, level in self.levels[name]) + ")"
+
+    def phase_at(self, time):
+        for name, start, stop in self.phases:
+            if start <= time < stop:
+                return name
+        return "all supplies down" if time >= self.phases[-1][2] else "before the first ramp"
+
+
 def source_lines(schedule):
     lines = ["* data from the main and post muxes, post one UI behind"]
     for node, delay, invert in (("main", 0, False), ("mainb", 0, True), ("post", 1, False), ("postb", 1, True)):
-        events = [(time, 1 - bit if invert else bit) for time, bit in schedule.data(delay)]
+        events = [(time, 1 - bit if invert else bit) for time, bit in schedule.data_events(delay)]
         lines += [f"Vdata_{node} {node}_source 0 {steps_pwl(events, EDGE)}",
                   f"Rdata_{node} {node}_source {node} {SOURCE_OHMS}"]
-    lines += ["", "* idle and static codes from logic outputs"]
+    lines += ["", "* idle and codes from logic outputs"]
     lines += [f"Vidle idle_source 0 {steps_pwl(schedule.idle, EDGE)}", f"Ridle idle_source idle {TIE_OHMS}"]
     for name, events in schedule.codes.items():
         for bit in range(CODE_WIDTHS[name]):
@@ -152,15 +226,39 @@ def source_lines(schedule):
     return lines
 
 
-def deck_text(setup, sources, analysis, saves=(), control=(), options=simulate.SOLVER_SETTINGS[0]):
+def power_source_lines(schedule):
+    """Supplies and iref ramped, and every logic output in reset, which follows VDD."""
+    lines = ["* supplies and reference current, ramped",
+             f"Vvdd vdd 0 {schedule.pwl('vdd', '{vdd}')}",
+             f"Vvanode vanode 0 {schedule.pwl('vanode', '{vanode}')}",
+             f"Iiref 0 iref {schedule.pwl('iref', f'{IREF_A:g}')}", "",
+             "* data held low, idle and the reset codes from logic outputs on VDD"]
+    for node, high in (("main", False), ("mainb", True), ("post", False), ("postb", True)):
+        lines.append(f"Rdata_{node} {'vdd' if high else 0} {node} {SOURCE_OHMS}")
+    lines.append(f"Ridle vdd idle {TIE_OHMS}")
+    for name, width in CODE_WIDTHS.items():
+        value = IDLE_CODES.get(name, 0)
+        for bit in range(width):
+            lines.append(f"Rcode_{name}{bit} {'vdd' if (value >> bit) & 1 else 0} {name}{bit} {TIE_OHMS}")
+    return lines
+
+
+STEADY_SUPPLIES = ["* supplies and reference current",
+                   "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", f"Iiref 0 iref {IREF_A:g}"]
+
+
+def deck_text(setup, sources, analysis, saves=(), control=(), options=simulate.SOLVER_SETTINGS[0],
+              supplies=STEADY_SUPPLIES, netlist=None, seed=None):
     ports = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2 bias1 bias0"
              " tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0")
-    lines = ["pavdrive output stage, reset to data", "",
-             f".include {setup.header}", f".include {setup.netlist}",
-             f".include {ROOT / 'lane' / 'outstage.sp'}", f".include {ROOT / 'benches' / 'farend.sp'}",
-             f".param wire_scale={setup.wire_scale}", f".options {options}", "",
-             "* supplies and reference current",
-             "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", ""]
+    lines = ["pavdrive output stage, reset to data", ""]
+    if seed is not None:
+        # ngspice keeps the first seed that it reads, so this one goes ahead of the header's.
+        lines.append(f".options seed={seed}")
+    lines += [f".include {setup.header}", f".include {netlist or setup.netlist}",
+              f".include {ROOT / 'lane' / 'outstage.sp'}", f".include {ROOT / 'benches' / 'farend.sp'}",
+              f".param wire_scale={setup.wire_scale}", f".options {options}", ""]
+    lines += list(supplies) + [""]
     lines += sources + ["", "* output stage and far end", f"xout {ports} outstage", "xfe pada padb vanode farend", ""]
     lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
     lines += [analysis, *control, ".end", ""]
@@ -211,22 +309,31 @@ def pad_window(time, schedule, pads):
     return lines
 
 
-def phase_figures(time, schedule, junction, replica, pada, padb):
+def phase_figures(time, schedule, junction, replica, pada, padb, unit=1e-9, unit_name="ns"):
     lines = []
     for name, start, stop in schedule.phases:
         window = (time >= start) & (time < stop)
         if not window.any():
             continue
-        lines.append(f"information: {name} {start * 1e9:.3f} to {stop * 1e9:.3f} ns, laser"
+        lines.append(f"information: {name} {start / unit:.3f} to {stop / unit:.3f} {unit_name}, laser"
                      f" {junction[window].min() * 1e3:.3f} to {junction[window].max() * 1e3:.3f} mA, replica"
                      f" {replica[window].min() * 1e3:.3f} to {replica[window].max() * 1e3:.3f} mA, pad A"
                      f" {pada[window].min():.4f} to {pada[window].max():.4f} V, pad B"
                      f" {padb[window].min():.4f} to {padb[window].max():.4f} V")
-    # Idle from the operating point: pad B over the last nanosecond of reset shows whether it settled.
-    last = (time >= RESET - 1e-9) & (time < RESET)
-    if last.any():
-        lines.append(f"information: pad B in reset {padb[last][-1]:.4f} V, moved"
-                     f" {(padb[last].max() - padb[last].min()) * 1e3:.3f} mV over its last ns")
+    return lines
+
+
+def phase_stress(raw, devices, schedule):
+    """Worst pair in each phase, as information lines."""
+    from pavdrive.measure import raw as measure_raw, stress
+
+    lines = []
+    for name, start, stop in schedule.phases:
+        window = (raw.time >= start) & (raw.time < stop)
+        if window.sum() > 1:
+            part = measure_raw.Raw(raw.path, raw.title, raw.names, raw.data[window].copy())
+            worst = stress.scan(part, devices)
+            lines.append(f"information: {name}: worst {worst.max_v:.4f} V on {worst.device} ({worst.pair})")
     return lines
 
 
@@ -237,58 +344,135 @@ def arguments():
     parser.add_argument("--vanode", type=float, help="anode rail, V (default: the corner's)")
     parser.add_argument("--temp", type=float, help="temperature, C (default: the corner's)")
     parser.add_argument("--outdir", type=Path, help="run folder")
-    parser.add_argument("--step", type=float, default=STEP, help="largest time step, s")
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step of the data run, s")
+    parser.add_argument("--power-step", type=float, default=POWER_STEP, help="largest time step of the power run, s")
     parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1, help="wire loads estimated or doubled")
+    parser.add_argument("--seeds", type=int, default=0,
+                        help="threshold mismatch over the first N fixed seeds (default none)")
+    parser.add_argument("--forbidden", action="store_true",
+                        help="run the supply orders that break the power-up rule instead, as information")
     return parser.parse_args()
+
+
+class Run:
+    """One transient deck of the bench: write, run, read and scan."""
+
+    def __init__(self, setup, name, schedule, sources, analysis, supplies, netlist=None, seed=None):
+        self.setup, self.name, self.schedule = setup, name, schedule
+        self.sources, self.analysis, self.supplies = sources, analysis, supplies
+        self.netlist, self.seed = netlist, seed
+
+    def text(self, saves, options=simulate.SOLVER_SETTINGS[0]):
+        return deck_text(self.setup, self.sources, self.analysis, saves, options=options, supplies=self.supplies,
+                         netlist=self.netlist, seed=self.seed)
+
+    def go(self, folder):
+        from pavdrive.measure import raw as measure_raw, stress
+
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{self.name}.sp"
+        # The device list needs the deck's own instances, so a first copy is written without saves.
+        deck.write_text(self.text([JUNCTION]))
+        self.devices = stress.devices_from_netlist([deck], ["xout"])
+        saves = [JUNCTION, REPLICA, "v(pada)", "v(padb)"]
+        saves += [name for name in stress.vector_names(self.devices) if name not in saves]
+        raw_path = folder / f"{self.name}.raw"
+        _, self.cpu = simulate.run_settings(deck, lambda options: self.text(saves, options), raw_path,
+                                            f"{self.name} run")
+        self.raw = measure_raw.read(raw_path, names=saves)
+        if self.raw.time[-1] < self.schedule.stop * 0.999:
+            raise BenchError(f"the {self.name} run stopped at {self.raw.time[-1]:.4g} s of {self.schedule.stop:.4g} s")
+        self.worst = stress.scan(self.raw, self.devices)
+        return self
+
+    def report(self, unit=1e-9, unit_name="ns"):
+        raw, schedule = self.raw, self.schedule
+        pada, padb = raw.vector("v(pada)"), raw.vector("v(padb)")
+        lines = phase_figures(raw.time, schedule, raw.vector(JUNCTION), raw.vector(REPLICA), pada, padb,
+                              unit, unit_name)
+        lines += phase_stress(raw, self.devices, schedule)
+        lines += pad_window(raw.time, schedule, (("A", pada), ("B", padb)))
+        lines.append(f"information: {self.name} run worst stress on {self.worst.device} ({self.worst.pair}) at"
+                     f" {self.worst.time / unit:.4f} {unit_name} ({schedule.phase_at(self.worst.time)}),"
+                     f" {len(self.devices)} FinFETs scanned, {self.cpu:.0f} CPU seconds, {len(raw.time)} time points")
+        return lines
+
+
+def runs_for(setup, args, codes, netlist=None, seed=None):
+    """The data run and the power run of one netlist."""
+    schedule = data_schedule(*codes)
+    data = Run(setup, "outstage", schedule, source_lines(schedule),
+               f".tran {args.step:.6g} {schedule.stop:.6g} 0 {args.step:.6g}", STEADY_SUPPLIES, netlist, seed)
+    orders = FORBIDDEN_ORDERS if args.forbidden else POWER_ORDERS
+    power_schedule = PowerSchedule(orders)
+    power = Run(setup, "power", power_schedule, power_source_lines(power_schedule),
+                f".tran {args.power_step:.6g} {power_schedule.stop:.6g} 0 {args.power_step:.6g}", [],
+                netlist, seed)
+    return ([] if args.forbidden else [data]) + [power]
 
 
 def main():
     args = arguments()
     if not args.corner and (args.vanode is not None or args.temp is not None):
         raise BenchError("--vanode and --temp go with --corner")
+    if args.seeds < 0 or args.seeds > len(SEEDS):
+        raise BenchError(f"--seeds takes 0 to {len(SEEDS)}")
     setup = simulate.setup("outstage", args.corner, args.vanode, args.temp, args.outdir, wire_scale=args.wire_scale)
-    from pavdrive.measure import raw as measure_raw, stress
 
-    print(f"corner {setup.corner}, vanode {setup.vanode:g} V, {setup.temp:g} C, wire loads x{setup.wire_scale}, "
-          f"run folder {setup.folder}")
-    codes_a = {"mod": clamp_code(0), "tap": 0}
-    codes_a["bias"] = bias_code(codes_a["mod"])
-    levels, calibration_cpu = calibrate(setup, codes_a["mod"])
-    mod_b, bias_b = low_level_codes(levels, codes_a["mod"])
-    codes_b = {"mod": mod_b, "bias": bias_b, "tap": 0}
-    print(f"information: settled laser low level at the operating point {levels[(codes_a['mod'], 0)]:.3f} mA"
-          f" at mod {codes_a['mod']} bias 0, {levels[(codes_a['mod'], BIAS_PROBE)]:.3f} mA at bias {BIAS_PROBE}")
-    print(f"information: data at the clamp with mod {codes_a['mod']} bias {codes_a['bias']} post 0,"
-          f" at the low-level limit with mod {codes_b['mod']} bias {codes_b['bias']} post 0")
+    print(f"corner {setup.corner}, vdd {setup.vdd:g} V, vanode {setup.vanode:g} V, {setup.temp:g} C,"
+          f" wire loads x{setup.wire_scale}, run folder {setup.folder}")
+    clamp = clamp_code(0)
+    levels, calibration_cpu = calibrate(setup, clamp)
+    mod_low, bias_low = low_level_codes(levels, clamp)
+    low_limit = {"mod": mod_low, "bias": bias_low}
+    largest = largest_bias_codes()
+    largest_default = largest_bias_codes([TARGET_MAX])
+    print(f"information: settled laser low level at the operating point {levels[(clamp, 0)]:.3f} mA"
+          f" at mod {clamp} bias 0, {levels[(clamp, BIAS_PROBE)]:.3f} mA at bias {BIAS_PROBE}")
+    print(f"information: post 0 throughout; largest bias code {largest[1]} at mod {largest[0]} (target {largest[2]}),"
+          f" {largest_default[1]} at mod {largest_default[0]} at the default target {largest_default[2]};"
+          f" the low-level limit at mod {mod_low} bias {bias_low}")
+    codes = (low_limit, largest, largest_default)
 
-    schedule = Schedule(codes_a, codes_b)
-    deck = setup.folder / "outstage.sp"
-    analysis = f".tran {args.step:.6g} {schedule.stop:.6g} 0 {args.step:.6g}"
-    sources = source_lines(schedule)
-    # The device list needs the deck's own instances, so a first copy is written without saves.
-    deck.write_text(deck_text(setup, sources, analysis, [JUNCTION]))
-    devices = stress.devices_from_netlist([deck], ["xout"])
-    saves = [JUNCTION, REPLICA, "v(pada)", "v(padb)"]
-    saves += [name for name in stress.vector_names(devices) if name not in saves]
-    raw_path = setup.folder / "outstage.raw"
-    _, cpu = simulate.run_settings(deck, lambda options: deck_text(setup, sources, analysis, saves, options=options),
-                                   raw_path, "stress run")
-    raw = measure_raw.read(raw_path, names=saves)
-    time = raw.time
-    if time[-1] < schedule.stop * 0.999:
-        raise BenchError(f"the run stopped at {time[-1]:.4g} s of {schedule.stop:.4g} s")
-    pada, padb = raw.vector("v(pada)"), raw.vector("v(padb)")
-    junction, replica = raw.vector(JUNCTION), raw.vector(REPLICA)
+    worst = None
+    cpu = calibration_cpu
+    if args.seeds:
+        text, count = mismatch.with_mismatch(setup.netlist.read_text())
+        netlist = setup.folder / "netlist_mismatch.spice"
+        netlist.write_text(text)
+        print(f"information: delvtrand on {count} FinFET cards, {mismatch.sigma_mv_per_fin():g} mV per fin")
+        results = []
+        for seed in list(SEEDS)[:args.seeds]:
+            runs = [run.go(setup.folder / f"seed{seed}") for run in runs_for(setup, args, codes, netlist, seed)]
+            top = max((run.worst for run in runs), key=lambda result: result.max_v)
+            cpu += sum(run.cpu for run in runs)
+            results.append((top.max_v, seed))
+            where = next(run for run in runs if run.worst is top)
+            print(f"information: seed {seed}, worst {top.max_v:.4f} V on {top.device} ({top.pair}) at"
+                  f" {top.time * 1e9:.4f} ns of the {where.name} run ({where.schedule.phase_at(top.time)})")
+        if len({value for value, _ in results}) == 1:
+            raise BenchError("every seed gave the same stress, so the mismatch did not act")
+        worst, worst_seed = max(results)
+        print(f"information: {cpu:.0f} CPU seconds")
+        print(f"seeds = {len(results)}")
+        print(f"sigma_mv_per_fin = {mismatch.sigma_mv_per_fin():g}")
+        print(f"worst_seed = {worst_seed}")
+        print(f"stress_max_v = {worst:.4f}")
+        return
 
-    worst = stress.scan(raw, devices)
-    for line in phase_figures(time, schedule, junction, replica, pada, padb):
-        print(line)
-    for line in pad_window(time, schedule, (("A", pada), ("B", padb))):
-        print(line)
-    print(f"information: worst stress on {worst.device} ({worst.pair}) at {worst.time * 1e9:.4f} ns"
-          f" ({schedule.phase_at(worst.time)}), {len(devices)} FinFETs scanned")
-    print(f"information: {cpu + calibration_cpu:.0f} CPU seconds, {len(time)} time points")
-    print(f"stress_max_v = {worst.max_v:.4f}")
+    runs = [run.go(setup.folder) for run in runs_for(setup, args, codes)]
+    for run in runs:
+        scale = (1e-9, "ns") if run.name == "outstage" else (1e-6, "us")
+        for line in run.report(*scale):
+            print(line)
+        cpu += run.cpu
+    print(f"information: {cpu:.0f} CPU seconds in all")
+    power = runs[-1].worst.max_v
+    if args.forbidden:
+        print(f"information: stress over the forbidden orders {power:.4f} V")
+        return
+    print(f"stress_powerup_v = {power:.4f}")
+    print(f"stress_max_v = {max(run.worst.max_v for run in runs):.4f}")
 
 
 if __name__ == "__main__":

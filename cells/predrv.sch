@@ -57,7 +57,7 @@ C {lab_pin.sym} 1020 -310 0 1 {name=l33 lab=gate_data}
 C {lab_pin.sym} 980 -280 0 0 {name=l34 lab=idle}
 C {lab_pin.sym} 1020 -250 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 -280 0 1 {name=l36 lab=vss}
-C {nfet.sym} 1300 -400 0 0 {name=N7 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 1300 -400 0 0 {name=N7 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1320 -430 0 1 {name=l37 lab=vbias}
 C {lab_pin.sym} 1280 -400 0 0 {name=l38 lab=idle}
 C {lab_pin.sym} 1320 -370 0 1 {name=l39 lab=gate_idle}
@@ -84,6 +84,7 @@ C {lab_pin.sym} 1580 -280 0 0 {name=l54 lab=idle}
 C {lab_pin.sym} 1620 -250 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 -280 0 1 {name=l56 lab=vss}
 T {N6 and N11 one unit whatever mult: the data tail then turns off and rises slowly at idle, and its step does not kick outn past vdd} 180 -620 0 0 0.2 0.2 {}
+T {N7 one unit whatever mult: the idle tail turns on after outp has risen, so the segment tail never sees both switches off at idle entry} 180 -640 0 0 0.2 0.2 {}
 C {cap.sym} 1500 -800 0 0 {name=C1 value="4f*mult"}
 C {lab_pin.sym} 1500 -830 0 1 {name=l90 lab=gate_data}
 C {lab_pin.sym} 1500 -770 0 1 {name=l91 lab=vss}
