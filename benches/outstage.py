@@ -20,7 +20,7 @@ EDGE = 15e-12
 CODE_EDGE = 50e-12
 SOURCE_OHMS = 100
 TIE_OHMS = 1000
-STEP = 2e-12
+STEP = 10e-12
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
 REPLICA = "i(v.xfe.xreplica.vjunc)"
 SEEDS = range(1, 13)
@@ -32,7 +32,7 @@ IDLE_CODES = {"mod": 63, "bias": 0}
 
 RESET_UI = 16
 IDLE_UI = 12
-TAIL_UI = 16
+TAIL_UI = 48
 
 # Long runs settle through the far end; single bits after runs and alternating bits give the
 # largest overshoot. Each data phase starts and ends on a long run of zeros, which leaves the
@@ -46,7 +46,7 @@ STEP_PATTERN = [1, 0] * 4 + [0] * 12 + [1] * 12 + [0] * 12
 # regulator's start, and slow against the 50 ns of the vcasc divider.
 POWER_RAMP = 1e-6
 POWER_HOLD = 0.5e-6
-POWER_STEP = 10e-9
+POWER_STEP = 50e-9
 IREF_A = 100e-6
 # (name, supplies in the order they come up, in the order they go down)
 POWER_ORDERS = (
@@ -59,6 +59,14 @@ FORBIDDEN_ORDERS = (
     ("VDD late: iref, VANODE, VDD up; VDD, VANODE, iref down", ("iref", "vanode", "vdd"), ("vdd", "vanode", "iref")),
 )
 SUPPLY_NAMES = {"vdd": "VDD", "iref": "iref", "vanode": "VANODE"}
+
+
+def power_rule_holds(up, down):
+    """VDD, iref and reset up before VANODE, and VANODE down before VDD and iref."""
+    for order in (up, down):
+        if sorted(order) != sorted(SUPPLY_NAMES):
+            raise BenchError(f"a supply order names each of {', '.join(SUPPLY_NAMES)} once, not {order}")
+    return up[-1] == "vanode" and down[0] == "vanode"
 
 
 def steps_pwl(events, edge):
@@ -185,7 +193,10 @@ def data_schedule(low_limit, largest, largest_default):
 class PowerSchedule:
     """Supply ramps of the given orders one after the other, reset held throughout."""
 
-    def __init__(self, orders):
+    def __init__(self, orders, forbidden=False):
+        for label, up, down in orders:
+            if power_rule_holds(up, down) == forbidden:
+                raise BenchError(f"{label}: the order {'keeps' if forbidden else 'breaks'} the power-up rule")
         self.phases = []
         self.levels = {name: [(0.0, 0)] for name in SUPPLY_NAMES}
         time = POWER_HOLD
@@ -404,7 +415,7 @@ def runs_for(setup, args, codes, netlist=None, seed=None):
     data = Run(setup, "outstage", schedule, source_lines(schedule),
                f".tran {args.step:.6g} {schedule.stop:.6g} 0 {args.step:.6g}", STEADY_SUPPLIES, netlist, seed)
     orders = FORBIDDEN_ORDERS if args.forbidden else POWER_ORDERS
-    power_schedule = PowerSchedule(orders)
+    power_schedule = PowerSchedule(orders, args.forbidden)
     power = Run(setup, "power", power_schedule, power_source_lines(power_schedule),
                 f".tran {args.power_step:.6g} {power_schedule.stop:.6g} 0 {args.power_step:.6g}", [],
                 netlist, seed)

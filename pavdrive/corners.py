@@ -15,6 +15,17 @@ CROSSINGS = {
     "ff_high_rc": dict(process="FF", vdd=0.735, temp=0, vanode=3.045, rscale=1.15, cscale=1.15),
 }
 
+# The output stage's own crossings (row stress_output_crossed): VDD low, the anode rail high and
+# resistors 15% high at every process, capacitors at the process's own spread
+CROSSINGS.update({
+    "tt_stack_0c": dict(process="TT", vdd=0.665, temp=0, vanode=3.045, rscale=1.15, cscale=1.0),
+    "tt_stack_85c": dict(process="TT", vdd=0.665, temp=85, vanode=3.045, rscale=1.15, cscale=1.0),
+    "ss_stack_0c": dict(process="SS", vdd=0.665, temp=0, vanode=3.045, rscale=1.15, cscale=1.15),
+    "ss_stack_85c": dict(process="SS", vdd=0.665, temp=85, vanode=3.045, rscale=1.15, cscale=1.15),
+    "ff_stack_0c": dict(process="FF", vdd=0.665, temp=0, vanode=3.045, rscale=1.15, cscale=0.85),
+    "ff_stack_85c": dict(process="FF", vdd=0.665, temp=85, vanode=3.045, rscale=1.15, cscale=0.85),
+})
+
 
 def corner_values(name):
     """Settings of a locked or crossed corner, as a copy."""

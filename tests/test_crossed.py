@@ -40,3 +40,11 @@ def test_slow_cold():
 def test_deck_without_corner_lines_fails(drop):
     with pytest.raises(crossed.BenchError):
         crossed.corner_deck(DECK.replace(drop, ""), Path("/p"), crossed.CROSSINGS["ss_cold"])
+
+
+def test_stack_crossings_hold_the_stress_row_at_every_process():
+    # vdd 0.665 V, vanode 3.045 V, rscale 1.15 at 0 and 85 C, each process with its own cscale
+    stack = {name: values for name, values in crossed.CROSSINGS.items() if "_stack_" in name}
+    assert sorted((values["process"], values["temp"], values["cscale"]) for values in stack.values()) == [
+        ("FF", 0, 0.85), ("FF", 85, 0.85), ("SS", 0, 1.15), ("SS", 85, 1.15), ("TT", 0, 1.0), ("TT", 85, 1.0)]
+    assert {(values["vdd"], values["vanode"], values["rscale"]) for values in stack.values()} == {(0.665, 3.045, 1.15)}

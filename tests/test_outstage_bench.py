@@ -1,0 +1,92 @@
+"""The outstage bench's cases: codes the logic can drive, idle pins and the supply orders."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def bench():
+    spec = importlib.util.spec_from_file_location("outstage_bench", ROOT / "benches" / "outstage.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_largest_bias_code_at_any_target_and_at_the_default(bench):
+    # 4.5 mA with a modulation request of 17 gives bias 63; 5.5 mA gives 62 at mod 29
+    assert bench.largest_bias_codes() == (17, 63, 567)
+    assert bench.largest_bias_codes([693]) == (29, 62, 693)
+
+
+def level_at(events, time):
+    value = events[0][1]
+    for when, level in events:
+        if when <= time:
+            value = level
+    return value
+
+
+def test_idle_pins_read_the_logic_outputs_and_codes_step_with_the_release(bench):
+    schedule = bench.data_schedule({"mod": 50, "bias": 20}, (17, 63, 567), (29, 62, 693))
+    ends = sorted({time for name, start, stop in schedule.phases for time in (start, stop)})
+    for start, stop in zip(ends, ends[1:]):
+        middle = (start + stop) / 2
+        if level_at(schedule.idle, middle):
+            assert (level_at(schedule.codes["mod"], middle), level_at(schedule.codes["bias"], middle)) == (63, 0)
+    releases = [time for time, level in schedule.idle[1:] if level == 0]
+    assert len(releases) == 4
+    for time in releases:
+        assert level_at(schedule.codes["mod"], time) != 63
+        assert any(when == time for when, _ in schedule.codes["bias"])
+    assert (level_at(schedule.codes["mod"], releases[0]), level_at(schedule.codes["bias"], releases[0])) == (29, 62)
+    assert level_at(schedule.codes["bias"], schedule.stop) == 0 and level_at(schedule.idle, schedule.stop) == 1
+    # a register write in data steps both codes with idle low
+    writes = [name for name, _, _ in schedule.phases if name.startswith("register write")]
+    assert len(writes) == 2
+
+
+def test_phases_sit_on_the_unit_interval(bench):
+    schedule = bench.data_schedule({"mod": 50, "bias": 20}, (17, 63, 567), (29, 62, 693))
+    for _, start, stop in schedule.phases:
+        assert abs(start / bench.UI - round(start / bench.UI)) < 1e-6 and stop > start
+
+
+@pytest.mark.parametrize("up, down, holds", [
+    (("vdd", "iref", "vanode"), ("vanode", "vdd", "iref"), True),
+    (("iref", "vdd", "vanode"), ("vanode", "iref", "vdd"), True),
+    (("vdd", "vanode", "iref"), ("vanode", "vdd", "iref"), False),
+    (("vdd", "iref", "vanode"), ("iref", "vanode", "vdd"), False),
+    (("vanode", "vdd", "iref"), ("vanode", "vdd", "iref"), False),
+])
+def test_power_rule(bench, up, down, holds):
+    assert bench.power_rule_holds(up, down) is holds
+
+
+@pytest.mark.parametrize("up", [("vdd", "iref"), ("vdd", "vdd", "vanode"), ("vdd", "iref", "anode")])
+def test_power_rule_refuses_a_garbled_order(bench, up):
+    with pytest.raises(bench.BenchError):
+        bench.power_rule_holds(up, ("vanode", "vdd", "iref"))
+
+
+def test_every_permitted_order_is_run_and_none_forbidden(bench):
+    schedule = bench.PowerSchedule(bench.POWER_ORDERS)
+    assert len(schedule.phases) == 6 * len(bench.POWER_ORDERS)
+    with pytest.raises(bench.BenchError):
+        bench.PowerSchedule(bench.FORBIDDEN_ORDERS)
+    with pytest.raises(bench.BenchError):
+        bench.PowerSchedule(bench.POWER_ORDERS, forbidden=True)
+    # VANODE rises after VDD and iref are up, and falls while both are still up
+    up_at = {name: events[1][0] + bench.POWER_RAMP for name, events in schedule.levels.items()}
+    assert schedule.levels["vanode"][1][0] >= max(up_at["vdd"], up_at["iref"])
+
+
+def test_power_ramps_are_real_edges(bench):
+    schedule = bench.PowerSchedule(bench.POWER_ORDERS)
+    for events in schedule.levels.values():
+        for (first, level), (second, next_level) in zip(events, events[1:]):
+            if level != next_level:
+                assert second - first == pytest.approx(bench.POWER_RAMP)
