@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output stage and far end from reset through idle, the bias ramp and worst-case data: FinFET stress."""
+"""Output stage and far end from reset through every release, register write and return to idle, and the supply orders: FinFET stress."""
 
 import argparse
 import math

@@ -43,19 +43,46 @@ post code. The predriver
 ``vbias``, so the segment gates swing between VDD and about VDD − 0.4 V.
 
 While ``idle`` is high the predriver's data tail is switched off and an idle tail pulls ``outn``
-low, which steers every segment to pad A. The modulation DAC is forced to its full code at the
-same time, so the laser carries its share of the full modulation current and RT carries the rest
-as DC into the replica. This full-code idle holds pad B inside the stack window at every corner.
-A floor of 7.6 mA was tried earlier and fails at SS, 0 °C and VANODE 3.045 V, where the starved
-replica lets pad B rise above 1.35 V (pavdrive architecture, section Output stage and stress). Once data
-is enabled the same segments steer the data, so the idle floor costs no modulation.
+low, which steers every segment to pad A. In reset and idle the logic drives the modulation code
+to full scale (63) and the bias code to 0, whatever the registers hold, and the modulation DAC's
+own ``idle`` input forces its legs on as well. The laser then carries its share of the full
+modulation current and RT carries the rest as DC into the replica. This full-code idle holds pad
+B inside the stack window at every corner. A floor of 7.6 mA was tried earlier and fails at SS,
+0 °C and VANODE 3.045 V, where the starved replica lets pad B rise above 1.35 V (pavdrive
+architecture, section Output stage and stress). Once data is enabled the same segments steer the
+data, so the idle floor costs no modulation.
+
+Bias is applied only with data. The sequencer still ramps its bias register in idle, but the DAC
+sees 0 until the release, where the modulation code steps from 63 to its own code and the bias
+code from 0 to its derived code in the same word clock. A bias code on top of the full-code floor
+would pull pad A under the window (bias 62 gave 0.217 V at fast, VANODE 2.755 V).
+
+The idle tail is 6 fins against the data tail's 12, so ``outn`` idles about 0.2 V under VDD
+rather than a full swing (0.4 V) under it. This level sets the stress of the idle state. The
+B-side switch of every segment is off, so nothing but leakage sets its drain, which rises until
+the cascode above it leaks no more than the switch below. With a full-swing idle level the drain
+floated above ``vcasc`` (1.071 V at FF, VDD 0.665 V, VANODE 3.045 V, 85 °C, resistors 15% high)
+while the gate sat at 0.211 V, so its gate-drain pair reached 0.860 V. The gate's level falls
+with VDD and with R, and the drain's does not. At half the swing the switch is only just off
+(its gate about 65 mV over the segment tail at that crossing), and the little current that it
+then carries holds its drain at 0.883 V and the gate at 0.415 V. The laser loses less than 0.5%
+of the idle floor to pad B (7.766 against 7.799 mA at that crossing), and the extra current into
+the replica lowers pad B at the top of the window. A 4-fin idle tail lets the B side take up to
+0.7 mA at FF and VDD 0.735 V, so we keep 6. These levels come from operating points of the
+stage and far end in reset (schematic).
 
 The idle edge needs care in the large groups. If the data tail turns off within a few
 picoseconds, its step couples through the input pair into ``outn``, which already sits at VDD
 (0.785 V at fast, 0 °C and VANODE 2.755 V in the outstage bench). The data-tail switch-off (N6)
 and the tail's park device (N11) are therefore one unit whatever ``mult``, so the tail moves
 slowly, and ``gate_data`` carries 4 fF a slice, so that data edges moving the parked tail cannot
-kick it below ground through the one weak switch.
+kick it below ground through the one weak switch. The device that connects the idle tail's gate
+to ``vbias`` (N7) is one unit too. ``outp`` rises only as fast as the data tail lets go, and an
+idle tail that turned on at once pulled ``outn`` down before ``outp`` had risen. For about 0.1 ns
+both switches of a segment were then nearly off, the tail current pulled the shared tail node
+down to 0.16 V, and the A-side switch, whose drain had floated to 0.96 V through a run of zeros,
+saw 0.743 V between drain and source (slow, VANODE 3.045 V, 85 °C, at the return to idle). With
+N7 one unit the idle tail turns on after ``outp`` has risen, and the same case reads 0.681 V.
 
 At the release of idle every slice connects ``gate_data`` to ``vbias``, and the 32 slices take
 about 60 fC from it (4 fF and the 12-fin tail gate each, charged to 0.378 V at slow). The DAC's
