@@ -46,7 +46,7 @@ STEP_PATTERN = [1, 0] * 4 + [0] * 12 + [1] * 12 + [0] * 12
 # regulator's start, and slow against the 50 ns of the vcasc divider.
 POWER_RAMP = 1e-6
 POWER_HOLD = 0.5e-6
-POWER_STEP = 50e-9
+POWER_STEP = 20e-9
 IREF_A = 100e-6
 # (name, supplies in the order they come up, in the order they go down)
 POWER_ORDERS = (
@@ -365,16 +365,28 @@ def arguments():
     return parser.parse_args()
 
 
+def power_attempts(step):
+    """Solver settings of the power run, each with its analysis.
+
+    As the laser's diode turns off at the fall of VANODE, steps of 50 ns ended in a time step too
+    small under every solver setting (typical, 0 C), where 20 ns and 10 ns converged, so the later
+    attempts also shorten the largest step.
+    """
+    return [(options, step / factor) for options, factor in zip(simulate.SOLVER_SETTINGS, (1, 2, 4))]
+
+
 class Run:
     """One transient deck of the bench: write, run, read and scan."""
 
-    def __init__(self, setup, name, schedule, sources, analysis, supplies, netlist=None, seed=None):
+    def __init__(self, setup, name, schedule, sources, attempts, supplies, netlist=None, seed=None):
         self.setup, self.name, self.schedule = setup, name, schedule
-        self.sources, self.analysis, self.supplies = sources, analysis, supplies
+        self.sources, self.attempts, self.supplies = sources, attempts, supplies
         self.netlist, self.seed = netlist, seed
 
-    def text(self, saves, options=simulate.SOLVER_SETTINGS[0]):
-        return deck_text(self.setup, self.sources, self.analysis, saves, options=options, supplies=self.supplies,
+    def text(self, saves, attempt=None):
+        options, step = attempt or self.attempts[0]
+        analysis = f".tran {min(step, 1e-9):.6g} {self.schedule.stop:.6g} 0 {step:.6g}"
+        return deck_text(self.setup, self.sources, analysis, saves, options=options, supplies=self.supplies,
                          netlist=self.netlist, seed=self.seed)
 
     def go(self, folder):
@@ -388,8 +400,8 @@ class Run:
         saves = [JUNCTION, REPLICA, "v(pada)", "v(padb)"]
         saves += [name for name in stress.vector_names(self.devices) if name not in saves]
         raw_path = folder / f"{self.name}.raw"
-        _, self.cpu = simulate.run_settings(deck, lambda options: self.text(saves, options), raw_path,
-                                            f"{self.name} run")
+        _, self.cpu = simulate.run_settings(deck, lambda attempt: self.text(saves, attempt), raw_path,
+                                            f"{self.name} run", self.attempts)
         self.raw = measure_raw.read(raw_path, names=saves)
         if self.raw.time[-1] < self.schedule.stop * 0.999:
             raise BenchError(f"the {self.name} run stopped at {self.raw.time[-1]:.4g} s of {self.schedule.stop:.4g} s")
@@ -413,12 +425,11 @@ def runs_for(setup, args, codes, netlist=None, seed=None):
     """The data run and the power run of one netlist."""
     schedule = data_schedule(*codes)
     data = Run(setup, "outstage", schedule, source_lines(schedule),
-               f".tran {args.step:.6g} {schedule.stop:.6g} 0 {args.step:.6g}", STEADY_SUPPLIES, netlist, seed)
+               [(options, args.step) for options in simulate.SOLVER_SETTINGS], STEADY_SUPPLIES, netlist, seed)
     orders = FORBIDDEN_ORDERS if args.forbidden else POWER_ORDERS
     power_schedule = PowerSchedule(orders, args.forbidden)
-    power = Run(setup, "power", power_schedule, power_source_lines(power_schedule),
-                f".tran {args.power_step:.6g} {power_schedule.stop:.6g} 0 {args.power_step:.6g}", [],
-                netlist, seed)
+    power = Run(setup, "power", power_schedule, power_source_lines(power_schedule), power_attempts(args.power_step),
+                [], netlist, seed)
     return ([] if args.forbidden else [data]) + [power]
 
 

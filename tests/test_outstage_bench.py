@@ -90,3 +90,9 @@ def test_power_ramps_are_real_edges(bench):
         for (first, level), (second, next_level) in zip(events, events[1:]):
             if level != next_level:
                 assert second - first == pytest.approx(bench.POWER_RAMP)
+
+
+def test_power_retries_shorten_the_step(bench):
+    attempts = bench.power_attempts(20e-9)
+    assert [step for _, step in attempts] == pytest.approx([20e-9, 10e-9, 5e-9])
+    assert len({options for options, _ in attempts}) == len(attempts)
