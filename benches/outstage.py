@@ -30,9 +30,12 @@ BIAS_PROBE = 16
 # the logic's outputs in reset and idle, whatever the registers hold
 IDLE_CODES = {"mod": 63, "bias": 0}
 
-RESET_UI = 16
+RESET_UI = 8
 IDLE_UI = 12
 TAIL_UI = 48
+# The serializer runs in idle, so data toggles under the idle predrivers and a release can land
+# on an edge; in reset it sends zeros.
+IDLE_BITS = [1, 0] * 6
 
 # Long runs settle through the far end; single bits after runs and alternating bits give the
 # largest overshoot. Each data phase starts and ends on a long run of zeros, which leaves the
@@ -133,13 +136,13 @@ class Schedule:
         for name, value in codes.items():
             self.codes[name].append((self.time, value))
 
-    def hold_idle(self, name, count):
-        """Idle from now on (the logic's idle codes in the same word clock) for count UI."""
+    def hold_idle(self, name, count, bits=IDLE_BITS):
+        """Idle from now on (the logic's idle codes in the same word clock) for count UI of bits, then zeros."""
         start = self.time
         if self.idle[-1][1] == 0:
             self.idle.append((start, 1))
             self._codes(IDLE_CODES)
-        self.bits += [0] * count
+        self.bits += (list(bits) + [0] * count)[:count]
         self.phases.append((name, start, self.time))
 
     def data(self, name, codes, pattern):
@@ -173,7 +176,8 @@ def data_schedule(low_limit, largest, largest_default):
     clamp = {"mod": clamp_code(0), "tap": 0}
     clamp["bias"] = bias_code(clamp["mod"])
     mod, bias, target = largest_default
-    schedule.hold_idle(f"reset and idle, bias {bias} requested", RESET_UI)
+    schedule.hold_idle("reset", RESET_UI, [])
+    schedule.hold_idle(f"idle, bias {bias} requested", IDLE_UI)
     schedule.data(f"data at mod {mod} bias {bias}", {"mod": mod, "bias": bias}, PATTERN)
     schedule.hold_idle("idle", IDLE_UI)
     schedule.data(f"data at the clamp, mod {clamp['mod']} bias {clamp['bias']}", clamp, PATTERN)
