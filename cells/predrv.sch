@@ -89,3 +89,7 @@ C {cap.sym} 1500 -800 0 0 {name=C1 value="4f*mult"}
 C {lab_pin.sym} 1500 -830 0 1 {name=l90 lab=gate_data}
 C {lab_pin.sym} 1500 -770 0 1 {name=l91 lab=vss}
 T {4f a slice: holds gate_data against tail kicks while the weak N6 holds it in idle} 1540 -810 0 0 0.2 0.2 {}
+C {cap.sym} 1700 -800 0 0 {name=C2 value="8f*mult"}
+C {lab_pin.sym} 1700 -830 0 1 {name=l92 lab=gate_idle}
+C {lab_pin.sym} 1700 -770 0 1 {name=l93 lab=vss}
+T {8f a slice: at release the idle tail lets go only as the data tail takes over, so outn does not rise under a data edge and kick outp past vdd} 1740 -810 0 0 0.2 0.2 {}
