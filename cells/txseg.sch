@@ -45,3 +45,27 @@ C {lab_pin.sym} 220 350 0 1 {name=lt1s lab=vss}
 C {lab_pin.sym} 220 320 0 1 {name=lt1b lab=vss}
 T {stack of 2: the lower device sees a few tens of mV whatever the code} 290 190 0 0 0.2 0.2 {}
 T {96 fins each: 0.34 mA} 290 210 0 0 0.2 0.2 {}
+C {nfet.sym} 700 0 0 0 {name=N7 model=nmos_lvt nfin=1 m=\{mult\}}
+C {lab_pin.sym} 720 -30 0 1 {name=lb1 lab=mid_a}
+C {lab_pin.sym} 680 0 0 0 {name=lb2 lab=gn}
+C {lab_pin.sym} 720 30 0 1 {name=lb3 lab=bleed_a}
+C {lab_pin.sym} 720 0 0 1 {name=lb4 lab=vss}
+C {nfet.sym} 700 120 0 0 {name=N8 model=nmos_lvt nfin=1 m=\{mult\}}
+C {lab_pin.sym} 720 90 0 1 {name=lb5 lab=bleed_a}
+C {lab_pin.sym} 680 120 0 0 {name=lb6 lab=vtail}
+C {lab_pin.sym} 720 150 0 1 {name=lb7 lab=vss}
+C {lab_pin.sym} 720 120 0 1 {name=lb8 lab=vss}
+C {nfet.sym} 900 0 0 0 {name=N9 model=nmos_lvt nfin=1 m=\{mult\}}
+C {lab_pin.sym} 920 -30 0 1 {name=lb9 lab=mid_b}
+C {lab_pin.sym} 880 0 0 0 {name=lb10 lab=gp}
+C {lab_pin.sym} 920 30 0 1 {name=lb11 lab=bleed_b}
+C {lab_pin.sym} 920 0 0 1 {name=lb12 lab=vss}
+C {nfet.sym} 900 120 0 0 {name=N10 model=nmos_lvt nfin=1 m=\{mult\}}
+C {lab_pin.sym} 920 90 0 1 {name=lb13 lab=bleed_b}
+C {lab_pin.sym} 880 120 0 0 {name=lb14 lab=vtail}
+C {lab_pin.sym} 920 150 0 1 {name=lb15 lab=vss}
+C {lab_pin.sym} 920 120 0 1 {name=lb16 lab=vss}
+T {bleed under each cascode, switched by the other side's gate, so it draws only while its own switch is off} 990 -10 0 0 0.2 0.2 {}
+T {a few uA: without it the off switch's drain floats above vcasc in long runs and idle, and its gate-drain pair passes 0.77 V at low VDD and high R} 990 10 0 0 0.2 0.2 {}
+T {1 fin on vtail, unstacked: about 1/100 of the segment tail} 990 110 0 0 0.2 0.2 {}
+T {1 fin under the gate: its source stays a threshold under VDD, so neither device sees the cascode's drain} 990 130 0 0 0.2 0.2 {}
