@@ -67,5 +67,5 @@ C {lab_pin.sym} 920 150 0 1 {name=lb15 lab=vss}
 C {lab_pin.sym} 920 120 0 1 {name=lb16 lab=vss}
 T {bleed under each cascode, switched by the other side's gate, so it draws only while its own switch is off} 990 -10 0 0 0.2 0.2 {}
 T {a few uA: without it the off switch's drain floats above vcasc in long runs and idle, and its gate-drain pair passes 0.77 V at low VDD and high R} 990 10 0 0 0.2 0.2 {}
-T {1 fin on vtail, unstacked: about 1/100 of the segment tail} 990 110 0 0 0.2 0.2 {}
+T {1 fin on vtail, unstacked: about 1/45 of the segment tail (7 uA at slow, mod 56), 2% of the swing} 990 110 0 0 0.2 0.2 {}
 T {1 fin under the gate: its source stays a threshold under VDD, so neither device sees the cascode's drain} 990 130 0 0 0.2 0.2 {}
