@@ -2,6 +2,7 @@
 """Output stage and far end from reset through every release, register write and return to idle, and the supply orders: FinFET stress."""
 
 import argparse
+import dataclasses
 import math
 import re
 import sys
@@ -283,16 +284,7 @@ def deck_text(setup, sources, analysis, saves=(), control=(), options=simulate.S
 def calibrate(setup, clamp):
     """Laser low level (every segment on the replica side) over the calibration points, in mA."""
     points = calibration_points(clamp)
-    sources = ["* static levels, changed by alter below",
-               "Vdata_main main_source 0 0", f"Rdata_main main_source main {SOURCE_OHMS}",
-               "Vdata_mainb mainb_source 0 {vdd}", f"Rdata_mainb mainb_source mainb {SOURCE_OHMS}",
-               "Vdata_post post_source 0 0", f"Rdata_post post_source post {SOURCE_OHMS}",
-               "Vdata_postb postb_source 0 {vdd}", f"Rdata_postb postb_source postb {SOURCE_OHMS}",
-               "Vidle idle_source 0 0", f"Ridle idle_source idle {TIE_OHMS}"]
-    for name, width in CODE_WIDTHS.items():
-        for bit in range(width):
-            sources += [f"Vcode_{name}{bit} {name}{bit}_source 0 0",
-                        f"Rcode_{name}{bit} {name}{bit}_source {name}{bit} {TIE_OHMS}"]
+    sources = static_sources()
     control = [".control"]
     for index, (mod, bias) in enumerate(points):
         for name, value in (("mod", mod), ("bias", bias)):
@@ -313,6 +305,86 @@ def calibrate(setup, clamp):
             raise BenchError(f"calibration point {point} is not a number")
         levels[point] = value
     return levels, cpu
+
+
+def static_sources():
+    """Every driven port as a static source, for operating points set by alter."""
+    sources = ["* static levels, changed by alter below",
+               "Vdata_main main_source 0 0", f"Rdata_main main_source main {SOURCE_OHMS}",
+               "Vdata_mainb mainb_source 0 {vdd}", f"Rdata_mainb mainb_source mainb {SOURCE_OHMS}",
+               "Vdata_post post_source 0 0", f"Rdata_post post_source post {SOURCE_OHMS}",
+               "Vdata_postb postb_source 0 {vdd}", f"Rdata_postb postb_source postb {SOURCE_OHMS}",
+               "Vidle idle_source 0 0", f"Ridle idle_source idle {TIE_OHMS}"]
+    for name, width in CODE_WIDTHS.items():
+        for bit in range(width):
+            sources += [f"Vcode_{name}{bit} {name}{bit}_source 0 0",
+                        f"Rcode_{name}{bit} {name}{bit}_source {name}{bit} {TIE_OHMS}"]
+    return sources
+
+
+def steady_states(largest):
+    """(name, mod, bias, bit) of the steady data states: a run of equal bits that never ends."""
+    clamp = clamp_code(0)
+    states = []
+    for mod, bias in ((clamp, bias_code(clamp)), largest[:2]):
+        for bit in (0, 1):
+            states.append((f"steady data, every bit {bit}, mod {mod} bias {bias}", mod, bias, bit))
+    return states
+
+
+def steady_stress(setup, states, netlist=None, seed=None):
+    """Worst pair of each steady data state, from operating points: [(name, StressResult)], CPU s."""
+    from pavdrive.measure import stress
+
+    control = [".control"]
+    for index, (_, mod, bias, bit) in enumerate(states):
+        for name, value in (("mod", mod), ("bias", bias)):
+            for place in range(6):
+                control.append(f"alter vcode_{name}{place} dc = {setup.vdd * ((value >> place) & 1):g}")
+        for node, level in (("main", bit), ("mainb", 1 - bit), ("post", bit), ("postb", 1 - bit)):
+            control.append(f"alter vdata_{node} dc = {setup.vdd * level:g}")
+        # ngspice's own warnings land in the log between the printed lines, so each goes to a file.
+        control += ["op", f"print all > steady{index}.txt"]
+    control.append(".endc")
+    deck = setup.folder / "steady.sp"
+    for index in range(len(states)):
+        (setup.folder / f"steady{index}.txt").unlink(missing_ok=True)
+    text, cpu = simulate.run_settings(deck, lambda options: deck_text(
+        setup, static_sources(), "", control=control, options=options, netlist=netlist, seed=seed), label="steady")
+    devices = stress.devices_from_netlist([deck], ["xout"])
+    results = []
+    for index, (name, *_) in enumerate(states):
+        printed = setup.folder / f"steady{index}.txt"
+        if not printed.is_file():
+            raise BenchError(f"the steady run printed no state {index}, see {deck.with_suffix('.log')}")
+        volts = {}
+        for line in printed.read_text().splitlines():
+            words = line.split("=")
+            if len(words) != 2:
+                raise BenchError(f"{printed}: cannot read the line {line!r}")
+            volts[words[0].strip().lower()] = float(words[1])
+        results.append((name, worst_static(volts, devices, f"state {index}")))
+    return results, cpu
+
+
+def worst_static(volts, devices, label):
+    """Largest |Vds|, |Vgs| or |Vgd| of the devices at one set of node voltages."""
+    from pavdrive.measure.stress import StressResult
+
+    def level(net):
+        if net == "0":
+            return 0.0
+        if net not in volts or not math.isfinite(volts[net]):
+            raise BenchError(f"{label}: no voltage of node {net}")
+        return volts[net]
+
+    worst = None
+    for device in devices:
+        drain, gate, source = (level(net) for net in (device.drain, device.gate, device.source))
+        for pair, value in (("vds", drain - source), ("vgs", gate - source), ("vgd", gate - drain)):
+            if worst is None or abs(value) > worst.max_v:
+                worst = StressResult(abs(value), device.name, pair, 0.0)
+    return worst
 
 
 def pad_window(time, schedule, pads):
@@ -459,6 +531,7 @@ def main():
           f" {largest_default[1]} at mod {largest_default[0]} at the default target {largest_default[2]};"
           f" the low-level limit at mod {mod_low} bias {bias_low}")
     codes = (low_limit, largest, largest_default)
+    states = steady_states(largest)
 
     worst = None
     cpu = calibration_cpu
@@ -469,13 +542,17 @@ def main():
         print(f"information: delvtrand on {count} FinFET cards, {mismatch.sigma_mv_per_fin():g} mV per fin")
         results = []
         for seed in list(SEEDS)[:args.seeds]:
-            runs = [run.go(setup.folder / f"seed{seed}") for run in runs_for(setup, args, codes, netlist, seed)]
-            top = max((run.worst for run in runs), key=lambda result: result.max_v)
-            cpu += sum(run.cpu for run in runs)
-            results.append((top.max_v, seed))
-            where = next(run for run in runs if run.worst is top)
-            print(f"information: seed {seed}, worst {top.max_v:.4f} V on {top.device} ({top.pair}) at"
-                  f" {top.time * 1e9:.4f} ns of the {where.name} run ({where.schedule.phase_at(top.time)})")
+            folder = setup.folder / f"seed{seed}"
+            folder.mkdir(parents=True, exist_ok=True)
+            runs = [run.go(folder) for run in runs_for(setup, args, codes, netlist, seed)]
+            steady, steady_cpu = steady_stress(dataclasses.replace(setup, folder=folder), states, netlist, seed)
+            cpu += sum(run.cpu for run in runs) + steady_cpu
+            found = [(run.worst.max_v, run.worst, f"{run.worst.time * 1e9:.4f} ns of the {run.name} run"
+                      f" ({run.schedule.phase_at(run.worst.time)})") for run in runs]
+            found += [(result.max_v, result, name) for name, result in steady]
+            value, top, where = max(found, key=lambda item: item[0])
+            results.append((value, seed))
+            print(f"information: seed {seed}, worst {value:.4f} V on {top.device} ({top.pair}) at {where}")
         if len({value for value, _ in results}) == 1:
             raise BenchError("every seed gave the same stress, so the mismatch did not act")
         worst, worst_seed = max(results)
@@ -492,13 +569,17 @@ def main():
         for line in run.report(*scale):
             print(line)
         cpu += run.cpu
-    print(f"information: {cpu:.0f} CPU seconds in all")
-    power = runs[-1].worst.max_v
     if args.forbidden:
-        print(f"information: stress over the forbidden orders {power:.4f} V")
+        print(f"information: {cpu:.0f} CPU seconds in all")
+        print(f"information: stress over the forbidden orders {runs[-1].worst.max_v:.4f} V")
         return
-    print(f"stress_powerup_v = {power:.4f}")
-    print(f"stress_max_v = {max(run.worst.max_v for run in runs):.4f}")
+    steady, steady_cpu = steady_stress(setup, states)
+    for name, result in steady:
+        print(f"information: {name}: worst {result.max_v:.4f} V on {result.device} ({result.pair})")
+    cpu += steady_cpu
+    print(f"information: {cpu:.0f} CPU seconds in all")
+    print(f"stress_powerup_v = {runs[-1].worst.max_v:.4f}")
+    print(f"stress_max_v = {max([run.worst.max_v for run in runs] + [result.max_v for _, result in steady]):.4f}")
 
 
 if __name__ == "__main__":

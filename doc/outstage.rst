@@ -18,6 +18,15 @@ modulation current (0.34 mA at full scale). The switches are 36-fin slvt devices
 are 24-fin slvt devices with their gates on ``vcasc``. Each pad therefore sees one cascode drain
 per segment and nothing else of the segment.
 
+Under each cascode a bleed of two 1-fin lvt devices draws a few µA to ground while that side's
+switch is off. The upper device is gated by the other side's switch gate, so it conducts only
+while its own switch is off, and its source stays a threshold under VDD. The lower device is
+gated by ``vtail`` and sets the current, about 1/45 of the segment's tail (7 µA at slow and
+modulation code 56). Without it nothing but leakage sets the drain of an off switch, which then
+rises above ``vcasc`` in a long run of equal bits and in idle (see Predriver and idle). The bleed
+costs about 2% of the swing, because the off pad carries it too, and raises the laser's low level
+by 0.14 mA at slow (operating points of the stage and far end at modulation code 56, bias 13).
+
 The segments are grouped as 17 + 8 + 4 + 2 + 1. The group of 17 always carries the main bit. Each
 of the other groups carries the main bit or, when its tap bit is set, the inverted post bit. Post
 code k (``tap3`` to ``tap0``) therefore puts k segments on the post tap, and the de-emphasis is
@@ -58,31 +67,43 @@ code from 0 to its derived code in the same word clock. A bias code on top of th
 would pull pad A under the window (bias 62 gave 0.217 V at fast, VANODE 2.755 V).
 
 The idle tail is 6 fins against the data tail's 12, so ``outn`` idles about 0.2 V under VDD
-rather than a full swing (0.4 V) under it. This level sets the stress of the idle state. The
-B-side switch of every segment is off, so nothing but leakage sets its drain, which rises until
-the cascode above it leaks no more than the switch below. With a full-swing idle level the drain
-floated above ``vcasc`` (1.071 V at FF, VDD 0.665 V, VANODE 3.045 V, 85 °C, resistors 15% high)
-while the gate sat at 0.211 V, so its gate-drain pair reached 0.860 V. The gate's level falls
-with VDD and with R, and the drain's does not. At half the swing the switch is only just off
-(its gate about 65 mV over the segment tail at that crossing), and the little current that it
-then carries holds its drain at 0.883 V and the gate at 0.415 V. The laser loses less than 0.5%
-of the idle floor to pad B (7.766 against 7.799 mA at that crossing), and the extra current into
-the replica lowers pad B at the top of the window. A 4-fin idle tail lets the B side take up to
-0.7 mA at FF and VDD 0.735 V, so we keep 6. These levels come from operating points of the
-stage and far end in reset (schematic).
+rather than a full swing (0.4 V) under it. With the bleed under each cascode this sets the stress
+of the idle state. The B-side switch of every segment is off, and in the first design nothing but
+leakage set its drain, which rose until the cascode above it leaked no more than the switch below.
+The drain then floated above ``vcasc`` (1.071 V at FF, VDD 0.665 V, VANODE 3.045 V, 85 °C and
+resistors 15% high) while the gate sat at the full-swing idle level of 0.211 V, so the gate-drain
+pair reached 0.860 V. The gate's level falls with VDD and rises with R, and the drain's does not.
+A steady run of equal bits in data does the same to the off switch under the data low level
+(0.804 V at that crossing with every bit low, modulation code 56). With the bleed and the
+half-swing idle level the same idle state reads 0.839 V on the drain and 0.416 V on the gate, and
+no pair of the stage exceeds VDD in either steady state at FF (0 and 85 °C), TT and SS (0 °C)
+with VDD 0.665 V, VANODE 3.045 V and resistors 15% high, or at the fast corner.
+The half-swing level leaves the B-side switch only just off, so a little of the floor reaches pad
+B. The laser keeps 7.96 mA at that crossing, and the extra current into the replica lowers pad B
+at the top of the window. A 4-fin idle tail let the B side take up to 0.7 mA at FF and VDD
+0.735 V, so we keep 6. These levels are operating points of the stage and far end (schematic).
 
 The idle edge needs care in the large groups. If the data tail turns off within a few
 picoseconds, its step couples through the input pair into ``outn``, which already sits at VDD
 (0.785 V at fast, 0 °C and VANODE 2.755 V in the outstage bench). The data-tail switch-off (N6)
 and the tail's park device (N11) are therefore one unit whatever ``mult``, so the tail moves
 slowly, and ``gate_data`` carries 4 fF a slice, so that data edges moving the parked tail cannot
-kick it below ground through the one weak switch. The device that connects the idle tail's gate
-to ``vbias`` (N7) is one unit too. ``outp`` rises only as fast as the data tail lets go, and an
-idle tail that turned on at once pulled ``outn`` down before ``outp`` had risen. For about 0.1 ns
-both switches of a segment were then nearly off, the tail current pulled the shared tail node
-down to 0.16 V, and the A-side switch, whose drain had floated to 0.96 V through a run of zeros,
-saw 0.743 V between drain and source (slow, VANODE 3.045 V, 85 °C, at the return to idle). With
-N7 one unit the idle tail turns on after ``outp`` has risen, and the same case reads 0.681 V.
+kick it below ground through the one weak switch.
+
+Two more parts set the order of the idle edges. The device that connects the idle tail's gate to
+``vbias`` (N7) is one unit whatever ``mult``. ``outp`` rises only as fast as the data tail lets
+go, and an idle tail that turned on at once pulled ``outn`` down before ``outp`` had risen. For
+about 0.1 ns both switches of a segment were then nearly off, the tail current pulled the shared
+tail node down to 0.16 V, and the A-side switch, whose drain had floated to 0.96 V through a run of
+zeros, saw 0.743 V between drain and source (slow, VANODE 3.045 V, 85 °C, at the return to idle,
+``benches/outstage.py`` at 5 ps steps). At the release the idle tail's gate carries 8 fF a slice.
+Without it the idle tail let go before the data tail had taken over, ``outn`` rose to VDD under a
+data edge, both switches conducted, the segment tail rose by 0.1 V and coupled ``outp`` up to
+26 mV over VDD, and the predriver's input device saw 0.769 V between gate and drain (fast, VANODE
+2.755 V, 85 °C, release onto alternating bits). With the capacitor the idle tail lets go only as
+the data tail takes over. It also holds the idle tail's gate against data kicks. A one-unit
+switch-off device (N8) was tried first and let data kicks through the idle tail's gate instead
+(0.784 V).
 
 At the release of idle every slice connects ``gate_data`` to ``vbias``, and the 32 slices take
 about 60 fC from it (4 fF and the 12-fin tail gate each, charged to 0.378 V at slow). The DAC's

@@ -96,3 +96,26 @@ def test_power_retries_shorten_the_step(bench):
     attempts = bench.power_attempts(20e-9)
     assert [step for _, step in attempts] == pytest.approx([20e-9, 10e-9, 5e-9])
     assert len({options for options, _ in attempts}) == len(attempts)
+
+
+def test_steady_states_cover_both_levels_at_the_clamp_and_the_largest_bias(bench):
+    states = bench.steady_states((17, 63, 567))
+    assert sorted((mod, bias, bit) for _, mod, bias, bit in states) == [
+        (17, 63, 0), (17, 63, 1), (56, 13, 0), (56, 13, 1)]
+
+
+def test_worst_static_pair(bench):
+    from pavdrive.measure.stress import Device
+    devices = [Device("x.n1", "d", "g", "s", "0", "nmos_lvt"), Device("x.n2", "a", "b", "0", "0", "nmos_lvt")]
+    # n1: Vds 0.2, Vgs -0.3, Vgd -0.5; n2: Vds 0.6, Vgs 0.1, Vgd -0.5
+    volts = {"d": 0.7, "g": 0.2, "s": 0.5, "a": 0.6, "b": 0.1}
+    worst = bench.worst_static(volts, devices, "test")
+    assert (round(worst.max_v, 6), worst.device, worst.pair) == (0.6, "x.n2", "vds")
+    worst = bench.worst_static(volts, list(reversed(devices)), "test")
+    assert (round(worst.max_v, 6), worst.device) == (0.6, "x.n2")
+
+
+def test_worst_static_refuses_a_missing_node(bench):
+    from pavdrive.measure.stress import Device
+    with pytest.raises(bench.BenchError):
+        bench.worst_static({"d": 0.7}, [Device("x.n1", "d", "g", "0", "0", "nmos_lvt")], "test")
