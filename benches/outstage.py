@@ -290,9 +290,12 @@ def calibrate(setup, clamp):
         for name, value in (("mod", mod), ("bias", bias)):
             for bit in range(6):
                 control.append(f"alter vcode_{name}{bit} dc = {setup.vdd * ((value >> bit) & 1):g}")
-        control += ["op", f"let point{index} = {JUNCTION}", f"echo calibration {index} $&point{index}"]
+        control += ["op", f"let point{index} = {JUNCTION}", f"echo calibration {index} $&point{index}",
+                    f"print all > calibration{index}.txt"]
     control.append(".endc")
     deck = setup.folder / "calibration.sp"
+    for index in range(len(points)):
+        (setup.folder / f"calibration{index}.txt").unlink(missing_ok=True)
     text, cpu = simulate.run_settings(deck, lambda options: deck_text(setup, sources, "", control=control,
                                                                       options=options), label="calibration")
     found = dict(re.findall(r"(?m)^calibration (\d+) (\S+)\s*$", text))
@@ -304,7 +307,27 @@ def calibrate(setup, clamp):
         if not math.isfinite(value):
             raise BenchError(f"calibration point {point} is not a number")
         levels[point] = value
-    return levels, cpu
+    from pavdrive.measure import stress
+
+    # The calibration points are steady data states too, every bit low at the clamp.
+    devices = stress.devices_from_netlist([deck], ["xout"])
+    steady = [(f"steady data, every bit 0, mod {mod} bias {bias}",
+               worst_static(read_printed(setup.folder / f"calibration{index}.txt"), devices, f"point {index}"))
+              for index, (mod, bias) in enumerate(points)]
+    return levels, steady, cpu
+
+
+def read_printed(path):
+    """Node voltages that ngspice's print all wrote to a file."""
+    if not path.is_file():
+        raise BenchError(f"ngspice printed no operating point to {path}")
+    volts = {}
+    for line in path.read_text().splitlines():
+        words = line.split("=")
+        if len(words) != 2:
+            raise BenchError(f"{path}: cannot read the line {line!r}")
+        volts[words[0].strip().lower()] = float(words[1])
+    return volts
 
 
 def static_sources():
@@ -323,13 +346,10 @@ def static_sources():
 
 
 def steady_states(largest):
-    """(name, mod, bias, bit) of the steady data states: a run of equal bits that never ends."""
-    clamp = clamp_code(0)
-    states = []
-    for mod, bias in ((clamp, bias_code(clamp)), largest[:2]):
-        for bit in (0, 1):
-            states.append((f"steady data, every bit {bit}, mod {mod} bias {bias}", mod, bias, bit))
-    return states
+    """(name, mod, bias, bit) of the steady data states beyond the calibration's: a run of equal bits
+    that never ends, at the lowest modulation code, whose bleed under the off cascode is the least."""
+    mod, bias = largest[:2]
+    return [(f"steady data, every bit {bit}, mod {mod} bias {bias}", mod, bias, bit) for bit in (0, 1)]
 
 
 def steady_stress(setup, states, netlist=None, seed=None):
@@ -354,15 +374,7 @@ def steady_stress(setup, states, netlist=None, seed=None):
     devices = stress.devices_from_netlist([deck], ["xout"])
     results = []
     for index, (name, *_) in enumerate(states):
-        printed = setup.folder / f"steady{index}.txt"
-        if not printed.is_file():
-            raise BenchError(f"the steady run printed no state {index}, see {deck.with_suffix('.log')}")
-        volts = {}
-        for line in printed.read_text().splitlines():
-            words = line.split("=")
-            if len(words) != 2:
-                raise BenchError(f"{printed}: cannot read the line {line!r}")
-            volts[words[0].strip().lower()] = float(words[1])
+        volts = read_printed(setup.folder / f"steady{index}.txt")
         results.append((name, worst_static(volts, devices, f"state {index}")))
     return results, cpu
 
@@ -520,7 +532,7 @@ def main():
     print(f"corner {setup.corner}, vdd {setup.vdd:g} V, vanode {setup.vanode:g} V, {setup.temp:g} C,"
           f" wire loads x{setup.wire_scale}, run folder {setup.folder}")
     clamp = clamp_code(0)
-    levels, calibration_cpu = calibrate(setup, clamp)
+    levels, calibration_steady, calibration_cpu = calibrate(setup, clamp)
     mod_low, bias_low = low_level_codes(levels, clamp)
     low_limit = {"mod": mod_low, "bias": bias_low}
     largest = largest_bias_codes()
@@ -574,6 +586,7 @@ def main():
         print(f"information: stress over the forbidden orders {runs[-1].worst.max_v:.4f} V")
         return
     steady, steady_cpu = steady_stress(setup, states)
+    steady = calibration_steady + steady
     for name, result in steady:
         print(f"information: {name}: worst {result.max_v:.4f} V on {result.device} ({result.pair})")
     cpu += steady_cpu

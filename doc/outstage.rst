@@ -240,43 +240,68 @@ fast, transients included, read from the raw files of the full-length lane runs 
 closest device at fast is the 1-fin device that holds the idle tail's gate low in the group of 1, whose gate-drain
 pair sees VDD plus the kick from the idle tail's drain.
 
-The outstage bench (``python3 benches/outstage.py --corner CORNER --vanode V --temp T``, schematic,
-with the 400 µA ``vbias`` diode) gives these worst pairs at the two corners where stress is tight:
+Outstage bench
+--------------
+
+``benches/outstage.py`` runs the stage and its far end through every state that a register value
+allows, at post code 0, where the pads swing furthest. The logic's outputs reach the stage through
+1 kΩ, and main and post through 100 Ω with 15 ps edges. In reset the serializer sends zeros, and
+in idle it runs, so the idle phases carry alternating bits. One transient holds these phases:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, VANODE, temperature
-     - Worst pair (V)
-     - Device
-   * - slow, 2.755 V, 0 °C
-     - 0.6810
-     - ``xsel_1.n14`` (Vds), idle
-   * - slow, 2.755 V, 85 °C
-     - 0.6802
-     - ``xsel_1.n14`` (Vds), idle
-   * - slow, 3.045 V, 0 °C
-     - 0.7590
-     - ``xseg_main.n4`` (Vgd), reset and idle
-   * - slow, 3.045 V, 85 °C
-     - 0.7681
-     - ``xseg_main.n4`` (Vgd), reset and idle
-   * - fast, 2.755 V, 0 °C
-     - 0.7551
-     - ``xsel_8.n1`` (Vgd), data
-   * - fast, 2.755 V, 85 °C
-     - 0.7541
-     - ``xsel_1.n14`` (Vds), idle
-   * - fast, 3.045 V, 0 °C
-     - 0.7551
-     - ``xsel_8.n1`` (Vgd), data
+   * - Phase
+     - Codes on the pins (mod, bias)
+     - Case
+   * - reset, then idle with bias 62 requested
+     - 63, 0
+     - the floor, the sequencer's bias ramp, which the DAC never sees
+   * - release into data
+     - 29, 62
+     - the largest bias code at the default target of 5.5 mA (``drive_codes(693, 29, 0)``)
+   * - return to idle, release at the clamp
+     - 63, 0, then 56, 13
+     - the largest swing
+   * - register write in data, and back
+     - 29, 62, then 56, 13
+     - both codes stepping in one word clock with data running
+   * - return to idle, release at the low-level limit
+     - from the operating point (for example 56, 9 at slow with VANODE 3.045 V)
+     - the laser's low level at 3.5 mA, the highest pad level in data
+   * - return to idle, release onto alternating bits
+     - 17, 63
+     - the largest bias code of any register value (target 567)
+   * - return to idle, 3 ns
+     - 63, 0
+     - the floor coming back from the lowest modulation code, through the 5 ns of ``vtail``
 
-At typical the worst pair is 0.719 V (``xsel_1.n14``, VANODE 3.045 V at 0 °C and at 85 °C).
+Each release and each return to idle steps both codes in the same word clock as ``idle``. The
+data phases start and end on 24 zeros, which leave the laser at its settled low level, and hold
+the longest runs, single bits after runs and alternating bits. Operating points add the steady
+data states, every bit low and every bit high at the clamp and at bias 63, for a run of equal
+bits that never ends (user data with PRBS7 off). A second transient ramps the supplies (see
+Power-up). The bench prints the laser, replica and pad ranges and the worst pair of every phase,
+``stress_powerup_v`` for the supply ramps and ``stress_max_v`` over everything it ran.
 
-The tightest case is a DC level. In reset and idle, ``xseg_main.n4`` is the B-side switch of the
-main group, held off by the predriver's idle low level while pad B sits at its highest. With the
-old 20 µA diode the same case read 0.7668 V. The new diode sits 0.2 mV higher, which lowers the
-idle level of ``gn_main`` by 0.7 mV.
+STRESS_TABLES
+
+Run time
+~~~~~~~~
+
+The data transient takes its largest time step at 10 ps, and the supply transient at 20 ns
+(retried at 10 and 5 ns if the solver stalls where the laser diode turns off, which 50 ns did at
+typical and 0 °C). STEP_STUDY
+
+Mismatch
+~~~~~~~~
+
+MISMATCH_TEXT
+
+Power-up
+--------
+
+POWERUP_TEXT
 
 Pad capacitance budget
 ----------------------

@@ -98,10 +98,9 @@ def test_power_retries_shorten_the_step(bench):
     assert len({options for options, _ in attempts}) == len(attempts)
 
 
-def test_steady_states_cover_both_levels_at_the_clamp_and_the_largest_bias(bench):
+def test_steady_states_cover_both_levels_at_the_largest_bias(bench):
     states = bench.steady_states((17, 63, 567))
-    assert sorted((mod, bias, bit) for _, mod, bias, bit in states) == [
-        (17, 63, 0), (17, 63, 1), (56, 13, 0), (56, 13, 1)]
+    assert sorted((mod, bias, bit) for _, mod, bias, bit in states) == [(17, 63, 0), (17, 63, 1)]
 
 
 def test_worst_static_pair(bench):
@@ -119,3 +118,14 @@ def test_worst_static_refuses_a_missing_node(bench):
     from pavdrive.measure.stress import Device
     with pytest.raises(bench.BenchError):
         bench.worst_static({"d": 0.7}, [Device("x.n1", "d", "g", "0", "0", "nmos_lvt")], "test")
+
+
+def test_printed_operating_point_is_read_and_a_garbled_one_fails(bench, tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("xout.vcasc = 9.660000e-01\nv.xfe.xlaser.vjunc#branch = 3.5e-03\n")
+    assert bench.read_printed(path)["xout.vcasc"] == pytest.approx(0.966)
+    path.write_text("xout.vcasc 9.66e-01\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_printed(path)
+    with pytest.raises(bench.BenchError):
+        bench.read_printed(tmp_path / "none.txt")
