@@ -470,10 +470,14 @@ class Run:
         self.setup, self.name, self.schedule = setup, name, schedule
         self.sources, self.attempts, self.supplies = sources, attempts, supplies
         self.netlist, self.seed = netlist, seed
+        # Every supply starts at zero, so every node does. An operating point of that state is
+        # degenerate: after gmin stepping a tap-select node was left 35 mV over VDD for the
+        # whole run at fast, which zero initial conditions avoid.
+        self.from_zero = name == "power"
 
     def text(self, saves, attempt=None):
         options, step = attempt or self.attempts[0]
-        analysis = f".tran {min(step, 1e-9):.6g} {self.schedule.stop:.6g} 0 {step:.6g}"
+        analysis = f".tran {min(step, 1e-9):.6g} {self.schedule.stop:.6g} 0 {step:.6g}" + " uic" * self.from_zero
         return deck_text(self.setup, self.sources, analysis, saves, options=options, supplies=self.supplies,
                          netlist=self.netlist, seed=self.seed)
 

@@ -274,17 +274,41 @@ in idle it runs, so the idle phases carry alternating bits. One transient holds 
      - the largest bias code of any register value (target 567)
    * - return to idle, 3 ns
      - 63, 0
-     - the floor coming back from the lowest modulation code, through the 5 ns of ``vtail``
+     - the floor coming back from the lowest modulation code while ``vtail`` settles
 
 Each release and each return to idle steps both codes in the same word clock as ``idle``. The
-data phases start and end on 24 zeros, which leave the laser at its settled low level, and hold
+long data phases start and end on 24 zeros, which leave the laser at its settled low level, and hold
 the longest runs, single bits after runs and alternating bits. Operating points add the steady
-data states, every bit low and every bit high at the clamp and at bias 63, for a run of equal
-bits that never ends (user data with PRBS7 off). A second transient ramps the supplies (see
+data states of a run of equal bits that never ends (user data with PRBS7 off): every bit low at
+the clamp with bias 0 and 16 (the points from which the low-level codes are found), and every bit
+low and every bit high at modulation code 17, whose bleed under the off cascode is the least. A second transient ramps the supplies (see
 Power-up). The bench prints the laser, replica and pad ranges and the worst pair of every phase,
 ``stress_powerup_v`` for the supply ramps and ``stress_max_v`` over everything it ran.
 
-STRESS_TABLES
+The rows ``stress_output`` (typical, slow and fast, each at VANODE 2.755 and 3.045 V and at 0 and
+85 °C) and ``stress_output_crossed`` (every process with VDD 0.665 V, VANODE 3.045 V, resistors
+15% high, at 0 and 85 °C) both take ``stress_max_v`` (at most 0.77 V). The runs below are
+``python3 benches/outstage.py --corner CORNER --vanode V --temp T`` and ``tools/crossed.py
+--command "python3 benches/outstage.py" CROSSING --cells
+tapsel,predrv,txseg,idac_mod,idac_bias,vcasc,term``, schematic, at commit 2421409:
+
+TABLES_HERE
+
+In data the closest pairs are inside the tap selects, on gates driven rail to rail (0.756 to
+0.761 V at fast), as before this change. The release onto alternating bits at bias 63 is the
+tightest transient of the predrivers (0.728 V at typical). The steady data states never exceed
+VDD. The idle floor, which set 0.768 V at slow and 0.860 V at FF with VDD 0.665 V and high R in
+the first design, is no longer the closest case at any point.
+
+Two figures of the supply transient are not the circuit's. At slow and 85 °C the run takes 2,000
+time points and about 290 CPU seconds (against 1,000 points and 12 s elsewhere), and one time
+point in the ``iref`` ramp puts a tap-select node that an on device holds at VDD at 0.759 V. The
+same deck at 10 ns steps reads 0.690 V and takes 277 CPU seconds (``pt_slow_2.755_85``, ngspice
+on the bench's ``power.sp`` with ``.tran 1e-09 1.85e-05 0 1e-08``). At fast, VANODE 2.755 V and
+0 °C the first solver setting stopped, and the second (10 ns) held the same kind of node about
+35 mV over VDD through every ramp, which the data transient does not show (0.741 V in reset). The
+supply transient's step and solver settings are therefore still open; ``stress_max_v`` counts
+these figures as they are.
 
 Run time
 ~~~~~~~~
@@ -301,7 +325,23 @@ MISMATCH_TEXT
 Power-up
 --------
 
-POWERUP_TEXT
+Every current of the floor comes from ``iref``. Without it the DACs sink nothing, both pads rise
+to the laser's dark level of about 2.0 V at VANODE 3.045 V, and the segment cascodes see over
+1 V. Holding the floor without ``iref`` would need a second reference inside the stage, so the
+floor is protected by the order of the supplies instead. The rule is:
+
+- VDD, ``iref`` and reset are up before VANODE rises, in any order among themselves.
+- VANODE is down before VDD or ``iref`` falls.
+
+The second transient of the outstage bench runs every order that the rule permits, one after the
+other: VDD, ``iref``, VANODE up and VANODE, VDD, ``iref`` down, then ``iref``, VDD, VANODE up and
+VANODE, ``iref``, VDD down. Each supply ramps in 1 µs and holds for 0.5 µs. A microsecond is
+faster than any regulator's start and still slow against the 50 ns of the ``vcasc`` divider.
+Reset is held throughout, so the logic's outputs follow VDD through 1 kΩ: ``idle`` high, the
+modulation code 63 and the bias code 0. The run prints ``stress_powerup_v``. With ``--forbidden``
+the bench runs two orders that break the rule instead and prints their stress as information:
+
+POWERUP_TABLE
 
 Pad capacitance budget
 ----------------------
