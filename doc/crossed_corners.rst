@@ -88,18 +88,12 @@ locked corners for comparison.
      - 0.736 / 0.695
      - 0.828 / 0.773
    * - Output stage (out_tran.sp, post code 3, modulation 63): junction eye (mA), idle laser
-       (mA), mean laser in data (mA)
+       (mA), mean laser in data (mA), made before the segment bleed and the predriver's idle
+       changes (see Output stage stack crossings)
      - 2.15, 7.06, 5.24
      - 2.29, 7.42, 5.71
      - 2.03, 6.92, 5.48
      - 2.45, 7.81, 5.71
-
-   * - Output stage, reset to data (outstage.py): stress over every FinFET of the stage (V), with
-       the predriver before its 4 fF gate capacitors
-     - in the bench's own combinations
-     - 0.691
-     - 0.690
-     - 0.770
 
 Every block works at every crossing, and only three figures move toward a limit:
 
@@ -107,12 +101,81 @@ Every block works at every crossing, and only three figures move toward a limit:
   and the IP's own cells reach 0.773 V in the first clock edge of the run, where the mux4's slot
   stack sees P90 rise before P0 has started (0.766 V after the first nanosecond). Both belong to
   the open stress row of the lane.
-- At ff_high_rc the output stage reaches 0.7696 V on the main group's switch during the bias
-  ramp, 0.4 mV inside the limit, with pad A up to 1.239 V. This run was made before the 4 fF
-  capacitors went into the predriver and was not repeated.
+- At ff_high_rc the output stage reached 0.7696 V on the main group's switch during a bias ramp
+  in idle that the logic no longer applies. The stage has changed since, and the outstage bench
+  was not run again at these four crossings.
 - At ss_low_rc the back termination is 15% low, so more of the segment current stays on chip
   and the block-bench eye is 7% below its slow-corner value (2.18 mA). The junction eye row is
   set at the slow corner and is already open, so this case is listed with it.
 
 The duty comparator's stress run first stopped at ff_hot_low with a time step too small at the
 swap edge. The bench now integrates with Gear, which gives the locked corners' figures to 0.01 mV.
+
+Output stage stack crossings
+----------------------------
+
+In reset and idle the output stage's closest pair is an off switch under a high pad, whose gate
+sits at the predriver's low level. That level falls with VDD and rises with R, while the anode
+rail sets the pad, so the stage has a row of its own, ``stress_output_crossed``: every process
+with VDD 0.665 V, VANODE 3.045 V and resistors 15% high, at 0 and 85 °C, capacitors at the
+process's own spread. ``pavdrive.corners`` names these six crossings ``tt_stack_0c`` to
+``ff_stack_85c``, and ``tools/crossed.py --command "python3 benches/outstage.py" CROSSING --cells
+tapsel,predrv,txseg,idac_mod,idac_bias,vcasc,term`` runs the bench under the header and
+``SIGNOFF_`` settings that the sign-off gives the row (``SIGNOFF_VDD`` 0.665 and ``rscale`` 1.15
+in the header's parameters).
+
+In the first design the idle state gave 0.8606 V at FF and 85 °C, 0.8099 V at FF and 0 °C,
+0.7904 V at TT and 0.7590 V at SS (both 0 °C), on the main group's B-side switch. The segment
+bleed and the half-swing idle level (Output stage, section Predriver and idle) bring these
+crossings to the figures below (schematic, ``ff_stack_85c`` at commit 2421409 and the others at
+5ad3e46, which differs only in the supply transient's initial conditions). The data transient
+and the steady data states stay under 0.70 V at every crossing. The two crossings at 85 °C
+whose supply transient reads higher show the tap-select node that rises over VDD in the
+microsecond holds of that transient (Output stage, section Outstage bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (VDD 0.665 V, VANODE 3.045 V, rscale 1.15)
+     - ``stress_max_v`` (V)
+     - Data transient (V), worst pair, phase
+     - Steady data (V)
+     - ``stress_powerup_v`` (V), device
+     - CPU s
+   * - ``tt_stack_0c``
+     - 0.6893
+     - 0.6893, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6835
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 85
+   * - ``tt_stack_85c``
+     - 0.6889
+     - 0.6889, ``xsel_main.n21`` (Vgd), idle
+     - 0.6787
+     - 0.6654 (``xbias.n4``, Vgd)
+     - 81
+   * - ``ss_stack_0c``
+     - 0.6891
+     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6650
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 96
+   * - ``ss_stack_85c``
+     - 0.7224
+     - 0.6878, ``xsel_main.n21`` (Vgd), data at the clamp, mod 56 bias 13
+     - 0.6650
+     - 0.7224 (``xsel_8.n16``, Vds)
+     - 413
+   * - ``ff_stack_0c``
+     - 0.7003
+     - 0.6867, ``xsel_main.n19`` (Vgd), data at mod 29 bias 62
+     - 0.7003
+     - 0.6660 (``xbias.n4``, Vgd)
+     - 77
+   * - ``ff_stack_85c``
+     - 0.7535
+     - 0.6886, ``xsel_8.n19`` (Vgd), idle
+     - 0.6979
+     - 0.7535 (``xsel_8.n16``, Vds)
+     - 383
+

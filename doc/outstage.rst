@@ -199,7 +199,7 @@ must also sink its share of the full current with the pad at 0.35 V.
 both pads together, so the termination between them carries no current and each pad source reads
 its own stack. It then repeats the sweep with the bias DAC at code 63 and the modulation DAC off.
 The worst pairs over the window are (schematic,
-``tools/crossed.py benches/blocks/out_headroom.sp CORNER``):
+``tools/crossed.py benches/blocks/out_headroom.sp CORNER``, before the segment bleed):
 
 .. list-table::
    :header-rows: 1
@@ -234,9 +234,10 @@ The worst pairs over the window are (schematic,
      - 0.701
 
 At code 63 the bias DAC sinks 2.81 to 2.95 mA at slow and 2.96 to 3.05 mA at fast over the
-window. In the lane the 261 FinFETs of the stage stay at or below 0.686 V at slow and 0.752 V at
-fast, transients included, read from the raw files of the full-length lane runs with the
-400 µA ``vbias`` diode (``python3 benches/lane.py --corner slow`` and ``--corner fast``). The
+window. In the lane the 261 FinFETs of the first stage design stayed at or below 0.686 V at slow
+and 0.752 V at fast, transients included, read from the raw files of the full-length lane runs
+with the 400 µA ``vbias`` diode (``python3 benches/lane.py --corner slow`` and ``--corner fast``),
+before the segment bleed and the predriver's idle changes. The
 closest device at fast is the 1-fin device that holds the idle tail's gate low in the group of 1, whose gate-drain
 pair sees VDD plus the kick from the idle tail's drain.
 
@@ -290,9 +291,141 @@ The rows ``stress_output`` (typical, slow and fast, each at VANODE 2.755 and 3.0
 15% high, at 0 and 85 °C) both take ``stress_max_v`` (at most 0.77 V). The runs below are
 ``python3 benches/outstage.py --corner CORNER --vanode V --temp T`` and ``tools/crossed.py
 --command "python3 benches/outstage.py" CROSSING --cells
-tapsel,predrv,txseg,idac_mod,idac_bias,vcasc,term``, schematic, at commit 2421409:
+tapsel,predrv,txseg,idac_mod,idac_bias,vcasc,term``, schematic. The locked corners and
+``ff_stack_85c`` ran at commit 2421409, the other crossings and the rows marked 5ad3e46 at that
+commit, which differs only in the supply transient's initial conditions:
 
-TABLES_HERE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VANODE, temperature
+     - ``stress_max_v`` (V)
+     - Data transient (V), worst pair, phase
+     - Steady data (V)
+     - ``stress_powerup_v`` (V), device
+     - CPU s
+   * - typical, 2.755 V, 0 °C
+     - 0.7280
+     - 0.7280, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7000
+     - 0.7010 (``xbias.n2``, Vgd)
+     - 111
+   * - typical, 2.755 V, 85 °C
+     - 0.7268
+     - 0.7268, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7000
+     - 0.7004 (``xbias.n4``, Vgd)
+     - 93
+   * - typical, 3.045 V, 0 °C
+     - 0.7262
+     - 0.7262, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7000
+     - 0.7010 (``xbias.n2``, Vgd)
+     - 95
+   * - typical, 3.045 V, 85 °C
+     - 0.7248
+     - 0.7248, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7000
+     - 0.7004 (``xbias.n4``, Vgd)
+     - 96
+   * - slow, 2.755 V, 0 °C
+     - 0.6891
+     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6650
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 97
+   * - slow, 2.755 V, 85 °C
+     - 0.7594
+     - 0.6886, ``xsel_main.n19`` (Vgd), data at mod 29 bias 62
+     - 0.6650
+     - 0.7594 (``xsel_8.n5``, Vds)
+     - 370
+   * - slow, 3.045 V, 0 °C
+     - 0.6891
+     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6650
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 94
+   * - slow, 3.045 V, 85 °C
+     - 0.7594
+     - 0.6878, ``xsel_main.n21`` (Vgd), data at the clamp, mod 56 bias 13
+     - 0.6650
+     - 0.7594 (``xsel_8.n5``, Vds)
+     - 374
+   * - fast, 2.755 V, 0 °C (5ad3e46)
+     - 0.7607
+     - 0.7607, ``xsel_1.n13`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7350
+     - 0.7359 (``xbias.n4``, Vgd)
+     - 95
+   * - fast, 2.755 V, 85 °C
+     - 0.7611
+     - 0.7611, ``xsel_main.n13`` (Vgd), idle
+     - 0.7350
+     - 0.7354 (``xbias.n4``, Vgd)
+     - 96
+   * - fast, 3.045 V, 0 °C (5ad3e46)
+     - 0.7608
+     - 0.7608, ``xsel_1.n13`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7350
+     - 0.7360 (``xbias.n4``, Vgd)
+     - 104
+   * - fast, 3.045 V, 85 °C
+     - 0.7612
+     - 0.7612, ``xsel_main.n13`` (Vgd), idle
+     - 0.7350
+     - 0.7354 (``xbias.n4``, Vgd)
+     - 94
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (VDD 0.665 V, VANODE 3.045 V, rscale 1.15)
+     - ``stress_max_v`` (V)
+     - Data transient (V), worst pair, phase
+     - Steady data (V)
+     - ``stress_powerup_v`` (V), device
+     - CPU s
+   * - ``tt_stack_0c``
+     - 0.6893
+     - 0.6893, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6835
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 85
+   * - ``tt_stack_85c``
+     - 0.6889
+     - 0.6889, ``xsel_main.n21`` (Vgd), idle
+     - 0.6787
+     - 0.6654 (``xbias.n4``, Vgd)
+     - 81
+   * - ``ss_stack_0c``
+     - 0.6891
+     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6650
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 96
+   * - ``ss_stack_85c``
+     - 0.7224
+     - 0.6878, ``xsel_main.n21`` (Vgd), data at the clamp, mod 56 bias 13
+     - 0.6650
+     - 0.7224 (``xsel_8.n16``, Vds)
+     - 413
+   * - ``ff_stack_0c``
+     - 0.7003
+     - 0.6867, ``xsel_main.n19`` (Vgd), data at mod 29 bias 62
+     - 0.7003
+     - 0.6660 (``xbias.n4``, Vgd)
+     - 77
+   * - ``ff_stack_85c``
+     - 0.7535
+     - 0.6886, ``xsel_8.n19`` (Vgd), idle
+     - 0.6979
+     - 0.7535 (``xsel_8.n16``, Vds)
+     - 383
+
+The two fast rows at 0 °C come from commit 5ad3e46, whose supply transient starts from zero
+initial conditions. At 2421409 the first solver setting of their supply transients stopped, and
+the second held a tap-select node 35 mV over VDD through every ramp (0.7700 and 0.7725 V).
 
 In data the closest pairs are inside the tap selects, on gates driven rail to rail (0.756 to
 0.761 V at fast), as before this change. The release onto alternating bits at bias 63 is the
@@ -375,7 +508,9 @@ Results
 -------
 
 All figures are schematic simulations at the three corners of the project (post code 3,
-modulation code 63, bias code 0 unless stated).
+modulation code 63, bias code 0 unless stated). The block testbench figures below were made
+before the segment bleed and the predriver's idle changes and were not run again. The bleed costs
+about 2% of the swing.
 
 The block testbench ``benches/blocks/out_tran.sp`` drives the stage with PRBS7 from 100 Ω sources,
 post one UI behind main, into the far-end model, and reads the junction eye over about 110 bits
@@ -436,6 +571,13 @@ slice on the main tap (29 at post code 3) and post only 3. At slow the mux4 that
 reached 0.55 V on a 010 pattern while post swung rail to rail. With an inverter on every
 tap-select input the slow lane (``python3 benches/lane.py --corner slow --bits 270``, 287 bits
 compared, no error) gives 2.130 mA and 0.848 UI, against 1.909 mA and 0.716 UI before.
+
+With the segment bleed, the 6-fin idle tail and the one-unit N7 and 8 fF idle capacitor of the
+predriver, the slow lane (``python3 benches/model.py --corner slow --lane``, commit 77be97e, whose
+stage is that of 2421409; 287 bits compared, no error) gives 2.114 mA and 0.852 UI, against
+2.0 mA and 0.6 UI. The same run before the bleed and the idle capacitor (commit 6fc924f, with the
+6-fin idle tail) gave 2.149 mA and 0.852 UI, so the bleed costs 0.035 mA (1.6%) of the slow eye.
+The energy rises from 2.023 to 2.069 pJ/bit. The lane took 4.30 CPU seconds a bit.
 
 A short lane run at fast (``python3 benches/lane.py --corner fast --bits 20``, 38 bits compared, no
 error) gives a 2.35 mA eye. The full-length lane at fast with the 400 µA ``vbias`` diode
