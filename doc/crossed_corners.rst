@@ -129,7 +129,7 @@ In the first design the idle state gave 0.8606 V at FF and 85 °C, 0.8099 V at F
 bleed and the half-swing idle level (Output stage, section Predriver and idle) bring these
 crossings to the figures below (schematic, ``ff_stack_85c`` at commit 2421409 and the others at
 5ad3e46, which differs only in the supply transient's initial conditions). The data transient
-and the steady data states stay under 0.70 V at every crossing. The two crossings at 85 °C
+and the steady data states stay at or below 0.701 V at every crossing. The two crossings at 85 °C
 whose supply transient reads higher show the tap-select node that rises over VDD in the
 microsecond holds of that transient (Output stage, section Outstage bench).
 

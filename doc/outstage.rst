@@ -429,31 +429,56 @@ the second held a tap-select node 35 mV over VDD through every ramp (0.7700 and 
 
 In data the closest pairs are inside the tap selects, on gates driven rail to rail (0.756 to
 0.761 V at fast), as before this change. The release onto alternating bits at bias 63 is the
-tightest transient of the predrivers (0.728 V at typical). The steady data states never exceed
-VDD. The idle floor, which set 0.768 V at slow and 0.860 V at FF with VDD 0.665 V and high R in
+tightest transient of the predrivers (0.728 V at typical). The steady data states reach VDD
+at the locked corners and at most 0.700 V at the crossings (``ff_stack_0c``). The idle floor, which set 0.768 V at slow and 0.860 V at FF with VDD 0.665 V and high R in
 the first design, is no longer the closest case at any point.
 
-Two figures of the supply transient are not the circuit's. At slow and 85 °C the run takes 2,000
-time points and about 290 CPU seconds (against 1,000 points and 12 s elsewhere), and one time
-point in the ``iref`` ramp puts a tap-select node that an on device holds at VDD at 0.759 V. The
-same deck at 10 ns steps reads 0.690 V and takes 277 CPU seconds (``pt_slow_2.755_85``, ngspice
-on the bench's ``power.sp`` with ``.tran 1e-09 1.85e-05 0 1e-08``). At fast, VANODE 2.755 V and
-0 °C the first solver setting stopped, and the second (10 ns) held the same kind of node about
-35 mV over VDD through every ramp, which the data transient does not show (0.741 V in reset). The
-supply transient's step and solver settings are therefore still open; ``stress_max_v`` counts
-these figures as they are.
+Some figures of the supply transient are not the circuit's. In the microsecond holds of that
+transient a tap-select node that an on device holds at VDD (``ap_b`` of ``xsel_8``) can settle
+tens of millivolts over VDD, which no operating point and no data transient shows (0.741 V at
+fast in reset, VDD 0.735 V). At slow and 85 °C the transient also takes 2,000 time points and
+about 290 CPU seconds, against 1,000 points and 12 s elsewhere, and one time point in the
+``iref`` ramp reads 0.759 V. The same deck at 10 ns steps reads 0.690 V and takes 277 CPU
+seconds (ngspice on the bench's ``power.sp`` of the slow run at VANODE 2.755 V, 85 °C, with
+``.tran 1e-09 1.85e-05 0 1e-08``). At fast and 0 °C the first solver setting stopped at 2421409,
+and the second held the node 35 mV over VDD through every ramp (0.7700 and 0.7725 V). Starting
+the transient from zero initial conditions (5ad3e46) removed that case, but under mismatch one
+seed of twelve still reads 0.7750 V there (see Mismatch). The cause has not been found, so the
+supply transient's settings are open, and ``stress_max_v`` counts these figures as they are.
 
 Run time
 ~~~~~~~~
 
 The data transient takes its largest time step at 10 ps, and the supply transient at 20 ns
 (retried at 10 and 5 ns if the solver stalls where the laser diode turns off, which 50 ns did at
-typical and 0 °C). STEP_STUDY
+typical and 0 °C). A run takes 93 to 111 CPU seconds at most
+points: about 5,300 time points and 75 to 80 s in the data transient, 1,000 points and 12 s in the
+supply transient, and 17 s in the six operating points. At 85 °C with VDD 0.665 V the supply
+transient alone takes 270 to 330 s (slow and ``ss_stack_85c``, ``ff_stack_85c``), which is open
+with its figures. The bench first took about 240 CPU seconds, with 2 ps steps and the idle bias
+ramp.
+
+Against a run at 1 ps (``python3 benches/outstage.py --corner fast --vanode 2.755 --temp 0
+--step 1e-12``, commit 5ad3e46, 417 CPU seconds, 39,530 points in the data transient), the 10 ps
+run at the same point reads 0.7607 V against 0.7574 V, 3.3 mV high. The difference lies in the
+tap selects' input kicks in idle (0.7606 against 0.7574 V). The phases in data move by 0.1 to
+1.6 mV, and the reset state reads 3.2 mV lower at 10 ps (0.7412 against 0.7444 V on a tap-select
+node just over VDD). The coarse step therefore overstates the worst pair at this point, but it
+does not hold it within 1 mV of the fine run.
 
 Mismatch
 ~~~~~~~~
 
-MISMATCH_TEXT
+``--seeds 12`` runs the whole bench once for each of 12 fixed seeds, with ``delvtrand`` on
+every FinFET (10 mV per fin, scaled by 1/sqrt(fins × m), ``pavdrive.mismatch``), and prints the
+worst over the seeds and its seed. At fast, VANODE 2.755 V and 0 °C, the point whose data
+transient is the closest of the locked rows (``python3 benches/outstage.py --corner fast --vanode
+2.755 --temp 0 --seeds 12``, schematic, commit 5ad3e46, 1,115 CPU seconds), the bench prints
+``stress_max_v`` = 0.7750 V at seed 1. That figure is the supply transient's tap-select node
+over VDD (``xsel_8.n16``, Vds, 12.7 µs into the ramps). The data transient's worst over the 12
+seeds is 0.7615 V at seed 4 (``xsel_1.n13``, Vgd, at the release onto alternating bits with
+bias 63), against 0.7607 V without mismatch, and every other seed's supply transient reads
+0.7360 V, so the 12-fin pull-down that set the idle floor no longer sets any figure.
 
 Power-up
 --------
@@ -474,7 +499,23 @@ Reset is held throughout, so the logic's outputs follow VDD through 1 kΩ: ``idl
 modulation code 63 and the bias code 0. The run prints ``stress_powerup_v``. With ``--forbidden``
 the bench runs two orders that break the rule instead and prints their stress as information:
 
-POWERUP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Order (up; down)
+     - Pads, highest (V)
+     - Worst pair (V)
+   * - ``iref`` late: VDD, VANODE, ``iref``; ``iref``, VANODE, VDD
+     - 2.161
+     - 1.228 (``xseg_1.n1``, Vds, as ``iref`` comes up)
+   * - VDD late: ``iref``, VANODE, VDD; VDD, VANODE, ``iref``
+     - 2.158
+     - 1.686 (``xseg_main.n1``, Vgd, VANODE falling after VDD)
+
+These are ``python3 benches/outstage.py --corner fast --vanode 3.045 --temp 0 --forbidden``
+(schematic, commit 5ad3e46). The permitted orders give ``stress_powerup_v`` in the tables above:
+VDD itself on a logic gate at most points (0.666 V at slow, 0.701 V at typical, 0.736 V at fast),
+and the values over VDD discussed there at 85 °C.
 
 Pad capacitance budget
 ----------------------
