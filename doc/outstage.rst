@@ -484,7 +484,7 @@ Power-up
 --------
 
 Every current of the floor comes from ``iref``. Without it the DACs sink nothing, both pads rise
-to the laser's dark level of about 2.0 V at VANODE 3.045 V, and the segment cascodes see over
+to the laser's dark level of about 2.16 V at VANODE 3.045 V, and the segment cascodes see over
 1 V. Holding the floor without ``iref`` would need a second reference inside the stage, so the
 floor is protected by the order of the supplies instead. The rule is:
 
