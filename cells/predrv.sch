@@ -37,12 +37,13 @@ C {lab_pin.sym} 160 -140 0 0 {name=l22 lab=gate_data}
 C {lab_pin.sym} 200 -110 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 200 -140 0 1 {name=l24 lab=vss}
 T {data tail, on unless idle} 270 -150 0 0 0.2 0.2 {}
-C {nfet.sym} 700 -140 0 0 {name=N4 model=nmos_lvt nfin=12 m=\{mult\}}
+C {nfet.sym} 700 -140 0 0 {name=N4 model=nmos_lvt nfin=6 m=\{mult\}}
 C {lab_pin.sym} 720 -170 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 680 -140 0 0 {name=l26 lab=gate_idle}
 C {lab_pin.sym} 720 -110 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 720 -140 0 1 {name=l28 lab=vss}
-T {idle tail pulls outn to its usual low level} 790 -150 0 0 0.2 0.2 {}
+T {idle tail, 6 fins: half the data tail, so outn idles about 0.2 V under vdd} 790 -150 0 0 0.2 0.2 {}
+T {the off switch then leaks enough to hold its drain under vcasc, and its gate-drain pair stays near 0.5 V at low VDD and high R} 790 -130 0 0 0.2 0.2 {}
 T {idle switches the tail gates, not the data path,} 1000 -600 0 0 0.2 0.2 {}
 T {so no stacked node floats while data toggles} 1000 -580 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 -400 0 0 {name=N5 model=nmos_lvt nfin=1 m=\{mult\}}
@@ -56,7 +57,7 @@ C {lab_pin.sym} 1020 -310 0 1 {name=l33 lab=gate_data}
 C {lab_pin.sym} 980 -280 0 0 {name=l34 lab=idle}
 C {lab_pin.sym} 1020 -250 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 -280 0 1 {name=l36 lab=vss}
-C {nfet.sym} 1300 -400 0 0 {name=N7 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 1300 -400 0 0 {name=N7 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 1320 -430 0 1 {name=l37 lab=vbias}
 C {lab_pin.sym} 1280 -400 0 0 {name=l38 lab=idle}
 C {lab_pin.sym} 1320 -370 0 1 {name=l39 lab=gate_idle}
@@ -83,7 +84,12 @@ C {lab_pin.sym} 1580 -280 0 0 {name=l54 lab=idle}
 C {lab_pin.sym} 1620 -250 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 -280 0 1 {name=l56 lab=vss}
 T {N6 and N11 one unit whatever mult: the data tail then turns off and rises slowly at idle, and its step does not kick outn past vdd} 180 -620 0 0 0.2 0.2 {}
+T {N7 one unit whatever mult: the idle tail turns on after outp has risen, so the segment tail never sees both switches off at idle entry} 180 -640 0 0 0.2 0.2 {}
 C {cap.sym} 1500 -800 0 0 {name=C1 value="4f*mult"}
 C {lab_pin.sym} 1500 -830 0 1 {name=l90 lab=gate_data}
 C {lab_pin.sym} 1500 -770 0 1 {name=l91 lab=vss}
 T {4f a slice: holds gate_data against tail kicks while the weak N6 holds it in idle} 1540 -810 0 0 0.2 0.2 {}
+C {cap.sym} 1700 -800 0 0 {name=C2 value="8f*mult"}
+C {lab_pin.sym} 1700 -830 0 1 {name=l92 lab=gate_idle}
+C {lab_pin.sym} 1700 -770 0 1 {name=l93 lab=vss}
+T {8f a slice: at release the idle tail lets go only as the data tail takes over, so outn does not rise under a data edge and kick outp past vdd} 1740 -810 0 0 0.2 0.2 {}

@@ -18,6 +18,15 @@ modulation current (0.34 mA at full scale). The switches are 36-fin slvt devices
 are 24-fin slvt devices with their gates on ``vcasc``. Each pad therefore sees one cascode drain
 per segment and nothing else of the segment.
 
+Under each cascode a bleed of two 1-fin lvt devices draws a few µA to ground while that side's
+switch is off. The upper device is gated by the other side's switch gate, so it conducts only
+while its own switch is off, and its source stays a threshold under VDD. The lower device is
+gated by ``vtail`` and sets the current, about 1/45 of the segment's tail (7 µA at slow and
+modulation code 56). Without it nothing but leakage sets the drain of an off switch, which then
+rises above ``vcasc`` in a long run of equal bits and in idle (see Predriver and idle). The bleed
+costs about 2% of the swing, because the off pad carries it too, and raises the laser's low level
+by 0.14 mA at slow (operating points of the stage and far end at modulation code 56, bias 13).
+
 The segments are grouped as 17 + 8 + 4 + 2 + 1. The group of 17 always carries the main bit. Each
 of the other groups carries the main bit or, when its tap bit is set, the inverted post bit. Post
 code k (``tap3`` to ``tap0``) therefore puts k segments on the post tap, and the de-emphasis is
@@ -43,12 +52,36 @@ post code. The predriver
 ``vbias``, so the segment gates swing between VDD and about VDD − 0.4 V.
 
 While ``idle`` is high the predriver's data tail is switched off and an idle tail pulls ``outn``
-low, which steers every segment to pad A. The modulation DAC is forced to its full code at the
-same time, so the laser carries its share of the full modulation current and RT carries the rest
-as DC into the replica. This full-code idle holds pad B inside the stack window at every corner.
-A floor of 7.6 mA was tried earlier and fails at SS, 0 °C and VANODE 3.045 V, where the starved
-replica lets pad B rise above 1.35 V (pavdrive architecture, section Output stage and stress). Once data
-is enabled the same segments steer the data, so the idle floor costs no modulation.
+low, which steers every segment to pad A. In reset and idle the logic drives the modulation code
+to full scale (63) and the bias code to 0, whatever the registers hold, and the modulation DAC's
+own ``idle`` input forces its legs on as well. The laser then carries its share of the full
+modulation current and RT carries the rest as DC into the replica. This full-code idle holds pad
+B inside the stack window at every corner. A floor of 7.6 mA was tried earlier and fails at SS,
+0 °C and VANODE 3.045 V, where the starved replica lets pad B rise above 1.35 V (pavdrive
+architecture, section Output stage and stress). Once data is enabled the same segments steer the
+data, so the idle floor costs no modulation.
+
+Bias is applied only with data. The sequencer still ramps its bias register in idle, but the DAC
+sees 0 until the release, where the modulation code steps from 63 to its own code and the bias
+code from 0 to its derived code in the same word clock. A bias code on top of the full-code floor
+would pull pad A under the window (bias 62 gave 0.217 V at fast, VANODE 2.755 V).
+
+The idle tail is 6 fins against the data tail's 12, so ``outn`` idles about 0.2 V under VDD
+rather than a full swing (0.4 V) under it. With the bleed under each cascode this sets the stress
+of the idle state. The B-side switch of every segment is off, and in the first design nothing but
+leakage set its drain, which rose until the cascode above it leaked no more than the switch below.
+The drain then floated above ``vcasc`` (1.071 V at FF, VDD 0.665 V, VANODE 3.045 V, 85 °C and
+resistors 15% high) while the gate sat at the full-swing idle level of 0.211 V, so the gate-drain
+pair reached 0.860 V. The gate's level falls with VDD and rises with R, and the drain's does not.
+A steady run of equal bits in data does the same to the off switch under the data low level
+(0.804 V at that crossing with every bit low, modulation code 56). With the bleed and the
+half-swing idle level the same idle state reads 0.839 V on the drain and 0.416 V on the gate, and
+no pair of the stage exceeds VDD in either steady state at FF (0 and 85 °C), TT and SS (0 °C)
+with VDD 0.665 V, VANODE 3.045 V and resistors 15% high, or at the fast corner.
+The half-swing level leaves the B-side switch only just off, so a little of the floor reaches pad
+B. The laser keeps 7.96 mA at that crossing, and the extra current into the replica lowers pad B
+at the top of the window. A 4-fin idle tail let the B side take up to 0.7 mA at FF and VDD
+0.735 V, so we keep 6. These levels are operating points of the stage and far end (schematic).
 
 The idle edge needs care in the large groups. If the data tail turns off within a few
 picoseconds, its step couples through the input pair into ``outn``, which already sits at VDD
@@ -56,6 +89,21 @@ picoseconds, its step couples through the input pair into ``outn``, which alread
 and the tail's park device (N11) are therefore one unit whatever ``mult``, so the tail moves
 slowly, and ``gate_data`` carries 4 fF a slice, so that data edges moving the parked tail cannot
 kick it below ground through the one weak switch.
+
+Two more parts set the order of the idle edges. The device that connects the idle tail's gate to
+``vbias`` (N7) is one unit whatever ``mult``. ``outp`` rises only as fast as the data tail lets
+go, and an idle tail that turned on at once pulled ``outn`` down before ``outp`` had risen. For
+about 0.1 ns both switches of a segment were then nearly off, the tail current pulled the shared
+tail node down to 0.16 V, and the A-side switch, whose drain had floated to 0.96 V through a run of
+zeros, saw 0.743 V between drain and source (slow, VANODE 3.045 V, 85 °C, at the return to idle,
+``benches/outstage.py`` at 5 ps steps). At the release the idle tail's gate carries 8 fF a slice.
+Without it the idle tail let go before the data tail had taken over, ``outn`` rose to VDD under a
+data edge, both switches conducted, the segment tail rose by 0.1 V and coupled ``outp`` up to
+26 mV over VDD, and the predriver's input device saw 0.769 V between gate and drain (fast, VANODE
+2.755 V, 85 °C, release onto alternating bits). With the capacitor the idle tail lets go only as
+the data tail takes over. It also holds the idle tail's gate against data kicks. A one-unit
+switch-off device (N8) was tried first and let data kicks through the idle tail's gate instead
+(0.784 V).
 
 At the release of idle every slice connects ``gate_data`` to ``vbias``, and the 32 slices take
 about 60 fC from it (4 fF and the 12-fin tail gate each, charged to 0.378 V at slow). The DAC's
@@ -423,7 +471,7 @@ must also sink its share of the full current with the pad at 0.35 V.
 both pads together, so the termination between them carries no current and each pad source reads
 its own stack. It then repeats the sweep with the bias DAC at code 63 and the modulation DAC off.
 The worst pairs over the window are (schematic,
-``tools/crossed.py benches/blocks/out_headroom.sp CORNER``):
+``tools/crossed.py benches/blocks/out_headroom.sp CORNER``, before the segment bleed):
 
 .. list-table::
    :header-rows: 1
@@ -458,49 +506,288 @@ The worst pairs over the window are (schematic,
      - 0.701
 
 At code 63 the bias DAC sinks 2.81 to 2.95 mA at slow and 2.96 to 3.05 mA at fast over the
-window. In the lane the 261 FinFETs of the stage stay at or below 0.686 V at slow and 0.752 V at
-fast, transients included, read from the raw files of the full-length lane runs with the
-400 µA ``vbias`` diode (``python3 benches/lane.py --corner slow`` and ``--corner fast``). The
+window. In the lane the 261 FinFETs of the first stage design stayed at or below 0.686 V at slow
+and 0.752 V at fast, transients included, read from the raw files of the full-length lane runs
+with the 400 µA ``vbias`` diode (``python3 benches/lane.py --corner slow`` and ``--corner fast``),
+before the segment bleed and the predriver's idle changes. The
 closest device at fast is the 1-fin device that holds the idle tail's gate low in the group of 1, whose gate-drain
 pair sees VDD plus the kick from the idle tail's drain.
 
-The outstage bench (``python3 benches/outstage.py --corner CORNER --vanode V --temp T``, schematic,
-with the 400 µA ``vbias`` diode) gives these worst pairs at the two corners where stress is tight:
+Outstage bench
+--------------
+
+``benches/outstage.py`` runs the stage and its far end through every state that a register value
+allows, at post code 0, where the pads swing furthest. The logic's outputs reach the stage through
+1 kΩ, and main and post through 100 Ω with 15 ps edges. In reset the serializer sends zeros, and
+in idle it runs, so the idle phases carry alternating bits. One transient holds these phases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Codes on the pins (mod, bias)
+     - Case
+   * - reset, then idle with bias 62 requested
+     - 63, 0
+     - the floor, the sequencer's bias ramp, which the DAC never sees
+   * - release into data
+     - 29, 62
+     - the largest bias code at the default target of 5.5 mA (``drive_codes(693, 29, 0)``)
+   * - return to idle, release at the clamp
+     - 63, 0, then 56, 13
+     - the largest swing
+   * - register write in data, and back
+     - 29, 62, then 56, 13
+     - both codes stepping in one word clock with data running
+   * - return to idle, release at the low-level limit
+     - from the operating point (for example 56, 9 at slow with VANODE 3.045 V)
+     - the laser's low level at 3.5 mA, the highest pad level in data
+   * - return to idle, release onto alternating bits
+     - 17, 63
+     - the largest bias code of any register value (target 567)
+   * - return to idle, 3 ns
+     - 63, 0
+     - the floor coming back from the lowest modulation code while ``vtail`` settles
+
+Each release and each return to idle steps both codes in the same word clock as ``idle``. The
+long data phases start and end on 24 zeros, which leave the laser at its settled low level, and hold
+the longest runs, single bits after runs and alternating bits. Operating points add the steady
+data states of a run of equal bits that never ends (user data with PRBS7 off): every bit low at
+the clamp with bias 0 and 16 (the points from which the low-level codes are found), and every bit
+low and every bit high at modulation code 17, whose bleed under the off cascode is the least. A second transient ramps the supplies (see
+Power-up). The bench prints the laser, replica and pad ranges and the worst pair of every phase,
+``stress_powerup_v`` for the supply ramps and ``stress_max_v`` over everything it ran.
+
+The rows ``stress_output`` (typical, slow and fast, each at VANODE 2.755 and 3.045 V and at 0 and
+85 °C) and ``stress_output_crossed`` (every process with VDD 0.665 V, VANODE 3.045 V, resistors
+15% high, at 0 and 85 °C) both take ``stress_max_v`` (at most 0.77 V). The runs below are
+``python3 benches/outstage.py --corner CORNER --vanode V --temp T`` and ``tools/crossed.py
+--command "python3 benches/outstage.py" CROSSING --cells
+tapsel,predrv,txseg,idac_mod,idac_bias,vcasc,term``, schematic. The locked corners and
+``ff_stack_85c`` ran at commit 2421409, the other crossings and the rows marked 5ad3e46 at that
+commit, which differs only in the supply transient's initial conditions:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, VANODE, temperature
-     - Worst pair (V)
-     - Device
+     - ``stress_max_v`` (V)
+     - Data transient (V), worst pair, phase
+     - Steady data (V)
+     - ``stress_powerup_v`` (V), device
+     - CPU s
+   * - typical, 2.755 V, 0 °C
+     - 0.7280
+     - 0.7280, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7000
+     - 0.7010 (``xbias.n2``, Vgd)
+     - 111
+   * - typical, 2.755 V, 85 °C
+     - 0.7268
+     - 0.7268, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7000
+     - 0.7004 (``xbias.n4``, Vgd)
+     - 93
+   * - typical, 3.045 V, 0 °C
+     - 0.7262
+     - 0.7262, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7000
+     - 0.7010 (``xbias.n2``, Vgd)
+     - 95
+   * - typical, 3.045 V, 85 °C
+     - 0.7248
+     - 0.7248, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7000
+     - 0.7004 (``xbias.n4``, Vgd)
+     - 96
    * - slow, 2.755 V, 0 °C
-     - 0.6810
-     - ``xsel_1.n14`` (Vds), idle
+     - 0.6891
+     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6650
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 97
    * - slow, 2.755 V, 85 °C
-     - 0.6802
-     - ``xsel_1.n14`` (Vds), idle
+     - 0.7594
+     - 0.6886, ``xsel_main.n19`` (Vgd), data at mod 29 bias 62
+     - 0.6650
+     - 0.7594 (``xsel_8.n5``, Vds)
+     - 370
    * - slow, 3.045 V, 0 °C
-     - 0.7590
-     - ``xseg_main.n4`` (Vgd), reset and idle
+     - 0.6891
+     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6650
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 94
    * - slow, 3.045 V, 85 °C
-     - 0.7681
-     - ``xseg_main.n4`` (Vgd), reset and idle
-   * - fast, 2.755 V, 0 °C
-     - 0.7551
-     - ``xsel_8.n1`` (Vgd), data
+     - 0.7594
+     - 0.6878, ``xsel_main.n21`` (Vgd), data at the clamp, mod 56 bias 13
+     - 0.6650
+     - 0.7594 (``xsel_8.n5``, Vds)
+     - 374
+   * - fast, 2.755 V, 0 °C (5ad3e46)
+     - 0.7607
+     - 0.7607, ``xsel_1.n13`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7350
+     - 0.7359 (``xbias.n4``, Vgd)
+     - 95
    * - fast, 2.755 V, 85 °C
-     - 0.7541
-     - ``xsel_1.n14`` (Vds), idle
-   * - fast, 3.045 V, 0 °C
-     - 0.7551
-     - ``xsel_8.n1`` (Vgd), data
+     - 0.7611
+     - 0.7611, ``xsel_main.n13`` (Vgd), idle
+     - 0.7350
+     - 0.7354 (``xbias.n4``, Vgd)
+     - 96
+   * - fast, 3.045 V, 0 °C (5ad3e46)
+     - 0.7608
+     - 0.7608, ``xsel_1.n13`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7350
+     - 0.7360 (``xbias.n4``, Vgd)
+     - 104
+   * - fast, 3.045 V, 85 °C
+     - 0.7612
+     - 0.7612, ``xsel_main.n13`` (Vgd), idle
+     - 0.7350
+     - 0.7354 (``xbias.n4``, Vgd)
+     - 94
 
-At typical the worst pair is 0.719 V (``xsel_1.n14``, VANODE 3.045 V at 0 °C and at 85 °C).
+.. list-table::
+   :header-rows: 1
 
-The tightest case is a DC level. In reset and idle, ``xseg_main.n4`` is the B-side switch of the
-main group, held off by the predriver's idle low level while pad B sits at its highest. With the
-old 20 µA diode the same case read 0.7668 V. The new diode sits 0.2 mV higher, which lowers the
-idle level of ``gn_main`` by 0.7 mV.
+   * - Crossing (VDD 0.665 V, VANODE 3.045 V, rscale 1.15)
+     - ``stress_max_v`` (V)
+     - Data transient (V), worst pair, phase
+     - Steady data (V)
+     - ``stress_powerup_v`` (V), device
+     - CPU s
+   * - ``tt_stack_0c``
+     - 0.6893
+     - 0.6893, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6835
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 85
+   * - ``tt_stack_85c``
+     - 0.6889
+     - 0.6889, ``xsel_main.n21`` (Vgd), idle
+     - 0.6787
+     - 0.6654 (``xbias.n4``, Vgd)
+     - 81
+   * - ``ss_stack_0c``
+     - 0.6891
+     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6650
+     - 0.6660 (``xbias.n2``, Vgd)
+     - 96
+   * - ``ss_stack_85c``
+     - 0.7224
+     - 0.6878, ``xsel_main.n21`` (Vgd), data at the clamp, mod 56 bias 13
+     - 0.6650
+     - 0.7224 (``xsel_8.n16``, Vds)
+     - 413
+   * - ``ff_stack_0c``
+     - 0.7003
+     - 0.6867, ``xsel_main.n19`` (Vgd), data at mod 29 bias 62
+     - 0.7003
+     - 0.6660 (``xbias.n4``, Vgd)
+     - 77
+   * - ``ff_stack_85c``
+     - 0.7535
+     - 0.6886, ``xsel_8.n19`` (Vgd), idle
+     - 0.6979
+     - 0.7535 (``xsel_8.n16``, Vds)
+     - 383
+
+The two fast rows at 0 °C come from commit 5ad3e46, whose supply transient starts from zero
+initial conditions. At 2421409 the first solver setting of their supply transients stopped, and
+the second held a tap-select node 35 mV over VDD through every ramp (0.7700 and 0.7725 V).
+
+In data the closest pairs are inside the tap selects, on gates driven rail to rail (0.756 to
+0.761 V at fast), as before this change. The release onto alternating bits at bias 63 is the
+tightest transient of the predrivers (0.728 V at typical). The steady data states reach VDD
+at the locked corners and at most 0.700 V at the crossings (``ff_stack_0c``). The idle floor, which set 0.768 V at slow and 0.860 V at FF with VDD 0.665 V and high R in
+the first design, is no longer the closest case at any point.
+
+Some figures of the supply transient are not the circuit's. In the microsecond holds of that
+transient a tap-select node that an on device holds at VDD (``ap_b`` of ``xsel_8``) can settle
+tens of millivolts over VDD, which no operating point and no data transient shows (0.741 V at
+fast in reset, VDD 0.735 V). At slow and 85 °C the transient also takes 2,000 time points and
+about 290 CPU seconds, against 1,000 points and 12 s elsewhere, and one time point in the
+``iref`` ramp reads 0.759 V. The same deck at 10 ns steps reads 0.690 V and takes 277 CPU
+seconds (ngspice on the bench's ``power.sp`` of the slow run at VANODE 2.755 V, 85 °C, with
+``.tran 1e-09 1.85e-05 0 1e-08``). At fast and 0 °C the first solver setting stopped at 2421409,
+and the second held the node 35 mV over VDD through every ramp (0.7700 and 0.7725 V). Starting
+the transient from zero initial conditions (5ad3e46) removed that case, but under mismatch one
+seed of twelve still reads 0.7750 V there (see Mismatch). The cause has not been found, so the
+supply transient's settings are open, and ``stress_max_v`` counts these figures as they are.
+
+Run time
+~~~~~~~~
+
+The data transient takes its largest time step at 10 ps, and the supply transient at 20 ns
+(retried at 10 and 5 ns if the solver stalls where the laser diode turns off, which 50 ns did at
+typical and 0 °C). A run takes 93 to 111 CPU seconds at most
+points: about 5,300 time points and 75 to 80 s in the data transient, 1,000 points and 12 s in the
+supply transient, and 17 s in the six operating points. At 85 °C with VDD 0.665 V the supply
+transient alone takes 270 to 330 s (slow and ``ss_stack_85c``, ``ff_stack_85c``), which is open
+with its figures. The bench first took about 240 CPU seconds, with 2 ps steps and the idle bias
+ramp.
+
+Against a run at 1 ps (``python3 benches/outstage.py --corner fast --vanode 2.755 --temp 0
+--step 1e-12``, commit 5ad3e46, 417 CPU seconds, 39,530 points in the data transient), the 10 ps
+run at the same point reads 0.7607 V against 0.7574 V, 3.3 mV high. The difference lies in the
+tap selects' input kicks in idle (0.7606 against 0.7574 V). The phases in data move by 0.1 to
+1.6 mV, and the reset state reads 3.2 mV lower at 10 ps (0.7412 against 0.7444 V on a tap-select
+node just over VDD). The coarse step therefore overstates the worst pair at this point, but it
+does not hold it within 1 mV of the fine run.
+
+Mismatch
+~~~~~~~~
+
+``--seeds 12`` runs the whole bench once for each of 12 fixed seeds, with ``delvtrand`` on
+every FinFET (10 mV per fin, scaled by 1/sqrt(fins × m), ``pavdrive.mismatch``), and prints the
+worst over the seeds and its seed. At fast, VANODE 2.755 V and 0 °C, the point whose data
+transient is the closest of the locked rows (``python3 benches/outstage.py --corner fast --vanode
+2.755 --temp 0 --seeds 12``, schematic, commit 5ad3e46, 1,115 CPU seconds), the bench prints
+``stress_max_v`` = 0.7750 V at seed 1. That figure is the supply transient's tap-select node
+over VDD (``xsel_8.n16``, Vds, 12.7 µs into the ramps). The data transient's worst over the 12
+seeds is 0.7615 V at seed 4 (``xsel_1.n13``, Vgd, at the release onto alternating bits with
+bias 63), against 0.7607 V without mismatch, and every other seed's supply transient reads
+0.7360 V, so the 12-fin pull-down that set the idle floor no longer sets any figure.
+
+Power-up
+--------
+
+Every current of the floor comes from ``iref``. Without it the DACs sink nothing, both pads rise
+to the laser's dark level of about 2.16 V at VANODE 3.045 V, and the segment cascodes see over
+1 V. Holding the floor without ``iref`` would need a second reference inside the stage, so the
+floor is protected by the order of the supplies instead. The rule is:
+
+- VDD, ``iref`` and reset are up before VANODE rises, in any order among themselves.
+- VANODE is down before VDD or ``iref`` falls.
+
+The second transient of the outstage bench runs every order that the rule permits, one after the
+other: VDD, ``iref``, VANODE up and VANODE, VDD, ``iref`` down, then ``iref``, VDD, VANODE up and
+VANODE, ``iref``, VDD down. Each supply ramps in 1 µs and holds for 0.5 µs. A microsecond is
+faster than any regulator's start and still slow against the 50 ns of the ``vcasc`` divider.
+Reset is held throughout, so the logic's outputs follow VDD through 1 kΩ: ``idle`` high, the
+modulation code 63 and the bias code 0. The run prints ``stress_powerup_v``. With ``--forbidden``
+the bench runs two orders that break the rule instead and prints their stress as information:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order (up; down)
+     - Pads, highest (V)
+     - Worst pair (V)
+   * - ``iref`` late: VDD, VANODE, ``iref``; ``iref``, VANODE, VDD
+     - 2.161
+     - 1.228 (``xseg_1.n1``, Vds, as ``iref`` comes up)
+   * - VDD late: ``iref``, VANODE, VDD; VDD, VANODE, ``iref``
+     - 2.158
+     - 1.686 (``xseg_main.n1``, Vgd, VANODE falling after VDD)
+
+These are ``python3 benches/outstage.py --corner fast --vanode 3.045 --temp 0 --forbidden``
+(schematic, commit 5ad3e46). The permitted orders give ``stress_powerup_v`` in the tables above:
+VDD itself on a logic gate at most points (0.666 V at slow, 0.701 V at typical, 0.736 V at fast),
+and the values over VDD discussed there at 85 °C.
 
 Pad capacitance budget
 ----------------------
@@ -534,7 +821,9 @@ Results
 -------
 
 All figures are schematic simulations at the three corners of the project (post code 3,
-modulation code 63, bias code 0 unless stated).
+modulation code 63, bias code 0 unless stated). The block testbench figures below were made
+before the segment bleed and the predriver's idle changes and were not run again. The bleed costs
+about 2% of the swing.
 
 The block testbench ``benches/blocks/out_tran.sp`` drives the stage with PRBS7 from 100 Ω sources,
 post one UI behind main, into the far-end model, and reads the junction eye over about 110 bits
@@ -595,6 +884,13 @@ slice on the main tap (29 at post code 3) and post only 3. At slow the mux4 that
 reached 0.55 V on a 010 pattern while post swung rail to rail. With an inverter on every
 tap-select input the slow lane (``python3 benches/lane.py --corner slow --bits 270``, 287 bits
 compared, no error) gives 2.130 mA and 0.848 UI, against 1.909 mA and 0.716 UI before.
+
+With the segment bleed, the 6-fin idle tail and the one-unit N7 and 8 fF idle capacitor of the
+predriver, the slow lane (``python3 benches/model.py --corner slow --lane``, commit 77be97e, whose
+stage is that of 2421409; 287 bits compared, no error) gives 2.114 mA and 0.852 UI, against
+2.0 mA and 0.6 UI. The same run before the bleed and the idle capacitor (commit 6fc924f, with the
+6-fin idle tail) gave 2.149 mA and 0.852 UI, so the bleed costs 0.035 mA (1.6%) of the slow eye.
+The energy rises from 2.023 to 2.069 pJ/bit. The lane took 4.30 CPU seconds a bit.
 
 A short lane run at fast (``python3 benches/lane.py --corner fast --bits 20``, 38 bits compared, no
 error) gives a 2.35 mA eye. The full-length lane at fast with the 400 µA ``vbias`` diode
