@@ -3,6 +3,8 @@
 
 import argparse
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -43,6 +45,10 @@ NOMINAL_LSB = 0.0033
 # Sequencer settling wait in word clocks. Decisions come from presets here, so it sets only the
 # cycle count; 64 ns covers the filter's 54.8 ns at slow.
 SETTLE_WAIT = 64
+
+# Seeds trained at once. Four keep the bench's wall time near a quarter of its CPU time where the
+# cores are free, and only share the cores where they are not.
+WORKERS = 4
 
 CELLS = ("clkbuf", "dcc", "dutyfilt", "dutycmp")
 
@@ -125,10 +131,16 @@ class Costs:
     seconds: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
     processes: float = 0.0
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
 
     def add(self, kind, cpu):
-        self.seconds[kind] = self.seconds.get(kind, 0.0) + cpu
-        self.counts[kind] = self.counts.get(kind, 0) + 1
+        with self.lock:
+            self.seconds[kind] = self.seconds.get(kind, 0.0) + cpu
+            self.counts[kind] = self.counts.get(kind, 0) + 1
+
+    def add_process(self, cpu):
+        with self.lock:
+            self.processes += cpu
 
     def total(self):
         """Whole CPU time of the ngspice processes, start-up and parsing included."""
@@ -181,7 +193,7 @@ class Pair:
 
     def close(self):
         for session in self.sessions.values():
-            self.bench.costs.processes += session.close()
+            self.bench.costs.add_process(session.close())
 
     def phases(self, raw, after):
         vdd = self.bench.vdd
@@ -336,21 +348,27 @@ def seed_line(seed, trained, result):
     return f"seed {seed}: " + "; ".join(parts)
 
 
-def train_seeds(bench, seeds, report=print):
+def train_seeds(bench, seeds, report=print, workers=WORKERS):
     """Train every seed on transistors; {seed: {pair: Pair}} with each pair's residual."""
     from pavdrive import logicsim
 
     if seeds < 12:
         raise BenchError("the duty rows need at least 12 seeds")
     results = {}
-    for seed in range(1, seeds + 1):
-        trained, result = bench.train(seed, logicsim.train_on_table)
-        results[seed] = trained
-        report(seed_line(seed, trained, result))
-        if any(result.timeout.values()):
-            raise BenchError(f"seed {seed}: the sequencer timed out ({result.timeout})")
-        if not result.ready:
-            raise BenchError(f"seed {seed}: the sequencer never raised ready")
+    # Seeds run side by side, each in its own folder and ngspice processes; lines come in seed order.
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = {seed: pool.submit(bench.train, seed, logicsim.train_on_table) for seed in range(1, seeds + 1)}
+        for seed, future in futures.items():
+            trained, result = future.result()
+            results[seed] = trained
+            report(seed_line(seed, trained, result))
+            if any(result.timeout.values()):
+                raise BenchError(f"seed {seed}: the sequencer timed out ({result.timeout})")
+            if not result.ready:
+                raise BenchError(f"seed {seed}: the sequencer never raised ready")
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     check_seeds_differ(results)
     return results
 

@@ -210,3 +210,107 @@ simulations and by running a clean clone through CI. Its findings and the repair
      - low
      - The bench reads the stack's own current.
      - out_headroom block bench
+
+Review of the trained lane
+--------------------------
+
+The trained lane was reviewed by running a clean clone through CI, by reading the logic, the
+benches and the output stage, and by running the benches at crossings of supply, rail,
+temperature and passive spread that the locked corners leave out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - No ASAP7 sequential cell holds 0.77 V at fast. DFFHQNx1 reaches 0.828 V on its master
+       keeper's stack node, which the clock edge kicks below ground, so the lane's stress row
+       cannot be met while the 16:8 stage is kit logic.
+     - high
+     - stress_lane is recorded as out of reach with three attempt records (junction areas x1, x2
+       and x4, every sequential cell of the R, L and SL netlists, and clock edges). The row
+       stress_lane_ip holds the IP's own cells to 0.77 V.
+     - the records under signoff/attempts (``make kit-flop-stress``, ``make kit-flop-junctions``,
+       ``make kit-flop-clock-edges``); lane stress_ip_max_v at every corner
+   * - 24
+     - The IP's 0.7726 V at fast came from a bench start that no quadrature source makes: all four
+       phases started low, and P90's first edge kicked a NOR node of the post mux4.
+     - medium
+     - The lane's and the serializer benches' phases start as a divide-by-two leaves reset (P0 and
+       P90 low, P180 and P270 high), through the bench's source impedance.
+     - lane stress_ip_max_v at every corner; serializer stress bench over 12 seeds at fast
+   * - 25
+     - The bias ramp in idle took pad A out of its window. A low modulation request at a high
+       target gives a bias code up to 63, and idle forces full modulation, so at FF, VANODE
+       2.755 V and 0 C pad A fell to 0.217 V at bias 62.
+     - high
+     - The logic drives the bias code to 0 and the modulation code to 63 whenever tx_idle is
+       high. The ramp runs on an internal register, and both codes step at the release.
+     - logic-bench case at the largest bias code (bias 0 in every idle clock) and its RTL test;
+       outstage bench in idle at that code, both rails, 0 and 85 C
+   * - 26
+     - A bias code step disturbed the modulation current. Each bias leg's gate joined the iref
+       diode node through a pass device, so a step from 13 to 32 cut the laser by 0.5 mA for
+       about 2 ns.
+     - low
+     - Bias legs switch onto the bias DAC's own gate node, fed from a copy of iref, so iref
+       carries a fixed load.
+     - bias step block bench (benches/blocks/bias_step.py) at three corners; outstage bench's
+       register write in data
+   * - 27
+     - In reset and idle the B-side switch's drain floated to about vcasc while its gate sat at
+       the predriver's idle low level, which falls with VDD and rises with R. FF, 0.665 V,
+       3.045 V, R x1.15 and 85 C gave 0.8606 V.
+     - high
+     - A switched bleed under each segment cascode, drawing only while its switch is off, and a
+       smaller idle tail in the predriver. The crossing is the locked row
+       stress_output_crossed.
+     - stress_output_crossed at every corner; outstage bench over 12 seeds at fast; the planted
+       fault bleed_lost
+   * - 28
+     - With VANODE up before iref the driver sinks nothing, the pads rise to about 2.1 V and the
+       segment cascode sees about 1.1 V.
+     - medium
+     - The power-up rule puts VDD, iref and reset up before VANODE, and VANODE down before VDD
+       and iref. Runs of the forbidden orders show why (2.16 V on the pads, 1.23 V on a pair).
+     - outstage bench's supply transient in every permitted order (stress_powerup_v), and its
+       ``--forbidden`` runs
+   * - 29
+     - A duty search clipped at a rail was not flagged. 38.8/61.2 with a +20 mV offset loaded a
+       -1.21% residual and raised ready.
+     - medium
+     - A pair sets its time-out flag when either search ends at 0 or 63.
+     - logic-bench cases at 38.8/61.2, 39.2/60.8 and 40/60 with +20 and -20 mV
+   * - 30
+     - The tap load timed out before the code block refreshed. New codes could come 84 word
+       clocks after a write, against a tap-load limit of 64.
+     - medium
+     - The code block restarts its pass on a changed request, and the sequencer restarts the
+       tap-load wait with it.
+     - logic-bench cases with a register write during training and during the tap load
+   * - 31
+     - The jitter estimate's duty term came from runs with no mismatch (about 0.004 UI), while the
+       duty bench measured residues of opposite signs up to 0.47% (about 0.025 UI).
+     - low
+     - The model bench trains both pairs on transistors over the duty bench's 12 mismatch seeds
+       at its corner and takes the seed whose two residues, with their signs, move the slot
+       edges most.
+     - model bench tj_1e12_ui at every corner
+   * - 32
+     - CI took 80 minutes against the specification's 30, before the flow.
+     - medium
+     - The lock lists the longest benches' rows first. The de-emphasis bench runs one transient
+       a seed, the duty bench runs its seeds side by side in pipe-mode ngspice processes, and
+       the output-stage bench runs one data transient. CI prints its wall time and CPU time.
+       The run still exceeds both aims (see the README).
+     - the wall and CPU time printed by .ci/run on a clean clone
+   * - 33
+     - The logic does not close timing at the slow corner in the stock flow.
+     - high
+     - Not built yet.
+     - the flow bench's six rows (not yet built, listed in signoff/pending)
