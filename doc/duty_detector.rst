@@ -311,7 +311,10 @@ the swap, the comparator clock and the filter presets are parameters of the deck
 with ``alterparam``, parses the deck again with ``reset``, runs its transient and writes its raw
 file. ngspice draws the mismatch by instance order from the deck's seed, and it draws it again
 the same way at each new parse. The comparator and the synchroniser come last in the deck, so the
-two processes see the same chip.
+two processes see the same chip. Four seeds are trained at once, each with its own processes and
+folders, and the bench prints their lines in seed order. At slow (``python3 benches/duty.py
+--corner slow`` on commit 195accf, other runs sharing the machine) that took 338 s of wall time
+for 1,245 CPU seconds, with the same codes and residuals, seed by seed, as one seed at a time.
 
 Both decks use KLU. With the default solver the operating point of a decision run took about 820
 Newton iterations, nearly as many as its transient (970), and with KLU it takes about 130. The
