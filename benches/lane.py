@@ -87,6 +87,21 @@ def pulse(name, node, rise, period, vdd_first=False):
             f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
 
 
+def ip_devices(devices, ip_top="xtx", kit_prefix="xflop"):
+    """The FinFETs of the IP's own cells: every device below the lane instance.
+
+    Every other device must belong to a kit flop of the 16:8 stage, and the IP must hold some.
+    """
+    own = [device for device in devices if device.name.lower().startswith(f"{ip_top}.")]
+    strays = [device.name for device in devices
+              if not device.name.lower().startswith((f"{ip_top}.", kit_prefix))]
+    if strays:
+        raise BenchError(f"FinFETs outside the lane and the kit flops: {', '.join(strays[:4])}")
+    if not own:
+        raise BenchError(f"no FinFET below {ip_top}")
+    return own
+
+
 def schedule(bits_compared, ck2_fall):
     """Times of the run and the PRBS7 bits that it needs."""
     first_launch = (ck2_fall + CK2_PERIOD / 2) % CK2_PERIOD
@@ -122,8 +137,8 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP,
     # The kit flops have a supply of their own, so the lane's energy leaves them out.
     lines += ["* supplies", "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Vlogic logic 0 {vdd}", ""]
 
-    lines.append("* quarter-rate phases")
-    lines += [pulse(f"phase{index}", node, index * UI, PHASE_PERIOD) for index, node in enumerate(phases)]
+    lines.append("* quarter-rate phases, started as a divide-by-two leaves reset")
+    lines += stimulus.quadrature(phases, PHASE_PERIOD, PHASE_PERIOD, EDGE, "{vdd}", SOURCE_OHMS) + [""]
     lines.append("* CK2 pair")
     lines.append(pulse("ck2", "ck2", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD))
     lines.append(pulse("ck2b", "ck2b", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD, vdd_first=True))
@@ -314,11 +329,8 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
         raise BenchError("no FinFET found in the run")
     worst = stress.scan(raw, devices)
     print(f"worst stress on {worst.device} ({worst.pair}) at {worst.time * 1e9:.4g} ns")
-    lane_devices = [device for device in devices if device.name.startswith("xtx.")]
-    if lane_devices:
-        own = stress.scan(raw, lane_devices)
-        print(f"information, IP cells alone: {own.max_v:.4f} V on {own.device} ({own.pair})"
-              f" at {own.time * 1e9:.4g} ns")
+    own = stress.scan(raw, ip_devices(devices))
+    print(f"worst stress of the IP cells on {own.device} ({own.pair}) at {own.time * 1e9:.4g} ns")
 
     (setup, setup_name), (hold, hold_name) = retimer_windows(raw, COMPARE_START, end)
     print(f"tightest retimer setup on {setup_name}, hold on {hold_name}")
@@ -339,6 +351,7 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
         "eye_height_ma": opening.height * 1e3,
         "eye_width_ui": opening.width_ui,
         "stress_max_v": worst.max_v,
+        "stress_ip_max_v": own.max_v,
         "retimer_setup_ps": setup * 1e12,
         "retimer_hold_ps": hold * 1e12,
         "energy_pj_per_bit": joules * 1e12,
@@ -346,7 +359,7 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
     }
     print(f"bits_compared = {figures['bits_compared']}")
     print(f"bit_errors = {figures['bit_errors']}")
-    for name in ("eye_height_ma", "eye_width_ui", "stress_max_v", "retimer_setup_ps", "retimer_hold_ps",
+    for name in ("eye_height_ma", "eye_width_ui", "stress_max_v", "stress_ip_max_v", "retimer_setup_ps", "retimer_hold_ps",
                  "energy_pj_per_bit", "cpu_s_per_bit"):
         print(f"{name} = {figures[name]:.4f}")
     window = dict(time=time, junction=junction, sent=sent, latency_bits=result.latency_bits,

@@ -285,8 +285,8 @@ def data_path_deck(setup, codes, bits, options=simulate.SOLVER_SETTINGS[0]):
              f".param wire_scale={setup.wire_scale}", f".options {options}",
              ".nodeset v(pada)=0.9 v(padb)=1.1 v(xfe.cathode)=0.95 v(xfe.replica_cathode)=1.15", "",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
-             "* four 50% phases, 15 ps edges behind 100 ohm"]
-    lines += [clock(f"phase{index}", node, index * UI) for index, node in enumerate(phases)]
+             "* four 50% phases, 15 ps edges behind 100 ohm, started as a divide-by-two leaves reset"]
+    lines += stimulus.quadrature(phases, PERIOD, PERIOD, EDGE, "{vdd}", SOURCE_OHMS)
 
     # Lane k's flop takes line bit 4c + k on the phase one slot ahead of its main slot. Its input
     # changes two UI before that edge, which leaves two UI either side for the clock path's delay.

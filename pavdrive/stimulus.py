@@ -49,3 +49,23 @@ def pwl(levels, first_change, period, edge, low, high, invert=False):
     words = [f"{time:.9g} {value}" for time, value in points]
     lines = ["+ " + " ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
     return "PWL(\n" + "\n".join(lines) + " )"
+
+
+def quadrature(nodes, first_rise, period, edge, high, ohms):
+    """Sources of the four phases P0, P90, P180 and P270, started as a divide-by-two leaves reset.
+
+    P0 and P90 start low and P180 and P270 high. P0 rises as P180 falls at first_rise, P90 rises
+    as P270 falls a quarter period later, and every phase keeps a 50% duty from then on.
+    """
+    if len(nodes) != 4:
+        raise ValueError(f"four phases are needed, not {len(nodes)}")
+    if not (period > 4 * edge > 0 and first_rise >= edge / 2):
+        raise ValueError(f"period {period}, edge {edge} and first rise {first_rise} do not make a clock")
+    lines = []
+    for index, node in enumerate(nodes):
+        at = first_rise + (index % 2) * period / 4
+        start, other = (high, 0) if index >= 2 else (0, high)
+        lines += [f"Vphase{index} {node}_source 0 PULSE({start} {other} {at - edge / 2:.6g} {edge:.6g} {edge:.6g}"
+                  f" {period / 2 - edge:.6g} {period:.6g})",
+                  f"Rphase{index} {node}_source {node} {ohms}"]
+    return lines

@@ -36,3 +36,41 @@ def test_pwl_for_short_pattern():
 def test_pwl_inverted_for_qn_flops():
     text = pwl([1, 0], first_change=1e-9, period=5e-10, edge=2e-11, low=0, high=0.7, invert=True)
     assert text == "PWL(\n+ 0 0 9.9e-10 0 1.01e-09 0.7 )"
+
+
+def level_at(line, time):
+    """Level of a PULSE source line at a time, with the ramps taken as steps at their midpoints."""
+    words = line.split("PULSE(")[1].rstrip(")").split()
+    start, other, delay, rise, fall, width, period = (float(word) if word != "X" else 0.0 for word in words)
+    if time < delay + rise / 2:
+        return start
+    phase = (time - delay - rise / 2) % period
+    return other if phase < width + rise / 2 + fall / 2 else start
+
+
+def test_quadrature_starts_as_a_divider_leaves_reset():
+    from pavdrive.stimulus import quadrature
+
+    lines = quadrature(["a", "b", "c", "d"], 250e-12, 250e-12, 15e-12, 1, 100)
+    sources = [line for line in lines if line.startswith("V")]
+    assert [level_at(line, 0) for line in sources] == [0, 0, 1, 1]
+    assert [level_at(line, 240e-12) for line in sources] == [0, 0, 1, 1]
+    assert [level_at(line, 260e-12) for line in sources] == [1, 0, 0, 1]
+    assert [level_at(line, 320e-12) for line in sources] == [1, 1, 0, 0]
+    assert [level_at(line, 380e-12) for line in sources] == [0, 1, 1, 0]
+    assert [level_at(line, 440e-12) for line in sources] == [0, 0, 1, 1]
+    # 50% duty from the first edge on
+    highs = sum(level_at(sources[0], 250e-12 + step * 1e-12) for step in range(250))
+    assert highs == 125
+    assert all(line.endswith(" 100") for line in lines if line.startswith("R"))
+
+
+def test_quadrature_refuses_a_wrong_phase_count_or_clock():
+    from pavdrive.stimulus import quadrature
+
+    with pytest.raises(ValueError):
+        quadrature(["a", "b", "c"], 250e-12, 250e-12, 15e-12, 1, 100)
+    with pytest.raises(ValueError):
+        quadrature(["a", "b", "c", "d"], 250e-12, 50e-12, 15e-12, 1, 100)
+    with pytest.raises(ValueError):
+        quadrature(["a", "b", "c", "d"], 0, 250e-12, 15e-12, 1, 100)

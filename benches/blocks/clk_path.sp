@@ -11,14 +11,14 @@ clocking at typical: four phases through the buffers and both dcc at mid-code, d
 .include clk_load.sp
 .csparam vdd={vdd}
 
-* bench phases, 15 ps edges behind 100 ohm
+* bench phases, 15 ps edges behind 100 ohm, started as a divide-by-two leaves reset
 .param period=250p edge=15p
 Vsupply vdd 0 {vdd}
 Vclk vdd_clk 0 {vdd}
 V0 src0 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 V90 src90 0 pulse(0 {vdd} {period/4} {edge} {edge} {period/2-edge} {period})
-V180 src180 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
-V270 src270 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {period/2-edge} {period})
+V180 src180 0 pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
+V270 src270 0 pulse({vdd} 0 {period/4} {edge} {edge} {period/2-edge} {period})
 R0 src0 in0 100
 R90 src90 in90 100
 R180 src180 in180 100

@@ -13,11 +13,12 @@ Quarter-rate mux4: bit check and eye with lanes changing late before their slot
 vdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 
-* quarter-rate phases, P0 rising at 250 ps and every 250 ps after
+* quarter-rate phases, P0 rising at 250 ps and every 250 ps after, started as a divide-by-two
+* leaves reset (P0 and P90 low, P180 and P270 high)
 vp0 p0_src 0 pulse(0 {vdd} 242.5p 15p 15p 110p 250p)
-vp90 p90_src 0 pulse(0 {vdd} 55p 15p 15p 110p 250p)
-vp180 p180_src 0 pulse(0 {vdd} 117.5p 15p 15p 110p 250p)
-vp270 p270_src 0 pulse(0 {vdd} 180p 15p 15p 110p 250p)
+vp90 p90_src 0 pulse(0 {vdd} 305p 15p 15p 110p 250p)
+vp180 p180_src 0 pulse({vdd} 0 242.5p 15p 15p 110p 250p)
+vp270 p270_src 0 pulse({vdd} 0 305p 15p 15p 110p 250p)
 rp0 p0_src p0 100
 rp90 p90_src p90 100
 rp180 p180_src p180 100

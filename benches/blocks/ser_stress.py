@@ -92,9 +92,8 @@ def deck_text(args, files, ports, ck2_fall, bits, stop):
               ".options klu method=gear rshunt=1e9", "",
               "Vvdd vdd 0 {vdd}", "Vlogic logic 0 {vdd}", ""]
 
-    lines.append("* quarter-rate phases and the CK2 pair")
-    lines += [lane.pulse(f"phase{index}", node, index * lane.UI, lane.PHASE_PERIOD)
-              for index, node in enumerate(phases)]
+    lines.append("* quarter-rate phases, started as a divide-by-two leaves reset, and the CK2 pair")
+    lines += stimulus.quadrature(phases, lane.PHASE_PERIOD, lane.PHASE_PERIOD, lane.EDGE, "{vdd}", lane.SOURCE_OHMS)
     lines.append(lane.pulse("ck2", "ck2", ck2_fall + lane.CK2_PERIOD / 2, lane.CK2_PERIOD))
     lines.append(lane.pulse("ck2b", "ck2b", ck2_fall + lane.CK2_PERIOD / 2, lane.CK2_PERIOD, vdd_first=True))
 
