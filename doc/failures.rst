@@ -105,6 +105,20 @@ Operating point at 0 C
    the fast corner. The lane deck and the serializer bench add 1 Gohm (10 Gohm in the block
    bench) from every node to ground, which loads a node by at most 1 nA.
 
+
+Bench phases started all low
+   The lane and serializer benches started all four phases low, so P90 rose while P0 was still
+   low and kicked a NOR node of the post mux4 to 0.7726 V at fast, a start that no quadrature
+   source makes. The phases now start as a divide-by-two leaves reset (P0 and P90 low, P180 and
+   P270 high), through the bench's source impedance.
+
+No kit sequential cell within the limit
+   All 99 flops, scan flops, latches and clock gates of the R, L and SL netlists reach 0.786 to
+   0.904 V at fast, because a clock edge kicks an internal stack or keeper node past a rail.
+   Slower clock edges gain at most 3 mV and the junction areas alone under 2 mV; four times the
+   junction estimate brings DFFHQNx1 to 0.779 V. The lane's stress row is recorded as out of reach
+   while the 16:8 stage uses kit flops, and the IP's own cells are held by their own row.
+
 Output stage
 ------------
 
@@ -176,6 +190,34 @@ Operating points of the output-stage benches
    stepping, and a DC sweep by alter failed at 2 of 49 points. The benches take a level only from
    a point whose own part of the log is clean, and solve a failed point again in a fresh ngspice
    with other solver settings.
+
+
+Idle floor over the limit at low VDD and high R
+   In reset and idle the B-side switch's drain floated above vcasc on leakage alone, while its
+   gate sat at the predriver's idle low level, which falls with VDD and rises with R. That gave
+   0.860 V at FF, 0.665 V, 3.045 V, R x1.15 and 85 C, and 0.804 V in a steady run of equal bits
+   in data. A switched bleed under each cascode and a 6-fin idle tail fixed it.
+
+Segment tail collapse at idle entry
+   The idle tail turned on before the data tail let go of outp, so both switches were briefly off,
+   the shared tail fell to 0.16 V and the A-side switch saw 0.743 V at slow. The idle tail's
+   switch is now one unit, so it turns on slowly.
+
+Predriver kick at the release onto data edges
+   The idle tail let go before the data tail took over, so outn rose under a data edge and coupled
+   outp 26 mV above VDD (0.769 V on the input device at fast). 8 fF a slice on the idle tail's
+   gate slows its release.
+
+No floor without iref
+   With VANODE up before iref the DACs sink nothing, the pads rise to 2.16 V and the stack sees
+   1.23 V. The power-up rule puts VDD, iref and reset up before VANODE, and VANODE down before VDD
+   and iref, and the outstage bench runs every permitted order.
+
+Bias step sagged the modulation current
+   Each bias leg's gate was switched onto the iref diode node through a 1-fin pass device, so a
+   bias step from 13 to 32 drew its gate charge from the node that also feeds the modulation DAC
+   (iref fell 21 mV and the modulation current sagged 0.47 mA for about 10 ns at typical). The
+   legs now switch onto the bias DAC's own gate node, fed from a copy of iref.
 
 Duty detector
 -------------
@@ -304,6 +346,23 @@ Reset test refused on its own result line
    The simulation wrapper first looked for "error" anywhere in the log, and the reset test's
    result line reads "user_data rising errors 0". It now looks for the simulator's own ERROR and
    FATAL lines and its exit status.
+
+
+Bias on the DAC in idle
+   The sequencer ramped the bias code onto the DAC while idle forced full modulation, so a low
+   modulation request at a high target put up to 63 bias codes on top of the floor and took pad A
+   under its window. The logic now drives bias 0 and modulation 63 whenever tx_idle is high, and
+   both codes step on the release clock.
+
+Clipped search not flagged
+   The pair check looked only at the spread and the mean, so a search stopped at code 63 gave an
+   offset that no longer cancelled (38.8/61.2 with +20 mV loaded a -1.21% residual and raised
+   ready). A pair is now flagged when either search ends at 0 or 63.
+
+Tap load timed out after a late write
+   The code block finished its pass before taking a new request, so new codes could come 84 word
+   clocks after a write, past the 64-clock tap-load limit. The block now restarts its pass on a
+   changed request and the sequencer restarts the tap-load wait.
 
 Model
 -----
