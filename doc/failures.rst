@@ -105,7 +105,6 @@ Operating point at 0 C
    the fast corner. The lane deck and the serializer bench add 1 Gohm (10 Gohm in the block
    bench) from every node to ground, which loads a node by at most 1 nA.
 
-
 Bench phases started all low
    The lane and serializer benches started all four phases low, so P90 rose while P0 was still
    low and kicked a NOR node of the post mux4 to 0.7726 V at fast, a start that no quadrature
@@ -190,7 +189,6 @@ Operating points of the output-stage benches
    stepping, and a DC sweep by alter failed at 2 of 49 points. The benches take a level only from
    a point whose own part of the log is clean, and solve a failed point again in a fresh ngspice
    with other solver settings.
-
 
 Idle floor over the limit at low VDD and high R
    In reset and idle the B-side switch's drain floated above vcasc on leakage alone, while its
@@ -346,7 +344,6 @@ Reset test refused on its own result line
    The simulation wrapper first looked for "error" anywhere in the log, and the reset test's
    result line reads "user_data rising errors 0". It now looks for the simulator's own ERROR and
    FATAL lines and its exit status.
-
 
 Bias on the DAC in idle
    The sequencer ramped the bias code onto the DAC while idle forced full modulation, so a low
