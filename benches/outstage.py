@@ -50,7 +50,9 @@ STEP_PATTERN = [1, 0] * 4 + [0] * 12 + [1] * 12 + [0] * 12
 # regulator's start, and slow against the 50 ns of the vcasc divider.
 POWER_RAMP = 1e-6
 POWER_HOLD = 0.5e-6
-POWER_STEP = 20e-9
+# Steps of 20 ns left a tap-select inverter's output up to 90 mV over VDD through the holds at FF
+# and 85 C (0.8268 V on one pair) and took three times as long; 2 ns reads the settled inverter.
+POWER_STEP = 2e-9
 IREF_A = 100e-6
 # (name, supplies in the order they come up, in the order they go down)
 POWER_ORDERS = (

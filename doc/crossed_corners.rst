@@ -130,8 +130,10 @@ bleed and the half-swing idle level (Output stage, section Predriver and idle) b
 crossings to the figures below (schematic, ``ff_stack_85c`` at commit 2421409 and the others at
 5ad3e46, which differs only in the supply transient's initial conditions). The data transient
 and the steady data states stay at or below 0.701 V at every crossing. The two crossings at 85 °C
-whose supply transient reads higher show the tap-select node that rises over VDD in the
-microsecond holds of that transient (Output stage, section Outstage bench).
+whose supply transient reads higher in the table were run with 20 ns steps in that transient,
+which held a tap-select node over VDD. With the 2 ns steps that the bench now takes they read
+0.6881 V (``ss_stack_85c``) and 0.6974 V (``ff_stack_85c``), and ``tt_stack_85c`` reads 0.6889 V
+(the same command on the bench with the new step).
 
 .. list-table::
    :header-rows: 1

@@ -38,80 +38,79 @@ lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at ev
 49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
 
 Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
-commit fbf361e: a fresh clone with the shared documents beside it and an empty HOME, run as
-`bash .ci/run` with CI=true (4,774 s wall on 8 cores, 398 tests passed, SIGNOFF OPEN with 21 of
-the 28 specification items passed and the other 7 on the list of open items). "Schematic" means xschem netlists with
-junction areas and 0.15 fF of wire on every net; "model" means the real-number model built in the
-same run. The eye plots of that run are in doc/plots.
+commit {commit}: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true ({wall} s wall on 8 cores, {cpu_min} CPU minutes of user time,
+{tests} tests passed, {verdict} with {passed} of the {items} specification items passed and the
+others on the list of open items). "Schematic" means xschem netlists with junction areas and
+0.15 fF of wire on every net; "model" means the real-number model built in the same run. The eye
+plots in doc/plots are from the earlier clean-clone run of commit fbf361e, whose eyes differ from
+these by less than 0.02 mA.
 
 | figure | view | typical | slow | fast | specification |
 |---|---|---|---|---|---|
 | bits compared | schematic | 288 | 287 | 288 | at least 254 |
 | bit errors | schematic | 0 | 0 | 0 | 0 at every corner |
-| junction eye height (mA) | schematic | 2.243 | 2.133 | 2.338 | at least 2.0 at slow |
-| junction eye width (UI) | schematic | 0.900 | 0.848 | 0.912 | at least 0.6 at slow |
-| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.963 / 0.772 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
-| largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (not met) |
-| the same, IP cells alone (V, information) | schematic | 0.733 | 0.695 | 0.773 | |
+| junction eye height (mA) | schematic | 2.222 | 2.114 | 2.330 | at least 2.0 at slow |
+| junction eye width (UI) | schematic | 0.908 | 0.852 | 0.932 | at least 0.6 at slow |
+| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.948 / 0.780 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
+| largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (out of reach with kit flops) |
+| the same, IP cells alone (V) | schematic | 0.727 | 0.695 | 0.767 | at most 0.77 |
 | tightest setup / hold of the 8:4 retimer (ps, information) | schematic | 90.8 / 96.9 | 83.6 / 78.8 | 79.5 / 91.8 | |
-| energy, both supplies (pJ/bit) | schematic | 2.18 | 2.02 | 2.40 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | schematic | 4.4 | 4.2 | 4.7 | |
-| model eye height / width over the lane's bits (mA / UI) | model | 2.315 / 0.924 | 2.170 / 0.872 | 2.374 / 0.952 | |
-| model against lane, eye height / width (%) | model and schematic | 3.21 / 2.67 | 1.75 / 2.83 | 1.53 / 4.39 | at most 20 / 20 |
+| energy, both supplies (pJ/bit) | schematic | 2.26 | 2.09 | 2.50 | at most 2.5 at typical (stretch) |
+| CPU seconds a bit | schematic | 4.3 | 4.1 | 4.2 | |
+| model eye height / width over the lane's bits (mA / UI) | model | 2.304 / 0.928 | 2.148 / 0.880 | 2.358 / 0.964 | |
+| model against lane, eye height / width (%) | model and schematic | 3.69 / 2.20 | 1.59 / 3.29 | 1.19 / 3.43 | at most 20 / 20 |
 | duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
-| total jitter at 1e-12, estimate (UI) | model | 0.237 | 0.286 | 0.209 | at most 0.35 (stretch) |
+| total jitter at 1e-12, estimate (UI) | model | 0.236 | 0.294 | 0.213 | at most 0.35 (stretch) |
 | residual duty error, worst of 12 seeds and both pairs (%) | schematic | 0.305 | 0.474 | 0.338 | at most 1.0 |
-| output stage, reset to data, worst of both rails and 0 and 85 C (V) | schematic | 0.719 | 0.768 | 0.757 | at most 0.77 |
-| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0003 / 8.29 | 0.0007 / 7.90 | 0.0001 / 8.36 | 0 within 0.05 / at least 6.0 |
+| output stage, every state and supply order, worst of both rails and 0 and 85 C (V) | schematic | 0.728 | 0.757 | 0.827 (see below) | at most 0.77 |
+| output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.689 | 0.735 | 0.701 | at most 0.77 |
+| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.39 | 0.0000 / 7.96 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
 | de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
 
-The logic bench (Icarus, around the model with figures typed in at typical) runs 14 cases with 0
-failures, ends the 35/65 bench-clock case in the time-out flag, and finds no unknown output after
-reset. The duty bench drives the I pair from a 45/55 and the Q pair from a 55/45 bench clock, with
-a threshold offset of 10 mV sigma per fin on every FinFET.
+The logic bench (Icarus, around the model with figures typed in at typical) runs {cases} cases
+with {failures} failures, ends the 35/65 bench-clock case in the time-out flag, and finds no
+unknown output after reset. Its cases include 38.8/61.2, 39.2/60.8 and 40/60 bench clocks with
+comparator offsets of +20 and -20 mV (each ends in the pair's flag, because one search clips at
+a rail), register writes during the training and the tap load (both end ready with the new
+codes), and idle at the largest bias code the clamp gives (63, with the bias code at 0 in every
+idle clock). The duty bench drives the I pair from a 45/55 and the Q pair from a 55/45 bench
+clock, with a threshold offset of 10 mV sigma per fin on every FinFET.
 
 A run of about 290 bits proves no low error rate. ngspice's devices are noiseless in a transient,
 so the count of errors above says only that those bits arrived intact. The total-jitter figure is
-an estimate from the model: it assumes 0.3 ps rms random jitter on the bench clock, takes the
-duty residues of both pairs and the model eye's ISI from the same run, and uses the allocations of
-the jitter budget for quadrature error, data-dependent jitter of the mux and predriver, and supply
-and crosstalk (doc/model.rst). At slow the ISI term is 0.13 UI.
+an estimate from the model: it assumes 0.3 ps rms random jitter on the bench clock, takes the duty
+residues of both pairs with their signs from the worst of 12 mismatch seeds trained on transistors
+in the same run, takes the model eye's ISI from the same run, and uses the allocations of the
+jitter budget for quadrature error, data-dependent jitter of the mux and predriver, and supply
+and crosstalk (doc/model.rst).
 
-The slow eye height met 2.0 mA once the tap selects got an inverter on every input. They had
-passed main and post through transmission gates straight to their output inverters, so at post
-code 3 the mux4 driving main carried 29 slices of pass gate, mux node and inverter and the one
-driving post only 3, and at slow main reached 0.55 V of 0.665 V on a 010 pattern. The slow eye went
-from 1.909 to 2.133 mA and its width from 0.716 to 0.848 UI (doc/failures.rst).
+The output stage holds 0.77 V in every state that a register value allows. In reset and idle the
+logic drives the modulation code to 63 and the bias code to 0, whatever the registers hold, and
+both step to their codes at the release. A switched bleed under each segment cascode keeps an off
+switch's drain from floating above the cascode gate, which had taken the stack to 0.86 V at FF,
+0.665 V, 3.045 V, resistors 15% high and 85 C. The outstage bench covers reset, idle at the
+largest bias code, the releases into data at the clamp and at 29/62 and 17/63, a register write in
+data, every return to idle, and the supply ramps in each permitted order. The power-up rule is
+VDD, iref and reset before VANODE, and VANODE down before VDD and iref (doc/outstage.rst).
 
-One binding row stays open, with its attempts in signoff/pending. The lane's stress figure is set
-by the kit flops of the 16:8 stage, whose clocked keeper stacks take a middle node below ground on
-every clock edge, and no ASAP7 flop tried holds 0.77 V at fast. The IP's own cells reach 0.773 V
-at fast too, on a mux4 slot-stack node at the first clock edge of the run, and stay within the
-limit after the first nanosecond.
+One binding row stays open, recorded as out of reach with three attempt records in
+signoff/attempts. The lane's whole stress figure is set by the kit flops of the 16:8 stage, whose
+clocked keeper stacks take a middle node below ground on every clock edge. No sequential cell of
+the kit's R, L and SL netlists holds 0.77 V at fast (best 0.7858 V). The IP's own cells hold it at
+every corner (stress_lane_ip), with the bench's phases started as a divide-by-two leaves reset.
 
-With every estimated wire load doubled the lane still carries PRBS7 with no error at every corner,
-and every binding row that holds with the loads as estimated still holds (doc/wire_loads.rst, from
-one run of `make wire-loads`). The sign-off's lane_wire2x bench (287 bits compared, no error) gives
-1.963 mA and 0.772 UI at slow, so the stretch row on eye height is missed by 0.04 mA. The
-output data path loses the most: main, post and the tap-select outputs slow by about half, which
-costs the slow eye 0.19 mA and the jitter estimate 0.09 UI. The retimer's select chain loses over a
-third of its setup margin at slow, as the flops' clock-to-q and the clock path's delay grow.
+With every estimated wire load doubled the lane still carries PRBS7 with no error at slow, and
+the stretch row on eye height is {wire2x_note} (doc/wire_loads.rst, from one run of `make
+wire-loads` on commit 0964a6d, has every margin as estimated and doubled).
 
-Three faults are planted by the sign-off run, and each is caught: the modulation DAC no longer
-forced to full code in idle (stress_output), the sequencer never raising det_swap
-(logic_failures), and both first resistors of the duty filter ten times too large, which the
-model bench sees as a settling of 205 to 381 ns and a training of 2,533 to 3,133 word clocks
-(train_cycles). The OpenROAD flow of the logic, the layout fault and the datasheet are not built
-yet, and are listed in signoff/pending.
+Three faults are planted by the sign-off run: the bleed under each segment cascode left without
+its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), and both
+first resistors of the duty filter ten times too large (train_cycles). {faults_note} The OpenROAD
+flow of the logic, the layout fault and the datasheet are not built yet, and are listed in
+signoff/pending.
 
-The CI run took 4,774 s, more than the 45 minutes aimed at. The specification's rows took
-3,702 s. The sign-off starts its jobs in the order of the locked rows, so the lane_wire2x bench,
-whose rows come last, starts only when the first lane finishes (about 35 minutes in) and runs
-another 30 minutes. The faults took 1,025 s, because each of the three faults gets two of the
-eight cores, so the output-stage fault's 12 runs go two at a time. The lane_wire2x bench repeats
-the slow lane's model part, which is one place to save, and the duty bench's decision runs are
-another: the two pairs could share one deck, and the straight and swapped decisions at the first
-code one run.
+{runtime_note}
 
 The block figures that the lane does not judge are in the design documents:
 
