@@ -24,11 +24,11 @@ build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym
 test: cells kit
 	$(PYTHON) -m pytest -q
 
-# the model bench at one corner, about 5 CPU minutes
+# the model bench at one corner, about 30 CPU minutes with the duty training of its jitter estimate
 model: cells kit
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
-# the model, then the whole transistor lane on the logic's codes and data, about 35 CPU minutes
+# the model's block runs, then the whole transistor lane on the logic's codes and data, about 30 CPU minutes
 lane: cells kit
 	$(PYTHON) benches/model.py --corner $(CORNER) --lane
 
@@ -36,7 +36,7 @@ lane: cells kit
 logic:
 	$(PYTHON) benches/logic.py
 
-# the two-block duty bench over 12 mismatch seeds, about 25 CPU minutes
+# the two-block duty bench over 12 mismatch seeds, about 21 CPU minutes, four seeds at a time
 duty: cells
 	$(PYTHON) benches/duty.py --corner $(CORNER)
 

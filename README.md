@@ -38,13 +38,13 @@ lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at ev
 49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
 
 Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
-commit {commit}: a fresh clone with the shared documents beside it and an empty HOME, run as
-`bash .ci/run` with CI=true ({wall} s wall on 8 cores, {cpu_min} CPU minutes of user time,
-{tests} tests passed, {verdict} with {passed} of the {items} specification items passed and the
-others on the list of open items). "Schematic" means xschem netlists with junction areas and
+commit d17cae5: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true (4,717 s wall on 8 cores, 437 CPU minutes of user time,
+611 tests passed, SIGNOFF FAIL with 22 of the 30 specification items passed: every failed item was on the list of
+open items except stress_output, as told below). "Schematic" means xschem netlists with junction areas and
 0.15 fF of wire on every net; "model" means the real-number model built in the same run. The eye
 plots in doc/plots are from the earlier clean-clone run of commit fbf361e, whose eyes differ from
-these by less than 0.02 mA.
+these by about 0.02 mA.
 
 | figure | view | typical | slow | fast | specification |
 |---|---|---|---|---|---|
@@ -68,8 +68,8 @@ these by less than 0.02 mA.
 | de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.39 | 0.0000 / 7.96 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
 | de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
 
-The logic bench (Icarus, around the model with figures typed in at typical) runs {cases} cases
-with {failures} failures, ends the 35/65 bench-clock case in the time-out flag, and finds no
+The logic bench (Icarus, around the model with figures typed in at typical) runs 24 cases
+with 0 failures, ends the 35/65 bench-clock case in the time-out flag, and finds no
 unknown output after reset. Its cases include 38.8/61.2, 39.2/60.8 and 40/60 bench clocks with
 comparator offsets of +20 and -20 mV (each ends in the pair's flag, because one search clips at
 a rail), register writes during the training and the tap load (both end ready with the new
@@ -94,6 +94,16 @@ largest bias code, the releases into data at the clamp and at 29/62 and 17/63, a
 data, every return to idle, and the supply ramps in each permitted order. The power-up rule is
 VDD, iref and reset before VANODE, and VANODE down before VDD and iref (doc/outstage.rst).
 
+In the CI run above the supply transient still took 20 ns steps, which held a tap-select
+inverter's output up to 90 mV over VDD through the microsecond holds at 85 C. The sign-off
+therefore failed stress_output at fast and 85 C (0.8268 V at VANODE 2.755 V, 0.7927 V at 3.045 V,
+and 0.7566 V at slow), on a state that 2 ns and 1 ns steps do not show (0.7356 and 0.7354 V at
+the first point). The bench now takes 2 ns (commit 0c414ba). Run point by point on that commit
+with `python3 benches/outstage.py --corner C --vanode V --temp T`, the worst over both rails and
+both temperatures is 0.7280 V at typical, 0.6891 V at slow and 0.7612 V at fast, and the 85 C
+crossings of stress_output_crossed read 0.6889, 0.6881 and 0.6974 V (schematic). These figures
+come from those runs, not from a whole sign-off run.
+
 One binding row stays open, recorded as out of reach with three attempt records in
 signoff/attempts. The lane's whole stress figure is set by the kit flops of the 16:8 stage, whose
 clocked keeper stacks take a middle node below ground on every clock edge. No sequential cell of
@@ -101,16 +111,26 @@ the kit's R, L and SL netlists holds 0.77 V at fast (best 0.7858 V). The IP's ow
 every corner (stress_lane_ip), with the bench's phases started as a divide-by-two leaves reset.
 
 With every estimated wire load doubled the lane still carries PRBS7 with no error at slow, and
-the stretch row on eye height is {wire2x_note} (doc/wire_loads.rst, from one run of `make
+the stretch row on eye height is missed by 0.05 mA (1.948 mA), while the width holds (0.780 UI)
+(doc/wire_loads.rst, from one run of `make
 wire-loads` on commit 0964a6d, has every margin as estimated and doubled).
 
 Three faults are planted by the sign-off run: the bleed under each segment cascode left without
 its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), and both
-first resistors of the duty filter ten times too large (train_cycles). {faults_note} The OpenROAD
+first resistors of the duty filter ten times too large (train_cycles). Each is caught (faults 3 of 3, 1,638 s). The OpenROAD
 flow of the logic, the layout fault and the datasheet are not built yet, and are listed in
 signoff/pending.
 
-{runtime_note}
+The CI run took 4,717 s of wall time and 437 CPU minutes of user time, against the
+specification's aim of 30 minutes and the 200 CPU minutes that a 2-core machine needs to finish
+within 120 minutes. The specification's rows took 3,004 s and the faults 1,638 s. The model bench
+costs the most, because its jitter term now trains both pairs on transistors over 12 mismatch
+seeds (about 22 CPU minutes a corner), and it runs six times (three corners and the train_cycles
+fault). The duty bench runs the same training three times, and a lane costs about 30 CPU minutes
+a corner. The de-emphasis bench now costs about 3 CPU minutes a corner (was 20), the duty bench
+trains four seeds at a time, and the output-stage bench costs about 2.5 CPU minutes a point. The
+next savings are in the lane (a larger time step with the trapezoidal rule and sources without
+breakpoints) and in the model bench's duty runs.
 
 The block figures that the lane does not judge are in the design documents:
 
@@ -144,10 +164,11 @@ pending figure moved, so read the figures that the run printed.
 |---|---|
 | `make -j8 all` | netlists the cells (failing on any lost device) and builds the kit flop with junction areas |
 | `make test` | the project's own tests (netlister, measurements, far end, stimulus, logic against the code rules, lint and synthesis of the RTL, models, benches' refusals), which CI runs |
-| `make model` | the model bench at typical (`CORNER=slow` or `fast` for the others), about 7 CPU minutes |
-| `make lane` | the model bench, then the whole transistor lane on the logic's codes and data, about 35 CPU minutes |
+| `make model` | the model bench at typical (`CORNER=slow` or `fast` for the others), about 30 CPU minutes, most of it the 12 seeds of duty training behind the jitter estimate |
+| `make lane` | the model bench's block runs, then the whole transistor lane on the logic's codes and data, about 30 CPU minutes |
 | `make logic` | the logic bench and the Icarus reset test, a few seconds |
-| `make duty` | the two-block duty bench over 12 mismatch seeds, about 25 CPU minutes |
+| `make duty` | the two-block duty bench over 12 mismatch seeds, about 21 CPU minutes, four seeds at a time |
+| `make kit-flop-stress`, `make kit-flop-junctions`, `make kit-flop-clock-edges` | the stress records of the kit's sequential cells in signoff/attempts |
 | `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed |
 | `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, about 9 CPU hours, `JOBS=8` side by side), writing the tables of doc/wire_loads.rst |
 | `make signoff` | the whole sign-off run, as CI runs it |
