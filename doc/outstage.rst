@@ -740,12 +740,12 @@ Mismatch
 every FinFET (10 mV per fin, scaled by 1/sqrt(fins × m), ``pavdrive.mismatch``), and prints the
 worst over the seeds and its seed. At fast, VANODE 2.755 V and 0 °C, the point whose data
 transient is the closest of the locked rows (``python3 benches/outstage.py --corner fast --vanode
-2.755 --temp 0 --seeds 12``, schematic, commit 5ad3e46, 1,115 CPU seconds), the bench prints
-``stress_max_v`` = 0.7750 V at seed 1. That figure is the supply transient's tap-select node
-over VDD (``xsel_8.n16``, Vds, 12.7 µs into the ramps). The data transient's worst over the 12
-seeds is 0.7615 V at seed 4 (``xsel_1.n13``, Vgd, at the release onto alternating bits with
-bias 63), against 0.7607 V without mismatch, and every other seed's supply transient reads
-0.7360 V, so the 12-fin pull-down that set the idle floor no longer sets any figure.
+2.755 --temp 0 --seeds 12``, schematic, the bench of commit 0c414ba, 1,547 CPU seconds), the bench
+prints ``stress_max_v`` = 0.7612 V, at seed 7 (``xsel_1.n13``, Vgd, in idle with bias 62
+requested), against 0.7606 V without mismatch. Every seed lies between 0.7605 and 0.7612 V, so
+the tap selects' input kicks set the figure and the 12-fin pull-down that set the idle floor no
+longer sets any figure. With the supply transient's earlier 20 ns steps, seed 1 had read 0.7750 V
+on the tap-select node that those steps held over VDD.
 
 Power-up
 --------
