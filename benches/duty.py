@@ -17,7 +17,10 @@ from pavdrive.measure import duty, raw as measure_raw  # noqa: E402
 PERIOD = 250e-12
 EDGE = 15e-12
 SOURCE_OHMS = 100
-STEP = 1e-12
+
+# Trapezoidal steps of at most 2 ps. The phases are read through a cubic spline, which puts a
+# duty within 0.01% of a 1 ps run's; at 2.5 ps the duty moves by up to 0.015%.
+STEP = 2e-12
 
 # bench clock duty of each pair's ckp
 INPUT_HIGH = {"i": 0.45, "q": 0.55}
@@ -26,11 +29,13 @@ CODE_NAMES = {"i": "dcci", "q": "dccq"}
 # The Q pair is another instance on the same chip, so it draws its own mismatch.
 SEED_STEP_Q = 100
 
-# Run lengths. The duty and residual runs read the second whole period, because the first
-# one after the operating point can be 0.3% off. The decision run clocks the comparator at
-# 50 ps, before the filter can drift from its preset, and reads out 250 ps later.
-DUTY_STOP = 0.63e-9
-DUTY_AFTER = 0.3e-9
+# Run lengths. The duty and residual runs read the whole period from the first edge after
+# 0.15 ns, ckp's first fall, which ends by 0.5 ns at slow. The period from the first rise can be
+# 0.3% off, but this one reads within 0.001% of the next one. The decision run clocks the
+# comparator at 50 ps, before the filter can drift from its preset, and reads out 250 ps later,
+# because a decision near the threshold takes up to 190 ps at slow.
+DUTY_STOP = 0.52e-9
+DUTY_AFTER = 0.15e-9
 CLOCK_AT = 0.05e-9
 DECISION_STOP = 0.3e-9
 
@@ -65,7 +70,15 @@ class BenchError(Exception):
 
 
 def pulse(name, plus, low, high, width, delay=0.0, period=PERIOD):
-    return (f"V{name} {plus} 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {width} {period:.6g})")
+    """The waveform of PULSE(low high delay EDGE EDGE width period) as a B source.
+
+    A PULSE source stops the integration at each of its corners and restarts it with small steps,
+    which costs about 10% more time points. The B source sets no breakpoints.
+    """
+    phase = f"(time-{period:.6g}*floor(time/{period:.6g}))"
+    rise = f"min(max(({phase}-{delay:.6g})/{EDGE:.6g},0),1)"
+    fall = f"min(max(({phase}-{delay + EDGE:.6g}-({width}))/{EDGE:.6g},0),1)"
+    return f"B{name} {plus} 0 V={low}+({high}-({low}))*({rise}-{fall})"
 
 
 def code_levels(code):
@@ -92,7 +105,10 @@ def deck(header, cells, seed, pair, detector=True, wire_scale=1):
         f".options seed={seed + (SEED_STEP_Q if pair == 'q' else 0)}",
         f".include {header}", f".include {cells}", f".param wire_scale={wire_scale}",
         ".param " + " ".join(f"{name}={value}" for name, value in defaults.items()),
-        ".options klu", "",
+        # Source stepping finds the operating point in about 70 Newton iterations, where gmin
+        # stepping takes about 350 through the FinFETs' singular internal nodes. Both reach the DCC's
+        # one operating point within nanovolts; only the comparator's held output may start elsewhere.
+        ".options klu method=trap gminsteps=-1", "",
         "Vvdd vdd 0 {vdd}", "",
         "* bench pair behind 100 ohm",
         pulse("ckp", "ckp_source", 0, "{vdd}", width),
@@ -199,10 +215,9 @@ class Pair:
         vdd = self.bench.vdd
         result = {}
         for phase in ("ckp", "ckn"):
-            values = raw.vector(f"v({phase})")
-            fraction, start = duty.duty_cycle(raw.time, values, vdd / 2, PERIOD, after)
+            fraction, _, mean = duty.smooth_period(raw.time, raw.vector(f"v({phase})"), vdd / 2, PERIOD, after)
             result[phase] = fraction
-            result[f"mean_{phase}"] = duty.mean(raw.time, values, start, start + PERIOD)
+            result[f"mean_{phase}"] = mean
         return result
 
     def estimated_preset(self, code):

@@ -1,6 +1,8 @@
 """Duty cycle, residual and seed checks of the two-block duty bench, and its closed-loop log reader."""
 
 import importlib.util
+import math
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -82,6 +84,87 @@ def test_period_must_be_positive():
         duty.duty_cycle(time, values, 0.35, 0.0)
 
 
+# duty and mean from a spline
+
+def sine_clock(level_offset, step=2.5e-12, periods=3, vdd=0.7, amplitude=0.3):
+    """vdd/2 + offset + 0.3 V sin: above vdd/2 for 0.5 + asin(offset/0.3)/pi of the period."""
+    time = np.arange(0, periods * PERIOD + step / 2, step)
+    return time, vdd / 2 + level_offset + amplitude * np.sin(2 * np.pi * time / PERIOD)
+
+
+def trapezoid(high, step=2.5e-12, periods=4, delay=30e-12, edge=15e-12, vdd=0.7):
+    """Clock of straight edges, mid-level at delay and delay + high * PERIOD; its mean is vdd * high.
+
+    At the 2.5 ps step every corner falls on a sample, so the spline's answers are exact.
+    """
+    width = high * PERIOD
+    knots = np.array([delay - edge / 2, delay + edge / 2, delay + width - edge / 2, delay + width + edge / 2])
+    time = np.arange(0, periods * PERIOD, step)
+    return time, np.interp(time, knots, [0, vdd, vdd, 0], period=PERIOD)
+
+
+@pytest.mark.parametrize("offset", [-0.03, 0.0, 0.03])
+def test_smooth_period_of_a_sine_clock(offset):
+    time, values = sine_clock(offset)
+    fraction, start, mean = duty.smooth_period(time, values, 0.35, PERIOD, after=0.2e-9)
+    assert fraction == pytest.approx(0.5 + np.arcsin(offset / 0.3) / np.pi, abs=2e-6)
+    assert mean == pytest.approx(0.35 + offset, abs=5e-6)
+    rise = PERIOD * np.arcsin(-offset / 0.3) / (2 * np.pi)
+    edges = [edge + count * PERIOD for count in range(4) for edge in (rise, PERIOD / 2 - rise)]
+    assert start == pytest.approx(min(edge for edge in edges if edge > 0.2e-9), abs=1e-14)
+
+
+@pytest.mark.parametrize("high", [0.45, 0.5, 0.55])
+def test_smooth_period_of_a_trapezoid(high):
+    time, values = trapezoid(high)
+    fraction, start, mean = duty.smooth_period(time, values, 0.35, PERIOD, after=0.2e-9)
+    assert fraction == pytest.approx(high, abs=1e-7)
+    assert start == pytest.approx(0.28e-9, abs=1e-14)
+    assert mean == pytest.approx(0.7 * high, abs=1e-7)
+
+
+def test_smooth_period_reads_the_high_time_from_a_falling_start():
+    time, values = trapezoid(0.45)
+    fraction, start, _ = duty.smooth_period(time, values, 0.35, PERIOD, after=0.09e-9)
+    assert fraction == pytest.approx(0.45, abs=1e-7)
+    assert start == pytest.approx(30e-12 + 0.45 * PERIOD, abs=1e-14)
+    inverted, _, mean = duty.smooth_period(time, 0.7 - values, 0.35, PERIOD, after=0.1e-9)
+    assert inverted == pytest.approx(0.55, abs=1e-7)
+    assert mean == pytest.approx(0.7 * 0.55, abs=1e-7)
+
+
+def test_smooth_period_beats_straight_lines_at_a_coarse_step():
+    time, values = sine_clock(0.03, step=5e-12)
+    exact = 0.5 + np.arcsin(0.1) / np.pi
+    straight, _ = duty.duty_cycle(time, values, 0.35, PERIOD, after=0.2e-9)
+    smooth, _, _ = duty.smooth_period(time, values, 0.35, PERIOD, after=0.2e-9)
+    assert abs(smooth - exact) < abs(straight - exact) / 10
+
+
+def test_smooth_period_of_a_clock_at_half_the_rate_fails():
+    time, values = trapezoid(0.45, periods=8)
+    slow = np.interp(time / 2, time, values)
+    with pytest.raises(MeasureError, match="not one period"):
+        duty.smooth_period(time, slow, 0.35, PERIOD, after=0.1e-9)
+
+
+def test_smooth_period_past_the_end_of_the_run_fails():
+    time, values = trapezoid(0.45, periods=3)
+    with pytest.raises(MeasureError):
+        duty.smooth_period(time, values, 0.35, PERIOD, after=0.6e-9)
+
+
+@pytest.mark.parametrize("time, values, message", [
+    (np.arange(1000) * 1e-12, np.full(1000, 0.7), "no edge"),
+    (np.arange(1000) * 1e-12, np.where(np.arange(1000) == 500, np.nan, 0.1), "NaN"),
+    (np.arange(1000)[::-1] * 1e-12, np.linspace(0, 0.7, 1000), "does not increase"),
+    (np.arange(1000) * 1e-12, np.zeros(999), "one length"),
+])
+def test_smooth_period_of_a_garbled_waveform_fails(time, values, message):
+    with pytest.raises(MeasureError, match=message):
+        duty.smooth_period(time, values, 0.35, PERIOD)
+
+
 # residual and decisions
 
 @pytest.mark.parametrize("fraction, expected", [(0.5032, 0.32), (0.4968, -0.32), (0.5, 0.0)])
@@ -157,7 +240,7 @@ def test_deck_sets_seed_parameters_and_detector():
     sources = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vcode")}
     assert sources == {f"Vcode{bit}": f"{{code{bit}*vdd}}" for bit in range(6)}
     assert "Vswap swap_source 0 {swapped*vdd}" in text
-    assert "PULSE(0 {clocked*vdd} 4.25e-11" in text
+    assert "Bclk clk_source 0 V=0+({clocked*vdd}-(0))*(min(max(((time-2e-09*floor(time/2e-09))-4.25e-11)" in text
     assert "Xcomparator avgp avgn swap clk out vdd 0 dutycmp" in text
     assert "v(avgp)={preset_p}" in text and "v(avgn)={preset_n}" in text
     # 55/45 on the Q pair's ckp
@@ -173,6 +256,32 @@ def test_duty_deck_leaves_the_comparator_last_and_out():
     assert "Vclk clk_source 0 0" in bare
 
 
+def source_value(line, time, values):
+    """A B source of the bench evaluated at time, with its parameters set from values."""
+    expression = re.sub(r"\{([^}]*)\}", r"(\1)", line.split("V=", 1)[1])
+    return eval(expression, {"floor": math.floor, "min": min, "max": max, "time": time, **values})
+
+
+@pytest.mark.parametrize("time, expected", [
+    (0.0, 0.0), (7.5e-12, 0.35), (15e-12, 0.7), (112.4e-12, 0.7), (120e-12, 0.35), (127.5e-12, 0.0),
+    (249e-12, 0.0), (257.5e-12, 0.35), (3 * 250e-12 + 120e-12, 0.35),
+])
+def test_clock_source_follows_the_pulse_it_replaces(time, expected):
+    # 45/55 at 4 GHz: rise from 0 to 15 ps, high until 112.5 ps, fall until 127.5 ps
+    line = bench.pulse("ckp", "ckp_source", 0, "{vdd}", "{0.45*2.5e-10-1.5e-11}")
+    assert line.startswith("Bckp ckp_source 0 V=")
+    assert source_value(line, time, {"vdd": 0.7}) == pytest.approx(expected, abs=1e-9)
+    inverted = bench.pulse("ckn", "ckn_source", "{vdd}", 0, "{0.45*2.5e-10-1.5e-11}")
+    assert source_value(inverted, time, {"vdd": 0.7}) == pytest.approx(0.7 - expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("clocked, expected", [(1, [0.0, 0.35, 0.7, 0.7]), (0, [0.0] * 4)])
+def test_comparator_clock_rises_once_at_50_ps(clocked, expected):
+    line = bench.pulse("clk", "clk_source", 0, "{clocked*vdd}", "1e-09", bench.CLOCK_AT - bench.EDGE / 2, 2e-9)
+    values = [source_value(line, time, {"clocked": clocked, "vdd": 0.7}) for time in (40e-12, 50e-12, 60e-12, 0.3e-9)]
+    assert values == pytest.approx(expected, abs=1e-9)
+
+
 def test_run_commands_set_the_code_bits_and_presets():
     parameters = dict(bench.code_levels(37), swapped=1, clocked=1, preset_p=0.38, preset_n=0.32)
     lines = bench.run_commands(parameters, 0.3e-9, "run.raw", ["v(out)"])
@@ -181,7 +290,7 @@ def test_run_commands_set_the_code_bits_and_presets():
     assert "alterparam swapped=1" in lines and "alterparam preset_p=0.38" in lines
     # the parameters take effect only through a new parse
     assert lines.index("reset") > max(index for index, line in enumerate(lines) if line.startswith("alterparam"))
-    assert lines[lines.index("reset") + 1] == "tran 1e-12 3e-10 0 1e-12"
+    assert lines[lines.index("reset") + 1] == "tran 2e-12 3e-10 0 2e-12"
     assert "write run.raw v(out)" in lines
 
 
