@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from pavdrive.mismatch import MismatchError, drawn, with_mismatch
+from pavdrive.mismatch import MismatchError, drawn, listed_offsets, with_mismatch, with_offsets
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = """.subckt pair d1 d2 g s
@@ -77,3 +77,57 @@ def test_each_instance_draws_its_own_offset(tmp_path):
     assert len(set(first)) == 3
     assert currents(tmp_path, 3) == first
     assert currents(tmp_path, 4) != first
+
+
+# drawn offsets read back from ngspice's expanded listing
+
+LISTING = (ROOT / "tests" / "cases" / "listing_expanded.txt").read_text()
+SYNC = """.subckt logic_input in vdd vss
+Ninput_pmos vdd in input_out vdd pmos_lvt l=20n nfin=1 m=1
+Ninput_nmos input_out in vss vss nmos_lvt l=20n nfin=1 m=1
+.ends
+"""
+
+
+def test_listed_offsets_of_one_instance():
+    assert listed_offsets(LISTING, "xsync") == {"ninput_pmos": -5.935820360542954e-03,
+                                                "ninput_nmos": 2.826303608848846e-03}
+    comparator = listed_offsets(LISTING, "xcomparator")
+    assert sorted(comparator) == ["nswapb_nmos", "nswapb_pmos", "nswapt_nmos", "nswapt_pmos"]
+    assert comparator["nswapb_pmos"] == pytest.approx(1.286728390769699e-02)
+
+
+def test_drawn_offsets_replace_the_draws_in_order():
+    text, _ = with_mismatch(SYNC)
+    fixed = with_offsets(text, "logic_input_drawn", listed_offsets(LISTING, "xsync"))
+    lines = fixed.splitlines()
+    assert lines[0] == ".subckt logic_input_drawn in vdd vss"
+    assert lines[1].endswith("delvtrand=-0.005935820360542954")
+    assert lines[2].endswith("delvtrand=0.002826303608848846")
+    assert "agauss" not in fixed
+
+
+@pytest.mark.parametrize("listing, message", [
+    (LISTING.replace("delvtrand=   -5.935820360542954e-03", ""), "no drawn delvtrand"),
+    (LISTING.replace("-5.935820360542954e-03", "-5.9x"), "no number"),
+    (LISTING.replace("xsync", "xother"), "no FinFET under xsync"),
+    (LISTING + LISTING.splitlines()[-2] + "\n", "listed twice"),
+])
+def test_a_garbled_listing_fails(listing, message):
+    with pytest.raises(MismatchError, match=message):
+        listed_offsets(listing, "xsync")
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"ninput_pmos": 0.001}, "no drawn value for Ninput_nmos"),
+    ({"ninput_pmos": 0.001, "ninput_nmos": 0.002, "nother": 0.003}, "without a device: nother"),
+])
+def test_offsets_of_another_cell_fail(values, message):
+    text, _ = with_mismatch(SYNC)
+    with pytest.raises(MismatchError, match=message):
+        with_offsets(text, "logic_input_drawn", values)
+
+
+def test_a_cell_without_draws_fails():
+    with pytest.raises(MismatchError, match="no agauss"):
+        with_offsets(SYNC, "logic_input_drawn", {"ninput_pmos": 0.001, "ninput_nmos": 0.002})

@@ -35,3 +35,33 @@ def test_pulse_pattern_places():
     # the fitted bits are ordinary data with their whole history on the line
     fitted = bits[places["fit_from"] - model.SPAN_BITS:places["check_from"]]
     assert 0 < sum(fitted) < len(fitted)
+
+
+CELLS = """.subckt dutyfilt ckp ckn avgp avgn vss
+R1p ckp midp {36k *rscale}
+.ends
+.subckt dutycmp inp inn swap clk out vdd vss
+Nin_a int_a ga tail vss nmos_slvt l=20n nfin=12 m=1 delvtrand={agauss(0, 0.01/sqrt((12)*(1)), 1)}
+.ends
+"""
+
+
+def test_subckt_text_takes_one_whole_cell():
+    assert model.subckt_text(CELLS, "dutycmp") == CELLS.split(".ends\n", 1)[1]
+    assert model.subckt_text(CELLS, "dutyfilt").startswith(".subckt dutyfilt ckp")
+
+
+def test_a_missing_subckt_fails():
+    with pytest.raises(model.BenchError, match="no subckt dutycmp_drawn"):
+        model.subckt_text(CELLS, "dutycmp_drawn")
+
+
+def test_comparator_term_deck_feeds_the_filter_and_clocks_once():
+    text = model.comparator_term_deck("h.spice", "cells.spice", 3, "q", 1)
+    assert "Xcomparator avgp avgn swap clk out vdd 0 dutycmp_drawn" in text
+    assert "Xsync out vdd 0 logic_input_drawn" in text
+    assert "Vinp inp_source 0 {inp}" in text and "Rinp inp_source ckp 100" in text
+    assert "Vswap swap_source 0 {swapped*vdd}" in text
+    # the comparator clock of the duty bench's decision runs, 50 ps after the start
+    assert "Bclk clk_source 0 V=0+({vdd}-(0))*(min(max(((time-2e-09*floor(time/2e-09))-4.25e-11)" in text
+    assert "agauss" not in text and ".options seed" not in text
