@@ -70,15 +70,7 @@ class BenchError(Exception):
 
 
 def pulse(name, plus, low, high, width, delay=0.0, period=PERIOD):
-    """The waveform of PULSE(low high delay EDGE EDGE width period) as a B source.
-
-    A PULSE source stops the integration at each of its corners and restarts it with small steps,
-    which costs about 10% more time points. The B source sets no breakpoints.
-    """
-    phase = f"(time-{period:.6g}*floor(time/{period:.6g}))"
-    rise = f"min(max(({phase}-{delay:.6g})/{EDGE:.6g},0),1)"
-    fall = f"min(max(({phase}-{delay + EDGE:.6g}-({width}))/{EDGE:.6g},0),1)"
-    return f"B{name} {plus} 0 V={low}+({high}-({low}))*({rise}-{fall})"
+    return (f"V{name} {plus} 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {width} {period:.6g})")
 
 
 def code_levels(code):
@@ -105,10 +97,12 @@ def deck(header, cells, seed, pair, detector=True, wire_scale=1):
         f".options seed={seed + (SEED_STEP_Q if pair == 'q' else 0)}",
         f".include {header}", f".include {cells}", f".param wire_scale={wire_scale}",
         ".param " + " ".join(f"{name}={value}" for name, value in defaults.items()),
-        # Source stepping finds the operating point in about 70 Newton iterations, where gmin
-        # stepping takes about 350 through the FinFETs' singular internal nodes. Both reach the DCC's
-        # one operating point within nanovolts; only the comparator's held output may start elsewhere.
-        ".options klu method=trap gminsteps=-1", "",
+        # Without the comparator, source stepping finds the operating point in about 70 Newton
+        # iterations where gmin stepping takes about 250, and both reach the same one within
+        # nanovolts. With it, source stepping would start the comparator's keeper at a rail, and a
+        # decision near the threshold could then flip it too late, so the whole deck keeps gmin
+        # stepping, which leaves the keeper in the middle.
+        ".options klu method=trap" + ("" if detector else " gminsteps=-1"), "",
         "Vvdd vdd 0 {vdd}", "",
         "* bench pair behind 100 ohm",
         pulse("ckp", "ckp_source", 0, "{vdd}", width),

@@ -580,7 +580,7 @@ def comparator_term_deck(header, cells, seed, pair, wire_scale):
     return "\n".join([
         f"model bench: duty term comparator, {pair} pair, seed {seed}", "",
         f".include {header}", f".include {cells}", f".param wire_scale={wire_scale}",
-        ".param inp=0 inn=0 swapped=0", ".options klu method=trap gminsteps=-1", "",
+        ".param inp=0 inn=0 swapped=0", ".options klu method=trap", "",
         "Vvdd vdd 0 {vdd}",
         "Vinp inp_source 0 {inp}", "Vinn inn_source 0 {inn}",
         f"Rinp inp_source ckp {SOURCE_OHMS}", f"Rinn inn_source ckn {SOURCE_OHMS}",

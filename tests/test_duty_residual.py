@@ -1,8 +1,6 @@
 """Duty cycle, residual and seed checks of the two-block duty bench, and its closed-loop log reader."""
 
 import importlib.util
-import math
-import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -240,7 +238,10 @@ def test_deck_sets_seed_parameters_and_detector():
     sources = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vcode")}
     assert sources == {f"Vcode{bit}": f"{{code{bit}*vdd}}" for bit in range(6)}
     assert "Vswap swap_source 0 {swapped*vdd}" in text
-    assert "Bclk clk_source 0 V=0+({clocked*vdd}-(0))*(min(max(((time-2e-09*floor(time/2e-09))-4.25e-11)" in text
+    assert "PULSE(0 {clocked*vdd} 4.25e-11" in text
+    assert ".options klu method=trap\n" in text
+    # only the deck without the comparator steps its sources to the operating point
+    assert ".options klu method=trap gminsteps=-1\n" in bench.deck("header.spice", "cells.spice", 3, "q", detector=False)
     assert "Xcomparator avgp avgn swap clk out vdd 0 dutycmp" in text
     assert "v(avgp)={preset_p}" in text and "v(avgn)={preset_n}" in text
     # 55/45 on the Q pair's ckp
@@ -254,32 +255,6 @@ def test_duty_deck_leaves_the_comparator_last_and_out():
     assert instances[-2:] == ["Xcomparator", "Xsync"]
     assert [line.split()[0] for line in bare.splitlines() if line.startswith("X")] == instances[:-2]
     assert "Vclk clk_source 0 0" in bare
-
-
-def source_value(line, time, values):
-    """A B source of the bench evaluated at time, with its parameters set from values."""
-    expression = re.sub(r"\{([^}]*)\}", r"(\1)", line.split("V=", 1)[1])
-    return eval(expression, {"floor": math.floor, "min": min, "max": max, "time": time, **values})
-
-
-@pytest.mark.parametrize("time, expected", [
-    (0.0, 0.0), (7.5e-12, 0.35), (15e-12, 0.7), (112.4e-12, 0.7), (120e-12, 0.35), (127.5e-12, 0.0),
-    (249e-12, 0.0), (257.5e-12, 0.35), (3 * 250e-12 + 120e-12, 0.35),
-])
-def test_clock_source_follows_the_pulse_it_replaces(time, expected):
-    # 45/55 at 4 GHz: rise from 0 to 15 ps, high until 112.5 ps, fall until 127.5 ps
-    line = bench.pulse("ckp", "ckp_source", 0, "{vdd}", "{0.45*2.5e-10-1.5e-11}")
-    assert line.startswith("Bckp ckp_source 0 V=")
-    assert source_value(line, time, {"vdd": 0.7}) == pytest.approx(expected, abs=1e-9)
-    inverted = bench.pulse("ckn", "ckn_source", "{vdd}", 0, "{0.45*2.5e-10-1.5e-11}")
-    assert source_value(inverted, time, {"vdd": 0.7}) == pytest.approx(0.7 - expected, abs=1e-9)
-
-
-@pytest.mark.parametrize("clocked, expected", [(1, [0.0, 0.35, 0.7, 0.7]), (0, [0.0] * 4)])
-def test_comparator_clock_rises_once_at_50_ps(clocked, expected):
-    line = bench.pulse("clk", "clk_source", 0, "{clocked*vdd}", "1e-09", bench.CLOCK_AT - bench.EDGE / 2, 2e-9)
-    values = [source_value(line, time, {"clocked": clocked, "vdd": 0.7}) for time in (40e-12, 50e-12, 60e-12, 0.3e-9)]
-    assert values == pytest.approx(expected, abs=1e-9)
 
 
 def test_run_commands_set_the_code_bits_and_presets():

@@ -63,5 +63,5 @@ def test_comparator_term_deck_feeds_the_filter_and_clocks_once():
     assert "Vinp inp_source 0 {inp}" in text and "Rinp inp_source ckp 100" in text
     assert "Vswap swap_source 0 {swapped*vdd}" in text
     # the comparator clock of the duty bench's decision runs, 50 ps after the start
-    assert "Bclk clk_source 0 V=0+({vdd}-(0))*(min(max(((time-2e-09*floor(time/2e-09))-4.25e-11)" in text
+    assert "Vclk clk_source 0 PULSE(0 {vdd} 4.25e-11 1.5e-11 1.5e-11 1e-09 2e-09)" in text
     assert "agauss" not in text and ".options seed" not in text
