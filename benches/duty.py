@@ -18,9 +18,11 @@ PERIOD = 250e-12
 EDGE = 15e-12
 SOURCE_OHMS = 100
 
-# Trapezoidal steps of at most 2 ps. The phases are read through a cubic spline, which puts a
-# duty within 0.01% of a 1 ps run's; at 2.5 ps the duty moves by up to 0.015%.
-STEP = 2e-12
+# Trapezoidal steps, fixed. The phases are read through a cubic spline. At 2 ps the trapezoidal
+# rule still reads the duty 0.006% low on average and up to 0.013% off a 1 ps run, so the duty and
+# residual runs take 1.5 ps. A decision run only needs a logic level, and takes 2 ps.
+STEP = 1.5e-12
+DECISION_STEP = 2e-12
 
 # bench clock duty of each pair's ckp
 INPUT_HIGH = {"i": 0.45, "q": 0.55}
@@ -128,11 +130,11 @@ def deck(header, cells, seed, pair, detector=True, wire_scale=1):
     return "\n".join(lines)
 
 
-def run_commands(parameters, stop, raw_path, saves):
+def run_commands(parameters, stop, raw_path, saves, step=STEP):
     """ngspice commands of one run: parameters, a fresh parse, the transient and its raw file."""
     lines = [f"alterparam {name}={value:.9g}" if isinstance(value, float) else f"alterparam {name}={value}"
              for name, value in parameters.items()]
-    return lines + ["reset", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+    return lines + ["reset", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
                     f"write {raw_path} " + " ".join(saves), "destroy all"]
 
 
@@ -186,7 +188,7 @@ class Pair:
             self.sessions[kind] = spice_session.Session(folder, path)
         return self.sessions[kind]
 
-    def simulate(self, label, code, preset, stop, detector=True, clocked=False, swapped=False):
+    def simulate(self, label, code, preset, stop, detector=True, clocked=False, swapped=False, step=STEP):
         session = self.session(detector)
         self.runs += 1
         raw_path = session.folder / f"{self.runs:02d}_{label}.raw"
@@ -194,7 +196,7 @@ class Pair:
                           preset_p=float(preset[0]), preset_n=float(preset[1]))
         saves = ["v(ckp)", "v(ckn)", "v(avgp)", "v(avgn)"] + (["v(clk)", "v(out)"] if detector else [])
         before = session.cpu()
-        session.command(run_commands(parameters, stop, raw_path.name, saves))
+        session.command(run_commands(parameters, stop, raw_path.name, saves, step))
         self.bench.costs.add(label.split("_")[-1], session.cpu() - before)
         raw = measure_raw.read(raw_path)
         if raw.time[-1] < stop * 0.999:
@@ -257,7 +259,8 @@ class Pair:
             measured = self.duty(code)
             preset = (measured["mean_ckp"], measured["mean_ckn"])
             label = f"code{code:02d}_{'swapped' if swapped else 'straight'}_decision"
-            raw = self.simulate(label, code, preset, DECISION_STOP, clocked=True, swapped=bool(swapped))
+            raw = self.simulate(label, code, preset, DECISION_STOP, clocked=True, swapped=bool(swapped),
+                                step=DECISION_STEP)
             self.decisions[key] = int(duty.logic_level(raw.vector("v(out)")[-1], self.bench.vdd))
         return self.decisions[key]
 

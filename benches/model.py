@@ -555,7 +555,7 @@ class TermPair:
                               swapped=int(bool(swapped)))
             before = session.cpu()
             session.command(self.duty_bench.run_commands(parameters, self.duty_bench.DECISION_STOP, raw_path.name,
-                                                         ["v(out)"]))
+                                                         ["v(out)"], self.duty_bench.DECISION_STEP))
             self.bench.costs.add("comparator", session.cpu() - before)
             raw = measure_raw.read(raw_path)
             if raw.time[-1] < self.duty_bench.DECISION_STOP * 0.999:

@@ -265,7 +265,9 @@ def test_run_commands_set_the_code_bits_and_presets():
     assert "alterparam swapped=1" in lines and "alterparam preset_p=0.38" in lines
     # the parameters take effect only through a new parse
     assert lines.index("reset") > max(index for index, line in enumerate(lines) if line.startswith("alterparam"))
-    assert lines[lines.index("reset") + 1] == "tran 2e-12 3e-10 0 2e-12"
+    assert lines[lines.index("reset") + 1] == "tran 1.5e-12 3e-10 0 1.5e-12"
+    decision = bench.run_commands(parameters, 0.3e-9, "run.raw", ["v(out)"], bench.DECISION_STEP)
+    assert "tran 2e-12 3e-10 0 2e-12" in decision
     assert "write run.raw v(out)" in lines
 
 
