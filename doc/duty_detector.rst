@@ -293,14 +293,17 @@ bench refuses a run in which every seed gives a pair the same duty at code 32.
 A whole search on transistors would take 10 to 25 minutes a seed, so the bench measures only what
 the search asks for. ``logicsim.train_on_table`` runs ``pavdrive_logic`` in Icarus and asks for
 each decision as it reaches it (pair, code and swap). For a new code the bench first makes a duty
-run: the DCC at that code for 0.63 ns, with the duty and the phase means read over the second whole
-period. The first period after the operating point can be 0.3% off (seed 4, Q pair, code 20 at
-typical read 50.90% there and 50.65% from the second period on). The decision run then presets both
+run: the DCC at that code for 0.52 ns, with the duty and the phase means read over the whole period
+that begins at the first edge after 0.15 ns, which is ``ckp``'s first fall. The period that begins
+at the first rise after the operating point can be 0.3% off (seed 4, Q pair, code 20 at typical
+read 50.90% there and 50.65% from the next period on). The period from the first fall reads within
+0.001% and 3 µV of the one after it. We read both from the raw files of the 0.63 ns duty runs
+of commit 0f7a438, all 188 at typical and 108 at slow. The decision run then presets both
 filter sections at those means with ``.ic``, keeps the DCC running into them, and clocks the
 comparator once at 50 ps (0.2 ns in the first typical run). Its output is read 0.25 ns later and
 must be at a logic level. The preset leaves the first section off its ripple phase by up to 3 mV,
 but only about 20 µV of that reaches the second section by the decision. After the search the
-loaded code gets one more 0.63 ns run with the comparator in place, which gives the residual. At a
+loaded code gets one more 0.52 ns run with the comparator in place, which gives the residual. At a
 code that the search visited, that run must repeat the duty run's figure within 0.01%, which checks
 that the draws stay the same from run to run.
 
@@ -316,10 +319,27 @@ folders, and the bench prints their lines in seed order. At slow (``python3 benc
 --corner slow`` on commit 195accf, other runs sharing the machine) that took 338 s of wall time
 for 1,245 CPU seconds, with the same codes and residuals, seed by seed, as one seed at a time.
 
-Both decks use KLU. With the default solver the operating point of a decision run took about 820
-Newton iterations, nearly as many as its transient (970), and with KLU it takes about 130. The
-operating point may then leave the comparator's keeper at a middle level (``out`` at 0.09 V for
-seed 1, I, code 32 at slow), which the decision overwrites well before the read.
+Both decks use KLU. The operating point still takes about 350 Newton iterations in the whole deck
+and 250 in the deck without the comparator, because the direct attempt meets a singular matrix at
+the FinFETs' internal nodes and ngspice falls back to gmin stepping. The deck without the
+comparator therefore skips gmin stepping (``gminsteps=-1``), and source stepping finds the same
+operating point, within nanovolts, in about 70 iterations. The whole deck keeps gmin stepping,
+which leaves the comparator's keeper at a middle level (``out`` at 0.09 V for seed 1, I, code 32
+at slow), and the decision overwrites it well before the read. Source stepping would start the
+keeper at a rail instead, and a decision near the threshold then has to flip it. At slow that made
+one decision (seed 8, Q, code 17) still be on its way down at the read, at 0.23 V.
+
+The runs take fixed trapezoidal steps, 1.5 ps in the duty and residual runs and 2 ps in the
+decision runs, which only need a logic level. The phases are read through a cubic spline through
+the samples (``duty.smooth_period``), which places the edges and takes the mean over exactly one
+period. Straight lines between the samples read a duty up to about 0.01% off at a
+2 ps step, and the mean over the samples inside the period leaves out up to a step at each end,
+which moved a phase mean by 0.1 to 0.2 mV at the 1 ps step. The trapezoidal rule itself reads the
+duty low at coarser steps. Over the 24 residual runs of the typical run, a 2 ps run reads 0.006%
+low on average and up to 0.013% off the spline read of the 1 ps run, so the duty runs take 1.5 ps.
+Clock sources keep their PULSE breakpoints. A B source of the same waveform sets none and saves
+about 11% of the time points, but at 2 ps it moved the difference of the phase means by 0.07 mV
+(seed 1, Q, code 18 at slow), where the PULSE source moved it by 0.03 mV and by 0.014 mV at 1.5 ps.
 
 The preset matters more than one might think. The filter's first resistor takes about 10 µA from
 the DCC output, so a filter preset 30 mV off moves the measured duty by about 0.02%. The duty run
@@ -404,11 +424,86 @@ duty at code 32 as before, and residuals within 0.0001%.
      - 22.5
 
 The saving is small because nearly all of the time is in the transients themselves. Starting
-ngspice with the kit's models costs about 0.04 s, and the operating point with KLU about a tenth of
-a run. A duty run has 668 time points at the 1 ps step and a decision run 328, with about three
-Newton iterations a point, and loading the FinFET models takes about 90% of each. A coarser step
-would change the answers. At 2 ps the duty of the same run moves by 0.01% and the phase mean by
-0.08 mV, and at 5 ps the duty moves by 0.08%.
+ngspice with the kit's models costs about 0.04 s. A duty run had 668 time points at the 1 ps step
+and a decision run 328, with about three Newton iterations a point, and evaluating the FinFET
+models takes about 90% of each. The steps, run lengths and operating points above were later cut
+(see the results below). Time steps left to the trapezoidal rule's own error control do not help:
+with 4 or 5 ps as the largest step the duty moved by 0.02 to 0.12%.
+
+The runs were then made cheaper without changing the method: fixed steps of 1.5 ps in the duty
+and residual runs and 2 ps in the decision runs, the phases read through a spline, duty and
+residual runs of 0.52 ns, and source stepping in the deck without the comparator (see above).
+Both versions were run at every corner with ``python3 benches/duty.py --corner CORNER``, three
+seeds at a time, the earlier one on commit 0f7a438 and the present one on commit 482e176. The
+figures are from the schematic, and the CPU times were taken with five to eight other simulations
+on the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, 0f7a438
+     - Typical, 482e176
+     - Slow, 0f7a438
+     - Slow, 482e176
+     - Fast, 0f7a438
+     - Fast, 482e176
+   * - ``residual_worst_pct``
+     - 0.3052
+     - 0.3082
+     - 0.4745
+     - 0.4749
+     - 0.3377
+     - 0.2973
+   * - decision runs (count, CPU seconds a run)
+     - 288, 2.41
+     - 288, 1.71
+     - 288, 2.24
+     - 288, 1.44
+     - 288, 2.42
+     - 288, 1.67
+   * - duty runs
+     - 188, 2.80
+     - 188, 1.62
+     - 182, 2.82
+     - 182, 1.55
+     - 175, 2.82
+     - 175, 1.56
+   * - residual runs
+     - 24, 3.71
+     - 24, 2.79
+     - 24, 4.09
+     - 24, 2.51
+     - 24, 4.29
+     - 24, 2.64
+   * - ngspice CPU seconds
+     - 1,311
+     - 866
+     - 1,261
+     - 760
+     - 1,296
+     - 821
+
+At typical and slow every seed and pair gives the same loaded code and the same straight and
+swapped search results as before, and residuals within 0.006% (typical) and 0.004% (slow). At fast
+22 of the 24 pairs do the same, with residuals within 0.006%, and two searches of the Q pair end
+elsewhere:
+
+* Seed 1, swapped search: 18 instead of 19, with the loaded code still 18 and its residuals
+  within 0.003%. The swapped decision at code 19 had the filters preset 4.3126 mV apart, where the
+  earlier bench had 4.2648 mV. A spline read of the earlier bench's own 1 ps duty run gives
+  4.2954 mV, and the decision run turns between 4.2954 and 4.3126 mV. The decision lay within
+  0.02 mV of the threshold, and the 1.5 ps step moved it over.
+* Seed 12, straight search: 18 instead of 19, so the loaded code is 18 instead of 17, with
+  residuals of +0.023% / −0.047% instead of −0.338% / +0.310%. The straight decision at code 19
+  had the filters preset 5.5188 mV apart, where the earlier bench had 5.6469 mV. A spline read of
+  the earlier bench's own 1 ps duty run gives 5.5119 mV, and at that preset the decision run
+  decides as the present bench does. Here the earlier bench's mean over the samples inside the
+  period was 0.135 mV off, and that decision was the one that changed. The fast figure therefore
+  drops from 0.338% to 0.297% (seed 5, I, ``ckp``).
+
+The decision runs now cost more than half of the bench, and about 40% of each is its operating
+point, which keeps gmin stepping for the comparator's sake.
 
 Each seed in the first typical run, as the bench prints it: the loaded code with the straight and swapped
 search results, the ``ckp`` duty at code 32, and the residual duty error of ``ckp`` and ``ckn``
