@@ -27,6 +27,9 @@ SETTLE_WAIT = {"typical": 44, "fast": 44, "slow": 56}
 LENGTH_CAP = 900e-9
 READ_BEFORE_END = 0.6e-9
 
+# The loop keeps the 1 ps step of its recorded runs, and reads its residuals with straight lines.
+STEP = 1e-12
+
 
 class LoopError(Exception):
     pass
@@ -92,7 +95,7 @@ def deck(header, cells, seed, pairs, presets, vdd, binary):
     for pair in pairs:
         saves += [f"v(ckp_{pair})", f"v(ckn_{pair})", f"v(avgp_{pair})", f"v(avgn_{pair})", f"v(out_{pair})"]
     lines += ["", ".control", f"stop when v(done_v) > {half:.6g}",
-              f"tran {duty_bench.STEP:.6g} {LENGTH_CAP:.6g} 0 {duty_bench.STEP:.6g}",
+              f"tran {STEP:.6g} {LENGTH_CAP:.6g} 0 {STEP:.6g}",
               f"write run.raw {' '.join(saves)}", "rusage totaltime", "quit 0", ".endc", ".end", ""]
     return "\n".join(lines)
 
