@@ -426,3 +426,66 @@ estimate meets the 0.35 UI stretch figure at every corner. The duty runs cost th
 rest of the bench, because the bench trains all 24 pairs on transistors as the duty bench does.
 The CPU figures were taken with eight to ten other simulations on the eight cores, and a run took
 about 35 minutes. The bench's time limit in the sign-off configuration is therefore 60 minutes.
+
+The duty term now decides on each pair's own comparator in the small deck described above, and
+its duty runs are those of the duty bench at 1.5 ps. ``python3 benches/model.py --corner CORNER``
+on commit 482e176 (schematic and model, three seeds at a time, with five to eight other
+simulations on the machine) gives the figures below. The duty bench's column is its own run on
+the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - seed with the widest slot-edge spread
+     - 8
+     - 1
+     - 5
+   * - its residues d_I / d_Q, %
+     - −0.143 / −0.258
+     - +0.163 / −0.240
+     - −0.267 / +0.055
+   * - duty term, UI
+     - 0.0103
+     - 0.0161
+     - 0.0129
+   * - ``tj_1e12_ui`` (estimate)
+     - 0.2359
+     - 0.2937
+     - 0.2064
+   * - ``duty_train_cycles``, word clocks
+     - 589
+     - 757
+     - 457
+   * - ``dcc_span_pct``
+     - 10.424
+     - 10.969
+     - 10.812
+   * - ngspice CPU seconds, duty term / pulse run / the other block runs
+     - 363 / 281 / 89
+     - 393 / 301 / 91
+     - 344 / 327 / 90
+   * - pairs with the duty bench's loaded code, of 24
+     - 24
+     - 24
+     - 24
+   * - pairs with both of the duty bench's search results, of 24
+     - 22
+     - 24
+     - 24
+   * - largest difference of a phase's residual from the duty bench's, %
+     - 0.001
+     - 0.002
+     - 0.001
+
+At typical two swapped searches of the Q pair end one code lower than in the duty bench, seed 10
+at 16 instead of 17 and seed 11 at 19 instead of 20, and both pairs still load the duty bench's
+codes. The residuals differ by no more than the duty bench's own residual run differs from its duty
+run, because the model bench reads them from the duty run. The duty term at fast now comes from
+seed 5, because in the duty bench's present run seed 12's Q pair ends on code 18 and no longer
+has the widest spread (see the duty detector document). The duty term costs about a quarter of
+what the whole training on transistors cost, and the pulse run is now the next largest part of
+the bench.
