@@ -20,6 +20,7 @@ UI = 62.5e-12
 PHASE_PERIOD = 4 * UI
 CK2_PERIOD = 8 * UI
 EDGE = 15e-12
+CORNER = stimulus.ROUNDED_CORNER
 SOURCE_OHMS = 100
 TIE_OHMS = 1000
 STEP = 1e-12
@@ -79,12 +80,9 @@ def own_netlist(path):
 
 def pulse(name, node, rise, period, vdd_first=False):
     """A 50% clock through the source impedance, its rising 50% point at rise mod period."""
-    delay = (rise - EDGE / 2) % period
-    width = period / 2 - EDGE
-    low, high = ("{vdd}", 0) if vdd_first else (0, "{vdd}")
-    return (f"V{name} {node}_source 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g}"
-            f" {width:.6g} {period:.6g})\n"
-            f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
+    first = (rise - EDGE / 2 - CORNER / 2) % period + EDGE / 2 + CORNER / 2
+    return "\n".join(stimulus.clock_source(name, node, first, period, EDGE, "{vdd}", SOURCE_OHMS,
+                                            start_high=vdd_first, corner=CORNER)) + "\n"
 
 
 def ip_devices(devices, ip_top="xtx", kit_prefix="xflop"):
@@ -121,8 +119,11 @@ def check_codes(codes):
             raise BenchError(f"{name} code {value!r} does not fit {CODE_WIDTHS[name]} bits")
 
 
-def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP,
-              options=simulate.SOLVER_SETTINGS[0]):
+def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=None,
+              setting=simulate.LANE_SETTINGS[0]):
+    """The lane deck under one solver setting (options and largest step); step overrides its step."""
+    options, largest = setting
+    largest = largest if step is None else step
     phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
     lines = ["pavdrive lane, PRBS7 at 16 Gb/s", ""]
     lines += [f".include {files[key]}" for key in ("header", "netlist", "lane", *BLOCKS, "farend")]
@@ -138,7 +139,8 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP,
     lines += ["* supplies", "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Vlogic logic 0 {vdd}", ""]
 
     lines.append("* quarter-rate phases, started as a divide-by-two leaves reset")
-    lines += stimulus.quadrature(phases, PHASE_PERIOD, PHASE_PERIOD, EDGE, "{vdd}", SOURCE_OHMS) + [""]
+    lines += stimulus.quadrature(phases, PHASE_PERIOD, PHASE_PERIOD, EDGE, "{vdd}", SOURCE_OHMS,
+                                 breakpoints=False, corner=CORNER) + [""]
     lines.append("* CK2 pair")
     lines.append(pulse("ck2", "ck2", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD))
     lines.append(pulse("ck2b", "ck2b", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD, vdd_first=True))
@@ -146,10 +148,9 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP,
     lines.append("* 16:8 stage output flops, data inverted for QN")
     for lane, lane_levels in enumerate(stimulus.lane_bits(bits)):
         first_change = times["first_launch"] + CK2_PERIOD / 2
-        source = stimulus.pwl(lane_levels, first_change, CK2_PERIOD, EDGE, 0, "{vdd}", invert=True)
-        lines += [f"Vdata{lane} data{lane}_source 0 {source}",
-                  f"Rdata{lane} data{lane}_source data{lane} {SOURCE_OHMS}",
-                  f"xflop{lane} 0 logic ck2 data{lane} d{lane} {FLOP}"]
+        lines += stimulus.pwl_source(f"data{lane}", f"data{lane}", lane_levels, first_change, CK2_PERIOD, EDGE, 0,
+                                     "{vdd}", SOURCE_OHMS, invert=True, corner=CORNER)
+        lines.append(f"xflop{lane} 0 logic ck2 data{lane} d{lane} {FLOP}")
     lines.append("")
 
     lines.append("* static codes")
@@ -159,9 +160,8 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP,
     lines.append("")
 
     lines += ["* idle until warm, reference current",
-              f"Vidle idle_source 0 PWL(0 {{vdd}} {IDLE_RELEASE - EDGE / 2:.6g} {{vdd}}"
-              f" {IDLE_RELEASE + EDGE / 2:.6g} 0)",
-              f"Ridle idle_source idle {SOURCE_OHMS}",
+              *stimulus.pwl_source("idle", "idle", [1, 0], IDLE_RELEASE, CK2_PERIOD, EDGE, 0, "{vdd}", SOURCE_OHMS,
+                                   corner=CORNER),
               "Iiref 0 iref 100u", ""]
 
     ports = ([f"d{lane}" for lane in range(8)] + ["ck2", "ck2b"] + phases
@@ -171,7 +171,7 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=STEP,
               "xfe pada padb vanode farend", ""]
 
     lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
-    lines += [f".tran {step:.6g} {times['stop']:.6g} 0 {step:.6g}", ".end", ""]
+    lines += [f".tran {STEP:.6g} {times['stop']:.6g} 0 {largest:.6g}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -214,7 +214,7 @@ def arguments():
     parser.add_argument("--bits", type=int, default=300, help="bits in the compare window")
     parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1)
     parser.add_argument("--png", type=Path, help="eye plot")
-    parser.add_argument("--step", type=float, default=STEP, help="largest time step, s")
+    parser.add_argument("--step", type=float, help="largest time step, s (default that of each solver setting)")
     return parser.parse_args()
 
 
@@ -278,7 +278,7 @@ def retimer_windows(raw, start, stop):
     return windows.tightest(found)
 
 
-def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_scale=1, step=STEP, png=None):
+def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_scale=1, step=None, png=None):
     """Run the lane on these codes and line bits, print its figures, and return them with the window."""
     from pavdrive.measure import bits as measure_bits
     from pavdrive.measure import energy, eye, raw as measure_raw, stress
@@ -305,8 +305,8 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
 
     raw_path = folder / "lane.raw"
     _, cpu = simulate.run_settings(
-        deck, lambda options: deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step, options),
-        raw_path, "lane run")
+        deck, lambda setting: deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step, setting),
+        raw_path, "lane run", settings=simulate.LANE_SETTINGS)
     raw = measure_raw.read(raw_path, names=saves)
     time = raw.time
     if time[-1] < times["stop"] * 0.999:
@@ -357,6 +357,7 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
         "energy_pj_per_bit": joules * 1e12,
         "cpu_s_per_bit": cpu / (times["stop"] / UI),
     }
+    print(f"cpu seconds: lane run {cpu:.1f} for {times['stop'] * 1e9:.4g} ns")
     print(f"bits_compared = {figures['bits_compared']}")
     print(f"bit_errors = {figures['bit_errors']}")
     for name in ("eye_height_ma", "eye_width_ui", "stress_max_v", "stress_ip_max_v", "retimer_setup_ps", "retimer_hold_ps",

@@ -108,7 +108,9 @@ def dcc_deck(setup, codes):
     """The I pair as in the lane: P0 and P180 through their buffers into one DCC and its loads."""
     lines = ["model bench: DCC output duty at the codes of the table", "",
              *includes(setup, ROOT / "benches" / "blocks" / "clk_load.sp"),
-             f".param wire_scale={setup.wire_scale}", "", "Vvdd vdd 0 {vdd}", "",
+             f".param wire_scale={setup.wire_scale}",
+             # Plain Newton never converges here, so each operating point starts with gmin stepping.
+             ".options noopiter", "", "Vvdd vdd 0 {vdd}", "",
              "* 50% phases, 15 ps edges behind 100 ohm",
              clock("phase0", "p0_in", 0), clock("phase180", "p180_in", 2 * UI), "",
              "* code from 1 kohm logic outputs"]
@@ -276,8 +278,13 @@ def pulse_pattern():
     return bits, dict(fit_from=fit_from, check_from=check_from)
 
 
-def data_path_deck(setup, codes, bits, options=simulate.SOLVER_SETTINGS[0]):
-    """Retime flops, both 4:1 muxes and the clock path into the output stage and the far end."""
+def data_path_deck(setup, codes, bits, setting=simulate.PULSE_SETTINGS[0]):
+    """Retime flops, both 4:1 muxes and the clock path into the output stage and the far end.
+
+    setting is the solver options and the largest time step. Every source is a B source, which
+    sets no breakpoint, with its ramp corners rounded.
+    """
+    options, largest = setting
     phases = ["p0_in", "p90_in", "p180_in", "p270_in"]
     lines = ["model bench: data path pulse response through the far end", "",
              *includes(setup, ROOT / "lane" / "clocking.sp", ROOT / "lane" / "outstage.sp",
@@ -286,23 +293,23 @@ def data_path_deck(setup, codes, bits, options=simulate.SOLVER_SETTINGS[0]):
              ".nodeset v(pada)=0.9 v(padb)=1.1 v(xfe.cathode)=0.95 v(xfe.replica_cathode)=1.15", "",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u", "",
              "* four 50% phases, 15 ps edges behind 100 ohm, started as a divide-by-two leaves reset"]
-    lines += stimulus.quadrature(phases, PERIOD, PERIOD, EDGE, "{vdd}", SOURCE_OHMS)
+    lines += stimulus.quadrature(phases, PERIOD, PERIOD, EDGE, "{vdd}", SOURCE_OHMS, breakpoints=False,
+                                 corner=stimulus.ROUNDED_CORNER)
 
     # Lane k's flop takes line bit 4c + k on the phase one slot ahead of its main slot. Its input
     # changes two UI before that edge, which leaves two UI either side for the clock path's delay.
     lines.append("* retimed lanes, as the lane's serializer ends")
     for lane in range(4):
-        source = stimulus.pwl(bits[lane::4], (lane + 1) * UI + DATA_DELAY, PERIOD, EDGE, 0, "{vdd}")
-        lines += [f"Vnext{lane} next{lane}_source 0 {source}",
-                  f"Rnext{lane} next{lane}_source next{lane} {SOURCE_OHMS}",
-                  f"xr{lane} next{lane} {RETIME_CLOCK[lane]} lane{lane} lane{lane}_b vdd 0 dff"]
+        lines += stimulus.pwl_source(f"next{lane}", f"next{lane}", bits[lane::4], (lane + 1) * UI + DATA_DELAY, PERIOD,
+                                     EDGE, 0, "{vdd}", SOURCE_OHMS, corner=stimulus.ROUNDED_CORNER)
+        lines.append(f"xr{lane} next{lane} {RETIME_CLOCK[lane]} lane{lane} lane{lane}_b vdd 0 dff")
     lines += ["xmain lane0 lane1 lane2 lane3 p0 p90 p180 p270 main mainb vdd 0 mux4",
               "xpost lane3 lane0 lane1 lane2 p0 p90 p180 p270 post postb vdd 0 mux4", ""]
 
     lines.append("* idle, then data; static codes from 1 kohm logic outputs")
     release = IDLE_RELEASE_BITS * UI
-    lines += [f"Vidle idle_source 0 PWL(0 {{vdd}} {release - EDGE / 2:.6g} {{vdd}} {release + EDGE / 2:.6g} 0)",
-              f"Ridle idle_source idle {TIE_OHMS}"]
+    lines += stimulus.pwl_source("idle", "idle", [1, 0], release, PERIOD, EDGE, 0, "{vdd}", TIE_OHMS,
+                                 corner=stimulus.ROUNDED_CORNER)
     for name, width in (("dcci", 6), ("dccq", 6), ("mod", 6), ("bias", 6), ("tap", 4)):
         for node, level in code_levels(name, codes[name], width):
             lines.append(f"Rtie_{node} {node} {'vdd' if level else '0'} {TIE_OHMS}")
@@ -310,7 +317,7 @@ def data_path_deck(setup, codes, bits, options=simulate.SOLVER_SETTINGS[0]):
     lines += ["", "xclk " + " ".join(phases + codes_ports + ["p0", "p90", "p180", "p270", "vdd", "0"]) + " clocking",
               f"xout {STAGE_PORTS} outstage", "xfe pada padb vanode farend", "",
               f".save {JUNCTION}",
-              f".tran {STEP:.6g} {len(bits) * UI + DATA_DELAY + PERIOD:.6g} 0 {STEP:.6g}", ".end", ""]
+              f".tran {STEP:.6g} {len(bits) * UI + DATA_DELAY + PERIOD:.6g} 0 {largest:.6g}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -319,8 +326,8 @@ def measure_pulse(setup, codes):
     folder = setup.folder / "pulse"
     raw_path = folder / "pulse.raw"
     folder.mkdir(parents=True, exist_ok=True)
-    _, cpu = simulate.run_settings(folder / "pulse.sp", lambda options: data_path_deck(setup, codes, bits, options),
-                                   raw_path, "pulse run")
+    _, cpu = simulate.run_settings(folder / "pulse.sp", lambda setting: data_path_deck(setup, codes, bits, setting),
+                                   raw_path, "pulse run", settings=simulate.PULSE_SETTINGS)
     raw = measure_raw.read(raw_path)
     time = raw.time
     if time[-1] < (len(bits) * UI + DATA_DELAY) * 0.999:
@@ -346,7 +353,9 @@ def measure_pulse(setup, codes):
 def dac_deck(setup, points):
     """Both DACs at held pads, every segment on pad A; points are (mod, bias) codes."""
     lines = ["model bench: DAC currents with the pads held at 1.0 V", "",
-             *includes(setup, ROOT / "lane" / "outstage.sp"), f".param wire_scale={setup.wire_scale}", "",
+             *includes(setup, ROOT / "lane" / "outstage.sp"), f".param wire_scale={setup.wire_scale}",
+             # Plain Newton never converges here, so each operating point starts with gmin stepping.
+             ".options noopiter", "",
              "Vvdd vdd 0 {vdd}", "Vvanode vanode 0 {vanode}", "Iiref 0 iref 100u",
              "Vmain main_source 0 {vdd}", f"Rmain main_source main {SOURCE_OHMS}",
              "Vmainb mainb_source 0 0", f"Rmainb mainb_source mainb {SOURCE_OHMS}",
