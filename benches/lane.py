@@ -78,11 +78,21 @@ def own_netlist(path):
     return path
 
 
-def pulse(name, node, rise, period, vdd_first=False):
-    """A 50% clock through the source impedance, its rising 50% point at rise mod period."""
-    first = (rise - EDGE / 2 - CORNER / 2) % period + EDGE / 2 + CORNER / 2
-    return "\n".join(stimulus.clock_source(name, node, first, period, EDGE, "{vdd}", SOURCE_OHMS,
-                                            start_high=vdd_first, corner=CORNER)) + "\n"
+def pulse(name, node, rise, period, vdd_first=False, breakpoints=True):
+    """A 50% clock through the source impedance, its rising 50% point at rise mod period.
+
+    With breakpoints=False it is a B source of the same wave with rounded ramp corners.
+    """
+    if not breakpoints:
+        first = (rise - EDGE / 2 - CORNER / 2) % period + EDGE / 2 + CORNER / 2
+        return "\n".join(stimulus.clock_source(name, node, first, period, EDGE, "{vdd}", SOURCE_OHMS,
+                                                start_high=vdd_first, corner=CORNER)) + "\n"
+    delay = (rise - EDGE / 2) % period
+    width = period / 2 - EDGE
+    low, high = ("{vdd}", 0) if vdd_first else (0, "{vdd}")
+    return (f"V{name} {node}_source 0 PULSE({low} {high} {delay:.6g} {EDGE:.6g} {EDGE:.6g}"
+            f" {width:.6g} {period:.6g})\n"
+            f"R{name} {node}_source {node} {SOURCE_OHMS}\n")
 
 
 def ip_devices(devices, ip_top="xtx", kit_prefix="xflop"):
@@ -142,8 +152,8 @@ def deck_text(files, bits, times, wire_scale, saves, ck2_fall, codes, step=None,
     lines += stimulus.quadrature(phases, PHASE_PERIOD, PHASE_PERIOD, EDGE, "{vdd}", SOURCE_OHMS,
                                  breakpoints=False, corner=CORNER) + [""]
     lines.append("* CK2 pair")
-    lines.append(pulse("ck2", "ck2", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD))
-    lines.append(pulse("ck2b", "ck2b", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD, vdd_first=True))
+    lines.append(pulse("ck2", "ck2", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD, breakpoints=False))
+    lines.append(pulse("ck2b", "ck2b", ck2_fall + CK2_PERIOD / 2, CK2_PERIOD, vdd_first=True, breakpoints=False))
 
     lines.append("* 16:8 stage output flops, data inverted for QN")
     for lane, lane_levels in enumerate(stimulus.lane_bits(bits)):

@@ -152,6 +152,17 @@ def test_every_bench_source_of_the_runs_is_rounded(deck):
     assert sources and all("max(0,min(" in card and "pwl(" not in card for card in sources)
 
 
+def test_the_serializer_stress_bench_keeps_its_pulse_sources():
+    for vdd_first in (False, True):
+        text = lane.pulse("ck2", "ck2", 548.75e-12, 500e-12, vdd_first=vdd_first)
+        assert text.startswith("Vck2 ck2_source 0 PULSE(")
+        # the same wave as the lane's own B source, corners apart
+        sharp = waves(text.splitlines())["ck2"]
+        smooth = waves(lane.pulse("ck2", "ck2", 548.75e-12, 500e-12, vdd_first=vdd_first,
+                                  breakpoints=False).splitlines())["ck2"]
+        assert np.max(np.abs(sharp(TIME) - smooth(TIME))) == pytest.approx(VDD * 3 / 120, abs=2e-3)
+
+
 def test_settings_go_to_source_stepping_first_and_keep_their_fallbacks():
     assert simulate.LANE_SETTINGS[0] == ("klu method=trap rshunt=1e9 noopiter gminsteps=0", 2e-12)
     assert simulate.PULSE_SETTINGS[0] == ("method=trap rshunt=1e9 noopiter gminsteps=0", 2e-12)
