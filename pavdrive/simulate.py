@@ -119,14 +119,13 @@ def setup(name, corner=None, vanode=None, temp=None, outdir=None, cells=None, ce
 SOLVER_SETTINGS = ("klu method=gear rshunt=1e9", "klu method=gear rshunt=1e9 noopiter", "method=gear rshunt=1e9")
 
 
-# The lane and the model bench's pulse run take the trapezoidal rule at a largest step of 2 ps,
-# which gives the junction eyes of gear at 1 ps within a few uA at about half the time points
-# (doc/serializer_timing.rst, run time of the lane). Both operating points end in source stepping
-# whichever way they start, so the first setting goes there at once (about 20 s saved on the
-# lane). Each setting is the solver options and the largest step, with gear at 1 ps as the last
-# resort. The pulse run's operating point has failed under KLU at slow, so its list starts with
-# the default solver.
-TRAP_STEP = 2e-12
+# The lane and the model bench's pulse run take the trapezoidal rule at a largest step of 1.95 ps,
+# which gives the junction eyes of gear at 1 ps within 5 uA at about half the time points (at 2 ps
+# the eye at fast came out 5.5 uA low). Both operating points end in source stepping whichever way
+# they start, so the first setting goes there at once (about 20 s saved on the lane). Each setting
+# is the solver options and the largest step, with gear at 1 ps as the last resort. The pulse
+# run's operating point has failed under KLU at slow, so its list starts with the default solver.
+TRAP_STEP = 1.95e-12
 GEAR_STEP = 1e-12
 TO_SOURCE_STEPPING = " noopiter gminsteps=0"
 LANE_SETTINGS = (("klu method=trap rshunt=1e9" + TO_SOURCE_STEPPING, TRAP_STEP),

@@ -139,7 +139,7 @@ def test_runs_set_no_breakpoints_and_take_each_setting(deck):
     assert "PULSE(" not in first and "PWL(" not in first
     assert len(re.findall(r"(?m)^B\S+ \S+_source 0 V = ", first)) >= 5
     assert ".options klu method=trap rshunt=1e9 noopiter gminsteps=0" in first
-    assert re.search(r"(?m)^\.tran 1e-12 \S+ 0 2e-12$", first)
+    assert re.search(r"(?m)^\.tran 1e-12 \S+ 0 1.95e-12$", first)
     assert ".options klu method=gear rshunt=1e9" in last
     assert re.search(r"(?m)^\.tran 1e-12 \S+ 0 1e-12$", last)
 
@@ -164,11 +164,11 @@ def test_the_serializer_stress_bench_keeps_its_pulse_sources():
 
 
 def test_settings_go_to_source_stepping_first_and_keep_their_fallbacks():
-    assert simulate.LANE_SETTINGS[0] == ("klu method=trap rshunt=1e9 noopiter gminsteps=0", 2e-12)
-    assert simulate.PULSE_SETTINGS[0] == ("method=trap rshunt=1e9 noopiter gminsteps=0", 2e-12)
+    assert simulate.LANE_SETTINGS[0] == ("klu method=trap rshunt=1e9 noopiter gminsteps=0", 1.95e-12)
+    assert simulate.PULSE_SETTINGS[0] == ("method=trap rshunt=1e9 noopiter gminsteps=0", 1.95e-12)
     # the settings before come next, gear at 1 ps last
-    assert ("klu method=trap rshunt=1e9", 2e-12) in simulate.LANE_SETTINGS[1:]
-    assert simulate.PULSE_SETTINGS[1] == ("method=trap rshunt=1e9", 2e-12)
+    assert ("klu method=trap rshunt=1e9", 1.95e-12) in simulate.LANE_SETTINGS[1:]
+    assert simulate.PULSE_SETTINGS[1] == ("method=trap rshunt=1e9", 1.95e-12)
     assert simulate.PULSE_SETTINGS[-1] == ("method=gear rshunt=1e9", 1e-12)
     assert simulate.LANE_SETTINGS[-1] == ("klu method=gear rshunt=1e9", 1e-12)
 
