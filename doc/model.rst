@@ -106,7 +106,9 @@ and the model's 2.142 mA and 0.908 UI, 17.0% and 27.5% apart. The lane's thresho
 slow spread over 17.9 ps while their mean per slot differs by at most 2.4 ps, so the extra closure
 is data-dependent and comes from the flops, muxes and clock path. Fitted through them, the model
 comes within 1.6% in height and 1.7% in width of the same lane run (see the results), which is why
-the data path is in the pulse run. The run costs about 2 CPU seconds a UI, so it is kept to 140 UI.
+the data path is in the pulse run. The run cost about 2 CPU seconds a UI with gear at 1 ps and
+costs about 1.2 to 1.3 with the lane's run settings (Lane swaps, Run settings), so it is kept to
+140 UI.
 
 Parameters and their runs
 -------------------------

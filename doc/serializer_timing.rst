@@ -264,8 +264,9 @@ the edge to the next data crossing (hold). For a mux slot the hold runs from the
 slot. All three decks are written for typical, and the other corners swap the model file, the
 ``.param`` line and ``.temp``. The serializer deck sets ``rshunt`` to 10 Gohm, because the
 operating point with eight kit flops does not converge at 0 C without it, and runs KLU with gear
-integration as the lane deck does. The default solver took about 2.7 times as long (wall time
-of the first 1.9 ns at typical).
+integration at 1 ps, as the lane deck did before it took the trapezoidal rule (Lane swaps, Run
+settings). The default solver took about 2.7 times as long (wall time of the first 1.9 ns at
+typical).
 
 ``benches/blocks/ser_stress.py CORNER`` runs the clock path (four ``clkbuf`` and both ``dcc`` at
 code 32), the serializer with the tap-select loads and the eight kit flops for 4.5 ns of PRBS7,
