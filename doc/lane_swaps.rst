@@ -64,8 +64,8 @@ the same sources and settings with the default solver first.
 The table holds the figures of ``python3 benches/model.py --corner CORNER --lane`` (and
 ``--wire-scale 2`` at slow) at commit 68b4c32, from the schematic except the model row, against
 the clean-clone CI run of commit d17cae5, which took gear at 1 ps with PULSE and PWL sources. CPU
-seconds are the bench's own counts on a machine shared with other runs. They move by up to a
-fifth between runs of one deck, and the doubled run had the machine nearly to itself.
+seconds are the bench's own counts on a machine shared with other runs, and they move by up to
+a fifth between runs of one deck.
 
 .. list-table::
    :header-rows: 1
