@@ -266,7 +266,7 @@ STEADY_SUPPLIES = ["* supplies and reference current",
 
 
 def deck_text(setup, sources, analysis, saves=(), control=(), options=simulate.SOLVER_SETTINGS[0],
-              supplies=STEADY_SUPPLIES, netlist=None, seed=None):
+              supplies=STEADY_SUPPLIES, netlist=None, seed=None, nodeset=()):
     ports = ("main mainb post postb mod5 mod4 mod3 mod2 mod1 mod0 bias5 bias4 bias3 bias2 bias1 bias0"
              " tap3 tap2 tap1 tap0 idle iref pada padb vanode vdd 0")
     lines = ["pavdrive output stage, reset to data", ""]
@@ -279,6 +279,7 @@ def deck_text(setup, sources, analysis, saves=(), control=(), options=simulate.S
     lines += list(supplies) + [""]
     lines += sources + ["", "* output stage and far end", f"xout {ports} outstage", "xfe pada padb vanode farend", ""]
     lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
+    lines += [f".nodeset v({node})={volts:.9g}" for node, volts in nodeset]
     lines += [analysis, *control, ".end", ""]
     return "\n".join(lines)
 
@@ -455,6 +456,11 @@ def arguments():
     return parser.parse_args()
 
 
+# Device currents converge to 1 nA rather than 1 pA. At fast and 85 C this cut the supply
+# transient's Newton iterations by a fifth and moved no worst pair by more than 0.1 mV.
+TRANSIENT_SETTINGS = tuple(f"{options} abstol=1e-9" for options in simulate.SOLVER_SETTINGS)
+
+
 def power_attempts(step):
     """Solver settings of the power run, each with its analysis.
 
@@ -462,7 +468,30 @@ def power_attempts(step):
     small under every solver setting (typical, 0 C), where 20 ns and 10 ns converged, so the later
     attempts also shorten the largest step.
     """
-    return [(options, step / factor) for options, factor in zip(simulate.SOLVER_SETTINGS, (1, 2, 4))]
+    return [(options, step / factor) for options, factor in zip(TRANSIENT_SETTINGS, (1, 2, 4))]
+
+
+def reset_nodeset(raw, schedule):
+    """Node voltages at the end of the first hold with every supply up and reset held.
+
+    That is the data run's first state, so they serve as its operating point's starting guess,
+    which otherwise takes about 2,700 Newton iterations of gmin stepping.
+    """
+    label = POWER_ORDERS[0][0]
+    ends = [stop for name, _, stop in schedule.phases if name == f"{label}: VANODE up"]
+    if len(ends) != 1:
+        raise BenchError(f"the supply schedule has no single hold after VANODE up in {label!r}")
+    index = int((raw.time <= ends[0]).nonzero()[0][-1])
+    nodes = []
+    for name in raw.names:
+        if name.startswith("v(") and name.endswith(")"):
+            volts = float(raw.vector(name)[index])
+            if not math.isfinite(volts):
+                raise BenchError(f"the power run's {name} is not a number at {raw.time[index]:.4g} s")
+            nodes.append((name[2:-1], volts))
+    if not nodes:
+        raise BenchError("the power run saved no node voltage")
+    return nodes
 
 
 class Run:
@@ -472,6 +501,7 @@ class Run:
         self.setup, self.name, self.schedule = setup, name, schedule
         self.sources, self.attempts, self.supplies = sources, attempts, supplies
         self.netlist, self.seed = netlist, seed
+        self.nodeset = ()
         # Every supply starts at zero, so every node does. An operating point of that state is
         # degenerate: after gmin stepping a tap-select node was left 35 mV over VDD for the
         # whole run at fast, which zero initial conditions avoid.
@@ -481,7 +511,7 @@ class Run:
         options, step = attempt or self.attempts[0]
         analysis = f".tran {min(step, 1e-9):.6g} {self.schedule.stop:.6g} 0 {step:.6g}" + " uic" * self.from_zero
         return deck_text(self.setup, self.sources, analysis, saves, options=options, supplies=self.supplies,
-                         netlist=self.netlist, seed=self.seed)
+                         netlist=self.netlist, seed=self.seed, nodeset=self.nodeset)
 
     def go(self, folder):
         from pavdrive.measure import raw as measure_raw, stress
@@ -519,12 +549,21 @@ def runs_for(setup, args, codes, netlist=None, seed=None):
     """The data run and the power run of one netlist."""
     schedule = data_schedule(*codes)
     data = Run(setup, "outstage", schedule, source_lines(schedule),
-               [(options, args.step) for options in simulate.SOLVER_SETTINGS], STEADY_SUPPLIES, netlist, seed)
+               [(options, args.step) for options in TRANSIENT_SETTINGS], STEADY_SUPPLIES, netlist, seed)
     orders = FORBIDDEN_ORDERS if args.forbidden else POWER_ORDERS
     power_schedule = PowerSchedule(orders, args.forbidden)
     power = Run(setup, "power", power_schedule, power_source_lines(power_schedule), power_attempts(args.power_step),
                 [], netlist, seed)
     return ([] if args.forbidden else [data]) + [power]
+
+
+def go_all(runs, folder):
+    """The power run first, so that the data run starts from its reset state."""
+    power = runs[-1].go(folder)
+    for run in runs[:-1]:
+        run.nodeset = reset_nodeset(power.raw, power.schedule)
+        run.go(folder)
+    return runs
 
 
 def main():
@@ -562,7 +601,7 @@ def main():
         for seed in list(SEEDS)[:args.seeds]:
             folder = setup.folder / f"seed{seed}"
             folder.mkdir(parents=True, exist_ok=True)
-            runs = [run.go(folder) for run in runs_for(setup, args, codes, netlist, seed)]
+            runs = go_all(runs_for(setup, args, codes, netlist, seed), folder)
             steady, steady_cpu = steady_stress(dataclasses.replace(setup, folder=folder), states, netlist, seed)
             cpu += sum(run.cpu for run in runs) + steady_cpu
             found = [(run.worst.max_v, run.worst, f"{run.worst.time * 1e9:.4f} ns of the {run.name} run"
@@ -581,7 +620,7 @@ def main():
         print(f"stress_max_v = {worst:.4f}")
         return
 
-    runs = [run.go(setup.folder) for run in runs_for(setup, args, codes)]
+    runs = go_all(runs_for(setup, args, codes), setup.folder)
     for run in runs:
         scale = (1e-9, "ns") if run.name == "outstage" else (1e-6, "us")
         for line in run.report(*scale):

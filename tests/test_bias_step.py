@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,3 +72,53 @@ def test_garbled_code_pairs_fail():
     for text in ("13", "13,32,40", "13,64", "13,13", "a,b", "13,32/"):
         with pytest.raises(Exception):
             bias_step.pairs(text)
+
+
+def test_logic_steps_are_the_release_and_a_register_write_at_the_default_target():
+    steps = bias_step.logic_steps()
+    idle, clamp, top = bias_step.State(1, 63, 0), bias_step.State(0, 63, 0), bias_step.State(0, 29, 62)
+    assert steps == [("release_29_62", idle, top), ("write_63_0_29_62", clamp, top)]
+    # at post code 0 the clamp lowers the modulation code and raises the bias
+    assert bias_step.logic_steps(post_code=0)[1][1] == bias_step.State(0, 56, 13)
+
+
+def test_step_cases_keep_the_bias_pairs_at_full_modulation_and_name_each_direction():
+    cases = bias_step.step_cases(((0, 62),), "all")
+    assert [names for names, _, _ in cases] == [("step_0_62", "step_62_0"), ("release_29_62", "idle_from_29_62"),
+                                                ("write_63_0_29_62", "write_63_0_29_62_back")]
+    assert cases[0][1:] == (bias_step.State(0, 63, 0), bias_step.State(0, 63, 62))
+    assert len(bias_step.step_cases(((0, 62),), "bias")) == 1
+    assert [names[0] for names, _, _ in bias_step.step_cases(((0, 62),), "logic")] == ["release_29_62",
+                                                                                        "write_63_0_29_62"]
+
+
+def test_idle_pin_follows_the_states_with_the_code_edge():
+    events = [(0.0, bias_step.State(1, 63, 0)), (1e-9, bias_step.State(0, 29, 62)), (4.5e-9, bias_step.State(1, 63, 0))]
+    assert bias_step.idle_pwl(events, 0.7) == "PWL(0 0.7 9.75e-10 0.7 1.025e-09 0 4.475e-09 0 4.525e-09 0.7)"
+
+
+def test_modulation_current_is_checked_against_its_own_code():
+    samples = np.full(10, 29 / 63 * 11e-3)
+    bias_step.check_modulation("test", bias_step.State(0, 29, 62), samples)
+    # idle forces the full code whatever the pins say
+    bias_step.check_modulation("test", bias_step.State(1, 63, 0), samples * 63 / 29)
+    for wrong in (samples / 2, samples * 2):
+        with pytest.raises(BenchError):
+            bias_step.check_modulation("test", bias_step.State(0, 29, 62), wrong)
+    with pytest.raises(BenchError):
+        bias_step.check_modulation("test", bias_step.State(1, 29, 62), samples)
+
+
+def test_step_deck_drives_idle_and_both_codes_from_the_states(tmp_path):
+    from pavdrive.simulate import Setup
+    setup = Setup("typical", tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 2.9, 25, 0.7, "TT")
+    events = [(0.0, bias_step.State(1, 63, 0)), (1e-9, bias_step.State(0, 29, 62))]
+    lines = bias_step.step_deck(setup, events, 8e-9, ["v(pada)"], "klu").splitlines()
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    assert sources["Vidle"].endswith("PWL(0 0.7 9.75e-10 0.7 1.025e-09 0)")
+    # 63 to 29 clears bits 1 and 5, 0 to 62 sets bits 1 to 5
+    assert sources["Vcode_mod1"].endswith("PWL(0 0.7 9.75e-10 0.7 1.025e-09 0)")
+    assert sources["Vcode_mod0"].endswith("PWL(0 0.7)")
+    assert sources["Vcode_bias0"].endswith("PWL(0 0)")
+    assert sources["Vcode_bias5"].endswith("PWL(0 0 9.75e-10 0 1.025e-09 0.7)")
+    assert "Ridle idle_source idle 1000" in lines

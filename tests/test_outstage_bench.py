@@ -129,3 +129,37 @@ def test_printed_operating_point_is_read_and_a_garbled_one_fails(bench, tmp_path
         bench.read_printed(path)
     with pytest.raises(bench.BenchError):
         bench.read_printed(tmp_path / "none.txt")
+
+
+def power_raw(values, names=("time", "v(xout.vcasc)", "v(pada)", "i(v.xfe.xlaser.vjunc)")):
+    import numpy as np
+    from pavdrive.measure.raw import Raw
+    time = [0.0, 4.9e-6, 5.0e-6, 5.1e-6, 18.5e-6]
+    columns = [time] + [[value * scale for value in values] for scale in (1.0, 2.0, -1e-3)][:len(names) - 1]
+    return Raw("power.raw", "test", names, np.array(columns, dtype=float).T.copy())
+
+
+def test_reset_nodeset_takes_the_end_of_the_hold_after_vanode_up(bench):
+    schedule = bench.PowerSchedule(bench.POWER_ORDERS)
+    # the first order holds VDD, iref and VANODE up from 5.0 us, where VANODE starts to fall
+    nodes = bench.reset_nodeset(power_raw([0.1, 0.2, 0.3, 0.4, 0.5]), schedule)
+    assert nodes == [("xout.vcasc", pytest.approx(0.3)), ("pada", pytest.approx(0.6))]
+
+
+def test_reset_nodeset_refuses_a_bad_power_run(bench):
+    schedule = bench.PowerSchedule(bench.POWER_ORDERS)
+    with pytest.raises(bench.BenchError):
+        bench.reset_nodeset(power_raw([0.1, 0.2, float("nan"), 0.4, 0.5]), schedule)
+    with pytest.raises(bench.BenchError):
+        bench.reset_nodeset(power_raw([0.1] * 5, names=("time", "i(v.xfe.xlaser.vjunc)")), schedule)
+    with pytest.raises(bench.BenchError):
+        bench.reset_nodeset(power_raw([0.1] * 5), bench.PowerSchedule(bench.FORBIDDEN_ORDERS, forbidden=True))
+
+
+def test_data_deck_carries_the_nodeset(bench, tmp_path):
+    from pavdrive.simulate import Setup
+    setup = Setup("typical", tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 2.9, 25, 0.7, "TT")
+    text = bench.deck_text(setup, [], ".tran 1e-11 1e-9", nodeset=[("xout.vcasc", 0.9123)])
+    lines = text.splitlines()
+    assert ".nodeset v(xout.vcasc)=0.9123" in lines
+    assert lines.index(".nodeset v(xout.vcasc)=0.9123") < lines.index(".tran 1e-11 1e-9")

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Bias DAC code transfer, and bias code steps with data running against runs held at each code."""
+"""Bias DAC code transfer, and code steps with data running against runs held at each state."""
 
 import argparse
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from pavdrive import simulate  # noqa: E402
 from pavdrive.bench import BenchError, run_main  # noqa: E402
+from pavdrive.codes import IDLE_BIAS, IDLE_MOD, MOD_FULL_MA, TARGET_MAX, drive_codes  # noqa: E402
+from pavdrive.measure import MeasureError  # noqa: E402
 from pavdrive.measure import raw as measure_raw  # noqa: E402
 from pavdrive.measure.steps import disturbance, excursion, smoothed, transfer  # noqa: E402
 
@@ -29,6 +32,9 @@ POST_CODE = 3
 PAIRS = ((13, 32), (0, 62))
 FIRST_STEP = 1e-9
 WINDOW = 3.5e-9
+
+# idle pin and both codes as the logic drives them
+State = namedtuple("State", "idle mod bias")
 
 # The modulation current recovers to 0.5% of its 11 mA, the laser settles to 1/32 of its step.
 MOD_BAND = 55e-6
@@ -109,8 +115,13 @@ def read_transfer(text):
     return table, edges
 
 
+def idle_pwl(events, vdd):
+    """PWL text of the idle pin over events [(time, State)], with the codes' edges."""
+    return code_pwl([(time, int(state.idle)) for time, state in events], vdd)
+
+
 def step_deck(setup, events, stop, saves, options):
-    """Output stage and far end with PRBS7 data, modulation at full code and the bias codes given."""
+    """Output stage and far end with PRBS7 data and the idle pin and codes of events [(time, State)]."""
     lines = header_lines(setup, "pavdrive bias code step with data")
     lines += [f".include {ROOT / 'lane' / 'outstage.sp'}", f".include {ROOT / 'benches' / 'farend.sp'}",
               f".include {ROOT / 'benches' / 'blocks' / 'out_prbs7.sp'}", f".options {options}", "",
@@ -118,9 +129,10 @@ def step_deck(setup, events, stop, saves, options):
               "Xmain main_source out_prbs7_true", "Xmainb mainb_source out_prbs7_comp",
               f"Xpost post_source out_prbs7_true delay={UI:g}", f"Xpostb postb_source out_prbs7_comp delay={UI:g}"]
     lines += [f"Rdata_{node} {node}_source {node} {DATA_OHMS}" for node in ("main", "mainb", "post", "postb")]
-    lines += ["", "* idle low from the start, codes from logic outputs", f"Ridle idle 0 {TIE_OHMS}"]
-    lines += code_sources("mod", [(0.0, MOD_CODE)], setup.vdd)
-    lines += code_sources("bias", events, setup.vdd)
+    lines += ["", "* idle and codes from logic outputs", f"Vidle idle_source 0 {idle_pwl(events, setup.vdd)}",
+              f"Ridle idle_source idle {TIE_OHMS}"]
+    lines += code_sources("mod", [(time, state.mod) for time, state in events], setup.vdd)
+    lines += code_sources("bias", [(time, state.bias) for time, state in events], setup.vdd)
     for bit in range(4):
         level = (POST_CODE >> bit) & 1
         lines.append(f"Rtap{bit} tap{bit} {'vdd' if level else '0'} {TIE_OHMS}")
@@ -130,41 +142,100 @@ def step_deck(setup, events, stop, saves, options):
     return "\n".join(lines)
 
 
-def run_steps(setup, first, second, window, reuse=False):
-    """A run stepping first to second and back, and one held at each code, with the same data.
+def state_name(state):
+    return "idle" if state.idle else f"m{state.mod}_b{state.bias}"
 
-    With reuse, a run whose deck on disk is the one that this bench writes is read from its raw
-    file and not simulated again.
+
+def check_modulation(label, state, modulation):
+    """A lost or miscounted segment group reads as half or twice the current of the code."""
+    code = IDLE_MOD if state.idle else state.mod
+    expected = code / 63 * MOD_FULL_MA * 1e-3
+    mean = float(np.mean(modulation))
+    if not 0.7 < mean / expected < 1.4:
+        raise BenchError(f"the {label} run's segment tails sum to {mean * 1e3:.3f} mA against"
+                         f" {expected * 1e3:.2f} mA at {state_name(state)}")
+
+
+class StepRuns:
+    """Step runs and the runs held at each state, all with the same data and length.
+
+    A held run is simulated once for every step that starts or ends in its state. With reuse, a
+    run whose deck on disk is the one that this bench writes is read from its raw file and not
+    simulated again.
     """
-    turn = FIRST_STEP + window
-    stop = turn + window
-    tails = tail_vectors()
-    saves = [LASER, "v(iref)", "v(xout.vtail)"] + list(tails)
-    names = [LASER, "v(iref)", "v(xout.vtail)"] + [f"i({name})" for name in tails]
-    schedules = {"step": [(0.0, first), (FIRST_STEP, second), (turn, first)],
-                 "first": [(0.0, first)], "second": [(0.0, second)]}
-    waves, cpu = {}, 0.0
-    for label, events in schedules.items():
-        deck = setup.folder / f"step_{first}_{second}_{label}.sp"
+
+    def __init__(self, setup, window, reuse=False):
+        self.setup, self.window, self.reuse = setup, window, reuse
+        self.turn = FIRST_STEP + window
+        self.stop = self.turn + window
+        self.tails = tail_vectors()
+        self.saves = [LASER, "v(iref)", "v(xout.vtail)"] + list(self.tails)
+        self.names = [LASER, "v(iref)", "v(xout.vtail)"] + [f"i({name})" for name in self.tails]
+        self.waves = {}
+        self.cpu = 0.0
+
+    def wave(self, label, events):
+        if label in self.waves:
+            return self.waves[label]
+        setup, stop = self.setup, self.stop
+        deck = setup.folder / f"{label}.sp"
         raw_path = deck.with_suffix(".raw")
-        texts = [step_deck(setup, events, stop, saves, options) for options in simulate.SOLVER_SETTINGS]
-        if reuse and raw_path.is_file() and deck.is_file() and deck.read_text() in texts:
-            print(f"information: {label} run of {first} and {second} read again from {raw_path}")
+        texts = [step_deck(setup, events, stop, self.saves, options) for options in simulate.SOLVER_SETTINGS]
+        if self.reuse and raw_path.is_file() and deck.is_file() and deck.read_text() in texts:
+            print(f"information: {label} read again from {raw_path}")
         else:
             _, seconds = simulate.run_settings(
-                deck, lambda options, events=events: step_deck(setup, events, stop, saves, options),
-                raw_path, f"{label} run of {first} and {second}")
-            cpu += seconds
-        raw = measure_raw.read(raw_path, names=names)
+                deck, lambda options: step_deck(setup, events, stop, self.saves, options), raw_path, label)
+            self.cpu += seconds
+        raw = measure_raw.read(raw_path, names=self.names)
         if raw.time[-1] < stop * 0.999:
-            raise BenchError(f"the {label} run stopped at {raw.time[-1]:.4g} s of {stop:.4g} s")
-        modulation = sum(weight * raw.vector(f"i({name})") for name, weight in tails.items())
-        # a lost or miscounted segment group reads as half or twice the 11 mA
-        if not 5.5e-3 < float(np.mean(modulation)) < 16.5e-3:
-            raise BenchError(f"the {label} run's segment tails sum to {np.mean(modulation) * 1e3:.3f} mA")
-        waves[label] = {"time": raw.time, "modulation": modulation, "laser": raw.vector(LASER),
-                        "iref": raw.vector("v(iref)"), "vtail": raw.vector("v(xout.vtail)")}
-    return waves, (FIRST_STEP, turn, stop), cpu
+            raise BenchError(f"{label} stopped at {raw.time[-1]:.4g} s of {stop:.4g} s")
+        modulation = sum(weight * raw.vector(f"i({name})") for name, weight in self.tails.items())
+        ends = [time for time, _ in events[1:]] + [stop]
+        for (start, state), end in zip(events, ends):
+            check_modulation(label, state, modulation[(raw.time >= start) & (raw.time < end)])
+        self.waves[label] = {"time": raw.time, "modulation": modulation, "laser": raw.vector(LASER),
+                             "iref": raw.vector("v(iref)"), "vtail": raw.vector("v(xout.vtail)")}
+        return self.waves[label]
+
+    def held(self, state):
+        return self.wave(f"held_{state_name(state)}", [(0.0, state)])
+
+    def step(self, first, second):
+        """The run from first to second and back, and the two held runs."""
+        label = f"step_{state_name(first)}_{state_name(second)}"
+        waves = {"step": self.wave(label, [(0.0, first), (FIRST_STEP, second), (self.turn, first)]),
+                 "first": self.held(first), "second": self.held(second)}
+        return waves, (FIRST_STEP, self.turn, self.stop)
+
+
+def logic_steps(post_code=POST_CODE, target=TARGET_MAX):
+    """(name, first, second) of the steps that the logic makes at the default target.
+
+    At the release of idle both codes step at once from the idle codes to the pair that the
+    registers give, and a register write in data steps both codes in one word clock. The pairs
+    are the clamp (modulation request 63) and the largest bias code at the target.
+    """
+    _, clamp_mod, clamp_bias, _ = drive_codes(target, 63, post_code)
+    largest = max((drive_codes(target, request, post_code)[1:3] for request in range(64)), key=lambda pair: pair[1])
+    idle = State(1, IDLE_MOD, IDLE_BIAS)
+    clamp = State(0, clamp_mod, clamp_bias)
+    top = State(0, *largest)
+    return [(f"release_{top.mod}_{top.bias}", idle, top),
+            (f"write_{clamp.mod}_{clamp.bias}_{top.mod}_{top.bias}", clamp, top)]
+
+
+def step_cases(pairs, which):
+    """(names of the step and of the step back, first, second) of the bench's cases."""
+    cases = []
+    if which in ("all", "bias"):
+        cases += [((f"step_{first}_{second}", f"step_{second}_{first}"), State(0, MOD_CODE, first),
+                   State(0, MOD_CODE, second)) for first, second in pairs]
+    if which in ("all", "logic"):
+        for name, first, second in logic_steps():
+            back = f"idle_from_{second.mod}_{second.bias}" if first.idle else f"{name}_back"
+            cases.append(((name, back), first, second))
+    return cases
 
 
 def step_figures(waves, start, stop, before, after):
@@ -214,7 +285,10 @@ def arguments():
     parser.add_argument("--outdir", type=Path, help="run folder")
     parser.add_argument("--transfer-only", action="store_true", help="the code transfer without the steps")
     parser.add_argument("--window", type=float, default=WINDOW, help="time after each step, s")
-    parser.add_argument("--pairs", type=pairs, default=PAIRS, help="code pairs to step, as 13,32/0,62")
+    parser.add_argument("--pairs", type=pairs, default=PAIRS,
+                        help="bias code pairs to step at modulation code 63, as 13,32/0,62")
+    parser.add_argument("--steps", choices=("all", "bias", "logic"), default="all",
+                        help="the bias pairs, the logic's own steps (release of idle, register write) or both")
     parser.add_argument("--reuse", action="store_true",
                         help="read a step run again from its raw file when its deck is unchanged")
     return parser.parse_args()
@@ -244,19 +318,29 @@ def main():
     print(f"bias_at_1p35_v_ma = {edges[1.35] * 1e3:.4f}")
     print(f"dac_vdd_code0_ua = {table[0, 2] * 1e6:.2f}")
 
+    failed = []
     if not args.transfer_only:
-        for first, second in args.pairs:
-            waves, (up, down, stop), seconds = run_steps(setup, first, second, args.window, args.reuse)
-            cpu += seconds
-            for start, end, before, after, name in ((up, down, "first", "second", f"step_{first}_{second}"),
-                                                    (down, stop, "second", "first", f"step_{second}_{first}")):
-                result = step_figures(waves, start, end, before, after)
+        runs = StepRuns(setup, args.window, args.reuse)
+        for (name_up, name_down), first, second in step_cases(args.pairs, args.steps):
+            waves, (up, down, stop) = runs.step(first, second)
+            for start, end, before, after, name in ((up, down, "first", "second", name_up),
+                                                    (down, stop, "second", "first", name_down)):
+                # a step still outside its band at the end of the window prints no figure and fails the run
+                try:
+                    result = step_figures(waves, start, end, before, after)
+                except MeasureError as error:
+                    print(f"information: {name} not settled in the {args.window * 1e9:g} ns window: {error}")
+                    failed.append(name)
+                    continue
                 held = result.pop("mod_held_ma")
                 print(f"information: {name}, modulation current {held[0]:.3f} mA held before and"
                       f" {held[1]:.3f} mA held after, laser step {result.pop('laser_step_ma'):.3f} mA")
                 for key, value in result.items():
                     print(f"{name}_{key} = {value:.4f}")
+        cpu += runs.cpu
     print(f"information: {cpu:.0f} CPU seconds")
+    if failed:
+        raise BenchError(f"not settled within the window: {', '.join(failed)}")
 
 
 if __name__ == "__main__":
