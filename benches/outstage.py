@@ -26,6 +26,14 @@ JUNCTION = "i(v.xfe.xlaser.vjunc)"
 REPLICA = "i(v.xfe.xreplica.vjunc)"
 SEEDS = range(1, 13)
 
+# Sparse first: under KLU the steady operating points at ff_stack_0c and the data transient at
+# slow, VANODE 2.755 V and 85 C failed before the sparse retry passed, which cost 250 and 60 CPU
+# seconds, and sparse is no slower on this deck.
+SETTINGS = simulate.SOLVER_SETTINGS[2:] + simulate.SOLVER_SETTINGS[:2]
+# Device currents converge to 1 nA rather than 1 pA. At fast and 85 C this cut the data
+# transient's Newton iterations by 7% and moved no worst pair by more than 0.1 mV.
+TRANSIENT_SETTINGS = tuple(f"{options} abstol=1e-9" for options in SETTINGS)
+
 BIAS_PROBE = 16
 
 # the logic's outputs in reset and idle, whatever the registers hold
@@ -300,7 +308,8 @@ def calibrate(setup, clamp):
     for index in range(len(points)):
         (setup.folder / f"calibration{index}.txt").unlink(missing_ok=True)
     text, cpu = simulate.run_settings(deck, lambda options: deck_text(setup, sources, "", control=control,
-                                                                      options=options), label="calibration")
+                                                                      options=options), label="calibration",
+                                      settings=SETTINGS)
     found = dict(re.findall(r"(?m)^calibration (\d+) (\S+)\s*$", text))
     if len(found) != len(points):
         raise BenchError(f"the calibration printed {len(found)} of {len(points)} points, see {deck.with_suffix('.log')}")
@@ -373,7 +382,8 @@ def steady_stress(setup, states, netlist=None, seed=None):
     for index in range(len(states)):
         (setup.folder / f"steady{index}.txt").unlink(missing_ok=True)
     text, cpu = simulate.run_settings(deck, lambda options: deck_text(
-        setup, static_sources(), "", control=control, options=options, netlist=netlist, seed=seed), label="steady")
+        setup, static_sources(), "", control=control, options=options, netlist=netlist, seed=seed), label="steady",
+        settings=SETTINGS)
     devices = stress.devices_from_netlist([deck], ["xout"])
     results = []
     for index, (name, *_) in enumerate(states):
@@ -454,11 +464,6 @@ def arguments():
     parser.add_argument("--forbidden", action="store_true",
                         help="run the supply orders that break the power-up rule instead, as information")
     return parser.parse_args()
-
-
-# Device currents converge to 1 nA rather than 1 pA. At fast and 85 C this cut the supply
-# transient's Newton iterations by a fifth and moved no worst pair by more than 0.1 mV.
-TRANSIENT_SETTINGS = tuple(f"{options} abstol=1e-9" for options in simulate.SOLVER_SETTINGS)
 
 
 def power_attempts(step):
