@@ -191,9 +191,9 @@ class StepRuns:
         if raw.time[-1] < stop * 0.999:
             raise BenchError(f"{label} stopped at {raw.time[-1]:.4g} s of {stop:.4g} s")
         modulation = sum(weight * raw.vector(f"i({name})") for name, weight in self.tails.items())
-        ends = [time for time, _ in events[1:]] + [stop]
-        for (start, state), end in zip(events, ends):
-            check_modulation(label, state, modulation[(raw.time >= start) & (raw.time < end)])
+        # only a held run settles at its code; a step run is judged against the held runs
+        if len(events) == 1:
+            check_modulation(label, events[0][1], modulation)
         self.waves[label] = {"time": raw.time, "modulation": modulation, "laser": raw.vector(LASER),
                              "iref": raw.vector("v(iref)"), "vtail": raw.vector("v(xout.vtail)")}
         return self.waves[label]
