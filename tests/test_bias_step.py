@@ -122,3 +122,38 @@ def test_step_deck_drives_idle_and_both_codes_from_the_states(tmp_path):
     assert sources["Vcode_bias0"].endswith("PWL(0 0)")
     assert sources["Vcode_bias5"].endswith("PWL(0 0 9.75e-10 0 1.025e-09 0.7)")
     assert "Ridle idle_source idle 1000" in lines
+
+
+def step_waves(mod_tau):
+    time = np.linspace(0.0, 8e-9, 8001)
+    after = np.clip(time - 1e-9, 0.0, None)
+    stepped = time >= 1e-9
+    flat = np.zeros_like(time)
+    # 11 mA held before and 10 mA after; the step run undershoots the new level by 0.2 mA
+    modulation = np.where(stepped, 10e-3 - 0.2e-3 * np.exp(-after / mod_tau), 11e-3)
+    laser = np.where(stepped, 5e-3 + 2e-3 * np.exp(-after / 0.5e-9), 7e-3)
+    run = {"time": time, "modulation": modulation, "laser": laser, "iref": flat, "vtail": flat}
+    first = {"time": time, "modulation": flat + 11e-3, "laser": flat + 7e-3, "iref": flat, "vtail": flat}
+    second = {"time": time, "modulation": flat + 10e-3, "laser": flat + 5e-3, "iref": flat, "vtail": flat}
+    return {"step": run, "first": first, "second": second}
+
+
+def test_step_figures_known_answer():
+    figures, unsettled = bias_step.step_figures(step_waves(1e-9), 1e-9, 4.5e-9, "first", "second")
+    assert unsettled == []
+    # below the range of the held runs, back within 55 uA after ln(200/55) ns plus half a UI of averaging
+    assert figures["mod_excursion_ua"] == pytest.approx(-200, abs=10)
+    assert figures["mod_recovery_ns"] == pytest.approx(1.29 + 0.03, abs=0.05)
+    # the laser settles to 1/32 of its 2 mA step after 0.5 ns times ln(32)
+    assert figures["laser_settle_ns"] == pytest.approx(1.73 + 0.03, abs=0.05)
+    assert figures["laser_excursion_ua"] == pytest.approx(0, abs=1)
+    assert figures["mod_held_ma"] == pytest.approx((11.0, 10.0))
+    assert figures["laser_step_ma"] == pytest.approx(2.0)
+
+
+def test_a_step_still_outside_its_band_gets_no_settling_time():
+    figures, unsettled = bias_step.step_figures(step_waves(10e-9), 1e-9, 4.5e-9, "first", "second")
+    assert [name for name, _ in unsettled] == ["mod_recovery_ns"]
+    assert "mod_recovery_ns" not in figures
+    assert figures["mod_excursion_ua"] == pytest.approx(-200, abs=10)
+    assert "laser_settle_ns" in figures

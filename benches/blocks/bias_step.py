@@ -239,23 +239,33 @@ def step_cases(pairs, which):
 
 
 def step_figures(waves, start, stop, before, after):
-    """Figures of one step: the held run at the new code is the reference."""
+    """Figures of one step, and (figure, reason) of each settling time that the window does not reach.
+
+    The held run at the new code is the reference. A step still outside its band at the end of
+    the window gets no settling time, only its reason.
+    """
     def on_grid(label, name):
         wave = waves[label]
         return smoothed(wave["time"], wave[name], UI, start, stop, GRID)
 
+    figures, unsettled = {}, []
     grid, modulation = on_grid("step", "modulation")
     _, modulation_before = on_grid(before, "modulation")
     _, modulation_after = on_grid(after, "modulation")
-    mod_excursion, mod_recovery = excursion(grid, modulation, modulation_before, modulation_after, MOD_BAND)
+    figures["mod_excursion_ua"] = excursion(grid, modulation, modulation_before, modulation_after) * 1e6
+    try:
+        figures["mod_recovery_ns"] = excursion(grid, modulation, modulation_before, modulation_after, MOD_BAND)[1] * 1e9
+    except MeasureError as error:
+        unsettled.append(("mod_recovery_ns", str(error)))
     _, laser = on_grid("step", "laser")
     _, laser_before = on_grid(before, "laser")
     _, laser_after = on_grid(after, "laser")
     laser_step = abs(float(np.mean(laser_after - laser_before)))
-    _, _, laser_settle = disturbance(grid, laser, laser_after, laser_step * LASER_FRACTION)
-    figures = {"mod_excursion_ua": mod_excursion * 1e6, "mod_recovery_ns": mod_recovery * 1e9,
-               "laser_excursion_ua": excursion(grid, laser, laser_before, laser_after) * 1e6,
-               "laser_settle_ns": laser_settle * 1e9}
+    figures["laser_excursion_ua"] = excursion(grid, laser, laser_before, laser_after) * 1e6
+    try:
+        figures["laser_settle_ns"] = disturbance(grid, laser, laser_after, laser_step * LASER_FRACTION)[2] * 1e9
+    except MeasureError as error:
+        unsettled.append(("laser_settle_ns", str(error)))
     for name in ("iref", "vtail"):
         _, run = on_grid("step", name)
         _, held_before = on_grid(before, name)
@@ -263,7 +273,7 @@ def step_figures(waves, start, stop, before, after):
         figures[f"{name}_excursion_mv"] = excursion(grid, run, held_before, held_after) * 1e3
     figures["mod_held_ma"] = (float(np.mean(modulation_before)) * 1e3, float(np.mean(modulation_after)) * 1e3)
     figures["laser_step_ma"] = laser_step * 1e3
-    return figures
+    return figures, unsettled
 
 
 def pairs(text):
@@ -325,13 +335,10 @@ def main():
             waves, (up, down, stop) = runs.step(first, second)
             for start, end, before, after, name in ((up, down, "first", "second", name_up),
                                                     (down, stop, "second", "first", name_down)):
-                # a step still outside its band at the end of the window prints no figure and fails the run
-                try:
-                    result = step_figures(waves, start, end, before, after)
-                except MeasureError as error:
-                    print(f"information: {name} not settled in the {args.window * 1e9:g} ns window: {error}")
-                    failed.append(name)
-                    continue
+                result, unsettled = step_figures(waves, start, end, before, after)
+                for figure, reason in unsettled:
+                    print(f"information: {name}_{figure} not reached in the {args.window * 1e9:g} ns window: {reason}")
+                    failed.append(f"{name}_{figure}")
                 held = result.pop("mod_held_ma")
                 print(f"information: {name}, modulation current {held[0]:.3f} mA held before and"
                       f" {held[1]:.3f} mA held after, laser step {result.pop('laser_step_ma'):.3f} mA")
