@@ -114,20 +114,24 @@ Current DACs
 ------------
 
 The modulation DAC (``idac_mod``) takes the bench's 100 µA reference into a stacked nmos diode,
-mirrors 20 µA into a pmos diode, and switches binary pmos legs (2 µA LSB) into the ``vtail``
-diode. The ``vtail`` diode is two stacked 37-fin lvt devices against the 32 × 96 fins of the
-segment tails, which sets the full scale. The legs are forced on by ``idle``.
+mirrors 20 µA into a pmos diode, and switches binary pmos legs (4 µA LSB) into the ``vtail``
+diode. The ``vtail`` diode is two stacked 74-fin lvt devices against the 32 × 96 fins of the
+segment tails, which sets the full scale. The legs are forced on by ``idle``. The first design
+had 2 µA legs and a 37-fin diode at the same current density, and its ``vtail`` recovered from a
+pad step too slowly (see Bias steps). The legs now draw 252 µA at code 63, which adds 0.09 mW
+from VDD at typical (under 0.01 pJ/bit).
 
 Every mirror in this chain sees a lower drain voltage on its output than on its diode at the
 slow corner (VDD 0.665 V, high thresholds), and a higher one at the fast corner, and the current
 of a 20 nm device follows its drain voltage. The largest single step is at the segment tail,
 whose drain is VDD less the switch's gate-source voltage, while the ``vtail`` diode's drain is its
 own gate voltage. Two changes narrow the spread. The 36-fin switches lift the tail node at slow.
-An 8-fin slvt device with its gate on VDD sits between the ``vtail`` node and the diode's drain,
+A 16-fin slvt device with its gate on VDD sits between the ``vtail`` node and the diode's drain,
 as a replica of an on switch, so the diode's drain follows VDD the way the segment tail does. At
 slow it pulls the diode's drain well below the tail's, which over-corrects the last mirror by
-about as much as the first two lose. The correction is steep below this size (a 6-fin replica
-already puts the slow full scale 9% above typical), so we keep 8 fins. A taller tail stack was
+about as much as the first two lose. The correction is steep below this size (with the 37-fin
+diode a 6-fin replica instead of 8 already put the slow full scale 9% above typical), so the
+replica keeps its ratio to the diode. A taller tail stack was
 also tried, and it made the spread worse because it runs out of headroom at the tail's drain
 voltage.
 
@@ -207,14 +211,36 @@ Bias steps
 ~~~~~~~~~~
 
 ``benches/blocks/bias_step.py`` first measures the code transfer with both pads held at 1.0 V.
-It then steps the bias code with the modulation DAC at code 63, post code 3 and PRBS7 data into
-the far-end model, and compares each step run with two runs held at the two codes, with the same
+It then drives ``idle`` and both codes as the logic does, with post code 3 and PRBS7 data into
+the far-end model, and compares each step run with two runs held at the two states, with the same
 data, after averaging every waveform over one UI. A clean step moves from one held run to the
 other. The bench prints how far the modulation current (the sum of the segment tails) leaves the
 range between the held runs and the time until it is back within 55 µA (0.5%) of that range, the
 same excursion for the laser current, ``iref`` and ``vtail``, and the time until the laser is
-within 1/32 of its step of the held run at the new code. A run that has not recovered by the end
-of its window fails. For the comparison, the first design's schematic (commit 647fc4d) is
+within 1/32 of its step of the held run at the new state. Each step is held for 3.5 ns (the
+lane compares its bits from 1.5 ns after the release), and a settling time that this window
+does not reach fails the run. The steps are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step and step back
+     - From (idle, mod, bias)
+     - To
+   * - bias steps at full modulation
+     - no, 63, 13 and no, 63, 0
+     - no, 63, 32 and no, 63, 62
+   * - release of idle, and back
+     - yes, 63, 0
+     - no, 29, 62
+   * - register write in data, and back
+     - no, 63, 0
+     - no, 29, 62
+
+At the default target (5.5 mA) and post code 3, modulation request 63 gives 63 and 0, the clamp,
+and requests of 29 or less give 29 and 62, the largest bias code at that target
+(``pavdrive.codes.drive_codes``). Bias 62 at modulation 63 is not an operating point, because the
+logic gives bias 0 at modulation 63, but the step stays in the bench as the hardest bias step. For the comparison, the first design's schematic (commit 647fc4d) is
 netlisted by ``tools/netlist.py --out build/cells_old`` beside copies of the other cells, and the
 bench is run with ``--cells build/cells_old``.
 
@@ -330,9 +356,22 @@ On the step up the
 laser still dips about 0.1 mA below its starting level. We expect this to be bit 5 charging its
 gates from ``bgate`` more slowly than the low bits discharge theirs, but no run has isolated it.
 
-The new design at the three corners (schematic, ``python3 benches/blocks/bias_step.py --corner
-CORNER`` at commit 33e9479 at slow and fast, and ``tools/crossed.py --command "python3
-benches/blocks/bias_step.py" typical`` at commit 7f9ab65):
+The step from bias 0 to 62 at full modulation moves both pads down by about 0.4 V and the
+segments' tail nodes by 0.2 V. Through the gate-drain capacitance of the tail devices (3,072 fins
+in each of the two stacked devices) this pulls ``vtail`` down by about 1 mV, and the modulation
+current then sits below both held runs until ``vtail`` recovers. With 2 µA legs and a 37-fin
+diode that took a time constant of 4 to 5 ns, and at fast the modulation current was still 58 µA
+outside the range of the held runs at the end of the window, against its 55 µA band
+(``python3 benches/blocks/bias_step.py --corner fast --pairs 0,62``, the bench of commit c4e5cd5
+on the cells of 0f7a438). ``vcasc`` also fell by 10.6 mV over the window, since its divider has a
+50 ns time constant, but the tail node stayed above its held level, so the cascodes were not what
+held the current low. The legs now carry 4 µA and the diode has 74 fins, at the same current
+density, which doubles the diode's transconductance and halves ``vtail``'s time constant. The
+same step now comes back within 55 µA after 2.00 ns.
+
+The current design at the three corners (schematic, ``python3 benches/blocks/bias_step.py
+--corner CORNER``, commit 9614523; a settling time that the 3.5 ns window does not reach is
+marked with the distance left at its end):
 
 .. list-table::
    :header-rows: 1
@@ -344,100 +383,200 @@ benches/blocks/bias_step.py" typical`` at commit 7f9ab65):
      - Laser settled to 1/32 (ns)
      - ``iref`` outside (mV)
      - ``vtail`` outside (mV)
-   * - slow, 13 to 32
-     - 48
-     - 0.00
-     - -105
-     - 2.28
-     - -0.018
-     - -0.25
-   * - slow, 32 to 13
-     - -9
-     - 0.00
-     - 0
-     - 1.97
-     - 0.026
-     - -0.19
-   * - slow, 0 to 62
-     - -31
-     - 0.00
-     - -1
-     - 2.17
-     - -0.050
-     - -0.76
-   * - slow, 62 to 0
-     - 27
-     - 0.00
-     - 0
-     - 2.22
-     - 0.059
-     - -0.55
-   * - typical, 13 to 32
-     - -36
-     - 0.00
-     - -108
-     - 2.65
-     - -0.015
-     - -0.31
-   * - typical, 32 to 13
-     - -20
-     - 0.00
-     - 0
-     - 2.04
-     - 0.018
-     - -0.18
-   * - typical, 0 to 62
-     - -71
-     - 3.45
-     - 0
-     - 2.22
-     - -0.045
-     - -0.97
-   * - typical, 62 to 0
-     - 67
-     - 1.81
-     - 0
-     - 2.16
-     - 0.046
-     - -0.56
    * - fast, 13 to 32
-     - -41
+     - -30
      - 0.00
-     - -113
-     - 2.31
+     - -112
+     - 2.10
      - -0.013
-     - -0.27
+     - -0.23
    * - fast, 32 to 13
-     - 22
+     - 27
      - 0.00
      - 0
      - 1.73
      - 0.014
-     - 0.16
-   * - fast, 0 to 62 (8 ns window)
-     - -108
-     - 3.73
-     - 0
-     - 2.24
+     - 0.21
+   * - fast, 0 to 62
+     - -61
+     - 2.00
+     - -0
+     - 2.18
      - -0.038
-     - -1.01
-   * - fast, 62 to 0 (8 ns window)
-     - 162
-     - 3.00
+     - -0.85
+   * - fast, 62 to 0
+     - 119
+     - 1.57
      - 0
-     - 2.02
-     - 0.035
-     - 1.10
+     - 1.89
+     - 0.039
+     - 0.87
+   * - fast, release to 29, 62
+     - 108
+     - 0.11
+     - 504
+     - not reached (294 µA at the end)
+     - -0.032
+     - 0.40
+   * - fast, 29, 62 back to idle
+     - 0
+     - 0.00
+     - -1671
+     - not reached (-250 µA at the end)
+     - 0.023
+     - 0.00
+   * - fast, write 63, 0 to 29, 62
+     - 2
+     - 0.00
+     - 1228
+     - not reached (285 µA at the end)
+     - -0.032
+     - 0.01
+   * - fast, write 29, 62 to 63, 0
+     - 0
+     - 0.00
+     - -1424
+     - not reached (-220 µA at the end)
+     - 0.023
+     - 0.00
+   * - typical, 13 to 32
+     - -22
+     - 0.00
+     - -108
+     - 2.33
+     - -0.015
+     - -0.25
+   * - typical, 32 to 13
+     - 20
+     - 0.00
+     - 0
+     - 2.03
+     - 0.018
+     - 0.19
+   * - typical, 0 to 62
+     - -33
+     - 0.00
+     - -0
+     - 2.20
+     - -0.045
+     - -0.81
+   * - typical, 62 to 0
+     - 75
+     - 1.56
+     - 0
+     - 2.16
+     - 0.046
+     - 0.69
+   * - typical, release to 29, 62
+     - 124
+     - 0.15
+     - 600
+     - not reached (539 µA at the end)
+     - -0.032
+     - 0.38
+   * - typical, 29, 62 back to idle
+     - 0
+     - 0.00
+     - -1619
+     - not reached (-600 µA at the end)
+     - 0.028
+     - 0.00
+   * - typical, write 63, 0 to 29, 62
+     - 2
+     - 0.00
+     - 1322
+     - not reached (525 µA at the end)
+     - -0.037
+     - 0.02
+   * - typical, write 29, 62 to 63, 0
+     - 0
+     - 0.00
+     - -1373
+     - not reached (-441 µA at the end)
+     - 0.028
+     - 0.00
+   * - slow, 13 to 32
+     - 53
+     - 0.00
+     - -107
+     - 2.23
+     - -0.018
+     - -0.21
+   * - slow, 32 to 13
+     - 8
+     - 0.00
+     - 0
+     - 1.97
+     - 0.027
+     - 0.14
+   * - slow, 0 to 62
+     - -16
+     - 0.00
+     - -1
+     - 2.01
+     - -0.048
+     - -0.66
+   * - slow, 62 to 0
+     - 29
+     - 0.00
+     - 0
+     - 2.29
+     - 0.059
+     - 0.45
+   * - slow, release to 29, 62
+     - 273
+     - 0.23
+     - 770
+     - not reached (883 µA at the end)
+     - -0.033
+     - 0.50
+   * - slow, 29, 62 back to idle
+     - 0
+     - 0.00
+     - -1442
+     - not reached (-1062 µA at the end)
+     - 0.040
+     - 0.00
+   * - slow, write 63, 0 to 29, 62
+     - 2
+     - 0.00
+     - 1411
+     - not reached (865 µA at the end)
+     - -0.036
+     - 0.02
+   * - slow, write 29, 62 to 63, 0
+     - 0
+     - 0.00
+     - -1235
+     - not reached (-685 µA at the end)
+     - 0.039
+     - 0.00
 
-At fast the step from 0 to 62 is run with ``--pairs 0,62 --window 8e-9`` (commit 7f9ab65). With
-the default window of 3.5 ns the modulation current is still 55.1 µA outside the range of the held
-runs at the end of the window, and the bench fails.
+The release of idle and the register write step the modulation code between 63 and 29 with the
+bias code, so ``vtail`` has to move to a new level, not just recover from a kick. The
+modulation current moves from one held run to the other and leaves their range only briefly,
+but it gets there with ``vtail``'s time constant at the lower code. None of the four steps
+settles in the window at any corner: at its end the laser is still 0.22 to 0.29 mA from the held
+run at the new state at fast, 0.44 to 0.60 mA at typical and 0.68 to 1.06 mA at slow. For the
+register write both held runs carry almost the same mean laser current (both are at the 5.5 mA
+target), so its band of 1/32 of the step is only a few µA, but the distance left is as large as
+the release's. A fit to the modulation current over the last 2 ns of each window gives a time
+constant of 1.0 to 1.4 ns at fast, 1.4 to 1.8 ns at typical and 2.0 to 2.5 ns at slow, and
+55 µA after about 5 to 6, 7 to 8 and 9 to 12 ns. The first design took twice as long (3.9 to
+5.2 ns and 16 to 23 ns at slow, where the laser was 0.9 to 1.5 mA off at the end of the window,
+``--steps logic`` with the bench of commit 9614523 on the cells of 0f7a438).
 
-Bias 62 on top of modulation code 63 is not an operating point, since the logic gives bias 0 at
-modulation 63. Pad A then sits so low that the segments lose 0.5 mA of modulation current at
-typical (10.42 against 10.94 mA held), and the step kicks ``vtail`` by up to 1 mV. The modulation
-current then stays near the edge of the range between the held runs and comes back within
-55 µA with the time constant of ``vtail``.
+Settling within the window at slow needs a time constant of about 0.75 ns, 3.4 times the present
+transconductance on ``vtail``, whose 5 pF are mostly the 4 pF capacitor that holds it against
+data kicks. A larger DAC alone does not get there. With legs and diode eight times the present
+ones (32 µA LSB, 2 mA in the diode at code 63, 1.2 mW more from VDD at typical), the release at
+slow still left the modulation current 73 µA off at the end of the window, with a time constant
+of 1.35 ns, and on the return to idle the modulation current overshot the idle level by 1.9 mA
+(the bench's runs at slow on a netlist edited for this check only, not kept). We expect the
+1-fin inverters that switch the legs and the 20 µA reference node to be what limits it, but no
+run has isolated that, and no design that meets the window has been tried. The lane is not affected, because at post code 3 the logic loads 63 and 0
+both in idle and in data, so its release steps no code. The four steps stay in the bench and
+fail it until the DAC is changed again.
 
 The lane at slow with the new DAC (schematic, ``python3 benches/model.py --corner slow --lane``,
 commit e288bd0, 287 bits compared, no error) gives a junction eye of 2.133 mA and 0.848 UI, 0.736 V
@@ -563,9 +702,7 @@ The rows ``stress_output`` (typical, slow and fast, each at VANODE 2.755 and 3.0
 15% high, at 0 and 85 °C) both take ``stress_max_v`` (at most 0.77 V). The runs below are
 ``python3 benches/outstage.py --corner CORNER --vanode V --temp T`` and ``tools/crossed.py
 --command "python3 benches/outstage.py" CROSSING --cells
-tapsel,predrv,txseg,idac_mod,idac_bias,vcasc,term``, schematic. The locked corners and
-``ff_stack_85c`` ran at commit 2421409, the other crossings and the rows marked 5ad3e46 at that
-commit, which differs only in the supply transient's initial conditions:
+tapsel,predrv,txseg,idac_mod,idac_bias,vcasc,term``, schematic, commit 9614523:
 
 .. list-table::
    :header-rows: 1
@@ -577,77 +714,77 @@ commit, which differs only in the supply transient's initial conditions:
      - ``stress_powerup_v`` (V), device
      - CPU s
    * - typical, 2.755 V, 0 °C
-     - 0.7280
-     - 0.7280, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7283
+     - 0.7283, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
      - 0.7000
      - 0.7010 (``xbias.n2``, Vgd)
      - 111
    * - typical, 2.755 V, 85 °C
-     - 0.7268
-     - 0.7268, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7270
+     - 0.7270, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
      - 0.7000
      - 0.7004 (``xbias.n4``, Vgd)
-     - 93
+     - 115
    * - typical, 3.045 V, 0 °C
-     - 0.7262
-     - 0.7262, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7265
+     - 0.7265, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
      - 0.7000
      - 0.7010 (``xbias.n2``, Vgd)
-     - 95
+     - 122
    * - typical, 3.045 V, 85 °C
-     - 0.7248
-     - 0.7248, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.7250
+     - 0.7250, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
      - 0.7000
      - 0.7004 (``xbias.n4``, Vgd)
-     - 96
+     - 129
    * - slow, 2.755 V, 0 °C
      - 0.6891
-     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6891, ``xsel_main.n21`` (Vgd), idle, bias 62 requested
      - 0.6650
      - 0.6660 (``xbias.n2``, Vgd)
-     - 97
+     - 122
    * - slow, 2.755 V, 85 °C
-     - 0.7594
-     - 0.6886, ``xsel_main.n19`` (Vgd), data at mod 29 bias 62
+     - 0.6876
+     - 0.6876, ``xsel_4.n19`` (Vgd), register write back, mod 56 bias 13
      - 0.6650
-     - 0.7594 (``xsel_8.n5``, Vds)
-     - 370
+     - 0.6655 (``xbias.n4``, Vgd)
+     - 112
    * - slow, 3.045 V, 0 °C
      - 0.6891
-     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6891, ``xsel_main.n21`` (Vgd), idle, bias 62 requested
      - 0.6650
      - 0.6660 (``xbias.n2``, Vgd)
-     - 94
+     - 111
    * - slow, 3.045 V, 85 °C
-     - 0.7594
-     - 0.6878, ``xsel_main.n21`` (Vgd), data at the clamp, mod 56 bias 13
+     - 0.6878
+     - 0.6878, ``xsel_main.n19`` (Vgd), data at the clamp, mod 56 bias 13
      - 0.6650
-     - 0.7594 (``xsel_8.n5``, Vds)
-     - 374
-   * - fast, 2.755 V, 0 °C (5ad3e46)
-     - 0.7607
-     - 0.7607, ``xsel_1.n13`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6654 (``xbias.n4``, Vgd)
+     - 115
+   * - fast, 2.755 V, 0 °C
+     - 0.7606
+     - 0.7606, ``xsel_main.n13`` (Vgd), idle
      - 0.7350
      - 0.7359 (``xbias.n4``, Vgd)
-     - 95
+     - 120
    * - fast, 2.755 V, 85 °C
      - 0.7611
      - 0.7611, ``xsel_main.n13`` (Vgd), idle
      - 0.7350
      - 0.7354 (``xbias.n4``, Vgd)
-     - 96
-   * - fast, 3.045 V, 0 °C (5ad3e46)
-     - 0.7608
-     - 0.7608, ``xsel_1.n13`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 128
+   * - fast, 3.045 V, 0 °C
+     - 0.7606
+     - 0.7606, ``xsel_main.n13`` (Vgd), idle
      - 0.7350
      - 0.7360 (``xbias.n4``, Vgd)
-     - 104
+     - 127
    * - fast, 3.045 V, 85 °C
      - 0.7612
      - 0.7612, ``xsel_main.n13`` (Vgd), idle
      - 0.7350
      - 0.7354 (``xbias.n4``, Vgd)
-     - 94
+     - 111
 
 .. list-table::
    :header-rows: 1
@@ -659,51 +796,51 @@ commit, which differs only in the supply transient's initial conditions:
      - ``stress_powerup_v`` (V), device
      - CPU s
    * - ``tt_stack_0c``
-     - 0.6893
-     - 0.6893, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
-     - 0.6835
+     - 0.6895
+     - 0.6895, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6838
      - 0.6660 (``xbias.n2``, Vgd)
-     - 85
+     - 122
    * - ``tt_stack_85c``
      - 0.6889
      - 0.6889, ``xsel_main.n21`` (Vgd), idle
-     - 0.6787
+     - 0.6786
      - 0.6654 (``xbias.n4``, Vgd)
-     - 81
+     - 118
    * - ``ss_stack_0c``
      - 0.6891
-     - 0.6891, ``xsel_main.n21`` (Vgd), data at the largest bias code, mod 17 bias 63
+     - 0.6891, ``xsel_main.n21`` (Vgd), idle, bias 62 requested
      - 0.6650
      - 0.6660 (``xbias.n2``, Vgd)
-     - 96
+     - 150
    * - ``ss_stack_85c``
-     - 0.7224
-     - 0.6878, ``xsel_main.n21`` (Vgd), data at the clamp, mod 56 bias 13
+     - 0.6878
+     - 0.6878, ``xsel_main.n19`` (Vgd), data at the clamp, mod 56 bias 13
      - 0.6650
-     - 0.7224 (``xsel_8.n16``, Vds)
-     - 413
+     - 0.6654 (``xbias.n4``, Vgd)
+     - 144
    * - ``ff_stack_0c``
-     - 0.7003
-     - 0.6867, ``xsel_main.n19`` (Vgd), data at mod 29 bias 62
-     - 0.7003
-     - 0.6660 (``xbias.n4``, Vgd)
-     - 77
+     - 0.7004
+     - 0.6901, ``xseg_main.n9`` (Vds), idle
+     - 0.7004
+     - 0.6659 (``xbias.n4``, Vgd)
+     - 134
    * - ``ff_stack_85c``
-     - 0.7535
-     - 0.6886, ``xsel_8.n19`` (Vgd), idle
-     - 0.6979
-     - 0.7535 (``xsel_8.n16``, Vds)
-     - 383
+     - 0.6974
+     - 0.6886, ``xsel_8.n21`` (Vgd), idle, bias 62 requested
+     - 0.6974
+     - 0.6653 (``xbias.n4``, Vgd)
+     - 137
 
-The two fast rows at 0 °C come from commit 5ad3e46, whose supply transient starts from zero
-initial conditions. At 2421409 the first solver setting of their supply transients stopped, and
-the second held a tap-select node 35 mV over VDD through every ramp (0.7700 and 0.7725 V).
-
-In data the closest pairs are inside the tap selects, on gates driven rail to rail (0.756 to
-0.761 V at fast), as before this change. The release onto alternating bits at bias 63 is the
-tightest transient of the predrivers (0.728 V at typical). The steady data states reach VDD
-at the locked corners and at most 0.700 V at the crossings (``ff_stack_0c``). The idle floor, which set 0.768 V at slow and 0.860 V at FF with VDD 0.665 V and high R in
-the first design, is no longer the closest case at any point.
+In data the closest pairs are inside the tap selects, on gates driven rail to rail, and at fast
+the input kicks of the returns to idle set every point (0.7606 to 0.7612 V). The release onto
+alternating bits at bias 63 is the tightest transient of the predrivers (0.7283 V at typical).
+The steady data states reach VDD at the locked corners and at most 0.7004 V at the crossings
+(``ff_stack_0c``). The idle floor, which set 0.768 V at slow and 0.860 V at FF with VDD 0.665 V
+and high R in the first design, is no longer the closest case at any point. Against the same
+bench on the design with 2 µA legs (the runs under Run time), no point moved by more than 0.3 mV
+(typical, 2.755 V, 0 °C: 0.7280 to 0.7283 V), and the worst of each corner is 0.7283 V at
+typical, 0.6891 V at slow and 0.7612 V at fast, and 0.7004 V over the crossings.
 
 The supply transient first took its largest step at 20 ns, and in the microsecond holds a
 tap-select inverter's output (``ap_b`` of ``xsel_8``), which an on device holds at VDD, then
@@ -718,12 +855,199 @@ Run time
 ~~~~~~~~
 
 The data transient takes its largest time step at 10 ps, and the supply transient at 2 ns
-(retried at 1 and 0.5 ns if the solver stalls where the laser diode turns off). A run takes 93 to 111 CPU seconds at most
-points: about 5,300 time points and 75 to 80 s in the data transient, 1,000 points and 12 s in the
-supply transient, and 17 s in the six operating points. At 85 °C with VDD 0.665 V the supply
-transient alone takes 270 to 330 s (slow and ``ss_stack_85c``, ``ff_stack_85c``), which is open
-with its figures. The bench first took about 240 CPU seconds, with 2 ps steps and the idle bias
-ramp.
+(retried at 1 and 0.5 ns if the solver stalls where the laser diode turns off). Both let device
+currents converge to 1 nA (``abstol=1e-9``) rather than ngspice's 1 pA, and every run of the
+bench tries the sparse solver before KLU. Under KLU the steady operating points at
+``ff_stack_0c`` and the data transient at slow, VANODE 2.755 V and 85 °C failed twice before the
+sparse retry passed, which cost 248 and about 60 CPU seconds.
+
+The supply transient runs first. At the end of its first hold with every supply up, the stage
+is in exactly the state in which the data transient starts (reset, idle, modulation 63, bias 0,
+data low), so its node voltages go into the data deck as ``.nodeset`` lines. The data
+transient's operating point then takes a few Newton iterations, where it took about 2,700 of gmin
+stepping (about 8 CPU seconds) from a cold start.
+
+Every point of the two stress rows was run with the bench before these settings (commit 0f7a438)
+and with the bench of commit 20c5ea3 on the same cells, each as ``python3 benches/outstage.py
+--corner CORNER --vanode V --temp T`` or the ``tools/crossed.py`` command above (schematic). Every
+point gives the same ``stress_max_v`` within 0.1 mV, on the same worst pair. The CPU seconds are
+the user time of the whole command:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ``stress_max_v``, before / after (V)
+     - Worst pair
+     - CPU s, before / after
+   * - typical, 2.755 V, 0 °C
+     - 0.7280 / 0.7280
+     - ``xdrv_1.n2`` (Vgd)
+     - 149 / 159
+   * - typical, 2.755 V, 85 °C
+     - 0.7268 / 0.7268
+     - ``xdrv_1.n2`` (Vgd)
+     - 177 / 140
+   * - typical, 3.045 V, 0 °C
+     - 0.7262 / 0.7262
+     - ``xdrv_1.n2`` (Vgd)
+     - 149 / 151
+   * - typical, 3.045 V, 85 °C
+     - 0.7251 / 0.7250
+     - ``xsel_main.n19`` (Vgd)
+     - 148 / 143
+   * - slow, 2.755 V, 0 °C
+     - 0.6891 / 0.6891
+     - ``xsel_main.n19`` (Vgd), ``xsel_main.n21`` (Vgd)
+     - 145 / 151
+   * - slow, 2.755 V, 85 °C
+     - 0.6890 / 0.6890
+     - ``xsel_main.n19`` (Vgd)
+     - 207 / 140
+   * - slow, 3.045 V, 0 °C
+     - 0.6891 / 0.6891
+     - ``xsel_main.n19`` (Vgd), ``xsel_main.n21`` (Vgd)
+     - 161 / 152
+   * - slow, 3.045 V, 85 °C
+     - 0.6881 / 0.6881
+     - ``xmod.n5`` (Vgd)
+     - 167 / 125
+   * - fast, 2.755 V, 0 °C
+     - 0.7606 / 0.7606
+     - ``xsel_8.n13`` (Vgd), ``xsel_main.n13`` (Vgd)
+     - 169 / 123
+   * - fast, 2.755 V, 85 °C
+     - 0.7611 / 0.7611
+     - ``xsel_main.n13`` (Vgd)
+     - 165 / 135
+   * - fast, 3.045 V, 0 °C
+     - 0.7606 / 0.7606
+     - ``xsel_main.n13`` (Vgd)
+     - 151 / 146
+   * - fast, 3.045 V, 85 °C
+     - 0.7612 / 0.7612
+     - ``xsel_main.n13`` (Vgd)
+     - 149 / 142
+   * - ``tt_stack_0c``
+     - 0.6893 / 0.6893
+     - ``xdrv_1.n2`` (Vgd)
+     - 145 / 161
+   * - ``tt_stack_85c``
+     - 0.6889 / 0.6889
+     - ``xsel_main.n19`` (Vgd), ``xsel_main.n21`` (Vgd)
+     - 143 / 137
+   * - ``ss_stack_0c``
+     - 0.6891 / 0.6891
+     - ``xsel_main.n19`` (Vgd), ``xsel_main.n21`` (Vgd)
+     - 154 / 141
+   * - ``ss_stack_85c``
+     - 0.6881 / 0.6881
+     - ``xmod.n5`` (Vgd)
+     - 174 / 141
+   * - ``ff_stack_0c``
+     - 0.7004 / 0.7004
+     - ``xseg_main.n7`` (Vds), ``xseg_main.n9`` (Vds)
+     - 410 / 131
+   * - ``ff_stack_85c``
+     - 0.6974 / 0.6974
+     - ``xseg_main.n7`` (Vds), ``xseg_main.n9`` (Vds)
+     - 174 / 115
+   * - mean
+     -
+     -
+     - 174 / 141
+
+The mean fell by a fifth, most of it at ``ff_stack_0c`` and at slow, 2.755 V, 85 °C, where the
+retries are gone. The aim of 60 CPU seconds a point is not met.
+
+The supply transient sets the floor. Its 18.5 µs at 2 ns are 9,334 time points of about 2.4
+Newton iterations each, and an iteration costs about 3 ms, 88% of it in the models of the 329
+FinFETs. Larger steps cost more, not less, because each point then needs more iterations, and
+above 2 ns a tap-select inverter's output again settles over VDD in the holds. The holds cannot
+be shortened either: at fast and 85 °C some node (``vtail``, ``ap_b`` of a tap select or an idle
+gate of the predriver) is still more than 0.2 mV from its final level at least 370 ns into every
+0.5 µs hold, and within the last 20 ns in ten of the twelve.
+The settings tried at fast, VANODE 2.755 V and 85 °C, on the decks of the bench of commit 0c414ba
+run alone with the options changed (CPU seconds vary by about 15% with the machine's load, so the
+Newton iterations are given where ngspice counted them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient, setting
+     - Worst pair (V)
+     - Time points
+     - Newton iterations
+     - CPU s
+   * - supply, gear, 2 ns (the bench before)
+     - 0.7356, ``xsel_8.n16`` (Vds)
+     - 9,334
+     -
+     - 81
+   * - supply, gear, 2 ns, 1 nA
+     - 0.7357, ``xsel_8.n16`` (Vds)
+     - 9,334
+     - 22,461
+     - 65
+   * - supply, gear, 2 ns, 1 nA, ``reltol=2e-3``, 10 µV
+     - 0.7356, ``xsel_8.n16`` (Vds)
+     - 9,334
+     - 21,997
+     - 69
+   * - supply, trapezoidal, 2 ns
+     - 0.7354, ``xbias.n4`` (Vgd)
+     - 9,334
+     -
+     - 94
+   * - supply, trapezoidal, 10 ns
+     - 0.7421, ``xsel_8.n4`` (Vgs)
+     - 1,980
+     -
+     - 97
+   * - supply, gear, 5 ns
+     - 0.7420, ``xsel_8.n16`` (Vds)
+     - 3,786
+     -
+     - 99
+   * - supply, gear, 5 ns, 1 nA
+     - 0.7418, ``xsel_8.n16`` (Vds)
+     - 3,790
+     - 24,904
+     - 89
+   * - supply, backward Euler, 5 ns
+     - 0.7425, ``xsel_8.n16`` (Vds)
+     - 3,858
+     - 43,372
+     - 167
+   * - data, gear, 10 ps (the bench before)
+     - 0.7611, ``xsel_main.n13`` (Vgd)
+     - 5,356
+     - 19,508 (2,729 in the operating point)
+     - 85
+   * - data, gear, 10 ps, 1 nA
+     - 0.7611, ``xsel_main.n13`` (Vgd)
+     - 5,356
+     - 18,328 (2,729 in the operating point)
+     - 75
+   * - data, gear, 10 ps, ``reltol=2e-3``
+     - 0.7611, ``xsel_8.n19`` (Vgd)
+     - 5,057
+     -
+     - 66
+   * - data, trapezoidal, 10 ps
+     - 0.7642, ``xdrv_1.n9`` (Vds)
+     - 5,082
+     -
+     - 70
+   * - data, gear, 20 ps
+     - 0.7691, ``xmod.n41`` (Vgd)
+     - 4,016
+     -
+     - 73
+
+A looser ``reltol`` moved the data transient's worst pair to another device, and the
+trapezoidal rule and 20 ps steps raised it by 3 and 8 mV on pairs that no finer run shows, so
+none of them was taken.
 
 Against a run at 1 ps (``python3 benches/outstage.py --corner fast --vanode 2.755 --temp 0
 --step 1e-12``, commit 5ad3e46, 417 CPU seconds, 39,530 points in the data transient), the 10 ps
@@ -745,7 +1069,8 @@ prints ``stress_max_v`` = 0.7612 V, at seed 7 (``xsel_1.n13``, Vgd, in idle with
 requested), against 0.7606 V without mismatch. Every seed lies between 0.7605 and 0.7612 V, so
 the tap selects' input kicks set the figure and the 12-fin pull-down that set the idle floor no
 longer sets any figure. With the supply transient's earlier 20 ns steps, seed 1 had read 0.7750 V
-on the tap-select node that those steps held over VDD.
+on the tap-select node that those steps held over VDD. The mismatch run has not been repeated
+since the modulation DAC's legs and diode were doubled.
 
 Power-up
 --------
@@ -780,9 +1105,9 @@ the bench runs two orders that break the rule instead and prints their stress as
      - 1.686 (``xseg_main.n1``, Vgd, VANODE falling after VDD)
 
 These are ``python3 benches/outstage.py --corner fast --vanode 3.045 --temp 0 --forbidden``
-(schematic, commit 5ad3e46). The permitted orders give ``stress_powerup_v`` in the tables above:
-VDD itself on a logic gate at most points (0.666 V at slow, 0.701 V at typical, 0.736 V at fast),
-and the values over VDD discussed there at 85 °C.
+(schematic, commit 5ad3e46). The permitted orders give ``stress_powerup_v`` in the tables above,
+at most 1 mV over VDD at every point, on a gate of the bias DAC (0.666 V at slow, 0.701 V at
+typical, 0.736 V at fast).
 
 Pad capacitance budget
 ----------------------
