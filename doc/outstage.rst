@@ -119,7 +119,13 @@ diode. The ``vtail`` diode is two stacked 74-fin lvt devices against the 32 × 9
 segment tails, which sets the full scale. The legs are forced on by ``idle``. The first design
 had 2 µA legs and a 37-fin diode at the same current density, and its ``vtail`` recovered from a
 pad step too slowly (see Bias steps). The legs now draw 252 µA at code 63, which adds 0.09 mW
-from VDD at typical (under 0.01 pJ/bit).
+from VDD at typical (under 0.01 pJ/bit). The full scale is unchanged (10.780 against 10.782 mA
+held at code 63 and bias 0 at slow in the bias step bench). In ``benches/blocks/out_tran.sp`` at
+slow (``tools/crossed.py benches/blocks/out_tran.sp slow``, commit 9614523 against the cells of
+0f7a438) the eye over the first 100 bits after the release of idle falls from 2.118 to 2.107 mA,
+while over 100 bits from 11 ns, with the deck run to 20 ns for this check, it rises from 2.152 to
+2.154 mA. Something that settles after the release therefore costs the first bits 0.5% with the
+new DAC, and no run has isolated it yet. The lane has not been run again.
 
 Every mirror in this chain sees a lower drain voltage on its output than on its diode at the
 slow corner (VDD 0.665 V, high thresholds), and a higher one at the fast corner, and the current
