@@ -870,8 +870,8 @@ sparse retry passed, which cost 248 and about 60 CPU seconds.
 The supply transient runs first. At the end of its first hold with every supply up, the stage
 is in exactly the state in which the data transient starts (reset, idle, modulation 63, bias 0,
 data low), so its node voltages go into the data deck as ``.nodeset`` lines. The data
-transient's operating point then takes a few Newton iterations, where it took about 2,700 of gmin
-stepping (about 8 CPU seconds) from a cold start.
+transient's operating point then converges without gmin stepping at all 18 points, where it took
+about 2,700 Newton iterations of gmin stepping (about 8 CPU seconds) from a cold start.
 
 Every point of the two stress rows was run with the bench before these settings (commit 0f7a438)
 and with the bench of commit 20c5ea3 on the same cells, each as ``python3 benches/outstage.py
