@@ -2,6 +2,7 @@
 """Duty bench: DCC and duty detector on transistors with mismatch, trained by the real sequencer."""
 
 import argparse
+import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -138,6 +139,30 @@ def run_commands(parameters, stop, raw_path, saves, step=STEP):
                     f"write {raw_path} " + " ".join(saves), "destroy all"]
 
 
+def subckt_text(text, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", text)
+    if not found:
+        raise BenchError(f"no subckt {name} in the mismatch netlist")
+    return found.group(0)
+
+
+def comparator_deck(header, cells, seed, pair, wire_scale):
+    """The decision run without the DCC: the filter fed the phase means behind 100 ohm."""
+    return "\n".join([
+        f"duty bench: comparator of the {pair} pair, seed {seed}", "",
+        f".include {header}", f".include {cells}", f".param wire_scale={wire_scale}",
+        ".param inp=0 inn=0 swapped=0", ".options klu method=trap", "",
+        "Vvdd vdd 0 {vdd}",
+        "Vinp inp_source 0 {inp}", "Vinn inn_source 0 {inn}",
+        f"Rinp inp_source ckp {SOURCE_OHMS}", f"Rinn inn_source ckn {SOURCE_OHMS}",
+        "Xfilter ckp ckn avgp avgn 0 dutyfilt",
+        "Vswap swap_source 0 {swapped*vdd}", f"Rswap swap_source swap {SOURCE_OHMS}",
+        pulse("clk", "clk_source", 0, "{vdd}", f"{1e-9:.6g}", CLOCK_AT - EDGE / 2, 2e-9),
+        f"Rclk clk_source clk {SOURCE_OHMS}",
+        "Xcomparator avgp avgn swap clk out vdd 0 dutycmp_drawn", "Xsync out vdd 0 logic_input_drawn",
+        ".end", ""])
+
+
 @dataclass
 class Costs:
     seconds: dict = field(default_factory=dict)
@@ -163,18 +188,25 @@ class Pair:
     """One seed's DCC and detector for one clock pair, run on demand and cached.
 
     Duty runs go to an ngspice process on the deck without the comparator, which saves a third
-    of their time; decisions and the residual go to one on the whole deck.
+    of their time. A decision is the pair's own comparator in a small deck, with the offsets that
+    the seed drew for it in the whole deck and its filter fed the phase means of the duty run at
+    that code. With whole=True every decision is a run of the whole deck instead, as the residual
+    and the check of the loaded code are.
     """
 
-    def __init__(self, bench, seed, name):
+    def __init__(self, bench, seed, name, whole=False, duty_step=STEP):
         self.bench = bench
         self.seed = seed
         self.name = name
-        self.folder = bench.folder / f"seed{seed:02d}_{name}"
+        self.whole = whole
+        self.duty_step = duty_step
+        self.folder = bench.folder / f"seed{seed:02d}_{name}{'_whole' if whole else ''}"
         self.duties = {}
         self.decisions = {}
+        self.whole_decisions = {}
         self.residual = None
         self.sessions = {}
+        self.comparator = None
         self.runs = 0
 
     def session(self, detector):
@@ -206,6 +238,34 @@ class Pair:
     def close(self):
         for session in self.sessions.values():
             self.bench.costs.add_process(session.close())
+        if self.comparator is not None:
+            self.bench.costs.add_process(self.comparator.close())
+
+    def drawn_cells(self):
+        """Filter, comparator and synchroniser with the pair's own drawn offsets.
+
+        ngspice draws the mismatch by instance order, so a small deck of its own would draw other
+        offsets. They are read from the whole deck's expanded listing instead.
+        """
+        listing = self.session(detector=True).command(["listing e"])
+        text = self.bench.cells.read_text()
+        cells = [subckt_text(text, "dutyfilt")]
+        for cell, instance in (("dutycmp", "xcomparator"), ("logic_input", "xsync")):
+            offsets = mismatch.listed_offsets(listing, instance)
+            cells.append(mismatch.with_offsets(subckt_text(text, cell), f"{cell}_drawn", offsets))
+        path = self.folder / "comparator" / "cells_drawn.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(cells))
+        return path
+
+    def comparator_session(self):
+        if self.comparator is None:
+            cells = self.drawn_cells()
+            deck_path = self.folder / "comparator" / "comparator.sp"
+            deck_path.write_text(comparator_deck(self.bench.header, cells, self.seed, self.name,
+                                                 self.bench.setup.wire_scale))
+            self.comparator = spice_session.Session(deck_path.parent, deck_path)
+        return self.comparator
 
     def phases(self, raw, after):
         vdd = self.bench.vdd
@@ -249,20 +309,46 @@ class Pair:
     def duty(self, code):
         if code not in self.duties:
             raw = self.simulate(f"code{code:02d}_duty", code, self.estimated_preset(code), DUTY_STOP,
-                                detector=False)
+                                detector=False, step=self.duty_step)
             self.duties[code] = self.phases(raw, DUTY_AFTER)
         return self.duties[code]
 
     def decide(self, code, swapped):
+        if self.whole:
+            return self.decide_whole(code, swapped)
         key = (code, bool(swapped))
         if key not in self.decisions:
+            measured = self.duty(code)
+            session = self.comparator_session()
+            self.runs += 1
+            raw_path = session.folder / f"{self.runs:02d}_code{code:02d}_{'swapped' if swapped else 'straight'}.raw"
+            parameters = dict(inp=float(measured["mean_ckp"]), inn=float(measured["mean_ckn"]),
+                              swapped=int(bool(swapped)))
+            before = session.cpu()
+            session.command(run_commands(parameters, DECISION_STOP, raw_path.name, ["v(out)"], DECISION_STEP))
+            self.bench.costs.add("comparator", session.cpu() - before)
+            raw = measure_raw.read(raw_path)
+            if raw.time[-1] < DECISION_STOP * 0.999:
+                raise BenchError(f"{raw_path}: the run stopped at {raw.time[-1]:.4g} s")
+            self.decisions[key] = int(duty.logic_level(raw.vector("v(out)")[-1], self.bench.vdd))
+        return self.decisions[key]
+
+    def decide_whole(self, code, swapped):
+        key = (code, bool(swapped))
+        if key not in self.whole_decisions:
             measured = self.duty(code)
             preset = (measured["mean_ckp"], measured["mean_ckn"])
             label = f"code{code:02d}_{'swapped' if swapped else 'straight'}_decision"
             raw = self.simulate(label, code, preset, DECISION_STOP, clocked=True, swapped=bool(swapped),
                                 step=DECISION_STEP)
-            self.decisions[key] = int(duty.logic_level(raw.vector("v(out)")[-1], self.bench.vdd))
-        return self.decisions[key]
+            self.whole_decisions[key] = int(duty.logic_level(raw.vector("v(out)")[-1], self.bench.vdd))
+        return self.whole_decisions[key]
+
+    def settle(self, code):
+        """The residual read from the duty run at the loaded code."""
+        measured = self.duty(code)
+        self.residual = dict(code=code, ckp=duty.error_pct(measured["ckp"]), ckn=duty.error_pct(measured["ckn"]))
+        return self.residual
 
     def read_residual(self, code):
         raw = self.simulate(f"code{code:02d}_residual", code, self.estimated_preset(code), DUTY_STOP)
@@ -293,26 +379,39 @@ class Bench:
         self.cells = self.folder / "cells_mismatch.spice"
         self.cells.write_text(drawn)
 
-    def train(self, seed, train_on_table):
-        pairs = {name: Pair(self, seed, name) for name in self.pairs}
+    def train(self, seed, train_on_table, whole=False):
+        """One seed trained by the sequencer: ({pair: Pair}, result, decisions that differed).
+
+        Both decisions at each loaded code are run again on the whole deck. Where one differs from
+        the small deck's, the seed is trained again with every decision on the whole deck.
+        """
+        pairs = {name: Pair(self, seed, name, whole) for name in self.pairs}
 
         def oracle(pair, code, swapped):
             if pair not in pairs:
                 raise BenchError(f"the sequencer asked for pair {pair!r}, which this run does not train")
             return pairs[pair].decide(int(code), bool(swapped))
 
-        folder = self.folder / f"seed{seed:02d}_logic"
+        folder = self.folder / f"seed{seed:02d}_logic{'_whole' if whole else ''}"
         folder.mkdir(parents=True, exist_ok=True)
+        differed = []
         try:
             result = train_on_table(folder, oracle, SETTLE_WAIT)
             for name, pair in pairs.items():
                 code = result.codes[CODE_NAMES[name]]
-                pair.read_residual(code)
-                pair.duty(32)
+                for swapped in (False, True):
+                    if pair.decide_whole(code, swapped) != pair.decide(code, swapped):
+                        differed.append(f"{name.upper()} code {code} {'swapped' if swapped else 'straight'}")
+            if not differed:
+                for name, pair in pairs.items():
+                    pair.read_residual(result.codes[CODE_NAMES[name]])
+                    pair.duty(32)
         finally:
             for pair in pairs.values():
                 pair.close()
-        return pairs, result
+        if differed:
+            pairs, result, _ = self.train(seed, train_on_table, whole=True)
+        return pairs, result, differed
 
 
 def worst_residual(pairs_by_seed):
@@ -348,7 +447,7 @@ def pair_residue(residual):
     return (residual["ckp"] - residual["ckn"]) / 2
 
 
-def seed_line(seed, trained, result):
+def seed_line(seed, trained, result, differed=()):
     parts = []
     for name, pair in trained.items():
         code = pair.residual["code"]
@@ -356,8 +455,13 @@ def seed_line(seed, trained, result):
         parts.append(f"{name.upper()} code {code} (straight {straight}, swapped {swapped}), duty at 32 "
                      f"{100 * pair.duty(32)['ckp']:.3f}%, residual {pair.residual['ckp']:+.3f}% ckp "
                      f"{pair.residual['ckn']:+.3f}% ckn, {len(pair.duties)} duty, "
-                     f"{len(pair.decisions)} decision and 1 residual runs")
-    return f"seed {seed}: " + "; ".join(parts)
+                     f"{len(pair.decisions)} comparator, {len(pair.whole_decisions)} whole-deck decision "
+                     f"and 1 residual runs")
+    line = f"seed {seed}: " + "; ".join(parts)
+    if differed:
+        line += (f"; trained again on whole-deck decisions, because the comparator deck decided "
+                 f"{', '.join(differed)} otherwise")
+    return line
 
 
 def train_seeds(bench, seeds, report=print, workers=WORKERS):
@@ -372,9 +476,9 @@ def train_seeds(bench, seeds, report=print, workers=WORKERS):
     try:
         futures = {seed: pool.submit(bench.train, seed, logicsim.train_on_table) for seed in range(1, seeds + 1)}
         for seed, future in futures.items():
-            trained, result = future.result()
+            trained, result, differed = future.result()
             results[seed] = trained
-            report(seed_line(seed, trained, result))
+            report(seed_line(seed, trained, result, differed))
             if any(result.timeout.values()):
                 raise BenchError(f"seed {seed}: the sequencer timed out ({result.timeout})")
             if not result.ready:

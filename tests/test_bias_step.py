@@ -84,12 +84,14 @@ def test_logic_steps_are_the_release_and_a_register_write_at_the_default_target(
 
 def test_step_cases_keep_the_bias_pairs_at_full_modulation_and_name_each_direction():
     cases = bias_step.step_cases(((0, 62),), "all")
-    assert [names for names, _, _ in cases] == [("step_0_62", "step_62_0"), ("release_29_62", "idle_from_29_62"),
-                                                ("write_63_0_29_62", "write_63_0_29_62_back")]
-    assert cases[0][1:] == (bias_step.State(0, 63, 0), bias_step.State(0, 63, 62))
+    assert [names for names, _, _, _ in cases] == [("step_0_62", "step_62_0"), ("release_29_62", "idle_from_29_62"),
+                                                   ("write_63_0_29_62", "write_63_0_29_62_back")]
+    assert cases[0][1:] == (bias_step.State(0, 63, 0), bias_step.State(0, 63, 62), "bias")
+    # the logic's own steps take the longer window
+    assert [kind for _, _, _, kind in cases] == ["bias", "logic", "logic"]
     assert len(bias_step.step_cases(((0, 62),), "bias")) == 1
-    assert [names[0] for names, _, _ in bias_step.step_cases(((0, 62),), "logic")] == ["release_29_62",
-                                                                                        "write_63_0_29_62"]
+    assert [names[0] for names, _, _, _ in bias_step.step_cases(((0, 62),), "logic")] == ["release_29_62",
+                                                                                           "write_63_0_29_62"]
 
 
 def test_idle_pin_follows_the_states_with_the_code_edge():

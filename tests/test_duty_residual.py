@@ -320,3 +320,66 @@ def test_loop_log_is_read():
 def test_loop_log_without_a_result_fails():
     with pytest.raises(loop.LoopError, match="no loop result"):
         loop.parse_log(LOOP_LOG.rsplit("loop result", 1)[0])
+
+
+# decisions on the comparator deck, checked on the whole deck at the loaded code
+
+class FakePair:
+    """Decides code >= 20 on the comparator deck; the whole deck agrees except where told."""
+
+    def __init__(self, owner, seed, name, whole=False):
+        self.name = name
+        self.whole = whole
+        self.whole_calls = []
+        self.residual = None
+        owner.made.append(self)
+
+    def decide(self, code, swapped):
+        return self.decide_whole(code, swapped) if self.whole else int(code >= 20)
+
+    def decide_whole(self, code, swapped):
+        self.whole_calls.append((code, swapped))
+        return int(code >= 20) ^ int((self.name, code, swapped) in FakePair.flipped)
+
+    def read_residual(self, code):
+        self.residual = dict(code=code, ckp=0.1, ckn=-0.1)
+
+    def duty(self, code):
+        return {}
+
+    def close(self):
+        pass
+
+
+def fake_training(folder, oracle, wait):
+    oracle("i", 20, False)
+    oracle("i", 20, True)
+    return SimpleNamespace(codes={"dcci": 20, "dccq": 20})
+
+
+def trained(tmp_path, monkeypatch, flipped):
+    monkeypatch.setattr(bench, "Pair", FakePair)
+    FakePair.flipped = flipped
+    owner = object.__new__(bench.Bench)
+    owner.folder = tmp_path
+    owner.pairs = ["i", "q"]
+    owner.made = []
+    pairs, _, differed = owner.train(1, fake_training)
+    return owner, pairs, differed
+
+
+def test_agreeing_whole_deck_keeps_the_comparator_deck_training(tmp_path, monkeypatch):
+    owner, pairs, differed = trained(tmp_path, monkeypatch, set())
+    assert differed == []
+    assert len(owner.made) == 2 and not any(pair.whole for pair in owner.made)
+    # both decisions at each loaded code were run on the whole deck
+    assert sorted(owner.made[0].whole_calls) == [(20, False), (20, True)]
+    assert pairs["q"].residual["code"] == 20
+
+
+def test_a_differing_decision_trains_the_seed_again_on_the_whole_deck(tmp_path, monkeypatch):
+    owner, pairs, differed = trained(tmp_path, monkeypatch, {("q", 20, True)})
+    assert differed == ["Q code 20 swapped"]
+    assert len(owner.made) == 4 and all(pair.whole for pair in owner.made[2:])
+    assert all(pair.whole for pair in pairs.values())
+    assert pairs["i"].residual["code"] == 20

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import duty as duty_bench  # noqa: E402
 import model  # noqa: E402
 
 
@@ -47,17 +48,17 @@ Nin_a int_a ga tail vss nmos_slvt l=20n nfin=12 m=1 delvtrand={agauss(0, 0.01/sq
 
 
 def test_subckt_text_takes_one_whole_cell():
-    assert model.subckt_text(CELLS, "dutycmp") == CELLS.split(".ends\n", 1)[1]
-    assert model.subckt_text(CELLS, "dutyfilt").startswith(".subckt dutyfilt ckp")
+    assert duty_bench.subckt_text(CELLS, "dutycmp") == CELLS.split(".ends\n", 1)[1]
+    assert duty_bench.subckt_text(CELLS, "dutyfilt").startswith(".subckt dutyfilt ckp")
 
 
 def test_a_missing_subckt_fails():
-    with pytest.raises(model.BenchError, match="no subckt dutycmp_drawn"):
-        model.subckt_text(CELLS, "dutycmp_drawn")
+    with pytest.raises(duty_bench.BenchError, match="no subckt dutycmp_drawn"):
+        duty_bench.subckt_text(CELLS, "dutycmp_drawn")
 
 
-def test_comparator_term_deck_feeds_the_filter_and_clocks_once():
-    text = model.comparator_term_deck("h.spice", "cells.spice", 3, "q", 1)
+def test_comparator_deck_feeds_the_filter_and_clocks_once():
+    text = duty_bench.comparator_deck("h.spice", "cells.spice", 3, "q", 1)
     assert "Xcomparator avgp avgn swap clk out vdd 0 dutycmp_drawn" in text
     assert "Xsync out vdd 0 logic_input_drawn" in text
     assert "Vinp inp_source 0 {inp}" in text and "Rinp inp_source ckp 100" in text

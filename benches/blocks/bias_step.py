@@ -33,6 +33,11 @@ PAIRS = ((13, 32), (0, 62))
 FIRST_STEP = 1e-9
 WINDOW = 3.5e-9
 
+# A release of idle or a register write that steps the modulation code moves vtail to a new
+# level with its own time constant, about 2 ns at slow. The data just after such a step is not
+# held to the ramp's window, and these steps get a window long enough to measure their settling.
+LOGIC_WINDOW = 16e-9
+
 # idle pin and both codes as the logic drives them
 State = namedtuple("State", "idle mod bias")
 
@@ -164,8 +169,8 @@ class StepRuns:
     simulated again.
     """
 
-    def __init__(self, setup, window, reuse=False):
-        self.setup, self.window, self.reuse = setup, window, reuse
+    def __init__(self, setup, window, reuse=False, prefix=""):
+        self.setup, self.window, self.reuse, self.prefix = setup, window, reuse, prefix
         self.turn = FIRST_STEP + window
         self.stop = self.turn + window
         self.tails = tail_vectors()
@@ -178,7 +183,7 @@ class StepRuns:
         if label in self.waves:
             return self.waves[label]
         setup, stop = self.setup, self.stop
-        deck = setup.folder / f"{label}.sp"
+        deck = setup.folder / f"{self.prefix}{label}.sp"
         raw_path = deck.with_suffix(".raw")
         texts = [step_deck(setup, events, stop, self.saves, options) for options in simulate.SOLVER_SETTINGS]
         if self.reuse and raw_path.is_file() and deck.is_file() and deck.read_text() in texts:
@@ -226,15 +231,15 @@ def logic_steps(post_code=POST_CODE, target=TARGET_MAX):
 
 
 def step_cases(pairs, which):
-    """(names of the step and of the step back, first, second) of the bench's cases."""
+    """(names of the step and of the step back, first, second, kind) of the bench's cases."""
     cases = []
     if which in ("all", "bias"):
         cases += [((f"step_{first}_{second}", f"step_{second}_{first}"), State(0, MOD_CODE, first),
-                   State(0, MOD_CODE, second)) for first, second in pairs]
+                   State(0, MOD_CODE, second), "bias") for first, second in pairs]
     if which in ("all", "logic"):
         for name, first, second in logic_steps():
             back = f"idle_from_{second.mod}_{second.bias}" if first.idle else f"{name}_back"
-            cases.append(((name, back), first, second))
+            cases.append(((name, back), first, second, "logic"))
     return cases
 
 
@@ -294,7 +299,9 @@ def arguments():
     parser.add_argument("--cells", type=Path, help="folder of cell netlists (default build/cells)")
     parser.add_argument("--outdir", type=Path, help="run folder")
     parser.add_argument("--transfer-only", action="store_true", help="the code transfer without the steps")
-    parser.add_argument("--window", type=float, default=WINDOW, help="time after each step, s")
+    parser.add_argument("--window", type=float, default=WINDOW, help="time after each bias step, s")
+    parser.add_argument("--logic-window", type=float, default=LOGIC_WINDOW,
+                        help="time after each release of idle or register write, s")
     parser.add_argument("--pairs", type=pairs, default=PAIRS,
                         help="bias code pairs to step at modulation code 63, as 13,32/0,62")
     parser.add_argument("--steps", choices=("all", "bias", "logic"), default="all",
@@ -330,21 +337,23 @@ def main():
 
     failed = []
     if not args.transfer_only:
-        runs = StepRuns(setup, args.window, args.reuse)
-        for (name_up, name_down), first, second in step_cases(args.pairs, args.steps):
-            waves, (up, down, stop) = runs.step(first, second)
+        runs = {"bias": StepRuns(setup, args.window, args.reuse),
+                "logic": StepRuns(setup, args.logic_window, args.reuse, prefix="logic_")}
+        for (name_up, name_down), first, second, kind in step_cases(args.pairs, args.steps):
+            window = runs[kind].window
+            waves, (up, down, stop) = runs[kind].step(first, second)
             for start, end, before, after, name in ((up, down, "first", "second", name_up),
                                                     (down, stop, "second", "first", name_down)):
                 result, unsettled = step_figures(waves, start, end, before, after)
                 for figure, reason in unsettled:
-                    print(f"information: {name}_{figure} not reached in the {args.window * 1e9:g} ns window: {reason}")
+                    print(f"information: {name}_{figure} not reached in the {window * 1e9:g} ns window: {reason}")
                     failed.append(f"{name}_{figure}")
                 held = result.pop("mod_held_ma")
                 print(f"information: {name}, modulation current {held[0]:.3f} mA held before and"
                       f" {held[1]:.3f} mA held after, laser step {result.pop('laser_step_ma'):.3f} mA")
                 for key, value in result.items():
                     print(f"{name}_{key} = {value:.4f}")
-        cpu += runs.cpu
+        cpu += sum(run.cpu for run in runs.values())
     print(f"information: {cpu:.0f} CPU seconds")
     if failed:
         raise BenchError(f"not settled within the window: {', '.join(failed)}")
