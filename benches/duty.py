@@ -194,12 +194,11 @@ class Pair:
     and the check of the loaded code are.
     """
 
-    def __init__(self, bench, seed, name, whole=False, duty_step=STEP):
+    def __init__(self, bench, seed, name, whole=False):
         self.bench = bench
         self.seed = seed
         self.name = name
         self.whole = whole
-        self.duty_step = duty_step
         self.folder = bench.folder / f"seed{seed:02d}_{name}{'_whole' if whole else ''}"
         self.duties = {}
         self.decisions = {}
@@ -309,7 +308,7 @@ class Pair:
     def duty(self, code):
         if code not in self.duties:
             raw = self.simulate(f"code{code:02d}_duty", code, self.estimated_preset(code), DUTY_STOP,
-                                detector=False, step=self.duty_step)
+                                detector=False)
             self.duties[code] = self.phases(raw, DUTY_AFTER)
         return self.duties[code]
 

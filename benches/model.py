@@ -66,7 +66,6 @@ TRAIN_LIMIT = 0xFFFF
 MODEL_BITS = 400
 MODEL_SKIP_BITS = SPAN_BITS
 DUTY_SEEDS = 12
-DUTY_STEP = 2e-12
 
 
 class BenchError(Exception):
@@ -501,9 +500,7 @@ def train_duty_term(bench, seed):
     import duty as duty_bench
     from pavdrive import logicsim
 
-    # Duty runs at 2 ps read the residue up to 0.013% off the duty bench's 1.5 ps, which is noise
-    # to the jitter estimate and saves a fifth of its runs' time.
-    pairs = {name: duty_bench.Pair(bench, seed, name, duty_step=DUTY_STEP) for name in duty_bench.INPUT_HIGH}
+    pairs = {name: duty_bench.Pair(bench, seed, name) for name in duty_bench.INPUT_HIGH}
 
     def oracle(pair, code, swapped):
         if pair not in pairs:

@@ -298,18 +298,26 @@ that begins at the first edge after 0.15 ns, which is ``ckp``'s first fall. The 
 at the first rise after the operating point can be 0.3% off (seed 4, Q pair, code 20 at typical
 read 50.90% there and 50.65% from the next period on). The period from the first fall reads within
 0.001% and 3 µV of the one after it. We read both from the raw files of the 0.63 ns duty runs
-of commit 0f7a438, all 188 at typical and 108 at slow. The decision run then presets both
-filter sections at those means with ``.ic``, keeps the DCC running into them, and clocks the
-comparator once at 50 ps (0.2 ns in the first typical run). Its output is read 0.25 ns later and
-must be at a logic level. The preset leaves the first section off its ripple phase by up to 3 mV,
-but only about 20 µV of that reaches the second section by the decision. After the search the
-loaded code gets one more 0.52 ns run with the comparator in place, which gives the residual. At a
-code that the search visited, that run must repeat the duty run's figure within 0.01%, which checks
-that the draws stay the same from run to run.
+of commit 0f7a438, all 188 at typical and 108 at slow.
 
-Each seed and pair keeps two ngspice processes open in pipe mode (``pavdrive/spice_session.py``).
+A decision is then made by the pair's own comparator and synchroniser in a small deck. Their
+offsets are the ones that the seed drew for them in the whole deck, read from that deck's expanded
+listing (``listing e``), because ngspice draws the mismatch by instance order and a deck of its
+own would draw others. The filter is fed the two phase means of the duty run behind 100 Ω and
+preset at them, and the comparator is clocked once at 50 ps and read 0.25 ns later, when its
+output must be at a logic level. A decision costs about 0.3 CPU s this way, against 1.5 to 2.4 s
+for a run of the whole deck, which keeps the DCC running into the preset filter.
+
+The whole deck still checks every seed. Both decisions at each pair's loaded code, straight and
+swapped, are run again on it. If either differs from the small deck's, the seed is trained again
+with every decision on the whole deck, and its line says so. After the search the loaded code
+gets one more 0.52 ns run of the whole deck, which gives the residual. At a code that the search
+visited, that run must repeat the duty run's figure within 0.01%, which checks that the draws stay
+the same from run to run.
+
+Each seed and pair keeps three ngspice processes open in pipe mode (``pavdrive/spice_session.py``).
 One holds the deck without the comparator and the synchroniser, which saves a third of a duty
-run's time, and the other holds the whole deck for the decisions and the residual. The code bits,
+run's time, one the small comparator deck, and one the whole deck for the check and the residual. The code bits,
 the swap, the comparator clock and the filter presets are parameters of the deck. A run sets them
 with ``alterparam``, parses the deck again with ``reset``, runs its transient and writes its raw
 file. ngspice draws the mismatch by instance order from the deck's seed, and it draws it again
@@ -502,8 +510,14 @@ elsewhere:
   period was 0.135 mV off, and that decision was the one that changed. The fast figure therefore
   drops from 0.338% to 0.297% (seed 5, I, ``ckp``).
 
-The decision runs now cost more than half of the bench, and about 40% of each is its operating
-point, which keeps gmin stepping for the comparator's sake.
+The decision runs then cost more than half of the bench, and about 40% of each was its operating
+point, which keeps gmin stepping for the comparator's sake. The decisions were therefore moved to
+the small comparator deck, with the whole deck's check at the loaded codes (commit 26ae1c3). At
+slow and fast (``python3 benches/duty.py --corner CORNER``, schematic) every seed and pair gives
+the same straight and swapped search results, loaded codes and residuals, to the printed digit, as
+commit 482e176, and no seed was trained again. The bench took 528 and 554 ngspice CPU seconds
+(546 and 572 s of user time), with 297 to 298 comparator-deck decisions at 0.30 to 0.35 s and 48
+whole-deck checks at 1.5 to 1.7 s.
 
 Each seed in the first typical run, as the bench prints it: the loaded code with the straight and swapped
 search results, the ``ckp`` duty at code 32, and the residual duty error of ``ckp`` and ``ckn``

@@ -235,9 +235,9 @@ the duty bench does (``benches/duty.py``, see the duty detector document), with 
 threshold mismatch, and ``pavdrive_logic`` trains them in Icarus on decisions taken from
 transistor runs. A decision at a code needs the pair's phase means there, and they come from the
 duty bench's own duty run at that code: the DCC with its loads and the filter, 0.52 ns at 1.5 ps
-steps. The comparator then decides in a small deck of its own, in which the filter is fed the two
-means through 100 Ω and the comparator is clocked once at 50 ps and read at 0.3 ns, as in the
-duty bench's decision run. A pair's residual is its duty run at the code that the training ends
+steps. The comparator then decides in the duty bench's small deck, in which the
+filter is fed the two means through 100 Ω and the comparator is clocked once at 50 ps and read at
+0.3 ns. The model bench leaves out the duty bench's check of the loaded codes on the whole deck. A pair's residual is its duty run at the code that the training ends
 on, and its residue is half the difference of its two phases' duty errors, d = (e_ckp − e_ckn) / 2.
 That is the error that the detector nulls, and it equals e_ckp when the phases are complementary,
 as in the model. Each seed is one chip, so its d_I and d_Q give one spread, and the estimate takes
@@ -245,10 +245,11 @@ the seed with the widest. The bench prints every seed's codes, residuals and res
 information lines.
 
 The small deck must hold the same comparator as the duty bench's whole deck. ngspice draws the
-mismatch by instance order, so the comparator alone would draw other offsets. The bench therefore
-opens the whole deck once a seed and pair, reads the offsets drawn for the comparator and the
-synchroniser from its expanded listing (``listing e``), and writes them as numbers into copies of
-the two cells (``pavdrive.mismatch.listed_offsets`` and ``with_offsets``). The small deck leaves
+mismatch by instance order, so the comparator alone would draw other offsets. The duty bench's
+classes therefore open the whole deck once a seed and pair, read the offsets drawn for the
+comparator and the synchroniser from its expanded listing (``listing e``), and write them as
+numbers into copies of the two cells (``pavdrive.mismatch.listed_offsets`` and ``with_offsets``).
+The small deck leaves
 out the DCC, whose edges move the filter's outputs by about 20 µV before the duty bench's
 comparator clock, so a decision whose input lies that close to the threshold can come out the
 other way. The training then ends one code off, and the comparison below shows how often that
