@@ -217,6 +217,19 @@ Bias step sagged the modulation current
    (iref fell 21 mV and the modulation current sagged 0.47 mA for about 10 ns at typical). The
    legs now switch onto the bias DAC's own gate node, fed from a copy of iref.
 
+Bias step at full modulation slow to settle at fast
+   A bias step from 0 to 62 at modulation code 63 left the modulation current 58 µA outside its
+   held range after 3.5 ns at fast. The pads' step moved the segment tail nodes by 0.2 V, which
+   kicked ``vtail`` through the tail devices' gate-drain capacitance, and ``vtail`` recovered with
+   a 4 to 5 ns time constant. The modulation DAC's legs and ``vtail`` diode were doubled at the
+   same current density, which halves that time constant, and the step now recovers in 2.0 ns.
+
+Output-stage runs retried under KLU
+   The steady operating points at the FF crossing and the data transient at slow, 2.755 V, 85 C
+   failed under both KLU settings before the sparse solver passed, which wasted 60 to 250 CPU s
+   a point. The output-stage bench now tries the sparse solver first and retries at none of its
+   18 points.
+
 Duty detector
 -------------
 
@@ -255,6 +268,25 @@ Filter preset moving the DCC's duty
    The preset on the filter's first capacitor sets the current in its 36 kohm resistor, and a
    preset 30 mV off moved the DCC's duty by 0.02% (slow, seed 1, code 48). Duty runs now preset
    the filter at a level interpolated from the codes already measured.
+
+Decision read mid-swing after source stepping
+   With source stepping on the duty bench's whole deck, the operating point started the
+   comparator's keeper at a rail, and a decision near the threshold (seed 8, Q, code 17 at slow)
+   was still falling at the read. Gmin stepping leaves the keeper in the middle, so only the deck
+   without the comparator takes source stepping.
+
+Phase means moved by clock sources without breakpoints
+   B-source clocks of the PULSE waveform saved 11% of the duty runs' time points at 2 ps, but at
+   slow they moved the difference of the phase means by 0.07 mV (seed 1, Q, code 18), which turned
+   a decision and the loaded code. The duty bench's clocks stay PULSE sources, whose breakpoints
+   keep that error at 0.014 mV at 1.5 ps.
+
+Duty read low at a 2 ps step
+   The trapezoidal rule at 2 ps read duties 0.006% low on average and up to 0.013% off a 1 ps
+   run, even through the spline. At fast, 2 ps duty runs in the model bench's duty term also
+   turned seed 12's Q decision at code 19, which lies within 0.02 mV of the threshold, and moved
+   the jitter estimate from 0.2064 to 0.2161 UI for no saving in CPU time. Duty and residual runs
+   take 1.5 ps, and only decisions, which need a logic level, take 2 ps.
 
 Netlists
 --------
@@ -306,6 +338,25 @@ Lane operating point lost with the new flops
 Finished run failed by the log check
    A "singular matrix" warning during gmin stepping, which then completed, was taken as an
    error. The bench now checks instead that the raw file reaches the stop time.
+
+Trapezoidal ringing at sharp source corners
+   With the lane's sources as B sources and the trapezoidal rule at 2 ps, each sharp ramp corner
+   made the stiff nets behind the 100 Ω sources ring from step to step. At typical CK2B overshot
+   VDD by 4.5 mV, and stress_ip_max_v read 0.7286 V on xser.xw7.n4p against 0.7269 V with gear at
+   1 ps. Each ramp is now averaged over 3 ps, which leaves its 50% and 10-90% points in place, and
+   the figure is back to 0.7269 V.
+
+Lane eye low at fast with a 2 ps step
+   The trapezoidal rule at 2 ps gave a 2.3249 mA eye at fast against 2.3304 mA with gear at 1 ps,
+   more than the 5 µA that run settings may move it. At 1.95 ps the run gave 2.3268 mA, so the
+   largest step is 1.95 ps.
+
+Operating points through three failed methods
+   Every operating point of the lane and pulse runs failed plain Newton, then dynamic and true
+   gmin stepping, before source stepping converged (26.5 CPU s for the lane at slow). Both runs
+   now start with source stepping, which reaches the same point to the printed digit in 5.1 s.
+   The pulse run's operating point also failed under KLU at slow, so its settings start with the
+   default solver.
 
 Measurements
 ------------
