@@ -297,17 +297,19 @@ temperature and passive spread that the locked corners leave out.
      - The jitter estimate's duty term came from runs with no mismatch (about 0.004 UI), while the
        duty bench measured residues of opposite signs up to 0.47% (about 0.025 UI).
      - low
-     - The model bench trains both pairs on transistors over the duty bench's 12 mismatch seeds
-       at its corner and takes the seed whose two residues, with their signs, move the slot
-       edges most.
+     - The model bench trains both pairs over the duty bench's 12 mismatch seeds at its corner,
+       on transistor duty runs and each pair's own comparator with the offsets it drew, and
+       takes the seed whose two residues, with their signs, move the slot edges most.
      - model bench tj_1e12_ui at every corner
    * - 32
      - CI took 80 minutes against the specification's 30, before the flow.
      - medium
      - The lock lists the longest benches' rows first. The de-emphasis bench runs one transient
-       a seed, the duty bench runs its seeds side by side in pipe-mode ngspice processes, and
-       the output-stage bench runs one data transient. CI prints its wall time and CPU time.
-       The run still exceeds both aims (see the README).
+       a seed. The duty bench runs its seeds side by side in pipe-mode ngspice processes and
+       decides on a small deck of each pair's comparator, checked on the whole deck at the
+       loaded codes. The lane and pulse runs take sources without breakpoints and the
+       trapezoidal rule at 1.95 ps. The output-stage bench runs one data transient and solves
+       sparse first. CI prints its wall time and CPU time (see the README).
      - the wall and CPU time printed by .ci/run on a clean clone
    * - 33
      - The logic does not close timing at the slow corner in the stock flow.

@@ -230,6 +230,13 @@ Output-stage runs retried under KLU
    a point. The output-stage bench now tries the sparse solver first and retries at none of its
    18 points.
 
+Supply transient stepped too coarsely
+   The outstage bench's supply transient first took 20 ns steps, which held a tap-select
+   inverter's output up to 90 mV over VDD through the microsecond holds at 85 C. The sign-off
+   then read 0.8268 V at fast, VANODE 2.755 V, 85 C, on a state that 2 ns and 1 ns steps do not
+   show (0.7356 and 0.7354 V). The transient now takes 2 ns steps, which are also three times
+   faster there.
+
 Duty detector
 -------------
 
