@@ -24,11 +24,11 @@ build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym
 test: cells kit
 	$(PYTHON) -m pytest -q
 
-# the model bench at one corner, about 30 CPU minutes with the duty training of its jitter estimate
+# the model bench at one corner, about 7 CPU minutes with the duty training of its jitter estimate
 model: cells kit
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
-# the model's block runs, then the whole transistor lane on the logic's codes and data, about 30 CPU minutes
+# the model's block runs, then the whole transistor lane on the logic's codes and data, about 15 CPU minutes
 lane: cells kit
 	$(PYTHON) benches/model.py --corner $(CORNER) --lane
 
@@ -36,7 +36,7 @@ lane: cells kit
 logic:
 	$(PYTHON) benches/logic.py
 
-# the two-block duty bench over 12 mismatch seeds, about 21 CPU minutes, four seeds at a time
+# the two-block duty bench over 12 mismatch seeds, about 7 CPU minutes, four seeds at a time
 duty: cells
 	$(PYTHON) benches/duty.py --corner $(CORNER)
 
@@ -50,7 +50,7 @@ duty-loop-%: cells
 	$(PYTHON) benches/duty_loop.py --corner $(CORNER) --seed $* > build/duty_loop/$(CORNER)_seed$*.log 2>&1; \
 	status=$$?; cat build/duty_loop/$(CORNER)_seed$*.log; exit $$status
 
-# every margin with wire loads as estimated and doubled: 42 runs, about 9 CPU hours, JOBS side by
+# every margin with wire loads as estimated and doubled: 42 runs (about 9 CPU hours on commit 0964a6d), JOBS side by
 # side; writes doc/wire_loads_table.rst
 wire-loads: cells kit
 	$(PYTHON) benches/wire_loads.py --jobs $(or $(JOBS),8)

@@ -38,10 +38,10 @@ lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at ev
 49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
 
 Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
-commit d17cae5: a fresh clone with the shared documents beside it and an empty HOME, run as
-`bash .ci/run` with CI=true (4,717 s wall on 8 cores, 437 CPU minutes of user time,
-611 tests passed, SIGNOFF FAIL with 22 of the 30 specification items passed: every failed item was on the list of
-open items except stress_output, as told below). "Schematic" means xschem netlists with junction areas and
+commit 5f875b5: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true (1,872 s wall on 8 cores, 176 CPU minutes of user time, 667 tests
+passed, SIGNOFF OPEN with 23 of the 30 specification items passed, every failed item being on the
+list of open items). "Schematic" means xschem netlists with junction areas and
 0.15 fF of wire on every net; "model" means the real-number model built in the same run. The eye
 plots in doc/plots are from the earlier clean-clone run of commit fbf361e, whose eyes differ from
 these by about 0.02 mA.
@@ -50,22 +50,22 @@ these by about 0.02 mA.
 |---|---|---|---|---|---|
 | bits compared | schematic | 288 | 287 | 288 | at least 254 |
 | bit errors | schematic | 0 | 0 | 0 | 0 at every corner |
-| junction eye height (mA) | schematic | 2.222 | 2.114 | 2.330 | at least 2.0 at slow |
-| junction eye width (UI) | schematic | 0.908 | 0.852 | 0.932 | at least 0.6 at slow |
-| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.948 / 0.780 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
+| junction eye height (mA) | schematic | 2.222 | 2.114 | 2.329 | at least 2.0 at slow |
+| junction eye width (UI) | schematic | 0.908 | 0.856 | 0.932 | at least 0.6 at slow |
+| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.949 / 0.780 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
 | largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (out of reach with kit flops) |
-| the same, IP cells alone (V) | schematic | 0.727 | 0.695 | 0.767 | at most 0.77 |
-| tightest setup / hold of the 8:4 retimer (ps, information) | schematic | 90.8 / 96.9 | 83.6 / 78.8 | 79.5 / 91.8 | |
+| the same, IP cells alone (V) | schematic | 0.727 | 0.694 | 0.768 | at most 0.77 |
+| tightest setup / hold of the 8:4 retimer (ps, information) | schematic | 90.9 / 96.8 | 83.6 / 78.7 | 79.6 / 91.7 | |
 | energy, both supplies (pJ/bit) | schematic | 2.26 | 2.09 | 2.50 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | schematic | 4.3 | 4.1 | 4.2 | |
-| model eye height / width over the lane's bits (mA / UI) | model | 2.304 / 0.928 | 2.148 / 0.880 | 2.358 / 0.964 | |
-| model against lane, eye height / width (%) | model and schematic | 3.69 / 2.20 | 1.59 / 3.29 | 1.19 / 3.43 | at most 20 / 20 |
+| CPU seconds a bit | schematic | 1.8 | 1.6 | 1.9 | |
+| model eye height / width over the lane's bits (mA / UI) | model | 2.300 / 0.932 | 2.143 / 0.880 | 2.352 / 0.960 | |
+| model against lane, eye height / width (%) | model and schematic | 3.53 / 2.64 | 1.38 / 2.80 | 1.01 / 3.00 | at most 20 / 20 |
 | duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
-| total jitter at 1e-12, estimate (UI) | model | 0.236 | 0.294 | 0.213 | at most 0.35 (stretch) |
-| residual duty error, worst of 12 seeds and both pairs (%) | schematic | 0.305 | 0.474 | 0.338 | at most 1.0 |
-| output stage, every state and supply order, worst of both rails and 0 and 85 C (V) | schematic | 0.728 | 0.757 | 0.827 (see below) | at most 0.77 |
-| output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.689 | 0.735 | 0.701 | at most 0.77 |
-| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.39 | 0.0000 / 7.96 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
+| total jitter at 1e-12, estimate (UI) | model | 0.236 | 0.294 | 0.210 | at most 0.35 (stretch) |
+| residual duty error, worst of 12 seeds and both pairs (%) | schematic | 0.308 | 0.475 | 0.297 | at most 1.0 |
+| output stage, every state and supply order, worst of both rails and 0 and 85 C (V) | schematic | 0.728 | 0.689 | 0.761 | at most 0.77 |
+| output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.690 | 0.689 | 0.700 | at most 0.77 |
+| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.38 | 0.0000 / 7.94 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
 | de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
 
 The logic bench (Icarus, around the model with figures typed in at typical) runs 24 cases
@@ -94,16 +94,6 @@ largest bias code, the releases into data at the clamp and at 29/62 and 17/63, a
 data, every return to idle, and the supply ramps in each permitted order. The power-up rule is
 VDD, iref and reset before VANODE, and VANODE down before VDD and iref (doc/outstage.rst).
 
-In the CI run above the supply transient still took 20 ns steps, which held a tap-select
-inverter's output up to 90 mV over VDD through the microsecond holds at 85 C. The sign-off
-therefore failed stress_output at fast and 85 C (0.8268 V at VANODE 2.755 V, 0.7927 V at 3.045 V,
-and 0.7566 V at slow), on a state that 2 ns and 1 ns steps do not show (0.7356 and 0.7354 V at
-the first point). The bench now takes 2 ns (commit 0c414ba). Run point by point on that commit
-with `python3 benches/outstage.py --corner C --vanode V --temp T`, the worst over both rails and
-both temperatures is 0.7280 V at typical, 0.6891 V at slow and 0.7612 V at fast, and the 85 C
-crossings of stress_output_crossed read 0.6889, 0.6881 and 0.6974 V (schematic). These figures
-come from those runs, not from a whole sign-off run.
-
 One binding row stays open, recorded as out of reach with three attempt records in
 signoff/attempts. The lane's whole stress figure is set by the kit flops of the 16:8 stage, whose
 clocked keeper stacks take a middle node below ground on every clock edge. No sequential cell of
@@ -111,26 +101,26 @@ the kit's R, L and SL netlists holds 0.77 V at fast (best 0.7858 V). The IP's ow
 every corner (stress_lane_ip), with the bench's phases started as a divide-by-two leaves reset.
 
 With every estimated wire load doubled the lane still carries PRBS7 with no error at slow, and
-the stretch row on eye height is missed by 0.05 mA (1.948 mA), while the width holds (0.780 UI)
+the stretch row on eye height is missed by 0.05 mA (1.949 mA), while the width holds (0.780 UI)
 (doc/wire_loads.rst, from one run of `make
 wire-loads` on commit 0964a6d, has every margin as estimated and doubled).
 
 Three faults are planted by the sign-off run: the bleed under each segment cascode left without
 its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), and both
-first resistors of the duty filter ten times too large (train_cycles). Each is caught (faults 3 of 3, 1,638 s). The OpenROAD
+first resistors of the duty filter ten times too large (train_cycles). Each is caught (faults 3 of 3, 743 s). The OpenROAD
 flow of the logic, the layout fault and the datasheet are not built yet, and are listed in
 signoff/pending.
 
-The CI run took 4,717 s of wall time and 437 CPU minutes of user time, against the
-specification's aim of 30 minutes and the 200 CPU minutes that a 2-core machine needs to finish
-within 120 minutes. The specification's rows took 3,004 s and the faults 1,638 s. The model bench
-costs the most, because its jitter term now trains both pairs on transistors over 12 mismatch
-seeds (about 22 CPU minutes a corner), and it runs six times (three corners and the train_cycles
-fault). The duty bench runs the same training three times, and a lane costs about 30 CPU minutes
-a corner. The de-emphasis bench now costs about 3 CPU minutes a corner (was 20), the duty bench
-trains four seeds at a time, and the output-stage bench costs about 2.5 CPU minutes a point. The
-next savings are in the lane (a larger time step with the trapezoidal rule and sources without
-breakpoints) and in the model bench's duty runs.
+The CI run took 1,872 s of wall time and 176 CPU minutes of user time on 8 cores, within 45
+minutes and within the 200 CPU minutes that let a 2-core machine finish in 120 minutes, but
+1.2 minutes over the specification's aim of 30 minutes. Two low-priority simulations shared the
+machine during the run. The specification's rows took 1,058 s and the faults 743 s. Most of the
+time is ngspice evaluating the FinFET models. Each lane run costs 700 to 850 CPU s (a transient of
+about 11,200 points at the trapezoidal rule's 1.95 ps), and the model bench about 400 CPU s, of
+which the duty term of its jitter estimate takes about 235 s and the pulse run 105 to 125 s. The
+model bench runs six times, because the train_cycles fault runs it at three corners. The duty
+bench takes about 400 CPU s a corner, the output-stage bench about 100 CPU s a point over its 24
+runs, and the de-emphasis bench about 110 CPU s a corner.
 
 The block figures that the lane does not judge are in the design documents:
 
@@ -164,13 +154,13 @@ pending figure moved, so read the figures that the run printed.
 |---|---|
 | `make -j8 all` | netlists the cells (failing on any lost device) and builds the kit flop with junction areas |
 | `make test` | the project's own tests (netlister, measurements, far end, stimulus, logic against the code rules, lint and synthesis of the RTL, models, benches' refusals), which CI runs |
-| `make model` | the model bench at typical (`CORNER=slow` or `fast` for the others), about 30 CPU minutes, most of it the 12 seeds of duty training behind the jitter estimate |
-| `make lane` | the model bench's block runs, then the whole transistor lane on the logic's codes and data, about 30 CPU minutes |
+| `make model` | the model bench at typical (`CORNER=slow` or `fast` for the others), about 7 CPU minutes, most of it the 12 seeds of duty training behind the jitter estimate |
+| `make lane` | the model bench's block runs, then the whole transistor lane on the logic's codes and data, about 15 CPU minutes |
 | `make logic` | the logic bench and the Icarus reset test, a few seconds |
-| `make duty` | the two-block duty bench over 12 mismatch seeds, about 21 CPU minutes, four seeds at a time |
+| `make duty` | the two-block duty bench over 12 mismatch seeds, about 7 CPU minutes, four seeds at a time |
 | `make kit-flop-stress`, `make kit-flop-junctions`, `make kit-flop-clock-edges` | the stress records of the kit's sequential cells in signoff/attempts |
 | `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed |
-| `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, about 9 CPU hours, `JOBS=8` side by side), writing the tables of doc/wire_loads.rst |
+| `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, which took about 9 CPU hours on commit 0964a6d, `JOBS=8` side by side), writing the tables of doc/wire_loads.rst |
 | `make signoff` | the whole sign-off run, as CI runs it |
 | `python3 tools/crossed.py DECK CORNER` | a block deck at a locked or a crossed corner |
 
