@@ -568,8 +568,12 @@ the four steps settled at any corner: at its end the laser was still 0.22 to 0.2
 run at the new state at fast, 0.44 to 0.60 mA at typical and 0.68 to 1.06 mA at slow. In the
 16 ns window at slow (``python3 benches/blocks/bias_step.py --corner slow --steps logic``,
 schematic, commit 5f875b5) the laser settles to 1/32 of its 1.6 mA step in 11.7 ns after the
-release to 29/62 and in 13.1 ns on the return to idle, closing with a tail of about 6 ns whose
-source is not yet found. The register write fails the window. Both held runs carry almost the
+release to 29/62 and in 13.1 ns on the return to idle. The tail is ``vtail``'s. In a transient
+of the same release with more nodes saved, ``vtail`` lies 46 mV from its held level at code 29
+on average over the second nanosecond after the step, and it closes on that level with a time
+constant of about 2.9 ns through its 4 pF hold capacitor. The laser, the pads and the centre tap
+follow it, while ``vbias``, ``bgate`` and ``iref`` settle within 2 ns and ``vcasc`` stays within
+3 mV. The register write fails the window. Both held runs carry almost the
 same mean laser current (both are at the 5.5 mA target), so the laser's step is only 0.12 mA and
 its band 3.8 µA, and 16 ns after the write the laser is still 7.6 µA from the held run (3.78
 against 3.73 µA after the write back). This stays a listed miss in signoff/pending. A fit to the modulation current over the last 2 ns of each window gives a time
