@@ -114,7 +114,11 @@ signoff/pending.
 The CI run took 1,872 s of wall time and 176 CPU minutes of user time on 8 cores, within 45
 minutes and within the 200 CPU minutes that let a 2-core machine finish in 120 minutes, but
 1.2 minutes over the specification's aim of 30 minutes. Two low-priority simulations shared the
-machine during the run. The specification's rows took 1,058 s and the faults 743 s. Most of the
+machine during the run. A second clean-clone run, of commit d2c94f4 (documents changed only),
+printed the same figures to the last digit but took 2,420 s and 237 CPU minutes, with two other
+low-priority simulations beside it. Every bench took 30 to 60% more CPU time in that run, so CPU
+time on this machine moves by a third with its load, and the 200-minute limit is not yet met
+with a margin (signoff/pending). The specification's rows took 1,058 s and the faults 743 s. Most of the
 time is ngspice evaluating the FinFET models. Each lane run costs 700 to 850 CPU s (a transient of
 about 11,200 points at the trapezoidal rule's 1.95 ps), and the model bench about 400 CPU s, of
 which the duty term of its jitter estimate takes about 235 s and the pulse run 105 to 125 s. The
