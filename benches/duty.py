@@ -378,11 +378,12 @@ class Bench:
         self.cells = self.folder / "cells_mismatch.spice"
         self.cells.write_text(drawn)
 
-    def train(self, seed, train_on_table, whole=False):
+    def train(self, seed, train_on_table, whole=False, check=True):
         """One seed trained by the sequencer: ({pair: Pair}, result, decisions that differed).
 
         Both decisions at each loaded code are run again on the whole deck. Where one differs from
-        the small deck's, the seed is trained again with every decision on the whole deck.
+        the small deck's, the seed is trained again with every decision on the whole deck. Without
+        check the residual is read from the duty run at the loaded code instead.
         """
         pairs = {name: Pair(self, seed, name, whole) for name in self.pairs}
 
@@ -398,10 +399,14 @@ class Bench:
             result = train_on_table(folder, oracle, SETTLE_WAIT)
             for name, pair in pairs.items():
                 code = result.codes[CODE_NAMES[name]]
+                if not check:
+                    pair.settle(code)
+                    pair.duty(32)
+                    continue
                 for swapped in (False, True):
                     if pair.decide_whole(code, swapped) != pair.decide(code, swapped):
                         differed.append(f"{name.upper()} code {code} {'swapped' if swapped else 'straight'}")
-            if not differed:
+            if check and not differed:
                 for name, pair in pairs.items():
                     pair.read_residual(result.codes[CODE_NAMES[name]])
                     pair.duty(32)

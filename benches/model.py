@@ -497,26 +497,9 @@ def train(folder, corner_vdd, dcc_tables, detector, comparator, line_bits):
 # Duty residues with mismatch
 
 def train_duty_term(bench, seed):
-    import duty as duty_bench
     from pavdrive import logicsim
 
-    pairs = {name: duty_bench.Pair(bench, seed, name) for name in duty_bench.INPUT_HIGH}
-
-    def oracle(pair, code, swapped):
-        if pair not in pairs:
-            raise BenchError(f"the sequencer asked for pair {pair!r}")
-        return pairs[pair].decide(int(code), bool(swapped))
-
-    folder = bench.folder / f"seed{seed:02d}_logic"
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        result = logicsim.train_on_table(folder, oracle, duty_bench.SETTLE_WAIT)
-        for name, pair in pairs.items():
-            pair.settle(result.codes[duty_bench.CODE_NAMES[name]])
-            pair.duty(32)
-    finally:
-        for pair in pairs.values():
-            pair.close()
+    pairs, result, _ = bench.train(seed, logicsim.train_on_table, check=False)
     if any(result.timeout.values()):
         raise BenchError(f"duty seed {seed}: the sequencer timed out ({result.timeout})")
     if not result.ready:

@@ -344,6 +344,9 @@ class FakePair:
     def read_residual(self, code):
         self.residual = dict(code=code, ckp=0.1, ckn=-0.1)
 
+    def settle(self, code):
+        self.residual = dict(code=code, ckp=0.2, ckn=-0.2)
+
     def duty(self, code):
         return {}
 
@@ -357,14 +360,14 @@ def fake_training(folder, oracle, wait):
     return SimpleNamespace(codes={"dcci": 20, "dccq": 20})
 
 
-def trained(tmp_path, monkeypatch, flipped):
+def trained(tmp_path, monkeypatch, flipped, check=True):
     monkeypatch.setattr(bench, "Pair", FakePair)
     FakePair.flipped = flipped
     owner = object.__new__(bench.Bench)
     owner.folder = tmp_path
     owner.pairs = ["i", "q"]
     owner.made = []
-    pairs, _, differed = owner.train(1, fake_training)
+    pairs, _, differed = owner.train(1, fake_training, check=check)
     return owner, pairs, differed
 
 
@@ -383,3 +386,10 @@ def test_a_differing_decision_trains_the_seed_again_on_the_whole_deck(tmp_path, 
     assert len(owner.made) == 4 and all(pair.whole for pair in owner.made[2:])
     assert all(pair.whole for pair in pairs.values())
     assert pairs["i"].residual["code"] == 20
+
+
+def test_without_the_check_the_residual_comes_from_the_duty_run(tmp_path, monkeypatch):
+    owner, pairs, differed = trained(tmp_path, monkeypatch, {("q", 20, True)}, check=False)
+    assert differed == []
+    assert len(owner.made) == 2 and not any(pair.whole_calls for pair in owner.made)
+    assert pairs["q"].residual == dict(code=20, ckp=0.2, ckn=-0.2)
