@@ -55,6 +55,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l38 lab=idle}
 C {lab_pin.sym} 20 -270 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l40 lab=vdd}
 C {nfet.sym} 0 -180 0 0 {name=N6 model=nmos_lvt nfin=2 m=1}
+T {idle inverter, 2 fins: it drives the idle switches of every leg, whose gates doubled with the legs} -120 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -210 0 1 {name=l41 lab=idle_n}
 C {lab_pin.sym} -20 -180 0 0 {name=l42 lab=idle}
 C {lab_pin.sym} 20 -150 0 1 {name=l43 lab=vss}
