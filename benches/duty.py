@@ -468,7 +468,7 @@ def seed_line(seed, trained, result, differed=()):
     return line
 
 
-def train_seeds(bench, seeds, report=print, workers=WORKERS):
+def train_seeds(bench, seeds, report=print, workers=None):
     """Train every seed on transistors; {seed: {pair: Pair}} with each pair's residual."""
     from pavdrive import logicsim
 
@@ -476,7 +476,7 @@ def train_seeds(bench, seeds, report=print, workers=WORKERS):
         raise BenchError("the duty rows need at least 12 seeds")
     results = {}
     # Seeds run side by side, each in its own folder and ngspice processes; lines come in seed order.
-    pool = ThreadPoolExecutor(max_workers=workers)
+    pool = ThreadPoolExecutor(max_workers=workers or simulate.workers(WORKERS))
     try:
         futures = {seed: pool.submit(bench.train, seed, logicsim.train_on_table) for seed in range(1, seeds + 1)}
         for seed, future in futures.items():

@@ -88,10 +88,26 @@ def clock(name, node, rise):
             f" {PERIOD:.6g})\nR{name} {node}_source {node} {SOURCE_OHMS}")
 
 
-def checked_run(deck_path, text, raw=None):
+def used_cells(setup, folder, text):
+    """The deck with its netlist cut to the cells it calls, written beside it.
+
+    The lane and the model bench at one corner then run the same deck text and share its result.
+    """
+    netlist_line = f".include {setup.netlist}"
+    if netlist_line not in text.splitlines():
+        raise BenchError("the deck does not include the netlist")
+    others = [Path(name) for name in re.findall(r"(?m)^\.include (\S+)$", text)
+              if Path(name) not in (setup.header, setup.netlist)]
+    cells = folder / "cells.spice"
+    cells.write_text(simulate.used_cells(setup.netlist.read_text(), setup.netlist.parent, text,
+                                         *(path.read_text() for path in others)))
+    return "\n".join(f".include {cells}" if line == netlist_line else line for line in text.splitlines()) + "\n"
+
+
+def checked_run(setup, deck_path, text, raw=None):
     deck_path.parent.mkdir(parents=True, exist_ok=True)
-    deck_path.write_text(text)
-    log, cpu = simulate.run(deck_path, raw)
+    deck_path.write_text(used_cells(setup, deck_path.parent, text))
+    log, cpu = simulate.shared_run(deck_path, raw)
     return log, cpu
 
 
@@ -143,7 +159,7 @@ def high_fraction(rise, fall):
 
 
 def measure_dcc(setup):
-    log, cpu = checked_run(setup.folder / "dcc" / "dcc.sp", dcc_deck(setup, DCC_CODES))
+    log, cpu = checked_run(setup, setup.folder / "dcc" / "dcc.sp", dcc_deck(setup, DCC_CODES))
     found = {int(code): [float(value) for value in values.split()]
              for code, values in re.findall(r"(?m)^dcc (\d+) (.+)$", log)}
     if sorted(found) != sorted(DCC_CODES):
@@ -193,7 +209,7 @@ def filter_deck(setup):
 def measure_filter(setup):
     folder = setup.folder / "filter"
     raw_path = folder / "filter.raw"
-    _, cpu = checked_run(folder / "filter.sp", filter_deck(setup), raw_path)
+    _, cpu = checked_run(setup, folder / "filter.sp", filter_deck(setup), raw_path)
     raw = measure_raw.read(raw_path)
     time = raw.time
     if time[-1] < FILTER_STOP * 0.999:
@@ -237,7 +253,7 @@ def measure_comparator(setup):
     def decide(difference):
         nonlocal cpu
         place = folder / f"decision{next(runs)}"
-        _, seconds = checked_run(place / "run.sp", comparator_deck(setup, difference), place / "run.raw")
+        _, seconds = checked_run(setup, place / "run.sp", comparator_deck(setup, difference), place / "run.raw")
         cpu += seconds
         raw = measure_raw.read(place / "run.raw")
         if raw.time[-1] < DECISION_STOP * 0.999:
@@ -255,7 +271,7 @@ def measure_comparator(setup):
     for difference in (SMALL_INPUT, -SMALL_INPUT):
         held = difference < 0
         place = folder / ("delay_falling" if held else "delay_rising")
-        _, seconds = checked_run(place / "run.sp", comparator_deck(setup, difference, held=held, stop=HELD_UNTIL),
+        _, seconds = checked_run(setup, place / "run.sp", comparator_deck(setup, difference, held=held, stop=HELD_UNTIL),
                                  place / "run.raw")
         cpu += seconds
         raw = measure_raw.read(place / "run.raw")
@@ -326,8 +342,9 @@ def measure_pulse(setup, codes):
     folder = setup.folder / "pulse"
     raw_path = folder / "pulse.raw"
     folder.mkdir(parents=True, exist_ok=True)
-    _, cpu = simulate.run_settings(folder / "pulse.sp", lambda setting: data_path_deck(setup, codes, bits, setting),
-                                   raw_path, "pulse run", settings=simulate.PULSE_SETTINGS)
+    _, cpu = simulate.run_settings(folder / "pulse.sp",
+                                   lambda setting: used_cells(setup, folder, data_path_deck(setup, codes, bits, setting)),
+                                   raw_path, "pulse run", settings=simulate.PULSE_SETTINGS, shared=True)
     raw = measure_raw.read(raw_path)
     time = raw.time
     if time[-1] < (len(bits) * UI + DATA_DELAY) * 0.999:
@@ -378,7 +395,7 @@ def measure_dacs(setup, codes):
     mod_codes = sorted(set(DAC_CODES) | {codes["mod"]})
     bias_codes = sorted(set(DAC_CODES) | {codes["bias"]})
     points = [(code, 0) for code in mod_codes] + [(0, code) for code in bias_codes]
-    log, cpu = checked_run(setup.folder / "dac" / "dac.sp", dac_deck(setup, points))
+    log, cpu = checked_run(setup, setup.folder / "dac" / "dac.sp", dac_deck(setup, points))
     found = {}
     for mod, bias, pad_a, pad_b in re.findall(r"(?m)^dac (\d+) (\d+) (\S+) (\S+)\s*$", log):
         found[(int(mod), int(bias))] = (-float(pad_a) * 1e3, -float(pad_b) * 1e3)
@@ -517,7 +534,7 @@ def duty_residues(setup, report=print, workers=None):
     import duty as duty_bench
 
     bench = duty_bench.Bench(setup, list(duty_bench.INPUT_HIGH), folder=setup.folder / "duty")
-    pool = ThreadPoolExecutor(max_workers=workers or duty_bench.WORKERS)
+    pool = ThreadPoolExecutor(max_workers=workers or simulate.workers(duty_bench.WORKERS))
     trained = {}
     try:
         futures = {seed: pool.submit(train_duty_term, bench, seed) for seed in range(1, DUTY_SEEDS + 1)}

@@ -66,8 +66,107 @@ def cell_text(cells=None, folder=None):
     return "".join(path.read_text() + "\n" for path in paths)
 
 
+def logical_lines(text):
+    """SPICE lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instantiated(text):
+    """Names of the subcircuits that X lines of the text call."""
+    names = set()
+    for line in logical_lines(text):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            called = [word for word in words[1:] if "=" not in word]
+            if not called:
+                raise SimulationError(f"an X line calls no subcircuit: {line.strip()[:80]}")
+            names.add(called[-1].lower())
+    return names
+
+
+INCLUDE_LINE = re.compile(r"(?i)^\s*\.inc(?:lude)?\s+(\"[^\"]+\"|'[^']+'|\S+)\s*$")
+
+
+def inlined(text, folder, depth=0):
+    """The text with each .include line replaced by the file's own text."""
+    if depth > 8:
+        raise SimulationError("includes nest deeper than 8")
+    lines = []
+    for line in text.splitlines():
+        found = INCLUDE_LINE.match(line)
+        if not found:
+            lines.append(line)
+            continue
+        name = found.group(1).strip("\"'")
+        path = Path(name) if os.path.isabs(name) else Path(folder) / name
+        try:
+            lines.append(inlined(path.read_text(), path.parent, depth + 1))
+        except OSError as error:
+            raise SimulationError(f"cannot read {path}: {error.strerror}") from None
+    return "\n".join(lines)
+
+
+def used_cells(netlist_text, folder, *users):
+    """The netlist cut to the subcircuits that the users' text calls, with what they call in turn.
+
+    Included files are read in, and comments outside subcircuits dropped. Every other line outside
+    a subcircuit is kept in its place. Two jobs at one corner so get the same text for the same
+    deck, whichever other cells their netlists carry.
+    """
+    blocks = []
+    current = None
+    for line in logical_lines(inlined(netlist_text, folder)):
+        if current is None and (not line.strip() or line.lstrip().startswith("*")):
+            continue
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            if current is not None or len(words) < 2:
+                raise SimulationError(f"a .subckt line out of place: {line.strip()[:80]}")
+            current = (words[1].lower(), [line])
+        elif current is not None:
+            current[1].append(line)
+            if head == ".ends":
+                blocks.append(current)
+                current = None
+        else:
+            blocks.append((None, [line]))
+    if current is not None:
+        raise SimulationError(f"subckt {current[0]} has no .ends")
+    defined = {name: "\n".join(lines) for name, lines in blocks if name}
+    wanted, queue = set(), set().union(*(instantiated(text) for text in users))
+    while queue:
+        name = queue.pop()
+        if name in wanted or name not in defined:
+            continue
+        wanted.add(name)
+        queue |= instantiated(defined[name])
+    return "".join("\n".join(lines) + "\n" for name, lines in blocks if name is None or name in wanted)
+
+
 def own_netlist(path, cells=None, folder=None):
     path.write_text(cell_text(cells, folder))
+
+
+def workers(default):
+    """Threads for a bench's own pool: under signoff the cores it gave the job, else default.
+
+    signoff hands each command bench one of its cores and says so in OMP_NUM_THREADS, so a larger
+    pool beside the other jobs would only oversubscribe the machine.
+    """
+    if "SIGNOFF_DIR" not in os.environ:
+        return default
+    try:
+        given = int(os.environ["OMP_NUM_THREADS"])
+    except (KeyError, ValueError):
+        return default
+    return given if given >= 1 else default
 
 
 def setup(name, corner=None, vanode=None, temp=None, outdir=None, cells=None, cell_folder=None, wire_scale=1):
@@ -135,17 +234,48 @@ PULSE_SETTINGS = (("method=trap rshunt=1e9" + TO_SOURCE_STEPPING, TRAP_STEP), ("
                   ("klu method=trap rshunt=1e9", TRAP_STEP), ("klu method=trap rshunt=1e9 noopiter", TRAP_STEP),
                   ("method=gear rshunt=1e9", GEAR_STEP))
 
-def run_settings(deck, text_for, raw=None, label="run", settings=SOLVER_SETTINGS):
+def run_settings(deck, text_for, raw=None, label="run", settings=SOLVER_SETTINGS, shared=False):
     """Write the deck for each solver setting in turn and run it; the first that finishes counts."""
     for index, options in enumerate(settings):
         deck.write_text(text_for(options))
         try:
-            return run(deck, raw)
+            return shared_run(deck, raw) if shared else run(deck, raw)
         except SimulationError as error:
             # The log's own words would read as an ngspice error in the bench's output.
             print(f"information: the {label} failed under solver setting {index + 1} of {len(settings)}")
             failure = error
     raise failure
+
+
+STORE = Path(os.environ.get("PAVDRIVE_STORE") or ROOT / "build" / "store")
+
+
+def shared_run(deck, raw=None, folder=None):
+    """run(), with the result taken from the store when the same run has finished before.
+
+    The CPU seconds are this process's own, so a stored run counts zero.
+    """
+    from pavdrive import store
+
+    shelf = store.Store(folder or STORE)
+    try:
+        name = store.key(deck.read_text(), deck.parent, ROOT / "tools" / "spiceinit", dict(raw=raw is not None))
+    except store.StoreError as error:
+        raise SimulationError(f"no store key for {deck}: {error}") from None
+    log = deck.with_suffix(".log")
+    with shelf.lock(name):
+        found = shelf.read(name)
+        if found is None:
+            text, cpu = run(deck, raw)
+            shelf.write(name, text, raw.read_bytes() if raw is not None else None, cpu)
+            return text, cpu
+        text, stored, _ = found
+        shutil.copy(ROOT / "tools" / "spiceinit", deck.parent / ".spiceinit")
+        log.write_text(text)
+        if raw is not None:
+            raw.write_bytes(stored)
+        print(f"information: {deck.name} in {deck.parent.name} was taken from the store ({name[:12]})", flush=True)
+        return text, 0.0
 
 
 def run(deck, raw=None, check=True):
