@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pavdrive import mismatch, simulate, spice_session  # noqa: E402
+from pavdrive import mismatch, simulate, spice_session, store  # noqa: E402
 from pavdrive.measure import duty, raw as measure_raw  # noqa: E402
 
 PERIOD = 250e-12
@@ -205,30 +205,66 @@ class Pair:
         self.whole_decisions = {}
         self.residual = None
         self.sessions = {}
+        self.decks = {}
         self.comparator = None
+        self.comparator_deck = None
         self.runs = 0
+
+    def deck_path(self, detector):
+        kind = "detector" if detector else "duty"
+        path = self.folder / kind / "pair.sp"
+        if kind not in self.decks:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(deck(self.bench.header, self.bench.cells, self.seed, self.name, detector=detector,
+                                 wire_scale=self.bench.setup.wire_scale))
+            self.decks[kind] = path
+        return path
 
     def session(self, detector):
         kind = "detector" if detector else "duty"
         if kind not in self.sessions:
-            folder = self.folder / kind
-            folder.mkdir(parents=True, exist_ok=True)
-            path = folder / "pair.sp"
-            path.write_text(deck(self.bench.header, self.bench.cells, self.seed, self.name, detector=detector,
-                                 wire_scale=self.bench.setup.wire_scale))
-            self.sessions[kind] = spice_session.Session(folder, path)
+            path = self.deck_path(detector)
+            self.sessions[kind] = spice_session.Session(path.parent, path)
         return self.sessions[kind]
 
+    def shared(self, deck_path, commands, keyed, raw_path, start):
+        """Reply and CPU seconds of a command group, taken from the store when it ran before.
+
+        keyed is the group with the raw file's run-numbered name left out. A reset parses the deck
+        again and draws the same mismatch, so a group's result does not depend on the groups that
+        the process ran before it. A stored group costs no ngspice process.
+        """
+        try:
+            name = store.key(deck_path.read_text(), deck_path.parent, ROOT / "tools" / "spiceinit",
+                             dict(session=keyed))
+        except store.StoreError as error:
+            raise BenchError(f"no store key for {deck_path}: {error}") from None
+
+        def produce():
+            session = start()
+            before = session.cpu()
+            reply = session.command(commands)
+            raw = raw_path.read_bytes() if raw_path is not None else None
+            return reply, raw, session.cpu() - before
+
+        reply, raw, cpu, reused = store.Store(simulate.STORE).fetch(name, produce)
+        if reused:
+            if raw_path is not None:
+                raw_path.write_bytes(raw)
+            cpu = 0.0
+        return reply, cpu
+
     def simulate(self, label, code, preset, stop, detector=True, clocked=False, swapped=False, step=STEP):
-        session = self.session(detector)
+        path = self.deck_path(detector)
         self.runs += 1
-        raw_path = session.folder / f"{self.runs:02d}_{label}.raw"
+        raw_path = path.parent / f"{self.runs:02d}_{label}.raw"
         parameters = dict(code_levels(code), swapped=int(swapped), clocked=int(clocked),
                           preset_p=float(preset[0]), preset_n=float(preset[1]))
         saves = ["v(ckp)", "v(ckn)", "v(avgp)", "v(avgn)"] + (["v(clk)", "v(out)"] if detector else [])
-        before = session.cpu()
-        session.command(run_commands(parameters, stop, raw_path.name, saves, step))
-        self.bench.costs.add(label.split("_")[-1], session.cpu() - before)
+        _, cpu = self.shared(path, run_commands(parameters, stop, raw_path.name, saves, step),
+                             run_commands(parameters, stop, "run.raw", saves, step), raw_path,
+                             lambda: self.session(detector))
+        self.bench.costs.add(label.split("_")[-1], cpu)
         raw = measure_raw.read(raw_path)
         if raw.time[-1] < stop * 0.999:
             raise BenchError(f"{raw_path}: the run stopped at {raw.time[-1]:.4g} s")
@@ -246,7 +282,7 @@ class Pair:
         ngspice draws the mismatch by instance order, so a small deck of its own would draw other
         offsets. They are read from the whole deck's expanded listing instead.
         """
-        listing = self.session(detector=True).command(["listing e"])
+        listing, _ = self.shared(self.deck_path(True), ["listing e"], ["listing e"], None, lambda: self.session(True))
         text = self.bench.cells.read_text()
         cells = [subckt_text(text, "dutyfilt")]
         for cell, instance in (("dutycmp", "xcomparator"), ("logic_input", "xsync")):
@@ -257,12 +293,18 @@ class Pair:
         path.write_text("\n".join(cells))
         return path
 
-    def comparator_session(self):
-        if self.comparator is None:
+    def comparator_deck_path(self):
+        if self.comparator_deck is None:
             cells = self.drawn_cells()
             deck_path = self.folder / "comparator" / "comparator.sp"
             deck_path.write_text(comparator_deck(self.bench.header, cells, self.seed, self.name,
                                                  self.bench.setup.wire_scale))
+            self.comparator_deck = deck_path
+        return self.comparator_deck
+
+    def comparator_session(self):
+        if self.comparator is None:
+            deck_path = self.comparator_deck_path()
             self.comparator = spice_session.Session(deck_path.parent, deck_path)
         return self.comparator
 
@@ -318,14 +360,16 @@ class Pair:
         key = (code, bool(swapped))
         if key not in self.decisions:
             measured = self.duty(code)
-            session = self.comparator_session()
+            deck_path = self.comparator_deck_path()
             self.runs += 1
-            raw_path = session.folder / f"{self.runs:02d}_code{code:02d}_{'swapped' if swapped else 'straight'}.raw"
+            raw_path = deck_path.parent / f"{self.runs:02d}_code{code:02d}_{'swapped' if swapped else 'straight'}.raw"
             parameters = dict(inp=float(measured["mean_ckp"]), inn=float(measured["mean_ckn"]),
                               swapped=int(bool(swapped)))
-            before = session.cpu()
-            session.command(run_commands(parameters, DECISION_STOP, raw_path.name, ["v(out)"], DECISION_STEP))
-            self.bench.costs.add("comparator", session.cpu() - before)
+            _, cpu = self.shared(deck_path, run_commands(parameters, DECISION_STOP, raw_path.name, ["v(out)"],
+                                                         DECISION_STEP),
+                                 run_commands(parameters, DECISION_STOP, "run.raw", ["v(out)"], DECISION_STEP),
+                                 raw_path, self.comparator_session)
+            self.bench.costs.add("comparator", cpu)
             raw = measure_raw.read(raw_path)
             if raw.time[-1] < DECISION_STOP * 0.999:
                 raise BenchError(f"{raw_path}: the run stopped at {raw.time[-1]:.4g} s")

@@ -262,20 +262,20 @@ def shared_run(deck, raw=None, folder=None):
         name = store.key(deck.read_text(), deck.parent, ROOT / "tools" / "spiceinit", dict(raw=raw is not None))
     except store.StoreError as error:
         raise SimulationError(f"no store key for {deck}: {error}") from None
-    log = deck.with_suffix(".log")
-    with shelf.lock(name):
-        found = shelf.read(name)
-        if found is None:
-            text, cpu = run(deck, raw)
-            shelf.write(name, text, raw.read_bytes() if raw is not None else None, cpu)
-            return text, cpu
-        text, stored, _ = found
-        shutil.copy(ROOT / "tools" / "spiceinit", deck.parent / ".spiceinit")
-        log.write_text(text)
-        if raw is not None:
-            raw.write_bytes(stored)
-        print(f"information: {deck.name} in {deck.parent.name} was taken from the store ({name[:12]})", flush=True)
-        return text, 0.0
+
+    def produce():
+        text, cpu = run(deck, raw)
+        return text, raw.read_bytes() if raw is not None else None, cpu
+
+    text, stored, cpu, reused = shelf.fetch(name, produce)
+    if not reused:
+        return text, cpu
+    shutil.copy(ROOT / "tools" / "spiceinit", deck.parent / ".spiceinit")
+    deck.with_suffix(".log").write_text(text)
+    if raw is not None:
+        raw.write_bytes(stored)
+    print(f"information: {deck.name} in {deck.parent.name} was taken from the store ({name[:12]})", flush=True)
+    return text, 0.0
 
 
 def run(deck, raw=None, check=True):

@@ -15,7 +15,8 @@ import tempfile
 from pathlib import Path
 
 FORMAT = 1
-INCLUDE = re.compile(r"(?im)^(\s*\.(?:include|inc|lib)\s+)(\"[^\"]+\"|'[^']+'|\S+)(.*)$")
+# A .lib line with one word opens a section of a library file and names no file.
+INCLUDE = re.compile(r"(?im)^([ \t]*\.(?:include|inc)[ \t]+|[ \t]*\.lib[ \t]+(?=\S+[ \t]+\S))(\"[^\"]+\"|'[^']+'|\S+)(.*)$")
 OSDI = re.compile(r"(?im)^\s*osdi\s+(\S+)")
 _version = None
 
@@ -127,6 +128,20 @@ class Store:
             os.rename(staging, place)
         finally:
             shutil.rmtree(staging, ignore_errors=True)
+
+    def fetch(self, name, produce):
+        """(log, raw bytes, CPU seconds, reused) of the run, from the store or from produce().
+
+        produce() runs the simulation and returns its log, raw bytes and CPU seconds, or raises,
+        which stores nothing.
+        """
+        with self.lock(name):
+            found = self.read(name)
+            if found is not None:
+                return (*found, True)
+            log, raw, cpu = produce()
+            self.write(name, log, raw, cpu)
+            return log, raw, cpu, False
 
     def lock(self, name):
         self.folder.mkdir(parents=True, exist_ok=True)

@@ -155,3 +155,12 @@ def test_workers_follow_the_cores_signoff_gives(monkeypatch, environment, expect
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
     assert simulate.workers(4) == expected
+
+
+def test_a_library_section_is_no_file(tmp_path):
+    (tmp_path / "models.lib").write_text(".lib tt\n.model n nmos\n.endl tt\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"test deck\n.lib {tmp_path / 'models.lib'} tt\n.end\n")
+    first = key_of(deck)
+    (tmp_path / "models.lib").write_text(".lib tt\n.model n pmos\n.endl tt\n")
+    assert key_of(deck) != first
