@@ -156,6 +156,34 @@ sign-off header and netlist (``--corner`` builds its own), one ngspice at a time
      - least-squares fit over the 64 bits that follow the first 16, phase by phase; the last
        16 bits check the superposition
 
+Shared runs
+~~~~~~~~~~~
+
+The lane and the model bench at one corner make the same block runs, and so do the slow lane and
+its twin with doubled wire loads, whose block runs keep the estimated loads. The model bench's
+duty term trains the same seeds as the duty bench and asks its ngspice sessions for the same
+runs. Each such run is therefore kept in a store under ``build/store``, and a job that meets a run
+that has finished before takes its log and raw file instead of running it again.
+
+A run is looked up by a hash of everything that decides its result: the deck text with each
+included file replaced by the hash of its own contents (the header with its model file, the
+netlist and the lane's files), the ``.spiceinit`` with the OSDI library that it loads, the ngspice
+version, and for a session the command group itself. The netlist that a block run includes is cut
+to the cells that the deck calls, with comments outside them left out, so the lane's netlist (which
+carries the kit flop) and the model bench's give the same text for the same deck. The path of a run
+folder does not enter the key. A patched cell therefore changes the key of exactly the runs that
+use it, and a fault's copy of the project never takes a result of another netlist.
+
+A job takes a lock on the key before it looks, so a second job at the same key waits for the
+first. Only a run that ngspice finished without an error is stored, and an entry whose log or raw
+file no longer matches its record is deleted and run again. A stored run counts zero in the CPU
+seconds that the bench prints, and the bench prints an information line for each one. The run
+can be repeated by deleting ``build/store``.
+
+Under ``signoff run`` each command bench is given one core, which signoff passes on in
+``OMP_NUM_THREADS``. The duty bench and the model bench's duty term run that many seeds at a time
+there, and four elsewhere.
+
 Training and the settling wait
 ------------------------------
 
