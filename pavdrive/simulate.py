@@ -247,7 +247,7 @@ def run_settings(deck, text_for, raw=None, label="run", settings=SOLVER_SETTINGS
     raise failure
 
 
-STORE = Path(os.environ.get("PAVDRIVE_STORE") or ROOT / "build" / "store")
+STORE = ROOT / "build" / "store"
 
 
 def shared_run(deck, raw=None, folder=None):
