@@ -114,13 +114,18 @@ Current DACs
 ------------
 
 The modulation DAC (``idac_mod``) takes the bench's 100 µA reference into a stacked nmos diode,
-mirrors 20 µA into a pmos diode, and switches binary pmos legs (4 µA LSB) into the ``vtail``
-diode. The ``vtail`` diode is two stacked 74-fin lvt devices against the 32 × 96 fins of the
+mirrors 40 µA into a pmos diode, and switches binary pmos legs (8 µA LSB) into the ``vtail``
+diode. The ``vtail`` diode is two stacked 148-fin lvt devices against the 32 × 96 fins of the
 segment tails, which sets the full scale. The legs are forced on by ``idle``. The first design
 had 2 µA legs and a 37-fin diode at the same current density, and its ``vtail`` recovered from a
-pad step too slowly (see Bias steps). The legs now draw 252 µA at code 63, which adds 0.09 mW
-from VDD at typical (under 0.01 pJ/bit). The full scale is unchanged (10.780 against 10.782 mA
-held at code 63 and bias 0 at slow in the bias step bench). In ``benches/blocks/out_tran.sp`` at
+pad step too slowly (see Bias steps). The second had 4 µA legs and a 74-fin diode, and its
+``vtail`` closed on a new modulation code too slowly for a register write in data (see Bias
+steps). The legs now draw 504 µA at code 63, and the pmos diode 40 µA, about 0.37 mW from VDD
+at typical (0.02 pJ/bit), of which the second doubling added half. At slow the bias step bench's
+transfer run reads 840.19 µA from VDD at bias code 0 against 819.32 µA before it. Neither
+doubling moved the full scale. With both pads at 1.0 V (``tools/crossed.py
+benches/blocks/out_fullscale.sp CORNER``, schematic, commit 0a0104f against its parent) it reads
+11.258, 11.333 and 11.863 mA at slow, typical and fast, within 0.2 µA of the 4 µA legs. In ``benches/blocks/out_tran.sp`` at
 slow (``tools/crossed.py benches/blocks/out_tran.sp slow``, commit 9614523 against the cells of
 0f7a438) the eye over the first 100 bits after the release of idle falls from 2.118 to 2.107 mA,
 while over 100 bits from 11 ns, with the deck run to 20 ns for this check, it rises from 2.152 to
@@ -132,7 +137,7 @@ slow corner (VDD 0.665 V, high thresholds), and a higher one at the fast corner,
 of a 20 nm device follows its drain voltage. The largest single step is at the segment tail,
 whose drain is VDD less the switch's gate-source voltage, while the ``vtail`` diode's drain is its
 own gate voltage. Two changes narrow the spread. The 36-fin switches lift the tail node at slow.
-A 16-fin slvt device with its gate on VDD sits between the ``vtail`` node and the diode's drain,
+A 32-fin slvt device with its gate on VDD sits between the ``vtail`` node and the diode's drain,
 as a replica of an on switch, so the diode's drain follows VDD the way the segment tail does. At
 slow it pulls the diode's drain well below the tail's, which over-corrects the last mirror by
 about as much as the first two lose. The correction is steep below this size (with the 37-fin
@@ -563,35 +568,66 @@ marked with the distance left at its end):
 The release of idle and the register write step the modulation code between 63 and 29 with the
 bias code, so ``vtail`` has to move to a new level, not just recover from a kick. The
 modulation current moves from one held run to the other and leaves their range only briefly,
-but it gets there with ``vtail``'s time constant at the lower code. In a 3.5 ns window none of
-the four steps settled at any corner: at its end the laser was still 0.22 to 0.29 mA from the held
-run at the new state at fast, 0.44 to 0.60 mA at typical and 0.68 to 1.06 mA at slow. In the
-16 ns window at slow (``python3 benches/blocks/bias_step.py --corner slow --steps logic``,
-schematic, commit 5f875b5) the laser settles to 1/32 of its 1.6 mA step in 11.7 ns after the
-release to 29/62 and in 13.1 ns on the return to idle. The tail is ``vtail``'s. In a transient
-of the same release with more nodes saved, ``vtail`` lies 46 mV from its held level at code 29
-on average over the second nanosecond after the step, and it closes on that level with a time
-constant of about 2.9 ns through its 4 pF hold capacitor. The laser, the pads and the centre tap
-follow it, while ``vbias``, ``bgate`` and ``iref`` settle within 2 ns and ``vcasc`` stays within
-3 mV. The register write fails the window. Both held runs carry almost the
-same mean laser current (both are at the 5.5 mA target), so the laser's step is only 0.12 mA and
-its band 3.8 µA, and 16 ns after the write the laser is still 7.6 µA from the held run (3.78
-against 3.73 µA after the write back). This stays a listed miss in signoff/pending. A fit to the modulation current over the last 2 ns of each window gives a time
-constant of 1.0 to 1.4 ns at fast, 1.4 to 1.8 ns at typical and 2.0 to 2.5 ns at slow, and
-55 µA after about 5 to 6, 7 to 8 and 9 to 12 ns. The first design took twice as long (3.9 to
-5.2 ns and 16 to 23 ns at slow, where the laser was 0.9 to 1.5 mA off at the end of the window,
-``--steps logic`` with the bench of commit 9614523 on the cells of 0f7a438).
+but it gets there with ``vtail``'s time constant at the lower code, and these steps get a 16 ns
+window. The ``vtail`` diode runs near weak inversion, so its transconductance follows its current
+and hardly its width, and the time constant at code 29 is set by the capacitance on ``vtail``
+over the leg current.
 
-Settling within the window at slow needs a time constant of about 0.75 ns, 3.4 times the present
-transconductance on ``vtail``, whose 5 pF are mostly the 4 pF capacitor that holds it against
-data kicks. A larger DAC alone does not get there. With legs and diode eight times the present
-ones (32 µA LSB, 2 mA in the diode at code 63, 1.2 mW more from VDD at typical), the release at
-slow still left the modulation current 73 µA off at the end of the window, with a time constant
-of 1.35 ns, and on the return to idle the modulation current overshot the idle level by 1.9 mA
-(the bench's runs at slow on a netlist edited for this check only, not kept). We expect the
-1-fin inverters that switch the legs and the 20 µA reference node to be what limits it, but no
-run has isolated that, and no design that meets the window has been tried. The lane is not affected, because at post code 3 the logic loads 63 and 0
-both in idle and in data, so its release steps no code.
+With 4 µA legs and a 74-fin diode (schematic, ``python3 benches/blocks/bias_step.py --corner slow
+--steps logic``, commit 5f875b5) the laser settled to 1/32 of its 1.6 mA step in 11.7 ns after
+the release to 29/62 and in 13.1 ns on the return to idle. Over the second nanosecond after the
+release ``vtail`` lay 46 mV from its held level at code 29, most of the way between its levels at
+codes 63 and 29, and it closed on that level with a time constant of about 2.9 ns. The register
+write missed the window. Both held runs carry almost the same mean laser current (both are at the
+5.5 mA target), so the laser's step is only 0.12 mA and its band 3.8 µA, and 16 ns after the
+write the laser was still 7.6 µA from the held run (3.78 against 3.73 µA after the write back).
+
+The legs, the diode, its switch replica, the pmos reference diode and the inverters that switch
+the legs were then doubled, at the same current density, so the full scale stays and the time
+constant halves. The 4 pF hold capacitor stays, because a smaller one would let the data kicks
+move ``vtail`` further. In the release run at slow ``vtail`` is now 33, 15 and 7.5 mV from its
+held level 1, 2 and 3 ns after the step, a time constant of about 1.4 ns. The bench gives
+(schematic, ``python3 benches/blocks/bias_step.py --corner CORNER --steps logic``, commit
+0a0104f; before the change the write missed at slow). The write back at fast misses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release to 29/62 (ns)
+     - Back to idle (ns)
+     - Write 63/0 to 29/62 (ns)
+     - Write back (ns)
+   * - slow
+     - 6.15
+     - 12.05
+     - 9.90
+     - 8.72
+   * - typical
+     - 4.55
+     - 5.89
+     - 8.86
+     - 7.01
+   * - fast
+     - 3.48
+     - 3.48
+     - 15.90
+     - not reached (0.12 µA off)
+
+The figures are the laser's settling to 1/32 of its step. The modulation current is back within
+55 µA after 0.2 ns or less in every step except the return to idle at slow (9.94 ns). There
+``vtail`` is within 0.6 mV of its held level 6 ns after the step, but the modulation current
+overshoots the idle level by about 0.1 mA and decays with a time constant of about 5 ns, and the
+laser trails the held run by 0.38 mA at 5 ns and 20 µA at 16 ns. We expect the far end's common
+mode through the centre tap, but no run has isolated it.
+
+At fast both held runs of the write carry the same mean laser current to 2 µA, so the band is
+0.053 µA. The modulation current and ``vtail`` are settled 7 ns after the write back (within
+0.05 µA and 0.01 mV), while the laser stays 0.07 to 0.14 µA from the held run to the end of the
+window, without decaying. The write itself gets inside its band only at 15.90 ns. This offset does
+not follow ``vtail``, and we expect the 50 ns divider of ``vcasc``, which the write's pad step
+kicks, but no run has isolated it. The lane is not affected, because at
+post code 3 the logic loads 63 and 0 both in idle and in data, so its release steps no code.
 
 The lane at slow with the new DAC (schematic, ``python3 benches/model.py --corner slow --lane``,
 commit e288bd0, 287 bits compared, no error) gives a junction eye of 2.133 mA and 0.848 UI, 0.736 V
