@@ -626,7 +626,9 @@ At fast both held runs of the write carry the same mean laser current to 2 µA, 
 0.05 µA and 0.01 mV), while the laser stays 0.07 to 0.14 µA from the held run to the end of the
 window, without decaying. The write itself gets inside its band only at 15.90 ns. This offset does
 not follow ``vtail``, and we expect the 50 ns divider of ``vcasc``, which the write's pad step
-kicks, but no run has isolated it. The lane is not affected, because at
+kicks, but no run has isolated it. With 4 µA legs both the write and the write back missed at
+fast, 0.082 and 0.117 µA from the held runs against bands of 0.066 and 0.057 µA (the bench's
+three decks of the write at fast run on the cells of commit 3fb5b5c). The lane is not affected, because at
 post code 3 the logic loads 63 and 0 both in idle and in data, so its release steps no code.
 
 The lane at slow with the new DAC (schematic, ``python3 benches/model.py --corner slow --lane``,
