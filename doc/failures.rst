@@ -224,6 +224,15 @@ Bias step at full modulation slow to settle at fast
    a 4 to 5 ns time constant. The modulation DAC's legs and ``vtail`` diode were doubled at the
    same current density, which halves that time constant, and the step now recovers in 2.0 ns.
 
+Laser slow to settle after a logic code step
+   After a release of idle or a register write, the laser at slow took 11.7 ns to settle to 1/32
+   of its step, and 16 ns after a write from 63/0 to 29/62 it was still 7.6 µA off against a
+   3.8 µA band. ``vtail`` had to travel from its level at code 63 to its level at code 29, and
+   since the diode runs near weak inversion its time constant is the 5 pF on ``vtail`` over the
+   leg current (about 2.7 ns at code 29). Every current in the DAC was doubled again at the same
+   density (8 µA LSB, 148-fin diode), which halves that time constant, and the write now settles
+   in 9.9 ns at slow with full scale unchanged.
+
 Output-stage runs retried under KLU
    The steady operating points at the FF crossing and the data transient at slow, 2.755 V, 85 C
    failed under both KLU settings before the sparse solver passed, which wasted 60 to 250 CPU s

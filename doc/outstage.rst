@@ -378,9 +378,9 @@ outside the range of the held runs at the end of the window, against its 55 µA 
 (``python3 benches/blocks/bias_step.py --corner fast --pairs 0,62``, the bench of commit c4e5cd5
 on the cells of 0f7a438). ``vcasc`` also fell by 10.6 mV over the window, since its divider has a
 50 ns time constant, but the tail node stayed above its held level, so the cascodes were not what
-held the current low. The legs now carry 4 µA and the diode has 74 fins, at the same current
-density, which doubles the diode's transconductance and halves ``vtail``'s time constant. The
-same step now comes back within 55 µA after 2.00 ns.
+held the current low. The legs were doubled to 4 µA with a 74-fin diode at the same current
+density, which halved ``vtail``'s time constant, and the same step then came back within 55 µA
+after 2.00 ns. The legs now carry 8 µA with a 148-fin diode (see Logic code steps).
 
 The current design at the three corners (schematic, ``python3 benches/blocks/bias_step.py
 --corner CORNER``, commit 9614523; a settling time that the 3.5 ns window does not reach is
