@@ -161,14 +161,16 @@ to the largest code for which
 * and the bias code is not negative (11 m ≤ T + 3).
 
 It is raised to the smallest code whose bias code does not pass 63. The bias code is then
-floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a pass of 42 word
+floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a pass of 56 word
 clocks that repeats all the time, and both change at the end of a pass, so modulation and bias
-always move together. A search step takes three clocks (a product, its scaling and a comparison),
-so no multiplier sits in series with another on one clock. A write that changes a request restarts
-the pass, so the codes follow 44 word clocks after the last such write and reach the ports one clock
-later. The comparison of the requests is registered, which puts the restart one clock after the
-write. Status bit 6 is high when the codes read back belong to the
-registers as they stand now. ``pavdrive/codes.py`` holds the same rule for the benches.
+always move together. A search step takes four clocks. The first registers the trial codes, the
+second forms their products, the third scales the swing product and the fourth compares. Every
+multiplier therefore starts from registers and has a whole word clock to itself, with no step
+decode, other multiplier or comparator in series on that clock. A write that changes a request
+restarts the pass, so the codes follow 58 word clocks after the last such write and reach the ports
+one clock later. The comparison of the requests is registered, which puts the restart one clock
+after the write. Status bit 6 is high when the codes read back belong to the registers as they
+stand now. ``pavdrive/codes.py`` holds the same rule for the benches.
 
 We put the floor 0.15 mA above the 3.5 mA limit because the modulation and bias DACs run low at
 slow. With the first rule (floor 3.5 mA, post code 0 giving mod 61 and bias 4) the outstage bench
@@ -295,8 +297,8 @@ duty, ends one search at 63 and the other at 57. Rounded, their mean of code 60 
 
 A register write that changes the codes during the training or the tap load restarts the code
 block's pass, and the code block tells the sequencer, which restarts the tap load's time-out. The
-tap load then waits at most 45 word clocks after the last write. A block that only finished its
-pass in progress could take up to 84 word clocks after a write late in the training, against a
+tap load then waits at most 59 word clocks after the last write. A block that only finished its
+pass in progress could take up to 112 word clocks after a write late in the training, against a
 ``taps_limit`` of 64.
 
 Bring-up timing
@@ -307,7 +309,7 @@ At the defaults the ramp takes ``ramp_step`` times the bias code (none at the la
 12 × (``settle_wait`` + 6) + 1 = 841 word clocks, and the tap load about 10 word clocks. In the logic
 bench's normal case, whose testbench writes the settling wait and ``enable`` a few word clocks after
 the reset, ``ready`` rises 860 word clocks after the release of the reset. A write that changes the
-codes adds up to 45 word clocks to the tap load. The settling wait of 64 word clocks covers the
+codes adds up to 59 word clocks to the tap load. The settling wait of 64 word clocks covers the
 filter's settling to 1/32 at slow (54.8 ns). The longest wait, 255 word clocks, would take 3,133
 word clocks and end in the flags at the default ``train_limit`` of 2,000.
 
@@ -384,14 +386,14 @@ at commit 1c41813 (model).
    * - idle at the largest bias code
      - target 567, mod request 0, post 0: ready with mod 17 and bias 63, which step from 63 and 0
        on the release
-     - as expected, 1,158 idle word clocks with bias 0
+     - as expected, 1,170 idle word clocks with bias 0
    * - write in the training
      - mod 40 written 835 word clocks into the training (6 before its end): ready with mod 40,
        bias 42, post 3
-     - as expected, released 31 word clocks later than the normal case
+     - as expected, released 45 word clocks later than the normal case
    * - write in the tap load
      - post 0 written 2 word clocks into the tap load: ready with mod 56, bias 13, post 0
-     - as expected, released 39 word clocks later than the normal case
+     - as expected, released 53 word clocks later than the normal case
    * - modulation clamp
      - mod 63 and 100 at post 0 read back the clamped 56, bias 13
      - as expected
@@ -427,7 +429,7 @@ post code and a spread of targets and requests, the PRBS7 words against ``pavdri
 the detector model's step response, ripple and swap against their equations, known codes of the
 bring-up from a decision table, a search at either rail flagging its own pair (and codes 1 and 62
 flagging none), the codes in idle at the largest bias code through a bring-up, a fault and a
-return to idle, the code block's restart (a write reaches the ports exactly 45 word clocks later,
+return to idle, the code block's restart (a write reaches the ports exactly 59 word clocks later,
 and the codes of a request overwritten within a pass never appear), writes late in the training and
 the tap load, and that ``verilator --lint-only -Wall`` is clean and Yosys (``read_slang``,
 ``synth -top pavdrive_logic``) infers no latch.

@@ -2,8 +2,8 @@
 // The modulation code is clamped so that the settled laser swing stays within 4.0 mA at the
 // worst split and the laser's low level above its floor, and the bias code follows from the
 // mean-current target and the clamped modulation. Binary searches find the limits and the bias
-// code in a pass of 42 clocks that repeats all the time, and both codes change together at its end.
-// A request that changes during a pass restarts the pass, so the codes follow 44 clocks after the
+// code in a pass of 56 clocks that repeats all the time, and both codes change together at its end.
+// A request that changes during a pass restarts the pass, so the codes follow 58 clocks after the
 // last write.
 module drive_codes (
   input  logic       clk,
@@ -41,6 +41,7 @@ module drive_codes (
   logic [3:0]  pass_post_request;
   logic [9:0]  pass_target;
   logic [3:0]  pass_post;
+  logic [4:0]  pass_weight;
   logic [3:0]  step;
   logic [1:0]  phase;
   logic [5:0]  bit_mask;
@@ -60,25 +61,29 @@ module drive_codes (
   logic [9:0]  bias_units;
   logic [9:0]  bias_room;
   logic [9:0]  target_clamped;
-  logic [4:0]  post_weight;
+  logic [3:0]  post_clamped;
   logic        request_changed;
+  logic        pass_end;
+  logic        load_pass;
 
   assign target_clamped = (target_request < TargetMin) ? TargetMin :
                           (target_request > TargetMax) ? TargetMax : target_request;
 
-  assign post_weight = 5'd16 - {1'b0, pass_post};
+  assign post_clamped = (post_request > PostMax) ? PostMax : post_request;
 
   assign request_changed = {target_request, mod_request, post_request}
                            != {pass_target_request, pass_mod_request, pass_post_request};
 
   // steps 0 to 5 search the modulation limits, 6 clamps, 7 to 12 search the bias code
-  assign bit_mask    = (step < 4'd6) ? 6'b100000 >> step : 6'b100000 >> (step - 4'd7);
-  assign mod_trial   = highest | bit_mask;
-  assign below_trial = below_lowest | bit_mask;
-  assign bias_trial  = bias_found | bit_mask;
+  assign bit_mask = (step < 4'd6) ? 6'b100000 >> step : 6'b100000 >> (step - 4'd7);
 
-  // Each step takes three clocks, a product, a scaled product and a comparison, so that no
-  // multiplier sits in series with another or with a comparator.
+  // next pass's requests, at the end of a pass or on a restart
+  assign pass_end  = phase == 2'd3 && step == LastStep;
+  assign load_pass = pass_end || restart;
+
+  // Each step takes four clocks: the trial codes, their products, the scaled product and a
+  // comparison. Every multiplier then has a whole clock from registers, and none sits in series
+  // with the step decode, another multiplier or a comparator.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step                <= '0;
@@ -92,11 +97,15 @@ module drive_codes (
       pass_post_request   <= ResetPost;
       pass_target         <= ResetTarget;
       pass_post           <= ResetPost;
+      pass_weight         <= 5'd16 - {1'b0, ResetPost};
       highest             <= '0;
       below_lowest        <= '0;
       lowest              <= '0;
       mod_found           <= '0;
       bias_found          <= '0;
+      mod_trial           <= '0;
+      below_trial         <= '0;
+      bias_trial          <= '0;
       product             <= '0;
       half_swing          <= '0;
       low_room            <= '0;
@@ -113,19 +122,25 @@ module drive_codes (
       // own flag because the new requests are in the pass registers only after it.
       restart <= request_changed && !restart;
 
-      phase <= (phase == 2'd2) ? 2'd0 : phase + 2'd1;
-      if (phase == 2'd2) step <= (step == LastStep) ? 4'd0 : step + 4'd1;
+      phase <= phase + 2'd1;
+      if (phase == 2'd3) step <= (step == LastStep) ? 4'd0 : step + 4'd1;
 
       case (phase)
         2'd0: begin
-          product     <= {5'd0, mod_trial} * {6'd0, post_weight};
+          mod_trial   <= highest | bit_mask;
+          below_trial <= below_lowest | bit_mask;
+          bias_trial  <= bias_found | bit_mask;
+        end
+
+        2'd1: begin
+          product     <= {5'd0, mod_trial} * {6'd0, pass_weight};
           mod_units   <= {4'd0, mod_trial} * 10'd11;
           below_units <= {4'd0, below_trial} * 10'd11;
           bias_units  <= {4'd0, bias_trial} * 10'd6;
           low_room    <= {10'd0, pass_target - LowFloor} * 20'd1600;
         end
 
-        2'd1: begin
+        2'd2: begin
           half_swing <= {9'd0, product} * 20'd407;
           bias_room  <= pass_target + 10'd3 - {4'd0, mod_found} * 10'd11;
           if (step == 4'd6) lowest <= (below_units < pass_target - BiasTop) ? below_lowest + 6'd1 : below_lowest;
@@ -147,8 +162,8 @@ module drive_codes (
           // bias code
           if (step > 4'd6 && step < LastStep && bias_units <= bias_room) bias_found <= bias_trial;
 
-          // outputs, and the requests for the next pass
-          if (step == LastStep) begin
+          // outputs
+          if (pass_end) begin
             target              <= pass_target;
             post                <= pass_post;
             mod                 <= mod_found;
@@ -156,27 +171,24 @@ module drive_codes (
             used_target_request <= pass_target_request;
             used_mod_request    <= pass_mod_request;
             used_post_request   <= pass_post_request;
-            pass_target_request <= target_request;
-            pass_mod_request    <= mod_request;
-            pass_post_request   <= post_request;
-            pass_target         <= target_clamped;
-            pass_post           <= (post_request > PostMax) ? PostMax : post_request;
-            highest             <= '0;
-            below_lowest        <= '0;
-            bias_found          <= '0;
           end
         end
       endcase
 
-      // new requests in mid-pass
+      // A restart overrides the step that the case above took, so new requests in mid-pass
+      // start a whole pass.
       if (restart) begin
-        step                <= '0;
-        phase               <= '0;
+        step  <= '0;
+        phase <= '0;
+      end
+
+      if (load_pass) begin
         pass_target_request <= target_request;
         pass_mod_request    <= mod_request;
         pass_post_request   <= post_request;
         pass_target         <= target_clamped;
-        pass_post           <= (post_request > PostMax) ? PostMax : post_request;
+        pass_post           <= post_clamped;
+        pass_weight         <= 5'd16 - {1'b0, post_clamped};
         highest             <= '0;
         below_lowest        <= '0;
         bias_found          <= '0;

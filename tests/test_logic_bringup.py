@@ -48,13 +48,14 @@ def test_bias_stays_zero_through_a_fault_and_returns_to_zero_with_enable_low(tmp
         [(1, 63, 0), (0, 17, 63), (1, 63, 0)]
 
 
-def test_a_write_reaches_the_ports_45_clocks_later_and_restarts_the_pass(tmp_path):
+def test_a_write_reaches_the_ports_59_clocks_later_and_restarts_the_pass(tmp_path):
     # post 0 then post 1 two clocks and 30 word clocks later: the codes of post 0 never appear,
-    # and those of post 1 come 45 word clocks after its write
-    commands = [("w", 0, 5), ("wait", 60), ("w", 4, 0), ("wait", 30), ("w", 4, 1), ("watch", 60)]
+    # and those of post 1 come 59 word clocks after its write (a pass of 56, the registered
+    # compare, the restart and the port)
+    commands = [("w", 0, 5), ("wait", 60), ("w", 4, 0), ("wait", 30), ("w", 4, 1), ("watch", 80)]
     readings = logicsim.run_registers(tmp_path, commands)
     steps = [(index, (reading["mod"], reading["bias"], reading["tap"])) for index, reading in changes(readings)]
-    assert steps == [(0, drive_codes(693, 63, 3)[1:]), (45, drive_codes(693, 63, 1)[1:])]
+    assert steps == [(0, drive_codes(693, 63, 3)[1:]), (59, drive_codes(693, 63, 1)[1:])]
 
 
 @pytest.mark.parametrize("state, delay, write, codes", [
