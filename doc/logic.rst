@@ -64,9 +64,15 @@ Ports
      - out
      - bring-up finished, or stopped by a time-out flag
 
-The 16:8 stage takes the word while ``clk_word`` is high, half a word after the word register
-changed, and sends the high byte one ``clk_ser`` cycle later. Its select is a copy of the divider
-flop, so no clock net drives data.
+The 16:8 stage takes the word on the ``clk_ser`` edge that launches the next word, a whole word
+after the word register changed, and sends the high byte one ``clk_ser`` cycle later. The low byte
+of a word leaves on the second ``clk_ser`` edge after the word clock's rising edge that launched it,
+and the high byte on the third. The stage's select (``word_high``) is a copy of the divider flop, so
+no clock net drives data. The word register's clock comes through the divider flop and the word
+clock's tree. In the trial of the stock flow in the design review (finding 29) that clock arrived
+455 ps late at slow against 60 ps for ``clk_ser``, so a capture one ``clk_ser`` period after the
+launch failed setup by 55 ps. The edge we use keeps a word period less that skew for setup and the
+skew itself for hold (see Timing constraints below).
 
 Registers
 ---------
