@@ -24,6 +24,7 @@ module pavdrive_logic (
   output logic        fault_timeout
 );
   logic        rst_ser_n;
+  logic        rst_word_n;
   logic        word_high;
   logic        enable;
   logic        prbs_on;
@@ -55,12 +56,16 @@ module pavdrive_logic (
   logic [15:0] prbs_word;
   logic [15:0] word;
 
-  // clocks and reset
+  // Clocks and resets. Each domain releases its own reset on its own clock, so recovery and
+  // removal of its flops are timed within that clock. rst_ser_n also stops the word clock, which
+  // restarts one clk_ser period after the release, so the word-clock synchroniser always leaves
+  // reset with its clock stopped and its own reset pins need no timing against clk_ser.
   reset_sync reset (.clk(clk_ser), .rst_n, .rst_sync_n(rst_ser_n));
+  reset_sync word_reset (.clk(clk_word), .rst_n(rst_ser_n), .rst_sync_n(rst_word_n));
   word_clock divider (.clk_ser, .rst_n(rst_ser_n), .clk_word, .word_high);
 
   registers regs (
-    .clk(clk_word), .rst_n(rst_ser_n),
+    .clk(clk_word), .rst_n(rst_word_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .enable, .prbs_on, .dcc_override, .target_request, .mod_request, .post_request,
     .dcc_i_written, .dcc_q_written, .settle_wait, .ramp_interval, .ramp_limit, .train_limit,
@@ -70,17 +75,17 @@ module pavdrive_logic (
   );
 
   drive_codes codes (
-    .clk(clk_word), .rst_n(rst_ser_n),
+    .clk(clk_word), .rst_n(rst_word_n),
     .target_request, .mod_request, .post_request,
     .target, .post, .mod, .bias, .current(codes_current), .restart(codes_restart)
   );
 
   sync2 #(.WIDTH(2)) detector_sync (
-    .clk(clk_word), .rst_n(rst_ser_n), .in({det_q, det_i}), .out(decisions)
+    .clk(clk_word), .rst_n(rst_word_n), .in({det_q, det_i}), .out(decisions)
   );
 
   bringup sequencer (
-    .clk(clk_word), .rst_n(rst_ser_n),
+    .clk(clk_word), .rst_n(rst_word_n),
     .enable, .dcc_override, .dcc_i_written, .dcc_q_written, .settle_wait, .ramp_interval,
     .ramp_limit, .train_limit, .taps_limit, .mod, .bias, .post, .codes_current, .codes_restart,
     .decision_i(decisions[0]), .decision_q(decisions[1]),
@@ -90,10 +95,10 @@ module pavdrive_logic (
   );
 
   // data word
-  prbs7 generator (.clk(clk_word), .rst_n(rst_ser_n), .word(prbs_word));
+  prbs7 generator (.clk(clk_word), .rst_n(rst_word_n), .word(prbs_word));
 
-  always_ff @(posedge clk_word or negedge rst_ser_n)
-    if (!rst_ser_n) word <= '0;
+  always_ff @(posedge clk_word or negedge rst_word_n)
+    if (!rst_word_n) word <= '0;
     else            word <= prbs_on ? prbs_word : tx_word;
 
   serializer stage (.clk_ser, .rst_n(rst_ser_n), .word_high, .word, .ser_data);

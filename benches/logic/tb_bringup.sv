@@ -102,7 +102,9 @@ module tb_bringup;
   logic [5:0] mod_before = '0;
   logic [5:0] bias_before = '0;
 
-  always @(negedge clk_word) begin
+  // Sampled 10 ps after the falling edge, because the word clock's first falling edge is its step
+  // from x to 0 in reset, a few delta cycles before the word-clock reset reaches the ports.
+  always @(negedge clk_word) #0.01 begin
     if (tx_idle !== 1'b0) begin
       idle_clocks++;
       if (bias_code !== 6'd0) idle_bias_clocks++;
