@@ -397,7 +397,7 @@ expected searches itself, from the same duty table and offsets with the filters 
 case passes when the logic's searches match them and the pair is flagged exactly where a search
 ends at a rail. Every one of these cases is flagged, because in each a 20 mV offset (or 11.5 mV at
 39.2/60.8) pushes one search past code 63. The results below are from ``python3 benches/logic.py``
-at commit 1c41813 (model).
+at commit b32a3cc (model).
 
 .. list-table::
    :header-rows: 1
@@ -486,4 +486,8 @@ flagging none), the codes in idle at the largest bias code through a bring-up, a
 return to idle, the code block's restart (a write reaches the ports exactly 59 word clocks later,
 and the codes of a request overwritten within a pass never appear), writes late in the training and
 the tap load, and that ``verilator --lint-only -Wall`` is clean and Yosys (``read_slang``,
-``synth -top pavdrive_logic``) infers no latch.
+``synth -top pavdrive_logic``) infers no latch. The 16:8 stage's capture edge is tested with the
+word register behind a word clock tree of 0.05, 0.45 and 0.8 ns. In each the low byte of a word
+leaves on the second ``clk_ser`` edge after the word clock edge that launched it and the high byte
+on the third, and a tree of 1.1 ns, longer than a word, moves both by a word. A stage that
+captured one ``clk_ser`` period after the launch would fail the first of these tests.

@@ -134,4 +134,7 @@ def test_the_stage_takes_the_word_at_the_next_word_clock_edge(tmp_path):
 def test_a_tree_longer_than_a_word_misses_the_capture(tmp_path):
     # at 1.1 ns each word is taken one word later than its launch edge promises
     seen = stage_latency(tmp_path, 1.1)
-    assert seen and all(edges == {4} for (_, byte), edges in seen.items() if byte == "low")
+    words = sorted({number for number, _ in seen})
+    assert len(words) >= 30
+    for number in words[1:-1]:
+        assert seen[(number, "low")] == {4} and seen[(number, "high")] == {5}, number
