@@ -60,6 +60,10 @@ module drive_codes (
   logic [9:0]  below_units;
   logic [9:0]  bias_units;
   logic [9:0]  bias_room;
+  logic [9:0]  target_room;
+  logic [9:0]  target_margin;
+  logic [9:0]  bias_floor;
+  logic [9:0]  mod_found_units;
   logic [9:0]  target_clamped;
   logic [3:0]  post_clamped;
   logic        request_changed;
@@ -83,7 +87,9 @@ module drive_codes (
 
   // Each step takes four clocks: the trial codes, their products, the scaled product and a
   // comparison. Every multiplier then has a whole clock from registers, and none sits in series
-  // with the step decode, another multiplier or a comparator.
+  // with the step decode, another multiplier or a comparator. The first clock also takes the
+  // target's offsets and mod_found times 11, so no adder on pass_target or mod_found sits in
+  // series with another.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step                <= '0;
@@ -113,6 +119,10 @@ module drive_codes (
       below_units         <= '0;
       bias_units          <= '0;
       bias_room           <= '0;
+      target_room         <= '0;
+      target_margin       <= '0;
+      bias_floor          <= '0;
+      mod_found_units     <= '0;
       target              <= ResetTarget;
       post                <= ResetPost;
       mod                 <= ResetMod;
@@ -127,9 +137,13 @@ module drive_codes (
 
       case (phase)
         2'd0: begin
-          mod_trial   <= highest | bit_mask;
-          below_trial <= below_lowest | bit_mask;
-          bias_trial  <= bias_found | bit_mask;
+          mod_trial       <= highest | bit_mask;
+          below_trial     <= below_lowest | bit_mask;
+          bias_trial      <= bias_found | bit_mask;
+          target_room     <= pass_target + 10'd3;
+          target_margin   <= pass_target - LowFloor;
+          bias_floor      <= pass_target - BiasTop;
+          mod_found_units <= {4'd0, mod_found} * 10'd11;
         end
 
         2'd1: begin
@@ -137,21 +151,21 @@ module drive_codes (
           mod_units   <= {4'd0, mod_trial} * 10'd11;
           below_units <= {4'd0, below_trial} * 10'd11;
           bias_units  <= {4'd0, bias_trial} * 10'd6;
-          low_room    <= {10'd0, pass_target - LowFloor} * 20'd1600;
+          low_room    <= {10'd0, target_margin} * 20'd1600;
         end
 
         2'd2: begin
           half_swing <= {9'd0, product} * 20'd407;
-          bias_room  <= pass_target + 10'd3 - {4'd0, mod_found} * 10'd11;
-          if (step == 4'd6) lowest <= (below_units < pass_target - BiasTop) ? below_lowest + 6'd1 : below_lowest;
+          bias_room  <= target_room - mod_found_units;
+          if (step == 4'd6) lowest <= (below_units < bias_floor) ? below_lowest + 6'd1 : below_lowest;
         end
 
         default: begin
           // modulation limits
           if (step < 4'd6) begin
-            if (product <= SwingProduct && half_swing <= low_room && mod_units <= pass_target + 10'd3)
+            if (product <= SwingProduct && half_swing <= low_room && mod_units <= target_room)
               highest <= mod_trial;
-            if (below_units < pass_target - BiasTop) below_lowest <= below_trial;
+            if (below_units < bias_floor) below_lowest <= below_trial;
           end
 
           // clamp
