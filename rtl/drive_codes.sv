@@ -81,8 +81,8 @@ module drive_codes (
   // steps 0 to 5 search the modulation limits, 6 clamps, 7 to 12 search the bias code
   assign bit_mask = (step < 4'd6) ? 6'b100000 >> step : 6'b100000 >> (step - 4'd7);
 
-  // next pass's requests, at the end of a pass or on a restart
-  assign pass_end  = phase == 2'd3 && step == LastStep;
+  // Next pass's requests, at the end of a pass or on a restart. pass_end is registered a clock
+  // ahead, so the load enable of some forty flops carries no step decode.
   assign load_pass = pass_end || restart;
 
   // Each step takes four clocks: the trial codes, their products, the scaled product and a
@@ -95,6 +95,7 @@ module drive_codes (
       step                <= '0;
       phase               <= '0;
       restart             <= 1'b0;
+      pass_end            <= 1'b0;
       used_target_request <= ResetTarget;
       used_mod_request    <= ResetMod;
       used_post_request   <= ResetPost;
@@ -132,6 +133,8 @@ module drive_codes (
       // own flag because the new requests are in the pass registers only after it.
       restart <= request_changed && !restart;
 
+      pass_end <= !restart && phase == 2'd2 && step == LastStep;
+
       phase <= phase + 2'd1;
       if (phase == 2'd3) step <= (step == LastStep) ? 4'd0 : step + 4'd1;
 
@@ -155,7 +158,9 @@ module drive_codes (
         end
 
         2'd2: begin
-          half_swing <= {9'd0, product} * 20'd407;
+          // Ten bits of the product are enough, because a product above 990 fails the swing
+          // limit whatever the low level; the narrower multiplier keeps its margin at slow.
+          half_swing <= {10'd0, product[9:0]} * 20'd407;
           bias_room  <= target_room - mod_found_units;
           if (step == 4'd6) lowest <= (below_units < bias_floor) ? below_lowest + 6'd1 : below_lowest;
         end
