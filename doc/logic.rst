@@ -397,7 +397,7 @@ expected searches itself, from the same duty table and offsets with the filters 
 case passes when the logic's searches match them and the pair is flagged exactly where a search
 ends at a rail. Every one of these cases is flagged, because in each a 20 mV offset (or 11.5 mV at
 39.2/60.8) pushes one search past code 63. The results below are from ``python3 benches/logic.py``
-at commit b32a3cc (model).
+at commit 84e24ba (model).
 
 .. list-table::
    :header-rows: 1
