@@ -350,7 +350,7 @@ logic needs exactly the exceptions below, and each of them is held by the RTL.
      - ``rst_ser_n`` stops the word clock, which restarts one ``clk_ser`` period after the release
    * - the ``rst_n`` port
      - false path
-     - asynchronous input, released through a synchroniser on each clock
+     - asynchronous input, released through the ``clk_ser`` synchroniser
    * - the ``det_i`` and ``det_q`` ports
      - false path
      - asynchronous inputs, each synchronised by two flops and read two word clocks after
