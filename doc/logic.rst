@@ -8,10 +8,15 @@ clock it holds the registers, the PRBS7 generator, the rule that turns the mean-
 the modulation request into DAC codes, and the bring-up sequencer. A 16:8 stage on ``clk_ser``
 sends each word to the 8:4 retimer as two bytes, low byte first.
 
-Reset is asserted asynchronously and released on a ``clk_ser`` edge through two flops. The word
-clock is held low in reset, so its first rising edge comes one ``clk_ser`` period after the release
-and every word-clock flop sees its reset go away before its first edge. Every output has a reset
-value, and the predrivers stay idle (``tx_idle`` high) until the sequencer has finished.
+Reset is asserted asynchronously everywhere at once, and each clock releases its own flops through
+a two-flop synchroniser. The ``clk_ser`` synchroniser releases ``rst_ser_n`` for the divider and the
+16:8 stage on the second ``clk_ser`` edge after ``rst_n`` rises. The word clock is held low while
+``rst_ser_n`` is low, so its first rising edge comes one ``clk_ser`` period after that release. The
+word-clock synchroniser is reset by ``rst_ser_n`` and releases every other flop on the second rising
+edge of ``clk_word``. Recovery and removal are then timed within one clock for every flop except the
+word-clock synchroniser's own two, which always leave reset while their clock is stopped. Every
+output has a reset value, and the predrivers stay idle (``tx_idle`` high) until the sequencer has
+finished.
 
 Ports
 -----
@@ -28,7 +33,8 @@ Ports
      - 2 GHz clock
    * - ``rst_n``
      - in
-     - reset, low active
+     - reset, low active and asynchronous; released in each clock domain through its own
+       synchroniser
    * - ``clk_word``
      - out
      - 1 GHz word clock; ``tx_word`` and the register port are captured on its rising edge
@@ -64,9 +70,15 @@ Ports
      - out
      - bring-up finished, or stopped by a time-out flag
 
-The 16:8 stage takes the word while ``clk_word`` is high, half a word after the word register
-changed, and sends the high byte one ``clk_ser`` cycle later. Its select is a copy of the divider
-flop, so no clock net drives data.
+The 16:8 stage takes the word on the ``clk_ser`` edge that launches the next word, a whole word
+after the word register changed, and sends the high byte one ``clk_ser`` cycle later. The low byte
+of a word leaves on the second ``clk_ser`` edge after the word clock's rising edge that launched it,
+and the high byte on the third. The stage's select (``word_high``) is a copy of the divider flop, so
+no clock net drives data. The word register's clock comes through the divider flop and the word
+clock's tree. In the trial of the stock flow in the design review (finding 29) that clock arrived
+455 ps late at slow against 60 ps for ``clk_ser``, so a capture one ``clk_ser`` period after the
+launch failed setup by 55 ps. The edge we use keeps a word period less that skew for setup and the
+skew itself for hold (see Timing constraints below).
 
 Registers
 ---------
@@ -161,14 +173,16 @@ to the largest code for which
 * and the bias code is not negative (11 m ≤ T + 3).
 
 It is raised to the smallest code whose bias code does not pass 63. The bias code is then
-floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a pass of 42 word
+floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a pass of 56 word
 clocks that repeats all the time, and both change at the end of a pass, so modulation and bias
-always move together. A search step takes three clocks (a product, its scaling and a comparison),
-so no multiplier sits in series with another on one clock. A write that changes a request restarts
-the pass, so the codes follow 44 word clocks after the last such write and reach the ports one clock
-later. The comparison of the requests is registered, which puts the restart one clock after the
-write. Status bit 6 is high when the codes read back belong to the
-registers as they stand now. ``pavdrive/codes.py`` holds the same rule for the benches.
+always move together. A search step takes four clocks. The first registers the trial codes, the
+second forms their products, the third scales the swing product and the fourth compares. Every
+multiplier therefore starts from registers and has a whole word clock to itself, with no step
+decode, other multiplier or comparator in series on that clock. A write that changes a request
+restarts the pass, so the codes follow 58 word clocks after the last such write and reach the ports
+one clock later. The comparison of the requests is registered, which puts the restart one clock
+after the write. Status bit 6 is high when the codes read back belong to the registers as they
+stand now. ``pavdrive/codes.py`` holds the same rule for the benches.
 
 We put the floor 0.15 mA above the 3.5 mA limit because the modulation and bias DACs run low at
 slow. With the first rule (floor 3.5 mA, post code 0 giving mod 61 and bias 4) the outstage bench
@@ -295,8 +309,8 @@ duty, ends one search at 63 and the other at 57. Rounded, their mean of code 60 
 
 A register write that changes the codes during the training or the tap load restarts the code
 block's pass, and the code block tells the sequencer, which restarts the tap load's time-out. The
-tap load then waits at most 45 word clocks after the last write. A block that only finished its
-pass in progress could take up to 84 word clocks after a write late in the training, against a
+tap load then waits at most 59 word clocks after the last write. A block that only finished its
+pass in progress could take up to 112 word clocks after a write late in the training, against a
 ``taps_limit`` of 64.
 
 Bring-up timing
@@ -307,9 +321,51 @@ At the defaults the ramp takes ``ramp_step`` times the bias code (none at the la
 12 × (``settle_wait`` + 6) + 1 = 841 word clocks, and the tap load about 10 word clocks. In the logic
 bench's normal case, whose testbench writes the settling wait and ``enable`` a few word clocks after
 the reset, ``ready`` rises 860 word clocks after the release of the reset. A write that changes the
-codes adds up to 45 word clocks to the tap load. The settling wait of 64 word clocks covers the
+codes adds up to 59 word clocks to the tap load. The settling wait of 64 word clocks covers the
 filter's settling to 1/32 at slow (54.8 ns). The longest wait, 255 word clocks, would take 3,133
 word clocks and end in the flags at the default ``train_limit`` of 2,000.
+
+Timing constraints
+------------------
+
+``clk_ser`` is defined on its port at 2 GHz and the word clock as a clock generated by the divider
+flop, divided by two, which reaches the ``clk_word`` port and every word-clock flop. Every path
+within one clock is a single-cycle path with no exception, the code block's products included. The
+logic needs exactly the exceptions below, and each of them is held by the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 48
+
+   * - Paths
+     - Constraint
+     - Why it holds
+   * - word clock to ``clk_ser`` (the word register to the 16:8 stage, the only such paths)
+     - multicycle, setup 2 and hold 1, counted in ``clk_ser`` cycles at the capture
+     - the stage loads the word only on the ``clk_ser`` edge that launches the next word
+       (``word_high`` low)
+   * - ``clk_ser`` to the word clock (``rst_ser_n`` to the reset pins of the word-clock
+       synchroniser, the only such paths)
+     - false path
+     - ``rst_ser_n`` stops the word clock, which restarts one ``clk_ser`` period after the release
+   * - the ``rst_n`` port
+     - false path
+     - asynchronous input, released through the ``clk_ser`` synchroniser
+   * - the ``det_i`` and ``det_q`` ports
+     - false path
+     - asynchronous inputs, each synchronised by two flops and read two word clocks after
+       ``det_clk`` falls
+
+In SDC these are::
+
+   set_multicycle_path -setup 2 -end -from [get_clocks clk_word] -to [get_clocks clk_ser]
+   set_multicycle_path -hold 1 -end -from [get_clocks clk_word] -to [get_clocks clk_ser]
+   set_false_path -from [get_clocks clk_ser] -to [get_clocks clk_word]
+   set_false_path -from [get_ports {rst_n det_i det_q}]
+
+The word clock's generated clock is named ``clk_word`` here. The multicycle pair moves the setup
+check to the second ``clk_ser`` edge after the launch and leaves the hold check on the launching edge,
+so the word register has a word period less the word clock's skew for setup, and that skew for hold.
 
 Models
 ------
@@ -341,7 +397,7 @@ expected searches itself, from the same duty table and offsets with the filters 
 case passes when the logic's searches match them and the pair is flagged exactly where a search
 ends at a rail. Every one of these cases is flagged, because in each a 20 mV offset (or 11.5 mV at
 39.2/60.8) pushes one search past code 63. The results below are from ``python3 benches/logic.py``
-at commit 1c41813 (model).
+at commit 84e24ba (model).
 
 .. list-table::
    :header-rows: 1
@@ -384,14 +440,14 @@ at commit 1c41813 (model).
    * - idle at the largest bias code
      - target 567, mod request 0, post 0: ready with mod 17 and bias 63, which step from 63 and 0
        on the release
-     - as expected, 1,158 idle word clocks with bias 0
+     - as expected, 1,170 idle word clocks with bias 0
    * - write in the training
      - mod 40 written 835 word clocks into the training (6 before its end): ready with mod 40,
        bias 42, post 3
-     - as expected, released 31 word clocks later than the normal case
+     - as expected, released 45 word clocks later than the normal case
    * - write in the tap load
      - post 0 written 2 word clocks into the tap load: ready with mod 56, bias 13, post 0
-     - as expected, released 39 word clocks later than the normal case
+     - as expected, released 53 word clocks later than the normal case
    * - modulation clamp
      - mod 63 and 100 at post 0 read back the clamped 56, bias 13
      - as expected
@@ -427,7 +483,11 @@ post code and a spread of targets and requests, the PRBS7 words against ``pavdri
 the detector model's step response, ripple and swap against their equations, known codes of the
 bring-up from a decision table, a search at either rail flagging its own pair (and codes 1 and 62
 flagging none), the codes in idle at the largest bias code through a bring-up, a fault and a
-return to idle, the code block's restart (a write reaches the ports exactly 45 word clocks later,
+return to idle, the code block's restart (a write reaches the ports exactly 59 word clocks later,
 and the codes of a request overwritten within a pass never appear), writes late in the training and
 the tap load, and that ``verilator --lint-only -Wall`` is clean and Yosys (``read_slang``,
-``synth -top pavdrive_logic``) infers no latch.
+``synth -top pavdrive_logic``) infers no latch. The 16:8 stage's capture edge is tested with the
+word register behind a word clock tree of 0.05, 0.45 and 0.8 ns. In each the low byte of a word
+leaves on the second ``clk_ser`` edge after the word clock edge that launched it and the high byte
+on the third, and a tree of 1.1 ns, longer than a word, moves both by a word. A stage that
+captured one ``clk_ser`` period after the launch would fail the first of these tests.
