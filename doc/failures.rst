@@ -428,6 +428,26 @@ Tap load timed out after a late write
    clocks after a write, past the 64-clock tap-load limit. The block now restarts its pass on a
    changed request and the sequencer restarts the tap-load wait.
 
+Code block setup at slow
+   One trial of the stock flow at slow with a 5% derate failed setup by 64 ps from the code
+   block's step counter to its product, because the step decode, the OR into the trial code and
+   the multiplier sat in one word clock. The trial codes now get their own register in the first
+   clock of a four-clock step, so every multiplier starts from registers. The pass grew from 42
+   to 56 word clocks, and a write reaches the ports 59 word clocks later instead of 45.
+
+Word register to the 16:8 stage
+   The stage took the word one ``clk_ser`` period after the word clock's edge that launched it.
+   The word clock's tree arrived 455 ps late against 60 ps for ``clk_ser`` at slow, so setup
+   failed by 55 ps. The stage now loads on the ``clk_ser`` edge that launches the next word,
+   which leaves a word period less the skew for setup and the skew for hold, and the bytes leave
+   one ``clk_ser`` cycle later in the same order.
+
+Reset removal on the word-clock flops
+   Every word-clock flop was released straight from the ``clk_ser`` reset synchroniser, so its
+   removal check compared a ``clk_ser`` launch with a word clock arriving about 400 ps later,
+   and the flow's hold repair stalled on it. A second two-flop synchroniser on ``clk_word`` now
+   releases them, so recovery and removal are timed within the word clock.
+
 Model
 -----
 
