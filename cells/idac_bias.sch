@@ -280,7 +280,7 @@ C {lab_pin.sym} 3320 -250 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 3320 -280 0 1 {name=l220 lab=vss}
 T {LSB leg, 24 lvt fins stacked two high on each side: 47.6 uA at the gate diode's density} 890 90 0 0 0.2 0.2 {}
 T {pass and pull-down, 1 fin per LSB: every leg's gates charge or discharge in about 0.1 ns} 890 -70 0 0 0.2 0.2 {}
-T {1-fin inverter for each bit: it only drives the pull-down's gate, at most 32 fins} 890 -410 0 0 0.2 0.2 {}
+T {1-fin inverter for each bit: it only drives the pull-down's and the clamp's gates, at most 64 fins} 890 -410 0 0 0.2 0.2 {}
 C {nfet.sym} 3800 100 0 0 {name=N53 model=nmos_lvt nfin=1 m=1}
 C {lab_pin.sym} 3820 70 0 1 {name=l221 lab=low_a}
 C {lab_pin.sym} 3780 100 0 0 {name=l222 lab=iref}
@@ -350,3 +350,64 @@ C {cap.sym} 1800 560 0 0 {name=C1 value=1p}
 C {lab_pin.sym} 1800 530 0 1 {name=l269 lab=bgate}
 C {lab_pin.sym} 1800 590 0 1 {name=l270 lab=vss}
 T {1 pF against about 140 fF of the 32-LSB leg's gates: bgate dips about 12% when that leg switches on} 1890 550 0 0 0.2 0.2 {}
+C {nfet.sym} 800 340 0 0 {name=N65 model=nmos_lvt nfin=1 m=1}
+C {lab_pin.sym} 820 310 0 1 {name=l2000 lab=src_a0}
+C {lab_pin.sym} 780 340 0 0 {name=l2001 lab=bias_n0}
+C {lab_pin.sym} 820 370 0 1 {name=l2002 lab=vss}
+C {lab_pin.sym} 820 340 0 1 {name=l2003 lab=vss}
+C {nfet.sym} 1000 340 0 0 {name=N66 model=nmos_lvt nfin=1 m=1}
+C {lab_pin.sym} 1020 310 0 1 {name=l2004 lab=src_b0}
+C {lab_pin.sym} 980 340 0 0 {name=l2005 lab=bias_n0}
+C {lab_pin.sym} 1020 370 0 1 {name=l2006 lab=vss}
+C {lab_pin.sym} 1020 340 0 1 {name=l2007 lab=vss}
+C {nfet.sym} 1300 340 0 0 {name=N67 model=nmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 1320 310 0 1 {name=l2008 lab=src_a1}
+C {lab_pin.sym} 1280 340 0 0 {name=l2009 lab=bias_n1}
+C {lab_pin.sym} 1320 370 0 1 {name=l2010 lab=vss}
+C {lab_pin.sym} 1320 340 0 1 {name=l2011 lab=vss}
+C {nfet.sym} 1500 340 0 0 {name=N68 model=nmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 1520 310 0 1 {name=l2012 lab=src_b1}
+C {lab_pin.sym} 1480 340 0 0 {name=l2013 lab=bias_n1}
+C {lab_pin.sym} 1520 370 0 1 {name=l2014 lab=vss}
+C {lab_pin.sym} 1520 340 0 1 {name=l2015 lab=vss}
+C {nfet.sym} 1800 340 0 0 {name=N69 model=nmos_lvt nfin=4 m=1}
+C {lab_pin.sym} 1820 310 0 1 {name=l2016 lab=src_a2}
+C {lab_pin.sym} 1780 340 0 0 {name=l2017 lab=bias_n2}
+C {lab_pin.sym} 1820 370 0 1 {name=l2018 lab=vss}
+C {lab_pin.sym} 1820 340 0 1 {name=l2019 lab=vss}
+C {nfet.sym} 2000 340 0 0 {name=N70 model=nmos_lvt nfin=4 m=1}
+C {lab_pin.sym} 2020 310 0 1 {name=l2020 lab=src_b2}
+C {lab_pin.sym} 1980 340 0 0 {name=l2021 lab=bias_n2}
+C {lab_pin.sym} 2020 370 0 1 {name=l2022 lab=vss}
+C {lab_pin.sym} 2020 340 0 1 {name=l2023 lab=vss}
+C {nfet.sym} 2300 340 0 0 {name=N71 model=nmos_lvt nfin=8 m=1}
+C {lab_pin.sym} 2320 310 0 1 {name=l2024 lab=src_a3}
+C {lab_pin.sym} 2280 340 0 0 {name=l2025 lab=bias_n3}
+C {lab_pin.sym} 2320 370 0 1 {name=l2026 lab=vss}
+C {lab_pin.sym} 2320 340 0 1 {name=l2027 lab=vss}
+C {nfet.sym} 2500 340 0 0 {name=N72 model=nmos_lvt nfin=8 m=1}
+C {lab_pin.sym} 2520 310 0 1 {name=l2028 lab=src_b3}
+C {lab_pin.sym} 2480 340 0 0 {name=l2029 lab=bias_n3}
+C {lab_pin.sym} 2520 370 0 1 {name=l2030 lab=vss}
+C {lab_pin.sym} 2520 340 0 1 {name=l2031 lab=vss}
+C {nfet.sym} 2800 340 0 0 {name=N73 model=nmos_lvt nfin=16 m=1}
+C {lab_pin.sym} 2820 310 0 1 {name=l2032 lab=src_a4}
+C {lab_pin.sym} 2780 340 0 0 {name=l2033 lab=bias_n4}
+C {lab_pin.sym} 2820 370 0 1 {name=l2034 lab=vss}
+C {lab_pin.sym} 2820 340 0 1 {name=l2035 lab=vss}
+C {nfet.sym} 3000 340 0 0 {name=N74 model=nmos_lvt nfin=16 m=1}
+C {lab_pin.sym} 3020 310 0 1 {name=l2036 lab=src_b4}
+C {lab_pin.sym} 2980 340 0 0 {name=l2037 lab=bias_n4}
+C {lab_pin.sym} 3020 370 0 1 {name=l2038 lab=vss}
+C {lab_pin.sym} 3020 340 0 1 {name=l2039 lab=vss}
+C {nfet.sym} 3300 340 0 0 {name=N75 model=nmos_lvt nfin=32 m=1}
+C {lab_pin.sym} 3320 310 0 1 {name=l2040 lab=src_a5}
+C {lab_pin.sym} 3280 340 0 0 {name=l2041 lab=bias_n5}
+C {lab_pin.sym} 3320 370 0 1 {name=l2042 lab=vss}
+C {lab_pin.sym} 3320 340 0 1 {name=l2043 lab=vss}
+C {nfet.sym} 3500 340 0 0 {name=N76 model=nmos_lvt nfin=32 m=1}
+C {lab_pin.sym} 3520 310 0 1 {name=l2044 lab=src_b5}
+C {lab_pin.sym} 3480 340 0 0 {name=l2045 lab=bias_n5}
+C {lab_pin.sym} 3520 370 0 1 {name=l2046 lab=vss}
+C {lab_pin.sym} 3520 340 0 1 {name=l2047 lab=vss}
+T {clamp, 1 fin per LSB: holds the leg's middle node at ground while the bit is low, so the gate's fall cannot leave it below ground to recover by leakage} 890 330 0 0 0.2 0.2 {}
