@@ -206,6 +206,19 @@ modulation DAC's reference diode. Its gate and the two bleeds are the DAC's only
 and none of them moves with the code, so a bias code step no longer reaches the modulation DAC.
 Every node of the new part lies between ground and VDD.
 
+While a bit is low, a clamp of one lvt fin per LSB on each side, driven by the bit's inverter
+like the pull-down, holds the leg's middle node (``src_a`` and ``src_b``) at ground. Without it
+that node is left floating when the leg switches off, and the falling gate drives it about
+25 mV below ground. It then recovers only by the leakage of the off devices, with a time
+constant of about 30 ns at fast, and the top device's extra leakage draws about 0.1 µA more
+from the pad than a leg that has been off for long (see Bias steps for the register
+write back). The clamp is off while the bit is high, and it doubles the inverter's load.
+Because an off leg's top device no longer has a second off device under it, the clamps raise the
+DAC's current at code 0 from 2.18 to 2.24 µA at fast and from 2.51 to 3.09 µA at slow (schematic,
+``python3 benches/blocks/bias_step.py --corner CORNER --transfer-only``, commit e6d8245 against
+the cells of 594a2b2), about 1% of an LSB. The DNL and INL move by less than 0.002 LSB, and the
+DAC's current from VDD at code 0 is unchanged (884.04 µA at fast, 840.19 µA at slow).
+
 The first design joined the leg gates to ``iref`` itself through 1-fin pass devices. Switching a
 leg on took its gate charge (about 40 fC for bit 5) from the node that also feeds the modulation
 DAC's pmos reference. At typical a step from 13 to 32 pulled ``iref`` down by 21 mV and the
@@ -588,7 +601,8 @@ constant halves. The 4 pF hold capacitor stays, because a smaller one would let 
 move ``vtail`` further. In the release run at slow ``vtail`` is now 33, 15 and 7.5 mV from its
 held level 1, 2 and 3 ns after the step, a time constant of about 1.4 ns. The bench gives
 (schematic, ``python3 benches/blocks/bias_step.py --corner CORNER --steps logic``, commit
-0a0104f; before the change the write missed at slow). The write back at fast misses:
+0a0104f; before the change the write missed at slow). On those cells the write back at fast
+missed:
 
 .. list-table::
    :header-rows: 1
@@ -622,14 +636,96 @@ laser trails the held run by 0.38 mA at 5 ns and 20 µA at 16 ns. We expect the 
 mode through the centre tap, but no run has isolated it.
 
 At fast both held runs of the write carry the same mean laser current to 2 µA, so the band is
-0.053 µA. The modulation current and ``vtail`` are settled 7 ns after the write back (within
-0.05 µA and 0.01 mV), while the laser stays 0.07 to 0.14 µA from the held run to the end of the
-window, without decaying. The write itself gets inside its band only at 15.90 ns. This offset does
-not follow ``vtail``, and we expect the 50 ns divider of ``vcasc``, which the write's pad step
-kicks, but no run has isolated it. With 4 µA legs both the write and the write back missed at
-fast, 0.082 and 0.117 µA from the held runs against bands of 0.066 and 0.057 µA (the bench's
-three decks of the write at fast run on the cells of commit 3fb5b5c). The lane is not affected, because at
-post code 3 the logic loads 63 and 0 both in idle and in data, so its release steps no code.
+0.053 µA. Before the leg clamps (cells of commit 594a2b2) the modulation current and ``vtail``
+were settled 7 ns after the write back (within 0.05 µA and 0.01 mV), while the laser stayed 0.07
+to 0.14 µA above the held run to the end of the window without decaying, and the write back
+missed. With 4 µA legs the write and the write back had both missed at fast, 0.082 and 0.117 µA
+from the held runs against bands of 0.066 and 0.057 µA.
+
+To find the slow node, the bench's write deck and its held run at 63/0 were run at fast with
+every node saved (``.save all`` added to the decks that ``python3 benches/blocks/bias_step.py
+--corner fast --steps logic`` writes, schematic, cells of commit 594a2b2) and compared after the
+same one-UI average as the bench. The differences from the held run 2, 8 and 16 ns after the
+write back were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - 2 ns
+     - 8 ns
+     - 16 ns
+   * - laser current (µA)
+     - -207.8
+     - 0.111
+     - 0.116
+   * - bias DAC leg middle nodes ``src_a1`` to ``src_a5`` (mV)
+     - -48
+     - -39
+     - -31
+   * - bias DAC ``low_a`` (mV)
+     - -4.34
+     - -1.47
+     - -0.94
+   * - ``vcasc`` (mV)
+     - 0.181
+     - -0.215
+     - -0.174
+   * - pad A (mV)
+     - 30.7
+     - -0.021
+     - -0.012
+   * - centre tap ``ct`` (mV)
+     - 38.2
+     - -0.018
+     - -0.012
+   * - ``vtail`` (mV)
+     - -0.97
+     - 0.000
+     - 0.000
+   * - bias DAC leg gates and ``bgate`` (mV)
+     - 0.017
+     - 0.006
+     - 0.004
+
+The middle nodes of the legs that had been on were left about 25 mV below ground and recovered
+with a time constant of about 30 ns. Their top devices, whose gates are at ground, leaked more
+than in the held run, by 0.13 µA summed over the 62 LSB of legs at 8 ns and 0.09 µA at 16 ns,
+and this current comes from pad A through the DAC's cascodes, as the laser's offset does. The
+same pair of runs with ``reltol=1e-4`` gave the same laser offset (0.114 µA at 16 ns), so it is
+not the solver's tolerance. ``vcasc`` moved by only 0.2 mV, and with the clamps in it moves the
+same while the laser's offset goes, so the 50 ns divider is not what held the laser. With the
+clamps the middle nodes follow the held run within 0.1 µV from 2 ns after the write back.
+
+The write steps with the clamps (schematic, ``python3 benches/blocks/bias_step.py --corner CORNER
+--steps logic``, commit e6d8245, 1,046 CPU seconds at fast and 1,087 at slow):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release to 29/62 (ns)
+     - Back to idle (ns)
+     - Write 63/0 to 29/62 (ns)
+     - Write back (ns)
+   * - slow
+     - 6.15
+     - 12.05
+     - 9.90
+     - 8.74
+   * - fast
+     - 3.47
+     - 3.49
+     - 15.90
+     - 15.77
+
+The write back at fast now settles, but late in its window, because the laser still wanders by
+up to about 0.07 µA around the held run, on a band of 0.053 µA. The lane is not affected, because
+at post code 3 the logic loads 63 and 0 both in idle and in data, so its release steps no code.
+The outstage bench with the clamps reads ``stress_max_v`` = 0.7630 V at fast, VANODE 2.755 V
+and 0 °C (schematic, ``python3 benches/outstage.py --corner fast --vanode 2.755 --temp 0``,
+commit e6d8245, 158 CPU seconds), on ``xdrv_1.n4`` (Vds) in idle, against 0.7633 V from the same
+command on commit 594a2b2.
 
 The lane at slow with the new DAC (schematic, ``python3 benches/model.py --corner slow --lane``,
 commit e288bd0, 287 bits compared, no error) gives a junction eye of 2.133 mA and 0.848 UI, 0.736 V
