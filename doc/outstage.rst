@@ -727,7 +727,7 @@ and 0 °C (schematic, ``python3 benches/outstage.py --corner fast --vanode 2.755
 commit e6d8245, 158 CPU seconds), on ``xdrv_1.n4`` (Vds) in idle, against 0.7633 V from the same
 command on commit 594a2b2.
 The lane at slow with the clamps (schematic, ``python3 benches/model.py --corner slow --lane``,
-commit e6d8245, 287 bits compared, no error, 1,022 CPU seconds) gives a junction eye of 2.120 mA
+commit e6d8245, 287 bits compared, no error, 1,023 CPU seconds) gives a junction eye of 2.120 mA
 and 0.856 UI, 0.736 V as the whole lane's worst pair and 0.694 V for the IP's own cells, and
 2.101 pJ/bit. The lane runs at bias code 0, where every clamp is on and holds its node still.
 
