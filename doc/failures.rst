@@ -233,6 +233,15 @@ Laser slow to settle after a logic code step
    density (8 µA LSB, 148-fin diode), which halves that time constant, and the write now settles
    in 9.9 ns at slow with full scale unchanged.
 
+Bias DAC leg node floating after a write back
+   At fast, after a register write back from 29/62 to 63/0 in data, the laser stayed 0.07 to
+   0.14 µA above the run held at 63/0 to the end of the 16 ns window, outside its 0.053 µA band.
+   The middle node of each bias DAC leg floated when its bit went low: the falling gate left it
+   about 25 mV below ground, it recovered only by leakage with a time constant of about 30 ns,
+   and the top device's extra leakage drew current from pad A. A clamp of one lvt fin per LSB,
+   gated by the bit's inverted level, now holds the node at ground while the bit is low, and the
+   write back settles at 15.77 ns.
+
 Output-stage runs retried under KLU
    The steady operating points at the FF crossing and the data transient at slow, 2.755 V, 85 C
    failed under both KLU settings before the sparse solver passed, which wasted 60 to 250 CPU s
