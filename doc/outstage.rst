@@ -698,7 +698,9 @@ same while the laser's offset goes, so the 50 ns divider is not what held the la
 clamps the middle nodes follow the held run within 0.1 µV from 2 ns after the write back.
 
 The write steps with the clamps (schematic, ``python3 benches/blocks/bias_step.py --corner CORNER
---steps logic``, commit e6d8245, 1,046 CPU seconds at fast and 1,087 at slow):
+--steps logic``, commit e6d8245, 1,046 CPU seconds at fast and 1,087 at slow; typical with
+``--steps all`` on the same cells, commit 0827a69, 1,418 CPU seconds, every bias pair also
+passing):
 
 .. list-table::
    :header-rows: 1
@@ -713,6 +715,11 @@ The write steps with the clamps (schematic, ``python3 benches/blocks/bias_step.p
      - 12.05
      - 9.90
      - 8.74
+   * - typical
+     - 4.54
+     - 5.89
+     - 8.86
+     - 7.15
    * - fast
      - 3.47
      - 3.49
@@ -1216,15 +1223,15 @@ Mismatch
 ``--seeds 12`` runs the whole bench once for each of 12 fixed seeds, with ``delvtrand`` on
 every FinFET (10 mV per fin, scaled by 1/sqrt(fins × m), ``pavdrive.mismatch``), and prints the
 worst over the seeds and its seed. At fast, VANODE 2.755 V and 0 °C, the point whose data
-transient is the closest of the locked rows (``python3 benches/outstage.py --corner fast --vanode
-2.755 --temp 0 --seeds 12``, schematic, commit 5f875b5, 1,575 CPU seconds), the bench prints
-``stress_max_v`` = 0.7665 V at seed 11, on ``xdrv_1.n4`` (Vds) in idle at 22.79 ns, against
-0.7606 V without mismatch. Seeds 6 and 10 read 0.7622 and 0.7612 V on the same predriver node,
-and the other nine lie between 0.7605 and 0.7612 V on the tap selects' input kicks. Before the
-modulation DAC's legs and diode were doubled (commit 0c414ba) every seed read 0.7605 to 0.7612 V.
-The bench of that commit, run on the present cells for seed 11, reads the same 0.7665 V, so the
-rise comes with the new DAC and not with the bench's settings. The worst seed keeps 3.5 mV
-to the limit.
+transient is the closest of the locked rows, the bench prints ``stress_max_v`` = 0.7690 V at
+seed 11, on ``xdrv_1.n4`` (Vds) in idle at 22.78 ns, against 0.7630 V without mismatch
+(``python3 benches/outstage.py --corner fast --vanode 2.755 --temp 0 --seeds 12``, schematic, the
+cells of commit e6d8245 with the 8 µA modulation legs and the bias DAC's leg clamps, 1,737 CPU
+seconds). Seeds 4, 6 and 10 read 0.7645, 0.7636 and 0.7651 V on the same predriver node, and the
+other eight lie between 0.7606 and 0.7620 V on that node or on the tap selects' input kicks.
+The worst seed keeps 1.0 mV to the limit. The same run with 4 µA legs (commit 5f875b5) gave
+0.7665 V at seed 11, and with 2 µA legs every seed read 0.7605 to 0.7612 V, so each doubling of
+the modulation DAC has taken 2.5 to 5 mV of this margin on that predriver node.
 
 Power-up
 --------
