@@ -1,0 +1,32 @@
+# pavdrive_logic through the kit's stock flow, read by $(FLOW_HOME)/Makefile
+export PLATFORM         = asap7
+export DESIGN_NAME      = pavdrive_logic
+export DESIGN_NICKNAME  = pavdrive_logic
+
+export VERILOG_FILES    = $(sort $(wildcard $(PAVDRIVE_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE         = $(PAVDRIVE_ROOT)/flow/constraints.sdc
+export PAVDRIVE_SDC     = $(SDC_FILE)
+
+# corners
+export CORNER           = WC
+export CORNERS          = slow fast
+export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
+
+# floorplan and placement
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 1
+export PLACE_DENSITY    = 0.55
+
+# timing repair
+export SETUP_SLACK_MARGIN = 5
+export HOLD_SLACK_MARGIN  = 10
+export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_CTS_TCL      = $(PAVDRIVE_ROOT)/flow/pre_cts.tcl
+export POST_CTS_TCL     = $(PAVDRIVE_ROOT)/flow/post_cts.tcl
+
+# no IR drop analysis in the final report
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -1,0 +1,52 @@
+# pavdrive_logic, in ps and fF
+current_design pavdrive_logic
+source /opt/signoff/sdc.tcl
+
+# clocks
+# The period stays a literal number because the flow hands it to synthesis as text.
+create_clock -name clk_ser -period 500 [get_ports clk_ser]
+
+# The word clock is created on the gate after the divider flop, not on the flop, because the
+# tree builder crashes on a clock that starts at a register output.
+proc word_clock_gate {} {
+  set divider [get_cells {divider.clk_word$_DFF_PN0_}]
+  set divider_name [get_full_name $divider]
+  set output [get_pins -of_objects $divider -filter "direction == output"]
+  foreach pin [get_pins -of_objects [get_nets -of_objects $output] -filter "direction == input"] {
+    set cell [get_cells -of_objects $pin]
+    if {[get_full_name $cell] ne $divider_name} {
+      return [get_pins -of_objects $cell -filter "direction == output"]
+    }
+  }
+  error "no gate after the word clock divider"
+}
+create_generated_clock -name clk_word -source [get_ports clk_ser] -divide_by 2 [word_clock_gate]
+
+# on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# port drive and load
+set data_inputs [get_ports {reg_addr* reg_wdata* reg_we tx_word*}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+set_load 4 [all_outputs]
+
+# ports against the clock as it reaches the registers
+set word_outside [at_mean_arrival clk_word]
+set ser_outside [at_mean_arrival clk_ser]
+set word_outputs [get_ports {reg_rdata* bias_code* mod_code* post_code* dcc_i* dcc_q* tx_idle det_clk
+  det_swap ready fault_timeout}]
+set_input_delay {*}$word_outside -max 400 $data_inputs
+set_input_delay {*}$word_outside -min 100 $data_inputs
+set_output_delay {*}$word_outside -max 400 $word_outputs
+set_output_delay {*}$word_outside -min 0 $word_outputs
+set_output_delay {*}$ser_outside -max 200 [get_ports ser_data*]
+set_output_delay {*}$ser_outside -min 0 [get_ports ser_data*]
+
+# asynchronous inputs
+# rst_n is released through the two-flop reset synchroniser on clk_ser, and det_i and det_q
+# through the two-flop synchroniser on clk_word, so each keeps only a bound of one period.
+set_max_delay 500 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+set_max_delay 1000 -ignore_clock_latency -from [get_ports {det_i det_q}]
+set_false_path -hold -from [get_ports {det_i det_q}]

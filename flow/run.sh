@@ -1,0 +1,15 @@
+#!/bin/bash
+# Runs pavdrive_logic through the kit's stock OpenROAD flow into build/flow
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+cores=$(python3 -c 'import os; print(min(4, len(os.sched_getaffinity(0))))')
+
+rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results "$work"/time.txt
+mkdir -p "$work"
+
+export PAVDRIVE_ROOT=$root
+/usr/bin/time -v -o "$work/time.txt" \
+  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+  FLOW_HOME="$FLOW_HOME" NUM_CORES="$cores" finish
