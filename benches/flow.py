@@ -29,32 +29,32 @@ set_propagated_clock [all_clocks]
 read_spef {spef}
 
 puts "== setup"
-report_worst_slack -max -digits 4
+report_worst_slack -max -digits 6
 puts "== hold"
-report_worst_slack -min -digits 4
+report_worst_slack -min -digits 6
 puts "== setup path"
-report_checks -path_delay max -digits 4
+report_checks -path_delay max -digits 6
 puts "== hold path"
-report_checks -path_delay min -digits 4
+report_checks -path_delay min -digits 6
 
 # the same register path with and without the derate
 set registers [all_registers -clock_pins]
 set data [all_registers -data_pins]
-set late [find_timing_paths -path_delay max -from $registers -to $data]
-set late_from [get_property $late startpoint]
+set late [lindex [find_timing_paths -path_delay max -from $registers -to $data -sort_by_slack] 0]
+set late_through [get_property $late startpoint]
 set late_to [get_property $late endpoint]
-set early [find_timing_paths -path_delay min -from $registers -to $data]
-set early_from [get_property $early startpoint]
+set early [lindex [find_timing_paths -path_delay min -from $registers -to $data -sort_by_slack] 0]
+set early_through [get_property $early startpoint]
 set early_to [get_property $early endpoint]
 puts "== late derated"
-report_checks -path_delay max -from $late_from -to $late_to -digits 4
+report_checks -path_delay max -through $late_through -to $late_to -digits 6
 puts "== early derated"
-report_checks -path_delay min -from $early_from -to $early_to -digits 4
+report_checks -path_delay min -through $early_through -to $early_to -digits 6
 unset_timing_derate
 puts "== late plain"
-report_checks -path_delay max -from $late_from -to $late_to -digits 4
+report_checks -path_delay max -through $late_through -to $late_to -digits 6
 puts "== early plain"
-report_checks -path_delay min -from $early_from -to $early_to -digits 4
+report_checks -path_delay min -through $early_through -to $early_to -digits 6
 puts "== end"
 """
 
@@ -98,28 +98,53 @@ def worst_slack_ps(text):
     return float(slacks[0].group(1))
 
 
+def paths_of(text):
+    """Startpoint, endpoint, data arrival and slack (ps) of each path of a report_checks report."""
+    blocks = re.split(r"^(?=Startpoint: )", text, flags=re.M)[1:]
+    if not blocks:
+        raise BenchError(f"no path in {text.strip()[:80]!r}")
+    paths = []
+    for block in blocks:
+        start = re.findall(r"^Startpoint: (.+)$", block, re.M)
+        end = re.findall(r"^Endpoint: (.+)$", block, re.M)
+        arrival = re.findall(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$", block, re.M)
+        slack = re.findall(r"^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)\s*$", block, re.M)
+        if len(end) != 1 or len(slack) != 1 or len(arrival) != 2:
+            raise BenchError(f"a garbled path in {block.strip()[:80]!r}")
+        if float(arrival[0]) != -float(arrival[1]):
+            raise BenchError("a path's two data arrival times differ")
+        launch = re.search(r"^\s*(-?\d+\.\d+)\s+-?\d+\.\d+\s+clock network delay", block, re.M)
+        paths.append({"from": start[0].strip(), "to": end[0].strip(), "arrival": float(arrival[0]),
+                      "launch": float(launch.group(1)) if launch else None, "slack": float(slack[0])})
+    return paths
+
+
+def worst_path(text):
+    return min(paths_of(text), key=lambda path: path["slack"])
+
+
 def path_of(text):
-    """Startpoint, endpoint, data arrival and slack (ps) of a report_checks path."""
-    start = re.findall(r"^Startpoint: (.+)$", text, re.M)
-    end = re.findall(r"^Endpoint: (.+)$", text, re.M)
-    arrival = re.findall(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$", text, re.M)
-    slack = re.findall(r"^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)\s*$", text, re.M)
-    if not (len(start) == len(end) == len(slack) == 1) or len(arrival) != 2:
-        raise BenchError(f"not one whole path in {text.strip()[:80]!r}")
-    if arrival[0] != arrival[1]:
-        raise BenchError("the path's two data arrival times differ")
-    return {"from": start[0].strip(), "to": end[0].strip(), "arrival": float(arrival[0]),
-            "slack": float(slack[0])}
+    paths = paths_of(text)
+    if len(paths) != 1:
+        raise BenchError(f"{len(paths)} paths where one was asked for")
+    return paths[0]
 
 
 def derate_pct(sections):
-    """The derate the session applied: the lesser of the late and early change of one register path."""
-    arrivals = {name: path_of(sections[name])["arrival"]
-                for name in ("late derated", "late plain", "early derated", "early plain")}
-    if arrivals["late plain"] <= 0 or arrivals["early plain"] <= 0:
+    """The derate the session applied: the lesser of the late and early change of one register path.
+
+    The launch clock's latency is left out because the driving cell at the clock port is not derated.
+    """
+    delays = {}
+    for name in ("late derated", "late plain", "early derated", "early plain"):
+        path = path_of(sections[name])
+        if path["launch"] is None:
+            raise BenchError(f"the {name} path starts at no register")
+        delays[name] = path["arrival"] - path["launch"]
+    if delays["late plain"] <= 0 or delays["early plain"] <= 0:
         raise BenchError("a register path with no delay")
-    late = arrivals["late derated"] / arrivals["late plain"]
-    early = arrivals["early derated"] / arrivals["early plain"]
+    late = delays["late derated"] / delays["late plain"]
+    early = delays["early derated"] / delays["early plain"]
     return min((late - 1) * 100, (1 - early) * 100)
 
 
@@ -127,8 +152,8 @@ def corner_figures(text):
     sections = sections_of(text)
     setup = worst_slack_ps(sections["setup"])
     hold = worst_slack_ps(sections["hold"])
-    setup_path = path_of(sections["setup path"])
-    hold_path = path_of(sections["hold path"])
+    setup_path = worst_path(sections["setup path"])
+    hold_path = worst_path(sections["hold path"])
     if abs(setup_path["slack"] - setup) > 0.01 or abs(hold_path["slack"] - hold) > 0.01:
         raise BenchError("the worst path's slack is not the worst slack")
     return {"setup_ns": setup / 1000, "hold_ns": hold / 1000, "derate_pct": derate_pct(sections),
@@ -139,7 +164,7 @@ def route_violations(log):
     """The detailed router's count after its last iteration."""
     if not re.search(r"^\[INFO DRT-0198\] Complete detail routing\.", log, re.M):
         raise BenchError("the detailed router did not finish")
-    counts = re.findall(r"^\s*Number of violations = (\d+)\.?\s*$", log, re.M)
+    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", log, re.M)
     if not counts:
         raise BenchError("no violation count in the detailed router's log")
     return int(counts[-1])

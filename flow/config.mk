@@ -15,10 +15,10 @@ export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 
 # floorplan and placement
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.45
 
 # timing repair
 export SETUP_SLACK_MARGIN = 5
