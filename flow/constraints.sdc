@@ -43,6 +43,17 @@ set_output_delay {*}$word_outside -min 0 $word_outputs
 set_output_delay {*}$ser_outside -max 200 [get_ports ser_data*]
 set_output_delay {*}$ser_outside -min 0 [get_ports ser_data*]
 
+# word to serial crossing
+# The 16:8 stage loads the word only on the clk_ser edge with word_high low, which is the edge
+# that launches the next word, two clk_ser periods after the word register changed.
+set_multicycle_path -setup 2 -end -from [get_clocks clk_word] -to [get_cells {stage.*}]
+set_multicycle_path -hold 1 -end -from [get_clocks clk_word] -to [get_cells {stage.*}]
+
+# word clock reset
+# rst_ser_n also holds the divider, so the word clock is stopped whenever the word clock's reset
+# synchroniser leaves reset, and it restarts one clk_ser period later.
+set_false_path -from [get_clocks clk_ser] -to [get_cells {word_reset.*}]
+
 # asynchronous inputs
 # rst_n is released through the two-flop reset synchroniser on clk_ser, and det_i and det_q
 # through the two-flop synchroniser on clk_word, so each keeps only a bound of one period.
