@@ -12,12 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "flow" / "results" / "asap7" / "pavdrive_logic" / "base" / "6_final.gds"
 TECH = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
 
+# routing metal and the cell boundary only, so the wires show over the cells
+COLOURS = {(19, 0): 0x9e9e9e, (20, 0): 0x1f77b4, (30, 0): 0xd62728, (40, 0): 0x2ca02c, (50, 0): 0xff7f0e,
+           (60, 0): 0x9467bd, (70, 0): 0x8c564b, (100, 0): 0x000000}
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "flow_layout.png")
-    parser.add_argument("--pixels", type=int, default=800)
+    parser.add_argument("--pixels", type=int, default=600)
     args = parser.parse_args()
     if not args.gds.is_file():
         print(f"missing {args.gds}", file=sys.stderr)
@@ -28,8 +32,20 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(args.gds), True)
-    if TECH.is_file():
-        view.load_layer_props(str(TECH))
+    if not TECH.is_file():
+        print(f"missing {TECH}", file=sys.stderr)
+        return 1
+    view.load_layer_props(str(TECH))
+    layers = view.begin_layers()
+    while not layers.at_end():
+        props = layers.current()
+        key = (props.source_layer, props.source_datatype)
+        props.visible = key in COLOURS
+        if key in COLOURS:
+            props.fill_color = props.frame_color = COLOURS[key]
+            props.dither_pattern = 0 if key != (100, 0) else 1
+        view.set_layer_properties(layers, props)
+        layers.next()
     view.max_hier()
     view.zoom_fit()
     args.out.parent.mkdir(parents=True, exist_ok=True)
