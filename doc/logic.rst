@@ -350,7 +350,7 @@ logic needs exactly the exceptions below, and each of them is held by the RTL.
      - ``rst_ser_n`` stops the word clock, which restarts one ``clk_ser`` period after the release
    * - the ``rst_n`` port
      - false path
-     - asynchronous input, released through a synchroniser on each clock
+     - asynchronous input, released through the ``clk_ser`` synchroniser
    * - the ``det_i`` and ``det_q`` ports
      - false path
      - asynchronous inputs, each synchronised by two flops and read two word clocks after
@@ -397,7 +397,7 @@ expected searches itself, from the same duty table and offsets with the filters 
 case passes when the logic's searches match them and the pair is flagged exactly where a search
 ends at a rail. Every one of these cases is flagged, because in each a 20 mV offset (or 11.5 mV at
 39.2/60.8) pushes one search past code 63. The results below are from ``python3 benches/logic.py``
-at commit b32a3cc (model).
+at commit 84e24ba (model).
 
 .. list-table::
    :header-rows: 1

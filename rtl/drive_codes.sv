@@ -60,6 +60,10 @@ module drive_codes (
   logic [9:0]  below_units;
   logic [9:0]  bias_units;
   logic [9:0]  bias_room;
+  logic [9:0]  target_room;
+  logic [9:0]  target_margin;
+  logic [9:0]  bias_floor;
+  logic [9:0]  mod_found_units;
   logic [9:0]  target_clamped;
   logic [3:0]  post_clamped;
   logic        request_changed;
@@ -77,18 +81,21 @@ module drive_codes (
   // steps 0 to 5 search the modulation limits, 6 clamps, 7 to 12 search the bias code
   assign bit_mask = (step < 4'd6) ? 6'b100000 >> step : 6'b100000 >> (step - 4'd7);
 
-  // next pass's requests, at the end of a pass or on a restart
-  assign pass_end  = phase == 2'd3 && step == LastStep;
+  // Next pass's requests, at the end of a pass or on a restart. pass_end is registered a clock
+  // ahead, so the load enable of some forty flops carries no step decode.
   assign load_pass = pass_end || restart;
 
   // Each step takes four clocks: the trial codes, their products, the scaled product and a
   // comparison. Every multiplier then has a whole clock from registers, and none sits in series
-  // with the step decode, another multiplier or a comparator.
+  // with the step decode, another multiplier or a comparator. The first clock also takes the
+  // target's offsets and mod_found times 11, so no adder on pass_target or mod_found sits in
+  // series with another.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step                <= '0;
       phase               <= '0;
       restart             <= 1'b0;
+      pass_end            <= 1'b0;
       used_target_request <= ResetTarget;
       used_mod_request    <= ResetMod;
       used_post_request   <= ResetPost;
@@ -113,6 +120,10 @@ module drive_codes (
       below_units         <= '0;
       bias_units          <= '0;
       bias_room           <= '0;
+      target_room         <= '0;
+      target_margin       <= '0;
+      bias_floor          <= '0;
+      mod_found_units     <= '0;
       target              <= ResetTarget;
       post                <= ResetPost;
       mod                 <= ResetMod;
@@ -122,14 +133,20 @@ module drive_codes (
       // own flag because the new requests are in the pass registers only after it.
       restart <= request_changed && !restart;
 
+      pass_end <= !restart && phase == 2'd2 && step == LastStep;
+
       phase <= phase + 2'd1;
       if (phase == 2'd3) step <= (step == LastStep) ? 4'd0 : step + 4'd1;
 
       case (phase)
         2'd0: begin
-          mod_trial   <= highest | bit_mask;
-          below_trial <= below_lowest | bit_mask;
-          bias_trial  <= bias_found | bit_mask;
+          mod_trial       <= highest | bit_mask;
+          below_trial     <= below_lowest | bit_mask;
+          bias_trial      <= bias_found | bit_mask;
+          target_room     <= pass_target + 10'd3;
+          target_margin   <= pass_target - LowFloor;
+          bias_floor      <= pass_target - BiasTop;
+          mod_found_units <= {4'd0, mod_found} * 10'd11;
         end
 
         2'd1: begin
@@ -137,21 +154,23 @@ module drive_codes (
           mod_units   <= {4'd0, mod_trial} * 10'd11;
           below_units <= {4'd0, below_trial} * 10'd11;
           bias_units  <= {4'd0, bias_trial} * 10'd6;
-          low_room    <= {10'd0, pass_target - LowFloor} * 20'd1600;
+          low_room    <= {10'd0, target_margin} * 20'd1600;
         end
 
         2'd2: begin
-          half_swing <= {9'd0, product} * 20'd407;
-          bias_room  <= pass_target + 10'd3 - {4'd0, mod_found} * 10'd11;
-          if (step == 4'd6) lowest <= (below_units < pass_target - BiasTop) ? below_lowest + 6'd1 : below_lowest;
+          // Ten bits of the product are enough, because a product above 990 fails the swing
+          // limit whatever the low level; the narrower multiplier keeps its margin at slow.
+          half_swing <= {10'd0, product[9:0]} * 20'd407;
+          bias_room  <= target_room - mod_found_units;
+          if (step == 4'd6) lowest <= (below_units < bias_floor) ? below_lowest + 6'd1 : below_lowest;
         end
 
         default: begin
           // modulation limits
           if (step < 4'd6) begin
-            if (product <= SwingProduct && half_swing <= low_room && mod_units <= pass_target + 10'd3)
+            if (product <= SwingProduct && half_swing <= low_room && mod_units <= target_room)
               highest <= mod_trial;
-            if (below_units < pass_target - BiasTop) below_lowest <= below_trial;
+            if (below_units < bias_floor) below_lowest <= below_trial;
           end
 
           // clamp
