@@ -20,6 +20,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.45
 
+# routing
+# Four layers route this block cleanly, and the router's full passes cost less CPU time on four than on six.
+export MAX_ROUTING_LAYER = M5
+
 # timing repair
 export SETUP_SLACK_MARGIN = 5
 export HOLD_SLACK_MARGIN  = 10
