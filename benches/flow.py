@@ -28,6 +28,10 @@ read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 
+puts "== clocks"
+foreach clock [all_clocks] {{
+  puts "clock [get_name $clock] [get_property $clock period] [get_property $clock is_propagated]"
+}}
 puts "== setup"
 report_worst_slack -max -digits 6
 puts "== hold"
@@ -58,7 +62,8 @@ report_checks -path_delay min -through $early_through -to $early_to -digits 6
 puts "== end"
 """
 
-SECTIONS = ["setup", "hold", "setup path", "hold path", "late derated", "early derated", "late plain",
+CLOCKS_PS = {"clk_ser": 500.0, "clk_word": 1000.0}
+SECTIONS = ["clocks", "setup", "hold", "setup path", "hold path", "late derated", "early derated", "late plain",
             "early plain", "end"]
 
 
@@ -87,6 +92,23 @@ def sections_of(text):
     if order != SECTIONS:
         raise BenchError(f"sections out of order: {order}")
     return {name: "\n".join(lines) for name, lines in found.items()}
+
+
+def check_clocks(text):
+    """Both clocks with their periods, propagated, and no other."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        clock = re.fullmatch(r"clock (\S+) (\d+(?:\.\d+)?) (\d)", line.strip())
+        if not clock or clock.group(1) in found:
+            raise BenchError(f"a garbled clock line {line.strip()!r}")
+        found[clock.group(1)] = (float(clock.group(2)), clock.group(3) == "1")
+    if set(found) != set(CLOCKS_PS):
+        raise BenchError(f"clocks {sorted(found)} where {sorted(CLOCKS_PS)} were expected")
+    for name, period in CLOCKS_PS.items():
+        if abs(found[name][0] - period) > 1e-3 or not found[name][1]:
+            raise BenchError(f"{name} is not a propagated {period:g} ps clock")
 
 
 def worst_slack_ps(text):
@@ -150,6 +172,7 @@ def derate_pct(sections):
 
 def corner_figures(text):
     sections = sections_of(text)
+    check_clocks(sections["clocks"])
     setup = worst_slack_ps(sections["setup"])
     hold = worst_slack_ps(sections["hold"])
     setup_path = worst_path(sections["setup path"])

@@ -20,12 +20,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.45
 
-# routing
-# Four layers route this block cleanly, and the router's full passes cost less CPU time on four than on six.
-export MAX_ROUTING_LAYER = M5
-
 # timing repair
-export SETUP_SLACK_MARGIN = 5
+export SETUP_SLACK_MARGIN = 10
 export HOLD_SLACK_MARGIN  = 10
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_CTS_TCL      = $(PAVDRIVE_ROOT)/flow/pre_cts.tcl

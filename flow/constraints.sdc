@@ -40,8 +40,10 @@ set_input_delay {*}$word_outside -max 400 $data_inputs
 set_input_delay {*}$word_outside -min 100 $data_inputs
 set_output_delay {*}$word_outside -max 400 $word_outputs
 set_output_delay {*}$word_outside -min 0 $word_outputs
-set_output_delay {*}$ser_outside -max 200 [get_ports ser_data*]
-set_output_delay {*}$ser_outside -min 0 [get_ports ser_data*]
+
+# The 8:4 retimer takes each byte on the falling edge of clk_ser, half a period after the launch.
+set_output_delay {*}$ser_outside -clock_fall -max 50 [get_ports ser_data*]
+set_output_delay {*}$ser_outside -clock_fall -min 0 [get_ports ser_data*]
 
 # word to serial crossing
 # The 16:8 stage loads the word only on the clk_ser edge with word_high low, which is the edge

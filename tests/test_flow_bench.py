@@ -24,11 +24,41 @@ def session():
 # timing session
 def test_known_answer_from_a_slow_session():
     figures = bench().corner_figures(session())
+    assert figures["setup_ns"] == pytest.approx(0.002078893, abs=1e-9)
+    assert figures["hold_ns"] == pytest.approx(0.052096603, abs=1e-9)
+    assert figures["derate_pct"] == pytest.approx(5.0, abs=0.001)
+    assert figures["setup_path"]["to"] == "sequencer.phase_cycles[7]$_DFFE_PN0P_"
+    assert figures["hold_path"]["to"] == "detector_sync.out[1]$_DFF_PN0_"
+
+
+def test_known_answer_with_a_negative_setup_slack():
+    # A slow session of an earlier layout. Its clock lines were added, since that session's
+    # script printed none, and they are the clocks that its SDC created.
+    figures = bench().corner_figures((CASES / "flow_sta_negative.log").read_text())
     assert figures["setup_ns"] == pytest.approx(-0.129707687, abs=1e-9)
     assert figures["hold_ns"] == pytest.approx(0.011201818, abs=1e-9)
-    assert figures["derate_pct"] == pytest.approx(5.0, abs=0.001)
     assert figures["setup_path"]["to"] == "stage.high_byte[2]$_DFFE_PN0P_"
-    assert figures["hold_path"]["to"] == "codes.half_swing[13]$_DFFE_PN0P_"
+    assert figures["setup_path"]["slack"] < 0
+
+
+@pytest.mark.parametrize("text, match", [
+    ("clock clk_ser 500.000000 1\n", "clocks"),
+    ("clock clk_ser 0.500000 1\nclock clk_word 1000.000000 1\n", "clk_ser is not"),
+    ("clock clk_ser 500.000000 1\nclock clk_word 1000.000000 0\n", "clk_word is not"),
+    ("clock clk_ser 500.000000 1\nclock clk_word 1000.000000 1\nclock extra 1.0 1\n", "clocks"),
+    ("clock clk_ser 500.000000 1\nclock clk_word 1000.000000 1\nclock clk_word 1000.000000 1\n", "garbled"),
+    ("clock clk_ser 500.000000 1\nclock clk_word period 1\n", "garbled"),
+])
+def test_a_wrong_clock_fails(text, match):
+    module = bench()
+    with pytest.raises(module.BenchError, match=match):
+        module.check_clocks(text)
+
+
+def test_both_clocks_pass_in_either_order():
+    module = bench()
+    module.check_clocks("clock clk_ser 500.000000 1\nclock clk_word 1000.000000 1\n")
+    module.check_clocks("clock clk_word 1000.000000 1\nclock clk_ser 500.000000 1\n")
 
 
 def test_a_positive_slack_reads_positive():
@@ -45,7 +75,7 @@ def test_a_garbled_worst_slack_fails(text):
         module.worst_slack_ps(text)
 
 
-@pytest.mark.parametrize("name", ["setup", "hold", "setup path", "late plain", "early derated", "end"])
+@pytest.mark.parametrize("name", ["clocks", "setup", "hold", "setup path", "late plain", "early derated", "end"])
 def test_a_missing_section_fails(name):
     module = bench()
     text = session().replace(f"== {name}\n", "")
@@ -89,7 +119,7 @@ def test_a_garbled_path_fails(change):
 
 def test_the_worst_slack_must_be_the_worst_path():
     module = bench()
-    text = session().replace("worst slack max -129.707687", "worst slack max -100.000000")
+    text = session().replace("worst slack max 2.078893", "worst slack max 1.000000")
     with pytest.raises(module.BenchError, match="not the worst slack"):
         module.corner_figures(text)
 
