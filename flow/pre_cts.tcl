@@ -1,3 +1,4 @@
+# The SDC again, for its word_clock_gate
 source $::env(PAVDRIVE_SDC)
 
 # Keep the gate that carries the word clock, because repair_clock_inverters would clone and delete
