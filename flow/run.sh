@@ -4,7 +4,9 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
-cores=$(python3 -c 'import os; print(min(4, len(os.sched_getaffinity(0))))')
+# Two threads on every machine, so that each one builds the layout that closed timing (placement
+# and repair are only repeatable at one thread count), and a 2-core machine is not oversubscribed
+cores=2
 
 rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results "$work"/time.txt
 mkdir -p "$work"
