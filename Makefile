@@ -5,7 +5,7 @@ CORNER ?= typical
 KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
 
-.PHONY: all cells kit test model lane logic duty duty-loop wire-loads signoff plots clean \
+.PHONY: all cells kit test model lane logic flow duty duty-loop wire-loads signoff plots clean \
 	kit-flop-stress kit-flop-junctions kit-flop-clock-edges
 
 all: cells kit
@@ -68,6 +68,11 @@ kit-flop-junctions:
 # the lane's kit flop at fast with slower clock edges, about 3 CPU minutes
 kit-flop-clock-edges:
 	$(PYTHON) benches/blocks/kit_flop_records.py clock-edges --jobs $(or $(JOBS),2)
+
+# the logic through the stock OpenROAD flow on two threads, then each corner timed on the routed layout,
+# about 41 CPU minutes
+flow:
+	$(PYTHON) benches/flow.py
 
 signoff: cells kit
 	signoff run signoff/pavdrive.toml

@@ -35,7 +35,7 @@ Flow settings
    * - ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
      - empty, so the final report runs no IR drop analysis
    * - ``NUM_CORES``
-     - the cores that the process may use, at most 4
+     - 2 on every machine, as in the run that closed timing
 
 Two hooks go with the SDC. ``flow/pre_cts.tcl`` keeps the inverter that carries the word clock
 with ``set_dont_touch``, because the stock ``repair_clock_inverters`` would clone it and delete it

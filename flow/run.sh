@@ -4,8 +4,8 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
-# Two threads on every machine, so that each one builds the layout that closed timing (placement
-# and repair are only repeatable at one thread count), and a 2-core machine is not oversubscribed
+# Two threads on every machine, as in the run that closed timing, so that no machine's thread
+# count can move the placement, and a 2-core machine is not oversubscribed
 cores=2
 
 rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results "$work"/time.txt
