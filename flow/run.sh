@@ -12,6 +12,7 @@ rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results "$work"/time
 mkdir -p "$work"
 
 export PAVDRIVE_ROOT=$root
+export OMP_NUM_THREADS=$cores
 /usr/bin/time -v -o "$work/time.txt" \
   make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   FLOW_HOME="$FLOW_HOME" NUM_CORES="$cores" finish
