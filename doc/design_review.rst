@@ -129,8 +129,8 @@ lands.
      - The logic must bring its word clock out as a port, and the flow must time tx_word and the
        register port against it. Its bench must launch user data from that port after resets
        released on either 2 GHz edge.
-     - logic-bench cases user_data_rising and user_data_falling; the flow's timing of the
-       word-clock ports (not yet built)
+     - logic-bench cases user_data_rising and user_data_falling; the flow bench, which times
+       the word-clock ports
 
 Review of the first lane
 ------------------------
@@ -309,10 +309,16 @@ temperature and passive spread that the locked corners leave out.
        decides on a small deck of each pair's comparator, checked on the whole deck at the
        loaded codes. The lane and pulse runs take sources without breakpoints and the
        trapezoidal rule at 1.95 ps. The output-stage bench runs one data transient and solves
-       sparse first. CI prints its wall time and CPU time (see the README).
+       sparse first. Runs that several jobs share (the block, pulse and duty runs of the lane,
+       model and duty benches at one corner) are made once and kept by a hash of their decks and
+       inputs. CI prints its wall time and CPU time (see the README).
      - the wall and CPU time printed by .ci/run on a clean clone
    * - 33
      - The logic does not close timing at the slow corner in the stock flow.
      - high
-     - Not built yet.
-     - the flow bench's six rows (not yet built, listed in signoff/pending)
+     - The code block's search steps take four word clocks, so every multiplier starts from
+       registers. The 16:8 stage loads the word on the clk_ser edge that launches the next one, a
+       multicycle path that the RTL holds. The word-clock flops have their own reset
+       synchroniser on clk_word. Each corner is timed in its own session on the routed layout.
+     - the flow bench's six rows (flow_setup_slow, flow_hold_slow, flow_setup_fast,
+       flow_hold_fast, flow_violations, flow_derate) and the layout fault
