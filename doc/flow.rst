@@ -128,9 +128,10 @@ the routing metal and the cell boundary.
 Results
 -------
 
-The figures below are printed by ``python3 benches/flow.py`` at commit 08df1af on 2 cores
-(``taskset -c 0,1``), from the routed layout timed in OpenSTA with the flow's extracted
-parasitics. They are neither model nor schematic figures.
+The figures below are printed by the flow bench in the clean-clone CI run of commit ba0c18f
+(``signoff run``, the flow on two threads), from the routed layout timed in OpenSTA with the
+flow's extracted parasitics. They are neither model nor schematic figures. ``python3
+benches/flow.py`` at commit 08df1af on 2 cores gave the same figures to the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +161,11 @@ parasitics. They are neither model nor schematic figures.
 The slow setup check binds on the sequencer's phase counter (``sequencer.phase_cycles[0]`` to
 ``sequencer.phase_cycles[7]``, 2.1 ps), and the fast one on ``ser_data[7]`` against the retimer's
 falling edge (134.5 ps). Hold binds at ``detector_sync.out[1]`` at both corners (52.1 and 22.6 ps).
-The layout has 4,784 standard cells in 569.9 µm² and the flow took 2,474 CPU seconds (user and
-system) in 1,465 s of wall time, 1,505 CPU seconds of it in the detailed routing step.
+The layout has 4,784 standard cells in 569.9 µm². In the CI run the flow took 2,484 CPU seconds
+(user and system) in 1,601 s of wall time beside the other benches; in the run of 08df1af, 1,505
+of its 2,474 CPU seconds were in the detailed routing step. The slow setup margin of 2.1 ps is
+thin. Registering the sequencer's limit compares a clock ahead, as the code block does, would
+widen it.
 
 With the derate left out of the SDC (the layout fault ``tests/faults/flow_derate_left_out.patch``)
 the same bench at commit f7eb373 prints ``derate_pct = 0.00`` and fails ``flow_derate``, while its

@@ -362,6 +362,40 @@ leaves the hold check on the launching edge, so the word register has a word per
 clock's skew for setup, and that skew for hold. ``flow/constraints.sdc`` holds these with the port
 delays, and the Logic flow document gives the routed layout's timing.
 
+Layout
+------
+
+The logic goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (the Logic flow
+document). In the clean-clone CI run of commit ba0c18f the flow bench printed these figures, from
+the routed layout timed in OpenSTA with its extracted parasitics and the 5% derate, one session a
+corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack, recovery included (ps)
+     - 2.1
+     - 134.5
+   * - worst hold slack, removal included (ps)
+     - 52.1
+     - 22.6
+   * - router violations
+     - 0
+     -
+   * - standard cells, area
+     - 4,784, 569.9 µm²
+     -
+
+.. image:: plots/flow_layout.png
+   :width: 300
+
+``doc/plots/flow_layout.png`` is drawn by ``python3 tools/flow_layout.py`` from the flow's
+``6_final.gds`` (the run of commit 08df1af, whose figures the CI run repeated to the last digit).
+
 Models
 ------
 

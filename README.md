@@ -38,10 +38,10 @@ lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at ev
 49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
 
 Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
-commit 5f875b5: a fresh clone with the shared documents beside it and an empty HOME, run as
-`bash .ci/run` with CI=true (1,872 s wall on 8 cores, 176 CPU minutes of user time, 667 tests
-passed, SIGNOFF OPEN with 23 of the 30 specification items passed, every failed item being on the
-list of open items). "Schematic" means xschem netlists with junction areas and
+commit ba0c18f: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true (3,142 s wall on 8 cores, 281 CPU minutes of user time, 746 tests
+passed, SIGNOFF OPEN with 29 of the 30 specification items passed, the failed item, stress_lane,
+being on the list of open items). "Schematic" means xschem netlists with junction areas and
 0.15 fF of wire on every net; "model" means the real-number model built in the same run. The eye
 plots in doc/plots are from the earlier clean-clone run of commit fbf361e, whose eyes differ from
 these by about 0.02 mA.
@@ -50,23 +50,25 @@ these by about 0.02 mA.
 |---|---|---|---|---|---|
 | bits compared | schematic | 288 | 287 | 288 | at least 254 |
 | bit errors | schematic | 0 | 0 | 0 | 0 at every corner |
-| junction eye height (mA) | schematic | 2.222 | 2.114 | 2.329 | at least 2.0 at slow |
-| junction eye width (UI) | schematic | 0.908 | 0.856 | 0.932 | at least 0.6 at slow |
-| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.949 / 0.780 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
+| junction eye height (mA) | schematic | 2.239 | 2.122 | 2.337 | at least 2.0 at slow |
+| junction eye width (UI) | schematic | 0.912 | 0.852 | 0.932 | at least 0.6 at slow |
+| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.960 / 0.784 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
 | largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (out of reach with kit flops) |
 | the same, IP cells alone (V) | schematic | 0.727 | 0.694 | 0.768 | at most 0.77 |
 | tightest setup / hold of the 8:4 retimer (ps, information) | schematic | 90.9 / 96.8 | 83.6 / 78.7 | 79.6 / 91.7 | |
-| energy, both supplies (pJ/bit) | schematic | 2.26 | 2.09 | 2.50 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | schematic | 1.8 | 1.6 | 1.9 | |
-| model eye height / width over the lane's bits (mA / UI) | model | 2.300 / 0.932 | 2.143 / 0.880 | 2.352 / 0.960 | |
-| model against lane, eye height / width (%) | model and schematic | 3.53 / 2.64 | 1.38 / 2.80 | 1.01 / 3.00 | at most 20 / 20 |
+| energy, both supplies (pJ/bit) | schematic | 2.27 | 2.10 | 2.51 | at most 2.5 at typical (stretch) |
+| CPU seconds a bit | schematic | 2.4 | 2.2 | 2.5 | |
+| model eye height / width over the lane's bits (mA / UI) | model | 2.300 / 0.932 | 2.144 / 0.880 | 2.351 / 0.960 | |
+| model against lane, eye height / width (%) | model and schematic | 2.71 / 2.19 | 1.01 / 3.29 | 0.59 / 3.00 | at most 20 / 20 |
 | duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
 | total jitter at 1e-12, estimate (UI) | model | 0.236 | 0.294 | 0.210 | at most 0.35 (stretch) |
 | residual duty error, worst of 12 seeds and both pairs (%) | schematic | 0.308 | 0.475 | 0.297 | at most 1.0 |
-| output stage, every state and supply order, worst of both rails and 0 and 85 C (V) | schematic | 0.728 | 0.689 | 0.761 | at most 0.77 |
-| output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.690 | 0.689 | 0.700 | at most 0.77 |
-| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.38 | 0.0000 / 7.94 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
+| output stage, every state and supply order, worst of both rails and 0 and 85 C (V) | schematic | 0.729 | 0.689 | 0.764 | at most 0.77 |
+| output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.690 | 0.689 | 0.701 | at most 0.77 |
+| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.38 | 0.0000 / 7.98 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
 | de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
+| routed logic, worst setup / hold slack with 5% derate (ps) | routed layout | | 2.1 / 52.1 | 134.5 / 22.6 | at least 0 at slow and fast |
+| routed logic, router violations / derate applied (%) | routed layout | 0 / 5.00 | | | 0 / at least 5 |
 
 The logic bench (Icarus, around the model with figures typed in at typical) runs 24 cases
 with 0 failures, ends the 35/65 bench-clock case in the time-out flag, and finds no
@@ -92,7 +94,12 @@ switch's drain from floating above the cascode gate, which had taken the stack t
 0.665 V, 3.045 V, resistors 15% high and 85 C. The outstage bench covers reset, idle at the
 largest bias code, the releases into data at the clamp and at 29/62 and 17/63, a register write in
 data, every return to idle, and the supply ramps in each permitted order. The power-up rule is
-VDD, iref and reset before VANODE, and VANODE down before VDD and iref (doc/outstage.rst).
+VDD, iref and reset before VANODE, and VANODE down before VDD and iref (doc/outstage.rst). Over
+12 mismatch seeds at fast, VANODE 2.755 V and 0 C the stage reads 0.7690 V (seed 11, on a
+predriver node in idle), 1.0 mV under the limit (schematic, `python3 benches/outstage.py --corner
+fast --vanode 2.755 --temp 0 --seeds 12` on commit 0827a69). After the logic's own code steps
+(the release of idle, the return to idle and register writes in data) the laser settles to 1/32
+of its step within 16 ns at every corner (`python3 benches/blocks/bias_step.py`, doc/outstage.rst).
 
 One binding row stays open, recorded as out of reach with three attempt records in
 signoff/attempts. The lane's whole stress figure is set by the kit flops of the 16:8 stage, whose
@@ -101,30 +108,33 @@ the kit's R, L and SL netlists holds 0.77 V at fast (best 0.7858 V). The IP's ow
 every corner (stress_lane_ip), with the bench's phases started as a divide-by-two leaves reset.
 
 With every estimated wire load doubled the lane still carries PRBS7 with no error at slow, and
-the stretch row on eye height is missed by 0.05 mA (1.949 mA), while the width holds (0.780 UI)
+the stretch row on eye height is missed by 0.04 mA (1.960 mA), while the width holds (0.784 UI)
 (doc/wire_loads.rst, from one run of `make
 wire-loads` on commit 0964a6d, has every margin as estimated and doubled).
 
-Three faults are planted by the sign-off run: the bleed under each segment cascode left without
-its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), and both
-first resistors of the duty filter ten times too large (train_cycles). Each is caught (faults 3 of 3, 743 s). The OpenROAD
-flow of the logic, the layout fault and the datasheet are not built yet, and are listed in
-signoff/pending.
+The logic goes through the kit's stock OpenROAD flow by one script (`flow/run.sh`, doc/flow.rst):
+4,784 cells in 569.9 µm², routed with no violation, and each corner timed in its own OpenSTA
+session on the routed layout with its extracted parasitics and the 5% derate. The slow corner's
+setup slack is only 2.1 ps, on the sequencer's 16-bit phase counter. The flow took 2,484 CPU s
+on two threads in this run.
 
-The CI run took 1,872 s of wall time and 176 CPU minutes of user time on 8 cores, within 45
-minutes and within the 200 CPU minutes that let a 2-core machine finish in 120 minutes, but
-1.2 minutes over the specification's aim of 30 minutes. Two low-priority simulations shared the
-machine during the run. A second clean-clone run, of commit d2c94f4 (documents changed only),
-printed the same figures to the last digit but took 2,420 s and 237 CPU minutes, with two other
-low-priority simulations beside it. Every bench took 30 to 60% more CPU time in that run, so CPU
-time on this machine moves by a third with its load, and the 200-minute limit is not yet met
-with a margin (signoff/pending). The specification's rows took 1,058 s and the faults 743 s. Most of the
-time is ngspice evaluating the FinFET models. Each lane run costs 700 to 850 CPU s (a transient of
-about 11,200 points at the trapezoidal rule's 1.95 ps), and the model bench about 400 CPU s, of
-which the duty term of its jitter estimate takes about 235 s and the pulse run 105 to 125 s. The
-model bench runs six times, because the train_cycles fault runs it at three corners. The duty
-bench takes about 400 CPU s a corner, the output-stage bench about 100 CPU s a point over its 24
-runs, and the de-emphasis bench about 110 CPU s a corner.
+Four faults are planted by the sign-off run: the bleed under each segment cascode left without
+its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), both
+first resistors of the duty filter ten times too large (train_cycles), and the derate left out of
+the flow's SDC (flow_derate). Each is caught (faults 4 of 4, 1,425 s). The datasheet is not
+written yet and is listed in signoff/pending.
+
+The CI run took 3,142 s of wall time and 281 CPU minutes of user time (415 s system) on 8 cores,
+over the 45 minutes and 240 CPU minutes that let a 2-core machine finish within 120 minutes, and
+over the specification's aim of 30 minutes (signoff/pending, ci_run_time). The specification's
+rows took 1,650 s and the faults 1,425 s, most of the latter in the layout fault's second flow
+run. The flow takes about 41 CPU minutes a run, 25 of them in detailed routing, and runs twice.
+The output-stage bench takes about 160 CPU s a point over 18 points and 6 more in the bleed_lost
+fault, about 64 CPU minutes in all. Each lane run costs 650 to 720 CPU s (2.2 to 2.5 CPU s a
+bit over about 288 bits, a transient at the trapezoidal rule's 1.95 ps), four times. Block, pulse
+and duty runs that the lane, model and duty jobs at one corner share are made once per run and
+kept by a hash of their decks and every input (doc/model.rst), so the model bench repeats none of
+the lane's or the duty bench's runs.
 
 The block figures that the lane does not judge are in the design documents:
 
@@ -134,20 +144,22 @@ The block figures that the lane does not judge are in the design documents:
 | doc/deemph.rst | the de-emphasis measurement and its figures |
 | doc/serializer_timing.rst | retimer and mux timing, the transmission-gate flop, CK2 placement, margins and stress |
 | doc/duty_detector.rst | the duty detector's filter and comparator, the two-block duty bench over 12 seeds, and the closed loop in one transient |
-| doc/logic.rst | the logic: ports, registers, the code clamp, the bring-up sequencer and its limits, the logic bench's cases |
+| doc/logic.rst | the logic: ports, registers, the code clamp, the bring-up sequencer and its limits, timing constraints, the logic bench's cases |
+| doc/flow.rst | the logic through the stock OpenROAD flow: settings, constraints, the flow bench and its figures |
 | doc/model.rst | the real-number models, the block run behind each parameter, and the jitter budget |
 | doc/wire_loads.rst | every margin with wire loads as estimated and doubled, the shifts and the nets that carry them |
 | doc/crossed_corners.rst | every block's shortest bench at the crossed corners |
 | doc/lane_swaps.rst | the lane closed on bench-only behavioural blocks and the swaps to transistors |
 | doc/design_review.rst | the reviews of the plan and of the first lane, their fixes and what covers each |
 | doc/failures.rst | design failures met, with cause and fix |
-| doc/plots/ | channel loss and the junction eyes of the CI run, with wire loads as estimated and doubled |
+| doc/plots/ | channel loss, the junction eyes with wire loads as estimated and doubled, and the routed logic |
 
 Using it
 --------
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog,
-Verilator and Yosys with read_slang (the logic's tests and benches), Python 3 with the packages in
+Verilator and Yosys with read_slang (the logic's tests and benches), OpenROAD-flow-scripts in
+$FLOW_HOME with OpenROAD (the logic's flow), Python 3 with the packages in
 requirements.txt, and the sign-off tool `signoff`, which the project does not contain
 and cannot do without. `signoff` judges every figure against the specification's rows, and only
 its last line, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failure is
@@ -165,6 +177,7 @@ pending figure moved, so read the figures that the run printed.
 | `make kit-flop-stress`, `make kit-flop-junctions`, `make kit-flop-clock-edges` | the stress records of the kit's sequential cells in signoff/attempts |
 | `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed |
 | `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, which took about 9 CPU hours on commit 0964a6d, `JOBS=8` side by side), writing the tables of doc/wire_loads.rst |
+| `make flow` | the logic through the stock OpenROAD flow on two threads, then each corner timed on the routed layout, about 41 CPU minutes |
 | `make signoff` | the whole sign-off run, as CI runs it |
 | `python3 tools/crossed.py DECK CORNER` | a block deck at a locked or a crossed corner |
 
@@ -179,6 +192,7 @@ Layout of the sources
 | model/ | the real-number SystemVerilog models of the DCC, duty detector, DACs and output stage |
 | benches/ | the model (with the lane), duty, logic, outstage and deemph benches, the far-end model, block benches and bench-only stand-ins |
 | pavdrive/ | measurement, mismatch, channel, logic-simulation and jitter-budget code |
-| tools/ | the netlister, the kit-cell converter and the crossed-corner runner |
+| flow/ | the OpenROAD flow script, its configuration, SDC and hooks |
+| tools/ | the netlister, the kit-cell converter, the crossed-corner runner and the layout picture |
 | doc/ | design notes, the design reviews, design failures and plots |
 | signoff/ | the locked limits, the configuration and the open items |
