@@ -457,6 +457,11 @@ Reset removal on the word-clock flops
    and the flow's hold repair stalled on it. A second two-flop synchroniser on ``clk_word`` now
    releases them, so recovery and removal are timed within the word clock.
 
+Serial data timed against the wrong retimer edge
+   The flow's SDC first timed ``ser_data`` against the rising edge of ``clk_ser``, as if the
+   retimer captured each byte a full period after the launch. The retimer takes it on the falling
+   edge, half a period later, so the SDC now times the port there with a 50 ps budget.
+
 Model
 -----
 
