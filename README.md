@@ -126,7 +126,9 @@ written yet and is listed in signoff/pending.
 
 The CI run took 3,142 s of wall time and 281 CPU minutes of user time (415 s system) on 8 cores,
 over the 45 minutes and 240 CPU minutes that let a 2-core machine finish within 120 minutes, and
-over the specification's aim of 30 minutes (signoff/pending, ci_run_time). The specification's
+over the specification's aim of 30 minutes (signoff/pending, ci_run_time). A second clean-clone
+run, of commit 25c4ba9 (documents and open items changed only), printed the same figures and took
+3,291 s and 284 CPU minutes. The specification's
 rows took 1,650 s and the faults 1,425 s, most of the latter in the layout fault's second flow
 run. The flow takes about 41 CPU minutes a run, 25 of them in detailed routing, and runs twice.
 The output-stage bench takes about 160 CPU s a point over 18 points and 6 more in the bleed_lost
