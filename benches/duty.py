@@ -11,8 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from pavdrive import mismatch, simulate, spice_session, store  # noqa: E402
+from pavdrive import budget, mismatch, simulate, spice_session  # noqa: E402
 from pavdrive.measure import duty, raw as measure_raw  # noqa: E402
 
 PERIOD = 250e-12
@@ -59,6 +60,10 @@ SETTLE_WAIT = 64
 WORKERS = 4
 
 CELLS = ("clkbuf", "dcc", "dutyfilt", "dutycmp")
+# the data path of the model eye behind the jitter estimate
+DATA_PATH_CELLS = ("dff", "mux4", "tapsel", "predrv", "txseg", "idac_mod", "idac_bias", "vcasc", "term")
+# line bits that the sequencer sends after ready, for the model eye
+MODEL_BITS = 400
 
 # synchroniser input of the logic on the comparator output
 LOGIC_INPUT = """.subckt logic_input in vdd vss
@@ -185,7 +190,7 @@ class Costs:
 
 
 class Pair:
-    """One seed's DCC and detector for one clock pair, run on demand and cached.
+    """One seed's DCC and detector for one clock pair, each run made once when first asked for.
 
     Duty runs go to an ngspice process on the deck without the comparator, which saves a third
     of their time. A decision is the pair's own comparator in a small deck, with the offsets that
@@ -227,32 +232,12 @@ class Pair:
             self.sessions[kind] = spice_session.Session(path.parent, path)
         return self.sessions[kind]
 
-    def shared(self, deck_path, commands, keyed, raw_path, start):
-        """Reply and CPU seconds of a command group, taken from the store when it ran before.
-
-        keyed is the group with the raw file's run-numbered name left out. A reset parses the deck
-        again and draws the same mismatch, so a group's result does not depend on the groups that
-        the process ran before it. A stored group costs no ngspice process.
-        """
-        try:
-            name = store.key(deck_path.read_text(), deck_path.parent, ROOT / "tools" / "spiceinit",
-                             dict(session=keyed))
-        except store.StoreError as error:
-            raise BenchError(f"no store key for {deck_path}: {error}") from None
-
-        def produce():
-            session = start()
-            before = session.cpu()
-            reply = session.command(commands)
-            raw = raw_path.read_bytes() if raw_path is not None else None
-            return reply, raw, session.cpu() - before
-
-        reply, raw, cpu, reused = store.Store(simulate.STORE).fetch(name, produce)
-        if reused:
-            if raw_path is not None:
-                raw_path.write_bytes(raw)
-            cpu = 0.0
-        return reply, cpu
+    @staticmethod
+    def command(session, commands):
+        """Reply and CPU seconds of one command group in a running ngspice process."""
+        before = session.cpu()
+        reply = session.command(commands)
+        return reply, session.cpu() - before
 
     def simulate(self, label, code, preset, stop, detector=True, clocked=False, swapped=False, step=STEP):
         path = self.deck_path(detector)
@@ -261,9 +246,7 @@ class Pair:
         parameters = dict(code_levels(code), swapped=int(swapped), clocked=int(clocked),
                           preset_p=float(preset[0]), preset_n=float(preset[1]))
         saves = ["v(ckp)", "v(ckn)", "v(avgp)", "v(avgn)"] + (["v(clk)", "v(out)"] if detector else [])
-        _, cpu = self.shared(path, run_commands(parameters, stop, raw_path.name, saves, step),
-                             run_commands(parameters, stop, "run.raw", saves, step), raw_path,
-                             lambda: self.session(detector))
+        _, cpu = self.command(self.session(detector), run_commands(parameters, stop, raw_path.name, saves, step))
         self.bench.costs.add(label.split("_")[-1], cpu)
         raw = measure_raw.read(raw_path)
         if raw.time[-1] < stop * 0.999:
@@ -282,7 +265,7 @@ class Pair:
         ngspice draws the mismatch by instance order, so a small deck of its own would draw other
         offsets. They are read from the whole deck's expanded listing instead.
         """
-        listing, _ = self.shared(self.deck_path(True), ["listing e"], ["listing e"], None, lambda: self.session(True))
+        listing, _ = self.command(self.session(True), ["listing e"])
         text = self.bench.cells.read_text()
         cells = [subckt_text(text, "dutyfilt")]
         for cell, instance in (("dutycmp", "xcomparator"), ("logic_input", "xsync")):
@@ -365,10 +348,8 @@ class Pair:
             raw_path = deck_path.parent / f"{self.runs:02d}_code{code:02d}_{'swapped' if swapped else 'straight'}.raw"
             parameters = dict(inp=float(measured["mean_ckp"]), inn=float(measured["mean_ckn"]),
                               swapped=int(bool(swapped)))
-            _, cpu = self.shared(deck_path, run_commands(parameters, DECISION_STOP, raw_path.name, ["v(out)"],
-                                                         DECISION_STEP),
-                                 run_commands(parameters, DECISION_STOP, "run.raw", ["v(out)"], DECISION_STEP),
-                                 raw_path, self.comparator_session)
+            _, cpu = self.command(self.comparator_session(),
+                                  run_commands(parameters, DECISION_STOP, raw_path.name, ["v(out)"], DECISION_STEP))
             self.bench.costs.add("comparator", cpu)
             raw = measure_raw.read(raw_path)
             if raw.time[-1] < DECISION_STOP * 0.999:
@@ -387,12 +368,6 @@ class Pair:
             self.whole_decisions[key] = int(duty.logic_level(raw.vector("v(out)")[-1], self.bench.vdd))
         return self.whole_decisions[key]
 
-    def settle(self, code):
-        """The residual read from the duty run at the loaded code."""
-        measured = self.duty(code)
-        self.residual = dict(code=code, ckp=duty.error_pct(measured["ckp"]), ckn=duty.error_pct(measured["ckn"]))
-        return self.residual
-
     def read_residual(self, code):
         raw = self.simulate(f"code{code:02d}_residual", code, self.estimated_preset(code), DUTY_STOP)
         measured = self.phases(raw, DUTY_AFTER)
@@ -404,8 +379,9 @@ class Pair:
 
 
 class Bench:
-    def __init__(self, setup, pairs, folder=None):
+    def __init__(self, setup, pairs, folder=None, line_bits=0):
         self.setup = setup
+        self.line_bits = line_bits
         self.folder = Path(folder or setup.folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = setup.header
@@ -422,12 +398,11 @@ class Bench:
         self.cells = self.folder / "cells_mismatch.spice"
         self.cells.write_text(drawn)
 
-    def train(self, seed, train_on_table, whole=False, check=True):
+    def train(self, seed, train_on_table, whole=False):
         """One seed trained by the sequencer: ({pair: Pair}, result, decisions that differed).
 
         Both decisions at each loaded code are run again on the whole deck. Where one differs from
-        the small deck's, the seed is trained again with every decision on the whole deck. Without
-        check the residual is read from the duty run at the loaded code instead.
+        the small deck's, the seed is trained again with every decision on the whole deck.
         """
         pairs = {name: Pair(self, seed, name, whole) for name in self.pairs}
 
@@ -440,17 +415,13 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         differed = []
         try:
-            result = train_on_table(folder, oracle, SETTLE_WAIT)
+            result = train_on_table(folder, oracle, SETTLE_WAIT, line_bits=self.line_bits)
             for name, pair in pairs.items():
                 code = result.codes[CODE_NAMES[name]]
-                if not check:
-                    pair.settle(code)
-                    pair.duty(32)
-                    continue
                 for swapped in (False, True):
                     if pair.decide_whole(code, swapped) != pair.decide(code, swapped):
                         differed.append(f"{name.upper()} code {code} {'swapped' if swapped else 'straight'}")
-            if check and not differed:
+            if not differed:
                 for name, pair in pairs.items():
                     pair.read_residual(result.codes[CODE_NAMES[name]])
                     pair.duty(32)
@@ -513,28 +484,70 @@ def seed_line(seed, trained, result, differed=()):
 
 
 def train_seeds(bench, seeds, report=print, workers=None):
-    """Train every seed on transistors; {seed: {pair: Pair}} with each pair's residual."""
+    """Train every seed on transistors: {seed: {pair: Pair}} with each pair's residual, and
+    {seed: result} of the sequencer."""
     from pavdrive import logicsim
 
     if seeds < 12:
         raise BenchError("the duty rows need at least 12 seeds")
-    results = {}
+    trained, results = {}, {}
     # Seeds run side by side, each in its own folder and ngspice processes; lines come in seed order.
     pool = ThreadPoolExecutor(max_workers=workers or simulate.workers(WORKERS))
     try:
         futures = {seed: pool.submit(bench.train, seed, logicsim.train_on_table) for seed in range(1, seeds + 1)}
         for seed, future in futures.items():
-            trained, result, differed = future.result()
-            results[seed] = trained
-            report(seed_line(seed, trained, result, differed))
+            pairs, result, differed = future.result()
+            trained[seed], results[seed] = pairs, result
+            report(seed_line(seed, pairs, result, differed))
             if any(result.timeout.values()):
                 raise BenchError(f"seed {seed}: the sequencer timed out ({result.timeout})")
             if not result.ready:
                 raise BenchError(f"seed {seed}: the sequencer never raised ready")
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
-    check_seeds_differ(results)
-    return results
+    check_seeds_differ(trained)
+    return trained, results
+
+
+def residues(trained):
+    """{seed: (I, Q)} pair residues in percent, with their signs."""
+    return {seed: tuple(pair_residue(pairs[name].residual) for name in ("i", "q")) for seed, pairs in trained.items()}
+
+
+def data_codes(results):
+    """Modulation, bias and post codes that every seed's sequencer loaded, with both DCC codes at 32.
+
+    The pulse run takes 50/50 bench clocks, which the DCC passes within 0.1% at code 32; the
+    seeds' own duty errors enter the estimate through their residues instead.
+    """
+    loaded = {tuple(result.codes[name] for name in ("mod", "bias", "tap")) for result in results.values()}
+    if len(loaded) != 1:
+        raise BenchError(f"the seeds loaded different data codes: {sorted(loaded)}")
+    mod, bias, tap = loaded.pop()
+    return dict(mod=mod, bias=bias, tap=tap, dcci=32, dccq=32)
+
+
+def jitter_estimate(setup, trained, results, report=print):
+    """Total jitter at 1e-12 from the worst seed's residues and the model eye of this run's own
+    DAC and pulse runs; returns the budget and the CPU seconds of those runs."""
+    import model as model_bench
+
+    codes = data_codes(results)
+    dacs, dac_cpu = model_bench.measure_dacs(setup, codes)
+    pulse, pulse_cpu = model_bench.measure_pulse(setup, codes)
+    line_bits = list(results[min(results)].line_bits)
+    if len(line_bits) < MODEL_BITS:
+        raise BenchError(f"the logic recorded {len(line_bits)} line bits, not {MODEL_BITS}")
+    own = model_bench.model_eye(setup.folder / "model_eye", dacs, pulse, codes, line_bits, model_bench.MODEL_SKIP_BITS)
+    report(f"information: model eye at mod {codes['mod']}, bias {codes['bias']}, post {codes['tap']} over "
+           f"{own['compared']} bits: {own['height_ma']:.4f} mA, {own['width_ui']:.4f} UI, {own['errors']} errors "
+           f"(DAC run {dac_cpu:.0f} CPU s, pulse run {pulse_cpu:.0f} CPU s)")
+    seed, residue_i, residue_q, _ = budget.worst_duty(residues(trained))
+    report(f"information: duty term from seed {seed}, the widest slot-edge spread of {len(trained)} seeds")
+    estimate = budget.estimate(residue_i, residue_q, own["width_ui"])
+    for line in budget.report(estimate, residue_i, residue_q):
+        report(line)
+    return estimate, dac_cpu + pulse_cpu
 
 
 def cost_line(costs):
@@ -560,7 +573,11 @@ def main():
     if args.seeds < 12:
         raise BenchError("the duty rows need at least 12 seeds")
     setup = simulate.setup("duty", args.corner, outdir=args.outdir, wire_scale=args.wire_scale)
-    bench = Bench(setup, pairs)
+    missing = [cell for cell in CELLS + DATA_PATH_CELLS
+               if not re.search(rf"(?im)^\.subckt\s+{cell}\s", setup.netlist.read_text())]
+    if missing:
+        raise BenchError(f"{setup.netlist} has no subckt {', '.join(missing)}")
+    bench = Bench(setup, pairs, line_bits=MODEL_BITS)
     print(f"corner {setup.corner}, vdd {setup.vdd:g} V, wire loads x{setup.wire_scale}, schematic netlist "
           f"{setup.netlist}", flush=True)
     print(f"mismatch: delvtrand on every FinFET ({bench.devices} device lines in the netlist), "
@@ -568,13 +585,16 @@ def main():
           f"{', '.join(p.upper() for p in pairs)}",
           flush=True)
 
-    results = train_seeds(bench, args.seeds, report=lambda line: print(line, flush=True))
-    magnitude, value, (seed, name, phase) = worst_residual(results)
+    trained, results = train_seeds(bench, args.seeds, report=lambda line: print(line, flush=True))
+    magnitude, value, (seed, name, phase) = worst_residual(trained)
     print(cost_line(bench.costs))
+    estimate, _ = jitter_estimate(setup, trained, results, report=lambda line: print(line, flush=True))
     print(f"worst residual {value:+.3f}% on seed {seed}, {name.upper()} pair, {phase}")
     print(f"residual_worst_pct = {magnitude:.4f}")
-    print(f"seeds = {len(results)}")
+    print(f"seeds = {len(trained)}")
     print(f"sigma_mv_per_fin = {mismatch.sigma_mv_per_fin():g}")
+    print(f"rj_ps_rms = {estimate.rj_ps_rms:.3f}")
+    print(f"tj_1e12_ui = {estimate.total_ui:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block runs at the corner, the logic trained on the real-number model, and the jitter estimate."""
+"""Block runs at the corner and the logic trained on the real-number model."""
 
 import argparse
 import math
@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from pavdrive import budget, mismatch, simulate  # noqa: E402
+from pavdrive import simulate  # noqa: E402
 from pavdrive import stimulus  # noqa: E402
 from pavdrive.measure import MeasureError, bits as measure_bits, duty, eye, raw as measure_raw  # noqa: E402
 from pavdrive.measure import response  # noqa: E402
@@ -65,7 +65,6 @@ SETTLE_WAIT_MAX = 255
 TRAIN_LIMIT = 0xFFFF
 MODEL_BITS = 400
 MODEL_SKIP_BITS = SPAN_BITS
-DUTY_SEEDS = 12
 
 
 class BenchError(Exception):
@@ -89,10 +88,7 @@ def clock(name, node, rise):
 
 
 def used_cells(setup, folder, text):
-    """The deck with its netlist cut to the cells it calls, written beside it.
-
-    The lane and the model bench at one corner then run the same deck text and share its result.
-    """
+    """The deck with its netlist cut to the cells it calls, written beside it."""
     netlist_line = f".include {setup.netlist}"
     if netlist_line not in text.splitlines():
         raise BenchError("the deck does not include the netlist")
@@ -107,8 +103,7 @@ def used_cells(setup, folder, text):
 def checked_run(setup, deck_path, text, raw=None):
     deck_path.parent.mkdir(parents=True, exist_ok=True)
     deck_path.write_text(used_cells(setup, deck_path.parent, text))
-    log, cpu = simulate.shared_run(deck_path, raw)
-    return log, cpu
+    return simulate.run(deck_path, raw)
 
 
 def needs_subckts(netlist, names):
@@ -344,7 +339,7 @@ def measure_pulse(setup, codes):
     folder.mkdir(parents=True, exist_ok=True)
     _, cpu = simulate.run_settings(folder / "pulse.sp",
                                    lambda setting: used_cells(setup, folder, data_path_deck(setup, codes, bits, setting)),
-                                   raw_path, "pulse run", settings=simulate.PULSE_SETTINGS, shared=True)
+                                   raw_path, "pulse run", settings=simulate.PULSE_SETTINGS)
     raw = measure_raw.read(raw_path)
     time = raw.time
     if time[-1] < (len(bits) * UI + DATA_DELAY) * 0.999:
@@ -511,51 +506,6 @@ def train(folder, corner_vdd, dcc_tables, detector, comparator, line_bits):
     return result, settle_wait
 
 
-# Duty residues with mismatch
-
-def train_duty_term(bench, seed):
-    from pavdrive import logicsim
-
-    pairs, result, _ = bench.train(seed, logicsim.train_on_table, check=False)
-    if any(result.timeout.values()):
-        raise BenchError(f"duty seed {seed}: the sequencer timed out ({result.timeout})")
-    if not result.ready:
-        raise BenchError(f"duty seed {seed}: the sequencer never raised ready")
-    return pairs, result
-
-
-def duty_residues(setup, report=print, workers=None):
-    """Both pairs trained on their own transistor duty runs and comparators, with mismatch.
-
-    Returns {seed: (I, Q)} pair residues in percent and the CPU seconds of the ngspice runs.
-    """
-    from concurrent.futures import ThreadPoolExecutor
-
-    import duty as duty_bench
-
-    bench = duty_bench.Bench(setup, list(duty_bench.INPUT_HIGH), folder=setup.folder / "duty")
-    pool = ThreadPoolExecutor(max_workers=workers or simulate.workers(duty_bench.WORKERS))
-    trained = {}
-    try:
-        futures = {seed: pool.submit(train_duty_term, bench, seed) for seed in range(1, DUTY_SEEDS + 1)}
-        for seed, future in futures.items():
-            trained[seed] = future.result()
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-    duty_bench.check_seeds_differ({seed: pairs for seed, (pairs, _) in trained.items()})
-    residues = {}
-    for seed, (pairs, result) in trained.items():
-        residues[seed] = tuple(duty_bench.pair_residue(pairs[name].residual) for name in ("i", "q"))
-        parts = [f"{name.upper()} code {pair.residual['code']} (straight {result.straight[name]}, swapped "
-                 f"{result.swapped[name]}), {pair.residual['ckp']:+.3f}% ckp {pair.residual['ckn']:+.3f}% ckn, "
-                 f"residue {residue:+.3f}%"
-                 for (name, pair), residue in zip(pairs.items(), residues[seed])]
-        report(f"information: duty seed {seed}: " + "; ".join(parts) +
-               f"; slot edges spread {budget.duty_ui(*residues[seed]):.4f} UI")
-    report("information: duty term " + duty_bench.cost_line(bench.costs))
-    return residues, bench.costs.total()
-
-
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(simulate.CORNERS), help="own header and netlist; without it "
@@ -632,23 +582,11 @@ def main():
     print(f"model eye over {own['compared']} bits: {own['height_ma']:.4f} mA, {own['width_ui']:.4f} UI, "
           f"{own['errors']} errors")
 
-    # The lane rows take no jitter estimate, so a lane run leaves out the duty runs it needs.
-    estimate = None
-    if not args.lane:
-        residues, cpu["duty"] = duty_residues(setup, report=lambda line: print(line, flush=True))
-        seed, residue_i, residue_q, _ = budget.worst_duty(residues)
-        print(f"information: duty term from seed {seed}, the widest slot-edge spread of {len(residues)} seeds")
-        estimate = budget.estimate(residue_i, residue_q, own["width_ui"])
-        for line in budget.report(estimate, residue_i, residue_q):
-            print(line)
     print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()) +
           f", ngspice total {sum(cpu.values()):.1f}", flush=True)
 
     print(f"dcc_span_pct = {dcc_span:.3f}")
     print(f"duty_train_cycles = {result.train_cycles}")
-    if estimate:
-        print(f"rj_ps_rms = {estimate.rj_ps_rms:.3f}")
-        print(f"tj_1e12_ui = {estimate.total_ui:.4f}")
 
     if args.lane:
         compare_lane(lane_module, setup, codes, line_bits, args.lane_bits, dacs, pulse, bool(args.corner),

@@ -61,7 +61,7 @@ ROWS = [
     ("Energy per bit", "lane", "energy_pj_per_bit", CORNERS, None, "pJ", 3),
     ("DCC reach from code 32", "lane", "dcc_span_pct", CORNERS, ("min", 8.0), "%", 3),
     ("Duty training", "lane", "duty_train_cycles", CORNERS, ("max", 2000), "word clocks", 0),
-    ("Total jitter estimate", "lane", "tj_1e12_ui", CORNERS, ("max", 0.35), "UI", 4),
+    ("Total jitter estimate", "duty", "tj_1e12_ui", CORNERS, ("max", 0.35), "UI", 4),
     ("Duty residual, 12 seeds", "duty", "residual_worst_pct", CORNERS, ("max", 1.0), "%", 3),
     ("De-emphasis at code 0", "deemph", "low_db", CORNERS, ("max", 0.05), "dB", 4),
     ("De-emphasis at full code", "deemph", "high_db", CORNERS, ("min", 6.0), "dB", 3),

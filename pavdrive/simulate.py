@@ -234,48 +234,18 @@ PULSE_SETTINGS = (("method=trap rshunt=1e9" + TO_SOURCE_STEPPING, TRAP_STEP), ("
                   ("klu method=trap rshunt=1e9", TRAP_STEP), ("klu method=trap rshunt=1e9 noopiter", TRAP_STEP),
                   ("method=gear rshunt=1e9", GEAR_STEP))
 
-def run_settings(deck, text_for, raw=None, label="run", settings=SOLVER_SETTINGS, shared=False):
+
+def run_settings(deck, text_for, raw=None, label="run", settings=SOLVER_SETTINGS):
     """Write the deck for each solver setting in turn and run it; the first that finishes counts."""
     for index, options in enumerate(settings):
         deck.write_text(text_for(options))
         try:
-            return shared_run(deck, raw) if shared else run(deck, raw)
+            return run(deck, raw)
         except SimulationError as error:
             # The log's own words would read as an ngspice error in the bench's output.
             print(f"information: the {label} failed under solver setting {index + 1} of {len(settings)}")
             failure = error
     raise failure
-
-
-STORE = ROOT / "build" / "store"
-
-
-def shared_run(deck, raw=None, folder=None):
-    """run(), with the result taken from the store when the same run has finished before.
-
-    The CPU seconds are this process's own, so a stored run counts zero.
-    """
-    from pavdrive import store
-
-    shelf = store.Store(folder or STORE)
-    try:
-        name = store.key(deck.read_text(), deck.parent, ROOT / "tools" / "spiceinit", dict(raw=raw is not None))
-    except store.StoreError as error:
-        raise SimulationError(f"no store key for {deck}: {error}") from None
-
-    def produce():
-        text, cpu = run(deck, raw)
-        return text, raw.read_bytes() if raw is not None else None, cpu
-
-    text, stored, cpu, reused = shelf.fetch(name, produce)
-    if not reused:
-        return text, cpu
-    shutil.copy(ROOT / "tools" / "spiceinit", deck.parent / ".spiceinit")
-    deck.with_suffix(".log").write_text(text)
-    if raw is not None:
-        raw.write_bytes(stored)
-    print(f"information: {deck.name} in {deck.parent.name} was taken from the store ({name[:12]})", flush=True)
-    return text, 0.0
 
 
 def run(deck, raw=None, check=True):

@@ -354,20 +354,21 @@ class FakePair:
         pass
 
 
-def fake_training(folder, oracle, wait):
+def fake_training(folder, oracle, wait, line_bits=0):
     oracle("i", 20, False)
     oracle("i", 20, True)
     return SimpleNamespace(codes={"dcci": 20, "dccq": 20})
 
 
-def trained(tmp_path, monkeypatch, flipped, check=True):
+def trained(tmp_path, monkeypatch, flipped):
     monkeypatch.setattr(bench, "Pair", FakePair)
     FakePair.flipped = flipped
     owner = object.__new__(bench.Bench)
     owner.folder = tmp_path
     owner.pairs = ["i", "q"]
     owner.made = []
-    pairs, _, differed = owner.train(1, fake_training, check=check)
+    owner.line_bits = 0
+    pairs, _, differed = owner.train(1, fake_training)
     return owner, pairs, differed
 
 
@@ -388,8 +389,23 @@ def test_a_differing_decision_trains_the_seed_again_on_the_whole_deck(tmp_path, 
     assert pairs["i"].residual["code"] == 20
 
 
-def test_without_the_check_the_residual_comes_from_the_duty_run(tmp_path, monkeypatch):
-    owner, pairs, differed = trained(tmp_path, monkeypatch, {("q", 20, True)}, check=False)
-    assert differed == []
-    assert len(owner.made) == 2 and not any(pair.whole_calls for pair in owner.made)
-    assert pairs["q"].residual == dict(code=20, ckp=0.2, ckn=-0.2)
+def seed_result(mod=63, bias=0, tap=3):
+    return SimpleNamespace(codes=dict(mod=mod, bias=bias, tap=tap, dcci=20, dccq=44))
+
+
+def test_data_codes_take_the_loaded_codes_and_the_middle_dcc_code():
+    codes = bench.data_codes({1: seed_result(), 2: seed_result()})
+    assert codes == dict(mod=63, bias=0, tap=3, dcci=32, dccq=32)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_seeds_that_loaded_other_data_codes_are_refused(order):
+    results = {order[0]: seed_result(), order[1]: seed_result(mod=61, bias=2)}
+    with pytest.raises(bench.BenchError, match="different data codes"):
+        bench.data_codes(results)
+
+
+def test_residues_keep_each_pair_and_its_sign():
+    pairs = {"i": SimpleNamespace(residual=dict(ckp=0.4, ckn=-0.2)),
+             "q": SimpleNamespace(residual=dict(ckp=-0.3, ckn=0.1))}
+    assert bench.residues({5: pairs})[5] == pytest.approx((0.3, -0.2))
