@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import model as model_bench  # noqa: E402
 from pavdrive import budget, mismatch, simulate, spice_session  # noqa: E402
 from pavdrive.measure import duty, raw as measure_raw  # noqa: E402
 
@@ -60,8 +61,6 @@ SETTLE_WAIT = 64
 WORKERS = 4
 
 CELLS = ("clkbuf", "dcc", "dutyfilt", "dutycmp")
-# the data path of the model eye behind the jitter estimate
-DATA_PATH_CELLS = ("dff", "mux4", "tapsel", "predrv", "txseg", "idac_mod", "idac_bias", "vcasc", "term")
 # line bits that the sequencer sends after ready, for the model eye
 MODEL_BITS = 400
 
@@ -530,8 +529,6 @@ def data_codes(results):
 def jitter_estimate(setup, trained, results, report=print):
     """Total jitter at 1e-12 from the worst seed's residues and the model eye of this run's own
     DAC and pulse runs; returns the budget and the CPU seconds of those runs."""
-    import model as model_bench
-
     codes = data_codes(results)
     dacs, dac_cpu = model_bench.measure_dacs(setup, codes)
     pulse, pulse_cpu = model_bench.measure_pulse(setup, codes)
@@ -573,10 +570,7 @@ def main():
     if args.seeds < 12:
         raise BenchError("the duty rows need at least 12 seeds")
     setup = simulate.setup("duty", args.corner, outdir=args.outdir, wire_scale=args.wire_scale)
-    missing = [cell for cell in CELLS + DATA_PATH_CELLS
-               if not re.search(rf"(?im)^\.subckt\s+{cell}\s", setup.netlist.read_text())]
-    if missing:
-        raise BenchError(f"{setup.netlist} has no subckt {', '.join(missing)}")
+    model_bench.needs_subckts(setup.netlist, CELLS + model_bench.DATA_PATH_CELLS)
     bench = Bench(setup, pairs, line_bits=MODEL_BITS)
     print(f"corner {setup.corner}, vdd {setup.vdd:g} V, wire loads x{setup.wire_scale}, schematic netlist "
           f"{setup.netlist}", flush=True)

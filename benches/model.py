@@ -63,8 +63,12 @@ JUNCTION = "i(v.xfe.xlaser.vjunc)"
 DAC_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SETTLE_WAIT_MAX = 255
 TRAIN_LIMIT = 0xFFFF
-MODEL_BITS = 400
 MODEL_SKIP_BITS = SPAN_BITS
+
+
+# cells of the block runs behind the training, and of the data path behind the model eye
+BLOCK_CELLS = ("clkbuf", "dcc", "dutyfilt", "dutycmp")
+DATA_PATH_CELLS = ("dff", "mux4", "tapsel", "predrv", "txseg", "idac_mod", "idac_bias", "vcasc", "term")
 
 
 class BenchError(Exception):
@@ -525,8 +529,7 @@ def main():
     if args.lane_bits < 20:
         raise BenchError("the lane's compare window needs at least 20 bits")
     setup = simulate.setup("model", args.corner, outdir=args.outdir, wire_scale=args.block_wire_scale)
-    needs_subckts(setup.netlist, ("clkbuf", "dcc", "dutyfilt", "dutycmp", "dff", "mux4", "tapsel", "predrv",
-                                  "txseg", "idac_mod", "idac_bias", "vcasc", "term"))
+    needs_subckts(setup.netlist, BLOCK_CELLS + (DATA_PATH_CELLS if args.lane else ()))
     print(f"corner {setup.corner}, vdd {setup.vdd:g} V, vanode {setup.vanode:g} V, {setup.temp:g} C, "
           f"block runs with wire loads x{setup.wire_scale}, schematic netlist {setup.netlist}", flush=True)
     cpu = {}
@@ -550,11 +553,10 @@ def main():
           f"{comparator['decision'] * 1e9:.4f} ns at 1 mV", flush=True)
 
     lane_module = None
+    line_count = 0
     if args.lane:
         import lane as lane_module
         line_count = lane_module.bits_needed(args.lane_bits)
-    else:
-        line_count = MODEL_BITS
     result, settle_wait = train(setup.folder / "logic", setup.vdd, dcc_tables, detector, comparator, line_count)
     codes = dict(result.codes)
     print("codes " + ", ".join(f"{name} {value}" for name, value in codes.items()) +
@@ -564,6 +566,14 @@ def main():
     if not result.ready:
         print("information: the logic did not reach ready on the model")
 
+    print(f"dcc_span_pct = {dcc_span:.3f}")
+    print(f"duty_train_cycles = {result.train_cycles}", flush=True)
+    if not args.lane:
+        print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()) +
+              f", ngspice total {sum(cpu.values()):.1f}")
+        return
+
+    # The data path's runs serve the model eye, which only the lane rows take.
     dacs, cpu["dac"] = measure_dacs(setup, codes)
     print(f"dac: modulation {dacs['mod'][codes['mod']]:.4f} mA at code {codes['mod']} ({dacs['mod'][63]:.4f} mA "
           f"at 63), bias {dacs['bias'][codes['bias']]:.4f} mA at code {codes['bias']} ({dacs['bias'][63]:.4f} mA "
@@ -581,16 +591,10 @@ def main():
     own = model_eye(setup.folder / "model_eye", dacs, pulse, codes, line_bits, MODEL_SKIP_BITS)
     print(f"model eye over {own['compared']} bits: {own['height_ma']:.4f} mA, {own['width_ui']:.4f} UI, "
           f"{own['errors']} errors")
-
     print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()) +
           f", ngspice total {sum(cpu.values()):.1f}", flush=True)
-
-    print(f"dcc_span_pct = {dcc_span:.3f}")
-    print(f"duty_train_cycles = {result.train_cycles}")
-
-    if args.lane:
-        compare_lane(lane_module, setup, codes, line_bits, args.lane_bits, dacs, pulse, bool(args.corner),
-                     args.wire_scale)
+    compare_lane(lane_module, setup, codes, line_bits, args.lane_bits, dacs, pulse, bool(args.corner),
+                 args.wire_scale)
 
 
 def compare_lane(lane, setup, codes, line_bits, bits_compared, dacs, pulse, own_corner, wire_scale):
