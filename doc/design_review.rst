@@ -322,3 +322,32 @@ temperature and passive spread that the locked corners leave out.
        synchroniser on clk_word. Each corner is timed in its own session on the routed layout.
      - the flow bench's six rows (flow_setup_slow, flow_hold_slow, flow_setup_fast,
        flow_hold_fast, flow_violations, flow_derate) and the layout fault
+
+Review of the flow-closed lane
+------------------------------
+
+The lane with its logic through the stock flow was reviewed by running a clean clone through CI
+on a second machine, by reading the netlists, RTL, SDC and benches, by output-stage runs at four
+crossings and through the logic's code steps, and by a lane window of PRBS15 at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Benches shared results through a store of runs, so a figure could come from another
+       bench's run. In the clean-clone run the model bench took its DCC, filter, comparator, DAC
+       and pulse runs from the store at every corner after the lane bench wrote them, and its
+       duty term took command groups that the duty bench had stored, the two racing for them.
+     - high
+     - No store and no cache. Each bench runs every simulation that its own figures use. The
+       jitter estimate moved to the duty bench, which trains the 12 seeds of both pairs once a
+       corner and builds the model eye from its own DAC and pulse runs. The model bench runs only
+       the block runs that its training needs.
+     - the clean-clone sign-off run, which leaves nothing under build/ but the build products
+       and the sign-off's own run folders; duty.tj_1e12_ui at every corner

@@ -485,3 +485,15 @@ Filter fit overflow
    The two-pole fit of the detector filter first ran unbounded and overflowed the exponential on
    a wild trial step. It now runs with the time constants bounded to 1e-4 to 1e3 times the run's
    length.
+
+Sign-off run
+------------
+
+Results shared between benches
+   To save CPU time the lane, model and duty jobs at one corner kept their block, pulse and duty
+   runs in a store under ``build/store``, keyed by a hash of each deck and its inputs. The model
+   bench then took every block run from the store after the lane bench had written it, and its
+   duty term took the duty bench's command groups, so a figure of one bench rested on another
+   bench's run, and two benches raced for the same entries. The store is gone. Each bench runs
+   every simulation that its own figures use, the jitter estimate is made by the duty bench,
+   which trains the seeds anyway, and the model bench runs only what its training needs.
