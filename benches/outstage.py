@@ -640,6 +640,8 @@ def main():
     for name, result in steady:
         print(f"information: {name}: worst {result.max_v:.4f} V on {result.device} ({result.pair})")
     cpu += steady_cpu
+    costs = {"calibration": calibration_cpu, **{f"{run.name} run": run.cpu for run in runs}, "steady": steady_cpu}
+    print("information: CPU seconds, " + ", ".join(f"{name} {value:.1f}" for name, value in costs.items()))
     print(f"information: {cpu:.0f} CPU seconds in all")
     print(f"stress_powerup_v = {runs[-1].worst.max_v:.4f}")
     print(f"stress_max_v = {max([run.worst.max_v for run in runs] + [result.max_v for _, result in steady]):.4f}")
