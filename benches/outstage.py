@@ -58,10 +58,17 @@ STEP_PATTERN = [1, 0] * 4 + [0] * 12 + [1] * 12 + [0] * 12
 # regulator's start, and slow against the 50 ns of the vcasc divider.
 POWER_RAMP = 1e-6
 POWER_HOLD = 0.5e-6
-# Steps of 20 ns left a tap-select inverter's output up to 90 mV over VDD through the holds at FF
-# and 85 C (0.8268 V on one pair) and took three times as long; 2 ns reads the settled inverter.
-POWER_STEP = 2e-9
+# Steps of 20 ns once left a tap-select inverter's output up to 90 mV over VDD through the holds at
+# FF and 85 C (0.8268 V on one pair), where 2 ns read the settled inverter. On the present cells
+# 10 ns reads every figure of 2 ns within 0.1 mV at a quarter of the cost, and the reset check
+# below stops the bench if the held state drifts from its operating point again.
+POWER_STEP = 10e-9
 IREF_A = 100e-6
+# On the cells that held the tap-select inverter over VDD, 10 ns steps sat 9.8 mV off the operating
+# point in the last 100 ns of the reset holds. Steps of 2 ns there, and of up to 20 ns on the present
+# cells, stayed within 0.35 mV.
+RESET_WINDOW = 100e-9
+RESET_TOLERANCE = 1e-3
 # (name, supplies in the order they come up, in the order they go down)
 POWER_ORDERS = (
     ("VDD, iref, VANODE up; VANODE, VDD, iref down", ("vdd", "iref", "vanode"), ("vanode", "vdd", "iref")),
@@ -476,17 +483,22 @@ def power_attempts(step):
     return [(options, step / factor) for options, factor in zip(TRANSIENT_SETTINGS, (1, 2, 4))]
 
 
+def reset_hold_end(schedule, label):
+    """End of the hold after VANODE up in one order, where every supply is up and reset held."""
+    ends = [stop for name, _, stop in schedule.phases if name == f"{label}: VANODE up"]
+    if len(ends) != 1:
+        raise BenchError(f"the supply schedule has no single hold after VANODE up in {label!r}")
+    return ends[0]
+
+
 def reset_nodeset(raw, schedule):
     """Node voltages at the end of the first hold with every supply up and reset held.
 
     That is the data run's first state, so they serve as its operating point's starting guess,
     which otherwise takes about 2,700 Newton iterations of gmin stepping.
     """
-    label = POWER_ORDERS[0][0]
-    ends = [stop for name, _, stop in schedule.phases if name == f"{label}: VANODE up"]
-    if len(ends) != 1:
-        raise BenchError(f"the supply schedule has no single hold after VANODE up in {label!r}")
-    index = int((raw.time <= ends[0]).nonzero()[0][-1])
+    end = reset_hold_end(schedule, POWER_ORDERS[0][0])
+    index = int((raw.time <= end).nonzero()[0][-1])
     nodes = []
     for name in raw.names:
         if name.startswith("v(") and name.endswith(")"):
@@ -497,6 +509,37 @@ def reset_nodeset(raw, schedule):
     if not nodes:
         raise BenchError("the power run saved no node voltage")
     return nodes
+
+
+def reset_drift(power, schedule, data):
+    """Largest distance of the power run's held reset state from the data run's operating point.
+
+    Both orders end their VANODE ramp in the state that the data run starts in, so over the last
+    RESET_WINDOW of each of those holds every node must sit at the data run's first point.
+    Returns (volts, node, time).
+    """
+    worst = None
+    for label, *_ in POWER_ORDERS:
+        end = reset_hold_end(schedule, label)
+        window = (power.time >= end - RESET_WINDOW - 1e-15) & (power.time <= end + 1e-15)
+        if window.sum() < 2:
+            raise BenchError(f"the power run has fewer than two points in the last {RESET_WINDOW * 1e9:g} ns"
+                             f" of the reset hold in {label!r}")
+        for name in power.names:
+            if not name.startswith("v("):
+                continue
+            if name not in data:
+                raise BenchError(f"the data run saved no {name}")
+            start = float(data.vector(name)[0])
+            gaps = abs(power.vector(name)[window] - start)
+            if not (math.isfinite(start) and math.isfinite(float(gaps.max()))):
+                raise BenchError(f"{name} is not a number in the reset hold of {label!r} or at the data run's start")
+            place = int(gaps.argmax())
+            if worst is None or gaps[place] > worst[0]:
+                worst = (float(gaps[place]), name, float(power.time[window][place]))
+    if worst is None:
+        raise BenchError("the power run saved no node voltage")
+    return worst
 
 
 class Run:
@@ -568,6 +611,12 @@ def go_all(runs, folder):
     for run in runs[:-1]:
         run.nodeset = reset_nodeset(power.raw, power.schedule)
         run.go(folder)
+        run.drift = reset_drift(power.raw, power.schedule, run.raw)
+        volts, node, time = run.drift
+        if volts > RESET_TOLERANCE:
+            raise BenchError(f"the power run's held reset state is {volts * 1e3:.2f} mV from the data run's operating"
+                             f" point on {node} at {time * 1e6:.4f} us, over {RESET_TOLERANCE * 1e3:g} mV: the"
+                             f" supply ramps need a smaller --power-step")
     return runs
 
 
@@ -635,6 +684,9 @@ def main():
         print(f"information: {cpu:.0f} CPU seconds in all")
         print(f"information: stress over the forbidden orders {runs[-1].worst.max_v:.4f} V")
         return
+    volts, node, time = runs[0].drift
+    print(f"information: power run's held reset state within {volts * 1e3:.3f} mV of the data run's operating"
+          f" point ({node} at {time * 1e6:.4f} us)")
     steady, steady_cpu = steady_stress(setup, states)
     steady = calibration_steady + steady
     for name, result in steady:

@@ -163,3 +163,72 @@ def test_data_deck_carries_the_nodeset(bench, tmp_path):
     lines = text.splitlines()
     assert ".nodeset v(xout.vcasc)=0.9123" in lines
     assert lines.index(".nodeset v(xout.vcasc)=0.9123") < lines.index(".tran 1e-11 1e-9")
+
+
+def held_raw(offsets, nan=False):
+    """A power run near both reset holds, with v(xout.vcasc) offset from 0.9 V at the given times."""
+    import numpy as np
+    from pavdrive.measure.raw import Raw
+    time = [0.0, 4.8e-6, 4.91e-6, 4.95e-6, 5.0e-6, 13.8e-6, 13.91e-6, 13.95e-6, 14.0e-6, 18.5e-6]
+    vcasc = [0.9 + offsets.get(when, 0.0) for when in time]
+    if nan:
+        vcasc[3] = float("nan")
+    pada = [0.45] * len(time)
+    return Raw("power.raw", "test", ["time", "v(xout.vcasc)", "v(pada)"],
+               np.array([time, vcasc, pada], dtype=float).T.copy())
+
+
+def start_raw(names=("time", "v(xout.vcasc)", "v(pada)")):
+    import numpy as np
+    from pavdrive.measure.raw import Raw
+    values = {"time": 0.0, "v(xout.vcasc)": 0.9, "v(pada)": 0.45}
+    return Raw("outstage.raw", "test", list(names), np.array([[values[name] for name in names]]))
+
+
+def test_reset_drift_takes_the_worst_of_both_holds(bench):
+    schedule = bench.PowerSchedule(bench.POWER_ORDERS)
+    volts, node, time = bench.reset_drift(held_raw({4.95e-6: 0.4e-3, 13.95e-6: -0.7e-3}), schedule, start_raw())
+    assert (volts, node, time) == (pytest.approx(0.7e-3), "v(xout.vcasc)", pytest.approx(13.95e-6))
+    volts, node, time = bench.reset_drift(held_raw({4.95e-6: 0.7e-3, 13.95e-6: -0.4e-3}), schedule, start_raw())
+    assert (volts, time) == (pytest.approx(0.7e-3), pytest.approx(4.95e-6))
+
+
+def test_reset_drift_reads_only_the_end_of_each_hold(bench):
+    # 4.8 and 13.8 us lie 200 ns before the ends of the holds, where nodes still settle
+    schedule = bench.PowerSchedule(bench.POWER_ORDERS)
+    volts, _, time = bench.reset_drift(held_raw({4.8e-6: 5e-3, 13.8e-6: 5e-3, 5.0e-6: 0.2e-3}), schedule,
+                                       start_raw())
+    assert (volts, time) == (pytest.approx(0.2e-3), pytest.approx(5.0e-6))
+
+
+def test_reset_drift_refuses_a_bad_input(bench):
+    schedule = bench.PowerSchedule(bench.POWER_ORDERS)
+    with pytest.raises(bench.BenchError):
+        bench.reset_drift(held_raw({}), schedule, start_raw(("time", "v(pada)")))
+    with pytest.raises(bench.BenchError):
+        bench.reset_drift(held_raw({}, nan=True), schedule, start_raw())
+    with pytest.raises(bench.BenchError):
+        bench.reset_drift(held_raw({}), bench.PowerSchedule(bench.FORBIDDEN_ORDERS, forbidden=True), start_raw())
+    sparse = held_raw({})
+    from pavdrive.measure.raw import Raw
+    sparse = Raw("power.raw", "test", sparse.names, sparse.data[[0, 1, 4, 5, 8, 9]].copy())
+    with pytest.raises(bench.BenchError):
+        bench.reset_drift(sparse, schedule, start_raw())
+
+
+class FakeRun:
+    def __init__(self, name, raw, schedule=None):
+        self.name, self.raw, self.schedule = name, raw, schedule
+
+    def go(self, folder):
+        return self
+
+
+def test_go_all_stops_on_a_drifting_reset_state(bench, tmp_path):
+    schedule = bench.PowerSchedule(bench.POWER_ORDERS)
+    runs = bench.go_all([FakeRun("outstage", start_raw()), FakeRun("power", held_raw({14.0e-6: 0.9e-3}), schedule)],
+                        tmp_path)
+    assert runs[0].drift[0] == pytest.approx(0.9e-3)
+    with pytest.raises(bench.BenchError):
+        bench.go_all([FakeRun("outstage", start_raw()), FakeRun("power", held_raw({14.0e-6: 1.2e-3}), schedule)],
+                     tmp_path)
