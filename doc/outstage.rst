@@ -1008,14 +1008,16 @@ settled up to 90 mV over VDD. That was the integration, not the circuit: at fast
 VANODE 2.755 V the clean-clone sign-off run of commit d17cae5 read 0.8268 V there (``xsel_8.n16``,
 Vds, in the VANODE ramp), while the same point reads 0.7356 V with 2 ns steps and 0.7354 V with
 1 ns steps, and the slow point at 85 °C drops from 0.7566 to 0.6657 V (``python3
-benches/outstage.py --corner C --vanode V --temp T`` with the step changed). The bench now takes
-2 ns, which is also three times faster there, because the solver no longer fights the wrong state.
+benches/outstage.py --corner C --vanode V --temp T`` with the step changed). The bench then took
+2 ns, which was also three times faster there, because the solver no longer fought the wrong
+state. The present cells no longer show the artifact, and the bench now takes 10 ns (see Run
+time).
 
 Run time
 ~~~~~~~~
 
-The data transient takes its largest time step at 10 ps, and the supply transient at 2 ns
-(retried at 1 and 0.5 ns if the solver stalls where the laser diode turns off). Both let device
+The data transient takes its largest time step at 10 ps, and the supply transient at 10 ns
+(retried at 5 and 2.5 ns if the solver stalls where the laser diode turns off). Both let device
 currents converge to 1 nA (``abstol=1e-9``) rather than ngspice's 1 pA, and every run of the
 bench tries the sparse solver before KLU. Under KLU the steady operating points at
 ``ff_stack_0c`` and the data transient at slow, VANODE 2.755 V and 85 °C failed twice before the
@@ -1120,13 +1122,14 @@ the user time of the whole command:
 The mean fell by a fifth, most of it at ``ff_stack_0c`` and at slow, 2.755 V, 85 °C, where the
 retries are gone. The aim of 60 CPU seconds a point is not met.
 
-The supply transient sets the floor. Its 18.5 µs at 2 ns are 9,334 time points of about 2.4
-Newton iterations each, and an iteration costs about 3 ms, 88% of it in the models of the 329
-FinFETs. Larger steps cost more, not less, because each point then needs more iterations, and
-above 2 ns a tap-select inverter's output again settles over VDD in the holds. The holds cannot
-be shortened either: at fast and 85 °C some node (``vtail``, ``ap_b`` of a tap select or an idle
-gate of the predriver) is still more than 0.2 mV from its final level at least 370 ns into every
-0.5 µs hold, and within the last 20 ns in ten of the twelve.
+On the cells of commit 0c414ba the supply transient set the floor. Its 18.5 µs at 2 ns were
+9,334 time points of about 2.4 Newton iterations each, and an iteration cost about 3 ms, 88% of
+it in the models of the 329 FinFETs. Larger steps cost more, not less, because each point then
+needed more iterations, and above 2 ns a tap-select inverter's output again settled over VDD in
+the holds. The holds could not be shortened either: at fast and 85 °C some node (``vtail``,
+``ap_b`` of a tap select or an idle gate of the predriver) was still more than 0.2 mV from its
+final level at least 370 ns into every 0.5 µs hold, and within the last 20 ns in ten of the
+twelve.
 The settings tried at fast, VANODE 2.755 V and 85 °C, on the decks of the bench of commit 0c414ba
 run alone with the options changed (CPU seconds vary by about 15% with the machine's load, so the
 Newton iterations are given where ngspice counted them):
@@ -1216,6 +1219,122 @@ tap selects' input kicks in idle (0.7606 against 0.7574 V). The phases in data m
 1.6 mV, and the reset state reads 3.2 mV lower at 10 ps (0.7412 against 0.7444 V on a tap-select
 node just over VDD). The coarse step therefore overstates the worst pair at this point, but it
 does not hold it within 1 mV of the fine run.
+
+Supply ramps at 10 ns
+~~~~~~~~~~~~~~~~~~~~~
+
+On the present cells no tap-select inverter settles over VDD at large steps, so the supply
+transient now takes 10 ns. It then has 1,939 time points of 2.4 Newton iterations each, against
+9,334 points of 2.1 iterations at 2 ns. At all 18 points of the two stress rows, and at typical
+with 2.9 V and 25 °C, every pad level and worst pair that the bench prints, ``stress_powerup_v``
+and ``stress_max_v`` stay within 0.1 mV of the bench at 2 ns, and no tap-select inverter output
+rises more than 1.6 mV over VDD (fast, 85 °C, both rails). Where several devices tie at VDD or at
+the level of ``iref``, a phase's worst pair can be named on another of them. Steps of 20 ns moved
+the printed figures by up to 0.3 mV and were not taken. The forbidden orders take the same step,
+and at fast, 3.045 V and 0 °C they read 1.7822 V at 10 ns against 1.7817 V at 2 ns, both on
+``xseg_main.n1`` (Vgd) as VANODE falls after VDD (``--forbidden``, commit e3c0789, with
+``--power-step 2e-9`` for 2 ns). The cells have changed since the table under Power-up.
+
+The cells of commit d17cae5, which differ from the present ones only in the modulation DAC's
+legs and the bias DAC's leg clamps, still show the artifact at 10 ns. At fast, VANODE 2.755 V
+and 85 °C they read ``stress_powerup_v`` = 0.7492 V at 10 ns and 0.8268 V at 20 ns, against
+0.7356 V at 2 ns, each on ``xsel_8.n16`` (Vds) after VANODE up (schematic, ``python3
+benches/outstage.py --corner fast --vanode 2.755 --temp 85 --power-step S`` on the tree of
+commit d17cae5).
+
+A change of the cells could bring the artifact back, so the bench checks the supply transient
+against the data transient's operating point. At the end of each order's hold after VANODE up
+the stage sits in the data transient's first state, whose operating point is a DC solution, so
+over the last 100 ns of both holds no node may lie more than 1 mV from it. The bench prints the
+largest distance and stops with an error above 1 mV. The check reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells, step of the supply transient
+     - Largest distance (mV), node
+   * - present cells, 10 ns, worst of the 19 points
+     - 0.149, ``xseg_8.mid_b`` (slow, 3.045 V, 85 °C)
+   * - present cells, 2 ns, the same point
+     - 0.166, ``xseg_main.mid_b``
+   * - commit d17cae5, 2 ns
+     - 0.32, ``xsel_8.ap_b``
+   * - commit d17cae5, 10 ns
+     - 9.8, ``xsel_8.ap_b``
+   * - commit d17cae5, 20 ns
+     - 92, ``xsel_8.ap_b``
+
+The holds stay at 0.5 µs. At slow, 3.045 V and 85 °C the node under a segment cascode
+(``xseg_main.mid_b``) is still up to 14 mV from its operating point in the last 400 ns of the
+hold after VANODE up, and in the holds after a supply has fallen the floating nodes are still
+moving at the hold's end.
+
+The data transient is unchanged. At fast, 2.755 V and 0 °C half of its 5,511 time points are
+shorter than the 10 ps limit, set by the truncation error at the 15 ps data edges, and 257 more
+were rejected by it. The settings tried on it either moved a printed figure or saved nothing.
+``reltol=2e-3`` and ``trtol=14`` each saved 11 to 13% of the Newton iterations and moved pad
+levels and worst pairs by up to 2.5 mV, and ``vntol=1e-5`` saved 3% and moved them by 0.2 mV.
+``itl4=30`` changed nothing, so no step there is rejected by the iteration limit. The calibration
+and steady operating points take under 3 CPU seconds together, and a ``.nodeset`` from the supply
+transient did not spare them gmin stepping, because their data and idle levels differ from reset.
+
+The runs were ``python3 benches/outstage.py --corner CORNER --vanode V --temp T`` and, for
+``ff_stack_85c``, the ``tools/crossed.py`` command above (schematic). Before is commit 5c8d345,
+which differs from its parent only in printing each run's CPU seconds, and after is commit
+e3c0789. Both ran on one machine, side by side three at a time, so their CPU seconds compare with
+each other but not with the tables above. Each run's CPU seconds are those of its ngspice process,
+and the last column is the user time of the whole command:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ``stress_max_v`` / ``stress_powerup_v`` (V), the same before and after
+     - Supply transient, CPU s, before / after
+     - Data transient, CPU s, before / after
+     - Calibration and steady, CPU s, before / after
+     - Command, CPU s, before / after
+   * - typical, 2.9 V, 25 °C
+     - 0.7272 / 0.7009
+     - 29.1 / 6.8
+     - 22.4 / 23.2
+     - 3.4 / 3.4
+     - 55.9 / 34.2
+   * - slow, 3.045 V, 85 °C
+     - 0.6877 / 0.6654
+     - 29.1 / 7.0
+     - 22.2 / 22.2
+     - 2.8 / 2.9
+     - 54.7 / 32.8
+   * - fast, 2.755 V, 0 °C
+     - 0.7630 / 0.7359
+     - 28.7 / 6.8
+     - 24.0 / 23.9
+     - 2.7 / 2.8
+     - 56.2 / 34.2
+   * - fast, 3.045 V, 85 °C
+     - 0.7612 / 0.7354
+     - 28.5 / 6.7
+     - 23.1 / 22.7
+     - 2.2 / 2.1
+     - 54.7 / 32.3
+   * - ``ff_stack_85c``
+     - 0.6974 / 0.6653
+     - 28.8 / 6.7
+     - 23.5 / 23.1
+     - 2.1 / 2.0
+     - 55.1 / 32.5
+   * - mean of the 19 points
+     -
+     - 29.1 / 6.9
+     - 23.7 / 23.3
+     - 2.8 / 2.8
+     - 56.4 / 33.9
+
+Both figures are the same before and after at all 19 points. A point now costs 40% less, and
+the data transient takes 69% of it. With the sign-off's planted fault that leaves the segment
+bleed without its bias, ``ff_stack_85c`` still reads ``stress_max_v`` = 0.8389 V on commit
+e3c0789.
 
 Mismatch
 ~~~~~~~~
