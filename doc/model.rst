@@ -4,9 +4,8 @@ Real-number model
 The sequencer is trained, and long bit streams are run, on real-number SystemVerilog models of
 the analog blocks instead of transistors. Each model is a short file under ``model/`` that reads
 like its equation and checks its parameters with immediate assertions. Every parameter comes from
-a short transistor run of the block at the same corner, made by the model bench
-(``benches/model.py``) just before the models are used, so the model always follows the
-netlists of that sign-off run.
+a short transistor run of the block at the same corner, made by the bench that uses the model
+just before it does, so the model always follows the netlists of that sign-off run.
 
 Models
 ------
@@ -20,8 +19,8 @@ DCC
 
    D = T_{\mathrm{dcc}}[\mathit{code}]
 
-with 64 fractions read from a file. The model bench measures the duty of the I pair at five
-codes (0, 16, 32, 48 and 63) and interpolates linearly between them. A run at nine codes, every
+with 64 fractions read from a file. The DCC run measures the duty of the I pair at five
+codes (0, 16, 32, 48 and 63), and the table is linear between them. A run at nine codes, every
 eighth, put the interpolation error between 16 and 32 at 0.001% of duty at typical. The Q pair is
 the same cell behind the same buffers and loads, so it shares the table. In a first run with both
 pairs the two tables agreed within 0.001%.
@@ -156,33 +155,50 @@ sign-off header and netlist (``--corner`` builds its own), one ngspice at a time
      - least-squares fit over the 64 bits that follow the first 16, phase by phase; the last
        16 bits check the superposition
 
-Shared runs
-~~~~~~~~~~~
+Benches and their runs
+----------------------
 
-The lane and the model bench at one corner make the same block runs, and so do the slow lane and
-its twin with doubled wire loads, whose block runs keep the estimated loads. The model bench's
-duty term trains the same seeds as the duty bench and asks its ngspice sessions for the same
-runs. Each such run is therefore kept in a store under ``build/store``, and a job that meets a run
-that has finished before takes its log and raw file instead of running it again.
+Three benches use the models. Each makes every run behind its own figures at the corner that it is
+given, takes no result from another bench and keeps nothing for a later run. The lane bench
+therefore repeats the model bench's block runs and training, and the duty bench makes its own DAC
+and pulse runs.
 
-A run is looked up by a hash of everything that decides its result: the deck text with each
-included file replaced by the hash of its own contents (the header with its model file, the
-netlist and the lane's files), the ``.spiceinit`` with the OSDI library that it loads, the ngspice
-version, and for a session the command group itself. The netlist that a block run includes is cut
-to the cells that the deck calls, with comments outside them left out, so the lane's netlist (which
-carries the kit flop) and the model bench's give the same text for the same deck. The path of a run
-folder does not enter the key. A patched cell therefore changes the key of exactly the runs that
-use it, and a fault's copy of the project never takes a result of another netlist.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 30 28
 
-A job takes a lock on the key before it looks, so a second job at the same key waits for the
-first. Only a run that ngspice finished without an error is stored, and an entry whose log or raw
-file no longer matches its record is deleted and run again. A stored run counts zero in the CPU
-seconds that the bench prints, and the bench prints an information line for each one. The run
-can be repeated by deleting ``build/store``.
+   * - Bench
+     - Command
+     - Runs
+     - Figures
+   * - ``model``
+     - ``python3 benches/model.py --corner CORNER``
+     - DCC at five codes, filter step, comparator offset and decision time, then the logic trained
+       on the models in Icarus
+     - ``dcc_span_pct``, ``duty_train_cycles`` (row ``train_cycles``)
+   * - ``lane``, ``lane_wire2x``
+     - ``python3 benches/model.py --corner CORNER --lane``, with ``--wire-scale 2`` for
+       ``lane_wire2x``
+     - the model bench's runs and training, then the DAC tables, the pulse run, the model eye over
+       the logic's line bits and the whole transistor lane on the same codes and bits
+     - the lane's own figures (bit errors, eye, stress, energy), ``eye_height_err_pct`` and
+       ``eye_width_err_pct``
+   * - ``duty``
+     - ``python3 benches/duty.py --corner CORNER``
+     - both pairs trained on transistors over 12 mismatch seeds, then the DAC tables, the pulse run
+       and the model eye at the seeds' data codes
+     - ``residual_worst_pct``, ``seeds``, ``sigma_mv_per_fin``, ``rj_ps_rms`` and
+       ``tj_1e12_ui`` (rows ``model_rj`` and ``tj_estimate``)
+
+The ``lane_wire2x`` bench doubles the wire loads of the lane run only. Its block runs keep the
+estimated loads, so its codes come from the model of the schematic as estimated.
+
+The block runs are cheap. ``python3 benches/model.py --corner slow`` on commit 50f8988 took
+24.9 ngspice CPU seconds (DCC 8.9, filter 7.6, comparator 8.4). The pulse run alone takes 60 to
+65 CPU seconds in the duty bench (see the results).
 
 Under ``signoff run`` each command bench is given one core, which signoff passes on in
-``OMP_NUM_THREADS``. The duty bench and the model bench's duty term run that many seeds at a time
-there, and four elsewhere.
+``OMP_NUM_THREADS``. The duty bench trains that many seeds at a time there, and four elsewhere.
 
 Training and the settling wait
 ------------------------------
@@ -192,8 +208,9 @@ settling to 1/32 rounded up, and lifts the training time-out to 65,535 word cloc
 slow filter shows as word clocks instead of ending at the limit. The register holds at most 255.
 A filter that needs more is programmed at 255 and the bench says so. The logic then runs reset,
 the bias ramp, the duty training of both pairs, the tap load and ready around the models
-(``pavdrive/logicsim.py``), and records the line bits that follow with PRBS7 on. The model bench
-prints the training's word clocks as ``duty_train_cycles``.
+(``pavdrive/logicsim.py``). The model and lane benches print the training's word clocks as
+``duty_train_cycles``, and the lane bench also records the line bits that follow ready with PRBS7
+on.
 
 The circuit fault ``tests/faults/filter_resistor_tenfold.patch`` enters both first resistors of
 the filter as 360 kΩ. At typical the fit then finds poles of 80.5 ns and 6.0 ns and a settling of
@@ -204,12 +221,15 @@ then runs on to the end and exits normally, so the row fails on its figure.
 Eye of the model
 ----------------
 
-The bench runs ``model/dac.sv`` and ``model/outstage.sv`` in Icarus over the logic's recorded
-line bits and measures the junction eye with the lane's own eye measurement (height in mA, width
-at the mid-level threshold). The first 16 bits are left out, because the model starts with zeros
-in its history. With ``--lane`` it goes on to the whole transistor lane, run on the same codes and
-line bits, and compares the eyes over the bits that the lane compared. The error is
-100 × abs(model − lane) / lane for height and width.
+The lane bench and the duty bench run ``model/dac.sv`` and ``model/outstage.sv`` in Icarus over
+line bits that the sequencer sent after ready, and measure the junction eye with the lane's own
+eye measurement (height in mA, width at the mid-level threshold). The first 16 bits are left out,
+because the model starts with zeros in its history.
+
+The lane bench takes the line bits of its logic trained on the models, runs the whole transistor
+lane on the same codes and bits, and compares the two eyes over the bits that the lane compared.
+The error is 100 × abs(model − lane) / lane for height and width. The duty bench's eye sets the
+ISI term of the jitter budget.
 
 Jitter budget
 -------------
@@ -217,7 +237,8 @@ Jitter budget
 ``pavdrive/budget.py`` divides the UI at a bit error ratio of 1e-12. The deterministic terms add
 peak to peak and the random term is 14.07 times its rms. The printed total is an estimate. It is
 not a measured error rate, because ngspice's devices are noiseless and the model is
-deterministic.
+deterministic. The duty bench prints it, because that bench trains the seeds that the duty term
+needs.
 
 .. list-table::
    :header-rows: 1
@@ -228,10 +249,11 @@ deterministic.
      - Figure in the estimate
    * - duty residue, I and Q with their signs
      - 0.04 UI
-     - both pairs trained on transistors with mismatch, seeds 1 to 12, the worst seed
+     - both pairs trained on transistors with mismatch, seeds 1 to 12, the seed with the widest
+       spread
    * - junction ISI after de-emphasis
      - 0.12 UI
-     - 1 minus the model eye's width
+     - 1 minus the width of the duty bench's model eye
    * - quadrature error after buffers
      - 0.03 UI
      - allocation, not measured
@@ -258,41 +280,35 @@ of the period, and the duty term is their spread, 4 UI × (max(0, d_I, d_Q) − 
 Residues of opposite signs add (0.5% and −0.5% give 0.04 UI), and residues of one sign give the
 larger.
 
-The residues are measured, not modelled. For each of seeds 1 to 12 the bench builds both pairs as
-the duty bench does (``benches/duty.py``, see the duty detector document), with 10 mV per fin of
-threshold mismatch, and ``pavdrive_logic`` trains them in Icarus on decisions taken from
-transistor runs. A decision at a code needs the pair's phase means there, and they come from the
-duty bench's own duty run at that code: the DCC with its loads and the filter, 0.52 ns at 1.5 ps
-steps. The comparator then decides in the duty bench's small deck, in which the
-filter is fed the two means through 100 Ω and the comparator is clocked once at 50 ps and read at
-0.3 ns. The model bench leaves out the duty bench's check of the loaded codes on the whole deck. A pair's residual is its duty run at the code that the training ends
-on, and its residue is half the difference of its two phases' duty errors, d = (e_ckp − e_ckn) / 2.
-That is the error that the detector nulls, and it equals e_ckp when the phases are complementary,
-as in the model. Each seed is one chip, so its d_I and d_Q give one spread, and the estimate takes
-the seed with the widest. The bench prints every seed's codes, residuals and residues as
-information lines.
+The residues are measured, not modelled. The duty bench trains both pairs of each seed with the
+sequencer on transistor decisions with mismatch (Duty detector, Two-block bench), and reads each
+pair's residual run at the code that the training loaded. A pair's residue is half the
+difference of its two phases' duty errors, d = (e_ckp − e_ckn) / 2. That is the error that the
+detector nulls, and it equals e_ckp when the phases are complementary, as in the model. Each seed
+is one chip, so its d_I and d_Q give one spread, and the estimate takes the seed with the widest
+(``budget.worst_duty``).
 
-The small deck must hold the same comparator as the duty bench's whole deck. ngspice draws the
-mismatch by instance order, so the comparator alone would draw other offsets. The duty bench's
-classes therefore open the whole deck once a seed and pair, read the offsets drawn for the
-comparator and the synchroniser from its expanded listing (``listing e``), and write them as
-numbers into copies of the two cells (``pavdrive.mismatch.listed_offsets`` and ``with_offsets``).
-The small deck leaves
-out the DCC, whose edges move the filter's outputs by about 20 µV before the duty bench's
-comparator clock, so a decision whose input lies that close to the threshold can come out the
-other way. The training then ends one code off, and the comparison below shows how often that
-happened.
+The ISI term comes from the duty bench's own DAC and pulse runs at that corner. They take the
+modulation, bias and post codes that every seed's sequencer loaded, and the bench refuses a run in
+which the seeds loaded different ones. Both DCC codes are set to 32 there. The pulse run is driven
+by 50/50 bench clocks, which the DCC passes within 0.1% at code 32, and the seeds' duty errors
+already enter the estimate through their residues. The eye is taken over the 400 line bits that
+seed 1's sequencer sent after ready, less the first 16.
 
-A lane run (``--lane``) leaves these duty runs out and prints no jitter estimate, because no lane
-row takes it.
+No lane row takes the estimate, so the lane bench prints none.
 
 Results
 -------
 
-All figures are from the schematic netlists (``make cells``) and the model, printed by
-``python3 benches/model.py --corner CORNER`` on the revision whose pulse run holds the data path
-(commit 4f49854). The model eye is over the logic's own line bits (381 at typical, 380 at slow
-and 382 at fast, after the first 16).
+All figures are from the schematic netlists (``make cells``) and the model.
+
+Block runs and training
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench printed these with ``python3 benches/model.py --corner CORNER`` on commit 4f49854.
+On commit 50f8988 the same command at slow repeats the slow column to the printed digit and prints
+``dcc_span_pct = 10.969``. The loaded codes and the residue are those of the logic trained on the
+models, which have no mismatch, so both pairs share one residue.
 
 .. list-table::
    :header-rows: 1
@@ -337,10 +353,30 @@ and 382 at fast, after the first 16).
      - 32 / 32 / 63 / 0 / 3
      - 32 / 32 / 63 / 0 / 3
      - 32 / 32 / 63 / 0 / 3
-   * - duty residue I and Q, %
+   * - duty residue on the model, I and Q, %
      - −0.093
      - −0.023
      - −0.081
+   * - ``duty_train_cycles``, word clocks
+     - 589
+     - 757
+     - 457
+
+Data path and model eye
+~~~~~~~~~~~~~~~~~~~~~~~
+
+On commit 4f49854 the model bench also made the DAC and pulse runs and the model eye over its
+logic's line bits (381 at typical, 380 at slow and 382 at fast, after the first 16), and printed
+the figures below from the same runs as the table above. Those runs now belong to the lane and
+duty benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
    * - modulation at code 63, mA
      - 11.021
      - 10.986
@@ -353,31 +389,27 @@ and 382 at fast, after the first 16).
      - 2.211 / 0.884
      - 1.860 / 0.700
      - 2.338 / 0.944
-   * - ``duty_train_cycles``, word clocks
-     - 589
-     - 757
-     - 457
-   * - ``tj_1e12_ui`` (estimate)
-     - 0.277
-     - 0.458
-     - 0.217
-   * - ngspice CPU seconds
+   * - ngspice CPU seconds of the whole bench
      - 412
      - 409
      - 364
 
-The CPU figures were taken with five to eight other simulations on the machine, and the pulse
-run takes about four fifths of them. At that revision they stayed inside the 8 minutes that the
-bench had beside the lanes.
+The pulse run took about four fifths of that CPU time, which was taken with five to eight other
+simulations on the machine.
 
-At slow the estimate of total jitter is 0.458 UI, above the specification's 0.35 UI stretch
-figure. Almost all of the excess is the junction ISI of the data path at slow (0.300 UI, against
-the 0.12 UI allocated), which the lane shows as well.
+The tap selects have since gained an inverter on each input, which keeps the output stage's load
+on main equal to that on post (see the output stage document). In the clean-clone sign-off run of
+commit fbf361e the model bench gave model eyes of 2.315 / 0.924, 2.170 / 0.872 and
+2.374 / 0.952 mA / UI at typical, slow and fast. The duty bench's present eyes are in the jitter
+estimate below.
+
+Model against the lane
+~~~~~~~~~~~~~~~~~~~~~~
 
 The whole transistor lane ran at typical and slow on the same codes and on the logic's line bits
 (``python3 benches/model.py --corner CORNER --lane``, schematic, 300 bits asked for). Those two
-lane runs were made on the earlier revisions of the bench. The lane does not depend on the model,
-so the final model's eye was taken afterwards over the same line bits with the bench's own
+lane runs were made on earlier revisions of the bench. The lane does not depend on the model, so
+the model eye of commit 4f49854 was taken afterwards over the same line bits with the bench's own
 function and compared with the lane figures that those runs printed.
 
 .. list-table::
@@ -406,63 +438,14 @@ The earlier models printed, in those same runs, 2.876% and 8.796% at typical (lo
 the output stage alone) and 16.967% and 27.528% at slow (pulse fitted over PRBS7 through the
 output stage alone). No lane ran at fast.
 
-The tap selects now put an inverter on each input, which keeps the output stage's load on main
-equal to that on post (see the output stage document). In the clean-clone sign-off run of commit
-fbf361e the model bench gives a model eye of 2.315 / 0.924, 2.170 / 0.872 and 2.374 / 0.952 mA /
-UI and a total jitter estimate of 0.237, 0.286 and 0.209 UI at typical, slow and fast, so the
-estimate meets the 0.35 UI stretch figure at every corner. The ISI term at slow is 0.128 UI.
+Jitter estimate
+~~~~~~~~~~~~~~~
 
-Those estimates took the duty term from the model's own training, which has no mismatch
-(residues of −0.093, −0.023 and −0.081% at typical, slow and fast, one sign for both pairs, about
-0.004 UI). With the residues measured on transistors with mismatch, as the jitter budget above
-describes, ``python3 benches/model.py --corner CORNER`` gives the figures below (schematic and
-model, commit 41f3a7d, and at fast commit 356ac32 with the same code). The model eye is that of
-the run of commit fbf361e. The seeds' residuals at slow and typical are those of the duty bench,
-and at fast the worst phase is the duty bench's 0.338% (seed 12, Q, ``ckp``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - seed with the widest slot-edge spread
-     - 8
-     - 1
-     - 12
-   * - its residues d_I / d_Q, %
-     - −0.141 / −0.258
-     - +0.165 / −0.242
-     - +0.161 / −0.324
-   * - duty term, UI
-     - 0.0103
-     - 0.0163
-     - 0.0194
-   * - ``tj_1e12_ui`` (estimate)
-     - 0.244
-     - 0.302
-     - 0.225
-   * - ``duty_train_cycles``, word clocks
-     - 589
-     - 757
-     - 457
-   * - ngspice CPU seconds, duty runs / the rest
-     - 1483 / 456
-     - 1367 / 429
-     - 1412 / 464
-
-At typical the worst seed's residues have one sign, so the larger one sets the spread. The
-estimate meets the 0.35 UI stretch figure at every corner. The duty runs cost three times the
-rest of the bench, because the bench trains all 24 pairs on transistors as the duty bench does.
-The CPU figures were taken with eight to ten other simulations on the eight cores, and a run took
-about 35 minutes. The bench's time limit in the sign-off configuration is therefore 60 minutes.
-
-The duty term now decides on each pair's own comparator in the small deck described above, and
-its duty runs are those of the duty bench at 1.5 ps. ``python3 benches/model.py --corner CORNER``
-on commit 482e176 (schematic and model, three seeds at a time, with five to eight other
-simulations on the machine) gives the figures below. The duty bench's column is its own run on
-the same commit.
+The duty bench printed these with ``python3 benches/duty.py --corner CORNER`` on commit 50f8988
+(12 seeds, two at a time, with other simulations on the machine). At typical the first run of the
+bench with the estimate, on commit cfd1c95, gave the same figures to the printed digit, with 210 s
+for the seeds' ngspice processes and 8 and 64 s for the DAC and pulse runs. Every seed loaded
+modulation 63, bias 0 and post 3 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -476,47 +459,35 @@ the same commit.
      - 1
      - 5
    * - its residues d_I / d_Q, %
-     - −0.143 / −0.258
+     - −0.142 / −0.258
      - +0.163 / −0.240
      - −0.267 / +0.055
    * - duty term, UI
      - 0.0103
      - 0.0161
      - 0.0129
+   * - model eye, mA / UI (bits)
+     - 2.2997 / 0.9320 (381)
+     - 2.1435 / 0.8800 (380)
+     - 2.3508 / 0.9600 (382)
+   * - ISI term, UI
+     - 0.0680
+     - 0.1200
+     - 0.0400
    * - ``tj_1e12_ui`` (estimate)
      - 0.2359
      - 0.2937
-     - 0.2064
-   * - ``duty_train_cycles``, word clocks
-     - 589
-     - 757
-     - 457
-   * - ``dcc_span_pct``
-     - 10.424
-     - 10.969
-     - 10.812
-   * - ngspice CPU seconds, duty term / pulse run / the other block runs
-     - 363 / 281 / 89
-     - 393 / 301 / 91
-     - 344 / 327 / 90
-   * - pairs with the duty bench's loaded code, of 24
-     - 24
-     - 24
-     - 24
-   * - pairs with both of the duty bench's search results, of 24
-     - 22
-     - 24
-     - 24
-   * - largest difference of a phase's residual from the duty bench's, %
-     - 0.001
-     - 0.002
-     - 0.001
+     - 0.2104
+   * - ngspice CPU seconds, seeds / DAC run / pulse run
+     - 205 / 8 / 65
+     - 194 / 9 / 59
+     - 200 / 10 / 65
 
-At typical two swapped searches of the Q pair end one code lower than in the duty bench, seed 10
-at 16 instead of 17 and seed 11 at 19 instead of 20, and both pairs still load the duty bench's
-codes. The residuals differ by no more than the duty bench's own residual run differs from its duty
-run, because the model bench reads them from the duty run. The duty term at fast now comes from
-seed 5, because in the duty bench's present run seed 12's Q pair ends on code 18 and no longer
-has the widest spread (see the duty detector document). The duty term costs about a quarter of
-what the whole training on transistors cost, and the pulse run is now the next largest part of
-the bench.
+The estimate meets the 0.35 UI stretch figure at every corner. At slow the ISI term takes exactly
+its 0.12 UI allocation. At typical the worst seed's residues have one sign, so the larger one sets
+the spread.
+
+Until commit cfd1c95 the model bench made the estimate itself, training the same 12 seeds but
+reading each residual from the duty run at the loaded code. On commit 482e176 it gave 0.2359,
+0.2937 and 0.2064 UI, with the same worst seeds and residues within 0.001%. The difference at
+fast is in the ISI term, 0.004 UI smaller in that run.
