@@ -279,12 +279,13 @@ Two-block bench
 ---------------
 
 The ``duty`` bench (``benches/duty.py``) checks the specification's duty rows on transistors: a
-pair's DCC and its detector, trained by the real sequencer, with mismatch. Each pair is built as in
-the lane. A bench clock behind 100 Ω with 15 ps edges drives two ``clkbuf``, the ``dcc`` outputs
-carry the serializer's clock load (``benches/blocks/clk_load.sp``) and ``dutyfilt``, and
-``dutycmp`` drives a 1+1-fin inverter that stands for the logic's synchroniser. The swap and
-comparator clock come through 100 Ω with 15 ps edges. Both pairs are trained, I from a 45/55 clock
-and Q from a 55/45 clock, as the sequencer trains them together.
+pair's DCC and its detector, trained by the real sequencer, with mismatch. It then makes the jitter
+estimate from the trained seeds (see below). Each pair is built as in the lane. A bench clock
+behind 100 Ω with 15 ps edges drives two ``clkbuf``, the ``dcc`` outputs carry the serializer's
+clock load (``benches/blocks/clk_load.sp``) and ``dutyfilt``, and ``dutycmp`` drives a 1+1-fin
+inverter that stands for the logic's synchroniser. The swap and comparator clock come through 100 Ω
+with 15 ps edges. Both pairs are trained, I from a 45/55 clock and Q from a 55/45 clock, as the
+sequencer trains them together.
 
 Every FinFET carries ``delvtrand`` at 10 mV per fin scaled by 1/sqrt(fins). Seeds 1 to 12 are
 used, and the Q pair draws from the seed plus 100, because it is another instance on the chip. The
@@ -316,16 +317,18 @@ visited, that run must repeat the duty run's figure within 0.01%, which checks t
 the same from run to run.
 
 Each seed and pair keeps three ngspice processes open in pipe mode (``pavdrive/spice_session.py``).
-One holds the deck without the comparator and the synchroniser, which saves a third of a duty
-run's time, one the small comparator deck, and one the whole deck for the check and the residual. The code bits,
-the swap, the comparator clock and the filter presets are parameters of the deck. A run sets them
-with ``alterparam``, parses the deck again with ``reset``, runs its transient and writes its raw
-file. ngspice draws the mismatch by instance order from the deck's seed, and it draws it again
-the same way at each new parse. The comparator and the synchroniser come last in the deck, so the
-two processes see the same chip. Four seeds are trained at once, each with its own processes and
-folders, and the bench prints their lines in seed order. At slow (``python3 benches/duty.py
---corner slow`` on commit 195accf, other runs sharing the machine) that took 338 s of wall time
-for 1,245 CPU seconds, with the same codes and residuals, seed by seed, as one seed at a time.
+One holds the deck without the comparator and the synchroniser, which saves a third of a duty run's
+time, one the small comparator deck, and one the whole deck for the check and the residual. The
+code bits, the swap, the comparator clock and the filter presets are parameters of the deck. A run
+sets them with ``alterparam``, parses the deck again with ``reset``, runs its transient and writes
+its raw file. ngspice draws the mismatch by instance order from the deck's seed, and it draws it
+again the same way at each new parse. The comparator and the synchroniser come last in the deck, so
+the two processes see the same chip. Four seeds are trained at once, each with its own processes
+and folders, and the bench prints their lines in seed order. Under ``signoff run`` it trains as
+many seeds at a time as the cores that signoff gives it in ``OMP_NUM_THREADS``, which is one. At
+slow (``python3 benches/duty.py --corner slow`` on commit 195accf, other runs sharing the machine)
+four at a time took 338 s of wall time for 1,245 CPU seconds, with the same codes and residuals,
+seed by seed, as one seed at a time.
 
 Both decks use KLU. The operating point still takes about 350 Newton iterations in the whole deck
 and 250 in the deck without the comparator, because the direct attempt meets a singular matrix at
@@ -356,6 +359,42 @@ therefore presets the filter at an estimate from the codes measured so far.
 The bench prints ``residual_worst_pct``, the largest duty error of either phase of either pair
 over the seeds (a magnitude), ``seeds`` and ``sigma_mv_per_fin``, one line a seed with both
 searches' results, the loaded codes and the residuals, and the CPU time of each kind of run.
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+After the seeds the bench prints the lane's jitter estimate at 1e-12 as ``rj_ps_rms`` and
+``tj_1e12_ui`` (rows ``model_rj`` and ``tj_estimate``, the latter a stretch row at 0.35 UI). The
+budget and its terms are described in the Real-number model document (Jitter budget). The duty term
+takes both pairs' residues, with their signs, from the seed whose residues spread the slot edges
+most. The ISI term is the closure of a model eye that the bench builds from its own DAC and pulse
+runs at the same corner, at the modulation, bias and post codes that every seed's sequencer
+loaded. A run whose seeds loaded different data codes is refused.
+
+The first run with the estimate (``python3 benches/duty.py --corner typical`` on commit cfd1c95,
+schematic and model, 12 seeds) gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at typical
+     - Value
+   * - model eye at mod 63, bias 0, post 3 and both DCC codes 32
+     - 2.2997 mA, 0.9320 UI over 381 bits
+   * - duty term
+     - 0.0103 UI, from seed 8 (I −0.142%, Q −0.258%)
+   * - ISI term
+     - 0.0680 UI
+   * - ``tj_1e12_ui``
+     - 0.2359 UI
+   * - ``residual_worst_pct``
+     - 0.3082 (seed 9, I, ``ckp``)
+   * - ngspice CPU seconds, seeds / DAC run / pulse run
+     - 210 / 8 / 64
+
+The estimate adds about a third to the bench's CPU time, nearly all of it in the pulse run. The
+same command on commit 50f8988 repeats every figure but the CPU times. The slow and fast figures
+are in the Real-number model document (Results, Jitter estimate).
 
 Results
 ~~~~~~~
