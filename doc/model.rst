@@ -442,9 +442,9 @@ Jitter estimate
 ~~~~~~~~~~~~~~~
 
 The duty bench printed these with ``python3 benches/duty.py --corner CORNER`` on commit 50f8988
-(12 seeds, two at a time, with other simulations on the machine). At typical they repeat, all but
-the CPU times, the first run of the bench with the estimate on commit cfd1c95 (Duty detector,
-Jitter estimate). Every seed loaded modulation 63, bias 0 and post 3 at every corner.
+(12 seeds, two at a time, with other simulations on the machine). At typical every figure but the
+CPU times is that of the first run of the bench with the estimate, on commit cfd1c95 (Duty
+detector, Jitter estimate). Every seed loaded modulation 63, bias 0 and post 3 at every corner.
 
 .. list-table::
    :header-rows: 1
