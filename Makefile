@@ -24,11 +24,11 @@ build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym
 test: cells kit
 	$(PYTHON) -m pytest -q
 
-# the model bench at one corner, about 7 CPU minutes with the duty training of its jitter estimate
+# the model bench at one corner: the block runs behind the training and the logic trained on the model, under a CPU minute
 model: cells kit
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
-# the model's block runs, then the whole transistor lane on the logic's codes and data, about 15 CPU minutes
+# the block runs and training, the data path runs behind the model eye, then the whole transistor lane on the logic's codes and data, about 8 CPU minutes at typical
 lane: cells kit
 	$(PYTHON) benches/model.py --corner $(CORNER) --lane
 
@@ -36,7 +36,7 @@ lane: cells kit
 logic:
 	$(PYTHON) benches/logic.py
 
-# the two-block duty bench over 12 mismatch seeds, about 7 CPU minutes, four seeds at a time
+# the two-block duty bench over 12 mismatch seeds, four at a time, then the jitter estimate from its own data path runs, about 5 CPU minutes
 duty: cells
 	$(PYTHON) benches/duty.py --corner $(CORNER)
 
