@@ -89,6 +89,12 @@ module bringup (
   logic        swapped;
   logic [7:0]  count;
   logic [15:0] phase_cycles;
+  logic        phase_full;
+  logic        ramp_over;
+  logic        train_over;
+  logic        taps_over;
+  logic [3:0]  over_stepped;
+  logic [3:0]  over_cleared;
   logic [5:0]  bias_ramp;
   logic [5:0]  bit_mask;
   logic [5:0]  mean_i;
@@ -118,6 +124,16 @@ module bringup (
     return spread > MaxSpread || at_rail(a) || at_rail(b);
   endfunction
 
+  // Limit compares, a clock ahead
+  // Every edge that moves phase_cycles also loads the compares for the value it moves to, so the
+  // flags hold phase_cycles == 16'hffff, > ramp_limit, >= train_limit and > taps_limit from flops
+  // and no compare sits behind the counter's carry chain. Note that they read each limit a clock
+  // early, so a limit written during its own phase counts from the next word clock.
+  assign over_stepped = {phase_cycles == 16'hfffe, phase_cycles >= ramp_limit,
+                         train_limit == 16'd0 || phase_cycles >= train_limit - 16'd1,
+                         phase_cycles >= taps_limit};
+  assign over_cleared = {1'b0, 1'b0, train_limit == 16'd0, 1'b0};
+
   assign mean_i = rounded_mean(straight_i, swapped_i);
   assign mean_q = rounded_mean(straight_q, swapped_q);
   assign bad_i  = pair_bad(straight_i, swapped_i);
@@ -131,6 +147,10 @@ module bringup (
       swapped      <= 1'b0;
       count        <= '0;
       phase_cycles <= '0;
+      phase_full   <= 1'b0;
+      ramp_over    <= 1'b0;
+      train_over   <= 1'b0;
+      taps_over    <= 1'b0;
       bias_ramp    <= '0;
       bias_code    <= IdleBias;
       mod_code     <= IdleMod;
@@ -161,19 +181,27 @@ module bringup (
         dcc_q <= dcc_q_written;
       end
     end else begin
-      if (phase_cycles != 16'hffff) phase_cycles <= phase_cycles + 16'd1;
+      // the count stops at its top, where only a limit can still move a compare
+      if (!phase_full) begin
+        phase_cycles <= phase_cycles + 16'd1;
+        {phase_full, ramp_over, train_over, taps_over} <= over_stepped;
+      end else begin
+        ramp_over <= ramp_limit != 16'hffff;
+        taps_over <= taps_limit != 16'hffff;
+      end
 
       case (state)
         Off: begin
           state        <= Ramp;
           timeouts     <= '0;
           phase_cycles <= '0;
+          {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
           count        <= '0;
         end
 
         // one bias step every ramp_interval clocks, held off the DAC until the release
         Ramp: begin
-          if (phase_cycles > ramp_limit) begin
+          if (ramp_over) begin
             timeouts[FlagRamp] <= 1'b1;
             state              <= Fault;
           end else if (bias_ramp == bias && codes_current) begin
@@ -186,6 +214,7 @@ module bringup (
             straight_q   <= '0;
             swapped_q    <= '0;
             phase_cycles <= '0;
+            {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
           end else if (count + 8'd1 >= {4'd0, ramp_interval}) begin
             count <= '0;
             if (bias_ramp < bias) bias_ramp <= bias_ramp + 6'd1;
@@ -202,7 +231,8 @@ module bringup (
             state        <= Taps;
             count        <= '0;
             phase_cycles <= '0;
-          end else if (phase_cycles >= train_limit) begin
+            {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
+          end else if (train_over) begin
             timeouts[FlagI] <= 1'b1;
             timeouts[FlagQ] <= 1'b1;
             train_cycles    <= phase_cycles;
@@ -271,6 +301,7 @@ module bringup (
                   state        <= Taps;
                   count        <= '0;
                   phase_cycles <= '0;
+                  {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
                 end
               end
 
@@ -284,8 +315,11 @@ module bringup (
         // late in the training would leave too little of the limit for the block's new pass.
         Taps: begin
           post_code <= post;
-          if (codes_restart) phase_cycles <= '0;
-          if (phase_cycles > taps_limit && !codes_restart) begin
+          if (codes_restart) begin
+            phase_cycles <= '0;
+            {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
+          end
+          if (taps_over && !codes_restart) begin
             timeouts[FlagTaps] <= 1'b1;
             state              <= Fault;
           end else if (count >= TapsHold && codes_current) begin
