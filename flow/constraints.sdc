@@ -45,6 +45,12 @@ set_output_delay {*}$word_outside -min 0 $word_outputs
 set_output_delay {*}$ser_outside -clock_fall -max 50 [get_ports ser_data*]
 set_output_delay {*}$ser_outside -clock_fall -min 0 [get_ports ser_data*]
 
+# clk_ser duty
+# The retimer's clock may be 45/55, which moves its falling edge 25 ps either way from half a
+# period, so every path from a rising to a falling edge of clk_ser keeps 25 ps for setup and hold.
+set_clock_uncertainty -rise_from [get_clocks clk_ser] -fall_to [get_clocks clk_ser] -setup 25
+set_clock_uncertainty -rise_from [get_clocks clk_ser] -fall_to [get_clocks clk_ser] -hold 25
+
 # word to serial crossing
 # The 16:8 stage loads the word only on the clk_ser edge with word_high low, which is the edge
 # that launches the next word, two clk_ser periods after the word register changed.
