@@ -89,6 +89,7 @@ module bringup (
   logic        swapped;
   logic [7:0]  count;
   logic [15:0] phase_cycles;
+  logic [15:0] phase_ahead;
   logic        phase_full;
   logic        ramp_over;
   logic        train_over;
@@ -125,13 +126,13 @@ module bringup (
   endfunction
 
   // Limit compares, a clock ahead
-  // Every edge that moves phase_cycles also loads the compares for the value it moves to, so the
-  // flags hold phase_cycles == 16'hffff, > ramp_limit, >= train_limit and > taps_limit from flops
-  // and no compare sits behind the counter's carry chain. Note that they read each limit a clock
-  // early, so a limit written during its own phase counts from the next word clock.
-  assign over_stepped = {phase_cycles == 16'hfffe, phase_cycles >= ramp_limit,
-                         train_limit == 16'd0 || phase_cycles >= train_limit - 16'd1,
-                         phase_cycles >= taps_limit};
+  // phase_ahead runs one count ahead of phase_cycles, and every edge that steps the count loads
+  // the flags with the compares of phase_ahead, the value that phase_cycles takes on that edge.
+  // The flags therefore hold phase_cycles == 16'hffff, > ramp_limit, >= train_limit and
+  // > taps_limit from flops, and no compare sits behind a carry chain. Note that they read each
+  // limit a clock early, so a limit written during its own phase counts from the next word clock.
+  assign over_stepped = {phase_ahead == 16'hffff, phase_ahead > ramp_limit,
+                         phase_ahead >= train_limit, phase_ahead > taps_limit};
   assign over_cleared = {1'b0, 1'b0, train_limit == 16'd0, 1'b0};
 
   assign mean_i = rounded_mean(straight_i, swapped_i);
@@ -147,6 +148,7 @@ module bringup (
       swapped      <= 1'b0;
       count        <= '0;
       phase_cycles <= '0;
+      phase_ahead  <= 16'd1;
       phase_full   <= 1'b0;
       ramp_over    <= 1'b0;
       train_over   <= 1'b0;
@@ -183,7 +185,8 @@ module bringup (
     end else begin
       // the count stops at its top, where only a limit can still move a compare
       if (!phase_full) begin
-        phase_cycles <= phase_cycles + 16'd1;
+        phase_cycles <= phase_ahead;
+        phase_ahead  <= phase_ahead + 16'd1;
         {phase_full, ramp_over, train_over, taps_over} <= over_stepped;
       end else begin
         ramp_over <= ramp_limit != 16'hffff;
@@ -195,6 +198,7 @@ module bringup (
           state        <= Ramp;
           timeouts     <= '0;
           phase_cycles <= '0;
+          phase_ahead  <= 16'd1;
           {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
           count        <= '0;
         end
@@ -214,6 +218,7 @@ module bringup (
             straight_q   <= '0;
             swapped_q    <= '0;
             phase_cycles <= '0;
+            phase_ahead  <= 16'd1;
             {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
           end else if (count + 8'd1 >= {4'd0, ramp_interval}) begin
             count <= '0;
@@ -231,6 +236,7 @@ module bringup (
             state        <= Taps;
             count        <= '0;
             phase_cycles <= '0;
+            phase_ahead  <= 16'd1;
             {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
           end else if (train_over) begin
             timeouts[FlagI] <= 1'b1;
@@ -292,7 +298,7 @@ module bringup (
                 dcc_i        <= mean_i;
                 dcc_q        <= mean_q;
                 det_swap     <= 1'b0;
-                train_cycles <= phase_cycles + 16'd1;
+                train_cycles <= phase_ahead;
                 if (bad_i || bad_q) begin
                   timeouts[FlagI] <= bad_i;
                   timeouts[FlagQ] <= bad_q;
@@ -301,6 +307,7 @@ module bringup (
                   state        <= Taps;
                   count        <= '0;
                   phase_cycles <= '0;
+                  phase_ahead  <= 16'd1;
                   {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
                 end
               end
@@ -317,6 +324,7 @@ module bringup (
           post_code <= post;
           if (codes_restart) begin
             phase_cycles <= '0;
+            phase_ahead  <= 16'd1;
             {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
           end
           if (taps_over && !codes_restart) begin
