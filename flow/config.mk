@@ -5,6 +5,10 @@ export DESIGN_NICKNAME  = pavdrive_logic
 
 export VERILOG_FILES    = $(sort $(wildcard $(PAVDRIVE_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+# The platform's adder map turns every adder into a ripple chain of full-adder cells, which held the
+# code block's scaled product within a few ps of the word clock at slow. Left empty, Yosys maps
+# adders to lookahead logic that ABC then sizes.
+export ADDER_MAP_FILE   =
 export SDC_FILE         = $(PAVDRIVE_ROOT)/flow/constraints.sdc
 export PAVDRIVE_SDC     = $(SDC_FILE)
 
