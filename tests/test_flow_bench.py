@@ -225,3 +225,186 @@ def test_a_failed_or_garbled_time_report_fails(change):
     module = bench()
     with pytest.raises(module.BenchError):
         module.run_time(change((CASES / "flow_time.txt").read_text()))
+
+
+# floorplan check
+def floorplan():
+    return (CASES / "flow_sta_floorplan.log").read_text()
+
+
+def floorplan_text(module, **bodies):
+    """The floorplan session with some sections' bodies replaced."""
+    sections = module.sections_of(floorplan(), module.FLOORPLAN_SECTIONS)
+    sections.update({name.replace("_", " "): body for name, body in bodies.items()})
+    return "".join(f"== {name}\n{sections[name]}\n" for name in module.FLOORPLAN_SECTIONS)
+
+
+def without_lines(text, *pieces):
+    return "\n".join(line for line in text.split("\n") if not any(piece in line for piece in pieces))
+
+
+def test_known_answer_from_a_floorplan_session():
+    module = bench()
+    figures = module.floorplan_figures(floorplan())
+    assert figures["derate_pct"] == pytest.approx(5.0, abs=0.001)
+    assert figures["slips"] == []
+    delays = module.port_delays(module.sections_of(floorplan(), module.FLOORPLAN_SECTIONS)["constraints"])
+    assert ("output", "max", "rise", "clk_ser", "fall") in delays["ser_data[7]"]
+    assert ("output", "min", "fall", "clk_ser", "fall") in delays["ser_data[0]"]
+    assert not any(clock_edge == "rise" for *_, clock_edge in delays["ser_data[0]"])
+    assert delays["tx_word[15]"] == {("input", side, edge, "clk_word", "rise") for side in ("max", "min")
+                                     for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("change, slip", [
+    (lambda text: without_lines(text, "clock clk_word "), "clocks ['clk_ser'] where"),
+    (lambda text: without_lines(text, "clock clk_ser ", "clock clk_word "), "clocks [] where"),
+    (lambda text: text.replace("clock clk_ser 500.000000", "clock clk_ser 250.000000"), "clk_ser is not a 500 ps"),
+    (lambda text: text.replace("clock clk_word 1000.000000", "clock clk_word 2000.000000"), "clk_word is not a 1000"),
+])
+def test_a_missing_or_wrong_clock_stops_the_flow(change, slip):
+    figures = bench().floorplan_figures(change(floorplan()))
+    assert any(entry.startswith(slip) for entry in figures["slips"]), figures["slips"]
+    assert figures["derate_pct"] == pytest.approx(5.0, abs=0.001)
+
+
+def test_a_missing_derate_stops_the_flow_with_zero():
+    module = bench()
+    sections = module.sections_of(floorplan(), module.FLOORPLAN_SECTIONS)
+    text = floorplan_text(module, late_derated=sections["late plain"], early_derated=sections["early plain"])
+    figures = module.floorplan_figures(text)
+    assert figures["derate_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["slips"] == ["a derate of 0.00% where the SDC's 5% was expected"]
+
+
+@pytest.mark.parametrize("late, early, stops", [(1.05, 0.95, False), (1.03, 0.95, True), (1.05, 0.97, True),
+                                                (1.10, 0.90, False), (0.95, 1.05, True)])
+def test_a_derate_under_the_sdc_value_stops_the_flow(late, early, stops):
+    module = bench()
+    text = floorplan_text(module, **{name.replace(" ", "_"): body
+                                     for name, body in derate_sections(late, early).items()})
+    figures = module.floorplan_figures(text)
+    assert bool(figures["slips"]) == stops
+    assert figures["derate_pct"] == pytest.approx(min(late - 1, 1 - early) * 100)
+
+
+def without_delays(text, *pieces):
+    delay = ("set_input_delay", "set_output_delay")
+    return "\n".join(line for line in text.split("\n")
+                     if not (line.startswith(delay) and any(piece in line for piece in pieces)))
+
+
+@pytest.mark.parametrize("pieces, slip", [
+    (("{ser_data[3]}]",), "ser_data (1 of 8 ports): no max output delay of a rise against the falling edge of clk_ser"),
+    (("-min -add_delay [get_ports {ser_data",), "ser_data (8 of 8 ports): no min output delay"),
+    (("-min -add_delay [get_ports {tx_word",),
+     "tx_word (16 of 16 ports): no min input delay of a rise against the rising edge of clk_word"),
+    (("{reg_we}]",), "reg_we (1 of 1 ports): no max input delay"),
+    (("{fault_timeout}]",), "fault_timeout (1 of 1 ports): no max output delay"),
+    (("_delay",), "reg_addr (5 of 5 ports): no max input delay"),
+])
+def test_a_missing_port_delay_stops_the_flow(pieces, slip):
+    module = bench()
+    sections = module.sections_of(floorplan(), module.FLOORPLAN_SECTIONS)
+    constraints = without_delays(sections["constraints"], *pieces)
+    figures = module.floorplan_figures(floorplan_text(module, constraints=constraints))
+    assert any(entry.startswith(slip) for entry in figures["slips"]), figures["slips"]
+    assert figures["derate_pct"] == pytest.approx(5.0, abs=0.001)
+
+
+def test_a_port_delay_against_the_wrong_edge_or_clock_stops_the_flow():
+    module = bench()
+    sections = module.sections_of(floorplan(), module.FLOORPLAN_SECTIONS)
+    rising = sections["constraints"].replace("{clk_ser}] -clock_fall", "{clk_ser}]")
+    slips = module.floorplan_figures(floorplan_text(module, constraints=rising))["slips"]
+    assert len(slips) == 4 and all(slip.startswith("ser_data (8 of 8 ports)") for slip in slips)
+    other = sections["constraints"].replace("{clk_word}] -max -add_delay [get_ports {reg_rdata",
+                                            "{clk_ser}] -max -add_delay [get_ports {reg_rdata")
+    slips = module.floorplan_figures(floorplan_text(module, constraints=other))["slips"]
+    assert [slip[:38] for slip in slips] == ["reg_rdata (16 of 16 ports): no max out"] * 2
+
+
+def test_edges_and_sides_left_out_count_for_both():
+    module = bench()
+    both = module.port_delays("current_design x\nset_output_delay 5 -clock [get_clocks {c}] [get_ports {p}]\n")
+    assert both["p"] == {("output", side, edge, "c", "rise") for side in ("max", "min") for edge in ("rise", "fall")}
+    rise = module.port_delays("current_design x\n"
+                              "set_input_delay 5 -clock [get_clocks {c}] -clock_fall -rise -max [get_ports {p}]\n")
+    assert rise["p"] == {("input", "max", "rise", "c", "fall")}
+    listed = module.port_delays("current_design x\nset_input_delay 5 -clock [get_clocks {c}] -min\\\n"
+                                "    [list [get_ports {a}]\\\n           [get_ports {b}]]\n")
+    assert set(listed) == {"a", "b"}
+    unclocked = module.port_delays("current_design x\nset_input_delay 5 [get_ports {p}]\n")
+    assert all(clock is None for _, _, _, clock, _ in unclocked["p"])
+
+
+@pytest.mark.parametrize("name", ["late derated", "early plain", "clocks", "ports", "constraints", "end"])
+def test_a_floorplan_session_without_a_section_fails(name):
+    module = bench()
+    with pytest.raises(module.BenchError, match="no section"):
+        module.floorplan_figures(floorplan().replace(f"== {name}\n", ""))
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda text: text.replace("port reg_we input", "port reg_we"), "garbled port line"),
+    (lambda text: text.replace("port ready output", "port ready output\nport spare output"), "neither timed"),
+    (lambda text: text.replace("port ready output", "port ready input"), "not an output"),
+    (lambda text: without_lines(text, "port ser_data"), "no port ser_data"),
+    (lambda text: text.replace("set_output_delay 50.000", "set_output_delay fifty"), "garbled port delay"),
+    (lambda text: text.replace("-clock_fall -max", "-clock_fall -maximum"), "garbled port delay"),
+    (lambda text: text.replace("[get_ports {ser_data[2]}]", "[get_port {ser_data[2]}]"), "garbled port delay"),
+    (lambda text: text.replace("current_design pavdrive_logic", ""), "no written SDC"),
+    (lambda text: text.replace("clock clk_ser 500.000000 0", "clock clk_ser period 0"), "garbled clock line"),
+    (lambda text: text.replace("slack (MET)", "slack"), "garbled path"),
+    (lambda text: text + "== ports\n", "twice"),
+])
+def test_a_garbled_floorplan_session_fails(change, match):
+    module = bench()
+    with pytest.raises(module.BenchError, match=match):
+        module.floorplan_figures(change(floorplan()))
+
+
+# what the bench prints
+def run_main(module, monkeypatch, capsys, floorplan_figures=None, error=None):
+    def time_floorplan():
+        if error:
+            raise module.BenchError(error)
+        return floorplan_figures
+
+    def time_corner(corner):
+        raise AssertionError("a routed corner timed after a constraint slip")
+
+    monkeypatch.setattr(module, "time_floorplan", time_floorplan)
+    monkeypatch.setattr(module, "time_corner", time_corner)
+    monkeypatch.setattr(module, "flow_time", lambda stages: (60.0 * len(stages), 40.0))
+    monkeypatch.setattr(module.sys, "argv", ["flow.py", "--no-run"])
+    status = module.main()
+    return status, capsys.readouterr()
+
+
+def test_a_slip_stops_with_the_measured_derate_and_status_zero(monkeypatch, capsys):
+    module = bench()
+    status, printed = run_main(module, monkeypatch, capsys,
+                               {"derate_pct": 0.0, "slips": ["a derate of 0.00% where the SDC's 5% was expected"]})
+    assert status == 0
+    assert "derate_pct = 0.00" in printed.out.splitlines()
+    assert "flow_cpu_s = 60" in printed.out.splitlines()
+    assert "flow stopped at the floorplan" in printed.out
+    assert "setup_slack" not in printed.out and "route_violations" not in printed.out
+
+
+def test_a_port_delay_slip_prints_the_derate_it_measured(monkeypatch, capsys):
+    module = bench()
+    status, printed = run_main(module, monkeypatch, capsys,
+                               {"derate_pct": 4.99999, "slips": ["ser_data (8 of 8 ports): no min output delay"]})
+    assert status == 0
+    assert "derate_pct = 5.00" in printed.out.splitlines()
+    assert "floorplan: ser_data (8 of 8 ports): no min output delay" in printed.out.splitlines()
+
+
+def test_an_unread_floorplan_fails_with_no_figure(monkeypatch, capsys):
+    module = bench()
+    status, printed = run_main(module, monkeypatch, capsys, error="no section ports")
+    assert status == 1
+    assert " = " not in printed.out
+    assert "no section ports" in printed.err
