@@ -2,11 +2,15 @@ Logic flow
 ==========
 
 The logic (``rtl/*.sv``, top ``pavdrive_logic``) goes through the kit's stock
-OpenROAD-flow-scripts flow for ASAP7 by one script, ``flow/run.sh``. It runs
-``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish`` with everything written under
-``build/flow``, and measures the run with ``/usr/bin/time -v`` into ``build/flow/time.txt``. No
-file of the flow is copied into the project. ``benches/flow.py`` (bench ``flow``) runs the script
-and then times the routed layout, one OpenSTA session for each corner.
+OpenROAD-flow-scripts flow for ASAP7 by one script, ``flow/run.sh``, in two stages.
+``flow/run.sh floorplan`` clears ``build/flow`` and runs ``make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk floorplan``, which synthesises the logic and builds its floorplan.
+``flow/run.sh finish`` goes on from that floorplan to the routed layout with the ``finish``
+target, and refuses to start without one. Each stage is measured with ``/usr/bin/time -v`` into
+``build/flow/time_floorplan.txt`` or ``build/flow/time_finish.txt``. No file of the flow is copied
+into the project. ``benches/flow.py`` (bench ``flow``) runs the floorplan, checks the constraints
+on it, runs the rest of the flow only when they hold, and then times the routed layout, one
+OpenSTA session for each corner.
 
 Flow settings
 -------------
@@ -19,6 +23,12 @@ Flow settings
      - Value and reason
    * - ``SYNTH_HDL_FRONTEND``
      - ``slang``, so Yosys reads the SystemVerilog with its built-in ``read_slang``
+   * - ``ADDER_MAP_FILE``
+     - empty, so Yosys maps adders to lookahead logic that ABC then sizes. The platform's map
+       makes every adder a ripple chain of full-adder cells. Timed on the floorplan at slow, the
+       code block's scaled product (``codes.half_swing``) was then 76 ps over the word clock at
+       commit 536b27d and 87 ps over at 43a8168, and with lookahead adders it has 192 ps to
+       spare at 26df350.
    * - ``CORNER``
      - ``WC``, so synthesis maps against the slow Liberty (the flow's default is the fast one)
    * - ``CORNERS``
@@ -84,6 +94,14 @@ repair at the inputs. Before the tree is built they count from the ideal clock.
 The retimer takes each byte on the falling edge of ``clk_ser``, half a period after the launch,
 so ``ser_data`` has 250 ps less the 50 ps budget.
 
+The retimer's clock may have a duty of 45/55, the tolerance that the datasheet will state for
+it, which moves the falling edge 25 ps (5% of the period) either side of half a period. The SDC
+therefore sets an inter-clock uncertainty of 25 ps on ``clk_ser`` from its rising to its falling
+edge, for setup and for hold. A path from a rising to a falling edge of ``clk_ser``, which in the
+logic is only ``ser_data`` against the retimer, then sees its capture edge 25 ps early in the
+setup check and 25 ps late in the hold check. OpenSTA prints it in the path report as a line
+``inter-clock uncertainty`` of −25 ps (setup) or +25 ps (hold) on those paths and on no other.
+
 The exceptions below are all that the SDC holds, and each one is held by the RTL.
 
 .. list-table::
@@ -111,16 +129,58 @@ The exceptions below are all that the SDC holds, and each one is held by the RTL
 Bench
 -----
 
-The bench runs ``flow/run.sh`` and then, for each of the slow and fast corners, one
-``openroad`` session that reads ``6_final.odb``, that corner's Liberty (as the flow lists it in
-``SLOW_LIB_FILES`` or ``FAST_LIB_FILES``), the flow's extracted ``6_final.spef`` and the same SDC
-with the tree built. Recovery and removal count as setup and hold. The session prints the worst
-slacks and paths, then reports the worst register-to-register path of each kind again after
-``unset_timing_derate``. ``derate_pct`` is the lesser of the late and the early change of that
-path's delay after its launch clock, so it is the derate that the session applied. The router's
-violations are the count after its last iteration in ``5_2_route.log``, and the cells and area
-come from the final report's metrics. Any missing or unparsed report fails the bench with no
-figure. The parsers have their tests in ``tests/test_flow_bench.py``.
+The bench first runs ``flow/run.sh floorplan`` and times ``2_floorplan.odb`` in one
+``openroad`` session with the slow Liberty and the SDC, before any placement. The clocks are ideal
+there and the nets have no parasitics. The session measures the derate on the worst
+register-to-register path in the same way as on the routed layout (below), prints the clocks and
+the ports, and writes the constraints back with ``write_sdc``, from which the bench reads every
+port delay as OpenSTA holds it. The flow stops at the floorplan when
+
+- a clock is missing, added or of another period (``clk_ser`` 500 ps, ``clk_word`` 1000 ps),
+- the measured derate is under the SDC's 5%, or
+- a bit of a port in the port table above has no max or no min delay for a rising or a falling
+  data edge against its clock and edge.
+
+``clk_ser``, the ``clk_word`` port and the asynchronous inputs ``rst_n``, ``det_i`` and ``det_q``
+need no port delay. A port in neither list, or a listed port that the floorplan lacks, fails the
+bench, because the bench no longer matches the RTL. The check takes about 40 s of wall time,
+nearly all of it in synthesis.
+
+When the flow stops at the floorplan the bench prints the lines below and exits with status 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Line
+     - Content
+   * - ``floorplan: ...``
+     - one line for each missing clock, derate or port delay, a bus at a time
+   * - ``flow stopped at the floorplan: ...``
+     - that no placement, routing or routed timing was run
+   * - ``flow_cpu_s``, ``flow_wall_s``
+     - the floorplan stage alone
+   * - ``derate_pct``
+     - the derate measured on the floorplan
+
+The status is 0 because a slip in the constraints is a measured failure, not a broken run.
+Sign-off judges ``derate_pct`` as printed, and the rows of the routed figures (the four slacks
+and the router violations) fail with their figures missing. A non-zero status would make the
+whole bench an error, with no figure to judge. A session that fails, or a report that the bench
+cannot read, still fails the bench with status 1 and no figure.
+
+When the constraints hold, the bench runs ``flow/run.sh finish`` and then, for each of the slow
+and fast corners, one ``openroad`` session that reads ``6_final.odb``, that corner's Liberty (as
+the flow lists it in ``SLOW_LIB_FILES`` or ``FAST_LIB_FILES``), the flow's extracted
+``6_final.spef`` and the same SDC with the tree built. Recovery and removal count as setup and
+hold. The session prints the worst slacks and paths, then reports the worst register-to-register
+path of each kind again after ``unset_timing_derate``. ``derate_pct`` is the lesser of the late
+and the early change of that path's delay after its launch clock, so it is the derate that the
+session applied. The router's violations are the count after its last iteration in
+``5_2_route.log``, and the cells and area come from the final report's metrics. ``flow_cpu_s`` and
+``flow_wall_s`` add both stages. Any missing or unparsed report fails the bench with no figure.
+The parsers have their tests in ``tests/test_flow_bench.py``, the floorplan check on a session
+of the floorplan kept in ``tests/cases/flow_sta_floorplan.log``.
 
 ``python3 tools/flow_layout.py`` draws ``doc/plots/flow_layout.png`` from ``6_final.gds`` with
 the routing metal and the cell boundary.
@@ -128,10 +188,9 @@ the routing metal and the cell boundary.
 Results
 -------
 
-The figures below are printed by the flow bench in the clean-clone CI run of commit ba0c18f
-(``signoff run``, the flow on two threads), from the routed layout timed in OpenSTA with the
-flow's extracted parasitics. They are neither model nor schematic figures. ``python3
-benches/flow.py`` at commit 08df1af on 2 cores gave the same figures to the last digit.
+The figures below are printed by ``python3 benches/flow.py`` at commit 26df350 on two threads,
+from the routed layout timed in OpenSTA with the flow's extracted parasitics. They are neither
+model nor schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +201,12 @@ benches/flow.py`` at commit 08df1af on 2 cores gave the same figures to the last
      - Fast
      - Specification
    * - worst setup slack, recovery included (ns)
-     - 0.0021
-     - 0.1345
+     - 0.0347
+     - 0.1101
      - at least 0
    * - worst hold slack, removal included (ns)
-     - 0.0521
-     - 0.0226
+     - 0.0554
+     - 0.0249
      - at least 0
    * - router violations
      - 0
@@ -158,18 +217,36 @@ benches/flow.py`` at commit 08df1af on 2 cores gave the same figures to the last
      - 5.00
      - at least 5
 
-The slow setup check binds on the sequencer's phase counter (``sequencer.phase_cycles[0]`` to
-``sequencer.phase_cycles[7]``, 2.1 ps), and the fast one on ``ser_data[7]`` against the retimer's
-falling edge (134.5 ps). Hold binds at ``detector_sync.out[1]`` at both corners (52.1 and 22.6 ps).
-The layout has 4,784 standard cells in 569.9 µm². In the CI run the flow took 2,484 CPU seconds
-(user and system) in 1,601 s of wall time beside the other benches; in the run of 08df1af, 1,505
-of its 2,474 CPU seconds were in the detailed routing step. The slow setup margin of 2.1 ps is
-thin. Registering the sequencer's limit compares a clock ahead, as the code block does, would
-widen it.
+Setup binds on ``ser_data`` against the retimer's falling edge at both corners, with the 25 ps of
+duty tolerance applied (``ser_data[6]``, 34.7 ps at slow, and ``ser_data[4]``, 110.1 ps at fast).
+Hold binds from ``word_reset.first`` to ``word_reset.rst_sync_n`` at both corners (55.4 and
+24.9 ps). The bench's slow session, run again on the same layout with ``report_checks
+-group_path_count 10 -endpoint_path_count 1``, gives the word clock's worst setup path at
+``codes.half_swing[17]`` with 85.0 ps and the sequencer's phase counter at 134.1 ps. The phase
+counter had set the slow margin at 2.1 ps (``sequencer.phase_cycles[0]`` to ``[7]``) in the
+clean-clone CI run of commit ba0c18f.
 
-With the derate left out of the SDC (the layout fault ``tests/faults/flow_derate_left_out.patch``)
-the same bench at commit f7eb373 prints ``derate_pct = 0.00`` and fails ``flow_derate``, while its
-other five figures pass.
+The layout has 4,855 standard cells in 597.8 µm², against 4,784 in 569.9 µm² before the phase
+compares were registered and the adders left to Yosys. The flow took 1,017 CPU seconds (user and
+system) in 593 s of wall time, 46 CPU seconds of them in the floorplan stage and 710 in detailed
+routing, and the whole bench with its three timing sessions took 1,032 CPU seconds. The flow of
+commit 536b27d on the same machine also took 1,017 CPU seconds and gave the CI run's figures to
+the last digit, while the CI run itself measured 2,484 CPU seconds.
+
+With the derate left out of the SDC (the layout fault ``tests/faults/flow_derate_left_out.patch``,
+planted in a copy of commit 26df350) the bench stops at the floorplan after 42 s of wall time and
+44 CPU seconds, exits with status 0 and prints:
+
+.. code-block:: text
+
+   floorplan: a derate of 0.00% where the SDC's 5% was expected
+   flow stopped at the floorplan: no placement, routing or routed timing
+   flow_cpu_s = 40
+   flow_wall_s = 39
+   derate_pct = 0.00
+
+``signoff sim signoff/pavdrive.toml flow --corner typical`` on that copy reads ``flow_derate``
+as missed at 0% and the other five rows as not measured.
 
 Traps
 -----
@@ -187,3 +264,11 @@ Traps
   routing layers: its first two passes rip up and reroute the whole block at about 9 CPU minutes
   each. Four routing layers instead of six left more violations for the later passes and took
   longer.
+- A generated clock's period reads 0 from ``get_property`` until the timing has been updated, so
+  the floorplan session prints the clocks after its derate reports.
+- One ``puts`` of the whole written SDC came out of ``openroad`` with pieces of two lines spliced
+  together, so the floorplan session prints the file a line at a time.
+- The post-CTS repair sees both corners at once and, on the divided clock, a slow setup miss
+  where the slow session finds none. On one layout it put a chain of nine buffers in front of a
+  side load of the code block, which cost the path through that load 255 ps. Without buffer
+  moves in the repair the worst path came out 22 ps worse, so the flow keeps them.

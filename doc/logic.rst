@@ -313,6 +313,42 @@ tap load then waits at most 59 word clocks after the last write. A block that on
 pass in progress could take up to 112 word clocks after a write late in the training, against a
 ``taps_limit`` of 64.
 
+Each phase counts its word clocks in ``phase_cycles``, a 16-bit counter that stops at 65,535 and
+is cleared when a phase begins (and in the tap load on each restart of the code block). Its
+compares with the limits are registered a clock ahead. A second counter, ``phase_ahead``, always
+holds ``phase_cycles`` + 1 (modulo 65,536), and every edge that steps the count loads four flags
+with the compares
+of ``phase_ahead``, the value that ``phase_cycles`` takes on that edge. An edge that clears the
+count loads the compares of zero instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Flag
+     - Holds
+     - Read by
+   * - ``ramp_over``
+     - ``phase_cycles`` > ``ramp_limit``
+     - the ramp's time-out
+   * - ``train_over``
+     - ``phase_cycles`` ≥ ``train_limit``
+     - the training's time-out
+   * - ``taps_over``
+     - ``phase_cycles`` > ``taps_limit``
+     - the tap load's time-out
+   * - ``phase_full``
+     - ``phase_cycles`` = 65,535
+     - the counter's stop
+
+The state machine therefore reads every compare from a flop, and neither the counter's carry
+chain nor a compare lies on a path into the state. Each time-out comes on the same word clock,
+at the same limit, as it did when the state machine compared the counter itself. The routed
+logic's slow setup margin had been 2.1 ps on that path (Design review, finding 36). Note that the
+flags take each limit a clock early, so a limit written while its own phase runs is compared
+from the next word clock on. The logic bench prints the same lines to the last character with
+the registered flags as with the compares on the counter.
+
 Bring-up timing
 ---------------
 
@@ -357,6 +393,11 @@ included. The logic needs exactly the exceptions below, and each of them is held
      - asynchronous inputs, each synchronised by two flops and read two word clocks after
        ``det_clk`` falls
 
+``clk_ser`` also carries 25 ps of inter-clock uncertainty, for setup and for hold, from its
+rising to its falling edge. It stands for the 45/55 duty that the retimer's clock may have, which
+moves the falling edge at which the retimer takes ``ser_data`` by 25 ps either way (the Logic
+flow document).
+
 The multicycle pair moves the setup check to the second ``clk_ser`` edge after the launch and
 leaves the hold check on the launching edge, so the word register has a word period less the word
 clock's skew for setup, and that skew for hold. ``flow/constraints.sdc`` holds these with the port
@@ -366,8 +407,9 @@ Layout
 ------
 
 The logic goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (the Logic flow
-document). In the clean-clone CI run of commit ba0c18f the flow bench printed these figures, from
-the routed layout timed in OpenSTA with its extracted parasitics and the 5% derate, one session a
+document), which checks the clocks, the derate and the port delays on the floorplan before it
+places anything. ``python3 benches/flow.py`` at commit 26df350 printed these figures, from the
+routed layout timed in OpenSTA with its extracted parasitics and the 5% derate, one session a
 corner:
 
 .. list-table::
@@ -378,23 +420,27 @@ corner:
      - Slow
      - Fast
    * - worst setup slack, recovery included (ps)
-     - 2.1
-     - 134.5
+     - 34.7
+     - 110.1
    * - worst hold slack, removal included (ps)
-     - 52.1
-     - 22.6
+     - 55.4
+     - 24.9
    * - router violations
      - 0
      -
    * - standard cells, area
-     - 4,784, 569.9 µm²
+     - 4,855, 597.8 µm²
      -
+
+Both setup figures are ``ser_data`` against the retimer's falling edge with the 25 ps of duty
+tolerance. The worst word-clock path at slow keeps 85.0 ps (``codes.half_swing[17]``) and the
+phase counter 134.1 ps.
 
 .. image:: plots/flow_layout.png
    :width: 300
 
 ``doc/plots/flow_layout.png`` is drawn by ``python3 tools/flow_layout.py`` from the flow's
-``6_final.gds`` (the run of commit 08df1af, whose figures the CI run repeated to the last digit).
+``6_final.gds`` of an earlier layout (the run of commit 08df1af).
 
 Models
 ------
