@@ -322,3 +322,22 @@ temperature and passive spread that the locked corners leave out.
        synchroniser on clk_word. Each corner is timed in its own session on the routed layout.
      - the flow bench's six rows (flow_setup_slow, flow_hold_slow, flow_setup_fast,
        flow_hold_fast, flow_violations, flow_derate) and the layout fault
+   * - 35
+     - The layout fault runs the whole flow again to catch a one-line constraint slip.
+       flow_derate_left_out reruns synthesis, placement and routing, 922 CPU s on one machine
+       and 2,484 on another, to print derate_pct = 0.00.
+     - low
+     - The flow script times the floorplan in OpenSTA with the SDC before placement and stops
+       there when a clock, the derate or a port delay is missing. The fault is now caught in
+       42 s.
+     - the layout fault's time in the faults phase
+   * - 36
+     - The logic's slow setup margin is 2.1 ps, and clk_ser's duty error is not in the SDC. The
+       margin is on sequencer.phase_cycles[0] to [7] at slow. ser_data is timed to the
+       retimer's falling edge of a 50% clk_ser, where a 45/55 clock moves that edge by 25 ps.
+     - low
+     - The limit compares are registered a clock ahead, and clk_ser's duty tolerance is in the
+       SDC as 25 ps of inter-clock uncertainty from its rising to its falling edge. The code
+       block's scaled product, which then bound, gets lookahead adders in place of the
+       platform's full-adder chains. The slow setup slack is 34.7 ps, on ser_data.
+     - the flow bench's slow setup row (flow_setup_slow)

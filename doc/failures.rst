@@ -462,6 +462,36 @@ Serial data timed against the wrong retimer edge
    retimer captured each byte a full period after the launch. The retimer takes it on the falling
    edge, half a period later, so the SDC now times the port there with a 50 ps budget.
 
+Constraint slip found only after routing
+   The layout fault that leaves the derate out of the SDC ran synthesis, placement and routing
+   before the flow bench printed ``derate_pct = 0.00``, 922 CPU s on one machine and 2,484 on
+   another. The bench now times the floorplan with the SDC in OpenSTA and stops there when a
+   clock, the derate or a port delay is missing, which catches the same fault in 42 s.
+
+Phase counter at slow
+   The phase counter's carry chain and its stop at 65,535 fed the count's own enable, and the
+   state machine compared the count with each limit in the same clock, which left 2.1 ps at slow
+   (``sequencer.phase_cycles[0]`` to ``[7]``). The compares are now registered a clock ahead, and
+   the counter keeps 134.1 ps.
+
+Training limit decremented before its compare
+   The first registered compare tested the count against ``train_limit`` less one, so the
+   limit's borrow chain and the compare shared one word clock and slow setup failed by 105.2 ps
+   at ``sequencer.train_over``. The flags now compare a second counter kept one count ahead with
+   the limits as they stand.
+
+Ripple adders in the code block
+   With the phase compares registered, the code block's scaled product (``codes.half_swing``)
+   became the worst word-clock path, 17 and 39 ps short at slow on two layouts, because the
+   platform's adder map made every adder a ripple chain of full-adder cells. The flow now leaves
+   the adders to Yosys's lookahead mapping, and the path keeps 85.0 ps.
+
+Duty error of ``clk_ser`` left out of the SDC
+   ``ser_data`` was timed to the falling edge of an exact 50% ``clk_ser``, while the retimer's
+   clock may be 45/55, which moves that edge by 25 ps. The SDC now sets 25 ps of inter-clock
+   uncertainty from the rising to the falling edge of ``clk_ser`` for setup and hold, and
+   ``ser_data`` keeps 34.7 ps at slow with it.
+
 Model
 -----
 
