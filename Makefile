@@ -69,8 +69,8 @@ kit-flop-junctions:
 kit-flop-clock-edges:
 	$(PYTHON) benches/blocks/kit_flop_records.py clock-edges --jobs $(or $(JOBS),2)
 
-# the logic through the stock OpenROAD flow on two threads, then each corner timed on the routed layout,
-# about 41 CPU minutes
+# the logic through the stock OpenROAD flow on two threads, its constraints checked on the floorplan
+# first, then each corner timed on the routed layout, about 17 to 41 CPU minutes
 flow:
 	$(PYTHON) benches/flow.py
 

@@ -116,7 +116,12 @@ The logic goes through the kit's stock OpenROAD flow by one script (`flow/run.sh
 4,784 cells in 569.9 µm², routed with no violation, and each corner timed in its own OpenSTA
 session on the routed layout with its extracted parasitics and the 5% derate. The slow corner's
 setup slack is only 2.1 ps, on the sequencer's 16-bit phase counter. The flow took 2,484 CPU s
-on two threads in this run.
+on two threads in this run. Since then the phase counter's compares are registered a clock ahead, the adders
+are left to Yosys's lookahead mapping, and the SDC holds 25 ps of duty tolerance on `clk_ser`.
+`python3 benches/flow.py` at commit 26df350 gives 34.7 ps of slow setup slack, on `ser_data`
+against the retimer's falling edge, with 4,855 cells in 597.8 µm² (doc/flow.rst). The flow bench
+times the floorplan with the SDC before placement and stops there when a clock, the derate or a
+port delay is missing, so the layout fault now takes about 40 s instead of a second flow run.
 
 Four faults are planted by the sign-off run: the bleed under each segment cascode left without
 its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), both
@@ -179,7 +184,7 @@ pending figure moved, so read the figures that the run printed.
 | `make kit-flop-stress`, `make kit-flop-junctions`, `make kit-flop-clock-edges` | the stress records of the kit's sequential cells in signoff/attempts |
 | `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed |
 | `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, which took about 9 CPU hours on commit 0964a6d, `JOBS=8` side by side), writing the tables of doc/wire_loads.rst |
-| `make flow` | the logic through the stock OpenROAD flow on two threads, then each corner timed on the routed layout, about 41 CPU minutes |
+| `make flow` | the logic through the stock OpenROAD flow on two threads, its constraints checked on the floorplan first, then each corner timed on the routed layout, about 17 to 41 CPU minutes |
 | `make signoff` | the whole sign-off run, as CI runs it |
 | `python3 tools/crossed.py DECK CORNER` | a block deck at a locked or a crossed corner |
 
