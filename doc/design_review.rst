@@ -351,3 +351,60 @@ crossings and through the logic's code steps, and by a lane window of PRBS15 at 
        the block runs that its training needs.
      - the clean-clone sign-off run, which leaves nothing under build/ but the build products
        and the sign-off's own run folders; duty.tj_1e12_ui at every corner
+   * - 35
+     - A code pair stepped in one word clock takes the laser under its 3.5 mA floor for
+       nanoseconds, because a bias leg switches in about 0.1 ns while the modulation DAC follows
+       vtail with about 1.4 ns at slow. At slow a write from 29/62 to 63/0 in data gave 3.094 mA,
+       the return to idle from 17/63 3.228 mA, and a release onto a run of ones at 29/62 took pad A
+       to 0.3555 V.
+     - medium
+     - The logic walks every code change in small steps, each intermediate pair keeping the
+       floor and the pad window at every corner.
+     - not yet built (open item code_walks)
+   * - 36
+     - The bias ramp never reaches the DAC: it runs on an internal register while the DAC sees 0,
+       and the DAC steps to its code in the release's word clock.
+     - medium
+     - The ramp walks the pair from the idle pair with the predrivers idle, the DAC seeing each
+       step.
+     - not yet built (open item code_walks)
+   * - 37
+     - The ramp time-out fires at legal register values: ramp step 15 at target 567 and a
+       modulation request of 17 needs 945 word clocks against the reset limit of 512, and Ramp
+       and Taps compare with > against a counter that saturates at 0xFFFF.
+     - low
+     - A reset limit above the longest legal walk, and >= in every phase.
+     - not yet built (open item code_walks)
+   * - 38
+     - A DCC override written during training leaves det_clk and det_swap high, and an override
+       cleared in Ready keeps the written codes with no sign that training was skipped.
+     - low
+     - det_clk and det_swap low on leaving Train, and a status bit for written codes.
+     - not yet built (open item code_walks)
+   * - 39
+     - The layout fault runs the whole flow again to catch a one-line constraint slip.
+       flow_derate_left_out reruns synthesis, placement and routing, 922 CPU s on one machine
+       and 2,484 on another, to print derate_pct = 0.00.
+     - low
+     - The flow script times the floorplan in OpenSTA with the SDC before placement and stops
+       there when a clock, the derate or a port delay is missing. The fault is now caught in
+       42 s.
+     - the layout fault's time in the faults phase
+   * - 40
+     - The logic's slow setup margin is 2.1 ps, and clk_ser's duty error is not in the SDC. The
+       margin is on sequencer.phase_cycles[0] to [7] at slow. ser_data is timed to the
+       retimer's falling edge of a 50% clk_ser, where a 45/55 clock moves that edge by 25 ps.
+     - low
+     - The limit compares are registered a clock ahead, and clk_ser's duty tolerance is in the
+       SDC as 25 ps of inter-clock uncertainty from its rising to its falling edge. The code
+       block's scaled product, which then bound, gets lookahead adders in place of the
+       platform's full-adder chains. The slow setup slack is 34.7 ps, on ser_data.
+     - the flow bench's slow setup row (flow_setup_slow)
+   * - 41
+     - The slow eye misses 2.0 mA when the resistors spread low, which the slow corner of the
+       first sign-off never ran: 1.9649 mA with every resistor 15% low against 2.1222 mA with them
+       15% high, because the back termination then keeps more of the segment current on chip.
+     - high
+     - eye_height judged at slow with every resistor 15% low and 15% high; the eye to be raised
+       with margin.
+     - eye_height at both resistor points (open item, not mended yet)
