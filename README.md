@@ -38,36 +38,37 @@ lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at ev
 49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
 
 Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
-commit ba0c18f: a fresh clone with the shared documents beside it and an empty HOME, run as
-`bash .ci/run` with CI=true (3,142 s wall on 8 cores, 281 CPU minutes of user time, 746 tests
-passed, SIGNOFF OPEN with 29 of the 30 specification items passed, the failed item, stress_lane,
-being on the list of open items). "Schematic" means xschem netlists with junction areas and
-0.15 fF of wire on every net; "model" means the real-number model built in the same run. The eye
-plots in doc/plots are from the earlier clean-clone run of commit fbf361e, whose eyes differ from
-these by about 0.02 mA.
+commit 245ecba: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true (1,157 s wall on 8 cores, 103.6 CPU minutes of user time, 769 tests
+passed, SIGNOFF OPEN with 28 of the 30 specification items passed, the two failed items,
+stress_lane and eye_height, being on the list of open items). "Schematic" means xschem netlists
+with junction areas and 0.15 fF of wire on every net; "model" means the real-number model built in
+the same run. The slow corner puts every resistor and capacitor 15% high, and the eye height is
+also judged there with every resistor 15% low (slow, R x0.85). The eye plots in doc/plots are
+from the earlier clean-clone run of commit fbf361e, whose eyes differ from these by about 0.02 mA.
 
 | figure | view | typical | slow | fast | specification |
 |---|---|---|---|---|---|
 | bits compared | schematic | 288 | 287 | 288 | at least 254 |
 | bit errors | schematic | 0 | 0 | 0 | 0 at every corner |
-| junction eye height (mA) | schematic | 2.239 | 2.122 | 2.337 | at least 2.0 at slow |
-| junction eye width (UI) | schematic | 0.912 | 0.852 | 0.932 | at least 0.6 at slow |
+| junction eye height (mA) | schematic | 2.239 | 2.122 (R x0.85: 1.965, not met) | 2.337 | at least 2.0 at slow, resistors 15% high and low |
+| junction eye width (UI) | schematic | 0.912 | 0.852 (R x0.85: 0.908) | 0.932 | at least 0.6 at slow |
 | the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.960 / 0.784 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
 | largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (out of reach with kit flops) |
 | the same, IP cells alone (V) | schematic | 0.727 | 0.694 | 0.768 | at most 0.77 |
 | tightest setup / hold of the 8:4 retimer (ps, information) | schematic | 90.9 / 96.8 | 83.6 / 78.7 | 79.6 / 91.7 | |
 | energy, both supplies (pJ/bit) | schematic | 2.27 | 2.10 | 2.51 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | schematic | 2.4 | 2.2 | 2.5 | |
+| CPU seconds a bit | schematic | 1.22 | 1.12 | 1.19 | |
 | model eye height / width over the lane's bits (mA / UI) | model | 2.300 / 0.932 | 2.144 / 0.880 | 2.351 / 0.960 | |
 | model against lane, eye height / width (%) | model and schematic | 2.71 / 2.19 | 1.01 / 3.29 | 0.59 / 3.00 | at most 20 / 20 |
 | duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
-| total jitter at 1e-12, estimate (UI) | model | 0.236 | 0.294 | 0.210 | at most 0.35 (stretch) |
+| total jitter at 1e-12, estimate from the duty bench (UI) | model and schematic | 0.236 | 0.294 | 0.210 | at most 0.35 (stretch) |
 | residual duty error, worst of 12 seeds and both pairs (%) | schematic | 0.308 | 0.475 | 0.297 | at most 1.0 |
 | output stage, every state and supply order, worst of both rails and 0 and 85 C (V) | schematic | 0.729 | 0.689 | 0.764 | at most 0.77 |
 | output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.690 | 0.689 | 0.701 | at most 0.77 |
 | de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.38 | 0.0000 / 7.98 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
 | de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
-| routed logic, worst setup / hold slack with 5% derate (ps) | routed layout | | 2.1 / 52.1 | 134.5 / 22.6 | at least 0 at slow and fast |
+| routed logic, worst setup / hold slack with 5% derate (ps) | routed layout | | 34.7 / 55.4 | 110.1 / 24.9 | at least 0 at slow and fast |
 | routed logic, router violations / derate applied (%) | routed layout | 0 / 5.00 | | | 0 / at least 5 |
 
 The logic bench (Icarus, around the model with figures typed in at typical) runs 24 cases
@@ -81,11 +82,11 @@ clock, with a threshold offset of 10 mV sigma per fin on every FinFET.
 
 A run of about 290 bits proves no low error rate. ngspice's devices are noiseless in a transient,
 so the count of errors above says only that those bits arrived intact. The total-jitter figure is
-an estimate from the model: it assumes 0.3 ps rms random jitter on the bench clock, takes the duty
-residues of both pairs with their signs from the worst of 12 mismatch seeds trained on transistors
-in the same run, takes the model eye's ISI from the same run, and uses the allocations of the
-jitter budget for quadrature error, data-dependent jitter of the mux and predriver, and supply
-and crosstalk (doc/model.rst).
+an estimate that the duty bench makes: it assumes 0.3 ps rms random jitter on the bench clock,
+takes the duty residues of both pairs with their signs from the worst of its 12 mismatch seeds
+trained on transistors, takes the ISI from the model eye of its own DAC and pulse runs at that
+corner, and uses the allocations of the jitter budget for quadrature error, data-dependent jitter
+of the mux and predriver, and supply and crosstalk (doc/model.rst, doc/duty_detector.rst).
 
 The output stage holds 0.77 V in every state that a register value allows. In reset and idle the
 logic drives the modulation code to 63 and the bias code to 0, whatever the registers hold, and
@@ -107,41 +108,50 @@ clocked keeper stacks take a middle node below ground on every clock edge. No se
 the kit's R, L and SL netlists holds 0.77 V at fast (best 0.7858 V). The IP's own cells hold it at
 every corner (stress_lane_ip), with the bench's phases started as a divide-by-two leaves reset.
 
+The eye height at slow is met with every resistor 15% high (2.122 mA) and missed with every
+resistor 15% low (1.965 mA, 0.908 UI, 0 errors in 287 bits), because a back termination 15% low
+keeps more of the segment current on chip while the modulation is already at its full code with
+bias 0. That point stays on the list of open items with its figure.
+
 With every estimated wire load doubled the lane still carries PRBS7 with no error at slow, and
-the stretch row on eye height is missed by 0.04 mA (1.960 mA), while the width holds (0.784 UI)
-(doc/wire_loads.rst, from one run of `make
-wire-loads` on commit 0964a6d, has every margin as estimated and doubled).
+the stretch row on eye height is missed by 0.04 mA (1.960 mA), while the width holds (0.784 UI).
+doc/wire_loads.rst, from one run of `make wire-loads` on commit 0964a6d, has every margin as
+estimated and doubled.
 
 The logic goes through the kit's stock OpenROAD flow by one script (`flow/run.sh`, doc/flow.rst):
-4,784 cells in 569.9 µm², routed with no violation, and each corner timed in its own OpenSTA
-session on the routed layout with its extracted parasitics and the 5% derate. The slow corner's
-setup slack is only 2.1 ps, on the sequencer's 16-bit phase counter. The flow took 2,484 CPU s
-on two threads in this run. Since then the phase counter's compares are registered a clock ahead, the adders
-are left to Yosys's lookahead mapping, and the SDC holds 25 ps of duty tolerance on `clk_ser`.
-`python3 benches/flow.py` at commit 26df350 gives 34.7 ps of slow setup slack, on `ser_data`
-against the retimer's falling edge, with 4,855 cells in 597.8 µm² (doc/flow.rst). The flow bench
-times the floorplan with the SDC before placement and stops there when a clock, the derate or a
-port delay is missing, so the layout fault now takes about 40 s instead of a second flow run.
+4,855 cells in 597.8 µm², routed with no violation, and each corner timed in its own OpenSTA
+session on the routed layout with its extracted parasitics and the 5% derate. The slow setup
+slack is 34.7 ps, on `ser_data` against the retimer's falling edge of `clk_ser`, whose duty
+tolerance of 45/55 the SDC holds as 25 ps of uncertainty between its edges. The sequencer's limit
+compares are registered a clock ahead, and Yosys maps the adders as lookahead logic. Before any
+placement the flow times the floorplan with the SDC and stops there when a clock, the derate or a
+port delay is missing. The flow took 864 CPU s on two threads in this run.
 
 Four faults are planted by the sign-off run: the bleed under each segment cascode left without
 its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), both
 first resistors of the duty filter ten times too large (train_cycles), and the derate left out of
-the flow's SDC (flow_derate). Each is caught (faults 4 of 4, 1,425 s). The datasheet is not
-written yet and is listed in signoff/pending.
+the flow's SDC (flow_derate, caught on the floorplan in about 40 s). Each is caught (faults 4 of
+4, 109 s). The datasheet is not written yet and is listed in signoff/pending.
 
-The CI run took 3,142 s of wall time and 281 CPU minutes of user time (415 s system) on 8 cores,
-over the 45 minutes and 240 CPU minutes that let a 2-core machine finish within 120 minutes, and
-over the specification's aim of 30 minutes (signoff/pending, ci_run_time). A second clean-clone
-run, of commit 25c4ba9 (documents and open items changed only), printed the same figures and took
-3,291 s and 284 CPU minutes. The specification's
-rows took 1,650 s and the faults 1,425 s, most of the latter in the layout fault's second flow
-run. The flow takes about 41 CPU minutes a run, 25 of them in detailed routing, and runs twice.
-The output-stage bench takes about 160 CPU s a point over 18 points and 6 more in the bleed_lost
-fault, about 64 CPU minutes in all. Each lane run costs 650 to 720 CPU s (2.2 to 2.5 CPU s a
-bit over about 288 bits, a transient at the trapezoidal rule's 1.95 ps), four times. Block, pulse
-and duty runs that the lane, model and duty jobs at one corner share are made once per run and
-kept by a hash of their decks and every input (doc/model.rst), so the model bench repeats none of
-the lane's or the duty bench's runs.
+Run cost
+--------
+
+Machines differ about twofold in speed, so CI's cost is given as its CPU minutes per CPU second a
+bit of the typical lane, both printed by the same run. The run above took 103.6 CPU minutes of
+user time (99 s system) with the typical lane at 1.219 CPU s a bit, a ratio of 85.0 against at
+most 90, which keeps a 2-core machine at 2.4 CPU s a bit inside 120 minutes. The specification's
+rows took 1,020 s of wall time and the faults 109 s.
+
+Benches share no results, and nothing writes a cache: each bench runs every simulation that its
+own figures use (doc/model.rst). The lane runs six times (typical, fast, slow with resistors
+high, twice, because the sign-off runs the eye-height row's resistor points beside the slow
+corner's own run, slow with resistors low, and slow with wire loads doubled), each time with its
+own block runs, training and pulse run (about 100 CPU s) before the transistor lane (350 to 420
+CPU s for 350 UI). The duty bench trains its 12 seeds on transistors and adds its own DAC and
+pulse runs for the jitter estimate (about 300 CPU s a corner). The output-stage bench takes about
+35 CPU s a point over 18 points and 6 more in the bleed_lost fault, and the model bench about
+30 CPU s a corner. After the run, build/ holds only the cell netlists, the kit flop, the routed
+logic and the sign-off's own run folders, which .ci/run checks.
 
 The block figures that the lane does not judge are in the design documents:
 
@@ -157,7 +167,7 @@ The block figures that the lane does not judge are in the design documents:
 | doc/wire_loads.rst | every margin with wire loads as estimated and doubled, the shifts and the nets that carry them |
 | doc/crossed_corners.rst | every block's shortest bench at the crossed corners |
 | doc/lane_swaps.rst | the lane closed on bench-only behavioural blocks and the swaps to transistors |
-| doc/design_review.rst | the reviews of the plan and of the first lane, their fixes and what covers each |
+| doc/design_review.rst | the reviews of the plan, the first lane, the trained lane and the flow-closed lane, their fixes and what covers each |
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/plots/ | channel loss, the junction eyes with wire loads as estimated and doubled, and the routed logic |
 
@@ -177,10 +187,10 @@ pending figure moved, so read the figures that the run printed.
 |---|---|
 | `make -j8 all` | netlists the cells (failing on any lost device) and builds the kit flop with junction areas |
 | `make test` | the project's own tests (netlister, measurements, far end, stimulus, logic against the code rules, lint and synthesis of the RTL, models, benches' refusals), which CI runs |
-| `make model` | the model bench at typical (`CORNER=slow` or `fast` for the others), about 7 CPU minutes, most of it the 12 seeds of duty training behind the jitter estimate |
-| `make lane` | the model bench's block runs, then the whole transistor lane on the logic's codes and data, about 15 CPU minutes |
+| `make model` | the model bench at typical (`CORNER=slow` or `fast` for the others): the block runs behind the training and the logic trained on the model, under a CPU minute |
+| `make lane` | the same block runs and training, the data path runs behind the model eye, then the whole transistor lane on the logic's codes and data, about 8 CPU minutes |
 | `make logic` | the logic bench and the Icarus reset test, a few seconds |
-| `make duty` | the two-block duty bench over 12 mismatch seeds, about 7 CPU minutes, four seeds at a time |
+| `make duty` | the two-block duty bench over 12 mismatch seeds, four at a time, then the jitter estimate from its own data path runs, about 5 CPU minutes |
 | `make kit-flop-stress`, `make kit-flop-junctions`, `make kit-flop-clock-edges` | the stress records of the kit's sequential cells in signoff/attempts |
 | `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed |
 | `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, which took about 9 CPU hours on commit 0964a6d, `JOBS=8` side by side), writing the tables of doc/wire_loads.rst |
