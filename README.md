@@ -194,7 +194,7 @@ pending figure moved, so read the figures that the run printed.
 | `make kit-flop-stress`, `make kit-flop-junctions`, `make kit-flop-clock-edges` | the stress records of the kit's sequential cells in signoff/attempts |
 | `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed |
 | `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, which took about 9 CPU hours on commit 0964a6d, `JOBS=8` side by side), writing the tables of doc/wire_loads.rst |
-| `make flow` | the logic through the stock OpenROAD flow on two threads, its constraints checked on the floorplan first, then each corner timed on the routed layout, about 17 to 41 CPU minutes |
+| `make flow` | the logic through the stock OpenROAD flow on two threads, its constraints checked on the floorplan first, then each corner timed on the routed layout, about 15 to 41 CPU minutes depending on the machine |
 | `make signoff` | the whole sign-off run, as CI runs it |
 | `python3 tools/crossed.py DECK CORNER` | a block deck at a locked or a crossed corner |
 
