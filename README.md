@@ -140,7 +140,10 @@ Machines differ about twofold in speed, so CI's cost is given as its CPU minutes
 bit of the typical lane, both printed by the same run. The run above took 103.6 CPU minutes of
 user time (99 s system) with the typical lane at 1.219 CPU s a bit, a ratio of 85.0 against at
 most 90, which keeps a 2-core machine at 2.4 CPU s a bit inside 120 minutes. The specification's
-rows took 1,020 s of wall time and the faults 109 s.
+rows took 1,020 s of wall time and the faults 109 s. A second clean-clone run, of commit 5c1a0fc
+(documents changed only), printed the same figures to the last digit in 1,334 s and 116.9 CPU
+minutes, with another flow run sharing the machine, and its typical lane at 1.344 CPU s a bit
+gave a ratio of 87.0.
 
 Benches share no results, and nothing writes a cache: each bench runs every simulation that its
 own figures use (doc/model.rst). The lane runs six times (typical, fast, slow with resistors
