@@ -257,7 +257,7 @@ def register_cases(cases):
 
     # the same writes one at a time with data running, the ports read on every word clock
     commands = [("w", 0, 5), ("wait", 40), ("w", 4, 0), ("watch", 100), ("w", 2, 252), ("watch", 100),
-                ("w", 3, 23), ("watch", 100)]
+                ("w", 3, 20), ("watch", 100)]
     ports = [reading for reading in logicsim.run_registers(cases.folder / "clamp_in_data", commands)
              if isinstance(reading, dict)]
     running = [reading for reading in ports if reading["ready"] and not reading["idle"]]
@@ -269,7 +269,7 @@ def register_cases(cases):
     lows = [low_level_ma(*state) for state in states]
     swings = [state[0] * MOD_FULL_MA / 63 * SPLIT_WORST * (1 - state[2] / 16) for state in states]
     # a code that moved a clock before the others would show as a state of its own
-    expected = [drive_codes(*request)[1:] for request in ((693, 63, 3), (693, 63, 0), (252, 63, 0), (252, 23, 0))]
+    expected = [drive_codes(*request)[1:] for request in ((693, 63, 3), (693, 63, 0), (252, 63, 0), (252, 20, 0))]
     passed = (len(running) == len(ports) == 300 and states == expected
               and min(lows) >= LOW_MIN_MA and max(swings) <= SWING_MAX_MA)
     cases.record("clamp_in_data", passed,

@@ -13,11 +13,11 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=vbias}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
 T {one slice for each of mult segments} -400 -560 0 0 0.3 0.3 {}
-C {res.sym} 0 -420 0 0 {name=R1 value=5k/mult}
+C {res.sym} 0 -420 0 0 {name=R1 value=6.25k/mult}
 C {lab_pin.sym} 0 -450 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 0 -390 0 1 {name=l10 lab=outn}
 T {swing is the tail current times R} 60 -430 0 0 0.2 0.2 {}
-C {res.sym} 400 -420 0 0 {name=R2 value=5k/mult}
+C {res.sym} 400 -420 0 0 {name=R2 value=6.25k/mult}
 C {lab_pin.sym} 400 -450 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 400 -390 0 1 {name=l12 lab=outp}
 C {nfet.sym} -20 -280 0 0 {name=N1 model=nmos_slvt nfin=4 m=\{mult\}}

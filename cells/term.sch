@@ -8,10 +8,10 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=pada}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=padb}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=ct}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
-C {res.sym} 0 -200 0 0 {name=R1 value=75}
+C {res.sym} 0 -200 0 0 {name=R1 value=87.5}
 C {lab_pin.sym} 0 -230 0 1 {name=l5 lab=pada}
 C {lab_pin.sym} 0 -170 0 1 {name=l6 lab=ct}
-C {res.sym} 200 -200 0 0 {name=R2 value=75}
+C {res.sym} 200 -200 0 0 {name=R2 value=87.5}
 C {lab_pin.sym} 200 -230 0 1 {name=l7 lab=padb}
 C {lab_pin.sym} 200 -170 0 1 {name=l8 lab=ct}
 C {cap.sym} 100 -60 0 0 {name=C1 value=4p}

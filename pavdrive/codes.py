@@ -6,7 +6,7 @@ import math
 # RT 15% high, the settled swing that the clamp allows, the mean-current target, the laser's floor
 MOD_FULL_MA = 11.0
 BIAS_FULL_MA = 3.0
-SPLIT_WORST = 0.37
+SPLIT_WORST = 0.405
 SWING_MAX_MA = 4.0
 MEAN_MA = 5.5
 LOW_MIN_MA = 3.5
@@ -28,10 +28,10 @@ POST_MAX = 10
 # laser 0.09 mA under its nominal low level at slow, 0 C and VANODE 2.755 V.
 LOW_FLOOR = 460
 ROUNDING = 3
-# swing = m * 22 * 0.37 * (16 - k) / 16 units, so swing <= 4.0 mA is m * (16 - k) <= 990, and
-# half the swing is 407 m (16 - k) / 1600 units
-SWING_PRODUCT_MAX = 990
-HALF_SWING_NUM = 407
+# swing = m * 22 * 0.405 * (16 - k) / 16 units, so swing <= 4.0 mA is m * (16 - k) <= 905, and
+# half the swing is at most 446 m (16 - k) / 1600 units
+SWING_PRODUCT_MAX = 905
+HALF_SWING_NUM = 446
 HALF_SWING_DEN = 1600
 
 # In reset and idle the modulation DAC gets its full code and the bias DAC zero, because a bias

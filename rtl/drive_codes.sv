@@ -24,7 +24,7 @@ module drive_codes (
   localparam logic [9:0]  TargetMax    = 10'd693;  // 5.5 mA
   localparam logic [3:0]  PostMax      = 4'd10;
   localparam logic [9:0]  LowFloor     = 10'd463;  // 3.651 mA plus half a bias LSB of rounding
-  localparam logic [10:0] SwingProduct = 11'd990;  // mod * (16 - post) at 4.0 mA and a 0.37 split
+  localparam logic [10:0] SwingProduct = 11'd905;  // mod * (16 - post) at 4.0 mA and a 0.405 split
   localparam logic [9:0]  BiasTop      = 10'd380;  // the bias code passes 63 above this
   localparam logic [3:0]  LastStep     = 4'd13;
 
@@ -158,9 +158,9 @@ module drive_codes (
         end
 
         2'd2: begin
-          // Ten bits of the product are enough, because a product above 990 fails the swing
+          // Ten bits of the product are enough, because a product above 905 fails the swing
           // limit whatever the low level; the narrower multiplier keeps its margin at slow.
-          half_swing <= {10'd0, product[9:0]} * 20'd407;
+          half_swing <= {10'd0, product[9:0]} * 20'd446;
           bias_room  <= target_room - mod_found_units;
           if (step == 4'd6) lowest <= (below_units < bias_floor) ? below_lowest + 6'd1 : below_lowest;
         end

@@ -79,7 +79,7 @@ def test_logic_steps_are_the_release_and_a_register_write_at_the_default_target(
     idle, clamp, top = bias_step.State(1, 63, 0), bias_step.State(0, 63, 0), bias_step.State(0, 29, 62)
     assert steps == [("release_29_62", idle, top), ("write_63_0_29_62", clamp, top)]
     # at post code 0 the clamp lowers the modulation code and raises the bias
-    assert bias_step.logic_steps(post_code=0)[1][1] == bias_step.State(0, 56, 13)
+    assert bias_step.logic_steps(post_code=0)[1][1] == bias_step.State(0, 51, 22)
 
 
 def test_step_cases_keep_the_bias_pairs_at_full_modulation_and_name_each_direction():

@@ -19,12 +19,12 @@ def outstage():
 
 def test_clamp_at_the_lane_defaults_and_post_code_zero():
     # post 3 keeps full modulation with no bias; at post 0 the low-level floor binds before the
-    # 4.0 mA swing limit (61 codes), at 56 codes with a bias of 13
+    # 4.0 mA swing limit (56 codes), at 51 codes with a bias of 22
     assert clamp_code(3) == 63
     assert bias_code(63) == 0
-    assert clamp_code(0) == 56
-    assert bias_code(56) == 13
-    assert [clamp_code(code) for code in range(11)] == [56, 60] + [63] * 9
+    assert clamp_code(0) == 51
+    assert bias_code(51) == 22
+    assert [clamp_code(code) for code in range(11)] == [51, 55, 58] + [63] * 8
 
 
 def test_bias_follows_the_mean_target():
@@ -40,7 +40,7 @@ def test_clamped_codes_keep_the_low_level_and_swing():
                 used_target, mod, bias, used_post = drive_codes(target, request, post)
                 assert 567 <= used_target <= 693 and used_post <= 10 and 0 <= bias <= 63
                 assert low_level_ma(mod, bias, used_post) >= 3.65
-                assert mod * 11.0 / 63 * 0.37 * (1 - used_post / 16) <= 4.0
+                assert mod * 11.0 / 63 * 0.405 * (1 - used_post / 16) <= 4.0
 
 
 def test_a_low_target_is_raised_and_the_modulation_clamped():
@@ -48,7 +48,7 @@ def test_a_low_target_is_raised_and_the_modulation_clamped():
     assert drive_codes(252, 23, 0) == (567, 23, 52, 0)
     # 4.5 mA with full modulation at post 0 would leave the laser at 3.47 mA
     assert low_level_ma(63, 0, 0) < 3.5
-    assert drive_codes(567, 63, 0) == (567, 25, 49, 0)
+    assert drive_codes(567, 63, 0) == (567, 23, 52, 0)
 
 
 def test_the_largest_bias_code_of_the_clamp():

@@ -61,7 +61,7 @@ def test_a_write_reaches_the_ports_59_clocks_later_and_restarts_the_pass(tmp_pat
 @pytest.mark.parametrize("state, delay, write, codes", [
     ("train", TRAIN_CLOCKS - 6, ("mod", 40), (40, 42, 3)),
     ("train", TRAIN_CLOCKS - 40, ("target", 567), drive_codes(567, 63, 3)[1:]),
-    ("taps", 2, ("post", 0), (56, 13, 0)),
+    ("taps", 2, ("post", 0), (51, 22, 0)),
 ])
 def test_a_write_late_in_the_bring_up_ends_ready_with_the_new_codes(tmp_path, state, delay, write, codes):
     result = logicsim.train(tmp_path, linear_pair(), linear_pair(), SETTLE, late_writes=[(state, delay, *write)])
