@@ -5,7 +5,7 @@ CORNER ?= typical
 KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
 
-.PHONY: all cells kit test model lane logic flow duty duty-loop wire-loads signoff plots clean \
+.PHONY: all cells kit test model lane lane-crossings eye-budget logic flow duty duty-loop wire-loads signoff plots clean \
 	kit-flop-stress kit-flop-junctions kit-flop-clock-edges
 
 all: cells kit
@@ -31,6 +31,20 @@ model: cells kit
 # the block runs and training, the data path runs behind the model eye, then the whole transistor lane on the logic's codes and data, about 8 CPU minutes at typical
 lane: cells kit
 	$(PYTHON) benches/model.py --corner $(CORNER) --lane
+
+# the whole transistor lane at the crossings that the sign-off leaves out, five lanes of about
+# 9 CPU minutes each, side by side under make -j5; figures in doc/crossed_corners.rst
+LANE_CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc ss_cold_low_r
+LANE_CELLS := clkbuf,dcc,dutyfilt,dutycmp,dff,mux2,mux4,tapsel,predrv,txseg,idac_mod,idac_bias,vcasc,term,DFFHQNx1_ASAP7_75t_R
+lane-crossings: $(foreach crossing,$(LANE_CROSSINGS),lane-crossing-$(crossing))
+
+lane-crossing-%: cells kit
+	$(PYTHON) tools/crossed.py "$(PYTHON) benches/model.py --lane" $* --command --cells $(LANE_CELLS) --out build/lane_crossings
+
+# the slow eye with every resistor 15% high and 15% low split into the far end's share, the stage's
+# capacitance, the predriver and the post code: 7 pulse runs, about 12 CPU minutes
+eye-budget: cells
+	$(PYTHON) benches/blocks/eye_budget.py --jobs $(or $(JOBS),8)
 
 # the logic bench and the reset test
 logic:

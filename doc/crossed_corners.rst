@@ -105,11 +105,72 @@ Every block works at every crossing, and only three figures move toward a limit:
   in idle that the logic no longer applies. The stage has changed since, and the outstage bench
   was not run again at these four crossings.
 - At ss_low_rc the back termination is 15% low, so more of the segment current stays on chip
-  and the block-bench eye is 7% below its slow-corner value (2.18 mA). The junction eye row is
-  set at the slow corner and is already open, so this case is listed with it.
+  and the block-bench eye of the first design was 7% below its slow-corner value (2.18 mA). The
+  whole lane at this crossing is in the next section.
 
 The duty comparator's stress run first stopped at ff_hot_low with a time step too small at the
 swap edge. The bench now integrates with Gear, which gives the locked corners' figures to 0.01 mV.
+
+Whole lane at the crossings
+---------------------------
+
+``make -j5 lane-crossings`` runs the whole transistor lane, with the codes that the logic finds
+on the model, at the four crossings above and at ``ss_cold_low_r`` (SS, 0.665 V, 0 °C, VANODE
+2.755 V, resistors 15% low and capacitors 15% high), the slow eye's other cold point. The
+sign-off runs the lane at the locked corners and at slow with every resistor 15% low. Schematic,
+commit 079e0e2, PRBS7, codes mod 63, bias 0, post 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bits compared, errors
+     - Eye height (mA)
+     - Eye width (UI)
+     - Stress, every FinFET / IP cells (V)
+     - Energy (pJ/bit)
+     - Model against lane, height (%)
+   * - ss_cold
+     - 287, 0
+     - 2.1166
+     - 0.824
+     - 0.7524 / 0.6948
+     - 2.010
+     - 2.04
+   * - ss_cold_low_r
+     - 287, 0
+     - 2.0693
+     - 0.892
+     - 0.7525 / 0.6949
+     - 2.042
+     - 2.99
+   * - ss_low_rc
+     - 287, 0
+     - 2.1118
+     - 0.880
+     - 0.7360 / 0.6942
+     - 2.112
+     - 2.18
+   * - ff_hot_low
+     - 288, 0
+     - 2.3688
+     - 0.904
+     - 0.7378 / 0.6924
+     - 2.446
+     - 1.63
+   * - ff_high_rc
+     - 288, 0
+     - 2.4012
+     - 0.840
+     - 0.8280 / 0.7677
+     - 2.459
+     - 2.62
+
+Every crossing carries PRBS7 with no error and an eye of at least 2.069 mA. The SS lanes'
+lowest eye is at ss_cold_low_r, within 0.1 µA of the slow corner's own point with resistors low.
+At ff_high_rc the stress figures are those of the fast corner, on the kit flop of the 16:8 stage
+and on the post mux4 (the open stress row of the lane). The five lanes took 1.17 to 1.77 CPU s a
+bit, side by side on eight cores.
 
 Output stage stack crossings
 ----------------------------

@@ -405,6 +405,8 @@ crossings and through the logic's code steps, and by a lane window of PRBS15 at 
        first sign-off never ran: 1.9649 mA with every resistor 15% low against 2.1222 mA with them
        15% high, because the back termination then keeps more of the segment current on chip.
      - high
-     - eye_height judged at slow with every resistor 15% low and 15% high; the eye to be raised
-       with margin.
-     - eye_height at both resistor points (open item, not mended yet)
+     - eye_height judged at slow with every resistor 15% low and 15% high. RT is 175 Ω and the
+       predriver's loads 6.25 kΩ, which takes the low point to 2.069 mA, and the code clamp takes
+       the larger RT's 0.405 split.
+     - eye_height at slow at both resistor points; make lane-crossings at five crossings; make
+       eye-budget

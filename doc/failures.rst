@@ -255,6 +255,15 @@ Supply transient stepped too coarsely
    show (0.7356 and 0.7354 V). The transient now takes 2 ns steps, which are also three times
    faster there.
 
+Slow eye with every resistor 15% low
+   With RT 150 Ω and 5 kΩ predriver loads the slow lane gave 1.965 mA with every resistor 15%
+   low against 2.122 mA with them 15% high. The low termination kept more of the segment current
+   on chip, and the predriver's smaller swing no longer steered the segments fully at SS and
+   85 °C (``make eye-budget``). The first attempt, RT 175 Ω and 6.25 kΩ loads with the code
+   clamp's split raised from 0.37 to 0.405, gives 2.069 and 2.110 mA (``signoff sim
+   signoff/pavdrive.toml lane --corner slow --at rscale=0.85,1.15``, schematic, commit 079e0e2).
+   Pad A in idle at slow, 85 °C and VANODE 2.755 V falls from 0.423 to 0.390 V.
+
 Duty detector
 -------------
 

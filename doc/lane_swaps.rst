@@ -23,7 +23,7 @@ CK2 placement and the bit order. The output stage stand-in steers code/63 × 11 
 pads, with 32 − k segments on the main bit and k on the inverted post bit. While idle is high it
 forces the full modulation code (11 mA) and steers all of it to pad A, as the transistor stage
 does. The laser then takes part of it, and RT carries the rest as DC into the replica. It contains
-the 150 Ω back termination with its 4 pF centre tap.
+the 175 Ω back termination with its 4 pF centre tap.
 The far end is ``benches/farend.sp``. ``benches/behavioural/farend_standin.sp``, with a lossless
 trace, served only while the far-end model was being written.
 

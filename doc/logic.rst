@@ -166,10 +166,10 @@ the mean and derives the bias code from it and the modulation code. It counts cu
 the rule is exact in integers. With a target T and a post code k, the modulation code m is clamped
 to the largest code for which
 
-* the settled laser swing at the worst split, Imod (1 − k/16) · 0.37, is at most 4.0 mA, which is
-  m (16 − k) ≤ 990,
+* the settled laser swing at the worst split, Imod (1 − k/16) · 0.405, is at most 4.0 mA, which is
+  m (16 − k) ≤ 905,
 * the laser's low level, the mean less half that swing, stays at or above 460 units (3.651 mA)
-  after rounding of the bias code, which is 407 m (16 − k) ≤ 1600 (T − 463),
+  after rounding of the bias code, which is 446 m (16 − k) ≤ 1600 (T − 463),
 * and the bias code is not negative (11 m ≤ T + 3).
 
 It is raised to the smallest code whose bias code does not pass 63. The bias code is then
@@ -187,15 +187,17 @@ stand now. ``pavdrive/codes.py`` holds the same rule for the benches.
 We put the floor 0.15 mA above the 3.5 mA limit because the modulation and bias DACs run low at
 slow. With the first rule (floor 3.5 mA, post code 0 giving mod 61 and bias 4) the outstage bench
 measured the laser's low level at 3.455 mA at slow, 0 °C and VANODE 2.755 V. With this rule the same
-corner gets mod 56 and bias 13, and the laser's lowest current in the data phase is 3.607 mA
-(schematic, ``python3 benches/outstage.py --corner slow --vanode 2.755 --temp 0``). At 85 °C it is
-3.744 mA. At fast, 0 °C and VANODE 2.755 V, where the stress row had its least margin, the same
-codes give a largest FinFET stress of 0.7551 V.
+corner gets mod 51 and bias 22, while the bench's own search puts the laser's low level at 3.5 mA
+at mod 51 with bias 19, three codes lower (schematic, ``python3 benches/outstage.py --corner slow
+--vanode 2.755 --temp 0``, commit 079e0e2). At 85 °C the search ends at bias 17.
+
+The split of 0.405 is the laser's share of the segment current at DC with RT 15% high (201 Ω
+against the laser and trace, 0.403), rounded up. It was 0.37 while RT was 150 Ω.
 
 Some examples at a 5.5 mA target: post code 3 (the lane's default) keeps mod 63 and bias 0, post 1
-allows mod 60, and post 0 allows mod 56 with bias 13. A write of a 2 mA target with 4 mA of
-modulation reads back 4.5 mA (567) with mod 23 and bias 52, and a 4.5 mA target with full
-modulation at post 0 reads back mod 25 and bias 49. The largest bias code the rule gives is 63, at
+allows mod 55, and post 0 allows mod 51 with bias 22. A write of a 2 mA target with 4 mA of
+modulation reads back 4.5 mA (567) with mod 23 and bias 52, and so does a 4.5 mA target with full
+modulation at post 0. The largest bias code the rule gives is 63, at
 a 4.5 mA target with a modulation request of 17 or less (mod 17). At 5.5 mA a request of 29 or less
 gives mod 29 and bias 62.
 
@@ -521,21 +523,21 @@ at commit 84e24ba (model).
        bias 42, post 3
      - as expected, released 45 word clocks later than the normal case
    * - write in the tap load
-     - post 0 written 2 word clocks into the tap load: ready with mod 56, bias 13, post 0
+     - post 0 written 2 word clocks into the tap load: ready with mod 51, bias 22, post 0
      - as expected, released 53 word clocks later than the normal case
    * - modulation clamp
-     - mod 63 and 100 at post 0 read back the clamped 56, bias 13
+     - mod 63 and 100 at post 0 read back the clamped 51, bias 22
      - as expected
    * - low-level clamp
      - 2 mA with 4 mA of modulation, and 4.5 mA with full modulation, read back as the rule gives,
        with nominal low levels at or above 3.5 mA
-     - 3.741 and 3.708 mA (1.265 and 3.465 mA unclamped)
+     - 3.671 and 3.671 mA (1.195 and 3.272 mA unclamped)
    * - clamp in data
-     - post 0, then a 2 mA target, then 4 mA of modulation written one at a time with data running:
+     - post 0, then a 2 mA target, then 3.5 mA of modulation written one at a time with data running:
        every state on the ports keeps the nominal low level at or above 3.5 mA and the swing within
        4.0 mA, and modulation and bias change on the same clock
-     - (63, 0, 3), (56, 13, 0), (25, 49, 0), (23, 52, 0) as (mod, bias, post); lowest 3.699 mA,
-       largest swing 3.618 mA
+     - (63, 0, 3), (51, 22, 0), (23, 52, 0), (20, 58, 0) as (mod, bias, post); lowest 3.671 mA,
+       largest swing 3.620 mA
    * - registers
      - 16 reset values and every write read back, clamps included
      - as expected

@@ -48,8 +48,10 @@ four inputs drives a 1-fin inverter, and transmission gates pass the chosen pair
 to two 1-fin output inverters. The input inverters keep the pass gates and everything behind them
 off the serializer's nets, so each of main, mainb, post and postb carries 32 inverter gates at any
 post code. The predriver
-(``predrv``) is a CML stage with 5 kΩ/mult loads and a tail mirrored from the modulation DAC's
-``vbias``, so the segment gates swing between VDD and about VDD − 0.4 V.
+(``predrv``) is a CML stage with 6.25 kΩ/mult loads and a tail mirrored from the modulation DAC's
+``vbias``, so the segment gates swing between VDD and about VDD − 0.5 V. The swing follows the
+resistor spread, and with the first 5 kΩ loads the smaller swing of resistors 15% low cost the slow
+eye 54 µA (see Slow eye across the resistor spread).
 
 While ``idle`` is high the predriver's data tail is switched off and an idle tail pulls ``outn``
 low, which steers every segment to pad A. In reset and idle the logic drives the modulation code
@@ -754,8 +756,12 @@ Cascode bias and termination
 
 ``vcasc`` is 0.317 of VANODE from a resistor divider (39.6 kΩ and 18.4 kΩ) with 4 pF to absorb the
 gate kicks, 0.87 V at slow, 0.92 V at typical and 0.97 V at fast. It follows the rail because the
-pad's highest level does. The termination (``term``) is 75 Ω from each pad to a centre tap with
-4 pF to ground. With the replica balanced it carries no DC in data.
+pad's highest level does. The termination (``term``) is 87.5 Ω from each pad to a centre tap with
+4 pF to ground, so RT is 175 Ω. With the replica balanced it carries no DC in data. RT was first
+150 Ω, and with every resistor 15% low (127.5 Ω) the laser's share of the segment current fell
+far enough to take the slow eye under 2.0 mA. A larger RT raises the laser's share and lowers
+pad A in idle and at the laser's low level, so 175 Ω is a compromise between the slow eye and the
+stack window (see Slow eye across the resistor spread).
 
 Stress window
 -------------
@@ -833,13 +839,13 @@ in idle it runs, so the idle phases carry alternating bits. One transient holds 
      - 29, 62
      - the largest bias code at the default target of 5.5 mA (``drive_codes(693, 29, 0)``)
    * - return to idle, release at the clamp
-     - 63, 0, then 56, 13
+     - 63, 0, then 51, 22
      - the largest swing
    * - register write in data, and back
-     - 29, 62, then 56, 13
+     - 29, 62, then 51, 22
      - both codes stepping in one word clock with data running
    * - return to idle, release at the low-level limit
-     - from the operating point (for example 56, 9 at slow with VANODE 3.045 V)
+     - from the operating point (for example 51, 17 at slow with VANODE 2.755 V)
      - the laser's low level at 3.5 mA, the highest pad level in data
    * - return to idle, release onto alternating bits
      - 17, 63
@@ -1388,6 +1394,100 @@ These are ``python3 benches/outstage.py --corner fast --vanode 3.045 --temp 0 --
 (schematic, commit 5ad3e46). The permitted orders give ``stress_powerup_v`` in the tables above,
 at most 1 mV over VDD at every point, on a gate of the bias DAC (0.666 V at slow, 0.701 V at
 typical, 0.736 V at fast).
+
+Slow eye across the resistor spread
+-----------------------------------
+
+Every resistor of the IP spreads together, and the slow corner puts them 15% high. With them 15%
+low the lane lost about 7% of its slow eye, which the first design could not spare (1.965 mA
+against 2.122 mA). ``make eye-budget`` (``benches/blocks/eye_budget.py``) splits the slow eye at
+both resistor points into the far end's share, the stage's pad capacitance, the predriver and
+the post code. It drives the far end with ideal segments (15 ps edges, post code 3, the DAC's
+measured full scale) with and without the stage's 56 fF a pad, and builds the model eye from the
+stage's own DAC and pulse runs, as the lane bench does. A last model run holds the predriver's
+loads at the high point while the rest of the stage sits at the low one. Schematic, slow (SS,
+0.665 V, 85 °C, VANODE 2.755 V, capacitors 15% high), 381 PRBS7 bits, commit 079e0e2 for RT
+175 Ω and 6.25 kΩ loads and ``--termination 150 --predriver-load 5k/mult`` for the first design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - RT 150 Ω, 5 kΩ: R +15%
+     - R −15%
+     - RT 175 Ω, 6.25 kΩ: R +15%
+     - R −15%
+   * - Laser's share of the segment current at DC / at 8 GHz
+     - 0.367 / 0.237
+     - 0.300 / 0.209
+     - 0.403 / 0.250
+     - 0.333 / 0.223
+   * - Full scale at code 63, pads held at 1.0 V (mA)
+     - 11.259
+     - 11.319
+     - 11.230
+     - 11.273
+   * - Eye of ideal segments (mA)
+     - 2.477
+     - 2.381
+     - 2.489
+     - 2.439
+   * - The same with the stage's pad capacitance (mA)
+     - 2.421
+     - 2.310
+     - 2.424
+     - 2.392
+   * - Model eye of the transistor stage, post 3 (mA)
+     - 2.132
+     - 2.012
+     - 2.132
+     - 2.112
+   * - Model eye with the predriver's loads at R +15% (mA)
+     -
+     - 2.066
+     -
+     - 2.132
+   * - Model eye at post 2 / post 4 (mA)
+     - 2.081 / 2.125
+     - 2.000 / 1.878
+     - 2.069 / 2.195
+     - 2.072 / 2.035
+   * - Whole transistor lane, post 3 (mA)
+     - 2.122
+     - 1.965
+     - 2.110
+     - 2.069
+
+The lane's rows are the clean-clone sign-off run of commit 245ecba for the first design and
+``signoff sim signoff/pavdrive.toml lane --corner slow --at rscale=0.85,1.15`` on the cells of
+commit 079e0e2 for the second, 287 bits each with no error.
+
+In the first design the resistors' 30% swing cost 157 µA of the lane's eye, 120 µA of it in the
+model. With ideal segments the far end's share alone costs 96 µA, and the stage's capacitance
+15 µA more at the low point, where the smaller termination leaves the pads more exposed. The
+transistor stage filters the edges anyway, so in the model the termination and the capacitance
+together cost 66 µA. The predriver cost the other 54 µA, because its loads set its swing, and a
+swing 15% smaller no longer steered the segments fully at SS and 85 °C. The last 37 µA lie between
+the model and the lane. The modulation DAC was not short: its full scale at slow is 11.26 to
+11.32 mA with the pads at 1.0 V, above the 11 mA that the mean-current target allows, since the
+replica of an on switch over the ``vtail`` diode (design review row 21). The post code is not a
+lever, because post 3 gives the largest eye at the low point in both designs.
+
+RT went to 175 Ω and the predriver's loads to 6.25 kΩ. The model's loss between the two points
+falls from 120 to 20 µA, of which the predriver takes 19 µA, and the lane's from 157 to 40 µA,
+while the high point keeps its eye. With ideal segments the far end's share still costs 50 µA,
+which the stage's own edges hide.
+The larger RT raises the laser's share at RT 15% high from 0.367 to 0.403, so the logic's code
+clamp now takes a 0.405 split (see the logic document, section Modulation clamp and bias code).
+At full modulation and post 3 the clamp still allows code 63 with bias 0 at the default target,
+so the lane's codes are unchanged. It costs the stack window about 35 mV at the low pad. At slow,
+85 °C and VANODE 2.755 V pad A sits at 0.390 V in idle against 0.423 V before, and at 0.420 V at
+the laser's low level in data
+(``python3 benches/outstage.py --corner slow --vanode 2.755 --temp 85``, schematic, commit
+079e0e2). The larger predriver swing raised the outstage bench's worst pair at FF, VDD 0.665 V,
+VANODE 3.045 V, 0 °C and resistors 15% high from 0.701 to 0.717 V (``tools/crossed.py
+"python3 benches/outstage.py" ff_stack_0c --command``), and at fast, 85 °C and VANODE 2.755 V it
+reads 0.762 V against 0.764 V before.
 
 Pad capacitance budget
 ----------------------

@@ -13,6 +13,7 @@ CROSSINGS = {
     "ff_hot_low": dict(process="FF", vdd=0.665, temp=85, vanode=3.045, rscale=0.85, cscale=0.85),
     "ss_low_rc": dict(process="SS", vdd=0.665, temp=85, vanode=2.755, rscale=0.85, cscale=0.85),
     "ff_high_rc": dict(process="FF", vdd=0.735, temp=0, vanode=3.045, rscale=1.15, cscale=1.15),
+    "ss_cold_low_r": dict(process="SS", vdd=0.665, temp=0, vanode=2.755, rscale=0.85, cscale=1.15),
 }
 
 # The output stage's own crossings (row stress_output_crossed): VDD low, the anode rail high and

@@ -41,8 +41,8 @@ Cpada pada vss {60f*cscale}
 Cpadb padb vss {60f*cscale}
 
 * back termination
-Rterma pada centre {75*rscale}
-Rtermb padb centre {75*rscale}
+Rterma pada centre {87.5*rscale}
+Rtermb padb centre {87.5*rscale}
 Ccentre centre vss {4p*cscale}
 
 .ends outstage
