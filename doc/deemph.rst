@@ -46,14 +46,15 @@ the ratio.
 ========= ============ ========
 post code modulation   bias
 ========= ============ ========
-0         56           13
-1         60           6
-2 to 10   63           0
+0         51           22
+1         55           15
+2         58           9
+3 to 10   63           0
 ========= ============ ========
 
 At a peak every segment steers the same way whatever the post code, so the peak levels depend
-only on the DAC codes. They are solved at k = 0, 1 and 2 and used for every code with the same
-DAC codes, which leaves 28 levels a seed.
+only on the DAC codes. They are solved at k = 0, 1, 2 and 3 and used for every code with the same
+DAC codes, which leaves 30 levels a seed.
 
 How the bench runs
 ------------------
@@ -132,6 +133,9 @@ is 0.54 dB at typical, 0.49 dB at slow and 0.55 dB at fast, so a reversal is far
 seen here. The figures fall short of the segment count most at large k, where the settled swing
 is small. At k = 0 the peak and settled levels agree to the printed 10 nA at typical and fast,
 and to 0.00002 dB at slow.
+
+With RT 175 Ω, the 6.25 kΩ predriver loads and the code clamp at the 0.405 split (commit 079e0e2)
+the same command at slow gives 0.0000 / 8.0040 dB, 10 steps and 0 reversals.
 
 The bench of commit 647fc4d, which solved an operating point for every level, gave 0.0007 /
 7.8963 dB, 10 steps and 0 reversals at slow in 1,177 CPU seconds (same command). Of its 132 values

@@ -34,14 +34,16 @@ class Setup:
     wire_scale: int = 1
 
 
-def own_header(corner, path, vanode=None, temp=None):
+def own_header(corner, path, vanode=None, temp=None, rscale=None):
     values = corner_values(corner)
     if vanode is not None:
         values["vanode"] = vanode
     if temp is not None:
         values["temp"] = temp
+    if rscale is not None:
+        values["rscale"] = rscale
     path.write_text(
-        f"* {corner} corner, vanode {values['vanode']}, {values['temp']} C\n"
+        f"* {corner} corner, vanode {values['vanode']}, {values['temp']} C, rscale {values['rscale']}\n"
         f".include /opt/pdk/asap7/models/ngspice/7nm_{values['process']}.pm\n"
         ".options seed=1\n"
         f".temp {values['temp']}\n"

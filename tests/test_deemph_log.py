@@ -66,7 +66,7 @@ def test_the_dac_code_changes_get_the_long_hold():
     module = bench()
     timed = module.schedule(module.ordered(POINTS + [(2, "settled_high"), (2, "settled_low"), (3, "settled_low")]))
     holds = [round((end - start) * 1e9) for _, start, end in timed]
-    assert holds == [80, 80, 80, 80, 200, 80, 80, 80, 200, 80, 80]
+    assert holds == [80, 80, 80, 80, 200, 80, 80, 80, 200, 80, 200]
     assert all(after[1] == before[2] for before, after in zip(timed, timed[1:]))
 
 

@@ -34,15 +34,6 @@ RESISTOR_POINTS = (1.15, 0.85)
 POST_CODES = (2, 3, 4)
 
 
-def header_text(corner, rscale):
-    values = corner_values(corner)
-    return (f"* {corner} corner with rscale {rscale}\n"
-            f".include /opt/pdk/asap7/models/ngspice/7nm_{values['process']}.pm\n"
-            ".options seed=1\n"
-            f".temp {values['temp']}\n"
-            f".param vdd={values['vdd']} vanode={values['vanode']} rscale={rscale} cscale={values['cscale']}\n")
-
-
 def subckt_lines(text, name):
     """Index range of a subcircuit's lines in the netlist text."""
     lines = text.splitlines()
@@ -204,7 +195,7 @@ def main():
         folder = (args.outdir / name).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(header_text(args.corner, rscale))
+        simulate.own_header(args.corner, header, rscale=rscale)
         netlist = folder / "netlist.spice"
         text = cells
         if predriver_scale != rscale:
@@ -220,7 +211,7 @@ def main():
         folder = (args.outdir / f"r{rscale:g}_far_end").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(header_text(args.corner, rscale))
+        simulate.own_header(args.corner, header, rscale=rscale)
         own_term = term.replace("rscale", f"{rscale:g}")
         full_scale = models[f"r{rscale:g}_post3"][1] * 1e-3
         low, high = share(folder, header, own_term, full_scale)
