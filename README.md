@@ -38,37 +38,38 @@ lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at ev
 49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
 
 Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
-commit 245ecba: a fresh clone with the shared documents beside it and an empty HOME, run as
-`bash .ci/run` with CI=true (1,157 s wall on 8 cores, 103.6 CPU minutes of user time, 769 tests
-passed, SIGNOFF OPEN with 28 of the 30 specification items passed, the two failed items,
-stress_lane and eye_height, being on the list of open items). "Schematic" means xschem netlists
+commit 9a5e4ac: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true (1,301 s wall on 8 cores, 119.1 CPU minutes of user time, 775 tests
+passed, SIGNOFF OPEN with 29 of the 30 specification items passed, the failed item, stress_lane,
+being on the list of open items). "Schematic" means xschem netlists
 with junction areas and 0.15 fF of wire on every net; "model" means the real-number model built in
 the same run. The slow corner puts every resistor and capacitor 15% high, and the eye height is
 also judged there with every resistor 15% low (slow, R x0.85). The eye plots in doc/plots are
-from the earlier clean-clone run of commit fbf361e, whose eyes differ from these by about 0.02 mA.
+from the earlier clean-clone run of commit fbf361e, before the back termination went from 150 to
+175 Ω, whose eyes are up to 0.08 mA lower and 0.05 UI wider than these.
 
 | figure | view | typical | slow | fast | specification |
 |---|---|---|---|---|---|
 | bits compared | schematic | 288 | 287 | 288 | at least 254 |
 | bit errors | schematic | 0 | 0 | 0 | 0 at every corner |
-| junction eye height (mA) | schematic | 2.239 | 2.122 (R x0.85: 1.965, not met) | 2.337 | at least 2.0 at slow, resistors 15% high and low |
-| junction eye width (UI) | schematic | 0.912 | 0.852 (R x0.85: 0.908) | 0.932 | at least 0.6 at slow |
-| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.960 / 0.784 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
+| junction eye height (mA) | schematic | 2.283 | 2.110 (R x0.85: 2.069) | 2.412 | at least 2.0 at slow, resistors 15% high and low |
+| junction eye width (UI) | schematic | 0.880 | 0.808 (R x0.85: 0.868) | 0.904 | at least 0.6 at slow |
+| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.928 / 0.732 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
 | largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (out of reach with kit flops) |
 | the same, IP cells alone (V) | schematic | 0.727 | 0.694 | 0.768 | at most 0.77 |
 | tightest setup / hold of the 8:4 retimer (ps, information) | schematic | 90.9 / 96.8 | 83.6 / 78.7 | 79.6 / 91.7 | |
-| energy, both supplies (pJ/bit) | schematic | 2.27 | 2.10 | 2.51 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | schematic | 1.22 | 1.12 | 1.19 | |
-| model eye height / width over the lane's bits (mA / UI) | model | 2.300 / 0.932 | 2.144 / 0.880 | 2.351 / 0.960 | |
-| model against lane, eye height / width (%) | model and schematic | 2.71 / 2.19 | 1.01 / 3.29 | 0.59 / 3.00 | at most 20 / 20 |
+| energy, both supplies (pJ/bit) | schematic | 2.25 | 2.07 | 2.49 | at most 2.5 at typical (stretch) |
+| CPU seconds a bit | schematic | 1.38 | 1.24 | 1.42 | |
+| model eye height / width over the lane's bits (mA / UI) | model | 2.331 / 0.912 | 2.146 / 0.848 | 2.451 / 0.940 | |
+| model against lane, eye height / width (%) | model and schematic | 2.13 / 3.64 | 1.71 / 4.95 | 1.60 / 3.98 | at most 20 / 20 |
 | duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
-| total jitter at 1e-12, estimate from the duty bench (UI) | model and schematic | 0.236 | 0.294 | 0.210 | at most 0.35 (stretch) |
+| total jitter at 1e-12, estimate from the duty bench (UI) | model and schematic | 0.256 | 0.326 | 0.230 | at most 0.35 (stretch) |
 | residual duty error, worst of 12 seeds and both pairs (%) | schematic | 0.308 | 0.475 | 0.297 | at most 1.0 |
-| output stage, every state and supply order, worst of both rails and 0 and 85 C (V) | schematic | 0.729 | 0.689 | 0.764 | at most 0.77 |
-| output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.690 | 0.689 | 0.701 | at most 0.77 |
-| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.38 | 0.0000 / 7.98 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
+| output stage, every state and supply order, worst of both rails and 0 and 85 C (V) | schematic | 0.727 | 0.689 | 0.767 | at most 0.77 |
+| output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.702 | 0.689 | 0.719 | at most 0.77 |
+| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.37 | 0.0000 / 8.00 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
 | de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
-| routed logic, worst setup / hold slack with 5% derate (ps) | routed layout | | 34.7 / 55.4 | 110.1 / 24.9 | at least 0 at slow and fast |
+| routed logic, worst setup / hold slack with 5% derate (ps) | routed layout | | 34.4 / 62.9 | 110.0 / 28.8 | at least 0 at slow and fast |
 | routed logic, router violations / derate applied (%) | routed layout | 0 / 5.00 | | | 0 / at least 5 |
 
 The logic bench (Icarus, around the model with figures typed in at typical) runs 24 cases
@@ -108,42 +109,44 @@ clocked keeper stacks take a middle node below ground on every clock edge. No se
 the kit's R, L and SL netlists holds 0.77 V at fast (best 0.7858 V). The IP's own cells hold it at
 every corner (stress_lane_ip), with the bench's phases started as a divide-by-two leaves reset.
 
-The eye height at slow is met with every resistor 15% high (2.122 mA) and missed with every
-resistor 15% low (1.965 mA, 0.908 UI, 0 errors in 287 bits), because a back termination 15% low
-keeps more of the segment current on chip while the modulation is already at its full code with
-bias 0. That point stays on the list of open items with its figure.
+The eye height at slow is met with every resistor 15% high (2.110 mA) and 15% low (2.069 mA,
+0.868 UI, 0 errors in 287 bits). The first design gave 1.965 mA with resistors low, because a
+back termination 15% low kept more of the segment current on chip and the predriver's smaller
+swing no longer steered the segments fully. The back termination is now 175 Ω and the predriver
+loads 6.25 kΩ (doc/outstage.rst, section Slow eye across the resistor spread), which cost eye
+width (0.808 UI at slow against 0.852 UI) and raise the slow jitter estimate from 0.294 to 0.326
+UI. `make lane-crossings` runs the lane at five crossings outside CI, whose lowest eye is 2.069 mA
+(doc/crossed_corners.rst).
 
 With every estimated wire load doubled the lane still carries PRBS7 with no error at slow, and
-the stretch row on eye height is missed by 0.04 mA (1.960 mA), while the width holds (0.784 UI).
+the stretch row on eye height is missed by 0.07 mA (1.928 mA), while the width holds (0.732 UI).
 doc/wire_loads.rst, from one run of `make wire-loads` on commit 0964a6d, has every margin as
 estimated and doubled.
 
 The logic goes through the kit's stock OpenROAD flow by one script (`flow/run.sh`, doc/flow.rst):
-4,855 cells in 597.8 µm², routed with no violation, and each corner timed in its own OpenSTA
+4,882 cells in 598.1 µm², routed with no violation, and each corner timed in its own OpenSTA
 session on the routed layout with its extracted parasitics and the 5% derate. The slow setup
-slack is 34.7 ps, on `ser_data` against the retimer's falling edge of `clk_ser`, whose duty
+slack is 34.4 ps, on `ser_data` against the retimer's falling edge of `clk_ser`, whose duty
 tolerance of 45/55 the SDC holds as 25 ps of uncertainty between its edges. The sequencer's limit
 compares are registered a clock ahead, and Yosys maps the adders as lookahead logic. Before any
 placement the flow times the floorplan with the SDC and stops there when a clock, the derate or a
-port delay is missing. The flow took 864 CPU s on two threads in this run.
+port delay is missing. The flow took 982 CPU s on two threads in this run.
 
 Four faults are planted by the sign-off run: the bleed under each segment cascode left without
 its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), both
 first resistors of the duty filter ten times too large (train_cycles), and the derate left out of
 the flow's SDC (flow_derate, caught on the floorplan in about 40 s). Each is caught (faults 4 of
-4, 109 s). The datasheet is not written yet and is listed in signoff/pending.
+4, 143 s). The datasheet is not written yet and is listed in signoff/pending.
 
 Run cost
 --------
 
 Machines differ about twofold in speed, so CI's cost is given as its CPU minutes per CPU second a
-bit of the typical lane, both printed by the same run. The run above took 103.6 CPU minutes of
-user time (99 s system) with the typical lane at 1.219 CPU s a bit, a ratio of 85.0 against at
-most 90, which keeps a 2-core machine at 2.4 CPU s a bit inside 120 minutes. The specification's
-rows took 1,020 s of wall time and the faults 109 s. A second clean-clone run, of commit 5c1a0fc
-(documents changed only), printed the same figures to the last digit in 1,334 s and 116.9 CPU
-minutes, with another flow run sharing the machine, and its typical lane at 1.344 CPU s a bit
-gave a ratio of 87.0.
+bit of the typical lane, both printed by the same run. The run above took 119.1 CPU minutes of
+user time (123 s system) with the typical lane at 1.384 CPU s a bit, a ratio of 86.1 against at
+most 90, which keeps a 2-core machine at 2.4 CPU s a bit inside 120 minutes. Other simulations
+shared the machine during that run. The specification's rows took 1,124 s of wall time and the
+faults 143 s.
 
 Benches share no results, and nothing writes a cache: each bench runs every simulation that its
 own figures use (doc/model.rst). The lane runs six times (typical, fast, slow with resistors
