@@ -204,6 +204,30 @@ def bring_up_cases(cases):
                      f"limit {limit} word clocks against a {need}, expected flags {', '.join(flags)}; "
                      f"{describe(result)}; {idle_text(result)}")
 
+    # the longest bias ramp of any register value against the reset limits: ramp step 15 to bias 63
+    result = cases.trained("ramp_step_15", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV,
+                           registers={"ramp_step": 15, "target": 567, "mod": 17})
+    limit = result.registers[logicsim.REGISTERS["ramp_limit"]]
+    cases.record("ramp_step_15", trained_well(result) and result.codes["bias"] == 63 and limit == 1024,
+                 f"ramp step 15, target 567, mod request 17: bias {result.codes['bias']} against the reset"
+                 f" ramp_limit of {limit}; {describe(result)}")
+
+    # An override written while det_clk is high ends the training with det_clk and det_swap low,
+    # and status bit 7 stays set after the override is cleared in ready.
+    result = cases.trained("override_in_training", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV,
+                           registers={"dcc_i": 40, "dcc_q": 24},
+                           late_writes=[("train", 135, "control", 7), ("ready", 5, "control", 3)])
+    written = result.late_writes[0] if result.late_writes else {}
+    passed = (written.get("det_clk") is True and result.ready and not result.detector["clk"]
+              and not result.detector["swap"] and result.detector["written"]
+              and (result.codes["dcci"], result.codes["dccq"]) == (40, 24)
+              and result.registers[logicsim.REGISTERS["control"]] == 3)
+    cases.record("override_in_training", passed,
+                 f"override written with det_clk {int(bool(written.get('det_clk')))} and det_swap"
+                 f" {int(bool(written.get('det_swap')))}, cleared in ready: det_clk {int(result.detector['clk'])},"
+                 f" det_swap {int(result.detector['swap'])}, status bit 7 {int(result.detector['written'])},"
+                 f" dcc i {result.codes['dcci']} q {result.codes['dccq']}; {describe(result)}")
+
     # the largest bias code that the clamp gives: zero on the DAC in every idle clock
     bias, (target, mod, post) = largest_bias()
     result = cases.trained("idle_largest_bias", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV,
@@ -279,7 +303,7 @@ def register_cases(cases):
     # every register: reset values, writes, clamps of the wait and the ramp step, read-only ones
     writes = {0: 6, 2: 650, 4: 12, 5: 17, 6: 45, 7: 1, 8: 0, 9: 1234, 10: 1777, 11: 99}
     expected = {0: 6, 2: 650, 4: 10, 5: 17, 6: 45, 7: 4, 8: 1, 9: 1234, 10: 1777, 11: 99}
-    resets = {0: 2, 1: 0x40, 2: 693, 3: 63, 4: 3, 5: 32, 6: 32, 7: 64, 8: 4, 9: 512, 10: 2000, 11: 64,
+    resets = {0: 2, 1: 0x40, 2: 693, 3: 63, 4: 3, 5: 32, 6: 32, 7: 64, 8: 4, 9: 1024, 10: 2000, 11: 64,
               12: 0, 13: 0, 14: 0, 15: 0}
     commands = [("r", address) for address in range(16)]
     commands += [("w", address, value) for address, value in writes.items()] + [("wait", 100)]
@@ -292,7 +316,8 @@ def register_cases(cases):
     wrong += [f"write {a}: {got_writes[a]}" for a in expected if got_writes[a] != expected[a]]
     if wait_high != 255:
         wrong.append(f"settle wait 300 read {wait_high}")
-    if status != 0x40:
+    # the status register is read-only; control 6 wrote the override, so bit 7 shows written codes
+    if status != 0xc0:
         wrong.append(f"status after a write {status:#x}")
     cases.record("registers", not wrong,
                  f"{len(resets)} reset values, {len(writes) + 2} writes read back" + (f"; wrong: {', '.join(wrong)}" if wrong else ""))

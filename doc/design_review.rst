@@ -373,14 +373,16 @@ crossings and through the logic's code steps, and by a lane window of PRBS15 at 
        modulation request of 17 needs 945 word clocks against the reset limit of 512, and Ramp
        and Taps compare with > against a counter that saturates at 0xFFFF.
      - low
-     - A reset limit above the longest legal walk, and >= in every phase.
-     - not yet built (open item code_walks)
+     - A reset limit of 1024 word clocks above the longest legal ramp (about 1,003), and >= in
+       every phase.
+     - logic-bench case ramp_step_15
    * - 38
      - A DCC override written during training leaves det_clk and det_swap high, and an override
        cleared in Ready keeps the written codes with no sign that training was skipped.
      - low
-     - det_clk and det_swap low on leaving Train, and a status bit for written codes.
-     - not yet built (open item code_walks)
+     - det_clk and det_swap low on leaving Train, det_swap a word clock after det_clk, and status
+       bit 7 for written codes.
+     - logic-bench case override_in_training
    * - 39
      - The layout fault runs the whole flow again to catch a one-line constraint slip.
        flow_derate_left_out reruns synthesis, placement and routing, 922 CPU s on one machine

@@ -501,6 +501,18 @@ Duty error of ``clk_ser`` left out of the SDC
    uncertainty from the rising to the falling edge of ``clk_ser`` for setup and hold, and
    ``ser_data`` keeps 34.7 ps at slow with it.
 
+Ramp time-out at legal register values
+   The reset ramp limit of 512 word clocks was under the ramp of a legal register set (ramp step
+   15 to bias 63 at target 567, about 1,003 word clocks with the code block's pass), and Ramp and
+   Taps compared with > against a counter that stops at 65,535, so that limit disabled them. The
+   reset limit is now 1024 and every phase compares with >=.
+
+DCC override during training
+   An override written while det_clk was high sent the sequencer to the tap load with det_clk and
+   det_swap left high, and an override cleared in ready left the written codes in use with nothing
+   to show it. The override now lowers det_clk, then det_swap a word clock later, before leaving
+   the training, and status bit 7 shows written codes until a training loads its own.
+
 Model
 -----
 

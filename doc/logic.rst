@@ -103,7 +103,8 @@ clamped. Addresses 16 to 31 read as zero.
    * - 1
      - status (read only)
      - [0] ready, [1] fault_timeout, [2] ramp time-out, [3] I-pair time-out, [4] Q-pair
-       time-out, [5] tap-load time-out, [6] codes current, [10:8] sequencer state
+       time-out, [5] tap-load time-out, [6] codes current, [7] DCC codes written rather than
+       trained, [10:8] sequencer state
      - 0x0040
      -
    * - 2
@@ -139,7 +140,7 @@ clamped. Addresses 16 to 31 read as zero.
    * - 9, 10, 11
      - ramp_limit, train_limit, taps_limit
      - [15:0] word clocks allowed for the bias ramp, the duty training and the tap load
-     - 512, 2000, 64
+     - 1024, 2000, 64
      -
    * - 12
      - bias (read only)
@@ -331,17 +332,24 @@ count loads the compares of zero instead.
      - Holds
      - Read by
    * - ``ramp_over``
-     - ``phase_cycles`` > ``ramp_limit``
+     - ``phase_cycles`` ≥ ``ramp_limit``
      - the ramp's time-out
    * - ``train_over``
      - ``phase_cycles`` ≥ ``train_limit``
      - the training's time-out
    * - ``taps_over``
-     - ``phase_cycles`` > ``taps_limit``
+     - ``phase_cycles`` ≥ ``taps_limit``
      - the tap load's time-out
    * - ``phase_full``
      - ``phase_cycles`` = 65,535
      - the counter's stop
+
+Every phase compares with ≥, so a limit of 65,535 is reached when the counter stops there, and
+an edge that clears the count takes a limit of zero as reached at once. The reset ``ramp_limit``
+of 1024 word clocks is above the longest ramp that any register value gives: 63 bias codes at a
+``ramp_step`` of 15 (945 word clocks, target 567 with a modulation request of 17) after the code
+block's pass of up to 58 word clocks, about 1,003 in all. It was 512, which ended that legal
+register set in the ramp's time-out.
 
 The state machine therefore reads every compare from a flop, and neither the counter's carry
 chain nor a compare lies on a path into the state. Each time-out comes on the same word clock,
@@ -350,6 +358,16 @@ logic's slow setup margin had been 2.1 ps on that path (Design review, finding 3
 flags take each limit a clock early, so a limit written while its own phase runs is compared
 from the next word clock on. The logic bench prints the same lines to the last character with
 the registered flags as with the compares on the counter.
+
+DCC override
+------------
+
+With the override bit set, the DCC codes follow ``dcc_i`` and ``dcc_q`` as written, and the
+training ends. An override written while ``det_clk`` is high lowers ``det_clk`` first and
+``det_swap`` a word clock later, then leaves for the tap load, so the comparator never sees its
+inputs swapped under a high clock and neither signal is left high. Status bit 7 is set whenever
+written codes are loaded and cleared only when a training loads its own, so it stays set if the
+override is cleared in ready, where the written codes stay in use.
 
 Bring-up timing
 ---------------
@@ -474,7 +492,8 @@ expected searches itself, from the same duty table and offsets with the filters 
 case passes when the logic's searches match them and the pair is flagged exactly where a search
 ends at a rail. Every one of these cases is flagged, because in each a 20 mV offset (or 11.5 mV at
 39.2/60.8) pushes one search past code 63. The results below are from ``python3 benches/logic.py``
-at commit 84e24ba (model).
+at commit 84e24ba (model), and the rows on the ramp step, the override and the registers from the
+same command after the limits moved to ≥ and the override rework (26 cases, 0 failures).
 
 .. list-table::
    :header-rows: 1
@@ -507,13 +526,22 @@ at commit 84e24ba (model).
      - flagged at 63 and at 0
    * - ramp limit of 100
      - a ramp of 62 codes at 4 word clocks a step (mod 29): the ramp flag only
-     - flagged, 155 idle word clocks
+     - flagged, 154 idle word clocks
+   * - ramp step 15 with the reset limits
+     - target 567 and mod request 17 (bias 63) at 15 word clocks a bias step against the reset
+       ``ramp_limit`` of 1024: ready, no flag
+     - as expected, bias 63
    * - training limit of 500
      - both pair flags only (the limit is shared), not ready
      - flagged at 500 word clocks
    * - tap-load limit of 4
      - a hold of 8 word clocks: the tap flag only
      - flagged
+   * - override written in the training
+     - control 7 written 135 word clocks into the training, with ``det_clk`` and ``det_swap``
+       high, and cleared in ready: ready with the written codes 40 and 24, ``det_clk`` and
+       ``det_swap`` low, status bit 7 set
+     - as expected
    * - idle at the largest bias code
      - target 567, mod request 0, post 0: ready with mod 17 and bias 63, which step from 63 and 0
        on the release

@@ -18,6 +18,8 @@ REGISTERS = {
     "bias": 12, "result_i": 13, "result_q": 14, "train_cycles": 15,
 }
 STATUS_FLAGS = {"ramp": 2, "dcc_i": 3, "dcc_q": 4, "taps": 5}
+# status bit 7: the DCC codes in use were written, not trained
+DCC_WRITTEN_BIT = 7
 STATES = {"off": 0, "ramp": 1, "train": 2, "taps": 3, "ready": 4, "fault": 5}
 SETTLE_RANGE = range(4, 256)
 MAX_WORD_CLOCKS = 10000
@@ -72,6 +74,7 @@ class TrainResult:
     idle: dict = field(default_factory=dict)
     release: dict = None
     late_writes: list = field(default_factory=list)
+    detector: dict = field(default_factory=dict)
 
 
 def compile_bench(folder):
@@ -172,7 +175,8 @@ def parse(text, duty=None):
     port = re.search(r"(?m)^port bias (\d+) mod (\d+) tap (\d+) dcci (\d+) dccq (\d+) idle ([01])$", text)
     registers = {int(a): int(v) for a, v in re.findall(r"(?m)^register (\d+) (\d+)$", text)}
     idle = re.search(r"(?m)^idle clocks (\d+) bias_not_zero (\d+) mod_not_full (\d+)$", text)
-    if not result or not port or not idle or sorted(registers) != list(range(16)):
+    detector = re.search(r"(?m)^detector clk ([01]) swap ([01])$", text)
+    if not result or not port or not idle or not detector or sorted(registers) != list(range(16)):
         raise LogicSimError("the logic simulation's log lacks its results")
     codes = dict(zip(("bias", "mod", "tap", "dcci", "dccq"), map(int, port.groups()[:5])))
     status = registers[REGISTERS["status"]]
@@ -192,8 +196,9 @@ def parse(text, duty=None):
     if releases:
         values = list(map(int, releases[0]))
         release = dict(mod=tuple(values[0:2]), bias=tuple(values[2:4]), word_clock=values[4])
-    late = [dict(address=int(a), value=int(v), state=int(s))
-            for a, v, s in re.findall(r"(?m)^late_write (\d+) (\d+) state (\d+)$", text)]
+    late = [dict(address=int(a), value=int(v), state=int(s), det_clk=c == "1", det_swap=w == "1")
+            for a, v, s, c, w in re.findall(r"(?m)^late_write (\d+) (\d+) state (\d+) det_clk ([01]) det_swap ([01])$",
+                                            text)]
     residual = {"i": None, "q": None}
     if duty:
         residual = {"i": 100 * (duty["i"][codes["dcci"]] - 0.5), "q": 100 * (duty["q"][codes["dccq"]] - 0.5)}
@@ -203,7 +208,9 @@ def parse(text, duty=None):
                        residual_pct=residual, trace=trace, registers=registers,
                        word_clocks=int(result.group(3)),
                        idle=dict(zip(("clocks", "bias_not_zero", "mod_not_full"), map(int, idle.groups()))),
-                       release=release, late_writes=late)
+                       release=release, late_writes=late,
+                       detector={"clk": detector.group(1) == "1", "swap": detector.group(2) == "1",
+                                 "written": bool(registers[REGISTERS["status"]] >> DCC_WRITTEN_BIT & 1)})
 
 
 def train(folder, pair_i, pair_q, settle_wait, registers=None, line_bits=0, stuck=(None, None),

@@ -40,6 +40,7 @@ module bringup (
   output logic        det_swap,
   output logic        ready,
   output logic        fault_timeout,
+  output logic        dcc_written,
   output logic [3:0]  timeouts,
   output logic [2:0]  state_code,
   output logic [5:0]  straight_i,
@@ -128,12 +129,13 @@ module bringup (
   // Limit compares, a clock ahead
   // phase_ahead runs one count ahead of phase_cycles, and every edge that steps the count loads
   // the flags with the compares of phase_ahead, the value that phase_cycles takes on that edge.
-  // The flags therefore hold phase_cycles == 16'hffff, > ramp_limit, >= train_limit and
-  // > taps_limit from flops, and no compare sits behind a carry chain. Note that they read each
-  // limit a clock early, so a limit written during its own phase counts from the next word clock.
-  assign over_stepped = {phase_ahead == 16'hffff, phase_ahead > ramp_limit,
-                         phase_ahead >= train_limit, phase_ahead > taps_limit};
-  assign over_cleared = {1'b0, 1'b0, train_limit == 16'd0, 1'b0};
+  // The flags therefore hold phase_cycles == 16'hffff and phase_cycles >= each limit from flops,
+  // and no compare sits behind a carry chain. Note that they read each limit a clock early, so a
+  // limit written during its own phase counts from the next word clock. At the count's stop every
+  // compare is true whatever the limit, so the flags simply hold there.
+  assign over_stepped = {phase_ahead == 16'hffff, phase_ahead >= ramp_limit,
+                         phase_ahead >= train_limit, phase_ahead >= taps_limit};
+  assign over_cleared = {1'b0, ramp_limit == 16'd0, train_limit == 16'd0, taps_limit == 16'd0};
 
   assign mean_i = rounded_mean(straight_i, swapped_i);
   assign mean_q = rounded_mean(straight_q, swapped_q);
@@ -163,6 +165,7 @@ module bringup (
       det_clk      <= 1'b0;
       det_swap     <= 1'b0;
       timeouts     <= '0;
+      dcc_written  <= 1'b0;
       straight_i   <= '0;
       swapped_i    <= '0;
       straight_q   <= '0;
@@ -179,18 +182,16 @@ module bringup (
       mod_code  <= IdleMod;
       post_code <= '0;
       if (dcc_override) begin
-        dcc_i <= dcc_i_written;
-        dcc_q <= dcc_q_written;
+        dcc_i       <= dcc_i_written;
+        dcc_q       <= dcc_q_written;
+        dcc_written <= 1'b1;
       end
     end else begin
-      // the count stops at its top, where only a limit can still move a compare
+      // the count stops at its top
       if (!phase_full) begin
         phase_cycles <= phase_ahead;
         phase_ahead  <= phase_ahead + 16'd1;
         {phase_full, ramp_over, train_over, taps_over} <= over_stepped;
-      end else begin
-        ramp_over <= ramp_limit != 16'hffff;
-        taps_over <= taps_limit != 16'hffff;
       end
 
       case (state)
@@ -229,15 +230,22 @@ module bringup (
           end
         end
 
+        // An override ends the training with det_clk low and det_swap low, det_swap falling a
+        // clock after det_clk, as the comparator's keeper would turn over under a high clock.
         Train: begin
           if (dcc_override) begin
-            dcc_i        <= dcc_i_written;
-            dcc_q        <= dcc_q_written;
-            state        <= Taps;
-            count        <= '0;
-            phase_cycles <= '0;
-            phase_ahead  <= 16'd1;
-            {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
+            det_clk     <= 1'b0;
+            dcc_i       <= dcc_i_written;
+            dcc_q       <= dcc_q_written;
+            dcc_written <= 1'b1;
+            if (!det_clk) begin
+              det_swap     <= 1'b0;
+              state        <= Taps;
+              count        <= '0;
+              phase_cycles <= '0;
+              phase_ahead  <= 16'd1;
+              {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
+            end
           end else if (train_over) begin
             timeouts[FlagI] <= 1'b1;
             timeouts[FlagQ] <= 1'b1;
@@ -297,6 +305,7 @@ module bringup (
               Load: begin
                 dcc_i        <= mean_i;
                 dcc_q        <= mean_q;
+                dcc_written  <= 1'b0;
                 det_swap     <= 1'b0;
                 train_cycles <= phase_ahead;
                 if (bad_i || bad_q) begin
@@ -346,8 +355,9 @@ module bringup (
           bias_code <= bias;
           post_code <= post;
           if (dcc_override) begin
-            dcc_i <= dcc_i_written;
-            dcc_q <= dcc_q_written;
+            dcc_i       <= dcc_i_written;
+            dcc_q       <= dcc_q_written;
+            dcc_written <= 1'b1;
           end
         end
 

@@ -28,6 +28,7 @@ module pavdrive_logic (
   logic        word_high;
   logic        enable;
   logic        prbs_on;
+  logic        dcc_written;
   logic        dcc_override;
   logic [9:0]  target_request;
   logic [5:0]  mod_request;
@@ -70,7 +71,7 @@ module pavdrive_logic (
     .enable, .prbs_on, .dcc_override, .target_request, .mod_request, .post_request,
     .dcc_i_written, .dcc_q_written, .settle_wait, .ramp_interval, .ramp_limit, .train_limit,
     .taps_limit,
-    .target, .mod, .bias, .post, .dcc_i, .dcc_q, .ready, .fault_timeout, .timeouts, .state,
+    .target, .mod, .bias, .post, .dcc_i, .dcc_q, .ready, .fault_timeout, .dcc_written, .timeouts, .state,
     .codes_current, .straight_i, .swapped_i, .straight_q, .swapped_q, .train_cycles
   );
 
@@ -90,7 +91,7 @@ module pavdrive_logic (
     .ramp_limit, .train_limit, .taps_limit, .mod, .bias, .post, .codes_current, .codes_restart,
     .decision_i(decisions[0]), .decision_q(decisions[1]),
     .bias_code, .mod_code, .post_code, .dcc_i, .dcc_q, .tx_idle, .det_clk, .det_swap,
-    .ready, .fault_timeout, .timeouts, .state_code(state),
+    .ready, .fault_timeout, .dcc_written, .timeouts, .state_code(state),
     .straight_i, .swapped_i, .straight_q, .swapped_q, .train_cycles
   );
 

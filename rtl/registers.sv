@@ -32,6 +32,7 @@ module registers (
   input  logic [5:0]  dcc_q,
   input  logic        ready,
   input  logic        fault_timeout,
+  input  logic        dcc_written,
   input  logic [3:0]  timeouts,
   input  logic [2:0]  state,
   input  logic        codes_current,
@@ -72,7 +73,7 @@ module registers (
       dcc_q_written  <= 6'd32;
       settle_wait    <= 8'd64;
       ramp_interval  <= 4'd4;
-      ramp_limit     <= 16'd512;
+      ramp_limit     <= 16'd1024;
       train_limit    <= 16'd2000;
       taps_limit     <= 16'd64;
     end else if (we) begin
@@ -99,7 +100,7 @@ module registers (
     else
       case (addr)
         AddrControl:     rdata <= {13'd0, dcc_override, prbs_on, enable};
-        AddrStatus:      rdata <= {5'd0, state, 1'b0, codes_current, timeouts, fault_timeout, ready};
+        AddrStatus:      rdata <= {5'd0, state, dcc_written, codes_current, timeouts, fault_timeout, ready};
         AddrTarget:      rdata <= {6'd0, target};
         AddrMod:         rdata <= {10'd0, mod};
         AddrPost:        rdata <= {12'd0, post};

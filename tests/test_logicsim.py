@@ -168,12 +168,14 @@ def test_log_gives_the_idle_counts_the_release_and_the_late_write():
     assert result.ready and result.codes["mod"] == 40 and result.codes["bias"] == 42
     assert result.idle == {"clocks": 891, "bias_not_zero": 0, "mod_not_full": 0}
     assert result.release == {"mod": (63, 40), "bias": (0, 42), "word_clock": 891}
-    assert result.late_writes == [{"address": 3, "value": 40, "state": 2}]
+    assert result.late_writes == [{"address": 3, "value": 40, "state": 2, "det_clk": False, "det_swap": False}]
+    assert result.detector == {"clk": False, "swap": False, "written": False}
     assert (result.straight, result.swapped) == ({"i": 46, "q": 48}, {"i": 47, "q": 45})
 
 
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("idle clocks 891 bias_not_zero 0 mod_not_full 0\n", ""),
+    lambda text: text.replace("detector clk 0 swap 0\n", ""),
     lambda text: text.replace("bias_not_zero 0", "bias_not_zero x"),
     lambda text: text.replace("release mod 63 40 bias 0 42 at 891\n", "release mod 63 40 bias 0 42 at 891\n" * 2),
 ])

@@ -65,7 +65,7 @@ module tb_bringup;
     reg_wdata <= 16'(value);
     reg_we    <= 1'b1;
     @(negedge clk_word);
-    $display("late_write %0d %0d state %0d", address, value, dut.state);
+    $display("late_write %0d %0d state %0d det_clk %b det_swap %b", address, value, dut.state, det_clk, det_swap);
     @(posedge clk_word);
     reg_we <= 1'b0;
   endtask
@@ -153,6 +153,7 @@ module tb_bringup;
         $display("result ready %b fault_timeout %b word_clock %0d", ready, fault_timeout, ready_at);
         $display("port bias %0d mod %0d tap %0d dcci %0d dccq %0d idle %b", bias_code, mod_code, post_code,
                  dcc_i, dcc_q, tx_idle);
+        $display("detector clk %b swap %b", det_clk, det_swap);
         $display("idle clocks %0d bias_not_zero %0d mod_not_full %0d", idle_clocks, idle_bias_clocks,
                  idle_mod_clocks);
         for (int address = 0; address < 16; address++) begin
