@@ -577,7 +577,7 @@ same command after the limits moved to ≥ and the override rework (26 cases, 0 
      - 976 user bits launched from ``clk_word`` come out in order, bit 0 first
      - 0 wrong on both
 
-The bench prints ``failures`` (24 cases, none missed), ``cases``, ``timeout_flagged`` (1, from the
+The bench prints ``failures`` (26 cases, none missed), ``cases``, ``timeout_flagged`` (1, from the
 35/65 case) and ``reset_unknown_outputs`` (0). It takes about 4 CPU seconds. The test bug
 ``tests/faults/swap_never_raised.patch`` keeps ``det_swap`` low, so both searches end on the same
 code. It fails the two offset cases (residuals of +1.296% and −1.730%) and the five cases near the

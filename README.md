@@ -38,10 +38,11 @@ lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at ev
 49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
 
 Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
-commit 9a5e4ac: a fresh clone with the shared documents beside it and an empty HOME, run as
-`bash .ci/run` with CI=true (1,301 s wall on 8 cores, 119.1 CPU minutes of user time, 775 tests
+commit 46fd408: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true (1,108 s wall on 8 cores, 113.5 CPU minutes of user time, 776 tests
 passed, SIGNOFF OPEN with 29 of the 30 specification items passed, the failed item, stress_lane,
-being on the list of open items). "Schematic" means xschem netlists
+being on the list of open items). The analog figures are those of the earlier clean-clone run of
+commit 9a5e4ac to the last digit, since only the logic changed between the two. "Schematic" means xschem netlists
 with junction areas and 0.15 fF of wire on every net; "model" means the real-number model built in
 the same run. The slow corner puts every resistor and capacitor 15% high, and the eye height is
 also judged there with every resistor 15% low (slow, R x0.85). The eye plots in doc/plots are
@@ -59,7 +60,7 @@ from the earlier clean-clone run of commit fbf361e, before the back termination 
 | the same, IP cells alone (V) | schematic | 0.727 | 0.694 | 0.768 | at most 0.77 |
 | tightest setup / hold of the 8:4 retimer (ps, information) | schematic | 90.9 / 96.8 | 83.6 / 78.7 | 79.6 / 91.7 | |
 | energy, both supplies (pJ/bit) | schematic | 2.25 | 2.07 | 2.49 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | schematic | 1.38 | 1.24 | 1.42 | |
+| CPU seconds a bit | schematic | 1.40 | 1.24 | 1.40 | |
 | model eye height / width over the lane's bits (mA / UI) | model | 2.331 / 0.912 | 2.146 / 0.848 | 2.451 / 0.940 | |
 | model against lane, eye height / width (%) | model and schematic | 2.13 / 3.64 | 1.71 / 4.95 | 1.60 / 3.98 | at most 20 / 20 |
 | duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
@@ -69,16 +70,18 @@ from the earlier clean-clone run of commit fbf361e, before the back termination 
 | output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.702 | 0.689 | 0.719 | at most 0.77 |
 | de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.37 | 0.0000 / 8.00 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
 | de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
-| routed logic, worst setup / hold slack with 5% derate (ps) | routed layout | | 34.4 / 62.9 | 110.0 / 28.8 | at least 0 at slow and fast |
+| routed logic, worst setup / hold slack with 5% derate (ps) | routed layout | | 38.5 / 62.8 | 109.8 / 28.7 | at least 0 at slow and fast |
 | routed logic, router violations / derate applied (%) | routed layout | 0 / 5.00 | | | 0 / at least 5 |
 
-The logic bench (Icarus, around the model with figures typed in at typical) runs 24 cases
+The logic bench (Icarus, around the model with figures typed in at typical) runs 26 cases
 with 0 failures, ends the 35/65 bench-clock case in the time-out flag, and finds no
 unknown output after reset. Its cases include 38.8/61.2, 39.2/60.8 and 40/60 bench clocks with
 comparator offsets of +20 and -20 mV (each ends in the pair's flag, because one search clips at
 a rail), register writes during the training and the tap load (both end ready with the new
-codes), and idle at the largest bias code the clamp gives (63, with the bias code at 0 in every
-idle clock). The duty bench drives the I pair from a 45/55 and the Q pair from a 55/45 bench
+codes), idle at the largest bias code the clamp gives (63, with the bias code at 0 in every
+idle clock), the longest legal bias ramp against the reset ramp limit of 1024 word clocks, and a
+DCC override written with the detector's clock high, which leaves the training with det_clk and
+det_swap low and status bit 7 set. The duty bench drives the I pair from a 45/55 and the Q pair from a 55/45 bench
 clock, with a threshold offset of 10 mV sigma per fin on every FinFET.
 
 A run of about 290 bits proves no low error rate. ngspice's devices are noiseless in a transient,
@@ -124,29 +127,28 @@ doc/wire_loads.rst, from one run of `make wire-loads` on commit 0964a6d, has eve
 estimated and doubled.
 
 The logic goes through the kit's stock OpenROAD flow by one script (`flow/run.sh`, doc/flow.rst):
-4,882 cells in 598.1 µm², routed with no violation, and each corner timed in its own OpenSTA
+4,855 cells in 592.1 µm², routed with no violation, and each corner timed in its own OpenSTA
 session on the routed layout with its extracted parasitics and the 5% derate. The slow setup
-slack is 34.4 ps, on `ser_data` against the retimer's falling edge of `clk_ser`, whose duty
+slack is 38.5 ps, on `ser_data` against the retimer's falling edge of `clk_ser`, whose duty
 tolerance of 45/55 the SDC holds as 25 ps of uncertainty between its edges. The sequencer's limit
 compares are registered a clock ahead, and Yosys maps the adders as lookahead logic. Before any
 placement the flow times the floorplan with the SDC and stops there when a clock, the derate or a
-port delay is missing. The flow took 982 CPU s on two threads in this run.
+port delay is missing. The flow took 862 CPU s on two threads in this run.
 
 Four faults are planted by the sign-off run: the bleed under each segment cascode left without
 its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), both
 first resistors of the duty filter ten times too large (train_cycles), and the derate left out of
 the flow's SDC (flow_derate, caught on the floorplan in about 40 s). Each is caught (faults 4 of
-4, 143 s). The datasheet is not written yet and is listed in signoff/pending.
+4, 118 s). The datasheet is not written yet and is listed in signoff/pending.
 
 Run cost
 --------
 
 Machines differ about twofold in speed, so CI's cost is given as its CPU minutes per CPU second a
-bit of the typical lane, both printed by the same run. The run above took 119.1 CPU minutes of
-user time (123 s system) with the typical lane at 1.384 CPU s a bit, a ratio of 86.1 against at
-most 90, which keeps a 2-core machine at 2.4 CPU s a bit inside 120 minutes. Other simulations
-shared the machine during that run. The specification's rows took 1,124 s of wall time and the
-faults 143 s.
+bit of the typical lane, both printed by the same run. The run above took 113.5 CPU minutes of
+user time (110 s system) with the typical lane at 1.400 CPU s a bit, a ratio of 81.1 against at
+most 90, which keeps a 2-core machine at 2.4 CPU s a bit inside 120 minutes. The specification's
+rows took 956 s of wall time and the faults 118 s.
 
 Benches share no results, and nothing writes a cache: each bench runs every simulation that its
 own figures use (doc/model.rst). The lane runs six times (typical, fast, slow with resistors
