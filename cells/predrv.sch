@@ -93,3 +93,4 @@ C {cap.sym} 1700 -800 0 0 {name=C2 value="8f*mult"}
 C {lab_pin.sym} 1700 -830 0 1 {name=l92 lab=gate_idle}
 C {lab_pin.sym} 1700 -770 0 1 {name=l93 lab=vss}
 T {8f a slice: at release the idle tail lets go only as the data tail takes over, so outn does not rise under a data edge and kick outp past vdd} 1740 -810 0 0 0.2 0.2 {}
+T {6.25k/mult: with 5k and every resistor 15% low the swing no longer steered the segments fully at SS, 85 C} 60 -470 0 0 0.2 0.2 {}

@@ -17,13 +17,12 @@ from pavdrive import simulate, stimulus  # noqa: E402
 from pavdrive.bench import BenchError, run_main  # noqa: E402
 from pavdrive.corners import corner_values  # noqa: E402
 from pavdrive.measure import bits as measure_bits, eye, raw as measure_raw  # noqa: E402
+import model as model_bench  # noqa: E402
+from model import EDGE, JUNCTION, UI  # noqa: E402
 
-UI = 62.5e-12
-EDGE = 15e-12
 SEGMENTS = 32
 LINE_BITS = 381
 FIRST_CHANGE = 200e-12
-JUNCTION = "i(v.xfe.xlaser.vjunc)"
 SHARE_FREQUENCY = 8e9
 
 # drain capacitance of the stage on each pad, the mean of benches/blocks/out_padcap.sp at slow
@@ -140,8 +139,6 @@ def ideal_eye(folder, header, term, full_scale, post_code, stage_farads):
 
 def model_point(job):
     """Model eye from the stage's DAC and pulse runs, as the lane bench builds it."""
-    import model as model_bench
-
     folder, header, netlist, corner, codes = job
     values = corner_values(corner)
     setup = simulate.Setup(corner, header, netlist, folder, values["vanode"], values["temp"], values["vdd"],
