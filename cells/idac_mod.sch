@@ -263,24 +263,69 @@ T {148 fins at 8 uA an LSB against 32 x 96 sets 11 mA at code 63 at typical. The
 C {cap.sym} 950 200 0 0 {name=C1 value=4p}
 C {lab_pin.sym} 950 170 0 1 {name=l197 lab=vtail}
 C {lab_pin.sym} 950 230 0 1 {name=l198 lab=vss}
-C {pfet.sym} 1300 50 0 0 {name=N45 model=pmos_lvt nfin=2 m=200}
-C {lab_pin.sym} 1320 20 0 1 {name=l199 lab=vbias_mid}
-C {lab_pin.sym} 1280 50 0 0 {name=l200 lab=pref}
-C {lab_pin.sym} 1320 80 0 1 {name=l201 lab=vdd}
-C {lab_pin.sym} 1320 50 0 1 {name=l202 lab=vdd}
-C {pfet.sym} 1300 170 0 0 {name=N46 model=pmos_lvt nfin=2 m=200}
-C {lab_pin.sym} 1320 140 0 1 {name=l203 lab=vbias}
-C {lab_pin.sym} 1280 170 0 0 {name=l204 lab=pref}
-C {lab_pin.sym} 1320 200 0 1 {name=l205 lab=vbias_mid}
-C {lab_pin.sym} 1320 170 0 1 {name=l206 lab=vdd}
-C {nfet.sym} 1600 170 0 0 {name=N47 model=nmos_lvt nfin=3 m=20}
-C {lab_pin.sym} 1620 140 0 1 {name=l207 lab=vbias}
-C {lab_pin.sym} 1580 170 0 0 {name=l208 lab=vbias}
-C {lab_pin.sym} 1620 200 0 1 {name=l209 lab=vss}
-C {lab_pin.sym} 1620 170 0 1 {name=l210 lab=vss}
-T {pmos mirror, 10:1 from the 40 uA reference: 400 uA into the diode} 1340 20 0 0 0.2 0.2 {}
-T {predriver tail copy, 400 uA in 60 fins: the density of the 12-fin slice tails, so vbias is unchanged} 1690 160 0 0 0.2 0.2 {}
-T {the 32 gate_data nodes take about 60 fC from vbias at idle release. At 400 uA vbias recovers with a 0.4 ns time constant at slow, 7 ns at 20 uA} 1690 180 0 0 0.2 0.2 {}
-C {cap.sym} 1800 170 0 0 {name=C2 value=1p}
-C {lab_pin.sym} 1800 140 0 1 {name=l211 lab=vbias}
-C {lab_pin.sym} 1800 200 0 1 {name=l212 lab=vss}
+T {predriver bias: a quarter-slice replica held at a fraction of VDD} 1280 -40 0 0 0.25 0.25 {}
+C {res.sym} 1300 40 0 0 {name=R3 value=25k}
+C {lab_pin.sym} 1300 10 0 1 {name=lb901 lab=vdd}
+C {lab_pin.sym} 1300 70 0 1 {name=lb902 lab=rep_out}
+T {4 x 6.25k: a quarter slice, so the loads and the replica spread together} 1340 30 0 0 0.2 0.2 {}
+C {nfet.sym} 1280 150 0 0 {name=N45 model=nmos_slvt nfin=1 m=1}
+C {lab_pin.sym} 1300 120 0 1 {name=lb903 lab=rep_out}
+C {lab_pin.sym} 1260 150 0 0 {name=lb904 lab=vdd}
+C {lab_pin.sym} 1300 180 0 1 {name=lb905 lab=rep_tail}
+C {lab_pin.sym} 1300 150 0 1 {name=lb906 lab=vss}
+C {nfet.sym} 1280 270 0 0 {name=N46 model=nmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 1300 240 0 1 {name=lb907 lab=rep_tail}
+C {lab_pin.sym} 1260 270 0 0 {name=lb908 lab=vdd}
+C {lab_pin.sym} 1300 300 0 1 {name=lb909 lab=rep_foot}
+C {lab_pin.sym} 1300 270 0 1 {name=lb910 lab=vss}
+C {nfet.sym} 1280 390 0 0 {name=N47 model=nmos_lvt nfin=3 m=1}
+C {lab_pin.sym} 1300 360 0 1 {name=lb911 lab=rep_foot}
+C {lab_pin.sym} 1260 390 0 0 {name=lb912 lab=vbias}
+C {lab_pin.sym} 1300 420 0 1 {name=lb913 lab=vss}
+C {lab_pin.sym} 1300 390 0 1 {name=lb914 lab=vss}
+T {on data switch, on idle-pair switch and tail, each a quarter of a slice's} 1340 260 0 0 0.2 0.2 {}
+C {res.sym} 1900 40 0 0 {name=R4 value=65k}
+C {lab_pin.sym} 1900 10 0 1 {name=lb915 lab=vdd}
+C {lab_pin.sym} 1900 70 0 1 {name=lb916 lab=swing_ref}
+C {res.sym} 1900 160 0 0 {name=R5 value=35k}
+C {lab_pin.sym} 1900 130 0 1 {name=lb917 lab=swing_ref}
+C {lab_pin.sym} 1900 190 0 1 {name=lb918 lab=vss}
+T {the low level at 0.35 VDD: 0.43 V of swing at SS, 0.665 V steers the segments fully} 1940 90 0 0 0.2 0.2 {}
+T {error amplifier} 2300 -40 0 0 0.25 0.25 {}
+C {pfet.sym} 2300 40 0 0 {name=N48 model=pmos_lvt nfin=2 m=5}
+C {lab_pin.sym} 2320 10 0 1 {name=lb919 lab=amp_mid}
+C {lab_pin.sym} 2280 40 0 0 {name=lb920 lab=pref}
+C {lab_pin.sym} 2320 70 0 1 {name=lb921 lab=vdd}
+C {lab_pin.sym} 2320 40 0 1 {name=lb922 lab=vdd}
+C {pfet.sym} 2300 160 0 0 {name=N49 model=pmos_lvt nfin=2 m=5}
+C {lab_pin.sym} 2320 130 0 1 {name=lb923 lab=amp_tail}
+C {lab_pin.sym} 2280 160 0 0 {name=lb924 lab=pref}
+C {lab_pin.sym} 2320 190 0 1 {name=lb925 lab=amp_mid}
+C {lab_pin.sym} 2320 160 0 1 {name=lb926 lab=vdd}
+T {10 uA: five of the reference's 2 uA pairs} 2370 50 0 0 0.2 0.2 {}
+C {pfet.sym} 2200 280 0 0 {name=N50 model=pmos_slvt nfin=4 m=1}
+C {lab_pin.sym} 2220 250 0 1 {name=lb927 lab=amp_mirror}
+C {lab_pin.sym} 2180 280 0 0 {name=lb928 lab=rep_out}
+C {lab_pin.sym} 2220 310 0 1 {name=lb929 lab=amp_tail}
+C {lab_pin.sym} 2220 280 0 1 {name=lb930 lab=vdd}
+C {pfet.sym} 2500 280 0 0 {name=N51 model=pmos_slvt nfin=4 m=1}
+C {lab_pin.sym} 2520 250 0 1 {name=lb931 lab=vbias}
+C {lab_pin.sym} 2480 280 0 0 {name=lb932 lab=swing_ref}
+C {lab_pin.sym} 2520 310 0 1 {name=lb933 lab=amp_tail}
+C {lab_pin.sym} 2520 280 0 1 {name=lb934 lab=vdd}
+T {slvt pair: the inputs sit near 0.23 V, and the tail keeps its headroom at SS, 0.665 V} 2570 270 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 400 0 0 {name=N52 model=nmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 2220 370 0 1 {name=lb935 lab=amp_mirror}
+C {lab_pin.sym} 2180 400 0 0 {name=lb936 lab=amp_mirror}
+C {lab_pin.sym} 2220 430 0 1 {name=lb937 lab=vss}
+C {lab_pin.sym} 2220 400 0 1 {name=lb938 lab=vss}
+C {nfet.sym} 2500 400 0 0 {name=N53 model=nmos_lvt nfin=2 m=1}
+C {lab_pin.sym} 2520 370 0 1 {name=lb939 lab=vbias}
+C {lab_pin.sym} 2480 400 0 0 {name=lb940 lab=amp_mirror}
+C {lab_pin.sym} 2520 430 0 1 {name=lb941 lab=vss}
+C {lab_pin.sym} 2520 400 0 1 {name=lb942 lab=vss}
+T {vbias rises while rep_out sits above swing_ref, and from zero at power-up} 2570 390 0 0 0.2 0.2 {}
+C {cap.sym} 2900 400 0 0 {name=C2 value=1p}
+C {lab_pin.sym} 2900 370 0 1 {name=lb943 lab=vbias}
+C {lab_pin.sym} 2900 430 0 1 {name=lb944 lab=vss}
+T {dominant pole of the loop, and the 32 tails' gates held against foot kicks} 2940 390 0 0 0.2 0.2 {}
