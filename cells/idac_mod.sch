@@ -268,29 +268,29 @@ C {res.sym} 1300 40 0 0 {name=R3 value=25k}
 C {lab_pin.sym} 1300 10 0 1 {name=lb901 lab=vdd}
 C {lab_pin.sym} 1300 70 0 1 {name=lb902 lab=rep_out}
 T {4 x 6.25k: a quarter slice, so the loads and the replica spread together} 1340 30 0 0 0.2 0.2 {}
-C {nfet.sym} 1280 150 0 0 {name=N45 model=nmos_slvt nfin=1 m=1}
+C {nfet.sym} 1280 150 0 0 {name=N45 model=nmos_slvt nfin=2 m=1}
 C {lab_pin.sym} 1300 120 0 1 {name=lb903 lab=rep_out}
 C {lab_pin.sym} 1260 150 0 0 {name=lb904 lab=vdd}
 C {lab_pin.sym} 1300 180 0 1 {name=lb905 lab=rep_tail}
 C {lab_pin.sym} 1300 150 0 1 {name=lb906 lab=vss}
-C {nfet.sym} 1280 270 0 0 {name=N46 model=nmos_lvt nfin=2 m=1}
+C {nfet.sym} 1280 270 0 0 {name=N46 model=nmos_lvt nfin=3 m=1}
 C {lab_pin.sym} 1300 240 0 1 {name=lb907 lab=rep_tail}
 C {lab_pin.sym} 1260 270 0 0 {name=lb908 lab=vdd}
 C {lab_pin.sym} 1300 300 0 1 {name=lb909 lab=rep_foot}
 C {lab_pin.sym} 1300 270 0 1 {name=lb910 lab=vss}
-C {nfet.sym} 1280 390 0 0 {name=N47 model=nmos_lvt nfin=3 m=1}
+C {nfet.sym} 1280 390 0 0 {name=N47 model=nmos_lvt nfin=6 m=1}
 C {lab_pin.sym} 1300 360 0 1 {name=lb911 lab=rep_foot}
 C {lab_pin.sym} 1260 390 0 0 {name=lb912 lab=vbias}
 C {lab_pin.sym} 1300 420 0 1 {name=lb913 lab=vss}
 C {lab_pin.sym} 1300 390 0 1 {name=lb914 lab=vss}
 T {on data switch, on idle-pair switch and tail, each a quarter of a slice's} 1340 260 0 0 0.2 0.2 {}
-C {res.sym} 1900 40 0 0 {name=R4 value=65k}
+C {res.sym} 1900 40 0 0 {name=R4 value=67k}
 C {lab_pin.sym} 1900 10 0 1 {name=lb915 lab=vdd}
 C {lab_pin.sym} 1900 70 0 1 {name=lb916 lab=swing_ref}
-C {res.sym} 1900 160 0 0 {name=R5 value=35k}
+C {res.sym} 1900 160 0 0 {name=R5 value=33k}
 C {lab_pin.sym} 1900 130 0 1 {name=lb917 lab=swing_ref}
 C {lab_pin.sym} 1900 190 0 1 {name=lb918 lab=vss}
-T {the low level at 0.35 VDD: 0.43 V of swing at SS, 0.665 V steers the segments fully} 1940 90 0 0 0.2 0.2 {}
+T {the low level at 0.33 VDD: with the amplifier's offset about 0.43 V of swing at SS, 0.665 V, which steers the segments fully} 1940 90 0 0 0.2 0.2 {}
 T {error amplifier} 2300 -40 0 0 0.25 0.25 {}
 C {pfet.sym} 2300 40 0 0 {name=N48 model=pmos_lvt nfin=2 m=5}
 C {lab_pin.sym} 2320 10 0 1 {name=lb919 lab=amp_mid}

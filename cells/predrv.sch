@@ -20,59 +20,65 @@ C {lab_pin.sym} 0 -390 0 1 {name=l10 lab=outn}
 C {res.sym} 400 -420 0 0 {name=R2 value=6.25k/mult}
 C {lab_pin.sym} 400 -450 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 400 -390 0 1 {name=l12 lab=outp}
-T {the tail holds I x R at a fraction of VDD (replica in idac_mod), so the swing does not follow rscale} 60 -470 0 0 0.2 0.2 {}
+T {the tail holds I x R at 0.67 VDD (replica in idac_mod), so the swing does not follow rscale} 60 -470 0 0 0.2 0.2 {}
 T {data pair} -20 -340 0 0 0.25 0.25 {}
-C {nfet.sym} -20 -280 0 0 {name=N1 model=nmos_slvt nfin=4 m=\{mult\}}
+C {nfet.sym} -20 -280 0 0 {name=N1 model=nmos_slvt nfin=8 m=\{mult\}}
 C {lab_pin.sym} 0 -310 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} -40 -280 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 0 -250 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 0 -280 0 1 {name=l16 lab=vss}
-C {nfet.sym} 380 -280 0 0 {name=N2 model=nmos_slvt nfin=4 m=\{mult\}}
+C {nfet.sym} 380 -280 0 0 {name=N2 model=nmos_slvt nfin=8 m=\{mult\}}
 C {lab_pin.sym} 400 -310 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 360 -280 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 400 -250 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 400 -280 0 1 {name=l20 lab=vss}
-T {switched by full-swing CMOS} 470 -290 0 0 0.2 0.2 {}
+T {8 slvt fins, switched by full-swing CMOS: the on switch drops about 70 mV at SS, 85 C, where 4 fins dropped 0.17 V of the stack's 0.24 V} 470 -290 0 0 0.2 0.2 {}
 T {idle pair} 580 -240 0 0 0.25 0.25 {}
-C {nfet.sym} 180 -140 0 0 {name=N3 model=nmos_lvt nfin=8 m=\{mult\}}
+C {nfet.sym} 180 -140 0 0 {name=N3 model=nmos_lvt nfin=12 m=\{mult\}}
 C {lab_pin.sym} 200 -170 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 160 -140 0 0 {name=l22 lab=idle_n}
 C {lab_pin.sym} 200 -110 0 1 {name=l23 lab=foot}
 C {lab_pin.sym} 200 -140 0 1 {name=l24 lab=vss}
-C {nfet.sym} 700 -140 0 0 {name=N4 model=nmos_lvt nfin=8 m=\{mult\}}
-C {lab_pin.sym} 720 -170 0 1 {name=l25 lab=outn}
+C {nfet.sym} 700 -140 0 0 {name=N4 model=nmos_lvt nfin=12 m=\{mult\}}
+C {lab_pin.sym} 720 -170 0 1 {name=l25 lab=idle_mid}
 C {lab_pin.sym} 680 -140 0 0 {name=l26 lab=idle_on}
 C {lab_pin.sym} 720 -110 0 1 {name=l27 lab=foot}
 C {lab_pin.sym} 720 -140 0 1 {name=l28 lab=vss}
 T {idle steers the whole tail into outn, so every segment goes to the laser side with the data swing} 790 -170 0 0 0.2 0.2 {}
 T {and the outputs' common mode never moves: no state with both outputs at VDD, whose segment kick rode outn past VDD} 790 -150 0 0 0.2 0.2 {}
-T {8 lvt fins: about 30 mV at a full VDD gate, which keeps the tail in saturation at SS, 0.665 V} 790 -130 0 0 0.2 0.2 {}
-C {nfet.sym} 440 40 0 0 {name=N5 model=nmos_lvt nfin=12 m=\{mult\}}
+T {12 lvt fins: about 40 mV at a full VDD gate, which leaves the tail its headroom at SS, 0.665 V} 790 -130 0 0 0.2 0.2 {}
+C {nfet.sym} 440 40 0 0 {name=N5 model=nmos_lvt nfin=24 m=\{mult\}}
 C {lab_pin.sym} 460 10 0 1 {name=l29 lab=foot}
 C {lab_pin.sym} 420 40 0 0 {name=l30 lab=vbias}
 C {lab_pin.sym} 460 70 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 460 40 0 1 {name=l32 lab=vss}
-T {tail, 12 fins at the replica's density} 530 30 0 0 0.2 0.2 {}
+T {tail, 24 fins: wide, so it keeps a small saturation voltage at SS, 0.665 V with every resistor 15% low} 530 30 0 0 0.2 0.2 {}
+C {nfet.sym} 700 -280 0 0 {name=N6 model=nmos_slvt nfin=8 m=\{mult\}}
+C {lab_pin.sym} 720 -310 0 1 {name=l65 lab=outn}
+C {lab_pin.sym} 680 -280 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 720 -250 0 1 {name=l67 lab=idle_mid}
+C {lab_pin.sym} 720 -280 0 1 {name=l68 lab=vss}
+T {always on, a copy of the data switch: idle and data then drop the same voltage over the stack, so the idle level is the replica's too} 790 -290 0 0 0.2 0.2 {}
 T {idle buffer} 1580 -460 0 0 0.25 0.25 {}
-C {pfet.sym} 1600 -400 0 0 {name=N9 model=pmos_lvt nfin=2 m=\{mult\}}
+C {pfet.sym} 1600 -400 0 0 {name=N9 model=pmos_lvt nfin=4 m=\{mult\}}
 C {lab_pin.sym} 1620 -430 0 1 {name=l49 lab=idle_n}
 C {lab_pin.sym} 1580 -400 0 0 {name=l50 lab=idle}
 C {lab_pin.sym} 1620 -370 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1620 -400 0 1 {name=l52 lab=vdd}
-C {nfet.sym} 1600 -280 0 0 {name=N10 model=nmos_lvt nfin=2 m=\{mult\}}
+C {nfet.sym} 1600 -280 0 0 {name=N10 model=nmos_lvt nfin=4 m=\{mult\}}
 C {lab_pin.sym} 1620 -310 0 1 {name=l53 lab=idle_n}
 C {lab_pin.sym} 1580 -280 0 0 {name=l54 lab=idle}
 C {lab_pin.sym} 1620 -250 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 -280 0 1 {name=l56 lab=vss}
-C {pfet.sym} 1900 -400 0 0 {name=N11 model=pmos_lvt nfin=2 m=\{mult\}}
+C {pfet.sym} 1900 -400 0 0 {name=N11 model=pmos_lvt nfin=4 m=\{mult\}}
 C {lab_pin.sym} 1920 -430 0 1 {name=l57 lab=idle_on}
 C {lab_pin.sym} 1880 -400 0 0 {name=l58 lab=idle_n}
 C {lab_pin.sym} 1920 -370 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1920 -400 0 1 {name=l60 lab=vdd}
-C {nfet.sym} 1900 -280 0 0 {name=N12 model=nmos_lvt nfin=2 m=\{mult\}}
+C {nfet.sym} 1900 -280 0 0 {name=N12 model=nmos_lvt nfin=4 m=\{mult\}}
 C {lab_pin.sym} 1920 -310 0 1 {name=l61 lab=idle_on}
 C {lab_pin.sym} 1880 -280 0 0 {name=l62 lab=idle_n}
 C {lab_pin.sym} 1920 -250 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1920 -280 0 1 {name=l64 lab=vss}
-T {two local inverters, 2 fins a slice: data edges kick the idle pair's gates through the tail and outn,} 1590 -520 0 0 0.2 0.2 {}
+T {two local inverters, 4 fins a slice: data edges kick the idle pair's gates through the tail and outn,} 1590 -520 0 0 0.2 0.2 {}
 T {and a driven gate stays within the rails where the idle line from the logic would not} 1590 -500 0 0 0.2 0.2 {}

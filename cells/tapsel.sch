@@ -47,12 +47,12 @@ C {lab_pin.sym} 570 -310 0 1 {name=l30 lab=mux_p}
 C {lab_pin.sym} 530 -280 0 0 {name=l31 lab=sel_n}
 C {lab_pin.sym} 570 -250 0 1 {name=l32 lab=bp_b}
 C {lab_pin.sym} 570 -280 0 1 {name=l33 lab=vdd}
-C {pfet.sym} 850 -400 0 0 {name=N7 model=pmos_lvt nfin=1 m=\{mult\}}
+C {pfet.sym} 850 -400 0 0 {name=N7 model=pmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 870 -430 0 1 {name=l34 lab=outp}
 C {lab_pin.sym} 830 -400 0 0 {name=l35 lab=mux_p}
 C {lab_pin.sym} 870 -370 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 870 -400 0 1 {name=l37 lab=vdd}
-C {nfet.sym} 850 -280 0 0 {name=N8 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 850 -280 0 0 {name=N8 model=nmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 870 -310 0 1 {name=l38 lab=outp}
 C {lab_pin.sym} 830 -280 0 0 {name=l39 lab=mux_p}
 C {lab_pin.sym} 870 -250 0 1 {name=l40 lab=vss}
@@ -77,12 +77,12 @@ C {lab_pin.sym} 1470 -310 0 1 {name=l54 lab=mux_n}
 C {lab_pin.sym} 1430 -280 0 0 {name=l55 lab=sel_n}
 C {lab_pin.sym} 1470 -250 0 1 {name=l56 lab=bn_b}
 C {lab_pin.sym} 1470 -280 0 1 {name=l57 lab=vdd}
-C {pfet.sym} 1750 -400 0 0 {name=N13 model=pmos_lvt nfin=1 m=\{mult\}}
+C {pfet.sym} 1750 -400 0 0 {name=N13 model=pmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 1770 -430 0 1 {name=l58 lab=outn}
 C {lab_pin.sym} 1730 -400 0 0 {name=l59 lab=mux_n}
 C {lab_pin.sym} 1770 -370 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 1770 -400 0 1 {name=l61 lab=vdd}
-C {nfet.sym} 1750 -280 0 0 {name=N14 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 1750 -280 0 0 {name=N14 model=nmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 1770 -310 0 1 {name=l62 lab=outn}
 C {lab_pin.sym} 1730 -280 0 0 {name=l63 lab=mux_n}
 C {lab_pin.sym} 1770 -250 0 1 {name=l64 lab=vss}
@@ -129,5 +129,5 @@ C {lab_pin.sym} 920 50 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 920 20 0 1 {name=l97 lab=vss}
 T {input inverters, 1 fin: the pair of one slice is the whole load that a slice puts on the mux4} 0 -180 0 0 0.2 0.2 {}
 T {pass gates, 1 fin: each drives only the mux node and one 1-fin inverter} 300 -480 0 0 0.2 0.2 {}
-T {output inverter, 1 fin: one predriver input; 2 fins gained 0.018 mA of slow eye with wire loads doubled} 850 -480 0 0 0.2 0.2 {}
+T {output inverter, 2 fins: one predriver input of 8 slvt fins, whose tail kicks it at every edge} 850 -480 0 0 0.2 0.2 {}
 T {select inverter, 1 fin: the select is static} 0 -480 0 0 0.2 0.2 {}
