@@ -264,6 +264,30 @@ Slow eye with every resistor 15% low
    signoff/pavdrive.toml lane --corner slow --at rscale=0.85,1.15``, schematic, commit 079e0e2).
    Pad A in idle at slow, 85 °C and VANODE 2.755 V falls from 0.423 to 0.390 V.
 
+Predriver swing following the resistor spread
+   The predriver's tail was a mirror of iref, so its swing followed its load resistors. At FF,
+   0.735 V, VANODE 2.755 V with every resistor 15% high the wider swing and the slower output
+   node let the segments' kick hold ``outn`` 46 mV over VDD in the idle after data, and the
+   stage read 0.7813 V at 0 °C and 0.7708 V at 85 °C (outstage bench, commit 27a3c70). The whole
+   lane read 0.7784 V on its IP cells at the release. The idle then switched the data tail off
+   and a separate idle tail on, so both outputs sat at VDD for about 50 ps. Idle is now a lower
+   pair that steers the one tail into ``outn``, and the tail is held at I·R = 0.67 VDD by a
+   replica, which gives 0.760 V at that point.
+
+Predriver stack starved at SS with resistors low
+   The first replica-biased predriver had 4-fin data switches and a 16-fin tail under the idle
+   pair. At SS, 0.665 V, 85 °C with every resistor 15% low the on switch dropped 0.17 V, the tail
+   fell into triode with 42 mV across it, the error amplifier ran to its rail and the swing was
+   0.39 V instead of 0.43 V. The idle path, one device shorter, swung 0.51 V. The data switches
+   are now 8 fins, the tail 24 fins, and the idle path has a copy of the data switch, so idle and
+   data drop the same voltage and match the replica.
+
+Idle pair's gates kicked by data edges
+   With the idle pair's gates driven straight from the ``idle`` port and a 1-fin inverter, data
+   edges kicked ``idle`` 31 mV below ground and ``idle_n`` 25 mV above VDD through the tail and
+   ``outn`` (0.790 V on the inverter at FF, VANODE 2.755 V, resistors 15% high). Two local
+   inverters of 4 fins a slice now drive both gates (0.754 V on the predriver there).
+
 Duty detector
 -------------
 

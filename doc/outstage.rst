@@ -45,72 +45,42 @@ Predriver and idle
 
 The tap select (``tapsel``) is a CMOS 2:1 mux of the two complementary bit pairs. Each of its
 four inputs drives a 1-fin inverter, and transmission gates pass the chosen pair of inverted bits
-to two 1-fin output inverters. The input inverters keep the pass gates and everything behind them
+to two 2-fin output inverters. The input inverters keep the pass gates and everything behind them
 off the serializer's nets, so each of main, mainb, post and postb carries 32 inverter gates at any
-post code. The predriver
-(``predrv``) is a CML stage with 6.25 kΩ/mult loads and a tail mirrored from the modulation DAC's
-``vbias``, so the segment gates swing between VDD and about VDD − 0.5 V. The swing follows the
-resistor spread, and with the first 5 kΩ loads the smaller swing of resistors 15% low cost the slow
-eye 54 µA (see Slow eye across the resistor spread).
+post code.
 
-While ``idle`` is high the predriver's data tail is switched off and an idle tail pulls ``outn``
-low, which steers every segment to pad A. In reset and idle the logic drives the modulation code
-to full scale (63) and the bias code to 0, whatever the registers hold, and the modulation DAC's
-own ``idle`` input forces its legs on as well. The laser then carries its share of the full
-modulation current and RT carries the rest as DC into the replica. This full-code idle holds pad
-B inside the stack window at every corner. A floor of 7.6 mA was tried earlier and fails at SS,
-0 °C and VANODE 3.045 V, where the starved replica lets pad B rise above 1.35 V (pavdrive
-architecture, section Output stage and stress). Once data is enabled the same segments steer the
-data, so the idle floor costs no modulation.
+The predriver (``predrv``) is a CML stage with 6.25 kΩ/mult loads. Its data pair (8 slvt fins a
+slice) stands on an idle pair, and both stand on one tail of 24 lvt fins whose gate is ``vbias``.
+The idle pair steers the tail either to the data pair or, through a copy of the data switch, into
+``outn`` alone. In idle every segment therefore sits on pad A with the same gate levels as a run
+of ones, and the outputs' common mode stays put across the idle edges. The idle pair's gates come
+from two local inverters of 4 fins a slice, because data edges kick them through the tail and
+``outn``.
 
-Bias is applied only with data. The sequencer still ramps its bias register in idle, but the DAC
-sees 0 until the release, where the modulation code steps from 63 to its own code and the bias
-code from 0 to its derived code in the same word clock. A bias code on top of the full-code floor
-would pull pad A under the window (bias 62 gave 0.217 V at fast, VANODE 2.755 V).
+The swing holds its value over the resistor spread. ``vbias`` comes from a replica in the
+modulation DAC's cell: a quarter slice (25 kΩ, the on data switch, the on idle switch and a 6-fin
+tail) whose output an error amplifier holds at 0.33 VDD, set by a resistor divider. The loads and
+the replica are resistors of the same kind, so I·R is the same at every ``rscale``, and the swing
+follows VDD. The amplifier is a 5-transistor stage with an slvt pmos pair and a 10 µA tail copied
+from the reference, and the 1 pF on ``vbias`` is the loop's dominant pole. The amplifier's
+systematic offset puts the low level 10 to 15 mV above its target.
 
-The idle tail is 6 fins against the data tail's 12, so ``outn`` idles about 0.2 V under VDD
-rather than a full swing (0.4 V) under it. With the bleed under each cascode this sets the stress
-of the idle state. The B-side switch of every segment is off, and in the first design nothing but
-leakage set its drain, which rose until the cascode above it leaked no more than the switch below.
-The drain then floated above ``vcasc`` (1.071 V at FF, VDD 0.665 V, VANODE 3.045 V, 85 °C and
-resistors 15% high) while the gate sat at the full-swing idle level of 0.211 V, so the gate-drain
-pair reached 0.860 V. The gate's level falls with VDD and rises with R, and the drain's does not.
-A steady run of equal bits in data does the same to the off switch under the data low level
-(0.804 V at that crossing with every bit low, modulation code 56). With the bleed and the
-half-swing idle level the same idle state reads 0.839 V on the drain and 0.416 V on the gate, and
-no pair of the stage exceeds VDD in either steady state at FF (0 and 85 °C), TT and SS (0 °C)
-with VDD 0.665 V, VANODE 3.045 V and resistors 15% high, or at the fast corner.
-The half-swing level leaves the B-side switch only just off, so a little of the floor reaches pad
-B. The laser keeps 7.96 mA at that crossing, and the extra current into the replica lowers pad B
-at the top of the window. A 4-fin idle tail let the B side take up to 0.7 mA at FF and VDD
-0.735 V, so we keep 6. These levels are operating points of the stage and far end (schematic).
+The stack has 0.23 V for the data switch, the idle switch and the tail at SS, 0.665 V, and the
+sizes come from there. With 4-fin data switches the on switch dropped 0.17 V and the tail fell
+into triode with every resistor 15% low, so the loop ran out of range and the swing fell to 0.39 V.
+With 8 fins the tail keeps about 90 mV.
 
-The idle edge needs care in the large groups. If the data tail turns off within a few
-picoseconds, its step couples through the input pair into ``outn``, which already sits at VDD
-(0.785 V at fast, 0 °C and VANODE 2.755 V in the outstage bench). The data-tail switch-off (N6)
-and the tail's park device (N11) are therefore one unit whatever ``mult``, so the tail moves
-slowly, and ``gate_data`` carries 4 fF a slice, so that data edges moving the parked tail cannot
-kick it below ground through the one weak switch.
+In reset and idle the logic drives the modulation code to full scale (63) and the bias code to 0,
+whatever the registers hold, and the modulation DAC's own ``idle`` input forces its legs on as
+well. The laser then carries its share of the full modulation current and RT carries the rest as
+DC into the replica. This full-code idle holds pad B inside the stack window at every corner. Once
+data is enabled the same segments steer the data, so the idle floor costs no modulation. Bias is
+applied only with data, because a bias code on top of the full-code floor would pull pad A under
+the window (bias 62 gave 0.217 V at fast, VANODE 2.755 V).
 
-Two more parts set the order of the idle edges. The device that connects the idle tail's gate to
-``vbias`` (N7) is one unit whatever ``mult``. ``outp`` rises only as fast as the data tail lets
-go, and an idle tail that turned on at once pulled ``outn`` down before ``outp`` had risen. For
-about 0.1 ns both switches of a segment were then nearly off, the tail current pulled the shared
-tail node down to 0.16 V, and the A-side switch, whose drain had floated to 0.96 V through a run of
-zeros, saw 0.743 V between drain and source (slow, VANODE 3.045 V, 85 °C, at the return to idle,
-``benches/outstage.py`` at 5 ps steps). At the release the idle tail's gate carries 8 fF a slice.
-Without it the idle tail let go before the data tail had taken over, ``outn`` rose to VDD under a
-data edge, both switches conducted, the segment tail rose by 0.1 V and coupled ``outp`` up to
-26 mV over VDD, and the predriver's input device saw 0.769 V between gate and drain (fast, VANODE
-2.755 V, 85 °C, release onto alternating bits). With the capacitor the idle tail lets go only as
-the data tail takes over. It also holds the idle tail's gate against data kicks. A one-unit
-switch-off device (N8) was tried first and let data kicks through the idle tail's gate instead
-(0.784 V).
-
-At the release of idle every slice connects ``gate_data`` to ``vbias``, and the 32 slices take
-about 60 fC from it (4 fF and the 12-fin tail gate each, charged to 0.378 V at slow). The DAC's
-``vbias`` diode must put that charge back before the first bits count, so its current is set by
-this recovery rather than by the tails it copies (see Current DACs).
+In idle the B-side switch of every segment is off with its gate at the predriver's low level. The
+bleed under each cascode holds its drain below ``vcasc``, so its gate-drain pair stays inside the
+limit at low VDD, high VANODE and high R (see Stress window).
 
 Current DACs
 ------------
@@ -147,46 +117,6 @@ diode a 6-fin replica instead of 8 already put the slow full scale 9% above typi
 replica keeps its ratio to the diode. A taller tail stack was
 also tried, and it made the spread worse because it runs out of headroom at the tail's drain
 voltage.
-
-The predriver tails take ``vbias`` from a diode of 20 × 3 lvt fins, fed 400 µA by a 20:1 pmos
-mirror from the 20 µA diode. This is the current density of the 12-fin slice tails, so ``vbias``
-and the tail currents are those of the first cut with a 3-fin diode at 20 µA. The extra current
-buys transconductance. At the release of idle the slices' ``gate_data`` nodes pull ``vbias``
-down, and the diode alone brings it back (the 1 pF on ``vbias`` stays, against data kicks). The
-block testbench ``benches/blocks/out_tran.sp``, set to slow and run to 12 ns, gives (schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - ``vbias`` diode
-     - Idle (V)
-     - Lowest (V)
-     - At 3.5 ns (V)
-     - At 6 ns (V)
-     - Eye, 3 to 9.25 ns (mA)
-   * - 3 fins, 20 µA
-     - 0.3778
-     - 0.3333
-     - 0.3389
-     - 0.3506
-     - 2.086
-   * - 30 fins, 200 µA
-     - 0.3780
-     - 0.3442
-     - 0.3711
-     - 0.3778
-     - 2.162
-   * - 60 fins, 400 µA
-     - 0.3780
-     - 0.3507
-     - 0.3767
-     - 0.3780
-     - 2.170
-
-Idle is released at 2 ns, and the lane starts comparing at 3.5 ns. At 20 µA ``vbias`` recovers
-with a time constant of about 7 ns, so the lane's first 10 ns of bits ran with short predriver
-tails. At 400 µA the time constant is about 0.4 ns and ``vbias`` is 0.35% low at 3.5 ns. The
-extra 380 µA costs 0.25 mW from VDD at slow.
 
 Bias DAC
 --------
