@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output stage and far end from reset through every release, register write and return to idle, and the supply orders: FinFET stress."""
+"""Output stage and far end from reset through every release, register write and return to idle at post codes 3 and 10, and the supply orders: FinFET stress."""
 
 import argparse
 import dataclasses
@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from pavdrive import mismatch, simulate  # noqa: E402
 from pavdrive.bench import BenchError, run_main  # noqa: E402
-from pavdrive.codes import (LOW_MIN_MA, TARGET_MAX, TARGET_MIN, WIDTHS as CODE_WIDTHS, bias_code,  # noqa: E402
-                            clamp_code, drive_codes)
+from pavdrive.codes import (LOW_MIN_MA, POST_MAX, TARGET_MAX, TARGET_MIN, WIDTHS as CODE_WIDTHS,  # noqa: E402
+                            bias_code, clamp_code, drive_codes)
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -39,9 +39,22 @@ BIAS_PROBE = 16
 # the logic's outputs in reset and idle, whatever the registers hold
 IDLE_CODES = {"mod": 63, "bias": 0}
 
+# the lane's post code and the largest that the clamp passes
+POSTS = (3, POST_MAX)
+
 RESET_UI = 8
 IDLE_UI = 12
 TAIL_UI = 48
+WORD_UI = 16
+# The logic loads the post code on its first word clock in Taps and releases tx_idle TapsHold = 8
+# word clocks later. The release reads the idle predrivers after that whole hold: at fast, VANODE
+# 2.755 V, 0 C with every resistor 15% high, holds of 4 and 2 word clocks took the worst release
+# 0.3 and 1.9 mV under it.
+TAPS_HOLD = 8
+# From enable low the logic spends at least 5 word clocks at post 0 before the load (Off, Ramp at
+# bias 0, Train under the DCC override), and longer where the bias ramps or the DCC trains. At the
+# same point 64 word clocks read every data phase within 0.1 mV of 5, at three times the cost.
+OFF_HOLD = 5
 # The serializer runs in idle, so data toggles under the idle predrivers and a release can land
 # on an edge; in reset it sends zeros.
 IDLE_BITS = [1, 0] * 6
@@ -96,6 +109,9 @@ def steps_pwl(events, edge):
     for time, level in events[1:]:
         if level == points[-1][1]:
             continue
+        # A change closer to the one before than the edge would give ngspice a step in zero time.
+        if time - edge / 2 < points[-1][0] - 1e-18:
+            raise BenchError(f"a change at {time:.6g} s comes under {edge:g} s after the one before")
         points += [(time - edge / 2, points[-1][1]), (time + edge / 2, level)]
     words = [f"{time:.9g} {'{vdd}' if level else 0}" for time, level in points]
     return "PWL(" + " ".join(words) + ")"
@@ -116,14 +132,21 @@ def calibration_points(clamp):
     return [(clamp, 0), (clamp, BIAS_PROBE)]
 
 
+def alter_codes(setup, codes):
+    """alter lines that set the code ports, codes {name: value}."""
+    return [f"alter vcode_{name}{bit} dc = {setup.vdd * ((value >> bit) & 1):g}"
+            for name, value in codes.items() for bit in range(CODE_WIDTHS[name])]
+
+
 def low_level_codes(levels, clamp):
     """The codes whose settled laser low level is the lowest at or above LOW_MIN_MA.
 
-    levels maps (mod, bias) to the junction current in mA with every segment on the replica side,
-    at the clamp with no bias and with BIAS_PROBE LSB of bias. The modulation DAC's legs are binary
-    weighted, so the low level scales with the code to within about 1%; the data phase prints
-    the level that it reached. Where the clamp itself leaves the laser under the limit, the
-    bias is raised instead.
+    levels maps (mod, bias) to the junction current in mA with every bit low at one post code (the
+    main segments on the replica side, the post segments on the laser's), at that post code's clamp
+    with no bias and with BIAS_PROBE LSB of bias. The modulation DAC's legs are binary weighted and
+    both shares of the segments scale with the code, so the low level does to within about 1%; the
+    data phase prints the level that it reached. Where the clamp itself leaves the laser under the
+    limit, the bias is raised instead.
     """
     at_clamp = levels[(clamp, 0)]
     per_bias = (levels[(clamp, BIAS_PROBE)] - at_clamp) / BIAS_PROBE
@@ -138,13 +161,20 @@ def low_level_codes(levels, clamp):
 
 
 class Schedule:
-    """Phases of the run and the level of every driven port over time, on the UI grid."""
+    """Phases of the run and the level of every driven port over time, on the UI grid.
 
-    def __init__(self):
+    taps_hold and off_hold are in word clocks: the post code's load ahead of each release, and
+    the time at post 0 between enable low and the next load.
+    """
+
+    def __init__(self, taps_hold=TAPS_HOLD, off_hold=OFF_HOLD):
+        self.taps_hold, self.off_hold = taps_hold, off_hold
         self.phases = []
         self.codes = {"mod": [(0.0, IDLE_CODES["mod"])], "bias": [(0.0, IDLE_CODES["bias"])], "tap": [(0.0, 0)]}
         self.idle = [(0.0, 1)]
         self.bits = []
+        self.loaded = None
+        self.cleared = 0.0
 
     @property
     def time(self):
@@ -154,21 +184,53 @@ class Schedule:
         for name, value in codes.items():
             self.codes[name].append((self.time, value))
 
-    def hold_idle(self, name, count, bits=IDLE_BITS):
-        """Idle from now on (the logic's idle codes in the same word clock) for count UI of bits, then zeros."""
+    def _phase(self, name, start, bits, count):
+        self.bits += (list(bits) + [0] * count)[:count]
+        self.phases.append((name, start, self.time))
+
+    def hold_idle(self, name, count, bits=IDLE_BITS, keep_post=False):
+        """Idle from now on for count UI of bits, then zeros.
+
+        From data the idle codes come in the same word clock, with post 0 (enable low) or with the
+        post code kept (a fault).
+        """
         start = self.time
         if self.idle[-1][1] == 0:
             self.idle.append((start, 1))
-            self._codes(IDLE_CODES)
-        self.bits += (list(bits) + [0] * count)[:count]
-        self.phases.append((name, start, self.time))
+            self._codes(IDLE_CODES if keep_post else {**IDLE_CODES, "tap": 0})
+            self.loaded = self.loaded if keep_post else None
+            if not keep_post:
+                self.cleared = start
+        self._phase(name, start, bits, count)
+
+    def clear_post(self, name, count, bits=IDLE_BITS):
+        """Enable low while idle: post back to 0 for count UI."""
+        if self.idle[-1][1] != 1:
+            raise BenchError(f"{name}: the post code is cleared only in idle")
+        start = self.time
+        self._codes({"tap": 0})
+        self.loaded, self.cleared = None, start
+        self._phase(name, start, bits, count)
+
+    def load_post(self, name, post, bits=IDLE_BITS):
+        """Taps: the post code in while idle, held taps_hold word clocks up to the release."""
+        if self.idle[-1][1] != 1 or self.loaded is not None:
+            raise BenchError(f"{name}: the post code is loaded once in idle, after enable low")
+        if self.time - self.cleared < self.off_hold * WORD_UI * UI - 1e-15:
+            raise BenchError(f"{name}: the load comes under {self.off_hold} word clocks after enable low")
+        start = self.time
+        self._codes({"tap": post})
+        self.loaded = start
+        self._phase(name, start, bits, self.taps_hold * WORD_UI)
 
     def data(self, name, codes, pattern):
         """Codes stepped now (with the release, if idle), then pattern."""
         start = self.time
-        self._codes(codes)
         if self.idle[-1][1] == 1:
+            if self.loaded is None or start - self.loaded < self.taps_hold * WORD_UI * UI - 1e-15:
+                raise BenchError(f"{name}: a release needs the post code loaded {self.taps_hold} word clocks ahead")
             self.idle.append((start, 0))
+        self._codes(codes)
         self.bits += list(pattern)
         self.phases.append((name, start, self.time))
 
@@ -188,27 +250,47 @@ class Schedule:
         return self.phases[-1][0]
 
 
-def data_schedule(low_limit, largest, largest_default):
-    """Reset, every release, a register write during data and every return to idle."""
-    schedule = Schedule()
-    clamp = {"mod": clamp_code(0), "tap": 0}
-    clamp["bias"] = bias_code(clamp["mod"])
-    mod, bias, target = largest_default
+def post_codes(post, low_limit):
+    """Codes of one post code's part of the data run; low_limit is the pair measured at that post code."""
+    mod = clamp_code(post)
+    return {"post": post, "clamp": {"mod": mod, "bias": bias_code(mod)}, "low_limit": dict(low_limit),
+            "largest": largest_bias_codes(post_code=post), "largest_default": largest_bias_codes([TARGET_MAX], post)}
+
+
+def data_schedule(parts, taps_hold=TAPS_HOLD, off_hold=OFF_HOLD):
+    """Reset, then for each post code every release, a register write and back in data and every
+    return to idle: three with enable low (post back to 0) and one as after a fault (post kept)."""
+    schedule = Schedule(taps_hold, off_hold)
+    off = off_hold * WORD_UI
     schedule.hold_idle("reset", RESET_UI, [])
-    schedule.hold_idle(f"idle, bias {bias} requested", IDLE_UI)
-    schedule.data(f"data at mod {mod} bias {bias}", {"mod": mod, "bias": bias}, PATTERN)
-    schedule.hold_idle("idle", IDLE_UI)
-    schedule.data(f"data at the clamp, mod {clamp['mod']} bias {clamp['bias']}", clamp, PATTERN)
-    schedule.data(f"register write in data, mod {mod} bias {bias}", {"mod": mod, "bias": bias}, STEP_PATTERN)
-    schedule.data(f"register write back, mod {clamp['mod']} bias {clamp['bias']}", clamp, STEP_PATTERN)
-    schedule.hold_idle("idle", IDLE_UI)
-    schedule.data(f"data at the laser low-level limit, mod {low_limit['mod']} bias {low_limit['bias']}",
-                  low_limit, PATTERN)
-    schedule.hold_idle("idle", IDLE_UI)
-    mod, bias, target = largest
-    schedule.data(f"data at the largest bias code, mod {mod} bias {bias}", {"mod": mod, "bias": bias},
-                  STEP_PATTERN + [0] * 12)
-    schedule.hold_idle("idle", TAIL_UI)
+    schedule.hold_idle(f"idle, bias {parts[0]['largest_default'][1]} requested", max(IDLE_UI, off))
+    for index, codes in enumerate(parts):
+        post, clamp, low_limit = codes["post"], codes["clamp"], codes["low_limit"]
+        label = f"post {post}"
+        if index:
+            schedule.clear_post(f"{label}: enable low in idle, post 0", off)
+        mod, bias, _ = codes["largest_default"]
+        schedule.load_post(f"{label} loaded in idle", post)
+        schedule.data(f"{label}: data at mod {mod} bias {bias}", {"mod": mod, "bias": bias}, PATTERN)
+        schedule.hold_idle(f"{label}: idle, post 0", off)
+        schedule.load_post(f"{label} loaded in idle", post)
+        schedule.data(f"{label}: data at the clamp, mod {clamp['mod']} bias {clamp['bias']}", clamp, PATTERN)
+        schedule.data(f"{label}: register write in data, mod {mod} bias {bias}", {"mod": mod, "bias": bias},
+                      STEP_PATTERN)
+        schedule.data(f"{label}: register write back, mod {clamp['mod']} bias {clamp['bias']}", clamp, STEP_PATTERN)
+        schedule.hold_idle(f"{label}: idle, post kept", IDLE_UI, keep_post=True)
+        schedule.clear_post(f"{label}: enable low in idle, post 0", off)
+        schedule.load_post(f"{label} loaded in idle", post)
+        schedule.data(f"{label}: data at the laser low-level limit, mod {low_limit['mod']} bias {low_limit['bias']}",
+                      low_limit, PATTERN)
+        schedule.hold_idle(f"{label}: idle, post 0", off)
+        schedule.load_post(f"{label} loaded in idle", post)
+        mod, bias, _ = codes["largest"]
+        schedule.data(f"{label}: data at the largest bias code, mod {mod} bias {bias}", {"mod": mod, "bias": bias},
+                      STEP_PATTERN + [0] * 12)
+        last = index == len(parts) - 1
+        schedule.hold_idle(f"{label}: idle, post {'0' if last else 'kept'}", TAIL_UI if last else IDLE_UI,
+                           keep_post=not last)
     return schedule
 
 
@@ -299,15 +381,16 @@ def deck_text(setup, sources, analysis, saves=(), control=(), options=simulate.S
     return "\n".join(lines)
 
 
-def calibrate(setup, clamp):
-    """Laser low level (every segment on the replica side) over the calibration points, in mA."""
-    points = calibration_points(clamp)
+def calibrate(setup, posts):
+    """Laser low level with every bit low over the calibration points of each post code, in mA.
+
+    Returns {post: {(mod, bias): mA}}, the steady states and the CPU seconds.
+    """
+    points = [(post, *point) for post in posts for point in calibration_points(clamp_code(post))]
     sources = static_sources()
     control = [".control"]
-    for index, (mod, bias) in enumerate(points):
-        for name, value in (("mod", mod), ("bias", bias)):
-            for bit in range(6):
-                control.append(f"alter vcode_{name}{bit} dc = {setup.vdd * ((value >> bit) & 1):g}")
+    for index, (post, mod, bias) in enumerate(points):
+        control += alter_codes(setup, {"tap": post, "mod": mod, "bias": bias})
         control += ["op", f"let point{index} = {JUNCTION}", f"echo calibration {index} $&point{index}",
                     f"print all > calibration{index}.txt"]
     control.append(".endc")
@@ -320,19 +403,19 @@ def calibrate(setup, clamp):
     found = dict(re.findall(r"(?m)^calibration (\d+) (\S+)\s*$", text))
     if len(found) != len(points):
         raise BenchError(f"the calibration printed {len(found)} of {len(points)} points, see {deck.with_suffix('.log')}")
-    levels = {}
-    for index, point in enumerate(points):
+    levels = {post: {} for post in posts}
+    for index, (post, mod, bias) in enumerate(points):
         value = float(found[str(index)]) * 1e3
         if not math.isfinite(value):
-            raise BenchError(f"calibration point {point} is not a number")
-        levels[point] = value
+            raise BenchError(f"calibration point {(post, mod, bias)} is not a number")
+        levels[post][(mod, bias)] = value
     from pavdrive.measure import stress
 
     # The calibration points are steady data states too, every bit low at the clamp.
     devices = stress.devices_from_netlist([deck], ["xout"])
-    steady = [(f"steady data, every bit 0, mod {mod} bias {bias}",
+    steady = [(f"steady data at post {post}, every bit 0, mod {mod} bias {bias}",
                worst_static(read_printed(setup.folder / f"calibration{index}.txt"), devices, f"point {index}"))
-              for index, (mod, bias) in enumerate(points)]
+              for index, (post, mod, bias) in enumerate(points)]
     return levels, steady, cpu
 
 
@@ -364,11 +447,15 @@ def static_sources():
     return sources
 
 
-def steady_states(largest):
-    """(name, mod, bias, bit) of the steady data states beyond the calibration's: a run of equal bits
-    that never ends, at the lowest modulation code, whose bleed under the off cascode is the least."""
-    mod, bias = largest[:2]
-    return [(f"steady data, every bit {bit}, mod {mod} bias {bias}", mod, bias, bit) for bit in (0, 1)]
+def steady_states(parts):
+    """(name, post, mod, bias, bit) of the steady data states beyond the calibration's: a run of equal
+    bits that never ends, at the lowest modulation code, whose bleed under the off cascode is the least."""
+    states = []
+    for codes in parts:
+        post, (mod, bias) = codes["post"], codes["largest"][:2]
+        states += [(f"steady data at post {post}, every bit {bit}, mod {mod} bias {bias}", post, mod, bias, bit)
+                   for bit in (0, 1)]
+    return states
 
 
 def steady_stress(setup, states, netlist=None, seed=None):
@@ -376,10 +463,8 @@ def steady_stress(setup, states, netlist=None, seed=None):
     from pavdrive.measure import stress
 
     control = [".control"]
-    for index, (_, mod, bias, bit) in enumerate(states):
-        for name, value in (("mod", mod), ("bias", bias)):
-            for place in range(6):
-                control.append(f"alter vcode_{name}{place} dc = {setup.vdd * ((value >> place) & 1):g}")
+    for index, (_, post, mod, bias, bit) in enumerate(states):
+        control += alter_codes(setup, {"tap": post, "mod": mod, "bias": bias})
         for node, level in (("main", bit), ("mainb", 1 - bit), ("post", bit), ("postb", 1 - bit)):
             control.append(f"alter vdata_{node} dc = {setup.vdd * level:g}")
         # ngspice's own warnings land in the log between the printed lines, so each goes to a file.
@@ -468,6 +553,10 @@ def arguments():
     parser.add_argument("--wire-scale", type=int, choices=(1, 2), default=1, help="wire loads estimated or doubled")
     parser.add_argument("--seeds", type=int, default=0,
                         help="threshold mismatch over the first N fixed seeds (default none)")
+    parser.add_argument("--taps-hold", type=int, default=TAPS_HOLD,
+                        help=f"word clocks from the post code's load to the release, at least {TAPS_HOLD}")
+    parser.add_argument("--off-hold", type=int, default=OFF_HOLD,
+                        help=f"word clocks at post 0 from enable low to the post code's load, at least {OFF_HOLD}")
     parser.add_argument("--forbidden", action="store_true",
                         help="run the supply orders that break the power-up rule instead, as information")
     return parser.parse_args()
@@ -593,16 +682,20 @@ class Run:
         return lines
 
 
-def runs_for(setup, args, codes, netlist=None, seed=None):
-    """The data run and the power run of one netlist."""
-    schedule = data_schedule(*codes)
-    data = Run(setup, "outstage", schedule, source_lines(schedule),
-               [(options, args.step) for options in TRANSIENT_SETTINGS], STEADY_SUPPLIES, netlist, seed)
+def runs_for(setup, args, parts, netlist=None, seed=None):
+    """The data run and the power run of one netlist.
+
+    One data run goes through both post codes. Two runs, one for each, cost 94 CPU seconds
+    against 92 at fast, VANODE 2.755 V, 0 C with every resistor 15% high, for the same figures.
+    """
+    schedule = data_schedule(parts, args.taps_hold, args.off_hold)
+    data = [Run(setup, "outstage", schedule, source_lines(schedule),
+                [(options, args.step) for options in TRANSIENT_SETTINGS], STEADY_SUPPLIES, netlist, seed)]
     orders = FORBIDDEN_ORDERS if args.forbidden else POWER_ORDERS
     power_schedule = PowerSchedule(orders, args.forbidden)
     power = Run(setup, "power", power_schedule, power_source_lines(power_schedule), power_attempts(args.power_step),
                 [], netlist, seed)
-    return ([] if args.forbidden else [data]) + [power]
+    return ([] if args.forbidden else data) + [power]
 
 
 def go_all(runs, folder):
@@ -626,23 +719,29 @@ def main():
         raise BenchError("--vanode and --temp go with --corner")
     if args.seeds < 0 or args.seeds > len(SEEDS):
         raise BenchError(f"--seeds takes 0 to {len(SEEDS)}")
+    if args.taps_hold < TAPS_HOLD or args.off_hold < OFF_HOLD:
+        raise BenchError(f"the logic holds the post code {TAPS_HOLD} word clocks before a release and spends at"
+                         f" least {OFF_HOLD} at post 0 after enable low")
     setup = simulate.setup("outstage", args.corner, args.vanode, args.temp, args.outdir, wire_scale=args.wire_scale)
 
     print(f"corner {setup.corner}, vdd {setup.vdd:g} V, vanode {setup.vanode:g} V, {setup.temp:g} C,"
           f" wire loads x{setup.wire_scale}, run folder {setup.folder}")
-    clamp = clamp_code(0)
-    levels, calibration_steady, calibration_cpu = calibrate(setup, clamp)
-    mod_low, bias_low = low_level_codes(levels, clamp)
-    low_limit = {"mod": mod_low, "bias": bias_low}
-    largest = largest_bias_codes()
-    largest_default = largest_bias_codes([TARGET_MAX])
-    print(f"information: settled laser low level at the operating point {levels[(clamp, 0)]:.3f} mA"
-          f" at mod {clamp} bias 0, {levels[(clamp, BIAS_PROBE)]:.3f} mA at bias {BIAS_PROBE}")
-    print(f"information: post 0 throughout; largest bias code {largest[1]} at mod {largest[0]} (target {largest[2]}),"
-          f" {largest_default[1]} at mod {largest_default[0]} at the default target {largest_default[2]};"
-          f" the low-level limit at mod {mod_low} bias {bias_low}")
-    codes = (low_limit, largest, largest_default)
-    states = steady_states(largest)
+    levels, calibration_steady, calibration_cpu = calibrate(setup, POSTS)
+    parts = []
+    for post in POSTS:
+        clamp = clamp_code(post)
+        mod_low, bias_low = low_level_codes(levels[post], clamp)
+        codes = post_codes(post, {"mod": mod_low, "bias": bias_low})
+        parts.append(codes)
+        largest, largest_default = codes["largest"], codes["largest_default"]
+        print(f"information: post {post}: clamp mod {clamp} bias {codes['clamp']['bias']}, settled laser low level"
+              f" {levels[post][(clamp, 0)]:.3f} mA at bias 0, {levels[post][(clamp, BIAS_PROBE)]:.3f} mA at bias"
+              f" {BIAS_PROBE}; largest bias code {largest[1]} at mod {largest[0]} (target {largest[2]}),"
+              f" {largest_default[1]} at mod {largest_default[0]} at the default target {largest_default[2]};"
+              f" the low-level limit at mod {mod_low} bias {bias_low}")
+    print(f"information: each post code loaded {args.taps_hold} word clocks ahead of its release, at least"
+          f" {args.off_hold} word clocks after enable low")
+    states = steady_states(parts)
 
     worst = None
     cpu = calibration_cpu
@@ -655,7 +754,7 @@ def main():
         for seed in list(SEEDS)[:args.seeds]:
             folder = setup.folder / f"seed{seed}"
             folder.mkdir(parents=True, exist_ok=True)
-            runs = go_all(runs_for(setup, args, codes, netlist, seed), folder)
+            runs = go_all(runs_for(setup, args, parts, netlist, seed), folder)
             steady, steady_cpu = steady_stress(dataclasses.replace(setup, folder=folder), states, netlist, seed)
             cpu += sum(run.cpu for run in runs) + steady_cpu
             found = [(run.worst.max_v, run.worst, f"{run.worst.time * 1e9:.4f} ns of the {run.name} run"
@@ -674,9 +773,9 @@ def main():
         print(f"stress_max_v = {worst:.4f}")
         return
 
-    runs = go_all(runs_for(setup, args, codes), setup.folder)
+    runs = go_all(runs_for(setup, args, parts), setup.folder)
     for run in runs:
-        scale = (1e-9, "ns") if run.name == "outstage" else (1e-6, "us")
+        scale = (1e-6, "us") if run.name == "power" else (1e-9, "ns")
         for line in run.report(*scale):
             print(line)
         cpu += run.cpu

@@ -30,27 +30,149 @@ def level_at(events, time):
     return value
 
 
-def test_idle_pins_read_the_logic_outputs_and_codes_step_with_the_release(bench):
-    schedule = bench.data_schedule({"mod": 50, "bias": 20}, (17, 63, 567), (29, 62, 693))
+def changes(events):
+    """(time, level) where the level changes."""
+    found = []
+    for when, level in events:
+        if not found or level != found[-1][1]:
+            found.append((when, level))
+    return found[1:]
+
+
+@pytest.fixture(scope="module")
+def parts(bench):
+    return [bench.post_codes(3, {"mod": 57, "bias": 0}), bench.post_codes(10, {"mod": 45, "bias": 2})]
+
+
+@pytest.fixture(scope="module")
+def schedule(bench, parts):
+    return bench.data_schedule(parts)
+
+
+def releases(schedule):
+    return [time for time, level in schedule.idle[1:] if level == 0]
+
+
+def returns(schedule):
+    return [time for time, level in schedule.idle[1:] if level == 1]
+
+
+def test_codes_of_each_post_code_come_from_the_clamp(bench, parts):
+    assert [codes["post"] for codes in parts] == [3, 10]
+    assert bench.POSTS == (3, 10)
+    for codes in parts:
+        assert codes["clamp"] == {"mod": 63, "bias": 0}
+        assert codes["largest"] == (17, 63, 567) and codes["largest_default"] == (29, 62, 693)
+    assert bench.post_codes(0, {"mod": 51, "bias": 13})["clamp"] == {"mod": 51, "bias": 22}
+
+
+def test_idle_pins_read_the_logic_outputs_and_codes_step_with_the_release(bench, schedule):
     ends = sorted({time for name, start, stop in schedule.phases for time in (start, stop)})
     for start, stop in zip(ends, ends[1:]):
         middle = (start + stop) / 2
         if level_at(schedule.idle, middle):
             assert (level_at(schedule.codes["mod"], middle), level_at(schedule.codes["bias"], middle)) == (63, 0)
-    releases = [time for time, level in schedule.idle[1:] if level == 0]
-    assert len(releases) == 4
-    for time in releases:
-        assert level_at(schedule.codes["mod"], time) != 63
+    assert len(releases(schedule)) == 8
+    for time in releases(schedule):
+        assert any(when == time for when, _ in schedule.codes["mod"])
         assert any(when == time for when, _ in schedule.codes["bias"])
-    assert (level_at(schedule.codes["mod"], releases[0]), level_at(schedule.codes["bias"], releases[0])) == (29, 62)
+    assert (level_at(schedule.codes["mod"], releases(schedule)[0]),
+            level_at(schedule.codes["bias"], releases(schedule)[0])) == (29, 62)
     assert level_at(schedule.codes["bias"], schedule.stop) == 0 and level_at(schedule.idle, schedule.stop) == 1
-    # a register write in data steps both codes with idle low
-    writes = [name for name, _, _ in schedule.phases if name.startswith("register write")]
-    assert len(writes) == 2
+    writes = [name for name, _, _ in schedule.phases if "register write" in name]
+    assert len(writes) == 4
 
 
-def test_phases_sit_on_the_unit_interval(bench):
-    schedule = bench.data_schedule({"mod": 50, "bias": 20}, (17, 63, 567), (29, 62, 693))
+def test_post_code_is_loaded_in_idle_taps_hold_ahead_of_every_release(bench, schedule):
+    hold = bench.TAPS_HOLD * bench.WORD_UI * bench.UI
+    assert hold == pytest.approx(8e-9)
+    loads = [time for time, level in changes(schedule.codes["tap"]) if level]
+    assert len(loads) == 8
+    for load, release in zip(loads, releases(schedule)):
+        assert release - load == pytest.approx(hold)
+        assert level_at(schedule.idle, load) == 1
+    posts = [level_at(schedule.codes["tap"], time) for time in releases(schedule)]
+    assert posts == [3] * 4 + [10] * 4
+
+
+def test_writes_and_data_keep_the_post_code(bench, schedule):
+    for name, start, stop in schedule.phases:
+        if "data" in name and "idle" not in name:
+            post = int(name.split(":")[0].split()[1])
+            assert {level for time, level in schedule.codes["tap"] if start <= time < stop} <= {post}
+            assert level_at(schedule.codes["tap"], (start + stop) / 2) == post
+
+
+def test_both_kinds_of_return_to_idle_at_each_post_code(bench, schedule):
+    kinds = {3: set(), 10: set()}
+    for time in returns(schedule):
+        post = level_at(schedule.codes["tap"], time - 1e-12)
+        after = level_at(schedule.codes["tap"], time + 1e-12)
+        kinds[post].add("kept" if after == post else "cleared")
+        assert after in (0, post)
+    assert kinds == {3: {"kept", "cleared"}, 10: {"kept", "cleared"}}
+    # after a fault the post code goes to 0 while idle, and the next load waits for the logic's path
+    off = bench.OFF_HOLD * bench.WORD_UI * bench.UI
+    clears = [time for time, level in changes(schedule.codes["tap"]) if level == 0]
+    loads = [time for time, level in changes(schedule.codes["tap"]) if level]
+    for load in loads:
+        earlier = [time for time in clears if time < load]
+        assert not earlier or load - earlier[-1] >= off - 1e-15
+
+
+def test_schedule_refuses_a_release_without_the_post_code_held(bench):
+    schedule = bench.Schedule()
+    schedule.hold_idle("reset", 8, [])
+    with pytest.raises(bench.BenchError):
+        schedule.data("release with no load", {"mod": 63, "bias": 0}, [0] * 4)
+    schedule.hold_idle("idle", 80)
+    schedule.load_post("load", 3)
+    with pytest.raises(bench.BenchError):
+        schedule.load_post("second load", 3)
+    short = bench.Schedule(taps_hold=8)
+    short.hold_idle("idle", 80)
+    short.load_post("load", 3)
+    short.bits = short.bits[:-1]
+    with pytest.raises(bench.BenchError):
+        short.data("release a UI early", {"mod": 63, "bias": 0}, [0] * 4)
+
+
+def test_schedule_refuses_a_load_under_the_off_hold_or_in_data(bench):
+    schedule = bench.Schedule()
+    schedule.hold_idle("idle", bench.OFF_HOLD * bench.WORD_UI - 1)
+    with pytest.raises(bench.BenchError):
+        schedule.load_post("load too soon", 3)
+    schedule.hold_idle("idle", 1)
+    schedule.load_post("load", 3)
+    schedule.data("data", {"mod": 63, "bias": 0}, [0] * 4)
+    with pytest.raises(bench.BenchError):
+        schedule.load_post("load in data", 10)
+    with pytest.raises(bench.BenchError):
+        schedule.clear_post("clear in data", 4)
+
+
+def test_tap_pins_carry_the_post_code_bits(bench, schedule):
+    lines = bench.source_lines(schedule)
+    taps = {line.split()[0]: line for line in lines if line.startswith("Vcode_tap")}
+    assert sorted(taps) == ["Vcode_tap0", "Vcode_tap1", "Vcode_tap2", "Vcode_tap3"]
+    first = releases(schedule)[0]
+    for bit, high in ((0, True), (1, True), (2, False), (3, False)):
+        events = [(time, (value >> bit) & 1) for time, value in schedule.codes["tap"]]
+        assert level_at(events, first) == high
+
+
+def test_steps_pwl_known_answer_and_refusals(bench):
+    text = bench.steps_pwl([(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], 50e-12)
+    assert text == "PWL(0 0 9.75e-10 0 1.025e-09 {vdd} 2.975e-09 {vdd} 3.025e-09 0)"
+    with pytest.raises(bench.BenchError):
+        bench.steps_pwl([(0.0, 0), (1e-9, 1), (1e-9, 0)], 50e-12)
+    with pytest.raises(bench.BenchError):
+        bench.steps_pwl([(0.0, 0), (1e-9, 1), (1.04e-9, 0)], 50e-12)
+    with pytest.raises(bench.BenchError):
+        bench.steps_pwl([(0.0, 0), (1e-9, 1), (0.5e-9, 0)], 50e-12)
+
+
+def test_phases_sit_on_the_unit_interval(bench, schedule):
     for _, start, stop in schedule.phases:
         assert abs(start / bench.UI - round(start / bench.UI)) < 1e-6 and stop > start
 
@@ -98,9 +220,10 @@ def test_power_retries_shorten_the_step(bench):
     assert len({options for options, _ in attempts}) == len(attempts)
 
 
-def test_steady_states_cover_both_levels_at_the_largest_bias(bench):
-    states = bench.steady_states((17, 63, 567))
-    assert sorted((mod, bias, bit) for _, mod, bias, bit in states) == [(17, 63, 0), (17, 63, 1)]
+def test_steady_states_cover_both_levels_at_the_largest_bias_and_each_post_code(bench, parts):
+    states = bench.steady_states(parts)
+    assert sorted((post, mod, bias, bit) for _, post, mod, bias, bit in states) == [
+        (3, 17, 63, 0), (3, 17, 63, 1), (10, 17, 63, 0), (10, 17, 63, 1)]
 
 
 def test_worst_static_pair(bench):
