@@ -55,6 +55,9 @@ TAPS_HOLD = 8
 # bias 0, Train under the DCC override), and longer where the bias ramps or the DCC trains. At the
 # same point 64 word clocks read every data phase within 0.1 mV of 5, at three times the cost.
 OFF_HOLD = 5
+# Enable low reaches the sequencer a word clock after its register write, so a fault's idle with
+# the post code kept lasts at least two word clocks.
+FAULT_HOLD = 2
 # The serializer runs in idle, so data toggles under the idle predrivers and a release can land
 # on an edge; in reset it sends zeros.
 IDLE_BITS = [1, 0] * 6
@@ -278,7 +281,7 @@ def data_schedule(parts, taps_hold=TAPS_HOLD, off_hold=OFF_HOLD):
         schedule.data(f"{label}: register write in data, mod {mod} bias {bias}", {"mod": mod, "bias": bias},
                       STEP_PATTERN)
         schedule.data(f"{label}: register write back, mod {clamp['mod']} bias {clamp['bias']}", clamp, STEP_PATTERN)
-        schedule.hold_idle(f"{label}: idle, post kept", IDLE_UI, keep_post=True)
+        schedule.hold_idle(f"{label}: idle, post kept", FAULT_HOLD * WORD_UI, keep_post=True)
         schedule.clear_post(f"{label}: enable low in idle, post 0", off)
         schedule.load_post(f"{label} loaded in idle", post)
         schedule.data(f"{label}: data at the laser low-level limit, mod {low_limit['mod']} bias {low_limit['bias']}",
@@ -289,8 +292,8 @@ def data_schedule(parts, taps_hold=TAPS_HOLD, off_hold=OFF_HOLD):
         schedule.data(f"{label}: data at the largest bias code, mod {mod} bias {bias}", {"mod": mod, "bias": bias},
                       STEP_PATTERN + [0] * 12)
         last = index == len(parts) - 1
-        schedule.hold_idle(f"{label}: idle, post {'0' if last else 'kept'}", TAIL_UI if last else IDLE_UI,
-                           keep_post=not last)
+        schedule.hold_idle(f"{label}: idle, post {'0' if last else 'kept'}",
+                           TAIL_UI if last else FAULT_HOLD * WORD_UI, keep_post=not last)
     return schedule
 
 

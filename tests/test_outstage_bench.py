@@ -111,6 +111,12 @@ def test_both_kinds_of_return_to_idle_at_each_post_code(bench, schedule):
         kinds[post].add("kept" if after == post else "cleared")
         assert after in (0, post)
     assert kinds == {3: {"kept", "cleared"}, 10: {"kept", "cleared"}}
+    # a fault's idle keeps the post code for at least two word clocks
+    kept = [time for time in returns(schedule) if level_at(schedule.codes["tap"], time + 1e-12)]
+    assert len(kept) == 3
+    for time in kept:
+        cleared = min(when for when, level in changes(schedule.codes["tap"]) if when > time)
+        assert cleared - time >= bench.FAULT_HOLD * bench.WORD_UI * bench.UI - 1e-15
     # after a fault the post code goes to 0 while idle, and the next load waits for the logic's path
     off = bench.OFF_HOLD * bench.WORD_UI * bench.UI
     clears = [time for time, level in changes(schedule.codes["tap"]) if level == 0]
