@@ -262,7 +262,8 @@ def post_codes(post, low_limit):
 
 def data_schedule(parts, taps_hold=TAPS_HOLD, off_hold=OFF_HOLD):
     """Reset, then for each post code every release, a register write and back in data and every
-    return to idle: three with enable low (post back to 0) and one as after a fault (post kept)."""
+    return to idle: three with enable low (post back to 0) and one as after a fault (post kept).
+    The first post code also takes a write of the second in data and back."""
     schedule = Schedule(taps_hold, off_hold)
     off = off_hold * WORD_UI
     schedule.hold_idle("reset", RESET_UI, [])
@@ -281,6 +282,12 @@ def data_schedule(parts, taps_hold=TAPS_HOLD, off_hold=OFF_HOLD):
         schedule.data(f"{label}: register write in data, mod {mod} bias {bias}", {"mod": mod, "bias": bias},
                       STEP_PATTERN)
         schedule.data(f"{label}: register write back, mod {clamp['mod']} bias {clamp['bias']}", clamp, STEP_PATTERN)
+        if index == 0 and len(parts) > 1:
+            other = parts[1]
+            schedule.data(f"{label}: register write in data, post {other['post']}, mod {other['clamp']['mod']} bias"
+                          f" {other['clamp']['bias']}", {**other["clamp"], "tap": other["post"]}, STEP_PATTERN)
+            schedule.data(f"{label}: register write back, post {post}, mod {clamp['mod']} bias {clamp['bias']}",
+                          {**clamp, "tap": post}, STEP_PATTERN)
         schedule.hold_idle(f"{label}: idle, post kept", FAULT_HOLD * WORD_UI, keep_post=True)
         schedule.clear_post(f"{label}: enable low in idle, post 0", off)
         schedule.load_post(f"{label} loaded in idle", post)

@@ -80,13 +80,13 @@ def test_idle_pins_read_the_logic_outputs_and_codes_step_with_the_release(bench,
             level_at(schedule.codes["bias"], releases(schedule)[0])) == (29, 62)
     assert level_at(schedule.codes["bias"], schedule.stop) == 0 and level_at(schedule.idle, schedule.stop) == 1
     writes = [name for name, _, _ in schedule.phases if "register write" in name]
-    assert len(writes) == 4
+    assert len(writes) == 6
 
 
 def test_post_code_is_loaded_in_idle_taps_hold_ahead_of_every_release(bench, schedule):
     hold = bench.TAPS_HOLD * bench.WORD_UI * bench.UI
     assert hold == pytest.approx(8e-9)
-    loads = [time for time, level in changes(schedule.codes["tap"]) if level]
+    loads = [time for time, level in changes(schedule.codes["tap"]) if level and level_at(schedule.idle, time)]
     assert len(loads) == 8
     for load, release in zip(loads, releases(schedule)):
         assert release - load == pytest.approx(hold)
@@ -95,12 +95,22 @@ def test_post_code_is_loaded_in_idle_taps_hold_ahead_of_every_release(bench, sch
     assert posts == [3] * 4 + [10] * 4
 
 
-def test_writes_and_data_keep_the_post_code(bench, schedule):
+def test_data_runs_at_its_post_code_and_a_post_write_goes_both_ways(bench, schedule):
+    posts = []
     for name, start, stop in schedule.phases:
-        if "data" in name and "idle" not in name:
-            post = int(name.split(":")[0].split()[1])
-            assert {level for time, level in schedule.codes["tap"] if start <= time < stop} <= {post}
-            assert level_at(schedule.codes["tap"], (start + stop) / 2) == post
+        if level_at(schedule.idle, start):
+            continue
+        post = int(name.split(":")[0].split()[1])
+        if ", post " in name:
+            post = int(name.split(", post ")[1].split(",")[0])
+        assert level_at(schedule.codes["tap"], start) == post
+        assert {level for time, level in schedule.codes["tap"] if start < time < stop} == set()
+        posts.append(post)
+    # both post codes in data, and a write from each to the other with data running
+    assert posts.count(3) == 7 and posts.count(10) == 7
+    written = [(level_at(schedule.idle, time), level) for time, level in changes(schedule.codes["tap"])
+               if level_at(schedule.idle, time - 1e-12) == 0 and level_at(schedule.idle, time + 1e-12) == 0]
+    assert written == [(0, 10), (0, 3)]
 
 
 def test_both_kinds_of_return_to_idle_at_each_post_code(bench, schedule):
