@@ -371,3 +371,14 @@ def test_go_all_stops_on_a_drifting_reset_state(bench, tmp_path):
     with pytest.raises(bench.BenchError):
         bench.go_all([FakeRun("outstage", start_raw()), FakeRun("power", held_raw({14.0e-6: 1.2e-3}), schedule)],
                      tmp_path)
+
+
+def test_alter_codes_set_each_bit_at_vdd_or_ground(bench, tmp_path):
+    from pavdrive.simulate import Setup
+    setup = Setup("typical", tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 2.9, 25, 0.7, "TT")
+    lines = bench.alter_codes(setup, {"tap": 10, "bias": 1})
+    assert lines[:4] == ["alter vcode_tap0 dc = 0", "alter vcode_tap1 dc = 0.7", "alter vcode_tap2 dc = 0",
+                         "alter vcode_tap3 dc = 0.7"]
+    assert lines[4:] == ["alter vcode_bias0 dc = 0.7"] + [f"alter vcode_bias{bit} dc = 0" for bit in range(1, 6)]
+    with pytest.raises(KeyError):
+        bench.alter_codes(setup, {"post": 3})
