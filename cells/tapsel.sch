@@ -17,12 +17,12 @@ T {one slice for each of mult segments} -400 -560 0 0 0.3 0.3 {}
 T {every input drives one inverter, so main and post load the serializer alike at any tap code} -400 -520 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -400 0 0 {name=N1 model=pmos_lvt nfin=1 m=\{mult\}}
 C {lab_pin.sym} 20 -430 0 1 {name=l10 lab=sel_n}
-C {lab_pin.sym} -20 -400 0 0 {name=l11 lab=sel_f}
+C {lab_pin.sym} -20 -400 0 0 {name=l11 lab=sel}
 C {lab_pin.sym} 20 -370 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 20 -400 0 1 {name=l13 lab=vdd}
 C {nfet.sym} 0 -280 0 0 {name=N2 model=nmos_lvt nfin=1 m=\{mult\}}
 C {lab_pin.sym} 20 -310 0 1 {name=l14 lab=sel_n}
-C {lab_pin.sym} -20 -280 0 0 {name=l15 lab=sel_f}
+C {lab_pin.sym} -20 -280 0 0 {name=l15 lab=sel}
 C {lab_pin.sym} 20 -250 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 20 -280 0 1 {name=l17 lab=vss}
 C {nfet.sym} 300 -400 0 0 {name=N3 model=nmos_lvt nfin=1 m=\{mult\}}
@@ -33,12 +33,12 @@ C {lab_pin.sym} 320 -400 0 1 {name=l21 lab=vss}
 T {pass gate for a} 390 -410 0 0 0.2 0.2 {}
 C {pfet.sym} 300 -280 0 0 {name=N4 model=pmos_lvt nfin=1 m=\{mult\}}
 C {lab_pin.sym} 320 -310 0 1 {name=l22 lab=mux_p}
-C {lab_pin.sym} 280 -280 0 0 {name=l23 lab=sel_f}
+C {lab_pin.sym} 280 -280 0 0 {name=l23 lab=sel}
 C {lab_pin.sym} 320 -250 0 1 {name=l24 lab=ap_b}
 C {lab_pin.sym} 320 -280 0 1 {name=l25 lab=vdd}
 C {nfet.sym} 550 -400 0 0 {name=N5 model=nmos_lvt nfin=1 m=\{mult\}}
 C {lab_pin.sym} 570 -430 0 1 {name=l26 lab=mux_p}
-C {lab_pin.sym} 530 -400 0 0 {name=l27 lab=sel_f}
+C {lab_pin.sym} 530 -400 0 0 {name=l27 lab=sel}
 C {lab_pin.sym} 570 -370 0 1 {name=l28 lab=bp_b}
 C {lab_pin.sym} 570 -400 0 1 {name=l29 lab=vss}
 T {pass gate for b} 640 -410 0 0 0.2 0.2 {}
@@ -64,12 +64,12 @@ C {lab_pin.sym} 1220 -370 0 1 {name=l44 lab=an_b}
 C {lab_pin.sym} 1220 -400 0 1 {name=l45 lab=vss}
 C {pfet.sym} 1200 -280 0 0 {name=N10 model=pmos_lvt nfin=1 m=\{mult\}}
 C {lab_pin.sym} 1220 -310 0 1 {name=l46 lab=mux_n}
-C {lab_pin.sym} 1180 -280 0 0 {name=l47 lab=sel_f}
+C {lab_pin.sym} 1180 -280 0 0 {name=l47 lab=sel}
 C {lab_pin.sym} 1220 -250 0 1 {name=l48 lab=an_b}
 C {lab_pin.sym} 1220 -280 0 1 {name=l49 lab=vdd}
 C {nfet.sym} 1450 -400 0 0 {name=N11 model=nmos_lvt nfin=1 m=\{mult\}}
 C {lab_pin.sym} 1470 -430 0 1 {name=l50 lab=mux_n}
-C {lab_pin.sym} 1430 -400 0 0 {name=l51 lab=sel_f}
+C {lab_pin.sym} 1430 -400 0 0 {name=l51 lab=sel}
 C {lab_pin.sym} 1470 -370 0 1 {name=l52 lab=bn_b}
 C {lab_pin.sym} 1470 -400 0 1 {name=l53 lab=vss}
 C {pfet.sym} 1450 -280 0 0 {name=N12 model=pmos_lvt nfin=1 m=\{mult\}}
@@ -131,14 +131,12 @@ T {input inverters, 1 fin: the pair of one slice is the whole load that a slice 
 T {pass gates, 1 fin: each drives only the mux node and one 1-fin inverter} 300 -480 0 0 0.2 0.2 {}
 T {output inverter, 2 fins: one predriver input of 8 slvt fins, whose tail kicks it at every edge} 850 -480 0 0 0.2 0.2 {}
 T {select inverter, 1 fin: the select is static} 0 -480 0 0 0.2 0.2 {}
-C {res.sym} 0 200 0 0 {name=R1 value=20k/mult}
-C {lab_pin.sym} 0 170 0 1 {name=l90 lab=sel}
-C {lab_pin.sym} 0 230 0 1 {name=l91 lab=sel_f}
 C {cap.sym} 150 200 0 0 {name=C1 value="5f*mult"}
-C {lab_pin.sym} 150 170 0 1 {name=l92 lab=sel_f}
-C {lab_pin.sym} 150 230 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 150 170 0 1 {name=l190 lab=sel}
+C {lab_pin.sym} 150 230 0 1 {name=l191 lab=vss}
 C {cap.sym} 300 200 0 0 {name=C2 value="5f*mult"}
-C {lab_pin.sym} 300 170 0 1 {name=l94 lab=sel_n}
-C {lab_pin.sym} 300 230 0 1 {name=l95 lab=vss}
-T {select filtered, 20k/mult into 5 fF a slice: a post-code load that lands on a data edge stepped sel and sel_n in 20 ps,} 0 120 0 0 0.2 0.2 {}
-T {and the pass gates kicked the input inverter's output 24 mV over VDD. The select is static, so 0.1 ns costs nothing} 0 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 170 0 1 {name=l192 lab=sel_n}
+C {lab_pin.sym} 300 230 0 1 {name=l193 lab=vss}
+T {5 fF a slice on both select lines: a post-code load that lands on a data edge stepped sel_n 11 mV under ground while the pass gate} 0 120 0 0 0.2 0.2 {}
+T {kicked the input inverter's output 24 mV over VDD. A series resistor instead held both pass gates half on, and a post write in data then} 0 140 0 0 0.2 0.2 {}
+T {starved the predriver's tail} 0 160 0 0 0.2 0.2 {}
