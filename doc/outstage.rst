@@ -751,203 +751,64 @@ pair sees VDD plus the kick from the idle tail's drain.
 Outstage bench
 --------------
 
-``benches/outstage.py`` runs the stage and its far end through every state that a register value
-allows, at post code 0, where the pads swing furthest. The logic's outputs reach the stage through
-1 kΩ, and main and post through 100 Ω with 15 ps edges. In reset the serializer sends zeros, and
-in idle it runs, so the idle phases carry alternating bits. One transient holds these phases:
+``benches/outstage.py`` runs the stage and its far end through the codes and sequences that the
+logic makes. The logic's outputs reach the stage through 1 kΩ, and main and post through 100 Ω
+with 15 ps edges. In reset the serializer sends zeros, and in idle it runs, so the idle phases
+carry alternating bits. One transient runs the whole sequence at post code 3 (the lane's) and
+then at post code 10, the largest that the clamp allows:
 
 .. list-table::
    :header-rows: 1
 
    * - Phase
-     - Codes on the pins (mod, bias)
+     - Codes on the pins (mod, bias, post)
      - Case
    * - reset, then idle with bias 62 requested
-     - 63, 0
+     - 63, 0, 0
      - the floor, the sequencer's bias ramp, which the DAC never sees
+   * - post code loaded in idle, 8 word clocks
+     - 63, 0, P
+     - the Taps phase: the tap selects switch with data running under the idle predrivers
    * - release into data
-     - 29, 62
-     - the largest bias code at the default target of 5.5 mA (``drive_codes(693, 29, 0)``)
-   * - return to idle, release at the clamp
-     - 63, 0, then 51, 22
+     - 29, 62, P
+     - the largest bias code at the default target of 5.5 mA
+   * - enable low (5 word clocks, post 0), reload, release at the clamp
+     - 63, 0, P, then the clamp
      - the largest swing
    * - register write in data, and back
-     - 29, 62, then 51, 22
+     - 29, 62, then the clamp
      - both codes stepping in one word clock with data running
-   * - return to idle, release at the low-level limit
-     - from the operating point (for example 51, 17 at slow with VANODE 2.755 V)
+   * - post write in data, 3 to 10 and back (post 3 only)
+     - the clamp at each post code
+     - every post group's select switching with data running
+   * - idle with the post code kept, 2 word clocks
+     - 63, 0, P
+     - the return to idle of a time-out, which keeps the post code
+   * - enable low, reload, release at the low-level limit
+     - from the operating point
      - the laser's low level at 3.5 mA, the highest pad level in data
-   * - return to idle, release onto alternating bits
-     - 17, 63
+   * - enable low, reload, release onto alternating bits
+     - 17, 63, P
      - the largest bias code of any register value (target 567)
    * - return to idle, 3 ns
-     - 63, 0
+     - 63, 0, 0
      - the floor coming back from the lowest modulation code while ``vtail`` settles
 
-Each release and each return to idle steps both codes in the same word clock as ``idle``. The
-long data phases start and end on 24 zeros, which leave the laser at its settled low level, and hold
-the longest runs, single bits after runs and alternating bits. Operating points add the steady
-data states of a run of equal bits that never ends (user data with PRBS7 off): every bit low at
-the clamp with bias 0 and 16 (the points from which the low-level codes are found), and every bit
-low and every bit high at modulation code 17, whose bleed under the off cascode is the least. A second transient ramps the supplies (see
-Power-up). The bench prints the laser, replica and pad ranges and the worst pair of every phase,
-``stress_powerup_v`` for the supply ramps and ``stress_max_v`` over everything it ran.
+The holds are the logic's own: TapsHold of 8 word clocks between the post load and the release, 5
+word clocks from enable low to the reload (the shortest path through the sequencer), and 2 word
+clocks of a time-out's idle before enable low clears the post code. Shorter holds read the worst
+release up to 1.9 mV low, so the bench refuses them. Each release and each return to idle steps
+both codes in the same word clock as ``idle``. The long data phases start and end on 24 zeros and
+hold the longest runs, single bits after runs and alternating bits. Operating points add the
+steady data states of a run of equal bits that never ends at each post code. A second transient
+ramps the supplies (see Power-up). The bench prints the laser, replica and pad ranges and the
+worst pair of every phase, ``stress_powerup_v`` for the supply ramps and ``stress_max_v`` over
+everything it ran.
 
 The rows ``stress_output`` (typical, slow and fast, each at VANODE 2.755 and 3.045 V and at 0 and
-85 °C) and ``stress_output_crossed`` (every process with VDD 0.665 V, VANODE 3.045 V, resistors
-15% high, at 0 and 85 °C) both take ``stress_max_v`` (at most 0.77 V). The runs below are
-``python3 benches/outstage.py --corner CORNER --vanode V --temp T`` and ``tools/crossed.py
---command "python3 benches/outstage.py" CROSSING --cells
-tapsel,predrv,txseg,idac_mod,idac_bias,vcasc,term``, schematic, commit 9614523:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, VANODE, temperature
-     - ``stress_max_v`` (V)
-     - Data transient (V), worst pair, phase
-     - Steady data (V)
-     - ``stress_powerup_v`` (V), device
-     - CPU s
-   * - typical, 2.755 V, 0 °C
-     - 0.7283
-     - 0.7283, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
-     - 0.7000
-     - 0.7010 (``xbias.n2``, Vgd)
-     - 111
-   * - typical, 2.755 V, 85 °C
-     - 0.7270
-     - 0.7270, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
-     - 0.7000
-     - 0.7004 (``xbias.n4``, Vgd)
-     - 115
-   * - typical, 3.045 V, 0 °C
-     - 0.7265
-     - 0.7265, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
-     - 0.7000
-     - 0.7010 (``xbias.n2``, Vgd)
-     - 122
-   * - typical, 3.045 V, 85 °C
-     - 0.7250
-     - 0.7250, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
-     - 0.7000
-     - 0.7004 (``xbias.n4``, Vgd)
-     - 129
-   * - slow, 2.755 V, 0 °C
-     - 0.6891
-     - 0.6891, ``xsel_main.n21`` (Vgd), idle, bias 62 requested
-     - 0.6650
-     - 0.6660 (``xbias.n2``, Vgd)
-     - 122
-   * - slow, 2.755 V, 85 °C
-     - 0.6876
-     - 0.6876, ``xsel_4.n19`` (Vgd), register write back, mod 56 bias 13
-     - 0.6650
-     - 0.6655 (``xbias.n4``, Vgd)
-     - 112
-   * - slow, 3.045 V, 0 °C
-     - 0.6891
-     - 0.6891, ``xsel_main.n21`` (Vgd), idle, bias 62 requested
-     - 0.6650
-     - 0.6660 (``xbias.n2``, Vgd)
-     - 111
-   * - slow, 3.045 V, 85 °C
-     - 0.6878
-     - 0.6878, ``xsel_main.n19`` (Vgd), data at the clamp, mod 56 bias 13
-     - 0.6650
-     - 0.6654 (``xbias.n4``, Vgd)
-     - 115
-   * - fast, 2.755 V, 0 °C
-     - 0.7606
-     - 0.7606, ``xsel_main.n13`` (Vgd), idle
-     - 0.7350
-     - 0.7359 (``xbias.n4``, Vgd)
-     - 120
-   * - fast, 2.755 V, 85 °C
-     - 0.7611
-     - 0.7611, ``xsel_main.n13`` (Vgd), idle
-     - 0.7350
-     - 0.7354 (``xbias.n4``, Vgd)
-     - 128
-   * - fast, 3.045 V, 0 °C
-     - 0.7606
-     - 0.7606, ``xsel_main.n13`` (Vgd), idle
-     - 0.7350
-     - 0.7360 (``xbias.n4``, Vgd)
-     - 127
-   * - fast, 3.045 V, 85 °C
-     - 0.7612
-     - 0.7612, ``xsel_main.n13`` (Vgd), idle
-     - 0.7350
-     - 0.7354 (``xbias.n4``, Vgd)
-     - 111
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing (VDD 0.665 V, VANODE 3.045 V, rscale 1.15)
-     - ``stress_max_v`` (V)
-     - Data transient (V), worst pair, phase
-     - Steady data (V)
-     - ``stress_powerup_v`` (V), device
-     - CPU s
-   * - ``tt_stack_0c``
-     - 0.6895
-     - 0.6895, ``xdrv_1.n2`` (Vgd), data at the largest bias code, mod 17 bias 63
-     - 0.6838
-     - 0.6660 (``xbias.n2``, Vgd)
-     - 122
-   * - ``tt_stack_85c``
-     - 0.6889
-     - 0.6889, ``xsel_main.n21`` (Vgd), idle
-     - 0.6786
-     - 0.6654 (``xbias.n4``, Vgd)
-     - 118
-   * - ``ss_stack_0c``
-     - 0.6891
-     - 0.6891, ``xsel_main.n21`` (Vgd), idle, bias 62 requested
-     - 0.6650
-     - 0.6660 (``xbias.n2``, Vgd)
-     - 150
-   * - ``ss_stack_85c``
-     - 0.6878
-     - 0.6878, ``xsel_main.n19`` (Vgd), data at the clamp, mod 56 bias 13
-     - 0.6650
-     - 0.6654 (``xbias.n4``, Vgd)
-     - 144
-   * - ``ff_stack_0c``
-     - 0.7004
-     - 0.6901, ``xseg_main.n9`` (Vds), idle
-     - 0.7004
-     - 0.6659 (``xbias.n4``, Vgd)
-     - 134
-   * - ``ff_stack_85c``
-     - 0.6974
-     - 0.6886, ``xsel_8.n21`` (Vgd), idle, bias 62 requested
-     - 0.6974
-     - 0.6653 (``xbias.n4``, Vgd)
-     - 137
-
-In data the closest pairs are inside the tap selects, on gates driven rail to rail, and at fast
-the input kicks of the returns to idle set every point (0.7606 to 0.7612 V). The release onto
-alternating bits at bias 63 is the tightest transient of the predrivers (0.7283 V at typical).
-The steady data states reach VDD at the locked corners and at most 0.7004 V at the crossings
-(``ff_stack_0c``). The idle floor, which set 0.768 V at slow and 0.860 V at FF with VDD 0.665 V
-and high R in the first design, is no longer the closest case at any point. Against the same
-bench on the design with 2 µA legs (the runs under Run time), no point moved by more than 0.3 mV
-(typical, 2.755 V, 0 °C: 0.7280 to 0.7283 V), and the worst of each corner is 0.7283 V at
-typical, 0.6891 V at slow and 0.7612 V at fast, and 0.7004 V over the crossings.
-
-The supply transient first took its largest step at 20 ns, and in the microsecond holds a
-tap-select inverter's output (``ap_b`` of ``xsel_8``), which an on device holds at VDD, then
-settled up to 90 mV over VDD. That was the integration, not the circuit: at fast, 85 °C and
-VANODE 2.755 V the clean-clone sign-off run of commit d17cae5 read 0.8268 V there (``xsel_8.n16``,
-Vds, in the VANODE ramp), while the same point reads 0.7356 V with 2 ns steps and 0.7354 V with
-1 ns steps, and the slow point at 85 °C drops from 0.7566 to 0.6657 V (``python3
-benches/outstage.py --corner C --vanode V --temp T`` with the step changed). The bench then took
-2 ns, which was also three times faster there, because the solver no longer fought the wrong
-state. The present cells no longer show the artifact, and the bench now takes 10 ns (see Run
-time).
+85 °C), ``stress_output_crossed`` (every process with VDD 0.665 V, VANODE 3.045 V, resistors 15%
+high, at 0 and 85 °C) and ``stress_output_r_high`` (fast with every resistor 15% high, both rails
+and temperatures) take ``stress_max_v`` (at most 0.77 V). Their figures are in Results.
 
 Run time
 ~~~~~~~~
