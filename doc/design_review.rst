@@ -412,3 +412,77 @@ crossings and through the logic's code steps, and by a lane window of PRBS15 at 
        the larger RT's 0.405 split.
      - eye_height at slow at both resistor points; make lane-crossings at five crossings; make
        eye-budget
+
+Review of the code-walk trial and the slow-eye repair
+-----------------------------------------------------
+
+Held on a trial of the code walk (RTL, output-stage bench and bias DAC), which did not land, and
+on the lane after the 175 Ω termination and the 6.25 kΩ predriver loads, by a clean-clone
+sign-off run, by lanes and output-stage runs at fast with every resistor 15% high, and by the
+output-stage deck with the post code loaded as the logic loads it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The binary bias DAC leaves a gap at its carries. Through bias 31 to 32 at slow the 32-LSB
+       leg turns on about 0.1 ns after the five legs below turn off, so 1.2 to 1.4 mA a pad is
+       missing and the laser falls to 3.32 mA.
+     - high
+     - Not built yet: upper three bits unary, and a walk that crosses a binary carry in two
+       steps that only add or only remove legs.
+     - not yet built (code_walks in signoff/pending)
+   * - 43
+     - The walk's new idle and load phases raise tap-select and predriver stress to 0.770 to
+       0.778 V at fast.
+     - medium
+     - The predriver's idle is a lower pair under one tail whose gates are filtered, and the tap
+       select's select lines carry 5 fF a slice, so the post-code load and the release hold
+       0.77 V. The walk's own phases are not built yet.
+     - stress_output, stress_output_crossed and stress_output_r_high with post codes 3 and 10
+       loaded in idle; the walk bench is not yet built
+   * - 44
+     - Output-stage data runs at 0 °C ended in a time step too small at the post-code load
+       under every solver setting.
+     - medium
+     - Not reproduced: with the post code loaded as the logic loads it, every 0 °C point of the
+       sign-off converges on the first solver setting, with 18 to 22 tap-code edges a run and
+       no step below ordinary breakpoint cuts. The bench refuses two changes of one pin closer
+       than the code edge.
+     - stress_output, stress_output_crossed and stress_output_r_high at 0 °C
+   * - 45
+     - The walk schedule doubles an output-stage point's cost (95 CPU s against 41).
+     - low
+     - Not built yet: the walk runs in a bench of its own. The slow eye's resistors-high point
+       is judged on the slow corner's own lane run, which saves one lane.
+     - the ratio that .ci/run prints
+   * - 46
+     - The output stage passes 0.77 V at fast with every resistor 15% high: 0.7813 V at VANODE
+       2.755 V and 0 °C (``outn`` over VDD in the idle after data), and the lane's IP cells
+       0.7784 V at the release.
+     - high
+     - The predriver's tail holds I·R at 0.67 VDD from a quarter-slice replica, and idle steers
+       the same tail into ``outn`` through a lower pair, so no state leaves both outputs at VDD.
+     - stress_output_r_high and stress_lane_ip_r_high
+   * - 47
+     - The output-stage bench never loaded the post code that the logic loads (the lane runs
+       post code 3), and with it loaded the stage read 0.7697 V in idle and 0.7704 V at the
+       release at fast.
+     - high
+     - The bench runs the logic's sequence at post codes 3 and 10, with the post code loaded 8
+       word clocks before each release, a post write in data, and both kinds of return to idle.
+     - stress_output, stress_output_crossed and stress_output_r_high at every point
+   * - 48
+     - The slow eye's repair traded against stress at fast: the 6.25 kΩ loads raised the output
+       stage at FF, 0.735 V, VANODE 2.755 V with resistors 15% high from 0.7766 to 0.7813 V.
+     - medium
+     - Both ends of each corner's resistor spread are judged, and the predriver's swing is held
+       by its replica rather than by its load value.
+     - eye_height, eye_height_r_low, stress_output_r_high and stress_lane_ip_r_high in one CI
+       run

@@ -272,7 +272,8 @@ Predriver swing following the resistor spread
    lane read 0.7784 V on its IP cells at the release. The idle then switched the data tail off
    and a separate idle tail on, so both outputs sat at VDD for about 50 ps. Idle is now a lower
    pair that steers the one tail into ``outn``, and the tail is held at I·R = 0.67 VDD by a
-   replica, which gives 0.760 V at that point.
+   replica. The stage reads 0.7661 V at that point with post codes 3 and 10 loaded as the logic
+   loads them.
 
 Predriver stack starved at SS with resistors low
    The first replica-biased predriver had 4-fin data switches and a 16-fin tail under the idle
@@ -286,7 +287,25 @@ Idle pair's gates kicked by data edges
    With the idle pair's gates driven straight from the ``idle`` port and a 1-fin inverter, data
    edges kicked ``idle`` 31 mV below ground and ``idle_n`` 25 mV above VDD through the tail and
    ``outn`` (0.790 V on the inverter at FF, VANODE 2.755 V, resistors 15% high). Two local
-   inverters of 4 fins a slice now drive both gates (0.754 V on the predriver there).
+   inverters of 4 fins a slice then drove both gates (0.754 V on the predriver there).
+
+Release kick on the post groups' high gates
+   With the idle pair's gates switched in 40 to 80 ps, a release onto a zero at post code 3
+   moved the main groups off pad A at once while the post groups stayed on it. Pad A stepped up
+   from about 0.36 V, where the post groups' stacks sit in triode, and the step rode their high
+   gates 60 to 80 mV over VDD (0.793 V at fast, VANODE 2.755 V, 0 °C in the outstage bench, and
+   0.817 V in the lane with every resistor 15% high). Symmetric filters of 20k/mult into 20 fF a
+   slice still read 0.781 V, because the gates crossed near threshold and handed the tail over in
+   80 ps. Each idle gate now turns on through a 1-fin pmos into 20 fF a slice and off through
+   80k/mult, so the tail moves over some hundreds of ps (0.7617 V there, and 0.7677 V for the
+   lane's IP cells with resistors high, set by the mux4).
+
+Tap select kicked by a post-code load on a data edge
+   A post-code load that landed on a data edge stepped ``sel_n`` 11 mV under ground while the
+   pass gate kicked the input inverter's output 24 mV over VDD (0.7703 V at fast, VANODE 2.755 V,
+   0 °C). A series resistor on the select held both pass gates half on for 0.1 ns, and a post
+   write in data then starved the predriver's tail (0.7796 V). The select lines now carry 5 fF a
+   slice (0.7618 V).
 
 Duty detector
 -------------
