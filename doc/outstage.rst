@@ -47,15 +47,19 @@ The tap select (``tapsel``) is a CMOS 2:1 mux of the two complementary bit pairs
 four inputs drives a 1-fin inverter, and transmission gates pass the chosen pair of inverted bits
 to two 2-fin output inverters. The input inverters keep the pass gates and everything behind them
 off the serializer's nets, so each of main, mainb, post and postb carries 32 inverter gates at any
-post code.
+post code. Both select lines carry 5 fF a slice, because a post-code load that lands on a data
+edge otherwise kicks the input inverter's output over VDD through the pass gate.
 
 The predriver (``predrv``) is a CML stage with 6.25 kΩ/mult loads. Its data pair (8 slvt fins a
 slice) stands on an idle pair, and both stand on one tail of 24 lvt fins whose gate is ``vbias``.
 The idle pair steers the tail either to the data pair or, through a copy of the data switch, into
 ``outn`` alone. In idle every segment therefore sits on pad A with the same gate levels as a run
-of ones, and the outputs' common mode stays put across the idle edges. The idle pair's gates come
-from two local inverters of 4 fins a slice, because data edges kick them through the tail and
-``outn``.
+of ones, and the outputs' common mode stays put across the idle edges. Each idle gate turns on
+through a 1-fin pmos into 20 fF a slice (about 0.2 ns) and off through 80k/mult (about 1.6 ns),
+so the tail is handed over make before break and the pads move over some hundreds of
+picoseconds. A faster handover at the release stepped pad A up while the post groups, still on
+pad A with their stacks in triode, had their gates high, and those gates rode 60 to 80 mV over
+VDD. After the release the data pair carries the whole tail within about 1.5 ns at slow.
 
 The swing holds its value over the resistor spread. ``vbias`` comes from a replica in the
 modulation DAC's cell: a quarter slice (25 kΩ, the on data switch, the on idle switch and a 6-fin
