@@ -60,48 +60,48 @@ C {lab_pin.sym} 720 -250 0 1 {name=l67 lab=idle_mid}
 C {lab_pin.sym} 720 -280 0 1 {name=l68 lab=vss}
 T {always on, a copy of the data switch: idle and data then drop the same voltage over the stack, so the idle level is the replica's too} 790 -290 0 0 0.2 0.2 {}
 T {idle drivers} 1580 -460 0 0 0.25 0.25 {}
-C {pfet.sym} 1600 -400 0 0 {name=N9 model=pmos_lvt nfin=2 m=\{mult\}}
-C {lab_pin.sym} 1620 -430 0 1 {name=l49 lab=idle_nd}
-C {lab_pin.sym} 1580 -400 0 0 {name=l50 lab=idle}
-C {lab_pin.sym} 1620 -370 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 1620 -400 0 1 {name=l52 lab=vdd}
+C {pfet.sym} 1600 -400 0 0 {name=N9 model=pmos_lvt nfin=1 m=\{mult\}}
+C {lab_pin.sym} 1620 -430 0 1 {name=l100 lab=idle_n}
+C {lab_pin.sym} 1580 -400 0 0 {name=l101 lab=idle}
+C {lab_pin.sym} 1620 -370 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1620 -400 0 1 {name=l103 lab=vdd}
 C {nfet.sym} 1600 -280 0 0 {name=N10 model=nmos_lvt nfin=2 m=\{mult\}}
-C {lab_pin.sym} 1620 -310 0 1 {name=l53 lab=idle_nd}
-C {lab_pin.sym} 1580 -280 0 0 {name=l54 lab=idle}
-C {lab_pin.sym} 1620 -250 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1620 -280 0 1 {name=l56 lab=vss}
-C {pfet.sym} 1900 -400 0 0 {name=N13 model=pmos_lvt nfin=2 m=\{mult\}}
+C {lab_pin.sym} 1620 -310 0 1 {name=l104 lab=idle_n}
+C {lab_pin.sym} 1580 -280 0 0 {name=l105 lab=idle}
+C {lab_pin.sym} 1620 -250 0 1 {name=l106 lab=idle_n_low}
+C {lab_pin.sym} 1620 -280 0 1 {name=l107 lab=vss}
+C {res.sym} 1620 -160 0 0 {name=R3 value=80k/mult}
+C {lab_pin.sym} 1620 -190 0 1 {name=l108 lab=idle_n_low}
+C {lab_pin.sym} 1620 -130 0 1 {name=l109 lab=vss}
+C {cap.sym} 1750 -160 0 0 {name=C1 value="20f*mult"}
+C {lab_pin.sym} 1750 -190 0 1 {name=l110 lab=idle_n}
+C {lab_pin.sym} 1750 -130 0 1 {name=l111 lab=vss}
+C {pfet.sym} 1900 -400 0 0 {name=N13 model=pmos_lvt nfin=1 m=\{mult\}}
 C {lab_pin.sym} 1920 -430 0 1 {name=l69 lab=idle_x}
 C {lab_pin.sym} 1880 -400 0 0 {name=l70 lab=idle}
 C {lab_pin.sym} 1920 -370 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1920 -400 0 1 {name=l72 lab=vdd}
-C {nfet.sym} 1900 -280 0 0 {name=N14 model=nmos_lvt nfin=2 m=\{mult\}}
+C {nfet.sym} 1900 -280 0 0 {name=N14 model=nmos_lvt nfin=1 m=\{mult\}}
 C {lab_pin.sym} 1920 -310 0 1 {name=l73 lab=idle_x}
 C {lab_pin.sym} 1880 -280 0 0 {name=l74 lab=idle}
 C {lab_pin.sym} 1920 -250 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1920 -280 0 1 {name=l76 lab=vss}
-C {pfet.sym} 2200 -400 0 0 {name=N11 model=pmos_lvt nfin=2 m=\{mult\}}
-C {lab_pin.sym} 2220 -430 0 1 {name=l57 lab=idle_ond}
-C {lab_pin.sym} 2180 -400 0 0 {name=l58 lab=idle_x}
-C {lab_pin.sym} 2220 -370 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 2220 -400 0 1 {name=l60 lab=vdd}
+C {pfet.sym} 2200 -400 0 0 {name=N11 model=pmos_lvt nfin=1 m=\{mult\}}
+C {lab_pin.sym} 2220 -430 0 1 {name=l200 lab=idle_on}
+C {lab_pin.sym} 2180 -400 0 0 {name=l201 lab=idle_x}
+C {lab_pin.sym} 2220 -370 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 2220 -400 0 1 {name=l203 lab=vdd}
 C {nfet.sym} 2200 -280 0 0 {name=N12 model=nmos_lvt nfin=2 m=\{mult\}}
-C {lab_pin.sym} 2220 -310 0 1 {name=l61 lab=idle_ond}
-C {lab_pin.sym} 2180 -280 0 0 {name=l62 lab=idle_x}
-C {lab_pin.sym} 2220 -250 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 2220 -280 0 1 {name=l64 lab=vss}
-C {res.sym} 1750 -160 0 0 {name=R3 value=80k/mult}
-C {lab_pin.sym} 1750 -190 0 1 {name=l81 lab=idle_nd}
-C {lab_pin.sym} 1750 -130 0 1 {name=l82 lab=idle_n}
-C {cap.sym} 1750 -40 0 0 {name=C1 value="20f*mult"}
-C {lab_pin.sym} 1750 -70 0 1 {name=l77 lab=idle_n}
-C {lab_pin.sym} 1750 -10 0 1 {name=l78 lab=vss}
-C {res.sym} 2350 -160 0 0 {name=R4 value=80k/mult}
-C {lab_pin.sym} 2350 -190 0 1 {name=l83 lab=idle_ond}
-C {lab_pin.sym} 2350 -130 0 1 {name=l84 lab=idle_on}
-C {cap.sym} 2350 -40 0 0 {name=C2 value="20f*mult"}
-C {lab_pin.sym} 2350 -70 0 1 {name=l79 lab=idle_on}
-C {lab_pin.sym} 2350 -10 0 1 {name=l80 lab=vss}
-T {80k/mult into 20 fF a slice on both idle gates, about 1.6 ns: the tail moves between the idle path and the data pair over a few hundred ps.} 1590 -580 0 0 0.2 0.2 {}
-T {Handed over in 40 to 80 ps, the release stepped pad A up from 0.36 V while the post groups' stacks sat in triode, and their high gates rode 60 mV over VDD.} 1590 -560 0 0 0.2 0.2 {}
-T {The capacitors also hold both gates against the data edges' kicks} 1590 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 -310 0 1 {name=l204 lab=idle_on}
+C {lab_pin.sym} 2180 -280 0 0 {name=l205 lab=idle_x}
+C {lab_pin.sym} 2220 -250 0 1 {name=l206 lab=idle_on_low}
+C {lab_pin.sym} 2220 -280 0 1 {name=l207 lab=vss}
+C {res.sym} 2220 -160 0 0 {name=R4 value=80k/mult}
+C {lab_pin.sym} 2220 -190 0 1 {name=l208 lab=idle_on_low}
+C {lab_pin.sym} 2220 -130 0 1 {name=l209 lab=vss}
+C {cap.sym} 2350 -160 0 0 {name=C2 value="20f*mult"}
+C {lab_pin.sym} 2350 -190 0 1 {name=l210 lab=idle_on}
+C {lab_pin.sym} 2350 -130 0 1 {name=l211 lab=vss}
+T {Each idle switch turns on through a 1-fin pmos into 20 fF a slice (about 0.2 ns) and off through 80k/mult (about 1.6 ns), so the tail is handed over} 1590 -600 0 0 0.2 0.2 {}
+T {make before break, and the pads move over some hundreds of ps. Handed over in 40 to 80 ps, the release stepped pad A up from 0.36 V while the} 1590 -580 0 0 0.2 0.2 {}
+T {post groups' stacks sat in triode, and their high gates rode 60 mV over VDD. The capacitors also hold both gates against the data edges' kicks} 1590 -560 0 0 0.2 0.2 {}

@@ -59,7 +59,7 @@ through a 1-fin pmos into 20 fF a slice (about 0.2 ns) and off through 80k/mult 
 so the tail is handed over make before break and the pads move over some hundreds of
 picoseconds. A faster handover at the release stepped pad A up while the post groups, still on
 pad A with their stacks in triode, had their gates high, and those gates rode 60 to 80 mV over
-VDD. After the release the data pair carries the whole tail within about 1.5 ns at slow.
+VDD.
 
 The swing holds its value over the resistor spread. ``vbias`` comes from a replica in the
 modulation DAC's cell: a quarter slice (25 kΩ, the on data switch, the on idle switch and a 6-fin
