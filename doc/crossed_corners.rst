@@ -117,6 +117,90 @@ Whole lane at the crossings
 ``make -j5 lane-crossings`` runs the whole transistor lane, with the codes that the logic finds
 on the model, at the four crossings above and at ``ss_cold_low_r`` (SS, 0.665 V, 0 °C, VANODE
 2.755 V, resistors 15% low and capacitors 15% high), the slow eye's other cold point. The
+sign-off runs the lane at the locked corners, at slow with every resistor 15% low and at fast
+with every resistor 15% high and VANODE 2.755 V. Schematic, commit 61d9e2c (the predriver with its
+replica bias and idle pair), PRBS7, codes mod 63, bias 0, post 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bits compared, errors
+     - Eye height (mA)
+     - Eye width (UI)
+     - Stress, every FinFET / IP cells (V)
+     - Energy (pJ/bit)
+     - Model against lane, height (%)
+   * - ss_cold
+     - 287, 0
+     - 2.1499
+     - 0.824
+     - 0.7524 / 0.6948
+     - 1.976
+     - 1.70
+   * - ss_cold_low_r
+     - 287, 0
+     - 2.0912
+     - 0.884
+     - 0.7524 / 0.6948
+     - 2.025
+     - 1.23
+   * - ss_low_rc
+     - 287, 0
+     - 2.1574
+     - 0.864
+     - 0.7360 / 0.6942
+     - 2.090
+     - 1.41
+   * - ff_hot_low
+     - 288, 0
+     - 2.3724
+     - 0.876
+     - 0.7424 / 0.7424
+     - 2.427
+     - 2.45
+   * - ff_high_rc
+     - 288, 0
+     - 2.4110
+     - 0.832
+     - 0.8280 / 0.7677
+     - 2.434
+     - 3.48
+
+Every crossing carries PRBS7 with no error and an eye of at least 2.09 mA. The SS lanes' lowest
+eye is at ss_cold_low_r. At ff_high_rc the stress figures are those of the fast corner, on the
+kit flop of the 16:8 stage and on the post mux4 (the open stress row of the lane). At ff_hot_low
+the IP cells' worst pair, 0.7424 V, is also that of the whole lane. The five lanes took 1.12 to
+1.25 CPU s a bit, side by side on eight cores.
+
+Output stage stack crossings)
+     - 2.15, 7.06, 5.24
+     - 2.29, 7.42, 5.71
+     - 2.03, 6.92, 5.48
+     - 2.45, 7.81, 5.71
+
+Every block works at every crossing, and only three figures move toward a limit:
+
+- At ff_high_rc the kit flops of the 16:8 stage reach 0.828 V, as they do at the fast corner,
+  and the IP's own cells reach 0.773 V in the first clock edge of the run, where the mux4's slot
+  stack sees P90 rise before P0 has started (0.766 V after the first nanosecond). Both belong to
+  the open stress row of the lane.
+- At ff_high_rc the output stage reached 0.7696 V on the main group's switch during a bias ramp
+  in idle that the logic no longer applies. The stage has changed since, and the outstage bench
+  was not run again at these four crossings.
+- At ss_low_rc the back termination is 15% low, so more of the segment current stays on chip
+  and the block-bench eye of the first design was 7% below its slow-corner value (2.18 mA). The
+  whole lane at this crossing is in the next section.
+
+The duty comparator's stress run first stopped at ff_hot_low with a time step too small at the
+swap edge. The bench now integrates with Gear, which gives the locked corners' figures to 0.01 mV.
+
+Whole lane at the crossings
+---------------------------
+
+``make -j5 lane-crossings`` runs the whole transistor lane, with the codes that the logic finds
+on the model, at the four crossings above and at ``ss_cold_low_r`` (SS, 0.665 V, 0 °C, VANODE
+2.755 V, resistors 15% low and capacitors 15% high), the slow eye's other cold point. The
 sign-off runs the lane at the locked corners and at slow with every resistor 15% low. Schematic,
 commit 079e0e2, PRBS7, codes mod 63, bias 0, post 3:
 
