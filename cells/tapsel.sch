@@ -134,9 +134,6 @@ T {select inverter, 1 fin: the select is static} 0 -480 0 0 0.2 0.2 {}
 C {cap.sym} 150 200 0 0 {name=C1 value="5f*mult"}
 C {lab_pin.sym} 150 170 0 1 {name=l190 lab=sel}
 C {lab_pin.sym} 150 230 0 1 {name=l191 lab=vss}
-C {cap.sym} 300 200 0 0 {name=C2 value="5f*mult"}
-C {lab_pin.sym} 300 170 0 1 {name=l192 lab=sel_n}
-C {lab_pin.sym} 300 230 0 1 {name=l193 lab=vss}
-T {5 fF a slice on both select lines: a post-code load that lands on a data edge stepped sel_n 11 mV under ground while the pass gate} 0 120 0 0 0.2 0.2 {}
-T {kicked the input inverter's output 24 mV over VDD. A series resistor instead held both pass gates half on, and a post write in data then} 0 140 0 0 0.2 0.2 {}
-T {starved the predriver's tail} 0 160 0 0 0.2 0.2 {}
+T {5 fF a slice on the select line: a post-code load that lands on a data edge stepped sel 20 ps fast, and the pass gate kicked the input} 0 120 0 0 0.2 0.2 {}
+T {inverter's output 24 mV over VDD. A series resistor held both pass gates half on through a post write in data, and a second 5 fF on sel_n} 0 140 0 0 0.2 0.2 {}
+T {stopped the de-emphasis run's solver at a tap step} 0 160 0 0 0.2 0.2 {}

@@ -304,8 +304,10 @@ Tap select kicked by a post-code load on a data edge
    A post-code load that landed on a data edge stepped ``sel_n`` 11 mV under ground while the
    pass gate kicked the input inverter's output 24 mV over VDD (0.7703 V at fast, VANODE 2.755 V,
    0 °C). A series resistor on the select held both pass gates half on for 0.1 ns, and a post
-   write in data then starved the predriver's tail (0.7796 V). The select lines now carry 5 fF a
-   slice (0.7618 V).
+   write in data then starved the predriver's tail (0.7796 V). 5 fF a slice on both select lines
+   held the stage to 0.7618 V, but the de-emphasis run then ended in a time step too small at a
+   tap step under every solver setting, with 2 fF or with the capacitor on ``sel_n`` alone too.
+   The select line alone now carries 5 fF a slice (0.7617 V).
 
 Duty detector
 -------------

@@ -47,7 +47,7 @@ The tap select (``tapsel``) is a CMOS 2:1 mux of the two complementary bit pairs
 four inputs drives a 1-fin inverter, and transmission gates pass the chosen pair of inverted bits
 to two 2-fin output inverters. The input inverters keep the pass gates and everything behind them
 off the serializer's nets, so each of main, mainb, post and postb carries 32 inverter gates at any
-post code. Both select lines carry 5 fF a slice, because a post-code load that lands on a data
+post code. The select line carries 5 fF a slice, because a post-code load that lands on a data
 edge otherwise kicks the input inverter's output over VDD through the pass gate.
 
 The predriver (``predrv``) is a CML stage with 6.25 kΩ/mult loads. Its data pair (8 slvt fins a

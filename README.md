@@ -92,19 +92,21 @@ trained on transistors, takes the ISI from the model eye of its own DAC and puls
 corner, and uses the allocations of the jitter budget for quadrature error, data-dependent jitter
 of the mux and predriver, and supply and crosstalk (doc/model.rst, doc/duty_detector.rst).
 
-The output stage holds 0.77 V in every state that a register value allows. In reset and idle the
-logic drives the modulation code to 63 and the bias code to 0, whatever the registers hold, and
-both step to their codes at the release. A switched bleed under each segment cascode keeps an off
-switch's drain from floating above the cascode gate, which had taken the stack to 0.86 V at FF,
-0.665 V, 3.045 V, resistors 15% high and 85 C. The outstage bench covers reset, idle at the
-largest bias code, the releases into data at the clamp and at 29/62 and 17/63, a register write in
-data, every return to idle, and the supply ramps in each permitted order. The power-up rule is
-VDD, iref and reset before VANODE, and VANODE down before VDD and iref (doc/outstage.rst). Over
-12 mismatch seeds at fast, VANODE 2.755 V and 0 C the stage reads 0.7690 V (seed 11, on a
-predriver node in idle), 1.0 mV under the limit (schematic, `python3 benches/outstage.py --corner
-fast --vanode 2.755 --temp 0 --seeds 12` on commit 0827a69). After the logic's own code steps
-(the release of idle, the return to idle and register writes in data) the laser settles to 1/32
-of its step within 16 ns at every corner (`python3 benches/blocks/bias_step.py`, doc/outstage.rst).
+The output stage holds 0.77 V in every state and sequence that the logic makes. In reset and idle
+the logic drives the modulation code to 63 and the bias code to 0, whatever the registers hold,
+and both step to their codes at the release. The CML predriver's tail holds I·R at 0.67 VDD from
+a quarter-slice replica, so its swing does not follow the resistor spread, and idle steers the
+same tail into one output through a lower pair whose gates are filtered, so the outputs never sit
+at VDD together and the release hands the tail over in some hundreds of picoseconds. A switched
+bleed under each segment cascode keeps an off switch's drain from floating above the cascode
+gate. The outstage bench runs the logic's sequence at post code 3 (the lane's) and at post code
+10, the largest that the clamp allows: the post code loaded in idle 8 word clocks before each
+release, the releases at the clamp, at 29/62, at the laser low-level limit and at 17/63, register
+writes in data, a post write in data, the returns to idle with enable low and as after a time-out,
+and the supply ramps in each permitted order. The power-up rule is VDD, iref and reset before
+VANODE, and VANODE down before VDD and iref (doc/outstage.rst). A 12-seed mismatch run of the
+stage at fast, VANODE 2.755 V and 0 C was made on an earlier predriver (0.7690 V, commit 0827a69)
+and has not been repeated on the present one.
 
 One binding row stays open, recorded as out of reach with three attempt records in
 signoff/attempts. The lane's whole stress figure is set by the kit flops of the 16:8 stage, whose
