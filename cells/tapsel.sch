@@ -87,53 +87,47 @@ C {lab_pin.sym} 1770 -310 0 1 {name=l62 lab=outn}
 C {lab_pin.sym} 1730 -280 0 0 {name=l63 lab=mux_n}
 C {lab_pin.sym} 1770 -250 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 1770 -280 0 1 {name=l65 lab=vss}
-C {pfet.sym} 0 -100 0 0 {name=N15 model=pmos_lvt nfin=1 m=\{mult\}}
+C {pfet.sym} 0 -100 0 0 {name=N15 model=pmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 20 -130 0 1 {name=l66 lab=ap_b}
 C {lab_pin.sym} -20 -100 0 0 {name=l67 lab=ap}
 C {lab_pin.sym} 20 -70 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 20 -100 0 1 {name=l69 lab=vdd}
-C {nfet.sym} 0 20 0 0 {name=N16 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 0 20 0 0 {name=N16 model=nmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 20 -10 0 1 {name=l70 lab=ap_b}
 C {lab_pin.sym} -20 20 0 0 {name=l71 lab=ap}
 C {lab_pin.sym} 20 50 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 20 20 0 1 {name=l73 lab=vss}
-C {pfet.sym} 300 -100 0 0 {name=N17 model=pmos_lvt nfin=1 m=\{mult\}}
+C {pfet.sym} 300 -100 0 0 {name=N17 model=pmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 320 -130 0 1 {name=l74 lab=an_b}
 C {lab_pin.sym} 280 -100 0 0 {name=l75 lab=an}
 C {lab_pin.sym} 320 -70 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 320 -100 0 1 {name=l77 lab=vdd}
-C {nfet.sym} 300 20 0 0 {name=N18 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 300 20 0 0 {name=N18 model=nmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 320 -10 0 1 {name=l78 lab=an_b}
 C {lab_pin.sym} 280 20 0 0 {name=l79 lab=an}
 C {lab_pin.sym} 320 50 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 320 20 0 1 {name=l81 lab=vss}
-C {pfet.sym} 600 -100 0 0 {name=N19 model=pmos_lvt nfin=1 m=\{mult\}}
+C {pfet.sym} 600 -100 0 0 {name=N19 model=pmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 620 -130 0 1 {name=l82 lab=bp_b}
 C {lab_pin.sym} 580 -100 0 0 {name=l83 lab=bp}
 C {lab_pin.sym} 620 -70 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 620 -100 0 1 {name=l85 lab=vdd}
-C {nfet.sym} 600 20 0 0 {name=N20 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 600 20 0 0 {name=N20 model=nmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 620 -10 0 1 {name=l86 lab=bp_b}
 C {lab_pin.sym} 580 20 0 0 {name=l87 lab=bp}
 C {lab_pin.sym} 620 50 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 620 20 0 1 {name=l89 lab=vss}
-C {pfet.sym} 900 -100 0 0 {name=N21 model=pmos_lvt nfin=1 m=\{mult\}}
+C {pfet.sym} 900 -100 0 0 {name=N21 model=pmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 920 -130 0 1 {name=l90 lab=bn_b}
 C {lab_pin.sym} 880 -100 0 0 {name=l91 lab=bn}
 C {lab_pin.sym} 920 -70 0 1 {name=l92 lab=vdd}
 C {lab_pin.sym} 920 -100 0 1 {name=l93 lab=vdd}
-C {nfet.sym} 900 20 0 0 {name=N22 model=nmos_lvt nfin=1 m=\{mult\}}
+C {nfet.sym} 900 20 0 0 {name=N22 model=nmos_lvt nfin=2 m=\{mult\}}
 C {lab_pin.sym} 920 -10 0 1 {name=l94 lab=bn_b}
 C {lab_pin.sym} 880 20 0 0 {name=l95 lab=bn}
 C {lab_pin.sym} 920 50 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 920 20 0 1 {name=l97 lab=vss}
-T {input inverters, 1 fin: the pair of one slice is the whole load that a slice puts on the mux4} 0 -180 0 0 0.2 0.2 {}
+T {input inverters, 2 fins: a post-code load that lands on a data edge kicked a 1-fin inverter's output 24 mV over VDD through the pass gate} 0 -180 0 0 0.2 0.2 {}
 T {pass gates, 1 fin: each drives only the mux node and one 1-fin inverter} 300 -480 0 0 0.2 0.2 {}
 T {output inverter, 2 fins: one predriver input of 8 slvt fins, whose tail kicks it at every edge} 850 -480 0 0 0.2 0.2 {}
 T {select inverter, 1 fin: the select is static} 0 -480 0 0 0.2 0.2 {}
-C {cap.sym} 150 200 0 0 {name=C1 value="5f*mult"}
-C {lab_pin.sym} 150 170 0 1 {name=l190 lab=sel}
-C {lab_pin.sym} 150 230 0 1 {name=l191 lab=vss}
-T {5 fF a slice on the select line: a post-code load that lands on a data edge stepped sel 20 ps fast, and the pass gate kicked the input} 0 120 0 0 0.2 0.2 {}
-T {inverter's output 24 mV over VDD. A series resistor held both pass gates half on through a post write in data, and a second 5 fF on sel_n} 0 140 0 0 0.2 0.2 {}
-T {stopped the de-emphasis run's solver at a tap step} 0 160 0 0 0.2 0.2 {}

@@ -443,7 +443,7 @@ output-stage deck with the post code loaded as the logic loads it.
        0.778 V at fast.
      - medium
      - The predriver's idle is a lower pair under one tail whose gates are filtered, and the tap
-       select's select line carries 5 fF a slice, so the post-code load and the release hold
+       select's input inverters are 2 fins, so the post-code load and the release hold
        0.77 V. The walk's own phases are not built yet.
      - stress_output, stress_output_crossed and stress_output_r_high with post codes 3 and 10
        loaded in idle; the walk bench is not yet built

@@ -307,7 +307,8 @@ Tap select kicked by a post-code load on a data edge
    write in data then starved the predriver's tail (0.7796 V). 5 fF a slice on both select lines
    held the stage to 0.7618 V, but the de-emphasis run then ended in a time step too small at a
    tap step under every solver setting, with 2 fF or with the capacitor on ``sel_n`` alone too.
-   The select line alone now carries 5 fF a slice (0.7617 V).
+   A 5 fF on the select line alone did the same at fast and slow. The input inverters are now 2
+   fins and the select lines carry no capacitor (0.7627 V).
 
 Duty detector
 -------------

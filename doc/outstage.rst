@@ -44,11 +44,11 @@ Predriver and idle
 ------------------
 
 The tap select (``tapsel``) is a CMOS 2:1 mux of the two complementary bit pairs. Each of its
-four inputs drives a 1-fin inverter, and transmission gates pass the chosen pair of inverted bits
+four inputs drives a 2-fin inverter, and transmission gates pass the chosen pair of inverted bits
 to two 2-fin output inverters. The input inverters keep the pass gates and everything behind them
 off the serializer's nets, so each of main, mainb, post and postb carries 32 inverter gates at any
-post code. The select line carries 5 fF a slice, because a post-code load that lands on a data
-edge otherwise kicks the input inverter's output over VDD through the pass gate.
+post code. The input inverters are 2 fins, because a post-code load that lands on a data edge
+kicked a 1-fin inverter's output over VDD through the pass gate.
 
 The predriver (``predrv``) is a CML stage with 6.25 kΩ/mult loads. Its data pair (8 slvt fins a
 slice) stands on an idle pair, and both stand on one tail of 24 lvt fins whose gate is ``vbias``.
