@@ -128,6 +128,6 @@ C {lab_pin.sym} 880 20 0 0 {name=l95 lab=bn}
 C {lab_pin.sym} 920 50 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 920 20 0 1 {name=l97 lab=vss}
 T {input inverters, 2 fins: a post-code load that lands on a data edge kicked a 1-fin inverter's output 24 mV over VDD through the pass gate} 0 -180 0 0 0.2 0.2 {}
-T {pass gates, 1 fin: each drives only the mux node and one 1-fin inverter} 300 -480 0 0 0.2 0.2 {}
+T {pass gates, 1 fin: each drives only the mux node and one 2-fin output inverter} 300 -480 0 0 0.2 0.2 {}
 T {output inverter, 2 fins: one predriver input of 8 slvt fins, whose tail kicks it at every edge} 850 -480 0 0 0.2 0.2 {}
 T {select inverter, 1 fin: the select is static} 0 -480 0 0 0.2 0.2 {}
