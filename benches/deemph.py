@@ -18,10 +18,15 @@ from pavdrive.measure import MeasureError, deemph  # noqa: E402
 
 SEEDS = range(1, 13)
 
-# Solver settings of the first run of a seed and of its reruns. The transient's starting
-# operating point meets the FinFETs' unconnected thermal nodes and ends in gmin stepping, so
-# noopiter goes there at once. A run that fails under one setting is run again under the next.
-OPTIONS = ("klu method=gear rshunt=1e9 noopiter", "klu method=gear rshunt=1e9", "method=gear rshunt=1e9")
+# Solver settings of the first run of a seed and of its reruns: the options, and the spacing of
+# the time points that the deck forces through each edge (None: the step follows the error
+# estimate). The transient's starting operating point meets the FinFETs' unconnected thermal
+# nodes and ends in gmin stepping, so noopiter goes there at once. A step of the kit's FinFETs
+# can need time steps of 1 or 2 ps, and a run that stopped with a time step too small at a code
+# edge is run again with a time point every 2 ps through every edge (all 36 runs of the three
+# corners' seeds finished that way, with the same levels as the first setting where both ran).
+OPTIONS = (("klu method=gear rshunt=1e9 noopiter", None), ("klu method=gear rshunt=1e9 noopiter", 2e-12),
+           ("klu method=gear rshunt=1e9", None), ("method=gear rshunt=1e9", None))
 SOURCE_OHMS = 100
 TIE_OHMS = 1000
 JUNCTION = "i(v.xfe.xlaser.vjunc)"
@@ -36,6 +41,8 @@ DAC_HOLD = 200e-9
 EDGE = 20e-12
 MAX_STEP = 10e-9
 SETTLED_AMPS = 1e-7
+# Forced time points run this far past each edge's start (the edge itself is EDGE long).
+EDGE_SPAN = 100e-12
 
 
 def codes_of(post_code):
@@ -95,7 +102,15 @@ def pwl(values, starts):
     return " ".join(pairs)
 
 
-def deck_text(setup, netlist, seed, vdd, timed, options=OPTIONS[0]):
+def edge_points(starts, spacing):
+    """PWL pairs of a source whose corners put a time point every spacing through each edge."""
+    count = round(EDGE_SPAN / spacing)
+    times = [start + step * spacing for start in starts[1:] for step in range(count + 1)]
+    return " ".join(f"{time:.12g} {index % 2}" for index, time in enumerate(times))
+
+
+def deck_text(setup, netlist, seed, vdd, timed, setting=OPTIONS[0]):
+    options, spacing = setting
     lines = [f"pavdrive de-emphasis, seed {seed}", "",
              # ngspice keeps the first seed that it reads, so this one goes ahead of the header's.
              f".options seed={seed}",
@@ -114,6 +129,9 @@ def deck_text(setup, netlist, seed, vdd, timed, options=OPTIONS[0]):
         lines += [f"V{name} {node}_source 0 pwl({pwl([level[name] for level in levels], starts)})",
                   f"R{name} {node}_source {node} {ohms}"]
     lines += ["Vidle idle_source 0 0", f"Ridle idle_source idle {TIE_OHMS}"]
+    if spacing is not None:
+        lines += ["", f"* a time point every {spacing * 1e12:g} ps through each edge",
+                  f"Vpoints points 0 pwl(0 0 {edge_points(starts, spacing)})", "Rpoints points 0 1meg"]
     lines += ["", "* output stage and far end", f"xout {PORTS} outstage", "xfe pada padb vanode farend", ""]
 
     control = [".control", f"tran 1n {timed[-1][2]:.9g} 0 {MAX_STEP:g}"]
@@ -207,9 +225,9 @@ def main():
         folder.mkdir(exist_ok=True)
         # A failed run is repeated in a fresh ngspice under the next solver setting, which
         # starts from its own operating point.
-        for attempt, options in enumerate(OPTIONS):
+        for attempt, setting in enumerate(OPTIONS):
             deck = folder / f"deemph{attempt or ''}.sp"
-            deck.write_text(deck_text(setup, netlist, seed, setup.vdd, timed, options))
+            deck.write_text(deck_text(setup, netlist, seed, setup.vdd, timed, setting))
             try:
                 log, _ = simulate.run(deck)
             except simulate.SimulationError as error:

@@ -66,7 +66,7 @@ in the order that toggles one input pair at a time (``settled_low``, ``peak_high
 ``settled_high``, ``peak_low`` at k = 0). A hold is 80 ns, and 200 ns where the modulation and
 bias codes change (k = 1 and 2), because a new DAC code takes about 150 ns to settle to 10 nA at
 slow, against about 50 ns for a data or tap change. The time step is at most 10 ns, so the solver
-coasts through the flat part of a hold. A run is 2.48 µs long.
+coasts through the flat part of a hold. A run is 2.76 µs long.
 
 The bench samples the junction current three quarters into each hold and at its end, and takes
 the end sample only if the two are within 0.1 µA. That is at most 0.0008 dB on the smallest
@@ -78,11 +78,18 @@ FinFETs' thermal nodes are unconnected and the DAC switch gates float at the zer
 sweep from one level to the next does not help, because Newton started from the previous level
 did not converge on a data step within 300 iterations and fell back to gmin stepping (slow,
 seed 1). The transient pays for one cold operating point at its start and then about three
-iterations a time step. It takes about 13 CPU seconds a seed, against about 100 for 28 operating
+iterations a time step. It takes about 8 CPU seconds a seed, against about 100 for 28 operating
 points.
 
 If a run fails (a ``timestep too small``, a missing level or any error line in the log), the
-whole seed is run again in a fresh ngspice, first without ``noopiter`` and then without KLU. A
+whole seed is run again in a fresh ngspice: first with a time point forced every 2 ps for 100 ps
+from the start of every edge (a PWL source with a corner at each point, on 1 MΩ), then without
+``noopiter``, and then without KLU. The kit's FinFETs can need time steps of 1 or 2 ps through a
+step, and a run whose step has grown to about 10 ps can end in a time step too small within a
+few tens of ps of a tap-code step. The forced points cost about 30 CPU seconds a seed instead of
+about 8, so only a rerun takes them; with them as the first setting, all 36 runs of the three
+corners' twelve seeds finished and gave the same levels, to 0.001 dB, as the runs that finished
+on the first setting. A
 level that has not settled is not retried, and the bench fails. Every level line must carry two
 finite numbers, and a missing or garbled line also fails the bench.
 

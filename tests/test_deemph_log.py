@@ -80,3 +80,34 @@ def test_each_combination_step_toggles_one_input_pair():
 
 def test_pwl_steps_only_where_the_level_changes():
     assert bench().pwl([0, 0.7, 0.7, 0], [0, 1e-7, 2e-7, 3e-7]) == "0 0 1e-07 0 1.0002e-07 0.7 3e-07 0.7 3.0002e-07 0"
+
+
+def test_the_rerun_forces_time_points_through_each_edge():
+    module = bench()
+    pairs = module.edge_points([0, 1e-7, 3e-7], 2e-12).split()
+    times = [float(word) for word in pairs[0::2]]
+    count = round(module.EDGE_SPAN / 2e-12) + 1
+    assert len(times) == 2 * count
+    assert times[0] == 1e-7 and times[count] == 3e-7
+    assert times[count - 1] == pytest.approx(1e-7 + module.EDGE_SPAN, abs=1e-18)
+    assert times[1] - times[0] == pytest.approx(2e-12, rel=1e-6)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    # the source steps at each point, so each one is a corner of the PWL
+    assert pairs[1::2][:3] == ["0", "1", "0"]
+
+
+def test_the_first_rerun_alone_forces_the_time_points():
+    module = bench()
+    assert [spacing is not None for _, spacing in module.OPTIONS] == [False, True, False, False]
+
+
+def test_the_points_source_is_in_the_deck_of_that_setting_alone():
+    from types import SimpleNamespace
+    module = bench()
+    setup = SimpleNamespace(header="header.spice", wire_scale=1)
+    timed = module.schedule(module.ordered(POINTS))
+    plain = module.deck_text(setup, "netlist.spice", 1, 0.7, timed, module.OPTIONS[0])
+    forced = module.deck_text(setup, "netlist.spice", 1, 0.7, timed, module.OPTIONS[1])
+    assert "Vpoints" not in plain
+    line = next(line for line in forced.splitlines() if line.startswith("Vpoints"))
+    assert line.count(" ") > 2 * (len(timed) - 1) * round(module.EDGE_SPAN / module.OPTIONS[1][1])
