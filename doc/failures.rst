@@ -409,6 +409,15 @@ Comparator bench stalled at the swap edge
    swap edge. Gear integration runs through it, as a half step does, with the same figures to
    0.01 mV at the locked corners.
 
+De-emphasis run stopped at code edges
+   On the replica-biased predriver the de-emphasis transient, whose step grows to 10 ns in a
+   hold, ended in a time step too small some tens of ps after a tap-code step for 4 of the 12
+   seeds at typical (seed 3 under all three solver settings), and at other seeds whenever the tap
+   select or the predriver's idle filters changed. The kit's FinFETs can need time steps of 1 or
+   2 ps through a step. A run that stops is now run again with a time point every 2 ps for 100 ps
+   from each edge; with those points all 36 seed runs of the three corners finished, with the
+   levels of the runs that had finished without them.
+
 Lane operating point lost with the new flops
    With the transmission-gate flop and mux2 in the lane, every stepping method ended with the
    laser diode reversed at typical (KLU) and at slow (default solver), although each cell alone
