@@ -121,6 +121,49 @@ def low_level_ma(mod_code, bias, post_code, split=SPLIT_WORST):
     return bias * BIAS_FULL_MA / 63 + modulation / 2 - swing / 2
 
 
+# The bias DAC's upper three bits are seven unary legs of 8 LSB, its lower three binary legs of
+# 1, 2 and 4 LSB
+UNARY_LSB = 8
+BIAS_STEP_MAX = 8
+
+
+def bias_legs(code):
+    """(unary legs on, binary legs on as a bit mask) of a bias code."""
+    if not 0 <= code < 64:
+        raise ValueError(f"bias code {code} does not fit 6 bits")
+    return divmod(code, UNARY_LSB)
+
+
+def bias_path(start, end):
+    """Bias codes after each step of a walk from start to end, end last.
+
+    Every step only switches legs on or only switches them off, so a pad's current moves one way
+    in each step. Unary legs go one at a time. A carry of the binary legs takes two steps: on the
+    way up the next unary leg goes on before the binary legs go off, and on the way down the
+    binary legs go on before the unary leg goes off.
+    """
+    unary, binary = bias_legs(start)
+    end_unary, end_binary = bias_legs(end)
+    path = []
+    while unary != end_unary:
+        if unary < end_unary:
+            unary += 1
+        else:
+            missing = end_binary & ~binary
+            if unary - 1 == end_unary and missing:
+                binary |= missing
+                path.append(unary * UNARY_LSB + binary)
+            unary -= 1
+        path.append(unary * UNARY_LSB + binary)
+    if end_binary & ~binary:
+        binary |= end_binary
+        path.append(unary * UNARY_LSB + binary)
+    if binary != end_binary:
+        binary = end_binary
+        path.append(unary * UNARY_LSB + binary)
+    return path
+
+
 def bits(name, value):
     """(port, level) of each bit of a code, most significant first."""
     width = WIDTHS[name]

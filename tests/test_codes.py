@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from pavdrive.codes import bias_code, bits, clamp_code, dac_codes, drive_codes, largest_bias, low_level_ma
+from pavdrive.codes import (BIAS_STEP_MAX, bias_code, bias_legs, bias_path, bits, clamp_code, dac_codes, drive_codes,
+                            largest_bias, low_level_ma)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -100,3 +101,38 @@ def test_low_level_codes_need_both_points():
     bench = outstage()
     with pytest.raises(KeyError):
         bench.low_level_codes({(61, 0): 3.7}, 61)
+
+
+def legs_on(code):
+    unary, binary = bias_legs(code)
+    return {f"u{index}" for index in range(unary)} | {f"b{bit}" for bit in range(3) if binary >> bit & 1}
+
+
+def test_every_bias_walk_step_only_adds_or_only_removes_legs():
+    for start in range(64):
+        for end in range(64):
+            path = bias_path(start, end)
+            assert (path[-1] if path else start) == end
+            for before, after in zip([start] + path, path):
+                added, removed = legs_on(after) - legs_on(before), legs_on(before) - legs_on(after)
+                assert bool(added) != bool(removed), (start, end, before, after)
+                assert abs(after - before) <= BIAS_STEP_MAX
+
+
+def test_bias_walk_crosses_the_carries_as_the_legs_allow():
+    assert bias_path(7, 8) == [15, 8]
+    assert bias_path(8, 7) == [15, 7]
+    assert bias_path(31, 32) == [39, 32]
+    assert bias_path(32, 31) == [39, 31]
+    assert bias_path(0, 62) == [8, 16, 24, 32, 40, 48, 56, 62]
+    assert bias_path(62, 0) == [54, 46, 38, 30, 22, 14, 6, 0]
+    assert bias_path(13, 30) == [21, 29, 31, 30]
+    assert bias_path(20, 20) == []
+
+
+def test_a_bias_code_outside_six_bits_fails():
+    for code in (-1, 64):
+        with pytest.raises(ValueError):
+            bias_path(code, 0)
+        with pytest.raises(ValueError):
+            bias_path(0, code)
