@@ -580,12 +580,19 @@ Modulation DAC model summed from its legs
    between.
 
 Pulse response from lone bits
-   A lone one in zeros and a lone zero in ones differed by up to 0.45 mA at typical, and after a
-   long run of zeros the low level kept sinking for tens of UI (4.09 to 3.93 mA at slow), so the
-   lone one's response summed to 1.66 mA against a 2.98 mA step at slow. Their average gave a
-   1.77 mA eye on check bits where the transistors gave 2.17 mA. The baseline and 32 UI of pulse
-   are now fitted by least squares, phase by phase, over one PRBS7 period and checked on the next
-   80 bits (0.047 mA rms at slow).
+   Through the output stage alone, a lone one in zeros and a lone zero in ones differed by up to
+   0.45 mA at typical, and after a long run of zeros the low level kept sinking for tens of UI
+   (4.09 to 3.93 mA at slow), so the lone one's response summed to 1.66 mA against a 2.98 mA step
+   at slow. Their average gave a 1.77 mA eye where the transistors gave 2.17 mA. The baseline and
+   pulse are now fitted by least squares to PRBS7, phase by phase.
+
+Pulse response through the output stage alone
+   Fitted through the output stage alone with ideal 15 ps data edges, the pulse reproduced the
+   stage within 0.047 mA rms at slow, but the model's eye (2.142 mA, 0.908 UI) was 17.0% and
+   27.5% from the slow lane's (1.831 mA, 0.712 UI). The extra closure is data-dependent and comes
+   from the flops, muxes and clock path, since the lane's threshold crossings spread over 17.9 ps
+   while their mean per slot moved by at most 2.4 ps. The pulse run now takes the whole data path
+   from the retime flops on, which brought the same lane within 1.6% and 1.7%.
 
 Filter fit overflow
    The two-pole fit of the detector filter first ran unbounded and overflowed the exponential on
@@ -596,10 +603,7 @@ Sign-off run
 ------------
 
 Results shared between benches
-   To save CPU time the lane, model and duty jobs at one corner kept their block, pulse and duty
-   runs in a store under ``build/store``, keyed by a hash of each deck and its inputs. The model
-   bench then took every block run from the store after the lane bench had written it, and its
-   duty term took the duty bench's command groups, so a figure of one bench rested on another
-   bench's run, and two benches raced for the same entries. The store is gone. Each bench runs
-   every simulation that its own figures use, the jitter estimate is made by the duty bench,
-   which trains the seeds anyway, and the model bench runs only what its training needs.
+   To save CPU time the lane, model and duty benches at one corner kept their block, pulse and
+   duty runs in a shared store, so a figure of one bench rested on another bench's run and two
+   benches raced for the same entries. The store is gone. Each bench runs every simulation of its
+   own figures, and the duty bench, which trains the seeds anyway, makes the jitter estimate.
