@@ -412,11 +412,9 @@ Comparator bench stalled at the swap edge
 De-emphasis run stopped at code edges
    On the replica-biased predriver the de-emphasis transient, whose step grows to 10 ns in a
    hold, ended in a time step too small some tens of ps after a tap-code step for 4 of the 12
-   seeds at typical (seed 3 under all three solver settings), and at other seeds whenever the tap
-   select or the predriver's idle filters changed. The kit's FinFETs can need time steps of 1 or
-   2 ps through a step. A run that stops is now run again with a time point every 2 ps for 100 ps
-   from each edge; with those points all 36 seed runs of the three corners finished, with the
-   levels of the runs that had finished without them.
+   seeds at typical, because the kit's FinFETs can need 1 or 2 ps steps through a step. A run
+   that stops is now run again with a time point every 2 ps for 100 ps from each edge, and with
+   them all 36 seed runs of the three corners finish with the levels of the first setting.
 
 Lane operating point lost with the new flops
    With the transmission-gate flop and mux2 in the lane, every stepping method ended with the
@@ -463,6 +461,14 @@ Eye centred on a UI boundary
    On a flat-topped eye the trial centres tied on height, so a trial whose UI boundary cut the
    open eye could win. The trial with the widest eye now wins and the eye is folded again about
    its middle.
+
+De-emphasis levels from operating points
+   The first de-emphasis bench solved an operating point for every level. Each started cold,
+   because ``alter`` keeps the mismatch but not the solution, and ended in about 300 iterations
+   of gmin stepping (1,177 CPU s at slow), and at the default reltol it stopped up to 2.5 µA from
+   the solution, which read 0.0007 dB at post code 0. A DC sweep from one level to the next did
+   not converge on a data step either. The bench now steps one transient a seed through every
+   level and takes a level only when the last quarter of its hold moves it by at most 0.1 µA.
 
 Logic
 -----
