@@ -470,6 +470,15 @@ De-emphasis levels from operating points
    not converge on a data step either. The bench now steps one transient a seed through every
    level and takes a level only when the last quarter of its hold moves it by at most 0.1 µA.
 
+Flow timing reports misread
+   ``report_checks`` without ``-group_path_count`` prints the worst path of every path group,
+   ``find_timing_paths`` gives a register's output pin as a startpoint that ``report_checks
+   -from`` refuses, and a generated clock's period reads 0 until the timing is updated. With four
+   digits the derate of a 550 ps path also came out just under 5%, and one ``puts`` of the whole
+   written SDC came out with two lines spliced. The flow bench now takes the worst of all groups
+   against ``report_worst_slack``, passes startpoints with ``-through``, prints the clocks after
+   the derate reports, reports six digits and prints the SDC a line at a time.
+
 Logic
 -----
 
@@ -613,3 +622,18 @@ Results shared between benches
    duty runs in a shared store, so a figure of one bench rested on another bench's run and two
    benches raced for the same entries. The store is gone. Each bench runs every simulation of its
    own figures, and the duty bench, which trains the seeds anyway, makes the jitter estimate.
+
+Flow repair timed against mixed corners
+   The flow's own timing during repair mixes the corners on the divided clock. After global routing
+   it reported a slow setup miss of 55 ps on the code block where the bench's slow timing run of
+   the routed layout found none, and on one layout the post-CTS repair put nine buffers in front of
+   a side load of the code block, which cost that path 255 ps. The routed figures come only from
+   the bench's own timing runs, one corner each, and the repair keeps its buffer moves, since
+   without them the worst path came out 22 ps worse.
+
+Detailed routing the flow's largest cost
+   Detailed routing took most of the flow's CPU time whatever the density or the number of routing
+   layers, because its first two passes rip up and reroute the whole block, and four routing
+   layers instead of six left more violations and took longer. A free site beside every cell in
+   detailed placement and no incremental repair now save about 110 CPU s a run, with the slacks
+   within 0.6 ps.

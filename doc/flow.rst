@@ -2,273 +2,119 @@ Logic flow
 ==========
 
 The logic (``rtl/*.sv``, top ``pavdrive_logic``) goes through the kit's stock
-OpenROAD-flow-scripts flow for ASAP7 by one script, ``flow/run.sh``, in two stages.
-``flow/run.sh floorplan`` clears ``build/flow`` and runs ``make -f $FLOW_HOME/Makefile
-DESIGN_CONFIG=flow/config.mk floorplan``, which synthesises the logic and builds its floorplan.
-``flow/run.sh finish`` goes on from that floorplan to the routed layout with the ``finish``
-target, and refuses to start without one. Each stage is measured with ``/usr/bin/time -v`` into
-``build/flow/time_floorplan.txt`` or ``build/flow/time_finish.txt``. No file of the flow is copied
-into the project. ``benches/flow.py`` (bench ``flow``) runs the floorplan, checks the constraints
-on it, runs the rest of the flow only when they hold, and then times the routed layout, one
-OpenSTA session for each corner.
+OpenROAD-flow-scripts flow for ASAP7 by one script in two stages. ``flow/run.sh floorplan``
+clears ``build/flow``, synthesises the logic and builds its floorplan. ``flow/run.sh finish``
+goes on from that floorplan to the routed layout, and refuses to start without one. Each stage is
+timed with ``/usr/bin/time -v``, and no file of the flow is copied into the project.
 
-Flow settings
--------------
+Settings
+--------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 66
+============================================= =====================================================
+Setting                                       Value and reason
+============================================= =====================================================
+``SYNTH_HDL_FRONTEND``                        ``slang``, so Yosys reads the SystemVerilog itself
+``ADDER_MAP_FILE``                            empty, so Yosys maps adders to lookahead logic that
+                                              ABC sizes (the platform's ripple adders held the code
+                                              block's product within a few ps of the word clock)
+``CORNER``                                    ``WC``, so synthesis maps against the slow Liberty
+``CORNERS``                                   ``slow fast`` (the kit's WC and BC NLDM lists), so
+                                              repair sees both corners
+``CORE_UTILIZATION``, ``PLACE_DENSITY``       30% and 0.45, which leave the router few violations
+``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``        1, a free site beside every cell, which leaves the
+                                              router fewer end-of-line and spacing conflicts
+``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN`` 10 ps each
+``SKIP_CTS_REPAIR_TIMING``                    1, because ``flow/post_cts.tcl`` repairs instead
+``SKIP_INCREMENTAL_REPAIR``                   1, no repair after global routing
+``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``  empty, so the final report runs no IR drop analysis
+``NUM_CORES``                                 2 on every machine, so that no thread count can move
+                                              the placement
+============================================= =====================================================
 
-   * - Setting
-     - Value and reason
-   * - ``SYNTH_HDL_FRONTEND``
-     - ``slang``, so Yosys reads the SystemVerilog with its built-in ``read_slang``
-   * - ``ADDER_MAP_FILE``
-     - empty, so Yosys maps adders to lookahead logic that ABC then sizes. The platform's map
-       makes every adder a ripple chain of full-adder cells. Timed on the floorplan at slow, the
-       code block's scaled product (``codes.half_swing``) was then 76 ps over the word clock at
-       commit 536b27d and 87 ps over at 43a8168, and with lookahead adders it has 192 ps to
-       spare at 26df350.
-   * - ``CORNER``
-     - ``WC``, so synthesis maps against the slow Liberty (the flow's default is the fast one)
-   * - ``CORNERS``
-     - ``slow fast``, with the kit's WC and BC NLDM lists, so repair sees both corners
-   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 30% and 0.45, which leave the detailed router few violations to clean up
-   * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
-     - 10 ps and 10 ps
-   * - routing layers
-     - the platform's M2 to M7
-   * - ``SKIP_CTS_REPAIR_TIMING``
-     - 1, because ``flow/post_cts.tcl`` repairs instead, after the SDC is read again with the
-       tree built
-   * - ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
-     - empty, so the final report runs no IR drop analysis
-   * - ``NUM_CORES``
-     - 2 on every machine, as in the run that closed timing
-
-Two hooks go with the SDC. ``flow/pre_cts.tcl`` keeps the inverter that carries the word clock
-with ``set_dont_touch``, because the stock ``repair_clock_inverters`` would clone it and delete it
-together with the generated clock on it, and marks the buffer that the flow put on the
-``clk_word`` port as a netlist instance, because the tree builder skips a net driven by a buffer
-of source type TIMING. ``flow/post_cts.tcl`` sets ``::clock_tree_built``, reads the SDC again so
-that the port delays take the built tree, repairs timing and legalises the placement.
+Routing uses the platform's M2 to M7. ``flow/pre_cts.tcl`` keeps the word clock's gate from
+``repair_clock_inverters``, which would delete it with its clock, and marks the ``clk_word`` port
+buffer as a netlist instance, which the tree builder would otherwise skip. ``flow/post_cts.tcl``
+reads the SDC again with the tree built, repairs timing and legalises the placement.
 
 Constraints
 -----------
 
-``flow/constraints.sdc`` is in ps and fF. ``clk_ser`` is a 500 ps clock on its port. The word
-clock ``clk_word`` is generated from it, divided by two, on the output of the inverter after the
-divider flop (``divider.clk_word``), which the SDC finds from the flop. The tree builder crashes
-on a generated clock at the flop's own output. Every cell and net delay is derated by 0.95 early
-and 1.05 late.
+``flow/constraints.sdc`` is in ps and fF. ``clk_ser`` is a 500 ps clock on its port, and
+``clk_word`` is generated from it, divided by two, on the gate after the divider flop, because the
+tree builder crashes on a clock that starts at a flop's output. Every cell and net delay is
+derated by 0.95 early and 1.05 late. Port delays count from the mean arrival of their clock at the
+registers (the sign-off tool's ``at_mean_arrival``), so the word clock's tree of about 500 ps at
+slow does not turn into hold repair at the inputs.
 
-Port delays count from the mean arrival of their clock at the registers (``at_mean_arrival`` of
-the sign-off's ``sdc.tcl``), so the word clock's tree of about 500 ps at slow does not turn into hold
-repair at the inputs. Before the tree is built they count from the ideal clock.
+=============================================================== ================= ===============
+Ports                                                           Clock             Delay max / min
+=============================================================== ================= ===============
+``reg_addr``, ``reg_wdata``, ``reg_we``, ``tx_word`` (inputs)   ``clk_word``      400 / 100 ps
+every output but ``ser_data``                                   ``clk_word``      400 / 0 ps
+``ser_data``                                                    ``clk_ser``, fall 50 / 0 ps
+=============================================================== ================= ===============
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
+Every input is driven by ``BUFx2_ASAP7_75t_R`` and every output carries 4 fF. The 8:4 retimer
+takes each byte on the falling edge of ``clk_ser``, half a period after the launch. Its clock may
+be 45/55, which moves that edge by 25 ps either way, so the SDC sets 25 ps of inter-clock
+uncertainty from the rising to the falling edge of ``clk_ser`` for setup and hold. OpenSTA shows
+it as an ``inter-clock uncertainty`` line of −25 ps (setup) or +25 ps (hold) on those paths alone.
 
-   * - Ports
-     - Clock
-     - Delays (ps)
-   * - ``reg_addr``, ``reg_wdata``, ``reg_we``, ``tx_word`` (inputs)
-     - ``clk_word``
-     - max 400, min 100
-   * - ``reg_rdata``, the code outputs, ``tx_idle``, ``det_clk``, ``det_swap``, ``ready``,
-       ``fault_timeout``
-     - ``clk_word``
-     - max 400, min 0
-   * - ``ser_data``
-     - ``clk_ser``, falling edge
-     - max 50, min 0
-   * - every input
-     - driven by ``BUFx2_ASAP7_75t_R``
-     -
-   * - every output
-     - 4 fF load
-     -
+The SDC's only exceptions are these, each held by the RTL:
 
-The retimer takes each byte on the falling edge of ``clk_ser``, half a period after the launch,
-so ``ser_data`` has 250 ps less the 50 ps budget.
-
-The retimer's clock may have a duty of 45/55, the tolerance that the datasheet will state for
-it, which moves the falling edge 25 ps (5% of the period) either side of half a period. The SDC
-therefore sets an inter-clock uncertainty of 25 ps on ``clk_ser`` from its rising to its falling
-edge, for setup and for hold. A path from a rising to a falling edge of ``clk_ser``, which in the
-logic is only ``ser_data`` against the retimer, then sees its capture edge 25 ps early in the
-setup check and 25 ps late in the hold check. OpenSTA prints it in the path report as a line
-``inter-clock uncertainty`` of −25 ps (setup) or +25 ps (hold) on those paths and on no other.
-
-The exceptions below are all that the SDC holds, and each one is held by the RTL.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 38 24 38
-
-   * - Paths
-     - Constraint
-     - Why it holds
-   * - ``clk_word`` to the 16:8 stage (``stage.*``)
-     - multicycle, setup 2 and hold 1 at the end
-     - the stage loads the word only on the ``clk_ser`` edge with ``word_high`` low, which
-       launches the next word two ``clk_ser`` periods after the word changed
-   * - ``clk_ser`` to the word clock's reset synchroniser (``word_reset.*``)
-     - false path
-     - ``rst_ser_n`` also holds the divider, so the word clock is stopped whenever that
-       synchroniser leaves reset
-   * - from ``rst_n``
-     - max 500 ps ignoring clock latency, no hold check
-     - released through the two-flop synchroniser on ``clk_ser``
-   * - from ``det_i``, ``det_q``
-     - max 1000 ps ignoring clock latency, no hold check
-     - synchronised by two flops on ``clk_word``
+- ``clk_word`` to the 16:8 stage (``stage.*``) is a multicycle path, setup 2 and hold 1 at the
+  end, because the stage loads a word only on the ``clk_ser`` edge that launches the next one,
+  two ``clk_ser`` periods after the word register changed.
+- ``clk_ser`` to the word clock's reset synchroniser (``word_reset.*``) is a false path, because
+  ``rst_ser_n`` also holds the divider, so the word clock is stopped while it leaves reset.
+- ``rst_n`` has a 500 ps and ``det_i`` and ``det_q`` a 1000 ps maximum delay without clock latency
+  and no hold check, because each enters through a two-flop synchroniser (on ``clk_ser`` and on
+  ``clk_word``).
 
 Bench
 -----
 
-The bench first runs ``flow/run.sh floorplan`` and times ``2_floorplan.odb`` in one
-``openroad`` session with the slow Liberty and the SDC, before any placement. The clocks are ideal
-there and the nets have no parasitics. The session measures the derate on the worst
-register-to-register path in the same way as on the routed layout (below), prints the clocks and
-the ports, and writes the constraints back with ``write_sdc``, from which the bench reads every
-port delay as OpenSTA holds it. The flow stops at the floorplan when
+``python3 benches/flow.py`` runs the floorplan stage and times ``2_floorplan.odb`` with the slow
+Liberty and the SDC in one ``openroad`` run. It stops there, before any placement, when a clock is
+missing, added or of another period (``clk_ser`` 500 ps, ``clk_word`` 1000 ps), when the derate on
+the worst register path is under 5%, or when a bit of a port in the table lacks a max or min delay
+for either data edge. A port in neither that table nor the unconstrained list (``clk_ser``,
+``clk_word``, ``rst_n``, ``det_i``, ``det_q``) fails the bench. A stop prints a ``floorplan:`` line
+for each slip and the floorplan's ``derate_pct``, and exits with status 0, so that the sign-off
+judges the derate and the routed rows fail with their figures missing.
 
-- a clock is missing, added or of another period (``clk_ser`` 500 ps, ``clk_word`` 1000 ps),
-- the measured derate is under the SDC's 5%, or
-- a bit of a port in the port table above has no max or no min delay for a rising or a falling
-  data edge against its clock and edge.
-
-``clk_ser``, the ``clk_word`` port and the asynchronous inputs ``rst_n``, ``det_i`` and ``det_q``
-need no port delay. A port in neither list, or a listed port that the floorplan lacks, fails the
-bench, because the bench no longer matches the RTL. The check takes about 40 s of wall time,
-nearly all of it in synthesis.
-
-When the flow stops at the floorplan the bench prints the lines below and exits with status 0.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Line
-     - Content
-   * - ``floorplan: ...``
-     - one line for each missing clock, derate or port delay, a bus at a time
-   * - ``flow stopped at the floorplan: ...``
-     - that no placement, routing or routed timing was run
-   * - ``flow_cpu_s``, ``flow_wall_s``
-     - the floorplan stage alone
-   * - ``derate_pct``
-     - the derate measured on the floorplan
-
-The status is 0 because a slip in the constraints is a measured failure, not a broken run.
-Sign-off judges ``derate_pct`` as printed, and the rows of the routed figures (the four slacks
-and the router violations) fail with their figures missing. A non-zero status would make the
-whole bench an error, with no figure to judge. A session that fails, or a report that the bench
-cannot read, still fails the bench with status 1 and no figure.
-
-When the constraints hold, the bench runs ``flow/run.sh finish`` and then, for each of the slow
-and fast corners, one ``openroad`` session that reads ``6_final.odb``, that corner's Liberty (as
-the flow lists it in ``SLOW_LIB_FILES`` or ``FAST_LIB_FILES``), the flow's extracted
-``6_final.spef`` and the same SDC with the tree built. Recovery and removal count as setup and
-hold. The session prints the worst slacks and paths, then reports the worst register-to-register
-path of each kind again after ``unset_timing_derate``. ``derate_pct`` is the lesser of the late
-and the early change of that path's delay after its launch clock, so it is the derate that the
-session applied. The router's violations are the count after its last iteration in
-``5_2_route.log``, and the cells and area come from the final report's metrics. ``flow_cpu_s`` and
-``flow_wall_s`` add both stages. Any missing or unparsed report fails the bench with no figure.
-The parsers have their tests in ``tests/test_flow_bench.py``, the floorplan check on a session
-of the floorplan kept in ``tests/cases/flow_sta_floorplan.log``.
-
-``python3 tools/flow_layout.py`` draws ``doc/plots/flow_layout.png`` from ``6_final.gds`` with
-the routing metal and the cell boundary.
+Otherwise the bench runs the finish stage and times ``6_final.odb`` at slow and fast, each in its
+own ``openroad`` run with that corner's Liberty, the flow's ``6_final.spef`` and the SDC with the
+tree built. Recovery and removal count as setup and hold. ``derate_pct`` is the lesser of the late
+and early change of the worst register path's delay after ``unset_timing_derate``, the router's
+violations are the last count in ``5_2_route.log``, and the cells and area come from the final
+metrics. A failed ``openroad`` run or an unreadable report fails the bench with no figure.
 
 Results
 -------
 
-The figures below are printed by ``python3 benches/flow.py`` at commit 26df350 on two threads,
-from the routed layout timed in OpenSTA with the flow's extracted parasitics. They are neither
-model nor schematic figures.
+Figures are from the clean-clone sign-off run of commit fda7814, on the routed layout timed in
+OpenSTA with the flow's extracted parasitics (neither model nor schematic). That run came before
+the free site beside every cell and the dropped incremental repair. The last two columns are from
+a flow bench run of the present configuration (commit a9a5c0d), quoted for slacks, router
+violations and CPU time alone.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 30
+=========================================== =========== =========== ============= =============
+Figure                                      fda7814,    fda7814,    a9a5c0d,      a9a5c0d,
+                                            slow        fast        slow          fast
+=========================================== =========== =========== ============= =============
+worst setup slack, recovery included (ps)   38.5        109.8       37.9          109.6
+worst hold slack, removal included (ps)     62.8        28.7        63.3          29.0
+router violations                           0                       0
+derate applied (%)                          5.00        5.00
+=========================================== =========== =========== ============= =============
 
-   * - Figure
-     - Slow
-     - Fast
-     - Specification
-   * - worst setup slack, recovery included (ns)
-     - 0.0347
-     - 0.1101
-     - at least 0
-   * - worst hold slack, removal included (ns)
-     - 0.0554
-     - 0.0249
-     - at least 0
-   * - router violations
-     - 0
-     -
-     - 0
-   * - derate applied (%)
-     - 5.00
-     - 5.00
-     - at least 5
+The specification asks for no negative slack at slow and fast with a 5% derate and a layout
+routed with no violation. In the sign-off run setup binds at both corners on ``ser_data[7]``
+against the retimer's falling edge, with the 25 ps of duty tolerance applied, and hold binds from
+``word_reset.first`` to ``word_reset.rst_sync_n``. The layout has 4,855 standard cells in
+592.1 µm², and the flow took 847 CPU seconds in 559 s of wall time on two threads. The run of the
+present configuration took 785 CPU seconds.
 
-Setup binds on ``ser_data`` against the retimer's falling edge at both corners, with the 25 ps of
-duty tolerance applied (``ser_data[6]``, 34.7 ps at slow, and ``ser_data[4]``, 110.1 ps at fast).
-Hold binds from ``word_reset.first`` to ``word_reset.rst_sync_n`` at both corners (55.4 and
-24.9 ps). The bench's slow session, run again on the same layout with ``report_checks
--group_path_count 10 -endpoint_path_count 1``, gives the word clock's worst setup path at
-``codes.half_swing[17]`` with 85.0 ps and the sequencer's phase counter at 134.1 ps. The phase
-counter had set the slow margin at 2.1 ps (``sequencer.phase_cycles[0]`` to ``[7]``) in the
-clean-clone CI run of commit ba0c18f.
-
-The layout has 4,855 standard cells in 597.8 µm², against 4,784 in 569.9 µm² before the phase
-compares were registered and the adders left to Yosys. The flow took 1,017 CPU seconds (user and
-system) in 593 s of wall time, 46 CPU seconds of them in the floorplan stage and 710 in detailed
-routing, and the whole bench with its three timing sessions took 1,032 CPU seconds. The flow of
-commit 536b27d on the same machine also took 1,017 CPU seconds and gave the CI run's figures to
-the last digit, while the CI run itself measured 2,484 CPU seconds.
-
-With the derate left out of the SDC (the layout fault ``tests/faults/flow_derate_left_out.patch``,
-planted in a copy of commit 26df350) the bench stops at the floorplan after 42 s of wall time and
-44 CPU seconds, exits with status 0 and prints:
-
-.. code-block:: text
-
-   floorplan: a derate of 0.00% where the SDC's 5% was expected
-   flow stopped at the floorplan: no placement, routing or routed timing
-   flow_cpu_s = 40
-   flow_wall_s = 39
-   derate_pct = 0.00
-
-``signoff sim signoff/pavdrive.toml flow --corner typical`` on that copy reads ``flow_derate``
-as missed at 0% and the other five rows as not measured.
-
-Traps
------
-
-- The flow's own timing during repair mixes the corners on the divided clock. After global routing
-  it reported a slow setup miss of 55 ps on the code block where the bench's slow session of the
-  routed layout found 3.6 ps.
-- ``report_checks`` without ``-group_path_count`` prints the worst path of every path group, so
-  the bench takes the worst of them and checks it against ``report_worst_slack``.
-- ``find_timing_paths`` gives a register's output pin as the startpoint of a path, which
-  ``report_checks -from`` does not take. The bench passes it with ``-through``.
-- With four digits the derate of a path of about 550 ps came out just under 5%, so the sessions
-  report six.
-- Detailed routing takes about 20 CPU minutes of the run whatever the density or the number of
-  routing layers: its first two passes rip up and reroute the whole block at about 9 CPU minutes
-  each. Four routing layers instead of six left more violations for the later passes and took
-  longer.
-- A generated clock's period reads 0 from ``get_property`` until the timing has been updated, so
-  the floorplan session prints the clocks after its derate reports.
-- One ``puts`` of the whole written SDC came out of ``openroad`` with pieces of two lines spliced
-  together, so the floorplan session prints the file a line at a time.
-- The post-CTS repair sees both corners at once and, on the divided clock, a slow setup miss
-  where the slow session finds none. On one layout it put a chain of nine buffers in front of a
-  side load of the code block, which cost the path through that load 255 ps. Without buffer
-  moves in the repair the worst path came out 22 ps worse, so the flow keeps them.
+With the derate left out of the SDC (``tests/faults/flow_derate_left_out.patch``) the bench stops
+at the floorplan, and the sign-off run read ``flow_derate`` as 0%.
