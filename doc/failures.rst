@@ -445,6 +445,15 @@ Operating points through three failed methods
    The pulse run's operating point also failed under KLU at slow, so its settings start with the
    default solver.
 
+Slow eye lost to doubled wire loads
+   In the wire-load study of commit 0964a6d the slow eye with every wire load doubled fell from
+   2.133 to 1.946 mA, under the specification's stretch row of 2.0 mA, because the mux4 and
+   tap-select outputs slowed. At slow with the loads doubled, 24-fin mux4 output inverters or
+   2-fin tap-select output inverters each gave 1.977 mA against 1.959 mA, about a tenth of the
+   loss, so neither driver carries most of it. Layout must keep the tracks from the muxes to the
+   slices within the estimate (Wire-load study, Study at every corner), and the present lane gives
+   2.042 mA with the loads doubled.
+
 Measurements
 ------------
 
