@@ -24,7 +24,7 @@ DCC_CODE0_PCT = 39.146
 DCC_CODE32_PCT = 49.907
 DCC_CODE63_PCT = 60.331
 
-# Duty detector at typical (Duty detector, Results): both sections close to 7.2 ns, ripple,
+# Duty detector at typical (Duty detector document): both sections close to 7.2 ns, ripple,
 # decision time at 1 mV; the comparator offset is set by each case.
 TAU_NS = 7.2
 RIPPLE_MV = 0.0268
