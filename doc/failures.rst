@@ -24,99 +24,88 @@ Clock path
 
 Inverter-chain DCC with switched capacitors
    The range spread about three times over corners (7.6% at fast, 22% at slow), and at mid-code
-   the two halves' duties summed to 88% to 98%, because the slow edges were sensed by stages
-   with different thresholds. At slow, 2-fin ramps did not finish inside a half period. The DCC
-   is now a split-path stage whose resistor-set ramps carry MOS varactor banks.
+   the two halves' duties summed to 88% to 98%, because stages with different thresholds sensed
+   the slow edges. At slow, 2-fin ramps did not finish inside a half period. The DCC is now a
+   split-path stage whose resistor-set ramps carry MOS varactor banks.
 
-Floating varactor plates
-   Series switches left an off varactor's plate floating, so bit 5 loaded the ramp more than
-   bits 0 to 4 together and zero correction fell at code 36. Every plate is now driven to a rail
-   by an inverter, and code 32 lies within 0.1% of 50% duty.
+Floating and weakly driven varactor plates
+   Series switches left an off varactor's plate floating, so bit 5 loaded the ramp more than bits
+   0 to 4 together and zero correction fell at code 36. Every plate is now driven to a rail by its
+   own inverter, of two fins a unit, because one fin let the plates bump about 22 mV and took a
+   FinFET to 0.757 V at fast.
 
 Duty sum sensitive to the buffer ratio
-   With a 1+1 fin keeper, one fin in the buffer after the split driver moved the sum of the p
-   and n duties by 1.4%. A 3+3 keeper and a 6+8 buffer hold it within 0.26% at every corner.
+   With a 1+1-fin keeper, one fin in the buffer after the split driver moved the sum of the p and
+   n duties by 1.4%. A 3+3-fin keeper and a 6+8-fin buffer hold it within 0.26% at every corner.
 
 Clock buffer rise and fall mismatch
-   A 2+2 fin first stage gave rise and fall delays 2.8 ps apart at slow (1.1% of duty). It is
-   now 2+3 fins, which gives 0.2 ps.
-
-Weak varactor plate drivers
-   With one fin per unit the plates bumped about 22 mV and a FinFET reached 0.757 V at fast. Two
-   fins per unit bring it to 0.751 V, now set by the output driver.
+   A 2+2-fin first stage gave rise and fall delays 2.8 ps apart at slow (1.1% of duty). It is now
+   2+3 fins, which gives 0.2 ps.
 
 CK2 placed without the clock path's delay
-   CK2 does not pass through the clock path, which delays the four phases by 68 ps to 98 ps
-   over corners. A CK2 placed against the bench phases would eat most of the 94 ps margin at the
-   half-select sample. The bench's clock source now moves CK2 by the typical delay of 80 ps, so
-   the corner spread of about 15 ps is all that remains.
+   CK2 does not pass through the clock path, which delays the four phases by 68 ps to 98 ps over
+   corners, so a CK2 placed against the bench phases ate most of the 94 ps at the half-select
+   sample. The bench now moves CK2 by the typical delay of 80 ps, which leaves only the corner
+   spread of about 15 ps.
+
+Bench phases started all low
+   The lane and serializer benches started all four phases low, so P90 rose while P0 was still
+   low and kicked a NOR2 node of the post mux4 to 0.7726 V at fast, a start that no quadrature
+   source makes. The phases now start as a divide-by-two leaves reset (P0 and P90 low, P180 and
+   P270 high), which the Serializer timing document sets as a requirement on the clock input.
 
 Serializer
 ----------
 
 Stacked-clock 4:1 mux slow and data-dependent
    Four three-high clocked stacks on one shared node gave 21 to 23 ps edges into 8 fF and 22 ps
-   of crossing spread at typical. The shared node carried eight stack drains, and a three-high
-   stack gives only 113 uA at 10 fins, so widening did not help. The mux4 now makes a slot pulse
-   pair for each slot and passes each bit through a transmission gate, with under 1 ps of spread
-   and 14 ps edges.
+   of crossing spread at typical, and a three-high stack gives only 113 uA at 10 fins, so widening
+   did not help. The mux4 now makes a slot pulse pair for each slot and passes each bit through a
+   transmission gate, with under 1 ps of spread and 14 ps edges.
 
 Retimer flop too slow
    Clock-to-q was 37 ps at typical, with a 3-fin output driver into two mux4 lanes and the slave
-   latch behind two clock inverters. The driver is larger and the slave's NMOS takes the raw
-   clock, which gives 24 ps at typical and 31 ps at slow.
+   latch behind two clock inverters. The output driver is now 5 fins and the slave's nmos takes
+   the clock pin directly.
 
 One-UI select hops
    Passing the half select from phase to phase in one-UI hops needed 61.5 ps of each 62.5 ps at
-   slow, and toggling the selects halfway between retime edges left 45 ps of retime setup. CK2
-   is now sampled on both P90 and P180, each 94 ps from its edges, and copied in 125 ps hops, so
-   each select has three UI to settle and the retime setup is 119 ps at slow.
+   slow, and toggling the selects halfway between retime edges left 45 ps of retime setup. CK2 is
+   now sampled on P90 and P180, each 94 ps from its edges, and copied in 125 ps hops, so each
+   select has three UI to settle.
 
-Floating stack nodes in the retime flop and the 2:1 mux
-   The first dff used clocked inverters for its input, keepers and slave, and the first mux2 was
-   an AOI with series stacks. The middle node of such a stack floats while both devices are off
-   and is kicked past the rails by gate-drain capacitance on every clock or select edge, which
-   reached 0.7876 V on xs1.n5pc and 0.7859 V in the mux2 at fast. The mux2 is now a
-   transmission-gate mux, and the flop has no series stack at all.
-
-Clocked keepers leave a one-polarity window
-   An inverter and transmission gate in place of each clocked inverter, with a delayed clock from
-   a second inverter, still gave 0.7877 V. Between the clock pin's edge and the inverted clock's
-   edge only NMOS or only PMOS devices hold a storage node, and every assignment of the clocks to
-   the four gates of a latch leaves such a window at one edge. Each storage node now has an
-   always-on 1-fin keeper inverter that the transmission gates overdrive.
+Floating and one-polarity nodes in the first flop and 2:1 mux
+   The first dff used clocked inverters and the first mux2 was an AOI, whose stack middle nodes
+   floated and were kicked past the rails on every edge (0.7876 V on xs1.n5pc and 0.7859 V in the
+   mux2 at fast). Inverters and transmission gates with a delayed clock still gave 0.7877 V,
+   because between the two clock edges only one polarity holds a storage node. The mux2 is now a
+   transmission-gate mux, and every storage node of the flop has an always-on 1-fin keeper that
+   the transmission gates overdrive.
 
 Slow setup of the keeper flop
-   The keeper flop needs 60.6 ps of setup for a 0 at slow (25.9 ps before), because the 2-fin
-   input inverter charges the master through the gate against the keeper. It leaves 8 ps of the
-   select window at 45/55 CK2 duty, and the serializer still runs clean at every corner and duty.
-   Driving the master from d directly cut the setup to 10.9 ps but let every overshoot of the
-   driving net reach the storage node (0.7717 V), so the slower flop was kept.
+   The keeper flop needs 60.6 ps of setup for a 0 at slow (25.9 ps before), because its input
+   inverter charges the master against the keeper, which leaves 8 ps of the select window at
+   45/55 CK2 duty. Driving the master from d directly cut the setup to 10.9 ps but let every
+   overshoot of the driving net reach the storage node (0.7717 V), so the slower flop was kept.
 
-Kit flops over the stress limit
-   Every ASAP7 flop tried (DFFHQNx1, x2 and x3, DFFHQx4, the L and SL DFFHQNx1, and DFFHQNx1
-   behind a kit BUFx4) has clocked-inverter keepers whose PMOS stack's middle node is kicked below
-   ground on the clock edges. With junction areas estimated per fin they reach 0.795 V (SL) to
-   0.824 V at fast after the first nanosecond, and 0.902 V without them. No kit flop holds
-   0.77 V at fast, so the lane's stress row stays open on the 16:8 stage's kit cells.
+No kit flop within the specification's 0.77 V
+   Every sequential cell of the kit's R, L and SL netlists (99 flops, scan flops, latches and
+   clock gates) reaches 0.786 to 0.904 V at fast, because a clock edge kicks an internal stack or
+   keeper node past a rail, as on the master keeper stack of DFFHQNx1. Slower clock edges gain at
+   most 3 mV and four times the junction estimate brings DFFHQNx1 only to 0.779 V. The lane's
+   stress row is recorded as out of reach while the 16:8 stage uses kit flops, and the IP's own
+   cells are held by their own row.
 
 Operating point at 0 C
    With eight kit flops and the retimer's dynamic nodes, gmin and source stepping both failed at
    the fast corner. The lane deck and the serializer bench add 1 Gohm (10 Gohm in the block
    bench) from every node to ground, which loads a node by at most 1 nA.
 
-Bench phases started all low
-   The lane and serializer benches started all four phases low, so P90 rose while P0 was still
-   low and kicked a NOR node of the post mux4 to 0.7726 V at fast, a start that no quadrature
-   source makes. The phases now start as a divide-by-two leaves reset (P0 and P90 low, P180 and
-   P270 high), through the bench's source impedance.
-
-No kit sequential cell within the limit
-   All 99 flops, scan flops, latches and clock gates of the R, L and SL netlists reach 0.786 to
-   0.904 V at fast, because a clock edge kicks an internal stack or keeper node past a rail.
-   Slower clock edges gain at most 3 mV and the junction areas alone under 2 mV; four times the
-   junction estimate brings DFFHQNx1 to 0.779 V. The lane's stress row is recorded as out of reach
-   while the 16:8 stage uses kit flops, and the IP's own cells are held by their own row.
+Slow serializer and stress decks
+   The default solver took 2.7 times as long as KLU on the serializer deck, which now runs KLU
+   with Gear. Raising the kit flop's extracted resistors below 1 ohm to 1 ohm saved only 11% of
+   the stress run at typical (264.6 against 296.6 CPU s) with every figure within 0.1 mV, so the
+   kit netlist stays as extracted.
 
 Output stage
 ------------
@@ -315,39 +304,48 @@ Duty detector
 
 Swap crossing with its own offset
    The first 1+1-fin transmission gates fed the StrongARM pair's gates directly, and seed 1 at
-   typical gave +0.35 mV straight and +5.35 mV swapped. The clock edge kicks charge from the
-   pair's drains onto its gates, and each gate recovers through its own transmission gate, so
-   mismatched gate resistances give an offset that belongs to the input path and does not swap.
-   2+2-fin gates and 4 fF on each gate of the pair take the kick, and the straight and swapped
-   offsets of every seed now add to at most 0.4 mV.
+   typical gave +0.35 mV straight and +5.35 mV swapped. The clock edge kicks charge onto the
+   pair's gates, and mismatched gate resistances then leave an offset in the input path that does
+   not swap. 2+2-fin gates and 4 fF on each gate of the pair take the kick, and the straight and
+   swapped offsets of every seed now add to at most 0.4 mV.
 
-Latch output kicked above VDD in precharge
+Latch outputs kicked past VDD
    At fast the high output rose 41 mV above VDD (0.776 V) when precharge began, coupled from the
-   other output through the cross-coupled pair. A 1-fin equaliser between the outputs, on in
-   precharge, removed it.
-
-Latch output kicked by the evaluation edge
-   With the equaliser, the clock edge coupled through the precharge devices into the outputs and
-   reached 0.771 V at fast. A 1+1-fin clock driver and 1 fF on each latch output hold the kick to
-   17 mV.
+   other output, and with a 1-fin equaliser between the outputs the evaluation edge still coupled
+   through the precharge devices to 0.771 V. A 1+1-fin clock driver and 1 fF on each latch output
+   now hold the kick to 17 mV.
 
 Set and reset lines pulled below ground by the swap
    The output crossing's gates were driven by swap and by swapb from an inverter 9 ps later, so
    their kicks did not cancel and the keeper's set and reset lines dipped 30 mV below ground. The
    gates now take swapb and a copy of swap through an always-on transmission gate of the same
-   delay, and the worst stress is 0.7545 V at fast.
+   delay.
+
+Duty bench too slow for CI
+   A whole search on transistors takes 10 to 25 minutes a seed, and the first bench, one ngspice
+   process a run at a 1 ps step with every decision on the whole deck, still took 24 to 37 CPU
+   minutes a corner on a shared machine. Letting the trapezoidal rule choose steps up to 4 or 5 ps
+   moved the duty by 0.02 to 0.12%. The bench now keeps its processes open in pipe mode, takes
+   fixed 1.5 ps and 2 ps steps and decides on a small deck of each pair's comparator, checked on
+   the whole deck at the loaded codes (214 to 229 ngspice CPU s a corner in the clean-clone
+   sign-off run of commit fda7814).
 
 First period of a duty run not settled
-   The duty bench first read the first whole clock period after the operating point. Seed 4,
-   Q pair, code 20 at typical read 50.897% in the duty run and 50.633% in the decision run, whose
-   filter preset differs, while both read 50.645% from the second period on, because the DCC's
-   state at the operating point is not its periodic state. Duty and residual runs now read the
-   second period.
+   Reading the first whole period after the operating point, seed 4, Q pair, code 20 at typical
+   read 50.897% in the duty run and 50.633% in the decision run, while both read 50.645% a period
+   later, because the DCC starts away from its periodic state. Duty and residual runs now read the
+   period that begins at ckp's first fall after 0.15 ns.
 
 Filter preset moving the DCC's duty
    The preset on the filter's first capacitor sets the current in its 36 kohm resistor, and a
    preset 30 mV off moved the DCC's duty by 0.02% (slow, seed 1, code 48). Duty runs now preset
    the filter at a level interpolated from the codes already measured.
+
+Comparator clocked after the preset drifted
+   The first decision runs clocked the comparator at 0.2 ns, and by then the filter had drifted
+   from its preset enough to turn seed 2's straight decision at code 47 at typical, which lay
+   within about 0.1 mV of the threshold, so the bench disagreed with the closed loop. The
+   comparator is now clocked at 50 ps and read 0.25 ns later, and bench and loop agree.
 
 Decision read mid-swing after source stepping
    With source stepping on the duty bench's whole deck, the operating point started the
@@ -356,17 +354,17 @@ Decision read mid-swing after source stepping
    without the comparator takes source stepping.
 
 Phase means moved by clock sources without breakpoints
-   B-source clocks of the PULSE waveform saved 11% of the duty runs' time points at 2 ps, but at
-   slow they moved the difference of the phase means by 0.07 mV (seed 1, Q, code 18), which turned
-   a decision and the loaded code. The duty bench's clocks stay PULSE sources, whose breakpoints
-   keep that error at 0.014 mV at 1.5 ps.
+   B-source clocks saved 11% of the duty runs' time points at 2 ps, but at slow they moved the
+   difference of the phase means by 0.07 mV (seed 1, Q, code 18), which turned a decision and the
+   loaded code. The duty bench's clocks stay PULSE sources, whose breakpoints keep that error at
+   0.014 mV at 1.5 ps.
 
-Duty read low at a 2 ps step
-   The trapezoidal rule at 2 ps read duties 0.006% low on average and up to 0.013% off a 1 ps
-   run, even through the spline. At fast, 2 ps duty runs in the model bench's duty term also
-   turned seed 12's Q decision at code 19, which lies within 0.02 mV of the threshold, and moved
-   the jitter estimate from 0.2064 to 0.2161 UI for no saving in CPU time. Duty and residual runs
-   take 1.5 ps, and only decisions, which need a logic level, take 2 ps.
+Duty and phase means read off the time step
+   The mean over the samples inside a period left out up to a step at each end (0.1 to 0.2 mV at
+   1 ps), which turned seed 12's Q decision at code 19 at fast and read 0.338% for the fast
+   residual against 0.297%. At 2 ps the trapezoidal rule also read duties 0.006% low on average,
+   even through a spline. The phases are now read through a cubic spline of the samples, and duty
+   and residual runs take 1.5 ps, while decisions, which need only a logic level, take 2 ps.
 
 Netlists
 --------
