@@ -291,7 +291,7 @@ def retimer_windows(raw, start, stop):
 def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_scale=1, step=None, png=None):
     """Run the lane on these codes and line bits, print its figures, and return them with the window."""
     from pavdrive.measure import bits as measure_bits
-    from pavdrive.measure import energy, eye, raw as measure_raw, stress
+    from pavdrive.measure import edges, energy, eye, raw as measure_raw, stress
 
     check_codes(codes)
     on_transistors = [block for block in BLOCKS if files[block].parent.name == "lane"]
@@ -333,6 +333,9 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
                           phase_hint=result.phase_ui)
     print(f"latency {result.latency_bits} UI after the compare start at {COMPARE_START * 1e9:g} ns, "
           f"sampling phase {result.phase_ui:.3f} UI, threshold {result.threshold * 1e3:.3f} mA")
+    transitions = edges.bit_edges(time, junction, sent, UI, COMPARE_START, result.latency_bits, result.phase_ui)
+    print(f"junction edges: {transitions.rises} rising and {transitions.falls} falling, {transitions.partial} partial, "
+          f"20-80% of {transitions.low * 1e3:.3f} to {transitions.high * 1e3:.3f} mA")
 
     # stress over every FinFET of the run, the kit flops of the 16:8 stage included
     if not devices:
@@ -347,6 +350,7 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
 
     supplies = [(raw.vector("v(vdd)"), raw.vector("i(vvdd)")), (raw.vector("v(vanode)"), raw.vector("i(vvanode)"))]
     joules = energy.per_bit(time, supplies, COMPARE_START, end, UI)
+    core, anode = (energy.per_bit(time, [supply], COMPARE_START, end, UI) for supply in supplies)
 
     if png:
         notes = ["wire loads doubled"] if wire_scale == 2 else []
@@ -365,13 +369,20 @@ def run_lane(corner, folder, files, codes, line_bits, bits_compared=300, wire_sc
         "retimer_setup_ps": setup * 1e12,
         "retimer_hold_ps": hold * 1e12,
         "energy_pj_per_bit": joules * 1e12,
+        "energy_vdd_pj_per_bit": core * 1e12,
+        "energy_vanode_pj_per_bit": anode * 1e12,
+        "junction_rise_ps": transitions.rise * 1e12,
+        "junction_fall_ps": transitions.fall * 1e12,
+        "junction_rise_slowest_ps": transitions.slowest_rise * 1e12,
+        "junction_fall_slowest_ps": transitions.slowest_fall * 1e12,
         "cpu_s_per_bit": cpu / (times["stop"] / UI),
     }
     print(f"cpu seconds: lane run {cpu:.1f} for {times['stop'] * 1e9:.4g} ns")
     print(f"bits_compared = {figures['bits_compared']}")
     print(f"bit_errors = {figures['bit_errors']}")
     for name in ("eye_height_ma", "eye_width_ui", "stress_max_v", "stress_ip_max_v", "retimer_setup_ps", "retimer_hold_ps",
-                 "energy_pj_per_bit", "cpu_s_per_bit"):
+                 "energy_pj_per_bit", "energy_vdd_pj_per_bit", "energy_vanode_pj_per_bit", "junction_rise_ps",
+                 "junction_fall_ps", "junction_rise_slowest_ps", "junction_fall_slowest_ps", "cpu_s_per_bit"):
         print(f"{name} = {figures[name]:.4f}")
     window = dict(time=time, junction=junction, sent=sent, latency_bits=result.latency_bits,
                   compare_start=COMPARE_START, end=end, first_sent=times["first_sent"])

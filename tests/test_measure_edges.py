@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from pavdrive.measure import MeasureError
-from pavdrive.measure.edges import delay, transitions
+from pavdrive.measure.edges import bit_edges, delay, transitions
 
 STEP = 0.05e-12
 TIME = np.arange(0, 2e-9, STEP)
@@ -61,3 +61,82 @@ def test_window_outside_the_waveform_fails():
         transitions(TIME, net, 100e-12, 3e-9)
     with pytest.raises(MeasureError):
         delay(TIME, net, net, 100e-12, 1.9e-9, -1.0)
+
+
+UI = 62.5e-12
+
+
+def line(bits, rises, falls, high=1.0):
+    """NRZ bits from 0 to high, each edge a linear ramp of its own 0-100% time centred on its boundary."""
+    rises, falls = iter(rises), iter(falls)
+    points = [(0.0, bits[0] * high)]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        width = next(rises) if bits[index] else next(falls)
+        boundary = index * UI
+        points += [(boundary - width / 2, bits[index - 1] * high), (boundary + width / 2, bits[index] * high)]
+    points.append((len(bits) * UI, bits[-1] * high))
+    time = np.arange(0, len(bits) * UI, STEP)
+    return time, np.interp(time, *zip(*points))
+
+
+BITS = [0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0]
+
+
+def test_bit_edges_known_answer():
+    # 20 to 80% of a 30 ps ramp is 18 ps and of a 50 ps ramp 30 ps, whatever the swing
+    time, net = line(BITS, [30e-12] * 3, [50e-12] * 3, high=4e-3)
+    result = bit_edges(time, net, BITS, UI, 0.0, 0, 0.5)
+    assert result.rise == pytest.approx(18e-12, abs=0.1e-12)
+    assert result.fall == pytest.approx(30e-12, abs=0.1e-12)
+    assert (result.rises, result.falls, result.partial) == (3, 3, 0)
+    assert (result.low, result.high) == pytest.approx((0.0, 4e-3))
+
+
+@pytest.mark.parametrize("rises", [[20e-12, 40e-12, 30e-12], [30e-12, 40e-12, 20e-12]])
+def test_bit_edges_slowest_in_either_order(rises):
+    time, net = line(BITS, rises, [50e-12, 25e-12, 35e-12])
+    result = bit_edges(time, net, BITS, UI, 0.0, 0, 0.5)
+    assert result.slowest_rise == pytest.approx(24e-12, abs=0.1e-12)
+    assert result.slowest_fall == pytest.approx(30e-12, abs=0.1e-12)
+    assert result.rise == pytest.approx(18e-12, abs=0.1e-12)
+
+
+def test_bit_edges_latency_and_phase_place_the_samples():
+    # The same line seen two bits late: sampled one UI early, bit 0 would read the previous edge
+    time, net = line([0, 0] + BITS, [30e-12] * 3, [50e-12] * 3)
+    result = bit_edges(time, net, BITS, UI, 0.0, 2, 0.5)
+    assert (result.rise, result.fall) == pytest.approx((18e-12, 30e-12), abs=0.1e-12)
+
+
+def test_bit_edges_partial_transition_is_left_out():
+    bits = [0, 1, 1, 1, 0, 1, 0, 1, 1, 1, 0]
+    time, net = line(bits, [30e-12] * 3, [30e-12] * 3)
+    # the lone one at bit 5 reaches only 0.7 of the swing
+    net = np.where((time > 4.5 * UI) & (time < 6.5 * UI), np.minimum(net, 0.7), net)
+    result = bit_edges(time, net, bits, UI, 0.0, 0, 0.5)
+    assert result.partial == 2
+    assert (result.rises, result.falls) == (2, 2)
+
+
+@pytest.mark.parametrize("change", ["nan", "no_transition", "not_a_bit", "phase", "latency", "start", "ui"])
+def test_bit_edges_bad_input_fails(change):
+    time, net = line(BITS, [30e-12] * 3, [50e-12] * 3)
+    sent, start, latency, phase, ui = list(BITS), 0.0, 0, 0.5, UI
+    if change == "nan":
+        net[100] = np.nan
+    elif change == "no_transition":
+        sent = [1] * len(BITS)
+    elif change == "not_a_bit":
+        sent[3] = 2
+    elif change == "phase":
+        phase = 1.5
+    elif change == "latency":
+        latency = -1
+    elif change == "start":
+        start = time[-1] + UI
+    elif change == "ui":
+        ui = 0.0
+    with pytest.raises(MeasureError):
+        bit_edges(time, net, sent, ui, start, latency, phase)

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from pavdrive.measure import MeasureError
+from pavdrive.measure.bits import sent_bits
 from pavdrive.measure.waveform import checked, positive
 from pavdrive.measure.windows import crossings
 
@@ -95,3 +96,76 @@ def delay(time, first, second, start, stop, within):
     if not found:
         raise MeasureError("no crossing of the second net follows one of the first")
     return float(np.mean(found)), len(found)
+
+
+@dataclass(frozen=True)
+class BitEdges:
+    rise: float
+    fall: float
+    slowest_rise: float
+    slowest_fall: float
+    rises: int
+    falls: int
+    partial: int
+    low: float
+    high: float
+
+
+def _passage(time, signal, begin, end, near, far, rising):
+    """Time from the last crossing of near to the first crossing of far, both between begin and end."""
+    first = max(int(np.searchsorted(time, begin)) - 1, 0)
+    last = min(int(np.searchsorted(time, end)) + 1, time.size)
+    time, signal = time[first:last], signal[first:last]
+    arrivals = crossings(time, signal, far, rising)
+    arrivals = arrivals[(arrivals >= begin) & (arrivals <= end)]
+    if not arrivals.size:
+        return None
+    departures = crossings(time, signal, near, rising)
+    departures = departures[(departures >= begin) & (departures <= arrivals[0])]
+    if not departures.size:
+        return None
+    return float(arrivals[0] - departures[-1])
+
+
+def bit_edges(time, signal, sent, ui, start, latency_bits, phase_ui):
+    """20-80% rise and fall times of every transition of the sent bits, mean and slowest.
+
+    Bit k is sampled at start + (latency_bits + k + phase_ui) UI, as the bit comparison places it,
+    and the levels are the means of the ones and of the zeros there. A transition is timed between
+    the samples of its two bits. One that does not pass both levels there is partial: it is
+    counted, and left out.
+    """
+    time, signal = checked(time, signal)
+    bits = sent_bits(sent)
+    ui = positive(ui, "ui")
+    if int(latency_bits) != latency_bits or latency_bits < 0:
+        raise MeasureError("latency_bits must be a whole number, 0 or more")
+    if not 0 <= phase_ui < 1:
+        raise MeasureError(f"phase {phase_ui} UI lies outside 0 to 1")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start} lies outside the waveform")
+
+    samples = start + (int(latency_bits) + np.arange(bits.size) + float(phase_ui)) * ui
+    count = int(np.count_nonzero(samples <= time[-1]))
+    samples, bits = samples[:count], bits[:count]
+    levels = np.interp(samples, time, signal)
+    if bits.all() or not bits.any():
+        raise MeasureError("the sampled bits hold no transition")
+    low, high = float(levels[bits == 0].mean()), float(levels[bits == 1].mean())
+    if not high > low:
+        raise MeasureError(f"the ones' level {high:g} is not above the zeros' level {low:g}")
+    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
+
+    rises, falls, partial = [], [], 0
+    for index in np.flatnonzero(bits[1:] != bits[:-1]) + 1:
+        rising = bool(bits[index])
+        near, far = (lower, upper) if rising else (upper, lower)
+        passage = _passage(time, signal, samples[index - 1], samples[index], near, far, rising)
+        if passage is None:
+            partial += 1
+        else:
+            (rises if rising else falls).append(passage)
+    if not rises or not falls:
+        raise MeasureError("no whole rising and falling transition between the samples")
+    return BitEdges(float(np.mean(rises)), float(np.mean(falls)), max(rises), max(falls), len(rises), len(falls),
+                    partial, low, high)
