@@ -5,7 +5,7 @@ CORNER ?= typical
 KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
 
-.PHONY: all cells kit test model lane lane-crossings eye-budget logic flow duty duty-loop wire-loads signoff plots clean \
+.PHONY: all cells kit test model lane lane-crossings eye-budget logic flow duty duty-loop wire-loads signoff plots datasheet clean \
 	kit-flop-stress kit-flop-junctions kit-flop-clock-edges
 
 all: cells kit
@@ -91,8 +91,23 @@ flow:
 signoff: cells kit
 	signoff run signoff/pavdrive.toml
 
+# The datasheet's plots and results from one sign-off run: RUN is its spec folder or a copy, COMMIT
+# the commit it checked out, FLOW_GDS its routed logic, and DATE, WALL_S, CPU_S and CLEAN_CLONE=1
+# go into the results when known. DATASHEET_FLAGS=--without-edges takes a run whose lane bench
+# printed no edge times.
+RUN ?= build/signoff/pavdrive/spec
+FLOW_GDS ?= build/flow/results/asap7/pavdrive_logic/base/6_final.gds
+
 plots:
+	@test -n "$(COMMIT)" || { echo "COMMIT= must name the commit of the run in $(RUN)"; exit 1; }
 	$(PYTHON) -m pavdrive.channel --plot
+	$(PYTHON) tools/plots.py $(RUN) --commit $(COMMIT)
+	$(PYTHON) tools/flow_layout.py --gds $(FLOW_GDS)
+
+datasheet: plots
+	$(PYTHON) tools/datasheet.py $(RUN) --commit $(COMMIT) $(if $(DATE),--date $(DATE)) \
+		$(if $(WALL_S),--wall-s $(WALL_S)) $(if $(CPU_S),--cpu-s $(CPU_S)) $(if $(CLEAN_CLONE),--clean-clone) \
+		$(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build
