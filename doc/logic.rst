@@ -460,7 +460,7 @@ phase counter 134.1 ps.
    :width: 300
 
 ``doc/plots/flow_layout.png`` is drawn by ``python3 tools/flow_layout.py`` from the flow's
-``6_final.gds`` of the clean-clone CI run of commit 245ecba (routed layout).
+``6_final.gds`` of the sign-off run named in the Datasheet, section Results (routed layout).
 
 Models
 ------

@@ -9,6 +9,8 @@ pair stays balanced. Every FinFET of the IP stays within 0.77 V between any two 
 the cathode moves between about 0.42 V and 1.28 V, because each steering switch sits under a
 cascode whose gate tracks the anode rail.
 
+The customer's datasheet is [pavdrive datasheet](doc/datasheet.rst), its results generated from a clean-clone sign-off run.
+
 ```
  16b @1G   +--------+ 8b @2G +--------+ 4b @4G +------+ main +------+      padA ----- trace A ----- laser (130R + D)
  word ---->| 16:8   |------->| 8:4    |---+--->| mux4 |----->|      |==> A  |  RT/2                        |
