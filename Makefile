@@ -2,21 +2,44 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CORNER ?= typical
-KIT_NETLIST := /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
+KIT_NETLIST = $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
+KIT_INCLUDES := build/kit/spiceinit $(foreach process,TT SS FF,build/kit/models_$(process).inc)
 
-.PHONY: all cells kit test model lane lane-crossings eye-budget logic flow duty duty-loop wire-loads signoff plots clean \
+.PHONY: FORCE all cells kit test model lane lane-crossings eye-budget logic flow duty duty-loop wire-loads signoff plots clean \
 	kit-flop-stress kit-flop-junctions kit-flop-clock-edges
 
 all: cells kit
 
 cells: $(NETLISTS)
 
-# kit cells with the junction areas that the project's own cells carry
-kit: $(KIT_CELLS)
+# kit cells with the junction areas that the project's own cells carry, and the files that take
+# the kit's path into a block deck run by hand
+kit: $(KIT_CELLS) $(KIT_INCLUDES)
 
-build/kit/%.sp: tools/kitcell.py $(KIT_NETLIST)
+# The kit comes from $PDK_ROOT alone. This file is rewritten only when PDK_ROOT names another
+# folder, so that every file made from the kit's path follows it.
+build/kit/pdk_root: FORCE
+	@if [ -z "$(PDK_ROOT)" ]; then \
+	  echo "PDK_ROOT is not set; it must name the folder that holds the ASAP7 kit (asap7/)" >&2; exit 1; fi
+	@if [ ! -f "$(KIT_NETLIST)" ]; then \
+	  echo "PDK_ROOT ($(PDK_ROOT)) holds no asap7/netlist/asap7sc7p5t_28_R.sp" >&2; exit 1; fi
+	@mkdir -p $(@D)
+	@echo "$(PDK_ROOT)" | cmp -s - $@ || echo "$(PDK_ROOT)" > $@
+
+build/kit/%.sp: tools/kitcell.py build/kit/pdk_root
 	$(PYTHON) tools/kitcell.py $* --netlist $(KIT_NETLIST) -o $@
+
+build/kit/models_%.inc: build/kit/pdk_root
+	@if [ ! -f "$(PDK_ROOT)/asap7/models/ngspice/7nm_$*.pm" ]; then \
+	  echo "PDK_ROOT ($(PDK_ROOT)) holds no asap7/models/ngspice/7nm_$*.pm" >&2; exit 1; fi
+	echo ".include $(PDK_ROOT)/asap7/models/ngspice/7nm_$*.pm" > $@
+
+# ngspice cannot expand a variable in .spiceinit, so the path is written in
+build/kit/spiceinit: tools/spiceinit build/kit/pdk_root
+	@if [ ! -f "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" ]; then \
+	  echo "PDK_ROOT ($(PDK_ROOT)) holds no asap7/models/osdi/bsimcmg.osdi" >&2; exit 1; fi
+	sed 's|\$$PDK_ROOT|$(PDK_ROOT)|' $< > $@
 
 build/cells/%.spice: cells/%.sch tools/netlist.py $(wildcard cells/symbols/*.sym) $(wildcard cells/*.sym)
 	$(PYTHON) tools/netlist.py $<
@@ -96,3 +119,5 @@ plots:
 
 clean:
 	rm -rf build
+
+FORCE:

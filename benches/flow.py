@@ -11,6 +11,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pavdrive import kit  # noqa: E402
+
 WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "asap7" / "pavdrive_logic" / "base"
 LOGS = WORK / "logs" / "asap7" / "pavdrive_logic" / "base"
@@ -379,7 +383,7 @@ def run_time(text):
 
 def library_files(variable):
     result = subprocess.run(
-        ["make", "-s", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk",
+        ["make", "-s", "-f", str(kit.flow_file("Makefile")), f"DESIGN_CONFIG={ROOT}/flow/config.mk",
          f"WORK_HOME={WORK}", f"print-{variable}"],
         cwd=ROOT, env={**os.environ, "PAVDRIVE_ROOT": str(ROOT)}, capture_output=True, text=True)
     found = re.search(rf"^{variable}: (.+)$", result.stdout, re.M)
@@ -455,6 +459,7 @@ def main():
     # slip is a measured failure, not a broken run. The routed figures are then not printed, so
     # their rows fail as missing.
     try:
+        kit.flow_home()
         if not args.no_run:
             run_stage("floorplan")
         floorplan = time_floorplan()
@@ -469,7 +474,7 @@ def main():
             cells, area = design_size((LOGS / "6_report.json").read_text()
                                       if (LOGS / "6_report.json").is_file() else "")
             corners = {corner: time_corner(corner) for corner in CORNERS}
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, kit.KitError, OSError, subprocess.TimeoutExpired) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
 

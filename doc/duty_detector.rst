@@ -53,7 +53,8 @@ C1. A buffer in front would have been worse, because its own rise and fall misma
 trained away on the buffer's output instead of on the clock that the muxes use. With the detector
 attached, a DCC at code 32 at slow has 0.35 ps slower rises (12.98 ps against 12.63 ps), 0.26 ps
 slower falls and a duty 0.014% lower, from ``benches/blocks/duty_dcc_load.sp`` (schematic,
-run as ``ngspice -b benches/blocks/duty_dcc_load.sp`` from a run folder with ``tools/spiceinit``).
+run as ``ngspice -b benches/blocks/duty_dcc_load.sp`` from a run folder holding
+``build/kit/spiceinit`` as ``.spiceinit``).
 
 The two outputs ripple in opposite phase, so their difference swings twice as far (0.102 mV peak
 to peak at fast). The comparator samples that difference at one phase of the clock, and its error

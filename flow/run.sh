@@ -7,6 +7,17 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 results=$work/results/asap7/pavdrive_logic/base
 stage=${1:-}
+
+# the flow from $FLOW_HOME alone, checked before anything in build/flow is cleared
+if [ -z "${FLOW_HOME:-}" ]; then
+  echo "FLOW_HOME is not set; it must name the folder that holds OpenROAD-flow-scripts' Makefile and platforms/" >&2
+  exit 2
+fi
+if [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "FLOW_HOME ($FLOW_HOME) holds no Makefile; it must name the folder that holds OpenROAD-flow-scripts' Makefile and platforms/" >&2
+  exit 2
+fi
+
 # Two threads on every machine, as in the run that closed timing, so that no machine's thread
 # count can move the placement, and a 2-core machine is not oversubscribed
 cores=2

@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from pavdrive import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 FAREND = ROOT / "benches" / "farend.sp"
 
@@ -43,11 +45,6 @@ PULSE_START = 20e-12
 TIME_STEP = 1e-12
 POINTS = 2048
 
-SPICEINIT = (
-    "set num_threads=1\n"
-    "set ng_nomodcheck\n"
-    "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
-)
 PARAMS = ".param vdd=0.7 vanode=2.9 rscale=1 cscale=1 wire_scale=1\n"
 FAILURE_WORDS = ("error", "fatal", "aborted", "too small", "singular", "no such vector", "interrupted")
 
@@ -200,7 +197,7 @@ def run_ngspice(deck, folder, name):
         raise RuntimeError("ngspice is not on the path")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    kit.write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=900)

@@ -3,11 +3,11 @@
 import os
 import re
 import resource
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from pavdrive import kit
 from pavdrive.bench import BenchError
 from pavdrive.corners import CORNERS, corner_values
 
@@ -44,7 +44,7 @@ def own_header(corner, path, vanode=None, temp=None, rscale=None):
         values["rscale"] = rscale
     path.write_text(
         f"* {corner} corner, vanode {values['vanode']}, {values['temp']} C, rscale {values['rscale']}\n"
-        f".include /opt/pdk/asap7/models/ngspice/7nm_{values['process']}.pm\n"
+        f".include {kit.models(values['process'])}\n"
         ".options seed=1\n"
         f".temp {values['temp']}\n"
         f".param vdd={values['vdd']} vanode={values['vanode']}"
@@ -257,7 +257,7 @@ def run(deck, raw=None, check=True):
     judge them.
     """
     folder = deck.parent
-    shutil.copy(ROOT / "tools" / "spiceinit", folder / ".spiceinit")
+    kit.write_spiceinit(folder)
     log = deck.with_suffix(".log")
     if raw is not None and raw.exists():
         raw.unlink()

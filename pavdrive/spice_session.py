@@ -5,7 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from pavdrive.simulate import LOG_PROBLEMS, ROOT, SimulationError
+from pavdrive import kit
+from pavdrive.simulate import LOG_PROBLEMS, SimulationError
 
 TICKS = os.sysconf("SC_CLK_TCK")
 
@@ -20,7 +21,7 @@ class Session:
     def __init__(self, folder, deck):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / "tools" / "spiceinit", self.folder / ".spiceinit")
+        kit.write_spiceinit(self.folder)
         if shutil.which("ngspice") is None:
             raise SimulationError("ngspice is not installed")
         self.log = open(self.folder / "session.log", "w")

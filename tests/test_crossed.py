@@ -9,9 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import crossed  # noqa: E402
+from pavdrive import kit  # noqa: E402
 
 DECK = """bench title
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../build/kit/models_TT.inc
 .param vdd=0.70 vanode=2.9 rscale=1.0 cscale=1.0 wire_scale=2
 .temp 25
 .include ../../build/cells/dcc.spice
@@ -22,7 +23,7 @@ DECK = """bench title
 
 def test_ff_hot_low_supply():
     text = crossed.corner_deck(DECK, Path("/project/benches/blocks"), crossed.CROSSINGS["ff_hot_low"])
-    assert ".include /opt/pdk/asap7/models/ngspice/7nm_FF.pm" in text
+    assert f".include {kit.models('FF')}" in text
     assert ".param vdd=0.665 vanode=3.045 rscale=0.85 cscale=0.85 wire_scale=2" in text
     assert ".temp 85" in text
     assert ".include /project/build/cells/dcc.spice" in text
@@ -36,7 +37,7 @@ def test_slow_cold():
 
 
 @pytest.mark.parametrize("drop", [".temp 25\n", ".param vdd=0.70 vanode=2.9 rscale=1.0 cscale=1.0 wire_scale=2\n",
-                                  ".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n"])
+                                  ".include ../../build/kit/models_TT.inc\n"])
 def test_deck_without_corner_lines_fails(drop):
     with pytest.raises(crossed.BenchError):
         crossed.corner_deck(DECK.replace(drop, ""), Path("/p"), crossed.CROSSINGS["ss_cold"])

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import kit_flop_stress as bench  # noqa: E402
+from pavdrive import kit  # noqa: E402
 from pavdrive.bench import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -36,7 +37,7 @@ def expected(kind, plan, roles, moments):
 @pytest.mark.parametrize("cell, flavour", [("DFFHQNx1_ASAP7_75t_R", "R"), ("DHLx2_ASAP7_75t_L", "L"),
                                            ("ICGx8DC_ASAP7_75t_SL", "SL")])
 def test_library_from_the_suffix(cell, flavour):
-    assert bench.library_of(cell) == (flavour, bench.KIT / f"asap7sc7p5t_28_{flavour}.sp")
+    assert bench.library_of(cell) == (flavour, kit.cell_netlist(flavour))
 
 
 @pytest.mark.parametrize("cell", ["DFFHQNx1", "DFFHQNx1_ASAP7_75t_X", "DFFHQNx1_nokit_R", ""])

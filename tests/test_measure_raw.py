@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pavdrive import kit
 from pavdrive.measure.raw import RawError, read
 
 CASES = Path(__file__).parent / "cases"
 DECK = CASES / "measure_stress_deck.cir"
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\n"
-             "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+MODELS = CASES.parent.parent / "build" / "kit" / "models_TT.inc"
 
 
 def write_raw(path, names, values, binary=True, plotname="Transient Analysis",
@@ -43,7 +43,9 @@ def run_deck(directory):
     """Run the hierarchy deck in directory and return its binary and ascii raw files."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed, so the raw file check cannot run")
-    (directory / ".spiceinit").write_text(SPICEINIT)
+    if not MODELS.is_file():
+        pytest.fail(f"{MODELS} is missing, so the raw file check cannot run: run make kit")
+    kit.write_spiceinit(directory)
     result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=directory, capture_output=True,
                             text=True, timeout=120)
     log = result.stdout + result.stderr

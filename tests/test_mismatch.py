@@ -1,11 +1,11 @@
 """Mismatch on every FinFET: one draw per flattened instance, repeatable by seed."""
 
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from pavdrive import kit
 from pavdrive.mismatch import MismatchError, drawn, listed_offsets, with_mismatch, with_offsets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,7 +60,7 @@ def test_bad_sigma_fails():
 def currents(folder, seed):
     text, _ = with_mismatch(".subckt one d g\nN1 d g 0 0 nmos_lvt l=20n nfin=1 m=1\n.ends\n")
     deck = folder / f"seed{seed}.sp"
-    deck.write_text("mismatch draw\n.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n"
+    deck.write_text(f"mismatch draw\n.include {kit.models('TT')}\n"
                     f".options seed={seed}\n{text}"
                     "Vd d 0 0.7\nVg g 0 0.3\nVa da 0 0.7\nVb db 0 0.7\nVc dc 0 0.7\n"
                     "Xa da g one\nXb db g one\nXc dc g one\n"
@@ -71,7 +71,7 @@ def currents(folder, seed):
 
 
 def test_each_instance_draws_its_own_offset(tmp_path):
-    shutil.copy(ROOT / "tools" / "spiceinit", tmp_path / ".spiceinit")
+    kit.write_spiceinit(tmp_path)
     first = currents(tmp_path, 3)
     assert len(first) == 3
     assert len(set(first)) == 3

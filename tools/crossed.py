@@ -11,23 +11,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pavdrive import simulate  # noqa: E402
+from pavdrive import kit, simulate  # noqa: E402
 from pavdrive.bench import BenchError, run_main  # noqa: E402
 from pavdrive.corners import CORNERS, CROSSINGS, corner_values  # noqa: E402
 
-MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{process}.pm"
 FIGURE = re.compile(r"^[a-z_0-9]+ *= ")
 
 
 def corner_deck(text, deck_folder, values):
-    """The deck with its corner lines replaced and its own includes made absolute."""
+    """The deck with its corner lines replaced, its models read from $PDK_ROOT and its own includes made absolute."""
     lines = []
     seen = set()
     for line in text.splitlines():
-        model = re.match(r"\s*\.include\s+\S*7nm_(TT|SS|FF)\.pm\s*$", line, re.I)
+        model = re.match(r"\s*\.include\s+\S*models_(TT|SS|FF)\.inc\s*$", line, re.I)
         include = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
         if model:
-            line = f".include {MODELS.format(process=values['process'])}"
+            line = f".include {kit.models(values['process'])}"
             seen.add("models")
         elif include:
             path = Path(include[1])

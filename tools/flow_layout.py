@@ -1,7 +1,6 @@
 """Makes doc/plots/flow_layout.png, the routed logic from build/flow's final GDS, with $PYTHON_EXE's klayout."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,8 +8,11 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pavdrive import kit  # noqa: E402
+
 GDS = ROOT / "build" / "flow" / "results" / "asap7" / "pavdrive_logic" / "base" / "6_final.gds"
-TECH = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
 
 # routing metal and the cell boundary only, so the wires show over the cells
 COLOURS = {(19, 0): 0x9e9e9e, (20, 0): 0x1f77b4, (30, 0): 0xd62728, (40, 0): 0x2ca02c, (50, 0): 0xff7f0e,
@@ -31,11 +33,13 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(args.gds), True)
-    if not TECH.is_file():
-        print(f"missing {TECH}", file=sys.stderr)
+    try:
+        layers_file = kit.flow_file("platforms", "asap7", "KLayout", "asap7.lyp")
+    except kit.KitError as error:
+        print(error, file=sys.stderr)
         return 1
-    view.load_layer_props(str(TECH))
+    view.load_layout(str(args.gds), True)
+    view.load_layer_props(str(layers_file))
     layers = view.begin_layers()
     while not layers.at_end():
         props = layers.current()

@@ -6,7 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-KIT_NETLIST = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pavdrive import kit  # noqa: E402
 
 # Junction estimate per fin, the same as the project's own cell symbols use
 JUNCTION_AREA_PER_FIN = 1.2e-15
@@ -134,7 +136,7 @@ def check_junction_scale(scale):
     return value
 
 
-def convert(cell, netlist=KIT_NETLIST, junctions=True, resistor_floor=None, junction_scale=1.0,
+def convert(cell, netlist=None, junctions=True, resistor_floor=None, junction_scale=1.0,
             perimeters=True):
     """SPICE text of CELL and of every subcircuit that it calls, children first.
 
@@ -145,6 +147,11 @@ def convert(cell, netlist=KIT_NETLIST, junctions=True, resistor_floor=None, junc
     junction_scale = check_junction_scale(junction_scale)
     if not junctions and junction_scale != 1.0:
         raise KitCellError("a junction scale needs the junction areas (not --bare)")
+    if netlist is None:
+        try:
+            netlist = kit.cell_netlist("R")
+        except kit.KitError as error:
+            raise KitCellError(str(error)) from None
     subckts = read_subckts(netlist)
     if cell not in subckts:
         raise KitCellError(f"{cell} is not in {netlist}")
@@ -184,7 +191,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell", help="for example DFFHQNx1_ASAP7_75t_R")
     parser.add_argument("-o", "--output", type=Path, help="default: standard output")
-    parser.add_argument("--netlist", type=Path, default=KIT_NETLIST)
+    parser.add_argument("--netlist", type=Path, help="default: the kit's R netlist under $PDK_ROOT")
     parser.add_argument("--bare", action="store_true", help="no junction areas, as the kit has it")
     parser.add_argument("--resistor-floor", type=float, help="raise smaller resistors to this, ohm")
     parser.add_argument("--junction-scale", default="1",

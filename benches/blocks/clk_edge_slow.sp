@@ -1,7 +1,7 @@
 clkbuf at slow: output edge, delay and power into the dcc input
 
 * corner
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include ../../build/kit/models_SS.inc
 .param vdd=0.665 vanode=2.755 rscale=1.15 cscale=1.15 wire_scale=1
 .temp 85
 

@@ -1,7 +1,7 @@
 clocking at typical: four phases through the buffers and both dcc at mid-code, duty and quadrature
 
 * corner
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../build/kit/models_TT.inc
 .param vdd=0.70 vanode=2.9 rscale=1.0 cscale=1.0 wire_scale=1
 .temp 25
 

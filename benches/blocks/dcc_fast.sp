@@ -1,7 +1,7 @@
 dcc spot check at fast: duty, power, edges and crossing over eleven codes
 
 * corner
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.include ../../build/kit/models_FF.inc
 .param vdd=0.735 vanode=3.045 rscale=0.85 cscale=0.85 wire_scale=1
 .temp 0
 

@@ -1,7 +1,7 @@
 dcc at typical: binary search for the code that restores 50% from a 45/55 and a 55/45 pair
 
 * corner
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../build/kit/models_TT.inc
 .param vdd=0.70 vanode=2.9 rscale=1.0 cscale=1.0 wire_scale=1
 .temp 25
 

@@ -1,7 +1,7 @@
 dcc transfer at typical: ckp_out duty against all 64 codes from a 50% pair
 
 * corner
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../build/kit/models_TT.inc
 .param vdd=0.70 vanode=2.9 rscale=1.0 cscale=1.0 wire_scale=1
 .temp 25
 

@@ -17,13 +17,13 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import kitcell  # noqa: E402
 
+from pavdrive import kit  # noqa: E402
 from pavdrive.bench import BenchError, run_main  # noqa: E402
 from pavdrive.corners import CORNERS  # noqa: E402
 
 BENCH = Path("benches/blocks/kit_flop_stress.py")
 RECORDS = Path("signoff/attempts")
 RUNS = Path("build/kit_flop_stress/records")
-KIT = Path("/opt/pdk/asap7/netlist")
 FLAVOURS = ("R", "L", "SL")
 LIMIT = 0.77
 FLOP = "DFFHQNx1_ASAP7_75t_R"
@@ -82,7 +82,7 @@ def sequential_cells(text):
 def kit_cells():
     cells = {}
     for flavour in FLAVOURS:
-        path = KIT / f"asap7sc7p5t_28_{flavour}.sp"
+        path = kit.cell_netlist(flavour)
         try:
             text = path.read_text()
         except OSError as error:
@@ -211,8 +211,8 @@ def head(kind, title, argv, commit, changed, about):
     if changed:
         lines.append("WARNING: the run had uncommitted changes in " + ", ".join(changed)
                      + ", so the commit does not reproduce it")
-    lines += [f"Simulator: {simulator()} with the ASAP7 BSIM-CMG models of /opt/pdk/asap7/models/ngspice "
-              "and the cells of /opt/pdk/asap7/netlist (.sp)",
+    lines += [f"Simulator: {simulator()} with the ASAP7 BSIM-CMG models of $PDK_ROOT/asap7/models/ngspice "
+              "and the cells of $PDK_ROOT/asap7/netlist (.sp)",
               f"Limit: stress_lane, lane.stress_max_v at most {LIMIT} V", ""]
     return "\n".join(lines) + "\n" + wrap(about) + "\n"
 
@@ -374,6 +374,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.jobs < 1:
         raise RecordError("--jobs must be at least 1")
+    kit.osdi()
     commit, changed = git_state()
     if changed and not args.allow_dirty:
         raise RecordError("uncommitted changes in " + ", ".join(changed) + "; commit them first")

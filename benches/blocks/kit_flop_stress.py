@@ -15,12 +15,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import kitcell  # noqa: E402
-from pavdrive import simulate  # noqa: E402
+from pavdrive import kit, simulate  # noqa: E402
 from pavdrive.bench import BenchError, run_main  # noqa: E402
 from pavdrive.corners import CORNERS  # noqa: E402
 from pavdrive.measure import raw as measure_raw, stress  # noqa: E402
 
-KIT = Path("/opt/pdk/asap7/netlist")
 SUFFIX = re.compile(r"_ASAP7_75t_(R|L|SL)$")
 
 # Pins by role, as the kit's sequential cells name them
@@ -70,7 +69,7 @@ def library_of(cell):
     match = SUFFIX.search(cell)
     if not match:
         raise BenchError(f"{cell} is not named as an ASAP7 7.5-track cell (..._ASAP7_75t_R, _L or _SL)")
-    return match[1], KIT / f"asap7sc7p5t_28_{match[1]}.sp"
+    return match[1], kit.cell_netlist(match[1])
 
 
 def cell_pins(text, cell):

@@ -1,7 +1,7 @@
 * Tap select and predriver slice: levels, swing, delay and overshoot into one segment
 
 * corner (typical; slow: SS 0.665 2.755 1.15 1.15 85, fast: FF 0.735 3.045 0.85 0.85 0)
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../build/kit/models_TT.inc
 .param vdd=0.70 vanode=2.9 rscale=1.0 cscale=1.0 wire_scale=1
 .temp 25
 

@@ -1,7 +1,7 @@
 Retime flop dff: clock-to-q, setup and hold
 
 * corner
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../build/kit/models_TT.inc
 .param vdd=0.7 vanode=2.9 rscale=1 cscale=1 wire_scale=1
 .temp 25
 

@@ -1,7 +1,7 @@
 Serializer: PRBS7 through the 8:4 retimer and both 4:1 muxes, CK2 at 50, 45 and 55% duty
 
 * corner
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../build/kit/models_TT.inc
 .param vdd=0.7 vanode=2.9 rscale=1 cscale=1 wire_scale=1
 .temp 25
 

@@ -73,7 +73,7 @@ def flop_netlist(args, folder):
             raise BenchError(f"cannot read {path}")
         text = path.read_text()
     else:
-        netlist = args.kit_netlist or kitcell.KIT_NETLIST
+        netlist = args.kit_netlist
         options = dict(junctions=not args.bare, resistor_floor=args.resistor_floor)
         text = kitcell.convert(args.flop, netlist, **options)
         if args.clock_buffer:
@@ -249,7 +249,7 @@ def arguments():
     parser.add_argument("--outdir", type=Path, help="run folder (default build/ser_stress/CORNER)")
     parser.add_argument("--cells", type=Path, default=ROOT / "build" / "cells", help="cell netlists")
     parser.add_argument("--flop", default=lane.FLOP, help="kit flop of the 16:8 stage")
-    parser.add_argument("--kit-netlist", type=Path, help="kit library netlist (default the R library)")
+    parser.add_argument("--kit-netlist", type=Path, help="kit library netlist (default the R library under $PDK_ROOT)")
     parser.add_argument("--flop-netlist", type=Path, help="netlist of the flop, included as it is")
     parser.add_argument("--bare", action="store_true", help="kit cells without junction areas")
     parser.add_argument("--resistor-floor", type=float, help="kit resistors raised to this, ohm")

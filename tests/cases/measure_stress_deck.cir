@@ -1,6 +1,6 @@
 measure raw reader and stress scan on a two-level hierarchy
 .param vdd=0.7 rscale=1.0 cscale=1.0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../../build/kit/models_TT.inc
 .include measure_stress_leaf.spice
 
 * two inverters in a row
