@@ -181,32 +181,94 @@ The block figures that the lane does not judge are in the design documents:
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/plots/ | channel loss, the junction eyes with wire loads as estimated and doubled, and the routed logic |
 
-Using it
---------
+Setting up
+----------
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog,
-Verilator and Yosys with read_slang (the logic's tests and benches), OpenROAD-flow-scripts in
-$FLOW_HOME with OpenROAD (the logic's flow), Python 3 with the packages in
-requirements.txt, and the sign-off tool `signoff`, which the project does not contain
-and cannot do without. `signoff` judges every figure against the specification's rows, and only
-its last line, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failure is
-on the list of open items in signoff/pending, which CI prints; it says nothing about whether a
-pending figure moved, so read the figures that the run printed.
+The project takes the ASAP7 kit from `$PDK_ROOT` and OpenROAD-flow-scripts from `$FLOW_HOME`, and
+has no default for either. A command that needs one stops with an error that names the variable
+when it is unset or does not hold what it should. The machine must already hold:
 
-| command | what it does |
+| what | where | used by |
+|---|---|---|
+| the ASAP7 kit with its BSIM-CMG model cards (models/ngspice), the compiled model (models/osdi/bsimcmg.osdi) and the cell netlists (netlist) | `$PDK_ROOT/asap7` | every simulation and the kit flop |
+| ngspice 45 built with OSDI, which loads the BSIM-CMG model | on the path | every simulation |
+| xschem | on the path | `make cells` and the netlister's tests |
+| OpenROAD-flow-scripts, with OpenROAD | `$FLOW_HOME` (its Makefile and platforms/asap7), `openroad` on the path | `make flow` |
+| the sign-off tool | `signoff` on the path | `make signoff` and CI |
+
+`signoff` judges every figure against the specification's rows, and only its last line, when it
+reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failure is on the list of open
+items in signoff/pending, which CI prints. It says nothing about whether a pending figure moved,
+so read the figures that the run printed.
+
+Everything else is installed, as root, by one command:
+
+```
+bash tools/setup
+```
+
+It installs make and rsync, Icarus Verilog, Verilator and Yosys where the machine lacks them, all
+from Debian, and the Python packages in requirements.txt. It runs with an empty or unset HOME, and
+CI runs it before anything else. After it, the cells and the kit files are built and the tests
+run, and the main job is the whole lane:
+
+```
+make -j8 all
+make test
+make lane
+```
+
+`make kit` writes build/kit/models_TT.inc (and SS, FF) from `$PDK_ROOT`, and build/kit/spiceinit
+with the OSDI model's path written in, because ngspice cannot expand a variable in .spiceinit
+(tools/spiceinit is the template). It writes them again whenever `PDK_ROOT` names another folder.
+Each block deck in benches/blocks includes the model file of its corner. A block deck is run at
+any locked or crossed corner with
+
+```
+python3 tools/crossed.py benches/blocks/out_fullscale.sp typical
+```
+
+which writes the deck with the corner's models into build/corners and prints its figures. The deck
+also runs as it stands in any folder that holds build/kit/spiceinit as .spiceinit, for example:
+
+```
+deck=$PWD/benches/blocks/out_fullscale.sp
+run=$(mktemp -d) && cp build/kit/spiceinit "$run/.spiceinit"
+(cd "$run" && ngspice -b "$deck")
+```
+
+Make targets
+------------
+
+`CORNER=slow` or `CORNER=fast` moves `model`, `lane`, `duty` and `duty-loop` off typical, and `JOBS`
+sets the runs side by side where a target has them.
+
+| target | what it does |
 |---|---|
-| `make -j8 all` | netlists the cells (failing on any lost device) and builds the kit flop with junction areas |
-| `make test` | the project's own tests (netlister, measurements, far end, stimulus, logic against the code rules, lint and synthesis of the RTL, models, benches' refusals), which CI runs |
-| `make model` | the model bench at typical (`CORNER=slow` or `fast` for the others): the block runs behind the training and the logic trained on the model, under a CPU minute |
+| `make all` | `cells` and `kit` |
+| `make cells` | netlists the xschem cells into build/cells, failing on any lost device |
+| `make kit` | checks `$PDK_ROOT`, builds the kit flop with junction areas, and writes the model includes and spiceinit of build/kit |
+| `make test` | the project's own tests (netlister, measurements, far end, stimulus, logic against the code rules, lint and synthesis of the RTL, models, benches' refusals, kit and flow paths), which CI runs |
+| `make model` | the model bench: the block runs behind the training and the logic trained on the model, under a CPU minute |
 | `make lane` | the same block runs and training, the data path runs behind the model eye, then the whole transistor lane on the logic's codes and data, about 8 CPU minutes |
+| `make lane-crossings` | the whole lane at the five crossings that the sign-off leaves out, about 9 CPU minutes each, side by side under `make -j5` (doc/crossed_corners.rst) |
+| `make lane-crossing-ss_cold` | one of those crossings (also ff_hot_low, ss_low_rc, ff_high_rc, ss_cold_low_r) |
+| `make eye-budget` | the slow eye with every resistor 15% high and 15% low, split into its shares, 7 pulse runs and about 12 CPU minutes |
 | `make logic` | the logic bench and the Icarus reset test, a few seconds |
 | `make duty` | the two-block duty bench over 12 mismatch seeds, four at a time, then the jitter estimate from its own data path runs, about 5 CPU minutes |
-| `make kit-flop-stress`, `make kit-flop-junctions`, `make kit-flop-clock-edges` | the stress records of the kit's sequential cells in signoff/attempts |
-| `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed |
-| `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, which took about 9 CPU hours on commit 0964a6d, `JOBS=8` side by side), writing the tables of doc/wire_loads.rst |
+| `make duty-loop SEEDS="1 2"` | the closed duty loop in one transient, about 70 CPU minutes a seed, the seeds side by side under `make -j2` |
+| `make duty-loop-1` | the closed duty loop for one seed, its log in build/duty_loop |
+| `make wire-loads` | every margin bench at three corners with wire loads as estimated and doubled (42 runs, about 9 CPU hours on commit 0964a6d), writing the tables of doc/wire_loads.rst |
+| `make kit-flop-stress` | the attempt record of every sequential cell of the kit at fast in signoff/attempts, 156 runs and about 45 CPU minutes |
+| `make kit-flop-junctions` | the attempt record of the lane's kit flop with its junction estimate x1, x2 and x4 at three corners, about 2 CPU minutes |
+| `make kit-flop-clock-edges` | the attempt record of the lane's kit flop at fast with slower clock edges, about 3 CPU minutes |
 | `make flow` | the logic through the stock OpenROAD flow on two threads, its constraints checked on the floorplan first, then each corner timed on the routed layout, about 15 to 41 CPU minutes depending on the machine |
 | `make signoff` | the whole sign-off run, as CI runs it |
-| `python3 tools/crossed.py DECK CORNER` | a block deck at a locked or a crossed corner |
+| `make plots` | the far-end model's checks in ngspice and the channel loss plot, doc/plots/channel_loss.png |
+| `make clean` | removes build/ |
+
+The three attempt records refuse to run from uncommitted sources, because each names the commit
+that it was made on.
 
 Layout of the sources
 ---------------------
@@ -220,6 +282,6 @@ Layout of the sources
 | benches/ | the model (with the lane), duty, logic, outstage and deemph benches, the far-end model, block benches and bench-only stand-ins |
 | pavdrive/ | measurement, mismatch, channel, logic-simulation and jitter-budget code |
 | flow/ | the OpenROAD flow script, its configuration, SDC and hooks |
-| tools/ | the netlister, the kit-cell converter, the crossed-corner runner and the layout picture |
+| tools/ | the set-up script, the netlister, the kit-cell converter, the crossed-corner runner, the layout picture and the .spiceinit template |
 | doc/ | design notes, the design reviews, design failures and plots |
 | signoff/ | the locked limits, the configuration and the open items |
