@@ -21,7 +21,7 @@ kit: $(KIT_CELLS) $(KIT_INCLUDES)
 # folder, so that every file made from the kit's path follows it.
 build/kit/pdk_root: FORCE
 	@if [ -z "$(PDK_ROOT)" ]; then \
-	  echo "PDK_ROOT is not set; it must name the folder that holds the ASAP7 kit (asap7/)" >&2; exit 1; fi
+	  echo "PDK_ROOT is not set. Point it at the folder that holds the ASAP7 kit (asap7/)." >&2; exit 1; fi
 	@if [ ! -f "$(KIT_NETLIST)" ]; then \
 	  echo "PDK_ROOT ($(PDK_ROOT)) holds no asap7/netlist/asap7sc7p5t_28_R.sp" >&2; exit 1; fi
 	@mkdir -p $(@D)

@@ -10,11 +10,11 @@ stage=${1:-}
 
 # the flow from $FLOW_HOME alone, checked before anything in build/flow is cleared
 if [ -z "${FLOW_HOME:-}" ]; then
-  echo "FLOW_HOME is not set; it must name the folder that holds OpenROAD-flow-scripts' Makefile and platforms/" >&2
+  echo "FLOW_HOME is not set. Point it at the folder that holds OpenROAD-flow-scripts (its Makefile and platforms/)." >&2
   exit 2
 fi
 if [ ! -f "$FLOW_HOME/Makefile" ]; then
-  echo "FLOW_HOME ($FLOW_HOME) holds no Makefile; it must name the folder that holds OpenROAD-flow-scripts' Makefile and platforms/" >&2
+  echo "FLOW_HOME ($FLOW_HOME) holds no Makefile. Point it at the folder that holds OpenROAD-flow-scripts (its Makefile and platforms/)." >&2
   exit 2
 fi
 

@@ -14,14 +14,14 @@ class KitError(BenchError):
 
 
 def _root(variable, marker, holds):
-    # No default path: a machine without the variable must stop here, not find another copy.
+    # A machine without the variable must stop here rather than find another copy of the kit.
     # The messages carry no equals sign, because run_main would turn it into "is".
     value = os.environ.get(variable, "")
     if not value:
-        raise KitError(f"{variable} is not set; it must name the folder that holds {holds}")
+        raise KitError(f"{variable} is not set. Point it at the folder that holds {holds}.")
     folder = Path(value)
     if not (folder / marker).exists():
-        raise KitError(f"{variable} ({value}) holds no {marker}; it must name the folder that holds {holds}")
+        raise KitError(f"{variable} ({value}) holds no {marker}. Point it at the folder that holds {holds}.")
     return folder
 
 
@@ -30,7 +30,7 @@ def pdk_root():
 
 
 def flow_home():
-    return _root("FLOW_HOME", "Makefile", "OpenROAD-flow-scripts' Makefile and platforms/")
+    return _root("FLOW_HOME", "Makefile", "OpenROAD-flow-scripts (its Makefile and platforms/)")
 
 
 def kit_file(*parts):
@@ -51,7 +51,7 @@ def flow_file(*parts):
 def models(process):
     """BSIM-CMG model cards of a process corner: TT, SS or FF."""
     if process not in ("TT", "SS", "FF"):
-        raise KitError(f"no ASAP7 model corner {process!r}; the kit has TT, SS and FF")
+        raise KitError(f"the kit has no model corner {process!r}, only TT, SS and FF")
     return kit_file("models", "ngspice", f"7nm_{process}.pm")
 
 
