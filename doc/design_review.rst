@@ -48,7 +48,7 @@ lands.
        puts the cathode at 1.35 V and the cascode at 0.84 V, and free bias and modulation codes
        can pull the pad near 0 V.
      - high
-     - RT is 150 ohm. The stack is designed for a pad window of 0.35 V to 1.35 V with the cascode
+     - RT is 175 ohm. The stack is designed for a pad window of 0.35 V to 1.35 V with the cascode
        gate at about 1.0 V, ratiometric to VANODE. The logic derives the bias code from the
        modulation code and clamps the modulation by the post code.
      - lane bench stress_max_v at every corner on the codes that the logic found; the outstage
@@ -93,7 +93,7 @@ lands.
      - With a 10 mm trace the near-end echo lands about 2 UI late, where a one-UI tap cannot
        reach it, and the slow eye falls to about 2.0 mA.
      - medium
-     - The trace is fixed at 7 mm (echo at about 1.5 UI) with RT 150 ohm. The second post tap is
+     - The trace is fixed at 7 mm (echo at about 1.5 UI) with RT 175 ohm. The second post tap is
        the planned answer if three recorded attempts miss the eye height.
      - lane bench eye_height_ma at slow
    * - 11
