@@ -121,6 +121,12 @@ def low_level_ma(mod_code, bias, post_code, split=SPLIT_WORST):
     return bias * BIAS_FULL_MA / 63 + modulation / 2 - swing / 2
 
 
+def idle_level_ma(mod_code, bias, split=SPLIT_WORST):
+    """Nominal laser current in idle, where every segment sits on pad A as in a run of ones."""
+    modulation = mod_code * MOD_FULL_MA / 63
+    return bias * BIAS_FULL_MA / 63 + modulation * (1 + split) / 2
+
+
 # The bias DAC's upper three bits are seven unary legs of 8 LSB, its lower three binary legs of
 # 1, 2 and 4 LSB
 UNARY_LSB = 8
@@ -170,3 +176,153 @@ def bits(name, value):
     if not 0 <= value < 2 ** width:
         raise ValueError(f"{name} code {value} does not fit {width} bits")
     return [(f"{name}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
+
+
+# The code walk. A move changes one code: the bias along bias_path, the modulation by at most
+# MOD_STEP_MAX codes. A turn takes WALK_EVALUATION word clocks from choosing its move to making
+# it, and a move is then held for the walk's hold (the ramp_step register) before the next turn.
+MOD_STEP_MAX = 4
+WALK_EVALUATION = 5
+HOLD_RANGE = range(1, 16)
+
+# The idle pair keeps the floor only from post code 3 up (3.690 mA at post 3, 3.551 mA at post 2).
+# Walks toward it, and every walk with tx_idle high, check the floor at this post code or above.
+IDLE_WALK_POST = 3
+
+
+def _code(name, value, top=63):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+        raise ValueError(f"{name} {value!r} is not a whole number from 0 to {top}")
+    return value
+
+
+def _pair(name, pair):
+    if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+        raise ValueError(f"{name} {pair!r} is not a (mod, bias) pair")
+    return _code(f"{name} mod", pair[0]), _code(f"{name} bias", pair[1])
+
+
+def walk_keeps_floor(mod, bias, post):
+    """The pair's nominal low level at the worst split is at least LOW_FLOOR units at this post code.
+
+    Exact in integers: 1600 (6 bias + 11 mod - 460) >= 446 mod (16 - post).
+    """
+    _code("mod", mod), _code("bias", bias), _code("post", post, POST_MAX)
+    room = HALF_SWING_DEN * (BIAS_LSB * bias + HALF_MOD_LSB * mod - LOW_FLOOR)
+    return room >= HALF_SWING_NUM * mod * (16 - post)
+
+
+def walk_post(post, idle, port_post=None):
+    """Post code at which the walk checks the floor: the port's with data on, at least 3 in idle."""
+    _code("post", post, POST_MAX)
+    if idle:
+        return max(post, IDLE_WALK_POST)
+    return _code("port post", port_post, POST_MAX)
+
+
+def _turn(mod, bias, end, post, follow, mod_turn):
+    """(mod turn, pair after the turn) of one turn of the walk toward end."""
+    mod_turn = (not mod_turn) if follow else end[0] > mod
+    if mod_turn:
+        rising = end[0] > mod
+        gap = abs(end[0] - mod)
+        step = min(gap, MOD_STEP_MAX)
+        candidate = (mod + step if rising else mod - step, bias)
+    else:
+        path = bias_path(bias, end[1])
+        candidate = (mod, path[0] if path else bias)
+        rising = candidate[1] > bias
+    if candidate != (mod, bias) and (rising or walk_keeps_floor(*candidate, post)):
+        return mod_turn, candidate
+    return mod_turn, (mod, bias)
+
+
+def walk_clocks(start, end, post, hold):
+    """(mod, bias) on the DAC ports after each word clock of a walk, from its first clock to its last move.
+
+    The first clock is the one on which the walk sees the new end. Raises ValueError where the end
+    itself fails the floor at this post code, which would leave the walk short of it.
+    """
+    mod, bias = _pair("start", start)
+    end = _pair("end", end)
+    _code("post", post, POST_MAX)
+    if hold not in HOLD_RANGE or isinstance(hold, bool):
+        raise ValueError(f"hold {hold!r} is not a whole number from 1 to 15")
+    clocks = []
+    follow, mod_turn, stalled = False, False, 0
+    while (mod, bias) != end:
+        mod_turn, after = _turn(mod, bias, end, post, follow, mod_turn)
+        follow = not follow
+        clocks += [(mod, bias)] * (WALK_EVALUATION - 1) + [after]
+        if after == (mod, bias):
+            # two turns in a row without a move: neither code can move again
+            stalled += 1
+            if stalled == 2:
+                raise ValueError(f"the walk from {start} cannot reach {end} with the floor at post code {post}")
+            continue
+        stalled = 0
+        mod, bias = after
+        if (mod, bias) != end:
+            clocks += [after] * hold
+    return clocks
+
+
+def walk_moves(start, end, post):
+    """(mod, bias) after each move of the walk from start to end, end last."""
+    moves = []
+    for pair in walk_clocks(start, end, post, 1):
+        if pair != (moves[-1] if moves else tuple(start)):
+            moves.append(pair)
+    return moves
+
+
+def data_walk(start, end):
+    """(mod, bias, post) on the ports after each change of a walk with data on, end last.
+
+    A post code that rises goes first and one that falls goes last, so the walk runs at the higher
+    of the two and every pair keeps the floor at the post code on the port.
+    """
+    for name, codes in (("start", start), ("end", end)):
+        if not isinstance(codes, (tuple, list)) or len(codes) != 3:
+            raise ValueError(f"{name} {codes!r} is not (mod, bias, post)")
+        _code(f"{name} post", codes[2], POST_MAX)
+    *start_pair, start_post = start
+    *end_pair, end_post = end
+    states = []
+    post = start_post
+    if end_post > post:
+        post = end_post
+        states.append((*start_pair, post))
+    states += [(*pair, post) for pair in walk_moves(start_pair, end_pair, post)]
+    if end_post < post:
+        states.append((*end_pair, end_post))
+    return states
+
+
+def leave_walk(start):
+    """(mod, bias, post) after each change of a return to idle from data, before tx_idle rises."""
+    if not isinstance(start, (tuple, list)) or len(start) != 3:
+        raise ValueError(f"start {start!r} is not (mod, bias, post)")
+    post = _code("post", start[2], POST_MAX)
+    return data_walk(start, (IDLE_MOD, IDLE_BIAS, max(post, IDLE_WALK_POST)))
+
+
+def longest_walk(hold):
+    """(word clocks, (target, mod request, post)) of the longest bring-up walk that any register
+    value gives, lowest target, request and post first. The target and post registers clamp every
+    other value into TARGET_MIN to TARGET_MAX and 0 to POST_MAX.
+    """
+    best = None
+    lengths = {}
+    for target in range(TARGET_MIN, TARGET_MAX + 1):
+        for post in POST_CODES:
+            # every request between the lowest and the highest code is kept as it is
+            lowest, highest = drive_codes(target, 0, post)[1], drive_codes(target, 63, post)[1]
+            for request in range(lowest, highest + 1):
+                mod, bias = drive_codes(target, request, post)[1:3]
+                pair = (mod, bias, walk_post(post, idle=True))
+                if pair not in lengths:
+                    lengths[pair] = len(walk_clocks((IDLE_MOD, IDLE_BIAS), pair[:2], pair[2], hold))
+                if best is None or lengths[pair] > best[0]:
+                    best = (lengths[pair], (target, request, post))
+    return best
