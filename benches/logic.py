@@ -13,8 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pavdrive import logicsim  # noqa: E402
-from pavdrive.codes import (LOW_MIN_MA, MOD_FULL_MA, SPLIT_WORST, SWING_MAX_MA, drive_codes,  # noqa: E402
-                            largest_bias, low_level_ma)
+from pavdrive.codes import (BIAS_STEP_MAX, IDLE_BIAS, IDLE_MOD, IDLE_WALK_POST, LOW_FLOOR,  # noqa: E402
+                            LOW_MIN_MA, MOD_FULL_MA, MOD_STEP_MAX, POST_MAX, SPLIT_WORST, SWING_MAX_MA,
+                            TARGET_MAX, TARGET_MIN, UNITS_PER_MA, WALK_EVALUATION, bias_legs, data_walk,
+                            drive_codes, idle_level_ma, largest_bias, leave_walk, longest_walk, low_level_ma,
+                            walk_clocks, walk_moves)
 from pavdrive.stimulus import prbs7  # noqa: E402
 
 # DCC transfer at typical from a 50% pair (benches/blocks/dcc_transfer.sp, schematic): duty of
@@ -35,6 +38,9 @@ OFFSET_SEED5_MV = 8.633
 
 # The settling wait covers the filter's 54.8 ns to 1/32 at slow.
 SETTLE_WAIT = 64
+# reset values of ramp_step (the walk's hold) and ramp_limit
+WALK_HOLD = 4
+RAMP_LIMIT = 1024
 TRAIN_CLOCKS_MAX = 2000
 RESIDUAL_MAX_PCT = 0.5
 LINE_BITS = 254
@@ -109,32 +115,109 @@ def only_flags(result, *names):
     return {name for name, value in result.timeout.items() if value} == wanted and not result.ready
 
 
-def idle_clean(result):
-    """Bias DAC at zero and modulation at full code in every idle word clock, and both stepping on
-    the release when there is one."""
-    clean = result.idle["clocks"] > 0 and result.idle["bias_not_zero"] == 0 and result.idle["mod_not_full"] == 0
+def legs_on(code):
+    unary, binary = bias_legs(code)
+    return {f"u{index}" for index in range(unary)} | {f"b{bit}" for bit in range(3) if binary >> bit & 1}
+
+
+def pair_changes(readings):
+    """(word clock, mod, bias) where the code pair differs from the reading before."""
+    return [(reading["word_clock"], reading["mod"], reading["bias"])
+            for before, reading in zip(readings, readings[1:])
+            if (reading["mod"], reading["bias"]) != (before["mod"], before["bias"])]
+
+
+def walk_faults(changes, start, end, post, hold=WALK_HOLD, whole=True):
+    """What is wrong with the moves [(word clock, mod, bias)] of a walk from start to end at this
+    post code; none for a clean walk. A walk cut short by a fault passes as a part of the rule's."""
+    faults = []
+    pairs = [(mod, bias) for _, mod, bias in changes]
+    expected = walk_moves(start, end, post)
+    if pairs != (expected if whole else expected[:len(pairs)]):
+        faults.append(f"moves {pairs} where the rule gives {expected}")
+
+    # each move on its own: one code, bounded, bias legs one way, the floor held
+    before = tuple(start)
+    for clock, mod, bias in changes:
+        if mod != before[0] and bias != before[1]:
+            faults.append(f"both codes moved at word clock {clock}")
+        if abs(mod - before[0]) > MOD_STEP_MAX:
+            faults.append(f"modulation moved {before[0]} to {mod} at word clock {clock}")
+        added, removed = legs_on(bias) - legs_on(before[1]), legs_on(before[1]) - legs_on(bias)
+        if (added and removed) or abs(bias - before[1]) > BIAS_STEP_MAX:
+            faults.append(f"bias moved {before[1]} to {bias} at word clock {clock}")
+        if (mod, bias) != tuple(end) and low_level_ma(mod, bias, post) < LOW_FLOOR / UNITS_PER_MA:
+            faults.append(f"{mod}/{bias} holds {low_level_ma(mod, bias, post):.3f} mA at post {post}")
+        before = (mod, bias)
+
+    # the code that raises the low level goes first
+    if pairs:
+        mod_leads = end[0] > start[0]
+        if (pairs[0][0] != start[0]) != mod_leads and (end[1] != start[1] or mod_leads):
+            faults.append(f"the first move {start} to {pairs[0]} is the wrong code")
+
+    # word clocks between moves exactly as the rule's hold and turns give them
+    clocks = walk_clocks(start, end, post, hold)
+    expected_at = [index for index, pair in enumerate(clocks) if pair != (clocks[index - 1] if index else tuple(start))]
+    gaps = [after[0] - before[0] for before, after in zip(changes, changes[1:])]
+    expected_gaps = [after - before for before, after in zip(expected_at, expected_at[1:])]
+    if gaps != expected_gaps[:len(gaps)]:
+        faults.append(f"word clocks between moves {gaps} where the rule gives {expected_gaps}")
+    if any(gap < hold + WALK_EVALUATION for gap in gaps):
+        faults.append(f"two moves {min(gaps)} word clocks apart, under the hold and a turn")
+    return faults
+
+
+def requested_codes(result):
+    """(mod, bias, post) that the registers read back at the end of a bring-up."""
+    return tuple(result.registers[logicsim.REGISTERS[name]] for name in ("mod", "bias", "post"))
+
+
+def idle_walk_faults(result):
+    """The moves in idle: the rule's walk from the idle pair to the derived pair, and after a fault
+    the rule's walk back. A release must leave the codes where they are."""
+    mod, bias, post = requested_codes(result)
+    hold = result.registers[logicsim.REGISTERS["ramp_step"]]
+    walk_post = max(post, IDLE_WALK_POST)
+    fault_at = next((clock for clock, state in result.states if state == logicsim.STATES["fault"]), None)
+    released_at = result.release["word_clock"] if result.release else None
+    idle = [reading for reading in result.ports if released_at is None or reading["word_clock"] < released_at]
+    changes = pair_changes(idle)
+    faults = []
+    if idle[0]["mod"] != IDLE_MOD or idle[0]["bias"] != IDLE_BIAS:
+        faults.append(f"reset codes {idle[0]['mod']}/{idle[0]['bias']}")
+    # a turn chosen before the fault still makes its move, up to a turn's length after it
+    turned_at = None if fault_at is None else fault_at + WALK_EVALUATION - 1
+    out = [change for change in changes if turned_at is None or change[0] <= turned_at]
+    back = [change for change in changes if turned_at is not None and change[0] > turned_at]
+    faults += walk_faults(out, (IDLE_MOD, IDLE_BIAS), (mod, bias), walk_post, hold, whole=fault_at is None)
+    if back:
+        turned = (out[-1][1], out[-1][2]) if out else (IDLE_MOD, IDLE_BIAS)
+        faults += walk_faults(back, turned, (IDLE_MOD, IDLE_BIAS), walk_post, hold, whole=False)
     if result.ready:
         release = result.release
-        clean = clean and release is not None and release["mod"] == (63, result.codes["mod"]) \
-            and release["bias"] == (0, result.codes["bias"])
-    else:
-        clean = clean and result.release is None
-    return clean
+        if release is None or release["mod"] != (mod, mod) or release["bias"] != (bias, bias):
+            faults.append(f"release {release}")
+    elif result.release is not None:
+        faults.append("released with a flag")
+    return faults
 
 
-def idle_text(result):
-    text = (f"{result.idle['clocks']} idle word clocks, bias not zero in {result.idle['bias_not_zero']},"
-            f" modulation not full in {result.idle['mod_not_full']}")
+def idle_text(result, faults):
+    mod, bias, _ = requested_codes(result)
+    idle = [reading for reading in result.ports if reading["idle"]]
+    moves = len(pair_changes(idle))
+    text = f"{moves} moves in idle toward {mod}/{bias}"
     if result.release:
-        text += (f"; at the release mod {result.release['mod'][0]} to {result.release['mod'][1]} and bias"
-                 f" {result.release['bias'][0]} to {result.release['bias'][1]} on one word clock")
-    return text
+        text += (f", released at {result.release['mod'][1]}/{result.release['bias'][1]} from"
+                 f" {result.release['mod'][0]}/{result.release['bias'][0]}")
+    return text + (f"; walk faults: {'; '.join(faults)}" if faults else "; walk as the rule gives it")
 
 
 def trained_well(result):
     residuals = [abs(value) for value in result.residual_pct.values()]
     return (result.ready and not result.timeout["fault_timeout"] and result.train_cycles <= TRAIN_CLOCKS_MAX
-            and max(residuals) <= RESIDUAL_MAX_PCT and idle_clean(result))
+            and max(residuals) <= RESIDUAL_MAX_PCT and not idle_walk_faults(result))
 
 
 def residual_text(result):
@@ -153,13 +236,14 @@ def bring_up_cases(cases):
     prbs_ok = len(line) == LINE_BITS and line in reference
     cases.record("normal_bringup", trained_well(result) and prbs_ok,
                  f"{describe(result)}, {residual_text(result)}, {len(line)} line bits"
-                 f" {'follow' if prbs_ok else 'do not follow'} PRBS7; {idle_text(result)}")
+                 f" {'follow' if prbs_ok else 'do not follow'} PRBS7; {idle_text(result, idle_walk_faults(result))}")
 
     # 35/65 bench clock: beyond the DCC's range
     result = cases.trained("clock_35_65", 35.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV)
     flagged = only_flags(result, "dcc_i", "dcc_q")
     cases.timeout_flagged = int(flagged)
-    cases.record("clock_35_65", flagged and idle_clean(result), f"{describe(result)}; {idle_text(result)}")
+    faults = idle_walk_faults(result)
+    cases.record("clock_35_65", flagged and not faults, f"{describe(result)}; {idle_text(result, faults)}")
 
     # comparator offsets of +20 mV and -20 mV on each pair, cancelled by the two searches
     for offset_i, offset_q in ((20.0, -20.0), (-20.0, 20.0)):
@@ -177,7 +261,7 @@ def bring_up_cases(cases):
         searches_match = all((result.straight[pair], result.swapped[pair]) == expected[pair][:2] for pair in "iq")
         flags = [f"dcc_{pair}" for pair in "iq" if expected[pair][2]]
         if flags:
-            passed = only_flags(result, *flags) and idle_clean(result)
+            passed = only_flags(result, *flags) and not idle_walk_faults(result)
             verdict = f"model: flag {', '.join(flags)}"
         else:
             passed = trained_well(result)
@@ -190,25 +274,28 @@ def bring_up_cases(cases):
     for level, stuck, flag in ((0, (0, None), "dcc_i"), (1, (None, 1), "dcc_q")):
         name = f"stuck_at_{level}_{flag[-1]}"
         result = cases.trained(name, 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, stuck=stuck)
-        cases.record(name, only_flags(result, flag) and idle_clean(result), describe(result))
+        cases.record(name, only_flags(result, flag) and not idle_walk_faults(result), describe(result))
 
     # Each phase's limit under the time that the phase needs. The training limit is shared by the
     # two pairs, so it sets both flags at once; the stuck cases set each alone.
-    limits = (("ramp_limit", {"mod": 29, "ramp_limit": 100}, ("ramp",), "ramp of 62 bias codes at 4 word clocks a step"),
+    walk_29 = len(walk_clocks((IDLE_MOD, IDLE_BIAS), (29, 62), IDLE_WALK_POST, WALK_HOLD))
+    limits = (("ramp_limit", {"mod": 29, "ramp_limit": 100}, ("ramp",),
+               f"walk to 29/62 of {walk_29} word clocks after the code block's pass"),
               ("train_limit", {"train_limit": 500}, ("dcc_i", "dcc_q"), "training of 841 word clocks"),
               ("taps_limit", {"taps_limit": 4}, ("taps",), "tap load held 8 word clocks"))
     for name, registers, flags, need in limits:
         result = cases.trained(name, 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, registers=registers)
         limit = next(value for key, value in registers.items() if key.endswith("limit"))
-        cases.record(name, only_flags(result, *flags) and idle_clean(result),
+        faults = idle_walk_faults(result)
+        cases.record(name, only_flags(result, *flags) and not faults,
                      f"limit {limit} word clocks against a {need}, expected flags {', '.join(flags)}; "
-                     f"{describe(result)}; {idle_text(result)}")
+                     f"{describe(result)}; {idle_text(result, faults)}")
 
     # the longest bias ramp of any register value against the reset limits: ramp step 15 to bias 63
     result = cases.trained("ramp_step_15", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV,
                            registers={"ramp_step": 15, "target": 567, "mod": 17})
     limit = result.registers[logicsim.REGISTERS["ramp_limit"]]
-    cases.record("ramp_step_15", trained_well(result) and result.codes["bias"] == 63 and limit == 1024,
+    cases.record("ramp_step_15", trained_well(result) and result.codes["bias"] == 63 and limit == RAMP_LIMIT,
                  f"ramp step 15, target 567, mod request 17: bias {result.codes['bias']} against the reset"
                  f" ramp_limit of {limit}; {describe(result)}")
 
@@ -228,15 +315,23 @@ def bring_up_cases(cases):
                  f" det_swap {int(result.detector['swap'])}, status bit 7 {int(result.detector['written'])},"
                  f" dcc i {result.codes['dcci']} q {result.codes['dccq']}; {describe(result)}")
 
-    # the largest bias code that the clamp gives: zero on the DAC in every idle clock
+    # The largest bias code that the clamp gives. In idle every segment sits on pad A, so the laser
+    # carries bias + mod (1 + split) / 2, and the walk may put it at most one unary leg over the
+    # idle pair's level.
     bias, (target, mod, post) = largest_bias()
     result = cases.trained("idle_largest_bias", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV,
                            registers={"target": target, "mod": mod, "post": post})
     wanted = drive_codes(target, mod, post)[1:]
     got = (result.codes["mod"], result.codes["bias"], result.codes["tap"])
-    cases.record("idle_largest_bias", trained_well(result) and got == wanted and result.codes["bias"] == bias,
+    faults = idle_walk_faults(result)
+    idle_pairs = [(reading["mod"], reading["bias"]) for reading in result.ports if reading["idle"]]
+    excess = max(idle_level_ma(*pair) for pair in idle_pairs) - idle_level_ma(IDLE_MOD, IDLE_BIAS)
+    leg = idle_level_ma(0, 8)
+    cases.record("idle_largest_bias", trained_well(result) and got == wanted and result.codes["bias"] == bias
+                 and excess <= leg + 1e-9,
                  f"target {target}, mod request {mod}, post {post}: bias code {bias} expected, {codes_text(result)};"
-                 f" {idle_text(result)}")
+                 f" the idle level at most {excess:.3f} mA over the idle pair's (one leg {leg:.3f} mA);"
+                 f" {idle_text(result, faults)}")
 
     # A write that changes the codes, late in the training and early in the tap load. The
     # training write lands 6 word clocks before the training ends, where a code block that only
@@ -252,7 +347,137 @@ def bring_up_cases(cases):
         cases.record(name, passed,
                      f"{write[0]} {write[1]} written {delay} word clocks into {state}"
                      f" ({'landed there' if landed else 'did not land there'}), expected (mod, bias, post) {wanted};"
-                     f" {describe(result)}, {codes_text(result)}; {idle_text(result)}")
+                     f" {describe(result)}, {codes_text(result)}; {idle_text(result, idle_walk_faults(result))}")
+
+
+# word clocks watched after a write in data: the code block's pass and the longest walk at the
+# reset hold, with room
+DATA_WINDOW = 300
+
+
+def watched(folder, setup, steps):
+    """Port readings of each watch window, with its word clocks counted from 0: the setup commands,
+    then for each (writes, clocks) of steps the writes as (address, value) and a watch."""
+    commands = list(setup)
+    for writes, clocks in steps:
+        commands += [("w", *write) for write in writes] + [("watch", clocks)]
+    readings = [reading for reading in logicsim.run_registers(folder, commands) if isinstance(reading, dict)]
+    windows, first = [], 0
+    for _, clocks in steps:
+        windows.append([dict(reading, word_clock=index) for index, reading in enumerate(readings[first:first + clocks])])
+        first += clocks
+    return windows
+
+
+def port_states(window):
+    """(mod, bias, post) after each change, the window's first reading first."""
+    states = []
+    for reading in window:
+        state = (reading["mod"], reading["bias"], reading["tap"])
+        if not states or states[-1] != state:
+            states.append(state)
+    return states
+
+
+def data_walk_faults(window, start, end):
+    """What is wrong with a walk with data on from start to end as (mod, bias, post): every reading in
+    data, the states of the rule's walk with the post code rising first or falling last, the moves
+    and their word clocks as the rule gives them."""
+    faults = [f"tx_idle {reading['idle']} or ready {reading['ready']} at word clock {reading['word_clock']}"
+              for reading in window if reading["idle"] or not reading["ready"]][:1]
+    states = port_states(window)
+    expected = [tuple(start)] + data_walk(start, end)
+    if states != expected:
+        faults.append(f"states {states} where the rule gives {expected}")
+    walk_post = max(start[2], end[2])
+    faults += walk_faults(pair_changes(window), start[:2], end[:2], walk_post)
+    return faults
+
+
+def leave_faults(window, start):
+    """What is wrong with a return to idle from data at start (mod, bias, post): the rule's walk with
+    data on, tx_idle rising only at the idle pair with no code moving, then post code 0."""
+    faults = []
+    data = [reading for reading in window if not reading["idle"]]
+    idle = [reading for reading in window if reading["idle"]]
+    if not data or not idle or data[-1]["word_clock"] > idle[0]["word_clock"]:
+        return [f"tx_idle did not rise once after the walk ({len(data)} word clocks in data, {len(idle)} idle)"]
+    states = port_states(data)
+    expected = [tuple(start)] + leave_walk(start)
+    if states != expected:
+        faults.append(f"states in data {states} where the rule gives {expected}")
+    walk_post = max(start[2], IDLE_WALK_POST)
+    faults += walk_faults(pair_changes(data), start[:2], (IDLE_MOD, IDLE_BIAS), walk_post)
+    rise = idle[0]
+    if (data[-1]["mod"], data[-1]["bias"], rise["mod"], rise["bias"]) != (IDLE_MOD, IDLE_BIAS, IDLE_MOD, IDLE_BIAS):
+        faults.append(f"tx_idle rose with the codes at {rise['mod']}/{rise['bias']}")
+    if port_states(idle)[-1] != (IDLE_MOD, IDLE_BIAS, 0) or any(reading["ready"] for reading in idle):
+        faults.append(f"idle ends at {port_states(idle)[-1]}")
+    return faults
+
+
+def walk_cases(cases):
+    # the bring-up walk from the idle pair to 29/62 at post code 3, every move checked
+    result = cases.trained("walk_bringup", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV, registers={"mod": 29})
+    faults = idle_walk_faults(result)
+    cases.record("walk_bringup", trained_well(result) and (result.codes["mod"], result.codes["bias"]) == (29, 62),
+                 f"mod request 29: {codes_text(result)}; {idle_text(result, faults)}")
+
+    # The longest walk of any register value, at the longest hold, within the reset ramp limit. The
+    # ramp's word clocks include the code block's pass after the register writes.
+    clocks, (target, request, post) = longest_walk(15)
+    result = cases.trained("longest_walk", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV,
+                           registers={"target": target, "mod": request, "post": post, "ramp_step": 15})
+    entered = dict((state, clock) for clock, state in reversed(result.states))
+    ramp = entered.get(logicsim.STATES["train"], 0) - entered.get(logicsim.STATES["ramp"], 0)
+    limit = result.registers[logicsim.REGISTERS["ramp_limit"]]
+    faults = idle_walk_faults(result)
+    cases.record("longest_walk", trained_well(result) and 0 < ramp < limit == RAMP_LIMIT,
+                 f"target {target}, mod request {request}, post {post}, ramp step 15: a walk of {clocks} word"
+                 f" clocks, the ramp {ramp} word clocks against ramp_limit {limit}; {codes_text(result)};"
+                 f" {idle_text(result, faults)}")
+
+    # Register writes with data on: to 29/62 and back, then post 0 and back to post 3. A falling
+    # post code goes last and a rising one first.
+    writes = [([(3, 29)], (693, 29, 3)), ([(3, 63)], (693, 63, 3)), ([(4, 0)], (693, 63, 0)),
+              ([(4, 3)], (693, 63, 3))]
+    windows = watched(cases.folder / "walk_in_data", [("w", 0, 5), ("wait", 40)],
+                      [(write, DATA_WINDOW) for write, _ in writes])
+    codes = [drive_codes(693, 63, 3)[1:]] + [drive_codes(*request)[1:] for _, request in writes]
+    for window, start, end in zip(windows, codes, codes[1:]):
+        faults = data_walk_faults(window, start, end)
+        moves = len(pair_changes(window))
+        cases.record(f"walk_in_data_{start[0]}_{start[1]}_{start[2]}_to_{end[0]}_{end[1]}_{end[2]}", not faults,
+                     f"{moves} moves with data on from {start} to {end} as (mod, bias, post)"
+                     + (f"; walk faults: {'; '.join(faults)}" if faults else "; as the rule gives them"))
+
+    # Across the bias carries 31/32 and 7/8, both ways, with data on: target 683 and 684 at mod 45,
+    # 671 and 672 at mod 57.
+    writes = [([(3, 45), (2, 683)], (683, 45, 3)), ([(2, 684)], (684, 45, 3)), ([(2, 683)], (683, 45, 3)),
+              ([(3, 57), (2, 671)], (671, 57, 3)), ([(2, 672)], (672, 57, 3)), ([(2, 671)], (671, 57, 3))]
+    windows = watched(cases.folder / "walk_carries", [("w", 0, 5), ("wait", 40)],
+                      [(write, DATA_WINDOW) for write, _ in writes])
+    codes = [drive_codes(693, 63, 3)[1:]] + [drive_codes(*request)[1:] for _, request in writes]
+    for index in (1, 2, 4, 5):
+        window, start, end = windows[index], codes[index], codes[index + 1]
+        faults = data_walk_faults(window, start, end)
+        biases = [start[1]] + [bias for _, _, bias in pair_changes(window)]
+        cases.record(f"walk_bias_{start[1]}_to_{end[1]}", not faults,
+                     f"mod {start[0]}: bias {' to '.join(map(str, biases))} with data on"
+                     + (f"; walk faults: {'; '.join(faults)}" if faults else "; as the rule gives it"))
+
+    # Returns to idle from data: at post 3 from 29/62, and at post 0 from 51/22, where the post code
+    # goes to 3 first because the idle pair misses the floor at post 0 to 2.
+    for name, writes in (("leave_29_62_3", [(3, 29)]), ("leave_51_22_0", [(4, 0)])):
+        windows = watched(cases.folder / name, [("w", 0, 5), ("wait", 40)] + [("w", *write) for write in writes]
+                          + [("wait", DATA_WINDOW)], [([(0, 4)], DATA_WINDOW)])
+        start = port_states(windows[0])[0]
+        faults = leave_faults(windows[0], start)
+        idle_at = next((reading["word_clock"] for reading in windows[0] if reading["idle"]), None)
+        cases.record(name, not faults,
+                     f"enable low from {start} as (mod, bias, post): {len(pair_changes(windows[0]))} moves,"
+                     f" tx_idle up {idle_at} word clocks after the write"
+                     + (f"; walk faults: {'; '.join(faults)}" if faults else "; as the rule gives them"))
 
 
 def register_cases(cases):
@@ -279,26 +504,25 @@ def register_cases(cases):
                  f" {lows[0]:.3f} and {lows[1]:.3f} mA at the worst split, {unclamped[0]:.3f} and"
                  f" {unclamped[1]:.3f} mA unclamped")
 
-    # the same writes one at a time with data running, the ports read on every word clock
-    commands = [("w", 0, 5), ("wait", 40), ("w", 4, 0), ("watch", 100), ("w", 2, 252), ("watch", 100),
-                ("w", 3, 20), ("watch", 100)]
-    ports = [reading for reading in logicsim.run_registers(cases.folder / "clamp_in_data", commands)
-             if isinstance(reading, dict)]
-    running = [reading for reading in ports if reading["ready"] and not reading["idle"]]
-    states = []
-    for reading in running:
-        state = (reading["mod"], reading["bias"], reading["tap"])
-        if not states or states[-1] != state:
-            states.append(state)
+    # The same writes one at a time with data running, the ports read on every word clock. Each
+    # change of the codes must be the walk that the rule gives, and every state on the ports must
+    # keep the nominal low level and the swing at its own post code.
+    requests = ((693, 63, 3), (693, 63, 0), (252, 63, 0), (252, 20, 0))
+    windows = watched(cases.folder / "clamp_in_data", [("w", 0, 5), ("wait", 40)],
+                      [([(4, 0)], DATA_WINDOW), ([(2, 252)], DATA_WINDOW), ([(3, 20)], DATA_WINDOW)])
+    codes = [drive_codes(*request)[1:] for request in requests]
+    faults, states = [], [codes[0]]
+    for window, start, end in zip(windows, codes, codes[1:]):
+        faults += data_walk_faults(window, start, end)
+        states += port_states(window)[1:]
     lows = [low_level_ma(*state) for state in states]
     swings = [state[0] * MOD_FULL_MA / 63 * SPLIT_WORST * (1 - state[2] / 16) for state in states]
-    # a code that moved a clock before the others would show as a state of its own
-    expected = [drive_codes(*request)[1:] for request in ((693, 63, 3), (693, 63, 0), (252, 63, 0), (252, 20, 0))]
-    passed = (len(running) == len(ports) == 300 and states == expected
-              and min(lows) >= LOW_MIN_MA and max(swings) <= SWING_MAX_MA)
+    passed = not faults and min(lows) >= LOW_MIN_MA and max(swings) <= SWING_MAX_MA
     cases.record("clamp_in_data", passed,
-                 f"codes (mod, bias, post) in data after each write: {', '.join(map(str, states))};"
-                 f" lowest nominal low level {min(lows):.3f} mA, largest swing {max(swings):.3f} mA")
+                 f"{len(states)} code states in data over the writes, from {states[0]} through"
+                 f" {', '.join(map(str, codes[1:]))} as (mod, bias, post); lowest nominal low level"
+                 f" {min(lows):.3f} mA, largest swing {max(swings):.3f} mA"
+                 + (f"; walk faults: {'; '.join(faults)}" if faults else "; every change as the rule gives it"))
 
     # every register: reset values, writes, clamps of the wait and the ramp step, read-only ones
     writes = {0: 6, 2: 650, 4: 12, 5: 17, 6: 45, 7: 1, 8: 0, 9: 1234, 10: 1777, 11: 99}
@@ -365,6 +589,7 @@ def main():
 
     cases = Cases(folder)
     bring_up_cases(cases)
+    walk_cases(cases)
     register_cases(cases)
     reset_case(cases)
 

@@ -79,14 +79,6 @@ def drive_codes(target, mod_request, post_request):
     return target, mod, bias, post
 
 
-def dac_codes(target, mod_request, post_request, idle):
-    """(mod, bias) on the DAC ports: the clamped codes with data on, the idle codes while tx_idle is high."""
-    if idle not in (True, False):
-        raise ValueError(f"idle {idle!r} must be True or False")
-    _, mod, bias, _ = drive_codes(target, mod_request, post_request)
-    return (IDLE_MOD, IDLE_BIAS) if idle else (mod, bias)
-
-
 def largest_bias():
     """Largest bias code that the clamp gives, and the first request (target, mod, post) giving it.
 

@@ -20,7 +20,7 @@ REGISTERS = {
 STATUS_FLAGS = {"ramp": 2, "dcc_i": 3, "dcc_q": 4, "taps": 5}
 # status bit 7: the DCC codes in use were written, not trained
 DCC_WRITTEN_BIT = 7
-STATES = {"off": 0, "ramp": 1, "train": 2, "taps": 3, "ready": 4, "fault": 5}
+STATES = {"off": 0, "ramp": 1, "train": 2, "taps": 3, "ready": 4, "fault": 5, "leave": 6}
 SETTLE_RANGE = range(4, 256)
 MAX_WORD_CLOCKS = 10000
 SER_PERIOD_NS = 0.5
@@ -71,7 +71,8 @@ class TrainResult:
     trace: list
     registers: dict = field(default_factory=dict)
     word_clocks: int = 0
-    idle: dict = field(default_factory=dict)
+    ports: list = field(default_factory=list)
+    states: list = field(default_factory=list)
     release: dict = None
     late_writes: list = field(default_factory=list)
     detector: dict = field(default_factory=dict)
@@ -113,7 +114,7 @@ def late_write_lines(late_writes):
             raise ValueError(f"late write {write!r} is not (state, delay, register, value)")
         state, delay, key, value = write
         address = REGISTERS.get(key) if isinstance(key, str) else key
-        if state not in STATES or state in ("off", "fault"):
+        if state not in ("ramp", "train", "taps", "ready"):
             raise ValueError(f"late write {write!r}: the state must be ramp, train, taps or ready")
         if not isinstance(delay, int) or isinstance(delay, bool) or delay < 0:
             raise ValueError(f"late write {write!r}: the delay must be a whole number of word clocks")
@@ -169,15 +170,43 @@ def run_bench(folder, binary):
     return text
 
 
+PORTS_LINE = re.compile(r"ports (\d+) mod (\d+) bias (\d+) post (\d+) idle ([01]) ready ([01])")
+STATE_LINE = re.compile(r"state (\d+) (\d+)")
+
+
+def port_changes(text):
+    """Every change of the code ports, tx_idle and ready as dicts, and the sequencer's states as
+    (word clock, state), in order."""
+    ports, states = [], []
+    for line in text.splitlines():
+        if line.startswith("ports "):
+            found = PORTS_LINE.fullmatch(line)
+            if not found:
+                raise LogicSimError(f"garbled port line {line!r}")
+            values = list(map(int, found.groups()))
+            ports.append(dict(zip(("word_clock", "mod", "bias", "post", "idle", "ready"), values)))
+        elif line.startswith("state "):
+            found = STATE_LINE.fullmatch(line)
+            if not found or int(found.group(2)) not in STATES.values():
+                raise LogicSimError(f"garbled state line {line!r}")
+            states.append((int(found.group(1)), int(found.group(2))))
+    if not ports or not states:
+        raise LogicSimError("the logic simulation's log lacks its port changes")
+    clocks = [entry["word_clock"] for entry in ports]
+    if clocks != sorted(clocks) or len(set(clocks)) != len(clocks):
+        raise LogicSimError("the port changes are out of order")
+    return ports, states
+
+
 def parse(text, duty=None):
     """TrainResult from the testbench's log."""
     result = re.search(r"(?m)^result ready ([01]) fault_timeout ([01]) word_clock (\d+)$", text)
     port = re.search(r"(?m)^port bias (\d+) mod (\d+) tap (\d+) dcci (\d+) dccq (\d+) idle ([01])$", text)
     registers = {int(a): int(v) for a, v in re.findall(r"(?m)^register (\d+) (\d+)$", text)}
-    idle = re.search(r"(?m)^idle clocks (\d+) bias_not_zero (\d+) mod_not_full (\d+)$", text)
     detector = re.search(r"(?m)^detector clk ([01]) swap ([01])$", text)
-    if not result or not port or not idle or not detector or sorted(registers) != list(range(16)):
+    if not result or not port or not detector or sorted(registers) != list(range(16)):
         raise LogicSimError("the logic simulation's log lacks its results")
+    ports, states = port_changes(text)
     codes = dict(zip(("bias", "mod", "tap", "dcci", "dccq"), map(int, port.groups()[:5])))
     status = registers[REGISTERS["status"]]
     timeout = {name: bool(status >> bit & 1) for name, bit in STATUS_FLAGS.items()}
@@ -189,13 +218,12 @@ def parse(text, duty=None):
              for pair, swap, code, decision in re.findall(r"(?m)^decision ([iq]) ([01]) (\d+) ([01x])$", text)
              if decision in "01"]
     line = re.search(r"(?m)^line ([01]*)$", text)
-    releases = re.findall(r"(?m)^release mod (\d+) (\d+) bias (\d+) (\d+) at (\d+)$", text)
+    # the codes on either side of each fall of tx_idle
+    releases = [dict(mod=(before["mod"], after["mod"]), bias=(before["bias"], after["bias"]),
+                     word_clock=after["word_clock"])
+                for before, after in zip(ports, ports[1:]) if before["idle"] and not after["idle"]]
     if len(releases) > 1:
         raise LogicSimError("the logic released tx_idle more than once")
-    release = None
-    if releases:
-        values = list(map(int, releases[0]))
-        release = dict(mod=tuple(values[0:2]), bias=tuple(values[2:4]), word_clock=values[4])
     late = [dict(address=int(a), value=int(v), state=int(s), det_clk=c == "1", det_swap=w == "1")
             for a, v, s, c, w in re.findall(r"(?m)^late_write (\d+) (\d+) state (\d+) det_clk ([01]) det_swap ([01])$",
                                             text)]
@@ -206,9 +234,8 @@ def parse(text, duty=None):
                        train_cycles=registers[REGISTERS["train_cycles"]], timeout=timeout,
                        ready=result.group(1) == "1", line_bits=[int(b) for b in line.group(1)] if line else [],
                        residual_pct=residual, trace=trace, registers=registers,
-                       word_clocks=int(result.group(3)),
-                       idle=dict(zip(("clocks", "bias_not_zero", "mod_not_full"), map(int, idle.groups()))),
-                       release=release, late_writes=late,
+                       word_clocks=int(result.group(3)), ports=ports, states=states,
+                       release=releases[0] if releases else None, late_writes=late,
                        detector={"clk": detector.group(1) == "1", "swap": detector.group(2) == "1",
                                  "written": bool(registers[REGISTERS["status"]] >> DCC_WRITTEN_BIT & 1)})
 

@@ -1,11 +1,11 @@
-// Bring-up sequencer: ramps the bias code with the predrivers idle, trains both DCC codes, loads
-// the taps and releases tx_idle. Each pair runs two 6-step binary searches side by side, one with
-// the comparator's inputs straight and one swapped, and loads the rounded mean of their results,
-// which cancels the comparator's offset. The bias DAC is held at zero and the modulation DAC at
-// full code for as long as tx_idle is high, so the ramp runs on an internal register and both
-// codes step to their values on the clock that releases tx_idle. A phase that runs past its limit,
-// or a pair whose results lie more than 16 LSB apart or either of whose searches ends at a rail,
-// sets its time-out flag and stops the bring-up with tx_idle high.
+// Bring-up sequencer: walks the DAC codes from the idle pair to the derived pair with the
+// predrivers idle, trains both DCC codes, loads the taps and releases tx_idle with the codes in
+// place. Each pair runs two 6-step binary searches side by side, one with the comparator's inputs
+// straight and one swapped, and loads the rounded mean of their results, which cancels the
+// comparator's offset. With data on it walks to each new code pair, and enable low walks back to
+// the idle pair before tx_idle rises. A phase that runs past its limit, or a pair whose results lie
+// more than 16 LSB apart or either of whose searches ends at a rail, sets its time-out flag and
+// stops the bring-up with tx_idle high.
 module bringup (
   input  logic        clk,
   input  logic        rst_n,
@@ -16,7 +16,7 @@ module bringup (
   input  logic [5:0]  dcc_i_written,
   input  logic [5:0]  dcc_q_written,
   input  logic [7:0]  settle_wait,
-  input  logic [3:0]  ramp_interval,
+  input  logic [3:0]  walk_hold,
   input  logic [15:0] ramp_limit,
   input  logic [15:0] train_limit,
   input  logic [15:0] taps_limit,
@@ -24,7 +24,6 @@ module bringup (
   input  logic [5:0]  bias,
   input  logic [3:0]  post,
   input  logic        codes_current,
-  input  logic        codes_restart,
 
   // comparator decisions, already synchronised
   input  logic        decision_i,
@@ -55,7 +54,8 @@ module bringup (
     Train = 3'd2,
     Taps  = 3'd3,
     Ready = 3'd4,
-    Fault = 3'd5
+    Fault = 3'd5,
+    Leave = 3'd6
   } state_t;
 
   typedef enum logic [2:0] {
@@ -78,11 +78,12 @@ module bringup (
   localparam logic [7:0] TapsHold        = 8'd8;
   localparam logic [5:0] MaxSpread       = 6'd16;
 
-  // In idle the modulation DAC is forced to full code whatever it is given. Giving it full code
-  // too keeps its legs from switching while idle is high, which kicks the segment tails. A bias
-  // code on top of that floor would pull pad A under its window, so the bias DAC gets zero.
+  // The idle pair (63, 0) keeps the laser's floor with data on only from post code 3 up, so a
+  // return to idle raises a lower post code to 3 first, and every walk in idle checks the floor at
+  // post code 3 or above.
   localparam logic [5:0] IdleMod         = 6'd63;
   localparam logic [5:0] IdleBias        = 6'd0;
+  localparam logic [3:0] IdleWalkPost    = 4'd3;
 
   state_t      state;
   step_t       step;
@@ -97,7 +98,10 @@ module bringup (
   logic        taps_over;
   logic [3:0]  over_stepped;
   logic [3:0]  over_cleared;
-  logic [5:0]  bias_ramp;
+  logic        walk_idle;
+  logic [3:0]  walk_post;
+  logic        walk_arrived;
+  logic        walk_moved;
   logic [5:0]  bit_mask;
   logic [5:0]  mean_i;
   logic [5:0]  mean_q;
@@ -108,6 +112,17 @@ module bringup (
   assign ready         = state == Ready;
   assign fault_timeout = |timeouts;
   assign bit_mask      = 6'b100000 >> bit_index;
+
+  // code walk: to the idle pair out of bring-up and data, to the derived pair in them
+  assign walk_idle = !enable || state == Off || state == Fault || state == Leave;
+  assign walk_post = !tx_idle ? post_code : (post > IdleWalkPost) ? post : IdleWalkPost;
+
+  code_walk walk (
+    .clk, .rst_n,
+    .target_mod(walk_idle ? IdleMod : mod), .target_bias(walk_idle ? IdleBias : bias),
+    .post(walk_post), .hold(walk_hold),
+    .mod_code, .bias_code, .arrived(walk_arrived), .moved(walk_moved)
+  );
 
   // rounded means and the spread and rail checks
   function automatic logic [5:0] rounded_mean(input logic [5:0] a, input logic [5:0] b);
@@ -155,9 +170,6 @@ module bringup (
       ramp_over    <= 1'b0;
       train_over   <= 1'b0;
       taps_over    <= 1'b0;
-      bias_ramp    <= '0;
-      bias_code    <= IdleBias;
-      mod_code     <= IdleMod;
       post_code    <= '0;
       dcc_i        <= 6'd32;
       dcc_q        <= 6'd32;
@@ -171,15 +183,25 @@ module bringup (
       straight_q   <= '0;
       swapped_q    <= '0;
       train_cycles <= '0;
+    end else if (state == Leave || (state == Ready && !enable)) begin
+      // back to idle with data on, post code 3 at the least, tx_idle up once the walk is home
+      state <= Leave;
+      if (post_code < IdleWalkPost) post_code <= IdleWalkPost;
+      if (walk_arrived) begin
+        tx_idle <= 1'b1;
+        state   <= Off;
+      end
+      if (dcc_override) begin
+        dcc_i       <= dcc_i_written;
+        dcc_q       <= dcc_q_written;
+        dcc_written <= 1'b1;
+      end
     end else if (!enable) begin
       state     <= Off;
       tx_idle   <= 1'b1;
       det_clk   <= 1'b0;
       // det_swap waits for det_clk to be low, as the comparator's keeper would turn over
       if (!det_clk) det_swap <= 1'b0;
-      bias_ramp <= '0;
-      bias_code <= IdleBias;
-      mod_code  <= IdleMod;
       post_code <= '0;
       if (dcc_override) begin
         dcc_i       <= dcc_i_written;
@@ -204,12 +226,12 @@ module bringup (
           count        <= '0;
         end
 
-        // one bias step every ramp_interval clocks, held off the DAC until the release
+        // the walk to the derived pair, with the code block's wait
         Ramp: begin
           if (ramp_over) begin
             timeouts[FlagRamp] <= 1'b1;
             state              <= Fault;
-          end else if (bias_ramp == bias && codes_current) begin
+          end else if (walk_arrived && codes_current) begin
             state        <= Train;
             step         <= Set;
             bit_index    <= '0;
@@ -221,12 +243,6 @@ module bringup (
             phase_cycles <= '0;
             phase_ahead  <= 16'd1;
             {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
-          end else if (count + 8'd1 >= {4'd0, ramp_interval}) begin
-            count <= '0;
-            if (bias_ramp < bias) bias_ramp <= bias_ramp + 6'd1;
-            else if (bias_ramp > bias) bias_ramp <= bias_ramp - 6'd1;
-          end else begin
-            count <= count + 8'd1;
           end
         end
 
@@ -326,34 +342,31 @@ module bringup (
           end
         end
 
-        // Post code in and a short hold, then data, with modulation and bias stepping on the
-        // release. A write that restarts the code block also restarts the time-out, because a write
-        // late in the training would leave too little of the limit for the block's new pass.
+        // Post code in and a short hold, then data with the codes already in place. The time-out
+        // restarts while the code block works and on every move of the walk, because a write late
+        // in the training leaves the block's new pass and a whole walk still to come.
         Taps: begin
           post_code <= post;
-          if (codes_restart) begin
+          if (!codes_current || walk_moved) begin
             phase_cycles <= '0;
             phase_ahead  <= 16'd1;
             {phase_full, ramp_over, train_over, taps_over} <= over_cleared;
           end
-          if (taps_over && !codes_restart) begin
+          if (taps_over && codes_current && !walk_moved) begin
             timeouts[FlagTaps] <= 1'b1;
             state              <= Fault;
-          end else if (count >= TapsHold && codes_current) begin
-            tx_idle   <= 1'b0;
-            mod_code  <= mod;
-            bias_code <= bias;
-            state     <= Ready;
+          end else if (count >= TapsHold && codes_current && walk_arrived) begin
+            tx_idle <= 1'b0;
+            state   <= Ready;
           end else if (count < TapsHold) begin
             count <= count + 8'd1;
           end
         end
 
-        // the codes follow the registers, modulation and bias together
+        // A higher post code goes on at once and a lower one once the walk is home, so the walk
+        // runs at the higher of the two.
         Ready: begin
-          mod_code  <= mod;
-          bias_code <= bias;
-          post_code <= post;
+          if (post > post_code || walk_arrived) post_code <= post;
           if (dcc_override) begin
             dcc_i       <= dcc_i_written;
             dcc_q       <= dcc_q_written;
@@ -362,10 +375,8 @@ module bringup (
         end
 
         Fault: begin
-          tx_idle   <= 1'b1;
-          det_clk   <= 1'b0;
-          bias_code <= IdleBias;
-          mod_code  <= IdleMod;
+          tx_idle <= 1'b1;
+          det_clk <= 1'b0;
         end
 
         default: state <= Off;

@@ -15,8 +15,7 @@ module drive_codes (
   output logic [3:0] post,
   output logic [5:0] mod,
   output logic [5:0] bias,
-  output logic       current,
-  output logic       restart
+  output logic       current
 );
   // Currents are counted in units of 1/126 mA: half a modulation LSB is 11 units and a bias LSB
   // is 6. pavdrive/codes.py holds the same rule.
@@ -67,6 +66,7 @@ module drive_codes (
   logic [9:0]  target_clamped;
   logic [3:0]  post_clamped;
   logic        request_changed;
+  logic        restart;
   logic        pass_end;
   logic        load_pass;
 

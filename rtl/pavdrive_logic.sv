@@ -45,7 +45,6 @@ module pavdrive_logic (
   logic [5:0]  bias;
   logic [3:0]  post;
   logic        codes_current;
-  logic        codes_restart;
   logic [1:0]  decisions;
   logic [3:0]  timeouts;
   logic [2:0]  state;
@@ -78,7 +77,7 @@ module pavdrive_logic (
   drive_codes codes (
     .clk(clk_word), .rst_n(rst_word_n),
     .target_request, .mod_request, .post_request,
-    .target, .post, .mod, .bias, .current(codes_current), .restart(codes_restart)
+    .target, .post, .mod, .bias, .current(codes_current)
   );
 
   sync2 #(.WIDTH(2)) detector_sync (
@@ -87,8 +86,8 @@ module pavdrive_logic (
 
   bringup sequencer (
     .clk(clk_word), .rst_n(rst_word_n),
-    .enable, .dcc_override, .dcc_i_written, .dcc_q_written, .settle_wait, .ramp_interval,
-    .ramp_limit, .train_limit, .taps_limit, .mod, .bias, .post, .codes_current, .codes_restart,
+    .enable, .dcc_override, .dcc_i_written, .dcc_q_written, .settle_wait, .walk_hold(ramp_interval),
+    .ramp_limit, .train_limit, .taps_limit, .mod, .bias, .post, .codes_current,
     .decision_i(decisions[0]), .decision_q(decisions[1]),
     .bias_code, .mod_code, .post_code, .dcc_i, .dcc_q, .tx_idle, .det_clk, .det_swap,
     .ready, .fault_timeout, .dcc_written, .timeouts, .state_code(state),

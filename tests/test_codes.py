@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from pavdrive.codes import (BIAS_STEP_MAX, IDLE_WALK_POST, LOW_FLOOR, MOD_STEP_MAX, POST_CODES, TARGET_MAX, TARGET_MIN,
-                            UNITS_PER_MA, WALK_EVALUATION, bias_code, dac_codes, bias_legs, bias_path, bits, clamp_code, data_walk,
+                            UNITS_PER_MA, WALK_EVALUATION, bias_code, bias_legs, bias_path, bits, clamp_code, data_walk,
                             drive_codes, idle_level_ma, largest_bias, leave_walk, longest_walk, low_level_ma,
                             walk_clocks, walk_keeps_floor, walk_moves, walk_post)
 
@@ -67,13 +67,6 @@ def test_the_largest_bias_code_of_the_clamp():
 def test_out_of_range_codes_fail(call):
     with pytest.raises(ValueError):
         call()
-
-
-def test_dac_codes_in_idle_and_with_data():
-    assert dac_codes(693, 29, 3, idle=True) == (63, 0)
-    assert dac_codes(693, 29, 3, idle=False) == (29, 62)
-    with pytest.raises(ValueError):
-        dac_codes(693, 29, 3, idle=None)
 
 
 def test_bits_most_significant_first():

@@ -163,22 +163,28 @@ def read_case_log():
     return (Path(__file__).parent / "cases" / "logic_bringup_ready.log").read_text()
 
 
-def test_log_gives_the_idle_counts_the_release_and_the_late_write():
+def test_log_gives_the_walk_the_release_and_the_late_write():
     result = logicsim.parse(read_case_log())
     assert result.ready and result.codes["mod"] == 40 and result.codes["bias"] == 42
-    assert result.idle == {"clocks": 891, "bias_not_zero": 0, "mod_not_full": 0}
-    assert result.release == {"mod": (63, 40), "bias": (0, 42), "word_clock": 891}
-    assert result.late_writes == [{"address": 3, "value": 40, "state": 2, "det_clk": False, "det_swap": False}]
+    # the walk from the idle pair after the write in the training, then the release at 40/42
+    pairs = [(entry["mod"], entry["bias"]) for entry in result.ports]
+    assert pairs[0] == (63, 0) and pairs[-1] == (40, 42) and len(result.ports) == 15
+    assert result.ports[1] == {"word_clock": 852, "mod": 63, "bias": 0, "post": 3, "idle": 1, "ready": 0}
+    assert result.states == [(0, 0), (9, 1), (10, 2), (851, 3), (1013, 4)]
+    assert result.release == {"mod": (40, 40), "bias": (42, 42), "word_clock": 1013}
+    assert result.late_writes == [{"address": 3, "value": 40, "state": 2, "det_clk": True, "det_swap": True}]
     assert result.detector == {"clk": False, "swap": False, "written": False}
     assert (result.straight, result.swapped) == ({"i": 46, "q": 48}, {"i": 47, "q": 45})
 
 
 @pytest.mark.parametrize("change", [
-    lambda text: text.replace("idle clocks 891 bias_not_zero 0 mod_not_full 0\n", ""),
+    lambda text: text.replace("ports 852 mod 63 bias 0 post 3 idle 1 ready 0\n", "ports 852 mod 63 bias x post 3 idle 1 ready 0\n"),
+    lambda text: text.replace("state 851 3\n", "state 851 9\n"),
+    lambda text: "".join(line for line in text.splitlines(keepends=True) if not line.startswith("ports ")),
+    lambda text: text.replace("ports 918 ", "ports 900 "),
     lambda text: text.replace("detector clk 0 swap 0\n", ""),
-    lambda text: text.replace("bias_not_zero 0", "bias_not_zero x"),
-    lambda text: text.replace("release mod 63 40 bias 0 42 at 891\n", "release mod 63 40 bias 0 42 at 891\n" * 2),
+    lambda text: text + "ports 1020 mod 40 bias 42 post 3 idle 1 ready 0\nports 1021 mod 40 bias 42 post 3 idle 0 ready 1\n",
 ])
-def test_log_without_its_idle_count_or_with_two_releases_fails(change):
+def test_log_with_garbled_or_missing_port_changes_or_two_releases_fails(change):
     with pytest.raises(logicsim.LogicSimError):
         logicsim.parse(change(read_case_log()))

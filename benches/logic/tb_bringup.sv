@@ -94,27 +94,19 @@ module tb_bringup;
   int word_clocks = 0;
   always @(posedge clk_word) word_clocks++;
 
-  // ports in idle, and the codes on either side of the release
-  int idle_clocks = 0;
-  int idle_bias_clocks = 0;
-  int idle_mod_clocks = 0;
-  logic       was_idle = 1'b1;
-  logic [5:0] mod_before = '0;
-  logic [5:0] bias_before = '0;
-
+  // Every change of the code ports, tx_idle and the sequencer's state, with its word clock.
   // Sampled 10 ps after the falling edge, because the word clock's first falling edge is its step
   // from x to 0 in reset, a few delta cycles before the word-clock reset reaches the ports.
+  logic [17:0] ports_before = 'x;
+  logic [2:0]  state_before = 'x;
+
   always @(negedge clk_word) #0.01 begin
-    if (tx_idle !== 1'b0) begin
-      idle_clocks++;
-      if (bias_code !== 6'd0) idle_bias_clocks++;
-      if (mod_code !== 6'd63) idle_mod_clocks++;
-    end else if (was_idle)
-      $display("release mod %0d %0d bias %0d %0d at %0d", mod_before, mod_code, bias_before, bias_code,
-               word_clocks);
-    was_idle    = tx_idle !== 1'b0;
-    mod_before  = mod_code;
-    bias_before = bias_code;
+    if ({mod_code, bias_code, post_code, tx_idle, ready} !== ports_before)
+      $display("ports %0d mod %0d bias %0d post %0d idle %b ready %b", word_clocks, mod_code, bias_code,
+               post_code, tx_idle, ready);
+    if (dut.state !== state_before) $display("state %0d %0d", word_clocks, dut.state);
+    ports_before = {mod_code, bias_code, post_code, tx_idle, ready};
+    state_before = dut.state;
   end
 
   initial begin
@@ -154,8 +146,6 @@ module tb_bringup;
         $display("port bias %0d mod %0d tap %0d dcci %0d dccq %0d idle %b", bias_code, mod_code, post_code,
                  dcc_i, dcc_q, tx_idle);
         $display("detector clk %b swap %b", det_clk, det_swap);
-        $display("idle clocks %0d bias_not_zero %0d mod_not_full %0d", idle_clocks, idle_bias_clocks,
-                 idle_mod_clocks);
         for (int address = 0; address < 16; address++) begin
           read_register(address, value);
           $display("register %0d %0d", address, value);
