@@ -291,7 +291,7 @@ def bring_up_cases(cases):
                      f"limit {limit} word clocks against a {need}, expected flags {', '.join(flags)}; "
                      f"{describe(result)}; {idle_text(result, faults)}")
 
-    # the longest bias ramp of any register value against the reset limits: ramp step 15 to bias 63
+    # a long walk at the longest hold against the reset limits: ramp step 15 to bias 63
     result = cases.trained("ramp_step_15", 45.0, OFFSET_SEED1_MV, OFFSET_SEED5_MV,
                            registers={"ramp_step": 15, "target": 567, "mod": 17})
     limit = result.registers[logicsim.REGISTERS["ramp_limit"]]

@@ -242,7 +242,7 @@ def parse(text, duty=None):
 
 def train(folder, pair_i, pair_q, settle_wait, registers=None, line_bits=0, stuck=(None, None),
           late_writes=()):
-    """Reset, register writes, bias ramp, duty training, tap load and ready, around the models.
+    """Reset, register writes, code walk, duty training, tap load and ready, around the models.
 
     stuck holds a comparator output level per pair (None for the model's own decision).
     late_writes holds register writes made during the bring-up, as (state, word clocks after

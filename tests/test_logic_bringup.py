@@ -16,11 +16,6 @@ def linear_pair(offset_mv=0.0):
                               decision_ns=0.12, vdd=0.7)
 
 
-def changes(readings):
-    """(index, reading) where the ports differ from the word clock before."""
-    return [(index, reading) for index, reading in enumerate(readings) if index == 0 or reading != readings[index - 1]]
-
-
 def port_pairs(readings):
     return [(reading["mod"], reading["bias"]) for reading in readings]
 
@@ -54,7 +49,7 @@ def test_the_bring_up_walks_to_the_largest_bias_code_word_clock_by_word_clock(tm
 @pytest.mark.parametrize("hold", [1, 4, 15])
 @pytest.mark.parametrize("registers", [(567, 0, 0), (693, 29, 3), (630, 40, 10), (600, 63, 1)])
 def test_the_ports_follow_the_rule_word_clock_by_word_clock(tmp_path, registers, hold):
-    # in idle under the DCC override, then with data on to the idle pair's codes and back
+    # out of the idle pair in idle under the DCC override, then back to 63/0 with data on
     target, mod, post = registers
     _, end_mod, end_bias, end_post = drive_codes(*registers)
     commands = [("w", 8, hold), ("w", 2, target), ("w", 3, mod), ("w", 4, post), ("wait", 80),
