@@ -486,3 +486,48 @@ output-stage deck with the post code loaded as the logic loads it.
        by its replica rather than by its load value.
      - eye_height, eye_height_r_low, stress_output_r_high and stress_lane_ip_r_high in one CI
        run
+   * - 49
+     - The logic stepped the code pair in one word clock at the release, at a register write in
+       data and on the return to idle, and the bias ramp never reached the DAC. A bias leg
+       switches in about 0.1 ns while the modulation DAC follows ``vtail`` with about 1.4 ns at
+       slow, so at slow a write from 29/62 to 63/0 in data took the laser to 2.980 mA and a release
+       onto a run of ones at 29/62 took pad A to 0.342 V.
+     - high
+     - The code walk: one code a move, the bias along its leg path (at most 8 LSB) and the
+       modulation by at most 4 codes, the code that raises the low level first, a move that
+       lowers it only onto a pair that keeps 460 units (3.651 mA) at the walk's post code, and
+       each move held ``ramp_step`` word clocks after a five-clock turn. The ramp walks from 63/0
+       with the predrivers idle, ``tx_idle`` falls with the codes in place, and enable low walks
+       back to 63/0 before ``tx_idle`` rises. The reset ``ramp_limit`` of 1024 word clocks covers
+       the longest legal ramp (474).
+     - logic-bench cases walk_bringup, longest_walk, walk_in_data, walk_bias, leave and
+       clamp_in_data, every bring-up case's moves in idle; RTL tests against the rule word clock
+       by word clock; the walk's transistor figures wait for the walk bench (not yet built, open
+       item code_walks)
+   * - 50
+     - The idle pair keeps the floor with data on only from post code 3 up (3.273 mA nominal at
+       post 0, 3.551 mA at post 2), so a return to idle from data at post 0 to 2 cannot reach
+       63/0 without passing under the floor, whatever the walk.
+     - medium
+     - A return to idle first raises a post code under 3 to 3, then walks to 63/0, and raises
+       ``tx_idle`` only there. The post code goes to 0 a word clock later, in idle.
+     - logic-bench case leave_51_22_0; RTL test of the return to idle at post code 0
+   * - 51
+     - Checked at the data's post code in idle, the walk out of 63/0 at post 0 cannot lower the
+       modulation before the bias is two legs up (63/16), 0.76 mA over the idle pair's laser
+       current, near the bias at which pad A left its window at fast (row 25).
+     - medium
+     - A walk with ``tx_idle`` high checks the floor at post code 3 or above, where the laser does
+       not see the low level anyway. The bring-up walk is then at most one leg (0.381 mA) over the
+       idle pair and a walk back at most 12 bias codes (0.571 mA).
+     - logic-bench case idle_largest_bias; the rule's test over every pair that a register value
+       gives
+   * - 52
+     - The modulation DAC's own ``idle`` input forces its full code while ``tx_idle`` is high, so
+       the DAC does not follow the walk's lowered modulation in idle, and the bias walks up on top
+       of full modulation, the failing case of row 25 (pad A 0.217 V at bias 62, FF, VANODE
+       2.755 V, 0 C).
+     - high
+     - The modulation DAC must follow its code while ``tx_idle`` is high (forced to full code in
+       reset only, for example). The logic drives 63 in reset and at the idle pair.
+     - not yet built (open item code_walks)

@@ -488,8 +488,8 @@ Reset test refused on its own result line
 Bias on the DAC in idle
    The sequencer ramped the bias code onto the DAC while idle forced full modulation, so a low
    modulation request at a high target put up to 63 bias codes on top of the floor and took pad A
-   under its window. The logic now drives bias 0 and modulation 63 whenever tx_idle is high, and
-   both codes step on the release clock.
+   under its window. The logic then drove bias 0 and modulation 63 whenever tx_idle was high, and
+   both codes stepped on the release clock, which the code walk below has replaced.
 
 Clipped search not flagged
    The pair check looked only at the spread and the mean, so a search stopped at code 63 gave an
@@ -567,6 +567,25 @@ DCC override during training
    det_swap left high, and an override cleared in ready left the written codes in use with nothing
    to show it. The override now lowers det_clk, then det_swap a word clock later, before leaving
    the training, and status bit 7 shows written codes until a training loads its own.
+
+Code pair stepped in one word clock
+   Both codes stepped together at the release, at a register write in data and on the return to
+   idle. A bias leg switches in about 0.1 ns and the modulation DAC follows in about 1.4 ns at
+   slow, so the laser sat at the new bias with the old modulation for nanoseconds (2.980 mA at
+   slow on a write from 29/62 to 63/0). The logic now walks every change one code at a time, the
+   code that raises the low level first, each pair checked against the floor and each move held
+   ``ramp_step`` word clocks after a five-clock turn.
+
+Idle pair under the floor with data on
+   At post codes 0 to 2 the idle pair itself holds the laser under the floor in data (3.273 mA at
+   post 0), so no walk back to it with data on can keep the floor. The return to idle now raises
+   the post code to 3 before it walks, and tx_idle rises at 63/0.
+
+Bias two legs ahead in idle at post 0
+   Checked at post 0, the walk out of the idle pair could not lower the modulation until the bias
+   was at 16, which put 0.76 mA more through the laser than the idle pair while every segment sat
+   on pad A. Walks in idle now check the floor at post code 3 or above, and the bias never leads
+   the full modulation by more than one leg.
 
 Model
 -----

@@ -188,7 +188,7 @@ the routing metal and the cell boundary.
 Results
 -------
 
-The figures below are printed by ``python3 benches/flow.py`` at commit 26df350 on two threads,
+The figures below are printed by ``python3 benches/flow.py`` at commit ec0117b on two threads,
 from the routed layout timed in OpenSTA with the flow's extracted parasitics. They are neither
 model nor schematic figures.
 
@@ -201,12 +201,12 @@ model nor schematic figures.
      - Fast
      - Specification
    * - worst setup slack, recovery included (ns)
-     - 0.0347
-     - 0.1101
+     - 0.0296
+     - 0.1075
      - at least 0
    * - worst hold slack, removal included (ns)
-     - 0.0554
-     - 0.0249
+     - 0.0550
+     - 0.0246
      - at least 0
    * - router violations
      - 0
@@ -218,20 +218,19 @@ model nor schematic figures.
      - at least 5
 
 Setup binds on ``ser_data`` against the retimer's falling edge at both corners, with the 25 ps of
-duty tolerance applied (``ser_data[6]``, 34.7 ps at slow, and ``ser_data[4]``, 110.1 ps at fast).
-Hold binds from ``word_reset.first`` to ``word_reset.rst_sync_n`` at both corners (55.4 and
-24.9 ps). The bench's slow session, run again on the same layout with ``report_checks
--group_path_count 10 -endpoint_path_count 1``, gives the word clock's worst setup path at
-``codes.half_swing[17]`` with 85.0 ps and the sequencer's phase counter at 134.1 ps. The phase
-counter had set the slow margin at 2.1 ps (``sequencer.phase_cycles[0]`` to ``[7]``) in the
-clean-clone CI run of commit ba0c18f.
+duty tolerance applied (``ser_data[2]``, 29.6 ps at slow and 107.5 ps at fast). Hold binds from
+``detector_sync.first[0]`` to ``detector_sync.out[0]`` at both corners (55.0 and 24.6 ps). A slow
+session on the same layout with ``report_checks -to [all_registers -clock clk_word -data_pins]
+-group_path_count 5 -endpoint_path_count 1`` gives the word clock's worst setup paths at the
+sequencer's phase counter (``sequencer.phase_cycles[12]``, 54.8 ps) and at the code walk's scaled
+product (``sequencer.walk.half_swing[17]``, 56.0 ps). The phase counter had set the slow margin at
+2.1 ps (``sequencer.phase_cycles[0]`` to ``[7]``) in the clean-clone CI run of commit ba0c18f.
 
-The layout has 4,855 standard cells in 597.8 µm², against 4,784 in 569.9 µm² before the phase
-compares were registered and the adders left to Yosys. The flow took 1,017 CPU seconds (user and
-system) in 593 s of wall time, 46 CPU seconds of them in the floorplan stage and 710 in detailed
-routing, and the whole bench with its three timing sessions took 1,032 CPU seconds. The flow of
-commit 536b27d on the same machine also took 1,017 CPU seconds and gave the CI run's figures to
-the last digit, while the CI run itself measured 2,484 CPU seconds.
+The layout has 6,463 standard cells in 788.7 µm², against 4,855 in 597.8 µm² before the code
+walk (commit 26df350, where setup kept 34.7 ps at slow and the code block's ``half_swing[17]``
+85.0 ps). The flow took 1,172 CPU seconds (user and system) in 670 s of wall time. At commit
+26df350 it took 1,017, and the clean-clone CI run of commit 536b27d measured 2,484 CPU seconds on
+a slower machine.
 
 With the derate left out of the SDC (the layout fault ``tests/faults/flow_derate_left_out.patch``,
 planted in a copy of commit 26df350) the bench stops at the floorplan after 42 s of wall time and

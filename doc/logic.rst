@@ -5,7 +5,8 @@ The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``
 top. It divides the 2 GHz ``clk_ser`` by two into the 1 GHz word clock, which leaves the block on
 ``clk_word`` so that the user's data and the register port can be timed against it. On the word
 clock it holds the registers, the PRBS7 generator, the rule that turns the mean-current target and
-the modulation request into DAC codes, and the bring-up sequencer. A 16:8 stage on ``clk_ser``
+the modulation request into DAC codes, the code walk that takes the DAC ports to those codes, and
+the bring-up sequencer. A 16:8 stage on ``clk_ser``
 sends each word to the 8:4 retimer as two bytes, low byte first.
 
 Reset is asserted asynchronously everywhere at once, and each clock releases its own flops through
@@ -52,7 +53,8 @@ Ports
      - to the retimer, launched on the rising edge of ``clk_ser``; bit k of byte j is line bit 8j + k
    * - ``bias_code[5:0]``, ``mod_code[5:0]``, ``post_code[3:0]``
      - out
-     - output stage DAC and tap codes (bias 0 and modulation 63 while ``tx_idle`` is high)
+     - output stage DAC and tap codes (modulation 63 and bias 0 in reset, moved one code at a time
+       by the code walk)
    * - ``dcc_i[5:0]``, ``dcc_q[5:0]``
      - out
      - DCC codes of the I and Q pairs (32 is no correction)
@@ -104,7 +106,7 @@ clamped. Addresses 16 to 31 read as zero.
      - status (read only)
      - [0] ready, [1] fault_timeout, [2] ramp time-out, [3] I-pair time-out, [4] Q-pair
        time-out, [5] tap-load time-out, [6] codes current, [7] DCC codes written rather than
-       trained, [10:8] sequencer state
+       trained, [10:8] sequencer state (below)
      - 0x0040
      -
    * - 2
@@ -134,17 +136,18 @@ clamped. Addresses 16 to 31 read as zero.
      - 4 to 255
    * - 8
      - ramp_step
-     - [3:0] word clocks per bias step
+     - [3:0] word clocks that each move of the code walk is held
      - 4
      - 1 to 15
    * - 9, 10, 11
      - ramp_limit, train_limit, taps_limit
-     - [15:0] word clocks allowed for the bias ramp, the duty training and the tap load
+     - [15:0] word clocks allowed for the ramp (the code block's wait and the walk), the duty
+       training and the tap load
      - 1024, 2000, 64
      -
    * - 12
      - bias (read only)
-     - [5:0] bias code derived from the target and the clamped modulation (the port holds 0 in idle)
+     - [5:0] bias code derived from the target and the clamped modulation, where the walk ends
      -
      -
    * - 13, 14
@@ -174,16 +177,16 @@ to the largest code for which
 * and the bias code is not negative (11 m ≤ T + 3).
 
 It is raised to the smallest code whose bias code does not pass 63. The bias code is then
-floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a pass of 56 word
-clocks that repeats all the time, and both change at the end of a pass, so modulation and bias
-always move together. A search step takes four clocks. The first registers the trial codes, the
-second forms their products, the third scales the swing product and the fourth compares. Every
-multiplier therefore starts from registers and has a whole word clock to itself, with no step
-decode, other multiplier or comparator in series on that clock. A write that changes a request
-restarts the pass, so the codes follow 58 word clocks after the last such write and reach the ports
-one clock later. The comparison of the requests is registered, which puts the restart one clock
-after the write. Status bit 6 is high when the codes read back belong to the registers as they
-stand now. ``pavdrive/codes.py`` holds the same rule for the benches.
+floor((T − 11 m + 3) / 6). Both codes are found by 6-step binary searches in a pass of 56 word clocks that
+repeats all the time, and both change at the end of a pass. The code walk then takes the DAC ports
+to them. A search step takes four clocks. The first registers the trial codes, the second forms
+their products, the third scales the swing product and the fourth compares. Every multiplier
+therefore starts from registers and has a whole word clock to itself, with no step decode, other
+multiplier or comparator in series on that clock. A write that changes a request restarts the pass,
+so the codes follow 58 word clocks after the last such write, and the walk's first turn starts one
+clock later. The comparison of the requests is registered, which puts the restart one clock after
+the write. Status bit 6 is high when the codes read back belong to the registers as they stand now.
+``pavdrive/codes.py`` holds the same rule for the benches.
 
 We put the floor 0.15 mA above the 3.5 mA limit because the modulation and bias DACs run low at
 slow. With the first rule (floor 3.5 mA, post code 0 giving mod 61 and bias 4) the outstage bench
@@ -202,18 +205,72 @@ modulation at post 0. The largest bias code the rule gives is 63, at
 a 4.5 mA target with a modulation request of 17 or less (mod 17). At 5.5 mA a request of 29 or less
 gives mod 29 and bias 62.
 
-Codes in idle
--------------
+Code walk
+---------
 
-While ``tx_idle`` is high, in reset, in the bring-up and after a fault, the modulation port holds 63
-and the bias port 0, whatever the registers hold. The modulation DAC is forced to its full code by
-``idle`` anyway, and giving it 63 as well keeps its legs from switching. A bias code on top of that
-floor would pull pad A under the stack's 0.35 V window, so bias is applied only with data. The
-sequencer still ramps the bias code from zero to its derived value before the training, on an
-internal register that the DAC does not see. Both codes step to their values on the word clock that
-releases ``tx_idle``, and back to 63 and 0 on the clock that raises it again. In ready a write that
-changes the codes moves modulation and bias on the same clock. ``dac_codes`` in
-``pavdrive/codes.py`` gives the port codes in both cases.
+The DAC ports never change both codes on one word clock. ``code_walk`` moves them from where they
+stand to a target pair one code per move, because the two DACs answer at very different speeds. A
+bias leg switches in about 0.1 ns, while the modulation DAC follows ``vtail`` with a time constant
+of about 1.4 ns at slow, so a pair stepped at once left the laser for nanoseconds at the new bias
+with the old modulation (2.980 mA at slow on a write from 29/62 to 63/0 in data). A move takes
+one of:
+
+* the bias along ``bias_path`` (one unary leg of 8 LSB at a time, and a carry of the binary legs
+  in two moves, so every move only switches legs on or only switches them off),
+* the modulation by at most 4 codes. Four codes carry 44 units of mean current, close to the 48
+  of a unary bias leg, so a step of each keeps the mean near the target.
+
+The walk goes in turns. A lead turn moves the code that raises the laser's low level (the
+modulation if it rises, otherwise the bias), and the follow turn after it moves the other code.
+Toward data the bias therefore goes up before the modulation comes down, and toward idle the
+modulation goes up before the bias comes down. A move that raises the low level is always made.
+A move that lowers it is made only if the pair after it keeps the nominal low level at the worst
+split at or over 460 units (3.651 mA), the clamp's own floor, at the walk's post code:
+
+  1600 (6 bias + 11 mod − 460) ≥ 446 mod (16 − post)
+
+Otherwise the turn passes and the other code moves first. A turn takes five word clocks: the
+first chooses the move, the next three work out the check with one multiplier or adder a clock,
+and the fifth makes the move or not. Each move is then held for ``ramp_step`` word clocks, so two
+moves are at least ``ramp_step`` + 5 word clocks apart. At the reset value of 4 that is 9 word
+clocks, 6.4 time constants of the modulation DAC at slow, which leaves it within 0.2% of its step
+before the bias moves on top of it. The shortest setting (1) still gives 6 word clocks, 4.3 time
+constants. A turn that finds its code already at the target costs its five word clocks and moves
+nothing. A turn under way when the target changes still makes its move, which is safe because
+the move was checked on its own, and the next turn heads for the new target.
+
+For example, the bring-up at the default target with a modulation request of 29 (post code 3)
+walks from 63/0 to 29/62 in 17 moves and 154 word clocks:
+
+  63/0, 63/8, 59/8, 59/16, 55/16, 55/24, 51/24, 51/32, 47/32, 47/40, 43/40, 43/48, 39/48, 39/56,
+  35/56, 35/62, 31/62, 29/62
+
+and the return from 29/62 goes 33/62, 33/54, 37/54, and so on to 61/6, 63/6, 63/0. A walk across
+a carry with the modulation fixed goes 31, 39, 32 and 32, 39, 31, or 7, 15, 8 and 8, 15, 7.
+
+The idle pair keeps the floor with data on only from post code 3 up (3.690 mA at post 3, 3.551 mA
+at post 2 and 3.273 mA at post 0). Three rules follow from it:
+
+* A walk with ``tx_idle`` high checks the floor at the loaded post code or 3, whichever is higher.
+  In idle every segment sits on pad A, so the laser carries the high level and the floor is only
+  a guide there. Checked at post 0, the walk out of 63/0 could not lower the modulation before
+  the bias was two legs up (63/16), which puts 0.76 mA more through the laser than the idle pair.
+  Checked at post 3, the bring-up walk is never more than one leg (0.381 mA) over the idle pair's
+  level, and a walk back at most 12 bias codes (0.571 mA). Note that the modulation DAC's own
+  ``idle`` input still forces its full code, so until that changes the DAC does not see the
+  walk's lowered modulation in idle (Design review, row 52).
+* With data on, a post code that rises goes on first and one that falls goes on once the walk is
+  home, so the walk runs at the higher of the two and every pair on the ports keeps the floor at
+  the post code beside it.
+* A return to idle from data first raises a post code under 3 to 3, then walks to 63/0, and only
+  then raises ``tx_idle``. The post code goes to 0 on the next word clock.
+
+The walk cannot stall. Toward a pair that keeps the floor, a move that raises the low level is
+always allowed, and once the code that leads has arrived every move of the other code ends on a
+pair between the target and a pair that is already checked. ``pavdrive/codes.py`` holds the same
+rule (``walk_clocks``, ``walk_moves``, ``data_walk`` and ``leave_walk``), and its tests walk from
+the idle pair to every pair that a register value gives and back, and between a spread of them,
+checking the floor on every pair.
 
 Bring-up sequencer
 ------------------
@@ -230,12 +287,12 @@ The sequencer starts when ``enable`` is written high and runs through these stat
      - Ends
    * - off
      - 0
-     - ``tx_idle`` high, bias and post codes zero, modulation code 63
+     - ``tx_idle`` high, post code zero, the walk heading for 63/0
      - ``enable`` high
    * - ramp
      - 1
-     - the internal bias ramp steps by one toward the derived code every ``ramp_step`` word clocks
-     - the ramp at the derived code and the codes current
+     - the walk from where the codes stand to the derived pair, with the predrivers idle
+     - the walk at the derived pair and the codes current
    * - train
      - 2
      - both DCC pairs trained at once (below)
@@ -243,15 +300,23 @@ The sequencer starts when ``enable`` is written high and runs through these stat
    * - taps
      - 3
      - ``post_code`` loaded and held 8 word clocks
-     - the codes current; ``tx_idle`` released with ``mod_code`` and ``bias_code`` on the same clock
+     - the codes current and the walk at them; ``tx_idle`` released with the codes in place
    * - ready
      - 4
-     - ``ready`` high; codes follow the registers
+     - ``ready`` high; the walk follows the registers
      - ``enable`` low
    * - fault
      - 5
-     - ``tx_idle`` high, ``fault_timeout`` high, flags readable
+     - ``tx_idle`` high, ``fault_timeout`` high, flags readable, the walk back to 63/0
      - ``enable`` low
+   * - leave
+     - 6
+     - data still on, post code 3 at the least, the walk back to 63/0
+     - the walk at 63/0: ``tx_idle`` high and off
+
+A write made in the training or the tap load is walked to with the predrivers idle, and the tap
+load waits for the walk. Enable low in the ramp, the training or the tap load leaves for off at
+once, and the walk heads back to 63/0 in idle.
 
 Each pair runs two 6-step binary searches side by side, one with the comparator's inputs straight
 and one with them swapped. A step sets the straight search's trial code (its result so far with the
@@ -284,7 +349,8 @@ The flags are cleared when ``enable`` is written high again after a low.
      - Set when
    * - ramp
      - 2
-     - the ramp, with its wait for the code block, runs past ``ramp_limit`` word clocks
+     - the ramp, with its wait for the code block and the walk, runs past ``ramp_limit`` word
+       clocks
    * - I pair
      - 3
      - the training runs past ``train_limit`` (which sets the Q flag too), the pair's two results
@@ -294,8 +360,8 @@ The flags are cleared when ``enable`` is written high again after a low.
      - as the I pair
    * - taps
      - 5
-     - the tap load runs past ``taps_limit`` word clocks, counted from entering it or from the last
-       restart of the code block
+     - the tap load runs past ``taps_limit`` word clocks, counted from entering it, from the last
+       word clock in which the code block worked, or from the walk's last move
 
 Two results more than 16 LSB apart mean an offset of more than about 38 mV, far beyond the
 comparator's ±20 mV. A search that ends at a rail may have been stopped by the DCC's range. Its result
@@ -311,10 +377,10 @@ clock the typical DCC reaches a duty error of +0.33% at code 63, and an offset o
 duty, ends one search at 63 and the other at 57. Rounded, their mean of code 60 would leave −0.68%.
 
 A register write that changes the codes during the training or the tap load restarts the code
-block's pass, and the code block tells the sequencer, which restarts the tap load's time-out. The
-tap load then waits at most 59 word clocks after the last write. A block that only finished its
-pass in progress could take up to 112 word clocks after a write late in the training, against a
-``taps_limit`` of 64.
+block's pass. The tap load's time-out stays cleared while the block works and restarts on every
+move of the walk, because the block's pass (59 word clocks) and a whole walk (up to 196 word clocks
+at the reset hold) may still lie ahead. The longest pause between two moves is 14 word clocks at
+the reset hold and 25 at a ``ramp_step`` of 15, well inside the reset ``taps_limit`` of 64.
 
 Each phase counts its word clocks in ``phase_cycles``, a 16-bit counter that stops at 65,535 and
 is cleared when a phase begins (and in the tap load on each restart of the code block). Its
@@ -346,10 +412,11 @@ count loads the compares of zero instead.
 
 Every phase compares with ≥, so a limit of 65,535 is reached when the counter stops there, and
 an edge that clears the count takes a limit of zero as reached at once. The reset ``ramp_limit``
-of 1024 word clocks is above the longest ramp that any register value gives: 63 bias codes at a
-``ramp_step`` of 15 (945 word clocks, target 567 with a modulation request of 17) after the code
-block's pass of up to 58 word clocks, about 1,003 in all. It was 512, which ended that legal
-register set in the ramp's time-out.
+of 1024 word clocks is above the longest ramp that any register value gives. The longest walk is
+from 63/0 to 17/63 (target 567, a modulation request of 17 or less), 405 word clocks at a
+``ramp_step`` of 15, and the code block's pass after the register writes adds up to 59. The logic
+bench measures that ramp at 474 word clocks (``longest_walk``). ``longest_walk`` in
+``pavdrive/codes.py`` finds it over every register value.
 
 The state machine therefore reads every compare from a flop, and neither the counter's carry
 chain nor a compare lies on a path into the state. Each time-out comes on the same word clock,
@@ -372,14 +439,16 @@ override is cleared in ready, where the written codes stay in use.
 Bring-up timing
 ---------------
 
-At the defaults the ramp takes ``ramp_step`` times the bias code (none at the lane's default codes,
-52 word clocks at post code 0, 252 at the largest bias code), the training takes
-12 × (``settle_wait`` + 6) + 1 = 841 word clocks, and the tap load about 10 word clocks. In the logic
-bench's normal case, whose testbench writes the settling wait and ``enable`` a few word clocks after
-the reset, ``ready`` rises 860 word clocks after the release of the reset. A write that changes the
-codes adds up to 59 word clocks to the tap load. The settling wait of 64 word clocks covers the
-filter's settling to 1/32 at slow (54.8 ns). The longest wait, 255 word clocks, would take 3,133
-word clocks and end in the flags at the default ``train_limit`` of 2,000.
+At the lane's default codes (63/0 at post code 3) the walk has nothing to do. At the reset hold the
+walk to 51/22 (post code 0) takes 50 word clocks, to 29/62 154 and to the largest bias code (17/63)
+196. The training takes 12 × (``settle_wait`` + 6) + 1 = 841 word clocks, and the tap load about 10
+word clocks. In the logic bench's normal case, whose testbench writes the settling wait and
+``enable`` a few word clocks after the reset, ``ready`` rises 860 word clocks after the release of
+the reset. A write that changes the codes late in the bring-up adds the code block's pass and the
+walk (mod 40 written 6 word clocks before the end of the training releases 153 word clocks later).
+The settling wait of 64 word clocks covers the filter's settling to 1/32 at slow (54.8 ns). The
+longest wait, 255 word clocks, would take 3,133 word clocks and end in the flags at the default
+``train_limit`` of 2,000.
 
 Timing constraints
 ------------------
@@ -428,7 +497,7 @@ Layout
 
 The logic goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (the Logic flow
 document), which checks the clocks, the derate and the port delays on the floorplan before it
-places anything. ``python3 benches/flow.py`` at commit 26df350 printed these figures, from the
+places anything. ``python3 benches/flow.py`` at commit ec0117b printed these figures, from the
 routed layout timed in OpenSTA with its extracted parasitics and the 5% derate, one session a
 corner:
 
@@ -440,21 +509,24 @@ corner:
      - Slow
      - Fast
    * - worst setup slack, recovery included (ps)
-     - 34.7
-     - 110.1
+     - 29.6
+     - 107.5
    * - worst hold slack, removal included (ps)
-     - 55.4
-     - 24.9
+     - 55.0
+     - 24.6
    * - router violations
      - 0
      -
+   * - derate applied (%)
+     - 5.00
+     - 5.00
    * - standard cells, area
-     - 4,855, 597.8 µm²
+     - 6,463, 788.7 µm²
      -
 
 Both setup figures are ``ser_data`` against the retimer's falling edge with the 25 ps of duty
-tolerance. The worst word-clock path at slow keeps 85.0 ps (``codes.half_swing[17]``) and the
-phase counter 134.1 ps.
+tolerance. The worst word-clock paths at slow are the phase counter (54.8 ps) and the code walk's
+scaled product (``sequencer.walk.half_swing[17]``, 56.0 ps). The walk added about 1,600 cells.
 
 .. image:: plots/flow_layout.png
    :width: 300
@@ -484,16 +556,22 @@ Verification
 typical runs: the DCC transfer at typical from ``benches/blocks/dcc_transfer.sp`` (schematic, duty
 of 39.146% at code 0, 49.907% at code 32 and 60.331% at code 63, linear between), shifted by the
 bench clock's own error, and the detector figures of the Duty detector document (two 7.2 ns poles,
-0.0268 mV ripple, 0.113 ns decision, offsets of its seeds 1 and 5, −2.305 and +8.633 mV). Every
-bring-up case also counts the word clocks in idle in which ``bias_code`` is not 0 or ``mod_code`` is
-not 63, which must be none, and where the bring-up ends ready it checks that both codes step on the
-clock of the release. For the bench clocks near the edge of the DCC's range the bench works out the
-expected searches itself, from the same duty table and offsets with the filters settled, and the
-case passes when the logic's searches match them and the pair is flagged exactly where a search
-ends at a rail. Every one of these cases is flagged, because in each a 20 mV offset (or 11.5 mV at
-39.2/60.8) pushes one search past code 63. The results below are from ``python3 benches/logic.py``
-at commit 84e24ba (model), and the rows on the ramp step, the override and the registers from the
-same command after the limits moved to ≥ and the override rework (26 cases, 0 failures).
+0.0268 mV ripple, 0.113 ns decision, offsets of its seeds 1 and 5, −2.305 and +8.633 mV).
+
+The testbench logs every change of the code ports, ``tx_idle`` and the sequencer's state with its
+word clock. Every bring-up case checks each move of the code pair in idle against the walk that
+``pavdrive/codes.py`` gives, pair by pair and in the word clocks between moves, and after a fault
+the walk back to 63/0. Each move is also checked on its own: one code at a time, the modulation by
+at most 4 codes, the bias by at most 8 LSB with its legs switching one way, the lead code first and
+the floor of 460 units at the walk's post code on every pair but the last. A release must leave the
+codes where they are. The walk cases with data on read the ports on every word clock through the
+register testbench and check the post code's place in the walk the same way. For the bench clocks
+near the edge of the DCC's range the bench works out the expected searches itself, from the same
+duty table and offsets with the filters settled, and the case passes when the logic's searches
+match them and the pair is flagged exactly where a search ends at a rail. Every one of these cases
+is flagged, because in each a 20 mV offset (or 11.5 mV at 39.2/60.8) pushes one search past code
+63. The results below are from ``python3 benches/logic.py`` at commit ec0117b (model, 38 cases, 0
+failures).
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +583,8 @@ same command after the limits moved to ≥ and the override rework (26 cases, 0 
    * - normal bring-up
      - 45/55 bench clock: ready, no flag, both residuals within 0.5%, training within 2,000 word
        clocks, 254 line bits follow PRBS7
-     - ready, codes 47 and 47, residual −0.049%, 841 word clocks, 860 idle word clocks
+     - ready, codes 47 and 47, residual −0.049%, 841 word clocks, ready 860 word clocks after
+       the reset
    * - 35/65 clock
      - both pair flags and ``fault_timeout`` only, not ready
      - flagged, both searches at 63
@@ -525,10 +604,11 @@ same command after the limits moved to ≥ and the override rework (26 cases, 0 
      - the stuck pair's flag only, not ready
      - flagged at 63 and at 0
    * - ramp limit of 100
-     - a ramp of 62 codes at 4 word clocks a step (mod 29): the ramp flag only
-     - flagged, 154 idle word clocks
+     - the walk to 29/62 (154 word clocks) after the code block's pass: the ramp flag only, the
+       walk back to 63/0 after it
+     - flagged after 12 moves
    * - ramp step 15 with the reset limits
-     - target 567 and mod request 17 (bias 63) at 15 word clocks a bias step against the reset
+     - target 567 and mod request 17 (bias 63) at a hold of 15 word clocks against the reset
        ``ramp_limit`` of 1024: ready, no flag
      - as expected, bias 63
    * - training limit of 500
@@ -543,16 +623,17 @@ same command after the limits moved to ≥ and the override rework (26 cases, 0 
        ``det_swap`` low, status bit 7 set
      - as expected
    * - idle at the largest bias code
-     - target 567, mod request 0, post 0: ready with mod 17 and bias 63, which step from 63 and 0
-       on the release
-     - as expected, 1,170 idle word clocks with bias 0
+     - target 567, mod request 0, post 0: ready with mod 17 and bias 63, the laser's idle level
+       (bias + mod (1 + 0.405) / 2) never more than one leg (0.381 mA) over the idle pair's
+     - 20 moves, at most 0.381 mA over
    * - write in the training
      - mod 40 written 835 word clocks into the training (6 before its end): ready with mod 40,
-       bias 42, post 3
-     - as expected, released 45 word clocks later than the normal case
+       bias 42, post 3, walked to in idle
+     - as expected, 12 moves, released 153 word clocks later than the normal case
    * - write in the tap load
-     - post 0 written 2 word clocks into the tap load: ready with mod 51, bias 22, post 0
-     - as expected, released 53 word clocks later than the normal case
+     - post 0 written 2 word clocks into the tap load: ready with mod 51, bias 22, post 0,
+       walked to in idle at post 3
+     - as expected, 6 moves, released 107 word clocks later than the normal case
    * - modulation clamp
      - mod 63 and 100 at post 0 read back the clamped 51, bias 22
      - as expected
@@ -562,10 +643,30 @@ same command after the limits moved to ≥ and the override rework (26 cases, 0 
      - 3.671 and 3.671 mA (1.195 and 3.272 mA unclamped)
    * - clamp in data
      - post 0, then a 2 mA target, then 3.5 mA of modulation written one at a time with data running:
-       every state on the ports keeps the nominal low level at or above 3.5 mA and the swing within
-       4.0 mA, and modulation and bias change on the same clock
-     - (63, 0, 3), (51, 22, 0), (23, 52, 0), (20, 58, 0) as (mod, bias, post); lowest 3.671 mA,
-       largest swing 3.620 mA
+       each change is the rule's walk, and every state on the ports keeps the nominal low level at
+       or above 3.5 mA and the swing within 4.0 mA at its own post code
+     - (63, 0, 3) to (51, 22, 0), (23, 52, 0) and (20, 58, 0) as (mod, bias, post) in 24 states;
+       lowest 3.671 mA, largest swing 3.620 mA
+   * - walk at bring-up
+     - mod request 29: the walk from 63/0 to 29/62 in idle, then the release
+     - 17 moves, released at 29/62
+   * - longest walk
+     - the longest walk of any register value (target 567, mod request 17, post 0) at a hold of 15
+       against the reset ``ramp_limit``: ready, no flag
+     - a walk of 405 word clocks, the ramp 474 word clocks
+   * - walks in data
+     - with data on: mod 29, mod 63, post 0 and post 3 written in turn, each change as the rule
+       gives it (a falling post code last, a rising one first)
+     - 17, 17, 6 and 6 moves
+   * - bias carries
+     - with data on, bias 31 to 32 and back at mod 45 (targets 683 and 684), and 7 to 8 and back
+       at mod 57 (targets 671 and 672)
+     - 31, 39, 32 and 32, 39, 31; 7, 15, 8 and 8, 15, 7
+   * - return to idle
+     - enable low in data at 29/62 (post 3) and at 51/22 (post 0): post code raised to 3 first
+       where it is lower, the walk to 63/0 with data on, ``tx_idle`` up with no code moving, then
+       post code 0
+     - 17 moves and ``tx_idle`` up 159 word clocks after the write; 6 moves and 55
    * - registers
      - 16 reset values and every write read back, clamps included
      - as expected
@@ -577,7 +678,7 @@ same command after the limits moved to ≥ and the override rework (26 cases, 0 
      - 976 user bits launched from ``clk_word`` come out in order, bit 0 first
      - 0 wrong on both
 
-The bench prints ``failures`` (26 cases, none missed), ``cases``, ``timeout_flagged`` (1, from the
+The bench prints ``failures`` (38 cases, none missed), ``cases``, ``timeout_flagged`` (1, from the
 35/65 case) and ``reset_unknown_outputs`` (0). It takes about 4 CPU seconds. The test bug
 ``tests/faults/swap_never_raised.patch`` keeps ``det_swap`` low, so both searches end on the same
 code. It fails the two offset cases (residuals of +1.296% and −1.730%) and the five cases near the
@@ -587,12 +688,18 @@ The unit tests check the register block's clamp in Icarus against ``pavdrive/cod
 post code and a spread of targets and requests, the PRBS7 words against ``pavdrive/stimulus.py``,
 the detector model's step response, ripple and swap against their equations, known codes of the
 bring-up from a decision table, a search at either rail flagging its own pair (and codes 1 and 62
-flagging none), the codes in idle at the largest bias code through a bring-up, a fault and a
-return to idle, the code block's restart (a write reaches the ports exactly 59 word clocks later,
-and the codes of a request overwritten within a pass never appear), writes late in the training and
-the tap load, and that ``verilator --lint-only -Wall`` is clean and Yosys (``read_slang``,
+flagging none), the ports word clock by word clock against ``walk_clocks`` at holds of 1, 4 and 15
+for a bring-up and a write in data, the walk out and back through a fault and a return to idle at
+post code 0, the code block's restart (the walk's first turn starts exactly 59 word clocks after a
+write, and the codes of a request overwritten within a pass are never walked to), writes late in
+the training and the tap load, and that ``verilator --lint-only -Wall`` is clean and Yosys (``read_slang``,
 ``synth -top pavdrive_logic``) infers no latch. The 16:8 stage's capture edge is tested with the
 word register behind a word clock tree of 0.05, 0.45 and 0.8 ns. In each the low byte of a word
 leaves on the second ``clk_ser`` edge after the word clock edge that launched it and the high byte
 on the third, and a tree of 1.1 ns, longer than a word, moves both by a word. A stage that
 captured one ``clk_ser`` period after the launch would fail the first of these tests.
+
+The rule's own tests give known walks in both directions and across the carries, walk from the
+idle pair to every pair that a register value gives and back with the floor checked on every pair,
+walk between a spread of those pairs with data on, and refuse a garbled or out-of-range pair, post
+code or hold, and a walk to a pair that misses the floor at its post code.

@@ -73,15 +73,15 @@ from the earlier clean-clone run of commit fbf361e, before the back termination 
 | routed logic, worst setup / hold slack with 5% derate (ps) | routed layout | | 38.5 / 62.8 | 109.8 / 28.7 | at least 0 at slow and fast |
 | routed logic, router violations / derate applied (%) | routed layout | 0 / 5.00 | | | 0 / at least 5 |
 
-The logic bench (Icarus, around the model with figures typed in at typical) runs 26 cases
+The logic bench (Icarus, around the model with figures typed in at typical) runs 38 cases
 with 0 failures, ends the 35/65 bench-clock case in the time-out flag, and finds no
 unknown output after reset. Its cases include 38.8/61.2, 39.2/60.8 and 40/60 bench clocks with
 comparator offsets of +20 and -20 mV (each ends in the pair's flag, because one search clips at
 a rail), register writes during the training and the tap load (both end ready with the new
-codes), idle at the largest bias code the clamp gives (63, with the bias code at 0 in every
-idle clock), the longest legal bias ramp against the reset ramp limit of 1024 word clocks, and a
-DCC override written with the detector's clock high, which leaves the training with det_clk and
-det_swap low and status bit 7 set. The duty bench drives the I pair from a 45/55 and the Q pair from a 55/45 bench
+codes), the code walk at bring-up, with data on, across the bias carries 31/32 and 7/8 and back
+to idle (every move against the rule), the longest legal walk against the reset ramp limit of
+1024 word clocks, and a DCC override written with the detector's clock high, which leaves the
+training with det_clk and det_swap low and status bit 7 set. The duty bench drives the I pair from a 45/55 and the Q pair from a 55/45 bench
 clock, with a threshold offset of 10 mV sigma per fin on every FinFET.
 
 A run of about 290 bits proves no low error rate. ngspice's devices are noiseless in a transient,
@@ -92,9 +92,10 @@ trained on transistors, takes the ISI from the model eye of its own DAC and puls
 corner, and uses the allocations of the jitter budget for quadrature error, data-dependent jitter
 of the mux and predriver, and supply and crosstalk (doc/model.rst, doc/duty_detector.rst).
 
-The output stage holds 0.77 V in every state and sequence that the logic makes. In reset and idle
-the logic drives the modulation code to 63 and the bias code to 0, whatever the registers hold,
-and both step to their codes at the release. The CML predriver's tail holds I·R at 0.67 VDD from
+The output stage holds 0.77 V in every state and sequence of the output-stage bench, which
+still steps both codes at the release as the logic once did. The logic now walks its codes one at
+a time in idle, in data and back to idle (Logic document, Code walk), and the walk's own bench is
+not built yet. The CML predriver's tail holds I·R at 0.67 VDD from
 a quarter-slice replica, so its swing does not follow the resistor spread, and idle steers the
 same tail into one output through a lower pair whose gates are filtered, so the outputs never sit
 at VDD together and the release hands the tail over in some hundreds of picoseconds. A switched
