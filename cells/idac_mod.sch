@@ -10,7 +10,6 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=mod3}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=mod2}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=mod1}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=mod0}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=idle}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=iref}
 C {opin.sym} -400 -80 0 0 {name=p9 lab=vtail}
 C {opin.sym} -400 -40 0 0 {name=p10 lab=vbias}
@@ -49,17 +48,6 @@ C {lab_pin.sym} 280 -180 0 0 {name=l34 lab=pref}
 C {lab_pin.sym} 320 -150 0 1 {name=l35 lab=pref_mid}
 C {lab_pin.sym} 320 -180 0 1 {name=l36 lab=vdd}
 T {stacked diode, 2 uA for each 2-fin pair} 390 -190 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -300 0 0 {name=N5 model=pmos_lvt nfin=2 m=2}
-C {lab_pin.sym} 20 -330 0 1 {name=l37 lab=idle_n}
-C {lab_pin.sym} -20 -300 0 0 {name=l38 lab=idle}
-C {lab_pin.sym} 20 -270 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 20 -300 0 1 {name=l40 lab=vdd}
-C {nfet.sym} 0 -180 0 0 {name=N6 model=nmos_lvt nfin=2 m=2}
-T {idle inverter, 4 fins: it drives the idle switches of every leg, and grew with them} -120 -120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -210 0 1 {name=l41 lab=idle_n}
-C {lab_pin.sym} -20 -180 0 0 {name=l42 lab=idle}
-C {lab_pin.sym} 20 -150 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 20 -180 0 1 {name=l44 lab=vss}
 C {pfet.sym} 700 -300 0 0 {name=N7 model=pmos_lvt nfin=2 m=4}
 C {lab_pin.sym} 720 -330 0 1 {name=l45 lab=leg_mid0}
 C {lab_pin.sym} 680 -300 0 0 {name=l46 lab=pref}
@@ -76,12 +64,6 @@ C {lab_pin.sym} 720 -90 0 1 {name=l53 lab=vtail}
 C {lab_pin.sym} 680 -60 0 0 {name=l54 lab=mod_n0}
 C {lab_pin.sym} 720 -30 0 1 {name=l55 lab=leg0}
 C {lab_pin.sym} 720 -60 0 1 {name=l56 lab=vdd}
-C {pfet.sym} 850 -60 0 0 {name=N10 model=pmos_lvt nfin=2 m=4}
-C {lab_pin.sym} 870 -90 0 1 {name=l57 lab=vtail}
-C {lab_pin.sym} 830 -60 0 0 {name=l58 lab=idle_n}
-C {lab_pin.sym} 870 -30 0 1 {name=l59 lab=leg0}
-C {lab_pin.sym} 870 -60 0 1 {name=l60 lab=vdd}
-T {idle forces the full code} 940 -70 0 0 0.2 0.2 {}
 C {pfet.sym} 850 -400 0 0 {name=N11 model=pmos_lvt nfin=1 m=2}
 C {lab_pin.sym} 870 -430 0 1 {name=l61 lab=mod_n0}
 C {lab_pin.sym} 830 -400 0 0 {name=l62 lab=mod0}
@@ -107,11 +89,6 @@ C {lab_pin.sym} 1170 -90 0 1 {name=l77 lab=vtail}
 C {lab_pin.sym} 1130 -60 0 0 {name=l78 lab=mod_n1}
 C {lab_pin.sym} 1170 -30 0 1 {name=l79 lab=leg1}
 C {lab_pin.sym} 1170 -60 0 1 {name=l80 lab=vdd}
-C {pfet.sym} 1300 -60 0 0 {name=N16 model=pmos_lvt nfin=2 m=8}
-C {lab_pin.sym} 1320 -90 0 1 {name=l81 lab=vtail}
-C {lab_pin.sym} 1280 -60 0 0 {name=l82 lab=idle_n}
-C {lab_pin.sym} 1320 -30 0 1 {name=l83 lab=leg1}
-C {lab_pin.sym} 1320 -60 0 1 {name=l84 lab=vdd}
 C {pfet.sym} 1300 -400 0 0 {name=N17 model=pmos_lvt nfin=1 m=2}
 C {lab_pin.sym} 1320 -430 0 1 {name=l85 lab=mod_n1}
 C {lab_pin.sym} 1280 -400 0 0 {name=l86 lab=mod1}
@@ -137,11 +114,6 @@ C {lab_pin.sym} 1620 -90 0 1 {name=l101 lab=vtail}
 C {lab_pin.sym} 1580 -60 0 0 {name=l102 lab=mod_n2}
 C {lab_pin.sym} 1620 -30 0 1 {name=l103 lab=leg2}
 C {lab_pin.sym} 1620 -60 0 1 {name=l104 lab=vdd}
-C {pfet.sym} 1750 -60 0 0 {name=N22 model=pmos_lvt nfin=2 m=16}
-C {lab_pin.sym} 1770 -90 0 1 {name=l105 lab=vtail}
-C {lab_pin.sym} 1730 -60 0 0 {name=l106 lab=idle_n}
-C {lab_pin.sym} 1770 -30 0 1 {name=l107 lab=leg2}
-C {lab_pin.sym} 1770 -60 0 1 {name=l108 lab=vdd}
 C {pfet.sym} 1750 -400 0 0 {name=N23 model=pmos_lvt nfin=1 m=2}
 C {lab_pin.sym} 1770 -430 0 1 {name=l109 lab=mod_n2}
 C {lab_pin.sym} 1730 -400 0 0 {name=l110 lab=mod2}
@@ -167,11 +139,6 @@ C {lab_pin.sym} 2070 -90 0 1 {name=l125 lab=vtail}
 C {lab_pin.sym} 2030 -60 0 0 {name=l126 lab=mod_n3}
 C {lab_pin.sym} 2070 -30 0 1 {name=l127 lab=leg3}
 C {lab_pin.sym} 2070 -60 0 1 {name=l128 lab=vdd}
-C {pfet.sym} 2200 -60 0 0 {name=N28 model=pmos_lvt nfin=2 m=32}
-C {lab_pin.sym} 2220 -90 0 1 {name=l129 lab=vtail}
-C {lab_pin.sym} 2180 -60 0 0 {name=l130 lab=idle_n}
-C {lab_pin.sym} 2220 -30 0 1 {name=l131 lab=leg3}
-C {lab_pin.sym} 2220 -60 0 1 {name=l132 lab=vdd}
 C {pfet.sym} 2200 -400 0 0 {name=N29 model=pmos_lvt nfin=1 m=2}
 C {lab_pin.sym} 2220 -430 0 1 {name=l133 lab=mod_n3}
 C {lab_pin.sym} 2180 -400 0 0 {name=l134 lab=mod3}
@@ -197,11 +164,6 @@ C {lab_pin.sym} 2520 -90 0 1 {name=l149 lab=vtail}
 C {lab_pin.sym} 2480 -60 0 0 {name=l150 lab=mod_n4}
 C {lab_pin.sym} 2520 -30 0 1 {name=l151 lab=leg4}
 C {lab_pin.sym} 2520 -60 0 1 {name=l152 lab=vdd}
-C {pfet.sym} 2650 -60 0 0 {name=N34 model=pmos_lvt nfin=2 m=64}
-C {lab_pin.sym} 2670 -90 0 1 {name=l153 lab=vtail}
-C {lab_pin.sym} 2630 -60 0 0 {name=l154 lab=idle_n}
-C {lab_pin.sym} 2670 -30 0 1 {name=l155 lab=leg4}
-C {lab_pin.sym} 2670 -60 0 1 {name=l156 lab=vdd}
 C {pfet.sym} 2650 -400 0 0 {name=N35 model=pmos_lvt nfin=1 m=2}
 C {lab_pin.sym} 2670 -430 0 1 {name=l157 lab=mod_n4}
 C {lab_pin.sym} 2630 -400 0 0 {name=l158 lab=mod4}
@@ -227,11 +189,6 @@ C {lab_pin.sym} 2970 -90 0 1 {name=l173 lab=vtail}
 C {lab_pin.sym} 2930 -60 0 0 {name=l174 lab=mod_n5}
 C {lab_pin.sym} 2970 -30 0 1 {name=l175 lab=leg5}
 C {lab_pin.sym} 2970 -60 0 1 {name=l176 lab=vdd}
-C {pfet.sym} 3100 -60 0 0 {name=N40 model=pmos_lvt nfin=2 m=128}
-C {lab_pin.sym} 3120 -90 0 1 {name=l177 lab=vtail}
-C {lab_pin.sym} 3080 -60 0 0 {name=l178 lab=idle_n}
-C {lab_pin.sym} 3120 -30 0 1 {name=l179 lab=leg5}
-C {lab_pin.sym} 3120 -60 0 1 {name=l180 lab=vdd}
 C {pfet.sym} 3100 -400 0 0 {name=N41 model=pmos_lvt nfin=1 m=2}
 C {lab_pin.sym} 3120 -430 0 1 {name=l181 lab=mod_n5}
 C {lab_pin.sym} 3080 -400 0 0 {name=l182 lab=mod5}

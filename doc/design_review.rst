@@ -528,6 +528,7 @@ output-stage deck with the post code loaded as the logic loads it.
        of full modulation, the failing case of row 25 (pad A 0.217 V at bias 62, FF, VANODE
        2.755 V, 0 C).
      - high
-     - The modulation DAC must follow its code while ``tx_idle`` is high (forced to full code in
-       reset only, for example). The logic drives 63 in reset and at the idle pair.
-     - not yet built (open item code_walks)
+     - The modulation DAC follows its code whatever ``tx_idle`` is: its idle switches and the
+       inverter that drove them are gone, and the logic drives 63 in reset and at the idle pair.
+     - the outstage bench, whose reset and idle phases drive the idle codes on the DAC ports; the
+       walk's transistor figures wait for the walk bench (not yet built, open item code_walks)

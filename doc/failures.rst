@@ -110,6 +110,12 @@ Slow serializer and stress decks
 Output stage
 ------------
 
+Modulation DAC held at full code through the walk in idle
+   The modulation DAC forced its full code whenever ``tx_idle`` was high, through an idle switch
+   beside every leg. Once the logic walked the codes in idle, the bias rose on top of full
+   modulation (pad A 0.217 V at bias 62, FF, VANODE 2.755 V, 0 C). The idle switches and their
+   inverter are gone, so the DAC follows its code, and the logic drives 63 in reset and idle.
+
 Pad capacitance of idle cascodes
    The 64-fin lvt segment cascodes and the 512-fin bias-DAC cascodes, idle at bias code 0, added
    about 272 fF to each pad and held the slow eye near 2.0 mA. The segment cascodes are now

@@ -30,7 +30,7 @@ Xdrv_1 selp_1 seln_1 idle gp_1 gn_1 vbias vdd vss predrv mult=1
 Xseg_1 gp_1 gn_1 vcasc vtail pada padb vss txseg mult=1
 
 * current DACs and cascode bias
-Xmod mod5 mod4 mod3 mod2 mod1 mod0 idle iref vtail vbias vdd vss idac_mod
+Xmod mod5 mod4 mod3 mod2 mod1 mod0 iref vtail vbias vdd vss idac_mod
 Xbias bias5 bias4 bias3 bias2 bias1 bias0 iref pada padb vcasc vdd vss idac_bias
 Xcasc vanode vcasc vdd vss vcasc
 

@@ -84,7 +84,7 @@ def transfer_deck(setup, options):
     """Bias DAC with the reference diode and cascode bias, pads held, every code in turn."""
     lines = header_lines(setup, "pavdrive bias DAC transfer")
     lines += [f".options {options}",
-              "Xmod 0 0 0 0 0 0 0 iref vtail vbias vdd 0 idac_mod",
+              "Xmod 0 0 0 0 0 0 iref vtail vbias vdd 0 idac_mod",
               "Xcasc vanode vcasc vdd 0 vcasc",
               "Vpada pada 0 1.0", "Vpadb padb 0 1.0"]
     lines += [f"Vbias{bit} bias{bit} 0 0" for bit in range(6)]

@@ -38,7 +38,7 @@ Xdrvp selp_p seln_p idle gp_p gn_p vbias vdd 0 predrv
 Xsegp gp_p gn_p vcasc vtail pada padb 0 txseg
 
 * bias at code 63
-Xmod vdd vdd vdd vdd vdd vdd idle iref vtail vbias vdd 0 idac_mod
+Xmod vdd vdd vdd vdd vdd vdd iref vtail vbias vdd 0 idac_mod
 Xcasc vanode vcasc vdd 0 vcasc
 Vpada pada 0 0.9
 Vpadb padb 0 0.9
