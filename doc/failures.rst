@@ -126,7 +126,8 @@ Pad capacitance of idle cascodes
 Bias-DAC cascode stress at code 63
    With 128 fins the pad cascode needed so much gate drive at 3 mA that its source fell to 0.41 V,
    and its drain-source voltage reached 0.81 V with the pad at the top of the window. 256 fins
-   bring it to 0.70 V.
+   bring it to 0.70 V. A 128-fin second cascode also compressed the DAC at slow, and it is
+   256 fins too.
 
 Floating stack in the bias DAC at code 0
    At bias code 0 no current flows in the cascodes and legs, so their middle nodes were held by
@@ -136,24 +137,24 @@ Floating stack in the bias DAC at code 0
 Modulation DAC full scale over corners
    Every mirror of the chain sees a lower drain voltage on its output than on its diode at slow
    and a higher one at fast, so the full scale ran from 10.85 mA to 12.02 mA. Wider switches and
-   an 8-fin replica of an on switch over the vtail diode bring it to 10.99 / 11.02 / 11.46 mA
-   (slow / typical / fast). A taller tail stack made the spread worse, because it runs out of
-   headroom at the tail's drain voltage.
+   an 8-fin replica of an on switch over the 37-fin vtail diode brought it to 10.99 / 11.02 /
+   11.46 mA (slow / typical / fast), and the replica has kept that ratio to the diode since. A
+   taller tail stack made the spread worse, because it runs out of headroom at the tail's drain
+   voltage.
 
 Headroom bench read the termination
    out_headroom swept pad A with pad B at 1.0 V, so the termination added (VA - VB)/150 ohm to
    the stack's current and the bench printed 0.589 at a 0.35 V pad. Pad B now follows pad A.
 
-Predriver output kicked past VDD at idle
-   When idle rose, the data tail of a large group turned off and rose within a few picoseconds,
-   and the step coupled through the input pair into outn, which was already at VDD: 0.7853 V on
-   the main group's idle pull-down at fast, 0 C and VANODE 2.755 V (outstage bench). Slowing the
-   idle pull-down's gate did not help. The data-tail switch-off and the tail's park device are
-   now one unit whatever the group's size, so the tail rises slowly. The weak switch-off then
-   let the tail, moved by data edges while idle, kick gate_data 62 mV below ground in the lane at
-   fast (0.797 V, Vgd of that switch). 4 fF a slice on gate_data holds it, and the worst devices
-   are now 0.755 V in the outstage run and 0.773 V in the lane (a mux4 node at the first clock
-   edge, as before).
+Idle handover in the first predriver
+   The first predriver switched its data tail off and a separate idle tail on at each idle edge.
+   At idle entry the data tail rose within picoseconds and kicked outn past VDD (0.7853 V at
+   fast, 0 C, VANODE 2.755 V), and where the idle tail came on first both segment switches were
+   briefly off and the segment tail fell to 0.16 V (0.743 V at slow). At the release the idle
+   tail let go first, and a data edge coupled outp 26 mV over VDD (0.769 V at fast). One-unit
+   switches and 4 and 8 fF a slice on the tail gates held these near the limit until one tail
+   under a lower idle pair replaced the two tails (Predriver swing following the resistor
+   spread).
 
 Predriver tails short after the release of idle
    At the release of idle every predriver slice connects gate_data (4 fF and the 12-fin tail
@@ -161,10 +162,10 @@ Predriver tails short after the release of idle
    3-fin diode at 20 uA. vbias fell from 0.378 V to 0.333 V at slow and came back with a time
    constant of about 7 ns (0.339 V at 3.5 ns, 0.376 V at 23 ns), so the lane compared its first
    bits with short predriver tails: 1.808 mA over 3.5 to 13.5 ns against 1.924 mA over 13.5 to
-   23.75 ns (lane bench, slow). The diode now runs at 400 uA in 60 fins, the same current density,
-   so vbias is unchanged and recovers with a time constant of about 0.4 ns (0.3767 V at 3.5 ns).
-   200 uA still left it 1.8% low at 3.5 ns. The slow lane eye is now 1.905 mA (halves 1.908 and
-   1.934 mA) with the stress unchanged, and the DAC takes 0.25 mW more from VDD.
+   23.75 ns (lane bench, slow). The diode then ran at 400 uA in 60 fins, the same current density,
+   so vbias recovered with a time constant of about 0.4 ns (0.3767 V at 3.5 ns), where 200 uA
+   still left it 1.8% low. The slow lane eye became 1.905 mA (halves 1.908 and 1.934 mA). vbias
+   now comes from the replica slice and error amplifier in the modulation DAC's cell.
 
 Main tap loaded by the tap selects' pass gates
    The tap select passed main and post to its output inverter through transmission gates, so a
@@ -174,7 +175,7 @@ Main tap loaded by the tap selects' pass gates
    0.55 V of 0.665 V on a 010 pattern, where post swung rail to rail. This was the eye that the
    slow lane lost against the output stage's own testbench (1.909 against 2.178 mA). With wire
    loads doubled main reached 0.47 V on 0101 and the slow lane made 35 errors in 287 bits. Every
-   tap-select input now drives a 1-fin inverter ahead of its pass gate, so each of main, mainb,
+   tap-select input now drives an inverter ahead of its pass gate, so each of main, mainb,
    post and postb sees 32 inverter gates at any post code. The slow lane on the same codes then
    gave 2.130 mA and 0.848 UI with no error, and 1.959 mA and 0.776 UI with wire loads doubled
    (``python3 benches/lane.py --corner slow --bits 270``, with ``--wire-scale 2`` for the second).
@@ -190,16 +191,6 @@ Idle floor over the limit at low VDD and high R
    gate sat at the predriver's idle low level, which falls with VDD and rises with R. That gave
    0.860 V at FF, 0.665 V, 3.045 V, R x1.15 and 85 C, and 0.804 V in a steady run of equal bits
    in data. A switched bleed under each cascode and a 6-fin idle tail fixed it.
-
-Segment tail collapse at idle entry
-   The idle tail turned on before the data tail let go of outp, so both switches were briefly off,
-   the shared tail fell to 0.16 V and the A-side switch saw 0.743 V at slow. The idle tail's
-   switch is now one unit, so it turns on slowly.
-
-Predriver kick at the release onto data edges
-   The idle tail let go before the data tail took over, so outn rose under a data edge and coupled
-   outp 26 mV above VDD (0.769 V on the input device at fast). 8 fF a slice on the idle tail's
-   gate slows its release.
 
 No floor without iref
    With VANODE up before iref the DACs sink nothing, the pads rise to 2.16 V and the stack sees
@@ -240,15 +231,22 @@ Bias DAC leg node floating after a write back
 Output-stage runs retried under KLU
    The steady operating points at the FF crossing and the data transient at slow, 2.755 V, 85 C
    failed under both KLU settings before the sparse solver passed, which wasted 60 to 250 CPU s
-   a point. The output-stage bench now tries the sparse solver first and retries at none of its
-   18 points.
+   a point. The output-stage bench now tries the sparse solver first.
 
 Supply transient stepped too coarsely
    The outstage bench's supply transient first took 20 ns steps, which held a tap-select
-   inverter's output up to 90 mV over VDD through the microsecond holds at 85 C. The sign-off
-   then read 0.8268 V at fast, VANODE 2.755 V, 85 C, on a state that 2 ns and 1 ns steps do not
-   show (0.7356 and 0.7354 V). The transient now takes 2 ns steps, which are also three times
-   faster there.
+   inverter's output up to 90 mV over VDD through the holds at 85 C, and the sign-off read
+   0.8268 V at fast, VANODE 2.755 V, 85 C on a state that 2 ns steps do not show (0.7356 V). On
+   those cells 10 ns steps still read 0.7492 V, so 2 ns was kept until the cells changed. The
+   transient now takes 10 ns, and the bench stops when the held reset state lies more than 1 mV
+   from the data run's operating point, which the old cells failed by 9.8 mV at 10 ns.
+
+Faster output-stage transients that moved the figures
+   Looser settings of the outstage bench's data transient saved time but moved what it reads.
+   ``reltol=2e-3`` or ``trtol=14`` saved 11 to 13% of the Newton iterations and moved pad levels
+   and worst pairs by up to 2.5 mV, and the trapezoidal rule and 20 ps steps raised the worst
+   pair by 3 and 8 mV on pairs that no finer run shows. The data transient keeps Gear at 10 ps
+   with device currents converged to 1 nA.
 
 Slow eye with every resistor 15% low
    With RT 150 Ω and 5 kΩ predriver loads the slow lane gave 1.965 mA with every resistor 15%
