@@ -188,9 +188,8 @@ at 17/63.
 
 Each release, register write and return to idle steps both codes in one word clock, as the logic
 did before the code walk. That is harsher for stress than the walk, in which each move changes one
-code and the code that raises the laser's low level moves first. The walk's own states, in idle
-with up to one bias leg over the idle pair and in data, are not run on transistors (open item
-``code_walks``).
+code and the code that raises the laser's low level moves first. The walk itself runs in the walk
+bench below (open item ``code_walks``).
 
 A second transient ramps the supplies in the two orders that the power-up rule permits, one after
 the other: VDD, ``iref``, VANODE up and VANODE, VDD, ``iref`` down, then ``iref``, VDD, VANODE up
@@ -332,6 +331,43 @@ with every resistor 15% high, VANODE 2.755 V and 85 °C (0.31 to 0.69 V over all
 laser at 7.2 to 8.4 mA). Pad B rises over 1.35 V at 13 of the 14 points at VANODE 3.045 V, to at
 most 1.448 V, 0.6 to 1.3 ns after the return to idle from 17/63 in one word clock. The walk takes
 the modulation up before the bias down on that return.
+
+Walk bench
+~~~~~~~~~~
+
+``python3 benches/walk.py`` runs the same stage and far end through the logic's walks, each word
+clock's codes taken from the code walk's rule at post code 3 and ``ramp_step`` 1, the shortest hold
+that the registers allow: the bring-up walk from 63/0 to 29/62 with the predrivers idle, the post
+code's load and a release onto ones, writes from 29/62 to 63/0 and back onto ones and onto zeros,
+the return to idle from 29/62, then the bring-up to 17/63, a release onto zeros and its return to
+idle. The run is 980.5 ns long. The data stands still in runs through every walk, so the largest
+step is 50 ps, which read every figure of 20 ps to the printed digit at slow, VANODE 2.755 V, 85 °C.
+It prints the laser's lowest current, both pads' extremes and the worst pair over the whole run,
+and rows of the project's own hold them to the specification's 3.5 mA floor, the 0.35 to 1.35 V
+pad window and 0.77 V, at the three corners and at two crossings taken at the typical process.
+
+Figures from ``signoff sim signoff/pavdrive.toml walk`` on commit eabbc0f (schematic, about 85 CPU
+seconds a point):
+
+=================== ========================== ================== ================== ==========
+Figure              three corners              R -15%, 2.755 V,   R +15%, 3.045 V,   limit
+                                               0 and 85 °C        0 and 85 °C
+=================== ========================== ================== ================== ==========
+laser min (mA)      3.7157 (slow) to 4.1588    3.9207 to 4.0643   3.8012 to 3.941    at least 3.5
+pad A min (V)       0.3443 (slow), 0.4428,     0.3578, 0.3404     0.5575, 0.5164     at least 0.35
+                    0.5568 (fast)
+pad A max (V)       0.9200 to 1.1421 (fast)    0.8665 to 0.8885   1.1754 to 1.1968   at most 1.35
+pad B min (V)       0.3673 (slow) to 0.5929    0.361 to 0.3846    0.563 to 0.605     at least 0.35
+pad B max (V)       0.9932 to 1.1811 (fast)    0.9081 to 0.9246   1.2458 to 1.2657   at most 1.35
+worst pair (V)      0.7052 to 0.7698 (fast)    0.7389 to 0.7417   0.7353 to 0.7371   at most 0.77
+=================== ========================== ================== ================== ==========
+
+Pad A misses the window at
+the bring-up's first move, one bias leg (0.381 mA a pad) on the idle pair with the predrivers idle,
+where pad A already sits at 0.375 V at slow (0.3443 V, and 0.3404 V with every resistor 15% low at
+85 °C). The walk raises the bias before it lowers the modulation so that the laser keeps its floor,
+and both rows are open items. The worst pair, 0.7698 V at fast, is a tap select's output inverter
+(``xsel_1``) at the release onto ones.
 
 The stage in the lane
 ~~~~~~~~~~~~~~~~~~~~~
