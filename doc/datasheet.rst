@@ -269,7 +269,7 @@ read as zero.
      - 4 to 255
    * - 8
      - ramp_step
-     - [3:0] word clocks for each step of the bias ramp
+     - [3:0] word clocks that each move of the code walk is held
      - 4
      - 1 to 15
    * - 9
@@ -370,9 +370,9 @@ states and raises ``ready``:
      - Action
      - Ends
    * - ramp
-     - an internal bias ramp steps by one toward the derived code every ``ramp_step`` word clocks.
-       The DAC never sees it, because the bias pins hold 0 in idle.
-     - the ramp at the derived code and the codes current
+     - the code walk moves the modulation and bias pins from 63 and 0 to the derived pair, one code
+       a move, with the predrivers idle (Code walk, below)
+     - the pins at the derived pair and the codes current
    * - train
      - both DCC pairs are trained at once by binary search
      - 12 decisions
@@ -380,9 +380,9 @@ states and raises ``ready``:
      - the post code is loaded and held 8 word clocks under the idle predrivers
      - the codes current
    * - ready
-     - ``tx_idle`` falls, and the modulation and bias codes step to their values on the same word
-       clock. The codes follow the registers from then on.
-     - ``enable`` low
+     - ``tx_idle`` falls with the codes already in place. A later register write walks the pins to
+       the new pair with data on.
+     - ``enable`` low, which walks the pins back to 63 and 0 before ``tx_idle`` rises
 
 Each pair runs two 6-step searches side by side, one with the comparator's inputs straight and one
 with them swapped. A step sets a trial code on the DCC, waits ``settle_wait`` word clocks for the
@@ -394,17 +394,30 @@ loaded. At the reset values the training takes 12 × (``settle_wait`` + 6) + 1 =
 and in the logic testbench's normal case ``ready`` rises 860 word clocks (0.86 µs) after the
 release of reset. The training trace plot in Results shows one such bring-up.
 
-Code steps in this release
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Code walk
+~~~~~~~~~
 
-In this release of the logic the modulation and bias codes step in one word clock. They step from
-63 and 0 to their values at the release of idle, back to 63 and 0 on a return to idle, and from
-one pair to the next on a register write in data. A bias leg switches in about 0.1 ns while the
-modulation DAC's ``vtail`` follows with a time constant of about 1.4 ns at slow, so a step that
-moves both codes can take the laser under its 3.5 mA floor and pad A under the stack's window for
-some nanoseconds. At the lane's default codes (modulation 63, bias 0, post 3) the release steps
-neither code. A walk of the codes, in which each step switches bias legs one way only, is the open
-item ``code_walks`` in Results, and this section will describe it once it is part of the logic.
+A bias leg switches in about 0.1 ns, while the modulation DAC's ``vtail`` follows with a time
+constant of about 1.4 ns at slow. The logic therefore never steps the code pair at once. It walks
+from one pair to the next, one code a move:
+
+- the bias moves along its legs, at most 8 codes a move, and each move only switches legs on or
+  only switches them off (a carry of the binary legs takes two moves);
+- the modulation moves by at most 4 codes a move;
+- the move that raises the laser's low level comes first (toward data the bias goes up before the
+  modulation comes down, toward idle the modulation goes up first), and a move that lowers it is
+  made only onto a pair that keeps the clamp's floor of 3.651 mA at the walk's post code (at least
+  3 while ``tx_idle`` is high);
+- each move is chosen over five word clocks and then held for ``ramp_step`` word clocks (4 after
+  reset, 1 to 15).
+
+The same walk serves the bring-up with the predrivers idle, a register write in data and the
+return to idle, which first raises a post code under 3 to 3, walks to 63 and 0 and only then
+raises ``tx_idle``. The longest legal walk, from 63/0 to 17/63, takes 196 word clocks at the reset
+hold and 405 at ``ramp_step`` 15, inside the reset ``ramp_limit`` of 1024. The walk testbench runs
+the logic's walks on transistors (Results, the walk rows). With the predrivers idle, the
+bring-up's first bias leg takes pad A to 0.344 V at slow and VANODE 2.755 V, under the stack's
+0.35 V window (open item ``walk_pad_a_min``).
 
 Time-out flags
 ~~~~~~~~~~~~~~
@@ -440,21 +453,22 @@ A search that ends at a rail may have been stopped by the DCC's range, and its r
 longer cancels the offset, so the pair is flagged although its rounded mean is still loaded. A
 bench clock of 35/65 is beyond the DCC's range and ends in both pair flags. A stuck comparator
 walks both searches to one rail and flags its pair. The reset ``ramp_limit`` of 1024 word clocks
-covers the longest ramp that any register value gives (about 1,003 word clocks).
+covers the longest walk that any register value gives (474 word clocks at ``ramp_step`` 15 with
+the code block's pass).
 
 Register writes in data
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-A write to ``target``, ``mod`` or ``post`` restarts the logic's code search, so the new codes
-reach the pins 59 word clocks after the last such write, and modulation and bias always change on
-the same word clock. Status bit 6 is low until they do. A post code written in data switches the
+A write to ``target``, ``mod`` or ``post`` restarts the logic's code search, and the pins then walk
+to the new pair with data on (Code walk). A post code that rises goes to the pins before the walk
+and one that falls after it. Status bit 6 is low while the code block works out the new pair,
+and the walk starts once it is current. A post code written in data switches the
 tap selects with data running. A write during the training or the tap load restarts the tap load's
 time-out, and the bring-up ends ready with the new codes. Written DCC codes are used only with the
 override bit set, which ends any training in progress and loads them. A limit
 written while its own phase runs is compared from the next word clock on. Writing ``enable`` low
-returns the lane to idle, with the modulation code at 63, the bias code at 0 and the post code at
-0. Until the code walk is part of the logic, a write that moves the modulation and bias codes in
-data is subject to the single-step transient described above.
+returns the lane to idle: the pins walk to 63 and 0 with data on, ``tx_idle`` rises, and the post
+code goes to 0 a word clock later.
 
 Output at the laser junction
 ----------------------------
