@@ -497,16 +497,18 @@ Logic
 
 Laser low level under its floor at the first clamp rule
    The first rule held the nominal low level at exactly 3.5 mA (post code 0 gave mod 61 and
-   bias 4, nominally 3.545 mA), but the outstage bench measured 3.455 mA at slow, 0 C and VANODE
-   2.755 V, because both DACs run a few percent low there (0.0449 mA a bias LSB against 0.0476).
-   The clamp now keeps the nominal low level at 3.651 mA after the bias code is rounded, which
-   gives mod 56 and bias 13 at 5.5 mA and post code 0, and the outstage bench measures 3.607 mA.
+   bias 4), but the outstage bench measured 3.455 mA at slow, 0 C and VANODE 2.755 V, because
+   both DACs run a few percent low there (0.0449 mA a bias LSB against 0.0476). The clamp now
+   keeps 3.651 mA after the bias code is rounded. With the split of 0.405 for RT 175 Ω (0.37 at
+   150 Ω) it gives mod 51 and bias 22 at 5.5 mA and post code 0, three codes over the bias of 19
+   at which the outstage bench reaches 3.5 mA at that corner (schematic, commit 079e0e2).
 
-Clamp path too slow for the word clock
-   A first timing estimate with slow cells and no wires put the clamp and bias arithmetic 739 ps
-   over the 1 ns word clock. Each search step now spends three word clocks on the code update, so
-   the arithmetic has three cycles and the codes reach their ports within 84 word clocks of a
-   register write.
+Code block too slow for the word clock
+   A first estimate with slow cells and no wires put the clamp and bias arithmetic 739 ps over
+   the 1 ns word clock, and with three clocks a step the stock flow at slow still failed setup by
+   64 ps, because the step decode, the OR into the trial code and the multiplier shared a clock.
+   A step now takes four clocks with the trial codes in a register of their own, so every
+   multiplier starts from registers, and the pass grew from 42 to 56 word clocks.
 
 Reset test refused on its own result line
    The simulation wrapper first looked for "error" anywhere in the log, and the reset test's
@@ -529,13 +531,6 @@ Tap load timed out after a late write
    clocks after a write, past the 64-clock tap-load limit. The block now restarts its pass on a
    changed request and the sequencer restarts the tap-load wait.
 
-Code block setup at slow
-   One trial of the stock flow at slow with a 5% derate failed setup by 64 ps from the code
-   block's step counter to its product, because the step decode, the OR into the trial code and
-   the multiplier sat in one word clock. The trial codes now get their own register in the first
-   clock of a four-clock step, so every multiplier starts from registers. The pass grew from 42
-   to 56 word clocks, and a write reaches the ports 59 word clocks later instead of 45.
-
 Word register to the 16:8 stage
    The stage took the word one ``clk_ser`` period after the word clock's edge that launched it.
    The word clock's tree arrived 455 ps late against 60 ps for ``clk_ser`` at slow, so setup
@@ -550,9 +545,10 @@ Reset removal on the word-clock flops
    releases them, so recovery and removal are timed within the word clock.
 
 Serial data timed against the wrong retimer edge
-   The flow's SDC first timed ``ser_data`` against the rising edge of ``clk_ser``, as if the
-   retimer captured each byte a full period after the launch. The retimer takes it on the falling
-   edge, half a period later, so the SDC now times the port there with a 50 ps budget.
+   The flow's SDC first timed ``ser_data`` against the rising edge of an exact 50% ``clk_ser``,
+   while the retimer takes each byte on the falling edge, which a 45/55 clock moves by 25 ps. The
+   SDC now times the port at the falling edge with a 50 ps output delay and 25 ps of inter-clock
+   uncertainty from the rising to the falling edge, and ``ser_data`` then kept 34.7 ps at slow.
 
 Constraint slip found only after routing
    The layout fault that leaves the derate out of the SDC ran synthesis, placement and routing
@@ -561,28 +557,17 @@ Constraint slip found only after routing
    clock, the derate or a port delay is missing, which catches the same fault in 42 s.
 
 Phase counter at slow
-   The phase counter's carry chain and its stop at 65,535 fed the count's own enable, and the
-   state machine compared the count with each limit in the same clock, which left 2.1 ps at slow
-   (``sequencer.phase_cycles[0]`` to ``[7]``). The compares are now registered a clock ahead, and
-   the counter keeps 134.1 ps.
-
-Training limit decremented before its compare
-   The first registered compare tested the count against ``train_limit`` less one, so the
-   limit's borrow chain and the compare shared one word clock and slow setup failed by 105.2 ps
-   at ``sequencer.train_over``. The flags now compare a second counter kept one count ahead with
-   the limits as they stand.
+   The counter's carry chain and its stop at 65,535 fed its own enable, and the state machine
+   compared the count with each limit in the same clock, which left 2.1 ps at slow. Registering
+   the compare against ``train_limit`` less one then failed by 105.2 ps on the limit's borrow
+   chain. The flags now compare a second counter kept one count ahead with the limits as they
+   stand, a clock early, and the counter keeps 134.1 ps.
 
 Ripple adders in the code block
    With the phase compares registered, the code block's scaled product (``codes.half_swing``)
    became the worst word-clock path, 17 and 39 ps short at slow on two layouts, because the
    platform's adder map made every adder a ripple chain of full-adder cells. The flow now leaves
    the adders to Yosys's lookahead mapping, and the path keeps 85.0 ps.
-
-Duty error of ``clk_ser`` left out of the SDC
-   ``ser_data`` was timed to the falling edge of an exact 50% ``clk_ser``, while the retimer's
-   clock may be 45/55, which moves that edge by 25 ps. The SDC now sets 25 ps of inter-clock
-   uncertainty from the rising to the falling edge of ``clk_ser`` for setup and hold, and
-   ``ser_data`` keeps 34.7 ps at slow with it.
 
 Ramp time-out at legal register values
    The reset ramp limit of 512 word clocks was under the ramp of a legal register set (ramp step
