@@ -36,7 +36,7 @@ TRANSIENT_SETTINGS = tuple(f"{options} abstol=1e-9" for options in SETTINGS)
 
 BIAS_PROBE = 16
 
-# the logic's outputs in reset and idle, whatever the registers hold
+# the idle pair, which the logic drives in reset and walks back to before tx_idle rises
 IDLE_CODES = {"mod": 63, "bias": 0}
 
 # the lane's post code and the largest that the clamp passes

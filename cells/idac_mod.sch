@@ -216,7 +216,7 @@ C {lab_pin.sym} 680 270 0 0 {name=lr1g lab=vtail}
 C {lab_pin.sym} 720 300 0 1 {name=lr1s lab=vss}
 C {lab_pin.sym} 720 270 0 1 {name=lr1b lab=vss}
 T {replica of the segment tail stack, 2 high} 790 140 0 0 0.2 0.2 {}
-T {148 fins at 8 uA an LSB against 32 x 96 sets 11 mA at code 63 at typical. The diode runs near weak inversion, so its gm follows its current and not its width. At 4 uA an LSB vtail closed on a new code with 2.7 ns at code 29 at slow, and the laser missed its band 16 ns after a register write. At 8 uA it is 1.4 ns} 790 160 0 0 0.2 0.2 {}
+T {148 fins at 8 uA an LSB against 32 x 96 sets 11 mA at code 63 at typical. The diode runs near weak inversion, so its gm follows its current and not its width, and 8 uA an LSB settles vtail on a new code with about 1.4 ns at code 29 at slow} 790 160 0 0 0.2 0.2 {}
 C {cap.sym} 950 200 0 0 {name=C1 value=4p}
 C {lab_pin.sym} 950 170 0 1 {name=l197 lab=vtail}
 C {lab_pin.sym} 950 230 0 1 {name=l198 lab=vss}

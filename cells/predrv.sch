@@ -45,7 +45,7 @@ C {lab_pin.sym} 680 -140 0 0 {name=l26 lab=idle_on}
 C {lab_pin.sym} 720 -110 0 1 {name=l27 lab=foot}
 C {lab_pin.sym} 720 -140 0 1 {name=l28 lab=vss}
 T {idle steers the whole tail into outn, so every segment goes to the laser side with the data swing} 790 -170 0 0 0.2 0.2 {}
-T {and the outputs' common mode never moves: no state with both outputs at VDD, whose segment kick rode outn past VDD} 790 -150 0 0 0.2 0.2 {}
+T {and the outputs' common mode never moves: with both outputs at VDD a segment's kick would ride outn past VDD} 790 -150 0 0 0.2 0.2 {}
 T {12 lvt fins: about 40 mV at a full VDD gate, which leaves the tail its headroom at SS, 0.665 V} 790 -130 0 0 0.2 0.2 {}
 C {nfet.sym} 440 40 0 0 {name=N5 model=nmos_lvt nfin=24 m=\{mult\}}
 C {lab_pin.sym} 460 10 0 1 {name=l29 lab=foot}
@@ -103,5 +103,5 @@ C {cap.sym} 2350 -160 0 0 {name=C2 value="20f*mult"}
 C {lab_pin.sym} 2350 -190 0 1 {name=l210 lab=idle_on}
 C {lab_pin.sym} 2350 -130 0 1 {name=l211 lab=vss}
 T {Each idle switch turns on through a 1-fin pmos into 20 fF a slice (about 0.2 ns) and off through 80k/mult (about 1.6 ns), so the tail is handed over} 1590 -600 0 0 0.2 0.2 {}
-T {make before break, and the pads move over some hundreds of ps. Handed over in 40 to 80 ps, the release stepped pad A up from 0.36 V while the} 1590 -580 0 0 0.2 0.2 {}
-T {post groups' stacks sat in triode, and their high gates rode 60 mV over VDD. The capacitors also hold both gates against the data edges' kicks} 1590 -560 0 0 0.2 0.2 {}
+T {make before break, and the pads move over some hundreds of ps. A handover in under 0.1 ns steps pad A up from about 0.36 V while the} 1590 -580 0 0 0.2 0.2 {}
+T {post groups' stacks sit in triode, which rides their high gates 60 mV over VDD. The capacitors also hold both gates against the data edges' kicks} 1590 -560 0 0 0.2 0.2 {}

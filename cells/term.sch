@@ -17,4 +17,4 @@ C {lab_pin.sym} 200 -170 0 1 {name=l8 lab=ct}
 C {cap.sym} 100 -60 0 0 {name=C1 value=4p}
 C {lab_pin.sym} 100 -90 0 1 {name=l9 lab=ct}
 C {lab_pin.sym} 100 -30 0 1 {name=l10 lab=vss}
-T {RT 175 ohm: at 150 ohm and every resistor 15% low the laser kept too little of the segment current for the slow eye; larger lowers pad A in idle} 40 -260 0 0 0.2 0.2 {}
+T {RT 175 ohm: keeps enough of the segment current in the laser for the slow eye with every resistor 15% low; larger lowers pad A in idle} 40 -260 0 0 0.2 0.2 {}
