@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model as model_bench  # noqa: E402
+from pavdrive.bench import run_main  # noqa: E402
 from pavdrive import budget, mismatch, simulate, spice_session  # noqa: E402
 from pavdrive.measure import duty, raw as measure_raw  # noqa: E402
 
@@ -592,9 +593,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        message = f"duty bench failed: {type(error).__name__}: {error}".replace("=", " is ")
-        print(message, file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "duty bench")

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from pavdrive.bench import run_main  # noqa: E402
 from pavdrive import simulate  # noqa: E402
 from pavdrive.measure import duty, raw as measure_raw  # noqa: E402
 
@@ -174,8 +175,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the run with a non-zero status
-        print(f"duty loop failed: {type(error).__name__}: {error}".replace("=", " is "), file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "duty loop")

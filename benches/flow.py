@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from pavdrive.bench import run_main  # noqa: E402
 from pavdrive import kit  # noqa: E402
 
 WORK = ROOT / "build" / "flow"
@@ -504,4 +505,5 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # main gives the exit status: 0 with the figures or after a slip at the floorplan
+    run_main(lambda: sys.exit(main()), "flow bench")

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from pavdrive.bench import run_main  # noqa: E402
 from pavdrive import logicsim  # noqa: E402
 from pavdrive.codes import (BIAS_STEP_MAX, IDLE_BIAS, IDLE_MOD, IDLE_WALK_POST, LOW_FLOOR,  # noqa: E402
                             LOW_MIN_MA, MOD_FULL_MA, MOD_STEP_MAX, POST_MAX, SPLIT_WORST, SWING_MAX_MA,
@@ -606,9 +607,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        message = f"logic bench failed: {type(error).__name__}: {error}".replace("=", " is ")
-        print(message, file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "logic bench")

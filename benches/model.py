@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from pavdrive.bench import run_main  # noqa: E402
 from pavdrive import simulate  # noqa: E402
 from pavdrive import stimulus  # noqa: E402
 from pavdrive.measure import MeasureError, bits as measure_bits, duty, eye, raw as measure_raw  # noqa: E402
@@ -623,9 +624,4 @@ def compare_lane(lane, setup, codes, line_bits, bits_compared, dacs, pulse, own_
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (Exception, MeasureError) as error:  # every failure must end the bench with a non-zero status
-        message = f"model bench failed: {type(error).__name__}: {error}".replace("=", " is ")
-        print(message, file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "model bench")
