@@ -553,7 +553,7 @@ def reset_case(cases):
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "reset.vvp"
     sources = [*map(str, logicsim.RTL), str(ROOT / "benches" / "logic" / "tb_reset.sv")]
-    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_reset", "-o", str(binary), *sources],
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches" / "logic"), "-s", "tb_reset", "-o", str(binary), *sources],
                           capture_output=True, text=True, cwd=folder)
     (folder / "compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():

@@ -85,7 +85,7 @@ def compile_bench(folder):
         if shutil.which(tool) is None:
             raise LogicSimError(f"{tool} is not installed")
     binary = folder / "bringup.vvp"
-    command = ["iverilog", "-g2012", "-I", str(folder), "-s", "tb_bringup", "-o", str(binary),
+    command = ["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "benches" / "logic"), "-s", "tb_bringup", "-o", str(binary),
                *map(str, RTL + MODELS + BENCH)]
     done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / "compile.log").write_text(done.stdout + done.stderr)
@@ -334,7 +334,7 @@ def run_registers(folder, commands):
         if shutil.which(tool) is None:
             raise LogicSimError(f"{tool} is not installed")
     binary = folder / "registers.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", "tb_registers", f'-Ptb_registers.SCRIPT="{script}"',
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches" / "logic"), "-s", "tb_registers", f'-Ptb_registers.SCRIPT="{script}"',
                            "-o", str(binary), *map(str, RTL), str(ROOT / "benches" / "logic" / "tb_registers.sv")],
                           capture_output=True, text=True, cwd=folder)
     (folder / "compile.log").write_text(done.stdout + done.stderr)
