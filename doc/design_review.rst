@@ -358,16 +358,16 @@ crossings and through the logic's code steps, and by a lane window of PRBS15 at 
        the return to idle from 17/63 3.228 mA, and a release onto a run of ones at 29/62 took pad A
        to 0.3555 V.
      - medium
-     - The logic walks every code change in small steps, each intermediate pair keeping the
-       floor and the pad window at every corner.
-     - not yet built (open item code_walks)
+     - The logic walks every code change one code a move (row 49).
+     - the walk bench's rows walk_laser_min, walk_pad_a_min/max and walk_pad_b_min/max at three
+       corners and two crossings; walk_pad_a_min and walk_pad_a_min_crossed_low are open items
    * - 36
      - The bias ramp never reaches the DAC: it runs on an internal register while the DAC sees 0,
        and the DAC steps to its code in the release's word clock.
      - medium
      - The ramp walks the pair from the idle pair with the predrivers idle, the DAC seeing each
        step.
-     - not yet built (open item code_walks)
+     - logic-bench case walk_bringup; the walk bench's bring-up walks
    * - 37
      - The ramp time-out fires at legal register values: ramp step 15 at target 567 and a
        modulation request of 17 needs 945 word clocks against the reset limit of 512, and Ramp
@@ -444,9 +444,9 @@ output-stage deck with the post code loaded as the logic loads it.
      - medium
      - The predriver's idle is a lower pair under one tail whose gates are filtered, and the tap
        select's input inverters are 2 fins, so the post-code load and the release hold
-       0.77 V. The walk's own phases are not built yet.
+       0.77 V.
      - stress_output, stress_output_crossed and stress_output_r_high with post codes 3 and 10
-       loaded in idle; the walk bench is not yet built
+       loaded in idle; walk_stress at three corners and two crossings
    * - 44
      - Output-stage data runs at 0 °C ended in a time step too small at the post-code load
        under every solver setting.
@@ -502,8 +502,8 @@ output-stage deck with the post code loaded as the logic loads it.
        the longest legal ramp (474).
      - logic-bench cases walk_bringup, longest_walk, walk_in_data, walk_bias, leave and
        clamp_in_data, every bring-up case's moves in idle; RTL tests against the rule word clock
-       by word clock; the walk's transistor figures wait for the walk bench (not yet built, open
-       item code_walks)
+       by word clock; the walk bench's rows (two of them open items, pad A at the bring-up's first
+       leg)
    * - 50
      - The idle pair keeps the floor with data on only from post code 3 up (3.273 mA nominal at
        post 0, 3.551 mA at post 2), so a return to idle from data at post 0 to 2 cannot reach
@@ -530,5 +530,5 @@ output-stage deck with the post code loaded as the logic loads it.
      - high
      - The modulation DAC follows its code whatever ``tx_idle`` is: its idle switches and the
        inverter that drove them are gone, and the logic drives 63 in reset and at the idle pair.
-     - the outstage bench, whose reset and idle phases drive the idle codes on the DAC ports; the
-       walk's transistor figures wait for the walk bench (not yet built, open item code_walks)
+     - the walk bench, whose bring-up walks lower the modulation with the predrivers idle
+       (walk_pad_a_min and walk_stress)
