@@ -25,7 +25,10 @@ SEEDS = range(1, 13)
 # can need time steps of 1 or 2 ps, and a run that stopped with a time step too small at a code
 # edge is run again with a time point every 2 ps through every edge (all 36 runs of the three
 # corners' seeds finished that way, with the same levels as the first setting where both ran).
+# The laser diode's own convergence test is the one that fails, and which seed trips it moves with
+# the solver, so the later settings change the solver and the tolerance as well.
 OPTIONS = (("klu method=gear rshunt=1e9 noopiter", None), ("klu method=gear rshunt=1e9 noopiter", 2e-12),
+           ("method=gear rshunt=1e9 noopiter", 2e-12), ("klu method=gear rshunt=1e9 noopiter reltol=1e-4", None),
            ("klu method=gear rshunt=1e9", None), ("method=gear rshunt=1e9", None))
 SOURCE_OHMS = 100
 TIE_OHMS = 1000

@@ -33,8 +33,10 @@ new DAC code takes about 150 ns to settle to 10 nA at slow, and the largest step
 of a hold counts only if it lies within 0.1 µA of the sample three quarters in, and a level that
 has not settled or a garbled level line fails the bench. A run that stops is run again in a fresh
 ngspice with a time point forced every 2 ps for 100 ps from each edge, because the kit's FinFETs
-can need 1 or 2 ps steps through a tap-code step. Should that fail too, the bench drops
-``noopiter`` and then KLU. Every FinFET carries ``delvtrand`` from the run's seed, 10 mV per fin
+can need 1 or 2 ps steps through a tap-code step. Should that fail too, the bench tries the
+forced points without KLU, a reltol of 1e-4, and then drops ``noopiter`` and KLU. It is the laser
+diode's own convergence test that fails, at a code edge or at the first time point, and which
+seed trips it moves with the solver and the cells. Every FinFET carries ``delvtrand`` from the run's seed, 10 mV per fin
 scaled by 1/√(fins × m), for seeds 1 to 12. The seed line goes ahead of the corner header, because
 ngspice keeps the first seed that it reads, and the bench fails if every seed gives the same
 figures.

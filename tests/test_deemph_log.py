@@ -98,7 +98,7 @@ def test_the_rerun_forces_time_points_through_each_edge():
 
 def test_the_first_rerun_alone_forces_the_time_points():
     module = bench()
-    assert [spacing is not None for _, spacing in module.OPTIONS] == [False, True, False, False]
+    assert [spacing is not None for _, spacing in module.OPTIONS] == [False, True, True, False, False, False]
 
 
 def test_the_points_source_is_in_the_deck_of_that_setting_alone():
