@@ -416,7 +416,10 @@ De-emphasis run stopped at code edges
    hold, ended in a time step too small some tens of ps after a tap-code step for 4 of the 12
    seeds at typical, because the kit's FinFETs can need 1 or 2 ps steps through a step. A run
    that stops is now run again with a time point every 2 ps for 100 ps from each edge, and with
-   them all 36 seed runs of the three corners finish with the levels of the first setting.
+   them all 36 seed runs of the three corners finished with the levels of the first setting.
+   Once the modulation DAC lost its idle switches, typical seed 5 stopped at its first time point
+   under KLU with and without the forced points, and finished with them under the default
+   solver, which is now the next rerun.
 
 Lane operating point lost with the new flops
    With the transmission-gate flop and mux2 in the lane, every stepping method ended with the
