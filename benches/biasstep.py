@@ -80,7 +80,7 @@ def deck_text(setup, codes, setting):
     lines = bias_step.header_lines(setup, "pavdrive bias DAC walk")
     lines += [f".options {options}",
               "* reference diode and cascode bias of the output stage",
-              "Xmod 0 0 0 0 0 0 0 iref vtail vbias vdd 0 idac_mod",
+              "Xmod 0 0 0 0 0 0 iref vtail vbias vdd 0 idac_mod",
               "Xcasc vanode vcasc vdd 0 vcasc", "",
               "* pads held at their data levels",
               f"Vpada pada 0 {PAD_A_V:g}", f"Vpadb padb 0 {PAD_B_V:g}", "",

@@ -435,9 +435,9 @@ output-stage deck with the post code loaded as the logic loads it.
        leg turns on about 0.1 ns after the five legs below turn off, so 1.2 to 1.4 mA a pad is
        missing and the laser falls to 3.32 mA.
      - high
-     - Not built yet: upper three bits unary, and a walk that crosses a binary carry in two
-       steps that only add or only remove legs.
-     - not yet built (code_walks in signoff/pending)
+     - The upper three bits drive seven unary legs of 8 LSB through a thermometer decoder, and
+       the walk crosses a carry of the binary legs in two steps that only add or only remove legs.
+     - the bias-step bench's row bias_glitch at three corners (at most 95 µA)
    * - 43
      - The walk's new idle and load phases raise tap-select and predriver stress to 0.770 to
        0.778 V at fast.

@@ -110,6 +110,14 @@ Slow serializer and stress decks
 Output stage
 ------------
 
+Gap at the bias DAC's middle carry
+   In the binary bias DAC the 32-LSB leg turned on about 0.1 ns after the five legs below it
+   turned off, so a walk through 31 to 32 left each pad 1.2 to 1.4 mA short and the laser fell
+   to 3.32 mA at slow. The upper three bits are now seven unary legs, and the walk crosses a
+   binary carry in two steps that each switch legs one way. A decoder of NAND and NOR gates
+   first left a stacked middle node at 0.781 V at fast, so it is built of inverters and
+   transmission gates.
+
 Modulation DAC held at full code through the walk in idle
    The modulation DAC forced its full code whenever ``tx_idle`` was high, through an idle switch
    beside every leg. Once the logic walked the codes in idle, the bias rose on top of full

@@ -102,19 +102,32 @@ time constant of about 1.4 ns (bias step testbench, schematic, commit 0a0104f).
 Bias DAC
 --------
 
-The bias DAC (``idac_bias``) sinks 0 to about 3 mA from each pad in six binary bits. Each bit has
-one leg on each side, two stacked lvt devices with 24 fins an LSB. While the bit is high a pass
-device joins the leg gates to the DAC's own gate node ``bgate``, and while it is low a pull-down
-holds them at ground and a clamp holds the middle node of the leg at ground. Each of these is one
-fin an LSB, so a leg switches in about 0.1 ns.
+The bias DAC (``idac_bias``) sinks 0 to about 3 mA from each pad. Its three upper bits drive seven
+unary legs of 8 LSB through a thermometer decoder, and its three lower bits drive binary legs of
+1, 2 and 4 LSB, so a step of the code walk only switches legs on or only switches them off
+(Logic, Code walk). Each leg has one side for each pad, two stacked lvt devices with 24 fins an
+LSB. The lower device is always on from the DAC's gate node ``bgate`` and holds the leg's middle
+node at ground while the leg is off, and only the upper gate switches: a pass device of one slvt
+fin an LSB joins it to ``bgate`` (about 0.32 V is all its drive, and lvt fins were too slow), and
+a pull-down of one lvt fin an LSB holds it at ground.
 
-``bgate`` is a diode of 8 LSB legs fed 370 µA by an 18.5:1 pmos mirror from a 20 µA copy of
-``iref``, with 1 pF on it, so a bias step draws no charge from the reference of the modulation DAC.
-The legs sink from each pad through a 256-fin slvt cascode gated by ``vcasc`` and a 256-fin lvt
-cascode gated by VDD, with a 2 µA bleed under the pair that keeps the stack biased at code 0. The
-full scale at code 63 is 2.87 mA at slow, 2.99 mA at typical and 3.15 mA at fast (Results). The DAC
-is still binary, so a walk across a carry switches legs on and off at once (open item
-``code_walks``).
+The decoder uses inverters and transmission gates only, because NAND and NOR stacks left a middle
+node that reached 0.781 V at fast. Each leg's off node carries a capacitor (5 to 6 fF) that
+matches the legs' delays and filters a code bit up to 10 ps early or late, so every leg switches
+about 0.17 ns (on) and 0.09 ns (off) after its code edge at typical. ``bgate`` is a diode of 8 LSB
+legs fed 370 µA by an 18.5:1 pmos mirror from a 20 µA copy of ``iref``, with 1 pF on it, and dips
+about 0.6% when a unary leg switches on. The legs sink from each pad through a 256-fin slvt
+cascode gated by ``vcasc`` and a 256-fin lvt cascode gated by VDD, with a 2 µA bleed under the
+pair that keeps the stack biased at code 0. The full scale at code 63 is 2.87 mA at slow,
+2.99 mA at typical and 3.15 mA at fast (Results).
+
+``python3 benches/biasstep.py`` runs the DAC alone, with pad A held at 0.42 V and pad B at
+1.26 V, through every single-LSB walk up and down and the walks from 0 to 63 and back, each code
+change a step of the logic's bias path held 4 ns. It prints ``bias_glitch_ua``, the largest
+excursion of either pad's current outside the interval of that step's two settled values, held
+by a row of the project's own at 95 µA (two LSB). The worst dip comes 0.15 to 0.2 ns after a code
+edge, so the deck forces a time point every 5 ps over the 300 ps after each edge. The binary DAC
+of commit 34a26bd read 937 µA at slow and 1,262 µA at fast on the same bench (schematic).
 
 Cascode bias and termination
 ----------------------------
