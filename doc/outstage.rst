@@ -411,12 +411,13 @@ Mismatch
 
 ``--seeds N`` runs the whole bench once for each of the first N of 12 fixed seeds, with
 ``delvtrand`` on every FinFET (10 mV per fin, scaled by 1/√(fins × m)), and prints each seed's
-worst pair and ``stress_max_v`` as the worst of all seeds. The sign-off does not run it, and it has
-not been run on the present predriver. The last 12-seed run (fast, VANODE 2.755 V, 0 °C, schematic,
-commit 0827a69) was made on an earlier predriver, tap select and termination. It read 0.7690 V at
-seed 11 against 0.7630 V without mismatch, on a predriver node in idle. That 6 mV does not carry
-over to the present predriver, but it is more than the 1.2 mV left at the closest point of
-``stress_output_r_high``, so the stage's margin under mismatch is not known.
+worst pair and ``stress_max_v`` as the worst of all seeds. The sign-off does not run it. On
+commit ebd0adb at fast, VANODE 2.755 V, 0 °C (schematic, own corner with every resistor 15% low)
+seeds 1 to 9 read 0.7613 to 0.7660 V against 0.7627 V without mismatch, the worst at seed 2 on a
+predriver's data switch (``xdrv_2``, Vgd) at the release at the clamp. Seed 10 stopped the bench
+at its reset check, with the supply run's held reset state 4.84 mV from the data run's operating
+point (over the bench's 1 mV), so seeds 10 to 12 gave no figure. The 6 mV that mismatch added on
+an earlier predriver (0.7690 V, commit 0827a69) is not seen on the present one.
 
 Power-up
 --------

@@ -31,6 +31,7 @@ def write(module, run, out, *extra):
             (plots / f"{name}.png").write_bytes(b"")
     args = module.arguments([str(run), "--commit", "abc1234", "--date", "2026-01-02", "--wall-s", "1524",
                              "--cpu-s", "9111", "--clean-clone", "--limits", str(CASE / "limits.toml"),
+                             "--config", str(CASE / "config.toml"),
                              "--pending", str(CASE / "pending"), "--out", str(out), "--plots", str(plots), *extra])
     return module.write(args)
 
@@ -141,3 +142,12 @@ def test_a_missing_plot_fails(tmp_path):
     (tmp_path / "plots" / "bathtub.png").unlink()
     with pytest.raises(module.DatasheetError, match="bathtub.png: run make plots first"):
         write(module, CASE / "run", tmp_path / "results.rst")
+
+
+def test_a_row_of_the_configuration_without_its_figure_fails(run, tmp_path):
+    module = generator()
+    config = tmp_path / "config.toml"
+    config.write_text('name = "pavdrive"\n[[spec]]\nname = "walk_stress"\nfigure = "walk.stress_max_v"\n'
+                      'max = 0.77\nunit = "V"\n')
+    with pytest.raises(module.DatasheetError, match="walk_stress"):
+        write(module, run, tmp_path / "out.rst", "--config", str(config))

@@ -24,6 +24,8 @@ VIEWS = {
     "duty": ("schematic", "schematic"),
     "deemph": ("schematic", "schematic"),
     "outstage": ("schematic", "schematic"),
+    "walk": ("schematic", "schematic"),
+    "biasstep": ("schematic", "schematic"),
     "model": ("model", "schematic"),
     "logic": ("RTL and model", "configured"),
     "flow": ("routed layout", "configured"),
@@ -94,13 +96,19 @@ def joined(items, word="and"):
 
 # Rows and their points
 
-def limits(path):
+def limits(path, config=None):
+    """Corners and rows of the locked limits, with the rows of the project's own configuration."""
     if not Path(path).is_file():
         raise DatasheetError(f"missing {path}")
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     corners = [corner["name"] for corner in table.get("corner", [])]
-    rows = table.get("spec", [])
+    rows = list(table.get("spec", []))
+    if config is not None:
+        if not Path(config).is_file():
+            raise DatasheetError(f"missing {config}")
+        with open(config, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
     if not corners or not rows:
         raise DatasheetError(f"{path} holds no corners or no rows")
     for row in rows:
@@ -431,7 +439,7 @@ def write(args):
     folder = Path(args.run)
     if not folder.is_dir():
         raise DatasheetError(f"missing run folder {folder}")
-    corners, rows = limits(args.limits)
+    corners, rows = limits(args.limits, args.config)
     gathered = gather(folder, corners, rows)
     items = open_items(args.pending)
     pending = pending_rows(items, args.name)
@@ -482,6 +490,8 @@ def arguments(argv=None):
     parser.add_argument("--without-edges", action="store_true",
                         help="the run's lane bench predates the edge times and the energy of each supply")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "pavdrive.limits.toml")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "pavdrive.toml",
+                        help="configuration whose own rows join the locked ones")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     parser.add_argument("--name", default="pavdrive", help="the configuration's name in the open items")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet_results.rst")

@@ -56,7 +56,10 @@ def save(figure, path):
 # Junction eyes
 
 def eye(run, corner, commit, out):
-    source = run / "lane" / corner / f"eye_{corner}.png"
+    # the lane bench writes its eye into its own lane folder; a copied run may hold it one up
+    source = run / "lane" / corner / "lane" / f"eye_{corner}.png"
+    if not source.is_file():
+        source = run / "lane" / corner / f"eye_{corner}.png"
     if not source.is_file():
         raise RunError(f"missing {source}")
     bits = run_folder.figure(run, "lane", corner, "bits_compared")

@@ -24,165 +24,67 @@ The customer's datasheet is [pavdrive datasheet](doc/datasheet.rst), its results
 Results
 -------
 
-The whole lane runs on transistors at every corner: the kit's flops standing in for the 16:8
-stage's output flops, the clock path with its DCCs, the 8:4 retimer, the two 4:1 muxes, the tap
-selects, the CML predrivers, the 32 cascoded segments with their DACs, cascode bias and back
-termination, and the project's far-end model (pads, 7 mm trace, laser and replica). Before the
-lane runs, the same command measures the blocks at that corner in short transistor runs, builds
-the real-number model from them, and brings the SystemVerilog logic up around the model in
-Icarus. The lane then takes the codes that the logic loaded and the ser_data bytes that the
-logic's PRBS7 produced after ready. PRBS7 starts in reset with the output stage on its idle
-floor, is released after 2 ns, and is compared bit by bit at the laser junction from 3.5 ns on.
-
-The codes that the logic found on the model were the same at all three corners: modulation 63,
-bias 0 (mean-current target 5.5 mA), post tap 3 (1.8 dB) and both DCC codes 32, because the
-lane's bench clocks are 50/50 and the DCC at code 32 is within 0.1% of 50% at every corner (49.92%,
-49.98% and 49.91% at typical, slow and fast), less than half of its step of about 0.34%.
-
 Every figure below is printed by `signoff run signoff/pavdrive.toml` in the clean-clone CI run of
-commit 46fd408: a fresh clone with the shared documents beside it and an empty HOME, run as
-`bash .ci/run` with CI=true (1,108 s wall on 8 cores, 113.5 CPU minutes of user time, 776 tests
-passed, SIGNOFF OPEN with 29 of the 30 specification items passed, the failed item, stress_lane,
-being on the list of open items). The analog figures are those of the earlier clean-clone run of
-commit 9a5e4ac to the last digit, since only the logic changed between the two. "Schematic" means xschem netlists
-with junction areas and 0.15 fF of wire on every net; "model" means the real-number model built in
-the same run. The slow corner puts every resistor and capacitor 15% high, and the eye height is
-also judged there with every resistor 15% low (slow, R x0.85). The eye plots in doc/plots are
-from the earlier clean-clone run of commit fbf361e, before the back termination went from 150 to
-175 Ω, whose eyes are up to 0.08 mA lower and 0.05 UI wider than these.
+commit ebd0adb: a fresh clone with the shared documents beside it and an empty HOME, run as
+`bash .ci/run` with CI=true. It ended SIGNOFF OPEN with 49 of the 52 specification items and 4 of
+4 faults passed, every failure on the list of open items, and 903 tests passed. "Schematic" means
+xschem netlists with junction areas and 0.15 fF of wire on every net; "model" means the
+real-number model built in the same run. The slow corner puts every resistor 15% high, and the
+eye height is also judged there with every resistor 15% low. The datasheet gives every row.
 
 | figure | view | typical | slow | fast | specification |
 |---|---|---|---|---|---|
-| bits compared | schematic | 288 | 287 | 288 | at least 254 |
+| bits compared, PRBS7 at the junction | schematic | 288 | 287 | 288 | at least 254 |
 | bit errors | schematic | 0 | 0 | 0 | 0 at every corner |
-| junction eye height (mA) | schematic | 2.283 | 2.110 (R x0.85: 2.069) | 2.412 | at least 2.0 at slow, resistors 15% high and low |
-| junction eye width (UI) | schematic | 0.880 | 0.808 (R x0.85: 0.868) | 0.904 | at least 0.6 at slow |
-| the same with wire loads doubled, height / width (mA / UI) | schematic | | 1.928 / 0.732 | | at least 2.0 / 0.6 at slow (stretch, height not met) |
-| largest FinFET \|Vds\|, \|Vgs\| or \|Vgd\|, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (out of reach with kit flops) |
-| the same, IP cells alone (V) | schematic | 0.727 | 0.694 | 0.768 | at most 0.77 |
-| tightest setup / hold of the 8:4 retimer (ps, information) | schematic | 90.9 / 96.8 | 83.6 / 78.7 | 79.6 / 91.7 | |
-| energy, both supplies (pJ/bit) | schematic | 2.25 | 2.07 | 2.49 | at most 2.5 at typical (stretch) |
-| CPU seconds a bit | schematic | 1.40 | 1.24 | 1.40 | |
-| model eye height / width over the lane's bits (mA / UI) | model | 2.331 / 0.912 | 2.146 / 0.848 | 2.451 / 0.940 | |
-| model against lane, eye height / width (%) | model and schematic | 2.13 / 3.64 | 1.71 / 4.95 | 1.60 / 3.98 | at most 20 / 20 |
+| junction eye height (mA) | schematic | 2.304 | 2.153 (R x0.85: 2.107) | 2.401 | at least 2.0 at slow |
+| junction eye width (UI) | schematic | 0.864 | 0.804 | 0.884 | at least 0.6 at slow |
+| the same with wire loads doubled, height / width (mA / UI) | schematic | | 2.042 / 0.760 | | stretch, met |
+| largest FinFET pair, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (out of reach with kit flops) |
+| the same, IP cells alone (V) | schematic | 0.727 | 0.694 | 0.768 (R x1.15: 0.768) | at most 0.77 |
+| output stage, every state and supply order (V) | schematic | 0.7256 | 0.7235 | 0.7627 (R x1.15: 0.7677) | at most 0.77 |
+| code walks: laser lowest (mA) / pad A lowest (V) / worst pair (V) | schematic | 3.895 / 0.443 / 0.741 | 3.716 / 0.344 / 0.705 | 4.159 / 0.557 / 0.7698 | at least 3.5 / 0.35 / at most 0.77 |
+| bias DAC step glitch (µA) | schematic | 29.1 | 15.3 | 43.1 | at most 95 (own row) |
+| energy, both supplies (pJ/bit) | schematic | 2.235 | | | at most 2.5 (stretch) |
+| model against lane, eye height / width (%) | model and schematic | 2.46 / 5.09 | 0.23 / 6.97 | 2.82 / 5.88 | at most 20 / 20 |
 | duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
-| total jitter at 1e-12, estimate from the duty bench (UI) | model and schematic | 0.256 | 0.326 | 0.230 | at most 0.35 (stretch) |
-| residual duty error, worst of 12 seeds and both pairs (%) | schematic | 0.308 | 0.475 | 0.297 | at most 1.0 |
-| output stage, every state and supply order, worst of both rails and 0 and 85 C (V) | schematic | 0.727 | 0.689 | 0.767 | at most 0.77 |
-| output stage at VDD 0.665 V, VANODE 3.045 V, R x1.15, worst of 0 and 85 C (V) | schematic | 0.702 | 0.689 | 0.719 | at most 0.77 |
-| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.0000 / 8.37 | 0.0000 / 8.00 | 0.0000 / 8.40 | 0 within 0.05 / at least 6.0 |
-| de-emphasis steps / reversals, 12 seeds | schematic | 10 / 0 | 10 / 0 | 10 / 0 | at least 8 / 0 |
-| routed logic, worst setup / hold slack with 5% derate (ps) | routed layout | | 38.5 / 62.8 | 109.8 / 28.7 | at least 0 at slow and fast |
-| routed logic, router violations / derate applied (%) | routed layout | 0 / 5.00 | | | 0 / at least 5 |
+| total jitter at 1e-12, estimate (UI) | model and schematic | 0.260 | 0.310 | 0.234 | at most 0.35 (stretch) |
+| residual duty error, worst of 12 seeds (%) | schematic | 0.308 | 0.475 | 0.297 | at most 1.0 |
+| de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.000 / 8.35 | 0.000 / 8.03 | 0.000 / 8.42 | 0 within 0.05 / at least 6.0 |
+| routed logic, setup / hold slack with 5% derate (ps) | routed layout | | 30.2 / 47.5 | 107.7 / 19.9 | at least 0 |
+| logic bench cases / failures | model | 38 / 0 | | | 0 failures |
 
-The logic bench (Icarus, around the model with figures typed in at typical) runs 38 cases
-with 0 failures, ends the 35/65 bench-clock case in the time-out flag, and finds no
-unknown output after reset. Its cases include 38.8/61.2, 39.2/60.8 and 40/60 bench clocks with
-comparator offsets of +20 and -20 mV (each ends in the pair's flag, because one search clips at
-a rail), register writes during the training and the tap load (both end ready with the new
-codes), the code walk at bring-up, with data on, across the bias carries 31/32 and 7/8 and back
-to idle (every move against the rule), the longest legal walk against the reset ramp limit of
-1024 word clocks, and a DCC override written with the detector's clock high, which leaves the
-training with det_clk and det_swap low and status bit 7 set. The duty bench drives the I pair from a 45/55 and the Q pair from a 55/45 bench
-clock, with a threshold offset of 10 mV sigma per fin on every FinFET.
+A run of about 290 bits proves no low error rate: ngspice's devices are noiseless in a transient,
+so zero errors says only that those bits arrived intact. The jitter figure is an estimate made by
+the duty bench from 0.3 ps rms random jitter on the bench clock, the duty residues of its worst
+seed, the ISI of its own model eye and the allocations of the jitter budget.
 
-A run of about 290 bits proves no low error rate. ngspice's devices are noiseless in a transient,
-so the count of errors above says only that those bits arrived intact. The total-jitter figure is
-an estimate that the duty bench makes: it assumes 0.3 ps rms random jitter on the bench clock,
-takes the duty residues of both pairs with their signs from the worst of its 12 mismatch seeds
-trained on transistors, takes the ISI from the model eye of its own DAC and pulse runs at that
-corner, and uses the allocations of the jitter budget for quadrature error, data-dependent jitter
-of the mux and predriver, and supply and crosstalk (doc/model.rst, doc/duty_detector.rst).
+Open items, each with its figure and reason in signoff/pending:
 
-The output stage holds 0.77 V in every state and sequence of the output-stage bench, which
-still steps both codes at the release as the logic once did. The logic now walks its codes one at
-a time in idle, in data and back to idle (Logic document, Code walk), and the walk's own bench is
-not built yet. The CML predriver's tail holds I·R at 0.67 VDD from
-a quarter-slice replica, so its swing does not follow the resistor spread, and idle steers the
-same tail into one output through a lower pair whose gates are filtered, so the outputs never sit
-at VDD together and the release hands the tail over in some hundreds of picoseconds. A switched
-bleed under each segment cascode keeps an off switch's drain from floating above the cascode
-gate. The outstage bench runs the logic's sequence at post code 3 (the lane's) and at post code
-10, the largest that the clamp allows: the post code loaded in idle 8 word clocks before each
-release, the releases at the clamp, at 29/62, at the laser low-level limit and at 17/63, register
-writes in data, a post write in data, the returns to idle with enable low and as after a time-out,
-and the supply ramps in each permitted order. The power-up rule is VDD, iref and reset before
-VANODE, and VANODE down before VDD and iref (doc/outstage.rst). A 12-seed mismatch run of the
-stage at fast, VANODE 2.755 V and 0 C was made on an earlier predriver (0.7690 V, commit 0827a69)
-and has not been repeated on the present one.
+- stress_lane: the kit flops of the 16:8 stage reach 0.828 V at fast, and no sequential cell of
+  the kit holds 0.77 V there (three attempt records in signoff/attempts). The IP's own cells hold it.
+- walk_pad_a_min and walk_pad_a_min_crossed_low: the bring-up walk's first bias leg takes pad A to
+  0.344 V at slow and 0.340 V at typical with every resistor 15% low and VANODE 2.755 V, under the
+  0.35 V window, because pad A already sits near 0.375 V in idle there.
+- code_walks: the output-stage bench still steps each code pair in one word clock at its
+  releases, which the logic no longer does (the walk bench runs the walks).
+- ci_cost: the run's cost ratio, below.
+- datasheet: its release run is not made yet.
 
-One binding row stays open, recorded as out of reach with three attempt records in
-signoff/attempts. The lane's whole stress figure is set by the kit flops of the 16:8 stage, whose
-clocked keeper stacks take a middle node below ground on every clock edge. No sequential cell of
-the kit's R, L and SL netlists holds 0.77 V at fast (best 0.7858 V). The IP's own cells hold it at
-every corner (stress_lane_ip), with the bench's phases started as a divide-by-two leaves reset.
-
-The eye height at slow is met with every resistor 15% high (2.110 mA) and 15% low (2.069 mA,
-0.868 UI, 0 errors in 287 bits). The first design gave 1.965 mA with resistors low, because a
-back termination 15% low kept more of the segment current on chip and the predriver's smaller
-swing no longer steered the segments fully. The back termination is now 175 Ω and the predriver
-loads 6.25 kΩ (doc/outstage.rst, section Slow eye across the resistor spread), which cost eye
-width (0.808 UI at slow against 0.852 UI) and raise the slow jitter estimate from 0.294 to 0.326
-UI. `make lane-crossings` runs the lane at five crossings outside CI, whose lowest eye is 2.069 mA
-(doc/crossed_corners.rst).
-
-With every estimated wire load doubled the lane still carries PRBS7 with no error at slow, and
-the stretch row on eye height is missed by 0.07 mA (1.928 mA), while the width holds (0.732 UI).
-doc/wire_loads.rst, from one run of `make wire-loads` on commit 0964a6d, has every margin as
-estimated and doubled.
-
-The logic goes through the kit's stock OpenROAD flow by one script (`flow/run.sh`, doc/flow.rst):
-4,855 cells in 592.1 µm², routed with no violation, and each corner timed in its own OpenSTA
-session on the routed layout with its extracted parasitics and the 5% derate. The slow setup
-slack is 38.5 ps, on `ser_data` against the retimer's falling edge of `clk_ser`, whose duty
-tolerance of 45/55 the SDC holds as 25 ps of uncertainty between its edges. The sequencer's limit
-compares are registered a clock ahead, and Yosys maps the adders as lookahead logic. Before any
-placement the flow times the floorplan with the SDC and stops there when a clock, the derate or a
-port delay is missing. The flow took 862 CPU s on two threads in this run.
-
-Four faults are planted by the sign-off run: the bleed under each segment cascode left without
-its bias (stress_output_crossed), the sequencer never raising det_swap (logic_failures), both
-first resistors of the duty filter ten times too large (train_cycles), and the derate left out of
-the flow's SDC (flow_derate, caught on the floorplan in about 40 s). Each is caught (faults 4 of
-4, 118 s). The datasheet is not written yet and is listed in signoff/pending.
+A 12-seed mismatch run of the output stage at fast, VANODE 2.755 V, 0 °C on this commit read at
+most 0.7660 V over seeds 1 to 9, and stopped at seed 10 on the bench's reset check (Output stage,
+Mismatch).
 
 Run cost
 --------
 
-Machines differ about twofold in speed, so CI's cost is given as its CPU minutes per CPU second a
-bit of the typical lane, both printed by the same run. The run above took 113.5 CPU minutes of
-user time (110 s system) with the typical lane at 1.400 CPU s a bit, a ratio of 81.1 against at
-most 90, which keeps a 2-core machine at 2.4 CPU s a bit inside 120 minutes. The specification's
-rows took 956 s of wall time and the faults 118 s.
-
-Benches share no results, and nothing writes a cache: each bench runs every simulation that its
-own figures use (doc/model.rst). The lane runs six times (typical, fast, slow with resistors
-high, twice, because the sign-off runs the eye-height row's resistor points beside the slow
-corner's own run, slow with resistors low, and slow with wire loads doubled), each time with its
-own block runs, training and pulse run (about 100 CPU s) before the transistor lane (350 to 420
-CPU s for 350 UI). The duty bench trains its 12 seeds on transistors and adds its own DAC and
-pulse runs for the jitter estimate (about 300 CPU s a corner). The output-stage bench takes about
-35 CPU s a point over 18 points and 6 more in the bleed_lost fault, and the model bench about
-30 CPU s a corner. After the run, build/ holds only the cell netlists, the kit flop, the routed
-logic and the sign-off's own run folders, which .ci/run checks.
-
-The block figures that the lane does not judge are in the design documents:
-
-| document | what it holds |
-|---|---|
-| doc/outstage.rst | output stage: segments, predriver and idle, DACs, cascode bias, pad capacitance, headroom |
-| doc/deemph.rst | the de-emphasis measurement and its figures |
-| doc/serializer_timing.rst | retimer and mux timing, the transmission-gate flop, CK2 placement, margins and stress |
-| doc/duty_detector.rst | the duty detector's filter and comparator, the two-block duty bench over 12 seeds, and the closed loop in one transient |
-| doc/logic.rst | the logic: ports, registers, the code clamp, the bring-up sequencer and its limits, timing constraints, the logic bench's cases |
-| doc/flow.rst | the logic through the stock OpenROAD flow: settings, constraints, the flow bench and its figures |
-| doc/model.rst | the real-number models, the block run behind each parameter, and the jitter budget |
-| doc/wire_loads.rst | every margin with wire loads as estimated and doubled, the shifts and the nets that carry them |
-| doc/crossed_corners.rst | every block's shortest bench at the crossed corners |
-| doc/lane_swaps.rst | the lane closed on bench-only behavioural blocks and the swaps to transistors |
-| doc/design_review.rst | the reviews of the plan, the first lane, the trained lane and the flow-closed lane, their fixes and what covers each |
-| doc/failures.rst | design failures met, with cause and fix |
-| doc/plots/ | channel loss, the junction eyes with wire loads as estimated and doubled, and the routed logic |
+The CI run above took 2,344 s of wall time and 192.4 CPU minutes of user time, with the typical
+lane at 1.321 CPU s a bit: a ratio of 145.7 against the aim of 90 (open item ci_cost). The
+output-stage bench runs one 183 ns transient at a 10 ps largest step at each of its 22 points
+(about 2 CPU minutes each) and again at 6 points in the bleed fault, the lane runs at five points
+and with doubled wire loads, and the walk and bias-step benches add about 85 and 150 CPU seconds a
+point. Benches share no results and nothing writes a cache. After the run, build/ holds only the
+cell netlists, the kit flop, the routed logic and the sign-off's own run folders, which .ci/run
+checks.
 
 Setting up
 ----------
@@ -267,7 +169,8 @@ sets the runs side by side where a target has them.
 | `make kit-flop-clock-edges` | the attempt record of the lane's kit flop at fast with slower clock edges, about 3 CPU minutes |
 | `make flow` | the logic through the stock OpenROAD flow on two threads, its constraints checked on the floorplan first, then each corner timed on the routed layout, about 15 to 41 CPU minutes depending on the machine |
 | `make signoff` | the whole sign-off run, as CI runs it |
-| `make plots` | the far-end model's checks in ngspice and the channel loss plot, doc/plots/channel_loss.png |
+| `make plots COMMIT=... RUN=... FLOW_GDS=...` | the datasheet's plots from a sign-off run folder: channel loss, junction eyes, bathtub, de-emphasis scan, training trace and the routed layout |
+| `make datasheet COMMIT=... RUN=...` | the plots, then the datasheet's generated results from the same run |
 | `make clean` | removes build/ |
 
 The three attempt records refuse to run from uncommitted sources, because each names the commit
