@@ -93,28 +93,25 @@ metrics. A failed ``openroad`` run or an unreadable report fails the bench with 
 Results
 -------
 
-Figures are from the clean-clone sign-off run of commit fda7814, on the routed layout timed in
-OpenSTA with the flow's extracted parasitics (neither model nor schematic). That run came before
-the free site beside every cell and the dropped incremental repair. The last two columns are from
-a flow bench run of the present configuration (commit a9a5c0d), quoted for slacks, router
-violations and CPU time alone.
+Figures are from the clean-clone sign-off run of commit ebd0adb, on the routed layout timed in
+OpenSTA with the flow's extracted parasitics (neither model nor schematic), with the code walk in
+the logic and the present configuration.
 
-=========================================== =========== =========== ============= =============
-Figure                                      fda7814,    fda7814,    a9a5c0d,      a9a5c0d,
-                                            slow        fast        slow          fast
-=========================================== =========== =========== ============= =============
-worst setup slack, recovery included (ps)   38.5        109.8       37.9          109.6
-worst hold slack, removal included (ps)     62.8        28.7        63.3          29.0
-router violations                           0                       0
+=========================================== =========== ===========
+Figure                                      slow        fast
+=========================================== =========== ===========
+worst setup slack, recovery included (ps)   30.2        107.7
+worst hold slack, removal included (ps)     47.5        19.9
+router violations                           0
 derate applied (%)                          5.00        5.00
-=========================================== =========== =========== ============= =============
+=========================================== =========== ===========
 
 The specification asks for no negative slack at slow and fast with a 5% derate and a layout
-routed with no violation. In the sign-off run setup binds at both corners on ``ser_data[7]``
-against the retimer's falling edge, with the 25 ps of duty tolerance applied, and hold binds from
-``word_reset.first`` to ``word_reset.rst_sync_n``. The layout has 4,855 standard cells in
-592.1 µm², and the flow took 847 CPU seconds in 559 s of wall time on two threads. The run of the
-present configuration took 785 CPU seconds.
+routed with no violation. Setup binds at both corners on ``ser_data`` against the retimer's
+falling edge (``ser_data[5]`` at slow, ``ser_data[0]`` at fast), with the 25 ps of duty tolerance
+applied, and hold binds from ``word_reset.first`` to ``word_reset.rst_sync_n``. The layout has
+6,464 standard cells in 789.5 µm², and the flow took 999 CPU seconds on two threads. Before the
+code walk (commit fda7814) it had 4,855 cells in 592.1 µm².
 
 With the derate left out of the SDC (``tests/faults/flow_derate_left_out.patch``) the bench stops
 at the floorplan, and the sign-off run read ``flow_derate`` as 0%.
