@@ -251,76 +251,71 @@ not part of the sign-off run, and this document gives no figures from them.
 Results
 -------
 
-Figures in this section are from the clean-clone sign-off run of commit fda7814 (CI, schematic
+Figures in this section are from the clean-clone sign-off run of commit ebd0adb (CI, schematic
 netlists with junction areas and estimated wire loads), which ran the bench at 22 points and met
-every row. Typical is TT at VDD 0.7 V, slow is SS at 0.665 V with every resistor 15% high, and fast
+every row. A phase is named as the bench names it. Typical is TT at VDD 0.7 V, slow is SS at 0.665 V with every resistor 15% high, and fast
 is FF at 0.735 V with every resistor 15% low.
 
 ``stress_output``:
 
-======= ====== ==== ================ ============================================================= ==================== =====
-Corner  VANODE Temp ``stress_max_v`` Worst pair and phase                                          ``stress_powerup_v`` CPU s
-======= ====== ==== ================ ============================================================= ==================== =====
-typical 2.755  0    0.7248           ``xsel_8.n19`` (Vgd), return to idle from 17/63 at post 10    0.7009               133
-typical 2.755  85   0.7256           ``xsel_8.n19`` (Vgd), first idle after reset                  0.7004               121
-typical 3.045  0    0.7248           ``xsel_8.n19`` (Vgd), return to idle from 17/63 at post 10    0.7010               134
-typical 3.045  85   0.7256           ``xsel_8.n21`` (Vgd), data at 29/62, post 3                   0.7004               120
-slow    2.755  0    0.6889           ``xsel_main.n19`` (Vgd), register write to 29/62, post 3      0.6660               125
-slow    2.755  85   0.6894           ``xsel_main.n21`` (Vgd), return to idle from 17/63 at post 10 0.6654               119
-slow    3.045  0    0.7260           ``xseg_1.n1`` (Vds), register write back to 63/0, post 3      0.6747               124
-slow    3.045  85   0.7238           ``xseg_1.n9`` (Vds), return to idle from 17/63 at post 3      0.6706               121
-fast    2.755  0    0.7627           ``xsel_2.n13`` (Vgd), post 3 loaded in idle                   0.7359               139
-fast    2.755  85   0.7627           ``xmod.n35`` (Vgd), release to the low-level limit, post 10   0.7354               122
-fast    3.045  0    0.7627           ``xsel_2.n13`` (Vgd), post 3 loaded in idle                   0.7360               142
-fast    3.045  85   0.7627           ``xmod.n35`` (Vgd), release to the low-level limit, post 10   0.7354               127
-======= ====== ==== ================ ============================================================= ==================== =====
+======= ====== ==== ================ =============================================================== ==================== =====
+Corner  VANODE Temp ``stress_max_v`` Worst pair and phase                                            ``stress_powerup_v`` CPU s
+======= ====== ==== ================ =============================================================== ==================== =====
+typical 2.755  0    0.7249           ``xsel_8.n19`` (Vgd), post 10: idle, post 0                     0.7009               162
+typical 2.755  85   0.7256           ``xsel_main.n21`` (Vgd), post 3: idle, post 0                   0.7004               144
+typical 3.045  0    0.7248           ``xsel_8.n19`` (Vgd), post 10: idle, post 0                     0.7010               160
+typical 3.045  85   0.7256           ``xsel_8.n21`` (Vgd), post 3: data at mod 29 bias 62            0.7004               149
+slow    2.755  0    0.6885           ``xsel_1.n17`` (Vgd), post 3 loaded in idle                     0.6660               153
+slow    2.755  85   0.6893           ``xsel_2.n19`` (Vgd), post 3: idle, post 0                      0.6654               152
+slow    3.045  0    0.7223           ``xseg_1.n1`` (Vds), post 3: register write back, mod 63 bias 0 0.6740               156
+slow    3.045  85   0.7235           ``xseg_1.n9`` (Vds), post 3: idle, post kept                    0.6696               151
+fast    2.755  0    0.7627           ``xsel_2.n13`` (Vgd), post 3 loaded in idle                     0.7359               167
+fast    2.755  85   0.7592           ``xsel_1.n13`` (Vds), post 3 loaded in idle                     0.7354               157
+fast    3.045  0    0.7627           ``xsel_2.n13`` (Vgd), post 3 loaded in idle                     0.7360               170
+fast    3.045  85   0.7594           ``xsel_1.n13`` (Vds), post 3 loaded in idle                     0.7354               159
+======= ====== ==== ================ =============================================================== ==================== =====
 
 ``stress_output_crossed`` (VDD 0.665 V, VANODE 3.045 V, every resistor 15% high):
 
-============ ================ ======================================================== ==================== =====
-Crossing     ``stress_max_v`` Worst pair and phase                                     ``stress_powerup_v`` CPU s
-============ ================ ======================================================== ==================== =====
-tt_stack_0c  0.7246           ``xseg_1.n7`` (Vds), return to idle from 17/63 at post 3 0.6788               135
-tt_stack_85c 0.7237           ``xseg_8.n7`` (Vds), return to idle from 17/63 at post 3 0.6753               121
-ss_stack_0c  0.7260           ``xseg_1.n1`` (Vds), register write back to 63/0, post 3 0.6747               129
-ss_stack_85c 0.7238           ``xseg_1.n9`` (Vds), return to idle from 17/63 at post 3 0.6706               125
-ff_stack_0c  0.7354           ``xseg_8.n7`` (Vds), return to idle from 17/63 at post 3 0.6822               139
-ff_stack_85c 0.7346           ``xseg_8.n7`` (Vds), return to idle from 17/63 at post 3 0.6800               126
-============ ================ ======================================================== ==================== =====
+============ ================ =============================================================== ==================== =====
+Crossing     ``stress_max_v`` Worst pair and phase                                            ``stress_powerup_v`` CPU s
+============ ================ =============================================================== ==================== =====
+tt_stack_0c  0.7243           ``xseg_1.n7`` (Vds), post 3: idle, post kept                    0.6781               156
+tt_stack_85c 0.7247           ``xseg_8.n7`` (Vds), post 3: idle, post kept                    0.6744               140
+ss_stack_0c  0.7223           ``xseg_1.n1`` (Vds), post 3: register write back, mod 63 bias 0 0.6740               151
+ss_stack_85c 0.7235           ``xseg_1.n9`` (Vds), post 3: idle, post kept                    0.6696               141
+ff_stack_0c  0.7348           ``xseg_8.n7`` (Vds), post 3: idle, post kept                    0.6813               162
+ff_stack_85c 0.7344           ``xseg_8.n7`` (Vds), post 3: idle, post kept                    0.6791               146
+============ ================ =============================================================== ==================== =====
 
 ``stress_output_r_high`` (fast, every resistor 15% high):
 
-====== ==== ================ =========================================================== ==================== =====
-VANODE Temp ``stress_max_v`` Worst pair and phase                                        ``stress_powerup_v`` CPU s
-====== ==== ================ =========================================================== ==================== =====
-2.755  0    0.7688           ``xdrv_2.n2`` (Vgd), release at the clamp, post 3           0.7359               137
-2.755  85   0.7628           ``xmod.n35`` (Vgd), release to the low-level limit, post 10 0.7353               121
-3.045  0    0.7617           ``xmod.n35`` (Vgd), release to the low-level limit, post 10 0.7359               136
-3.045  85   0.7628           ``xmod.n35`` (Vgd), release to the low-level limit, post 10 0.7353               121
-====== ==== ================ =========================================================== ==================== =====
+====== ==== ================ ============================================================================= ==================== =====
+VANODE Temp ``stress_max_v`` Worst pair and phase                                                          ``stress_powerup_v`` CPU s
+====== ==== ================ ============================================================================= ==================== =====
+2.755  0    0.7677           ``xdrv_2.n2`` (Vgd), post 3: data at the clamp, mod 63 bias 0                 0.7359               156
+2.755  85   0.7596           ``xdrv_2.n2`` (Vgd), post 3: data at the laser low-level limit, mod 55 bias 0 0.7353               142
+3.045  0    0.7615           ``xsel_2.n13`` (Vgd), post 3 loaded in idle                                   0.7359               158
+3.045  85   0.7592           ``xsel_8.n21`` (Vgd), post 3: idle, post 0                                    0.7353               139
+====== ==== ================ ============================================================================= ==================== =====
 
 Figures are in V, with VANODE in V and the temperature in °C. The ``ss_stack`` crossings are the
 slow corner at VANODE 3.045 V. Every worst pair comes from the data transient. At VDD 0.665 V with
 VANODE 3.045 V they are a segment's bleed and cascode under a high pad, just after a code pair
 steps in one word clock. Elsewhere they are gates that an edge carries over VDD, in the tap
 selects' inverters, the predriver's data switch (``xdrv_2.n2``) and the modulation DAC's bit
-inverters (``xmod.n35``). The closest point, 1.2 mV under the limit, is fast with every resistor
-15% high, VANODE 2.755 V and 0 °C.
+inverters. The closest point, 2.3 mV under the limit, is fast with every resistor 15% high,
+VANODE 2.755 V and 0 °C.
 
 ``stress_powerup_v`` lies within 1 mV of VDD wherever VDD is over 0.665 V or VANODE is 2.755 V,
 set by the lower cascode of the bias DAC (``xbias.n4``, Vgd) as VANODE falls. At VDD 0.665 V with
-VANODE 3.045 V the segment cascode's gate-source pair sets it as VANODE falls (0.6706 to
-0.6822 V). The held reset state lay within 0.15 mV of the start of the data run at every point.
+VANODE 3.045 V the segment cascode's gate-source pair sets it as VANODE falls (0.6696 to
+0.6813 V). At every point the held reset state lay within the bench's 1 mV of the start of the
+data run, or the bench would have stopped.
 
-A point took 119 to 142 CPU seconds (2,817 over the 22), of which the data transient took 102 to
-116 for 22,858 to 24,388 time points. At seven of the eight 0 °C points at fast and typical (all
-but ``tt_stack_0c``) the supply transient failed under the sparse solver and passed under KLU at
-5 ns, and at fast, VANODE 3.045 V and 85 °C the calibration did the same.
-
-Since that run the modulation DAC has lost its idle switches, and the logic walks its codes. On the
-present cells (commit 6b34c1b, schematic) the bench gives ``stress_max_v`` and ``stress_powerup_v``
-of 0.7627 and 0.7359 V at fast, VANODE 2.755 V and 0 °C, and 0.6894 and 0.6654 V at slow, VANODE
-2.755 V and 85 °C, the same as the named run. The other 20 points have not been run on them.
+A point took 139 to 170 CPU seconds in this run, most of it in the data transient of about
+23,000 time points. The figures of the pad levels below are from the earlier clean-clone run of
+commit fda7814 on the same stage, before the bias DAC became unary.
 
 Pad levels
 ~~~~~~~~~~
@@ -360,7 +355,8 @@ and rows of the project's own hold them to the specification's 3.5 mA floor, the
 pad window and 0.77 V, at the three corners and at two crossings taken at the typical process.
 
 Figures from ``signoff sim signoff/pavdrive.toml walk`` on commit eabbc0f (schematic, about 85 CPU
-seconds a point):
+seconds a point, binary bias DAC). The clean-clone sign-off run of commit ebd0adb, with the unary
+bias DAC, read every one within 0.5 mV or 1 µA of these, and the same worst points:
 
 =================== ========================== ================== ================== ==========
 Figure              three corners              R -15%, 2.755 V,   R +15%, 3.045 V,   limit
