@@ -29,7 +29,7 @@ crossings this way.
 Crossings in the sign-off
 -------------------------
 
-Figures in this section are from the clean-clone sign-off run of commit fda7814, schematic.
+Figures in this section are from the clean-clone sign-off run of commit ebd0adb, schematic.
 
 The lane runs at slow with every resistor 15% low and at fast with every resistor 15% high and
 VANODE 2.755 V, beside the locked corners. The output-stage bench runs every locked corner at
@@ -40,10 +40,10 @@ both anode rails and at 0 and 85 C, and the fast corner again with every resisto
 Run                                  Bits, errors Eye (mA / UI)    Stress, whole /
                                                                    IP cells (V)
 ==================================== ============ ================ ==================
-lane, slow, resistors 15% low        287, 0       2.1113 / 0.864   0.7360 / 0.6942
-lane, fast, R 15% high, 2.755 V      288, 0       2.2027 / 0.784   0.8280 / 0.7677
-output stage, locked corners                                       0.6889 to 0.7627
-output stage, fast, R 15% high                                     0.7617 to 0.7688
+lane, slow, resistors 15% low        287, 0       2.1073 / 0.864   0.7360 / 0.6942
+lane, fast, R 15% high, 2.755 V      288, 0       2.2033 / 0.784   0.8280 / 0.7677
+output stage, locked corners                                       0.6885 to 0.7627
+output stage, fast, R 15% high                                     0.7592 to 0.7677
 ==================================== ============ ================ ==================
 
 The whole-lane figure of 0.8280 V at fast is set by the kit flops of the 16:8 stage (the lane's
@@ -59,12 +59,12 @@ run at one of them with ``python3 tools/crossed.py "python3 benches/outstage.py"
 ============== ================ ====================================================== ==================== =====
 Crossing       ``stress_max_v`` Worst pair and phase of the data transient             ``stress_powerup_v`` CPU s
 ============== ================ ====================================================== ==================== =====
-tt_stack_0c    0.7246           ``xseg_1.n7`` (Vds), idle with post kept               0.6788               135
-tt_stack_85c   0.7237           ``xseg_8.n7`` (Vds), idle with post kept               0.6753               121
-ss_stack_0c    0.7260           ``xseg_1.n1`` (Vds), register write back to 63/0       0.6747               129
-ss_stack_85c   0.7238           ``xseg_1.n9`` (Vds), idle with post kept               0.6706               125
-ff_stack_0c    0.7354           ``xseg_8.n7`` (Vds), idle with post kept               0.6822               139
-ff_stack_85c   0.7346           ``xseg_8.n7`` (Vds), idle with post kept               0.6800               126
+tt_stack_0c    0.7243           ``xseg_1.n7`` (Vds), idle with post kept               0.6781               156
+tt_stack_85c   0.7247           ``xseg_8.n7`` (Vds), idle with post kept               0.6744               140
+ss_stack_0c    0.7223           ``xseg_1.n1`` (Vds), register write back to 63/0       0.6740               151
+ss_stack_85c   0.7235           ``xseg_1.n9`` (Vds), idle with post kept               0.6696               141
+ff_stack_0c    0.7348           ``xseg_8.n7`` (Vds), idle with post kept               0.6813               162
+ff_stack_85c   0.7344           ``xseg_8.n7`` (Vds), idle with post kept               0.6791               146
 ============== ================ ====================================================== ==================== =====
 
 Whole lane at the crossings

@@ -51,7 +51,7 @@ of commit d17cae5, schematic, on an earlier output stage with a 150 Ω terminati
 Results
 -------
 
-Figures are from the clean-clone sign-off run of commit fda7814, schematic. The codes are those
+Figures are from the clean-clone sign-off run of commit ebd0adb, schematic. The codes are those
 that the logic found on the model (modulation 63, bias 0, post 3, both DCC codes 32, and 31 with
 resistors low). "R low" is slow with every resistor 15% low, "R high" fast with every resistor 15%
 high and VANODE 2.755 V, and "wire ×2" slow with every estimated wire load doubled.
@@ -61,14 +61,14 @@ Figure                             Typical  Slow     Fast     R low    R high   
 =================================  =======  =======  =======  =======  =======  =======
 bits compared                      288      287      288      287      288      287
 bit errors                         0        0        0        0        0        0
-eye height (mA)                    2.3033   2.1524   2.4073   2.1113   2.2027   2.0417
-eye width (UI)                     0.864    0.804    0.880    0.864    0.784    0.760
+eye height (mA)                    2.3041   2.1525   2.4014   2.1073   2.2033   2.0418
+eye width (UI)                     0.864    0.804    0.884    0.864    0.784    0.760
 ``stress_max_v`` (V)               0.7878   0.7360   0.8280   0.7360   0.8280   0.7360
 ``stress_ip_max_v`` (V)            0.7269   0.6943   0.7677   0.6942   0.7677   0.6883
-energy (pJ/bit)                    2.2355   2.0424   2.4865   2.0942   2.1981   2.0530
-model against lane, height (%)     2.636    0.765    2.680    1.066    3.724    6.230
-model against lane, width (%)      5.556    7.463    6.364    4.167    8.163    13.684
-CPU s a UI of the run              1.15     1.03     1.15     1.04     1.16     1.00
+energy (pJ/bit)                    2.2349   2.0415   2.4861   2.0933   2.1978   2.0522
+model against lane, height (%)     2.456    0.233    2.819    2.177    3.613    5.670
+model against lane, width (%)      5.093    6.965    5.882    3.241    7.653    13.158
+CPU s a UI of the run              1.32     1.21     1.32     1.22     1.35     1.12
 =================================  =======  =======  =======  =======  =======  =======
 
 The specification asks for no bit error over at least 254 bits at every corner, an eye of at least

@@ -154,7 +154,7 @@ at any post code, and the block benches load every ``mux4`` output with those 32
 Results
 -------
 
-Figures are from the clean-clone sign-off run of commit fda7814, schematic. They come from the
+Figures are from the clean-clone sign-off run of commit ebd0adb, schematic. They come from the
 whole transistor lane (Lane swaps) with CK2 at 50/50. A window is the worst over its group from
 3.5 ns to the end of the run. Setup runs from the last data crossing to the capture edge and hold
 from the edge to the next data crossing, in ps.
@@ -177,11 +177,11 @@ The tightest select setup is ``sel1`` at typical and fast and ``sel0`` at slow, 
 select hold is ``sel2``. The specification's limit on stress is 0.77 V at every corner. The IP's
 own cells meet it (row ``stress_lane_ip``, also 0.7677 V at fast with every resistor 15% high and
 VANODE 2.755 V). The whole lane does not, because of the kit flops of the 16:8 stage. The worst
-device there is the middle node of a clocked keeper stack (``xflop7.n17`` of DFFHQNx1 at typical
-and fast), which a clock edge kicks below ground. No sequential cell of the kit's R, L and SL
-netlists holds 0.77 V at fast (best DLLx3_ASAP7_75t_SL at 0.7858 V), so the row ``stress_lane``
-is recorded as out of reach with three attempt records (``make kit-flop-stress`` on commit
-6fd0566, ``make kit-flop-junctions`` and ``make kit-flop-clock-edges`` on commit 6d5f312).
+device there is the middle node of a clocked keeper stack (``xflop2.n17`` and ``xflop4.n17`` of
+DFFHQNx1 at typical and fast), which a clock edge kicks below ground. No sequential cell of the
+kit's R, L and SL netlists holds 0.77 V at fast (best DLLx3_ASAP7_75t_SL at 0.7858 V), so the row
+``stress_lane`` is recorded as out of reach with three attempt records (``make kit-flop-stress`` on
+commit 6fd0566, ``make kit-flop-junctions`` and ``make kit-flop-clock-edges`` on commit 6d5f312).
 
 Block benches
 -------------

@@ -11,13 +11,13 @@ Present design
 
 The sign-off's ``lane_wire2x`` bench runs the slow lane with the loads doubled in the lane alone,
 on the codes that the logic found on the model as estimated. Figures are from the clean-clone
-sign-off run of commit fda7814, schematic, beside the same run's slow lane.
+sign-off run of commit ebd0adb, schematic, beside the same run's slow lane.
 
 =================================== ================ ================
 Figure at slow                      Loads estimated  Loads doubled
 =================================== ================ ================
 bits compared, errors               287, 0           287, 0
-junction eye height (mA)            2.1524           2.0417
+junction eye height (mA)            2.1525           2.0418
 junction eye width (UI)             0.804            0.760
 tightest retimer setup / hold (ps)  83.6 / 78.7      75.4 / 72.1
 stress, whole lane / IP cells (V)   0.7360 / 0.6943  0.7360 / 0.6883
