@@ -44,7 +44,7 @@ figures.
 Results
 -------
 
-Figures are from the clean-clone sign-off run of commit fda7814, schematic, output stage and far
+Figures are from the clean-clone sign-off run of commit ebd0adb, schematic, output stage and far
 end, 12 seeds (``python3 benches/deemph.py``). The four judged figures are the worst over the
 seeds, against the specification's rows: ``low_db`` (magnitude of D at k = 0, at most 0.05 dB),
 ``high_db`` (D at k = 10, at least 6.0 dB), ``steps`` (rising steps from k = 0, at least 8) and
@@ -54,11 +54,11 @@ seeds, against the specification's rows: ``low_db`` (magnitude of D at k = 0, at
 Corner  low_db high_db steps reversals D at k = 10    D at k = 8     smallest  CPU s
                                        over seeds     over seeds     step
 ======= ====== ======= ===== ========= ============== ============== ========= =====
-typical 0.0000 8.3514  10    0         8.351 to 8.481 5.853 to 5.965 0.537     201
-slow    0.0000 8.0400  10    0         8.040 to 8.220 5.595 to 5.770 0.514     79
-fast    0.0000 8.4126  10    0         8.413 to 8.559 5.910 to 6.030 0.542     90
+typical 0.0000 8.3541  10    0         8.354 to 8.484 5.855 to 5.963 0.538     217
+slow    0.0001 8.0349  10    0         8.035 to 8.224 5.589 to 5.788 0.512     91
+fast    0.0000 8.4156  10    0         8.416 to 8.567 5.912 to 6.029 0.542     103
 ======= ====== ======= ===== ========= ============== ============== ========= =====
 
 Figures are in dB. No level moved by more than 10 nA over the last quarter of its hold. At typical
-seeds 3, 4, 5 and 8 stopped under the first setting and finished with the forced time points, at
-34 to 39 CPU s a seed against about 7.
+seeds 2, 4 and 5 stopped under the first setting and finished with the forced time points, at
+44 to 47 CPU s a seed against about 9.

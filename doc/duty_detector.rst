@@ -123,7 +123,7 @@ simply half an LSB. For example, seed 9's I pair at typical ends at −0.308% on
 Results
 -------
 
-Figures are from the clean-clone sign-off run of commit fda7814, schematic. Training runs on the
+Figures are from the clean-clone sign-off run of commit ebd0adb, schematic. Training runs on the
 real-number model with parameters from transistor runs of the same corner. The DCC, filter and
 comparator lines are those of the model bench (``python3 benches/model.py``), whose comparator has
 no mismatch. The DCC code 32 duty comes from 50/50 bench clocks.
@@ -191,7 +191,7 @@ Figure                                        Typical               Slow        
 where                                         seed 9, I, ``ckp``    seed 1, Q, ``ckn``    seed 5, I, ``ckp``
 loaded codes, I / Q                           44 to 48 / 15 to 19   43 to 48 / 15 to 20   44 to 47 / 16 to 19
 widest straight to swapped spread (codes)     4                     4                     3
-ngspice CPU s, seeds / DAC run / pulse run    229 / 19 / 82         214 / 15 / 73         217 / 23 / 77
+ngspice CPU s, seeds / DAC run / pulse run    256 / 31 / 95         243 / 27 / 88         222 / 29 / 90
 ============================================  ====================  ====================  ====================
 
 The specification's limit on the residual is 1%, and its rows ask for at least 12 seeds at 10 mV
@@ -215,14 +215,14 @@ Term, UI unless stated                        Typical          Slow             
 duty seed, residues I / Q (%)                 8, −0.142 /      1, +0.163 /      5, −0.267 /
                                               −0.258           −0.240           +0.055
 duty residue, I and Q with their signs        0.0103           0.0161           0.0129
-model eye (mA, UI, bits)                      2.3640, 0.912,   2.1689, 0.868,   2.4718, 0.936,
+model eye (mA, UI, bits)                      2.3607, 0.908,   2.1575, 0.864,   2.4691, 0.936,
                                               381              380              382
-junction ISI (1 − model eye width)            0.0880           0.1320           0.0640
+junction ISI (1 − model eye width)            0.0920           0.1360           0.0640
 quadrature error after buffers                0.0300           0.0300           0.0300
 mux and predriver data-dependent jitter       0.0400           0.0400           0.0400
 supply and crosstalk                          0.0200           0.0200           0.0200
 random, 0.3 ps rms × 14.07                    0.0675           0.0675           0.0675
-total, ``tj_1e12_ui``                         0.2559           0.3057           0.2344
+total, ``tj_1e12_ui``                         0.2599           0.3097           0.2344
 ============================================  ===============  ===============  ===============
 
 The specification's limit is 0.35 UI, a stretch row that gates nothing.

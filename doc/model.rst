@@ -120,7 +120,7 @@ with both DCC codes at 32, over the 400 line bits that seed 1 sent after ready.
 Results
 -------
 
-Figures are from the clean-clone sign-off run of commit fda7814, schematic, with the model built
+Figures are from the clean-clone sign-off run of commit ebd0adb, schematic, with the model built
 in the same run. The logic loaded DCC codes 32 and 32, modulation 63, bias 0 and post 3 at every
 corner, and every duty seed loaded the same data codes.
 
@@ -142,7 +142,8 @@ duty residue on the model (%)             −0.093                   −0.023   
 
 The model has no mismatch, so both pairs share one residue. The planted filter fault gave 3,133
 word clocks at typical and 2,533 to 3,133 over the corners, against the specification's 2,000.
-The block runs cost 25 to 27 ngspice CPU seconds a corner.
+These two figures are from the clean-clone sign-off run of commit fda7814, because the ebd0adb run
+printed no fault results. The block runs cost 27 to 29 ngspice CPU seconds a corner.
 
 Model against the lane
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -150,20 +151,20 @@ Model against the lane
 ========================================= ======================== ======================== ========================
 Lane bench                                Typical                  Slow                     Fast
 ========================================= ======================== ======================== ========================
-modulation / bias at code 63 (mA)         11.268 / 2.993           11.225 / 2.866           11.727 / 3.151
-pulse fit / check, rms (mA)               0.073 / 0.163            0.060 / 0.119            0.083 / 0.176
+modulation / bias at code 63 (mA)         11.268 / 2.993           11.225 / 2.866           11.727 / 3.150
+pulse fit / check, rms (mA)               0.073 / 0.163            0.060 / 0.120            0.082 / 0.176
 lane bits compared / errors               288 / 0                  287 / 0                  288 / 0
-lane eye (mA / UI)                        2.303 / 0.864            2.152 / 0.804            2.407 / 0.880
-model eye, same bits (mA / UI)            2.364 / 0.912            2.169 / 0.864            2.472 / 0.936
-height / width error (%)                  2.636 / 5.556            0.765 / 7.463            2.680 / 6.364
+lane eye (mA / UI)                        2.304 / 0.864            2.153 / 0.804            2.401 / 0.884
+model eye, same bits (mA / UI)            2.361 / 0.908            2.158 / 0.860            2.469 / 0.936
+height / width error (%)                  2.456 / 5.093            0.233 / 6.965            2.819 / 5.882
 ========================================= ======================== ======================== ========================
 
 The specification allows 20% on height and on width. The sign-off's other lanes give
-1.066 / 4.167% at slow with every resistor 15% low and 3.724 / 8.163% at fast with every resistor
+2.177 / 3.241% at slow with every resistor 15% low and 3.613 / 7.653% at fast with every resistor
 15% high and VANODE 2.755 V. With wire loads doubled in the lane alone, the slow lane is
-6.230 / 13.684% from the model of the estimated loads, which no row judges. The modulation full
-scale reads 2% to 7% above the logic's design value of 11.0 mA. The DAC and pulse runs cost 100 to
-112 ngspice CPU seconds a corner and the transistor lane 360 to 404 for 21.88 ns. A lane of about
+5.670 / 13.158% from the model of the estimated loads, which no row judges. The modulation full
+scale reads 2% to 7% above the logic's design value of 11.0 mA. The DAC and pulse runs cost 117 to
+132 ngspice CPU seconds a corner and the transistor lane 423 to 462 for 21.88 ns. A lane of about
 290 bits proves no low error rate.
 
 Jitter estimate
@@ -173,10 +174,10 @@ Jitter estimate
 Duty bench                                Typical                  Slow                     Fast
 ========================================= ======================== ======================== ========================
 worst seed, residues d_I / d_Q (%)        8, −0.142 / −0.258       1, +0.163 / −0.240       5, −0.267 / +0.055
-duty term / ISI term (UI)                 0.0103 / 0.0880          0.0161 / 0.1320          0.0129 / 0.0640
-``tj_1e12_ui``, estimate (UI)             0.2559                   0.3057                   0.2344
+duty term / ISI term (UI)                 0.0103 / 0.0920          0.0161 / 0.1360          0.0129 / 0.0640
+``tj_1e12_ui``, estimate (UI)             0.2599                   0.3097                   0.2344
 ========================================= ======================== ======================== ========================
 
 The estimate assumes 0.3 ps rms random jitter on the bench clock and meets the specification's
-stretch limit of 0.35 UI at every corner. At slow the ISI term is 0.012 UI over its allocation,
+stretch limit of 0.35 UI at every corner. At slow the ISI term is 0.016 UI over its allocation,
 and the total stays under 0.33 UI because the duty term takes 0.016 of its 0.04 UI.
