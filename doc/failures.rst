@@ -339,8 +339,8 @@ Duty bench too slow for CI
    minutes a corner on a shared machine. Letting the trapezoidal rule choose steps up to 4 or 5 ps
    moved the duty by 0.02 to 0.12%. The bench now keeps its processes open in pipe mode, takes
    fixed 1.5 ps and 2 ps steps and decides on a small deck of each pair's comparator, checked on
-   the whole deck at the loaded codes (214 to 229 ngspice CPU s a corner in the clean-clone
-   sign-off run of commit fda7814).
+   the whole deck at the loaded codes (222 to 256 ngspice CPU s a corner in the clean-clone
+   sign-off run of commit ebd0adb).
 
 First period of a duty run not settled
    Reading the first whole period after the operating point, seed 4, Q pair, code 20 at typical

@@ -60,9 +60,9 @@ rounded up, is loaded. Each search ends on the code just under its crossing, so 
 lies up to one LSB under zero error. For example, a +20 mV offset at a 45/55 bench clock ends the
 straight search at 51 and the swapped one at 42, and code 47 is loaded. The training takes
 12 × (``settle_wait`` + 6) + 1 word clocks, 841 at the reset wait of 64. That wait covers the
-filter's settling to 1/32 at slow (56.31 ns, schematic, sign-off run of commit fda7814 in the Duty
-detector document, section Results). Note that the longest wait, 255, makes a training of 3,133
-word clocks, which the reset ``train_limit`` stops.
+filter's settling to 1/32 at slow (56.31 ns, schematic, clean-clone sign-off run of commit ebd0adb
+in the Duty detector document, section Results). Note that the longest wait, 255, makes a training
+of 3,133 word clocks, which the reset ``train_limit`` stops.
 
 The tap load puts the post code on its port and holds it for 8 word clocks. ``tx_idle`` then falls
 with every code already in place, and ``ready`` rises. In the logic bench's normal case this
