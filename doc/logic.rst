@@ -285,7 +285,7 @@ mismatch seeds 1 and 5 (−2.305 and +8.633 mV) unless a case sets its own.
 
 Every bring-up case checks each move in idle against the walk that the Python rule gives, with the
 word clocks between moves, and after a fault the walk back. Each move is also checked on its own
-for one code at a time, the step sizes, bias legs switching one way, the lead code and the floor.
+for one code at a time, the step sizes, bias legs switching one way, the code that moves first and the floor.
 The cases in data read the ports on every word clock. For clocks near the edge of the DCC's range
 the bench works out the searches from the same duty table and offsets, and the logic must match
 them and flag exactly the pairs whose search ends at a rail. The logic bench at commit 39b4517 ran

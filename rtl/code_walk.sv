@@ -72,7 +72,7 @@ module code_walk (
     else return (code - target > ModStep) ? code - ModStep : target;
   endfunction
 
-  // The lead turn moves the code that raises the low level: the modulation when it rises,
+  // The first turn moves the code that raises the low level: the modulation when it rises,
   // otherwise the bias. The follow turn moves the other one.
   assign pick_mod  = follow ? !mod_turn : target_mod > mod_code;
   assign rising    = pick_mod ? target_mod > mod_code : bias_next > bias_code;
