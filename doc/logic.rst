@@ -224,8 +224,8 @@ a target pair one code per move. A move takes either
 * or the modulation by at most 4 codes, whose 44 units of mean current are close to the 48 of a
   unary bias leg.
 
-The walk goes in turns. A lead turn moves the code that raises the laser's low level (the
-modulation if it rises, otherwise the bias), and the follow turn after it moves the other code.
+The walk goes in turns. A first turn moves the code that raises the laser's low level (the
+modulation if it rises, otherwise the bias), and the second turn after it moves the other code.
 Toward data the bias therefore goes up before the modulation comes down, and toward idle the
 modulation goes up before the bias comes down. A move that raises the low level is always made. A
 move that lowers it is made only if the pair after it keeps the clamp's floor of 460 units at the
