@@ -125,7 +125,10 @@ pair that keeps the stack biased at code 0. The full scale at code 63 is 2.87 mA
 1.26 V, through every single-LSB walk up and down and the walks from 0 to 63 and back, each code
 change a step of the logic's bias path held 4 ns. It prints ``bias_glitch_ua``, the largest
 excursion of either pad's current outside the interval of that step's two settled values, held
-by a row of the project's own at 95 µA (two LSB). The worst dip comes 0.15 to 0.2 ns after a code
+by a row of the project's own at 95 µA (two LSB). The worst step is 55 to 63, where the last
+unary leg switches on and ``bgate`` dips. The code bits must reach the DAC within about 30 ps of
+each other: with the rising bits 15 ps late and the falling ones 15 ps early the walk stays within
+56 µA at fast, and at 20 ps each way it reads 263 µA. The worst dip comes 0.15 to 0.2 ns after a code
 edge, so the deck forces a time point every 5 ps over the 300 ps after each edge. The binary DAC
 of commit 34a26bd read 937 µA at slow and 1,262 µA at fast on the same bench (schematic).
 
