@@ -22,7 +22,7 @@ The logic is synthesisable SystemVerilog and has been routed in the PDK's stock 
               +--------+        +--------+   |    +------+ post | CML  |==> B  |  RT/2                     |
                  ^ clk_ser = CK2   ^ CK2 pair +--->| mux4 |----->|      |      padB --- trace B --- replica (130R + D)
                  |                 |               +------+      +------+        ^ bias and modulation DACs, cascode bias
-    bench P0/P90/P180/P270 -> clkbuf -> DCC (I: P0/P180, Q: P90/P270) -> muxes, retimer;  duty detectors -> logic
+    bench P0/P90/P180/P270 -> clkbuf -> DCC (I: P0/P180, Q: P90/P270) -> muxes, retimer;  duty detectors (not yet in pavdrive_tx) -> logic
 
 The logic hands the lane one byte every 500 ps on ``ser_data``. The 8:4 retimer splits it into
 four lanes at 4 Gb/s, and two quarter-rate 4:1 muxes, clocked by the four 4 GHz phases, interleave
@@ -107,9 +107,11 @@ and fast corners where a row asks for it.
 The four phases must start as a divide-by-two leaves reset. P0 and P90 start low and P180 and P270
 start high. On the first edge P0 rises as P180 falls, and a quarter period later P90 rises as P270
 falls. From then on every phase keeps its duty. The DCCs correct a pair's duty error of up to
-about ±10% at typical, and the logic trains them from the duty detectors at every bring-up. CK2
-falls 218.75 ps and rises 468.75 ps after P0 rises, measured at the serializer's pins, so the
-source of CK2 must follow the phases by the clock path's delay (about 80 ps at typical).
+about ±10% at typical, and the logic trains them from the duty detectors at every bring-up.
+``pavdrive_tx`` does not hold the duty detectors yet (Limitations). CK2 falls 218.75 ps and rises
+468.75 ps after P0 rises, measured at the serializer's pins, so the source of CK2 must follow the
+phases by the clock path's delay (about 80 ps at typical). The lane was run with CK2 placed so,
+and a CK2 about one UI later loses bits.
 
 Pins
 ----
@@ -211,7 +213,8 @@ timed against it.
      - comparator clock and input swap, shared by both duty detectors
    * - ``det_i``, ``det_q``
      - in
-     - the detectors' decisions, high when a pair's ``ckp`` is high for more than half the period
+     - the detectors' decisions, high when a pair's ``ckp`` is high for more than half the period.
+       ``pavdrive_tx`` does not hold the detectors yet (Limitations).
    * - ``ready``, ``fault_timeout``
      - out
      - bring-up finished, or stopped by a time-out flag
@@ -339,10 +342,12 @@ Power-up and power-down
 -----------------------
 
 Every current of the output stage comes from ``iref``, and the stage holds its pads inside the
-stack's window only while those currents flow. The supplies must therefore follow this order:
+stack's window only while those currents flow. The supplies must therefore follow these rules:
 
 - VDD, ``iref`` and reset are up before VANODE rises, in any order among themselves.
 - VANODE is down before VDD or ``iref`` falls.
+- Each supply ramps up and down in 1 µs or longer. Faster ramps overstress the segment cascodes,
+  because the cascode bias follows VANODE through a divider with a 50 ns time constant.
 
 With reset held, the logic's outputs follow VDD: ``tx_idle`` high, modulation code 63 and bias
 code 0. Every segment then sits on pad A at full modulation, the laser carries its share of the
@@ -415,9 +420,10 @@ The same walk serves the bring-up with the predrivers idle, a register write in 
 return to idle, which first raises a post code under 3 to 3, walks to 63 and 0 and only then
 raises ``tx_idle``. The longest legal walk, from 63/0 to 17/63, takes 196 word clocks at the reset
 hold and 405 at ``ramp_step`` 15, inside the reset ``ramp_limit`` of 1024. The walk testbench runs
-the logic's walks on transistors (Results, the walk rows). With the predrivers idle, the
-bring-up's first bias leg takes pad A to 0.344 V at slow and VANODE 2.755 V, under the stack's
-0.35 V window (open item ``walk_pad_a_min``).
+the logic's walks on transistors at post code 3, with the data held at ones or at zeros (Results,
+the walk rows). With the predrivers idle, the bring-up's first bias leg takes pad A to 0.344 V at
+slow and VANODE 2.755 V, under the stack's 0.35 V window (open item ``walk_pad_a_min``). At post
+code 10 a walk with data on takes the laser under 3.5 mA.
 
 Time-out flags
 ~~~~~~~~~~~~~~
@@ -526,7 +532,9 @@ corner (Results, ``stress_lane`` and ``stress_lane_ip``).
 
 The duty detectors (``dutyfilt`` and ``dutycmp``, one of each for every pair) are verified in
 their own two-block testbench and are not yet placed in ``pavdrive_tx``, which brings out no DCC
-output. The analog blocks have no layout, so no figure comes from an extracted netlist. A second
-post-cursor tap and the skew between eight lanes are not part of this release.
+output. ``det_i`` and ``det_q`` therefore have no source in the delivered lane, and only written
+codes (DCC override) can be loaded (open item ``duty_detectors_lane``). The analog blocks have no
+layout, so no figure comes from an extracted netlist. A second post-cursor tap and the skew
+between eight lanes are not part of this release.
 
 .. include:: datasheet_results.rst

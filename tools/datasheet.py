@@ -45,6 +45,12 @@ EYE_FIGURES = {"bit_errors", "bits_compared", "eye_height_ma", "eye_width_ui", "
 EDGE_FIGURES = ("junction_rise_ps", "junction_fall_ps", "junction_rise_slowest_ps", "junction_fall_slowest_ps",
                 "energy_vdd_pj_per_bit", "energy_vanode_pj_per_bit")
 
+# The training's length follows the wait that the model bench programs at each corner, and the
+# logic bench's normal bring-up runs at the reset wait
+TRAINING_FIGURE = "model.duty_train_cycles"
+SETTLE_WAIT = re.compile(r"^codes .*, settling wait (\d+) word clocks$", re.MULTILINE)
+RESET_TRAINING = re.compile(r"^case normal_bringup: (\S+) \(.*?, (\d+) word clocks of training,", re.MULTILINE)
+
 LAYOUT_WIDTH = 300
 LANE_CODES = re.compile(r"^codes bias (\d+), mod (\d+), tap (\d+), dcci (\d+), dccq (\d+)$", re.MULTILINE)
 
@@ -264,21 +270,42 @@ def figure_text(row, entries):
             f"from {number(low)} to {with_unit(high, unit)}")
 
 
+def training_condition(folder, entries):
+    """'with settle_wait 43 / 57 / 32 (841 at reset)': the wait of each corner's model run, and the
+    training of the logic bench's normal bring-up at the reset wait."""
+    waits = []
+    for where, _, _ in entries:
+        found = SETTLE_WAIT.findall(run_folder.log_text(folder, "model", where))
+        if len(found) != 1:
+            raise DatasheetError(f"the model log at {where} gives the settling wait {len(found)} times, not once")
+        waits.append(found[0])
+    found = RESET_TRAINING.findall(run_folder.log_text(folder, "logic", "typical"))
+    if len(found) != 1:
+        raise DatasheetError(f"the logic log gives the normal bring-up's training {len(found)} times, not once")
+    verdict, cycles = found[0]
+    if verdict != "pass":
+        raise DatasheetError(f"the logic log's normal bring-up reads {verdict}, so its training is not quoted")
+    return f"with settle_wait {' / '.join(waits)} ({cycles} at reset)"
+
+
 def where_text(row, corners, entries):
     if len(entries) <= 3:
         return " / ".join(describe(where) for where, _, _ in entries)
     return corners_text(row, corners)
 
 
-def results_table(rows, corners, gathered, pending):
+def results_table(folder, rows, corners, gathered, pending):
     lines, counts = [], {"met": [], "unmet": [], "reach": [], "stretch met": [], "stretch unmet": []}
     for row in rows:
         entries = gathered[row["name"]]
         group, text, worst = status(row, entries, pending)
         bench = row["figure"].split(".")[0]
         view = FIGURE_VIEWS.get(row["figure"], VIEWS[bench][0])
+        figure = figure_text(row, entries)
+        if row["figure"] == TRAINING_FIGURE:
+            figure += " " + training_condition(folder, entries)
         lines.append([f"``{row['name']}``", plain(row.get("about", "")), view, where_text(row, corners, entries),
-                      limit_text(row), figure_text(row, entries), text])
+                      limit_text(row), figure, text])
         counts[group].append((row, worst))
     header = ["Row", "What is judged", "View", "Corners", "Limit", "Figure", "Status"]
     return table(header, lines, widths=[12, 30, 9, 13, 9, 16, 11]), counts
@@ -443,7 +470,7 @@ def write(args):
     gathered = gather(folder, corners, rows)
     items = open_items(args.pending)
     pending = pending_rows(items, args.name)
-    results, counts = results_table(rows, corners, gathered, pending)
+    results, counts = results_table(folder, rows, corners, gathered, pending)
     lane = lane_table(folder, lane_points(rows, gathered), not args.without_edges)
     jitter = jitter_table(folder, corners)
     figures = plots_text(folder, corners, args.plots, run_name(args))

@@ -77,3 +77,10 @@ min = 0
 unit = "ns"
 corners = ["typical"]
 about = "worst setup slack of the routed logic at the slow corner"
+
+[[spec]]
+name = "train_cycles"
+figure = "model.duty_train_cycles"
+max = 2000
+unit = "word clocks"
+about = "duty training of both clock pairs on the real-number model"

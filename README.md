@@ -18,7 +18,7 @@ The customer's datasheet is [pavdrive datasheet](doc/datasheet.rst), its results
            +--------+        +--------+   |    +------+ post | CML  |==> B  |  RT/2                        |
               ^ clk_ser 2G      ^ CK2 pair +--->| mux4 |----->|      |      padB ----- trace B ----- replica (130R + D)
               |                 |               +------+      +------+        ^ Ibias, Imod DACs, cascode bias
- bench P0/P90/P180/P270 -> clkbuf -> DCC (I: P0/P180, Q: P90/P270) -> muxes, retimer;  duty detectors -> logic
+ bench P0/P90/P180/P270 -> clkbuf -> DCC (I: P0/P180, Q: P90/P270) -> muxes, retimer;  duty detectors (not yet in pavdrive_tx) -> logic
 ```
 
 Results
@@ -42,11 +42,11 @@ eye height is also judged there with every resistor 15% low. The datasheet gives
 | largest FinFET pair, whole lane (V) | schematic | 0.788 | 0.736 | 0.828 | at most 0.77 (out of reach with kit flops) |
 | the same, IP cells alone (V) | schematic | 0.727 | 0.694 | 0.768 (R x1.15: 0.768) | at most 0.77 |
 | output stage, every state and supply order (V) | schematic | 0.7256 | 0.7235 | 0.7627 (R x1.15: 0.7677) | at most 0.77 |
-| code walks: laser lowest (mA) / pad A lowest (V) / worst pair (V) | schematic | 3.895 / 0.443 / 0.741 | 3.716 / 0.344 / 0.705 | 4.159 / 0.557 / 0.7698 | at least 3.5 / 0.35 / at most 0.77 |
+| code walks at post code 3: laser lowest (mA) / pad A lowest (V) / worst pair (V) | schematic | 3.895 / 0.443 / 0.741 | 3.716 / 0.344 / 0.705 | 4.159 / 0.557 / 0.7698 | at least 3.5 / 0.35 / at most 0.77 |
 | bias DAC step glitch (µA) | schematic | 29.1 | 15.3 | 43.1 | at most 95 (own row) |
 | energy, both supplies (pJ/bit) | schematic | 2.235 | | | at most 2.5 (stretch) |
 | model against lane, eye height / width (%) | model and schematic | 2.46 / 5.09 | 0.23 / 6.97 | 2.82 / 5.88 | at most 20 / 20 |
-| duty training, both pairs (word clocks) | model | 589 | 757 | 457 | at most 2,000 |
+| duty training, both pairs (word clocks), with settle_wait 43 / 57 / 32 (841 at reset) | model | 589 | 757 | 457 | at most 2,000 |
 | total jitter at 1e-12, estimate (UI) | model and schematic | 0.260 | 0.310 | 0.234 | at most 0.35 (stretch) |
 | residual duty error, worst of 12 seeds (%) | schematic | 0.308 | 0.475 | 0.297 | at most 1.0 |
 | de-emphasis at post code 0 / 10 (dB), 12 seeds | schematic | 0.000 / 8.35 | 0.000 / 8.03 | 0.000 / 8.42 | 0 within 0.05 / at least 6.0 |
@@ -66,7 +66,11 @@ Open items, each with its figure and reason in signoff/pending:
   0.344 V at slow and 0.340 V at typical with every resistor 15% low and VANODE 2.755 V, under the
   0.35 V window, because pad A already sits near 0.375 V in idle there.
 - code_walks: the output-stage bench still steps each code pair in one word clock at its
-  releases, which the logic no longer does (the walk bench runs the walks).
+  releases, which the logic no longer does. The walk bench runs the walks at post code 3, and at
+  post code 10 a walk with data on takes the laser under 3.5 mA.
+- duty_detectors_lane: pavdrive_tx does not hold the duty detectors yet, so `det_i` and `det_q`
+  have no source in the delivered lane and only written DCC codes (DCC override) can be loaded.
+  The duty rows are met on the two-block duty bench.
 - ci_cost: the run's cost ratio, below.
 - datasheet: its release run is not made yet.
 
